@@ -1,0 +1,32 @@
+# dhara-tile build and test targets
+
+KIT_SP     ?= $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
+KIT_CELLS  := INVxp33 INVxp67 INVx1 INVx2 INVx3 INVx4 INVx5 INVx6 INVx8 INVx11 INVx13 \
+              BUFx2 BUFx4 BUFx6f BUFx8 BUFx12 NAND2xp33 NAND2xp5 NAND2x1 NOR2xp33 NOR2xp67 NOR2x1 \
+              NAND3xp33 NOR3xp33 AND2x2 OR2x2 XOR2xp5 XNOR2xp5 AO21x1 AOI21xp5 OAI21xp5 AO22x1 \
+              AOI22xp5 OA21x2 MAJx2 HAxp5 FAx1 DFFHQNx1 DFFHQNx2 DFFLQNx1 DFFLQNx2 ICGx1 \
+              TIEHIx1 TIELOx1
+LEAVES     := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
+NETLISTS   := $(addprefix build/netlist/,$(addsuffix .sp,$(LEAVES)))
+XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlist kit clean
+all: netlist
+
+kit: build/kit/asap7_cells.sp
+
+build/kit/asap7_cells.sp: scripts/kit_cells.tcl
+	@mkdir -p build/kit/sym
+	tclsh scripts/kit_cells.tcl $(KIT_SP) $@ build/kit/sym $(KIT_CELLS)
+
+# NETLISTING
+# xschem needs $HOME/.xschem, which a bare CI home lacks.
+netlist: $(NETLISTS)
+
+build/netlist/%.sp: xschem/cells/%.sch build/kit/asap7_cells.sp
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N $*.sp $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

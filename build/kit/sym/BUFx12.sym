@@ -1,0 +1,23 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @pinlist BUFx12_ASAP7_75t_R"
+template="name=X1"}
+V {}
+S {}
+E {}
+B 4 -20 -10 60 90 {}
+L 4 -40 0 -20 0 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=VSS dir=in}
+T {VSS} -15 -5 0 0 0.15 0.15 {}
+L 4 -40 20 -20 20 {}
+B 5 -42.5 17.5 -37.5 22.5 {name=VDD dir=in}
+T {VDD} -15 15 0 0 0.15 0.15 {}
+L 4 -40 40 -20 40 {}
+B 5 -42.5 37.5 -37.5 42.5 {name=A dir=in}
+T {A} -15 35 0 0 0.15 0.15 {}
+L 4 -40 60 -20 60 {}
+B 5 -42.5 57.5 -37.5 62.5 {name=Y dir=out}
+T {Y} -15 55 0 0 0.15 0.15 {}
+T {BUFx12} 0 95 0 0 0.2 0.2 {}
+T {@name} 0 -25 0 0 0.2 0.2 {}
