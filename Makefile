@@ -10,8 +10,10 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .sp,$(LEAVES)))
 XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist kit clean
-all: netlist
+.PHONY: all netlist kit clean test loop pending
+all: netlist logic
+
+include rtl/rtl.mk
 
 kit: build/kit/asap7_cells.sp
 
@@ -27,6 +29,19 @@ build/netlist/%.sp: xschem/cells/%.sch build/kit/asap7_cells.sp
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.sp $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# MAIN JOB AND TESTS
+loop: all
+	signoff sim signoff/dhara.toml loop --corner tt
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: all
+	tclsh tests/run.tcl
+	@$(MAKE) --no-print-directory pending
+	signoff run signoff/dhara.toml
 
 clean:
 	rm -rf build

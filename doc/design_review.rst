@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was broken by working concrete cases through it, and each fault below
+was shown with numbers. The table keeps the case, how bad it is, what changed,
+and what covers it. A covering test marked *to come* does not exist yet and
+stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - Gains set for an 8 MHz open-loop crossover (alpha 0.19, zero at 2 MHz)
+       give 14.1 MHz closed-loop bandwidth with 1.65 dB of peaking, over the
+       10 MHz limit at every corner.
+     - binding row
+     - The loop is designed to its closed-loop bandwidth. alpha = 0.124 and
+       the zero at 1.5 MHz give 8.0 MHz and 63 degrees, and hold the rows for
+       gain errors of -25% to +21%. The gains are derived in
+       ``rtl/loop_gains.svh``.
+     - model bench bandwidth and margin at every ratio and corner (*to come*);
+       the tt lock run (``loop`` bench) uses these gains now
+   * - DR2
+     - A normalisation pattern of 4 fine LSB for 4 cycles moves the phase by
+       1 to 3 TDC codes, so an integer TDC reads the gain to -40% to +49%, and
+       a run just after the search wraps the TDC.
+     - binding rows
+     - Normalise only in lock with both paths held, size the pattern per ratio
+       for a sweep from code 3 to 13, fit by least squares, average four
+       patterns, store six gain sets.
+     - model bench gain error at ff N = 10 and ss N = 20, logic bench
+       normalisation cases (*to come*)
+   * - DR3
+     - Counting div edges over 32 cycles resolves 3.1%, so the band search can
+       end 8 coarse steps out at 2.5 GHz on ff and the hop takes 2.2 to
+       3.7 us.
+     - hop row
+     - freq_counter counts f/2 edges, which resolves 0.63% at N = 10, so at
+       most one band walk remains.
+     - model hop at every corner with the ff 5.0 to 2.5 GHz residual as a
+       named case (*to come*)
+   * - DR4
+     - At ss 5.0 GHz one fine step is 650 ppm, and an integer code resting on
+       one value leaves the 4-cycle mean frequency 700 to 950 ppm off.
+     - hop row
+     - First-order sigma-delta on the fractional integrator bits at 250 MHz,
+       in ``rtl/``.
+     - ``loop`` bench ``freq_error_ppm`` on transistors at tt (now); model hop
+       row at ss (*to come*)
+   * - DR5
+     - Acquisition at four times the gain (alpha 0.76) has 18 degrees of
+       margin, and the gear change steps the code.
+     - hop margin, risk of oscillation
+     - Twice the gain (alpha 0.25), exit on \|e\| <= 2 for 8 cycles, bumpless
+       switch by adding (Kp,acq - Kp) e to the integrator.
+     - model hop at the gain bounds, logic bench gear-change case (*to come*)
+   * - DR6
+     - With band 0 sized for exactly 5.0 GHz at ss hot, lock needs fine code
+       near 0, the walk fires and runs past band 0.
+     - lock at ss
+     - Size for f(band 0, fine 8) >= 5.0 GHz at ss hot and f(last band,
+       fine 55) <= 2.5 GHz at ff cold. The walk holds at the end bands.
+     - ``dco_spread`` bench (Cmin frequency, now); DCO bench end points, logic
+       end-band case, loop at ss (*to come*)
+   * - DR7
+     - An 8-bit bank against a 3.3 times spread reaches only 3.12 GHz at ff.
+     - range row
+     - Measure the spread first and choose 8 or 9 bits. The measurement and
+       the choice are in ``doc/dco.md``.
+     - ``dco_spread`` bench at ss and ff (now); ``dco_range_low`` at ff cold
+       (*to come*)
+   * - DR8
+     - The fixed 0.15 fF wire of each coarse cell makes the 127 to 128 step up
+       to 61% of the fine range, and a walk in lock then saturates the TDC and
+       trips loss of lock.
+     - overlap margin, false loss of lock
+     - Trim the upper cells for their wire, hold each transition error to
+       5 fine LSB, learn the walk step per carry, blank loss of lock for
+       32 cycles after a walk.
+     - DCO bench transition errors, model walk during a temperature ramp
+       (*to come*)
+   * - DR9
+     - A ring sized at tt runs at Cmin with 0.57 of its power at ss, and the
+       jitter comes to 5.4 to 6.4 ps.
+     - jitter row
+     - Size the ring at ss band 0 for 3 ps (about 9 mW at ss, 15 mW at tt).
+     - jitter row at every corner (*to come*); ``loop`` bench power at tt
+       (now)
+   * - DR10
+     - About 1,460 devices at a 1 ps step make a 400 ns loop run take
+       29 minutes and the loop bench 70 minutes a corner.
+     - CI time
+     - A shorter lock run, minutes set on every bench, the two-run form where
+       a corner passes 30 minutes.
+     - CPU time of the ``loop`` bench, recorded in the README (now)
+   * - DR11
+     - Integer TDC sequences compared between model and transistors measure
+       rounding, 6 to 55% apart for identical dynamics.
+     - model agreement rows
+     - Compare the div edge-time error in ps from waveform crossings and the
+       model's phase, with steps sized to peak at 6 to 7 TDC LSB.
+     - ``model_phase_step`` and ``model_frequency_step`` with a known-answer
+       test of the measurement (*to come*)

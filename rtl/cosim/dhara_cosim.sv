@@ -1,0 +1,85 @@
+// Port wrapper of dhara_logic for XSPICE d_cosim under Icarus.
+`timescale 1ps / 1ps
+
+// The Icarus shim moves each port as one 32-bit VPI word, so the 49 inputs
+// are split over two ports that are each under 33 bits. It also maps the
+// first bridge of a port to the leftmost bit, so the ranges ascend and
+// bridge k drives bit k. Between its thresholds an adc_bridge gives x, and
+// Icarus takes 0 to x as a rising edge, so every input keeps its last
+// known level until the bridge settles. That clocks the logic once per edge
+// and gives the inputs hysteresis.
+module dhara_cosim (
+  input  logic [0:27] control,  // ref_clk, rst_n, tdc_code, freq_count
+  input  logic [0:20] bus,      // reg_we, reg_addr, reg_wdata
+  output logic [0:25] status    // coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error
+);
+
+  logic [0:27] control_level;
+  logic [0:20] bus_level;
+  logic [15:0] tdc_code, reg_wdata;
+  logic [9:0]  freq_count;
+  logic [3:0]  reg_addr, m;
+  logic [8:0]  coarse;
+  logic [6:0]  fine_therm;
+  logic [2:0]  fine_bin;
+
+  // HYSTERESIS
+  for (genvar i = 0; i < 28; i++) begin : g_control
+    initial control_level[i] = 1'b0;
+    always @(control[i])
+      if (control[i] === 1'b0 || control[i] === 1'b1)
+        control_level[i] = control[i];
+  end
+
+  for (genvar i = 0; i < 21; i++) begin : g_bus
+    initial bus_level[i] = 1'b0;
+    always @(bus[i])
+      if (bus[i] === 1'b0 || bus[i] === 1'b1)
+        bus_level[i] = bus[i];
+  end
+
+  // BIT ORDER
+  for (genvar i = 0; i < 16; i++) begin : g_sixteen
+    assign tdc_code[i]  = control_level[2 + i];
+    assign reg_wdata[i] = bus_level[5 + i];
+  end
+
+  for (genvar i = 0; i < 10; i++) begin : g_count
+    assign freq_count[i] = control_level[18 + i];
+  end
+
+  for (genvar i = 0; i < 4; i++) begin : g_four
+    assign reg_addr[i]   = bus_level[1 + i];
+    assign status[19 + i] = m[i];
+  end
+
+  for (genvar i = 0; i < 9; i++) begin : g_coarse
+    assign status[i] = coarse[i];
+  end
+
+  for (genvar i = 0; i < 7; i++) begin : g_therm
+    assign status[9 + i] = fine_therm[i];
+  end
+
+  for (genvar i = 0; i < 3; i++) begin : g_bin
+    assign status[16 + i] = fine_bin[i];
+  end
+
+  dhara_logic core (
+    .ref_clk    (control_level[0]),
+    .rst_n      (control_level[1]),
+    .tdc_code   (tdc_code),
+    .freq_count (freq_count),
+    .reg_we     (bus_level[0]),
+    .reg_addr   (reg_addr),
+    .reg_wdata  (reg_wdata),
+    .coarse     (coarse),
+    .fine_therm (fine_therm),
+    .fine_bin   (fine_bin),
+    .m          (m),
+    .count_gate (status[23]),
+    .locked     (status[24]),
+    .reg_error  (status[25])
+  );
+
+endmodule

@@ -1,0 +1,248 @@
+package require Tcl 8.6
+
+namespace eval measure {
+    namespace export *
+}
+
+# TABLES
+# ngspice wrdata with wr_vecnames and wr_singlescale: a header of names, then
+# one row of numbers a time point.
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no table at $path"
+    }
+    set in [open $path]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    if {[llength $lines] < 2} {
+        error "measure: $path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    foreach name $names {
+        dict set table $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "measure: $path line $row has [llength $fields] fields, expected $width"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} {
+                error "measure: $path line $row: '$value' is not a number"
+            }
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no column '$name' (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# CROSSINGS
+# Times where values cross threshold in the given direction, linearly
+# interpolated between samples.
+proc measure::crossings {times values threshold {edge rise}} {
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not '$edge'"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set up [expr {$v0 < $threshold && $v1 >= $threshold}]
+        set down [expr {$v0 > $threshold && $v1 <= $threshold}]
+        if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+            lappend result [expr {$t0 + ($threshold - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+proc measure::within {times t_start t_stop} {
+    set result {}
+    foreach t $times {
+        if {$t >= $t_start && $t <= $t_stop} {
+            lappend result $t
+        }
+    }
+    return $result
+}
+
+# Mean frequency from the rising crossings inside a window: whole periods
+# between the first and the last crossing.
+proc measure::mean_frequency {times values threshold t_start t_stop} {
+    set edges [within [crossings $times $values $threshold rise] $t_start $t_stop]
+    if {[llength $edges] < 3} {
+        error "measure: [llength $edges] rising edges between $t_start and $t_stop, too few for a frequency"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+proc measure::ppm {frequency target} {
+    if {$target <= 0} {
+        error "measure: target frequency must be positive"
+    }
+    return [expr {1e6 * ($frequency - $target) / $target}]
+}
+
+# POWER
+# Mean of v*i over the window by the trapezoid rule on the simulator's own
+# time points. Current is taken positive into the block.
+proc measure::mean_power {times volts amps t_start t_stop} {
+    if {[llength $times] != [llength $volts] || [llength $times] != [llength $amps]} {
+        error "measure: power columns differ in length"
+    }
+    if {$t_stop <= $t_start} {
+        error "measure: empty power window"
+    }
+    set energy 0.0
+    set covered 0.0
+    set previous {}
+    foreach t $times v $volts i $amps {
+        set p [expr {$v * $i}]
+        if {$previous ne {}} {
+            lassign $previous tp pp
+            set a [expr {max($tp, $t_start)}]
+            set b [expr {min($t, $t_stop)}]
+            if {$b > $a} {
+                # linear power between the two points
+                set pa [expr {$pp + ($p - $pp) * ($a - $tp) / ($t - $tp)}]
+                set pb [expr {$pp + ($p - $pp) * ($b - $tp) / ($t - $tp)}]
+                set energy [expr {$energy + 0.5 * ($pa + $pb) * ($b - $a)}]
+                set covered [expr {$covered + $b - $a}]
+            }
+        }
+        set previous [list $t $p]
+    }
+    if {$covered < 0.999 * ($t_stop - $t_start)} {
+        error "measure: data cover [format %.3g $covered] s of a [format %.3g [expr {$t_stop - $t_start}]] s power window"
+    }
+    return [expr {$energy / $covered}]
+}
+
+# SPUR
+# Level of the sidebands at carrier +- k*offset against the carrier, from a
+# Hann-windowed Fourier sum of the waveform resampled on a uniform grid.
+# Returns the largest sideband in dBc.
+proc measure::spur_dbc {times values t_start t_stop carrier offset {harmonics 1} {step 0.25e-12}} {
+    set grid [resample $times $values $t_start $t_stop $step]
+    set carrier_level [amplitude $grid $t_start $step $carrier]
+    if {$carrier_level <= 0} {
+        error "measure: no carrier at $carrier Hz"
+    }
+    set worst -1e9
+    for {set k 1} {$k <= $harmonics} {incr k} {
+        foreach sign {-1 1} {
+            set level [amplitude $grid $t_start $step [expr {$carrier + $sign * $k * $offset}]]
+            set dbc [expr {20.0 * log10(max($level, 1e-30) / $carrier_level)}]
+            set worst [expr {max($worst, $dbc)}]
+        }
+    }
+    return $worst
+}
+
+proc measure::resample {times values t_start t_stop step} {
+    if {[lindex $times 0] > $t_start || [lindex $times end] < $t_stop} {
+        error "measure: waveform does not cover $t_start to $t_stop"
+    }
+    set count [expr {int(floor(($t_stop - $t_start) / $step))}]
+    set result {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    for {set n 0} {$n < $count} {incr n} {
+        set t [expr {$t_start + $n * $step}]
+        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $t} {
+            incr index
+        }
+        set ta [lindex $times $index]
+        set tb [lindex $times [expr {$index + 1}]]
+        set va [lindex $values $index]
+        set vb [lindex $values [expr {$index + 1}]]
+        lappend result [expr {$tb > $ta ? $va + ($vb - $va) * ($t - $ta) / ($tb - $ta) : $va}]
+    }
+    return $result
+}
+
+proc measure::amplitude {grid t_start step frequency} {
+    set count [llength $grid]
+    set pi [expr {acos(-1)}]
+    set re 0.0
+    set im 0.0
+    set weight_sum 0.0
+    set n 0
+    foreach v $grid {
+        set w [expr {0.5 - 0.5 * cos(2 * $pi * $n / $count)}]
+        set phase [expr {2 * $pi * $frequency * ($t_start + $n * $step)}]
+        set re [expr {$re + $w * $v * cos($phase)}]
+        set im [expr {$im - $w * $v * sin($phase)}]
+        set weight_sum [expr {$weight_sum + $w}]
+        incr n
+    }
+    return [expr {2.0 * hypot($re, $im) / $weight_sum}]
+}
+
+# TDC AND LOCK
+# A code is the number of taps above half the supply.
+proc measure::tdc_code {tap_volts vdd} {
+    if {[llength $tap_volts] != 16} {
+        error "measure: a TDC code needs 16 taps, got [llength $tap_volts]"
+    }
+    set code 0
+    foreach v $tap_volts {
+        if {$v > 0.5 * $vdd} {
+            incr code
+        }
+    }
+    return $code
+}
+
+# Lock holds when the detector's output went high and stayed high to the end
+# of the run, and the last code is within one of the centre.
+proc measure::lock_decision {times locked_volts vdd final_code {hold_from {}}} {
+    set rises [crossings $times $locked_volts [expr {0.5 * $vdd}] rise]
+    set falls [crossings $times $locked_volts [expr {0.5 * $vdd}] fall]
+    set high_at_end [expr {[lindex $locked_volts end] > 0.5 * $vdd}]
+    if {![llength $rises] || !$high_at_end} {
+        return [dict create locked 0 asserted {} reason "lock detector not asserted at the end"]
+    }
+    set asserted [lindex $rises end]
+    if {[llength $falls] && [lindex $falls end] > [lindex $rises 0]} {
+        return [dict create locked 0 asserted $asserted reason "lock detector dropped after asserting"]
+    }
+    if {$hold_from ne {} && $asserted > $hold_from} {
+        return [dict create locked 0 asserted $asserted reason "lock asserted too late to hold the window"]
+    }
+    if {abs($final_code - 8) > 1} {
+        return [dict create locked 0 asserted $asserted reason "final TDC code $final_code is not within 1 of 8"]
+    }
+    return [dict create locked 1 asserted $asserted reason ok]
+}
+
+# Settling: the first reference cycle from which every later code is within
+# one of the centre. Returns its index, or -1 when the run never settles.
+proc measure::settled_index {codes} {
+    set index -1
+    set n 0
+    foreach code $codes {
+        if {abs($code - 8) > 1} {
+            set index -1
+        } elseif {$index < 0} {
+            set index $n
+        }
+        incr n
+    }
+    return $index
+}

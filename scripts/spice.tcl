@@ -1,0 +1,66 @@
+package require Tcl 8.6
+
+namespace eval spice {}
+
+proc spice::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "spice: environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc spice::write {path text} {
+    set out [open $path w]
+    puts $out $text
+    close $out
+}
+
+# Runs one deck in its folder and returns the log. A run that stops early
+# can still exit 0, so the log is searched for the usual failure lines.
+proc spice::run {folder deck} {
+    write [file join $folder .spiceinit] [join [list \
+        "set num_threads=1" \
+        "osdi [env PDK_ROOT]/asap7/models/osdi/bsimcmg.osdi"] \n]
+    set log [file join $folder [file rootname [file tail $deck]].log]
+    set status [catch {
+        exec sh -c "cd '$folder' && ngspice -b '[file tail $deck]' > '$log' 2>&1"
+    } message]
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {$status} {
+        error "spice: ngspice failed on $deck ($message); see $log"
+    }
+    foreach pattern {
+        {Error[: ]} {[Tt]imestep too small} {simulation\(s\) aborted}
+        {[Ff]atal} {no simulations run} {doAnalyses: TRAN: } {measure .* failed}
+    } {
+        if {[regexp -line "^.*$pattern.*$" $text line]} {
+            error "spice: $deck: $line; see $log"
+        }
+    }
+    return $text
+}
+
+# Values echoed as "name = number" in a log. Every name asked for must be there.
+proc spice::values {text names} {
+    set result {}
+    foreach name $names {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]
+            || ![string is double -strict $value]} {
+            error "spice: no value for $name in the log"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Header and cell netlist from signoff, then the kit cells and the parents.
+proc spice::preamble {root parents} {
+    set lines [list ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]"]
+    lappend lines ".include [file join $root build kit asap7_cells.sp]"
+    foreach parent $parents {
+        lappend lines ".include [file join $root spice $parent.sp]"
+    }
+    return [join $lines \n]
+}
