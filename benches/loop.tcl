@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Closed loop on transistors at one corner: preset search, phase run, lock run.
 
 set root [pwd]
 source [file join $root scripts measure.tcl]
@@ -17,9 +16,21 @@ set t_ref [expr {1.0 / $f_ref}]
 set f_target [expr {$ratio * $f_ref}]
 set phase_error 60e-12                ;# div leads the reference at the first sample
 set coarse_bits 9
-set lock_cycles 64                    ;# reference cycles of closed loop in the lock run
+set lock_cycles 72                    ;# closed-loop cycles of the settling run
+set check_cycles 10                   ;# closed-loop cycles of the transistor run started in lock
+set check_error 25e-12                ;# div leads by this much when the transistor run closes
 set window_cycles 16                  ;# the last cycles, for frequency, power and spur
-set ring_ic {xdco.n1 0.0 xdco.n2 0.7 xdco.n3 0.0}
+set ring_ic {ring_out 0.0 xdco.ring_1 0.7 xdco.ring_2 0.0}
+
+# The loop runs at a 5 ps maximum step. At 1 ps the whole deck costs about
+# five hours a corner, and above 10 ps the ring's fast buffer stops the
+# solver with a time step too small.
+set max_step 5p
+
+# XSPICE devices cut the truncation tolerance to 1, which drives the mean
+# step of the whole deck down to 1.4 ps and triples its run time. xtrtol
+# restores the analog default, and the maximum step still bounds the step.
+set options ".options method=trap xtrtol=7 klu"
 
 proc bits {value count} {
     set result {}
@@ -46,74 +57,101 @@ proc ic_line {pairs scale} {
 }
 
 # DCO SEARCH
-# Binary search of the coarse code at fine 32 on the DCO and its buffer, then
-# two fine codes in the chosen band give the fine step and the preset.
+# 1/f is close to linear in the bank capacitance, so two bands at fine 32
+# predict the band for the target, and the predicted band and its two
+# neighbours decide it. Two fine codes in that band give the fine step.
+set coarse_ports {}
+set fine_ports {}
 set code_sources {}
 for {set k 0} {$k < $coarse_bits} {incr k} {
-    lappend code_sources "vcoarse$k coarse_$k 0 0"
+    lappend coarse_ports coarse_$k
+    lappend code_sources "vcoarse$k coarse_${k}_source 0 0" "rcoarse$k coarse_${k}_source coarse_$k 1k"
 }
-lassign [fine_lines 32] therm binary
-for {set k 0} {$k < 7} {incr k} {
-    lappend code_sources "vtherm$k fine_therm_$k 0 [expr {[lindex $therm $k] * $vdd}]"
-}
-for {set k 0} {$k < 3} {incr k} {
-    lappend code_sources "vbin$k fine_bin_$k 0 [expr {[lindex $binary $k] * $vdd}]"
-}
-set coarse_ports {}
-for {set k 0} {$k < $coarse_bits} {incr k} { lappend coarse_ports coarse_$k }
-set fine_ports {}
-for {set k 0} {$k < 7} {incr k} { lappend fine_ports fine_therm_$k }
-for {set k 0} {$k < 3} {incr k} { lappend fine_ports fine_bin_$k }
-
-set search_control {
-let code = 0
-let bit = 2^(coarse_bits - 1)
-while bit >= 1
-  let trial = code + bit
-  SET_COARSE
-  tran 0.5p 7n
-  meas tran t_first when v(clk_out)=half rise=6
-  meas tran t_last when v(clk_out)=half rise=26
-  let frequency = 20/(t_last - t_first)
-  echo search trial = $&trial frequency = $&frequency
-  if frequency >= target
-    let code = trial
-  end
-  let bit = floor(bit/2)
-end
-let trial = code
-SET_COARSE
-SET_FINE 16
-tran 0.5p 7n
-meas tran t_first when v(clk_out)=half rise=6
-meas tran t_last when v(clk_out)=half rise=26
-let f_low_code = 20/(t_last - t_first)
-SET_FINE 48
-tran 0.5p 7n
-meas tran t_first when v(clk_out)=half rise=6
-meas tran t_last when v(clk_out)=half rise=26
-let f_high_code = 20/(t_last - t_first)
-echo band = $&code
-echo f_fine16 = $&f_low_code
-echo f_fine48 = $&f_high_code
-}
-set set_coarse {}
-for {set k 0} {$k < $coarse_bits} {incr k} {
-    append set_coarse "let level = vdd_level*(floor(trial/2^$k) - 2*floor(trial/2^[expr {$k + 1}]))\nalter vcoarse$k = level\n"
-}
-proc set_fine_lines {fine vdd} {
-    lassign [fine_lines $fine] therm binary
-    set text ""
-    for {set k 0} {$k < 7} {incr k} {
-        append text "alter vtherm$k = [expr {[lindex $therm $k] * $vdd}]\n"
+foreach {group count} {fine_therm 7 fine_bin 3} {
+    for {set k 0} {$k < $count} {incr k} {
+        lappend fine_ports ${group}_$k
+        lappend code_sources "v${group}$k ${group}_${k}_source 0 0" "r${group}$k ${group}_${k}_source ${group}_$k 1k"
     }
-    for {set k 0} {$k < 3} {incr k} {
-        append text "alter vbin$k = [expr {[lindex $binary $k] * $vdd}]\n"
+}
+
+proc alter_coarse {variable} {
+    global coarse_bits vdd
+    set text ""
+    for {set k 0} {$k < $coarse_bits} {incr k} {
+        append text "let level = $vdd*(floor($variable/[expr {1 << $k}]) - 2*floor($variable/[expr {2 << $k}]))\n"
+        append text "alter vcoarse$k = level\n"
     }
     return $text
 }
-set control [string map [list SET_COARSE $set_coarse \
-    "SET_FINE 16" [set_fine_lines 16 $vdd] "SET_FINE 48" [set_fine_lines 48 $vdd]] $search_control]
+
+proc alter_fine {fine} {
+    global vdd
+    lassign [fine_lines $fine] therm binary
+    set text ""
+    for {set k 0} {$k < 7} {incr k} {
+        append text "alter vfine_therm$k = [expr {[lindex $therm $k] * $vdd}]\n"
+    }
+    for {set k 0} {$k < 3} {incr k} {
+        append text "alter vfine_bin$k = [expr {[lindex $binary $k] * $vdd}]\n"
+    }
+    return $text
+}
+
+# One frequency: 4 cycles of start-up, then 12 measured.
+set measure_frequency "tran 1p 5n 0 5p uic
+meas tran t_begin when v(clk_out)=[expr {$vdd / 2}] rise=4
+meas tran t_end when v(clk_out)=[expr {$vdd / 2}] rise=16
+"
+
+# Each tran makes a new plot and a vector lives in its plot, so results are
+# carried between runs in shell variables.
+set control "set band = 0
+[alter_fine 32]
+[alter_coarse {$band}]
+$measure_frequency
+let result = (t_end - t_begin)/12
+set period_0 = \"$&result\"
+set band = 32
+[alter_coarse {$band}]
+$measure_frequency
+let result = floor((1/$f_target - \$period_0)/(((t_end - t_begin)/12 - \$period_0)/32) + 0.5)
+if result < 1
+  let result = 1
+end
+if result > [expr {(1 << $coarse_bits) - 2}]
+  let result = [expr {(1 << $coarse_bits) - 2}]
+end
+set predicted = \"$&result\"
+set best = -1
+set best_error = 1
+let result = \$predicted - 1
+set band = \"$&result\"
+while \$band <= \$predicted + 1
+[alter_coarse {$band}]
+$measure_frequency
+  let frequency = 12/(t_end - t_begin)
+  let error = abs(frequency/$f_target - 1)
+  echo band \$band at fine 32: $&frequency Hz
+  if error < \$best_error
+    set best = \$band
+    set best_error = \"$&error\"
+  end
+  let result = \$band + 1
+  set band = \"$&result\"
+end
+[alter_coarse {$best}]
+[alter_fine 16]
+$measure_frequency
+let f_fine16 = 12/(t_end - t_begin)
+echo f_fine16 = $&f_fine16
+[alter_fine 48]
+$measure_frequency
+let f_fine48 = 12/(t_end - t_begin)
+echo f_fine48 = $&f_fine48
+meas tran ref_delay trig v(ref_source) val=[expr {$vdd / 2}] rise=1 targ v(ref_clk) val=[expr {$vdd / 2}] rise=1
+echo ref_delay = $&ref_delay
+echo band = \$best
+"
 
 spice::write [file join $dir dco_search.sp] [join [list \
     "dco preset search" \
@@ -127,20 +165,21 @@ spice::write [file join $dir dco_search.sp] [join [list \
     "xdiv2 div_out q vdd 0 div2_tspc" \
     "cdiv div_out 0 {1f*cap_scale*wire_scale}" \
     "cq q 0 {2f*cap_scale*wire_scale}" \
+    "vref ref_source 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)" \
+    "rref ref_source ref_in 1k" \
+    "xref ref_in ref_clk vdd 0 ref_buffer" \
+    "xref_load ref_clk ref_load vdd 0 tdc_cell" \
+    "cref ref_clk 0 {1f*cap_scale*wire_scale}" \
     [ic_line $ring_ic $vdd] \
-    ".options method=trap" \
+    ".options method=trap klu" \
     ".control" \
     "set noaskquit" \
-    "let coarse_bits = $coarse_bits" \
-    "let vdd_level = $vdd" \
-    "let half = [expr {$vdd / 2}]" \
-    "let target = $f_target" \
     $control \
     ".endc" \
     ".end"] \n]
 
 set log [spice::run $dir [file join $dir dco_search.sp]]
-set found [spice::values $log {band f_fine16 f_fine48}]
+set found [spice::values $log {band f_fine16 f_fine48 ref_delay}]
 set band [expr {int([dict get $found band])}]
 set f16 [dict get $found f_fine16]
 set f48 [dict get $found f_fine48]
@@ -154,7 +193,9 @@ if {$fine < 4 || $fine > 59} {
 }
 puts "preset_band = $band"
 puts "preset_fine = $fine"
+set ref_delay [dict get $found ref_delay]
 puts "fine_step_mhz = [format %.4f [expr {$fine_step / 1e6}]]"
+puts "ref_buffer_delay_ps = [format %.2f [expr {$ref_delay * 1e12}]]"
 
 # CLOSED-LOOP DECK
 # Reference edges and register writes are listed edge by edge, so that the
@@ -163,8 +204,8 @@ set t_first 1e-9
 set edge_ratio 3
 set edge_coarse 4
 set edge_fine 5
-set edge_jump 7
-set edge_lock 9
+set edge_jump 6
+set edge_lock 7
 set edge_time 20e-12
 
 proc ref_edge {k jump} {
@@ -208,8 +249,8 @@ proc write_points {writes bit cycles jump} {
     return $points
 }
 
-proc pll_deck {path cycles jump t_stop saves} {
-    global root vdd t_first t_ref edge_time ring_ic band fine ratio
+proc pll_deck {path cycles jump t_stop saves output} {
+    global root vdd t_first t_ref edge_time ring_ic band fine ratio max_step options
     global edge_ratio edge_coarse edge_fine edge_lock
     set address [dict create $edge_ratio 1 $edge_coarse 2 $edge_fine 3 $edge_lock 0]
     set data [dict create $edge_ratio $ratio $edge_coarse $band $edge_fine $fine $edge_lock 1]
@@ -240,111 +281,255 @@ proc pll_deck {path cycles jump t_stop saves} {
     # PLL AND ITS LOAD
     lappend lines "xtop ref_in clk_out vdd vdd_dco 0 rst_n reg_we $port_nets locked reg_error pll_top" \
         "croot clk_out 0 {10f*cap_scale}" \
-        [ic_line [string map {xdco. xtop.xdco.} $ring_ic] $vdd] \
-        ".options method=trap" \
-        ".tran 0.5p $t_stop 0 1p" \
+        [ic_line [lmap item $ring_ic {expr {[string is double $item] ? $item : "xtop.$item"}}] $vdd] \
+        $options \
         ".control" \
         "set noaskquit" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "save [join $saves { }]" \
-        "run" \
+        "tran 0.5p $t_stop 0 $max_step uic" \
         "rusage cputime" \
-        "wrdata waves.txt [join $saves { }]" \
+        "wrdata $output [join $saves { }]" \
         ".endc" \
         ".end"
     spice::write $path [join $lines \n]
 }
 
-# The d_cosim image is named relative to the run folder.
+# RUNS
 file copy -force [file join $root build logic dhara_cosim.vvp] [file join $dir dhara_cosim.vvp]
-
+set half [expr {$vdd / 2}]
 set tdc_nets {}
 for {set k 0} {$k < 16} {incr k} {
-    lappend tdc_nets xtop.tdc_code_$k
+    lappend tdc_nets tdc_code_$k
 }
 
-# PHASE RUN
-# Bypass only: where the div edges fall against the reference at the edge
-# on which the loop closes.
-set phase_stop [expr {[ref_edge [expr {$edge_lock + 1}] 0.0] + 0.5e-9}]
-pll_deck [file join $dir phase.sp] [expr {$edge_lock + 3}] 0.0 $phase_stop {v(xtop.ref_clk) v(xtop.div)}
-spice::run $dir [file join $dir phase.sp]
-set waves [measure::read_table [file join $dir waves.txt]]
-set times [measure::column $waves time]
-set half [expr {$vdd / 2}]
-set ref_edges [measure::crossings $times [measure::column $waves v(xtop.ref_clk)] $half rise]
-set div_edges [measure::crossings $times [measure::column $waves v(xtop.div)] $half rise]
-set t_close [lindex [measure::within $ref_edges [expr {[ref_edge $edge_lock 0.0] - 0.5e-9}] [expr {[ref_edge $edge_lock 0.0] + 1e-9}]] 0]
-if {$t_close eq ""} {
-    error "loop: no reference edge at the closing edge in the phase run"
-}
-set jump {}
-foreach t_div $div_edges {
-    set candidate [expr {$t_div + $phase_error - $t_close}]
-    if {$candidate >= -1.5e-9 && $candidate < 2.5e-9} {
-        set jump $candidate
+proc closing_edge {ref_edges jump} {
+    global edge_lock
+    set t [ref_edge $edge_lock $jump]
+    set found [lindex [measure::within $ref_edges [expr {$t - 0.5e-9}] [expr {$t + 1e-9}]] 0]
+    if {$found eq ""} {
+        error "loop: no reference edge where the loop closes"
     }
+    return $found
 }
-if {$jump eq ""} {
+
+# Retimed codes, read just before each rising reference edge after closing.
+proc read_codes {waves times ref_edges t_close t_stop prefix} {
+    global tdc_nets vdd
+    set columns [lmap net $tdc_nets {measure::column $waves v($prefix$net)}]
+    set codes {}
+    foreach t_edge [measure::within $ref_edges [expr {$t_close + 1e-9}] $t_stop] {
+        set index [lsearch -sorted -real -bisect $times [expr {$t_edge - 50e-12}]]
+        lappend codes [measure::tdc_code [lmap column $columns {lindex $column $index}] $vdd]
+    }
+    return $codes
+}
+
+# Phase run: bypass only, to find where the div edges fall against the
+# closing reference edge; the lock run then moves the reference by one jump.
+proc phase_jump {name error} {
+    global dir edge_lock half
+    set stop [expr {[ref_edge [expr {$edge_lock + 1}] 0.0] + 0.5e-9}]
+    pll_deck [file join $dir $name.sp] [expr {$edge_lock + 3}] 0.0 $stop {v(xtop.ref_clk) v(xtop.div)} $name.txt
+    spice::run $dir [file join $dir $name.sp]
+    set waves [measure::read_table [file join $dir $name.txt]]
+    set times [measure::column $waves time]
+    set t_close [closing_edge [measure::crossings $times [measure::column $waves v(xtop.ref_clk)] $half rise] 0.0]
+    foreach t_div [measure::crossings $times [measure::column $waves v(xtop.div)] $half rise] {
+        set jump [expr {$t_div + $error - $t_close}]
+        if {$jump >= -1.5e-9 && $jump < 2.5e-9} {
+            return $jump
+        }
+    }
     error "loop: no div edge within reach of the closing reference edge"
 }
-puts "reference_jump_ps = [format %.2f [expr {$jump * 1e12}]]"
 
-# LOCK RUN
-set cycles [expr {$edge_lock + $lock_cycles + 2}]
-set t_stop [expr {[ref_edge [expr {$edge_lock + $lock_cycles}] $jump] + 0.2e-9}]
-set saves [list v(clk_out) v(xtop.ref_clk) v(xtop.div) v(locked) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) {*}[lmap n $tdc_nets {format v(%s) $n}]]
-pll_deck [file join $dir lock.sp] $cycles $jump $t_stop $saves
-set start [clock seconds]
-set log [spice::run $dir [file join $dir lock.sp]]
-puts "lock_run_wall_s = [expr {[clock seconds] - $start}]"
-if {[regexp {[Tt]otal [Cc][Pp][Uu] time[^=]*=\s*([0-9.eE+-]+)} $log -> cpu]} {
-    puts "lock_run_cpu_s = $cpu"
+# SETTLING RUN
+# Behavioural DCO and dividers fitted at this corner, with the TDC, the
+# reference buffer and the logic. The oscillator is the fitted line of
+# frequency against fine code in the preset band, and the divided phase is
+# integrated as its offset from the reference (in cycles) so that the node
+# stays small against the solver's relative tolerance.
+proc settling_deck {path t_stop} {
+    global root vdd t_ref f_ref ratio band fine f16 f48 ref_delay phase_error edge_lock options
+    set slope [expr {($f48 - $f16) / 32.0}]
+    set f_preset [expr {$f16 + ($fine - 16) * $slope}]
+    set t_close [expr {[ref_edge $edge_lock 0.0] + 15e-12 + $ref_delay}]
+    set t_div [expr {$t_close - $phase_error}]
+    set phase_0 [expr {-$f_preset / $ratio * $t_div}]
+    set phase_0 [expr {$phase_0 - floor($phase_0)}]
+
+    set address [dict create 3 1 4 2 5 3 $edge_lock 0]
+    set data [dict create 3 $ratio 4 $band 5 $fine $edge_lock 1]
+    set enable [dict create 3 1 4 1 5 1 $edge_lock 1]
+    set cycles [expr {int(ceil($t_stop / $t_ref)) + 2}]
+
+    set lines [list "dhara-tile settling run" [spice::preamble $root {tdc logic_cosim}]]
+    lappend lines "vsupply supply 0 {vdd}" "rgrid supply grid {0.25*res_scale}" "vsense_pll grid vdd 0"
+    lappend lines [pwl_source ref ref_in [ref_points $cycles 0.0]]
+    set release [expr {[ref_edge 0 0.0] + $t_ref / 2}]
+    lappend lines [pwl_source rst_n rst_n [list 0 0 $release 0 [expr {$release + 20e-12}] $vdd]]
+    lappend lines [pwl_source reg_we reg_we [write_points $enable 0 $cycles 0.0]]
+    set port {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend lines [pwl_source reg_addr_$k reg_addr_$k [write_points $address $k $cycles 0.0]]
+        lappend port reg_addr_$k
+    }
+    for {set k 0} {$k < 16} {incr k} {
+        lappend lines [pwl_source reg_wdata_$k reg_wdata_$k [write_points $data $k $cycles 0.0]]
+        lappend port reg_wdata_$k
+    }
+    set codes {}
+    for {set k 0} {$k < 9} {incr k} { lappend codes coarse_$k }
+    for {set k 0} {$k < 7} {incr k} { lappend codes fine_therm_$k }
+    for {set k 0} {$k < 3} {incr k} { lappend codes fine_bin_$k }
+    set counts [lmap k {0 1 2 3 4 5 6 7 8 9} {format freq_count_%d $k}]
+    set taps [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tdc_code_%d $k}]
+
+    lappend lines "xref_buffer ref_in ref_clk vdd 0 ref_buffer" \
+        "xtdc div ref_clk $taps vdd 0 tdc" \
+        "xlogic ref_clk rst_n $taps $counts reg_we $port $codes m_0 m_1 m_2 m_3 count_gate locked reg_error vdd 0 logic"
+    foreach net [concat ref_clk div $taps $codes m_0 m_1 m_2 m_3 count_gate] {
+        lappend lines "cwire_$net $net 0 {1f*cap_scale*wire_scale}"
+    }
+    foreach net $counts {
+        lappend lines "rcount_$net $net 0 1meg"
+    }
+
+    # FITTED OSCILLATOR AND DIVIDERS
+    set fine_sum "8*([join [lmap k {0 1 2 3 4 5 6} {format v(fine_therm_%d) $k}] +]) + 4*v(fine_bin_2) + 2*v(fine_bin_1) + v(fine_bin_0)"
+    lappend lines \
+        "bfine fine_code 0 v = ($fine_sum)/$vdd" \
+        "bfrequency frequency 0 v = time < $t_close ? $f_preset : [format %.6e $f16] + (v(fine_code) - 16)*[format %.6e $slope]" \
+        "* offset of the divided phase from the reference, in cycles" \
+        "gphase 0 phase cur = 1e-9*(v(frequency)/$ratio - $f_ref)" \
+        "cphase phase 0 1e-9" \
+        "bdiv div_source 0 v = [expr {$vdd / 2}]*(1 + tanh(100*sin(2*pi*($f_ref*time + v(phase) + $phase_0))))" \
+        "rdiv div_source div 100" \
+        ".ic v(phase)=0" \
+        $options \
+        ".control" \
+        "set noaskquit" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save v(ref_clk) v(div) v(locked) v(phase) v(fine_code) [lmap net $taps {format v(%s) $net}]" \
+        "tran 1p $t_stop 0 20p uic" \
+        "rusage cputime" \
+        "wrdata settling.txt v(ref_clk) v(div) v(locked) v(phase) v(fine_code) [lmap net $taps {format v(%s) $net}]" \
+        ".endc" \
+        ".end"
+    spice::write $path [join $lines \n]
+}
+
+if {[lindex $argv 0] eq "whole"} {
+    # WHOLE LOOP ON TRANSISTORS
+    set jump [phase_jump phase $phase_error]
+    puts "reference_jump_ps = [format %.2f [expr {$jump * 1e12}]]"
+    set cycles [expr {$edge_lock + $lock_cycles + 2}]
+    set t_stop [expr {[ref_edge [expr {$edge_lock + $lock_cycles}] $jump] + 0.2e-9}]
+    set saves [list v(clk_out) v(xtop.ref_clk) v(xtop.div) v(locked) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) {*}[lmap n $tdc_nets {format v(xtop.%s) $n}]]
+    pll_deck [file join $dir lock.sp] $cycles $jump $t_stop $saves lock.txt
+    set log [spice::run $dir [file join $dir lock.sp]]
+    if {[regexp {[Tt]otal [Cc][Pp][Uu] time[^=]*=\s*([0-9.eE+-]+)} $log -> cpu]} {
+        puts "lock_run_cpu_s = $cpu"
+    }
+    set waves [measure::read_table [file join $dir lock.txt]]
+    set times [measure::column $waves time]
+    set ref_edges [measure::crossings $times [measure::column $waves v(xtop.ref_clk)] $half rise]
+    set t_close [closing_edge $ref_edges $jump]
+    set codes [read_codes $waves $times $ref_edges $t_close $t_stop xtop.]
+    set t_window [expr {$t_stop - $window_cycles * $t_ref}]
+    set clock [measure::column $waves v(clk_out)]
+    set f_mean [measure::mean_frequency $times $clock $half $t_window $t_stop]
+    set locked_volts [measure::column $waves v(locked)]
+    set power [expr {[measure::mean_power $times [measure::column $waves v(vdd)] [measure::column $waves i(vsense_pll)] $t_window $t_stop]
+                   + [measure::mean_power $times [measure::column $waves v(vdd_dco)] [measure::column $waves i(vsense_dco)] $t_window $t_stop]}]
+    set spur [measure::spur_dbc $times $clock $t_window $t_stop $f_mean $f_ref 1 1e-12]
+    set ppm [measure::ppm $f_mean $f_target]
+    set counts_ok 1
+    set sign_ok 1
+} else {
+    # TWO RUNS
+    # The settling run goes in the background while the transistor run,
+    # started in lock, takes its phase run and its ten cycles.
+    set settle_stop [expr {[ref_edge [expr {$edge_lock + $lock_cycles}] 0.0] + 0.2e-9}]
+    settling_deck [file join $dir settling.sp] $settle_stop
+    set settling [spice::start $dir [file join $dir settling.sp]]
+
+    set jump [phase_jump phase $check_error]
+    set cycles [expr {$edge_lock + $check_cycles + 2}]
+    set t_stop [expr {[ref_edge [expr {$edge_lock + $check_cycles}] $jump] + 0.2e-9}]
+    set saves [list v(clk_out) v(xtop.ref_clk) v(xtop.div) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) \
+        {*}[lmap n $tdc_nets {format v(xtop.%s) $n}] \
+        {*}[lmap n {0 1 2 3 4 5 6} {format v(xtop.fine_therm_%d) $n}] {*}[lmap n {0 1 2} {format v(xtop.fine_bin_%d) $n}]]
+    pll_deck [file join $dir check.sp] $cycles $jump $t_stop $saves check.txt
+    spice::run $dir [file join $dir check.sp]
+
+    set waves [measure::read_table [file join $dir check.txt]]
+    set times [measure::column $waves time]
+    set ref_edges [measure::crossings $times [measure::column $waves v(xtop.ref_clk)] $half rise]
+    set t_close [closing_edge $ref_edges $jump]
+    set check_codes [read_codes $waves $times $ref_edges $t_close $t_stop xtop.]
+    set clock [measure::column $waves v(clk_out)]
+    set clock_edges [measure::crossings $times $clock $half rise]
+    set div_edges [measure::within [measure::crossings $times [measure::column $waves v(xtop.div)] $half rise] $t_close $t_stop]
+    set counts [measure::edge_counts $clock_edges $div_edges]
+    set count_errors [llength [lsearch -all -not -exact $counts $ratio]]
+    puts "check run: codes $check_codes, DCO edges a div period $counts"
+    puts "count_errors = $count_errors"
+
+    # The first sample after closing must move the fine code away from the
+    # preset in the direction of the error.
+    set fine_columns [concat [lmap n {0 1 2 3 4 5 6} {measure::column $waves v(xtop.fine_therm_$n)}] \
+        [lmap n {0 1 2} {measure::column $waves v(xtop.fine_bin_$n)}]]
+    set t_after [lindex [measure::within $ref_edges [expr {$t_close + 1e-9}] $t_stop] 1]
+    set index [lsearch -sorted -real -bisect $times [expr {$t_after - 100e-12}]]
+    set bits [lmap column $fine_columns {expr {[lindex $column $index] > $half}}]
+    set fine_after [expr {8 * ([join [lrange $bits 0 6] +]) + 4 * [lindex $bits 9] + 2 * [lindex $bits 8] + [lindex $bits 7]}]
+    set first_error [expr {[lindex $check_codes 0] - 8}]
+    set sign_ok [expr {$first_error != 0 && ($fine_after - $fine) * $first_error > 0}]
+    puts "check run: first error $first_error, fine code $fine to $fine_after"
+    puts "correction_sign_ok = $sign_ok"
+    set counts_ok [expr {$count_errors == 0 && [llength $counts] >= $check_cycles - 1}]
+
+    set t_window [expr {$t_close + 1e-9}]
+    set power [expr {[measure::mean_power $times [measure::column $waves v(vdd)] [measure::column $waves i(vsense_pll)] $t_window $t_stop]
+                   + [measure::mean_power $times [measure::column $waves v(vdd_dco)] [measure::column $waves i(vsense_dco)] $t_window $t_stop]}]
+    set f_check [measure::mean_frequency $times $clock $half $t_window $t_stop]
+    set spur [measure::spur_dbc $times $clock $t_window $t_stop $f_check $f_ref 1 1e-12]
+    puts "check_run_freq_error_ppm = [format %.1f [measure::ppm $f_check $f_target]]"
+
+    spice::finish $settling
+    set waves [measure::read_table [file join $dir settling.txt]]
+    set times [measure::column $waves time]
+    set t_stop $settle_stop
+    set ref_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
+    set t_close [closing_edge $ref_edges 0.0]
+    set codes [read_codes $waves $times $ref_edges $t_close $t_stop ""]
+    set t_window [expr {$t_stop - $window_cycles * $t_ref}]
+    set locked_volts [measure::column $waves v(locked)]
+    set ppm [expr {[measure::phase_drift_ppm $times [measure::column $waves v(phase)] $t_window $t_stop $f_ref]}]
 }
 
 # FIGURES
-set waves [measure::read_table [file join $dir waves.txt]]
-set times [measure::column $waves time]
-set ref_edges [measure::crossings $times [measure::column $waves v(xtop.ref_clk)] $half rise]
-set div_edges [measure::crossings $times [measure::column $waves v(xtop.div)] $half rise]
-set t_loop [lindex [measure::within $ref_edges [expr {[ref_edge $edge_lock $jump] - 0.5e-9}] [expr {[ref_edge $edge_lock $jump] + 1e-9}]] 0]
-set first_div [lindex [measure::within $div_edges [expr {$t_loop - 2e-9}] [expr {$t_loop + 2e-9}]] 0]
-puts "phase_error_start_ps = [format %.2f [expr {($t_loop - $first_div) * 1e12}]]"
-
-# Retimed codes, read just before each rising reference edge.
-set codes {}
-set tap_columns [lmap n $tdc_nets {measure::column $waves v($n)}]
-foreach t_edge [measure::within $ref_edges [expr {$t_loop + 1e-9}] $t_stop] {
-    set index [lsearch -sorted -real -bisect $times [expr {$t_edge - 50e-12}]]
-    lappend codes [measure::tdc_code [lmap column $tap_columns {lindex $column $index}] $vdd]
-}
-if {[llength $codes] < $lock_cycles - 2} {
-    error "loop: only [llength $codes] reference cycles after the loop closed"
-}
+set div_first [lindex [measure::within [measure::crossings $times [measure::column $waves [expr {[lindex $argv 0] eq "whole" ? "v(xtop.div)" : "v(div)"}]] $half rise] [expr {$t_close - 2e-9}] [expr {$t_close + 2e-9}]] 0]
+puts "phase_error_start_ps = [format %.2f [expr {($t_close - $div_first) * 1e12}]]"
 puts "codes after closing: $codes"
 set final_code [lindex $codes end]
-set settled [measure::settled_index $codes]
-set t_window [expr {$t_stop - $window_cycles * $t_ref}]
-set decision [measure::lock_decision $times [measure::column $waves v(locked)] $vdd $final_code $t_window]
+set decision [measure::lock_decision $times $locked_volts $vdd $final_code $t_window]
 puts "lock decision: [dict get $decision reason]"
-puts "locked = [dict get $decision locked]"
 if {[dict get $decision asserted] ne ""} {
-    puts "lock_asserted_ns = [format %.1f [expr {([dict get $decision asserted] - $t_loop) * 1e9}]]"
+    puts "lock_asserted_ns = [format %.1f [expr {([dict get $decision asserted] - $t_close) * 1e9}]]"
 }
+set settled [measure::settled_index $codes]
 if {$settled >= 0} {
     puts "settle_ns = [format %.1f [expr {($settled + 1) * $t_ref * 1e9}]]"
 } else {
     puts "phase error never settled within one code of the centre"
 }
 puts "final_code = $final_code"
-
-set clock [measure::column $waves v(clk_out)]
-set f_mean [measure::mean_frequency $times $clock $half $t_window $t_stop]
-puts "frequency_ghz = [format %.6f [expr {$f_mean / 1e9}]]"
-puts "freq_error_ppm = [format %.2f [expr {abs([measure::ppm $f_mean $f_target])}]]"
-
-set power [expr {[measure::mean_power $times [measure::column $waves v(vdd)] [measure::column $waves i(vsense_pll)] $t_window $t_stop]
-               + [measure::mean_power $times [measure::column $waves v(vdd_dco)] [measure::column $waves i(vsense_dco)] $t_window $t_stop]}]
+puts "locked = [expr {[dict get $decision locked] && $counts_ok && $sign_ok}]"
+puts "freq_error_ppm = [format %.2f [expr {abs($ppm)}]]"
 puts "power_mw = [format %.3f [expr {$power * 1e3}]]"
-puts "spur_dbc = [format %.2f [measure::spur_dbc $times $clock $t_window $t_stop $f_mean $f_ref 1 1e-12]]"
+puts "spur_dbc = [format %.2f $spur]"

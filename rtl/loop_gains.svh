@@ -5,14 +5,14 @@
 //   G  = (df/f per fine LSB) * T_ref / tau_tdc
 //   Kp = alpha / G, with alpha = 0.124 for 8 MHz closed-loop bandwidth
 //   Ki = Kp * 2*pi * 1.5 MHz * T_ref, which puts the PI zero at 1.5 MHz
-// The two measured inputs are first-cut values: df/f is the DCO target
-// fine step, to be replaced by the dco bench fine step at N = 20 (5.0 GHz,
-// tt), and tau is a nominal cell delay, to be replaced by the tdc bench
-// cell delay at tt. With 6.5e-4 and 10 ps, G = 0.26, Kp = 0.477 and
-// Ki = 0.0180.
+// The measured inputs are from schematic runs at tt. The fine step is
+// 2.321 MHz at 4.978 GHz in band 30, the preset that the loop bench's own
+// DCO search finds for 5.0 GHz (df/f = 4.66e-4). The TDC cell delay is the
+// mean of rise and fall, 9.43 ps, from the TDC phase sweep at tt. Then
+// G = 0.198, Kp = 0.627 and Ki = 0.0236.
 localparam real LoopRefPeriod  = 4.0e-9;   // s
-localparam real LoopFineStep   = 6.5e-4;   // df/f per fine LSB, first cut
-localparam real LoopTdcDelay   = 10.0e-12; // s per TDC cell, first cut
+localparam real LoopFineStep   = 4.66e-4;  // df/f per fine LSB
+localparam real LoopTdcDelay   = 9.43e-12; // s per TDC cell
 localparam real LoopAlpha      = 0.124;
 localparam real LoopZeroFreq   = 1.5e6;    // Hz
 localparam real LoopPi         = 3.14159265358979;

@@ -246,3 +246,46 @@ proc measure::settled_index {codes} {
     }
     return $index
 }
+
+# PHASE DRIFT
+# Mean frequency offset, in ppm of the reference, from a phase in cycles of
+# the divided clock measured against the reference.
+proc measure::phase_drift_ppm {times phase t_start t_stop f_ref} {
+    if {[lindex $times 0] > $t_start || [lindex $times end] < $t_stop || $t_stop <= $t_start} {
+        error "measure: phase does not cover $t_start to $t_stop"
+    }
+    set start [interpolate $times $phase $t_start]
+    set stop [interpolate $times $phase $t_stop]
+    return [expr {1e6 * ($stop - $start) / ($t_stop - $t_start) / $f_ref}]
+}
+
+proc measure::interpolate {times values t} {
+    set index [lsearch -sorted -real -bisect $times $t]
+    if {$index < 0} {
+        set index 0
+    }
+    if {$index >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set ta [lindex $times $index]
+    set tb [lindex $times [expr {$index + 1}]]
+    set va [lindex $values $index]
+    set vb [lindex $values [expr {$index + 1}]]
+    expr {$tb > $ta ? $va + ($vb - $va) * ($t - $ta) / ($tb - $ta) : $va}
+}
+
+# Rising edges of a clock between successive rising edges of its divided
+# clock; each count should be the ratio.
+proc measure::edge_counts {clock_edges divided_edges} {
+    set counts {}
+    foreach start [lrange $divided_edges 0 end-1] stop [lrange $divided_edges 1 end] {
+        set count 0
+        foreach t $clock_edges {
+            if {$t >= $start && $t < $stop} {
+                incr count
+            }
+        }
+        lappend counts $count
+    }
+    return $counts
+}

@@ -18,18 +18,35 @@ proc spice::write {path text} {
 # Runs one deck in its folder and returns the log. A run that stops early
 # can still exit 0, so the log is searched for the usual failure lines.
 proc spice::run {folder deck} {
+    finish [start $folder $deck]
+}
+
+# A run in the background: ngspice writes its exit status beside the log.
+proc spice::start {folder deck} {
     write [file join $folder .spiceinit] [join [list \
         "set num_threads=1" \
         "osdi [env PDK_ROOT]/asap7/models/osdi/bsimcmg.osdi"] \n]
-    set log [file join $folder [file rootname [file tail $deck]].log]
-    set status [catch {
-        exec sh -c "cd '$folder' && ngspice -b '[file tail $deck]' > '$log' 2>&1"
-    } message]
+    set name [file rootname [file tail $deck]]
+    set log [file join $folder $name.log]
+    set status [file join $folder $name.status]
+    file delete -force $status
+    exec sh -c "cd '$folder' && { ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$status'; }" &
+    return [list $deck $log $status]
+}
+
+proc spice::finish {run} {
+    lassign $run deck log status
+    while {![file exists $status] || [file size $status] == 0} {
+        after 2000
+    }
+    set in [open $status]
+    set code [string trim [read $in]]
+    close $in
     set in [open $log]
     set text [read $in]
     close $in
-    if {$status} {
-        error "spice: ngspice failed on $deck ($message); see $log"
+    if {$code != 0} {
+        error "spice: ngspice exited with $code on $deck; see $log"
     }
     foreach pattern {
         {Error[: ]} {[Tt]imestep too small} {simulation\(s\) aborted}

@@ -176,3 +176,29 @@ test table-4 {a good table reads by column} -body {
 test table-5 {an unknown column fails} -body {
     measure::column [dict create time {0 1}] v(x)
 } -returnCodes error -match glob -result {*no column*}
+
+test drift-1 {a phase gaining 1e-3 cycle a microsecond at 250 MHz reads +4 ppm} -body {
+    set times {0 1e-6 2e-6}
+    format %.3f [measure::phase_drift_ppm $times {0 1e-3 2e-3} 0.5e-6 1.5e-6 250e6]
+} -result 4.000
+
+test drift-2 {a losing phase reads negative, ten times the rate ten times larger} -body {
+    set times {0 1e-6 2e-6}
+    format %.3f [measure::phase_drift_ppm $times {0 -1e-2 -2e-2} 0 2e-6 250e6]
+} -result -40.000
+
+test drift-3 {a window beyond the phase fails} -body {
+    measure::phase_drift_ppm {0 1e-6} {0 1} 0 2e-6 250e6
+} -returnCodes error -match glob -result {*cover*}
+
+test count-1 {twenty clock edges a divided period are counted} -body {
+    set clock {}
+    for {set k 0} {$k < 60} {incr k} { lappend clock [expr {$k * 0.2e-9 + 0.05e-9}] }
+    measure::edge_counts $clock {0 4e-9 8e-9}
+} -result {20 20}
+
+test count-2 {a period one edge short is seen} -body {
+    set clock {}
+    for {set k 0} {$k < 60} {incr k} { lappend clock [expr {$k * 0.2e-9 + 0.05e-9}] }
+    measure::edge_counts $clock {0 3.8e-9 8e-9}
+} -result {19 21}

@@ -70,7 +70,7 @@ module loop_tb;
     cycles(4);
 
     // RESET STATE
-    expect_true("gain defaults", dut.kp == 16'd1953 && dut.ki == 16'd1178);
+    expect_true("gain defaults", dut.kp == 16'd2569 && dut.ki == 16'd1550);
     expect_true("reset outputs", coarse == 0 && fine() == 32 && m == 10 && !locked && !reg_error && !count_gate);
 
     // BYPASS CODES AND DECODE

@@ -71,13 +71,13 @@ C {lab_pin.sym} 380 400 0 0 {name=l42 lab=toggle}
 C {lab_pin.sym} 420 430 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=l44 lab=vss}
 C {pfet.sym} 400 600 0 0 {name=Np6 model=pmos_lvt l=20n nfin=4}
-T {4 fins: drives 8 flop clocks and 2.5 fF of wire} 460 610 0 0 0.2 0.2 {}
+T {4 fins: drives 7 flop clocks, the ICG and 2.2 fF of wire} 460 610 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 570 0 1 {name=l45 lab=q}
 C {lab_pin.sym} 380 600 0 0 {name=l46 lab=buffer}
 C {lab_pin.sym} 420 630 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 420 600 0 1 {name=l48 lab=vdd}
 C {nfet.sym} 400 800 0 0 {name=Nn7 model=nmos_lvt l=20n nfin=3}
-T {3 fins: drives 8 flop clocks and 2.5 fF of wire} 460 810 0 0 0.2 0.2 {}
+T {3 fins: drives 7 flop clocks, the ICG and 2.2 fF of wire} 460 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 770 0 1 {name=l49 lab=q}
 C {lab_pin.sym} 380 800 0 0 {name=l50 lab=buffer}
 C {lab_pin.sym} 420 830 0 1 {name=l51 lab=vss}

@@ -36,8 +36,8 @@ Lock is asserted after 32 consecutive cycles with |e| <= 1 in lock mode. It clea
 | 1 | RATIO | N [4:0] | 20 (m = 10) | even, 10 to 20 |
 | 2 | COARSE | [8:0] | 0 | 0 to 511 |
 | 3 | FINE | [5:0] | 32 | 0 to 63 |
-| 4 | KP | unsigned, 12 fractional bits | 1953 (0.477) | any |
-| 5 | KI | unsigned, 16 fractional bits | 1178 (0.0180) | any |
+| 4 | KP | unsigned, 12 fractional bits | 2569 (0.627) | any |
+| 5 | KI | unsigned, 16 fractional bits | 1550 (0.0236) | any |
 
 The whole 16-bit word is checked, so a value with any bit set above its field is out of range. An out-of-range value or an unknown address changes nothing and sets `reg_error`. It stays set until the next accepted write to CTRL.
 
@@ -51,7 +51,7 @@ Because the integrator follows FINE in bypass, the switch from bypass to lock st
 
 ## Loop gains
 
-The reset values of KP and KI come from rtl/loop_gains.svh, which holds the derivation for N = 20 at tt: G = (df/f per fine LSB)·T_ref/tau_tdc, Kp = 0.124/G and Ki = Kp·2π·1.5 MHz·T_ref. The two measured inputs are still first-cut values (df/f = 6.5e-4 per LSB, tau = 10 ps, so G = 0.26). They are to be replaced by the fine step of the dco bench at 5.0 GHz tt and the cell delay of the tdc bench at tt.
+The reset values of KP and KI come from rtl/loop_gains.svh, which holds the derivation for N = 20 at tt: G = (df/f per fine LSB)·T_ref/tau_tdc, Kp = 0.124/G and Ki = Kp·2π·1.5 MHz·T_ref. The measured inputs are the fine step in band 30 at tt, 2.32 MHz at 4.98 GHz (df/f = 4.66e-4), from the DCO search of the loop bench, and the TDC cell delay at tt, 9.43 ps, from the TDC phase sweep (doc/tdc.md). They give G = 0.198, Kp = 0.627 and Ki = 0.0236. The stand-in loop below still ran with the first-cut values (6.5e-4 and 10 ps, G = 0.26).
 
 ## Not built yet
 

@@ -1,0 +1,85 @@
+# DCO
+
+The DCO is a three-stage inverter ring on its own supply (vdd_dco), tuned by a switched-capacitor bank on every ring node. Each node carries 63 identical fine units (seven thermometer elements of 8 units, binary cells of 4, 2 and 1) and a 9-bit binary coarse bank. The code drivers run on vdd and buffer each code line once for the three bank copies. The parent is hand-written in spice/dco.sp and instantiates the four leaf schematics.
+
+| port | direction | meaning |
+|---|---|---|
+| ring_out | out | ring node loaded by the dco_buffer |
+| coarse_0 ... coarse_8 | in | binary band code, coarse_0 weighs one coarse LSB |
+| fine_therm_0 ... fine_therm_6 | in | thermometer fine code, 8 LSB each |
+| fine_bin_0 ... fine_bin_2 | in | binary fine code, 1, 2 and 4 LSB |
+| vdd_dco | supply | ring supply |
+| vdd, vss | supply | code drivers, bank ground |
+
+A high code line adds capacitance, so code 0 everywhere is the fastest setting (Cmin).
+
+## Sizes
+
+| cell | device | size | reason |
+|---|---|---|---|
+| dco_stage | header, pmos_lvt | 3240 fins, l=40n | twice the pull-up, so the ring is only lightly starved |
+| dco_stage | pull-up and pull-down, lvt | 1620 fins each, l=40n | band 0 reaches 5.35 GHz at ss |
+| dco_stage | node load | 790 fF | node near 1 pF, which sets 9.2 mW at ss |
+| dco_fine_unit | capacitor, switch | 1.2 fF, 1 fin nmos_lvt | one fine LSB, 6 ps RC |
+| dco_coarse_cell | capacitor | weight x 37 fF less (weight-1) x 0.15 fF | 31.5 fine LSB per weight, trimmed for the plate wire |
+| dco_coarse_cell | switch | 24 fins a weight, nmos_lvt | 8 ps RC at every weight |
+| code_driver | kit inverters | INVx1 then INVx4 | one size for every line |
+
+Every inverter device is at twice the minimum length for flicker. The speed allowed it at ss with the node load above.
+
+The coarse weight is a subcircuit parameter (weight=1 by default). xschem writes it onto the .subckt line only through dco_coarse_cell.sym, whose format string carries `@weight=1` ahead of `@symname`. The symbol exists for that reason alone and is not placed in any schematic.
+
+The plate of every switched capacitor carries a fixed 0.15 fF local wire that does not scale with the weight. Left alone it adds k x 0.15 fF of error at the carry into bit k. The coarse capacitor is therefore drawn as weight x 37 fF less (weight-1) x 0.15 fF, which cancels the wire at every weight. The trim uses the stated 0.15 fF and does not follow wire_scale, so the wire-load report shows the untrimmed part.
+
+## Results
+
+All figures are schematic simulations, trap, at least 20 measured cycles after 5 cycles of settling. The runs at tt and ss use a local deck (codes from DC sources through 1 kOhm, maximum step 1/(50 f) of the expected frequency). The spread figures come from benches/dco_spread.sp wrapped with each corner's models and params (maximum step 1.5 ps).
+
+| figure | corner | value |
+|---|---|---|
+| f(band 0, fine 0) | ss 0.665 V 105 C | 5.352 GHz (5.362 GHz in dco_spread) |
+| f(band 0, fine 8) | ss | 5.325 GHz, against at least 5.0 GHz |
+| f(band 0, fine 63) | ss | 5.149 GHz |
+| ring power, band 0 | ss | 9.25 mW at 5.35 GHz |
+| f(band 0, fine 0) | tt | 8.506 GHz |
+| f(band 0, fine 63) | tt | 8.218 GHz |
+| f(band 1, fine 0) and f(band 2, fine 0) | tt | 8.363 and 8.220 GHz |
+| f(band 64, fine 0) | tt | 3.238 GHz |
+| f(band 127, 128, fine 0) | tt | 1.9226 and 1.9108 GHz |
+| f(band 255, fine 0 and 63), f(band 256, fine 0) | tt | 1.0498, 1.0431, 1.0463 GHz |
+| preset nearest 5.0 GHz | tt | band 30, fine 17 (f(30, 0) = 5.038 GHz, f(30, 32) = 4.964 GHz, f(30, 63) = 4.893 GHz) |
+| fine step near 5.0 GHz | tt | 2.32 MHz (fine 32 to 33 in band 30), 2.31 MHz averaged over the band |
+| ring power at 5.0 GHz | tt | 16.1 mW |
+| f(band 255, fine 55), f(band 511, fine 55) | ff 0.735 V -20 C | 1.820 and 0.961 GHz, against at most 2.5 GHz |
+| coarse step in fine LSB | tt | 30.8 at band 0 to 1, 32.9 at band 255 to 256 |
+| band overlap | tt | 48% of the fine range at the 255 to 256 carry |
+| CPU time, dco alone | tt | 5.1 s per ns at a 4.2 ps step, 13.6 s per ns at 1.5 ps |
+
+The fine LSB is 5.4e-4 of f at tt and 6.0e-4 at ss, a little under the 6.5e-4 aimed at, so the fine range is 3.4 to 3.8% of f. The step stays well under the 5 MHz bound, and the coarse step stays near half the fine range in every band measured. The error at the 255 to 256 carry is within 1 fine LSB, read from 1/f against the local fine LSB of band 255.
+
+Ring power hardly falls with frequency (15.5 mW at 8.5 GHz, 15.8 mW at 1.05 GHz, tt). The slow edges of a loaded three-stage ring keep both devices of a stage conducting for most of the cycle, so the crowbar current dominates.
+
+The ring is started by `.ic v(ring_out)=0 v(xdco.ring_1)={vdd} v(xdco.ring_2)=0` with `uic`. Its operating point is metastable and must not be used.
+
+## Spread and coarse bit count
+
+| corner | f at Cmin | ring power |
+|---|---|---|
+| ss, 0.665 V, 105 C, cap_scale 1.15 | 5.362 GHz | 9.25 mW |
+| tt, 0.70 V, 25 C | 8.527 GHz | 15.5 mW |
+| ff, 0.735 V, -20 C, cap_scale 0.85 | 13.141 GHz | 25.5 mW |
+
+The ss-hot to ff-cold ratio at Cmin is 2.45 (13.141 / 5.362). The bank needs Cmax/Cmin of at least twice that ratio with margin for temperature, and eight bits close this only up to about 2.4, so the bank has 9 bits and dco.sp carries coarse_8. Note that the direct check at ff cold is easier than the rule: with 8 bits the last band already reaches 1.82 GHz at fine 55 (band 255, measured on the 9-bit bank with coarse_8 low), because 1/f grows faster than the bank capacitance at low frequency. The 9th bit is kept by the rule, and dropping it is a choice that the ff result above would support.
+
+## Notes
+
+- The first ring (1200 fins, 580 fF node load) drew 6.9 mW at ss, well short of the 9 mW that the jitter budget assumes. The stage and the node load were scaled by 1.35 together, which keeps band 0 at ss in place and gives 9.25 mW.
+- A first code driver of INVx3 and INVx13 put 32 devices on each of 19 lines, 608 devices in all, and the dco ran at about 50 ms a step. INVx1 and INVx4 cut this to 190 devices. The price is a slow MSB line (0.6 ns at 50% and 2.1 ns from 10 to 90% rising, 1.4 ns falling, tt, three 6144-fin switches), which settles well inside one reference cycle.
+- xschem does not write template parameters onto the .subckt line of the top cell. The weight parameter is emitted through the top symbol's format string, as described above.
+- The dco_buffer loads ring_out only. ring_1 and ring_2 carry a 2 fF dummy load each in its place.
+- The CPU time is the main cost of this block. At the 1 ps step of the loop the dco alone needs about 20 s per ns of simulated time, which the loop bench must allow for.
+
+## Not yet run
+
+- The full band sweep of the DCO bench (every band end, all 64 fine codes in the two edge bands) and the transition error at every carry. Only the carries at 127 to 128 and 255 to 256 were measured at tt.
+- ss cold and ff hot, mismatch, supply pushing, and the wire-load doubling.

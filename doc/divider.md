@@ -1,0 +1,110 @@
+# Divider
+
+The divider takes the DCO clock from dco_buffer and makes two things from it: div, the feedback clock at f/(2M) for the TDC, and freq_count, a count of f/2 edges for the band search. A TSPC stage halves the DCO clock first, and its output (half) clocks both counters. The parent is hand-written in spice/divider.sp and instantiates the three leaf schematics.
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | DCO clock from dco_buffer |
+| m_0 ... m_3 | in | modulus M of div_counter, 5 to 10, from the logic |
+| count_gate | in | counting window, ref_clk domain |
+| freq_count_0 ... freq_count_9 | out | f/2 edges counted, modulo 1024 |
+| div | out | f/(2M), to the TDC |
+| vdd, vss | supply | |
+
+The total ratio is N = 2M, so M = 5 to 10 gives N = 10 to 20.
+
+## div2_tspc
+
+A nine-transistor TSPC flop (two dynamic stages and a clocked output stage) with its output fed back to its input, followed by two inverters. The first inverter is small so the dynamic output node stays lightly loaded, and the second drives the half net (the clocks of seven flops, the gate and 2.2 fF of wire).
+
+## div_counter
+
+A 3-bit down counter (count) is loaded with M>>1 at the terminal count and decrements otherwise. The state flop toggles at each terminal count and is the retimed output, so div leaves a flop clocked by half through one BUFx2 whatever M is. The flops are our own static master-slave flops (20 devices each, with a QN output), drawn flat in the schematic, and the next-state logic is kit gates. The terminal count is count = 1 while state is high, and count = 0 while state is low if the stored m_0 (odd) is set:
+
+terminal = ~count_2 & ~count_1 & (count_0 ^ (~state & odd))
+
+so div is high for floor(M/2) and low for ceil(M/2) cycles of half. Both m[3:1] and m_0 are taken only at the terminal count, so a new M takes effect at the next half period of div and never cuts one short. A change made while div is high makes one period with the old high half and the new low half, and the period after it is clean. Every half period of div is 2 to 5 cycles of half, in every case.
+
+There is no reset. The counter wraps from 0 to 7 and reaches its terminal count within 8 cycles from any state, so the block starts by itself.
+
+The m lines are asynchronous to half. A change that meets a terminal count can load a mix of old and new bits, which gives one half period of 0 to 7 cycles and then the new M. The logic changes m in the ref_clk domain, normally right after a div edge, where no terminal count is due.
+
+## freq_counter
+
+count_gate is synchronised into the half domain by two flops. The second takes the falling edge of half, so the enable changes only while half is low, and a NOR of the inverted clock and the inverted enable then passes whole pulses with no runt. Ten flops, each toggling on its own inverted output, form a ripple counter, and each stage output reaches freq_count through a kit inverter so the count reads true and counts up.
+
+The counter has no clear. The logic reads it before and after each window and takes the difference modulo 1024, which is right for any starting value as long as a window holds fewer than 1024 edges (416 at 6.5 GHz over 32 reference cycles). The count is static two reference cycles after count_gate falls: the synchroniser adds at most three half cycles and the ripple settles within about 0.5 ns. With count_gate low the block only clocks its two synchroniser flops.
+
+## Sizes
+
+| cell | device | size | reason |
+|---|---|---|---|
+| div2_tspc | Np1, Np2 (stage 1 stack) | 2 fins each, lvt | stacked pull-up matches the 1-fin pull-down |
+| div2_tspc | Nn1 | 1 fin, lvt | stage 1 pull-down, not stacked |
+| div2_tspc | Np3, Nn2, Nn3 (stage 2) | 2 fins each, lvt | precharge and evaluate within half a cycle at ss |
+| div2_tspc | Np4, Nn4, Nn5 (output stage) | 2 fins each, lvt | output stage rise and stacked fall |
+| div2_tspc | first inverter | 2 p, 1 n fins | light load on the dynamic node |
+| div2_tspc | second inverter | 4 p, 3 n fins | drives the half net |
+| div_counter, freq_counter | flops | static master-slave, 1 and 2 fins, QN inverter 2 p / 1 n fins | 3.3 GHz toggle at ff with light clock load |
+| div_counter | next-state muxes | AOI22xp5 | one gate per bit, output inverted into the QN flop |
+| div_counter | terminal_n | INVx2 | drives four mux inputs |
+| div_counter | output | BUFx2 | div wire and the first TDC cell |
+| freq_counter | gate | NOR2xp33 with an INVx1 on the clock | enable moves only while half is low |
+| freq_counter | read-out | INVx1 | 1 fF line to the logic |
+
+Wire loads follow the stated rule for local nets. Every net inside div2_tspc, div_counter and freq_counter carries 0.15 fF. The half net between the blocks carries 1 fF in spice/divider.sp. The port nets (clk, m, count_gate, freq_count, div) get their 1 fF in the level above, and in the bench.
+
+## Results
+
+The figures in this section, but for the first modulus row, were taken with the first cut, which used kit flops (DFFHQNx1) and the kit ICG. They show the logic of the counters. The present cut, with our own flops and the NOR gate, is checked by the first row and by the loop bench.
+
+| check | corner | result |
+|---|---|---|
+| M = 6, 5, 7, 8, 9, 10, 5 with our own flops | tt | MODULUS_ROW |
+
+All figures are schematic simulations with trap integration. The modulus figures come from the bench's modulus deck (benches/divider.tcl, 5.0 GHz input, maximum step 4 ps). The TSPC range comes from a run-folder deck that drives div2_tspc alone through the same INVx4 stand-in, loaded with eight DFFHQNx1 clock pins and 2.2 fF, over 16 input cycles.
+
+| check | corner | result |
+|---|---|---|
+| M = 6, 5, 7, 8, 9, 10, 5, period in half cycles | tt | 6, 5, 7, 8, 9, 10, 5 (all within 0.001) |
+| high time in half cycles | tt | floor(M/2) + 0.003 (1.2 ps of rise-fall skew) |
+| half periods after the first step | tt | every one a whole 2 to 5 half cycles, none short |
+| start-up | tt | first div edge 0.28 ns after the supply ramp, first half period 6.9 half cycles, then regular |
+| M = 6, 5, 7, 8, 9, 10, 5 | ss | all periods exact, high floor(M/2) + 0.009, modulus_errors = 0 |
+| modulus_errors | tt, ss | 0 |
+| div2_tspc divides by 2 | tt | 5.0 GHz |
+| div2_tspc divides by 2 | ss | 2.5, 5.0, 7.0 and 9.0 GHz, full swing |
+| div2_tspc divides by 2 | ff | 6.5 and 10 GHz, full swing |
+
+The count figures come from the bench's count deck shortened to windows of 4 reference cycles (DIVIDER_WINDOW_CYCLES=4, 16 ns each, M = 10, maximum step 4 ps). The full windows of 32 reference cycles have not been run yet at any corner.
+
+| check | corner | result |
+|---|---|---|
+| reads before, between and after two 4-cycle windows, 2.5 GHz input | tt | 1, 21, 41 (power-up value 1) |
+| f/2 edges in each window | tt | 20 and 20 against 20.0, count_errors = 0 |
+| reads, 6.49 GHz input (154 ps) | ff | 1, 53, 105 (power-up value 1) |
+| f/2 edges in each window | ff | 52 and 52 against 51.9, count_errors = 0 |
+
+The TSPC still divides at 9 GHz at ss, so it has 80% margin over the 5.0 GHz lock limit. We did not search for its upper limit, and the kit INVx4 that drives it may set it first.
+
+### CPU time
+
+The divider deck holds about 560 BSIM-CMG devices, almost all in the kit flops, and the kit cells bring their extracted parasitic networks. With KLU and a 4 ps maximum step it needs about 16 s of CPU a simulated ns at 5.0 GHz (tt, 3 ns run) and about 20 s a ns of wall time in the 58 ns modulus deck with a second run beside it. The count deck needed 8.0 s of CPU a ns at 2.5 GHz (tt) and 17.6 s a ns at 6.49 GHz (ff), both 52.6 ns with 4-cycle windows. The modulus deck therefore takes about 20 minutes a corner, and a full count deck (two 128 ns windows, 276 ns) would take about 37 minutes at 2.5 GHz and about 80 minutes at 6.49 GHz (estimates from the short runs).
+
+## Bench
+
+benches/divider.tcl writes two decks into $SIGNOFF_DIR and runs them side by side. The clock comes from a pulse through 1 kOhm with 20 ps edges into a kit INVx4, which stands in for dco_buffer, with 1 fF of wire on clk. div is loaded with 2 fF (wire and the first TDC cell), and every freq_count line with 1 fF. The m lines and count_gate are driven through 1 kOhm with 30 ps edges and carry 1 fF. The supply ramps up in 300 ps, so both counters start from whatever state power-up leaves them in.
+
+- modulus: 5.0 GHz at the input, M stepped 6, 5, 7, 8, 9, 10, 5 at times that fall mid-count, each held for 2.5 periods of the longer of the old and new ratio. The last whole period of each step must be M cycles of half with floor(M/2) high, and every half period after the first step must be a whole 2 to 5 cycles (no runt). The failures are printed as modulus_errors.
+- count: M = 10, two windows of 32 reference cycles (128 ns) with 8 ns between them, read 0.2 ns before the first window, just before the second and 8 ns after it. Each difference modulo 1024 must be within one edge of 128 ns x f/2. The input runs at 2.5 GHz, or at 6.5 GHz where the header's cap_scale is below 1 (the fast corner). DIVIDER_COUNT_GHZ overrides it, and DIVIDER_WINDOW_CYCLES shortens the windows for design runs. The input period is rounded to a whole even number of ps (154 ps, 6.49 GHz, for the fast corner) and the expected count follows it. DIVIDER_DECKS (modulus, count or both) selects the decks. A read bit that sits between 20% and 80% of vdd also counts in count_errors.
+
+The bench exits 1 if ngspice fails, its log shows an aborted run or a missing measure, or the div waveform is missing.
+
+## Failures met
+
+- The kit flops made the closed-loop deck unusable. DFFHQNx1 has no DC operating point in ngspice (the solver ends in NaN), and with its extracted parasitics one flop costs as much CPU as several hundred plain devices. The whole loop deck reached only 1.2 ns in 5 minutes with them (a phase run at tt, stopped). Both counters now use our own static flop, which has an operating point, and the kit ICG went with them.
+
+- The first deck held the supply at vdd from t = 0 and failed its operating point (gmin and source stepping both gave up after 3 to 7 minutes). div_counter alone failed the same way, while div2_tspc alone converged only through gmin stepping. The supply now ramps from 0 V, so the operating point is trivial and power-up is part of the run.
+- The count deck at 2.5 GHz first ran with a maximum step of 1/50 of the input period (8 ps) and stopped at 3.98 ns with "timestep too small" at the INVx4 input (drive), with KLU and without it. Moving the clock by 3.7 ps moved the stop by the same amount, and the same deck ran through with a 4 ps step. The bench now caps the step at 4 ps, which doubles the count deck's CPU time at 2.5 GHz.
+- The count deck at 6.5 GHz (ff) stopped at 17.65 ns with "timestep too small" at an INVx4 internal node, whatever the solver, the trap damping (xmu 0.45) or the iteration limit (itl4 50). The pulse was written with a period of 153.846 ps, and the run went through once the period, delay and width were whole ps (154, 477 and 57 ps). The bench now rounds the input period to a whole even number of ps.
+- KLU halves the CPU time of these decks against the default sparse solver (16.6 s against 29.9 s for the first nanosecond at tt), so the bench sets it.

@@ -1,0 +1,59 @@
+# TDC and clock buffers
+
+The TDC is a flash delay line. div runs down 16 non-inverting tdc_cell stages, and a tdc_sampler on every tap samples the line at the rising edge of a delayed ref_clk. The delayed ref_clk comes from 8 more tdc_cell stages and one ref_buffer that drives the 16 sampler clock pins. A second ref_buffer on the same tap drives the 16 tdc_retime flops, which take the code on the falling edge, so the logic sees a code that is static at its next rising edge. tdc_code_k is high when the div edge has passed tap k at the sampling instant, and the code is the number of ones.
+
+Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are not used (see the failures below). The whole TDC holds 712 devices.
+
+| port | direction | note |
+|---|---|---|
+| div | in | 1 fF wire, drives the first line cell only |
+| ref_clk | in | 1 fF wire, drives the first reference cell only |
+| tdc_code_0 .. tdc_code_15 | out | thermometer code, valid from about 100 ps after the falling edge of ref_clk |
+| vdd, vss | supply | |
+
+## Cells
+
+| cell | devices | sizes and reason |
+|---|---|---|
+| tdc_cell | two inverters | 3 P / 2 N fins each, for about 9.5 ps a cell at tt with its own tap load (next cell, a transparent sampler and 0.45 fF) |
+| tdc_sampler | static transmission-gate master-slave flop, rising edge, 18 devices | 1-fin pass gates to keep the tap load light, 2-fin master inverter, local clock inverse |
+| tdc_retime | the same flop on the falling edge | its own clock driver, so ref_clk is not loaded with 16 clock pins |
+| ref_buffer | two inverters, 2/2 then 10/7 fins | squares the 30 ps reference edge behind 1 kOhm. Inside the TDC the same cell drives the 16 sampler clocks, and its second stage is sized for the sampling offset there |
+| dco_buffer | 4/3 fins, then 16/11 fins to out and 4/3 fins to div_out | input load below 1 fF against the 12 fF allowed, clk_out swings rail to rail at 6.5 GHz at ff |
+
+Each reference cell carries a dummy tdc_cell on its output, so it sees about the same load as a line cell with its sampler. The last reference tap drives the two ref_buffer inputs instead. Wire loads follow the plan: 0.15 fF for each cell on a tap or reference net, 2.55 fF on each of the two 17-pin clock nets, 0.30 fF on each sampled net and 1 fF on div and ref_clk.
+
+## Results
+
+All figures are from schematic simulations in /work/runs/tdc with ngspice 45, trap, 1 ps maximum step. The phase error is the div crossing minus the ref_clk crossing at the TDC pins, both at vdd/2, so a positive error means div is late.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| cell delay, rise / fall | 9.47 / 9.38 ps | 13.72 / 13.05 ps | 6.95 / 6.87 ps | sweep_tt, sweep_ss, sweep_ff (taps 0 to 15 in place) |
+| ref_clk pin to sample clock | 96.1 ps | 136.3 ps | 71.8 ps | same |
+| code at -2.6 ps / +2.4 ps error (tt) | 9 / 8 | | | sweep_tt |
+| code at -4.1 ps / +5.9 ps error (ss) | | 8 / 8 | | sweep_ss |
+| code at -1.7 ps error (ff) | | | 9 | sweep_ff |
+| saturated at 16 / 0 | below -70 ps / above +85 ps | | | sweep_tt |
+| CPU time per ns of the TDC bench | 28 s | 28 s | 23 s | same, one thread |
+
+At tt the code is monotonic over the whole sweep, and each code spans two 5 ps steps, as a 9.4 ps LSB requires:
+
+| error (ps) | -102.6 .. -72.6 | -67.6, -62.6 | -57.6, -52.6 | -47.6, -42.6 | -37.6, -32.6 | -27.6, -22.6 | -17.6, -12.6 | -7.6, -2.6 | 2.4, 7.4 | 12.4, 17.4 | 22.4, 27.4 | 32.4, 37.4 | 42.4, 47.4 | 52.4, 57.4 | 62.4, 67.4 | 72.4, 77.4 | 82.4 .. 97.4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| code | 16 | 15 | 14 | 13 | 12 | 11 | 10 | 9 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+
+The 8 to 9 threshold lies between -2.6 and +2.4 ps at tt, so zero phase error sits about half an LSB off the centre of code 8, on its upper edge. At ss code 8 is centred on zero, and at ff zero error reads 9. The loop locks on the 8 to 9 edge at tt and ff, and the model must take the offset from these runs at each corner.
+
+Sampler (aperture_tt, tt, each d edge from two line cells, the clock from a ref_buffer carrying 16 clock pins): the decision threshold is d leading the clock by 12.0 ps at vdd/2. The clock-to-q delay is 17.6 ps, and it grows by 10% only within 2.9 ps of the threshold. With d later than the threshold the output does not move. At 0.25 ps steps every output settled to a rail, so the window in which the flop is wrong or slow is well under the 9.4 ps cell. The sampler was not characterised at ss or ff.
+
+ref_buffer (buffers_tt, 250 MHz, 1 kOhm and 30 ps edges in, 3 fF of wire and a tdc_cell out): 0.8 uW, 16.9 ps rise and 20.2 ps fall delay, 6.7 ps output 20-80% edge. At ss the power is 0.7 uW with 21.8 / 26.1 ps delay, at ff 0.8 uW with 13.5 / 16.3 ps.
+
+dco_buffer (buffers_tt, in driven by a 5 GHz pulse through 100 Ohm into 0.6 pF, out loaded with 20 fF, div_out with 1 fF and a div2_tspc): input load 0.45 fF, 66 uW, clk_out 20-80% edge 21.3 ps, and the divider divides correctly. At ss (5 GHz) 65 uW, clk_out reaches 0.015 to 0.652 V with a 35.5 ps edge. At ff (6.5 GHz) 86 uW and a 13.5 ps edge. The bench ring swing was only 0.40 to 0.46 V, so the real ring, which swings further, drives the buffer harder than this.
+
+## Failures met
+
+- The kit DFFHQNx1 has no DC operating point in ngspice (gmin and source stepping end in NaN), so it runs only with uic, and one flop took 52 s of CPU for 2 ns at a 0.1 ps step. The sampler and the retime flop were therefore drawn as static transmission-gate flops of 18 devices without a parasitic network. The TDC then has an operating point, and the whole block runs at about 28 s of CPU per ns.
+- With 2 P / 1 N fin inverters the cell was 12.5 ps rise and 13.4 ps fall in place, because the transparent master of each sampler loads its tap. The cell went to 3 P / 2 N fins, for 9.5 / 9.4 ps.
+- The reference cells first had no sampler load and were faster than the line cells, which moved the zero-error code by more than one LSB. A dummy tdc_cell now loads each reference tap.
+- The sampler needs d 12 ps ahead of its clock, and the clock driver adds its own delay, so the first build read code 9 across zero error. The second stage of ref_buffer was raised from 4/3 to 6/4 and then to 10/7 fins. This moved the threshold by about 8 ps, which leaves it half an LSB short of centring at tt. A faster clock driver of its own, or one less fin of delay in the reference path, is the next step.
