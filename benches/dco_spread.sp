@@ -1,5 +1,4 @@
 dco spread at minimum capacitance
-.include "spice/dco.sp"
 
 * SUPPLIES AND CODES
 Vdco vdd_dco 0 {vdd}

@@ -22,15 +22,16 @@ set check_error 25e-12                ;# div leads by this much when the transis
 set window_cycles 16                  ;# the last cycles, for frequency, power and spur
 set ring_ic {ring_out 0.0 xdco.ring_1 0.7 xdco.ring_2 0.0}
 
-# The loop runs at a 5 ps maximum step. At 1 ps the whole deck costs about
-# five hours a corner, and above 10 ps the ring's fast buffer stops the
-# solver with a time step too small.
-set max_step 5p
+# Every run takes a 2.5 ps maximum step. At 1 ps the whole deck costs about
+# four times as much, and at 5 ps or more trap stops it now and then with a
+# time step too small.
+set max_step 2.5p
 
 # XSPICE devices cut the truncation tolerance to 1, which drives the mean
 # step of the whole deck down to 1.4 ps and triples its run time. xtrtol
 # restores the analog default, and the maximum step still bounds the step.
-set options ".options method=trap xtrtol=7 klu"
+# KLU is left out because it stopped these decks with a time step too small.
+set options ".options method=trap xtrtol=7"
 
 proc bits {value count} {
     set result {}
@@ -98,7 +99,7 @@ proc alter_fine {fine} {
 }
 
 # One frequency: 4 cycles of start-up, then 12 measured.
-set measure_frequency "tran 1p 5n 0 5p uic
+set measure_frequency "tran 1p 5n 0 $max_step uic
 meas tran t_begin when v(clk_out)=[expr {$vdd / 2}] rise=4
 meas tran t_end when v(clk_out)=[expr {$vdd / 2}] rise=16
 "
@@ -171,7 +172,7 @@ spice::write [file join $dir dco_search.sp] [join [list \
     "xref_load ref_clk ref_load vdd 0 tdc_cell" \
     "cref ref_clk 0 {1f*cap_scale*wire_scale}" \
     [ic_line $ring_ic $vdd] \
-    ".options method=trap klu" \
+    ".options method=trap" \
     ".control" \
     "set noaskquit" \
     $control \
@@ -201,11 +202,10 @@ puts "ref_buffer_delay_ps = [format %.2f [expr {$ref_delay * 1e12}]]"
 # Reference edges and register writes are listed edge by edge, so that the
 # reference can take one phase jump while the loop is still in bypass.
 set t_first 1e-9
-set edge_ratio 3
-set edge_coarse 4
-set edge_fine 5
-set edge_jump 6
-set edge_lock 7
+set edge_coarse 3
+set edge_fine 4
+set edge_jump 5
+set edge_lock 6
 set edge_time 20e-12
 
 proc ref_edge {k jump} {
@@ -249,12 +249,19 @@ proc write_points {writes bit cycles jump} {
     return $points
 }
 
+# RATIO keeps its reset value, N = 20. COARSE and FINE take the preset in
+# bypass, and CTRL then closes the loop.
+proc register_writes {} {
+    global edge_coarse edge_fine edge_lock band fine
+    list [dict create $edge_coarse 2 $edge_fine 3 $edge_lock 0] \
+        [dict create $edge_coarse $band $edge_fine $fine $edge_lock 1] \
+        [dict create $edge_coarse 1 $edge_fine 1 $edge_lock 1]
+}
+
 proc pll_deck {path cycles jump t_stop saves output} {
     global root vdd t_first t_ref edge_time ring_ic band fine ratio max_step options
-    global edge_ratio edge_coarse edge_fine edge_lock
-    set address [dict create $edge_ratio 1 $edge_coarse 2 $edge_fine 3 $edge_lock 0]
-    set data [dict create $edge_ratio $ratio $edge_coarse $band $edge_fine $fine $edge_lock 1]
-    set enable [dict create $edge_ratio 1 $edge_coarse 1 $edge_fine 1 $edge_lock 1]
+    global edge_coarse edge_fine edge_lock
+    lassign [register_writes] address data enable
 
     set lines [list "dhara-tile closed loop" [spice::preamble $root {dco tdc divider logic_cosim pll_top}]]
 
@@ -297,6 +304,32 @@ proc pll_deck {path cycles jump t_stop saves output} {
 }
 
 # RUNS
+# A run that stops with a time step too small is run once more at half the
+# maximum step, and the log says so.
+proc rerun_finer {deck message} {
+    global dir max_step
+    if {![string match "*imestep too small*" $message]} {
+        error $message
+    }
+    set in [open $deck]
+    set text [read $in]
+    close $in
+    set finer [expr {[string trimright $max_step p] / 2.0}]p
+    if {![regsub " 0 $max_step uic" $text " 0 $finer uic" text]} {
+        error $message
+    }
+    spice::write $deck $text
+    puts "note: [file tail $deck] stopped with a time step too small, run again at a $finer maximum step"
+    spice::run $dir $deck
+}
+
+proc run_deck {deck} {
+    global dir
+    if {[catch {spice::run $dir $deck} log]} {
+        set log [rerun_finer $deck $log]
+    }
+    return $log
+}
 file copy -force [file join $root build logic dhara_cosim.vvp] [file join $dir dhara_cosim.vvp]
 set half [expr {$vdd / 2}]
 set tdc_nets {}
@@ -332,7 +365,7 @@ proc phase_jump {name error} {
     global dir edge_lock half
     set stop [expr {[ref_edge [expr {$edge_lock + 1}] 0.0] + 0.5e-9}]
     pll_deck [file join $dir $name.sp] [expr {$edge_lock + 3}] 0.0 $stop {v(xtop.ref_clk) v(xtop.div)} $name.txt
-    spice::run $dir [file join $dir $name.sp]
+    run_deck [file join $dir $name.sp]
     set waves [measure::read_table [file join $dir $name.txt]]
     set times [measure::column $waves time]
     set t_close [closing_edge [measure::crossings $times [measure::column $waves v(xtop.ref_clk)] $half rise] 0.0]
@@ -352,7 +385,7 @@ proc phase_jump {name error} {
 # integrated as its offset from the reference (in cycles) so that the node
 # stays small against the solver's relative tolerance.
 proc settling_deck {path t_stop} {
-    global root vdd t_ref f_ref ratio band fine f16 f48 ref_delay phase_error edge_lock options
+    global root vdd t_ref f_ref ratio band fine f16 f48 ref_delay phase_error edge_lock options max_step
     set slope [expr {($f48 - $f16) / 32.0}]
     set f_preset [expr {$f16 + ($fine - 16) * $slope}]
     set t_close [expr {[ref_edge $edge_lock 0.0] + 15e-12 + $ref_delay}]
@@ -360,9 +393,7 @@ proc settling_deck {path t_stop} {
     set phase_0 [expr {-$f_preset / $ratio * $t_div}]
     set phase_0 [expr {$phase_0 - floor($phase_0)}]
 
-    set address [dict create 3 1 4 2 5 3 $edge_lock 0]
-    set data [dict create 3 $ratio 4 $band 5 $fine $edge_lock 1]
-    set enable [dict create 3 1 4 1 5 1 $edge_lock 1]
+    lassign [register_writes] address data enable
     set cycles [expr {int(ceil($t_stop / $t_ref)) + 2}]
 
     set lines [list "dhara-tile settling run" [spice::preamble $root {tdc logic_cosim}]]
@@ -403,7 +434,7 @@ proc settling_deck {path t_stop} {
         "bfine fine_code 0 v = ($fine_sum)/$vdd" \
         "bfrequency frequency 0 v = time < $t_close ? $f_preset : [format %.6e $f16] + (v(fine_code) - 16)*[format %.6e $slope]" \
         "* offset of the divided phase from the reference, in cycles" \
-        "gphase 0 phase cur = 1e-9*(v(frequency)/$ratio - $f_ref)" \
+        "bphase 0 phase i = 1e-9*(v(frequency)/$ratio - $f_ref)" \
         "cphase phase 0 1e-9" \
         "bdiv div_source 0 v = [expr {$vdd / 2}]*(1 + tanh(100*sin(2*pi*($f_ref*time + v(phase) + $phase_0))))" \
         "rdiv div_source div 100" \
@@ -414,7 +445,7 @@ proc settling_deck {path t_stop} {
         "set wr_singlescale" \
         "set wr_vecnames" \
         "save v(ref_clk) v(div) v(locked) v(phase) v(fine_code) [lmap net $taps {format v(%s) $net}]" \
-        "tran 1p $t_stop 0 20p uic" \
+        "tran 1p $t_stop 0 $max_step uic" \
         "rusage cputime" \
         "wrdata settling.txt v(ref_clk) v(div) v(locked) v(phase) v(fine_code) [lmap net $taps {format v(%s) $net}]" \
         ".endc" \
@@ -430,7 +461,7 @@ if {[lindex $argv 0] eq "whole"} {
     set t_stop [expr {[ref_edge [expr {$edge_lock + $lock_cycles}] $jump] + 0.2e-9}]
     set saves [list v(clk_out) v(xtop.ref_clk) v(xtop.div) v(locked) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) {*}[lmap n $tdc_nets {format v(xtop.%s) $n}]]
     pll_deck [file join $dir lock.sp] $cycles $jump $t_stop $saves lock.txt
-    set log [spice::run $dir [file join $dir lock.sp]]
+    set log [run_deck [file join $dir lock.sp]]
     if {[regexp {[Tt]otal [Cc][Pp][Uu] time[^=]*=\s*([0-9.eE+-]+)} $log -> cpu]} {
         puts "lock_run_cpu_s = $cpu"
     }
@@ -464,7 +495,7 @@ if {[lindex $argv 0] eq "whole"} {
         {*}[lmap n $tdc_nets {format v(xtop.%s) $n}] \
         {*}[lmap n {0 1 2 3 4 5 6} {format v(xtop.fine_therm_%d) $n}] {*}[lmap n {0 1 2} {format v(xtop.fine_bin_%d) $n}]]
     pll_deck [file join $dir check.sp] $cycles $jump $t_stop $saves check.txt
-    spice::run $dir [file join $dir check.sp]
+    run_deck [file join $dir check.sp]
 
     set waves [measure::read_table [file join $dir check.txt]]
     set times [measure::column $waves time]
@@ -500,7 +531,9 @@ if {[lindex $argv 0] eq "whole"} {
     set spur [measure::spur_dbc $times $clock $t_window $t_stop $f_check $f_ref 1 1e-12]
     puts "check_run_freq_error_ppm = [format %.1f [measure::ppm $f_check $f_target]]"
 
-    spice::finish $settling
+    if {[catch {spice::finish $settling} message]} {
+        rerun_finer [file join $dir settling.sp] $message
+    }
     set waves [measure::read_table [file join $dir settling.txt]]
     set times [measure::column $waves time]
     set t_stop $settle_stop

@@ -107,3 +107,80 @@ stands on the pending list.
        model's phase, with steps sized to peak at 6 to 7 TDC LSB.
      - ``model_phase_step`` and ``model_frequency_step`` with a known-answer
        test of the measurement (*to come*)
+
+Second review
+-------------
+
+A second reading of the plan found six more cases. They were worked from the
+plan's own numbers and were not simulated. Each holds for the plan as it
+stands, so each is kept here and, where its part is not built, on the pending
+list with the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - During a hop from 4.5 to 5.0 GHz at ff the band search restarts from
+       the top bit and the DCO reaches about 6.5 GHz for 140 ns a step, and
+       dco_buffer drives clk_out with no gate, so the tile is clocked about
+       30% over its target.
+     - tile state corrupted on every hop
+     - A glitch-free gate on clk_out, closed before the search and opened on
+       the new lock, in the transistor loop and the mode timing. Not built
+       with the search.
+     - pending ``clk_out_gate`` (*to come*)
+   * - R2
+     - The transistor loop only divides by 10, freq_counter is idle in lock,
+       and no bench covers moduli 5 to 9 or two successive count windows, so
+       a wrong modulus or an uncleared counter passes every row.
+     - wrong frequency or search result on silicon
+     - ``benches/divider.tcl`` checks every modulus, a change of modulus
+       mid-count and two successive windows. It is not yet a row at every
+       corner because a full count deck takes 37 to 80 minutes a corner.
+     - ``benches/divider.tcl`` (run at tt, see ``doc/divider.md``); pending
+       ``divider_bench`` for every corner in CI
+   * - R3
+     - The divider runs freely during the search, so its edge can land up to
+       2 ns from the reference while the TDC spans under 0.1 ns. Pulling that
+       in at half the fine range, then unwinding the integrator, brings a
+       full-range hop at ff to about 2.2 us against 2 us.
+     - hop row
+     - Restart div_counter from a reference edge when the search ends, and
+       run the hop bench from several starting phases, reporting the slowest.
+       Not built with the hop.
+     - pending ``hop_mode`` and ``hop_settle`` (*to come*)
+   * - R4
+     - At N = 10 the pattern steps the fine code by 16, but lock can sit at
+       any code from 4 to 59. From code 5 the steps applied are -5 and +16,
+       the gain reads 34% low, and the stored gains push the bandwidth to
+       about 12 MHz with cal_fail low.
+     - bandwidth row
+     - m = 8 at every ratio with a longer, even n, and a band walk before the
+       pattern until the fine code lies within 8 to 55. Not built with
+       normalisation.
+     - pending ``normalisation`` (*to come*)
+   * - R5
+     - A ring that makes 5.0 GHz at ss in band 0 with fine 8 is searched at
+       fine 32 (4.92 GHz), ends in band 0 with its count outside resolution
+       and raises cal_fail although the loop could lock.
+     - false calibration failure at ss
+     - In an end band, widen the count tolerance by the fine range still
+       available, and raise cal_fail for a fine code on its rail only if it
+       stays there past the acquisition time. Not built with the search.
+     - pending ``calibration_failure`` (*to come*)
+   * - R6
+     - Lock centres on code 8, so e = 0 across a whole bin (14 ps at ss).
+       With 3 ps of ring jitter the quantiser's mean gain is only about 0.25
+       to 0.6, so the bandwidth in lock falls near 5 MHz and the jitter rises
+       above the linear budget.
+     - bandwidth and jitter rows
+     - Dither the TDC threshold by half a cell on alternate cycles with the
+       error corrected for it, and compute bandwidth and jitter with the
+       quantiser's gain at the estimated jitter. Not built with the model.
+     - pending ``tdc_dead_zone`` (*to come*)

@@ -45,16 +45,16 @@ proc spice::finish {run} {
     set in [open $log]
     set text [read $in]
     close $in
-    if {$code != 0} {
-        error "spice: ngspice exited with $code on $deck; see $log"
-    }
     foreach pattern {
-        {Error[: ]} {[Tt]imestep too small} {simulation\(s\) aborted}
+        {[Tt]imestep too small} {Error[: ]} {simulation\(s\) aborted}
         {[Ff]atal} {no simulations run} {doAnalyses: TRAN: } {measure .* failed}
     } {
-        if {[regexp -line "^.*$pattern.*$" $text line]} {
+        if {[regexp -- "$pattern\[^\n\]*" $text line]} {
             error "spice: $deck: $line; see $log"
         }
+    }
+    if {$code != 0} {
+        error "spice: ngspice exited with $code on $deck; see $log"
     }
     return $text
 }

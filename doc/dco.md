@@ -33,7 +33,7 @@ The plate of every switched capacitor carries a fixed 0.15 fF local wire that do
 
 ## Results
 
-All figures are schematic simulations, trap, at least 20 measured cycles after 5 cycles of settling. The runs at tt and ss use a local deck (codes from DC sources through 1 kOhm, maximum step 1/(50 f) of the expected frequency). The spread figures come from benches/dco_spread.sp wrapped with each corner's models and params (maximum step 1.5 ps).
+All figures are schematic simulations, trap, at least 20 measured cycles after 5 cycles of settling. The runs at tt and ss use a local deck (codes from DC sources through 1 kOhm, maximum step 1/(50 f) of the expected frequency). The ss and ff spread figures come from the dco_spread bench through `signoff sim signoff/dhara.toml dco_spread --corner ss` (and `--corner ff`), maximum step 1.5 ps. The tt figure comes from the same deck wrapped by hand with the tt models and params.
 
 | figure | corner | value |
 |---|---|---|
@@ -65,11 +65,11 @@ The ring is started by `.ic v(ring_out)=0 v(xdco.ring_1)={vdd} v(xdco.ring_2)=0`
 
 | corner | f at Cmin | ring power |
 |---|---|---|
-| ss, 0.665 V, 105 C, cap_scale 1.15 | 5.362 GHz | 9.25 mW |
+| ss, 0.665 V, 105 C, cap_scale 1.15 | 5.3616 GHz | 9.25 mW |
 | tt, 0.70 V, 25 C | 8.527 GHz | 15.5 mW |
-| ff, 0.735 V, -20 C, cap_scale 0.85 | 13.141 GHz | 25.5 mW |
+| ff, 0.735 V, -20 C, cap_scale 0.85 | 13.148 GHz | 25.49 mW |
 
-The ss-hot to ff-cold ratio at Cmin is 2.45 (13.141 / 5.362). The bank needs Cmax/Cmin of at least twice that ratio with margin for temperature, and eight bits close this only up to about 2.4, so the bank has 9 bits and dco.sp carries coarse_8. Note that the direct check at ff cold is easier than the rule: with 8 bits the last band already reaches 1.82 GHz at fine 55 (band 255, measured on the 9-bit bank with coarse_8 low), because 1/f grows faster than the bank capacitance at low frequency. The 9th bit is kept by the rule, and dropping it is a choice that the ff result above would support.
+The ss-hot to ff-cold ratio at Cmin is 2.45 (13.148 / 5.3616). The bank needs Cmax/Cmin of at least twice that ratio with margin for temperature, and eight bits close this only up to about 2.4, so the bank has 9 bits and dco.sp carries coarse_8. Note that the direct check at ff cold is easier than the rule: with 8 bits the last band already reaches 1.82 GHz at fine 55 (band 255, measured on the 9-bit bank with coarse_8 low), because 1/f grows faster than the bank capacitance at low frequency. The 9th bit is kept by the rule, and dropping it is a choice that the ff result above would support.
 
 ## Notes
 
@@ -77,7 +77,7 @@ The ss-hot to ff-cold ratio at Cmin is 2.45 (13.141 / 5.362). The bank needs Cma
 - A first code driver of INVx3 and INVx13 put 32 devices on each of 19 lines, 608 devices in all, and the dco ran at about 50 ms a step. INVx1 and INVx4 cut this to 190 devices. The price is a slow MSB line (0.6 ns at 50% and 2.1 ns from 10 to 90% rising, 1.4 ns falling, tt, three 6144-fin switches), which settles well inside one reference cycle.
 - xschem does not write template parameters onto the .subckt line of the top cell. The weight parameter is emitted through the top symbol's format string, as described above.
 - The dco_buffer loads ring_out only. ring_1 and ring_2 carry a 2 fF dummy load each in its place.
-- The CPU time is the main cost of this block. At the 1 ps step of the loop the dco alone needs about 20 s per ns of simulated time, which the loop bench must allow for.
+- The CPU time is the main cost of this block. At a 1 ps step the dco alone needs about 20 s per ns of simulated time, which is one reason the loop bench runs at a 5 ps step (see `doc/loop.md`).
 
 ## Not yet run
 

@@ -60,7 +60,7 @@ The figures in this section, but for the first modulus row, were taken with the 
 
 | check | corner | result |
 |---|---|---|
-| M = 6, 5, 7, 8, 9, 10, 5 with our own flops | tt | MODULUS_ROW |
+| M = 6, 5, 7, 8, 9, 10, 5 with our own flops | tt | every period exact, high floor(M/2) + 0.011 to 0.012, modulus_errors = 0 (modulus deck of benches/divider.tcl) |
 
 All figures are schematic simulations with trap integration. The modulus figures come from the bench's modulus deck (benches/divider.tcl, 5.0 GHz input, maximum step 4 ps). The TSPC range comes from a run-folder deck that drives div2_tspc alone through the same INVx4 stand-in, loaded with eight DFFHQNx1 clock pins and 2.2 fF, over 16 input cycles.
 
