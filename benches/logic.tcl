@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Run from the project root: compiles and runs the Icarus reset test.
 
 proc fail {message} {
     puts stderr "logic: $message"

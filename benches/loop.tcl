@@ -6,7 +6,6 @@ source [file join $root scripts spice.tcl]
 
 set dir [spice::env SIGNOFF_DIR]
 set vdd [spice::env SIGNOFF_VDD]
-set corner [spice::env SIGNOFF_CORNER]
 file mkdir $dir
 
 # LOOP SETTINGS
@@ -16,11 +15,11 @@ set t_ref [expr {1.0 / $f_ref}]
 set f_target [expr {$ratio * $f_ref}]
 set phase_error 60e-12                ;# div leads the reference at the first sample
 set coarse_bits 9
-set lock_cycles 72                    ;# closed-loop cycles of the settling run
+set lock_cycles 90                    ;# closed-loop cycles of the settling run
 set check_cycles 10                   ;# closed-loop cycles of the transistor run started in lock
 set check_error 25e-12                ;# div leads by this much when the transistor run closes
-set window_cycles 16                  ;# the last cycles, for frequency, power and spur
-set ring_ic {ring_out 0.0 xdco.ring_1 0.7 xdco.ring_2 0.0}
+set window_cycles 16                  ;# last cycles of a lock, for the frequency error
+set ring_ic {ring_out 0 xdco.ring_1 1 xdco.ring_2 0}  ;# fractions of vdd
 
 # Every run takes a 2.5 ps maximum step. At 1 ps the whole deck costs about
 # four times as much, and at 5 ps or more trap stops it now and then with a
@@ -32,6 +31,33 @@ set max_step 2.5p
 # restores the analog default, and the maximum step still bounds the step.
 # KLU is left out because it stopped these decks with a time step too small.
 set options ".options method=trap xtrtol=7"
+
+# A run that stops with a time step too small is run once more at half the
+# maximum step, and the log says so.
+proc rerun_finer {deck message} {
+    global dir max_step
+    if {![string match "*imestep too small*" $message]} {
+        error $message
+    }
+    set in [open $deck]
+    set text [read $in]
+    close $in
+    set finer [expr {[string trimright $max_step p] / 2.0}]p
+    if {![regsub -all " 0 $max_step uic" $text " 0 $finer uic" text]} {
+        error $message
+    }
+    spice::write $deck $text
+    puts "note: [file tail $deck] stopped with a time step too small, run again at a $finer maximum step"
+    spice::run $dir $deck
+}
+
+proc run_deck {deck} {
+    global dir
+    if {[catch {spice::run $dir $deck} log]} {
+        set log [rerun_finer $deck $log]
+    }
+    return $log
+}
 
 proc bits {value count} {
     set result {}
@@ -49,18 +75,20 @@ proc fine_lines {fine} {
     return [list $therm [bits [expr {$fine & 7}] 3]]
 }
 
-proc ic_line {pairs scale} {
+proc ic_line {pairs supply} {
     set items {}
     foreach {node level} $pairs {
-        lappend items "v($node)=[expr {$level / 0.7 * $scale}]"
+        lappend items "v($node)=[expr {$level * $supply}]"
     }
     return ".ic [join $items { }]"
 }
 
 # DCO SEARCH
-# 1/f is close to linear in the bank capacitance, so two bands at fine 32
-# predict the band for the target, and the predicted band and its two
-# neighbours decide it. Two fine codes in that band give the fine step.
+# 1/f is close to linear in the bank capacitance, so secant steps on the
+# period find the band for the target, and the band and its two neighbours
+# decide it. Two fine codes in that band give the fine step. div_out carries
+# the clock pins of div2_tspc as a capacitor, because band 0 runs at 13 GHz
+# at ff, far above the divider's range, and the search visits it.
 set coarse_ports {}
 set fine_ports {}
 set code_sources {}
@@ -105,25 +133,44 @@ meas tran t_end when v(clk_out)=[expr {$vdd / 2}] rise=16
 "
 
 # Each tran makes a new plot and a vector lives in its plot, so results are
-# carried between runs in shell variables.
-set control "set band = 0
-[alter_fine 32]
-[alter_coarse {$band}]
-$measure_frequency
-let result = (t_end - t_begin)/12
-set period_0 = \"$&result\"
-set band = 32
-[alter_coarse {$band}]
-$measure_frequency
-let result = floor((1/$f_target - \$period_0)/(((t_end - t_begin)/12 - \$period_0)/32) + 0.5)
+# carried between runs in shell variables. Four secant steps from bands 0
+# and 8 find the band, and its neighbours are then measured.
+set secant_step "let result = floor(\$band_b + (1/$f_target - \$period_b)*(\$band_b - \$band_a)/(\$period_b - \$period_a) + 0.5)
 if result < 1
   let result = 1
 end
 if result > [expr {(1 << $coarse_bits) - 2}]
   let result = [expr {(1 << $coarse_bits) - 2}]
 end
-set predicted = \"$&result\"
-set best = -1
+if result = \$band_b
+  let result = result + 1
+end
+set band = \"$&result\"
+[alter_coarse {$band}]
+$measure_frequency
+let result = (t_end - t_begin)/12
+set band_a = \$band_b
+set period_a = \$period_b
+set band_b = \$band
+set period_b = \"$&result\"
+"
+set control "set band = 0
+[alter_fine 32]
+[alter_coarse {$band}]
+$measure_frequency
+let result = (t_end - t_begin)/12
+set band_a = 0
+set period_a = \"$&result\"
+set band = 8
+[alter_coarse {$band}]
+$measure_frequency
+let result = (t_end - t_begin)/12
+set band_b = 8
+set period_b = \"$&result\"
+[string repeat $secant_step 4]
+set predicted = \$band_b
+"
+append control "set best = -1
 set best_error = 1
 let result = \$predicted - 1
 set band = \"$&result\"
@@ -163,9 +210,8 @@ spice::write [file join $dir dco_search.sp] [join [list \
     "xdco ring_out $coarse_ports $fine_ports vdd_dco vdd 0 dco" \
     "xbuffer ring_out clk_out div_out vdd 0 dco_buffer" \
     "cclk clk_out 0 {20f*cap_scale*wire_scale}" \
-    "xdiv2 div_out q vdd 0 div2_tspc" \
     "cdiv div_out 0 {1f*cap_scale*wire_scale}" \
-    "cq q 0 {2f*cap_scale*wire_scale}" \
+    "cdiv_pin div_out 0 {0.5f*cap_scale}" \
     "vref ref_source 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)" \
     "rref ref_source ref_in 1k" \
     "xref ref_in ref_clk vdd 0 ref_buffer" \
@@ -179,7 +225,7 @@ spice::write [file join $dir dco_search.sp] [join [list \
     ".endc" \
     ".end"] \n]
 
-set log [spice::run $dir [file join $dir dco_search.sp]]
+set log [run_deck [file join $dir dco_search.sp]]
 set found [spice::values $log {band f_fine16 f_fine48 ref_delay}]
 set band [expr {int([dict get $found band])}]
 set f16 [dict get $found f_fine16]
@@ -288,7 +334,7 @@ proc pll_deck {path cycles jump t_stop saves output} {
     # PLL AND ITS LOAD
     lappend lines "xtop ref_in clk_out vdd vdd_dco 0 rst_n reg_we $port_nets locked reg_error pll_top" \
         "croot clk_out 0 {10f*cap_scale}" \
-        [ic_line [lmap item $ring_ic {expr {[string is double $item] ? $item : "xtop.$item"}}] $vdd] \
+        [ic_line [concat {*}[lmap {node level} $ring_ic {list xtop.$node $level}]] $vdd] \
         $options \
         ".control" \
         "set noaskquit" \
@@ -304,32 +350,6 @@ proc pll_deck {path cycles jump t_stop saves output} {
 }
 
 # RUNS
-# A run that stops with a time step too small is run once more at half the
-# maximum step, and the log says so.
-proc rerun_finer {deck message} {
-    global dir max_step
-    if {![string match "*imestep too small*" $message]} {
-        error $message
-    }
-    set in [open $deck]
-    set text [read $in]
-    close $in
-    set finer [expr {[string trimright $max_step p] / 2.0}]p
-    if {![regsub " 0 $max_step uic" $text " 0 $finer uic" text]} {
-        error $message
-    }
-    spice::write $deck $text
-    puts "note: [file tail $deck] stopped with a time step too small, run again at a $finer maximum step"
-    spice::run $dir $deck
-}
-
-proc run_deck {deck} {
-    global dir
-    if {[catch {spice::run $dir $deck} log]} {
-        set log [rerun_finer $deck $log]
-    }
-    return $log
-}
 file copy -force [file join $root build logic dhara_cosim.vvp] [file join $dir dhara_cosim.vvp]
 set half [expr {$vdd / 2}]
 set tdc_nets {}

@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes the ASAP7 kit cells that the leaf schematics use, in two forms:
-# a SPICE copy with device names prefixed N (the kit's BSIM-CMG models load
-# through OSDI in ngspice), and one xschem symbol a cell.
-# usage: kit_cells.tcl KIT_SP OUT_SP SYMBOL_DIR CELL ...
 
 lassign $argv kit_sp out_sp symbol_dir
 set cells [lrange $argv 3 end]
@@ -36,6 +32,8 @@ foreach line [split $text \n] {
     }
     regsub {\s*\$.*$} $line {} line
     if {[string trim $line] eq "" || [string index $line 0] eq "*"} continue
+    # The BSIM-CMG models load through OSDI, which wants instance names
+    # that start with N.
     if {[regexp {^M(\S+)\s+(.*)$} $line -> name rest]} {
         # BSIM-CMG takes fins, not a drawn width
         regsub -nocase {\s+W=\S+} $rest {} rest

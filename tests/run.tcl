@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test and closes with one count line.
 package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]

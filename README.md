@@ -17,7 +17,11 @@ dhara-tile is a per-tile clock IP for a many-core accelerator. It is an all-digi
 
 ## Results
 
+Figures are schematic (transistors, pre-layout, with the stated wire loads), fitted model (behavioural DCO and dividers fitted at the corner, with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop figures come from the loop bench, whose runs are described in `doc/loop.md`.
+
 RESULTS_TABLE
+
+Rows not met, and parts not built yet, are on `signoff/pending`.
 
 ## Commands
 
