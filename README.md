@@ -50,4 +50,4 @@ The tests (the project's own unit tests, then the sign-off run):
 
 ## Tools
 
-ngspice 45 with the kit's BSIM-CMG models through OSDI, xschem for netlisting, Icarus Verilog for the logic (run inside ngspice through XSPICE d_cosim), Yosys, Tcl 8.6 with tcllib, and `signoff`. `.ci/run` installs the Debian packages it needs and checks that the others are on the path.
+ngspice 45 with the kit's BSIM-CMG models through OSDI, xschem for netlisting, Icarus Verilog for the logic (run inside ngspice through XSPICE d_cosim), Tcl 8.6, GNU make and `signoff`. `.ci/run` installs the Debian packages (tcl, make) where they are missing and checks that the others are on the path.

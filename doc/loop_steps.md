@@ -23,6 +23,20 @@ Results, trap, 1 ps maximum step, 500 ns, 87 s of wall time:
 
 The code decays from 13 to 9 over 20 cycles, as the 1.5 MHz zero (106 ns) sets, and the sigma-delta then dithers the fine code between 33 and 34. The frequency figure comes from the stand-in phase node over 64 ns, so it is the behavioural loop at first-cut gains (G = 0.26), not a transistor result.
 
+## TDC, reference buffer and logic on transistors
+
+The settling run of the loop bench is the second step: the TDC, its reference path and the reference buffer are transistors, the logic runs through d_cosim with the measured gains, and only the DCO and the dividers are behavioural, fitted to the DCO search at the corner. A first run at tt (72 cycles, 5 ps maximum step, preset band 30 and fine 23) showed:
+
+- The code falls from 14 to 8 in 11 cycles, and the loop then overshoots to code 6 for seven cycles (cycles 22 to 28) before it sits at 7 and finally 8.
+- The overshoot comes from the integrator, which gathers about 0.9 fine LSB while the error is large and must then unwind. The long stay at code 7 is the TDC dead zone, because the half-LSB offset at tt puts the centre on the boundary between codes 8 and 9.
+- |e| stays within 1 from cycle 29, so the lock detector asserts at cycle 61, too late to hold 16 cycles in a 72-cycle run. The frequency over the last 16 cycles was -21 ppm.
+
+The run was lengthened to 90 cycles.
+
+## Everything on transistors
+
+The third step swaps the DCO, the dividers and the code drivers for their transistors together, in the transistor run of the loop bench. A step with the DCO alone on transistors and behavioural dividers was not run. What this step showed is in `doc/loop.md`.
+
 ## Known start-up details
 
 - Until the first input event the d_cosim outputs read 0 V, so the stand-in DCO runs at fine 0 for the first nanosecond. The rst_n edge at 1 ns ends this.
