@@ -17,7 +17,7 @@ set phase_error 60e-12                ;# div leads the reference at the first sa
 set coarse_bits 9
 set lock_cycles 90                    ;# closed-loop cycles of the settling run
 set check_cycles 10                   ;# closed-loop cycles of the transistor run started in lock
-set check_error 25e-12                ;# div leads by this much when the transistor run closes
+set check_error 40e-12                ;# div leads by this much when the transistor run closes
 set window_cycles 16                  ;# last cycles of a lock, for the frequency error
 set ring_ic {ring_out 0 xdco.ring_1 1 xdco.ring_2 0}  ;# fractions of vdd
 
@@ -88,7 +88,9 @@ proc ic_line {pairs supply} {
 # period find the band for the target, and the band and its two neighbours
 # decide it. Two fine codes in that band give the fine step. div_out carries
 # the clock pins of div2_tspc as a capacitor, because band 0 runs at 13 GHz
-# at ff, far above the divider's range, and the search visits it.
+# at ff, far above the divider's range, and the search visits it. The
+# supplies come through the same grid and decoupling as in pll_top, because
+# the ring is starved and the grid drop alone slows it by about 2% at ss.
 set coarse_ports {}
 set fine_ports {}
 set code_sources {}
@@ -204,8 +206,11 @@ echo band = \$best
 spice::write [file join $dir dco_search.sp] [join [list \
     "dco preset search" \
     [spice::preamble $root {dco}] \
-    "vdd_dco vdd_dco 0 {vdd}" \
-    "vdd vdd 0 {vdd}" \
+    "vsupply supply 0 {vdd}" \
+    "rgrid supply vdd {0.25*res_scale}" \
+    "rgrid_dco supply vdd_dco {0.25*res_scale}" \
+    "cdecouple_dco vdd_dco 0 {50p*cap_scale}" \
+    "cdecouple vdd 0 {20p*cap_scale}" \
     {*}$code_sources \
     "xdco ring_out $coarse_ports $fine_ports vdd_dco vdd 0 dco" \
     "xbuffer ring_out clk_out div_out vdd 0 dco_buffer" \
@@ -537,7 +542,8 @@ if {[lindex $argv 0] eq "whole"} {
     set t_after [lindex [measure::within $ref_edges [expr {$t_close + 1e-9}] $t_stop] 1]
     set index [lsearch -sorted -real -bisect $times [expr {$t_after - 100e-12}]]
     set bits [lmap column $fine_columns {expr {[lindex $column $index] > $half}}]
-    set fine_after [expr {8 * ([join [lrange $bits 0 6] +]) + 4 * [lindex $bits 9] + 2 * [lindex $bits 8] + [lindex $bits 7]}]
+    set therm [tcl::mathop::+ {*}[lrange $bits 0 6]]
+    set fine_after [expr {8 * $therm + 4 * [lindex $bits 9] + 2 * [lindex $bits 8] + [lindex $bits 7]}]
     set first_error [expr {[lindex $check_codes 0] - 8}]
     set sign_ok [expr {$first_error != 0 && ($fine_after - $fine) * $first_error > 0}]
     puts "check run: first error $first_error, fine code $fine to $fine_after"

@@ -19,7 +19,24 @@ dhara-tile is a per-tile clock IP for a many-core accelerator. It is an all-digi
 
 Figures are schematic (transistors, pre-layout, with the stated wire loads), fitted model (behavioural DCO and dividers fitted at the corner, with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop figures come from the loop bench, whose runs are described in `doc/loop.md`.
 
-RESULTS_TABLE
+| figure | value | run | kind |
+|---|---|---|---|
+| lock from 60 ps at tt, settling run | locked at 249 ns (62 reference cycles), final code 8 | loop bench, tt, `.ci/run` of 9f5a67a | fitted model (transistor TDC, reference buffer and RTL) |
+| frequency error at tt, last 16 cycles | -23 ppm | same | fitted model |
+| settling to within one TDC code at tt | 124 ns (30 cycles) | same | fitted model |
+| DCO preset for 5.0 GHz at tt | band 30, fine 26, fine step 2.33 MHz | DCO search of the loop bench, tt, 9f5a67a | schematic |
+| DCO edges in each div period, transistor run at ss | 20 in all 8 whole periods | loop bench, ss, 9f5a67a | schematic |
+| supply power at 5.0 GHz, transistor run at ss | 9.34 mW (loop not in lock, DCO 2.1% slow) | same | schematic |
+| spur at 250 MHz offset, transistor run at ss | -56.6 dBc (loop not in lock) | same | schematic |
+| ring frequency at all codes 0 | 5.3616 GHz at ss, 13.148 GHz at ff (ratio 2.45, so 9 coarse bits) | `signoff sim ... dco_spread` at ss and ff | schematic |
+| ring power at all codes 0 | 9.25 mW at ss, 25.49 mW at ff | same | schematic |
+| TDC cell delay | 9.43 ps at tt, 13.4 ps at ss, 6.9 ps at ff | TDC phase sweep (`doc/tdc.md`) | schematic |
+| div_counter moduli 5 to 10 | every period exact, modulus_errors = 0 at tt | `benches/divider.tcl` modulus deck | schematic |
+| logic outputs unknown after reset | 0 | logic bench, 9f5a67a | RTL in Icarus |
+| CPU time, transistor run | 49 to 60 s of CPU a simulated ns at tt, about 31 s at ss | loop bench, 9f5a67a | |
+| CPU time, whole loop bench at tt | about 95 minutes of wall time (search 5, phase run 24, transistor run 66, settling run in parallel) | same | |
+
+The transistor run at tt and the lock figure that combines both runs come from the bench as it now stands and are given in `doc/loop.md`. The bench was changed after 9f5a67a: the DCO search now sees the same supply grid as the loop, the transistor run closes with div 40 ps early, and the sign check was mended. See `doc/loop.md` for what the 9f5a67a runs showed at ss and ff.
 
 Rows not met, and parts not built yet, are on `signoff/pending`.
 
