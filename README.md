@@ -25,9 +25,10 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), fit
 | frequency error at tt, last 16 cycles | -23 ppm | same | fitted model |
 | settling to within one TDC code at tt | 124 ns (30 cycles) | same | fitted model |
 | DCO preset for 5.0 GHz at tt | band 30, fine 26, fine step 2.33 MHz | DCO search of the loop bench, tt, 9f5a67a | schematic |
-| DCO edges in each div period, transistor run at ss | 20 in all 8 whole periods | loop bench, ss, 9f5a67a | schematic |
-| supply power at 5.0 GHz, transistor run at ss | 9.34 mW (loop not in lock, DCO 2.1% slow) | same | schematic |
-| spur at 250 MHz offset, transistor run at ss | -56.6 dBc (loop not in lock) | same | schematic |
+| DCO edges in each div period, transistor run | 20 in all 8 whole periods at tt and at ss | loop bench, tt and ss, 9f5a67a | schematic |
+| first correction, transistor run at tt | e = +2, fine code 26 to 27 (right sign) | loop bench, tt, 9f5a67a, read again after the run | schematic |
+| supply power near 5.0 GHz, transistor run | 15.8 mW at tt, 9.3 mW at ss (loop not in lock, DCO 2% slow) | same | schematic |
+| spur at 250 MHz offset, transistor run | -59.5 dBc at tt, -56.6 dBc at ss (loop not in lock) | same | schematic |
 | ring frequency at all codes 0 | 5.3616 GHz at ss, 13.148 GHz at ff (ratio 2.45, so 9 coarse bits) | `signoff sim ... dco_spread` at ss and ff | schematic |
 | ring power at all codes 0 | 9.25 mW at ss, 25.49 mW at ff | same | schematic |
 | TDC cell delay | 9.43 ps at tt, 13.4 ps at ss, 6.9 ps at ff | TDC phase sweep (`doc/tdc.md`) | schematic |

@@ -47,10 +47,12 @@ The runs below are from the loop bench in `.ci/run` of 9f5a67a, before the chang
 | settling run: cycles to stay within one code | 30 (124 ns) | | fitted model |
 | settling run: lock detector asserted | 249 ns after closing, held to the end | | fitted model |
 | settling run: frequency error, last 16 cycles | -23 ppm | | fitted model |
-| transistor run: DCO edges in each div period | TT_COUNT | 20 in all 8 whole periods | schematic |
-| transistor run: TDC codes after closing | TT_CODES | 9 2 0 0 0 0 0 0 0 0 | schematic |
-| transistor run: DCO against 5.0 GHz | TT_PPM | -2.1% | schematic |
-| transistor run: supply power | TT_POWER | 9.34 mW | schematic |
-| transistor run: spur at 250 MHz offset | TT_SPUR | -56.6 dBc | schematic |
+| transistor run: DCO edges in each div period | 20 in all 8 whole periods | 20 in all 8 whole periods | schematic |
+| transistor run: TDC codes after closing | 10 1 0 0 0 0 0 0 0 0 | 9 2 0 0 0 0 0 0 0 0 | schematic |
+| transistor run: DCO against 5.0 GHz | -2.05% | -2.1% | schematic |
+| transistor run: supply power | 15.8 mW | 9.34 mW | schematic |
+| transistor run: spur at 250 MHz offset | -59.5 dBc | -56.6 dBc | schematic |
+
+The transistor runs at tt and ss were read again after the run with the mended sign check: the first error was +2 at tt (fine code 26 to 27) and +1 at ss (fine code 26 to 26, so no step in the integer code yet). Both runs started about 2% slow, so the TDC ran to code 0 within two cycles and the runs show the count and the sign only, not a loop held in lock. The power and spur above were taken over that slipping run.
 
 The TDC codes of the settling run at tt were 14 14 14 13 12 11 11 10 9 9 9 8 8 8 8, then 7 for 8 cycles, 6 for 7 cycles (cycles 24 to 30), 7 for 22 cycles and 8 to the end with one stretch of 7. The overshoot to 6 is the integrator unwinding after the large first error, and the long stays at 7 are the TDC dead zone (see `doc/loop_steps.md`).
