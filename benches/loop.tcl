@@ -548,7 +548,9 @@ if {[lindex $argv 0] eq "whole"} {
     set sign_ok [expr {$first_error != 0 && ($fine_after - $fine) * $first_error > 0}]
     puts "check run: first error $first_error, fine code $fine to $fine_after"
     puts "correction_sign_ok = $sign_ok"
-    set counts_ok [expr {$count_errors == 0 && [llength $counts] >= $check_cycles - 1}]
+    # Ten cycles hold nine whole div periods when div sits on the reference,
+    # and eight once it has slipped past the last edge of the run.
+    set counts_ok [expr {$count_errors == 0 && [llength $counts] >= $check_cycles - 2}]
 
     set t_window [expr {$t_close + 1e-9}]
     set power [expr {[measure::mean_power $times [measure::column $waves v(vdd)] [measure::column $waves i(vsense_pll)] $t_window $t_stop]
