@@ -35,9 +35,9 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), fit
 | div_counter moduli 5 to 10 | every period exact, modulus_errors = 0 at tt | `benches/divider.tcl` modulus deck | schematic |
 | logic outputs unknown after reset | 0 | logic bench, 9f5a67a | RTL in Icarus |
 | CPU time, transistor run | 49 to 60 s of CPU a simulated ns at tt, about 31 s at ss | loop bench, 9f5a67a | |
-| CPU time, whole loop bench at tt | about 95 minutes of wall time (search 5, phase run 24, transistor run 66, settling run in parallel) | same | |
+| CPU time, whole loop bench at tt | 71 minutes of wall time (search 5, phase run 24, transistor run 42, settling run of 58 minutes in parallel) | same | |
 
-The transistor run at tt and the lock figure that combines both runs come from the bench as it now stands and are given in `doc/loop.md`. The bench was changed after 9f5a67a: the DCO search now sees the same supply grid as the loop, the transistor run closes with div 40 ps early, and the sign check was mended. See `doc/loop.md` for what the 9f5a67a runs showed at ss and ff.
+In the run of 9f5a67a the bench stopped at a Tcl error in its sign check after both loop runs had finished, so it printed no lock figure and the rows lock_typical and lock_typical_frequency were not met. The figures above were read from that run's waveforms afterwards, with the mended code. The bench has changed since: the DCO search sees the same supply grid as the loop, the transistor run closes with div 40 ps early, and the count takes eight whole div periods at least. The bench as it now stands has not yet run to its figures in `.ci/run`. `doc/loop.md` has the details, ss and ff included.
 
 Rows not met, and parts not built yet, are on `signoff/pending`.
 
