@@ -43,7 +43,7 @@ Rows not met, and parts not built yet, are on `signoff/pending`.
 
 ## Commands
 
-The closed loop at the typical corner, with its results table:
+The closed loop at the typical corner, which prints its figures and leaves a table of them in the sign-off folder (about 75 minutes):
 
     make loop
 
