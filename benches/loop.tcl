@@ -300,20 +300,31 @@ proc write_points {writes bit cycles jump} {
     return $points
 }
 
-# RATIO keeps its reset value, N = 20. COARSE and FINE take the preset in
-# bypass, and CTRL then closes the loop.
-proc register_writes {} {
-    global edge_coarse edge_fine edge_lock band fine
-    list [dict create $edge_coarse 2 $edge_fine 3 $edge_lock 0] \
-        [dict create $edge_coarse $band $edge_fine $fine $edge_lock 1] \
-        [dict create $edge_coarse 1 $edge_fine 1 $edge_lock 1]
+# Reference, reset and register port of both loop decks. RATIO keeps its
+# reset value, N = 20. COARSE and FINE take the preset in bypass, and CTRL
+# then closes the loop. Returns the source lines and the port nets.
+proc stimulus {cycles jump} {
+    global vdd t_ref edge_time edge_coarse edge_fine edge_lock band fine
+    set address [dict create $edge_coarse 2 $edge_fine 3 $edge_lock 0]
+    set data [dict create $edge_coarse $band $edge_fine $fine $edge_lock 1]
+    set enable [dict create $edge_coarse 1 $edge_fine 1 $edge_lock 1]
+
+    set lines [list [pwl_source ref ref_in [ref_points $cycles $jump]]]
+    set release [expr {[ref_edge 0 0.0] + $t_ref / 2}]
+    lappend lines [pwl_source rst_n rst_n [list 0 0 $release 0 [expr {$release + $edge_time}] $vdd]]
+    lappend lines [pwl_source reg_we reg_we [write_points $enable 0 $cycles $jump]]
+    set port_nets {}
+    foreach {name width} {reg_addr 4 reg_wdata 16} values [list $address $data] {
+        for {set k 0} {$k < $width} {incr k} {
+            lappend lines [pwl_source ${name}_$k ${name}_$k [write_points $values $k $cycles $jump]]
+            lappend port_nets ${name}_$k
+        }
+    }
+    return [list $lines $port_nets]
 }
 
 proc pll_deck {path cycles jump t_stop saves output} {
-    global root vdd t_first t_ref edge_time ring_ic band fine ratio max_step options
-    global edge_coarse edge_fine edge_lock
-    lassign [register_writes] address data enable
-
+    global root vdd ring_ic max_step options
     set lines [list "dhara-tile closed loop" [spice::preamble $root {dco tdc divider logic_cosim pll_top}]]
 
     # SUPPLIES THROUGH THE GRID
@@ -321,20 +332,8 @@ proc pll_deck {path cycles jump t_stop saves output} {
         "rgrid supply grid {0.25*res_scale}" "vsense_pll grid vdd 0" \
         "rgrid_dco supply grid_dco {0.25*res_scale}" "vsense_dco grid_dco vdd_dco 0"
 
-    # REFERENCE, RESET AND REGISTER PORT
-    lappend lines [pwl_source ref ref_in [ref_points $cycles $jump]]
-    set release [expr {$t_first + $t_ref / 2}]
-    lappend lines [pwl_source rst_n rst_n [list 0 0 $release 0 [expr {$release + $edge_time}] $vdd]]
-    lappend lines [pwl_source reg_we reg_we [write_points $enable 0 $cycles $jump]]
-    set port_nets {}
-    for {set k 0} {$k < 4} {incr k} {
-        lappend lines [pwl_source reg_addr_$k reg_addr_$k [write_points $address $k $cycles $jump]]
-        lappend port_nets reg_addr_$k
-    }
-    for {set k 0} {$k < 16} {incr k} {
-        lappend lines [pwl_source reg_wdata_$k reg_wdata_$k [write_points $data $k $cycles $jump]]
-        lappend port_nets reg_wdata_$k
-    }
+    lassign [stimulus $cycles $jump] stimulus_lines port_nets
+    lappend lines {*}$stimulus_lines
 
     # PLL AND ITS LOAD
     lappend lines "xtop ref_in clk_out vdd vdd_dco 0 rst_n reg_we $port_nets locked reg_error pll_top" \
@@ -418,24 +417,12 @@ proc settling_deck {path t_stop} {
     set phase_0 [expr {-$f_preset / $ratio * $t_div}]
     set phase_0 [expr {$phase_0 - floor($phase_0)}]
 
-    lassign [register_writes] address data enable
     set cycles [expr {int(ceil($t_stop / $t_ref)) + 2}]
 
     set lines [list "dhara-tile settling run" [spice::preamble $root {tdc logic_cosim}]]
     lappend lines "vsupply supply 0 {vdd}" "rgrid supply grid {0.25*res_scale}" "vsense_pll grid vdd 0"
-    lappend lines [pwl_source ref ref_in [ref_points $cycles 0.0]]
-    set release [expr {[ref_edge 0 0.0] + $t_ref / 2}]
-    lappend lines [pwl_source rst_n rst_n [list 0 0 $release 0 [expr {$release + 20e-12}] $vdd]]
-    lappend lines [pwl_source reg_we reg_we [write_points $enable 0 $cycles 0.0]]
-    set port {}
-    for {set k 0} {$k < 4} {incr k} {
-        lappend lines [pwl_source reg_addr_$k reg_addr_$k [write_points $address $k $cycles 0.0]]
-        lappend port reg_addr_$k
-    }
-    for {set k 0} {$k < 16} {incr k} {
-        lappend lines [pwl_source reg_wdata_$k reg_wdata_$k [write_points $data $k $cycles 0.0]]
-        lappend port reg_wdata_$k
-    }
+    lassign [stimulus $cycles 0.0] stimulus_lines port
+    lappend lines {*}$stimulus_lines
     set codes {}
     for {set k 0} {$k < 9} {incr k} { lappend codes coarse_$k }
     for {set k 0} {$k < 7} {incr k} { lappend codes fine_therm_$k }
