@@ -2,6 +2,11 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export *
+
+    # A window end computed as t_first + k*t_ref can land a rounding error
+    # outside the data. An end within this fraction of the window length of
+    # the first or last sample counts as covered.
+    variable window_rounding 1e-9
 }
 
 # TABLES
@@ -71,6 +76,20 @@ proc measure::crossings {times values threshold {edge rise}} {
     return $result
 }
 
+proc measure::require_cover {times t_start t_stop what} {
+    variable window_rounding
+    if {[llength $times] < 2} {
+        error "measure: $what has fewer than two samples"
+    }
+    if {$t_stop <= $t_start} {
+        error "measure: empty $what window $t_start to $t_stop"
+    }
+    set slack [expr {$window_rounding * ($t_stop - $t_start)}]
+    if {[lindex $times 0] > $t_start + $slack || [lindex $times end] < $t_stop - $slack} {
+        error "measure: $what does not cover $t_start to $t_stop"
+    }
+}
+
 proc measure::within {times t_start t_stop} {
     set result {}
     foreach t $times {
@@ -105,9 +124,7 @@ proc measure::mean_power {times volts amps t_start t_stop} {
     if {[llength $times] != [llength $volts] || [llength $times] != [llength $amps]} {
         error "measure: power columns differ in length"
     }
-    if {$t_stop <= $t_start} {
-        error "measure: empty power window"
-    }
+    require_cover $times $t_start $t_stop power
     set energy 0.0
     set covered 0.0
     set previous {}
@@ -126,9 +143,6 @@ proc measure::mean_power {times volts amps t_start t_stop} {
             }
         }
         set previous [list $t $p]
-    }
-    if {$covered < 0.999 * ($t_stop - $t_start)} {
-        error "measure: data cover [format %.3g $covered] s of a [format %.3g [expr {$t_stop - $t_start}]] s power window"
     }
     return [expr {$energy / $covered}]
 }
@@ -155,9 +169,7 @@ proc measure::spur_dbc {times values t_start t_stop carrier offset {harmonics 1}
 }
 
 proc measure::resample {times values t_start t_stop step} {
-    if {[lindex $times 0] > $t_start || [lindex $times end] < $t_stop} {
-        error "measure: waveform does not cover $t_start to $t_stop"
-    }
+    require_cover $times $t_start $t_stop waveform
     set count [expr {int(floor(($t_stop - $t_start) / $step))}]
     set result {}
     set index 0
@@ -251,9 +263,7 @@ proc measure::settled_index {codes} {
 # Mean frequency offset, in ppm of the reference, from a phase in cycles of
 # the divided clock measured against the reference.
 proc measure::phase_drift_ppm {times phase t_start t_stop f_ref} {
-    if {[lindex $times 0] > $t_start || [lindex $times end] < $t_stop || $t_stop <= $t_start} {
-        error "measure: phase does not cover $t_start to $t_stop"
-    }
+    require_cover $times $t_start $t_stop phase
     set start [interpolate $times $phase $t_start]
     set stop [interpolate $times $phase $t_stop]
     return [expr {1e6 * ($stop - $start) / ($t_stop - $t_start) / $f_ref}]
@@ -288,4 +298,147 @@ proc measure::edge_counts {clock_edges divided_edges} {
         lappend counts $count
     }
     return $counts
+}
+
+# TRANSISTOR RUN
+proc measure::finite {value} {
+    expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} bounded] && $bounded}
+}
+
+proc measure::require_numbers {name values kind} {
+    foreach value $values {
+        if {$kind eq "integer" ? ![string is integer -strict $value] : ![finite $value]} {
+            error "measure: $name holds '$value', not a finite $kind"
+        }
+    }
+}
+
+# Error of div against the reference at every reference edge, from the
+# nearest div edge within half a reference period. Positive when div is
+# early.
+proc measure::edge_errors {ref_edges div_edges} {
+    require_numbers "reference edges" $ref_edges number
+    require_numbers "div edges" $div_edges number
+    if {[llength $ref_edges] < 2} {
+        error "measure: edge errors need at least two reference edges"
+    }
+    foreach earlier [lrange $ref_edges 0 end-1] later [lrange $ref_edges 1 end] {
+        if {$later <= $earlier} {
+            error "measure: reference edges are not in time order ($earlier then $later)"
+        }
+    }
+    set period [expr {([lindex $ref_edges end] - [lindex $ref_edges 0]) / ([llength $ref_edges] - 1)}]
+
+    set errors {}
+    foreach t_ref $ref_edges {
+        set nearest {}
+        foreach t_div $div_edges {
+            set offset [expr {$t_ref - $t_div}]
+            if {abs($offset) < 0.5 * $period && ($nearest eq {} || abs($offset) < abs($nearest))} {
+                set nearest $offset
+            }
+        }
+        if {$nearest ne {}} {
+            lappend errors $nearest
+        }
+    }
+    if {2 * [llength $errors] < [llength $ref_edges]} {
+        error "measure: only [llength $errors] of [llength $ref_edges] reference edges have a div edge within half a period"
+    }
+    return $errors
+}
+
+# Lock decision of the transistor run, which starts in lock. The record holds
+# the bypass frequency error, the TDC codes, DCO edge counts and edge errors
+# after closing, and the fine code around the first correction. Returns
+# locked, the first failed condition as reason, and the figures judged.
+proc measure::check_decision {record} {
+    set bypass_limit_ppm 500
+    set code_low 1
+    set code_high 15
+    set least_periods 8
+
+    # INPUT
+    foreach key {bypass_ppm codes counts ratio first_error fine_before fine_after errors} {
+        if {![dict exists $record $key]} {
+            error "measure: check record has no '$key'"
+        }
+        set $key [dict get $record $key]
+    }
+    foreach key {bypass_ppm ratio first_error fine_before fine_after} {
+        if {[llength [set $key]] != 1} {
+            error "measure: $key must be a single value, not '[set $key]'"
+        }
+    }
+    require_numbers bypass_ppm $bypass_ppm number
+    require_numbers codes $codes integer
+    require_numbers counts $counts integer
+    require_numbers ratio $ratio integer
+    require_numbers first_error $first_error integer
+    require_numbers fine_before $fine_before integer
+    require_numbers fine_after $fine_after integer
+    require_numbers errors $errors number
+    if {![llength $codes]} {
+        error "measure: check record holds no TDC codes"
+    }
+    if {$first_error != [lindex $codes 0] - 8} {
+        error "measure: first_error $first_error does not match the first code [lindex $codes 0]"
+    }
+    # the first error must lie outside the last three
+    if {[llength $errors] < 4} {
+        error "measure: [llength $errors] edge errors, at least 4 needed to judge the trend"
+    }
+
+    # FIGURES
+    set bad_code {}
+    set cycle 0
+    foreach code $codes {
+        incr cycle
+        if {$code < $code_low || $code > $code_high} {
+            set bad_code [list $cycle $code]
+            break
+        }
+    }
+    set bad_count {}
+    set wrong_counts 0
+    set period 0
+    foreach count $counts {
+        incr period
+        if {$count != $ratio} {
+            incr wrong_counts
+            if {$bad_count eq {}} {
+                set bad_count [list $period $count]
+            }
+        }
+    }
+    set fine_step [expr {$fine_after - $fine_before}]
+    set error_start [expr {abs([lindex $errors 0])}]
+    set error_end [expr {(abs([lindex $errors end-2]) + abs([lindex $errors end-1]) + abs([lindex $errors end])) / 3.0}]
+    set figures [dict create bypass_ppm $bypass_ppm \
+        lowest_code [tcl::mathfunc::min {*}$codes] highest_code [tcl::mathfunc::max {*}$codes] \
+        periods [llength $counts] wrong_counts $wrong_counts \
+        first_error $first_error fine_step $fine_step \
+        error_start $error_start error_end $error_end]
+
+    # CONDITIONS IN ORDER
+    set reason ok
+    if {abs($bypass_ppm) > $bypass_limit_ppm} {
+        set reason "bypass frequency error $bypass_ppm ppm is beyond $bypass_limit_ppm ppm"
+    } elseif {$bad_code ne {}} {
+        lassign $bad_code cycle code
+        set reason "TDC code $code in cycle $cycle after closing is outside $code_low to $code_high"
+    } elseif {[llength $counts] < $least_periods} {
+        set reason "only [llength $counts] whole div periods after closing, $least_periods needed"
+    } elseif {$bad_count ne {}} {
+        lassign $bad_count period count
+        set reason "div period $period after closing holds $count DCO edges, not $ratio"
+    } elseif {$first_error == 0} {
+        set reason "first code sits on the centre, so the correction sign cannot be judged"
+    } elseif {$fine_step * $first_error <= 0} {
+        set reason "fine code went from $fine_before to $fine_after against a first error of $first_error"
+    } elseif {$error_end >= $error_start} {
+        set reason [format "edge error did not shrink: %.1f ps at closing, %.1f ps over the last three cycles" \
+            [expr {$error_start * 1e12}] [expr {$error_end * 1e12}]]
+    }
+    return [dict create locked [expr {$reason eq "ok"}] reason $reason {*}$figures]
 }

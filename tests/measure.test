@@ -202,3 +202,203 @@ test count-2 {a period one edge short is seen} -body {
     for {set k 0} {$k < 60} {incr k} { lappend clock [expr {$k * 0.2e-9 + 0.05e-9}] }
     measure::edge_counts $clock {0 3.8e-9 8e-9}
 } -result {19 21}
+
+# WINDOW ENDS WITHIN ROUNDING
+# Window ends are computed the way the loop bench does, t_first + k*t_ref +
+# 0.2 ns, and land a rounding error past the sample written as 3.212e-7.
+set rounded_stop [expr {1e-9 + 80 * 4e-9 + 0.2e-9}]
+set rounded_start [expr {3.212e-7 - 2 * 4e-9}]
+set tail_times {3.132e-7 3.172e-7 3.202e-7 3.212e-7}
+
+test window-1 {the rounded end lies past the last sample} -body {
+    expr {$rounded_stop > 3.212e-7 && $rounded_start < 3.132e-7}
+} -result 1
+
+test window-2 {phase drift over a window ending on the last sample within rounding} -body {
+    set phase [lmap t $tail_times {expr {1e3 * $t}}]
+    format %.3f [measure::phase_drift_ppm $tail_times $phase $rounded_start $rounded_stop 250e6]
+} -result 4.000
+
+test window-3 {the failing loop bench window reads the drift} -body {
+    set times {3.2e-7 3.5e-7 3.852e-7}
+    set phase [lmap t $times {expr {-1e3 * $t}}]
+    set t_stop [expr {1e-9 + 96 * 4e-9 + 0.2e-9}]
+    format %.3f [measure::phase_drift_ppm $times $phase [expr {$t_stop - 16 * 4e-9}] $t_stop 250e6]
+} -result -4.000
+
+test window-4 {phase one sample period past the end fails} -body {
+    set phase [lmap t $tail_times {expr {1e3 * $t}}]
+    measure::phase_drift_ppm $tail_times $phase $rounded_start [expr {3.212e-7 + 1e-9}] 250e6
+} -returnCodes error -match glob -result {*phase does not cover*}
+
+test window-5 {phase one sample period before the start fails} -body {
+    set phase [lmap t $tail_times {expr {1e3 * $t}}]
+    measure::phase_drift_ppm $tail_times $phase [expr {3.132e-7 - 4e-9}] $rounded_stop 250e6
+} -returnCodes error -match glob -result {*phase does not cover*}
+
+test window-6 {power over a window ending on the last sample within rounding} -body {
+    format %.4g [measure::mean_power $tail_times {0.7 0.7 0.7 0.7} {2e-3 2e-3 2e-3 6e-3} $rounded_start $rounded_stop]
+} -result 0.001575
+
+test window-7 {power one sample period past the end fails} -body {
+    measure::mean_power $tail_times {0.7 0.7 0.7 0.7} {2e-3 2e-3 2e-3 2e-3} $rounded_start [expr {3.212e-7 + 1e-9}]
+} -returnCodes error -match glob -result {*power does not cover*}
+
+test window-8 {resampling up to the last sample within rounding} -body {
+    set volts [lmap t $tail_times {expr {1e9 * $t}}]
+    set grid [measure::resample $tail_times $volts $rounded_start $rounded_stop 1e-9]
+    list [llength $grid] [format %.3f [lindex $grid 0]] [format %.3f [lindex $grid end]]
+} -result {8 313.200 320.200}
+
+test window-9 {resampling one sample period past the end fails} -body {
+    set volts [lmap t $tail_times {expr {1e9 * $t}}]
+    measure::resample $tail_times $volts $rounded_start [expr {3.212e-7 + 1e-9}] 1e-9
+} -returnCodes error -match glob -result {*waveform does not cover*}
+
+test window-10 {an empty window fails} -body {
+    measure::phase_drift_ppm $tail_times {0 0 0 0} $rounded_stop $rounded_start 250e6
+} -returnCodes error -match glob -result {*empty phase window*}
+
+# EDGE ERRORS
+proc reference_edges {} {
+    lmap k {0 1 2 3 4 5 6 7 8 9} {expr {1e-9 + $k * 4e-9}}
+}
+
+proc in_ps {errors} {
+    lmap e $errors {format %.1f [expr {$e * 1e12}]}
+}
+
+test edge-1 {div 37 ps early reads +37 ps at every edge} -body {
+    set ref [reference_edges]
+    in_ps [measure::edge_errors $ref [lmap t $ref {expr {$t - 37e-12}}]]
+} -result {37.0 37.0 37.0 37.0 37.0 37.0 37.0 37.0 37.0 37.0}
+
+test edge-2 {div 37 ps late reads -37 ps} -body {
+    set ref [reference_edges]
+    lsort -unique [in_ps [measure::edge_errors $ref [lmap t $ref {expr {$t + 37e-12}}]]]
+} -result -37.0
+
+test edge-3 {the nearest div edge wins in either order} -body {
+    set ref {1e-9 5e-9 9e-9 13e-9}
+    set div {0.963e-9 1.05e-9 5.05e-9 4.963e-9 9.05e-9 8.963e-9 12.963e-9 13.05e-9}
+    in_ps [measure::edge_errors $ref $div]
+} -result {37.0 37.0 37.0 37.0}
+
+test edge-4 {a div edge beyond half a period is not paired} -body {
+    set ref [reference_edges]
+    set div [lmap t $ref {expr {$t - 37e-12}}]
+    lset div 3 [expr {[lindex $ref 3] + 2.1e-9}]
+    lset div 6 [expr {[lindex $ref 6] - 2.1e-9}]
+    in_ps [measure::edge_errors $ref $div]
+} -result {37.0 37.0 37.0 37.0 37.0 37.0 37.0 37.0}
+
+test edge-5 {fewer than half the reference edges paired fails} -body {
+    set ref [reference_edges]
+    measure::edge_errors $ref [lmap t [lrange $ref 0 3] {expr {$t - 37e-12}}]
+} -returnCodes error -match glob -result {*only 4 of 10*}
+
+test edge-6 {a garbled edge time fails} -body {
+    measure::edge_errors {1e-9 5e-9 9e-9} {1e-9 5e-9x 9e-9}
+} -returnCodes error -match glob -result {*not a finite*}
+
+test edge-7 {reference edges out of order fail} -body {
+    measure::edge_errors {1e-9 9e-9 5e-9} {1e-9 5e-9 9e-9}
+} -returnCodes error -match glob -result {*time order*}
+
+# TRANSISTOR RUN DECISION
+proc check_case {name} {
+    set in [open [file join [file dirname [info script]] cases check_$name.txt]]
+    set record [read $in]
+    close $in
+    return $record
+}
+set slipping [check_case slipping]
+set centred [check_case centred]
+
+proc decide {record args} {
+    set result [measure::check_decision [dict replace $record {*}$args]]
+    list [dict get $result locked] [dict get $result reason]
+}
+
+test check-1 {the slipping record of the first transistor run is no lock} -body {
+    decide $slipping
+} -match glob -result {0 {bypass frequency error -20500 ppm is beyond 500 ppm}}
+
+test check-2 {the slipping record fails on its codes too} -body {
+    decide $slipping bypass_ppm 120
+} -result {0 {TDC code 0 in cycle 3 after closing is outside 1 to 15}}
+
+test check-3 {the centred record is lock} -body {
+    decide $centred
+} -result {1 ok}
+
+test check-4 {the figures judged come back} -body {
+    set result [measure::check_decision $centred]
+    list [dict get $result lowest_code] [dict get $result highest_code] [dict get $result periods] \
+        [dict get $result fine_step] [format %.1f [expr {[dict get $result error_start] * 1e12}]] \
+        [format %.1f [expr {[dict get $result error_end] * 1e12}]]
+} -result {8 13 9 3 40.0 4.0}
+
+test check-5 {one code of 0 is no lock} -body {
+    decide $centred codes {13 11 10 9 9 0 8 8 8 8}
+} -result {0 {TDC code 0 in cycle 6 after closing is outside 1 to 15}}
+
+test check-6 {one code of 16 is no lock} -body {
+    decide $centred codes {13 11 10 16 9 8 8 8 8 8}
+} -match glob -result {0 {TDC code 16 in cycle 4 *}}
+
+test check-7 {one count of 19 is no lock} -body {
+    decide $centred counts {20 20 20 20 19 20 20 20 20}
+} -result {0 {div period 5 after closing holds 19 DCO edges, not 20}}
+
+test check-8 {seven whole div periods are too few} -body {
+    decide $centred counts {20 20 20 20 20 20 20}
+} -result {0 {only 7 whole div periods after closing, 8 needed}}
+
+test check-9 {a fine code moving against the error is no lock} -body {
+    decide $centred fine_after 25
+} -result {0 {fine code went from 27 to 25 against a first error of 5}}
+
+test check-10 {a fine code that does not move is no lock} -body {
+    decide $centred fine_after 27
+} -match glob -result {0 {fine code went from 27 to 27 *}}
+
+test check-11 {a first code on the centre cannot show the sign} -body {
+    decide $centred codes {8 11 10 9 9 8 8 8 8 8} first_error 0
+} -match glob -result {0 {first code sits on the centre*}}
+
+test check-12 {a growing edge error is no lock} -body {
+    decide $centred errors {40e-12 45e-12 50e-12 55e-12 60e-12 65e-12 70e-12 75e-12 80e-12 85e-12}
+} -result {0 {edge error did not shrink: 40.0 ps at closing, 80.0 ps over the last three cycles}}
+
+test check-13 {an edge error that returns to its start is no lock} -body {
+    decide $centred errors {-40e-12 20e-12 5e-12 1e-12 -10e-12 20e-12 39e-12 -40e-12 41e-12 -39e-12}
+} -match glob -result {0 {edge error did not shrink*}}
+
+test check-14 {a bypass error of +600 ppm is no lock} -body {
+    decide $centred bypass_ppm 600
+} -result {0 {bypass frequency error 600 ppm is beyond 500 ppm}}
+
+test check-15 {a bypass error of -600 ppm is no lock} -body {
+    decide $centred bypass_ppm -600
+} -result {0 {bypass frequency error -600 ppm is beyond 500 ppm}}
+
+test check-16 {a missing key fails} -body {
+    measure::check_decision [dict remove $centred errors]
+} -returnCodes error -match glob -result {*no 'errors'*}
+
+test check-17 {a garbled code fails} -body {
+    measure::check_decision [dict replace $centred codes {13 11 1O 9 9 8 8 8 8 8}]
+} -returnCodes error -match glob -result {*'1O', not a finite integer*}
+
+test check-18 {a garbled bypass error fails} -body {
+    measure::check_decision [dict replace $centred bypass_ppm 1.2.0]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test check-19 {a first error that is not the first code minus 8 fails} -body {
+    measure::check_decision [dict replace $centred first_error 3]
+} -returnCodes error -match glob -result {*does not match*}
+
+test check-20 {too few edge errors to judge the trend fail} -body {
+    measure::check_decision [dict replace $centred errors {40e-12 3e-12 3e-12}]
+} -returnCodes error -match glob -result {*at least 4*}
