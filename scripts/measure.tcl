@@ -306,9 +306,10 @@ proc measure::finite {value} {
 }
 
 proc measure::require_numbers {name values kind} {
+    set wanted [expr {$kind eq "integer" ? "an integer" : "a finite number"}]
     foreach value $values {
         if {$kind eq "integer" ? ![string is integer -strict $value] : ![finite $value]} {
-            error "measure: $name holds '$value', not a finite $kind"
+            error "measure: $name holds '$value', which is not $wanted"
         }
     }
 }

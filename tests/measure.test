@@ -255,7 +255,11 @@ test window-9 {resampling one sample period past the end fails} -body {
     measure::resample $tail_times $volts $rounded_start [expr {3.212e-7 + 1e-9}] 1e-9
 } -returnCodes error -match glob -result {*waveform does not cover*}
 
-test window-10 {an empty window fails} -body {
+test window-10 {an 80 ns window running 2 ps past the data fails} -body {
+    measure::phase_drift_ppm {2.4e-7 3.212e-7} {0 0} [expr {$rounded_stop - 80e-9}] [expr {3.212e-7 + 2e-12}] 250e6
+} -returnCodes error -match glob -result {*phase does not cover*}
+
+test window-11 {an empty window fails} -body {
     measure::phase_drift_ppm $tail_times {0 0 0 0} $rounded_stop $rounded_start 250e6
 } -returnCodes error -match glob -result {*empty phase window*}
 
@@ -299,7 +303,7 @@ test edge-5 {fewer than half the reference edges paired fails} -body {
 
 test edge-6 {a garbled edge time fails} -body {
     measure::edge_errors {1e-9 5e-9 9e-9} {1e-9 5e-9x 9e-9}
-} -returnCodes error -match glob -result {*not a finite*}
+} -returnCodes error -match glob -result {*'5e-9x', which is not a finite number*}
 
 test edge-7 {reference edges out of order fail} -body {
     measure::edge_errors {1e-9 9e-9 5e-9} {1e-9 5e-9 9e-9}
@@ -389,7 +393,7 @@ test check-16 {a missing key fails} -body {
 
 test check-17 {a garbled code fails} -body {
     measure::check_decision [dict replace $centred codes {13 11 1O 9 9 8 8 8 8 8}]
-} -returnCodes error -match glob -result {*'1O', not a finite integer*}
+} -returnCodes error -match glob -result {*'1O', which is not an integer*}
 
 test check-18 {a garbled bypass error fails} -body {
     measure::check_decision [dict replace $centred bypass_ppm 1.2.0]
@@ -402,3 +406,7 @@ test check-19 {a first error that is not the first code minus 8 fails} -body {
 test check-20 {too few edge errors to judge the trend fail} -body {
     measure::check_decision [dict replace $centred errors {40e-12 3e-12 3e-12}]
 } -returnCodes error -match glob -result {*at least 4*}
+
+test check-21 {a NaN edge error fails} -body {
+    measure::check_decision [dict replace $centred errors {40e-12 30e-12 NaN 16e-12 12e-12}]
+} -returnCodes error -match glob -result {*'NaN', which is not a finite number*}
