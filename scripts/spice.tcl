@@ -22,10 +22,15 @@ proc spice::run {folder deck} {
 }
 
 # A run in the background: ngspice writes its exit status beside the log.
+# Runs start side by side in one folder, so .spiceinit is replaced by a
+# rename and never seen half written.
 proc spice::start {folder deck} {
-    write [file join $folder .spiceinit] [join [list \
+    set init [file join $folder .spiceinit]
+    set draft $init.[pid]
+    write $draft [join [list \
         "set num_threads=1" \
         "osdi [env PDK_ROOT]/asap7/models/osdi/bsimcmg.osdi"] \n]
+    file rename -force $draft $init
     set name [file rootname [file tail $deck]]
     set log [file join $folder $name.log]
     set status [file join $folder $name.status]

@@ -37,6 +37,9 @@ Xlogic ref_clk rst_n tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_
 + fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked reg_error vdd vss
 + logic
 
+* The logic's clock pin, an estimate until the flow gives it.
+Clogic_clock ref_clk vss {2f*cap_scale}
+
 * WIRE LOADS BETWEEN BLOCKS
 Cwire_ref_clk ref_clk vss {1f*cap_scale*wire_scale}
 Cwire_div div vss {1f*cap_scale*wire_scale}
