@@ -124,7 +124,7 @@ foreach bit {0 1 2 3} {
 }
 append deck [logic_line gate count_gate {0 0}]
 append deck "\n.tran [expr {$period / 50 * 1e12}]p [expr {$modulus_stop * 1e9}]n 0 [expr {$period / 50 * 1e12}]p\n"
-append deck ".control\nrun\nrusage totaltime\nwrdata $dir/modulus.txt v(div)\nquit\n.endc\n.end\n"
+append deck ".control\nrun\nrusage time\nwrdata $dir/modulus.txt v(div)\nquit\n.endc\n.end\n"
 set out [open $dir/modulus.sp w]
 puts $out $deck
 close $out

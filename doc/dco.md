@@ -83,3 +83,38 @@ The ss-hot to ff-cold ratio at Cmin is 2.45 (13.148 / 5.3616). The bank needs Cm
 
 - The full band sweep of the DCO bench (every band end, all 64 fine codes in the two edge bands) and the transition error at every carry. Only the carries at 127 to 128 and 255 to 256 were measured at tt.
 - ss cold and ff hot, mismatch, supply pushing, and the wire-load doubling.
+
+## Own gates in place of kit cells
+
+code_driver is now two inverters of our own devices (nmos_lvt and pmos_lvt, l=20n), drawn with the fin counts of the kit cells it used. The first has 3 fins in each device, as INVx1, and the second 12, the four 3-fin fingers of INVx4 drawn as one device. The kit cells were rvt and carried extracted resistor networks and fixed capacitors that did not follow cap_scale. The 19 drivers now hold 76 devices in place of 190, and the DCO loses 2,128 resistors and 1,064 capacitors.
+
+A run-folder deck drives a code line from a 1 kOhm source with 30 ps edges and 1 fF, as the benches drive the logic outputs. One code_driver carries the load of coarse_8_bank in spice/dco.sp (three dco_coarse_cell of weight 256 and 1.6 fF of wire), and a second one the load of fine_therm_0_bank (24 fine units and 4.75 fF). The ring nodes are held at vdd/2 by a source. The runs are at tt with trap and a 1 ps maximum step. The middle column is the same deck with the own devices switched to nmos_rvt and pmos_rvt, which separates the threshold from the parasitics.
+
+| line | figure | kit INVx1, INVx4 | own gates, rvt | own gates, lvt (as drawn) |
+|---|---|---|---|---|
+| coarse_8 | delay 50% to 50%, rising | 0.612 ns | 0.597 ns | 0.493 ns |
+| coarse_8 | delay 50% to 50%, falling | 0.993 ns | 0.978 ns | 0.817 ns |
+| coarse_8 | 10 to 90% rise | 2.147 ns | 2.069 ns | 1.761 ns |
+| coarse_8 | 90 to 10% fall | 1.378 ns | 1.339 ns | 1.136 ns |
+| fine_therm_0 | delay, rising and falling | 29.5 and 32.1 ps | 22.2 and 23.9 ps | 18.0 and 19.6 ps |
+| fine_therm_0 | rise and fall | 19.0 and 16.3 ps | 15.7 and 12.8 ps | 13.6 and 11.2 ps |
+
+With the kit's threshold the own gates come within 4% of the kit cells on the MSB line, where the switch gates are the load. On the fine line they are 17 to 25% faster, because the kit cells' internal capacitors are a larger part of that light load. The lvt devices make the MSB line 15 to 17% faster again, so the MSB line now rises in 1.76 ns (10 to 90%).
+
+The DCO alone, with every code low, ran 3 ns from `.ic` with `uic` (tt, trap, 1.5 ps maximum step) in 19.7 s of CPU with the own drivers and in 50.5 s with the kit cells. Its circuit equations fell from 3,227 to 871. The ring ran at 8.524 GHz in both decks (10 periods took 1.1730 and 1.1732 ns).
+
+### Drain capacitance of a bank switch
+
+We printed the operating-point capacitances of one coarse switch (nmos_lvt, l=20n, nfin=24, gate and source at 0 V, tt, 25 C) in a run-folder deck, with `op` and then `print @n[cdd] @n[cjdt] @n[cgd]`. The areas follow the fin count: a width of 24 x 27 nm (the card's fpitch) and a length of 34 nm (54 nm gate pitch less the 20 nm gate), so 2.2e-14 m² and 1.36 µm.
+
+| instance parameters | drain | drain capacitance (cdd) | junction and drain-to-substrate part (cjdt) |
+|---|---|---|---|
+| nfin alone | 0 V | 0.271 fF | 0 |
+| nfin alone | 0.35 V | 0.271 fF | 0 |
+| adeo, aseo, pdeo, pseo | 0 V and 0.35 V | 0.276 fF | 0.0054 fF |
+| adej, asej, pdej, psej | 0 V | 0.964 fF | 0.693 fF |
+| adej, asej, pdej, psej | 0.35 V | 0.898 fF | 0.627 fF |
+
+With nfin alone the model gives no junction capacitance. The whole drain capacitance is the gate-to-drain overlap and fringe (cgd is 0.271 fF as well). The junction section of every model card (all 8 models at tt, ss and ff) is empty, so no junction parameter is set.
+
+Note that adeo, aseo, pdeo and pseo are not junction areas in BSIM-CMG. They size the overlap of source and drain to the substrate through the buried oxide (eotbox is 140 nm in the card and csdesw is left at 0), which adds only 0.0054 fF. The junction areas are adej, asej, pdej and psej, which the card's bulkmod = 1 uses. Given those, the model falls back on its built-in defaults (cjs 5e-4 F/m² and cjsws 5e-10 F/m), which are not data of the kit, and the perimeter term makes up nearly all of the 0.69 fF. Junction areas of this kind would make the drain capacitance of every bank switch 3.3 to 3.6 times larger. That has not been simulated in the DCO.

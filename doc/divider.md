@@ -108,3 +108,37 @@ The bench exits 1 if ngspice fails, its log shows an aborted run or a missing me
 - The count deck at 2.5 GHz first ran with a maximum step of 1/50 of the input period (8 ps) and stopped at 3.98 ns with "timestep too small" at the INVx4 input (drive), with KLU and without it. Moving the clock by 3.7 ps moved the stop by the same amount, and the same deck ran through with a 4 ps step. The bench now caps the step at 4 ps, which doubles the count deck's CPU time at 2.5 GHz.
 - The count deck at 6.5 GHz (ff) stopped at 17.65 ns with "timestep too small" at an INVx4 internal node, whatever the solver, the trap damping (xmu 0.45) or the iteration limit (itl4 50). The pulse was written with a period of 153.846 ps, and the run went through once the period, delay and width were whole ps (154, 477 and 57 ps). The bench now rounds the input period to a whole even number of ps.
 - KLU halves the CPU time of these decks against the default sparse solver (16.6 s against 29.9 s for the first nanosecond at tt), so the bench sets it.
+
+## Own gates in place of kit cells
+
+The next-state gates and the output buffer of div_counter, and the clock gate, the synchroniser's true output and the read-out inverters of freq_counter, are drawn from our own devices (nmos_lvt and pmos_lvt, l=20n) in place of the kit cells named above. Each gate keeps the kit cell's topology and fin counts, read from the kit netlist with its parasitic networks collapsed. Parallel fingers with the same connections are drawn as one device with their fins added. The kit cells are rvt, and the own gates are lvt like the flops around them. Every internal net of a gate (stack nodes and the first stage of the XOR and XNOR) carries the 0.15 fF local wire load.
+
+| kit cell | own gate | fins, p / n |
+|---|---|---|
+| INVx1 | inverter | 3 / 3 |
+| INVx2 | inverter, two fingers drawn as one | 6 / 6 |
+| BUFx2 | inverter into inverter | 2 / 2, then 6 / 6 |
+| NOR2xp33 | series pull-up, parallel pull-down | 2 / 1 a device |
+| NOR3xp33 | series pull-up, parallel pull-down | 3 / 2 a device |
+| AOI22xp5 | two series pairs down, two parallel pairs up | 3 a device |
+| XOR2xp5 | NOR2 of the inputs into an AOI21 (both inputs high, or the NOR) | NOR 3 / 2, AOI21 3 a device |
+| XNOR2xp5 | NAND2 of the inputs into an OAI21 (either input high, and the NAND) | NAND 2 / 3, OAI21 3 a device |
+
+A switch-level evaluation of each own gate against the collapsed kit netlist agrees on every input combination (a run-folder script). div_counter now holds 196 devices in place of 200, of which 100 sat in kit cells with 1,183 resistors and 774 capacitors. freq_counter keeps its 268 devices and loses 488 resistors and 255 capacitors. Every capacitor in the two counters now follows cap_scale.
+
+The figures below come from benches/divider.tcl at tt, run by hand with the signoff tt header (7nm_TT, 25 C, reltol 1e-4), one deck a run (DIVIDER_DECKS), and with 4-cycle windows for the count deck (DIVIDER_WINDOW_CYCLES=4). The kit and own versions ran side by side in pairs (the two modulus decks together, then the two count decks), one thread each, on a machine shared with other runs. The circuit equations come from an operating point of the modulus deck with `rusage all`. Both versions keep the bench's kit INVx4 on clk.
+
+| check | kit cells | own gates |
+|---|---|---|
+| M = 6, 5, 7, 8, 9, 10, 5, period in half cycles | every period exact | every period exact |
+| high time in half cycles | floor(M/2) + 0.011 to 0.012 | floor(M/2) - 0.001 |
+| modulus_errors | 0 | 0 |
+| reads before, between and after two 4-cycle windows, 2.5 GHz input | 1023, 19, 39 | 1023, 19, 39 |
+| f/2 edges in each window | 20 and 20 against 20.0, count_errors = 0 | 20 and 20 against 20.0, count_errors = 0 |
+| modulus deck CPU (58.0 ns) | 412 s, 7.10 s a ns | 334 s, 5.76 s a ns |
+| count deck CPU (52.6 ns) | 293 s, 5.57 s a ns | 231 s, 4.40 s a ns |
+| circuit equations, modulus deck | 2,985 | 1,310 |
+
+The high time moved by 0.012 half cycles (4.8 ps), which is the change in the difference between the rise and fall delays of div. The CPU time falls by about a fifth while the equations fall by more than half, because the device evaluations dominate and the device count hardly changes.
+
+The modulus deck asked ngspice for `rusage totaltime`, which prints nothing in ngspice 45, so modulus_cpu_per_ns was never printed. The deck now asks for `rusage time`.
