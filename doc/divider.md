@@ -141,4 +141,6 @@ The figures below come from benches/divider.tcl at tt, run by hand with the sign
 
 The high time moved by 0.012 half cycles (4.8 ps), which is the change in the difference between the rise and fall delays of div. The CPU time falls by about a fifth while the equations fall by more than half, because the device evaluations dominate and the device count hardly changes.
 
+The full count deck (two windows of 32 reference cycles, 276.6 ns, 2.5 GHz input) has now run once at tt with the own gates, on a machine shared with other runs. It read 1023, 159 and 319, so 160 and 160 f/2 edges against 160.0 (count_errors = 0), in 1,101 s of CPU (3.98 s a ns).
+
 The modulus deck asked ngspice for `rusage totaltime`, which prints nothing in ngspice 45, so modulus_cpu_per_ns was never printed. The deck now asks for `rusage time`.
