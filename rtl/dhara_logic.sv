@@ -13,7 +13,9 @@ module dhara_logic (
   output logic [3:0]  m,
   output logic        count_gate,
   output logic        locked,
-  output logic        reg_error
+  output logic        reg_error,
+  output logic        enable_n,
+  output logic        clk_enable
 );
 
   `include "modes.svh"
@@ -53,7 +55,7 @@ module dhara_logic (
     if (!rst_sync_n) begin
       mode        <= ModeBypass;
       ratio       <= 5'd20;
-      coarse      <= '0;
+      coarse      <= 9'd511;  // slowest band
       fine_preset <= 6'd32;
       kp          <= KpDefault;
       ki          <= KiDefault;
@@ -96,6 +98,20 @@ module dhara_logic (
 
   assign m          = ratio[4:1];
   assign count_gate = 1'b0;
+
+  // RING AND CLOCK GATE
+  // The ring starts on the first reference edge after the release. The
+  // start-up sequencer is to take enable_n over.
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      enable_n <= 1'b1;
+    else
+      enable_n <= 1'b0;
+  end
+
+  // clk_enable decodes flops only, and no step between the mode codes in use
+  // can glitch it. clk_gate passes whole clock pulses whenever it changes.
+  assign clk_enable = !enable_n && (mode != ModeLock || locked);
 
   // PHASE ERROR
   always_comb begin

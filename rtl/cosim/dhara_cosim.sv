@@ -11,7 +11,7 @@
 module dhara_cosim (
   input  logic [0:27] control,  // ref_clk, rst_n, tdc_code, freq_count
   input  logic [0:20] bus,      // reg_we, reg_addr, reg_wdata
-  output logic [0:25] status    // coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error
+  output logic [0:27] status    // coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error, enable_n, clk_enable
 );
 
   logic [0:27] control_level;
@@ -79,7 +79,9 @@ module dhara_cosim (
     .m          (m),
     .count_gate (status[23]),
     .locked     (status[24]),
-    .reg_error  (status[25])
+    .reg_error  (status[25]),
+    .enable_n   (status[26]),
+    .clk_enable (status[27])
   );
 
 endmodule

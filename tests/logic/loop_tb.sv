@@ -17,7 +17,7 @@ module loop_tb;
   logic [6:0]  fine_therm;
   logic [2:0]  fine_bin;
   logic [3:0]  m;
-  logic        count_gate, locked, reg_error;
+  logic        count_gate, locked, reg_error, enable_n, clk_enable;
   int          passed = 0, failed = 0;
 
   dhara_logic dut (.*);
@@ -71,7 +71,8 @@ module loop_tb;
 
     // RESET STATE
     expect_true("gain defaults", dut.kp == 16'd2569 && dut.ki == 16'd1550);
-    expect_true("reset outputs", coarse == 0 && fine() == 32 && m == 10 && !locked && !reg_error && !count_gate);
+    expect_true("reset outputs", coarse == 511 && fine() == 32 && m == 10 && !locked && !reg_error && !count_gate);
+    expect_true("ring on, gate open in bypass", !enable_n && clk_enable);
 
     // BYPASS CODES AND DECODE
     write(2, 16'd300);
@@ -85,6 +86,7 @@ module loop_tb;
     cycles(2);
     set_error(0);
     write(0, 16'(ModeLock));
+    expect_true("gate closed in lock until locked", !clk_enable && !locked);
     cycles(4);
     expect_true("no jump into lock", fine() == 32 && integ() == (longint'(32) << 16));
 
@@ -130,12 +132,14 @@ module loop_tb;
     cycles(1);
     set_error(1);
     cycles(31);
-    expect_true("not locked after 31 cycles", !locked);
+    expect_true("not locked after 31 cycles", !locked && !clk_enable);
     cycles(1);
     expect_true("locked after 32 cycles", locked);
+    expect_true("gate opens with locked", clk_enable);
     write(0, 16'(ModeHold));
+    expect_true("gate stays open into hold", clk_enable);
     cycles(1);
-    expect_true("mode change clears lock", !locked);
+    expect_true("mode change clears lock", !locked && clk_enable);
 
     // HOLD
     set_error(8);

@@ -11,17 +11,38 @@ module reset_tb;
   logic [6:0]  fine_therm;
   logic [2:0]  fine_bin;
   logic [3:0]  m;
-  logic        count_gate, locked, reg_error;
+  logic        count_gate, locked, reg_error, enable_n, clk_enable;
   int          unknown;
 
   dhara_logic dut (.*);
 
-  wire [25:0] outputs = {coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error};
+  wire [27:0] outputs = {coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error, enable_n,
+                         clk_enable};
 
-  task automatic check();
+  // FAULTS FOR THE TEST OF THIS TEST
+`ifdef FAULT_ENABLE_N
+  initial #10500 force enable_n = 1'b0;
+`elsif FAULT_COARSE
+  initial #10500 force coarse = 9'd0;
+`elsif FAULT_CLK_ENABLE
+  initial #10500 force clk_enable = 1'b1;
+`endif
+
+  // A wrong ring, band or gate state counts with the unknown bits.
+  task automatic check(input logic ring_on, input string label);
+    int start = unknown;
     for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         unknown++;
+    if (enable_n !== !ring_on)
+      unknown++;
+    if (clk_enable !== ring_on)
+      unknown++;
+    if (coarse !== 9'd511)
+      unknown++;
+    if (unknown != start)
+      $display("FAIL %s: enable_n %b clk_enable %b coarse %0d outputs %b", label, enable_n,
+               clk_enable, coarse, outputs);
   endtask
 
   initial begin
@@ -38,7 +59,7 @@ module reset_tb;
     // RESET WITH THE CLOCK STOPPED
     rst_n = 1'b0;
     #1000;
-    check();
+    check(1'b0, "reset, clock stopped");
 
     // RESET WITH THE CLOCK RUNNING
     ref_clk = 1'b0;
@@ -46,13 +67,15 @@ module reset_tb;
       #2000 ref_clk = 1'b1;
       #2000 ref_clk = 1'b0;
     end
-    check();
+    check(1'b0, "reset, clock running");
 
     // RELEASE, DATA INPUTS STILL UNKNOWN
+    // The synchroniser releases on the second edge and the ring starts on
+    // the third, in bypass, so the gate opens with it.
     rst_n = 1'b1;
-    repeat (8) begin
+    for (int edge_count = 1; edge_count <= 8; edge_count++) begin
       #2000 ref_clk = 1'b1;
-      #1000 check();
+      #1000 check(edge_count >= 3, $sformatf("edge %0d after release", edge_count));
       #1000 ref_clk = 1'b0;
     end
 
