@@ -35,6 +35,7 @@ module dhara_logic (
   logic [5:0]        fine_preset;
   logic [15:0]       kp, ki;
   logic              lock_clear;
+  logic              ring_running;
   logic [4:0]        ones;
   logic signed [4:0] error;
 
@@ -100,18 +101,22 @@ module dhara_logic (
   assign count_gate = 1'b0;
 
   // RING AND CLOCK GATE
-  // The ring starts on the first reference edge after the release. The
-  // start-up sequencer is to take enable_n over.
+  // The ring starts on the first reference edge after the release, and the
+  // gate may open one reference cycle later, so the first cycles of the ring
+  // never reach clk_out. The start-up sequencer is to take enable_n over.
   always_ff @(posedge ref_clk or negedge rst_sync_n) begin
-    if (!rst_sync_n)
-      enable_n <= 1'b1;
-    else
-      enable_n <= 1'b0;
+    if (!rst_sync_n) begin
+      enable_n     <= 1'b1;
+      ring_running <= 1'b0;
+    end else begin
+      enable_n     <= 1'b0;
+      ring_running <= !enable_n;
+    end
   end
 
   // clk_enable decodes flops only, and no step between the mode codes in use
   // can glitch it. clk_gate passes whole clock pulses whenever it changes.
-  assign clk_enable = !enable_n && (mode != ModeLock || locked);
+  assign clk_enable = ring_running && (mode != ModeLock || locked);
 
   // PHASE ERROR
   always_comb begin

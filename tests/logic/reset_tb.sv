@@ -29,14 +29,14 @@ module reset_tb;
 `endif
 
   // A wrong ring, band or gate state counts with the unknown bits.
-  task automatic check(input logic ring_on, input string label);
+  task automatic check(input logic ring_on, input logic gate_open, input string label);
     int start = unknown;
     for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         unknown++;
     if (enable_n !== !ring_on)
       unknown++;
-    if (clk_enable !== ring_on)
+    if (clk_enable !== gate_open)
       unknown++;
     if (coarse !== 9'd511)
       unknown++;
@@ -59,7 +59,7 @@ module reset_tb;
     // RESET WITH THE CLOCK STOPPED
     rst_n = 1'b0;
     #1000;
-    check(1'b0, "reset, clock stopped");
+    check(1'b0, 1'b0, "reset, clock stopped");
 
     // RESET WITH THE CLOCK RUNNING
     ref_clk = 1'b0;
@@ -67,15 +67,15 @@ module reset_tb;
       #2000 ref_clk = 1'b1;
       #2000 ref_clk = 1'b0;
     end
-    check(1'b0, "reset, clock running");
+    check(1'b0, 1'b0, "reset, clock running");
 
     // RELEASE, DATA INPUTS STILL UNKNOWN
     // The synchroniser releases on the second edge and the ring starts on
-    // the third, in bypass, so the gate opens with it.
+    // the third. The mode is bypass, so the gate opens on the fourth.
     rst_n = 1'b1;
     for (int edge_count = 1; edge_count <= 8; edge_count++) begin
       #2000 ref_clk = 1'b1;
-      #1000 check(edge_count >= 3, $sformatf("edge %0d after release", edge_count));
+      #1000 check(edge_count >= 3, edge_count >= 4, $sformatf("edge %0d after release", edge_count));
       #1000 ref_clk = 1'b0;
     end
 
