@@ -15,22 +15,37 @@ set t_ref [expr {1.0 / $f_ref}]
 set f_target [expr {$ratio * $f_ref}]
 set phase_error 60e-12                ;# div leads the reference at the first closed sample
 set coarse_bits 9
-set lock_cycles 90                    ;# closed-loop cycles of the settling run
+set lock_cycles 100                   ;# closed-loop cycles of the settling run
 set check_cycles 10                   ;# closed-loop cycles of the transistor run started in lock
 set check_error 40e-12                ;# div leads by this much when the transistor run closes
 set window_cycles 16                  ;# last cycles of a lock, for the frequency error
 set logic_power 0.1e-3                ;# estimate until the flow gives the logic's power
 set edge_time 20e-12
 
-# Every deck takes the same maximum step and tolerance, so that the search,
-# the bypass deck and the transistor run see the same oscillator.
+# The decks with the ring take the same maximum step and tolerance, so that
+# the search, the bypass deck and the transistor run see the same oscillator.
 set max_step 2.5p
 
 # XSPICE devices cut the truncation tolerance to 1, which drives the mean
 # step of the whole deck down to 1.4 ps and triples its run time. xtrtol
 # restores the analog default, and the maximum step still bounds the step.
 # KLU is left out because it stopped these decks with a time step too small.
-set options ".options method=trap xtrtol=7"
+# The kit's models have no voltage limiting, so a Newton step on a nearly
+# floating node can run away. rshunt puts 1 TOhm on every node, far below
+# any device leakage, and the operating point then converges.
+set options ".options method=trap xtrtol=7 rshunt=1e12"
+
+# The decks with the ring run at a relative tolerance of 1e-3. At 1e-4 the
+# operating point of the whole deck did not converge, and 1e-3 also cuts its
+# cost by a third. The ring then runs about 550 ppm off its 1e-4 frequency,
+# so the search, the bypass deck and the transistor run all take 1e-3, and
+# the preset matches the oscillator the loop sees.
+set ring_options ".options reltol=1e-3"
+
+# The settling run has no ring and takes a 10 ps maximum step. Its truncation
+# tolerance stays at the 1 that XSPICE sets: at 7 one step can span a whole
+# TDC gate transition, Newton fails there, and no retry converges.
+set settling_options ".options method=trap rshunt=1e12"
 
 # The ring has no stable operating point. Its nodes are held near mid-supply
 # for the operating point and released at the start, so the mean level of
@@ -45,8 +60,17 @@ proc ring_ic {prefix} {
         set path [expr {$node eq "ring_out" ? "${prefix}ring_out" : "${prefix}xdco.$node"}]
         lappend items "v($path)=[expr {$level * $vdd}]"
     }
+    lappend items "v(${prefix}div_out)=0"
     return ".ic [join $items { }]"
 }
+
+# The decks with the dividers and the logic found no operating point at ff:
+# the bistables of the counters and the logic's outputs leave too many
+# devices near mid-supply for Newton without voltage limiting. They power up
+# instead. Every node starts at 0 V with the supply, which ramps to vdd in
+# 0.5 ns, and one ring node starts at 0.1 V so that the ring starts at once.
+set power_ramp 0.5e-9
+set power_seed {xdco.ring_1 0.1}
 
 proc bits {value count} {
     set result {}
@@ -86,19 +110,25 @@ proc pwl_source {name node points} {
 # SUPPLY AND RETURN
 # Package and grid of every deck that holds more than one block. The logic
 # draws its charge as a triangle of 200 ps after each rising reference edge.
-proc supply_lines {rising_edges} {
+# Each tile node carries 1 pF of grid capacitance, an estimate. Without it
+# the tile nodes are set by the package inductors alone, and the step in
+# current when the ring is released at the start has no finite solution.
+proc supply_lines {rising_edges {ramp {}}} {
     global logic_power vdd f_ref
     set peak [expr {2.0 * $logic_power / ($vdd * $f_ref) / 200e-12}]
     set points [list 0 0]
     foreach t $rising_edges {
         lappend points [expr {$t + 20e-12}] 0 [expr {$t + 120e-12}] $peak [expr {$t + 220e-12}] 0
     }
+    set source [expr {$ramp eq {} ? "{vdd}" : "pwl(0 0 $ramp $vdd)"}]
     return [list \
-        "vsupply supply 0 {vdd}" \
+        "vsupply supply 0 $source" \
         "rpackage supply package {0.05*res_scale}" \
         "lpackage package tile {50p}" \
         "rreturn vss package_return {0.05*res_scale}" \
         "lreturn package_return 0 {50p}" \
+        "ctile tile 0 {1p*cap_scale}" \
+        "ctile_return vss 0 {1p*cap_scale}" \
         "rgrid tile grid {0.25*res_scale}" "vsense_pll grid vdd 0" \
         "rgrid_dco tile grid_dco {0.25*res_scale}" "vsense_dco grid_dco vdd_dco 0" \
         "ilogic vdd vss pwl([join [lmap {t i} $points {format "%.6e %.6e" $t $i}] " "])"]
@@ -132,7 +162,7 @@ set search_settle 5e-9
 set search_stop 10e-9
 
 proc search_deck {name band fine {step {}}} {
-    global root dir vdd code_nets search_stop max_step options edge_time
+    global root dir vdd code_nets search_stop max_step options ring_options edge_time
     set lines [list "dco search $name" [spice::preamble $root {dco}]]
     lappend lines {*}[supply_lines [lmap k {0 1 2} {expr {1e-9 + $k * 4e-9}}]] \
         "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
@@ -153,20 +183,24 @@ proc search_deck {name band fine {step {}}} {
         lappend lines "r$net ${net}_source $net 1k"
     }
     lappend lines "xdco ring_out [join $code_nets { }] vdd_dco vdd vss dco" \
-        "xbuffer ring_out clk_out div_out vdd vss dco_buffer" \
+        "xbuffer ring_out dco_clk div_out vdd vss dco_buffer" \
+        "venable enable vss 0" \
+        "xgate dco_clk enable clk_out vdd vss clk_gate" \
+        "cdco_clk dco_clk vss {1f*cap_scale*wire_scale}" \
         "cclk clk_out vss {20f*cap_scale*wire_scale}" \
         "cdiv div_out vss {1f*cap_scale*wire_scale}" \
         "cdiv_pin div_out vss {0.5f*cap_scale}" \
         [ring_ic ""] \
         $options \
+        $ring_options \
         ".control" \
         "set noaskquit" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "save v(clk_out) v(vdd)" \
+        "save v(dco_clk) v(vdd)" \
         "tran 1p $search_stop 0 $max_step" \
         "rusage time" \
-        "wrdata $name.txt v(clk_out) v(vdd)" \
+        "wrdata $name.txt v(dco_clk) v(vdd)" \
         ".endc" \
         ".end"
     spice::write [file join $dir $name.sp] [join $lines \n]
@@ -188,7 +222,7 @@ proc search_round {settings} {
         lassign $setting band fine step
         set t_start [expr {$step eq {} ? $search_settle : [lindex $step 0] + $t_ref}]
         set waves [measure::read_table [file join $dir $name.txt]]
-        set frequency [measure::mean_frequency [measure::column $waves time] [measure::column $waves v(clk_out)] \
+        set frequency [measure::mean_frequency [measure::column $waves time] [measure::column $waves v(dco_clk)] \
             [expr {$vdd / 2}] $t_start $search_stop]
         puts "search: $name: [format %.6f [expr {$frequency / 1e9}]] GHz from [format %.1f [expr {$t_start * 1e9}]] ns"
         lappend result $frequency
@@ -197,8 +231,12 @@ proc search_round {settings} {
 }
 
 # 1/f is close to linear in the bank capacitance, so three bands at fine 32
-# give a piecewise-linear guess of the band for the target. The guess and
-# its neighbours decide it, and fine codes 16 and 48 in it give the step.
+# give a piecewise-linear guess of the band for the target. The second round
+# measures the guess at fine 16 and 48, for the fine step, and its two
+# neighbours at fine 32, and the band nearest the target at fine 32 is kept.
+# A fifth run steps the fine code from 24 to 16, one thermometer element
+# off, and is read from one reference cycle after the step against the run
+# held at 16.
 proc find_preset {} {
     global coarse_bits f_target dir vdd search_stop t_ref
     set last [expr {(1 << $coarse_bits) - 1}]
@@ -211,39 +249,52 @@ proc find_preset {} {
     set predicted [expr {int(round($band_a + ($target - $period_a) * ($band_b - $band_a) / ($period_b - $period_a)))}]
     set predicted [expr {min(max($predicted, 1), $last - 1)}]
 
-    set bands [list [expr {$predicted - 1}] $predicted [expr {$predicted + 1}]]
-    set frequencies [search_round [lmap b $bands {list $b 32}]]
-    set best {}
-    foreach band $bands frequency $frequencies {
-        set error [expr {abs($frequency / $f_target - 1)}]
-        if {$best eq {} || $error < [lindex $best 1]} {
-            set best [list $band $error]
-        }
-    }
-    set band [lindex $best 0]
-    if {$band == [lindex $bands 0] || $band == [lindex $bands end]} {
-        puts "note: the best band $band lies at the end of the three measured around the guess $predicted"
-    }
-    # A third run steps the fine code from 24 to 16, one thermometer element
-    # off, and is read from one reference cycle after the step against the
-    # run held at 16.
     set t_step 2e-9
-    lassign [search_round [list [list $band 16] [list $band 48] [list $band 16 [list $t_step 24]]]] f16 f48 f_stepped
+    lassign [search_round [list [list $predicted 16] [list $predicted 48] \
+        [list [expr {$predicted - 1}] 32] [list [expr {$predicted + 1}] 32] \
+        [list $predicted 16 [list $t_step 24]]]] f16 f48 f_below f_above f_stepped
+    set fine_step [expr {($f16 - $f48) / 32.0}]
+    if {$fine_step <= 0} {
+        error "loop: fine step at band $predicted is not positive ($f16 Hz at fine 16, $f48 Hz at fine 48)"
+    }
+    set measured [dict create [expr {$predicted - 1}] $f_below $predicted [expr {($f16 + $f48) / 2}] \
+        [expr {$predicted + 1}] $f_above]
+
+    # A guess more than one band out leaves the best band at an end of those
+    # measured, so the search goes on outward a band at a time.
+    for {set round 0} {$round < 4} {incr round} {
+        set best {}
+        dict for {band f32} $measured {
+            set error [expr {abs($f32 / $f_target - 1)}]
+            if {$best eq {} || $error < [lindex $best 1]} {
+                set best [list $band $error $f32]
+            }
+        }
+        lassign $best band error f32
+        set bands [lsort -integer [dict keys $measured]]
+        if {$band == [lindex $bands 0] && $band > 0} {
+            set next [expr {$band - 1}]
+        } elseif {$band == [lindex $bands end] && $band < $last} {
+            set next [expr {$band + 1}]
+        } else {
+            break
+        }
+        dict set measured $next [lindex [search_round [list [list $next 32]]] 0]
+    }
+    if {$band != $predicted} {
+        puts "note: band $band is nearer the target than the guess $predicted, and takes the guess's fine step"
+    }
+
     set t_read [expr {$t_step + $t_ref}]
-    set waves [measure::read_table [file join $dir search_${band}_16.txt]]
-    set f_held [measure::mean_frequency [measure::column $waves time] [measure::column $waves v(clk_out)] \
+    set waves [measure::read_table [file join $dir search_${predicted}_16.txt]]
+    set f_held [measure::mean_frequency [measure::column $waves time] [measure::column $waves v(dco_clk)] \
         [expr {$vdd / 2}] $t_read $search_stop]
-    set step_error [expr {100.0 * ($f_stepped - $f_held) / (($f16 - $f48) / 32.0)}]
-    puts "fine_step_memory_pct = [format %.1f $step_error]"
-    return [list $band $f16 $f48]
+    puts "fine_step_memory_pct = [format %.1f [expr {100.0 * ($f_stepped - $f_held) / $fine_step}]]"
+    return [list $band $f32 $fine_step]
 }
 
-lassign [find_preset] band f16 f48
-set fine_step [expr {($f16 - $f48) / 32.0}]
-if {$fine_step <= 0} {
-    error "loop: fine step at band $band is not positive ($f16 Hz at fine 16, $f48 Hz at fine 48)"
-}
-set fine [expr {int(round(16 + ($f16 - $f_target) / $fine_step))}]
+lassign [find_preset] band f32 fine_step
+set fine [expr {int(round(32 + ($f32 - $f_target) / $fine_step))}]
 if {$fine < 4 || $fine > 59} {
     error "loop: band $band needs fine code $fine for $f_target Hz, outside 4 to 59"
 }
@@ -257,10 +308,14 @@ puts "fine_step_mhz = [format %.4f [expr {$fine_step / 1e6}]]"
 # closes. COARSE and FINE take the preset in bypass, and from the closing
 # edge on the reference runs at 250 MHz. The logic ignores the TDC in bypass,
 # and RATIO keeps its reset value, N = 20.
-set fast_edges {0.5e-9 1.5e-9 2.5e-9 3.5e-9 4.5e-9}
+set fast_edges {1.5e-9 2.5e-9 3.5e-9 4.5e-9 5.5e-9}
 set edge_coarse 3
 set edge_fine 4
-set t_codes_settled 7e-9
+# COARSE resets to the slowest band, so its write switches most of the bank
+# off, and the off plates then charge with a time constant of 2.9 ns at tt
+# and 3.8 ns at ss. At tt the DCO is within about 2000 ppm of its final
+# frequency 9 ns after the write and within 200 ppm 4 ns later.
+set t_codes_settled 15e-9
 
 # Rising edges: the fast ones, then the closing edge and the 250 MHz train.
 proc edge_train {t_close cycles} {
@@ -316,7 +371,7 @@ proc stimulus {edges close} {
     }
 
     set lines [list [pwl_source ref ref_in [ref_points $edges]]]
-    set release [expr {[lindex $edges 0] / 2}]
+    set release [expr {[lindex $edges 0] - 0.25e-9}]
     lappend lines [pwl_source rst_n rst_n [list 0 0 $release 0 [expr {$release + 20e-12}] $vdd]]
     lappend lines [pwl_source reg_we reg_we [write_points $edges $enable 0]]
     set port_nets {}
@@ -329,15 +384,18 @@ proc stimulus {edges close} {
     return [list $lines $port_nets]
 }
 
-proc control_lines {t_stop saves output} {
+proc control_lines {t_stop saves output {extra {}} {start {}} {step {}}} {
     global max_step options
-    list $options \
+    if {$step eq {}} {
+        set step $max_step
+    }
+    list {*}[expr {$extra eq "settling" ? [list $::settling_options] : [list $options {*}$extra]}] \
         ".control" \
         "set noaskquit" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "save [join $saves { }]" \
-        "tran 1p $t_stop 0 $max_step" \
+        "tran 1p $t_stop 0 $step $start" \
         "rusage time" \
         "wrdata $output [join $saves { }]" \
         ".endc" \
@@ -351,41 +409,46 @@ proc control_lines {t_stop saves output} {
 # It stays in bypass and gives the preset frequency over whole div periods
 # and the div edges that place the closing reference edge.
 proc bypass_deck {path t_stop} {
-    global root code_nets tdc_nets count_nets
+    global root code_nets tdc_nets count_nets ring_options power_ramp power_seed
     set edges [edge_train 9e-9 [expr {int(ceil($t_stop / 4e-9))}]]
     set lines [list "dhara-tile bypass" [spice::preamble $root {dco divider logic_cosim}]]
-    lappend lines {*}[supply_lines $edges] \
+    lappend lines {*}[supply_lines $edges $power_ramp] \
         "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
         "cdecouple vdd vss {20p*cap_scale}"
     lassign [stimulus $edges 0] stimulus_lines port
     lappend lines {*}$stimulus_lines \
         "xref_buffer ref_in ref_clk vdd vss ref_buffer" \
         "xdco ring_out [join $code_nets { }] vdd_dco vdd vss dco" \
-        "xbuffer ring_out clk_out div_out vdd vss dco_buffer" \
+        "xbuffer ring_out dco_clk div_out vdd vss dco_buffer" \
+        "xgate dco_clk clk_enable clk_out vdd vss clk_gate" \
         "xdivider div_out m_0 m_1 m_2 m_3 count_gate [join $count_nets { }] div vdd vss divider" \
         "xdiv_load div div_load vdd vss tdc_cell" \
         "xref_load ref_clk ref_load vdd vss tdc_cell" \
-        "xlogic ref_clk rst_n [join [lrepeat 16 vss] { }] [join $count_nets { }] reg_we $port [join $code_nets { }] m_0 m_1 m_2 m_3 count_gate locked reg_error vdd vss logic" \
+        "xlogic ref_clk rst_n [join [lrepeat 16 vss] { }] [join $count_nets { }] reg_we $port [join $code_nets { }] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable vdd vss logic" \
         "cclk clk_out vss {20f*cap_scale*wire_scale}" \
-        "clogic_clock ref_clk vss {2f*cap_scale}"
-    foreach net [concat ref_clk div div_out $code_nets m_0 m_1 m_2 m_3 count_gate $count_nets] {
+        "clogic_clock ref_clk vss {2f*cap_scale}" \
+        "cdiv_load div_load vss {0.45f*cap_scale*wire_scale}" \
+        "cref_load ref_load vss {0.45f*cap_scale*wire_scale}"
+    foreach net [concat ref_clk div div_out dco_clk clk_enable enable_n $code_nets m_0 m_1 m_2 m_3 count_gate $count_nets] {
         lappend lines "cwire_$net $net vss {1f*cap_scale*wire_scale}"
     }
-    lappend lines [ring_ic ""] {*}[control_lines $t_stop {v(clk_out) v(div) v(ref_clk)} bypass.txt]
+    lappend lines ".ic v([lindex $power_seed 0])=[lindex $power_seed 1]" \
+        {*}[control_lines $t_stop {v(dco_clk) v(div) v(ref_clk)} bypass.txt $ring_options uic]
     spice::write $path [join $lines \n]
     return $edges
 }
 
 # WHOLE DECK
 proc pll_deck {path edges close t_stop saves output} {
-    global root
+    global root ring_options power_ramp power_seed
     set lines [list "dhara-tile closed loop" [spice::preamble $root {dco tdc divider logic_cosim pll_top}]]
-    lappend lines {*}[supply_lines $edges]
+    lappend lines {*}[supply_lines $edges $power_ramp]
     lassign [stimulus $edges $close] stimulus_lines port
     lappend lines {*}$stimulus_lines \
         "xtop ref_in clk_out vdd vdd_dco vss rst_n reg_we $port locked reg_error pll_top" \
         "croot clk_out vss {10f*cap_scale}" \
-        [ring_ic xtop.] {*}[control_lines $t_stop $saves $output]
+        ".ic v(xtop.[lindex $power_seed 0])=[lindex $power_seed 1]" \
+        {*}[control_lines $t_stop $saves $output $ring_options uic]
     spice::write $path [join $lines \n]
 }
 
@@ -419,22 +482,22 @@ proc edge_after {edges t} {
 # integrated as its offset from the reference (in cycles) so that the node
 # stays small against the solver's relative tolerance.
 proc settling_deck {path edges t_close t_stop} {
-    global root vdd f_ref ratio fine f16 f48 ref_delay phase_error code_nets tdc_nets count_nets
-    set slope [expr {($f48 - $f16) / 32.0}]
-    set f_preset [expr {$f16 + ($fine - 16) * $slope}]
+    global root vdd f_ref ratio fine f32 fine_step ref_delay phase_error code_nets tdc_nets count_nets power_ramp
+    set slope [expr {-$fine_step}]
+    set f_preset [expr {$f32 + ($fine - 32) * $slope}]
     set t_div [expr {$t_close + $ref_delay - $phase_error}]
     set phase_0 [expr {-$f_preset / $ratio * $t_div}]
     set phase_0 [expr {$phase_0 - floor($phase_0)}]
 
     set lines [list "dhara-tile settling run" [spice::preamble $root {tdc logic_cosim}]]
-    lappend lines {*}[supply_lines $edges] "cdecouple vdd vss {20p*cap_scale}"
+    lappend lines {*}[supply_lines $edges $power_ramp] "cdecouple vdd vss {20p*cap_scale}"
     lassign [stimulus $edges 1] stimulus_lines port
     lappend lines {*}$stimulus_lines \
         "xref_buffer ref_in ref_clk vdd vss ref_buffer" \
         "xtdc div ref_clk [join $tdc_nets { }] vdd vss tdc" \
-        "xlogic ref_clk rst_n [join $tdc_nets { }] [join $count_nets { }] reg_we $port [join $code_nets { }] m_0 m_1 m_2 m_3 count_gate locked reg_error vdd vss logic" \
+        "xlogic ref_clk rst_n [join $tdc_nets { }] [join $count_nets { }] reg_we $port [join $code_nets { }] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable vdd vss logic" \
         "clogic_clock ref_clk vss {2f*cap_scale}"
-    foreach net [concat ref_clk div $tdc_nets $code_nets m_0 m_1 m_2 m_3 count_gate] {
+    foreach net [concat ref_clk div $tdc_nets $code_nets m_0 m_1 m_2 m_3 count_gate enable_n clk_enable] {
         lappend lines "cwire_$net $net vss {1f*cap_scale*wire_scale}"
     }
     foreach net $count_nets {
@@ -445,14 +508,14 @@ proc settling_deck {path edges t_close t_stop} {
     set fine_sum "8*([join [lmap k {0 1 2 3 4 5 6} {format v(fine_therm_%d,vss) $k}] +]) + 4*v(fine_bin_2,vss) + 2*v(fine_bin_1,vss) + v(fine_bin_0,vss)"
     lappend lines \
         "bfine fine_code 0 v = ($fine_sum)/$vdd" \
-        "bfrequency frequency 0 v = time < $t_close ? $f_preset : [format %.6e $f16] + (v(fine_code) - 16)*[format %.6e $slope]" \
+        "bfrequency frequency 0 v = time < $t_close ? $f_preset : [format %.6e $f32] + (v(fine_code) - 32)*[format %.6e $slope]" \
         "* offset of the divided phase from the reference, in cycles" \
         "bphase 0 phase i = 1e-9*(v(frequency)/$ratio - $f_ref)" \
         "cphase phase 0 1e-9" \
         "bdiv div_source vss v = [expr {$vdd / 2}]*(1 + tanh(100*sin(2*pi*($f_ref*time + v(phase) + $phase_0))))" \
         "rdiv div_source div 100" \
         ".ic v(phase)=0" \
-        {*}[control_lines $t_stop [concat v(ref_clk) v(div) v(locked) v(phase) v(fine_code) [lmap net $tdc_nets {format v(%s) $net}]] settling.txt]
+        {*}[control_lines $t_stop [concat v(ref_clk) v(div) v(locked) v(phase) v(fine_code) [lmap net $tdc_nets {format v(%s) $net}]] settling.txt settling uic 10p]
     spice::write $path [join $lines \n]
 }
 
@@ -465,7 +528,7 @@ set half [expr {$vdd / 2}]
 # reference buffer's delay.
 proc place_closing {error} {
     global dir half ratio f_target t_codes_settled
-    set t_stop [expr {$t_codes_settled + 14e-9}]
+    set t_stop [expr {$t_codes_settled + 12.5e-9}]
     set edges [bypass_deck [file join $dir bypass.sp] $t_stop]
     set log [spice::run $dir [file join $dir bypass.sp]]
     puts "bypass_cpu_s = [cpu_seconds $log]"
@@ -475,11 +538,18 @@ proc place_closing {error} {
     if {[llength $div_edges] < 3} {
         error "loop: [llength $div_edges] div edges in the bypass deck after the codes settled"
     }
-    set clock_edges [measure::crossings $times [measure::column $waves v(clk_out)] $half rise]
+    set clock_edges [measure::crossings $times [measure::column $waves v(dco_clk)] $half rise]
     set counts [measure::edge_counts $clock_edges $div_edges]
-    set f_bypass [expr {$ratio * ([llength $div_edges] - 1) / ([lindex $div_edges end] - [lindex $div_edges 0])}]
-    set ppm [measure::ppm $f_bypass $f_target]
+    set periods [lmap a [lrange $div_edges 0 end-1] b [lrange $div_edges 1 end] {expr {$b - $a}}]
     puts "bypass: DCO edges a div period $counts"
+    puts "bypass: DCO frequency over each div period [lmap p $periods {format %.1f [measure::ppm [expr {$ratio / $p}] $f_target]}] ppm"
+    # The loop closes on the third div edge, after two whole periods in
+    # bypass, and those two are judged together: one period of 4 ns carries
+    # about 1 ps of edge noise at the ring decks' tolerance, 250 ppm.
+    if {[llength $periods] < 2} {
+        error "loop: the bypass deck holds [llength $periods] whole div periods after the codes settled, not 2"
+    }
+    set ppm [measure::ppm [expr {2 * $ratio / ([lindex $periods 0] + [lindex $periods 1])}] $f_target]
     puts "bypass_freq_error_ppm = [format %.1f $ppm]"
     if {[llength [lsearch -all -not -exact $counts $ratio]]} {
         error "loop: the bypass deck counts $counts DCO edges in its div periods, not $ratio"
@@ -489,7 +559,7 @@ proc place_closing {error} {
     set ref_clk_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
     set ref_delay [expr {[edge_after $ref_clk_edges $t_source] - $t_source}]
     puts "ref_buffer_delay_ps = [format %.2f [expr {$ref_delay * 1e12}]]"
-    set t_close [expr {[lindex $div_edges 0] + $error - $ref_delay}]
+    set t_close [expr {[lindex $div_edges 2] + $error - $ref_delay}]
     return [list $t_close $ppm $ref_delay]
 }
 
@@ -529,7 +599,7 @@ if {[lindex $argv 0] eq "whole"} {
 
     set edges [edge_train $t_close [expr {$check_cycles + 1}]]
     set t_stop [expr {$t_close + $check_cycles * $t_ref + 0.2e-9}]
-    set saves [list v(clk_out) v(xtop.ref_clk) v(xtop.div) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) \
+    set saves [list v(xtop.dco_clk) v(xtop.ref_clk) v(xtop.div) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) \
         {*}[lmap n $tdc_nets {format v(xtop.%s) $n}] \
         {*}[lmap n {0 1 2 3 4 5 6} {format v(xtop.fine_therm_%d) $n}] {*}[lmap n {0 1 2} {format v(xtop.fine_bin_%d) $n}]]
     pll_deck [file join $dir check.sp] $edges 1 $t_stop $saves check.txt
@@ -541,7 +611,9 @@ if {[lindex $argv 0] eq "whole"} {
     set ref_edges [measure::crossings $times [measure::column $waves v(xtop.ref_clk)] $half rise]
     set t_pin [edge_after $ref_edges $t_close]
     set check_codes [read_codes $waves $ref_edges $t_pin $t_stop xtop.]
-    set clock [measure::column $waves v(clk_out)]
+    # clk_out stays gated until the lock detector asserts, after 32 cycles,
+    # so the run is read at the buffer output ahead of the gate.
+    set clock [measure::column $waves v(xtop.dco_clk)]
     set clock_edges [measure::crossings $times $clock $half rise]
     set div_edges [measure::within [measure::crossings $times [measure::column $waves v(xtop.div)] $half rise] [expr {$t_pin - 1e-9}] $t_stop]
     set counts [measure::edge_counts $clock_edges $div_edges]

@@ -184,3 +184,86 @@ list with the rule that the part must follow.
        error corrected for it, and compute bandwidth and jitter with the
        quantiser's gain at the estimated jitter. Not built with the model.
      - pending ``tdc_dead_zone`` (*to come*)
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was read against the specification and
+the plan, with two short runs of the DCO at ss and ff. Six more cases came
+out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR12
+     - The loop bench printed locked = 1 for a transistor run whose codes ran
+       10 1 0 0 0 0 0 0 0 0 with the DCO 2.05% slow, and took power and spur
+       from that slipping window.
+     - binding rows pass for the wrong reason
+     - The transistor run must start in lock. A bypass deck holding what
+       times div gives the preset frequency over a whole div period before
+       closing (within 500 ppm), and after closing every code must stay
+       inside 1 to 15, every div period must hold N DCO edges, the first
+       correction must have the right sign and the div-to-reference error
+       must shrink. Power and spur are printed only from a run that passes.
+     - ``measure::check_decision`` with its unit tests (the slipping record
+       gives 0, a centred record 1, each broken condition 0); the ``loop``
+       bench at every corner
+   * - DR13
+     - Every deck fed vdd and vdd_dco from an ideal source through separate
+       grid resistors with vss ideal, so the 250 MHz current of the TDC,
+       divider and logic never reached the ring, and the spur covered
+       code-line kickback alone.
+     - ref_spur optimistic
+     - Every deck with more than one block has the stated network: 50 mOhm
+       and 50 pH on vdd and on vss to the tile nodes, 0.25 Ohm branches, the
+       decoupling, and the logic as a 250 MHz pulse load.
+     - ``ref_spur`` from the ``loop`` bench on the new network; the spur
+       sensitivity to tile ripple (*to come*)
+   * - DR14
+     - At ff the DCO search stopped with a time step too small at 3.03 ns,
+       just after the corner of the reference's falling edge, at every step.
+     - lock rows at ff
+     - The cause was a net with no capacitor, the output of the reference
+       load cell. The kit's models do no voltage limiting, and one wild
+       Newton iterate there turned every node to NaN. The net now carries
+       its stated wire, and every net of the loop decks has a capacitor.
+     - ``signoff sim signoff/dhara.toml loop --corner ff``
+   * - DR15
+     - The ring had no enable, reset left COARSE at band 0 (12.7 GHz at ff),
+       and clk_out had no gate.
+     - clock above the target at reset and at every search
+     - COARSE resets to the slowest band, the logic drives enable_n and
+       clk_enable, and clk_gate (a glitch-free gate on transistors) closes
+       clk_out in reset and until lock. The ring stages do not take
+       enable_n yet.
+     - the reset test (enable_n high, COARSE 511, clk_enable low after
+       reset); ``doc/clk_gate.md``; the stage enable and a run from reset at
+       ff (*to come*)
+   * - DR16
+     - A clean-clone CI run took 74 minutes, and every bench still to come
+       would push it further.
+     - CI time
+     - Search decks side by side, a bypass deck in place of the phase run,
+       own gates in place of kit cells, a relative tolerance of 1e-3 in the
+       decks with the ring, a short reset and write sequence on fast
+       reference edges, and each bench's minutes from its measured time.
+     - the wall time of ``.ci/run``, in the README
+   * - DR17
+     - The plate of every off bank cell floated, so the ring ran 0.73% fast
+       for the first tens of ns after a start and drifted after every code
+       change.
+     - lock and DCO rows, model fit
+     - Every off plate is held at vdd through a resistor switched by the
+       cell's own control line (200 kOhm a fine unit, 67.5 kOhm over the
+       weight a coarse cell), and frequencies are measured after a stated
+       settle time.
+     - ``fine_step_memory_pct`` of the ``loop`` bench (a fine step read one
+       reference cycle later against a held run); the DCO bench step case
+       (*to come*)

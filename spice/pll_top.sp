@@ -13,7 +13,8 @@ Xtdc div ref_clk tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_code
 Xdco ring_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7 coarse_8
 + fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5 fine_therm_6
 + fine_bin_0 fine_bin_1 fine_bin_2 vdd_dco vdd vss dco
-Xdco_buffer ring_out clk_out div_out vdd vss dco_buffer
+Xdco_buffer ring_out dco_clk div_out vdd vss dco_buffer
+Xclk_gate dco_clk clk_enable clk_out vdd vss clk_gate
 
 * The DCO has its own supply node. Its decoupling is placed beside the ring
 * so that 250 MHz ripple from the TDC and divider reaches it only through
@@ -34,8 +35,8 @@ Xlogic ref_clk rst_n tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_
 + reg_wdata_7 reg_wdata_8 reg_wdata_9 reg_wdata_10 reg_wdata_11 reg_wdata_12 reg_wdata_13
 + reg_wdata_14 reg_wdata_15 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7
 + coarse_8 fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5
-+ fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked reg_error vdd vss
-+ logic
++ fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n
++ clk_enable vdd vss logic
 
 * The logic's clock pin, an estimate until the flow gives it.
 Clogic_clock ref_clk vss {2f*cap_scale}
@@ -45,6 +46,10 @@ Cwire_ref_clk ref_clk vss {1f*cap_scale*wire_scale}
 Cwire_div div vss {1f*cap_scale*wire_scale}
 Cwire_div_out div_out vss {1f*cap_scale*wire_scale}
 Cwire_clk_out clk_out vss {10f*cap_scale*wire_scale}
+Cwire_dco_clk dco_clk vss {1f*cap_scale*wire_scale}
+Cwire_clk_enable clk_enable vss {1f*cap_scale*wire_scale}
+* The ring stages do not take enable_n yet, so the net carries its wire alone.
+Cwire_enable_n enable_n vss {1f*cap_scale*wire_scale}
 Cwire_coarse_0 coarse_0 vss {1f*cap_scale*wire_scale}
 Cwire_coarse_1 coarse_1 vss {1f*cap_scale*wire_scale}
 Cwire_coarse_2 coarse_2 vss {1f*cap_scale*wire_scale}

@@ -11,7 +11,7 @@ The DCO is a three-stage inverter ring on its own supply (vdd_dco), tuned by a s
 | vdd_dco | supply | ring supply |
 | vdd, vss | supply | code drivers, bank ground |
 
-A high code line adds capacitance, so code 0 everywhere is the fastest setting (Cmin).
+A high code line adds capacitance, so code 0 everywhere is the fastest setting (Cmin). The bank cells take vdd_dco for their plate bias.
 
 ## Sizes
 
@@ -22,8 +22,10 @@ A high code line adds capacitance, so code 0 everywhere is the fastest setting (
 | dco_stage | node load | 790 fF | node near 1 pF, which sets 9.2 mW at ss |
 | dco_fine_unit | capacitor, switch | 1.2 fF, 1 fin nmos_lvt | one fine LSB, 6 ps RC |
 | dco_coarse_cell | capacitor | weight x 37 fF less (weight-1) x 0.15 fF | 31.5 fine LSB per weight, trimmed for the plate wire |
+| dco_fine_unit | plate bias | 200 kOhm, 1 fin pmos_lvt to vdd_dco, gate on the unit's control | off plate held at vdd, settles in 0.3 ns, and wRC = 9 at 5 GHz so the unit still looks open |
 | dco_coarse_cell | switch | 24 fins a weight, nmos_lvt | 8 ps RC at every weight |
-| code_driver | kit inverters | INVx1 then INVx4 | one size for every line |
+| dco_coarse_cell | plate bias | 67.5 kOhm over the weight, a fin a weight of pmos_lvt | 2.5 ns at every weight; a smaller resistor loads the ring as a loss |
+| code_driver | own inverters, lvt | 3 fins, then 12 fins (as INVx1 and INVx4) | one size for every line |
 
 Every inverter device is at twice the minimum length for flicker. The speed allowed it at ss with the node load above.
 
@@ -31,7 +33,31 @@ The coarse weight is a subcircuit parameter (weight=1 by default). xschem writes
 
 The plate of every switched capacitor carries a fixed 0.15 fF local wire that does not scale with the weight. Left alone it adds k x 0.15 fF of error at the carry into bit k. The coarse capacitor is therefore drawn as weight x 37 fF less (weight-1) x 0.15 fF, which cancels the wire at every weight. The trim uses the stated 0.15 fF and does not follow wire_scale, so the wire-load report shows the untrimmed part.
 
+## Off plates
+
+An off cell is a capacitor from the ring node to a plate whose switch is open. At first that plate floated. It was held only by the capacitor and by the off switch, which conducts on the negative swing of the plate until the plate has pumped itself up to about 0.3 V, and leakage then pulls it back. The plate and the ring's mean level settled together over tens of ns, and with 17.8 pF of off coarse capacitor on each node at band 29 a small fraction of that conducting moved the frequency a lot. The DCO was a ring with memory.
+
+Every off plate is now pulled to vdd_dco through a resistor and a small pmos whose gate is the cell's own control line, so the off plate sits at vdd and swings about it, and the switch never conducts. When the cell is on, the pmos is off and the switch holds the plate at vss, so the bias draws no current. The resistor sets how fast a plate settles after the cell turns off, against the loss that an off cell puts on the node. For a fine unit 200 kOhm gives 0.3 ns. For a coarse cell 67.5 kOhm over the weight gives 2.5 ns at every weight. At band 29 the ring drew 22.88 mA with it against 22.73 mA with 135 kOhm, and ran 2.5% faster (5.188 against 5.064 GHz at fine 32), because the smaller resistor shunts more of the off switch's drain capacitance.
+
+We ran the DCO with its code drivers and dco_buffer on the stated supply network at tt in run-folder decks (trap, 2.5 ps maximum step, reltol 1e-4, band 29 unless stated), with frequencies over 2 ns windows:
+
+| case | before | after |
+|---|---|---|
+| drift from 4 to 40 ns after a start (floating plates, uic) | 4.9567 to 4.9501 GHz, the mean plate level still rising (0.13 to 0.18 V) | |
+| plates held, start from an operating point with the ring held at 0.35, 0.65, 0.5 vdd | | 5.1922 GHz at 2 to 4 ns, 5.1888 at 8 to 10, 5.1883 at 18 to 20 |
+| fine 40 to 32 at 10 ns (24 units off), against a run held at 32 | | 5.188664 against 5.188566 GHz over 10 to 12 ns, 0.1 MHz (4% of a 2.6 MHz step) |
+| fine 32 to 40 at 10 ns (24 units on) | | 5.1680 GHz over 12 to 14 ns, 0.13 MHz from its final value |
+| COARSE 511 to 29 at 6 ns (most of the bank off) | | 5.2917 GHz at 8 to 10 ns, then 5.2417, 5.2153, 5.2018, 5.1951, 5.1917, 5.1900, 5.1892 (22 to 24 ns) |
+
+A fine step settles within one reference cycle. A coarse cell switched off leaves its plate low at first, and the DCO then runs fast, by 2% when most of the bank turns off at once, with a time constant of 2.9 ns. A band walk in lock switches at most a few cells, and its transient is smaller in proportion. The loop bench prints `fine_step_memory_pct` at every corner (a thermometer element switched off, read from one reference cycle after the step against a run held at the new code).
+
+Note that the off plate now swings about vdd, so the switch sees up to about 1.05 V from drain to gate for part of the cycle at a coarse cell, where the coupling is nearly whole.
+
+The plates are biased from vdd_dco, so a ripple there moves them too. With the 2.9 ns time constant this adds to the ring's supply pushing below about 55 MHz.
+
 ## Results
+
+The figures below were taken on the first cells, with floating off plates and kit code drivers, and do not hold for the present cells. The DCO bench will measure them again.
 
 All figures are schematic simulations, trap, at least 20 measured cycles after 5 cycles of settling. The runs at tt and ss use a local deck (codes from DC sources through 1 kOhm, maximum step 1/(50 f) of the expected frequency). The ss and ff spread figures come from the dco_spread bench through `signoff sim signoff/dhara.toml dco_spread --corner ss` (and `--corner ff`), maximum step 1.5 ps. The tt figure comes from the same deck wrapped by hand with the tt models and params.
 

@@ -76,7 +76,7 @@ xlogic ref_clk rst_n tdc_code_0 ... tdc_code_15 freq_count_0 ... freq_count_9 re
 + count_gate locked reg_error enable_n clk_enable vdd vss logic
 ```
 
-model/standin/logic_demo.sp shows it working: reset, a FINE write in bypass, the switch to lock with e = +1, and a rejected RATIO write (fine 32 after reset, 20 in bypass, 21 after 36 cycles in lock where y = 21.1, m = 10, and reg_error and locked asserted at 200 ns). A copy of that deck with the two new outputs on the instance line (and 1 fF on each) gave the same codes, enable_n at vdd, clk_enable at 0 V and coarse_0 and coarse_8 at vdd in reset, enable_n falling at 20.04 ns (the third reference edge after the release at 10 ns) and clk_enable rising at 24.04 ns, clk_enable at 0 V in lock at 100.5 ns and at vdd once locked at 199.5 ns. The decks in model/standin/ and every other instance of the logic still carry the old port list, and ngspice rejects them until the two nets are added.
+model/standin/logic_demo.sp shows it working: reset, a FINE write in bypass, the switch to lock with e = +1, and a rejected RATIO write (fine 32 after reset, 20 in bypass, 21 after 36 cycles in lock where y = 21.1, m = 10, and reg_error and locked asserted at 200 ns). A copy of that deck with the two new outputs on the instance line (and 1 fF on each) gave the same codes, enable_n at vdd, clk_enable at 0 V and coarse_0 and coarse_8 at vdd in reset, enable_n falling at 20.04 ns (the third reference edge after the release at 10 ns) and clk_enable rising at 24.04 ns, clk_enable at 0 V in lock at 100.5 ns and at vdd once locked at 199.5 ns.
 
 Points to know when the logic goes into a transistor deck:
 

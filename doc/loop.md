@@ -1,58 +1,53 @@
 # Closed loop on transistors
 
-The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 GHz) at the corner that signoff gives it. It runs in three steps.
+The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 GHz) at the corner that signoff gives it. The whole deck runs at about 25 s of CPU a simulated ns, so a lock from a 60 ps error would take hours, and the bench takes the specification's two-run form. It runs in four steps.
 
-1. **DCO search.** The DCO with its code drivers, dco_buffer, a div2_tspc load and a ref_buffer runs alone with its codes from sources. Two bands at fine 32 give 1/f against the band, which is close to linear in the bank capacitance. The predicted band and its two neighbours are then measured, the one nearest 5.0 GHz is kept, and fine codes 16 and 48 in it give the fine step and the preset fine code. The same run measures the ref_buffer delay.
-2. **Settling run.** The DCO and the dividers are behavioural, fitted to the search at this corner: the frequency is the line through the two fine codes, and div is the integrated phase divided by 20. The reference buffer, the TDC and the logic (through d_cosim) are the real ones. The loop closes from the preset codes with div 60 ps early at the TDC pins, and runs 90 reference cycles. This run gives the settling time, the lock decision and the frequency error.
-3. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, starts from the preset codes. A short phase run in bypass finds where the div edges fall, the reference then takes one phase jump while the loop is still in bypass, and the loop closes with div 40 ps early. Ten reference cycles follow. This run gives the count of DCO edges in each div period, the sign of the first correction, the power and the spur.
+1. **DCO search.** The DCO with its code drivers, dco_buffer and clk_gate (closed, as a load) runs on the stated supply network with its codes from sources through 1 kOhm. One deck a setting, run side by side, each 10 ns long and read over 5 to 10 ns. Bands 0, 32 and 128 at fine 32 give a piecewise-linear guess of the band from 1/f. The second round measures the guess at fine 16 and 48 (the fine step) and its neighbours at fine 32, and keeps the band nearest 5.0 GHz at fine 32. Where that band is at an end of those measured, the search goes on outward a band at a time. A fifth run of the second round steps the fine code from 24 to 16 at 2 ns and prints `fine_step_memory_pct`, its frequency from one reference cycle after the step against the run held at 16, in % of one fine step.
+2. **Bypass deck.** Only what times div: the DCO with its code drivers, dco_buffer, clk_gate and the dividers, with a tdc_cell as the load on div and on ref_clk, plus the reference buffer and the logic, which write the preset codes exactly as in the whole deck. It stays in bypass. It prints the DCO edges in each div period and the frequency over each one, judges the first whole div period after 13 ns (`bypass_freq_error_ppm`), and places the closing reference edge so that div leads it by 40 ps at the TDC pins on the next div edge.
+3. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, runs the same start and writes, closes on the placed edge and runs ten reference cycles.
+4. **Settling run**, in the background during step 3. The DCO and the dividers are behavioural, fitted to the search at this corner (the line through fine codes 16 and 48 in the preset band, and div from the integrated phase). The reference buffer, the TDC and the logic are the real ones. The loop closes with div 60 ps early and runs 100 reference cycles. This run gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles.
 
-`locked` is 1 only when the settling run locks (the lock detector asserted before the last 16 cycles and stayed asserted, and the last code is within one of 8) and the transistor run shows 20 DCO edges in every div period and a first correction of the right sign. `tclsh benches/loop.tcl whole` (`make loop-whole`) runs the whole deck instead of steps 2 and 3, closing from a 60 ps error for 90 cycles. It has not been run to the end.
+## Start and register writes
 
-## Why two runs
+Every deck with the dividers or the logic powers up: all nodes start at 0 V, the supply ramps to vdd in 0.5 ns, and one ring node starts at 0.1 V so that the ring starts at once. The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
 
-The whole deck holds about 1,460 BSIM-CMG devices. Through OSDI each device evaluation costs about 17 us here, so one Newton iteration of the deck takes about 25 ms. At the bench's 2.5 ps maximum step and the relative tolerance of 1e-4 that the configuration sets, the deck runs at 49 to 60 s of CPU a simulated ns at tt. A lock from a 60 ps error needs about 340 ns, so the whole run would take about 5 hours a corner. That is over the 30 minutes a corner beyond which the specification lets the settling run and ten transistor cycles serve in its place, and it is over the CI time as well.
+COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. The off plates then charge to vdd with a time constant of 2.9 ns, and the DCO runs up to 2% fast at first. It is within about 2000 ppm of its final frequency 9 ns after the write and within 200 ppm 4 ns later, so the bypass deck judges its first whole div period after 13 ns, and the loop closes on the div edge that ends it.
 
-## Time step
+The DCO search decks start from an operating point instead, with the ring nodes held at 0.45, 0.55 and 0.5 of vdd and released at the start. The mean level of every node, and with it every off plate, then starts close to where the running ring holds it, and 5 ns is enough to settle.
 
-The bench runs trap with a 2.5 ps maximum step, not 1 ps. At 1 ps the transistor run alone would take about 2.5 hours at tt. At 5 ps trap stopped the deck now and then with a time step too small. The step has a cost in accuracy that we measured on the DCO search deck at tt (band 30, fine 23):
+## Lock decision
 
-| maximum step | DCO frequency |
-|---|---|
-| 1 ps | 4.99803 GHz |
-| 2.5 ps | 4.99602 GHz |
-| 5 ps | 4.98900 GHz |
+`locked` is 1 only if both runs pass.
 
-At 2.5 ps the ring runs 0.04% slow, and at 5 ps 0.18% slow. The search and both loop runs use the same step, so the preset matches the oscillator that the loop sees, and the loop removes the offset in any case. The fine step and the spur carry the same kind of error and are not corrected for it.
+- Settling run: the lock detector asserted before the last 16 cycles and stayed asserted, and the last code is within one of 8.
+- Transistor run (`measure::check_decision`): the bypass frequency over the whole div period before closing is within ±500 ppm of N·250 MHz, every TDC code after closing lies inside 1 to 15, at least 8 whole div periods hold exactly N DCO edges each, the first correction moves the fine code in the direction of the first error, and the div-to-reference error shrinks (the mean of the last three magnitudes below the first).
+
+The bench prints each figure (`bypass_freq_error_ppm`, `check_lowest_code`, `check_highest_code`, `check_wrong_counts`, `check_error_start_ps`, `check_error_end_ps`, `check_locked`). Power and spur are printed only from a transistor run that passes. clk_out stays gated until the lock detector asserts, after 32 cycles, so the transistor run is read at the dco_buffer output ahead of the gate.
+
+## Supply and return
+
+Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd_dco and to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). The logic draws its charge as a 200 ps triangle after each rising reference edge, sized for 0.1 mW, an estimate until the flow gives the logic's power. Each tile node carries 1 pF of grid capacitance, also an estimate. Without it the tile nodes are set by the package inductors alone, and a step in current (such as the release of a held node at the start) has no finite solution. Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load.
+
+## Time step and tolerance
+
+The decks with the ring run trap with a 2.5 ps maximum step and a relative tolerance of 1e-3. At 1e-4 the operating point of the whole deck did not converge, and 1e-3 cuts its cost by a third. At 5 ps the whole deck stopped with a time step too small at its first reference edge. The ring runs a few hundred ppm apart between 1e-3 and 1e-4, so the search, the bypass deck and the transistor run all take 1e-3, and the preset matches the oscillator that the loop sees. The DCO figures of the specification come from the DCO bench, not from these decks.
+
+The settling run has no ring and takes a 10 ps maximum step at the configuration's 1e-4. Its truncation tolerance stays at the 1 that XSPICE sets (`doc/settling_step_note.md`).
 
 ## Failures met
 
-- The ring has no stable operating point. On the whole deck, with its 15,000 equations, gmin stepping failed and source stepping had not converged after several minutes. Every run now starts with `uic` from preset ring voltages (0, vdd, 0).
-- Kit flops in the counters (DFFHQNx1 with its extracted parasitics) have no DC operating point in ngspice and slowed the whole deck to 1.2 ns in 5 minutes. The counters now use our own static flop (see `doc/divider.md`).
-- With the logic in the deck, XSPICE cut the truncation tolerance to 1, and the mean step fell to 1.4 ps with a third of the points rejected (62 s a simulated ns). `.options xtrtol=7` restores the analog default and brings the deck to about 20 to 30 s a ns.
-- KLU, and maximum steps of 5 ps or more, stopped the deck with a time step too small within the first few ns. The bench uses the default solver and 2.5 ps, and reruns a deck once at half the step if it still stops. The DCO search at ff stopped at both 2.5 and 1.25 ps in the run of 9f5a67a (node xdco.ring_1), so the loop bench has no figures at ff yet.
-- The DCO search first fed the ring from an ideal supply, while pll_top feeds it through 0.25 Ohm of grid. The ring is starved, so the grid drop alone slowed it by 2.1% at ss in the transistor run of 9f5a67a, and the loop started that run well out of lock (codes 9, 2, then 0). The search now has the same grid and decoupling, which moves the tt preset from band 30, fine 26 to band 29, fine 27.
-- The first sign check read the fine code after one cycle. With e = +1 the proportional step (Kp = 0.63) can leave the integer code where it was, and the ss run of 9f5a67a read 26 to 26. The transistor run now closes from 40 ps, so e is 3 or more at every corner, and a Tcl error in the same check, which stopped the bench, was mended.
-- Bands 0 and 32 first predicted the band, but band 32 runs below 3 GHz at ss and gave too few edges in the window. The search now takes secant steps from bands 0 and 8.
-- The behavioural phase was first integrated in whole DCO cycles, which reach about 1,500 over a run. Against a relative tolerance of 1e-3 that is more than a cycle of error, so the settling run integrates only the offset of the divided phase from the reference, which stays below 0.1 cycle.
+- The ring has no stable operating point, and on the first whole deck gmin stepping failed. The first bench started every run with `uic` from the ring nodes alone, so every other node, the decoupling included, started at 0 V, and the supply and the off plates settled during the measured cycles.
+- The plate of every off bank cell floated, held only by its capacitor and the off switch's leakage. Plate and ring levels settled together over tens of ns, and the search deck, measured during that transient, read 0.73% faster than the whole deck at the same codes, so the transistor runs started out of lock. Every off plate is now held at vdd through a resistor (`doc/dco.md`).
+- The whole deck's operating point, and the bypass deck's at ff, did not converge with the ring nodes held at mid-supply: the counters' bistables and the dynamic node of div2_tspc leave many devices near mid-supply, and the kit's models do no voltage limiting. Where it did converge at tt, the release of the held nodes was a step of 9 mA in the return inductor, and the first time step failed at the tile node. These decks now power up from 0 V.
+- At ff the DCO search stopped with a time step too small at 3.03 ns, just after the corner of the reference's falling edge, at every maximum step. The output of the reference load cell had no capacitor, one Newton iterate there ran away (the kit's models do no voltage limiting), and every node went to NaN. That net now carries its stated wire, and every net of the loop decks has a capacitor (`doc/ff_search_note.md`).
+- d_cosim's own output delay defaulted to 1 ns, so every logic output reached the deck 1 ns after its reference edge. It is now set to 1 ps.
+- Decks started side by side in one folder rewrote its `.spiceinit` while ngspice read it, and one run came up without the kit's models. The file is now replaced by a rename.
+- `rusage cputime` prints nothing in ngspice 45. The bench reads `rusage time`.
+- A window end computed in floating point lay a rounding error past the last sample, and the bench stopped in a measurement with "phase does not cover". The coverage checks now accept an end on the last sample within 1e-9 of the window.
+- Kit flops in the counters had no DC operating point in ngspice, and kit cells carried about 3,800 parasitic resistors into the whole deck. The counters and code drivers now use our own gates (`doc/divider.md`).
+- With XSPICE devices in the deck the truncation tolerance falls to 1, which drives the mean step of the ring decks down to 1.4 ps. `.options xtrtol=7` restores the analog default there. In the settling run, which has no ring, xtrtol=7 let one step span a whole TDC transition, so that deck keeps 1.
+- KLU stopped the loop decks with a time step too small. The default solver serves.
 
 ## Results
 
-The runs below are from the loop bench in `.ci/run` of 9f5a67a, before the changes listed above. The bench as it now stands has not been run through to its figures at any corner.
-
-| figure | tt | ss | kind |
-|---|---|---|---|
-| preset band, fine, fine step | 30, 26, 2.33 MHz | 3, 26, 3.12 MHz | schematic |
-| ref_buffer delay | 14.6 ps | 17.9 ps | schematic |
-| settling run: first TDC code, phase error at closing | 14, 61.1 ps | not analysed | fitted model |
-| settling run: cycles to stay within one code | 30 (124 ns) | | fitted model |
-| settling run: lock detector asserted | 249 ns after closing, held to the end | | fitted model |
-| settling run: frequency error, last 16 cycles | -23 ppm | | fitted model |
-| transistor run: DCO edges in each div period | 20 in all 8 whole periods | 20 in all 8 whole periods | schematic |
-| transistor run: TDC codes after closing | 10 1 0 0 0 0 0 0 0 0 | 9 2 0 0 0 0 0 0 0 0 | schematic |
-| transistor run: DCO against 5.0 GHz | -2.05% | -2.1% | schematic |
-| transistor run: supply power | 15.8 mW | 9.34 mW | schematic |
-| transistor run: spur at 250 MHz offset | -59.5 dBc | -56.6 dBc | schematic |
-
-The transistor runs at tt and ss were read again after the run with the mended sign check: the first error was +2 at tt (fine code 26 to 27) and +1 at ss (fine code 26 to 26, so no step in the integer code yet). Both runs started about 2% slow, so the TDC ran to code 0 within two cycles and the runs show the count and the sign only, not a loop held in lock. The power and spur above were taken over that slipping run.
-
-The TDC codes of the settling run at tt were 14 14 14 13 12 11 11 10 9 9 9 8 8 8 8, then 7 for 8 cycles, 6 for 7 cycles (cycles 24 to 30), 7 for 22 cycles and 8 to the end with one stretch of 7. The overshoot to 6 is the integrator unwinding after the large first error, and the long stays at 7 are the TDC dead zone (see `doc/loop_steps.md`).
+See the README's table for the figures of the last run, each with its run.
