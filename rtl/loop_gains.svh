@@ -8,7 +8,9 @@
 // The measured inputs are from schematic runs at tt. The fine step is
 // 2.321 MHz at 4.978 GHz in band 30, the preset that the loop bench's own
 // DCO search finds for 5.0 GHz (df/f = 4.66e-4). The TDC cell delay is the
-// mean of rise and fall, 9.43 ps, from the TDC phase sweep at tt. Then
+// mean of rise and fall, 9.43 ps at tt, from a phase sweep. The tdc bench
+// (signoff sim signoff/dhara.toml tdc) now measures it at every corner and
+// reads 10.31 ps at tt, and the gains have not been moved to it. Then
 // G = 0.198, Kp = 0.627 and Ki = 0.0236.
 localparam real LoopRefPeriod  = 4.0e-9;   // s
 localparam real LoopFineStep   = 4.66e-4;  // df/f per fine LSB

@@ -221,6 +221,38 @@ proc measure::tdc_code {tap_volts vdd} {
     return $code
 }
 
+# Delay of one edge down a delay line, from its crossing at every tap in
+# order within the window. The mean cell comes from the first and last taps,
+# and the spread is the slowest cell against that mean.
+proc measure::line_delay {times taps threshold edge t_start t_stop} {
+    if {[llength $taps] < 2} {
+        error "measure: a line delay needs at least two taps, got [llength $taps]"
+    }
+    require_numbers times $times number
+    set arrivals {}
+    set index 0
+    foreach values $taps {
+        require_numbers "tap $index" $values number
+        set found [within [crossings $times $values $threshold $edge] $t_start $t_stop]
+        if {[llength $found] != 1} {
+            error "measure: tap $index has [llength $found] $edge crossings between $t_start and $t_stop, expected 1"
+        }
+        lappend arrivals [lindex $found 0]
+        incr index
+    }
+    set cells {}
+    foreach earlier [lrange $arrivals 0 end-1] later [lrange $arrivals 1 end] {
+        if {$later <= $earlier} {
+            error "measure: the $edge edge reaches a tap no later than the one before it ($earlier then $later)"
+        }
+        lappend cells [expr {$later - $earlier}]
+    }
+    set mean [expr {([lindex $arrivals end] - [lindex $arrivals 0]) / [llength $cells]}]
+    set largest [tcl::mathfunc::max {*}$cells]
+    return [dict create mean $mean largest $largest \
+        spread_pct [expr {100.0 * ($largest / $mean - 1.0)}] cells $cells arrivals $arrivals]
+}
+
 # Lock holds when the detector's output went high and stayed high to the end
 # of the run, and the last code is within one of the centre.
 proc measure::lock_decision {times locked_volts vdd final_code {hold_from {}}} {

@@ -131,6 +131,82 @@ test code-2 {a short tap list fails} -body {
     measure::tdc_code {0.7 0.7} 0.7
 } -returnCodes error -match glob -result {*16 taps*}
 
+# 16 taps on a 0.5 ps grid, each a 10 ps ramp of 0.7 V centred on its arrival
+proc line_taps {delays edge {first 50e-12}} {
+    set times {}
+    for {set n 0} {$n <= 800} {incr n} {
+        lappend times [expr {$n * 0.5e-12}]
+    }
+    set arrival $first
+    set taps {}
+    foreach delay [concat 0 $delays] {
+        set arrival [expr {$arrival + $delay}]
+        set values {}
+        foreach t $times {
+            set level [expr {min(1.0, max(0.0, ($t - $arrival) / 10e-12 + 0.5))}]
+            lappend values [expr {0.7 * ($edge eq "rise" ? $level : 1.0 - $level)}]
+        }
+        lappend taps $values
+    }
+    return [list $times $taps]
+}
+
+proc line_figures {result} {
+    list [format %.3f [expr {[dict get $result mean] * 1e12}]] \
+        [format %.3f [expr {[dict get $result largest] * 1e12}]] \
+        [format %.2f [dict get $result spread_pct]]
+}
+
+set even_line [lrepeat 15 10e-12]
+set slow_early [lreplace $even_line 2 2 13e-12]
+set slow_late [lreplace $even_line 12 12 13e-12]
+
+test line-1 {a rising edge through 15 cells of 10 ps reads 10 ps} -body {
+    lassign [line_taps $even_line rise] times taps
+    line_figures [measure::line_delay $times $taps 0.35 rise 0 400e-12]
+} -result {10.000 10.000 0.00}
+
+test line-2 {a falling edge through cells of 20 ps reads 20 ps} -body {
+    lassign [line_taps [lrepeat 15 20e-12] fall] times taps
+    line_figures [measure::line_delay $times $taps 0.35 fall 0 400e-12]
+} -result {20.000 20.000 0.00}
+
+test line-3 {a slow cell early in the line is the largest} -body {
+    lassign [line_taps $slow_early rise] times taps
+    line_figures [measure::line_delay $times $taps 0.35 rise 0 400e-12]
+} -result {10.200 13.000 27.45}
+
+test line-4 {a slow cell late in the line is the largest} -body {
+    lassign [line_taps $slow_late rise] times taps
+    line_figures [measure::line_delay $times $taps 0.35 rise 0 400e-12]
+} -result {10.200 13.000 27.45}
+
+test line-5 {a falling edge asked for on rising taps fails} -body {
+    lassign [line_taps $even_line rise] times taps
+    measure::line_delay $times $taps 0.35 fall 0 400e-12
+} -returnCodes error -match glob -result {*tap 0 has 0 fall crossings*}
+
+test line-6 {taps given last to first fail} -body {
+    lassign [line_taps $even_line rise] times taps
+    measure::line_delay $times [lreverse $taps] 0.35 rise 0 400e-12
+} -returnCodes error -match glob -result {*no later than*}
+
+test line-7 {a window that misses the last taps fails} -body {
+    lassign [line_taps $even_line rise] times taps
+    measure::line_delay $times $taps 0.35 rise 0 150e-12
+} -returnCodes error -match glob -result {*0 rise crossings*}
+
+test line-8 {a single tap fails} -body {
+    lassign [line_taps $even_line rise] times taps
+    measure::line_delay $times [lrange $taps 0 0] 0.35 rise 0 400e-12
+} -returnCodes error -match glob -result {*at least two taps*}
+
+test line-9 {a garbled tap value fails} -body {
+    lassign [line_taps $even_line rise] times taps
+    lset taps 4 100 0.7O
+    measure::line_delay $times $taps 0.35 rise 0 400e-12
+} -returnCodes error -match glob -result {*tap 4 holds '0.7O'*}
+
 set lock_times {0 100e-9 100.01e-9 300e-9}
 test lock-1 {asserted, held and centred is lock} -body {
     dict get [measure::lock_decision $lock_times {0 0 0.7 0.7} 0.7 7] locked

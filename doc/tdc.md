@@ -15,7 +15,7 @@ Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are no
 
 | cell | devices | sizes and reason |
 |---|---|---|
-| tdc_cell | two inverters | 3 P / 2 N fins each, for about 9.5 ps a cell at tt with its own tap load (next cell, a transparent sampler and 0.45 fF) |
+| tdc_cell | two inverters | 3 P / 2 N fins each, for about 10 ps a cell at tt with its own tap load (next cell, a transparent sampler and 0.45 fF) |
 | tdc_sampler | static transmission-gate master-slave flop, rising edge, 18 devices | 1-fin pass gates to keep the tap load light, 2-fin master inverter, local clock inverse |
 | tdc_retime | the same flop on the falling edge | its own clock driver, so ref_clk is not loaded with 16 clock pins |
 | ref_buffer | two inverters, 2/2 then 10/7 fins | squares the 30 ps reference edge behind 1 kOhm. Inside the TDC the same cell drives the 16 sampler clocks, and its second stage is sized for the sampling offset there |
@@ -25,17 +25,28 @@ Each reference cell carries a dummy tdc_cell on its output, so it sees about the
 
 ## Results
 
-All figures are from schematic simulations in /work/runs/tdc with ngspice 45, trap, 1 ps maximum step. The phase error is the div crossing minus the ref_clk crossing at the TDC pins, both at vdd/2, so a positive error means div is late.
+The cell delay and the code at zero phase error are measured by the tdc bench, which signoff runs at every corner (`signoff sim signoff/dhara.toml tdc --corner tt,ss,ff`). Its deck holds the TDC parent on the supply network of the other decks, with ref_clk from a ref_buffer behind a 1 kOhm source with 30 ps edges and div from a second ref_buffer driven the same way. One div edge rises and then falls down the line while the reference is low, so every sampler is transparent, and the cell delay is the time from tap 0 to tap 15 over 15 cells at vdd/2. The spread is the slowest of those 15 cells against the mean of its edge. div and the reference then rise together at their sources, and since the two drivers see the same load, the two pins cross within 1 ps (the bench fails otherwise, and it reads 0.000 ps). The retime flops take that code on the falling edge.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| cell delay, rise / fall | 9.47 / 9.38 ps | 13.72 / 13.05 ps | 6.95 / 6.87 ps | sweep_tt, sweep_ss, sweep_ff (taps 0 to 15 in place) |
-| ref_clk pin to sample clock | 96.1 ps | 136.3 ps | 71.8 ps | same |
+| cell delay, rise / fall | 10.03 / 10.59 ps | 14.54 / 14.87 ps | 7.35 / 7.85 ps | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` |
+| cell delay, mean of rise and fall | 10.31 ps | 14.71 ps | 7.60 ps | same |
+| slowest cell against the mean | 0.4% | 0.4% | 0.6% | same |
+| code at zero phase error | 8 | 8 | 8 | same |
+| bench analysis time (4.8 ns, one thread) | 81 s | 73 s | 71 s | same, two corners side by side |
+
+At tt the bench reads 10.31 ps, not the 9.43 ps on which the reset loop gains rest. That figure came from a phase sweep run outside signoff (rise 9.47 ps, fall 9.38 ps), and the gains have not been moved to the bench figure. The load of the samplers explains most of the gap. A copy of the bench deck run once at tt with the reference held high, so that every sampler master is closed, read 8.65 / 9.04 ps. The sweep's 9.43 ps lies between the open and the closed figures, but its deck is not in the project, so the state of its samplers could not be checked. The code depends only on how far the rising div edge has travelled before the sample clock rises, and the samplers are transparent over that time, so the TDC LSB is the bench's rising figure (10.03 ps at tt).
+
+The remaining figures are from schematic simulations in /work/runs/tdc with ngspice 45, trap, 1 ps maximum step. The phase error is the div crossing minus the ref_clk crossing at the TDC pins, both at vdd/2, so a positive error means div is late.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| ref_clk pin to sample clock | 96.1 ps | 136.3 ps | 71.8 ps | sweep_tt, sweep_ss, sweep_ff |
 | code at -2.6 ps / +2.4 ps error (tt) | 9 / 8 | | | sweep_tt |
 | code at -4.1 ps / +5.9 ps error (ss) | | 8 / 8 | | sweep_ss |
 | code at -1.7 ps error (ff) | | | 9 | sweep_ff |
 | saturated at 16 / 0 | below -70 ps / above +85 ps | | | sweep_tt |
-| CPU time per ns of the TDC bench | 28 s | 28 s | 23 s | same, one thread |
+| CPU time per ns of the TDC deck | 28 s | 28 s | 23 s | same, one thread |
 
 At tt the code is monotonic over the whole sweep, and each code spans two 5 ps steps, as a 9.4 ps LSB requires:
 
@@ -43,7 +54,7 @@ At tt the code is monotonic over the whole sweep, and each code spans two 5 ps s
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | code | 16 | 15 | 14 | 13 | 12 | 11 | 10 | 9 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
 
-The 8 to 9 threshold lies between -2.6 and +2.4 ps at tt, so zero phase error sits about half an LSB off the centre of code 8, on its upper edge. At ss code 8 is centred on zero, and at ff zero error reads 9. The loop locks on the 8 to 9 edge at tt and ff, and the model must take the offset from these runs at each corner.
+The 8 to 9 threshold lies between -2.6 and +2.4 ps at tt, so zero phase error sits about half an LSB off the centre of code 8, on its upper edge. At ss code 8 is centred on zero. At ff the sweep read 9 at -1.7 ps, and the bench reads 8 at zero, so the threshold lies between the two. The loop locks near the 8 to 9 edge at tt and ff, and the model must take the offset from these runs at each corner.
 
 Sampler (aperture_tt, tt, each d edge from two line cells, the clock from a ref_buffer carrying 16 clock pins): the decision threshold is d leading the clock by 12.0 ps at vdd/2. The clock-to-q delay is 17.6 ps, and it grows by 10% only within 2.9 ps of the threshold. With d later than the threshold the output does not move. At 0.25 ps steps every output settled to a rail, so the window in which the flop is wrong or slow is well under the 9.4 ps cell. The sampler was not characterised at ss or ff.
 
