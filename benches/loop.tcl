@@ -305,22 +305,28 @@ puts "fine_step_mhz = [format %.4f [expr {$fine_step / 1e6}]]"
 # REFERENCE AND REGISTER WRITES
 # The reset, its synchroniser and the register writes run on reference edges
 # 1 ns apart, so that the transistor run spends little time before it
-# closes. COARSE and FINE take the preset in bypass, and from the closing
+# closes. FINE reaches the code lines through the loop filter's output
+# register, one edge after its write, so one more edge follows at 9.5 ns.
+# Every deck has the same edges up to there, and the bypass deck places the
+# closing edge on them. COARSE and FINE take the preset in bypass, and from the closing
 # edge on the reference runs at 250 MHz. The logic ignores the TDC in bypass,
 # and RATIO keeps its reset value, N = 20.
-set fast_edges {1.5e-9 2.5e-9 3.5e-9 4.5e-9 5.5e-9}
+set fast_edges {1.5e-9 2.5e-9 3.5e-9 4.5e-9 5.5e-9 9.5e-9}
 set edge_coarse 3
 set edge_fine 4
 # COARSE resets to the slowest band, so its write switches most of the bank
 # off, and the off plates then charge with a time constant of 2.9 ns at tt
 # and 3.8 ns at ss. At tt the DCO is within about 2000 ppm of its final
 # frequency 9 ns after the write and within 200 ppm 4 ns later.
-set t_codes_settled 15e-9
+set t_codes_settled 17e-9
 
-# Rising edges: the fast ones, then the closing edge and the 250 MHz train.
+# Rising edges: the writes, then the closing edge and the 250 MHz train.
 proc edge_train {t_close cycles} {
     global fast_edges t_ref
     set edges $fast_edges
+    if {$t_close < [lindex $edges end] + 2e-9} {
+        error "loop: the closing edge at $t_close s comes too soon after the register writes"
+    }
     for {set k 0} {$k <= $cycles} {incr k} {
         lappend edges [expr {$t_close + $k * $t_ref}]
     }
@@ -410,7 +416,7 @@ proc control_lines {t_stop saves output {extra {}} {start {}} {step {}}} {
 # and the div edges that place the closing reference edge.
 proc bypass_deck {path t_stop} {
     global root code_nets tdc_nets count_nets ring_options power_ramp power_seed
-    set edges [edge_train 9e-9 [expr {int(ceil($t_stop / 4e-9))}]]
+    set edges [edge_train 13.5e-9 [expr {int(ceil($t_stop / 4e-9))}]]
     set lines [list "dhara-tile bypass" [spice::preamble $root {dco divider logic_cosim}]]
     lappend lines {*}[supply_lines $edges $power_ramp] \
         "cdecouple_dco vdd_dco vss {50p*cap_scale}" \

@@ -92,3 +92,13 @@ in 1314 s of CPU, or 3.4 s a simulated ns. Its codes are the same as those of
 the 10 ps run without the network on every cycle, and so are the lock instant
 (345.0 ns after closing) and the frequency error over the last 16 cycles
 (-48.2 ppm). Its phase error at closing was 61.18 ps.
+
+## At ff
+
+In the loop bench the settling run at ff stopped with a time step too small
+just after falling reference edges: at 3.08 and 4.05 ns with the register
+writes on edges 1 ns apart, and at 15.58 ns with them 4 ns apart. It stopped
+at 10, 7 and 5 ps alike, and at 5 ps with xtrtol=7. Only 2.5 ps with
+xtrtol=7 ran, over the 8 ns tried, at 8 s of CPU a simulated ns with other
+runs on the machine, which would take the run to about an hour. The cause is
+not found yet, and the ff settling run stays on the pending list.
