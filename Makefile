@@ -34,7 +34,7 @@ build/netlist/%.sp: xschem/cells/%.sch build/kit/asap7_cells.sp
 loop: all
 	signoff sim signoff/dhara.toml loop --corner tt
 
-# The whole loop on transistors takes about 2.5 hours, so it stays out of
+# The whole loop on transistors takes about 3 hours, so it stays out of
 # CI. It runs at the limits file's typical corner.
 LOOP_WHOLE := build/loop_whole
 loop-whole: all

@@ -110,9 +110,6 @@ proc pwl_source {name node points} {
 # SUPPLY AND RETURN
 # Package and grid of every deck that holds more than one block. The logic
 # draws its charge as a triangle of 200 ps after each rising reference edge.
-# Each tile node carries 1 pF of grid capacitance, an estimate. Without it
-# the tile nodes are set by the package inductors alone, and the step in
-# current when the ring is released at the start has no finite solution.
 proc supply_lines {rising_edges {ramp {}}} {
     global logic_power vdd f_ref
     set peak [expr {2.0 * $logic_power / ($vdd * $f_ref) / 200e-12}]
@@ -120,15 +117,7 @@ proc supply_lines {rising_edges {ramp {}}} {
     foreach t $rising_edges {
         lappend points [expr {$t + 20e-12}] 0 [expr {$t + 120e-12}] $peak [expr {$t + 220e-12}] 0
     }
-    set source [expr {$ramp eq {} ? "{vdd}" : "pwl(0 0 $ramp $vdd)"}]
-    return [list \
-        "vsupply supply 0 $source" \
-        "rpackage supply package {0.05*res_scale}" \
-        "lpackage package tile {50p}" \
-        "rreturn vss package_return {0.05*res_scale}" \
-        "lreturn package_return 0 {50p}" \
-        "ctile tile 0 {1p*cap_scale}" \
-        "ctile_return vss 0 {1p*cap_scale}" \
+    return [list {*}[spice::package_lines $ramp] \
         "rgrid tile grid {0.25*res_scale}" "vsense_pll grid vdd 0" \
         "rgrid_dco tile grid_dco {0.25*res_scale}" "vsense_dco grid_dco vdd_dco 0" \
         "ilogic vdd vss pwl([join [lmap {t i} $points {format "%.6e %.6e" $t $i}] " "])"]

@@ -40,13 +40,7 @@ set lines [list "dhara-tile TDC cell delay and centre code" [spice::preamble $ro
 
 lappend lines \
     "* SUPPLY AND RETURN" \
-    "vsupply supply 0 pwl(0 0 0.5e-9 $v_high)" \
-    "rpackage supply package {0.05*res_scale}" \
-    "lpackage package tile {50p}" \
-    "rreturn vss package_return {0.05*res_scale}" \
-    "lreturn package_return 0 {50p}" \
-    "ctile tile 0 {1p*cap_scale}" \
-    "ctile_return vss 0 {1p*cap_scale}" \
+    {*}[spice::package_lines 0.5e-9] \
     "rgrid tile vdd {0.25*res_scale}" \
     "cdecouple vdd vss {20p*cap_scale}"
 

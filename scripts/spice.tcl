@@ -86,3 +86,21 @@ proc spice::preamble {root parents} {
     }
     return [join $lines \n]
 }
+
+# PACKAGE AND RETURN
+# The stated network from the ideal source to the tile node and from the
+# tile's vss to ground, with the supply either at vdd or ramped from 0 V over
+# ramp seconds. Each tile node carries 1 pF of grid capacitance, an estimate:
+# without it the tile nodes are set by the inductors alone, and a step in
+# current has no finite solution.
+proc spice::package_lines {{ramp {}}} {
+    set source [expr {$ramp eq {} ? "{vdd}" : "pwl(0 0 $ramp [env SIGNOFF_VDD])"}]
+    return [list \
+        "vsupply supply 0 $source" \
+        "rpackage supply package {0.05*res_scale}" \
+        "lpackage package tile {50p}" \
+        "rreturn vss package_return {0.05*res_scale}" \
+        "lreturn package_return 0 {50p}" \
+        "ctile tile 0 {1p*cap_scale}" \
+        "ctile_return vss 0 {1p*cap_scale}"]
+}

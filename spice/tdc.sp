@@ -55,20 +55,24 @@ Cref4 ref_4 vss {0.45f*cap_scale*wire_scale}
 Cref5 ref_5 vss {0.45f*cap_scale*wire_scale}
 Cref6 ref_6 vss {0.45f*cap_scale*wire_scale}
 Cref7 ref_7 vss {0.45f*cap_scale*wire_scale}
+* Each dummy copies a line cell, so its output carries the load of a tap.
+* With the 0.15 fF of a bare local net the dummy output was the lightest
+* switching net of the TDC, and at ff a Newton iterate there ran away (the
+* kit's models do no voltage limiting).
 Xref_dummy0 ref_0 ref_dummy_0 vdd vss tdc_cell
-Cref_dummy0 ref_dummy_0 vss {0.15f*cap_scale*wire_scale}
+Cref_dummy0 ref_dummy_0 vss {0.45f*cap_scale*wire_scale}
 Xref_dummy1 ref_1 ref_dummy_1 vdd vss tdc_cell
-Cref_dummy1 ref_dummy_1 vss {0.15f*cap_scale*wire_scale}
+Cref_dummy1 ref_dummy_1 vss {0.45f*cap_scale*wire_scale}
 Xref_dummy2 ref_2 ref_dummy_2 vdd vss tdc_cell
-Cref_dummy2 ref_dummy_2 vss {0.15f*cap_scale*wire_scale}
+Cref_dummy2 ref_dummy_2 vss {0.45f*cap_scale*wire_scale}
 Xref_dummy3 ref_3 ref_dummy_3 vdd vss tdc_cell
-Cref_dummy3 ref_dummy_3 vss {0.15f*cap_scale*wire_scale}
+Cref_dummy3 ref_dummy_3 vss {0.45f*cap_scale*wire_scale}
 Xref_dummy4 ref_4 ref_dummy_4 vdd vss tdc_cell
-Cref_dummy4 ref_dummy_4 vss {0.15f*cap_scale*wire_scale}
+Cref_dummy4 ref_dummy_4 vss {0.45f*cap_scale*wire_scale}
 Xref_dummy5 ref_5 ref_dummy_5 vdd vss tdc_cell
-Cref_dummy5 ref_dummy_5 vss {0.15f*cap_scale*wire_scale}
+Cref_dummy5 ref_dummy_5 vss {0.45f*cap_scale*wire_scale}
 Xref_dummy6 ref_6 ref_dummy_6 vdd vss tdc_cell
-Cref_dummy6 ref_dummy_6 vss {0.15f*cap_scale*wire_scale}
+Cref_dummy6 ref_dummy_6 vss {0.45f*cap_scale*wire_scale}
 Xclock_driver ref_7 sample_clk vdd vss ref_buffer
 Csample_clk sample_clk vss {2.55f*cap_scale*wire_scale}
 

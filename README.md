@@ -9,41 +9,34 @@ dhara-tile is a per-tile clock IP for a many-core accelerator. It is an all-digi
                                   │                   │  [8:0]    │ │ freq_count[9:0]
                                   └─► tdc_code ──────────────────►┘ │
                                                       │    fine   ▼ │ count_gate
- dco ring (3 stages, banks) ─► dco_buffer ─┬─► clk_out (tile root)   │
-        ▲  coarse 9 bits binary           └─► div2_tspc ─┬─► div_counter (M = 5..10) ─► div
-        │  fine 7 x 8 LSB thermometer + 4, 2, 1 LSB binary └─► freq_counter (gated, f/2 edges)
+ dco ring (3 stages, banks) ─► dco_buffer ─┬─► clk_gate ─► clk_out (tile root)
+        ▲  coarse 9 bits binary           │      ▲ clk_enable
+        │  fine 7 x 8 LSB thermometer     └─► div2_tspc ─┬─► div_counter (M = 5..10) ─► div
+        │  + 4, 2, 1 LSB binary                          └─► freq_counter (gated, f/2 edges)
         └──────────── code_driver ◄──────── logic outputs
 ```
 
 ## Results
 
-Figures are schematic (transistors, pre-layout, with the stated wire loads), fitted model (behavioural DCO and dividers fitted at the corner, with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop figures come from the loop bench, whose runs are described in `doc/loop.md`.
+Figures are schematic (transistors, pre-layout, with the stated wire loads), fitted model (behavioural DCO and dividers fitted at the corner, with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop bench and its runs are described in `doc/loop.md`.
 
-| figure | value | run | kind |
-|---|---|---|---|
-| lock from 60 ps at tt, settling run | locked at 249 ns (62 reference cycles), final code 8 | loop bench, tt, `.ci/run` of 9f5a67a | fitted model (transistor TDC, reference buffer and RTL) |
-| frequency error at tt, last 16 cycles | -23 ppm | same | fitted model |
-| settling to within one TDC code at tt | 124 ns (30 cycles) | same | fitted model |
-| DCO preset for 5.0 GHz at tt | band 30, fine 26, fine step 2.33 MHz | DCO search of the loop bench, tt, 9f5a67a | schematic |
-| DCO edges in each div period, transistor run | 20 in all 8 whole periods at tt and at ss | loop bench, tt and ss, 9f5a67a | schematic |
-| first correction, transistor run at tt | e = +2, fine code 26 to 27 (right sign) | loop bench, tt, 9f5a67a, read again after the run | schematic |
-| supply power near 5.0 GHz, transistor run | 15.8 mW at tt, 9.3 mW at ss (loop not in lock, DCO 2% slow) | same | schematic |
-| spur at 250 MHz offset, transistor run | -59.5 dBc at tt, -56.6 dBc at ss (loop not in lock) | same | schematic |
-| ring frequency at all codes 0 | 5.3616 GHz at ss, 13.148 GHz at ff (ratio 2.45, so 9 coarse bits) | `signoff sim ... dco_spread` at ss and ff | schematic |
-| ring power at all codes 0 | 9.25 mW at ss, 25.49 mW at ff | same | schematic |
-| TDC cell delay | 9.43 ps at tt, 13.4 ps at ss, 6.9 ps at ff | TDC phase sweep (`doc/tdc.md`) | schematic |
-| div_counter moduli 5 to 10 | every period exact, modulus_errors = 0 at tt | `benches/divider.tcl` modulus deck | schematic |
-| logic outputs unknown after reset | 0 | logic bench, 9f5a67a | RTL in Icarus |
-| CPU time, transistor run | 49 to 60 s of CPU a simulated ns at tt, about 31 s at ss | loop bench, 9f5a67a | |
-| CPU time, whole loop bench at tt | 71 minutes of wall time (search 5, phase run 24, transistor run 42, settling run of 58 minutes in parallel) | same | |
+| figure | tt | ss | ff | run | kind |
+|---|---|---|---|---|---|
+| preset band and fine code for 5.0 GHz | 31, 45 | 5, 25 | 74, 43 | DCO search of the loop bench, `signoff sim signoff/dhara.toml loop --corner tt,ss,ff` on the tree of 37341c4 | schematic |
+| fine step in that band | 2.406 MHz | 3.316 MHz | 1.468 MHz | same | schematic |
+| DCO frequency at fine 32, bands 0, 32 and 128 | 8.623, 4.952, 1.933 GHz | 5.491, 3.010, 1.140 GHz | 13.196, 8.131, 3.312 GHz | same | schematic |
+| frequency one reference cycle after a thermometer element switches off, against a held run | 4.3% of a fine step | 0.5% | 3.8% | same | schematic |
+| bypass deck: DCO edges in each div period, frequency over the two periods before closing | 20, 20; -420 ppm | 20, 20; -146 ppm | 20, 20; -258 ppm | same | schematic |
+| TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` | schematic |
+| CPU time of the bypass deck (27.5 ns, one thread, three corners side by side) | 508 s | 505 s | not recorded | loop bench above | |
 
-In the run of 9f5a67a the bench stopped at a Tcl error in its sign check after both loop runs had finished, so it printed no lock figure and the rows lock_typical and lock_typical_frequency were not met. The figures above were read from that run's waveforms afterwards, with the mended code. The bench has changed since: the DCO search sees the same supply grid as the loop, the transistor run closes with div 40 ps early, and the count takes eight whole div periods at least. The bench as it now stands has not yet run to its figures in `.ci/run`. `doc/loop.md` has the details, ss and ff included.
+The transistor run and the settling run of that loop bench were stopped before their end, so it gave no lock, power or spur figure. The figures of the loop bench through `.ci/run` follow below when that run has been made. The settling run at ff stopped with a time step too small at 39.3 ns (see `doc/settling_step_note.md`), so the ff loop has no lock figure yet.
 
 Rows not met, and parts not built yet, are on `signoff/pending`.
 
 ## Commands
 
-The closed loop at the typical corner, which prints its figures and leaves a table of them in the sign-off folder (about 75 minutes):
+The closed loop at the typical corner, which prints its figures and leaves a table of them in the sign-off folder (about 40 minutes):
 
     make loop
 

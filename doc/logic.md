@@ -57,7 +57,7 @@ clk_enable is decoded from flops (the ring-running flop, mode and locked). Lock 
 
 ## Loop gains
 
-The reset values of KP and KI come from rtl/loop_gains.svh, which holds the derivation for N = 20 at tt: G = (df/f per fine LSB)·T_ref/tau_tdc, Kp = 0.124/G and Ki = Kp·2π·1.5 MHz·T_ref. The measured inputs are the fine step in band 30 at tt, 2.32 MHz at 4.98 GHz (df/f = 4.66e-4), from the DCO search of the loop bench, and the TDC cell delay at tt, 9.43 ps, from the TDC phase sweep (doc/tdc.md). They give G = 0.198, Kp = 0.627 and Ki = 0.0236. The stand-in loop below still ran with the first-cut values (6.5e-4 and 10 ps, G = 0.26).
+The reset values of KP and KI come from rtl/loop_gains.svh, which holds the derivation for N = 20 at tt: G = (df/f per fine LSB)·T_ref/tau_tdc, Kp = 0.124/G and Ki = Kp·2π·1.5 MHz·T_ref. The measured inputs are the fine step in band 30 at tt, 2.32 MHz at 4.98 GHz (df/f = 4.66e-4), from the DCO search of the loop bench, and the TDC cell delay at tt, 9.43 ps, from the TDC phase sweep (doc/tdc.md). They give G = 0.198, Kp = 0.627 and Ki = 0.0236. The blocks have changed since. The TDC bench reads 10.31 ps a cell at tt, and the loop bench's search reads a fine step of 2.41 MHz at 5.03 GHz in band 31 at tt (df/f = 4.79e-4), which give G = 0.186 and alpha = 0.116, about 6% under the design value and inside the -25% to +21% window that holds the rows. The reset gains stay as derived until normalisation sets them at each corner. The stand-in loop below still ran with the first-cut values (6.5e-4 and 10 ps, G = 0.26).
 
 ## Not built yet
 

@@ -100,5 +100,15 @@ just after falling reference edges: at 3.08 and 4.05 ns with the register
 writes on edges 1 ns apart, and at 15.58 ns with them 4 ns apart. It stopped
 at 10, 7 and 5 ps alike, and at 5 ps with xtrtol=7. Only 2.5 ps with
 xtrtol=7 ran, over the 8 ns tried, at 8 s of CPU a simulated ns with other
-runs on the machine, which would take the run to about an hour. The cause is
-not found yet, and the ff settling run stays on the pending list.
+runs on the machine, which would take the run to about an hour.
+
+The cause was one net. A scratch wrapper around the OSDI library logged the
+terminal voltages of every model evaluation. On the failing step the output
+of the reference dummy cell ref_dummy_5, loaded by 0.15 fF (0.13 fF at ff),
+went -0.99, +4.99, -11.1 and 3,423 V over successive Newton iterates, and the
+neighbouring nets followed to NaN. The kit's models do no voltage limiting, so
+nothing pulled the iterates back. Each dummy now carries the 0.45 fF of a tap,
+since it copies a line cell, and the deck ran the first 40 ns at 10 ps at ff
+(314 s of CPU). With the dummies removed, as a check of the diagnosis, the
+deck ran past 15.58 ns and stopped at 25.38 ns at the head of the delay line,
+so other nets of the TDC are close to the same limit at ff.
