@@ -22,8 +22,8 @@ set window_cycles 16                  ;# last cycles of a lock, for the frequenc
 set logic_power 0.1e-3                ;# estimate until the flow gives the logic's power
 set edge_time 20e-12
 
-# The decks with the ring take the same maximum step and tolerance, so that
-# the search, the bypass deck and the transistor run see the same oscillator.
+# The decks with the ring take a 2.5 ps maximum step. At 5 ps the whole deck
+# stopped with a time step too small at its first reference edge.
 set max_step 2.5p
 
 # XSPICE devices cut the truncation tolerance to 1, which drives the mean
@@ -35,22 +35,22 @@ set max_step 2.5p
 # any device leakage, and the operating point then converges.
 set options ".options method=trap xtrtol=7 rshunt=1e12"
 
-# The decks with the ring run at a relative tolerance of 1e-3. At 1e-4 the
-# operating point of the whole deck did not converge, and 1e-3 also cuts its
-# cost by a third. The ring then runs about 550 ppm off its 1e-4 frequency,
-# so the search, the bypass deck and the transistor run all take 1e-3, and
-# the preset matches the oscillator the loop sees.
-set ring_options ".options reltol=1e-3"
+# The search decks run at a relative tolerance of 1e-3, which cuts their
+# cost by a third. The bypass deck and the transistor run keep the
+# configuration's 1e-4, so the bypass deck judges the preset on the same
+# oscillator that the loop sees, and takes up whatever the search's tolerance
+# moved (about 400 ppm at tt).
+set search_options ".options reltol=1e-3"
 
 # The settling run has no ring and takes a 10 ps maximum step. Its truncation
 # tolerance stays at the 1 that XSPICE sets: at 7 one step can span a whole
 # TDC gate transition, Newton fails there, and no retry converges.
 set settling_options ".options method=trap rshunt=1e12"
 
-# The ring has no stable operating point. Its nodes are held near mid-supply
-# for the operating point and released at the start, so the mean level of
-# every node, and with it every off plate, starts where the running ring
-# holds it.
+# The ring has no stable operating point. In the search decks its nodes are
+# held near mid-supply for the operating point and released at the start, so
+# the mean level of every node, and with it every off plate, starts close to
+# where the running ring holds it.
 set ring_preset {ring_out 0.45 ring_1 0.55 ring_2 0.5}
 
 proc ring_ic {prefix} {
@@ -140,18 +140,37 @@ proc cpu_seconds {log} {
     return $cpu
 }
 
+proc control_lines {t_stop saves output {extra {}} {start {}} {step {}}} {
+    global max_step options
+    if {$step eq {}} {
+        set step $max_step
+    }
+    list {*}[expr {$extra eq "settling" ? [list $::settling_options] : [list $options {*}$extra]}] \
+        ".control" \
+        "set noaskquit" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save [join $saves { }]" \
+        "tran 1p $t_stop 0 $step $start" \
+        "rusage time" \
+        "wrdata $output [join $saves { }]" \
+        ".endc" \
+        ".end"
+}
+
 # DCO SEARCH
-# One deck a setting, run side by side: the DCO with its code drivers and
-# dco_buffer on the stated supply network, codes from sources through 1 kOhm,
-# div_out loaded by the clock pins of div2_tspc as a capacitor, because band
-# 0 runs at 13 GHz at ff, far above the divider's range. The frequency is
+# One deck a setting, run side by side: the DCO with its code drivers,
+# dco_buffer and a closed clk_gate on the stated supply network, codes from
+# sources through 1 kOhm, div_out loaded by the clock pins of div2_tspc as a
+# capacitor, because band 0 runs at 13 GHz at ff, far above the divider's
+# range. The frequency is
 # taken over whole cycles after a settle time that covers the start of the
 # ring and the plates of the off cells.
 set search_settle 5e-9
 set search_stop 10e-9
 
 proc search_deck {name band fine {step {}}} {
-    global root dir vdd code_nets search_stop max_step options ring_options edge_time
+    global root dir vdd code_nets search_stop search_options edge_time
     set lines [list "dco search $name" [spice::preamble $root {dco}]]
     lappend lines {*}[supply_lines [lmap k {0 1 2} {expr {1e-9 + $k * 4e-9}}]] \
         "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
@@ -180,18 +199,7 @@ proc search_deck {name band fine {step {}}} {
         "cdiv div_out vss {1f*cap_scale*wire_scale}" \
         "cdiv_pin div_out vss {0.5f*cap_scale}" \
         [ring_ic ""] \
-        $options \
-        $ring_options \
-        ".control" \
-        "set noaskquit" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "save v(dco_clk) v(vdd)" \
-        "tran 1p $search_stop 0 $max_step" \
-        "rusage time" \
-        "wrdata $name.txt v(dco_clk) v(vdd)" \
-        ".endc" \
-        ".end"
+        {*}[control_lines $search_stop {v(dco_clk) v(vdd)} $name.txt [list $search_options]]
     spice::write [file join $dir $name.sp] [join $lines \n]
 }
 
@@ -379,23 +387,6 @@ proc stimulus {edges close} {
     return [list $lines $port_nets]
 }
 
-proc control_lines {t_stop saves output {extra {}} {start {}} {step {}}} {
-    global max_step options
-    if {$step eq {}} {
-        set step $max_step
-    }
-    list {*}[expr {$extra eq "settling" ? [list $::settling_options] : [list $options {*}$extra]}] \
-        ".control" \
-        "set noaskquit" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "save [join $saves { }]" \
-        "tran 1p $t_stop 0 $step $start" \
-        "rusage time" \
-        "wrdata $output [join $saves { }]" \
-        ".endc" \
-        ".end"
-}
 
 # BYPASS DECK
 # Only what times div: the DCO with its code drivers, dco_buffer and the
@@ -404,7 +395,7 @@ proc control_lines {t_stop saves output {extra {}} {start {}} {step {}}} {
 # It stays in bypass and gives the preset frequency over whole div periods
 # and the div edges that place the closing reference edge.
 proc bypass_deck {path t_stop} {
-    global root code_nets tdc_nets count_nets ring_options power_ramp power_seed
+    global root code_nets tdc_nets count_nets power_ramp power_seed
     set edges [edge_train 13.5e-9 [expr {int(ceil($t_stop / 4e-9))}]]
     set lines [list "dhara-tile bypass" [spice::preamble $root {dco divider logic_cosim}]]
     lappend lines {*}[supply_lines $edges $power_ramp] \
@@ -428,14 +419,14 @@ proc bypass_deck {path t_stop} {
         lappend lines "cwire_$net $net vss {1f*cap_scale*wire_scale}"
     }
     lappend lines ".ic v([lindex $power_seed 0])=[lindex $power_seed 1]" \
-        {*}[control_lines $t_stop {v(dco_clk) v(div) v(ref_clk)} bypass.txt $ring_options uic]
+        {*}[control_lines $t_stop {v(dco_clk) v(div) v(ref_clk)} bypass.txt {} uic]
     spice::write $path [join $lines \n]
     return $edges
 }
 
 # WHOLE DECK
 proc pll_deck {path edges close t_stop saves output} {
-    global root ring_options power_ramp power_seed
+    global root power_ramp power_seed
     set lines [list "dhara-tile closed loop" [spice::preamble $root {dco tdc divider logic_cosim pll_top}]]
     lappend lines {*}[supply_lines $edges $power_ramp]
     lassign [stimulus $edges $close] stimulus_lines port
@@ -443,7 +434,7 @@ proc pll_deck {path edges close t_stop saves output} {
         "xtop ref_in clk_out vdd vdd_dco vss rst_n reg_we $port locked reg_error pll_top" \
         "croot clk_out vss {10f*cap_scale}" \
         ".ic v(xtop.[lindex $power_seed 0])=[lindex $power_seed 1]" \
-        {*}[control_lines $t_stop $saves $output $ring_options uic]
+        {*}[control_lines $t_stop $saves $output {} uic]
     spice::write $path [join $lines \n]
 }
 

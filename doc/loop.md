@@ -30,7 +30,7 @@ Every deck with more than one block has the stated network: an ideal source to t
 
 ## Time step and tolerance
 
-The decks with the ring run trap with a 2.5 ps maximum step and a relative tolerance of 1e-3. At 1e-4 the operating point of the whole deck did not converge, and 1e-3 cuts its cost by a third. At 5 ps the whole deck stopped with a time step too small at its first reference edge. The ring runs a few hundred ppm apart between 1e-3 and 1e-4, so the search, the bypass deck and the transistor run all take 1e-3, and the preset matches the oscillator that the loop sees. The DCO figures of the specification come from the DCO bench, not from these decks.
+The decks with the ring run trap with a 2.5 ps maximum step. At 5 ps the whole deck stopped with a time step too small at its first reference edge. The search decks run at a relative tolerance of 1e-3, which cuts their cost by a third. The bypass deck and the transistor run keep the configuration's 1e-4, so the bypass deck judges the preset on the same oscillator that the loop sees. The search's tolerance and its shorter settling leave the preset about 400 ppm off at tt, inside the ±500 ppm that the bypass deck allows. The DCO figures of the specification come from the DCO bench, not from these decks.
 
 The settling run has no ring and takes a 10 ps maximum step at the configuration's 1e-4. Its truncation tolerance stays at the 1 that XSPICE sets (`doc/settling_step_note.md`).
 
