@@ -250,10 +250,10 @@ out of it.
      - A clean-clone CI run took 74 minutes, and every bench still to come
        would push it further.
      - CI time
-     - Search decks side by side, a bypass deck in place of the phase run,
-       own gates in place of kit cells, a relative tolerance of 1e-3 in the
-       decks with the ring, a short reset and write sequence on fast
-       reference edges, and each bench's minutes from its measured time.
+     - Search decks side by side at a relative tolerance of 1e-3, a bypass
+       deck in place of the phase run, own gates in place of kit cells, a
+       short reset and write sequence on fast reference edges, a 10 ps step
+       in the settling run, and each bench's minutes from its measured time.
      - the wall time of ``.ci/run``, in the README
    * - DR17
      - The plate of every off bank cell floated, so the ring ran 0.73% fast
