@@ -133,6 +133,13 @@ proc block_power {waves t_start t_stop} {
     return [expr {$total - $logic_power}]
 }
 
+# Stop times fall on a whole picosecond. wrdata writes times to 9 significant
+# digits, so a stop time with more would lie past the last sample written,
+# and every window that ends on it would run off the data.
+proc whole_ps {t} {
+    expr {round($t * 1e12) / 1e12}
+}
+
 proc cpu_seconds {log} {
     if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
         error "loop: no analysis time in the log"
@@ -553,7 +560,7 @@ if {[lindex $argv 0] eq "whole"} {
     # WHOLE LOOP ON TRANSISTORS
     lassign [place_closing $phase_error] t_close bypass_ppm ref_delay
     set edges [edge_train $t_close [expr {$lock_cycles + 1}]]
-    set t_stop [expr {$t_close + $lock_cycles * $t_ref + 0.2e-9}]
+    set t_stop [whole_ps [expr {$t_close + $lock_cycles * $t_ref + 0.2e-9}]]
     set saves [list v(clk_out) v(xtop.ref_clk) v(xtop.div) v(locked) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) {*}[lmap n $tdc_nets {format v(xtop.%s) $n}]]
     pll_deck [file join $dir lock.sp] $edges 1 $t_stop $saves lock.txt
     set log [spice::run $dir [file join $dir lock.sp]]
@@ -579,12 +586,12 @@ if {[lindex $argv 0] eq "whole"} {
     # its ten cycles.
     lassign [place_closing $check_error] t_close bypass_ppm ref_delay
     set settle_edges [edge_train $t_close [expr {$lock_cycles + 1}]]
-    set settle_stop [expr {$t_close + $lock_cycles * $t_ref + 0.2e-9}]
+    set settle_stop [whole_ps [expr {$t_close + $lock_cycles * $t_ref + 0.2e-9}]]
     settling_deck [file join $dir settling.sp] $settle_edges $t_close $settle_stop
     set settling [spice::start $dir [file join $dir settling.sp]]
 
     set edges [edge_train $t_close [expr {$check_cycles + 1}]]
-    set t_stop [expr {$t_close + $check_cycles * $t_ref + 0.2e-9}]
+    set t_stop [whole_ps [expr {$t_close + $check_cycles * $t_ref + 0.2e-9}]]
     set saves [list v(xtop.dco_clk) v(xtop.ref_clk) v(xtop.div) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) \
         {*}[lmap n $tdc_nets {format v(xtop.%s) $n}] \
         {*}[lmap n {0 1 2 3 4 5 6} {format v(xtop.fine_therm_%d) $n}] {*}[lmap n {0 1 2} {format v(xtop.fine_bin_%d) $n}]]

@@ -5,13 +5,13 @@ The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 
 1. **DCO search.** The DCO with its code drivers, dco_buffer and clk_gate (closed, as a load) runs on the stated supply network with its codes from sources through 1 kOhm. One deck a setting, run side by side, each 10 ns long and read over 5 to 10 ns. Bands 0, 32 and 128 at fine 32 give a piecewise-linear guess of the band from 1/f. The second round measures the guess at fine 16 and 48 (the fine step) and its neighbours at fine 32, and keeps the band nearest 5.0 GHz at fine 32. Where that band is at an end of those measured, the search goes on outward a band at a time. A fifth run of the second round steps the fine code from 24 to 16 at 2 ns and prints `fine_step_memory_pct`, its frequency from one reference cycle after the step against the run held at 16, in % of one fine step.
 2. **Bypass deck.** Only what times div: the DCO with its code drivers, dco_buffer, clk_gate and the dividers, with a tdc_cell as the load on div and on ref_clk, plus the reference buffer and the logic, which write the preset codes exactly as in the whole deck. It stays in bypass. It prints the DCO edges in each div period and the frequency over each one, judges the first two whole div periods after 17 ns together (`bypass_freq_error_ppm`), and places the closing reference edge so that div leads it by 40 ps at the TDC pins on the div edge that ends them.
 3. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, runs the same start and writes, closes on the placed edge and runs ten reference cycles.
-4. **Settling run**, in the background during step 3. The DCO and the dividers are behavioural, fitted to the search at this corner (the line through fine codes 16 and 48 in the preset band, and div from the integrated phase). The reference buffer, the TDC and the logic are the real ones. The loop closes with div 60 ps early and runs 100 reference cycles. This run gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles.
+4. **Settling run**, in the background during step 3. The DCO and the dividers are behavioural, fitted to the search at this corner (a line through the preset band's frequency at fine 32 with the slope measured between fine codes 16 and 48, and div from the integrated phase). The reference buffer, the TDC and the logic are the real ones. The loop closes with div 60 ps early and runs 100 reference cycles. This run gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles.
 
 ## Start and register writes
 
 Every deck with the dividers or the logic powers up: all nodes start at 0 V, the supply ramps to vdd in 0.5 ns, and one ring node starts at 0.1 V so that the ring starts at once. The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). FINE reaches the code lines through the loop filter's output register one edge after its write, so one more edge follows at 9.5 ns. Every deck has the same edges up to there. From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
 
-COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. The off plates then charge to vdd with a time constant of 2.9 ns, and the DCO runs up to 2% fast at first. At tt it is within about 2000 ppm of its final frequency 9 ns after the write and within 200 ppm 4 ns later, and the plates settle about 30% more slowly at ss, so the bypass deck judges the two whole div periods after 17 ns, and the loop closes on the div edge that ends them. One period of 4 ns carries about 1 ps of edge noise at the ring decks' tolerance (250 ppm), hence two.
+COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. The off plates then charge to vdd with a time constant of 2.9 ns, and the DCO runs up to 2% fast at first. At tt it is within about 2000 ppm of its final frequency 9 ns after the write and within 200 ppm 4 ns later, and the plates settle about 30% more slowly at ss, so the bypass deck judges the two whole div periods after 17 ns, and the loop closes on the div edge that ends them. Two periods are judged together so that the noise of single edge times counts half as much.
 
 The DCO search decks start from an operating point instead, with the ring nodes held at 0.45, 0.55 and 0.5 of vdd and released at the start. The mean level of every node, and with it every off plate, then starts close to where the running ring holds it, and 5 ns is enough to settle.
 
@@ -20,7 +20,7 @@ The DCO search decks start from an operating point instead, with the ring nodes 
 `locked` is 1 only if both runs pass.
 
 - Settling run: the lock detector asserted before the last 16 cycles and stayed asserted, and the last code is within one of 8.
-- Transistor run (`measure::check_decision`): the bypass frequency over the whole div period before closing is within ±500 ppm of N·250 MHz, every TDC code after closing lies inside 1 to 15, at least 8 whole div periods hold exactly N DCO edges each, the first correction moves the fine code in the direction of the first error, and the div-to-reference error shrinks (the mean of the last three magnitudes below the first).
+- Transistor run (`measure::check_decision`): the bypass frequency over the two whole div periods before closing is within ±500 ppm of N·250 MHz, every TDC code after closing lies inside 1 to 15, at least 8 whole div periods hold exactly N DCO edges each, the first correction moves the fine code in the direction of the first error, and the div-to-reference error shrinks (the mean of the last three magnitudes below the first).
 
 The bench prints each figure (`bypass_freq_error_ppm`, `check_lowest_code`, `check_highest_code`, `check_wrong_counts`, `check_error_start_ps`, `check_error_end_ps`, `check_locked`). Power and spur are printed only from a transistor run that passes. clk_out stays gated until the lock detector asserts, after 32 cycles, so the transistor run is read at the dco_buffer output ahead of the gate.
 
