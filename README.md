@@ -22,15 +22,24 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), fit
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
-| preset band and fine code for 5.0 GHz | 31, 45 | 5, 25 | 74, 43 | DCO search of the loop bench, `signoff sim signoff/dhara.toml loop --corner tt,ss,ff` on the tree of 37341c4 | schematic |
-| fine step in that band | 2.406 MHz | 3.316 MHz | 1.468 MHz | same | schematic |
-| DCO frequency at fine 32, bands 0, 32 and 128 | 8.623, 4.952, 1.933 GHz | 5.491, 3.010, 1.140 GHz | 13.196, 8.131, 3.312 GHz | same | schematic |
-| frequency one reference cycle after a thermometer element switches off, against a held run | 4.3% of a fine step | 0.5% | 3.8% | same | schematic |
-| bypass deck: DCO edges in each div period, frequency over the two periods before closing | 20, 20; -420 ppm | 20, 20; -146 ppm | 20, 20; -258 ppm | same | schematic |
-| TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` | schematic |
-| CPU time of the bypass deck (27.5 ns, one thread, three corners side by side) | 508 s | 505 s | not recorded | loop bench above | |
+| locked (settling run and transistor run both pass) | 1 | 1 | no figure: the settling run stops at 39 ns | loop bench, `.ci/run` of b3c24bc | fitted model and schematic |
+| frequency error, last 16 cycles of the settling run | 12.69 ppm | 64.16 ppm | | same | fitted model |
+| settling run: lock detector asserted, after closing | 244.0 ns | 264.0 ns | | same | fitted model |
+| settling run: first of the cycles that stay within one code of 8 | 120.0 ns | 140.0 ns | | same | fitted model |
+| transistor run: TDC codes after closing | 12 12 11 11 10 9 9 9 8 8 | 11 10 10 9 9 9 8 8 7 7 | 14 14 13 12 11 11 10 10 9 9 | same | schematic |
+| transistor run: DCO edges in each div period | 20 in all 10 | 20 in all 10 | 20 in all 10 | same | schematic |
+| transistor run: first correction | e = +4, fine 45 to 47 | e = +3, fine 25 to 26 | e = +6, fine 43 to 46 | same | schematic |
+| transistor run: div-to-reference error, first and mean of the last three | 39.3 and 4.6 ps | 36.9 and 11.9 ps | 38.8 and 3.8 ps | same | schematic |
+| bypass deck: frequency over the two div periods before closing | -420 ppm | -146 ppm | -258 ppm | same | schematic |
+| supply power, transistor run in lock | 15.844 mW | | | same | schematic |
+| spur at 250 MHz offset, transistor run in lock | -55.20 dBc | -54.68 dBc | no figure | same | schematic |
+| preset band and fine code for 5.0 GHz, fine step | 31, 45, 2.406 MHz | 5, 25, 3.316 MHz | 74, 43, 1.468 MHz | same, DCO search | schematic |
+| frequency one reference cycle after a thermometer element switches off, against a held run | 4.3% of a fine step | 0.5% | 3.8% | same, DCO search | schematic |
+| DCO frequency at fine 32, bands 0, 32 and 128 | 8.623, 4.952, 1.933 GHz | 5.491, 3.010, 1.140 GHz | 13.196, 8.131, 3.312 GHz | same, DCO search (reltol 1e-3) | schematic |
+| TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500 | schematic |
+| wall time of `.ci/run` on 8 cores | 69 minutes, over the 45 aimed at | | | `.ci/run` of b3c24bc in a clean clone | |
 
-The transistor run and the settling run of that loop bench were stopped before their end, so it gave no lock, power or spur figure. The figures of the loop bench through `.ci/run` follow below when that run has been made. The settling run at ff stopped with a time step too small at 39.3 ns (see `doc/settling_step_note.md`), so the ff loop has no lock figure yet.
+The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.
 
 Rows not met, and parts not built yet, are on `signoff/pending`.
 

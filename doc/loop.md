@@ -49,6 +49,19 @@ The settling run has no ring and takes a 10 ps maximum step at the configuration
 - With XSPICE devices in the deck the truncation tolerance falls to 1, which drives the mean step of the ring decks down to 1.4 ps. `.options xtrtol=7` restores the analog default there. In the settling run, which has no ring, xtrtol=7 let one step span a whole TDC transition, so that deck keeps 1.
 - KLU stopped the loop decks with a time step too small. The default solver serves.
 
+## CPU time
+
+Measured in the clean-clone `.ci/run` of aec29d1, with the three corners side by side on 8 cores (ngspice's analysis time, one thread a run):
+
+| deck | simulated | tt | ss | ff |
+|---|---|---|---|---|
+| search, one setting | 10 ns | 109 to 170 s (11 to 17 s a ns) | | |
+| bypass deck | 29.5 ns | 513 s (17.4 s a ns) | 503 s | 539 s |
+| transistor run | about 68 ns | 2,135 s (31.4 s a ns) | 2,137 s | 2,163 s |
+| settling run | about 428 ns | 2,309 s (5.4 s a ns) | 1,827 s (4.3 s a ns) | stopped at 39 ns |
+
+The whole `.ci/run` took 52 minutes of wall time (3,138 s), of which the loop bench took 3,124 s. The next clean-clone run, of b3c24bc with the same decks, took 69 minutes (4,116 s), with the transistor run at tt at 2,887 s and the settling run at 3,177 s; the cause of the spread between the two runs was not looked into. The critical path of a corner is the search (about 5 minutes), the bypass deck (9 minutes) and the transistor run (36 minutes), with the settling run beside the transistor run. The transistor run is the long pole, and its pre-roll of 28 ns before closing is set by the coarse plates' settling after the COARSE write.
+
 ## Results
 
-See the README's table for the figures of the last run, each with its run.
+See the README's table for the figures, each with its run.
