@@ -10,7 +10,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .sp,$(LEAVES)))
 XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist kit clean test loop loop-whole pending
+.PHONY: all netlist kit clean test loop loop-whole spur-sensitivity pending
 all: netlist logic
 
 include rtl/rtl.mk
@@ -34,15 +34,20 @@ build/netlist/%.sp: xschem/cells/%.sch build/kit/asap7_cells.sp
 loop: all
 	signoff sim signoff/dhara.toml loop --corner tt
 
-# The whole loop on transistors takes about 3 hours, so it stays out of
-# CI. It runs at the limits file's typical corner.
-LOOP_WHOLE := build/loop_whole
+# Loop runs outside CI, at the limits file's typical corner. The whole loop
+# on transistors takes about 3 hours. The spur sensitivity runs the DCO
+# search and one deck with 1 mV of 250 MHz ripple on the supply.
+TT_RUN = mkdir -p $(1) && \
+	printf '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.option reltol=1e-4\n.temp 25\n.param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale=1.0\n' > $(1)/header.sp && \
+	for cell in $(NETLISTS); do echo ".include $(CURDIR)/$$cell"; done > $(1)/cells.sp && \
+	SIGNOFF_HEADER=$(CURDIR)/$(1)/header.sp SIGNOFF_NETLIST=$(CURDIR)/$(1)/cells.sp \
+	SIGNOFF_DIR=$(CURDIR)/$(1) SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt tclsh benches/loop.tcl $(2)
+
 loop-whole: all
-	@mkdir -p $(LOOP_WHOLE)
-	printf '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale=1.0\n' > $(LOOP_WHOLE)/header.sp
-	for cell in $(NETLISTS); do echo ".include $(CURDIR)/$$cell"; done > $(LOOP_WHOLE)/cells.sp
-	SIGNOFF_HEADER=$(CURDIR)/$(LOOP_WHOLE)/header.sp SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_WHOLE)/cells.sp \
-	SIGNOFF_DIR=$(CURDIR)/$(LOOP_WHOLE) SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt tclsh benches/loop.tcl whole
+	$(call TT_RUN,build/loop_whole,whole)
+
+spur-sensitivity: all
+	$(call TT_RUN,build/spur_sensitivity,ripple)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -110,14 +110,14 @@ proc pwl_source {name node points} {
 # SUPPLY AND RETURN
 # Package and grid of every deck that holds more than one block. The logic
 # draws its charge as a triangle of 200 ps after each rising reference edge.
-proc supply_lines {rising_edges {ramp {}}} {
+proc supply_lines {rising_edges {ramp {}} {ripple 0}} {
     global logic_power vdd f_ref
     set peak [expr {2.0 * $logic_power / ($vdd * $f_ref) / 200e-12}]
     set points [list 0 0]
     foreach t $rising_edges {
         lappend points [expr {$t + 20e-12}] 0 [expr {$t + 120e-12}] $peak [expr {$t + 220e-12}] 0
     }
-    return [list {*}[spice::package_lines $ramp] \
+    return [list {*}[spice::package_lines $ramp $ripple] \
         "rgrid tile grid {0.25*res_scale}" "vsense_pll grid vdd 0" \
         "rgrid_dco tile grid_dco {0.25*res_scale}" "vsense_dco grid_dco vdd_dco 0" \
         "ilogic vdd vss pwl([join [lmap {t i} $points {format "%.6e %.6e" $t $i}] " "])"]
@@ -147,18 +147,15 @@ proc cpu_seconds {log} {
     return $cpu
 }
 
-proc control_lines {t_stop saves output {extra {}} {start {}} {step {}}} {
+proc control_lines {t_stop saves output extra} {
     global max_step options
-    if {$step eq {}} {
-        set step $max_step
-    }
-    list {*}[expr {$extra eq "settling" ? [list $::settling_options] : [list $options {*}$extra]}] \
+    list $options {*}$extra \
         ".control" \
         "set noaskquit" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "save [join $saves { }]" \
-        "tran 1p $t_stop 0 $step $start" \
+        "tran 1p $t_stop 0 $max_step" \
         "rusage time" \
         "wrdata $output [join $saves { }]" \
         ".endc" \
@@ -176,10 +173,13 @@ proc control_lines {t_stop saves output {extra {}} {start {}} {step {}}} {
 set search_settle 5e-9
 set search_stop 10e-9
 
-proc search_deck {name band fine {step {}}} {
+proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}}} {
     global root dir vdd code_nets search_stop search_options edge_time
+    if {$t_stop eq {}} {
+        set t_stop $search_stop
+    }
     set lines [list "dco search $name" [spice::preamble $root {dco}]]
-    lappend lines {*}[supply_lines [lmap k {0 1 2} {expr {1e-9 + $k * 4e-9}}]] \
+    lappend lines {*}[supply_lines [lmap k {0 1 2} {expr {1e-9 + $k * 4e-9}}] {} $ripple] \
         "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
         "cdecouple vdd vss {20p*cap_scale}"
     set after [code_levels $band $fine]
@@ -206,7 +206,7 @@ proc search_deck {name band fine {step {}}} {
         "cdiv div_out vss {1f*cap_scale*wire_scale}" \
         "cdiv_pin div_out vss {0.5f*cap_scale}" \
         [ring_ic ""] \
-        {*}[control_lines $search_stop {v(dco_clk) v(vdd)} $name.txt [list $search_options]]
+        {*}[control_lines $t_stop {v(dco_clk) v(vdd) v(vdd_dco)} $name.txt [list $search_options]]
     spice::write [file join $dir $name.sp] [join $lines \n]
 }
 
@@ -306,6 +306,29 @@ puts "preset_band = $band"
 puts "preset_fine = $fine"
 puts "fine_step_mhz = [format %.4f [expr {$fine_step / 1e6}]]"
 
+# SPUR SENSITIVITY
+# The search deck at the preset codes with 1 mV of 250 MHz ripple on the
+# ideal source, read over ten reference periods. The loop's bandwidth is far
+# below 250 MHz, so the open ring gives the closed loop's spur. It runs
+# outside CI (make spur-sensitivity).
+if {[lindex $argv 0] eq "ripple"} {
+    set ripple 1e-3
+    set t_start 5e-9
+    set t_stop [expr {$t_start + 10 * $t_ref}]
+    search_deck ripple $band $fine {} $ripple $t_stop
+    set log [spice::run $dir [file join $dir ripple.sp]]
+    puts "ripple_run_cpu_s = [cpu_seconds $log]"
+    set waves [measure::read_table [file join $dir ripple.txt]]
+    set times [measure::column $waves time]
+    set clock [measure::column $waves v(dco_clk)]
+    set f_mean [measure::mean_frequency $times $clock [expr {$vdd / 2}] $t_start $t_stop]
+    set grid [measure::resample $times [measure::column $waves v(vdd_dco)] $t_start $t_stop 1e-12]
+    set at_dco [expr {[measure::amplitude $grid $t_start 1e-12 $f_ref] * 1e3}]
+    puts "ripple_at_vdd_dco_mv = [format %.3f $at_dco]"
+    puts "spur_dbc_per_mv = [format %.2f [measure::spur_dbc $times $clock $t_start $t_stop $f_mean $f_ref 1 1e-12]]"
+    exit 0
+}
+
 # REFERENCE AND REGISTER WRITES
 # The reset, its synchroniser and the register writes run on reference edges
 # 1 ns apart, so that the transistor run spends little time before it
@@ -341,23 +364,27 @@ proc ref_points {edges} {
     global vdd edge_time
     set points [list 0 0]
     foreach t $edges next [concat [lrange $edges 1 end] [list {}]] {
-        set high [expr {$next eq {} ? 2e-9 : ($next - $t) / 2}]
+        set high [expr {$next eq {} ? 2e-9 : min(($next - $t) / 2, 2e-9)}]
         lappend points $t 0 [expr {$t + 1.5 * $edge_time}] $vdd
         lappend points [expr {$t + $high}] $vdd [expr {$t + $high + 1.5 * $edge_time}] 0
     }
     return $points
 }
 
-# A register write is held from the middle of the low phase before its
-# rising edge to the middle of the low phase after it.
+# A register write is held from 0.75 ns after the rising edge before its
+# own to 0.75 ns after its own. The write that closes the loop is then on
+# the port 0.75 ns after the last fast edge, whenever the closing edge comes,
+# so a deck can place that edge while it runs.
+set write_delay 0.75e-9
+
 proc write_points {edges writes bit} {
-    global vdd edge_time
+    global vdd edge_time write_delay
     set level 0
     set points [list 0 0]
     for {set k 1} {$k < [llength $edges]} {incr k} {
         set value [expr {[dict exists $writes $k] ? (([dict get $writes $k] >> $bit) & 1) : 0}]
         if {$value != $level} {
-            set t [expr {[lindex $edges $k] - 0.25 * ([lindex $edges $k] - [lindex $edges [expr {$k - 1}]])}]
+            set t [expr {[lindex $edges [expr {$k - 1}]] + $write_delay}]
             lappend points $t [expr {$level * $vdd}] [expr {$t + $edge_time}] [expr {$value * $vdd}]
             set level $value
         }
@@ -395,54 +422,56 @@ proc stimulus {edges close} {
 }
 
 
-# BYPASS DECK
-# Only what times div: the DCO with its code drivers, dco_buffer and the
-# dividers, with the first TDC cells as loads on div and ref_clk, and the
-# reference buffer and the logic to write the codes as in the whole deck.
-# It stays in bypass and gives the preset frequency over whole div periods
-# and the div edges that place the closing reference edge.
-proc bypass_deck {path t_stop} {
-    global root code_nets tdc_nets count_nets power_ramp power_seed
-    set edges [edge_train 13.5e-9 [expr {int(ceil($t_stop / 4e-9))}]]
-    set lines [list "dhara-tile bypass" [spice::preamble $root {dco divider logic_cosim}]]
-    lappend lines {*}[supply_lines $edges $power_ramp] \
-        "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
-        "cdecouple vdd vss {20p*cap_scale}"
-    lassign [stimulus $edges 0] stimulus_lines port
-    lappend lines {*}$stimulus_lines \
-        "xref_buffer ref_in ref_clk vdd vss ref_buffer" \
-        "xdco ring_out [join $code_nets { }] vdd_dco vdd vss dco" \
-        "xbuffer ring_out dco_clk div_out vdd vss dco_buffer" \
-        "xgate dco_clk clk_enable clk_out vdd vss clk_gate" \
-        "xdivider div_out m_0 m_1 m_2 m_3 count_gate [join $count_nets { }] div vdd vss divider" \
-        "xdiv_load div div_load vdd vss tdc_cell" \
-        "xref_load ref_clk ref_load vdd vss tdc_cell" \
-        "xlogic ref_clk rst_n [join [lrepeat 16 vss] { }] [join $count_nets { }] reg_we $port [join $code_nets { }] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable vdd vss logic" \
-        "cclk clk_out vss {20f*cap_scale*wire_scale}" \
-        "clogic_clock ref_clk vss {2f*cap_scale}" \
-        "cdiv_load div_load vss {0.45f*cap_scale*wire_scale}" \
-        "cref_load ref_load vss {0.45f*cap_scale*wire_scale}"
-    foreach net [concat ref_clk div div_out dco_clk clk_enable enable_n $code_nets m_0 m_1 m_2 m_3 count_gate $count_nets] {
-        lappend lines "cwire_$net $net vss {1f*cap_scale*wire_scale}"
-    }
-    lappend lines ".ic v([lindex $power_seed 0])=[lindex $power_seed 1]" \
-        {*}[control_lines $t_stop {v(dco_clk) v(div) v(ref_clk)} bypass.txt {} uic]
-    spice::write $path [join $lines \n]
-    return $edges
+# WHOLE DECK
+# Sources only, so that a run can alter them when it has placed its closing
+# edge. The commands come over the pipe.
+proc source_lines {edges} {
+    global power_ramp
+    lassign [stimulus $edges 1] lines port
+    return [split [join [list {*}[supply_lines $edges $power_ramp] {*}$lines] \n] \n]
 }
 
-# WHOLE DECK
-proc pll_deck {path edges close t_stop saves output} {
-    global root power_ramp power_seed
+proc pll_deck {path edges} {
+    global root power_seed options
+    lassign [stimulus $edges 1] stimulus_lines port
     set lines [list "dhara-tile closed loop" [spice::preamble $root {dco tdc divider logic_cosim pll_top}]]
-    lappend lines {*}[supply_lines $edges $power_ramp]
-    lassign [stimulus $edges $close] stimulus_lines port
-    lappend lines {*}$stimulus_lines \
+    lappend lines {*}[source_lines $edges] \
         "xtop ref_in clk_out vdd vdd_dco vss rst_n reg_we $port locked reg_error pll_top" \
         "croot clk_out vss {10f*cap_scale}" \
         ".ic v(xtop.[lindex $power_seed 0])=[lindex $power_seed 1]" \
-        {*}[control_lines $t_stop $saves $output {} uic]
+        $options ".end"
     spice::write $path [join $lines \n]
+}
+
+# alter commands that turn the sources written for one edge train into
+# those for another. Only piecewise-linear sources may differ, and only
+# after the pause.
+proc source_alters {old new t_pause} {
+    set commands {}
+    foreach before $old after $new {
+        if {$before eq $after} {
+            continue
+        }
+        if {![regexp {^(\S+) \S+ \S+ pwl\(([^)]*)\)$} $before -> name points_before]
+            || ![regexp {^(\S+) \S+ \S+ pwl\(([^)]*)\)$} $after -> name_after points_after]
+            || $name ne $name_after} {
+            error "loop: source line changed and is not a pwl source: $before"
+        }
+        foreach points [list $points_before $points_after] {
+            set kept {}
+            foreach {t v} $points {
+                if {$t <= $t_pause} {
+                    lappend kept $t $v
+                }
+            }
+            lappend prefixes $kept
+        }
+        if {[lindex $prefixes end] ne [lindex $prefixes end-1]} {
+            error "loop: $name changes before the pause at $t_pause s"
+        }
+        lappend commands "alter @$name\[pwl\] = \[ $points_after \]"
+    }
+    return $commands
 }
 
 # Retimed codes, read just before each rising reference edge after closing.
@@ -475,12 +504,9 @@ proc edge_after {edges t} {
 # integrated as its offset from the reference (in cycles) so that the node
 # stays small against the solver's relative tolerance.
 proc settling_deck {path edges t_close t_stop} {
-    global root vdd f_ref ratio fine f32 fine_step ref_delay phase_error code_nets tdc_nets count_nets power_ramp
+    global root vdd f_ref ratio fine f32 fine_step code_nets tdc_nets count_nets power_ramp settling_options
     set slope [expr {-$fine_step}]
     set f_preset [expr {$f32 + ($fine - 32) * $slope}]
-    set t_div [expr {$t_close + $ref_delay - $phase_error}]
-    set phase_0 [expr {-$f_preset / $ratio * $t_div}]
-    set phase_0 [expr {$phase_0 - floor($phase_0)}]
 
     set lines [list "dhara-tile settling run" [spice::preamble $root {tdc logic_cosim}]]
     lappend lines {*}[supply_lines $edges $power_ramp] "cdecouple vdd vss {20p*cap_scale}"
@@ -505,65 +531,153 @@ proc settling_deck {path edges t_close t_stop} {
         "* offset of the divided phase from the reference, in cycles" \
         "bphase 0 phase i = 1e-9*(v(frequency)/$ratio - $f_ref)" \
         "cphase phase 0 1e-9" \
-        "bdiv div_source vss v = [expr {$vdd / 2}]*(1 + tanh(100*sin(2*pi*($f_ref*time + v(phase) + $phase_0))))" \
+        "* start phase of div, set at the pause once the reference buffer's delay is known" \
+        "vphase_start phase_start 0 dc 0" \
+        "bdiv div_source vss v = [expr {$vdd / 2}]*(1 + tanh(100*sin(2*pi*($f_ref*time + v(phase) + v(phase_start)))))" \
         "rdiv div_source div 100" \
         ".ic v(phase)=0" \
-        {*}[control_lines $t_stop [concat v(ref_clk) v(div) v(locked) v(phase) v(fine_code) [lmap net $tdc_nets {format v(%s) $net}]] settling.txt settling uic 10p]
+        $settling_options ".end"
     spice::write $path [join $lines \n]
+    return $f_preset
 }
 
 # RUNS
 file copy -force [file join $root build logic dhara_cosim.vvp] [file join $dir dhara_cosim.vvp]
 set half [expr {$vdd / 2}]
 
-# The bypass deck places the closing edge: the first div edge after the
-# codes have settled, led by the error wanted at the TDC pins, less the
-# reference buffer's delay.
-proc place_closing {error} {
-    global dir half ratio f_target t_codes_settled
-    set t_stop [expr {$t_codes_settled + 12.5e-9}]
-    set edges [bypass_deck [file join $dir bypass.sp] $t_stop]
-    set log [spice::run $dir [file join $dir bypass.sp]]
-    puts "bypass_cpu_s = [cpu_seconds $log]"
-    set waves [measure::read_table [file join $dir bypass.txt]]
+# The reference buffer's delay, from the start of the source edge at
+# 5.5 ns to the ref_clk crossing.
+proc buffer_delay {times ref_clk} {
+    global fast_edges half
+    set t_source [lindex $fast_edges 4]
+    set crossing [edge_after [measure::crossings $times $ref_clk $half rise] $t_source]
+    return [expr {$crossing - $t_source}]
+}
+
+# SETTLING RUN
+# It closes on the first 250 MHz edge after the writes and pauses once the
+# reference buffer has passed the edge at 5.5 ns. div's start phase is then
+# set from the buffer's delay, so that div leads ref_clk by the phase error
+# at the closing edge.
+proc start_settling {} {
+    global dir fast_edges t_ref lock_cycles tdc_nets
+    set t_close [expr {[lindex $fast_edges end] + $t_ref}]
+    set edges [edge_train $t_close [expr {$lock_cycles + 1}]]
+    set t_stop [whole_ps [expr {$t_close + $lock_cycles * $t_ref + 0.2e-9}]]
+    set f_preset [settling_deck [file join $dir settling.sp] $edges $t_close $t_stop]
+    set saves [concat v(ref_clk) v(div) v(locked) v(phase) v(fine_code) [lmap net $tdc_nets {format v(%s) $net}]]
+    set session [spice::open_session $dir [file join $dir settling.sp]]
+    set session [spice::send $session [join [list \
+        "save [join $saves { }]" \
+        "stop when time > 7e-9" \
+        "tran 1p $t_stop 0 10p uic" \
+        "wrdata settling_start.txt v(ref_clk)"] \n]]
+    return [dict create session $session t_close $t_close t_stop $t_stop f_preset $f_preset saves $saves]
+}
+
+proc resume_settling {run} {
+    global dir ratio phase_error
+    spice::wait [dict get $run session]
+    set waves [measure::read_table [file join $dir settling_start.txt]]
+    set ref_delay [buffer_delay [measure::column $waves time] [measure::column $waves v(ref_clk)]]
+    set t_div [expr {[dict get $run t_close] + $ref_delay - $phase_error}]
+    set phase_start [expr {-[dict get $run f_preset] / $ratio * $t_div}]
+    set phase_start [expr {$phase_start - floor($phase_start)}]
+    dict set run session [spice::send [dict get $run session] [join [list \
+        "delete all" \
+        "alter @vphase_start\[dc\] = $phase_start" \
+        "resume" \
+        "rusage time" \
+        "wrdata settling.txt [join [dict get $run saves] { }]"] \n]]
+    return $run
+}
+
+# TRANSISTOR RUN
+# The whole deck starts in bypass on the preset codes and pauses once the
+# codes have settled. Its first two whole div periods after that are judged
+# there, and the closing edge is placed on a later div edge, predicted from
+# their mean period, so that div leads ref_clk by the error wanted. The
+# reference, the write that closes the loop and the logic's load are then
+# altered from the pause on.
+proc start_closed {name cycles saves} {
+    global dir t_codes_settled t_ref max_step
+    set t_pause [whole_ps [expr {$t_codes_settled + 12.5e-9}]]
+    set t_latest [whole_ps [expr {$t_pause + 4.5e-9 + $cycles * $t_ref + 0.2e-9}]]
+    set provisional [edge_train 1.0 0]
+    set deck [file join $dir $name.sp]
+    pll_deck $deck $provisional
+    set session [spice::open_session $dir $deck]
+    set session [spice::send $session [join [list \
+        "save [join $saves { }]" \
+        "stop when time > $t_pause" \
+        "tran 1p $t_latest 0 $max_step uic" \
+        "wrdata ${name}_bypass.txt v(xtop.dco_clk) v(xtop.div) v(xtop.ref_clk)"] \n]]
+    return [dict create session $session name $name cycles $cycles saves $saves \
+        t_pause $t_pause t_latest $t_latest provisional $provisional]
+}
+
+proc finish_closed {run error} {
+    global dir half ratio f_target t_codes_settled t_ref
+    set session [dict get $run session]
+    set name [dict get $run name]
+    set t_pause [dict get $run t_pause]
+    spice::wait $session
+
+    # BYPASS JUDGEMENT
+    set waves [measure::read_table [file join $dir ${name}_bypass.txt]]
     set times [measure::column $waves time]
-    set div_edges [measure::within [measure::crossings $times [measure::column $waves v(div)] $half rise] $t_codes_settled $t_stop]
+    set div_edges [measure::within [measure::crossings $times [measure::column $waves v(xtop.div)] $half rise] $t_codes_settled $t_pause]
     if {[llength $div_edges] < 3} {
-        error "loop: [llength $div_edges] div edges in the bypass deck after the codes settled"
+        error "loop: [llength $div_edges] div edges in bypass between [expr {$t_codes_settled * 1e9}] and [expr {$t_pause * 1e9}] ns, not 3"
     }
-    set clock_edges [measure::crossings $times [measure::column $waves v(dco_clk)] $half rise]
+    set clock_edges [measure::crossings $times [measure::column $waves v(xtop.dco_clk)] $half rise]
     set counts [measure::edge_counts $clock_edges $div_edges]
     set periods [lmap a [lrange $div_edges 0 end-1] b [lrange $div_edges 1 end] {expr {$b - $a}}]
     puts "bypass: DCO edges a div period $counts"
     puts "bypass: DCO frequency over each div period [lmap p $periods {format %.1f [measure::ppm [expr {$ratio / $p}] $f_target]}] ppm"
-    # The loop closes on the third div edge, after two whole periods in
-    # bypass, and those two are judged together: one period of 4 ns carries
-    # about 1 ps of edge noise at the ring decks' tolerance, 250 ppm.
-    if {[llength $periods] < 2} {
-        error "loop: the bypass deck holds [llength $periods] whole div periods after the codes settled, not 2"
-    }
-    set ppm [measure::ppm [expr {2 * $ratio / ([lindex $periods 0] + [lindex $periods 1])}] $f_target]
+    # The first two whole periods are judged together: one period of 4 ns
+    # carries about 1 ps of edge noise at the ring decks' tolerance, 250 ppm.
+    set judged [expr {[lindex $periods 0] + [lindex $periods 1]}]
+    set ppm [measure::ppm [expr {2 * $ratio / $judged}] $f_target]
     puts "bypass_freq_error_ppm = [format %.1f $ppm]"
     if {[llength [lsearch -all -not -exact $counts $ratio]]} {
-        error "loop: the bypass deck counts $counts DCO edges in its div periods, not $ratio"
+        error "loop: the whole deck counts $counts DCO edges in its div periods in bypass, not $ratio"
     }
-    # The reference buffer's delay from the start of a source edge.
-    set t_source [lindex [measure::within $edges 5e-9 [expr {$t_stop - 1e-9}]] 0]
-    set ref_clk_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
-    set ref_delay [expr {[edge_after $ref_clk_edges $t_source] - $t_source}]
+    set ref_delay [buffer_delay $times [measure::column $waves v(xtop.ref_clk)]]
     puts "ref_buffer_delay_ps = [format %.2f [expr {$ref_delay * 1e12}]]"
-    set t_close [expr {[lindex $div_edges 2] + $error - $ref_delay}]
-    return [list $t_close $ppm $ref_delay]
+
+    # CLOSING EDGE
+    set t_close {}
+    for {set k 1} {$k <= 2} {incr k} {
+        set candidate [expr {[lindex $div_edges end] + $k * $judged / 2 + $error - $ref_delay}]
+        if {$candidate >= $t_pause + 0.1e-9} {
+            set t_close $candidate
+            break
+        }
+    }
+    if {$t_close eq {}} {
+        error "loop: no div edge to close on within two periods after the pause"
+    }
+    set edges [edge_train $t_close [expr {[dict get $run cycles] + 1}]]
+    set t_stop [whole_ps [expr {$t_close + [dict get $run cycles] * $t_ref + 0.2e-9}]]
+    if {$t_stop > [dict get $run t_latest]} {
+        error "loop: the run would stop at $t_stop s, after its analysis ends"
+    }
+    set commands [list "delete all" \
+        {*}[source_alters [source_lines [dict get $run provisional]] [source_lines $edges] $t_pause] \
+        "stop when time > $t_stop" \
+        "resume" \
+        "rusage time" \
+        "wrdata $name.txt [join [dict get $run saves] { }]"]
+    spice::wait [spice::send $session [join $commands \n]]
+    set log [spice::close_session $session]
+    return [list $t_close $ppm $ref_delay $t_stop $log]
 }
 
 if {[lindex $argv 0] eq "whole"} {
     # WHOLE LOOP ON TRANSISTORS
-    lassign [place_closing $phase_error] t_close bypass_ppm ref_delay
-    set edges [edge_train $t_close [expr {$lock_cycles + 1}]]
-    set t_stop [whole_ps [expr {$t_close + $lock_cycles * $t_ref + 0.2e-9}]]
     set saves [list v(clk_out) v(xtop.ref_clk) v(xtop.div) v(locked) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) {*}[lmap n $tdc_nets {format v(xtop.%s) $n}]]
-    pll_deck [file join $dir lock.sp] $edges 1 $t_stop $saves lock.txt
-    set log [spice::run $dir [file join $dir lock.sp]]
+    lassign [finish_closed [start_closed lock $lock_cycles $saves] $phase_error] t_close bypass_ppm ref_delay t_stop log
     puts "lock_run_cpu_s = [cpu_seconds $log]"
     set waves [measure::read_table [file join $dir lock.txt]]
     set times [measure::column $waves time]
@@ -581,22 +695,16 @@ if {[lindex $argv 0] eq "whole"} {
     set div_name v(xtop.div)
 } else {
     # TWO RUNS
-    # The bypass deck places the closing edge of the transistor run, and the
-    # settling run goes in the background while the transistor run takes
-    # its ten cycles.
-    lassign [place_closing $check_error] t_close bypass_ppm ref_delay
-    set settle_edges [edge_train $t_close [expr {$lock_cycles + 1}]]
-    set settle_stop [whole_ps [expr {$t_close + $lock_cycles * $t_ref + 0.2e-9}]]
-    settling_deck [file join $dir settling.sp] $settle_edges $t_close $settle_stop
-    set settling [spice::start $dir [file join $dir settling.sp]]
-
-    set edges [edge_train $t_close [expr {$check_cycles + 1}]]
-    set t_stop [whole_ps [expr {$t_close + $check_cycles * $t_ref + 0.2e-9}]]
+    # The settling run and the transistor run go side by side. The settling
+    # run pauses first, within a minute, and is resumed before the
+    # transistor run reaches its own pause.
+    set settling [start_settling]
     set saves [list v(xtop.dco_clk) v(xtop.ref_clk) v(xtop.div) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) \
         {*}[lmap n $tdc_nets {format v(xtop.%s) $n}] \
         {*}[lmap n {0 1 2 3 4 5 6} {format v(xtop.fine_therm_%d) $n}] {*}[lmap n {0 1 2} {format v(xtop.fine_bin_%d) $n}]]
-    pll_deck [file join $dir check.sp] $edges 1 $t_stop $saves check.txt
-    set log [spice::run $dir [file join $dir check.sp]]
+    set check [start_closed check $check_cycles $saves]
+    set settling [resume_settling $settling]
+    lassign [finish_closed $check $check_error] t_close bypass_ppm ref_delay t_stop log
     puts "check_run_cpu_s = [cpu_seconds $log]"
 
     set waves [measure::read_table [file join $dir check.txt]]
@@ -643,11 +751,13 @@ if {[lindex $argv 0] eq "whole"} {
     set spur [measure::spur_dbc $times $clock $t_window $t_stop $f_check $f_ref 1 1e-12]
     puts "check_run_freq_error_ppm = [format %.1f [measure::ppm $f_check $f_target]]"
 
-    set log [spice::finish $settling]
+    spice::wait [dict get $settling session]
+    set log [spice::close_session [dict get $settling session]]
     puts "settling_run_cpu_s = [cpu_seconds $log]"
     set waves [measure::read_table [file join $dir settling.txt]]
     set times [measure::column $waves time]
-    set t_stop $settle_stop
+    set t_close [dict get $settling t_close]
+    set t_stop [dict get $settling t_stop]
     set ref_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
     set t_pin [edge_after $ref_edges $t_close]
     set codes [read_codes $waves $ref_edges $t_pin $t_stop ""]

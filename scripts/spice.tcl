@@ -25,18 +25,22 @@ proc spice::run {folder deck} {
 # Runs start side by side in one folder, so .spiceinit is replaced by a
 # rename and never seen half written.
 proc spice::start {folder deck} {
-    set init [file join $folder .spiceinit]
-    set draft $init.[pid]
-    write $draft [join [list \
-        "set num_threads=1" \
-        "osdi [env PDK_ROOT]/asap7/models/osdi/bsimcmg.osdi"] \n]
-    file rename -force $draft $init
+    init_file $folder
     set name [file rootname [file tail $deck]]
     set log [file join $folder $name.log]
     set status [file join $folder $name.status]
     file delete -force $status
     exec sh -c "cd '$folder' && { ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$status'; }" &
     return [list $deck $log $status]
+}
+
+proc spice::init_file {folder} {
+    set init [file join $folder .spiceinit]
+    set draft $init.[pid]
+    write $draft [join [list \
+        "set num_threads=1" \
+        "osdi [env PDK_ROOT]/asap7/models/osdi/bsimcmg.osdi"] \n]
+    file rename -force $draft $init
 }
 
 proc spice::finish {run} {
@@ -50,6 +54,14 @@ proc spice::finish {run} {
     set in [open $log]
     set text [read $in]
     close $in
+    check_log $deck $text $log
+    if {$code != 0} {
+        error "spice: ngspice exited with $code on $deck; see $log"
+    }
+    return $text
+}
+
+proc spice::check_log {deck text log} {
     foreach pattern {
         {[Tt]imestep too small} {Error[: ]} {simulation\(s\) aborted}
         {[Ff]atal} {no simulations run} {doAnalyses: TRAN: } {measure .* failed}
@@ -58,9 +70,97 @@ proc spice::finish {run} {
             error "spice: $deck: $line; see $log"
         }
     }
-    if {$code != 0} {
-        error "spice: ngspice exited with $code on $deck; see $log"
+}
+
+# INTERACTIVE RUNS
+# ngspice reads commands on a pipe, so that a bench can pause a transient,
+# read what it has written so far and alter sources before it resumes. Each
+# batch of commands ends with an echoed marker, and the output is read up to
+# it. Every session's output is read from the event loop as it comes, since
+# a full pipe would stall that run while the bench waits on another.
+namespace eval spice {
+    variable sessions 0
+}
+
+proc spice::open_session {folder deck} {
+    variable sessions
+    init_file $folder
+    set id [incr sessions]
+    set name [file rootname [file tail $deck]]
+    set log [file join $folder $name.log]
+    set script "cd '$folder' && exec ngspice -p '[file tail $deck]' 2>&1"
+    set channel [open |[list sh -c $script] r+]
+    fconfigure $channel -buffering line -blocking 0
+    set ::spice::output($id) {}
+    set ::spice::marks($id) 0
+    set ::spice::ended($id) 0
+    set out [open $log w]
+    fileevent $channel readable [list spice::session_read $id $channel $out]
+    set session [dict create id $id channel $channel deck $deck log $log out $out sent 0]
+    return [send $session "set noaskquit\nset wr_singlescale\nset wr_vecnames"]
+}
+
+proc spice::session_read {id channel out} {
+    while {[gets $channel line] >= 0} {
+        puts $out $line
+        if {$line eq "@@done"} {
+            incr ::spice::marks($id)
+        } else {
+            append ::spice::output($id) $line \n
+        }
     }
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        set ::spice::ended($id) 1
+        incr ::spice::marks($id)
+    }
+}
+
+# Sends commands without waiting. Returns the session, with the count of
+# markers that a wait must see.
+proc spice::send {session commands} {
+    set channel [dict get $session channel]
+    foreach command [split $commands \n] {
+        puts $channel $command
+    }
+    puts $channel "echo @@done"
+    flush $channel
+    dict incr session sent
+    return $session
+}
+
+# Waits until every batch sent so far has run, then returns the output since
+# the last wait and fails on the usual failure lines.
+proc spice::wait {session} {
+    set id [dict get $session id]
+    while {$::spice::marks($id) < [dict get $session sent]} {
+        vwait ::spice::marks($id)
+        if {$::spice::ended($id)} {
+            break
+        }
+    }
+    set text $::spice::output($id)
+    set ::spice::output($id) {}
+    check_log [dict get $session deck] $text [dict get $session log]
+    if {$::spice::ended($id)} {
+        error "spice: ngspice ended early on [dict get $session deck]; see [dict get $session log]"
+    }
+    return $text
+}
+
+proc spice::close_session {session} {
+    set channel [dict get $session channel]
+    puts $channel quit
+    catch {flush $channel}
+    set id [dict get $session id]
+    while {!$::spice::ended($id)} {
+        vwait ::spice::marks($id)
+    }
+    catch {close $channel}
+    close [dict get $session out]
+    set in [open [dict get $session log]]
+    set text [read $in]
+    close $in
     return $text
 }
 
@@ -90,17 +190,27 @@ proc spice::preamble {root parents} {
 # PACKAGE AND RETURN
 # The stated network from the ideal source to the tile node and from the
 # tile's vss to ground, with the supply either at vdd or ramped from 0 V over
-# ramp seconds. Each tile node carries 1 pF of grid capacitance, an estimate:
-# without it the tile nodes are set by the inductors alone, and a step in
-# current has no finite solution.
-proc spice::package_lines {{ramp {}}} {
-    set source [expr {$ramp eq {} ? "{vdd}" : "pwl(0 0 $ramp [env SIGNOFF_VDD])"}]
+# ramp seconds. Each tile node carries 1 pF of grid capacitance with 7 Ohm in
+# series, an estimate. Without it the tile nodes are set by the inductors
+# alone, and a step in current has no finite solution. Without the series
+# resistance the 1 pF rings with the package at 22 GHz with a Q near 140,
+# which no grid shows, and the solver follows that ringing with 3 ps steps.
+proc spice::package_lines {{ramp {}} {ripple 0}} {
+    if {$ramp ne {}} {
+        set source "pwl(0 0 $ramp [env SIGNOFF_VDD])"
+    } elseif {$ripple != 0} {
+        set source "sin([env SIGNOFF_VDD] $ripple 250e6)"
+    } else {
+        set source "{vdd}"
+    }
     return [list \
         "vsupply supply 0 $source" \
         "rpackage supply package {0.05*res_scale}" \
         "lpackage package tile {50p}" \
         "rreturn vss package_return {0.05*res_scale}" \
         "lreturn package_return 0 {50p}" \
-        "ctile tile 0 {1p*cap_scale}" \
-        "ctile_return vss 0 {1p*cap_scale}"]
+        "ctile tile tile_esr {1p*cap_scale}" \
+        "resr tile_esr 0 {7*res_scale}" \
+        "ctile_return vss return_esr {1p*cap_scale}" \
+        "resr_return return_esr 0 {7*res_scale}"]
 }

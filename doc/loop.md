@@ -1,17 +1,16 @@
 # Closed loop on transistors
 
-The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 GHz) at the corner that signoff gives it. The whole deck runs at about 25 s of CPU a simulated ns, so a lock from a 60 ps error would take hours, and the bench takes the specification's two-run form. It runs in four steps.
+The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 GHz) at the corner that signoff gives it. The whole deck runs at about 25 s of CPU a simulated ns, so a lock from a 60 ps error would take hours, and the bench takes the specification's two-run form. It runs in three steps.
 
 1. **DCO search.** The DCO with its code drivers, dco_buffer and clk_gate (closed, as a load) runs on the stated supply network with its codes from sources through 1 kOhm. One deck a setting, run side by side, each 10 ns long and read over 5 to 10 ns. Bands 0, 32 and 128 at fine 32 give a piecewise-linear guess of the band from 1/f. The second round measures the guess at fine 16 and 48 (the fine step) and its neighbours at fine 32, and keeps the band nearest 5.0 GHz at fine 32. Where that band is at an end of those measured, the search goes on outward a band at a time. A fifth run of the second round steps the fine code from 24 to 16 at 2 ns and prints `fine_step_memory_pct`, its frequency from one reference cycle after the step against the run held at 16, in % of one fine step.
-2. **Bypass deck.** Only what times div: the DCO with its code drivers, dco_buffer, clk_gate and the dividers, with a tdc_cell as the load on div and on ref_clk, plus the reference buffer and the logic, which write the preset codes exactly as in the whole deck. It stays in bypass. It prints the DCO edges in each div period and the frequency over each one, judges the first two whole div periods after 17 ns together (`bypass_freq_error_ppm`), and places the closing reference edge so that div leads it by 40 ps at the TDC pins on the div edge that ends them.
-3. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, runs the same start and writes, closes on the placed edge and runs ten reference cycles.
-4. **Settling run**, in the background during step 3. The DCO and the dividers are behavioural, fitted to the search at this corner (a line through the preset band's frequency at fine 32 with the slope measured between fine codes 16 and 48, and div from the integrated phase). The reference buffer, the TDC and the logic are the real ones. The loop closes with div 60 ps early and runs 100 reference cycles. This run gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles.
+2. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, starts in bypass on the preset codes and pauses at 29.5 ns. ngspice runs on a pipe, so the bench reads the run so far at the pause. It prints the DCO edges in each div period and the frequency over each one, and judges the first two whole div periods after 17 ns together (`bypass_freq_error_ppm`). The closing reference edge is then placed on a later div edge, predicted from the mean of those two periods, so that div leads ref_clk by 40 ps at the TDC pins. The reference, the write that closes the loop and the logic's pulse load are altered from the pause on, and the run resumes for ten reference cycles after closing.
+3. **Settling run**, side by side with step 2. The DCO and the dividers are behavioural, fitted to the search at this corner (a line through the preset band's frequency at fine 32 with the slope measured between fine codes 16 and 48, and div from the integrated phase). The reference buffer, the TDC and the logic are the real ones. The run pauses at 7 ns, once the reference buffer has passed the edge at 5.5 ns, and div's start phase is set from the buffer's delay so that div leads ref_clk by 60 ps at the closing edge (13.5 ns). It runs 100 reference cycles after closing and gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles.
 
 ## Start and register writes
 
-Every deck with the dividers or the logic powers up: all nodes start at 0 V, the supply ramps to vdd in 0.5 ns, and one ring node starts at 0.1 V so that the ring starts at once. The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). FINE reaches the code lines through the loop filter's output register one edge after its write, so one more edge follows at 9.5 ns. Every deck has the same edges up to there. From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
+Every deck with the dividers or the logic powers up: all nodes start at 0 V, the supply ramps to vdd in 0.5 ns, and one ring node starts at 0.1 V so that the ring starts at once. The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). FINE reaches the code lines through the loop filter's output register one edge after its write, so one more edge follows at 9.5 ns. A write is on the port from 0.75 ns after the edge before its own to 0.75 ns after its own, so the write that closes the loop is on the port from 10.25 ns, whenever the closing edge comes. From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
 
-COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. The off plates then charge to vdd with a time constant of 2.9 ns, and the DCO runs up to 2% fast at first. At tt it is within about 2000 ppm of its final frequency 9 ns after the write and within 200 ppm 4 ns later, and the plates settle about 30% more slowly at ss, so the bypass deck judges the two whole div periods after 17 ns, and the loop closes on the div edge that ends them. Two periods are judged together so that the noise of single edge times counts half as much.
+COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. The off plates then charge to vdd with a time constant of 2.9 ns, and the DCO runs up to 2% fast at first. At tt it is within about 2000 ppm of its final frequency 9 ns after the write and within 200 ppm 4 ns later, and the plates settle about 30% more slowly at ss, so the transistor run judges the two whole div periods after 17 ns and closes after them. Two periods are judged together so that the noise of single edge times counts half as much.
 
 The DCO search decks start from an operating point instead, with the ring nodes held at 0.45, 0.55 and 0.5 of vdd and released at the start. The mean level of every node, and with it every off plate, then starts close to where the running ring holds it, and 5 ns is enough to settle.
 
@@ -26,11 +25,11 @@ The bench prints each figure (`bypass_freq_error_ppm`, `check_lowest_code`, `che
 
 ## Supply and return
 
-Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd_dco and to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). The logic draws its charge as a 200 ps triangle after each rising reference edge, sized for 0.1 mW, an estimate until the flow gives the logic's power. Each tile node carries 1 pF of grid capacitance, also an estimate. Without it the tile nodes are set by the package inductors alone, and a step in current (such as the release of a held node at the start) has no finite solution. Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load.
+Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd_dco and to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). The logic draws its charge as a 200 ps triangle after each rising reference edge, sized for 0.1 mW, an estimate until the flow gives the logic's power. Each tile node carries 1 pF of grid capacitance with 7 Ohm in series, also an estimate. Without it the tile nodes are set by the package inductors alone, and a step in current (such as the release of a held node at the start) has no finite solution. A lossless 1 pF rang with the package inductance at 22 GHz with a Q near 140, which no grid shows, and the solver followed the ringing with steps of about 3 ps in the settling run. The series resistance damps it and cut that run's time points by a third. Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load.
 
 ## Time step and tolerance
 
-The decks with the ring run trap with a 2.5 ps maximum step. At 5 ps the whole deck stopped with a time step too small at its first reference edge. The search decks run at a relative tolerance of 1e-3, which cuts their cost by a third. The bypass deck and the transistor run keep the configuration's 1e-4, so the bypass deck judges the preset on the same oscillator that the loop sees. The search's tolerance and its shorter settling leave the preset about 400 ppm off at tt, inside the ±500 ppm that the bypass deck allows. The DCO figures of the specification come from the DCO bench, not from these decks.
+The decks with the ring run trap with a 2.5 ps maximum step. At 5 ps the whole deck stopped with a time step too small at 4.6 to 6.3 ns, and at 10 ps at 4.8 ns. At 5 ps the last Newton iterates before the stop took the series nodes of div_counter's next-state gates to -18 and +40 V (read with a logging wrapper around the kit's model library), the runaway of DR14 on nets that do carry their wire loads. The search decks run at a relative tolerance of 1e-3, which cuts their cost by a third. The transistor run keeps the configuration's 1e-4. The search's tolerance and its shorter settling leave the preset about 400 ppm off at tt, inside the ±500 ppm that the transistor run allows before closing. The DCO figures of the specification come from the DCO bench, not from these decks.
 
 The settling run has no ring and takes a 10 ps maximum step at the configuration's 1e-4. Its truncation tolerance stays at the 1 that XSPICE sets (`doc/settling_step_note.md`).
 
@@ -38,7 +37,7 @@ The settling run has no ring and takes a 10 ps maximum step at the configuration
 
 - The ring has no stable operating point, and on the first whole deck gmin stepping failed. The first bench started every run with `uic` from the ring nodes alone, so every other node, the decoupling included, started at 0 V, and the supply and the off plates settled during the measured cycles.
 - The plate of every off bank cell floated, held only by its capacitor and the off switch's leakage. Plate and ring levels settled together over tens of ns, and the search deck, measured during that transient, read 0.73% faster than the whole deck at the same codes, so the transistor runs started out of lock. Every off plate is now held at vdd through a resistor (`doc/dco.md`).
-- The whole deck's operating point, and the bypass deck's at ff, did not converge with the ring nodes held at mid-supply: the counters' bistables and the dynamic node of div2_tspc leave many devices near mid-supply, and the kit's models do no voltage limiting. Where it did converge at tt, the release of the held nodes was a step of 9 mA in the return inductor, and the first time step failed at the tile node. These decks now power up from 0 V.
+- The whole deck's operating point, and that of a bypass deck at ff, did not converge with the ring nodes held at mid-supply: the counters' bistables and the dynamic node of div2_tspc leave many devices near mid-supply, and the kit's models do no voltage limiting. Where it did converge at tt, the release of the held nodes was a step of 9 mA in the return inductor, and the first time step failed at the tile node. These decks now power up from 0 V.
 - At ff the DCO search stopped with a time step too small at 3.03 ns, just after the corner of the reference's falling edge, at every maximum step. The output of the reference load cell had no capacitor, one Newton iterate there ran away (the kit's models do no voltage limiting), and every node went to NaN. That net now carries its stated wire, and every net of the loop decks has a capacitor (`doc/ff_search_note.md`).
 - The settling run at ff stopped with a time step too small just after falling reference edges, at every maximum step from 5 to 10 ps. The output of a reference dummy cell in the TDC, loaded by a bare 0.15 fF, went -0.99, +4.99, -11.1 and 3,423 V over successive Newton iterates, and every node was NaN after that. Each dummy copies a line cell, so its output now carries the 0.45 fF of a tap, and the deck ran the first 40 ns at 10 ps (`doc/settling_step_note.md`).
 - d_cosim's own output delay defaulted to 1 ns, so every logic output reached the deck 1 ns after its reference edge. It is now set to 1 ps.
