@@ -34,8 +34,8 @@ stands on the pending list.
      - Normalise only in lock with both paths held, size the pattern per ratio
        for a sweep from code 3 to 13, fit by least squares, average four
        patterns, store six gain sets.
-     - model bench gain error at ff N = 10 and ss N = 20, logic bench
-       normalisation cases (*to come*)
+     - logic bench normalisation cases on the stand-in plant (now); model
+       bench gain error at ff N = 10 and ss N = 20 (*to come*)
    * - DR3
      - Counting div edges over 32 cycles resolves 3.1%, so the band search can
        end 8 coarse steps out at 2.5 GHz on ff and the hop takes 2.2 to
@@ -59,15 +59,16 @@ stands on the pending list.
      - hop margin, risk of oscillation
      - Twice the gain (alpha 0.25), exit on \|e\| <= 2 for 8 cycles, bumpless
        switch by adding (Kp,acq - Kp) e to the integrator.
-     - model hop at the gain bounds, logic bench gear-change case (*to come*)
+     - logic bench gear-change case (now); model hop at the gain bounds
+       (*to come*)
    * - DR6
      - With band 0 sized for exactly 5.0 GHz at ss hot, lock needs fine code
        near 0, the walk fires and runs past band 0.
      - lock at ss
      - Size for f(band 0, fine 8) >= 5.0 GHz at ss hot and f(last band,
        fine 55) <= 2.5 GHz at ff cold. The walk holds at the end bands.
-     - ``dco_spread`` bench (Cmin frequency, now); DCO bench end points, logic
-       end-band case, loop at ss (*to come*)
+     - ``dco_spread`` bench (Cmin frequency, now); logic bench end-band cases
+       (now); DCO bench end points, loop at ss (*to come*)
    * - DR7
      - An 8-bit bank against a 3.3 times spread reaches only 3.12 GHz at ff.
      - range row
@@ -153,8 +154,10 @@ list with the rule that the part must follow.
      - hop row
      - Restart div_counter from a reference edge when the search ends, and
        run the hop bench from several starting phases, reporting the slowest.
-       Not built with the hop.
-     - pending ``hop_mode`` and ``hop_settle`` (*to come*)
+       The logic drives div_restart, but the transistor div_counter has no
+       restart input yet.
+     - logic bench hops on the stand-in plant (now); pending ``hop_mode``
+       and ``hop_settle`` (*to come*)
    * - R4
      - At N = 10 the pattern steps the fine code by 16, but lock can sit at
        any code from 4 to 59. From code 5 the steps applied are -5 and +16,
@@ -162,9 +165,10 @@ list with the rule that the part must follow.
        about 12 MHz with cal_fail low.
      - bandwidth row
      - m = 8 at every ratio with a longer, even n, and a band walk before the
-       pattern until the fine code lies within 8 to 55. Not built with
-       normalisation.
-     - pending ``normalisation`` (*to come*)
+       pattern until the fine code lies within 8 to 55. Built in
+       ``rtl/normaliser.sv`` and ``rtl/sequencer.sv``.
+     - logic bench normalisation cases at five parameter sets (now); the
+       model's bandwidth row (*to come*)
    * - R5
      - A ring that makes 5.0 GHz at ss in band 0 with fine 8 is searched at
        fine 32 (4.92 GHz), ends in band 0 with its count outside resolution
@@ -172,8 +176,9 @@ list with the rule that the part must follow.
      - false calibration failure at ss
      - In an end band, widen the count tolerance by the fine range still
        available, and raise cal_fail for a fine code on its rail only if it
-       stays there past the acquisition time. Not built with the search.
-     - pending ``calibration_failure`` (*to come*)
+       stays there past the acquisition time. Built in ``rtl/sequencer.sv``.
+     - logic bench cold start with band 0 at ss, walk beyond the end band,
+       and the failed-calibration case (now)
    * - R6
      - Lock centres on code 8, so e = 0 across a whole bin (14 ps at ss).
        With 3 ps of ring jitter the quantiser's mean gain is only about 0.25
@@ -182,7 +187,9 @@ list with the rule that the part must follow.
      - bandwidth and jitter rows
      - Dither the TDC threshold by half a cell on alternate cycles with the
        error corrected for it, and compute bandwidth and jitter with the
-       quantiser's gain at the estimated jitter. Not built with the model.
+       quantiser's gain at the estimated jitter. The logic drives
+       tdc_dither and takes the half cell out of the error, but the TDC has
+       no dither input yet and the model is not built.
      - pending ``tdc_dead_zone`` (*to come*)
 
 Review of the first loop

@@ -5,14 +5,20 @@ module dhara_logic (
   input  logic [15:0] tdc_code,
   input  logic [9:0]  freq_count,
   input  logic        reg_we,
+  input  logic        reg_re,
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
   output logic [8:0]  coarse,
   output logic [6:0]  fine_therm,
   output logic [2:0]  fine_bin,
   output logic [3:0]  m,
   output logic        count_gate,
+  output logic        div_restart,
+  output logic        tdc_dither,
   output logic        locked,
+  output logic        lock_lost,
+  output logic        cal_fail,
   output logic        reg_error,
   output logic        enable_n,
   output logic        clk_enable
@@ -27,17 +33,37 @@ module dhara_logic (
   localparam logic [3:0] AddrFine   = 4'd3;
   localparam logic [3:0] AddrKp     = 4'd4;
   localparam logic [3:0] AddrKi     = 4'd5;
+  localparam logic [3:0] AddrStatus = 4'd6;
+  localparam logic [3:0] AddrCodes  = 4'd7;
 
   logic [1:0]        reset_sync;
   logic              rst_sync_n;
   logic [1:0]        mode;
+  logic              start_bit, dither_bit;
   logic [4:0]        ratio;
+  logic [8:0]        coarse_register;
   logic [5:0]        fine_preset;
   logic [15:0]       kp, ki;
-  logic              lock_clear;
+  logic              mode_write, start_write, close_write, ratio_change, status_read;
   logic              ring_running;
   logic [4:0]        ones;
-  logic signed [4:0] error;
+  logic              dither_sampled;
+  logic signed [5:0] error;
+  logic              saturated;
+  logic              ctrl_valid, ratio_valid, coarse_valid, coarse_write;
+
+  logic [1:0]        filter_command;
+  logic [5:0]        filter_preset, fine;
+  logic              bump, walk, walk_up;
+  logic [15:0]       walk_step, loop_kp, loop_ki;
+  logic [21:0]       integ;
+  logic signed [4:0] offset;
+  logic              lock_enable, lock, lost;
+  logic              norm_start, norm_abort, norm_done, norm_fail;
+  logic [15:0]       norm_kp, norm_ki;
+  logic [2:0]        ratio_index;
+  logic              final_stage, calibrated;
+  logic [3:0]        state_code;
 
   // RESET SYNCHRONISER
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -52,36 +78,53 @@ module dhara_logic (
   // REGISTERS
   // A bad value or address leaves every field as it was. reg_error stays
   // set until the next valid CTRL write, so software clears it there.
+  assign ctrl_valid   = reg_wdata[15:4] == '0 && reg_wdata[1:0] != 2'd3;
+  assign ratio_valid  = !reg_wdata[0] && reg_wdata >= 16'd10 && reg_wdata <= 16'd20;
+  assign coarse_valid = reg_wdata[15:9] == '0;
+  assign coarse_write = reg_we && reg_addr == AddrCoarse && coarse_valid;
+
   always_ff @(posedge ref_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      mode        <= ModeBypass;
-      ratio       <= 5'd20;
-      coarse      <= 9'd511;  // slowest band
-      fine_preset <= 6'd32;
-      kp          <= KpDefault;
-      ki          <= KiDefault;
-      reg_error   <= 1'b0;
-      lock_clear  <= 1'b0;
+      mode            <= ModeBypass;
+      start_bit       <= 1'b0;
+      dither_bit      <= 1'b0;
+      ratio           <= 5'd20;
+      coarse_register <= 9'd511;  // slowest band
+      fine_preset     <= 6'd32;
+      kp              <= KpDefault;
+      ki              <= KiDefault;
+      reg_error       <= 1'b0;
+      mode_write      <= 1'b0;
+      start_write     <= 1'b0;
+      close_write     <= 1'b0;
+      ratio_change    <= 1'b0;
     end else begin
-      lock_clear <= 1'b0;
+      mode_write   <= 1'b0;
+      start_write  <= 1'b0;
+      close_write  <= 1'b0;
+      ratio_change <= 1'b0;
       if (reg_we) begin
         case (reg_addr)
           AddrCtrl:
-            if (reg_wdata <= 16'(ModeHold)) begin
-              mode       <= reg_wdata[1:0];
-              lock_clear <= (reg_wdata[1:0] != mode);
-              reg_error  <= 1'b0;
+            if (ctrl_valid) begin
+              mode        <= reg_wdata[1:0];
+              start_bit   <= reg_wdata[2];
+              dither_bit  <= reg_wdata[3];
+              reg_error   <= 1'b0;
+              mode_write  <= 1'b1;
+              start_write <= reg_wdata[1:0] == ModeLock && reg_wdata[2];
+              close_write <= reg_wdata[1:0] == ModeLock && !reg_wdata[2];
             end else
               reg_error <= 1'b1;
           AddrRatio:
-            if (!reg_wdata[0] && reg_wdata >= 16'd10 && reg_wdata <= 16'd20) begin
-              ratio      <= reg_wdata[4:0];
-              lock_clear <= (reg_wdata[4:0] != ratio);
+            if (ratio_valid) begin
+              ratio        <= reg_wdata[4:0];
+              ratio_change <= reg_wdata[4:0] != ratio;
             end else
               reg_error <= 1'b1;
           AddrCoarse:
-            if (reg_wdata[15:9] == '0)
-              coarse <= reg_wdata[8:0];
+            if (coarse_valid)
+              coarse_register <= reg_wdata[8:0];
             else
               reg_error <= 1'b1;
           AddrFine:
@@ -97,13 +140,32 @@ module dhara_logic (
     end
   end
 
-  assign m          = ratio[4:1];
-  assign count_gate = 1'b0;
+  // READ BACK
+  // Reading STATUS clears lock_lost.
+  assign status_read = reg_re && reg_addr == AddrStatus;
+
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      reg_rdata <= '0;
+    else if (reg_re) begin
+      case (reg_addr)
+        AddrCtrl:   reg_rdata <= {12'b0, dither_bit, start_bit, mode};
+        AddrRatio:  reg_rdata <= {11'b0, ratio};
+        AddrCoarse: reg_rdata <= {7'b0, coarse_register};
+        AddrFine:   reg_rdata <= {10'b0, fine_preset};
+        AddrKp:     reg_rdata <= kp;
+        AddrKi:     reg_rdata <= ki;
+        AddrStatus: reg_rdata <= {8'b0, state_code, calibrated, cal_fail, lock_lost, locked};
+        AddrCodes:  reg_rdata <= {1'b0, fine, coarse};
+        default:    reg_rdata <= '0;
+      endcase
+    end
+  end
 
   // RING AND CLOCK GATE
   // The ring starts on the first reference edge after the release, and the
   // gate may open one reference cycle later, so the first cycles of the ring
-  // never reach clk_out. The start-up sequencer is to take enable_n over.
+  // never reach clk_out.
   always_ff @(posedge ref_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       enable_n     <= 1'b1;
@@ -119,34 +181,125 @@ module dhara_logic (
   assign clk_enable = ring_running && (mode != ModeLock || locked);
 
   // PHASE ERROR
+  // With dither on, the TDC threshold moves by half a cell on alternate
+  // cycles. The half cell is taken out of the error of the sample it was
+  // applied to, one cycle later.
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      tdc_dither     <= 1'b0;
+      dither_sampled <= 1'b0;
+    end else begin
+      tdc_dither     <= dither_bit && mode == ModeLock && !tdc_dither;
+      dither_sampled <= tdc_dither;
+    end
+  end
+
   always_comb begin
     ones = '0;
     for (int i = 0; i < 16; i++)
       ones = ones + 5'(tdc_code[i]);
   end
 
-  assign error = $signed(ones) - 5'sd8;
+  assign error     = $signed({ones, 1'b0}) - 6'sd16 - $signed({5'b0, dither_sampled});
+  assign saturated = ones == 5'd0 || ones == 5'd16;
 
   // LOOP
+  sequencer control (
+    .clk            (ref_clk),
+    .rst_n          (rst_sync_n),
+    .mode           (mode),
+    .start          (start_write),
+    .close          (close_write),
+    .start_bit      (start_bit),
+    .mode_write     (mode_write),
+    .ratio_change   (ratio_change),
+    .ratio          (ratio),
+    .coarse_write   (coarse_write),
+    .coarse_value   (reg_wdata[8:0]),
+    .coarse_register(coarse_register),
+    .fine_register  (fine_preset),
+    .ring_running   (ring_running),
+    .freq_count     (freq_count),
+    .error          (error),
+    .lock           (lock),
+    .lost           (lost),
+    .integ          (integ),
+    .kp_register    (kp),
+    .ki_register    (ki),
+    .norm_done      (norm_done),
+    .norm_fail      (norm_fail),
+    .norm_kp        (norm_kp),
+    .norm_ki        (norm_ki),
+    .status_read    (status_read),
+    .band           (coarse),
+    .m              (m),
+    .filter_command (filter_command),
+    .filter_preset  (filter_preset),
+    .bump           (bump),
+    .walk           (walk),
+    .walk_up        (walk_up),
+    .walk_step      (walk_step),
+    .kp             (loop_kp),
+    .ki             (loop_ki),
+    .count_gate     (count_gate),
+    .div_restart    (div_restart),
+    .lock_enable    (lock_enable),
+    .norm_start     (norm_start),
+    .norm_abort     (norm_abort),
+    .ratio_index    (ratio_index),
+    .final_stage    (final_stage),
+    .cal_fail       (cal_fail),
+    .lock_lost      (lock_lost),
+    .calibrated     (calibrated),
+    .state_code     (state_code)
+  );
+
   loop_filter filter (
     .clk        (ref_clk),
     .rst_n      (rst_sync_n),
-    .mode       (mode),
+    .command    (filter_command),
     .error      (error),
-    .kp         (kp),
-    .ki         (ki),
-    .preset     (fine_preset),
+    .kp         (loop_kp),
+    .ki         (loop_ki),
+    .bump       (bump),
+    .preset     (filter_preset),
+    .walk       (walk),
+    .walk_up    (walk_up),
+    .walk_step  (walk_step),
+    .offset     (offset),
+    .integ      (integ),
+    .fine       (fine),
     .fine_therm (fine_therm),
     .fine_bin   (fine_bin)
   );
 
-  lock_detect lock (
-    .clk    (ref_clk),
-    .rst_n  (rst_sync_n),
-    .enable (mode == ModeLock),
-    .clear  (lock_clear),
-    .error  (error),
-    .locked (locked)
+  normaliser gains (
+    .clk         (ref_clk),
+    .rst_n       (rst_sync_n),
+    .start       (norm_start),
+    .abort       (norm_abort),
+    .ratio_index (ratio_index),
+    .error       (error),
+    .saturated   (saturated),
+    .offset      (offset),
+    .done        (norm_done),
+    .fail        (norm_fail),
+    .kp          (norm_kp),
+    .ki          (norm_ki)
   );
+
+  lock_detect detector (
+    .clk       (ref_clk),
+    .rst_n     (rst_sync_n),
+    .enable    (lock_enable && mode == ModeLock),
+    .clear     (mode_write || ratio_change),
+    .error     (error),
+    .saturated (saturated),
+    .walked    (walk),
+    .locked    (lock),
+    .lost      (lost)
+  );
+
+  assign locked = lock && final_stage;
 
 endmodule

@@ -1,23 +1,29 @@
-// Lock detector that asserts after 32 consecutive cycles of |e| <= 1.
+// Lock and loss-of-lock detector on the phase error.
 module lock_detect (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              enable,
   input  logic              clear,
-  input  logic signed [4:0] error,
-  output logic              locked
+  input  logic signed [5:0] error,      // half TDC cells
+  input  logic              saturated,
+  input  logic              walked,
+  output logic              locked,
+  output logic              lost
 );
 
   logic [4:0] count;
+  logic [1:0] saturated_count;
+  logic [5:0] blank;
   logic       near_zero;
 
-  assign near_zero = (error >= -5'sd1) && (error <= 5'sd1);
+  assign near_zero = (error >= -6'sd2) && (error <= 6'sd2);
 
+  // LOCK COUNT
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count  <= '0;
       locked <= 1'b0;
-    end else if (clear || !enable) begin
+    end else if (clear || !enable || lost) begin
       count  <= '0;
       locked <= 1'b0;
     end else if (!locked) begin
@@ -29,5 +35,27 @@ module lock_detect (
         count <= count + 5'd1;
     end
   end
+
+  // LOSS OF LOCK
+  // A walk in lock moves the phase for a while, so the saturation count
+  // rests for 32 cycles after it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      saturated_count <= '0;
+      blank           <= '0;
+    end else begin
+      if (walked && locked)
+        blank <= 6'd32;
+      else if (blank != 0)
+        blank <= blank - 6'd1;
+
+      if (!locked || clear || blank != 0 || !saturated)
+        saturated_count <= '0;
+      else if (saturated_count != 2'd3)
+        saturated_count <= saturated_count + 2'd1;
+    end
+  end
+
+  assign lost = locked && enable && saturated && saturated_count == 2'd3 && blank == 0 && !clear;
 
 endmodule

@@ -5,10 +5,11 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests logic]
 file mkdir $work
 
-proc icarus {bench {defines {}}} {
+proc icarus {bench {defines {}} {extra {}}} {
     global root work
     set image [file join $work $bench[join $defines ""].vvp]
-    set sources [concat [lsort [glob [file join $root rtl *.sv]]] [list [file join $root tests logic $bench.sv]]]
+    set sources [concat [lsort [glob [file join $root rtl *.sv]]] \
+                     [lmap name [concat $extra $bench] {file join $root tests logic $name.sv}]]
     set flags [lmap name $defines {format -D%s $name}]
     exec iverilog -g2012 -I [file join $root rtl] {*}$flags -s $bench -o $image {*}$sources 2>@1
     exec vvp -n $image 2>@1
@@ -38,3 +39,20 @@ test logic-3 {a wrong enable_n, COARSE or clk_enable fails the reset test} -body
         expr {[reset_count [icarus reset_tb $fault]] > 0}
     }
 } -result {1 1 1}
+
+proc bench_failures {output} {
+    if {![regexp -line {^failures = (\d+)$} $output -> count]} {
+        error "no failures line in\n$output"
+    }
+    return [list $count [regexp -all -line -inline {^failed: .*$} $output]]
+}
+
+test logic-4 {the plant bench names the gear-change case when the bump is taken out} -body {
+    lassign [bench_failures [icarus logic_tb FAULT_NO_BUMP loop_plant]] count names
+    list [expr {$count > 0}] $names
+} -result {1 {{failed: acquisition gear change}}}
+
+test logic-5 {the plant bench fails every hop when the divider is never restarted} -body {
+    lassign [bench_failures [icarus logic_tb FAULT_NO_RESTART loop_plant]] count names
+    list $count [llength [lsearch -all $names {failed: hop *}]]
+} -result {16 16}

@@ -7,7 +7,9 @@
 // bridge k drives bit k. Between its thresholds an adc_bridge gives x, and
 // Icarus takes 0 to x as a rising edge, so every input keeps its last
 // known level until the bridge settles. That clocks the logic once per edge
-// and gives the inputs hysteresis.
+// and gives the inputs hysteresis. The read port, div_restart, tdc_dither,
+// lock_lost and cal_fail stay inside, because the transistor blocks have
+// no pins for them yet and the decks keep their port list.
 module dhara_cosim (
   input  logic [0:27] control,  // ref_clk, rst_n, tdc_code, freq_count
   input  logic [0:20] bus,      // reg_we, reg_addr, reg_wdata
@@ -71,14 +73,20 @@ module dhara_cosim (
     .tdc_code   (tdc_code),
     .freq_count (freq_count),
     .reg_we     (bus_level[0]),
+    .reg_re     (1'b0),
     .reg_addr   (reg_addr),
     .reg_wdata  (reg_wdata),
+    .reg_rdata  (),
     .coarse     (coarse),
     .fine_therm (fine_therm),
     .fine_bin   (fine_bin),
     .m          (m),
     .count_gate (status[23]),
+    .div_restart(),
+    .tdc_dither (),
     .locked     (status[24]),
+    .lock_lost  (),
+    .cal_fail   (),
     .reg_error  (status[25]),
     .enable_n   (status[26]),
     .clk_enable (status[27])

@@ -3,21 +3,22 @@
 
 module reset_tb;
 
-  logic        ref_clk, rst_n, reg_we;
-  logic [15:0] tdc_code, reg_wdata;
+  logic        ref_clk, rst_n, reg_we, reg_re;
+  logic [15:0] tdc_code, reg_wdata, reg_rdata;
   logic [9:0]  freq_count;
   logic [3:0]  reg_addr;
   logic [8:0]  coarse;
   logic [6:0]  fine_therm;
   logic [2:0]  fine_bin;
   logic [3:0]  m;
-  logic        count_gate, locked, reg_error, enable_n, clk_enable;
+  logic        count_gate, div_restart, tdc_dither, locked, lock_lost, cal_fail, reg_error;
+  logic        enable_n, clk_enable;
   int          unknown;
 
   dhara_logic dut (.*);
 
-  wire [27:0] outputs = {coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error, enable_n,
-                         clk_enable};
+  wire [47:0] outputs = {reg_rdata, coarse, fine_therm, fine_bin, m, count_gate, div_restart,
+                         tdc_dither, locked, lock_lost, cal_fail, reg_error, enable_n, clk_enable};
 
   // FAULTS FOR THE TEST OF THIS TEST
 `ifdef FAULT_ENABLE_N
@@ -49,6 +50,7 @@ module reset_tb;
     ref_clk    = 1'bx;
     rst_n      = 1'bx;
     reg_we     = 1'bx;
+    reg_re     = 1'bx;
     tdc_code   = 'x;
     reg_wdata  = 'x;
     freq_count = 'x;

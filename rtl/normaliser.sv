@@ -1,0 +1,242 @@
+// Loop-gain normalisation by a fine-code pattern and a least-squares slope fit.
+module normaliser (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              start,
+  input  logic              abort,
+  input  logic [2:0]        ratio_index,  // (N - 10) / 2
+  input  logic signed [5:0] error,        // half TDC cells
+  input  logic              saturated,
+  output logic signed [4:0] offset,
+  output logic              done,
+  output logic              fail,
+  output logic [15:0]       kp,
+  output logic [15:0]       ki
+);
+
+  `include "loop_gains.svh"
+
+  typedef enum logic [2:0] {Idle, Pattern, Check, Divide, Scale} state_t;
+
+  state_t                    state;
+  logic [3:0]                half;         // L, the half segment, n = 2L
+  logic [1:0]                retries;
+  logic [2:0]                pattern;
+  logic [5:0]                position;
+  logic [2:0]                sample_pattern;
+  logic [5:0]                sample_position;
+  logic                      sample_valid;
+  logic signed [19:0]        sum_up, sum_down;
+  logic signed [5:0]         weight_up, weight_down;
+  logic [5:0]                peak;
+  logic                      clipped;
+  logic [5:0]                magnitude;
+  logic [10:0]               denominator_full;
+  logic [9:0]                denominator_half;
+  logic [19:0]               denominator_product;
+  logic signed [35:0]        slope_sum;
+  logic [32:0]               remainder;
+  logic [15:0]               dividend_low;
+  logic [32:0]               shifted;
+  logic [31:0]               divisor;
+  logic [15:0]               quotient;
+  logic [4:0]                bit_index;
+  logic [31:0]               kp_product, ki_product;
+  logic [47:0]               numerator;
+  logic                      overflow;
+
+  // LEAST-SQUARES WEIGHTS
+  // Sums of the squared weights 2i - L over a segment of L + 1 samples, for
+  // the whole segment (n = 2L) and for the two half segments together.
+  always_comb begin
+    case (half)
+      4'd1:    begin denominator_full = 11'd8;    denominator_half = 10'd4;   end
+      4'd2:    begin denominator_full = 11'd40;   denominator_half = 10'd16;  end
+      4'd3:    begin denominator_full = 11'd112;  denominator_half = 10'd40;  end
+      4'd4:    begin denominator_full = 11'd240;  denominator_half = 10'd80;  end
+      4'd5:    begin denominator_full = 11'd440;  denominator_half = 10'd140; end
+      4'd6:    begin denominator_full = 11'd728;  denominator_half = 10'd224; end
+      4'd7:    begin denominator_full = 11'd1120; denominator_half = 10'd336; end
+      default: begin denominator_full = 11'd1632; denominator_half = 10'd480; end
+    endcase
+    denominator_product = 20'(denominator_full * denominator_half);
+  end
+
+  // The sample read at an edge is the one taken at the edge before, so the
+  // weights follow the pattern position one cycle late. The corner samples
+  // belong to both segments that meet there.
+  always_comb begin
+    logic signed [6:0] p, l;
+    p = $signed({1'b0, sample_position});
+    l = $signed({3'b0, half});
+    weight_up   = '0;
+    weight_down = '0;
+    if (sample_pattern == 3'd4)
+      weight_up = 6'(l);
+    else if (sample_position == 0)
+      weight_up = (sample_pattern == 0) ? 6'(-l) : 6'sd0;
+    else if (p <= l)
+      weight_up = 6'(2 * p - l);
+    else if (p >= 3 * l)
+      weight_up = 6'(2 * (p - 3 * l) - l);
+    if (sample_pattern != 3'd4 && p >= l && p <= 3 * l)
+      weight_down = 6'(2 * (p - l) - 2 * l);
+  end
+
+  // PATTERN
+  always_comb begin
+    offset = '0;
+    if (state == Pattern && pattern != 3'd4) begin
+      if (position < 6'(half) || position >= 6'(3 * half))
+        offset = -5'sd8;
+      else
+        offset = 5'sd8;
+    end
+  end
+
+  assign magnitude = error < 0 ? 6'(-error) : 6'(error);
+  assign slope_sum = 36'(sum_up) * $signed({1'b0, denominator_full})
+                   - 36'(sum_down) * $signed({1'b0, denominator_half});
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= Idle;
+      half            <= 4'd2;
+      retries         <= '0;
+      pattern         <= '0;
+      position        <= '0;
+      sample_pattern  <= '0;
+      sample_position <= '0;
+      sample_valid    <= 1'b0;
+      sum_up          <= '0;
+      sum_down        <= '0;
+      peak            <= '0;
+      clipped         <= 1'b0;
+      remainder       <= '0;
+      dividend_low    <= '0;
+      divisor         <= '0;
+      quotient        <= '0;
+      bit_index       <= '0;
+      overflow        <= 1'b0;
+      done            <= 1'b0;
+      fail            <= 1'b0;
+      kp              <= '0;
+      ki              <= '0;
+    end else begin
+      done <= 1'b0;
+      if (abort) begin
+        state        <= Idle;
+        sample_valid <= 1'b0;
+      end else begin
+        case (state)
+          Idle:
+            if (start) begin
+              state        <= Pattern;
+              half         <= PatternHalf[4 * ratio_index +: 4];
+              retries      <= '0;
+              pattern      <= '0;
+              position     <= '0;
+              sample_valid <= 1'b0;
+              sum_up       <= '0;
+              sum_down     <= '0;
+              peak         <= '0;
+              clipped      <= 1'b0;
+              fail         <= 1'b0;
+            end
+
+          // FOUR PATTERNS
+          Pattern: begin
+            sample_pattern  <= pattern;
+            sample_position <= position;
+            sample_valid    <= 1'b1;
+            if (pattern != 3'd4) begin
+              if (position == 6'(4 * half - 1)) begin
+                position <= '0;
+                pattern  <= pattern + 3'd1;
+              end else
+                position <= position + 6'd1;
+            end
+            if (sample_valid) begin
+              sum_up   <= sum_up + 20'(weight_up) * 20'(error);
+              sum_down <= sum_down + 20'(weight_down) * 20'(error);
+              if (magnitude > peak)
+                peak <= magnitude;
+              if (saturated)
+                clipped <= 1'b1;
+              if (sample_pattern == 3'd4) begin
+                state        <= Check;
+                sample_valid <= 1'b0;
+              end
+            end
+          end
+
+          // SWEEP SIZE
+          // A clipped sweep is run again at half the length, and one under
+          // 2.5 cells at twice the length, at most three times.
+          Check: begin
+            if (retries != 2'd3 && clipped && half > 4'd1) begin
+              half    <= half >> 1;
+              retries <= retries + 2'd1;
+              state   <= Pattern;
+            end else if (retries != 2'd3 && !clipped && peak < 6'd5 && half < 4'd8) begin
+              half    <= (half > 4'd4) ? 4'd8 : half << 1;
+              retries <= retries + 2'd1;
+              state   <= Pattern;
+            end else if (slope_sum <= 0) begin
+              fail  <= 1'b1;
+              done  <= 1'b1;
+              state <= Idle;
+            end else begin
+              remainder    <= 33'(numerator[47:16]);
+              dividend_low <= numerator[15:0];
+              divisor      <= 32'(slope_sum);
+              overflow  <= (numerator >> 16) >= 48'(slope_sum);
+              quotient  <= '0;
+              bit_index <= 5'd15;
+              state     <= Divide;
+            end
+            pattern  <= '0;
+            position <= '0;
+            sum_up   <= '0;
+            sum_down <= '0;
+            peak     <= '0;
+            clipped  <= 1'b0;
+          end
+
+          // GAIN RATIO
+          // quotient = G nominal / G measured, 12 fractional bits.
+          Divide: begin
+            if (shifted >= 33'(divisor)) begin
+              remainder           <= shifted - 33'(divisor);
+              quotient[bit_index] <= 1'b1;
+            end else
+              remainder <= shifted;
+            dividend_low <= dividend_low << 1;
+            if (bit_index == 0)
+              state <= Scale;
+            else
+              bit_index <= bit_index - 5'd1;
+          end
+
+          Scale: begin
+            if (overflow || quotient < 16'd1024 || quotient > 16'd16384)
+              fail <= 1'b1;
+            kp    <= (kp_product[31:28] != 0) ? 16'hffff : kp_product[27:12];
+            ki    <= (ki_product[31:28] != 0) ? 16'hffff : ki_product[27:12];
+            done  <= 1'b1;
+            state <= Idle;
+          end
+
+          default: state <= Idle;
+        endcase
+      end
+    end
+  end
+
+  // Long division, one quotient bit a cycle, with no shifter on the divisor.
+  assign shifted    = {remainder[31:0], dividend_low[15]};
+  assign numerator  = 48'(GainNumerator[16 * ratio_index +: 16]) * 48'(denominator_product);
+  assign kp_product = KpNominal[16 * ratio_index +: 16] * quotient;
+  assign ki_product = KiNominal[16 * ratio_index +: 16] * quotient;
+
+endmodule

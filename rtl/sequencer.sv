@@ -1,0 +1,478 @@
+// Start-up sequencer with band search, band walk, gain sets and failure handling.
+module sequencer (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic [1:0]        mode,
+  input  logic              start,         // CTRL write, lock with start-up
+  input  logic              close,         // CTRL write, lock from the present codes
+  input  logic              start_bit,
+  input  logic              mode_write,    // any accepted CTRL write
+  input  logic              ratio_change,
+  input  logic [4:0]        ratio,
+  input  logic              coarse_write,
+  input  logic [8:0]        coarse_value,
+  input  logic [8:0]        coarse_register,
+  input  logic [5:0]        fine_register,
+  input  logic              ring_running,
+  input  logic [9:0]        freq_count,
+  input  logic signed [5:0] error,
+  input  logic              lock,
+  input  logic              lost,
+  input  logic [21:0]       integ,
+  input  logic [15:0]       kp_register,
+  input  logic [15:0]       ki_register,
+  input  logic              norm_done,
+  input  logic              norm_fail,
+  input  logic [15:0]       norm_kp,
+  input  logic [15:0]       norm_ki,
+  input  logic              status_read,
+  output logic [8:0]        band,
+  output logic [3:0]        m,
+  output logic [1:0]        filter_command,
+  output logic [5:0]        filter_preset,
+  output logic              bump,
+  output logic              walk,
+  output logic              walk_up,
+  output logic [15:0]       walk_step,
+  output logic [15:0]       kp,
+  output logic [15:0]       ki,
+  output logic              count_gate,
+  output logic              div_restart,
+  output logic              lock_enable,
+  output logic              norm_start,
+  output logic              norm_abort,
+  output logic [2:0]        ratio_index,
+  output logic              final_stage,
+  output logic              cal_fail,
+  output logic              lock_lost,
+  output logic              calibrated,
+  output logic [3:0]        state_code
+);
+
+  `include "modes.svh"
+  `include "filter.svh"
+  `include "loop_gains.svh"
+
+  typedef enum logic [3:0] {
+    Idle, Close, Ring, Search, Restart, Acquire, Track, Prepare, Normalise, Fail
+  } state_t;
+
+  localparam logic [15:0] StepDefault = 16'd32256;  // 31.5 fine LSB
+  localparam logic [3:0]  BandZeroStep = 4'd15;
+
+  state_t             state;
+  logic               calibrating;
+  logic [2:0]         calibration_index;
+  logic [2:0]         target_index;
+  logic [5:0]         normalised;
+  logic [5:0][15:0]   stored_kp, stored_ki;
+  logic [8:0]         search_code;
+  logic [3:0]         search_bit;
+  logic [5:0]         timer;
+  logic [9:0]         count_start, count, target, tolerance;
+  logic               keep;
+  logic [8:0]         trial;
+  logic [3:0]         settle_count;
+  logic [6:0]         dwell;
+  logic [8:0]         last_band;
+  logic [5:0]         last_fine;
+  logic [8:0][15:0]   step_table;
+  logic [3:0]         carry;
+  logic [5:0]         integer_part;
+  logic               want_up, want_down, walk_now, beyond;
+  logic [2:0]         walk_holdoff;
+  logic [6:0]         learn_timer;
+  logic [3:0]         learn_index;
+  logic               learn_up;
+  logic [21:0]        learn_before;
+  logic signed [22:0] learned;
+  logic               lose;
+  logic [15:0]        kp_base, ki_base;
+  logic               railed;
+  logic               closing;
+  logic [7:0]         rail_count;
+
+  // RATIO IN USE
+  assign target_index = 3'((ratio - 5'd10) >> 1);
+  assign ratio_index  = calibrating ? calibration_index : target_index;
+  assign m            = (calibrating && state != Idle) ? 4'd5 + 4'(calibration_index) : ratio[4:1];
+  assign target       = {1'b0, 4'd5 + 4'(ratio_index), 5'd0};  // 16 N
+  assign tolerance    = SearchTolerance[10 * ratio_index +: 10];
+  assign final_stage  = !calibrating && state == Track || closing;
+  assign calibrated   = &normalised;
+  assign state_code   = 4'(state);
+
+  // The loop closes on the edge after the CTRL write, while the state is
+  // still on its way to Close, as it did before the sequencer was added.
+  assign closing = state == Close || state == Idle && mode == ModeLock && !start_bit;
+
+  // GAINS
+  always_comb begin
+    if (closing) begin
+      kp_base = kp_register;
+      ki_base = ki_register;
+    end else if (normalised[ratio_index]) begin
+      kp_base = stored_kp[ratio_index];
+      ki_base = stored_ki[ratio_index];
+    end else begin
+      kp_base = KpNominal[16 * ratio_index +: 16];
+      ki_base = KiNominal[16 * ratio_index +: 16];
+    end
+  end
+
+  assign kp = state != Acquire ? kp_base : kp_base >= 16'h8000 ? 16'hffff : kp_base << 1;
+  assign ki = state != Acquire ? ki_base : ki_base >= 16'h8000 ? 16'hffff : ki_base << 1;
+
+  // SEARCH STEP
+  assign count = freq_count - count_start;
+  assign keep  = count >= target;
+  assign trial = search_code | (9'd1 << search_bit);
+
+  // BAND WALK
+  // The step for a carry into bit k is kept apart for each k, since the
+  // binary weights differ there.
+  assign integer_part = integ[21:16];
+  assign want_up      = integer_part >= 6'd59;
+  assign want_down    = integer_part <= 6'd4;
+
+  always_comb begin
+    carry = '0;
+    for (int i = 8; i >= 0; i--)
+      if (walk_up ? band[i] == 1'b0 && (band & ((9'd1 << i) - 9'd1)) == ((9'd1 << i) - 9'd1)
+                  : band[i] == 1'b1 && (band & ((9'd1 << i) - 9'd1)) == '0)
+        carry = 4'(i);
+  end
+
+  always_comb begin
+    walk_now = 1'b0;
+    walk_up  = want_up;
+    beyond   = 1'b0;
+    if (mode != ModeLock)
+      ;
+    else if ((state == Acquire || state == Track) && walk_holdoff == 0) begin
+      if (want_up && band == 9'd511 || want_down && band == 9'd0)
+        beyond = 1'b1;
+      else if (want_up || want_down)
+        walk_now = 1'b1;
+    end else if (state == Prepare) begin
+      walk_up  = integer_part > 6'd55;
+      walk_now = (integer_part > 6'd55 && band != 9'd511) || (integer_part < 6'd8 && band != 9'd0);
+    end
+  end
+
+  assign walk      = walk_now;
+  assign walk_step = step_table[carry];
+  assign learned   = learn_up ? $signed({1'b0, learn_before}) - $signed({1'b0, integ})
+                              : $signed({1'b0, integ}) - $signed({1'b0, learn_before});
+
+  // LOSS OF LOCK AND RAIL
+  assign lose   = (state == Track || closing) && (lost || beyond && lock);
+  assign railed = band == 9'd0 && integ == '0 || band == 9'd511 && integer_part == 6'd63;
+
+  // FILTER AND LOCK CONTROL
+  always_comb begin
+    filter_command = FilterHold;
+    filter_preset  = 6'd32;
+    bump           = 1'b0;
+    lock_enable    = 1'b0;
+    norm_start     = 1'b0;
+    // Bypass and hold act on the edge after the CTRL write, whatever the
+    // state, as the filter did before the sequencer was added.
+    if (mode == ModeBypass) begin
+      filter_command = FilterLoad;
+      filter_preset  = fine_register;
+    end else if (mode == ModeHold)
+      filter_command = FilterHold;
+    else case (state)
+      Idle:
+        if (closing) begin
+          filter_command = FilterRun;
+          lock_enable    = 1'b1;
+        end
+      Close: begin
+        filter_command = FilterRun;
+        lock_enable    = 1'b1;
+      end
+      Ring, Search, Restart:
+        filter_command = FilterLoad;
+      Acquire: begin
+        filter_command = FilterRun;
+        bump           = settle_count == 4'd7 && error >= -6'sd4 && error <= 6'sd4;
+      end
+      Track: begin
+        filter_command = FilterRun;
+        lock_enable    = 1'b1;
+      end
+      Prepare:
+        norm_start = !walk_now;
+      Normalise:
+        filter_command = FilterPattern;
+      Fail: begin
+        filter_command = FilterLoad;
+        filter_preset  = last_fine;
+      end
+      default: ;
+    endcase
+  end
+
+  assign norm_abort = state != Normalise && state != Prepare;
+
+  // STATE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state             <= Idle;
+      calibrating       <= 1'b0;
+      calibration_index <= '0;
+      normalised        <= '0;
+      stored_kp         <= '0;
+      stored_ki         <= '0;
+      band              <= 9'd511;  // slowest band
+      search_code       <= '0;
+      search_bit        <= '0;
+      timer             <= '0;
+      count_start       <= '0;
+      count_gate        <= 1'b0;
+      div_restart       <= 1'b0;
+      settle_count      <= '0;
+      dwell             <= '0;
+      rail_count        <= '0;
+      last_band         <= 9'd511;
+      last_fine         <= 6'd32;
+      step_table        <= {9{StepDefault}};
+      walk_holdoff      <= '0;
+      learn_timer       <= '0;
+      learn_index       <= '0;
+      learn_up          <= 1'b0;
+      learn_before      <= '0;
+      cal_fail          <= 1'b0;
+      lock_lost         <= 1'b0;
+    end else begin
+      div_restart <= 1'b0;
+      if (status_read)
+        lock_lost <= 1'b0;
+      if (mode_write)
+        cal_fail <= 1'b0;
+
+      // Last good codes
+      if (lock && (state == Track || closing)) begin
+        last_band <= band;
+        last_fine <= integer_part + 6'(integ[15] && integer_part != 6'd63);
+      end
+
+      // Walk and learning
+      if (walk_now) begin
+        band         <= walk_up ? band + 9'd1 : band - 9'd1;
+        walk_holdoff <= 3'd7;
+        learn_timer  <= 7'd96;
+        learn_index  <= carry;
+        learn_up     <= walk_up;
+        learn_before <= integ;
+      end else begin
+        if (walk_holdoff != 0)
+          walk_holdoff <= walk_holdoff - 3'd1;
+        if (learn_timer != 0) begin
+          if (state != Acquire && state != Track)
+            learn_timer <= '0;
+          else
+            learn_timer <= learn_timer - 7'd1;
+          if (learn_timer == 7'd1 && (state == Acquire || state == Track))
+            step_table[learn_index] <= (learned < (23'sd16 <<< 16)) ? 16'd16384
+                                     : (learned > (23'sd47 <<< 16)) ? 16'd48128
+                                     : 16'(learned >>> 6);
+        end
+      end
+
+      // A fine code on its rail in an end band counts once it has stayed
+      // there for longer than an acquisition takes.
+      if (railed && (state == Acquire || state == Track))
+        rail_count <= (rail_count == 8'd255) ? rail_count : rail_count + 8'd1;
+      else
+        rail_count <= '0;
+
+      // Bypass band
+      if (mode == ModeBypass) begin
+        if (coarse_write)
+          band <= coarse_value;
+        else
+          band <= coarse_register;
+      end
+
+      // SEQUENCE
+      if (mode_write || mode != ModeLock && state != Idle) begin
+        state       <= Idle;
+        count_gate  <= 1'b0;
+        learn_timer <= '0;
+        calibrating <= 1'b0;
+        if (mode_write && mode == ModeLock) begin
+          if (start) begin
+            state             <= Ring;
+            calibrating       <= 1'b1;
+            calibration_index <= '0;
+            normalised        <= '0;
+          end else if (close)
+            state <= Close;
+        end
+      end else begin
+        case (state)
+          Idle: ;
+
+          Close:
+            if (ratio_change)
+              begin_search();
+            else if (lose)
+              lock_lost <= 1'b1;
+
+          Ring:
+            if (ring_running)
+              begin_search();
+
+          // BINARY SEARCH
+          // Each step sets a trial band, opens count_gate for 32 cycles one
+          // cycle later and reads the count two cycles after it closes, as
+          // freq_counter has no clear and needs that long to settle.
+          Search: begin
+            timer <= timer + 6'd1;
+            if (timer == 6'd0) begin
+              count_start <= freq_count;
+              count_gate  <= 1'b1;
+            end else if (timer == 6'd32)
+              count_gate <= 1'b0;
+            else if (timer == 6'd34)
+              end_step();
+            if (ratio_change && !calibrating)
+              begin_search();
+          end
+
+          // DIVIDER RESTART
+          // The TDC sample of the edge after the restart reaches the logic
+          // two cycles later, so the loop waits for it.
+          Restart: begin
+            timer <= timer + 6'd1;
+            if (timer == 6'd0)
+              div_restart <= 1'b1;
+            else if (timer == 6'd3) begin
+              state        <= Acquire;
+              settle_count <= '0;
+            end
+          end
+
+          // ACQUISITION
+          Acquire:
+            if (ratio_change && !calibrating)
+              begin_search();
+            else if (rail_count == 8'd255) begin
+              cal_fail <= 1'b1;
+              state    <= Fail;
+            end else if (error >= -6'sd4 && error <= 6'sd4) begin
+              if (settle_count == 4'd7)
+                state <= Track;
+              settle_count <= settle_count + 4'd1;
+            end else
+              settle_count <= '0;
+
+          // TRACKING
+          Track:
+            if (ratio_change && !calibrating)
+              begin_search();
+            else if (rail_count == 8'd255) begin
+              cal_fail <= 1'b1;
+              state    <= Fail;
+            end else if (lose) begin
+              lock_lost <= 1'b1;
+              begin_search();
+            end else if (calibrating && lock && !walk_now) begin
+              dwell <= dwell + 7'd1;
+              if (dwell == 7'd127)
+                state <= Prepare;
+            end else
+              dwell <= '0;
+
+          // NORMALISATION
+          // The integrator is left 128 cycles in lock to settle, since a
+          // residual drift would carry the pattern into the TDC rails. A walk
+          // first brings the fine code within 8 to 55, so the steps
+          // of the pattern never reach a rail.
+          Prepare:
+            if (walk_now)
+              state <= Track;
+            else
+              state <= Normalise;
+
+          Normalise:
+            if (norm_done) begin
+              if (norm_fail) begin
+                cal_fail <= 1'b1;
+                state    <= Fail;
+              end else begin
+                stored_kp[calibration_index]  <= norm_kp;
+                stored_ki[calibration_index]  <= norm_ki;
+                normalised[calibration_index] <= 1'b1;
+                if (calibration_index != 3'd5) begin
+                  calibration_index <= calibration_index + 3'd1;
+                  begin_search();
+                end else begin
+                  calibrating <= 1'b0;
+                  if (target_index == 3'd5)
+                    state <= Track;
+                  else
+                    begin_search();
+                end
+              end
+            end
+
+          // FAILURE
+          Fail: begin
+            band <= last_band;
+            if (ratio_change && !calibrating)
+              begin_search();
+          end
+
+          default: state <= Idle;
+        endcase
+      end
+    end
+  end
+
+  task automatic begin_search();
+    state       <= Search;
+    search_code <= '0;
+    search_bit  <= 4'd8;
+    band        <= 9'd256;
+    timer       <= '0;
+    count_gate  <= 1'b0;
+    learn_timer <= '0;
+  endtask
+
+  // The band kept is the slowest whose count still reaches 16 N. Band 0 is
+  // never a trial, so it gets its own step when every trial was too slow.
+  task automatic end_step();
+    logic [8:0] code;
+    timer <= '0;
+    code = keep ? trial : search_code;
+    if (search_bit == BandZeroStep) begin
+      if (!keep && target - count > tolerance) begin
+        cal_fail <= 1'b1;
+        state    <= Fail;
+      end else begin
+        band  <= '0;
+        state <= Restart;
+      end
+    end else begin
+      search_code <= code;
+      if (search_bit != 0) begin
+        search_bit <= search_bit - 4'd1;
+        band       <= code | (9'd1 << (search_bit - 4'd1));
+      end else if (code == 9'd0) begin
+        search_bit <= BandZeroStep;
+        band       <= '0;
+      end else if (code == 9'd511 && count - target > tolerance) begin
+        cal_fail <= 1'b1;
+        state    <= Fail;
+      end else begin
+        band  <= code;
+        state <= Restart;
+      end
+    end
+  endtask
+
+endmodule
