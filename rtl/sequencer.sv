@@ -147,14 +147,12 @@ module sequencer (
     walk_now = 1'b0;
     walk_up  = want_up;
     beyond   = 1'b0;
-    if (mode != ModeLock)
-      ;
-    else if ((state == Acquire || state == Track) && walk_holdoff == 0) begin
+    if (mode == ModeLock && (state == Acquire || state == Track) && walk_holdoff == 0) begin
       if (want_up && band == 9'd511 || want_down && band == 9'd0)
         beyond = 1'b1;
       else if (want_up || want_down)
         walk_now = 1'b1;
-    end else if (state == Prepare) begin
+    end else if (mode == ModeLock && state == Prepare) begin
       walk_up  = integer_part > 6'd55;
       walk_now = (integer_part > 6'd55 && band != 9'd511) || (integer_part < 6'd8 && band != 9'd0);
     end
@@ -371,6 +369,9 @@ module sequencer (
               settle_count <= '0;
 
           // TRACKING
+          // In calibration the integrator is left 128 cycles in lock to
+          // settle, since a residual drift would carry the pattern into the
+          // TDC rails.
           Track:
             if (ratio_change && !calibrating)
               begin_search();
@@ -388,14 +389,13 @@ module sequencer (
               dwell <= '0;
 
           // NORMALISATION
-          // The integrator is left 128 cycles in lock to settle, since a
-          // residual drift would carry the pattern into the TDC rails. A walk
-          // first brings the fine code within 8 to 55, so the steps
-          // of the pattern never reach a rail.
+          // A walk first brings the fine code within 8 to 55, so the steps of
+          // the pattern never reach a rail.
           Prepare:
-            if (walk_now)
+            if (walk_now) begin
               state <= Track;
-            else
+              dwell <= '0;
+            end else
               state <= Normalise;
 
           Normalise:
@@ -441,6 +441,7 @@ module sequencer (
     timer       <= '0;
     count_gate  <= 1'b0;
     learn_timer <= '0;
+    dwell       <= '0;
   endtask
 
   // The band kept is the slowest whose count still reaches 16 N. Band 0 is

@@ -166,7 +166,8 @@ module logic_tb;
 
   task automatic configure(input string name);
     set_name = name;
-    plant.disturbance = 0.0;
+    plant.disturbance   = 0.0;
+    plant.restart_delay = 0.0;
     if (name == "tt")
       set_plant(1.032e-10, 9.6e-14, 10.3e-12);
     else if (name == "ss")
@@ -235,12 +236,12 @@ module logic_tb;
             {detail, $sformatf(" at N 10 to 20 against %0.3f to %0.3f", AlphaLow, AlphaHigh)});
   endtask
 
-  task automatic hop(input int from, input int to, input int limit);
+  task automatic hop(input int from, input int to, input int limit, input string label = "");
     int    taken, first, restarts_before;
     real   settle;
     string name;
     bit    gated;
-    name = $sformatf("hop %s %0.1f to %0.1f GHz", set_name, from * 0.25, to * 0.25);
+    name = $sformatf("hop %s %0.1f to %0.1f GHz%s", set_name, from * 0.25, to * 0.25, label);
     if (!locked || dut.ratio != from) begin
       verdict(name, 1'b0, $sformatf("not locked at N %0d before the hop", from));
       return;
@@ -476,7 +477,12 @@ module logic_tb;
       hop(20, 18, 2000);
       cold_start(10, 20000);
       if (sets[i] == "tt") begin
-        hop(10, 20, 2000);
+        hop(10, 20, 2000, " after the cold start at N 10");
+        plant.restart_delay = 60.0e-12;
+        hop(20, 10, 2000, " with the divider restarted 60 ps late");
+        plant.restart_delay = -60.0e-12;
+        hop(10, 20, 2000, " with the divider restarted 60 ps early");
+        plant.restart_delay = 0.0;
         drift_case();
         loss_of_lock();
         bad_write();

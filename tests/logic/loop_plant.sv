@@ -25,6 +25,7 @@ module loop_plant (
   real slope = 9.6e-14;       // s per fine LSB
   real cell_delay = 10.3e-12;  // TDC cell
   real disturbance = 0.0;     // relative frequency offset
+  real restart_delay = 0.0;   // s, from the reference edge to the restarted div edge
   real weight_error [9] = '{0.0, 1.0, -1.5, 2.0, -2.5, 3.0, -2.0, 1.5, -3.0};  // fine LSB
 
   // STATE
@@ -73,7 +74,7 @@ module loop_plant (
 
     // DIVIDER
     if (restart_held)
-      mark = phase;
+      mark = phase + restart_delay * frequency;
 
     // TDC
     if (frequency > 0.0) begin
