@@ -68,9 +68,9 @@ endfunction
 localparam real LoopDesignStep = 6.5e-4;
 
 function automatic logic [9:0] tolerance_value(input int index);
-  real ratio;
-  ratio = 10.0 + 2.0 * index;
-  return 10'(1 + int'(16.0 * ratio * 32.0 * LoopDesignStep * ratio / 20.0));
+  real modulus;
+  modulus = 10.0 + 2.0 * index;
+  return 10'(1 + int'(16.0 * modulus * 32.0 * LoopDesignStep * modulus / 20.0));
 endfunction
 
 // TABLES

@@ -35,12 +35,12 @@ module normaliser (
   logic [9:0]                denominator_half;
   logic [19:0]               denominator_product;
   logic signed [35:0]        slope_sum;
-  logic [32:0]               remainder;
+  logic [31:0]               remainder;
   logic [15:0]               dividend_low;
   logic [32:0]               shifted;
   logic [31:0]               divisor;
   logic [15:0]               quotient;
-  logic [4:0]                bit_index;
+  logic [3:0]                bit_index;
   logic [31:0]               kp_product, ki_product;
   logic [47:0]               numerator;
   logic                      overflow;
@@ -187,12 +187,12 @@ module normaliser (
               done  <= 1'b1;
               state <= Idle;
             end else begin
-              remainder    <= 33'(numerator[47:16]);
+              remainder    <= numerator[47:16];
               dividend_low <= numerator[15:0];
               divisor      <= 32'(slope_sum);
               overflow  <= (numerator >> 16) >= 48'(slope_sum);
               quotient  <= '0;
-              bit_index <= 5'd15;
+              bit_index <= 4'd15;
               state     <= Divide;
             end
             pattern  <= '0;
@@ -207,15 +207,15 @@ module normaliser (
           // quotient = G nominal / G measured, 12 fractional bits.
           Divide: begin
             if (shifted >= 33'(divisor)) begin
-              remainder           <= shifted - 33'(divisor);
+              remainder           <= 32'(shifted - 33'(divisor));
               quotient[bit_index] <= 1'b1;
             end else
-              remainder <= shifted;
+              remainder <= shifted[31:0];
             dividend_low <= dividend_low << 1;
             if (bit_index == 0)
               state <= Scale;
             else
-              bit_index <= bit_index - 5'd1;
+              bit_index <= bit_index - 4'd1;
           end
 
           Scale: begin
@@ -234,7 +234,7 @@ module normaliser (
   end
 
   // Long division, one quotient bit a cycle, with no shifter on the divisor.
-  assign shifted    = {remainder[31:0], dividend_low[15]};
+  assign shifted    = {remainder, dividend_low[15]};
   assign numerator  = 48'(GainNumerator[16 * ratio_index +: 16]) * 48'(denominator_product);
   assign kp_product = KpNominal[16 * ratio_index +: 16] * quotient;
   assign ki_product = KiNominal[16 * ratio_index +: 16] * quotient;

@@ -56,6 +56,15 @@ module loop_tb;
     #1;
   endtask
 
+  task automatic read(input logic [3:0] addr, output logic [15:0] data);
+    @(negedge ref_clk);
+    reg_re   = 1'b1;
+    reg_addr = addr;
+    @(posedge ref_clk);
+    #1 reg_re = 1'b0;
+    data = reg_rdata;
+  endtask
+
   task automatic write(input logic [3:0] addr, input logic [15:0] data);
     @(negedge ref_clk);
     reg_we    = 1'b1;
@@ -66,8 +75,9 @@ module loop_tb;
   endtask
 
   initial begin
-    longint start, expected;
-    int     sum, code;
+    longint      start, expected;
+    int          sum, code, toggles, corrected;
+    logic [15:0] data;
 
     #5000 rst_n = 1'b1;
     cycles(4);
@@ -189,6 +199,30 @@ module loop_tb;
     write(0, 16'(ModeBypass));
     cycles(2);
     expect_true("bypass restores preset", !reg_error && fine() == 32);
+
+    // DITHER
+    write(0, 16'd9);
+    set_error(0);
+    toggles   = 0;
+    corrected = 0;
+    repeat (8) begin
+      code = tdc_dither;
+      @(posedge ref_clk) #1;
+      toggles   += (tdc_dither != code);
+      corrected += (dut.error == -6'sd1 * dut.dither_sampled);
+    end
+    expect_true("dither toggles every cycle", toggles == 8);
+    expect_true("half cell taken out of e", corrected == 8);
+
+    // READ BACK
+    read(0, data);
+    expect_true("CTRL reads back", data == 16'd9);
+    read(6, data);
+    expect_true("STATUS shows the closed loop", data[7:4] == 4'd1 && !data[2]);
+    read(7, data);
+    expect_true("CODES reads the code lines", data[8:0] == coarse && data[14:9] == 6'(fine()));
+    write(0, 16'd16);
+    expect_true("CTRL above bit 3 rejected", reg_error && dut.dither_bit);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

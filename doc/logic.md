@@ -208,10 +208,10 @@ The reset test checks every output after reset with the clock stopped, after fou
 | reset test and the bench around the plant | `tclsh benches/logic.tcl` | reset_unknown_outputs = 0, failures = 0 |
 | reset test with enable_n, COARSE or clk_enable forced wrong | `tclsh tests/run.tcl` (logic-3) | a count above 0 for each |
 | bench around the plant with the gear-change bump forced off, and with div_restart forced low | `tclsh tests/run.tcl` (logic-4, logic-5) | only the gear-change case fails, and all 18 hops fail |
-| filter, sigma-delta, lock, gate enable and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 31 passed, 0 failed |
-| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 12081 generic cells with 813 flops, no read_slang warnings |
+| filter, sigma-delta, lock, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 37 passed, 0 failed |
+| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 12078 generic cells with 812 flops, no read_slang warnings |
 
-The loop testbench checks the reset gains, the gate open in bypass, the bypass codes and their decode, the switch to lock without a jump, the integrator slope (20 cycles of e = +1 give exactly 20·KI), the proportional step, the sigma-delta mean (the sum of 2^16 codes equals y exactly), the lock count (not at 31 cycles, asserted at 32, restarted by |e| = 2) with clk_enable closed until locked and open from it, the gate kept open into hold, both clamps without windup, and every register rejection.
+The loop testbench checks the reset gains, the gate open in bypass, the bypass codes and their decode, the switch to lock without a jump, the integrator slope (20 cycles of e = +1 give exactly 20·KI), the proportional step, the sigma-delta mean (the sum of 2^16 codes equals y exactly), the lock count (not at 31 cycles, asserted at 32, restarted by |e| = 2) with clk_enable closed until locked and open from it, the gate kept open into hold, both clamps without windup, every register rejection, the dither toggling every cycle with its half cell taken out of e, and the read-back of CTRL, STATUS and CODES.
 
 ## Not built
 
