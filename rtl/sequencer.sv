@@ -107,13 +107,15 @@ module sequencer (
   assign closing = state == Close || state == Idle && mode == ModeLock && !start_bit;
 
   // GAINS
+  // A loop closed from the present codes runs on KP and KI until the
+  // start-up has stored a set for the ratio.
   always_comb begin
-    if (closing) begin
-      kp_base = kp_register;
-      ki_base = ki_register;
-    end else if (normalised[ratio_index]) begin
+    if (normalised[ratio_index]) begin
       kp_base = stored_kp[ratio_index];
       ki_base = stored_ki[ratio_index];
+    end else if (closing) begin
+      kp_base = kp_register;
+      ki_base = ki_register;
     end else begin
       kp_base = KpNominal[16 * ratio_index +: 16];
       ki_base = KiNominal[16 * ratio_index +: 16];

@@ -26,7 +26,7 @@ On the bench plant the sequence locks 14 to 18 µs after the CTRL write. A RATIO
 | state | code | what it does | leaves on |
 |---|---|---|---|
 | Idle | 0 | bypass or hold, or lock mode waiting for a CTRL write | CTRL write of lock mode |
-| Close | 1 | closed loop from the present codes on KP and KI, no search, walk or normalisation | RATIO write (to Search), mode change |
+| Close | 1 | closed loop from the present codes, no search, walk or normalisation | RATIO write (to Search), mode change |
 | Ring | 2 | waits for the ring to run | ring running |
 | Search | 3 | binary band search, fine at 32 | end of the ninth step (or the band-0 step) |
 | Restart | 4 | div_restart pulse, then two cycles for its TDC sample | 4 cycles |
@@ -36,13 +36,13 @@ On the bench plant the sequence locks 14 to 18 µs after the CTRL write. A RATIO
 | Normalise | 8 | both filter paths held, fine-code pattern | gain set stored, or a reading out of bounds |
 | Fail | 9 | cal_fail, last good codes held, loop open | CTRL write, RATIO write |
 
-A CTRL write of lock mode without the start bit (CTRL = 1) closes the loop straight from the present codes, on the gains in KP and KI, on the edge after the write. This is the loop bench's mode: it writes COARSE and FINE in bypass and then CTRL = 1 at a placed reference edge. The codes it produces are the same, cycle by cycle, as those of the logic before the sequencer was added (a scratch harness drove both with the loop bench's write sequence and 600 cycles of random TDC codes, and every code line, m, count_gate, reg_error and enable_n matched). Only `locked`, and clk_enable with it, differ, because lock now drops on a loss of lock (the random codes saturated the TDC for 4 cycles after lock).
+A CTRL write of lock mode without the start bit (CTRL = 1) closes the loop straight from the present codes on the edge after the write. After reset it runs on the gains in KP and KI. This is the loop bench's mode: it writes COARSE and FINE in bypass and then CTRL = 1 at a placed reference edge. The codes it produces are the same, cycle by cycle, as those of the logic before the sequencer was added (a scratch harness drove both with the loop bench's write sequence and 600 cycles of random TDC codes, and every code line, m, count_gate, reg_error and enable_n matched). Only `locked`, and clk_enable with it, differ, because lock now drops on a loss of lock (the random codes saturated the TDC for 4 cycles after lock).
 
 ## Hop, hold and bypass
 
 A RATIO write with a new value in lock mode starts a hop. Lock drops on the next edge, which closes the clock gate, m takes the new value, and the sequencer searches, restarts the divider, acquires and tracks on the stored gains of the new ratio (the nominal gains if it was never normalised). clk_out opens again on the new lock. On the bench plant a hop settles within ±500 ppm in 1.1 to 1.6 µs, of which the search takes 1.26 µs.
 
-Hold freezes the codes, the integrator and the sigma-delta, and opens the loop. A later CTRL = 1 closes the loop from the held codes. Bypass puts COARSE and FINE on the code lines. The integrator follows FINE in bypass, so a switch from bypass to lock starts from the preset without a jump.
+Hold freezes the codes, the integrator and the sigma-delta, and opens the loop. A later CTRL = 1 closes the loop from the held codes, on the stored gain set of the ratio if the start-up has measured one and on KP and KI otherwise. Bypass puts COARSE and FINE on the code lines. The integrator follows FINE in bypass, so a switch from bypass to lock starts from the preset without a jump.
 
 ## Loop filter
 
@@ -127,7 +127,7 @@ clk_enable is decoded from flops (the ring-running flop, mode and locked). Lock 
 
 The reset values of KP and KI come from rtl/loop_gains.svh, which holds the derivation for N = 20 at tt: G = (df/f per fine LSB)·T_ref/tau_tdc, Kp = 0.124/G and Ki = Kp·2π·1.5 MHz·T_ref. The measured inputs are the fine step in band 30 at tt, 2.32 MHz at 4.98 GHz (df/f = 4.66e-4), from the DCO search of the loop bench, and the TDC cell delay at tt, 9.43 ps, from the TDC phase sweep (doc/tdc.md). They give G = 0.198, Kp = 0.627 and Ki = 0.0236. The blocks have changed since. The TDC bench reads 10.31 ps a cell at tt, and the loop bench's search reads a fine step of 2.41 MHz at 5.03 GHz in band 31 at tt (df/f = 4.79e-4), which give G = 0.186 and alpha = 0.116, about 6% under the design value and inside the -25% to +21% window that holds the rows.
 
-The nominal gains of ratio N are those values times 20/N, because the fine step in df/f grows in proportion to f and G with it. The start-up sequence acquires and normalises on them, and stores the measured sets. The KP and KI registers serve only the loop closed from preset codes.
+The nominal gains of ratio N are those values times 20/N, because the fine step in df/f grows in proportion to f and G with it. The start-up sequence acquires and normalises on them, and stores the measured sets. The KP and KI registers serve only the loop closed from the present codes, and only at a ratio that has no stored set.
 
 ## Co-simulation
 
