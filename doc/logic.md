@@ -70,7 +70,7 @@ When the integer part of the fine integrator reaches 59, the band steps up by on
 
 ## Normalisation
 
-Normalisation runs only in lock on the nominal gains of the ratio. Both filter paths are held and the fine code steps by -8 for L cycles, +8 for 2L cycles and -8 for L cycles, four times. L is 0.5/G at the nominal G of the ratio, rounded (5 at N = 10 and 3 at N = 20), so the phase sweeps by about ±4 to ±5 cells. The sample read at an edge is the one taken one edge earlier, so the weights follow the pattern one cycle late. Each segment is fitted by least squares with integer weights 2i - L, the two half segments of a pattern sharing one slope. The up and down slopes are averaged over the four patterns, which takes out the held code's residual frequency. A pattern that clips the TDC is run again at half the length, and one that sweeps under 2.5 cells at twice the length, at most three times.
+Normalisation runs only in lock on the nominal gains of the ratio. Both filter paths are held and the fine code steps by -8 for L cycles, +8 for 2L cycles and -8 for L cycles, four times. L is 0.5/G at the nominal G of the ratio, rounded (5 at N = 10 and 3 at N = 20), so the phase sweeps by about ±4 to ±5 cells. The sample read at an edge is the one taken one edge earlier, so the weights follow the pattern one cycle late. Each segment of n cycles is fitted by least squares over its n + 1 samples with integer weights 2i - n, the two half segments of a pattern sharing one slope. The up and down slopes are averaged over the four patterns, which takes out the held code's residual frequency. A pattern that clips the TDC is run again at half the length, and one that sweeps under 2.5 cells at twice the length, at most three times.
 
 The fit gives G nominal over G measured in 12 fractional bits by long division (16 cycles), and the stored Kp and Ki are the nominal gains times that ratio. A reading outside 0.25 to 4 times nominal, or a slope of the wrong sign, raises cal_fail.
 
@@ -167,7 +167,7 @@ The second testbench, tests/logic/logic_tb.sv, closes the logic's loops around a
 | set | base (1/f at band 0, fine 0) | slope | TDC cell | note |
 |---|---|---|---|---|
 | tt | 103.2 ps | 0.096 ps | 10.3 ps | 5.0 GHz in band 31 at fine 32, fine step 2.4 MHz there |
-| ss | 186.85 ps | 0.117 ps | 14.7 ps | band 0 at 5.35 GHz (doc/dco.md), 2.9 MHz step at 5.0 GHz |
+| ss | 186.85 ps | 0.117 ps | 14.7 ps | band 0 at 5.35 GHz as in the DCO notes, 2.9 MHz step at 5.0 GHz |
 | ff | 76.3 ps | 0.0597 ps | 7.6 ps | ring 2.45 times faster than ss at band 0, band 511 at fine 55 near 0.96 GHz |
 | gain_0.5 | as tt | as tt | 20.6 ps | G half of tt |
 | gain_2 | as tt | as tt | 5.15 ps | G twice tt |
