@@ -55,4 +55,4 @@ test logic-4 {the plant bench names the gear-change case when the bump is taken 
 test logic-5 {the plant bench fails every hop when the divider is never restarted} -body {
     lassign [bench_failures [icarus logic_tb FAULT_NO_RESTART loop_plant]] count names
     list $count [llength [lsearch -all $names {failed: hop *}]]
-} -result {18 18}
+} -result {21 21}

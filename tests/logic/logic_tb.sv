@@ -168,6 +168,8 @@ module logic_tb;
     set_name = name;
     plant.disturbance   = 0.0;
     plant.restart_delay = 0.0;
+    plant.jitter        = 0.0;
+    plant.seed          = 11;
     if (name == "tt")
       set_plant(1.032e-10, 9.6e-14, 10.3e-12);
     else if (name == "ss")
@@ -178,6 +180,10 @@ module logic_tb;
       set_plant(1.032e-10, 9.6e-14, 20.6e-12);
     else if (name == "gain_2")
       set_plant(1.032e-10, 9.6e-14, 5.15e-12);
+    else if (name == "tt_jitter") begin
+      set_plant(1.032e-10, 9.6e-14, 10.3e-12);
+      plant.jitter = 3.0e-12;
+    end
     else if (name == "ss_band0")
       set_plant(1.99064e-10, 1.17e-13, 14.7e-12);
     else if (name == "narrow")
@@ -465,7 +471,7 @@ module logic_tb;
   endtask
 
   // SEQUENCE
-  string sets [5] = '{"tt", "ss", "ff", "gain_0.5", "gain_2"};
+  string sets [6] = '{"tt", "ss", "ff", "gain_0.5", "gain_2", "tt_jitter"};
 
   initial begin
     foreach (sets[i]) begin

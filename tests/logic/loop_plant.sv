@@ -26,6 +26,8 @@ module loop_plant (
   real cell_delay = 10.3e-12;  // TDC cell
   real disturbance = 0.0;     // relative frequency offset
   real restart_delay = 0.0;   // s, from the reference edge to the restarted div edge
+  real jitter = 0.0;          // s rms, on the div edge at the TDC
+  int  seed = 11;
   real weight_error [9] = '{0.0, 1.0, -1.5, 2.0, -2.5, 3.0, -2.0, 1.5, -3.0};  // fine LSB
 
   // STATE
@@ -79,7 +81,7 @@ module loop_plant (
     // TDC
     if (frequency > 0.0) begin
       lead  = div_lead();
-      delay = lead / frequency;
+      delay = lead / frequency + jitter * $dist_normal(seed, 0, 1000) / 1000.0;
       ones  = int'($floor(8.0 + delay / cell_delay + (dither_held ? 0.5 : 0.0)));
     end else
       ones = 0;

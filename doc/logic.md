@@ -154,14 +154,14 @@ Points to know when the logic goes into a transistor deck:
 
 ## Logic bench
 
-The `logic` bench (benches/logic.tcl) runs two Icarus testbenches and prints two figures, `reset_unknown_outputs` and `failures`, with a line for every case and the name of every failed case. It takes about 8 s.
+The `logic` bench (benches/logic.tcl) runs two Icarus testbenches and prints two figures, `reset_unknown_outputs` and `failures`, with a line for every case and the name of every failed case. It takes about 14 s.
 
 The second testbench, tests/logic/logic_tb.sv, closes the logic's loops around a behavioural plant, tests/logic/loop_plant.sv. The plant is a SystemVerilog stand-in for the ngspice loop model, which is not built yet. It holds:
 
 - a DCO with 1/f = base + slope·C, where C is the fine code plus the binary coarse bank of 31.5 fine LSB a coarse LSB, each bit with its own weight error (0, +1, -1.5, +2, -2.5, +3, -2, +1.5 and -3 fine LSB for bits 0 to 8), so the fine step in Hz grows with f squared
 - a frequency offset that the cases use as a disturbance or a drift
 - div2 and the counter of modulus N/2 as phase division, restarted with a div edge on the reference edge after div_restart, or a stated time before or after that edge
-- a TDC quantiser, count = floor(8 + t/τ + dither/2) saturating at 0 and 16, where t is the time by which the div edge leads the reference edge, driven on the falling edge
+- a TDC quantiser, count = floor(8 + t/τ + dither/2) saturating at 0 and 16, where t is the time by which the div edge leads the reference edge (plus the jitter of the set), driven on the falling edge
 - freq_counter counting f/2 edges while count_gate is high, from an arbitrary start value with no clear
 
 | set | base (1/f at band 0, fine 0) | slope | TDC cell | note |
@@ -172,18 +172,19 @@ The second testbench, tests/logic/logic_tb.sv, closes the logic's loops around a
 | gain_0.5 | as tt | as tt | 20.6 ps | G half of tt |
 | gain_2 | as tt | as tt | 5.15 ps | G twice tt |
 | ss_band0 | 199.06 ps | 0.117 ps | 14.7 ps | 5.0 GHz only in band 0 near fine 8 |
+| tt_jitter | as tt | as tt | 10.3 ps | 3 ps rms of Gaussian jitter on the div edge at the TDC, fixed seed |
 | narrow | 227.27 ps | 0.117 ps | 14.7 ps | band 0 at 4.4 GHz, so 4.5 and 5.0 GHz are out of range |
 
 Frequency settling is judged on the DCO frequency averaged over every window of 4 reference cycles. A case settles at the end of the last window outside ±500 ppm, measured from the register write, and every window up to 150 cycles after lock must be inside. A hop passes if it locks, settles within 2 µs, pulses div_restart once, closes the gate within 2 cycles of the write with m already new, and never opens it before lock. Normalisation passes if Kp·G at every ratio, with the plant's own G at N·250 MHz, lies within 0.093 to 0.150.
 
 | case | sets | result |
 |---|---|---|
-| cold start at N = 20 | tt, ss, ff, gain_0.5, gain_2 | pass, locked after 14.1 to 17.1 µs |
-| normalisation at all six ratios | tt, ss, ff, gain_0.5, gain_2 | pass, Kp·G from 0.111 to 0.140 |
-| hop 5.0 to 2.5 GHz | tt, ss, ff, gain_0.5, gain_2 | pass, settled in 1.30, 1.49, 1.28, 1.34, 1.30 µs |
-| hop 2.5 to 5.0 GHz | tt, ss, ff, gain_0.5, gain_2 | pass, settled in 1.33, 1.50, 1.62, 1.30, 1.14 µs |
-| hop 5.0 to 4.5 GHz | tt, ss, ff, gain_0.5, gain_2 | pass, settled in 1.44, 1.49, 1.49, 1.38, 1.39 µs |
-| cold start at N = 10 | tt, ss, ff, gain_0.5, gain_2 | pass, locked after 15.4 to 18.4 µs |
+| cold start at N = 20 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 14.1 to 17.1 µs |
+| normalisation at all six ratios | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, Kp·G from 0.111 to 0.140 |
+| hop 5.0 to 2.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.30, 1.49, 1.28, 1.34, 1.30, 1.29 µs |
+| hop 2.5 to 5.0 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.33, 1.50, 1.62, 1.30, 1.14, 1.14 µs |
+| hop 5.0 to 4.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.44, 1.49, 1.49, 1.38, 1.39, 1.46 µs |
+| cold start at N = 10 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 15.4 to 18.4 µs |
 | hop 2.5 to 5.0 GHz after the cold start at N = 10 | tt | pass, settled in 1.33 µs |
 | hop 5.0 to 2.5 GHz with the divider restarted 60 ps late | tt | pass, settled in 1.35 µs |
 | hop 2.5 to 5.0 GHz with the divider restarted 60 ps early | tt | pass, settled in 1.32 µs |
@@ -195,7 +196,7 @@ Frequency settling is judged on the DCO frequency averaged over every window of 
 | cold start with 5.0 GHz only in band 0 | ss_band0 | pass, locked in band 0 at fine 9, no cal_fail |
 | walk beyond the end band (ring slowed 0.8% in band 0) | ss_band0 | pass, lock_lost, then cal_fail with codes 0/5 held |
 | calibration cannot succeed | narrow | pass, cal_fail at 12.0 µs, codes 5/38 held for 200 cycles, gate closed |
-| acquisition gear change | all | pass, 93 switches, the code after each within Ki·e plus one LSB of the code at acquisition gains |
+| acquisition gear change | all | pass, 111 switches, the code after each within Ki·e plus one LSB of the code at acquisition gains |
 
 The run above gave `failures = 0` and `reset_unknown_outputs = 0`. The first walk of the drift case uses the default step, 4 LSB short of the plant's carry into bit 5, so the frequency leaves ±500 ppm there for a few cycles while the loop holds lock. The walk back uses the learned step and stays inside.
 
@@ -207,7 +208,7 @@ The reset test checks every output after reset with the clock stopped, after fou
 |---|---|---|
 | reset test and the bench around the plant | `tclsh benches/logic.tcl` | reset_unknown_outputs = 0, failures = 0 |
 | reset test with enable_n, COARSE or clk_enable forced wrong | `tclsh tests/run.tcl` (logic-3) | a count above 0 for each |
-| bench around the plant with the gear-change bump forced off, and with div_restart forced low | `tclsh tests/run.tcl` (logic-4, logic-5) | only the gear-change case fails, and all 18 hops fail |
+| bench around the plant with the gear-change bump forced off, and with div_restart forced low | `tclsh tests/run.tcl` (logic-4, logic-5) | only the gear-change case fails, and all 21 hops fail |
 | filter, sigma-delta, lock, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 37 passed, 0 failed |
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 12078 generic cells with 812 flops, no read_slang warnings |
 
@@ -216,7 +217,7 @@ The loop testbench checks the reset gains, the gate open in bypass, the bypass c
 ## Not built
 
 - div_counter has no restart input and the TDC has no dither input, so div_restart and tdc_dither reach no circuit yet. The bench stands in for the restart latency of a real divider with two hops whose restarted div edge comes 60 ps late and 60 ps early, and nothing longer has been tried.
-- The loop model in ngspice is not built, so the bench closes the loop around the SystemVerilog plant only. The plant has no coarse-plate transient (2.9 ns time constant), no jitter, no supply pushing and no TDC offset or nonlinearity.
+- The loop model in ngspice is not built, so the bench closes the loop around the SystemVerilog plant only. The plant has no coarse-plate transient (2.9 ns time constant), no supply pushing and no TDC offset or nonlinearity, and only the tt_jitter set has jitter.
 - A trial faster than 6.5 GHz is possible at ff (band 32 near 7.3 GHz on the plant's fit, if band 64 falls just under 5.0 GHz), above the rate that div2_tspc and freq_counter are sized for.
 - The logic has not been through the OpenROAD flow, so its timing and power are not known.
 
