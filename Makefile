@@ -10,8 +10,8 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .sp,$(LEAVES)))
 XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist kit clean test loop loop-whole pending
-all: netlist logic
+.PHONY: all netlist kit model clean test loop loop-whole pending
+all: netlist logic model
 
 include rtl/rtl.mk
 
@@ -29,6 +29,16 @@ build/netlist/%.sp: xschem/cells/%.sch build/kit/asap7_cells.sp
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.sp $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# LOOP MODEL
+# Verilog-A DCO and TDC, compiled for ngspice's OSDI loader.
+MODEL_OSDI := build/model/dco.osdi build/model/tdc.osdi
+model: $(MODEL_OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	@command -v openvaf >/dev/null || { echo "model: openvaf is not on PATH"; exit 1; }
+	openvaf $< -o $@
 
 # MAIN JOB AND TESTS
 loop: all

@@ -512,6 +512,32 @@ proc settling_deck {path edges t_close t_stop} {
     spice::write $path [join $lines \n]
 }
 
+# MODEL PARAMETERS
+# The loop model's parameters at this corner from the search decks that
+# find_preset left in the folder, and the TDC figures of the corner. The step
+# run (search_*_from_*) is not a held setting and is left out.
+proc model_search {} {
+    global dir search_settle search_stop vdd
+    set search {}
+    foreach path [glob -nocomplain -directory $dir search_*.txt] {
+        if {![regexp {^search_(\d+)_(\d+)\.txt$} [file tail $path] -> band fine]} {
+            continue
+        }
+        set waves [measure::read_table $path]
+        dict set search [list $band $fine] [measure::mean_frequency [measure::column $waves time] \
+            [measure::column $waves v(dco_clk)] [expr {$vdd / 2}] $search_settle $search_stop]
+    }
+    return $search
+}
+
+proc model_parameters {band} {
+    global root
+    if {![namespace exists ::model]} {
+        uplevel #0 [list source [file join $root scripts model.tcl]]
+    }
+    model::fit [model_search] $band [model::tdc_at [spice::env SIGNOFF_CORNER]]
+}
+
 # RUNS
 file copy -force [file join $root build logic dhara_cosim.vvp] [file join $dir dhara_cosim.vvp]
 set half [expr {$vdd / 2}]

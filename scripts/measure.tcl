@@ -475,3 +475,70 @@ proc measure::check_decision {record} {
     }
     return [dict create locked [expr {$reason eq "ok"}] reason $reason {*}$figures]
 }
+
+# MODEL AGAINST TRANSISTORS
+# RMS of the difference of two sequences of div edge errors, in % of the RMS
+# of the reference sequence, which is the transistors' run.
+proc measure::normalised_rms_pct {model reference} {
+    require_numbers "model errors" $model number
+    require_numbers "reference errors" $reference number
+    if {[llength $model] != [llength $reference]} {
+        error "measure: [llength $model] model errors against [llength $reference] reference errors"
+    }
+    if {[llength $reference] < 2} {
+        error "measure: a normalised RMS difference needs at least two errors"
+    }
+    set difference 0.0
+    set power 0.0
+    foreach m $model r $reference {
+        set difference [expr {$difference + ($m - $r) ** 2}]
+        set power [expr {$power + $r ** 2}]
+    }
+    if {$power == 0} {
+        error "measure: the reference errors are all zero"
+    }
+    return [expr {100.0 * sqrt($difference / $power)}]
+}
+
+# Edge errors as the loop model writes them: a header "cycle time_ns
+# error_ps", then one row a reference edge, with cycles counted from 0.
+proc measure::edge_error_table {path} {
+    if {![file readable $path]} {
+        error "measure: no edge error table at $path"
+    }
+    set in [open $path]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {cycle time_ns error_ps}} {
+        error "measure: $path does not begin with the header 'cycle time_ns error_ps'"
+    }
+    set errors {}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            error "measure: $path line $row has [llength $fields] fields, expected 3"
+        }
+        lassign $fields cycle t error
+        if {$cycle ne [llength $errors]} {
+            error "measure: $path line $row holds cycle '$cycle', expected [llength $errors]"
+        }
+        require_numbers "$path line $row" [list $t $error] number
+        lappend errors $error
+    }
+    if {[llength $errors] < 2} {
+        error "measure: $path holds [llength $errors] edge errors"
+    }
+    return $errors
+}
+
+# Model against transistors over every cycle of the transistor run.
+proc measure::step_match_pct {model_path transistor_path} {
+    set reference [edge_error_table $transistor_path]
+    set model [edge_error_table $model_path]
+    if {[llength $model] < [llength $reference]} {
+        error "measure: the model run holds [llength $model] cycles, the transistor run [llength $reference]"
+    }
+    return [normalised_rms_pct [lrange $model 0 [expr {[llength $reference] - 1}]] $reference]
+}

@@ -1,0 +1,223 @@
+#!/usr/bin/env tclsh
+
+set root [pwd]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts spice.tcl]
+source [file join $root scripts model.tcl]
+
+if {[llength $argv] < 4} {
+    error "usage: tclsh benches/model.tcl FOLDER CORNER LOOP_FOLDER CASE..."
+}
+set argv [lassign $argv dir corner loop_dir]
+set cases $argv
+set vdd 0.7
+set ratio 20
+set f_ref 250e6
+set window_cycles 16
+set max_step [expr {[info exists env(MODEL_MAX_STEP)] ? $env(MODEL_MAX_STEP) : "10p"}]
+
+# CASES
+# lead is the lead of div when the loop closes, step a delay of the
+# reference from step_cycle on, fine_offset LSB added to the preset.
+set case_table {
+    settling       {cycles 100 lead 60e-12 step 0 step_cycle 0 fine_offset 0}
+    phase_step     {cycles 100 lead 0 step 60e-12 step_cycle 0 fine_offset 0}
+    frequency_step {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 6}
+    long           {cycles 500 lead 60e-12 step 0 step_cycle 0 fine_offset 0}
+}
+
+# FIT
+# The model takes the DCO search lines and preset band that the loop bench
+# printed at the same corner.
+proc search_table {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set search {}
+    foreach {- band fine frequency} [regexp -all -inline -line {^search: search_(\d+)_(\d+): ([0-9.]+) GHz} $text] {
+        dict set search [list $band $fine] [expr {$frequency * 1e9}]
+    }
+    if {![regexp -line {^preset_band = (\d+)} $text -> band]
+            || ![regexp -line {^preset_fine = (\d+)} $text -> fine]} {
+        error "model: no preset band and fine code in $path"
+    }
+    return [list $search $band $fine]
+}
+
+# Edge errors of a loop deck from its div and ref_clk crossings, from the
+# closing edge on, with the codes read before each next edge.
+proc deck_edges {folder name} {
+    global vdd
+    set in [open [file join $folder $name.sp]]
+    set text [read $in]
+    close $in
+    if {![regexp {time < ([0-9.eE+-]+) \?} $text -> t_close]} {
+        error "model: no closing time in $name.sp"
+    }
+    set waves [measure::read_table [file join $folder $name.txt]]
+    set times [measure::column $waves time]
+    set half [expr {$vdd / 2}]
+    set ref [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
+    set div [measure::crossings $times [measure::column $waves v(div)] $half rise]
+    set t_pin [lindex [measure::within $ref $t_close [expr {$t_close + 1e-9}]] 0]
+    set edges [measure::within $ref [expr {$t_pin - 1e-12}] [lindex $times end]]
+    set columns [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {measure::column $waves v(tdc_code_$k)}]
+    set codes {}
+    foreach t_edge [lrange $edges 1 end] {
+        set index [lsearch -sorted -real -bisect $times [expr {$t_edge - 50e-12}]]
+        lappend codes [measure::tdc_code [lmap column $columns {lindex $column $index}] $vdd]
+    }
+    return [list $edges [measure::edge_errors $edges $div] $codes]
+}
+
+proc write_edges {path edges errors} {
+    set out [open $path w]
+    puts $out "cycle time_ns error_ps"
+    set cycle 0
+    foreach t $edges error $errors {
+        puts $out [format "%d %.4f %.3f" $cycle [expr {$t * 1e9}] [expr {$error * 1e12}]]
+        incr cycle
+    }
+    close $out
+}
+
+lassign [search_table [file join $loop_dir command.log]] search preset_band preset_fine
+set tdc [model::tdc_at $corner]
+
+# The settling run of the loop bench holds the transistor TDC, so where it
+# is there its codes against the div lead give the TDC threshold.
+set settling_edges {}
+set settling_log [file join $loop_dir settling.log]
+set settling_done 0
+if {[file readable $settling_log]} {
+    set in [open $settling_log]
+    set text [read $in]
+    close $in
+    set settling_done [expr {[regexp {Total analysis time} $text] && ![regexp {[Tt]imestep too small} $text]}]
+}
+if {!$settling_done} {
+    puts "note: no finished settling run in $loop_dir, so the TDC threshold is the phase sweep's, [format %.2f [expr {[dict get $tdc threshold] * 1e12}]] ps"
+} else {
+    lassign [deck_edges $loop_dir settling] edges errors codes
+    set fit [model::fit_threshold [lrange $errors 0 end-1] $codes [dict get $tdc cell_delay]]
+    puts "tdc_threshold_ps = [format %.2f [expr {[dict get $fit threshold] * 1e12}]]"
+    puts "tdc_codes_missed = [dict get $fit missed] of [llength $codes]"
+    dict set tdc threshold [dict get $fit threshold]
+    file mkdir $dir
+    set settling_edges [file join $dir settling_transistor_tdc_edges.txt]
+    write_edges $settling_edges $edges $errors
+    # The settling case starts from the lead that the settling run had.
+    dict set case_table settling lead [lindex $errors 0]
+    puts "settling: the settling run closed with div [format %.2f [expr {[lindex $errors 0] * 1e12}]] ps early"
+}
+if {[info exists env(MODEL_TDC_THRESHOLD)]} {
+    dict set tdc threshold $env(MODEL_TDC_THRESHOLD)
+}
+set parameters [model::fit $search $preset_band $tdc]
+dict set parameters preset_fine $preset_fine
+
+# With MODEL_LAW=line the law takes the settling run's line at the preset,
+# so that a comparison with that run sees the TDC and the logic alone.
+if {[info exists env(MODEL_LAW)] && $env(MODEL_LAW) eq "line"} {
+    set in [open [file join $loop_dir settling.sp]]
+    set text [read $in]
+    close $in
+    if {![regexp {\? ([0-9.eE+-]+) : ([0-9.eE+-]+) \+ \(v\(fine_code\) - 32\)\*([0-9.eE+-]+)} $text -> f_preset f_32 slope]} {
+        error "model: no fitted line in the settling run of $loop_dir"
+    }
+    set parameters [model::match_line $parameters $preset_fine $f_preset $slope]
+}
+puts "fit: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
+
+# RUNS
+# Two ngspice processes at a time, each in its own folder.
+set osdi [list [file join $root build model dco.osdi] [file join $root build model tdc.osdi]]
+set vvp [file join $root build logic dhara_cosim.vvp]
+set pending $cases
+set running {}
+set finished {}
+while {[llength $pending] || [llength $running]} {
+    while {[llength $pending] && [llength $running] < 2} {
+        set pending [lassign $pending name]
+        if {![dict exists $case_table $name]} {
+            error "model: no case '$name'"
+        }
+        set folder [file join $dir $name]
+        file mkdir $folder
+        set run [dict merge [dict get $case_table $name] \
+            [dict create name $name ratio $ratio max_step $max_step vdd $vdd root $root]]
+        set layout [model::deck [file join $folder $name.sp] $parameters $run]
+        dict set running $name [list [model::start $folder [file join $folder $name.sp] $osdi $vvp] $layout]
+    }
+    set name [lindex [dict keys $running] 0]
+    lassign [dict get $running $name] handle layout
+    set log [spice::finish $handle]
+    dict unset running $name
+    dict set finished $name [list $log $layout]
+}
+
+# FIGURES
+set half [expr {$vdd / 2}]
+set tdc_nets [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tdc_code_%d $k}]
+foreach name $cases {
+    lassign [dict get $finished $name] log layout
+    set folder [file join $dir $name]
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> analysis]} {
+        error "model: no analysis time in the log of $name"
+    }
+    set t_stop [dict get $layout t_stop]
+    puts "$name: preset band [dict get $layout band], fine [dict get $layout fine], [format %.6f [expr {[dict get $layout f_preset] / 1e9}]] GHz"
+    puts "${name}_cpu_s = $analysis"
+    puts "${name}_simulated_ns = [format %.1f [expr {$t_stop * 1e9}]]"
+
+    set waves [measure::read_table [file join $folder $name.txt]]
+    set times [measure::column $waves time]
+    set ref_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
+    set t_pin [lindex [measure::within $ref_edges $model::t_close [expr {$model::t_close + 1e-9}]] 0]
+    if {$t_pin eq ""} {
+        error "model: no reference edge at closing in $name"
+    }
+
+    set columns [lmap net $tdc_nets {measure::column $waves v($net)}]
+    set codes {}
+    foreach t_edge [measure::within $ref_edges [expr {$t_pin + 1e-9}] $t_stop] {
+        set index [lsearch -sorted -real -bisect $times [expr {$t_edge - 50e-12}]]
+        lappend codes [measure::tdc_code [lmap column $columns {lindex $column $index}] $vdd]
+    }
+    puts "$name: codes after closing: $codes"
+
+    set t_window [expr {$t_stop - $window_cycles / $f_ref}]
+    set final_code [lindex $codes end]
+    set decision [measure::lock_decision $times [measure::column $waves v(locked)] $vdd $final_code $t_window]
+    puts "$name: lock decision: [dict get $decision reason]"
+    if {[dict get $decision asserted] ne ""} {
+        puts "${name}_lock_asserted_ns = [format %.1f [expr {([dict get $decision asserted] - $t_pin) * 1e9}]]"
+    }
+    set settled [measure::settled_index $codes]
+    if {$settled >= 0} {
+        puts "${name}_settle_ns = [format %.1f [expr {($settled + 1) / $f_ref * 1e9}]]"
+    }
+    puts "${name}_locked = [dict get $decision locked]"
+    puts "${name}_freq_error_ppm = [format %.2f [measure::phase_drift_ppm $times [measure::column $waves v(phase)] $t_window $t_stop $f_ref]]"
+
+    # Lead of div at every reference edge from the closing edge on.
+    set edges [measure::within $ref_edges [expr {$t_pin - 1e-12}] $t_stop]
+    set leads [model::edge_leads $times [measure::column $waves v(lead)] $edges]
+    write_edges [file join $folder ${name}_edges.txt] $edges $leads
+    puts "$name: div lead at the first edges [lmap lead [lrange $leads 0 9] {format %.1f [expr {$lead * 1e12}]}] ps"
+    set peak 0
+    foreach lead $leads {
+        if {abs($lead) > abs($peak)} {
+            set peak $lead
+        }
+    }
+    puts "${name}_peak_lead_ps = [format %.1f [expr {$peak * 1e12}]]"
+    if {$name eq "settling" && $settling_edges ne {}} {
+        set model_errors [measure::edge_error_table [file join $folder ${name}_edges.txt]]
+        set settling_errors [measure::edge_error_table $settling_edges]
+        foreach cycles {11 31 101} {
+            puts "settling_against_transistor_tdc_${cycles}_edges_pct = [format %.1f [measure::normalised_rms_pct \
+                [lrange $model_errors 0 [expr {$cycles - 1}]] [lrange $settling_errors 0 [expr {$cycles - 1}]]]]"
+        }
+    }
+}

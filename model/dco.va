@@ -1,0 +1,101 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6,
+                 coarse_7, coarse_8, fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3,
+                 fine_therm_4, fine_therm_5, fine_therm_6, fine_bin_0, fine_bin_1, fine_bin_2,
+                 m_0, m_1, m_2, m_3, ref_delay, phase, div, clk, lead, vdd, vss);
+  input coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7, coarse_8;
+  input fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3, fine_therm_4, fine_therm_5, fine_therm_6;
+  input fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay;
+  output phase, div, clk, lead;
+  inout vdd, vss;
+  electrical coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7, coarse_8;
+  electrical fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3, fine_therm_4, fine_therm_5, fine_therm_6;
+  electrical fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay;
+  electrical phase, div, clk, lead, vdd, vss;
+
+  // BAND TABLE
+  // Frequency at fine 32 of five bands in ascending order. The period is
+  // interpolated linearly between them, since 1/f is close to linear in the
+  // bank capacitance.
+  parameter real band_1 = 0 from [0:511];
+  parameter real band_2 = 30 from [0:511];
+  parameter real band_3 = 31 from [0:511];
+  parameter real band_4 = 32 from [0:511];
+  parameter real band_5 = 128 from [0:511];
+  parameter real freq_1 = 8.623035e9 from (0:inf);
+  parameter real freq_2 = 5.108504e9 from (0:inf);
+  parameter real freq_3 = 5.029992e9 from (0:inf);
+  parameter real freq_4 = 4.952282e9 from (0:inf);
+  parameter real freq_5 = 1.932868e9 from (0:inf);
+  parameter real fine_period = 9.5079e-14;        // s per fine LSB
+  parameter real f_ref = 250e6 from (0:inf);
+  parameter real ref_edge = 0;                    // s, a rising reference edge
+  parameter real phase_start = 0;                 // div cycles ahead of the reference
+  parameter real closing = 0;                     // s, phase held until then
+  parameter real ratio = 0 from [0:inf);          // 0 takes N from the m inputs
+  parameter real sharpness = 100 from (0:inf);
+
+  real supply, coarse, fine, period, frequency, divide, drift, cycles, ahead;
+  real period_1, period_2, period_3, period_4, period_5;
+
+  analog function real segment;
+    input code, band_a, band_b, period_a, period_b;
+    real code, band_a, band_b, period_a, period_b;
+    segment = period_a + (code - band_a) * (period_b - period_a) / (band_b - band_a);
+  endfunction
+
+  analog begin
+    supply = max(V(vdd, vss), 1e-3);
+
+    // CODES
+    coarse = (V(coarse_0, vss) + 2 * V(coarse_1, vss) + 4 * V(coarse_2, vss) + 8 * V(coarse_3, vss)
+            + 16 * V(coarse_4, vss) + 32 * V(coarse_5, vss) + 64 * V(coarse_6, vss)
+            + 128 * V(coarse_7, vss) + 256 * V(coarse_8, vss)) / supply;
+    fine = (8 * (V(fine_therm_0, vss) + V(fine_therm_1, vss) + V(fine_therm_2, vss) + V(fine_therm_3, vss)
+               + V(fine_therm_4, vss) + V(fine_therm_5, vss) + V(fine_therm_6, vss))
+            + 4 * V(fine_bin_2, vss) + 2 * V(fine_bin_1, vss) + V(fine_bin_0, vss)) / supply;
+    if (ratio > 0)
+      divide = ratio;
+    else
+      divide = max(2 * (V(m_0, vss) + 2 * V(m_1, vss) + 4 * V(m_2, vss) + 8 * V(m_3, vss)) / supply, 2);
+
+    // PERIOD
+    period_1 = 1 / freq_1;
+    period_2 = 1 / freq_2;
+    period_3 = 1 / freq_3;
+    period_4 = 1 / freq_4;
+    period_5 = 1 / freq_5;
+    if (coarse < band_2)
+      period = segment(coarse, band_1, band_2, period_1, period_2);
+    else if (coarse < band_3)
+      period = segment(coarse, band_2, band_3, period_2, period_3);
+    else if (coarse < band_4)
+      period = segment(coarse, band_3, band_4, period_3, period_4);
+    else
+      period = segment(coarse, band_4, band_5, period_4, period_5);
+    period = max(period + (fine - 32) * fine_period, 1e-12);
+    frequency = 1 / period;
+
+    // DIVIDED PHASE
+    // The phase node holds the divided phase less the reference's, in cycles,
+    // so it stays small against the relative tolerance over a long run. It
+    // must be left open in the deck, and it starts from 0 V with uic.
+    if ($abstime < closing)
+      drift = 0;
+    else
+      drift = frequency / divide - f_ref;
+    I(phase) <+ 1e-9 * (ddt(V(phase)) - drift);
+
+    // OUTPUTS
+    // lead is the time by which the div edge leads the reference edge, in ps,
+    // and ref_delay delays the reference edges, in ps.
+    cycles = V(phase) + phase_start;
+    ahead = cycles + f_ref * 1e-12 * V(ref_delay, vss);
+    ahead = ahead - floor(ahead + 0.5);
+    V(lead, vss) <+ 1e12 * ahead * divide / frequency;
+    V(div, vss) <+ 0.5 * V(vdd, vss) * (1 + tanh(sharpness * sin(2 * `M_PI * (f_ref * ($abstime - ref_edge) + cycles))));
+    V(clk, vss) <+ 0.5 * V(vdd, vss) * (1 + tanh(sharpness * sin(2 * `M_PI * divide * (f_ref * ($abstime - ref_edge) + cycles))));
+  end
+endmodule

@@ -1,0 +1,380 @@
+package require Tcl 8.6
+
+namespace eval model {
+    namespace export *
+
+    variable f_ref 250e6
+    variable edge_time 20e-12
+
+    # TDC cell delay (rising, which sets the LSB) and the div lead at which the
+    # code steps from 8 to 9, from the TDC notes, section Results. The lead is
+    # the middle of the bracket that the phase sweep found at tt and ff, and
+    # half a cell at ss, where the sweep found code 8 centred.
+    variable tdc_table {
+        tt {cell_delay 10.03e-12 threshold 0.1e-12}
+        ss {cell_delay 14.54e-12 threshold 7.3e-12}
+        ff {cell_delay 7.35e-12 threshold 0.85e-12}
+    }
+
+    # Reset and register writes follow the loop bench. The model closes on
+    # the first 250 MHz edge after them, not on the edge that the bench
+    # places, and since the phase is held until closing the start is the same.
+    variable fast_edges {1.5e-9 2.5e-9 3.5e-9 4.5e-9 5.5e-9 9.5e-9}
+    variable edge_coarse 3
+    variable edge_fine 4
+    variable t_close 13.5e-9
+}
+
+# FIT
+# Parameters of the DCO law from the DCO search at one corner. search holds
+# frequencies keyed by {band fine}: bands at fine 32 and exactly one band at
+# fine 16 and 48, which gives the fine step. The period is taken as linear in
+# the fine code, so the step in frequency grows as f^2. Five bands at fine 32
+# form the table: the lowest, the highest and those nearest the preset band.
+proc model::fit {search preset_band tdc} {
+    set stepped {}
+    set anchors {}
+    dict for {setting frequency} $search {
+        if {[llength $setting] != 2 || ![string is integer -strict [lindex $setting 0]]
+                || ![string is integer -strict [lindex $setting 1]]} {
+            error "model: search setting '$setting' is not a band and a fine code"
+        }
+        if {![string is double -strict $frequency] || $frequency <= 0} {
+            error "model: search frequency '$frequency' at $setting is not a positive number"
+        }
+        lassign $setting band fine
+        switch -- $fine {
+            32 { dict set anchors $band [expr {1.0 / $frequency}] }
+            16 - 48 { dict set stepped $band $fine [expr {1.0 / $frequency}] }
+        }
+    }
+    set pairs [dict keys [dict filter $stepped script {band codes} {expr {[dict size $codes] == 2}}]]
+    if {[llength $pairs] != 1} {
+        error "model: the search must hold fine 16 and 48 in exactly one band, it holds [llength $pairs]"
+    }
+    set band [lindex $pairs 0]
+    set period_16 [dict get $stepped $band 16]
+    set period_48 [dict get $stepped $band 48]
+    set fine_period [expr {($period_48 - $period_16) / 32.0}]
+    if {$fine_period <= 0} {
+        error "model: the period at fine 48 is not longer than at fine 16 in band $band"
+    }
+    if {![dict exists $anchors $band]} {
+        dict set anchors $band [expr {($period_16 + $period_48) / 2.0}]
+    }
+
+    # BAND TABLE
+    set bands [lsort -integer [dict keys $anchors]]
+    if {[llength $bands] < 5} {
+        error "model: the search holds [llength $bands] bands at fine 32, 5 are needed"
+    }
+    set kept [list [lindex $bands 0] [lindex $bands end]]
+    foreach candidate [lsort -command [list model::nearer $preset_band] [lrange $bands 1 end-1]] {
+        if {[llength $kept] < 5} {
+            lappend kept $candidate
+        }
+    }
+    set parameters [dict create fine_period $fine_period preset_band $preset_band]
+    set k 0
+    foreach b [lsort -integer $kept] {
+        incr k
+        dict set parameters band_$k $b
+        dict set parameters freq_$k [expr {1.0 / [dict get $anchors $b]}]
+    }
+
+    foreach key {cell_delay threshold} {
+        if {![dict exists $tdc $key] || ![string is double -strict [dict get $tdc $key]]} {
+            error "model: the TDC fit needs a number for $key"
+        }
+        dict set parameters $key [dict get $tdc $key]
+    }
+    if {[dict get $parameters cell_delay] <= 0} {
+        error "model: TDC cell delay must be positive"
+    }
+    return $parameters
+}
+
+# TDC threshold from pairs of div lead (s) and the code that the TDC read
+# for it, at a known cell delay: the middle of the thresholds that explain
+# the most codes. Returns the threshold and the codes it does not explain.
+proc model::fit_threshold {leads codes cell_delay} {
+    measure::require_numbers leads $leads number
+    measure::require_numbers codes $codes integer
+    if {[llength $leads] != [llength $codes] || [llength $codes] < 4} {
+        error "model: a threshold fit needs at least 4 pairs of lead and code, got [llength $leads] and [llength $codes]"
+    }
+    if {$cell_delay <= 0} {
+        error "model: TDC cell delay must be positive"
+    }
+    set best {}
+    set fewest Inf
+    for {set k -1000} {$k <= 1000} {incr k} {
+        set threshold [expr {$k * $cell_delay / 1000.0}]
+        set missed 0
+        foreach lead $leads code $codes {
+            if {[tdc_code $lead $threshold $cell_delay] != $code} {
+                incr missed
+            }
+        }
+        if {$missed < $fewest} {
+            set fewest $missed
+            set best [list $threshold]
+        } elseif {$missed == $fewest} {
+            lappend best $threshold
+        }
+    }
+    return [dict create threshold [expr {([lindex $best 0] + [lindex $best end]) / 2.0}] missed $fewest]
+}
+
+# The code of dhara_tdc in tdc.va for a lead.
+proc model::tdc_code {lead threshold cell_delay} {
+    set code [expr {8 + int(ceil(($lead - $threshold) / $cell_delay))}]
+    expr {min(max($code, 0), 16)}
+}
+
+proc model::nearer {target a b} {
+    set da [expr {abs($a - $target)}]
+    set db [expr {abs($b - $target)}]
+    expr {$da < $db ? -1 : ($da > $db ? 1 : $a - $b)}
+}
+
+proc model::tdc_at {corner} {
+    variable tdc_table
+    if {![dict exists $tdc_table $corner]} {
+        error "model: no TDC figures for corner '$corner'"
+    }
+    dict get $tdc_table $corner
+}
+
+# The law in dco.va, for the preset and the start phase.
+proc model::frequency {parameters band fine} {
+    for {set k 1} {$k <= 5} {incr k} {
+        lappend bands [dict get $parameters band_$k]
+        lappend periods [expr {1.0 / [dict get $parameters freq_$k]}]
+    }
+    set segment [expr {$band < [lindex $bands 1] ? 0 : ($band < [lindex $bands 2] ? 1 : ($band < [lindex $bands 3] ? 2 : 3))}]
+    lassign [lrange $bands $segment [expr {$segment + 1}]] band_a band_b
+    lassign [lrange $periods $segment [expr {$segment + 1}]] period_a period_b
+    set period [expr {$period_a + ($band - $band_a) * ($period_b - $period_a) / double($band_b - $band_a)}]
+    expr {1.0 / ($period + ($fine - 32) * [dict get $parameters fine_period])}
+}
+
+# Fine code nearest a frequency in a band.
+proc model::preset_fine {parameters band target} {
+    set at_32 [frequency $parameters $band 32]
+    set period_step [dict get $parameters fine_period]
+    set fine [expr {int(round(32 + (1.0 / $target - 1.0 / $at_32) / $period_step))}]
+    if {$fine < 0 || $fine > 63} {
+        error "model: band $band needs fine code $fine for $target Hz"
+    }
+    return $fine
+}
+
+# The law made to agree with a line of frequency against fine code in the
+# preset band (the settling run's law) at one code, in frequency and slope.
+proc model::match_line {parameters fine frequency slope} {
+    if {$frequency <= 0 || $slope >= 0} {
+        error "model: a line needs a positive frequency and a negative slope"
+    }
+    set band [dict get $parameters preset_band]
+    set fine_period [expr {-$slope / $frequency ** 2}]
+    set period_32 [expr {1.0 / $frequency - ($fine - 32) * $fine_period}]
+    for {set k 1} {$k <= 5} {incr k} {
+        if {[dict get $parameters band_$k] == $band} {
+            return [dict replace $parameters fine_period $fine_period freq_$k [expr {1.0 / $period_32}]]
+        }
+    }
+    error "model: preset band $band is not in the band table"
+}
+
+# STIMULUS
+proc model::bits {value count} {
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result [expr {($value >> $k) & 1}]
+    }
+    return $result
+}
+
+proc model::pwl {name node points} {
+    return "v$name $node 0 pwl([join [lmap {t v} $points {format "%.6e %.4f" $t $v}] " "])"
+}
+
+# Reference source points. Edges from t_shift on are delayed by shift.
+proc model::reference_points {edges vdd t_shift shift} {
+    variable edge_time
+    set points [list 0 0]
+    foreach t $edges next [concat [lrange $edges 1 end] [list {}]] {
+        set high [expr {$next eq {} ? 2e-9 : ($next - $t) / 2}]
+        set delay [expr {$t >= $t_shift ? $shift : 0}]
+        set t [expr {$t + $delay}]
+        lappend points $t 0 [expr {$t + 1.5 * $edge_time}] $vdd
+        lappend points [expr {$t + $high}] $vdd [expr {$t + $high + 1.5 * $edge_time}] 0
+    }
+    return $points
+}
+
+# A register write is held from the middle of the low phase before its
+# rising edge to the middle of the low phase after it.
+proc model::write_points {edges writes bit vdd} {
+    variable edge_time
+    set level 0
+    set points [list 0 0]
+    for {set k 1} {$k < [llength $edges]} {incr k} {
+        set value [expr {[dict exists $writes $k] ? (([dict get $writes $k] >> $bit) & 1) : 0}]
+        if {$value != $level} {
+            set t [expr {[lindex $edges $k] - 0.25 * ([lindex $edges $k] - [lindex $edges [expr {$k - 1}]])}]
+            lappend points $t [expr {$level * $vdd}] [expr {$t + $edge_time}] [expr {$value * $vdd}]
+            set level $value
+        }
+    }
+    return $points
+}
+
+proc model::edges {cycles} {
+    variable fast_edges
+    variable t_close
+    variable f_ref
+    set edges $fast_edges
+    for {set k 0} {$k <= $cycles} {incr k} {
+        lappend edges [expr {$t_close + $k / $f_ref}]
+    }
+    return $edges
+}
+
+# DECK
+# run holds the case: cycles after closing, lead of div at closing (s), a
+# reference delay step (s) and the cycle after closing where it falls, the
+# fine code offset added to the preset, the ratio, the maximum step, vdd and
+# the folder of the compiled models.
+proc model::deck {path parameters run} {
+    variable f_ref
+    variable edge_coarse
+    variable edge_fine
+    variable fast_edges
+    variable t_close
+    dict with run {}
+    set period [expr {1.0 / $f_ref}]
+    set edges [edges [expr {$cycles + 1}]]
+    set t_stop [expr {round(($t_close + $cycles * $period + 0.2e-9) * 1e12) / 1e12}]
+    set band [dict get $parameters preset_band]
+    if {[dict exists $parameters preset_fine]} {
+        set fine [dict get $parameters preset_fine]
+    } else {
+        set fine [preset_fine $parameters $band [expr {$ratio * $f_ref}]]
+    }
+    incr fine $fine_offset
+    if {$fine < 0 || $fine > 63} {
+        error "model: preset fine code $fine is outside 0 to 63"
+    }
+    set f_preset [frequency $parameters $band $fine]
+    set phase_start [expr {$lead * $f_preset / $ratio}]
+    set t_shift [expr {$t_close + $step_cycle * $period - $period / 4}]
+
+    set lines [list "dhara-tile loop model, $name" ".param vdd=$vdd" \
+        ".include [file join $root spice logic_cosim.sp]"]
+
+    # SUPPLY, REFERENCE AND REGISTER PORT
+    set edge_lock [llength $fast_edges]
+    set address [dict create $edge_coarse 2 $edge_fine 3 $edge_lock 0]
+    set data [dict create $edge_coarse $band $edge_fine $fine $edge_lock 1]
+    set enable [dict create $edge_coarse 1 $edge_fine 1 $edge_lock 1]
+    set release [expr {[lindex $edges 0] - 0.25e-9}]
+    lappend lines "vsupply vdd 0 $vdd" "vground vss 0 0" \
+        [pwl ref ref_clk [reference_points $edges $vdd $t_shift $step]] \
+        [pwl ref_delay ref_delay [list 0 0 $t_shift 0 [expr {$t_shift + 1e-12}] [expr {$step * 1e12}]]] \
+        [pwl rst_n rst_n [list 0 0 $release 0 [expr {$release + 20e-12}] $vdd]] \
+        [pwl reg_we reg_we [write_points $edges $enable 0 $vdd]]
+    set port {}
+    foreach {field width} {reg_addr 4 reg_wdata 16} values [list $address $data] {
+        for {set k 0} {$k < $width} {incr k} {
+            lappend lines [pwl ${field}_$k ${field}_$k [write_points $edges $values $k $vdd]]
+            lappend port ${field}_$k
+        }
+    }
+    set counts [lmap k {0 1 2 3 4 5 6 7 8 9} {format freq_count_%d $k}]
+    foreach net $counts {
+        lappend lines "v$net $net 0 0"
+    }
+
+    # LOGIC
+    set codes [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tdc_code_%d $k}]
+    set code_nets [concat [lmap k {0 1 2 3 4 5 6 7 8} {format coarse_%d $k}] \
+        [lmap k {0 1 2 3 4 5 6} {format fine_therm_%d $k}] [lmap k {0 1 2} {format fine_bin_%d $k}]]
+    lappend lines "xlogic ref_clk rst_n [join $codes] [join $counts] reg_we [join $port] [join $code_nets] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable vdd vss logic"
+
+    # DCO AND DIVIDER
+    set law {}
+    for {set k 1} {$k <= 5} {incr k} {
+        append law " band_$k=[dict get $parameters band_$k] freq_$k=[format %.7e [dict get $parameters freq_$k]]"
+    }
+    lappend lines ".model dco dhara_dco$law fine_period=[format %.6e [dict get $parameters fine_period]]" \
+        "+ f_ref=$f_ref ref_edge=[format %.6e [expr {$t_close + 15e-12}]] phase_start=[format %.9f $phase_start] closing=$t_close" \
+        "ndco [join $code_nets] m_0 m_1 m_2 m_3 ref_delay phase div clk lead vdd vss dco" \
+        "bfine fine_code 0 v = (8*([join [lmap k {0 1 2 3 4 5 6} {format v(fine_therm_%d) $k}] +]) + 4*v(fine_bin_2) + 2*v(fine_bin_1) + v(fine_bin_0))/$vdd"
+
+    # TDC
+    # The quantiser gives the tap levels from the lead. XSPICE flops sample
+    # them on the rising reference edge and retime them on the falling edge.
+    set taps [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d $k}]
+    lappend lines ".model tdc dhara_tdc cell_delay=[format %.4e [dict get $parameters cell_delay]] threshold=[format %.4e [dict get $parameters threshold]]" \
+        "ntdc lead [join $taps] vdd vss tdc" \
+        ".model level adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p" \
+        ".model sampler d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p" \
+        ".model invert d_inverter rise_delay=1p fall_delay=1p" \
+        ".model code_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=20p t_fall=20p" \
+        "aclock \[ref_clk\] \[d_ref\] level" \
+        "ainvert d_ref d_ref_n invert" \
+        "ataps \[[join $taps]\] \[[join [lmap t $taps {format d_%s $t}]]\] level"
+    for {set k 0} {$k < 16} {incr k} {
+        lappend lines "asample_$k d_tap_$k d_ref NULL NULL d_sample_$k NULL sampler" \
+            "aretime_$k d_sample_$k d_ref_n NULL NULL d_code_$k NULL sampler"
+    }
+    lappend lines "acode \[[join [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format d_code_%d $k}]]\] \[[join $codes]\] code_out"
+
+    # CONTROL
+    set saves [concat v(ref_clk) v(div) v(locked) v(phase) v(lead) v(fine_code) [lmap net $codes {format v(%s) $net}]]
+    lappend lines ".options method=trap rshunt=1e12" ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames" \
+        "save [join $saves]" "tran 1p $t_stop 0 $max_step uic" "rusage time" "wrdata $name.txt [join $saves]" ".endc" ".end"
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    return [dict create t_stop $t_stop band $band fine $fine f_preset $f_preset t_shift $t_shift]
+}
+
+# Lead of div at each rising reference edge from the first sample in closed
+# loop, in seconds, from the model's lead node.
+proc model::edge_leads {times leads ref_edges} {
+    set result {}
+    foreach t $ref_edges {
+        lappend result [expr {1e-12 * [measure::interpolate $times $leads $t]}]
+    }
+    return $result
+}
+
+# RUNS
+# A model run needs no kit, only the compiled models and the logic image,
+# and each run has its own folder.
+proc model::start {folder deck osdi_files vvp} {
+    file mkdir $folder
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1"
+    foreach path $osdi_files {
+        if {![file readable $path]} {
+            error "model: no compiled model at $path (make model)"
+        }
+        puts $init "osdi $path"
+    }
+    close $init
+    if {![file readable $vvp]} {
+        error "model: no logic image at $vvp (make logic)"
+    }
+    file copy -force $vvp [file join $folder [file tail $vvp]]
+    set name [file rootname [file tail $deck]]
+    set log [file join $folder $name.log]
+    set status [file join $folder $name.status]
+    file delete -force $status
+    # The shell's times gives the CPU of ngspice and the logic together.
+    exec sh -c "cd '$folder' && { ngspice -b '[file tail $deck]' > '$log' 2>&1; code=\$?; times > '$name.cpu'; echo \$code > '$status'; }" &
+    return [list $deck $log $status]
+}

@@ -1,0 +1,174 @@
+package require tcltest 2.5
+namespace import tcltest::test
+set here [file dirname [info script]]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts model.tcl]
+set cases [file join $here cases]
+
+# NORMALISED RMS DIFFERENCE
+test nrms-1 {a model 10% high reads 10%} -body {
+    format %.3f [measure::normalised_rms_pct {66 55 33 11 -4.4} {60 50 30 10 -4}]
+} -result 10.000
+
+test nrms-2 {a model twice the transistors reads 100%} -body {
+    format %.3f [measure::normalised_rms_pct {120 100 60 20 -8} {60 50 30 10 -4}]
+} -result 100.000
+
+test nrms-3 {the same pair in the other order reads 50%} -body {
+    format %.3f [measure::normalised_rms_pct {60 50 30 10 -4} {120 100 60 20 -8}]
+} -result 50.000
+
+test nrms-4 {a model of the wrong sign reads 200%} -body {
+    format %.3f [measure::normalised_rms_pct {-60 -50 -30 -10 4} {60 50 30 10 -4}]
+} -result 200.000
+
+test nrms-5 {sequences of unequal length fail} -body {
+    measure::normalised_rms_pct {60 50 30} {60 50 30 10}
+} -returnCodes error -match glob -result {*3 model errors against 4*}
+
+test nrms-6 {a garbled error fails} -body {
+    measure::normalised_rms_pct {60 5O 30} {60 50 30}
+} -returnCodes error -match glob -result {*'5O', which is not a finite number*}
+
+test nrms-7 {an all-zero reference fails} -body {
+    measure::normalised_rms_pct {1 2 3} {0 0 0}
+} -returnCodes error -match glob -result {*all zero*}
+
+test nrms-8 {empty sequences fail} -body {
+    measure::normalised_rms_pct {} {}
+} -returnCodes error -match glob -result {*at least two*}
+
+test step-1 {the model file against the transistor file reads 10% over the transistor cycles} -body {
+    format %.3f [measure::step_match_pct [file join $cases edges_model.txt] [file join $cases edges_transistor.txt]]
+} -result 10.000
+
+test step-2 {a model run shorter than the transistor run fails} -body {
+    measure::step_match_pct [file join $cases edges_transistor.txt] [file join $cases edges_model.txt]
+} -returnCodes error -match glob -result {*holds 6 cycles, the transistor run 7*}
+
+test step-3 {a skipped cycle fails} -body {
+    measure::edge_error_table [file join $cases edges_skipped.txt]
+} -returnCodes error -match glob -result {*cycle '2', expected 1*}
+
+test step-4 {a garbled error fails} -body {
+    measure::edge_error_table [file join $cases edges_garbled.txt]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test step-5 {a missing table fails} -body {
+    measure::edge_error_table [file join $cases no_such_edges.txt]
+} -returnCodes error -match glob -result {*no edge error table*}
+
+test step-6 {a waveform table is not an edge table} -body {
+    measure::edge_error_table [file join $cases good_table.txt]
+} -returnCodes error -match glob -result {*header*}
+
+# DCO FIT
+# A law with 100 ps at band 0, 3 ps a band and 0.1 ps a fine code.
+proc law {band fine} {
+    expr {1.0 / (100e-12 + 3e-12 * $band + 0.1e-12 * ($fine - 32))}
+}
+set search {}
+foreach setting {{0 32} {30 32} {32 32} {128 32} {31 16} {31 48}} {
+    dict set search $setting [law {*}$setting]
+}
+set tdc {cell_delay 10e-12 threshold 2e-12}
+
+test fit-1 {the fine period of the law is found} -body {
+    format %.4e [dict get [model::fit $search 31 $tdc] fine_period]
+} -result 1.0000e-13
+
+test fit-2 {the preset band at fine 32 comes from fine 16 and 48} -body {
+    set fit [model::fit $search 31 $tdc]
+    list [dict get $fit band_3] [format %.6e [dict get $fit freq_3]]
+} -result [list 31 [format %.6e [law 31 32]]]
+
+test fit-3 {the law at the preset code matches, so a swapped fine sign is caught} -body {
+    set fit [model::fit $search 31 $tdc]
+    format %.3f [expr {1e6 * ([model::frequency $fit 31 45] / [law 31 45] - 1)}]
+} -result 0.000
+
+test fit-4 {the preset for a target is the nearest code} -body {
+    model::preset_fine [model::fit $search 31 $tdc] 31 [law 31 45.3]
+} -result 45
+
+test fit-5 {the table holds the end bands and those nearest the preset} -body {
+    set more $search
+    dict set more {64 32} [law 64 32]
+    set fit [model::fit $more 31 $tdc]
+    lmap k {1 2 3 4 5} {dict get $fit band_$k}
+} -result {0 30 31 32 128}
+
+test fit-6 {a search without fine 48 fails} -body {
+    model::fit [dict remove $search {31 48}] 31 $tdc
+} -returnCodes error -match glob -result {*fine 16 and 48 in exactly one band*}
+
+test fit-7 {fine 48 faster than fine 16 fails} -body {
+    set wrong $search
+    dict set wrong {31 48} [law 31 16]
+    dict set wrong {31 16} [law 31 48]
+    model::fit $wrong 31 $tdc
+} -returnCodes error -match glob -result {*not longer*}
+
+test fit-8 {a garbled frequency fails} -body {
+    model::fit [dict replace $search {0 32} 8.6e9x] 31 $tdc
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test fit-9 {too few bands fail} -body {
+    model::fit [dict remove $search {128 32}] 31 $tdc
+} -returnCodes error -match glob -result {*4 bands at fine 32*}
+
+test fit-10 {a missing TDC figure fails} -body {
+    model::fit $search 31 {cell_delay 10e-12}
+} -returnCodes error -match glob -result {*number for threshold*}
+
+# TDC THRESHOLD
+proc tdc_pairs {threshold cell_delay} {
+    set leads {}
+    set codes {}
+    for {set k -60} {$k <= 60} {incr k} {
+        set lead [expr {$k * 0.7e-12}]
+        lappend leads $lead
+        lappend codes [model::tdc_code $lead $threshold $cell_delay]
+    }
+    return [list $leads $codes]
+}
+
+test tdc-1 {code 8 at zero lead, 9 above the threshold, saturated at 0 and 16} -body {
+    lmap lead {0 2.5e-12 -9e-12 -100e-12 100e-12} {model::tdc_code $lead 2e-12 10e-12}
+} -result {8 9 7 0 16}
+
+test tdc-2 {a threshold of +3 ps is found within 0.4 ps} -body {
+    set fit [model::fit_threshold {*}[tdc_pairs 3e-12 10e-12] 10e-12]
+    list [expr {abs([dict get $fit threshold] - 3e-12) < 0.4e-12}] [dict get $fit missed]
+} -result {1 0}
+
+test tdc-3 {a threshold of -3 ps is found with its sign} -body {
+    set fit [model::fit_threshold {*}[tdc_pairs -3e-12 10e-12] 10e-12]
+    expr {abs([dict get $fit threshold] + 3e-12) < 0.4e-12}
+} -result 1
+
+test tdc-4 {codes from a cell twice as long are not explained} -body {
+    expr {[dict get [model::fit_threshold {*}[tdc_pairs 0 20e-12] 10e-12] missed] > 20}
+} -result 1
+
+test tdc-5 {a garbled code fails} -body {
+    model::fit_threshold {0 1e-12 2e-12 3e-12} {8 8 x 9} 10e-12
+} -returnCodes error -match glob -result {*'x', which is not an integer*}
+
+test tdc-6 {unpaired leads fail} -body {
+    model::fit_threshold {0 1e-12 2e-12 3e-12 4e-12} {8 8 8 9} 10e-12
+} -returnCodes error -match glob -result {*at least 4 pairs*}
+
+test line-1 {the law matched to a line gives its frequency at the code} -body {
+    set fit [model::match_line [model::fit $search 31 $tdc] 45 5.0e9 -2.4e6]
+    format %.1f [model::frequency $fit 31 45]
+} -result 5000000000.0
+
+test line-2 {the matched law has the line's slope at the code, so a step of the wrong sign is caught} -body {
+    set fit [model::match_line [model::fit $search 31 $tdc] 45 5.0e9 -2.4e6]
+    format %.3f [expr {([model::frequency $fit 31 46] - [model::frequency $fit 31 44]) / 2e6}]
+} -result -2.400
+
+test line-3 {a rising line fails} -body {
+    model::match_line [model::fit $search 31 $tdc] 45 5.0e9 2.4e6
+} -returnCodes error -match glob -result {*negative slope*}

@@ -60,6 +60,7 @@ The tests (the project's own unit tests, then the sign-off run):
 | folder | contents |
 |---|---|
 | `xschem/cells` | leaf schematics, one block a file, with the reason for each size beside the device |
+| `model` | Verilog-A DCO and TDC of the loop model (`doc/model.md`), and stand-in decks |
 | `spice` | hand-written parents (`dco`, `tdc`, `divider`, `pll_top`) and the logic's co-simulation wrapper |
 | `rtl` | the loop logic in SystemVerilog |
 | `benches` | sign-off benches (ngspice decks and Tcl scripts) |
@@ -70,4 +71,4 @@ The tests (the project's own unit tests, then the sign-off run):
 
 ## Tools
 
-ngspice 45 with the kit's BSIM-CMG models through OSDI, xschem for netlisting, Icarus Verilog for the logic (run inside ngspice through XSPICE d_cosim), Tcl 8.6, GNU make and `signoff`. `.ci/run` installs the Debian packages (tcl, make) where they are missing and checks that the others are on the path.
+ngspice 45 with the kit's BSIM-CMG models through OSDI, OpenVAF for the loop model's Verilog-A, xschem for netlisting, Icarus Verilog for the logic (run inside ngspice through XSPICE d_cosim), Tcl 8.6, GNU make and `signoff`. `.ci/run` installs the Debian packages (tcl, make) where they are missing and checks that the others, openvaf among them, are on the path.
