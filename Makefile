@@ -10,7 +10,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .sp,$(LEAVES)))
 XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist kit model clean test loop loop-whole pending
+.PHONY: all netlist kit model model-test clean test loop loop-whole pending
 all: netlist logic model
 
 include rtl/rtl.mk
@@ -40,6 +40,10 @@ build/model/%.osdi: model/%.va
 	@command -v openvaf >/dev/null || { echo "model: openvaf is not on PATH"; exit 1; }
 	openvaf $< -o $@
 
+# The compiled models against the laws that the fit and the deck use.
+model-test: model
+	tclsh tests/model/dco_check.tcl
+
 # MAIN JOB AND TESTS
 loop: all
 	signoff sim signoff/dhara.toml loop --corner tt
@@ -60,6 +64,7 @@ pending:
 
 test: all
 	tclsh tests/run.tcl
+	@$(MAKE) --no-print-directory model-test
 	@$(MAKE) --no-print-directory pending
 	signoff run signoff/dhara.toml
 

@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+
+set root [pwd]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts model.tcl]
+
+set dir [file join $root build model_check]
+file mkdir $dir
+set vdd 0.7
+set parameters [dict create band_1 0 freq_1 8.623035e9 band_2 30 freq_2 5.108504e9 band_3 31 freq_3 5.029992e9 \
+    band_4 32 freq_4 4.952282e9 band_5 128 freq_5 1.932868e9 fine_period 9.5079e-14]
+set failures 0
+
+proc check {name ok detail} {
+    global failures
+    puts "[expr {$ok ? {pass} : {FAIL}}]: $name ($detail)"
+    if {!$ok} {
+        incr failures
+    }
+}
+
+# Code line levels of one setting: coarse, thermometer, binary fine, m.
+proc levels {band fine m} {
+    global vdd
+    set result [lmap bit [model::bits $band 9] {expr {$bit * $vdd}}]
+    for {set k 0} {$k < 7} {incr k} {
+        lappend result [expr {(($fine >> 3) > $k) * $vdd}]
+    }
+    lappend result {*}[lmap bit [model::bits [expr {$fine & 7}] 3] {expr {$bit * $vdd}}]
+    lappend result {*}[lmap bit [model::bits $m 4] {expr {$bit * $vdd}}]
+    return $result
+}
+
+# DECK
+# Free-running copies at three settings, one copy held with a start phase,
+# and the quantiser at four leads.
+set law {}
+for {set k 1} {$k <= 5} {incr k} {
+    append law " band_$k=[dict get $parameters band_$k] freq_$k=[dict get $parameters freq_$k]"
+}
+set lines [list "model check" ".model dco dhara_dco$law fine_period=[dict get $parameters fine_period]" \
+    ".model held dhara_dco$law fine_period=[dict get $parameters fine_period] phase_start=0.015 closing=1" \
+    ".model tdc dhara_tdc cell_delay=10e-12 threshold=2e-12" \
+    "vsupply vdd 0 $vdd" "vzero zero 0 0"]
+set settings {fast {31 45 10} slow {31 51 10} half {31 45 5} held {31 45 10}}
+foreach {name setting} $settings {
+    set nets {}
+    set k 0
+    foreach level [levels {*}$setting] {
+        lappend lines "v${name}_$k ${name}_$k 0 $level"
+        lappend nets ${name}_$k
+        incr k
+    }
+    set card [expr {$name eq "held" ? "held" : "dco"}]
+    lappend lines "n$name [join $nets] zero phase_$name div_$name clk_$name lead_$name vdd 0 $card"
+}
+set leads {0 2.5 -100 100}
+set k 0
+foreach lead $leads {
+    lappend lines "vlead_$k lead_in_$k 0 $lead" \
+        "ntdc_$k lead_in_$k [join [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d_%d $k $t}]] vdd 0 tdc"
+    incr k
+}
+set saves {v(phase_fast) v(phase_slow) v(phase_half) v(lead_held) v(div_fast)}
+for {set k 0} {$k < [llength $leads]} {incr k} {
+    lappend saves {*}[lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format v(tap_%d_%d) $k $t}]
+}
+lappend lines ".options method=trap rshunt=1e12" ".control" "set wr_singlescale" "set wr_vecnames" \
+    "save [join $saves]" "tran 1p 100n 0 5p uic" "wrdata check.txt [join $saves]" ".endc" ".end"
+set out [open [file join $dir check.sp] w]
+puts $out [join $lines \n]
+close $out
+set init [open [file join $dir .spiceinit] w]
+puts $init "set num_threads=1"
+foreach name {dco tdc} {
+    set path [file join $root build model $name.osdi]
+    if {![file readable $path]} {
+        puts "FAIL: no compiled model at $path"
+        exit 1
+    }
+    puts $init "osdi $path"
+}
+close $init
+if {[catch {exec sh -c "cd '$dir' && ngspice -b check.sp > check.log 2>&1"} message]} {
+    puts "FAIL: ngspice stopped: $message"
+    exit 1
+}
+
+# CHECKS
+set waves [measure::read_table [file join $dir check.txt]]
+set times [measure::column $waves time]
+foreach {name setting} {fast {31 45 20} slow {31 51 20} half {31 45 10}} {
+    lassign $setting band fine ratio
+    set drift [measure::phase_drift_ppm $times [measure::column $waves v(phase_$name)] 10e-9 100e-9 250e6]
+    set measured [expr {250e6 * (1 + 1e-6 * $drift) * $ratio}]
+    set expected [model::frequency $parameters $band $fine]
+    set ppm [measure::ppm $measured $expected]
+    check "DCO frequency, band $band, fine $fine, N = $ratio" [expr {abs($ppm) < 1}] \
+        "[format %.6f [expr {$measured / 1e9}]] GHz against [format %.6f [expr {$expected / 1e9}]] GHz"
+}
+set f_div [measure::mean_frequency $times [measure::column $waves v(div_fast)] [expr {$vdd / 2}] 10e-9 100e-9]
+set expected [expr {[model::frequency $parameters 31 45] / 20}]
+check "div edges at f/N" [expr {abs([measure::ppm $f_div $expected]) < 100}] \
+    "[format %.4f [expr {$f_div / 1e6}]] MHz against [format %.4f [expr {$expected / 1e6}]] MHz"
+set lead [measure::interpolate $times [measure::column $waves v(lead_held)] 50e-9]
+set expected [expr {0.015 * 20 / [model::frequency $parameters 31 45] * 1e12}]
+check "lead of a held phase" [expr {abs($lead - $expected) < 0.01}] \
+    "[format %.3f $lead] ps against [format %.3f $expected] ps"
+set k 0
+foreach lead $leads {
+    set taps [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {measure::interpolate $times [measure::column $waves v(tap_${k}_$t)] 50e-9}]
+    set code [measure::tdc_code $taps $vdd]
+    set expected [model::tdc_code [expr {$lead * 1e-12}] 2e-12 10e-12]
+    check "TDC code at a lead of $lead ps" [expr {$code == $expected}] "$code against $expected"
+    incr k
+}
+exit [expr {$failures > 0}]

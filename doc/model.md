@@ -5,7 +5,9 @@ The loop model is an ngspice deck with no transistors. A Verilog-A DCO with the 
     make all
     tclsh benches/model.tcl FOLDER CORNER LOOP_FOLDER CASE...
 
-LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model takes the DCO search lines and the preset codes from its `command.log`. Where the folder holds a finished settling run, the TDC threshold is fitted to it and the settling case is compared with it.
+LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model takes the DCO search lines and the preset codes from its `command.log`. Where the folder holds a finished settling run, the TDC threshold is fitted to it and the settling case is compared with it. Three environment variables change a run: MODEL_MAX_STEP (10p unless set), MODEL_TDC_THRESHOLD (in s, in place of the fitted threshold) and MODEL_LAW=line (see Results).
+
+`make model-test`, which `make test` runs, checks the compiled models in one ngspice run against the Tcl law that the fit and the deck use: the DCO frequency from the phase drift at two fine codes and at N = 20 and 10 (within 1 ppm), the div edges at f/N from their crossings (within 100 ppm), the lead of a held phase (within 0.01 ps), and the TDC code at leads of 0, 2.5, -100 and 100 ps.
 
 ## DCO and divider
 
