@@ -96,7 +96,8 @@ proc model::fit {search preset_band tdc} {
 
 # TDC threshold from pairs of div lead (s) and the code that the TDC read
 # for it, at a known cell delay: the middle of the thresholds that explain
-# the most codes. Returns the threshold and the codes it does not explain.
+# the most codes. Returns the threshold and the codes that it leaves
+# unexplained, which can exceed the fewest where those thresholds are split.
 proc model::fit_threshold {leads codes cell_delay} {
     measure::require_numbers leads $leads number
     measure::require_numbers codes $codes integer
@@ -123,7 +124,14 @@ proc model::fit_threshold {leads codes cell_delay} {
             lappend best $threshold
         }
     }
-    return [dict create threshold [expr {([lindex $best 0] + [lindex $best end]) / 2.0}] missed $fewest]
+    set threshold [expr {([lindex $best 0] + [lindex $best end]) / 2.0}]
+    set missed 0
+    foreach lead $leads code $codes {
+        if {[tdc_code $lead $threshold $cell_delay] != $code} {
+            incr missed
+        }
+    }
+    return [dict create threshold $threshold missed $missed]
 }
 
 # The code of dhara_tdc in tdc.va for a lead.

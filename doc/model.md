@@ -85,9 +85,9 @@ Fitted to the loop bench of the clean-clone `.ci/run` of b3c24bc:
 | fine period | 0.0951 ps | 0.1287 ps | 0.0573 ps |
 | model frequency at the preset | 4.998911 GHz | 4.997642 GHz | 5.000074 GHz |
 | TDC cell delay | 10.03 ps | 14.54 ps | 7.35 ps |
-| TDC threshold | 2.39 ps (7 of 100 codes not explained) | 5.36 ps (8 of 100) | 0.85 ps (sweep) |
+| TDC threshold | 2.39 ps (8 of 100 codes not explained) | 5.36 ps (8 of 100) | 0.85 ps (sweep) |
 
-At tt the threshold lies inside the sweep's bracket (-2.4 to +2.6 ps of lead). At ss it is 1.9 ps below the centred 7.3 ps that the sweep suggests. The codes not explained lie next to a threshold.
+At tt the threshold lies inside the sweep's bracket (-2.4 to +2.6 ps of lead). At ss it is 1.9 ps below the centred 7.3 ps that the sweep suggests. The codes not explained lie within 1.4 ps (tt) and 2.2 ps (ss) of a model threshold.
 
 ## Results
 
@@ -102,7 +102,7 @@ Runs: `tclsh benches/model.tcl /work/exp/model/final_CORNER CORNER LOOP_FOLDER s
 | frequency error, last 16 cycles | -9.86 ppm | +12.69 ppm | -27.74 ppm | +64.16 ppm | -20.21 ppm |
 | edge error against the settling run, normalised RMS over 10 / 30 / 100 cycles | 0.4 / 4.1 / 10.9% | | 4.3 / 11.6 / 23.3% | | no settling run |
 
-The first cycles agree to within a picosecond at tt. Later the sigma-delta sits near a TDC threshold, where a fraction of a picosecond decides a code, and the two runs then dither differently by a few picoseconds. That tail sets the figure over 100 cycles, and it also moves the lock time in steps of several cycles (at ss a start lead of 60.0 ps in place of 61.5 ps moved it from 248 to 272 ns). The frequency error over 16 cycles is the dither's own wander in both runs.
+The leads at the first 11 edges agree within 0.3 ps at tt and 2.7 ps at ss. Later the sigma-delta sits near a TDC threshold, where a fraction of a picosecond decides a code, and the two runs then dither differently by a few picoseconds. That tail sets the figure over 100 cycles, and it also moves the lock time in steps of several cycles (at ss a start lead of 60.0 ps in place of 61.5 ps moved it from 248 to 272 ns). The frequency error over 16 cycles is the dither's own wander in both runs.
 
 At ss the DCO law accounts for most of the difference. The settling run takes the fine step in MHz from the band where the search measured it (band 4) and applies it in the preset band 5, while the model scales it as f^2, so the two differ by 163 ppm at the preset. With `MODEL_LAW=line`, which makes the law agree with the settling run's line at the preset in frequency and slope, the figures over 10, 30 and 100 cycles were 0.2, 4.0 and 14.5% at ss and 0.3, 2.0 and 7.6% at tt (runs in /work/exp/model/ss_line and tt_line). Which law is nearer the transistors at ss has not been checked. The bypass deck's reading at the preset is taken at a different tolerance from the search, which moves the frequency by a few hundred ppm.
 
