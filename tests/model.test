@@ -172,3 +172,40 @@ test line-2 {the matched law has the line's slope at the code, so a step of the 
 test line-3 {a rising line fails} -body {
     model::match_line [model::fit $search 31 $tdc] 45 5.0e9 2.4e6
 } -returnCodes error -match glob -result {*negative slope*}
+
+# DECK
+proc deck_for {run} {
+    global search tdc here
+    set parameters [dict replace [model::fit $search 31 $tdc] preset_fine 45]
+    set run [dict merge {name case cycles 5 lead 0 step 0 step_cycle 0 fine_offset 0 ratio 20 max_step 10p vdd 0.7} \
+        [dict create root [file join $here ..]] $run]
+    set channel [file tempfile path deck.sp]
+    close $channel
+    set layout [model::deck $path $parameters $run]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    file delete $path
+    return [list $layout $text]
+}
+
+test deck-1 {the frequency step writes the preset plus 6 and starts at zero lead} -body {
+    lassign [deck_for {fine_offset 6}] layout text
+    list [dict get $layout fine] [regexp {phase_start=0\.000000000 } $text]
+} -result {51 1}
+
+test deck-2 {div leading by 60 ps starts 60 ps of div phase ahead} -body {
+    lassign [deck_for {lead 60e-12}] layout text
+    regexp {phase_start=([-0-9.]+)} $text -> phase
+    format %.3f [expr {$phase * 20 / [model::frequency [model::fit $search 31 $tdc] 31 45] * 1e12}]
+} -result 60.000
+
+test deck-3 {a reference step delays ref_delay by 60 ps at the closing edge} -body {
+    lassign [deck_for {step 60e-12}] layout text
+    regexp -line {^vref_delay ref_delay 0 pwl\((.*)\)$} $text -> points
+    list [format %.4e [lindex $points 2]] [lindex $points end]
+} -result {1.2500e-08 60.0000}
+
+test deck-4 {a fine code beyond 63 fails} -body {
+    deck_for {fine_offset 20}
+} -returnCodes error -match glob -result {*outside 0 to 63*}
