@@ -36,7 +36,7 @@ A change of N changes the rate and not the phase, as a counter that loads its mo
 | coarse_0 .. coarse_8, fine_therm_0 .. fine_therm_6, fine_bin_0 .. fine_bin_2 | in | code lines from the logic |
 | m_0 .. m_3 | in | divider modulus M = N/2 from the logic |
 | ref_delay | in | delay of the reference edges, in ps (1 V = 1 ps) |
-| phase | internal state | divided phase less the reference's, in cycles; left open, starts at 0 V under uic |
+| phase | state | divided phase less the reference's, in cycles, left open and started at 0 V under uic |
 | div, clk | out | divided clock and DCO clock |
 | lead | out | lead of div on the reference, in ps |
 | vdd, vss | supply | output levels only |
@@ -55,7 +55,7 @@ A change of N changes the rate and not the phase, as a counter that loads its mo
 
     code = min(16, max(0, 8 + ceil((lead - threshold) / cell_delay)))
 
-Zero lead reads 8 for any threshold from 0 to one cell, and the code saturates at 0 and 16. XSPICE flops then do what the transistor TDC does: an adc_bridge at half the supply, a d_dff per tap on the rising ref_clk edge, a d_dff per tap on the falling edge (through a d_inverter), and a dac_bridge with 20 ps edges to tdc_code. Every XSPICE delay is 1 ps. The lead moves by less than 0.1 ps in a time step, so the adc_bridge's one-step uncertainty in the sampling instant does not move a code, and no div edge needs to be resolved.
+Zero lead reads 8 for any threshold from 0 to one cell, and the code saturates at 0 and 16. XSPICE flops then do what the transistor TDC does: an adc_bridge at half the supply, a d_dff per tap on the rising ref_clk edge, a d_dff per tap on the falling edge (through a d_inverter), and a dac_bridge with 20 ps edges to tdc_code. Every XSPICE delay is 1 ps. In these cases the lead moves by less than 0.05 ps in a 10 ps step (4,000 ppm at most), so the adc_bridge's one-step uncertainty in the sampling instant does not move a code, and no div edge needs to be resolved.
 
 ## Deck and cases
 
@@ -104,7 +104,7 @@ Runs: `tclsh benches/model.tcl /work/exp/model/final_CORNER CORNER LOOP_FOLDER s
 
 The leads at the first 11 edges agree within 0.3 ps at tt and 2.7 ps at ss. Later the sigma-delta sits near a TDC threshold, where a fraction of a picosecond decides a code, and the two runs then dither differently by a few picoseconds. That tail sets the figure over 100 cycles, and it also moves the lock time in steps of several cycles (at ss a start lead of 60.0 ps in place of 61.5 ps moved it from 248 to 272 ns). The frequency error over 16 cycles is the dither's own wander in both runs.
 
-At ss the DCO law accounts for most of the difference. The settling run takes the fine step in MHz from the band where the search measured it (band 4) and applies it in the preset band 5, while the model scales it as f^2, so the two differ by 163 ppm at the preset. With `MODEL_LAW=line`, which makes the law agree with the settling run's line at the preset in frequency and slope, the figures over 10, 30 and 100 cycles were 0.2, 4.0 and 14.5% at ss and 0.3, 2.0 and 7.6% at tt (runs in /work/exp/model/ss_line and tt_line). Which law is nearer the transistors at ss has not been checked. The bypass deck's reading at the preset is taken at a different tolerance from the search, which moves the frequency by a few hundred ppm.
+At ss the DCO law accounts for most of the difference. The settling run takes the fine step in MHz from the band where the search measured it (band 4) and applies it in the preset band 5, while the model scales it as f^2, so the two differ by 163 ppm at the preset. With `MODEL_LAW=line`, which makes the law agree with the settling run's line at the preset in frequency and slope, the figures over 10, 30 and 100 cycles were 0.2, 4.0 and 14.5% at ss and 0.3, 2.0 and 7.6% at tt (runs in /work/exp/model/ss_line and tt_line). Which law is nearer the transistors at ss has not been checked. The bypass deck reads the transistor DCO at the preset, but at a tighter tolerance than the search, which moves the frequency by a few hundred ppm, so its reading does not decide it.
 
 Step cases, div lead at its peak:
 
@@ -132,9 +132,9 @@ The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's
 
 The switch-over would take these changes in the loop bench:
 
-- call `model_parameters` after the search, and write the deck with `model::deck`, adding the bench's closing time as an input, since the deck now closes at 13.5 ns;
-- run it with `model::start`, which writes a `.spiceinit` that loads `build/model/dco.osdi` and `tdc.osdi` (the bench's command needs them built, which `make all` does);
-- take the TDC threshold from a phase sweep in the tdc bench at every corner, since no run with the transistor TDC would then be left to fit it from;
-- mark the settling figures as model figures in the README.
+- Call `model_parameters` after the search and write the deck with `model::deck`. The deck closes at 13.5 ns, and the bench's own closing time would become an input of it.
+- Run it with `model::start`, which writes a `.spiceinit` that loads `build/model/dco.osdi` and `tdc.osdi`. The bench's command then needs them built, which `make all` does.
+- Take the TDC threshold from a phase sweep in the tdc bench at every corner, because no run with the transistor TDC would be left to fit it from.
+- Mark the settling figures as model figures in the README.
 
 The settling run cost 2,309 to 3,177 s of CPU at tt in the last two clean-clone runs, longer than the transistor run beside it, and it stopped at ff. The model run takes about 7 s.
