@@ -24,6 +24,7 @@ set case_table {
     phase_step     {cycles 100 lead 0 step 60e-12 step_cycle 0 fine_offset 0}
     frequency_step {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 6}
     long           {cycles 500 lead 60e-12 step 0 step_cycle 0 fine_offset 0}
+    frequency_step_5 {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 5}
 }
 
 # FIT

@@ -66,6 +66,7 @@ The reference, reset and register writes follow the loop bench: a reset release 
 | settling | preset codes, div leading by the settling run's own start (60.62 ps at tt) or 60 ps | 100 |
 | phase_step | preset codes, zero lead, the reference delayed 60 ps from the closing edge on | 100 |
 | frequency_step | preset fine code plus 6 LSB, zero lead | 100 |
+| frequency_step_5 | preset fine code plus 5 LSB, zero lead | 100 |
 | long | as settling at 60 ps, for the CPU time of 2 us | 500 |
 
 Each case prints its codes, the lock detector's decision, the lock and settling times and the frequency error over the last 16 cycles, with the loop bench's own measurements. It writes `CASE_edges.txt` with the lead at every rising reference edge from the closing edge on (columns cycle, time_ns, error_ps, positive when div is early, as `measure::edge_errors` gives it for a transistor waveform). `measure::normalised_rms_pct` compares two such sequences as the RMS of their difference over the RMS of the transistor sequence, and `measure::step_match_pct` does it over every cycle of the transistor run from the two files.
@@ -112,8 +113,9 @@ Step cases, div lead at its peak:
 |---|---|---|---|
 | phase_step (reference 60 ps later) | +60.0 ps | +60.0 ps | +60.1 ps |
 | frequency_step (fine code + 6 LSB) | -80.8 ps (8.1 LSB, code 0 for 6 cycles) | -118.9 ps (8.2 LSB) | -52.9 ps (7.2 LSB) |
+| frequency_step_5 (fine code + 5 LSB) | -69.2 ps (6.9 LSB) | -99.1 ps (6.8 LSB) | -44.9 ps (6.1 LSB) |
 
-A 6 LSB frequency step drives the TDC into saturation at tt and ss. The loop is nearly linear before saturation, so 5 LSB would peak near 6.7 LSB at tt (scaled, not run).
+A 6 LSB frequency step drives the TDC into saturation at tt and ss. A 5 LSB step peaks at 6 to 7 TDC LSB at every corner (runs in /work/exp/model/step5_CORNER), so it suits the comparison with the transistors better.
 
 ## CPU time
 
