@@ -20,11 +20,11 @@ set max_step [expr {[info exists env(MODEL_MAX_STEP)] ? $env(MODEL_MAX_STEP) : "
 # lead is the lead of div when the loop closes, step a delay of the
 # reference from step_cycle on, fine_offset LSB added to the preset.
 set case_table {
-    settling       {cycles 100 lead 60e-12 step 0 step_cycle 0 fine_offset 0}
-    phase_step     {cycles 100 lead 0 step 60e-12 step_cycle 0 fine_offset 0}
-    frequency_step {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 6}
-    long           {cycles 500 lead 60e-12 step 0 step_cycle 0 fine_offset 0}
+    settling         {cycles 100 lead 60e-12 step 0 step_cycle 0 fine_offset 0}
+    phase_step       {cycles 100 lead 0 step 60e-12 step_cycle 0 fine_offset 0}
+    frequency_step   {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 6}
     frequency_step_5 {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 5}
+    long             {cycles 500 lead 60e-12 step 0 step_cycle 0 fine_offset 0}
 }
 
 # FIT
