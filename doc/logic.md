@@ -156,7 +156,7 @@ Points to know when the logic goes into a transistor deck:
 
 The `logic` bench (benches/logic.tcl) runs two Icarus testbenches and prints two figures, `reset_unknown_outputs` and `failures`, with a line for every case and the name of every failed case. It takes about 14 s.
 
-The second testbench, tests/logic/logic_tb.sv, closes the logic's loops around a behavioural plant, tests/logic/loop_plant.sv. The plant is a SystemVerilog stand-in for the ngspice loop model, which is not built yet. It holds:
+The second testbench, tests/logic/logic_tb.sv, closes the logic's loops around a behavioural plant, tests/logic/loop_plant.sv. The plant is a SystemVerilog stand-in for the ngspice loop model, which runs by hand only so far (`doc/model.md`) and has not been run around these cases. It holds:
 
 - a DCO with 1/f = base + slope·C, where C is the fine code plus the binary coarse bank of 31.5 fine LSB a coarse LSB, each bit with its own weight error (0, +1, -1.5, +2, -2.5, +3, -2, +1.5 and -3 fine LSB for bits 0 to 8), so the fine step in Hz grows with f squared
 - a frequency offset that the cases use as a disturbance or a drift
@@ -217,7 +217,7 @@ The loop testbench checks the reset gains, the gate open in bypass, the bypass c
 ## Not built
 
 - div_counter has no restart input and the TDC has no dither input, so div_restart and tdc_dither reach no circuit yet. The bench stands in for the restart latency of a real divider with two hops whose restarted div edge comes 60 ps late and 60 ps early, and nothing longer has been tried.
-- The loop model in ngspice is not built, so the bench closes the loop around the SystemVerilog plant only. The plant has no coarse-plate transient (2.9 ns time constant), no supply pushing and no TDC offset or nonlinearity, and only the tt_jitter set has jitter.
+- The bench closes the loop around the SystemVerilog plant only, not around the ngspice loop model. The plant has no coarse-plate transient (2.9 ns time constant), no supply pushing and no TDC offset or nonlinearity, and only the tt_jitter set has jitter.
 - A trial faster than 6.5 GHz is possible at ff (band 32 near 7.3 GHz on the plant's fit, if band 64 falls just under 5.0 GHz), above the rate that div2_tspc and freq_counter are sized for.
 - The logic has not been through the OpenROAD flow, so its timing and power are not known.
 
