@@ -213,9 +213,10 @@ out of it.
        10 1 0 0 0 0 0 0 0 0 with the DCO 2.05% slow, and took power and spur
        from that slipping window.
      - binding rows pass for the wrong reason
-     - The transistor run must start in lock. A bypass deck holding what
-       times div gives the preset frequency over a whole div period before
-       closing (within 500 ppm), and after closing every code must stay
+     - The transistor run must start in lock. The whole deck runs in bypass
+       up to a pause, where its own div edges give the preset frequency over
+       two whole div periods (within 500 ppm) and place the closing edge,
+       and after closing every code must stay
        inside 1 to 15, every div period must hold N DCO edges, the first
        correction must have the right sign and the div-to-reference error
        must shrink. Power and spur are printed only from a run that passes.
@@ -232,7 +233,8 @@ out of it.
        and 50 pH on vdd and on vss to the tile nodes, 0.25 Ohm branches, the
        decoupling, and the logic as a 250 MHz pulse load.
      - ``ref_spur`` from the ``loop`` bench on the new network; the spur
-       sensitivity to tile ripple (*to come*)
+       sensitivity to tile ripple, -31.4 dBc for 1 mV at tt
+       (``make spur-sensitivity``, ``doc/loop.md``)
    * - DR14
      - At ff the DCO search stopped with a time step too small at 3.03 ns,
        just after the corner of the reference's falling edge, at every step.
@@ -257,10 +259,13 @@ out of it.
      - A clean-clone CI run took 74 minutes, and every bench still to come
        would push it further.
      - CI time
-     - Search decks side by side at a relative tolerance of 1e-3, a bypass
-       deck in place of the phase run, own gates in place of kit cells, a
-       short reset and write sequence on fast reference edges, a 10 ps step
-       in the settling run, and each bench's minutes from its measured time.
+     - Search decks side by side at a relative tolerance of 1e-3, the whole
+       deck judging its own bypass at a pause in place of the phase run and
+       of a separate bypass deck, the settling run beside it from the end of
+       the search, own gates in place of kit cells, a short reset and write
+       sequence on fast reference edges, a 10 ps step in the settling run,
+       damped tile capacitance, and each bench's minutes from its measured
+       time.
      - the wall time of ``.ci/run``, in the README
    * - DR17
      - The plate of every off bank cell floated, so the ring ran 0.73% fast
