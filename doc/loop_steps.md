@@ -2,7 +2,7 @@
 
 ## Stand-in loop, lock from preset codes
 
-model/standin/loop_standin.sp closes the loop around the RTL (through spice/logic_cosim.sp and d_cosim) with behavioural stand-ins. It is a development deck, not the model and not the product. We run it from a run folder that holds a link to build/logic/dhara_cosim.vvp.
+A development deck closed the loop around the RTL (through spice/logic_cosim.sp and d_cosim) with behavioural stand-ins, before the loop model of `doc/model.md` ran. It was not the model and not the product, and it was removed once the model ran.
 
 - The DCO is f = 5.0 GHz·(1 - 6.5e-4·(fine - 33.5))·(1 - 0.0205·coarse). A B-source integrates f/20 on a 1 F capacitor, so the node holds the divided phase in cycles, and a tanh of its sine gives div.
 - The TDC is XSPICE: 16 buffers of 10 ps on div, 8 on the reference, 16 d_dff samplers on the delayed reference edge and 16 retiming d_dff on the falling edge of ref_clk.
