@@ -41,26 +41,26 @@ C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=master}
 C {lab_pin.sym} 20 1030 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 1000 0 1 {name=l24 lab=vss}
 C {pfet.sym} 0 1200 0 0 {name=Np4 model=pmos_lvt l=20n nfin=1}
-T {1 fin: master keeper, off while open} 60 1210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1170 0 1 {name=l25 lab=master_hold}
+T {1 fin: master keeper inverter} 60 1210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1170 0 1 {name=l25 lab=master_feedback}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=master_n}
 C {lab_pin.sym} 20 1230 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 1200 0 1 {name=l28 lab=vdd}
 C {pfet.sym} 0 1400 0 0 {name=Np5 model=pmos_lvt l=20n nfin=1}
-T {1 fin: master keeper clock} 60 1410 0 0 0.2 0.2 {}
+T {1 fin: master feedback pass gate} 60 1410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1370 0 1 {name=l29 lab=master}
 C {lab_pin.sym} -20 1400 0 0 {name=l30 lab=clk_n}
-C {lab_pin.sym} 20 1430 0 1 {name=l31 lab=master_hold}
+C {lab_pin.sym} 20 1430 0 1 {name=l31 lab=master_feedback}
 C {lab_pin.sym} 20 1400 0 1 {name=l32 lab=vdd}
 C {nfet.sym} 400 0 0 0 {name=Nn4 model=nmos_lvt l=20n nfin=1}
-T {1 fin: master keeper clock} 460 10 0 0 0.2 0.2 {}
+T {1 fin: master feedback pass gate} 460 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 1 {name=l33 lab=master}
 C {lab_pin.sym} 380 0 0 0 {name=l34 lab=clk}
-C {lab_pin.sym} 420 30 0 1 {name=l35 lab=master_foot}
+C {lab_pin.sym} 420 30 0 1 {name=l35 lab=master_feedback}
 C {lab_pin.sym} 420 0 0 1 {name=l36 lab=vss}
 C {nfet.sym} 400 200 0 0 {name=Nn5 model=nmos_lvt l=20n nfin=1}
-T {1 fin: master keeper, off while open} 460 210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 170 0 1 {name=l37 lab=master_foot}
+T {1 fin: master keeper inverter} 460 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 170 0 1 {name=l37 lab=master_feedback}
 C {lab_pin.sym} 380 200 0 0 {name=l38 lab=master_n}
 C {lab_pin.sym} 420 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 420 200 0 1 {name=l40 lab=vss}
@@ -89,26 +89,26 @@ C {lab_pin.sym} 380 1000 0 0 {name=l54 lab=slave}
 C {lab_pin.sym} 420 1030 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 420 1000 0 1 {name=l56 lab=vss}
 C {pfet.sym} 400 1200 0 0 {name=Np8 model=pmos_lvt l=20n nfin=1}
-T {1 fin: slave keeper, off while open} 460 1210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1170 0 1 {name=l57 lab=slave_hold}
+T {1 fin: slave keeper inverter} 460 1210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1170 0 1 {name=l57 lab=slave_feedback}
 C {lab_pin.sym} 380 1200 0 0 {name=l58 lab=q}
 C {lab_pin.sym} 420 1230 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 420 1200 0 1 {name=l60 lab=vdd}
 C {pfet.sym} 400 1400 0 0 {name=Np9 model=pmos_lvt l=20n nfin=1}
-T {1 fin: slave keeper clock} 460 1410 0 0 0.2 0.2 {}
+T {1 fin: slave feedback pass gate} 460 1410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1370 0 1 {name=l61 lab=slave}
 C {lab_pin.sym} 380 1400 0 0 {name=l62 lab=clk}
-C {lab_pin.sym} 420 1430 0 1 {name=l63 lab=slave_hold}
+C {lab_pin.sym} 420 1430 0 1 {name=l63 lab=slave_feedback}
 C {lab_pin.sym} 420 1400 0 1 {name=l64 lab=vdd}
 C {nfet.sym} 800 0 0 0 {name=Nn8 model=nmos_lvt l=20n nfin=1}
-T {1 fin: slave keeper clock} 860 10 0 0 0.2 0.2 {}
+T {1 fin: slave feedback pass gate} 860 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -30 0 1 {name=l65 lab=slave}
 C {lab_pin.sym} 780 0 0 0 {name=l66 lab=clk_n}
-C {lab_pin.sym} 820 30 0 1 {name=l67 lab=slave_foot}
+C {lab_pin.sym} 820 30 0 1 {name=l67 lab=slave_feedback}
 C {lab_pin.sym} 820 0 0 1 {name=l68 lab=vss}
 C {nfet.sym} 800 200 0 0 {name=Nn9 model=nmos_lvt l=20n nfin=1}
-T {1 fin: slave keeper, off while open} 860 210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 170 0 1 {name=l69 lab=slave_foot}
+T {1 fin: slave keeper inverter} 860 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 170 0 1 {name=l69 lab=slave_feedback}
 C {lab_pin.sym} 780 200 0 0 {name=l70 lab=q}
 C {lab_pin.sym} 820 230 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l72 lab=vss}
@@ -119,23 +119,17 @@ C {capa.sym} 1200 120 0 0 {name=C2 m=1 value="\{0.15f*cap_scale*wire_scale\}"}
 C {lab_pin.sym} 1200 90 0 0 {name=l75 lab=master}
 C {lab_pin.sym} 1200 150 0 0 {name=l76 lab=vss}
 C {capa.sym} 1200 240 0 0 {name=C3 m=1 value="\{0.15f*cap_scale*wire_scale\}"}
-C {lab_pin.sym} 1200 210 0 0 {name=l77 lab=master_foot}
+C {lab_pin.sym} 1200 210 0 0 {name=l77 lab=master_feedback}
 C {lab_pin.sym} 1200 270 0 0 {name=l78 lab=vss}
-C {capa.sym} 1200 360 0 0 {name=C4 m=1 value="\{0.15f*cap_scale*wire_scale\}"}
-C {lab_pin.sym} 1200 330 0 0 {name=l79 lab=master_hold}
-C {lab_pin.sym} 1200 390 0 0 {name=l80 lab=vss}
-C {capa.sym} 1200 480 0 0 {name=C5 m=1 value="\{0.15f*cap_scale*wire_scale\}"}
+C {capa.sym} 1200 480 0 0 {name=C4 m=1 value="\{0.15f*cap_scale*wire_scale\}"}
 C {lab_pin.sym} 1200 450 0 0 {name=l81 lab=master_n}
 C {lab_pin.sym} 1200 510 0 0 {name=l82 lab=vss}
-C {capa.sym} 1200 600 0 0 {name=C6 m=1 value="\{0.15f*cap_scale*wire_scale\}"}
+C {capa.sym} 1200 600 0 0 {name=C5 m=1 value="\{0.15f*cap_scale*wire_scale\}"}
 C {lab_pin.sym} 1200 570 0 0 {name=l83 lab=slave}
 C {lab_pin.sym} 1200 630 0 0 {name=l84 lab=vss}
-C {capa.sym} 1200 720 0 0 {name=C7 m=1 value="\{0.15f*cap_scale*wire_scale\}"}
-C {lab_pin.sym} 1200 690 0 0 {name=l85 lab=slave_foot}
+C {capa.sym} 1200 720 0 0 {name=C6 m=1 value="\{0.15f*cap_scale*wire_scale\}"}
+C {lab_pin.sym} 1200 690 0 0 {name=l85 lab=slave_feedback}
 C {lab_pin.sym} 1200 750 0 0 {name=l86 lab=vss}
-C {capa.sym} 1200 840 0 0 {name=C8 m=1 value="\{0.15f*cap_scale*wire_scale\}"}
-C {lab_pin.sym} 1200 810 0 0 {name=l87 lab=slave_hold}
-C {lab_pin.sym} 1200 870 0 0 {name=l88 lab=vss}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=d}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=clk}
 C {opin.sym} -400 -360 0 0 {name=p3 lab=q}

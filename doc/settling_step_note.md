@@ -112,3 +112,106 @@ since it copies a line cell, and the deck ran the first 40 ns at 10 ps at ff
 (314 s of CPU). With the dummies removed, as a check of the diagnosis, the
 deck ran past 15.58 ns and stopped at 25.38 ns at the head of the delay line,
 so other nets of the TDC are close to the same limit at ff.
+
+## Keeper nodes at ff
+
+With the dummies loaded, the settling run at ff in the CI run of b3c24bc
+stopped at 39.34 ns with "Timestep too small ... cause unrecorded".
+We copied that deck to a scratch folder and ran it with the logging wrapper
+(runs base, a and c in /work/exp/ffs). The stop is on the rising div edge
+just ahead of the reference edge at 39.35 ns, 15 ps before the reference
+source starts to rise.
+Because the step control does not see the TDC (see Cause above), the solver
+was taking 7 to 10 ps steps there. At the last accepted point (39.3361 ns)
+div was at 0.57 V and the first line cell was part way through its
+transition (xline0.mid at 0.28 V, tap_0 at 0.10 V), and the next step of 7.4 ps held the rest of it.
+
+- On that step the Newton iterates overshoot at the head of the line (tap_0
+  at 1.48 V and xline0.mid at -0.45 V on the second iterate). The error then
+  runs down the line by about one cell every two iterates (xline1.mid at
+  -2.21 V, xline2.mid at -2.33 V, xline4.mid at 2.01 V). sample_clk is low,
+  so every sampler is transparent and the error reaches the master nodes
+  through the pass gates.
+- The keepers of tdc_sampler and tdc_retime were clocked inverters, a stack
+  of two devices to each rail. The middle node of a stack floats whenever
+  both its devices are off, and then only its 0.15 fF holds it. Before the
+  edge master_hold of all 16 samplers was floating at 0.79 V, above vdd.
+- In xsample2 the iterates of master_foot went -1.7, -3.1, +5.0, -1.8, -4.8
+  and -2.6 V, then 69 V on the fifteenth, with master_hold at 10 V. On the
+  next iterate vdd and vss moved by 4 V, and from the 34th every node was
+  NaN. Every retry starts from that iterate, so the step was cut to 1.25e-23 s.
+
+The net that ran away is master_foot of xsample2, a node that the keeper
+leaves undriven for part of each cycle. On the driven nets the overshoot
+died out (from the sixth iterate tap_0 stayed between 0.53 and 0.57 V), and
+it was the floating keeper nodes that turned it into a stop.
+
+## Fix
+
+The two middle nodes of each keeper are joined into one net (master_feedback
+and slave_feedback in both flops). The keeper then becomes an inverter that
+drives its output at all times and a pass gate with the clocks of the old
+stack, which closes the loop in the hold phase. The devices, their sizes and
+their clocks are unchanged, and in the hold phase the path from each rail to
+the latch node is still two 1-fin devices in series. The joined net is a
+local net and carries 0.15 fF, where each of the two stack nodes had 0.15 fF.
+Method, tolerances, maximum step and the deck are unchanged, and
+benches/loop.tcl was not edited.
+
+The tdc bench reads the same figures with the new keepers at all three
+corners (10.03 / 10.59 ps at tt, 14.54 / 14.87 ps at ss, 7.35 / 7.85 ps at ff,
+code 8 at zero error), since the same devices load the master, tap and clock
+nets as before.
+
+## Runs
+
+Every run below is the settling deck of the CI run at its corner (ff: band
+74, fine 43, closing at 27.35 ns; tt: band 31, fine 45) with its include
+paths and stop time changed: trap, trtol 1, reltol 1e-4 and a 10 ps maximum
+step. The runs went two at a time on the shared machine (ngspice analysis
+time, one thread).
+
+| Run | Cells | Options | Stop | Result | CPU time |
+| --- | --- | --- | --- | --- | --- |
+| base, a, c | old keepers | as in CI | 40 ns | stops at 39.3361 ns | |
+| b | old keepers | chgtol=1e-16 | 45 ns | runs | 868 s (19.3 s a ns) |
+| d | new keepers | as in CI | 45 ns | runs | 272 s (6.0 s a ns) |
+| ff_full | new keepers | as in CI | 427.6 ns | runs | 2,521 s (5.9 s a ns) |
+| tt_full | new keepers | as in CI | 428.0 ns | runs | 2,385 s (5.6 s a ns) |
+
+A charge tolerance scaled to the TDC's nodes also carries the old cells past
+the stop, because the step then shrinks through each transition, but it
+triples the cost of the run, so we did not take it.
+
+The figures below were read from the two full runs with the loop bench's own
+procedures. The CI column is the tt settling run of b3c24bc with the old
+keepers.
+
+| Figure | ff, new keepers | tt, new keepers | tt, CI |
+| --- | --- | --- | --- |
+| Phase error at closing | 60.66 ps | 60.69 ps | 60.62 ps |
+| Lock decision | ok, locked = 1 | ok, locked = 1 | ok, locked = 1 |
+| Lock asserted after closing | 280.0 ns | 264.0 ns | 244.0 ns |
+| Settled (first cycle that stays within one code of 8) | 156.0 ns | 140.0 ns | 120.0 ns |
+| Final code | 8 | 8 | 8 |
+| Frequency error, last 16 cycles | 0.08 ppm | 12.69 ppm | 12.69 ppm |
+
+At tt the codes of the two runs agree on 88 of the 100 cycles and differ by
+one code on the others, where the phase sits on a TDC threshold.
+
+Run e repeats run d to 39.5 ns with the logging wrapper. Between 39.30 and
+39.50 ns no device saw a terminal beyond 0.9 V in any Newton iterate except
+the output of the line's last dummy cell (tail, 0.90 V at 39.46 ns).
+
+These are scratch runs, not the loop bench. Its search, bypass deck and
+transistor run at ff were not rerun with the new keepers, so ref_spur and the
+power at ff still have no figure.
+
+## Open points
+
+- tail, the output of the dummy cell at the end of the delay line, is now
+  the net nearest the limit. It carries the 0.15 fF of one cell, as the rule
+  gives for a net with one cell on it.
+- div_counter and clk_gate keep clocked-inverter keepers with the same kind
+  of stack nodes. They are not in the settling deck, and the transistor run
+  at ff passed with them, but they can fail in the same way.

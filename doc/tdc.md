@@ -16,7 +16,7 @@ Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are no
 | cell | devices | sizes and reason |
 |---|---|---|
 | tdc_cell | two inverters | 3 P / 2 N fins each, for about 10 ps a cell at tt with its own tap load (next cell, a transparent sampler and 0.45 fF) |
-| tdc_sampler | static transmission-gate master-slave flop, rising edge, 18 devices | 1-fin pass gates to keep the tap load light, 2-fin master inverter, local clock inverse |
+| tdc_sampler | static transmission-gate master-slave flop, rising edge, 18 devices | 1-fin pass gates to keep the tap load light, 2-fin master inverter, local clock inverse, keepers of a 1-fin inverter and a 1-fin pass gate |
 | tdc_retime | the same flop on the falling edge | its own clock driver, so ref_clk is not loaded with 16 clock pins |
 | ref_buffer | two inverters, 2/2 then 10/7 fins | squares the 30 ps reference edge behind 1 kOhm. Inside the TDC the same cell drives the 16 sampler clocks, and its second stage is sized for the sampling offset there |
 | dco_buffer | 4/3 fins, then 16/11 fins to out and 4/3 fins to div_out | input load below 1 fF against the 12 fF allowed, clk_out swings rail to rail at 6.5 GHz at ff |
@@ -68,3 +68,4 @@ dco_buffer (buffers_tt, in driven by a 5 GHz pulse through 100 Ohm into 0.6 pF, 
 - With 2 P / 1 N fin inverters the cell was 12.5 ps rise and 13.4 ps fall in place, because the transparent master of each sampler loads its tap. The cell went to 3 P / 2 N fins, for 9.5 / 9.4 ps.
 - The reference cells first had no sampler load and were faster than the line cells, which moved the zero-error code by more than one LSB. A dummy tdc_cell now loads each reference tap.
 - The sampler needs d 12 ps ahead of its clock, and the clock driver adds its own delay, so the first build read code 9 across zero error. The second stage of ref_buffer was raised from 4/3 to 6/4 and then to 10/7 fins. This moved the threshold by about 8 ps, which leaves it half an LSB short of centring at tt. A faster clock driver of its own, or one less fin of delay in the reference path, is the next step.
+- The keepers of the sampler and the retime flop were first clocked inverters, a stack of two devices to each rail. The middle node of a stack floats whenever both its devices are off, and then only its 0.15 fF holds it. At ff a Newton iterate on such a node in a transparent sampler ran away and stopped the settling run of the loop bench. The two middle nodes of each keeper are now joined, which makes the keeper an inverter that always drives its output and a pass gate with the same clocks. The devices and sizes are unchanged, and the keeper holds through two 1-fin devices in series as before.
