@@ -41,7 +41,7 @@ The settling run has no ring and takes a 10 ps maximum step at the configuration
 - The whole deck's operating point, and the bypass deck's at ff, did not converge with the ring nodes held at mid-supply: the counters' bistables and the dynamic node of div2_tspc leave many devices near mid-supply, and the kit's models do no voltage limiting. Where it did converge at tt, the release of the held nodes was a step of 9 mA in the return inductor, and the first time step failed at the tile node. These decks now power up from 0 V.
 - At ff the DCO search stopped with a time step too small at 3.03 ns, just after the corner of the reference's falling edge, at every maximum step. The output of the reference load cell had no capacitor, one Newton iterate there ran away (the kit's models do no voltage limiting), and every node went to NaN. That net now carries its stated wire, and every net of the loop decks has a capacitor (`doc/ff_search_note.md`).
 - The settling run at ff stopped with a time step too small just after falling reference edges, at every maximum step from 5 to 10 ps. The output of a reference dummy cell in the TDC, loaded by a bare 0.15 fF, went -0.99, +4.99, -11.1 and 3,423 V over successive Newton iterates, and every node was NaN after that. Each dummy copies a line cell, so its output now carries the 0.45 fF of a tap, and the deck ran the first 40 ns at 10 ps (`doc/settling_step_note.md`).
-- With the dummies loaded, the settling run at ff stopped at 39.34 ns on a rising div edge. A Newton overshoot at the head of the delay line reached the transparent samplers, and the middle node of a keeper stack in one of them, floating with both its devices off, went to 69 V. The keepers of tdc_sampler and tdc_retime are now an inverter and a pass gate, so no node of the flops is left undriven, and scratch copies of the ff and tt settling decks ran their 100 cycles (`doc/settling_step_note.md`).
+- With the dummies loaded, the settling run at ff stopped at 39.34 ns on a rising div edge. A Newton overshoot at the head of the delay line reached the transparent samplers, and the middle node of a keeper stack in one of them, floating with both its devices off, went to 69 V. The keepers of tdc_sampler and tdc_retime are now an inverter and a pass gate, so no node of the flops is left undriven, and scratch copies of the ff, tt and ss settling decks ran their 100 cycles and locked (`doc/settling_step_note.md`).
 - d_cosim's own output delay defaulted to 1 ns, so every logic output reached the deck 1 ns after its reference edge. It is now set to 1 ps.
 - Decks started side by side in one folder rewrote its `.spiceinit` while ngspice read it, and one run came up without the kit's models. The file is now replaced by a rename.
 - `rusage cputime` prints nothing in ngspice 45. The bench reads `rusage time`.

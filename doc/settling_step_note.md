@@ -178,23 +178,24 @@ time, one thread).
 | d | new keepers | as in CI | 45 ns | runs | 272 s (6.0 s a ns) |
 | ff_full | new keepers | as in CI | 427.6 ns | runs | 2,521 s (5.9 s a ns) |
 | tt_full | new keepers | as in CI | 428.0 ns | runs | 2,385 s (5.6 s a ns) |
+| ss_full | new keepers | as in CI | 428.3 ns | runs | 2,343 s (5.5 s a ns) |
 
 A charge tolerance scaled to the TDC's nodes also carries the old cells past
 the stop, because the step then shrinks through each transition, but it
 triples the cost of the run, so we did not take it.
 
-The figures below were read from the two full runs with the loop bench's own
-procedures. The CI column is the tt settling run of b3c24bc with the old
+The figures below were read from the full runs with the loop bench's own
+procedures. The CI columns are the settling runs of b3c24bc with the old
 keepers.
 
-| Figure | ff, new keepers | tt, new keepers | tt, CI |
-| --- | --- | --- | --- |
-| Phase error at closing | 60.66 ps | 60.69 ps | 60.62 ps |
-| Lock decision | ok, locked = 1 | ok, locked = 1 | ok, locked = 1 |
-| Lock asserted after closing | 280.0 ns | 264.0 ns | 244.0 ns |
-| Settled (first cycle that stays within one code of 8) | 156.0 ns | 140.0 ns | 120.0 ns |
-| Final code | 8 | 8 | 8 |
-| Frequency error, last 16 cycles | 0.08 ppm | 12.69 ppm | 12.69 ppm |
+| Figure | ff, new | tt, new | tt, CI | ss, new | ss, CI |
+| --- | --- | --- | --- | --- | --- |
+| Phase error at closing | 60.66 ps | 60.69 ps | 60.62 ps | 61.53 ps | 61.34 ps |
+| Lock decision | ok, locked = 1 | ok, locked = 1 | ok, locked = 1 | ok, locked = 1 | ok, locked = 1 |
+| Lock asserted after closing | 280.0 ns | 264.0 ns | 244.0 ns | 260.0 ns | 264.0 ns |
+| Settled (first cycle that stays within one code of 8) | 156.0 ns | 140.0 ns | 120.0 ns | 136.0 ns | 140.0 ns |
+| Final code | 8 | 8 | 8 | 8 | 8 |
+| Frequency error, last 16 cycles | 0.08 ppm | 12.69 ppm | 12.69 ppm | 22.70 ppm | 64.16 ppm |
 
 At tt the codes of the two runs agree on 88 of the 100 cycles and differ by
 one code on the others, where the phase sits on a TDC threshold.
@@ -203,9 +204,16 @@ Run e repeats run d to 39.5 ns with the logging wrapper. Between 39.30 and
 39.50 ns no device saw a terminal beyond 0.9 V in any Newton iterate except
 the output of the line's last dummy cell (tail, 0.90 V at 39.46 ns).
 
-These are scratch runs, not the loop bench. Its search, bypass deck and
-transistor run at ff were not rerun with the new keepers, so ref_spur and the
-power at ff still have no figure.
+The transistor run of the CI deck at ff was also repeated with the new
+keepers (run ff_check, 67.6 ns, 2,718 s). Read with the bench's procedures it
+gives the same codes (14 down to 9), check ok, -978.0 ppm, 25.748 mW and a
+spur of -57.11 dBc, against -977.9 ppm, 25.748 mW and -57.12 dBc from the CI
+deck's own waveform, which the bench never printed because it stopped at the
+settling run.
+
+These are scratch runs, not the loop bench. Its search and bypass deck at ff
+were not rerun with the new keepers, and no bench run has printed the ff
+figures yet.
 
 ## Open points
 
