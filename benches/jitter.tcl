@@ -1,0 +1,278 @@
+#!/usr/bin/env tclsh
+
+set root [pwd]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts spice.tcl]
+
+set dir [spice::env SIGNOFF_DIR]
+set vdd [spice::env SIGNOFF_VDD]
+set corner [spice::env SIGNOFF_CORNER]
+file mkdir $dir
+
+# CORNER SETTINGS
+# The band that serves 5.0 GHz at each corner, from the loop bench's DCO
+# search, with the fine code at mid-range. The fine step and the TDC cell
+# delay go to the budget's loop. They are the loop bench's search and the
+# tdc bench at the corner, and a caller that has measured them at the same
+# corner passes its own as JITTER_FINE_STEP_HZ and JITTER_TDC_DELAY_S.
+set corners {
+    tt {band 31 fine_step 2.406e6 tdc_delay 10.31e-12}
+    ss {band 5  fine_step 3.316e6 tdc_delay 14.71e-12}
+    ff {band 74 fine_step 1.468e6 tdc_delay 7.60e-12}
+}
+if {![dict exists $corners $corner]} {
+    error "jitter: no band is known for corner '$corner'"
+}
+set setting [dict get $corners $corner]
+foreach {name variable} {fine_step JITTER_FINE_STEP_HZ tdc_delay JITTER_TDC_DELAY_S} {
+    if {[info exists env($variable)] && $env($variable) ne ""} {
+        dict set setting $name $env($variable)
+    }
+}
+set band [dict get $setting band]
+set fine 32
+set coarse_bits 9
+
+# KICKS
+# Charge kicks into ring_out, triangles of 2 ps base, much shorter than a
+# stage edge. Their spacing is 2.618 periods of 5.0 GHz, so the phases of
+# successive kicks fall a golden fraction of a cycle apart and spread over
+# the cycle at any frequency near the target. The phase of each kick is read
+# from the unkicked run afterwards. A kick's ringing has died out one period
+# later. Every fourth kick carries twice the charge, for the linearity check.
+# A 2 ps maximum step moved the shifts of four kicks at ss by 0.01 to 0.03 ps
+# (about 5%) against 1 ps, and saves a quarter of the run time.
+set kick_count 30
+set kick_charge 10e-15
+set kick_width 2e-12
+set kick_first 2.0e-9
+set kick_spacing [expr {2.618 / 5.0e9}]
+set kick_double 4
+set t_stop [expr {round(($kick_first + $kick_count * $kick_spacing) * 1e12) / 1e12}]
+set max_step 2p
+
+# The ring has no stable operating point. Its nodes are held near mid-supply
+# for the operating point and released at the start, as in the loop bench's
+# search decks.
+set ring_preset {ring_out 0.45 xdco.ring_1 0.55 xdco.ring_2 0.5}
+set ring_nodes {ring_out xdco.ring_1 xdco.ring_2}
+
+# NOISE
+# Bias points over one cycle of the unkicked run, each with the ring nodes
+# held by sources, for .noise of every device at ring_out. Each operating
+# point needs gmin stepping (about 3 s), so the points are few, the sweep is
+# coarse, the node capacitance is read at every fourth point only, and the
+# points are shared between two decks that run side by side.
+set bias_count 16
+set noise_sweep "dec 2 1e4 1e10"
+set capacitance_every 4
+set stage xdco.xstage_0
+set devices {nfall npull nheader}
+
+proc bits {value count} {
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result [expr {($value >> $k) & 1}]
+    }
+    return $result
+}
+
+proc code_levels {band fine} {
+    global coarse_bits vdd
+    set levels [lmap bit [bits $band $coarse_bits] {expr {$bit * $vdd}}]
+    for {set k 0} {$k < 7} {incr k} {
+        lappend levels [expr {(($fine >> 3) > $k) * $vdd}]
+    }
+    foreach bit [bits [expr {$fine & 7}] 3] {
+        lappend levels [expr {$bit * $vdd}]
+    }
+    return $levels
+}
+
+set code_nets {}
+for {set k 0} {$k < $coarse_bits} {incr k} { lappend code_nets coarse_$k }
+for {set k 0} {$k < 7} {incr k} { lappend code_nets fine_therm_$k }
+for {set k 0} {$k < 3} {incr k} { lappend code_nets fine_bin_$k }
+
+# DCO DECK
+# The DCO with its code drivers, dco_buffer and a closed clk_gate on the
+# stated supply network, codes from sources through 1 kOhm, as in the loop
+# bench's search decks but without the logic's pulse load, which would
+# modulate the phase at 250 MHz.
+proc dco_lines {title} {
+    global root band fine code_nets
+    set lines [list $title [spice::preamble $root {dco}]]
+    lappend lines {*}[spice::package_lines] \
+        "rgrid tile grid {0.25*res_scale}" "vsense_pll grid vdd 0" \
+        "rgrid_dco tile grid_dco {0.25*res_scale}" "vsense_dco grid_dco vdd_dco 0" \
+        "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
+        "cdecouple vdd vss {20p*cap_scale}"
+    foreach net $code_nets level [code_levels $band $fine] {
+        lappend lines "v$net ${net}_source 0 $level" "r$net ${net}_source $net 1k"
+    }
+    lappend lines "xdco ring_out [join $code_nets { }] vdd_dco vdd vss dco" \
+        "xbuffer ring_out dco_clk div_out vdd vss dco_buffer" \
+        "venable enable vss 0" \
+        "xgate dco_clk enable clk_out vdd vss clk_gate" \
+        "cdco_clk dco_clk vss {1f*cap_scale*wire_scale}" \
+        "cclk clk_out vss {20f*cap_scale*wire_scale}" \
+        "cdiv div_out vss {1f*cap_scale*wire_scale}" \
+        "cdiv_pin div_out vss {0.5f*cap_scale}"
+    return $lines
+}
+
+proc kick_schedule {} {
+    global kick_count kick_charge kick_first kick_spacing kick_double
+    set kicks {}
+    for {set k 0} {$k < $kick_count} {incr k} {
+        set charge [expr {$k % $kick_double == $kick_double - 1 ? 2 * $kick_charge : $kick_charge}]
+        lappend kicks [expr {$kick_first + $k * $kick_spacing}] $charge
+    }
+    return $kicks
+}
+
+proc transient_deck {name kicks} {
+    global dir vdd ring_preset ring_nodes t_stop max_step kick_width
+    set lines [dco_lines "dco jitter $name"]
+    if {[llength $kicks]} {
+        set points [list 0 0]
+        foreach {t charge} $kicks {
+            set peak [expr {2.0 * $charge / $kick_width}]
+            lappend points [expr {$t - $kick_width / 2}] 0 $t $peak [expr {$t + $kick_width / 2}] 0
+        }
+        lappend lines "ikick vss ring_out pwl([join [lmap {t i} $points {format "%.6e %.6e" $t $i}] " "])"
+    }
+    set saves "[join [lmap node $ring_nodes {format v(%s) $node}] { }] v(vdd_dco) i(vsense_dco)"
+    lappend lines ".ic [join [lmap {node level} $ring_preset {format "v(%s)=%.4f" $node [expr {$level * $vdd}]}] { }]" \
+        ".options method=trap rshunt=1e12" \
+        ".control" \
+        "set noaskquit" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save $saves" \
+        "tran 1p $t_stop 0 $max_step" \
+        "rusage time" \
+        "wrdata $name.txt $saves" \
+        ".endc" \
+        ".end"
+    spice::write [file join $dir $name.sp] [join $lines \n]
+}
+
+# One deck, one operating point and .noise a bias point. Each ring node is
+# held by its own source, so the current into vhold_ring_out is the noise
+# that the devices on ring_out inject there. A 1 Ohm transresistance makes
+# that current a voltage for .noise. An AC run at 1 GHz gives the node's
+# capacitance from the same source.
+proc noise_deck {name points} {
+    global dir noise_sweep stage devices capacitance_every
+    set lines [dco_lines "dco jitter $name"]
+    set holds {}
+    foreach node {ring_out xdco.ring_1 xdco.ring_2} {
+        set source vhold_[string map {xdco. {}} $node]
+        lappend holds $source
+        lappend lines "$source $node 0 dc 0 ac 0"
+    }
+    lappend lines "hsense sense 0 vhold_ring_out 1" "rsense sense 0 1k" \
+        ".options rshunt=1e12" \
+        ".control" \
+        "set noaskquit" \
+        "set wr_singlescale" \
+        "set wr_vecnames"
+    set vectors [list onoise_spectrum {*}[lmap device $devices {format onoise_n.$stage.%s $device}]]
+    set run 0
+    foreach {index levels} $points {
+        foreach source $holds level $levels {
+            lappend lines "alter $source dc = $level"
+        }
+        lappend lines "alter vhold_ring_out ac = 1" \
+            "noise v(sense) vhold_ring_out $noise_sweep 1" \
+            "setplot noise[expr {2 * $run + 1}]" \
+            "wrdata noise_$index.txt [join $vectors { }]"
+        if {$index % $capacitance_every == 0} {
+            lappend lines "ac lin 1 1e9 1e9" \
+                "let cnode_$index = -imag(i(vhold_ring_out)) / (2 * pi * 1e9)" \
+                "print cnode_$index"
+        }
+        incr run
+    }
+    lappend lines "rusage time" ".endc" ".end"
+    spice::write [file join $dir $name.sp] [join $lines \n]
+}
+
+proc cpu_seconds {log} {
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+        error "jitter: no analysis time in the log"
+    }
+    return $cpu
+}
+
+# ISF RUNS
+set kicks [kick_schedule]
+set out [open [file join $dir kicks.txt] w]
+foreach {t charge} $kicks {
+    puts $out [format "%.6e %.6e" $t $charge]
+}
+close $out
+transient_deck isf_free {}
+transient_deck isf_kick $kicks
+set runs [list [spice::start $dir [file join $dir isf_free.sp]] [spice::start $dir [file join $dir isf_kick.sp]]]
+set cpu 0.0
+foreach run $runs name {isf_free isf_kick} {
+    set seconds [cpu_seconds [spice::finish $run]]
+    puts "cpu_${name}_s = $seconds"
+    set cpu [expr {$cpu + $seconds}]
+}
+
+# BIAS POINTS
+# Phase zero is a rising crossing of ring_out at half supply, in the last
+# whole cycle before the first kick's window of the unkicked run.
+set waves [measure::read_table [file join $dir isf_free.txt]]
+set times [measure::column $waves time]
+set rises [measure::crossings $times [measure::column $waves v(ring_out)] [expr {$vdd / 2}] rise]
+set rises [lmap t $rises {expr {$t < $kick_first ? $t : [continue]}}]
+if {[llength $rises] < 3} {
+    error "jitter: the unkicked run has [llength $rises] rising edges before the first kick"
+}
+lassign [lrange $rises end-1 end] t_start t_end
+set points {{} {}}
+set out [open [file join $dir bias.txt] w]
+puts $out "phase v(ring_out) v(xdco.ring_1) v(xdco.ring_2)"
+for {set j 0} {$j < $bias_count} {incr j} {
+    set phase [expr {double($j) / $bias_count}]
+    set t [expr {$t_start + $phase * ($t_end - $t_start)}]
+    set levels [lmap node $ring_nodes {measure::interpolate $times [measure::column $waves v($node)] $t}]
+    lset points [expr {$j % 2}] [list {*}[lindex $points [expr {$j % 2}]] $j $levels]
+    puts $out [format "%.6f %s" $phase [join [lmap level $levels {format %.6f $level}] { }]]
+}
+close $out
+
+# NOISE RUNS
+set runs {}
+foreach name {noise_even noise_odd} half $points {
+    noise_deck $name $half
+    lappend runs [spice::start $dir [file join $dir $name.sp]]
+}
+set out [open [file join $dir node.txt] w]
+foreach run $runs name {noise_even noise_odd} half $points {
+    set log [spice::finish $run]
+    set seconds [cpu_seconds $log]
+    puts "cpu_${name}_s = $seconds"
+    set cpu [expr {$cpu + $seconds}]
+    set names {}
+    foreach {index levels} $half {
+        if {$index % $capacitance_every == 0} {
+            lappend names cnode_$index
+        }
+    }
+    dict for {name value} [spice::values $log $names] {
+        puts $out "$name $value"
+    }
+}
+close $out
+puts "cpu_total_s = [format %.1f $cpu]"
+
+# BUDGET
+set budget [list python3 [file join $root scripts jitter_budget.py] $dir --vdd $vdd \
+    --fine-step-hz [dict get $setting fine_step] --tdc-delay-s [dict get $setting tdc_delay] \
+    --gains [file join $root rtl loop_gains.svh] --spectra [file join $dir jitter_spectra.txt]]
+puts [exec {*}$budget]

@@ -1,0 +1,10 @@
+package require tcltest 2.5
+namespace import tcltest::test
+
+set budget_tests [file join [file dirname [file normalize [info script]]] jitter_budget_test.py]
+
+# The jitter budget is Python, so its unit tests run here, and a missing
+# python3 or numpy fails them.
+test jitter-1 {the jitter budget's unit tests pass} -body {
+    exec python3 $budget_tests 2>@1
+} -match glob -result {*Ran * tests*OK*}
