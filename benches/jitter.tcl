@@ -60,9 +60,9 @@ set ring_nodes {ring_out xdco.ring_1 xdco.ring_2}
 # NOISE
 # Bias points over one cycle of the unkicked run, each with the ring nodes
 # held by sources, for .noise of every device at ring_out. Each operating
-# point needs gmin stepping (about 3 s), so the points are few, the sweep is
-# coarse, the node capacitance is read at every fourth point only, and the
-# points are shared between two decks that run side by side.
+# point needs gmin stepping (8 s of CPU a point at ss, 15 s at tt), so the
+# points are few, the sweep is coarse and the node capacitance is read at
+# every fourth point only.
 set bias_count 16
 set noise_sweep "dec 2 1e4 1e10"
 set capacitance_every 4
@@ -158,45 +158,39 @@ proc transient_deck {name kicks} {
     spice::write [file join $dir $name.sp] [join $lines \n]
 }
 
-# One deck, one operating point and .noise a bias point. Each ring node is
-# held by its own source, so the current into vhold_ring_out is the noise
+# One deck a bias point, so that every operating point starts afresh and a
+# failed one cannot leave the plot of another point current. Each ring node
+# is held by its own source, so the current into vhold_ring_out is the noise
 # that the devices on ring_out inject there. A 1 Ohm transresistance makes
 # that current a voltage for .noise. An AC run at 1 GHz gives the node's
 # capacitance from the same source.
-proc noise_deck {name points} {
+proc noise_deck {index levels} {
     global dir noise_sweep stage devices capacitance_every
+    set name noise_$index
     set lines [dco_lines "dco jitter $name"]
-    set holds {}
-    foreach node {ring_out xdco.ring_1 xdco.ring_2} {
+    foreach node {ring_out xdco.ring_1 xdco.ring_2} level $levels {
         set source vhold_[string map {xdco. {}} $node]
-        lappend holds $source
-        lappend lines "$source $node 0 dc 0 ac 0"
+        set stimulus [expr {$node eq "ring_out" ? "ac 1" : "ac 0"}]
+        lappend lines "$source $node 0 dc $level $stimulus"
     }
+    set vectors [list onoise_spectrum {*}[lmap device $devices {format onoise_n.$stage.%s $device}]]
     lappend lines "hsense sense 0 vhold_ring_out 1" "rsense sense 0 1k" \
         ".options rshunt=1e12" \
         ".control" \
         "set noaskquit" \
         "set wr_singlescale" \
-        "set wr_vecnames"
-    set vectors [list onoise_spectrum {*}[lmap device $devices {format onoise_n.$stage.%s $device}]]
-    set run 0
-    foreach {index levels} $points {
-        foreach source $holds level $levels {
-            lappend lines "alter $source dc = $level"
-        }
-        lappend lines "alter vhold_ring_out ac = 1" \
-            "noise v(sense) vhold_ring_out $noise_sweep 1" \
-            "setplot noise[expr {2 * $run + 1}]" \
-            "wrdata noise_$index.txt [join $vectors { }]"
-        if {$index % $capacitance_every == 0} {
-            lappend lines "ac lin 1 1e9 1e9" \
-                "let cnode_$index = -imag(i(vhold_ring_out)) / (2 * pi * 1e9)" \
-                "print cnode_$index"
-        }
-        incr run
+        "set wr_vecnames" \
+        "noise v(sense) vhold_ring_out $noise_sweep 1" \
+        "setplot noise1" \
+        "wrdata $name.txt [join $vectors { }]"
+    if {$index % $capacitance_every == 0} {
+        lappend lines "ac lin 1 1e9 1e9" \
+            "let cnode_$index = -imag(i(vhold_ring_out)) / (2 * pi * 1e9)" \
+            "print cnode_$index"
     }
     lappend lines "rusage time" ".endc" ".end"
     spice::write [file join $dir $name.sp] [join $lines \n]
+    return [file join $dir $name.sp]
 }
 
 proc cpu_seconds {log} {
@@ -234,41 +228,49 @@ if {[llength $rises] < 3} {
     error "jitter: the unkicked run has [llength $rises] rising edges before the first kick"
 }
 lassign [lrange $rises end-1 end] t_start t_end
-set points {{} {}}
+set points {}
 set out [open [file join $dir bias.txt] w]
 puts $out "phase v(ring_out) v(xdco.ring_1) v(xdco.ring_2)"
 for {set j 0} {$j < $bias_count} {incr j} {
     set phase [expr {double($j) / $bias_count}]
     set t [expr {$t_start + $phase * ($t_end - $t_start)}]
     set levels [lmap node $ring_nodes {measure::interpolate $times [measure::column $waves v($node)] $t}]
-    lset points [expr {$j % 2}] [list {*}[lindex $points [expr {$j % 2}]] $j $levels]
+    lappend points $j $levels
     puts $out [format "%.6f %s" $phase [join [lmap level $levels {format %.6f $level}] { }]]
 }
 close $out
 
 # NOISE RUNS
-set runs {}
-foreach name {noise_even noise_odd} half $points {
-    noise_deck $name $half
-    lappend runs [spice::start $dir [file join $dir $name.sp]]
-}
+# Two decks at a time. After a failure the running deck is let finish and
+# the bench stops.
+set queue $points
+set running {}
+set failure {}
+set noise_cpu 0.0
 set out [open [file join $dir node.txt] w]
-foreach run $runs name {noise_even noise_odd} half $points {
-    set log [spice::finish $run]
-    set seconds [cpu_seconds $log]
-    puts "cpu_${name}_s = $seconds"
-    set cpu [expr {$cpu + $seconds}]
-    set names {}
-    foreach {index levels} $half {
-        if {$index % $capacitance_every == 0} {
-            lappend names cnode_$index
-        }
+while {[llength $running] || ($failure eq {} && [llength $queue])} {
+    while {$failure eq {} && [llength $queue] && [llength $running] < 2} {
+        set queue [lassign $queue index levels]
+        lappend running $index [spice::start $dir [noise_deck $index $levels]]
     }
-    dict for {name value} [spice::values $log $names] {
-        puts $out "$name $value"
+    set running [lassign $running index run]
+    if {[catch {spice::finish $run} log]} {
+        if {$failure eq {}} {
+            set failure $log
+        }
+        continue
+    }
+    set noise_cpu [expr {$noise_cpu + [cpu_seconds $log]}]
+    if {$index % $capacitance_every == 0} {
+        puts $out "cnode_$index [dict get [spice::values $log cnode_$index] cnode_$index]"
     }
 }
 close $out
+if {$failure ne {}} {
+    error "jitter: a bias point failed: $failure"
+}
+puts "cpu_noise_s = [format %.1f $noise_cpu]"
+set cpu [expr {$cpu + $noise_cpu}]
 puts "cpu_total_s = [format %.1f $cpu]"
 
 # BUDGET

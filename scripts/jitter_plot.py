@@ -38,15 +38,16 @@ def main():
                 continue
             total += data[:, index]
             axis.semilogx(frequency, level, label=name.replace("_", " "))
-        axis.semilogx(frequency, 10 * np.log10(total * (2 * math.pi * F_OUT) ** 2 / 2), "k", lw=2, label="total")
+        axis.semilogx(frequency, 10 * np.log10(total * (2 * math.pi * F_OUT) ** 2 / 2), color="0.6", lw=4,
+                      zorder=0, label="total")
         axis.set_title(f"{label}, estimate")
         axis.set_xlabel("offset (Hz)")
-        axis.set_ylim(-170, -60)
+        axis.set_ylim(-170, -80)
         axis.grid(True, which="both", alpha=0.3)
     axes[0][0].set_ylabel("L(f) at 5.0 GHz (dBc/Hz)")
-    axes[0][-1].legend(fontsize=7, loc="upper right")
+    axes[0][-1].legend(fontsize=7, loc="lower left", ncol=2)
     figure.tight_layout()
-    figure.savefig(args.output, dpi=90)
+    figure.savefig(args.output, dpi=75)
     return 0
 
 
