@@ -35,20 +35,24 @@ set coarse_bits 9
 
 # KICKS
 # Charge kicks into ring_out, triangles of 2 ps base, much shorter than a
-# stage edge. Their spacing is 2.618 periods of 5.0 GHz, so the phases of
-# successive kicks fall a golden fraction of a cycle apart and spread over
-# the cycle at any frequency near the target. The phase of each kick is read
-# from the unkicked run afterwards. A kick's ringing has died out one period
-# later. Every fourth kick carries twice the charge, for the linearity check.
-# A 2 ps maximum step moved the shifts of four kicks at ss by 0.01 to 0.03 ps
+# stage edge. They are placed on the rising edges of ring_out in the
+# unkicked run, which runs first: kick k falls in the period that starts 3k
+# periods after the first edge past kick_first, at the fraction frac(0.618k)
+# of it, so the phases spread over the cycle at any ring frequency. A
+# golden step of a fixed time spread them at tt and ss but not at ff, where
+# 2.618 periods of 5.0 GHz came to 0.627 of the ring's cycle, close to 5/8,
+# and the kicks fell on eight phases. A kick's ringing has died out one
+# period later, which leaves at least 1.38 periods of edges before the next.
+# Every fourth kick carries twice the charge, for the linearity check. A
+# 2 ps maximum step moved the shifts of four kicks at ss by 0.01 to 0.03 ps
 # (about 5%) against 1 ps, and saves a quarter of the run time.
-set kick_count 30
+set kick_count 26
 set kick_charge 10e-15
 set kick_width 2e-12
 set kick_first 2.0e-9
-set kick_spacing [expr {2.618 / 5.0e9}]
+set kick_periods 3
 set kick_double 4
-set t_stop [expr {round(($kick_first + $kick_count * $kick_spacing) * 1e12) / 1e12}]
+set t_stop [expr {round(($kick_first + ($kick_periods * $kick_count + 6) / 5.0e9) * 1e12) / 1e12}]
 set max_step 2p
 
 # The ring has no stable operating point. Its nodes are held near mid-supply
@@ -121,12 +125,22 @@ proc dco_lines {title} {
     return $lines
 }
 
-proc kick_schedule {} {
-    global kick_count kick_charge kick_first kick_spacing kick_double
+proc kick_schedule {rises} {
+    global kick_count kick_charge kick_first kick_periods kick_double
+    set golden [expr {(sqrt(5) - 1) / 2}]
+    set first [llength [lmap t $rises {expr {$t < $kick_first ? $t : [continue]}}]]
+    set last [expr {$first + $kick_periods * ($kick_count - 1) + 2}]
+    if {$last >= [llength $rises]} {
+        error "jitter: the unkicked run has [llength $rises] rising edges, too few for $kick_count kicks"
+    }
     set kicks {}
     for {set k 0} {$k < $kick_count} {incr k} {
+        set index [expr {$first + $kick_periods * $k}]
+        set start [lindex $rises $index]
+        set period [expr {[lindex $rises [expr {$index + 1}]] - $start}]
+        set fraction [expr {$k * $golden - floor($k * $golden)}]
         set charge [expr {$k % $kick_double == $kick_double - 1 ? 2 * $kick_charge : $kick_charge}]
-        lappend kicks [expr {$kick_first + $k * $kick_spacing}] $charge
+        lappend kicks [expr {$start + $fraction * $period}] $charge
     }
     return $kicks
 }
@@ -200,34 +214,33 @@ proc cpu_seconds {log} {
     return $cpu
 }
 
-# ISF RUNS
-set kicks [kick_schedule]
+# UNKICKED RUN
+transient_deck isf_free {}
+set seconds [cpu_seconds [spice::run $dir [file join $dir isf_free.sp]]]
+puts "cpu_isf_free_s = $seconds"
+set cpu $seconds
+set waves [measure::read_table [file join $dir isf_free.txt]]
+set times [measure::column $waves time]
+set rises [measure::crossings $times [measure::column $waves v(ring_out)] [expr {$vdd / 2}] rise]
+
+# KICKED RUN
+set kicks [kick_schedule $rises]
 set out [open [file join $dir kicks.txt] w]
 foreach {t charge} $kicks {
     puts $out [format "%.6e %.6e" $t $charge]
 }
 close $out
-transient_deck isf_free {}
 transient_deck isf_kick $kicks
-set runs [list [spice::start $dir [file join $dir isf_free.sp]] [spice::start $dir [file join $dir isf_kick.sp]]]
-set cpu 0.0
-foreach run $runs name {isf_free isf_kick} {
-    set seconds [cpu_seconds [spice::finish $run]]
-    puts "cpu_${name}_s = $seconds"
-    set cpu [expr {$cpu + $seconds}]
-}
+set kicked [spice::start $dir [file join $dir isf_kick.sp]]
 
 # BIAS POINTS
 # Phase zero is a rising crossing of ring_out at half supply, in the last
 # whole cycle before the first kick's window of the unkicked run.
-set waves [measure::read_table [file join $dir isf_free.txt]]
-set times [measure::column $waves time]
-set rises [measure::crossings $times [measure::column $waves v(ring_out)] [expr {$vdd / 2}] rise]
-set rises [lmap t $rises {expr {$t < $kick_first ? $t : [continue]}}]
-if {[llength $rises] < 3} {
-    error "jitter: the unkicked run has [llength $rises] rising edges before the first kick"
+set before [lmap t $rises {expr {$t < $kick_first ? $t : [continue]}}]
+if {[llength $before] < 3} {
+    error "jitter: the unkicked run has [llength $before] rising edges before the first kick"
 }
-lassign [lrange $rises end-1 end] t_start t_end
+lassign [lrange $before end-1 end] t_start t_end
 set points {}
 set out [open [file join $dir bias.txt] w]
 puts $out "phase v(ring_out) v(xdco.ring_1) v(xdco.ring_2)"
@@ -241,15 +254,15 @@ for {set j 0} {$j < $bias_count} {incr j} {
 close $out
 
 # NOISE RUNS
-# Two decks at a time. After a failure the running deck is let finish and
-# the bench stops.
+# One deck at a time beside the kicked run. After a failure the bench
+# stops once the kicked run is done.
 set queue $points
 set running {}
 set failure {}
 set noise_cpu 0.0
 set out [open [file join $dir node.txt] w]
 while {[llength $running] || ($failure eq {} && [llength $queue])} {
-    while {$failure eq {} && [llength $queue] && [llength $running] < 2} {
+    while {$failure eq {} && [llength $queue] && [llength $running] < 1} {
         set queue [lassign $queue index levels]
         lappend running $index [spice::start $dir [noise_deck $index $levels]]
     }
@@ -266,6 +279,12 @@ while {[llength $running] || ($failure eq {} && [llength $queue])} {
     }
 }
 close $out
+if {[catch {spice::finish $kicked} log]} {
+    error "jitter: the kicked run failed: $log"
+}
+set seconds [cpu_seconds $log]
+puts "cpu_isf_kick_s = $seconds"
+set cpu [expr {$cpu + $seconds}]
 if {$failure ne {}} {
     error "jitter: a bias point failed: $failure"
 }

@@ -55,9 +55,11 @@ def write_runs(folder, coefficients, kicks, doubled_gain=2.0, step=0.25e-12):
             out.write(f"{t:.6e} {charge:.6e}\n")
 
 
-def kick_list(count=30, charge=10e-15):
-    spacing = 2.618 / F_RING
-    return [(1e-9 + k * spacing, 2 * charge if k % 4 == 3 else charge) for k in range(count)]
+def kick_list(count=26, charge=10e-15):
+    # as the bench places them: every third period, at the golden fraction of it
+    golden = (math.sqrt(5) - 1) / 2
+    return [(1e-9 + (3 * k + (k * golden) % 1) / F_RING, 2 * charge if k % 4 == 3 else charge)
+            for k in range(count)]
 
 
 def write_noise(folder, count, white, flicker=0.0):
@@ -137,7 +139,7 @@ class PhaseNoise(unittest.TestCase):
 
 
 class Sensitivity(unittest.TestCase):
-    coefficients = [0.3e12, -1.0e12, 2.0e12, 0.4e12, 0.0]
+    coefficients = [0.3e12, -1.0e12, 2.0e12, 0.4e12, 0.0, 0.0, -0.1e12]
 
     def run_isf(self, doubled_gain=2.0):
         kicks = kick_list()
