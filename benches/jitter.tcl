@@ -177,11 +177,15 @@ proc transient_deck {name kicks} {
 # is held by its own source, so the current into vhold_ring_out is the noise
 # that the devices on ring_out inject there. A 1 Ohm transresistance makes
 # that current a voltage for .noise. An AC run at 1 GHz gives the node's
-# capacitance from the same source.
+# capacitance from the same source. At ff one operating point (ring nodes at
+# 0.677, 0.138 and 0.217 V) failed in every stepping method until the supply
+# network's nodes were given their levels as a nodeset.
 proc noise_deck {index levels} {
-    global dir noise_sweep stage devices capacitance_every
+    global dir noise_sweep stage devices capacitance_every vdd
     set name noise_$index
     set lines [dco_lines "dco jitter $name"]
+    set supplies [lmap node {supply package tile grid vdd grid_dco vdd_dco} {format "v(%s)=%s" $node $vdd}]
+    lappend lines ".nodeset [join $supplies { }] v(vss)=0 v(package_return)=0"
     foreach node {ring_out xdco.ring_1 xdco.ring_2} level $levels {
         set source vhold_[string map {xdco. {}} $node]
         set stimulus [expr {$node eq "ring_out" ? "ac 1" : "ac 0"}]
