@@ -42,7 +42,7 @@ set coarse_bits 9
 # golden step of a fixed time spread them at tt and ss but not at ff, where
 # 2.618 periods of 5.0 GHz came to 0.627 of the ring's cycle, close to 5/8,
 # and the kicks fell on eight phases. A kick's ringing has died out one
-# period later, which leaves at least 1.38 periods of edges before the next.
+# period later, which leaves at least 1.6 periods of edges before the next.
 # Every fourth kick carries twice the charge, for the linearity check. A
 # 2 ps maximum step moved the shifts of four kicks at ss by 0.01 to 0.03 ps
 # (about 5%) against 1 ps, and saves a quarter of the run time.
@@ -179,8 +179,9 @@ proc transient_deck {name kicks} {
 # that current a voltage for .noise. An AC run at 1 GHz gives the node's
 # capacitance from the same source. At ff one operating point (ring nodes at
 # 0.677, 0.138 and 0.217 V) failed in every stepping method until the supply
-# network's nodes were given their levels as a nodeset.
-proc noise_deck {index levels} {
+# network's nodes were given their levels as a nodeset, and another (0.609,
+# 0.218 and 0.065 V) failed even so and converged with 1 GOhm on every node.
+proc noise_deck {index levels shunt} {
     global dir noise_sweep stage devices capacitance_every vdd
     set name noise_$index
     set lines [dco_lines "dco jitter $name"]
@@ -193,7 +194,7 @@ proc noise_deck {index levels} {
     }
     set vectors [list onoise_spectrum {*}[lmap device $devices {format onoise_n.$stage.%s $device}]]
     lappend lines "hsense sense 0 vhold_ring_out 1" "rsense sense 0 1k" \
-        ".options rshunt=1e12" \
+        ".options rshunt=$shunt" \
         ".control" \
         "set noaskquit" \
         "set wr_singlescale" \
@@ -258,21 +259,39 @@ for {set j 0} {$j < $bias_count} {incr j} {
 close $out
 
 # NOISE RUNS
-# One deck at a time beside the kicked run. After a failure the bench
-# stops once the kicked run is done.
-set queue $points
+# One deck at a time beside the kicked run. A point whose operating point
+# fails is run once more with rshunt at 1 GOhm, which adds 2e-29 A^2/Hz to
+# ring_out against the devices' 1e-22 and more. After a second failure the
+# bench stops once the kicked run is done.
+set queue {}
+foreach {index levels} $points {
+    lappend queue [list $index $levels 1e12]
+}
 set running {}
 set failure {}
 set noise_cpu 0.0
 set out [open [file join $dir node.txt] w]
 while {[llength $running] || ($failure eq {} && [llength $queue])} {
     while {$failure eq {} && [llength $queue] && [llength $running] < 1} {
-        set queue [lassign $queue index levels]
-        lappend running $index [spice::start $dir [noise_deck $index $levels]]
+        set queue [lassign $queue point]
+        lassign $point index levels shunt
+        lappend running $point [spice::start $dir [noise_deck $index $levels $shunt]]
     }
-    set running [lassign $running index run]
+    set running [lassign $running point run]
+    lassign $point index levels shunt
     if {[catch {spice::finish $run} log]} {
-        if {$failure eq {}} {
+        set in [open [file join $dir noise_$index.log]]
+        set text [read $in]
+        close $in
+        if {[catch {cpu_seconds $text} seconds]} {
+            puts "noise_$index: the failed run's CPU time is not in its log and is not counted"
+        } else {
+            set noise_cpu [expr {$noise_cpu + $seconds}]
+        }
+        if {$shunt == 1e12} {
+            puts "noise_$index: operating point failed, run again with rshunt at 1e9"
+            set queue [linsert $queue 0 [list $index $levels 1e9]]
+        } elseif {$failure eq {}} {
             set failure $log
         }
         continue
