@@ -47,7 +47,7 @@ def main():
     axes[0][0].set_ylabel("L(f) at 5.0 GHz (dBc/Hz)")
     axes[0][-1].legend(fontsize=7, loc="lower left", ncol=2)
     figure.tight_layout()
-    figure.savefig(args.output, dpi=75)
+    figure.savefig(args.output, dpi=60)
     return 0
 
 

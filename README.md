@@ -18,7 +18,7 @@ dhara-tile is a per-tile clock IP for a many-core accelerator. It is an all-digi
 
 ## Results
 
-Figures are schematic (transistors, pre-layout, with the stated wire loads), fitted model (behavioural DCO and dividers fitted at the corner, with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop bench and its runs are described in `doc/loop.md`.
+Figures are schematic (transistors, pre-layout, with the stated wire loads), fitted model (behavioural DCO and dividers fitted at the corner, with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop bench and its runs are described in `doc/loop.md`. The jitter bench, its method and what its estimate leaves out are described in `doc/jitter.md`. It runs by hand for now and is not in the configuration.
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
@@ -37,6 +37,7 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), fit
 | frequency one reference cycle after a thermometer element switches off, against a held run | 4.3% of a fine step | 0.5% | 3.8% | same, DCO search | schematic |
 | DCO frequency at fine 32, bands 0, 32 and 128 | 8.623, 4.952, 1.933 GHz | 5.491, 3.010, 1.140 GHz | 13.196, 8.131, 3.312 GHz | same, DCO search (reltol 1e-3) | schematic |
 | TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500 | schematic |
+| random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.085 ps | 1.512 ps | 0.721 ps | `tclsh benches/jitter.tcl` by hand, on 11ecc5d (tt, ss) and 8b55412 (ff) | estimate |
 | wall time of `.ci/run` on 8 cores | 69 minutes, over the 45 aimed at | | | `.ci/run` of b3c24bc in a clean clone | |
 
 The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.
