@@ -93,7 +93,7 @@ ss is the worst corner, at 1.51 ps against the 5 ps limit and the 4 ps stretch. 
 - The divider (retimed by its input clock), the dco_buffer's own stages, supply noise and the reference source are not in the budget. The reference source is taken as clean.
 - The ring's noise is not aliased by the sampled loop in this model, and the white density of the bank group, which rises with frequency through the bank capacitors, is read at the ring's frequency only.
 - The three ring nodes are taken as alike, although ring_out carries the buffer input and the other two a matched dummy.
-- 16 bias points a cycle and a 2 ps step were chosen for CPU time. The same ss transients with 32 bias points (noise decks alone, 435 s of CPU) moved the pull-down's part from 0.1852 to 0.1847 ps and the free ring at 1 MHz by 0.01 dB, and left jitter_rms_ps at 1.5121 ps.
+- 16 bias points a cycle and a 2 ps step were chosen for CPU time. The same ss transients with 32 bias points (noise decks alone, 435 s of CPU) moved the pull-down's part from 0.1852 to 0.1847 ps and the free ring at 1 MHz by 0.01 dB, and left jitter_rms_ps at 1.5121 ps. The whole ss bench with a 1 ps maximum step (1,183 s of CPU) read the ring 240 ppm faster, Γ rms 0.990 against 0.993, the free ring at 1 MHz 0.02 dB lower and jitter_rms_ps 1.5120 ps.
 - The loop runs on the reset gains derived at tt until normalisation is built.
 
 ## Running it
