@@ -5,10 +5,11 @@ Vdco vdd_dco 0 {vdd}
 Vdd vdd 0 {vdd}
 Vcode code_src 0 0
 Rcode code_src code 1k
+Venable_n enable_n 0 0
 
 Xdco ring_out code code code code code code code code code
 + code code code code code code code code code code
-+ vdd_dco vdd 0 dco
++ enable_n vdd_dco vdd 0 dco
 
 * A ring has no stable operating point, so it starts from unequal node voltages.
 .ic v(ring_out)=0 v(xdco.ring_1)={vdd} v(xdco.ring_2)=0

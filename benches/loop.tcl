@@ -68,9 +68,9 @@ proc ring_ic {prefix} {
 # the bistables of the counters and the logic's outputs leave too many
 # devices near mid-supply for Newton without voltage limiting. They power up
 # instead. Every node starts at 0 V with the supply, which ramps to vdd in
-# 0.5 ns, and one ring node starts at 0.1 V so that the ring starts at once.
+# 0.5 ns. The ring stays stopped, with ring_out held low, until the logic
+# drops enable_n, and then starts by itself.
 set power_ramp 0.5e-9
-set power_seed {xdco.ring_1 0.1}
 
 proc bits {value count} {
     set result {}
@@ -197,10 +197,12 @@ proc search_deck {name band fine {step {}}} {
         }
         lappend lines "r$net ${net}_source $net 1k"
     }
-    lappend lines "xdco ring_out [join $code_nets { }] vdd_dco vdd vss dco" \
+    lappend lines "venable_n enable_n_source 0 0" \
+        "renable_n enable_n_source enable_n 1k" \
+        "xdco ring_out [join $code_nets { }] enable_n vdd_dco vdd vss dco" \
         "xbuffer ring_out dco_clk div_out vdd vss dco_buffer" \
         "venable enable vss 0" \
-        "xgate dco_clk enable clk_out vdd vss clk_gate" \
+        "xgate dco_clk enable enable_n clk_out vdd vss clk_gate" \
         "cdco_clk dco_clk vss {1f*cap_scale*wire_scale}" \
         "cclk clk_out vss {20f*cap_scale*wire_scale}" \
         "cdiv div_out vss {1f*cap_scale*wire_scale}" \
@@ -402,7 +404,7 @@ proc stimulus {edges close} {
 # It stays in bypass and gives the preset frequency over whole div periods
 # and the div edges that place the closing reference edge.
 proc bypass_deck {path t_stop} {
-    global root code_nets tdc_nets count_nets power_ramp power_seed
+    global root code_nets tdc_nets count_nets power_ramp
     set edges [edge_train 13.5e-9 [expr {int(ceil($t_stop / 4e-9))}]]
     set lines [list "dhara-tile bypass" [spice::preamble $root {dco divider logic_cosim}]]
     lappend lines {*}[supply_lines $edges $power_ramp] \
@@ -411,9 +413,9 @@ proc bypass_deck {path t_stop} {
     lassign [stimulus $edges 0] stimulus_lines port
     lappend lines {*}$stimulus_lines \
         "xref_buffer ref_in ref_clk vdd vss ref_buffer" \
-        "xdco ring_out [join $code_nets { }] vdd_dco vdd vss dco" \
+        "xdco ring_out [join $code_nets { }] enable_n vdd_dco vdd vss dco" \
         "xbuffer ring_out dco_clk div_out vdd vss dco_buffer" \
-        "xgate dco_clk clk_enable clk_out vdd vss clk_gate" \
+        "xgate dco_clk clk_enable enable_n clk_out vdd vss clk_gate" \
         "xdivider div_out m_0 m_1 m_2 m_3 count_gate [join $count_nets { }] div vdd vss divider" \
         "xdiv_load div div_load vdd vss tdc_cell" \
         "xref_load ref_clk ref_load vdd vss tdc_cell" \
@@ -425,22 +427,20 @@ proc bypass_deck {path t_stop} {
     foreach net [concat ref_clk div div_out dco_clk clk_enable enable_n $code_nets m_0 m_1 m_2 m_3 count_gate $count_nets] {
         lappend lines "cwire_$net $net vss {1f*cap_scale*wire_scale}"
     }
-    lappend lines ".ic v([lindex $power_seed 0])=[lindex $power_seed 1]" \
-        {*}[control_lines $t_stop {v(dco_clk) v(div) v(ref_clk)} bypass.txt {} uic]
+    lappend lines {*}[control_lines $t_stop {v(dco_clk) v(div) v(ref_clk)} bypass.txt {} uic]
     spice::write $path [join $lines \n]
     return $edges
 }
 
 # WHOLE DECK
 proc pll_deck {path edges close t_stop saves output} {
-    global root power_ramp power_seed
+    global root power_ramp
     set lines [list "dhara-tile closed loop" [spice::preamble $root {dco tdc divider logic_cosim pll_top}]]
     lappend lines {*}[supply_lines $edges $power_ramp]
     lassign [stimulus $edges $close] stimulus_lines port
     lappend lines {*}$stimulus_lines \
         "xtop ref_in clk_out vdd vdd_dco vss rst_n reg_we $port locked reg_error pll_top" \
         "croot clk_out vss {10f*cap_scale}" \
-        ".ic v(xtop.[lindex $power_seed 0])=[lindex $power_seed 1]" \
         {*}[control_lines $t_stop $saves $output {} uic]
     spice::write $path [join $lines \n]
 }

@@ -241,11 +241,15 @@ out of it.
      - clock above the target at reset and at every search
      - COARSE resets to the slowest band, the logic drives enable_n and
        clk_enable, and clk_gate (a glitch-free gate on transistors) closes
-       clk_out in reset and until lock. The ring stages do not take
-       enable_n yet.
+       clk_out in reset and until lock. enable_n switches the header of
+       ring stage 0 through dco_enable, which also holds ring_out low, so
+       the ring stops with its clock low and restarts by itself, and
+       enable_n clears the master of clk_gate.
      - the reset test (enable_n high, COARSE 511, clk_enable low after
-       reset); ``doc/clk_gate.md``; the stage enable and a run from reset at
-       ff (*to come*)
+       reset); the clock gate's own runs (Clock gate, Results); a
+       transistor run from reset at ff with the logic through d_cosim, and
+       the loop bench's bypass deck at tt with no ``.ic`` (DCO, Enable and
+       start-up)
    * - DR16
      - A clean-clone CI run took 74 minutes, and every bench still to come
        would push it further.

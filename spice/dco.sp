@@ -1,9 +1,16 @@
-.subckt dco ring_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7 coarse_8 fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5 fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 vdd_dco vdd vss
+.subckt dco ring_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7 coarse_8 fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5 fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 enable_n vdd_dco vdd vss
 
 * RING
-Xstage_0 ring_2 ring_out vdd_dco vss dco_stage
-Xstage_1 ring_out ring_1 vdd_dco vss dco_stage
-Xstage_2 ring_1 ring_2 vdd_dco vss dco_stage
+* Only stage 0 is switched. With its header off, stage 0's pull-down and
+* the hold bring ring_out low, and stages 1 and 2 settle to ring_1 high and
+* ring_2 low, so the ring stops with its clock low and restarts with a whole
+* edge. The other headers stay on so that every stage has the same device.
+Xstage_0 ring_2 ring_out header_gate vdd_dco vss dco_stage
+Xstage_1 ring_out ring_1 vss vdd_dco vss dco_stage
+Xstage_2 ring_1 ring_2 vss vdd_dco vss dco_stage
+
+* ENABLE
+Xenable enable_n header_gate ring_out vdd vss dco_enable
 
 * CODE DRIVERS
 Xdrive_coarse_0 coarse_0 coarse_0_bank vdd vss code_driver
@@ -255,6 +262,7 @@ Cwire_ring_2 ring_2 vss {(2f+74*0.15f)*cap_scale*wire_scale}
 * The buffer loads ring_out only, so the other nodes carry a matching dummy.
 Cdummy_ring_1 ring_1 vss {2f*cap_scale}
 Cdummy_ring_2 ring_2 vss {2f*cap_scale}
+Cwire_header_gate header_gate vss {(1f+2*0.15f)*cap_scale*wire_scale}
 Cwire_coarse_0_bank coarse_0_bank vss {(1f+4*0.15f)*cap_scale*wire_scale}
 Cwire_coarse_1_bank coarse_1_bank vss {(1f+4*0.15f)*cap_scale*wire_scale}
 Cwire_coarse_2_bank coarse_2_bank vss {(1f+4*0.15f)*cap_scale*wire_scale}

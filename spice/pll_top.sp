@@ -12,9 +12,9 @@ Xtdc div ref_clk tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_code
 * OSCILLATOR
 Xdco ring_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7 coarse_8
 + fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5 fine_therm_6
-+ fine_bin_0 fine_bin_1 fine_bin_2 vdd_dco vdd vss dco
++ fine_bin_0 fine_bin_1 fine_bin_2 enable_n vdd_dco vdd vss dco
 Xdco_buffer ring_out dco_clk div_out vdd vss dco_buffer
-Xclk_gate dco_clk clk_enable clk_out vdd vss clk_gate
+Xclk_gate dco_clk clk_enable enable_n clk_out vdd vss clk_gate
 
 * The DCO has its own supply node. Its decoupling is placed beside the ring
 * so that 250 MHz ripple from the TDC and divider reaches it only through
@@ -48,7 +48,6 @@ Cwire_div_out div_out vss {1f*cap_scale*wire_scale}
 Cwire_clk_out clk_out vss {10f*cap_scale*wire_scale}
 Cwire_dco_clk dco_clk vss {1f*cap_scale*wire_scale}
 Cwire_clk_enable clk_enable vss {1f*cap_scale*wire_scale}
-* The ring stages do not take enable_n yet, so the net carries its wire alone.
 Cwire_enable_n enable_n vss {1f*cap_scale*wire_scale}
 Cwire_coarse_0 coarse_0 vss {1f*cap_scale*wire_scale}
 Cwire_coarse_1 coarse_1 vss {1f*cap_scale*wire_scale}

@@ -78,6 +78,12 @@ C {lab_pin.sym} 520 1770 0 1 {name=l45 lab=master_hold_foot}
 C {lab_pin.sym} 480 1800 0 0 {name=l46 lab=master}
 C {lab_pin.sym} 520 1830 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 520 1800 0 1 {name=l48 lab=vss}
+C {nfet.sym} 500 2000 0 0 {name=Nn16 model=nmos_lvt l=20n nfin=4}
+T {4 fins: clears the master while the ring is stopped, over Np4 if master_n was left low, so the first pulse after a restart is not passed} 560 2010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 1970 0 1 {name=l153 lab=master}
+C {lab_pin.sym} 480 2000 0 0 {name=l154 lab=enable_n}
+C {lab_pin.sym} 520 2030 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 520 2000 0 1 {name=l156 lab=vss}
 T {SLAVE, OPEN WHILE CLK IS LOW} 980 -100 0 0 0.3 0.3 {}
 C {pfet.sym} 1000 0 0 0 {name=Np7 model=pmos_lvt l=20n nfin=2}
 T {2 fins: slave input, follows the master within the low phase} 1060 10 0 0 0.2 0.2 {}
@@ -239,6 +245,7 @@ C {lab_pin.sym} 2000 1770 0 0 {name=l151 lab=and_foot}
 C {lab_pin.sym} 2000 1830 0 0 {name=l152 lab=vss}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=clk}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=enable}
-C {opin.sym} -400 -360 0 0 {name=p3 lab=clk_out}
-C {iopin.sym} -400 -340 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 -320 0 0 {name=p5 lab=vss}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=enable_n}
+C {opin.sym} -400 -340 0 0 {name=p4 lab=clk_out}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=vss}

@@ -6,14 +6,15 @@ S {}
 E {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -180 0 0 {name=p2 lab=out}
-C {iopin.sym} -400 -160 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -400 -140 0 0 {name=p4 lab=vss}
+C {ipin.sym} -400 -160 0 0 {name=p3 lab=enable_n}
+C {iopin.sym} -400 -140 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -120 0 0 {name=p5 lab=vss}
 C {pfet.sym} 0 -200 0 0 {name=Nheader model=pmos_lvt l=40n nfin=3240}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=enable_n}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=rail}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-T {3240 fins, twice the pull-up: light starving, so vdd_dco pushes f} 90 -210 0 0 0.2 0.2 {}
+T {3240 fins, twice the pull-up: only light starving while on. In stage 0, enable_n high cuts the supply and stops the ring} 90 -210 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -60 0 0 {name=Npull model=pmos_lvt l=40n nfin=1620}
 C {lab_pin.sym} 20 -90 0 1 {name=l5 lab=out}
 C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=in}

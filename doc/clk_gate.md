@@ -8,6 +8,7 @@ The cell is the usual clock gate (a latch that is open while clk is low and an A
 |---|---|---|
 | clk | in | DCO clock from dco_buffer, rail to rail, up to 5.0 GHz in lock and about 6.5 GHz at ff in a search |
 | enable | in | clk_enable from the logic, asynchronous |
+| enable_n | in | the ring's enable_n from the logic, high while the ring is stopped |
 | clk_out | out | gated clock to the tile clock root (10 fF wire and 10 fF root input) |
 | vdd, vss | supply | |
 
@@ -19,12 +20,16 @@ The cell is the usual clock gate (a latch that is open while clk is low and an A
 
 A change of enable therefore reaches clk_out at the second rising edge of clk at most, that is after 0.5 to 1.5 cycles. The AND is a NAND with clk on the device next to its output, followed by the output inverter, so the clock path is two stages. The latches are clocked inverters with clocked keepers, clocked by clk and one local inverse (clk_n).
 
-The gate has no reset. When clk stops, the latches keep what clk last left in them.
+## Stopped clock
 
-- With clk stopped low the slave is open and clk_out is low. If clk stopped before a falling edge took the low enable, the master still holds the old high level, and the first high phase of clk after the restart is passed whole.
+When clk stops, the latches keep what clk last left in them.
+
+- With clk stopped low the slave is open and clk_out is low. If clk stopped before a falling edge took the low enable, the master would still hold the old high level, and the first high phase of clk after the restart would be passed whole.
 - With clk stopped high the slave holds its level and clk_out equals it, so clk_out can sit high until the first falling edge.
 
-The stopped ring should therefore leave clk low, and the gate needs clk to run for about two cycles after enable falls to close. In reset both logic outputs change at once, so this depends on how long the ring takes to stop. Out of reset the logic opens the gate one reference cycle after the ring starts (Loop logic).
+The DCO holds ring_out low while enable_n is high, so the stopped ring leaves clk low (DCO, Enable and start-up). The gate also takes enable_n, which clears the master through Nn16 while the ring is stopped. The slave is open with clk low and follows, so the gate is closed when the ring restarts, whatever power-up or the last clock left in it. Out of reset the logic opens the gate one reference cycle after the ring starts (Loop logic).
+
+Nn16 pulls master low against Np4 only when master_n was left low. It must not be asserted with enable high while clk is high, because it would then fight the master input. The logic never does this, since clk_enable is low whenever enable_n is high.
 
 ## Sizes
 
@@ -41,14 +46,15 @@ The stopped ring should therefore leave clk low, and the gate needs clk to run f
 | Np13, Np14 (NAND pull-up) | 8 fins each | drives the 54-fin output stage |
 | Nn13, Nn14 (NAND stack) | 12 fins each | stack of two, clk on top for the short path |
 | Np15, Nn15 (output) | 32, 22 fins | 23 fF at ss switched in 18 ps (20 to 80%) |
+| Nn16 (master clear) | 4 fins | pulls master below the keeper's threshold against the 2-fin Np4 |
 
-Every internal net carries its 0.15 fF local wire (16 nets). clk presents 34 fins of gate and enable 4. The port nets get their wire loads in the level above.
+Every internal net carries its 0.15 fF local wire (16 nets). clk presents 34 fins of gate, enable 4 and enable_n 4. The port nets get their wire loads in the level above.
 
 We sized the master keeper and the slave path at ss. A master that is left exactly balanced must resolve, and the new level must pass the slave, the slave inverter and the enable buffer before the next rising edge. With 2-fin keepers and a 1-fin slave input, the enable buffer settled 11 to 13 ps before that edge at ss. With the sizes above it settles 20 to 30 ps before it (see Results).
 
 ## Results
 
-All figures are schematic simulations of build/netlist/clk_gate.sp with trap integration, a maximum step of 1 ps and ngspice's default tolerances. The clock comes from a sine at the clock frequency through 1 kOhm (2 fF on the node), which stands in for a ring node, into the real dco_buffer. clk carries 1 fF of wire and div_out 1 fF. enable is a source with 20 ps ramps (as the logic's output bridge) through 1 kOhm with 1 fF of wire. clk_out carries 10 fF·cap_scale·wire_scale of wire and 10 fF·cap_scale of root input. The gate has its own supply source for the power figures.
+The figures in this section were taken before Nn16 was added, which puts about 0.05 fF of drain on master, and they were not run again. All figures are schematic simulations of build/netlist/clk_gate.sp with trap integration, a maximum step of 1 ps and ngspice's default tolerances. The clock comes from a sine at the clock frequency through 1 kOhm (2 fF on the node), which stands in for a ring node, into the real dco_buffer. clk carries 1 fF of wire and div_out 1 fF. enable is a source with 20 ps ramps (as the logic's output bridge) through 1 kOhm with 1 fF of wire. clk_out carries 10 fF·cap_scale·wire_scale of wire and 10 fF·cap_scale of root input. The gate has its own supply source for the power figures.
 
 | corner | models, supply, temperature | cap_scale | clock |
 |---|---|---|---|
@@ -106,7 +112,7 @@ clk_gate takes the dco_buffer output on the vdd supply and drives clk_out. The n
 
 ```
 Xdco_buffer ring_out dco_clk div_out vdd vss dco_buffer
-Xclk_gate dco_clk clk_enable clk_out vdd vss clk_gate
+Xclk_gate dco_clk clk_enable enable_n clk_out vdd vss clk_gate
 Cwire_dco_clk dco_clk vss {1f*cap_scale*wire_scale}
 Cwire_clk_enable clk_enable vss {1f*cap_scale*wire_scale}
 ```

@@ -1,6 +1,6 @@
 # DCO
 
-The DCO is a three-stage inverter ring on its own supply (vdd_dco), tuned by a switched-capacitor bank on every ring node. Each node carries 63 identical fine units (seven thermometer elements of 8 units, binary cells of 4, 2 and 1) and a 9-bit binary coarse bank. The code drivers run on vdd and buffer each code line once for the three bank copies. The parent is hand-written in spice/dco.sp and instantiates the four leaf schematics.
+The DCO is a three-stage inverter ring on its own supply (vdd_dco), tuned by a switched-capacitor bank on every ring node. Each node carries 63 identical fine units (seven thermometer elements of 8 units, binary cells of 4, 2 and 1) and a 9-bit binary coarse bank. The code drivers run on vdd and buffer each code line once for the three bank copies. The ring runs only while enable_n is low. The parent is hand-written in spice/dco.sp and instantiates the five leaf schematics.
 
 | port | direction | meaning |
 |---|---|---|
@@ -8,6 +8,7 @@ The DCO is a three-stage inverter ring on its own supply (vdd_dco), tuned by a s
 | coarse_0 ... coarse_8 | in | binary band code, coarse_0 weighs one coarse LSB |
 | fine_therm_0 ... fine_therm_6 | in | thermometer fine code, 8 LSB each |
 | fine_bin_0 ... fine_bin_2 | in | binary fine code, 1, 2 and 4 LSB |
+| enable_n | in | ring stopped while high, from the logic |
 | vdd_dco | supply | ring supply |
 | vdd, vss | supply | code drivers, bank ground |
 
@@ -17,7 +18,7 @@ A high code line adds capacitance, so code 0 everywhere is the fastest setting (
 
 | cell | device | size | reason |
 |---|---|---|---|
-| dco_stage | header, pmos_lvt | 3240 fins, l=40n | twice the pull-up, so the ring is only lightly starved |
+| dco_stage | header, pmos_lvt | 3240 fins, l=40n | twice the pull-up, so the ring is only lightly starved while it runs. Stage 0's header takes header_gate and stops the ring, the other two have their gate on vss |
 | dco_stage | pull-up and pull-down, lvt | 1620 fins each, l=40n | band 0 reaches 5.35 GHz at ss |
 | dco_stage | node load | 790 fF | node near 1 pF, which sets 9.2 mW at ss |
 | dco_fine_unit | capacitor, switch | 1.2 fF, 1 fin nmos_lvt | one fine LSB, 6 ps RC |
@@ -26,12 +27,84 @@ A high code line adds capacitance, so code 0 everywhere is the fastest setting (
 | dco_coarse_cell | switch | 24 fins a weight, nmos_lvt | 8 ps RC at every weight |
 | dco_coarse_cell | plate bias | 67.5 kOhm over the weight, a fin a weight of pmos_lvt | 2.5 ns at every weight; a smaller resistor loads the ring as a loss |
 | code_driver | own inverters, lvt | 3 fins, then 12 fins (as INVx1 and INVx4) | one size for every line |
+| dco_enable | own inverters, lvt, l=20n | 3 fins, then 12 fins | drives the header of stage 0 (3240 fins at l=40n), and the 12-fin pull-down holds it at vss while the ring runs |
+| dco_enable | hold, nmos_lvt, gate on header_gate | 4 fins, l=20n | holds ring_out low against the leakage of the off header, and adds about 0.05 fF to ring_out |
 
-Every inverter device is at twice the minimum length for flicker. The speed allowed it at ss with the node load above.
+## Enable and start-up
 
-The coarse weight is a subcircuit parameter (weight=1 by default). xschem writes it onto the .subckt line only through dco_coarse_cell.sym, whose format string carries `@weight=1` ahead of `@symname`. The symbol exists for that reason alone and is not placed in any schematic.
+Only stage 0 is switched. Its header takes header_gate, which dco_enable buffers from enable_n on vdd, as the code drivers do. The headers of stages 1 and 2 have their gate on vss, so that every stage keeps the same device and the stage delays stay matched. dco_enable also holds ring_out low while the ring is stopped.
 
-The plate of every switched capacitor carries a fixed 0.15 fF local wire that does not scale with the weight. Left alone it adds k x 0.15 fF of error at the carry into bit k. The coarse capacitor is therefore drawn as weight x 37 fF less (weight-1) x 0.15 fF, which cancels the wire at every weight. The trim uses the stated 0.15 fF and does not follow wire_scale, so the wire-load report shows the untrimmed part.
+| state | enable_n | header_gate | stage 0 | ring_out, ring_1, ring_2 | dco_clk, div_out | clk_out |
+|---|---|---|---|---|---|---|
+| running | low | vss | on, light starving | oscillate | clock | follows clk_enable |
+| stopped | high | vdd | header off, hold on | low, high, low | low | low, gate cleared |
+
+- When enable_n rises, stage 0 loses its supply. Its pull-down still works, so ring_out falls at the next rising edge of ring_2, and the hold device keeps it low from then on against the leakage of the off header. Stages 1 and 2 stay powered and settle to ring_1 high and ring_2 low. No node is left floating, and the clock ends with a whole pulse.
+- dco_buffer does not invert, so dco_clk and div_out sit low while the ring is stopped. div2_tspc sees its clock stopped low, and clk_gate, whose master is cleared by enable_n, holds clk_out low (Clock gate, Stopped clock).
+- When enable_n falls, stage 0 gets its supply back with ring_2 low on its input, so ring_out rises at once and the ring starts with a whole edge. It never passes near its metastable point, so it starts by itself with no `.ic`.
+
+A first cut switched all three headers from one header_gate and held ring_out with the same 4-fin device. At start-up at ff the three nodes rose together to about 0.33 V, the ring's metastable point, and the oscillation grew from there for about 0.8 ns. After the stop, ring_2 was left floating at 0.45 V. A second cut released stage 0 after the other two. It started cleanly, but at tt it stopped the ring with ring_out high, and the hold device, working against the 20 pF that band 511 puts on the node, brought it down by only 25 mV/ns. Switching stage 0 alone fixes both.
+
+div2_tspc is dynamic. Its toggle node floats while the clock is stopped low, and after power-up it sat at 0.35 V in the run below while half stayed low. The divider therefore comes out of reset in an unknown phase. The loop does not depend on it, because the bypass deck places the closing edge on div itself.
+
+### Run from reset at ff
+
+The deck holds the DCO with its code drivers and dco_enable, dco_buffer, clk_gate, the dividers, the reference buffer, a tdc_cell as the load on div and on ref_clk, and the logic through d_cosim. It is the loop bench's bypass deck with no register writes, so COARSE keeps its reset value (511) and FINE its reset value (32). The supply ramps from 0 V to vdd in 0.5 ns through the stated package and grid, and no node has an `.ic`. The reference runs at 250 MHz from 1 ns, rst_n rises at 0.75 ns and falls again at 17.31 ns. The run was made at ff (7nm_FF.pm, 0.735 V, -20 C, cap_scale 0.85) with trap, a 2.5 ps maximum step and reltol 1e-4, for 25 ns, in the scratch folder /work/exp/ring/reset_ff_long. It took 309 s of CPU.
+
+| figure | value |
+|---|---|
+| enable_n falls (third reference edge) | 9.043 ns |
+| header_gate, 90 to 10% | 9.059 to 9.520 ns |
+| ring_out, ring_1, ring_2 while stopped (1 to 9 ns) | 4 to 14 mV, 0.726 to 0.740 V, -5 to 5 mV |
+| dco_clk and clk_out while stopped (1 to 9 ns) | -5 to 5 mV |
+| clk_out during power-up (0 to 1 ns) | 59 mV at most |
+| first rise of ring_out and of dco_clk after enable_n falls | 0.295 and 0.327 ns |
+| first and later DCO periods (band 511) | 1.065 ns, then 1.058 to 1.059 ns |
+| clk_out while the ring runs with clk_enable low (9.04 to 13.04 ns) | -12 to 15 mV |
+| clk_enable rises | 13.043 ns |
+| first clk_out rise | 14.681 ns, at the second rising edge of dco_clk after clk_enable |
+| clk_out pulses | 503.6, 503.5, 504.0 ps high (dco_clk 502.0 to 503.1 ps) |
+| enable_n rises and clk_enable falls (rst_n low) | 17.328 ns, 40 ps after a falling edge of dco_clk |
+| ring_out, ring_1, ring_2 at 25 ns | 11 mV, 0.735 V, 0 V |
+| clk_out from 17.33 to 25 ns | -14 to 8 mV |
+| header_gate while the ring runs | -25 to 18 mV |
+
+The ring starts within 0.33 ns of enable_n falling, and its first period is within 1% of the settled one. No clk_out pulse appears before clk_enable rises or after the reset, and every pulse passed is whole.
+
+The same deck was run at tt (7nm_TT.pm, 0.70 V, 25 C) and ss (7nm_SS.pm, 0.665 V, 105 C, cap_scale 1.15) in /work/exp/ring/reset_tt_long and reset_ss_long.
+
+| figure | ff | tt | ss |
+|---|---|---|---|
+| header_gate, 90 to 10% | 0.46 ns | 0.43 ns | 0.50 ns |
+| first rise of dco_clk after enable_n falls | 0.327 ns | 0.490 ns | 0.752 ns |
+| first DCO period, settled period (band 511) | 1.065, 1.058 ns | 1.871, 1.855 ns | 3.230, 3.202 ns |
+| dco_clk and clk_out while stopped (1 to 9 ns) | -5 to 5 mV | -9 to 5 mV | -14 to 12 mV |
+| clk_out with the ring running and clk_enable low | -12 to 15 mV | -6 to 9 mV | -1 to 3 mV |
+| dco_clk at enable_n rising | low, fell 40 ps before | high, rose 354 ps before | high, rose 1091 ps before |
+| last clk_out pulse, earlier pulse | 504.0, 503.5 ps | 865.6, 866.6 ps | 1492.9 ps, none earlier |
+| ring_out below 10% of vdd after enable_n rises | already low | 0.68 ns | 0.69 ns |
+| ring_out, ring_1, ring_2 at 25 ns | 11 mV, 0.735 V, 0 V | 2 mV, 0.700 V, 0 V | 3 mV, 0.665 V, 0 V |
+| CPU time | 309 s | 438 s | 348 s |
+
+At tt and ss the reset came during a high phase of dco_clk. The gate had already taken that pulse, which ends on time, because ring_out falls through stage 0's pull-down and stage 0 loses only its pull-up. At ss the first pulse after clk_enable rose came only 1.1 ns before the reset, so it was the only one passed.
+
+The loop bench's bypass deck at tt (below) also starts the ring through enable_n, with no `.ic`. There enable_n falls on the third reference edge at 3.5 ns, dco_clk stays below 13 mV up to then, and its first rise comes at 4.039 ns.
+
+A second deck holds clk_gate and dco_buffer alone, with the master set high by `.ic` as a clock stopped before its last falling edge would leave it, clk_enable low, and the ring node a sine that starts low at 1.5 ns (5.0 GHz at tt and ss, 6.49 GHz at ff, in /work/exp/ring/gate_clear). With enable_n high until 1 ns, clk_out stays below 1 mV at every corner. With enable_n held low, the first clock pulse passes whole (0.75 V at ff, 0.71 V at tt, 0.67 V at ss).
+
+### Frequency with the enable
+
+At tt, band 31, fine 32, the loop bench's search deck (15 ns, read from 5 ns over 49 whole cycles, enable_n from a 0 V source through 1 kOhm, reltol 1e-4, in /work/exp/ring/freq) ran at 5.038372 GHz with the enable against 5.029811 GHz with the cells before it (every header gate on vss, no dco_enable, clk_gate without Nn16). The enable moves the ring by +8.56 MHz (+1702 ppm), about 3.6 fine steps, which the band search takes up.
+
+The shift comes from header_gate. The rail of stage 0 dips while the stage pulls up, and the header's own gate capacitance couples the dip onto header_gate (-22 to 13 mV in the search deck), which makes the header stronger just when it conducts. The driver cannot hold the node against this at 5 GHz. With a 48-fin pull-down in place of 12 the ring still ran at 5.037638 GHz (+1556 ppm). The first cut, with one header_gate on all three stages, shifted the ring by only +201 ppm, because the three dips cancel on a shared net.
+
+### Loop bench at tt
+
+`signoff sim signoff/dhara.toml loop --corner tt --out /work/exp/ring/tt` was run with these decks and stopped after its bypass deck. The search chose band 31 and fine 48 (fine step 2.3882 MHz, `fine_step_memory_pct` 1.2). The bypass deck counted 20 DCO edges in each of its two div periods and gave -105.4 and -209.1 ppm over them (`bypass_freq_error_ppm` -157.3) in 546 s of CPU. The transistor run and the settling run were not run to the end.
+
+### Not run
+
+A reset of microseconds (the floating toggle node of div2_tspc and the leakage of the off header over that time), the ring's supply pushing with header_gate driven, and the loop bench beyond its bypass deck at tt and at ff and ss.
 
 ## Off plates
 
@@ -85,7 +158,7 @@ The fine LSB is 5.4e-4 of f at tt and 6.0e-4 at ss, a little under the 6.5e-4 ai
 
 Ring power hardly falls with frequency (15.5 mW at 8.5 GHz, 15.8 mW at 1.05 GHz, tt). The slow edges of a loaded three-stage ring keep both devices of a stage conducting for most of the cycle, so the crowbar current dominates.
 
-The ring is started by `.ic v(ring_out)=0 v(xdco.ring_1)={vdd} v(xdco.ring_2)=0` with `uic`. Its operating point is metastable and must not be used.
+These runs started the ring by `.ic v(ring_out)=0 v(xdco.ring_1)={vdd} v(xdco.ring_2)=0` with `uic`, before the ring had an enable. Its operating point is metastable and must not be used. The dco_spread deck and the loop bench's search decks still tie enable_n low and start the ring from `.ic`, and every deck with the logic now starts it through enable_n (see Enable and start-up).
 
 ## Spread and coarse bit count
 

@@ -9,11 +9,11 @@ The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 
 
 ## Start and register writes
 
-Every deck with the dividers or the logic powers up: all nodes start at 0 V, the supply ramps to vdd in 0.5 ns, and one ring node starts at 0.1 V so that the ring starts at once. The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). FINE reaches the code lines through the loop filter's output register one edge after its write, so one more edge follows at 9.5 ns. Every deck has the same edges up to there. From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
+Every deck with the dividers or the logic powers up: all nodes start at 0 V and the supply ramps to vdd in 0.5 ns, with no `.ic`. The ring stays stopped until the logic drops enable_n on the third reference edge (3.5 ns), and then starts by itself (DCO, Enable and start-up). The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). FINE reaches the code lines through the loop filter's output register one edge after its write, so one more edge follows at 9.5 ns. Every deck has the same edges up to there. From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
 
 COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. The off plates then charge to vdd with a time constant of 2.9 ns, and the DCO runs up to 2% fast at first. At tt it is within about 2000 ppm of its final frequency 9 ns after the write and within 200 ppm 4 ns later, and the plates settle about 30% more slowly at ss, so the bypass deck judges the two whole div periods after 17 ns, and the loop closes on the div edge that ends them. Two periods are judged together so that the noise of single edge times counts half as much.
 
-The DCO search decks start from an operating point instead, with the ring nodes held at 0.45, 0.55 and 0.5 of vdd and released at the start. The mean level of every node, and with it every off plate, then starts close to where the running ring holds it, and 5 ns is enough to settle.
+The DCO search decks start from an operating point instead, with enable_n held low by a source and the ring nodes held at 0.45, 0.55 and 0.5 of vdd and released at the start. The mean level of every node, and with it every off plate, then starts close to where the running ring holds it, and 5 ns is enough to settle.
 
 ## Lock decision
 
