@@ -92,11 +92,26 @@ The loop bench's bypass deck at tt (below) also starts the ring through enable_n
 
 A second deck holds clk_gate and dco_buffer alone, with the master set high by `.ic` as a clock stopped before its last falling edge would leave it, clk_enable low, and the ring node a sine that starts low at 1.5 ns (5.0 GHz at tt and ss, 6.49 GHz at ff, in /work/exp/ring/gate_clear). With enable_n high until 1 ns, clk_out stays below 1 mV at every corner. With enable_n held low, the first clock pulse passes whole (0.75 V at ff, 0.71 V at tt, 0.67 V at ss).
 
+### Stopped state at DC
+
+A long reset ends in the DC state of the stopped ring. An operating point of the DCO with its code drivers (COARSE 511, FINE 32), dco_buffer, clk_gate and a div2_tspc, on ideal supplies with enable_n at vdd and clk_enable low (/work/exp/ring/stopped_op), gives it at each corner. ngspice reached it through its transient operating point at ff and tt, after gmin and source stepping failed.
+
+| figure | ff | tt | ss |
+|---|---|---|---|
+| ring_out, ring_1, ring_2 | 0.015 mV, 0.735 V, 0 V | 0.23 mV, 0.700 V, 0 V | 7.2 mV, 0.665 V, 0 V |
+| dco_clk, clk_out | under 0.1 mV | under 0.1 mV | under 0.1 mV |
+| toggle node and output (half) of div2_tspc | 0.219 V, 0 V | 0.416 V, 0.700 V | 0.633 V, 0.665 V |
+| current from vdd_dco | 0.08 µA | 1.3 µA | 12.7 µA |
+
+The hold device keeps ring_out within 7.2 mV of vss against the leakage of the off header at ss, 105 C. The toggle node of div2_tspc settles where its leakage balances, near mid-supply at tt, but half stays at a rail at every corner. How long the toggle node takes to get there was not run.
+
 ### Frequency with the enable
 
 At tt, band 31, fine 32, the loop bench's search deck (15 ns, read from 5 ns over 49 whole cycles, enable_n from a 0 V source through 1 kOhm, reltol 1e-4, in /work/exp/ring/freq) ran at 5.038372 GHz with the enable against 5.029811 GHz with the cells before it (every header gate on vss, no dco_enable, clk_gate without Nn16). The enable moves the ring by +8.56 MHz (+1702 ppm), about 3.6 fine steps, which the band search takes up.
 
 The shift comes from header_gate. The rail of stage 0 dips while the stage pulls up, and the header's own gate capacitance couples the dip onto header_gate (-22 to 13 mV in the search deck), which makes the header stronger just when it conducts. The driver cannot hold the node against this at 5 GHz. With a 48-fin pull-down in place of 12 the ring still ran at 5.037638 GHz (+1556 ppm). The first cut, with one header_gate on all three stages, shifted the ring by only +201 ppm, because the three dips cancel on a shared net.
+
+The dco_spread bench at tt (`signoff sim signoff/dhara.toml dco_spread --corner tt`, every code low, ideal supplies) gave 9.1108 GHz and 18.566 mW with the enable, and the same deck on the cells before it 9.1008 GHz and 18.570 mW (/work/exp/ring/spread_tt and spread_base), so the shift at Cmin is +1098 ppm.
 
 ### Loop bench at tt
 
@@ -104,7 +119,7 @@ The shift comes from header_gate. The rail of stage 0 dips while the stage pulls
 
 ### Not run
 
-A reset of microseconds (the floating toggle node of div2_tspc and the leakage of the off header over that time), the ring's supply pushing with header_gate driven, and the loop bench beyond its bypass deck at tt and at ff and ss.
+The transient of a reset of microseconds on the way to the DC state above, the ring's supply pushing with header_gate driven, and the loop bench beyond its bypass deck at tt and at ff and ss.
 
 ## Off plates
 
