@@ -18,7 +18,7 @@ A high code line adds capacitance, so code 0 everywhere is the fastest setting (
 
 | cell | device | size | reason |
 |---|---|---|---|
-| dco_stage | header, pmos_lvt | 3240 fins, l=40n | twice the pull-up, so the ring is only lightly starved while it runs. Stage 0's header takes header_gate and stops the ring, the other two have their gate on vss |
+| dco_stage | header, pmos_lvt | 3240 fins, l=40n | twice the pull-up, so the ring is only lightly starved while it runs. Stage 0's header takes header_gate and stops the ring. The other two have their gate on vss |
 | dco_stage | pull-up and pull-down, lvt | 1620 fins each, l=40n | band 0 reaches 5.35 GHz at ss |
 | dco_stage | node load | 790 fF | node near 1 pF, which sets 9.2 mW at ss |
 | dco_fine_unit | capacitor, switch | 1.2 fF, 1 fin nmos_lvt | one fine LSB, 6 ps RC |
