@@ -49,7 +49,7 @@ div2_tspc is dynamic. Its toggle node floats while the clock is stopped low, and
 
 ### Run from reset at ff
 
-The deck holds the DCO with its code drivers and dco_enable, dco_buffer, clk_gate, the dividers, the reference buffer, a tdc_cell as the load on div and on ref_clk, and the logic through d_cosim. It is the loop bench's bypass deck with no register writes, so COARSE keeps its reset value (511) and FINE its reset value (32). The supply ramps from 0 V to vdd in 0.5 ns through the stated package and grid, and no node has an `.ic`. The reference runs at 250 MHz from 1 ns, rst_n rises at 0.75 ns and falls again at 17.31 ns. The run was made at ff (7nm_FF.pm, 0.735 V, -20 C, cap_scale 0.85) with trap, a 2.5 ps maximum step and reltol 1e-4, for 25 ns, in the scratch folder /work/exp/ring/reset_ff_long. It took 309 s of CPU.
+The deck holds the DCO with its code drivers and dco_enable, dco_buffer, clk_gate, the dividers, the reference buffer, a tdc_cell as the load on div and on ref_clk, and the logic through d_cosim. It is built like the loop bench's bypass deck but has no register writes, so COARSE keeps its reset value (511) and FINE its reset value (32). The supply ramps from 0 V to vdd in 0.5 ns through the stated package and grid, and no node has an `.ic`. The reference runs at 250 MHz from 1 ns, rst_n rises at 0.75 ns and falls again at 17.31 ns. The run was made at ff (7nm_FF.pm, 0.735 V, -20 C, cap_scale 0.85) with trap, a 2.5 ps maximum step and reltol 1e-4, for 25 ns, in the scratch folder /work/exp/ring/reset_ff_long. It took 309 s of CPU.
 
 | figure | value |
 |---|---|
