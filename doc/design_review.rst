@@ -248,8 +248,8 @@ out of it.
      - the reset test (enable_n high, COARSE 511, clk_enable low after
        reset); the clock gate's own runs (Clock gate, Results); a
        transistor run from reset at ff with the logic through d_cosim, and
-       the loop bench's bypass deck at tt with no ``.ic`` (DCO, Enable and
-       start-up)
+       the loop bench's bypass deck and transistor run at tt with no
+       ``.ic`` (DCO, Enable and start-up)
    * - DR16
      - A clean-clone CI run took 74 minutes, and every bench still to come
        would push it further.

@@ -115,11 +115,11 @@ The dco_spread bench at tt (`signoff sim signoff/dhara.toml dco_spread --corner 
 
 ### Loop bench at tt
 
-`signoff sim signoff/dhara.toml loop --corner tt --out /work/exp/ring/tt` was run with these decks and stopped after its bypass deck. The search chose band 31 and fine 48 (fine step 2.3882 MHz, `fine_step_memory_pct` 1.2). The bypass deck counted 20 DCO edges in each of its two div periods and gave -105.4 and -209.1 ppm over them (`bypass_freq_error_ppm` -157.3) in 546 s of CPU. The transistor run and the settling run were not run to the end.
+`signoff sim signoff/dhara.toml loop --corner tt` was run with these decks (in /work/exp/ring/tt_full) and stopped after its transistor run, while the settling run was still going. The search chose band 31 and fine 48 (fine step 2.3882 MHz, `fine_step_memory_pct` 1.2). The bypass deck counted 20 DCO edges in each of its two div periods and gave -105.4 and -209.1 ppm over them (`bypass_freq_error_ppm` -157.3). The transistor run passed its checks (`check_locked` 1): TDC codes 12 down to 8, 20 DCO edges in every div period, the first correction moved the fine code from 48 to 50, and the div-to-reference error fell from 37.0 to 1.9 ps (`check_run_freq_error_ppm` -1028.2, CPU 2798 s). The settling run, and with it the lock figures, was not run to the end.
 
 ### Not run
 
-The transient of a reset of microseconds on the way to the DC state above, the ring's supply pushing with header_gate driven, and the loop bench beyond its bypass deck at tt and at ff and ss.
+The transient of a reset of microseconds on the way to the DC state above, the ring's supply pushing with header_gate driven, and the loop bench's settling run at tt and the whole bench at ff and ss.
 
 ## Off plates
 
