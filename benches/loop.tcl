@@ -68,9 +68,9 @@ proc ring_ic {prefix} {
 # the bistables of the counters and the logic's outputs leave too many
 # devices near mid-supply for Newton without voltage limiting. They power up
 # instead. Every node starts at 0 V with the supply, which ramps to vdd in
-# 0.5 ns, and one ring node starts at 0.1 V so that the ring starts at once.
+# 0.5 ns. The ring stays stopped, with ring_out held low, until the logic
+# drops enable_n, and then starts by itself.
 set power_ramp 0.5e-9
-set power_seed {xdco.ring_1 0.1}
 
 proc bits {value count} {
     set result {}
@@ -197,10 +197,12 @@ proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}}} {
         }
         lappend lines "r$net ${net}_source $net 1k"
     }
-    lappend lines "xdco ring_out [join $code_nets { }] vdd_dco vdd vss dco" \
+    lappend lines "venable_n enable_n_source 0 0" \
+        "renable_n enable_n_source enable_n 1k" \
+        "xdco ring_out [join $code_nets { }] enable_n vdd_dco vdd vss dco" \
         "xbuffer ring_out dco_clk div_out vdd vss dco_buffer" \
         "venable enable vss 0" \
-        "xgate dco_clk enable clk_out vdd vss clk_gate" \
+        "xgate dco_clk enable enable_n clk_out vdd vss clk_gate" \
         "cdco_clk dco_clk vss {1f*cap_scale*wire_scale}" \
         "cclk clk_out vss {20f*cap_scale*wire_scale}" \
         "cdiv div_out vss {1f*cap_scale*wire_scale}" \
@@ -432,13 +434,12 @@ proc source_lines {edges} {
 }
 
 proc pll_deck {path edges} {
-    global root power_seed options
+    global root options
     lassign [stimulus $edges 1] stimulus_lines port
     set lines [list "dhara-tile closed loop" [spice::preamble $root {dco tdc divider logic_cosim pll_top}]]
     lappend lines {*}[source_lines $edges] \
         "xtop ref_in clk_out vdd vdd_dco vss rst_n reg_we $port locked reg_error pll_top" \
         "croot clk_out vss {10f*cap_scale}" \
-        ".ic v(xtop.[lindex $power_seed 0])=[lindex $power_seed 1]" \
         $options ".end"
     spice::write $path [join $lines \n]
 }
