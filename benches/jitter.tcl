@@ -114,10 +114,12 @@ proc dco_lines {title} {
     foreach net $code_nets level [code_levels $band $fine] {
         lappend lines "v$net ${net}_source 0 $level" "r$net ${net}_source $net 1k"
     }
-    lappend lines "xdco ring_out [join $code_nets { }] vdd_dco vdd vss dco" \
+    lappend lines "venable_n enable_n_source 0 0" \
+        "renable_n enable_n_source enable_n 1k" \
+        "xdco ring_out [join $code_nets { }] enable_n vdd_dco vdd vss dco" \
         "xbuffer ring_out dco_clk div_out vdd vss dco_buffer" \
         "venable enable vss 0" \
-        "xgate dco_clk enable clk_out vdd vss clk_gate" \
+        "xgate dco_clk enable enable_n clk_out vdd vss clk_gate" \
         "cdco_clk dco_clk vss {1f*cap_scale*wire_scale}" \
         "cclk clk_out vss {20f*cap_scale*wire_scale}" \
         "cdiv div_out vss {1f*cap_scale*wire_scale}" \
