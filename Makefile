@@ -10,7 +10,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .sp,$(LEAVES)))
 XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist kit clean test loop loop-whole pending
+.PHONY: all netlist kit clean test loop loop-whole pending dco-sweep
 all: netlist logic
 
 include rtl/rtl.mk
@@ -43,6 +43,29 @@ loop-whole: all
 	for cell in $(NETLISTS); do echo ".include $(CURDIR)/$$cell"; done > $(LOOP_WHOLE)/cells.sp
 	SIGNOFF_HEADER=$(CURDIR)/$(LOOP_WHOLE)/header.sp SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_WHOLE)/cells.sp \
 	SIGNOFF_DIR=$(CURDIR)/$(LOOP_WHOLE) SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt tclsh benches/loop.tcl whole
+
+# DCO SWEEP
+# Band ends of bands FIRST to LAST and all 64 fine codes in FINE_BANDS, at
+# one corner, into build/dco_sweep/CORNER/sweep.csv. A band already in the
+# table is skipped, so a stopped sweep resumes. Every band takes about a
+# minute of CPU and a fine band about half an hour.
+CORNER     ?= tt
+FIRST      ?= 0
+LAST       ?= 511
+FINE_BANDS ?=
+CORNER_tt  := TT 25 0.70 1.0
+CORNER_ss  := SS 105 0.665 1.15
+CORNER_ff  := FF -20 0.735 0.85
+SWEEP      := build/dco_sweep/$(CORNER)
+dco-sweep: all
+	@test -n "$(CORNER_$(CORNER))" || { echo "dco-sweep: CORNER must be tt, ss or ff"; exit 1; }
+	@mkdir -p $(SWEEP)
+	set -- $(CORNER_$(CORNER)); \
+	printf '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_%s.pm\n.temp %s\n.param vdd=%s\n.param res_scale=%s\n.param cap_scale=%s\n.param wire_scale=1.0\n' $$1 $$2 $$3 $$4 $$4 > $(SWEEP)/header.sp; \
+	for cell in dco_stage dco_fine_unit dco_coarse_cell code_driver dco_buffer clk_gate; do echo ".include $(CURDIR)/build/netlist/$$cell.sp"; done > $(SWEEP)/cells.sp; \
+	SIGNOFF_HEADER=$(CURDIR)/$(SWEEP)/header.sp SIGNOFF_NETLIST=$(CURDIR)/$(SWEEP)/cells.sp \
+	SIGNOFF_DIR=$(CURDIR)/$(SWEEP) SIGNOFF_VDD=$$3 SIGNOFF_PROCESS=$(CORNER) SIGNOFF_CORNER=$(CORNER) \
+	tclsh benches/dco.tcl sweep $(FIRST) $(LAST) "$(FINE_BANDS)"
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -110,6 +110,31 @@ proc measure::mean_frequency {times values threshold t_start t_stop} {
     return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
+# Frequency from a least-squares line through every rising crossing in the
+# window against its cycle number. The interpolation error of a single
+# crossing then counts far less than in the first-to-last span.
+proc measure::fitted_frequency {times values threshold t_start t_stop {cycles 20}} {
+    set edges [within [crossings $times $values $threshold rise] $t_start $t_stop]
+    set count [llength $edges]
+    if {$count < $cycles + 1} {
+        error "measure: $count rising edges between $t_start and $t_stop, fewer than $cycles cycles"
+    }
+    set mean_n [expr {($count - 1) / 2.0}]
+    set mean_t 0.0
+    foreach t $edges {
+        set mean_t [expr {$mean_t + $t / $count}]
+    }
+    set num 0.0
+    set den 0.0
+    set n 0
+    foreach t $edges {
+        set num [expr {$num + ($n - $mean_n) * ($t - $mean_t)}]
+        set den [expr {$den + ($n - $mean_n) ** 2}]
+        incr n
+    }
+    return [expr {$den / $num}]
+}
+
 proc measure::ppm {frequency target} {
     if {$target <= 0} {
         error "measure: target frequency must be positive"
@@ -474,4 +499,109 @@ proc measure::check_decision {record} {
             [expr {$error_start * 1e12}] [expr {$error_end * 1e12}]]
     }
     return [dict create locked [expr {$reason eq "ok"}] reason $reason {*}$figures]
+}
+
+# DCO TUNING
+# Steps between adjacent fine codes of one band, from {fine frequency}
+# readings in any order. A step is positive when the frequency falls as the
+# code rises. Returns {code step} for every code whose successor was read.
+proc measure::fine_steps {readings} {
+    set table {}
+    foreach reading $readings {
+        if {[llength $reading] != 2} {
+            error "measure: fine reading '$reading' is not {code frequency}"
+        }
+        lassign $reading code f
+        if {![string is integer -strict $code] || ![finite $f] || $f <= 0} {
+            error "measure: fine reading '$reading' is not {code frequency}"
+        }
+        if {[dict exists $table $code]} {
+            error "measure: fine code $code is read twice"
+        }
+        dict set table $code $f
+    }
+    set steps {}
+    foreach code [lsort -integer [dict keys $table]] {
+        set next [expr {$code + 1}]
+        if {[dict exists $table $next]} {
+            lappend steps [list $code [expr {[dict get $table $code] - [dict get $table $next]}]]
+        }
+    }
+    if {![llength $steps]} {
+        error "measure: no two adjacent fine codes were read"
+    }
+    return $steps
+}
+
+# Largest and smallest of {code step} pairs, each as {code step}.
+proc measure::step_extremes {steps} {
+    if {![llength $steps]} {
+        error "measure: no steps"
+    }
+    set largest [lindex $steps 0]
+    set smallest [lindex $steps 0]
+    foreach pair $steps {
+        if {[lindex $pair 1] > [lindex $largest 1]} {
+            set largest $pair
+        }
+        if {[lindex $pair 1] < [lindex $smallest 1]} {
+            set smallest $pair
+        }
+    }
+    return [list $largest $smallest]
+}
+
+# Overlap of a band with the next slower one, in percent of the faster
+# band's fine range, which is the larger of the two. Negative for a gap.
+proc measure::band_overlap_pct {fast_top fast_bottom slow_top} {
+    foreach f [list $fast_top $fast_bottom $slow_top] {
+        if {![finite $f] || $f <= 0} {
+            error "measure: band edge '$f' is not a frequency"
+        }
+    }
+    if {$fast_top <= $fast_bottom} {
+        error "measure: the fine range of the faster band is not positive ($fast_top to $fast_bottom)"
+    }
+    return [expr {100.0 * ($slow_top - $fast_bottom) / ($fast_top - $fast_bottom)}]
+}
+
+# Band, as a real number, where the frequency at one fine code reaches
+# target. The period is interpolated linearly in the band between the two
+# readings {band frequency} that bracket the target.
+proc measure::band_at {readings target} {
+    set points [lsort -integer -index 0 $readings]
+    if {[llength $points] < 2} {
+        error "measure: fewer than two bands to place $target Hz"
+    }
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a band_a f_a
+        lassign $b band_b f_b
+        if {$band_a == $band_b || $f_b >= $f_a} {
+            error "measure: frequency does not fall from band $band_a to band $band_b"
+        }
+        if {$target <= $f_a && $target >= $f_b} {
+            set period [expr {1.0 / $target}]
+            return [expr {$band_a + ($band_b - $band_a) * ($period - 1.0 / $f_a) / (1.0 / $f_b - 1.0 / $f_a)}]
+        }
+    }
+    error "measure: $target Hz lies outside the bands read"
+}
+
+# Carries from band to band + 1 for bands first to last - 1, the most bits
+# switched first (and the lower band first among equals). Returns the lower
+# band of at most count carries.
+proc measure::major_carries {first last count} {
+    if {$last <= $first} {
+        error "measure: no carry between band $first and band $last"
+    }
+    set carries {}
+    for {set band $first} {$band < $last} {incr band} {
+        set flipped 1
+        for {set rest $band} {$rest & 1} {set rest [expr {$rest >> 1}]} {
+            incr flipped
+        }
+        lappend carries [list $band $flipped]
+    }
+    set ordered [lsort -integer -decreasing -index 1 $carries]
+    return [lmap pair [lrange $ordered 0 [expr {$count - 1}]] {lindex $pair 0}]
 }

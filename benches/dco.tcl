@@ -1,0 +1,388 @@
+#!/usr/bin/env tclsh
+
+set root [pwd]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts spice.tcl]
+source [file join $root scripts dco.tcl]
+
+set mode [lindex $argv 0]
+set dir [spice::env SIGNOFF_DIR]
+set vdd [spice::env SIGNOFF_VDD]
+file mkdir $dir
+
+# SETTINGS
+# A 4 ps maximum step is 50 steps a cycle at 5 GHz. At 6 ps the ring ran
+# 0.17% slow, and at 8 ps and more trap stopped with a time step too small
+# at the package node, also in band 511. reltol 1e-3 runs the ring 0.1%
+# slow against 2 ps and 1e-4, and moves a fine step by 2% or less.
+set max_step 4p
+set options "method=trap reltol=1e-3"
+set slots 2
+set f_top 5.0e9
+set f_bottom 2.5e9
+set last_band 511
+set window_cycles 21                  ;# windows are sized on an estimate, and each reading must hold 20
+set settle [dict create start 1.5e-9 coarse 3e-9 fine 0.8e-9]
+
+# The ring runs at about 8.5 GHz at tt in band 0, 0.63 times that at ss
+# and 1.54 times at ff, and band 511 at fine 63 about 15 times slower. Only
+# the first deck's window and the first guess of the bands use these.
+set expected_top [dict create tt 8.5e9 ss 5.35e9 ff 13.1e9]
+set period_ratio 15.0
+
+# DECKS
+# Schedule of one band: each code is read over window_cycles at the
+# estimated frequency after its settle time.
+proc schedule {band codes f_estimate} {
+    global settle window_cycles
+    set window [expr {$window_cycles / $f_estimate}]
+    set entries {}
+    set t 0.0
+    set wait [dict get $settle start]
+    foreach code $codes {
+        lappend entries [list [dco::whole_ps $t] $band $code]
+        set t [expr {$t + $wait + $window}]
+        set wait [dict get $settle fine]
+    }
+    return [list $entries [dco::whole_ps $t]]
+}
+
+# Runs one deck for each item {key band codes f_estimate extra}, at most
+# slots at a time, and returns a dict of key to readings {band code f}.
+proc run_decks {name items slots} {
+    global dir max_step options settle vdd cpu
+    set jobs {}
+    set plans {}
+    foreach item $items {
+        lassign $item key band codes f_estimate extra
+        lassign [schedule $band $codes $f_estimate] entries t_stop
+        set deck [file join $dir ${name}_$key.sp]
+        set output [dco::deck $deck "dco $name $key" $entries $t_stop $max_step $options $extra]
+        lappend jobs [list $key $deck]
+        dict set plans $key [list $entries $t_stop $output]
+    }
+    set logs [dco::run_all $dir $jobs $slots]
+    set result {}
+    foreach item $items {
+        set key [lindex $item 0]
+        lassign [dict get $plans $key] entries t_stop output
+        set cpu [expr {$cpu + [dco::cpu_seconds [dict get $logs $key]]}]
+        set readings [dco::readings [measure::read_table $output] $entries $t_stop $settle $vdd]
+        foreach reading $readings {
+            lassign $reading band code f
+            puts "$name $key: band $band fine $code: [format %.6f [expr {$f / 1e9}]] GHz"
+        }
+        dict set result $key $readings
+    }
+    return $result
+}
+
+# Runs one deck a band, {band codes f_estimate} each, and adds the readings
+# to the dict measured (band, then code, to frequency).
+proc run_bands {name bands} {
+    global measured slots
+    set items [lmap item $bands {list band_[lindex $item 0] {*}$item}]
+    dict for {key readings} [run_decks $name $items $slots] {
+        foreach reading $readings {
+            lassign $reading band code f
+            dict set measured $band $code $f
+        }
+    }
+}
+
+# Readings {band frequency} at one fine code.
+proc at_code {code} {
+    global measured
+    set result {}
+    dict for {band codes} $measured {
+        if {[dict exists $codes $code]} {
+            lappend result [list $band [dict get $codes $code]]
+        }
+    }
+    return [lsort -integer -index 0 $result]
+}
+
+# Frequency at a band, from the period interpolated between the nearest
+# readings at one fine code, for window sizes.
+proc estimate {band code} {
+    set points [at_code $code]
+    set below [lindex $points 0]
+    set above [lindex $points end]
+    foreach point $points {
+        if {[lindex $point 0] <= $band} { set below $point }
+    }
+    foreach point [lreverse $points] {
+        if {[lindex $point 0] >= $band} { set above $point }
+    }
+    lassign $below band_a f_a
+    lassign $above band_b f_b
+    if {$band_a == $band_b} {
+        return $f_a
+    }
+    set period [expr {1.0 / $f_a + ($band - $band_a) * (1.0 / $f_b - 1.0 / $f_a) / ($band_b - $band_a)}]
+    return [expr {1.0 / $period}]
+}
+
+# Band at which one fine code reaches a frequency, 0 or 511 beyond the
+# bands read.
+proc place {code target} {
+    global last_band
+    set points [at_code $code]
+    if {$target >= [lindex $points 0 1]} {
+        return 0
+    }
+    if {$target <= [lindex $points end 1]} {
+        return $last_band
+    }
+    measure::band_at $points $target
+}
+
+proc clamp_band {band} {
+    global last_band
+    expr {min(max($band, 0), $last_band)}
+}
+
+# CORNER FIGURES
+# The band ends are band 0 at fine 0 and band 511 at fine 63. The bands that
+# serve 2.5 to 5.0 GHz are placed from 1/f, which is close to linear in the
+# band above a few tens of bands. The overlap is read at the two carries
+# with the most bits switched inside those bands (widened by a quarter of
+# their span each way), where the binary error of the coarse bank is
+# largest. The fine step grows with f squared, so the largest is read at
+# the top of the fastest band that holds 5.0 GHz and the smallest at the
+# bottom of the slowest band that holds 2.5 GHz, each with the segment
+# boundary next to it, where the most units switch.
+proc corner_figures {} {
+    global expected_top period_ratio f_top f_bottom last_band measured cpu
+    set measured {}
+    set cpu 0.0
+    set process [string tolower [spice::env SIGNOFF_PROCESS]]
+    if {![dict exists $expected_top $process]} {
+        error "dco: no expected frequency for process '$process'"
+    }
+
+    run_bands ends [list [list 0 {0 63} [expr {0.8 * [dict get $expected_top $process]}]]]
+    set f_high [dict get $measured 0 0]
+
+    # First guess: the period grows linearly from band 0 to period_ratio
+    # times at band 511.
+    set period_0 [expr {1.0 / [dict get $measured 0 63]}]
+    set slope [expr {($period_ratio - 1) * $period_0 / $last_band}]
+    set guess_top [expr {(1.0 / $f_top - $period_0) / $slope}]
+    set guess_bottom [expr {(1.0 / $f_bottom - $period_0) / $slope}]
+    set margin [expr {0.25 * ($guess_bottom - $guess_top)}]
+    set first [clamp_band [expr {int(floor($guess_top - $margin))}]]
+    set last [clamp_band [expr {int(ceil($guess_bottom + $margin))}]]
+    set carries [measure::major_carries $first $last 2]
+    puts "guess: 5.0 GHz near band [format %.1f $guess_top], 2.5 GHz near band [format %.1f $guess_bottom], carries at $carries"
+
+    set slow_estimate [expr {0.9 * $f_high / $period_ratio}]
+    set bands [list [list $last_band {63} $slow_estimate]]
+    foreach carry $carries {
+        set f_estimate [expr {0.9 / ($period_0 + $slope * ($carry + 1))}]
+        lappend bands [list $carry {0 63} $f_estimate] [list [expr {$carry + 1}] {0} $f_estimate]
+    }
+    run_bands carries $bands
+    set f_low [dict get $measured $last_band 63]
+
+    # Bands that hold the range ends, placed between every band read so far
+    # at fine 63, and fine 0 lies the coarse steps of one fine range
+    # further. Each is taken a band further out, so that the step read is
+    # at least that of the band that holds the range end.
+    set coarse_lsb {}
+    foreach carry $carries {
+        set fast_top [dict get $measured $carry 0]
+        set fast_bottom [dict get $measured $carry 63]
+        lappend coarse_lsb [expr {63.0 * ($fast_top - [dict get $measured [expr {$carry + 1}] 0]) / ($fast_top - $fast_bottom)}]
+    }
+    set fine_bands [expr {63.0 * [llength $coarse_lsb] / [tcl::mathop::+ {*}$coarse_lsb]}]
+    set band_top [clamp_band [expr {int(ceil([place 63 $f_top])) - 1}]]
+    set band_bottom [clamp_band [expr {int(floor([place 63 $f_bottom] + $fine_bands)) + 1}]]
+    puts "bands: 5.0 GHz is held from band $band_top, 2.5 GHz down to band $band_bottom"
+    run_bands fine [list \
+        [list $band_top {0 1 7 8} [expr {0.97 * [estimate $band_top 63]}]] \
+        [list $band_bottom {55 56 62 63} [expr {0.97 * [estimate $band_bottom 63]}]]]
+
+    # Overlap at each carry, and the carry's coarse step in fine LSB.
+    set overlap {}
+    foreach carry $carries {
+        set next [expr {$carry + 1}]
+        set fast_top [dict get $measured $carry 0]
+        set fast_bottom [dict get $measured $carry 63]
+        set slow_top [dict get $measured $next 0]
+        set pct [measure::band_overlap_pct $fast_top $fast_bottom $slow_top]
+        set lsb [expr {63.0 * ($fast_top - $slow_top) / ($fast_top - $fast_bottom)}]
+        puts "carry $carry to $next: overlap [format %.1f $pct]% of the fine range, coarse step [format %.2f $lsb] fine LSB"
+        lappend overlap $pct
+    }
+
+    set steps {}
+    foreach band [list $band_top $band_bottom] {
+        set readings {}
+        dict for {code f} [dict get $measured $band] {
+            lappend readings [list $code $f]
+        }
+        foreach pair [measure::fine_steps $readings] {
+            lassign $pair code step
+            puts "band $band fine $code to [expr {$code + 1}]: [format %.4f [expr {$step / 1e6}]] MHz"
+            lappend steps [list "$band/$code" $step]
+        }
+    }
+    lassign [measure::step_extremes $steps] largest smallest
+
+    return [dict create \
+        f_low_ghz [format %.4f [expr {$f_low / 1e9}]] \
+        f_high_ghz [format %.4f [expr {$f_high / 1e9}]] \
+        overlap_min_pct [format %.2f [tcl::mathfunc::min {*}$overlap]] \
+        fine_step_max_mhz [format %.4f [expr {[lindex $largest 1] / 1e6}]] \
+        fine_step_min_mhz [format %.4f [expr {[lindex $smallest 1] / 1e6}]] \
+        band_top $band_top \
+        band_bottom $band_bottom \
+        cpu_minutes [format %.1f [expr {$cpu / 60}]]]
+}
+
+# MISMATCH AT TT
+# Both a fine step and its error from a threshold offset scale with f
+# squared times a capacitance, so the sign of a step under mismatch is
+# nearly the same in every band. The seeds are read in the band that holds
+# 5.0 GHz, where the steps are largest against the accuracy of a reading,
+# at the first and the last thermometer boundary (7 to 8 and 55 to 56),
+# where 15 units switch at once.
+proc mismatch_figures {} {
+    global root dir expected_top f_top measured cpu
+    set measured {}
+    set cpu 0.0
+    set in [open [file join $root tests cases dco_mismatch_seeds.txt]]
+    set seeds {}
+    foreach line [split [read $in] \n] {
+        set line [string trim $line]
+        if {$line eq {}} {
+            continue
+        }
+        if {![string is integer -strict $line]} {
+            error "dco: seed '$line' is not an integer"
+        }
+        lappend seeds $line
+    }
+    close $in
+    if {[llength $seeds] != 16 || [llength [lsort -unique $seeds]] != 16} {
+        error "dco: the seed list must hold 16 different seeds"
+    }
+
+    # Nominal devices place the band, from 1/f at fine 63 in bands 0, 32
+    # and 128.
+    set f_estimate [expr {0.8 * [dict get $expected_top tt]}]
+    run_bands place [list [list 0 {63} $f_estimate] [list 32 {63} [expr {$f_estimate / 2.2}]] \
+        [list 128 {63} [expr {$f_estimate / 5}]]]
+    set band [clamp_band [expr {int(ceil([place 63 $f_top]))}]]
+    set f_band [expr {0.97 * [estimate $band 63]}]
+    puts "place: 5.0 GHz is held from band $band"
+
+    set dco::netlist [file join $dir cells_mismatch.sp]
+    puts "mismatch: [dco::mismatch_netlist [spice::env SIGNOFF_NETLIST] $dco::netlist] devices draw a threshold offset"
+    set items [lmap seed $seeds {list seed_$seed $band {7 8 55 56} $f_band [list ".option seed=$seed"]}]
+    set worst {}
+    dict for {key readings} [run_decks mismatch $items [deck_slots 4]] {
+        set steps [measure::fine_steps [lmap reading $readings {lrange $reading 1 2}]]
+        foreach pair $steps {
+            lassign $pair code step
+            puts "$key: band $band fine $code to [expr {$code + 1}]: [format %.4f [expr {$step / 1e6}]] MHz"
+            lappend worst [list "$key/$code" $step]
+        }
+    }
+    lassign [measure::step_extremes $worst] largest smallest
+    puts "smallest step: [lindex $smallest 0]"
+    return [dict create \
+        fine_step_min_mhz [format %.4f [expr {[lindex $smallest 1] / 1e6}]] \
+        fine_step_max_mhz [format %.4f [expr {[lindex $largest 1] / 1e6}]] \
+        band $band \
+        cpu_minutes [format %.1f [expr {$cpu / 60}]]]
+}
+
+# FULL SWEEP
+# Band ends of every band from first to last, and the 64 fine codes in each
+# band of fine_bands. Each band adds its rows to sweep.csv when its deck is
+# done, and a band already there is not run again, so a sweep can be
+# stopped and resumed.
+proc sweep {first last fine_bands} {
+    global dir cpu
+    set cpu 0.0
+    set table [file join $dir sweep.csv]
+    set done {}
+    if {[file exists $table]} {
+        set in [open $table]
+        foreach line [lrange [split [string trim [read $in]] \n] 1 end] {
+            dict set done [lindex [split $line ,] 0] 1
+        }
+        close $in
+    } else {
+        spice::write $table "band,fine,frequency_ghz"
+    }
+    set all_codes {}
+    for {set code 0} {$code <= 63} {incr code} {
+        lappend all_codes $code
+    }
+
+    # Windows are sized on a period growing linearly from band 0 to
+    # period_ratio times at band 511, which overestimates the period of the
+    # upper bands.
+    global expected_top period_ratio last_band
+    set f_first [expr {0.8 * [dict get $expected_top [string tolower [spice::env SIGNOFF_PROCESS]]]}]
+    set order {}
+    for {set band $first} {$band <= $last} {incr band} {
+        if {$band ni $fine_bands} {
+            lappend order $band
+        }
+    }
+    set pending {}
+    foreach band [concat $order $fine_bands] {
+        if {[dict exists $done $band]} {
+            continue
+        }
+        set codes [expr {$band in $fine_bands ? $all_codes : {0 63}}]
+        set f_estimate [expr {$f_first / (1 + ($period_ratio - 1) * $band / $last_band)}]
+        lappend pending [list band_$band $band $codes $f_estimate]
+    }
+    set slots [deck_slots 2]
+    for {set index 0} {$index < [llength $pending]} {incr index $slots} {
+        set batch [lrange $pending $index [expr {$index + $slots - 1}]]
+        dict for {key readings} [run_decks sweep $batch $slots] {
+            set out [open $table a]
+            foreach reading $readings {
+                lassign $reading band code f
+                puts $out "$band,$code,[format %.6f [expr {$f / 1e9}]]"
+            }
+            close $out
+        }
+    }
+    puts "sweep: [format %.1f [expr {$cpu / 60}]] minutes of CPU"
+}
+
+# Decks side by side: the bench's own number, or DCO_SLOTS on a shared
+# machine.
+proc deck_slots {count} {
+    if {[info exists ::env(DCO_SLOTS)] && $::env(DCO_SLOTS) ne ""} {
+        return [expr {min($count, $::env(DCO_SLOTS))}]
+    }
+    return $count
+}
+
+switch -- $mode {
+    {} {
+        dict for {name value} [corner_figures] {
+            puts "$name = $value"
+        }
+    }
+    mismatch {
+        dict for {name value} [mismatch_figures] {
+            puts "$name = $value"
+        }
+    }
+    sweep {
+        lassign [lrange $argv 1 end] first last fine_bands
+        sweep $first $last $fine_bands
+    }
+    default {
+        error "dco: unknown mode '$mode'"
+    }
+}

@@ -1,0 +1,223 @@
+package require Tcl 8.6
+
+namespace eval dco {
+    variable coarse_bits 9
+    variable fine_last 63
+    variable edge_time 20e-12
+    variable code_nets {}
+    for {set k 0} {$k < 9} {incr k} { lappend code_nets coarse_$k }
+    for {set k 0} {$k < 7} {incr k} { lappend code_nets fine_therm_$k }
+    for {set k 0} {$k < 3} {incr k} { lappend code_nets fine_bin_$k }
+
+    # The ring nodes are held here for the operating point and released at
+    # the start. Their mean is 0.444 of the supply, where the running ring
+    # keeps it (tt, band 30), so every off plate starts near its running
+    # level. With the loop's 0.45, 0.55 and 0.5 the frequency drifted by
+    # 1000 ppm over 20 ns as the coarse plates followed.
+    variable ring_preset {ring_out 0.444 ring_1 0.40 ring_2 0.49}
+
+    variable netlist {}                ;# cell netlist in place of signoff's, for the mismatch decks
+}
+
+# CODES
+# Levels of the 19 code lines: coarse, then thermometer, then binary fine.
+proc dco::code_levels {band fine vdd} {
+    variable coarse_bits
+    variable fine_last
+    if {![string is integer -strict $band] || $band < 0 || $band >= (1 << $coarse_bits)} {
+        error "dco: band '$band' is out of range"
+    }
+    if {![string is integer -strict $fine] || $fine < 0 || $fine > $fine_last} {
+        error "dco: fine code '$fine' is out of range"
+    }
+    set levels {}
+    for {set k 0} {$k < $coarse_bits} {incr k} {
+        lappend levels [expr {(($band >> $k) & 1) * $vdd}]
+    }
+    for {set k 0} {$k < 7} {incr k} {
+        lappend levels [expr {(($fine >> 3) > $k) * $vdd}]
+    }
+    for {set k 0} {$k < 3} {incr k} {
+        lappend levels [expr {(($fine >> $k) & 1) * $vdd}]
+    }
+    return $levels
+}
+
+# DECK
+# The DCO with its code drivers, dco_buffer and a closed clk_gate on the
+# stated supply network. Every code line comes from a source through 1 kOhm
+# and moves with a 20 ps edge at each time of the schedule, a list of
+# {time band fine} starting at 0. The logic's pulse load is left out: its
+# 250 MHz ripple would move every reading by an amount that depends on where
+# the window falls.
+proc dco::deck {path title schedule t_stop max_step options {extra {}}} {
+    variable code_nets
+    variable edge_time
+    variable ring_preset
+    variable netlist
+    set vdd [spice::env SIGNOFF_VDD]
+    set preamble [spice::preamble $::root {dco}]
+    if {$netlist ne {}} {
+        set preamble [string map [list [spice::env SIGNOFF_NETLIST] $netlist] $preamble]
+    }
+    set lines [list $title $preamble {*}$extra]
+
+    lappend lines "* SUPPLY AND RETURN" {*}[spice::package_lines] \
+        "rgrid tile grid {0.25*res_scale}" "vsense_pll grid vdd 0" \
+        "rgrid_dco tile grid_dco {0.25*res_scale}" "vsense_dco grid_dco vdd_dco 0" \
+        "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
+        "cdecouple vdd vss {20p*cap_scale}"
+
+    lappend lines "* CODES"
+    set columns [lmap entry $schedule {code_levels [lindex $entry 1] [lindex $entry 2] $vdd}]
+    foreach net $code_nets index [lsearch -all $code_nets *] {
+        set level [lindex $columns 0 $index]
+        set points [list 0 $level]
+        foreach entry [lrange $schedule 1 end] column [lrange $columns 1 end] {
+            set next [lindex $column $index]
+            if {$next != $level} {
+                set t [lindex $entry 0]
+                lappend points $t $level [expr {$t + $edge_time}] $next
+                set level $next
+            }
+        }
+        if {[llength $points] == 2} {
+            lappend lines "v$net ${net}_source 0 $level"
+        } else {
+            lappend lines "v$net ${net}_source 0 pwl([join [lmap {t v} $points {format "%.6e %.4f" $t $v}] " "])"
+        }
+        lappend lines "r$net ${net}_source $net 1k" "cwire_$net $net vss {1f*cap_scale*wire_scale}"
+    }
+
+    lappend lines "* DCO AND LOADS" \
+        "xdco ring_out [join $code_nets { }] vdd_dco vdd vss dco" \
+        "xbuffer ring_out dco_clk div_out vdd vss dco_buffer" \
+        "venable enable vss 0" \
+        "xgate dco_clk enable clk_out vdd vss clk_gate" \
+        "cdco_clk dco_clk vss {1f*cap_scale*wire_scale}" \
+        "cclk clk_out vss {20f*cap_scale*wire_scale}" \
+        "cdiv div_out vss {1f*cap_scale*wire_scale}" \
+        "cdiv_pin div_out vss {0.5f*cap_scale}"
+    set held {}
+    foreach {node level} $ring_preset {
+        set name [expr {$node eq "ring_out" ? $node : "xdco.$node"}]
+        lappend held "v($name)=[expr {$level * $vdd}]"
+    }
+    lappend lines ".ic [join $held { }] v(div_out)=0"
+
+    set output [file rootname [file tail $path]].txt
+    lappend lines ".options rshunt=1e12 $options" \
+        ".control" \
+        "set noaskquit" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save v(dco_clk)" \
+        "tran 1p $t_stop 0 $max_step" \
+        "rusage time" \
+        "wrdata $output v(dco_clk)" \
+        ".endc" \
+        ".end"
+    spice::write $path [join $lines \n]
+    return [file join [file dirname $path] $output]
+}
+
+# Stop times fall on a whole picosecond, so the last window ends on a sample
+# that wrdata writes in full.
+proc dco::whole_ps {t} {
+    expr {round($t * 1e12) / 1e12}
+}
+
+proc dco::cpu_seconds {log} {
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+        error "dco: no analysis time in the log"
+    }
+    return $cpu
+}
+
+# READINGS
+# One frequency for each entry of the schedule, over the window from its
+# settle time after the entry to the next entry (or the stop). The settle
+# time is start after 0, coarse after a band change and fine otherwise.
+# The crossings of dco_clk carry about 0.05 ps of numerical jitter at 2 ps
+# and reltol 1e-4, and 0.2 ps at 4 ps and 1e-3, so a period is fitted
+# through every rising edge rather than taken from the first and last.
+proc dco::readings {table schedule t_stop settle vdd {cycles 20}} {
+    set times [measure::column $table time]
+    set clock [measure::column $table v(dco_clk)]
+    set result {}
+    set band {}
+    foreach entry $schedule next [concat [lrange $schedule 1 end] [list {}]] {
+        lassign $entry t_entry band_now fine
+        if {$band eq {}} {
+            set wait [dict get $settle start]
+        } elseif {$band_now != $band} {
+            set wait [dict get $settle coarse]
+        } else {
+            set wait [dict get $settle fine]
+        }
+        set band $band_now
+        set t_end [expr {$next eq {} ? $t_stop : [lindex $next 0]}]
+        set f [measure::fitted_frequency $times $clock [expr {$vdd / 2}] [expr {$t_entry + $wait}] $t_end $cycles]
+        lappend result [list $band $fine $f]
+    }
+    return $result
+}
+
+# RUNS
+# Decks run at most slots at a time. Each job is {key deck}, and the
+# result is a dict of key to log.
+proc dco::run_all {folder jobs slots} {
+    set waiting $jobs
+    set active {}
+    set logs {}
+    while {[llength $waiting] || [dict size $active]} {
+        while {[llength $waiting] && [dict size $active] < $slots} {
+            set waiting [lassign $waiting job]
+            lassign $job key deck
+            dict set active $key [spice::start $folder $deck]
+        }
+        set done {}
+        dict for {key run} $active {
+            set status [lindex $run 2]
+            if {[file exists $status] && [file size $status] > 0} {
+                set done $key
+                break
+            }
+        }
+        if {$done eq {}} {
+            after 1000
+            continue
+        }
+        dict set logs $done [spice::finish [dict get $active $done]]
+        dict unset active $done
+    }
+    return $logs
+}
+
+# MISMATCH
+# Copies of the cell netlists in which every device line carries its own
+# threshold draw, delvtrand of 15 mV over the root of its fin count. The
+# draws follow .option seed.
+proc dco::mismatch_netlist {source target} {
+    set in [open $source]
+    set text [read $in]
+    close $in
+    set lines {}
+    set devices 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+"?([^"]+)"?\s*$} $line -> path]} {
+            set part [file join [file dirname $target] [file rootname [file tail $path]]_mismatch.sp]
+            incr devices [mismatch_netlist $path $part]
+            lappend lines ".include $part"
+        } elseif {[regexp -nocase {^n\S*\s.*\snfin=(\{[^\}]+\}|\S+)} $line -> fins]} {
+            lappend lines "$line delvtrand=\{agauss(0,0.015/sqrt([string trim $fins {{}}]),1)\}"
+            incr devices
+        } elseif {[regexp -nocase {^n\S*\s} $line]} {
+            error "dco: no fin count on device line '$line'"
+        } else {
+            lappend lines $line
+        }
+    }
+    spice::write $target [join $lines \n]
+    return $devices
+}
