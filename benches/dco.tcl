@@ -17,7 +17,7 @@ file mkdir $dir
 # slow against 2 ps and 1e-4, and moves a fine step by 2% or less.
 set max_step 4p
 set options "method=trap reltol=1e-3"
-set slots 2
+set slots [deck_slots 2]
 set f_top 5.0e9
 set f_bottom 2.5e9
 set last_band 511
