@@ -10,6 +10,15 @@ set dir [spice::env SIGNOFF_DIR]
 set vdd [spice::env SIGNOFF_VDD]
 file mkdir $dir
 
+# Decks side by side: the bench's own number, or DCO_SLOTS on a shared
+# machine.
+proc deck_slots {count} {
+    if {[info exists ::env(DCO_SLOTS)] && $::env(DCO_SLOTS) ne ""} {
+        return [expr {min($count, $::env(DCO_SLOTS))}]
+    }
+    return $count
+}
+
 # SETTINGS
 # A 4 ps maximum step is 50 steps a cycle at 5 GHz. At 6 ps the ring ran
 # 0.17% slow, and at 8 ps and more trap stopped with a time step too small
@@ -356,15 +365,6 @@ proc sweep {first last fine_bands} {
         }
     }
     puts "sweep: [format %.1f [expr {$cpu / 60}]] minutes of CPU"
-}
-
-# Decks side by side: the bench's own number, or DCO_SLOTS on a shared
-# machine.
-proc deck_slots {count} {
-    if {[info exists ::env(DCO_SLOTS)] && $::env(DCO_SLOTS) ne ""} {
-        return [expr {min($count, $::env(DCO_SLOTS))}]
-    }
-    return $count
 }
 
 switch -- $mode {
