@@ -185,7 +185,9 @@ proc corner_figures {} {
     set carries [measure::major_carries $first $last 2]
     puts "guess: 5.0 GHz near band [format %.1f $guess_top], 2.5 GHz near band [format %.1f $guess_bottom], carries at $carries"
 
-    set slow_estimate [expr {0.9 * $f_high / $period_ratio}]
+    # Band 511 ran 16.3 times slower than band 0 at tt, and the loop's search
+    # decks suggest about 17 at ss.
+    set slow_estimate [expr {$f_high / 18.0}]
     set bands [list [list $last_band {63} $slow_estimate]]
     foreach carry $carries {
         set f_estimate [expr {0.9 / ($period_0 + $slope * ($carry + 1))}]
