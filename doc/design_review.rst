@@ -66,15 +66,15 @@ stands on the pending list.
      - lock at ss
      - Size for f(band 0, fine 8) >= 5.0 GHz at ss hot and f(last band,
        fine 55) <= 2.5 GHz at ff cold. The walk holds at the end bands.
-     - ``dco_spread`` bench (Cmin frequency, now); DCO bench end points, logic
-       end-band case, loop at ss (*to come*)
+     - ``dco`` bench band ends at every corner and both temperature ends
+       (now); logic end-band case, loop at ss (*to come*)
    * - DR7
      - An 8-bit bank against a 3.3 times spread reaches only 3.12 GHz at ff.
      - range row
      - Measure the spread first and choose 8 or 9 bits. The measurement and
        the choice are in ``doc/dco.md``.
-     - ``dco_spread`` bench at ss and ff (now); ``dco_range_low`` at ff cold
-       (*to come*)
+     - ``dco`` bench: ``dco_range_high`` and ``dco_range_low`` at every corner
+       and both temperature ends (now)
    * - DR8
      - The fixed 0.15 fF wire of each coarse cell makes the 127 to 128 step up
        to 61% of the fine range, and a walk in lock then saturates the TDC and
@@ -83,8 +83,9 @@ stands on the pending list.
      - Trim the upper cells for their wire, hold each transition error to
        5 fine LSB, learn the walk step per carry, blank loss of lock for
        32 cycles after a walk.
-     - DCO bench transition errors, model walk during a temperature ramp
-       (*to come*)
+     - ``dco`` bench coarse step in fine LSB at the two major carries of the
+       serving bands (now); every carry in ``make dco-sweep``, model walk
+       during a temperature ramp (*to come*)
    * - DR9
      - A ring sized at tt runs at Cmin with 0.57 of its power at ss, and the
        jitter comes to 5.4 to 6.4 ps.

@@ -127,11 +127,17 @@ proc dco::whole_ps {t} {
     expr {round($t * 1e12) / 1e12}
 }
 
+# Analysis time of every run in a log.
 proc dco::cpu_seconds {log} {
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+    set times [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log]
+    if {![llength $times]} {
         error "dco: no analysis time in the log"
     }
-    return $cpu
+    set total 0.0
+    foreach {line seconds} $times {
+        set total [expr {$total + $seconds}]
+    }
+    return $total
 }
 
 # READINGS
@@ -165,11 +171,16 @@ proc dco::readings {table schedule t_stop settle vdd {cycles 20}} {
 
 # RUNS
 # Decks run at most slots at a time. Each job is {key deck}, and the
-# result is a dict of key to log.
-proc dco::run_all {folder jobs slots} {
+# result is a dict of key to log. The kit's models do no voltage limiting,
+# and a deck can stop with a time step too small at one time point whatever
+# the step (once at tt, -20 C, band 31, 12 ns). Such a deck runs once more
+# at retry_step, whose time points fall elsewhere, and its log then holds
+# both runs.
+proc dco::run_all {folder jobs slots {retry_step 3.5p}} {
     set waiting $jobs
     set active {}
     set logs {}
+    set failed {}
     while {[llength $waiting] || [dict size $active]} {
         while {[llength $waiting] && [dict size $active] < $slots} {
             set waiting [lassign $waiting job]
@@ -188,8 +199,31 @@ proc dco::run_all {folder jobs slots} {
             after 1000
             continue
         }
-        dict set logs $done [spice::finish [dict get $active $done]]
+        set run [dict get $active $done]
         dict unset active $done
+        if {[catch {spice::finish $run} log]} {
+            lassign $run deck path
+            if {![string match "*imestep too small*" $log] || [dict exists $failed $done]} {
+                error $log
+            }
+            set in [open $path]
+            dict set failed $done [read $in]
+            close $in
+            set in [open $deck]
+            set text [read $in]
+            close $in
+            if {![regsub -line {^(tran \S+ \S+ 0 )\S+} $text "\\1$retry_step" text]} {
+                error "dco: no tran line in $deck"
+            }
+            spice::write $deck $text
+            puts "note: [file tail $deck] stopped with a time step too small, run again at $retry_step"
+            lappend waiting [list $done $deck]
+            continue
+        }
+        if {[dict exists $failed $done]} {
+            set log "[dict get $failed $done]\n$log"
+        }
+        dict set logs $done $log
     }
     return $logs
 }
