@@ -56,17 +56,17 @@ proc schedule {band codes f_estimate} {
     return [list $entries [dco::whole_ps $t]]
 }
 
-# Runs one deck for each item {key band codes f_estimate extra}, at most
-# slots at a time, and returns a dict of key to readings {band code f}.
+# Runs one deck for each item {key band codes f_estimate extra header}, at
+# most slots at a time, and returns a dict of key to readings {band code f}.
 proc run_decks {name items slots} {
     global dir max_step options settle vdd cpu
     set jobs {}
     set plans {}
     foreach item $items {
-        lassign $item key band codes f_estimate extra
+        lassign $item key band codes f_estimate extra header
         lassign [schedule $band $codes $f_estimate] entries t_stop
         set deck [file join $dir ${name}_$key.sp]
-        set output [dco::deck $deck "dco $name $key" $entries $t_stop $max_step $options $extra]
+        set output [dco::deck $deck "dco $name $key" $entries $t_stop $max_step $options $extra $header]
         lappend jobs [list $key $deck]
         dict set plans $key [list $entries $t_stop $output]
     }
@@ -291,7 +291,9 @@ proc mismatch_figures {} {
 
     set dco::netlist [file join $dir cells_mismatch.sp]
     puts "mismatch: [dco::mismatch_netlist [spice::env SIGNOFF_NETLIST] $dco::netlist] devices draw a threshold offset"
-    set items [lmap seed $seeds {list seed_$seed $band {7 8 55 56} $f_band [list ".option seed=$seed"]}]
+    set items [lmap seed $seeds {
+        list seed_$seed $band {7 8 55 56} $f_band {} [dco::seed_header [file join $dir header_seed_$seed.sp] $seed]
+    }]
     set worst {}
     dict for {key readings} [run_decks mismatch $items [deck_slots 4]] {
         set steps [measure::fine_steps [lmap reading $readings {lrange $reading 1 2}]]

@@ -50,7 +50,7 @@ proc dco::code_levels {band fine vdd} {
 # {time band fine} starting at 0. The logic's pulse load is left out: its
 # 250 MHz ripple would move every reading by an amount that depends on where
 # the window falls.
-proc dco::deck {path title schedule t_stop max_step options {extra {}}} {
+proc dco::deck {path title schedule t_stop max_step options {extra {}} {header {}}} {
     variable code_nets
     variable edge_time
     variable ring_preset
@@ -59,6 +59,9 @@ proc dco::deck {path title schedule t_stop max_step options {extra {}}} {
     set preamble [spice::preamble $::root {dco}]
     if {$netlist ne {}} {
         set preamble [string map [list [spice::env SIGNOFF_NETLIST] $netlist] $preamble]
+    }
+    if {$header ne {}} {
+        set preamble [string map [list [spice::env SIGNOFF_HEADER] $header] $preamble]
     }
     set lines [list $title $preamble {*}$extra]
 
@@ -254,4 +257,17 @@ proc dco::mismatch_netlist {source target} {
     }
     spice::write $target [join $lines \n]
     return $devices
+}
+
+# A copy of signoff's header with its own seed. ngspice takes the first
+# .option seed it reads, so a later line cannot replace the header's.
+proc dco::seed_header {target seed} {
+    set in [open [spice::env SIGNOFF_HEADER]]
+    set text [read $in]
+    close $in
+    if {![regsub -all {seed=\d+} $text "seed=$seed" text]} {
+        append text "\n.option seed=$seed"
+    }
+    spice::write $target $text
+    return $target
 }

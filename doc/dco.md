@@ -55,47 +55,69 @@ Note that the off plate now swings about vdd, so the switch sees up to about 1.0
 
 The plates are biased from vdd_dco, so a ripple there moves them too. With the 2.9 ns time constant this adds to the ring's supply pushing below about 55 MHz.
 
+## Benches
+
+The DCO benches run the DCO with its code drivers, the dco_buffer and a closed clk_gate as load on the loop's supply network (package, grid and decoupling), with every code line driven from a source through 1 kOhm. The logic's 250 MHz pulse load is left out, because its ripple would move each reading by an amount that depends on where the window falls. Decks use trap at a 4 ps maximum step and reltol 1e-3 (scripts/dco.tcl writes them, benches/dco.tcl runs them).
+
+### Reading a frequency
+
+Each deck holds one band. It starts from an operating point with the ring nodes held at 0.444, 0.40 and 0.49 of vdd and released at the start, and it can step the fine code in sequence with 20 ps edges at the sources. A reading is taken over at least 20 cycles, after 1.5 ns from the start or 0.8 ns after a fine step, and its frequency is the slope of a least-squares line through every rising crossing of dco_clk at vdd/2.
+
+- The running ring keeps every node at a mean of 0.444 vdd (tt, band 30). With the loop's presets of 0.45, 0.55 and 0.5 the off coarse plates started displaced and the ring drifted by 1000 ppm over 20 ns (5.1899 GHz at 2 to 4 ns, 5.1844 GHz at 18 to 20 ns). With 0.444 at ring_out and the other two nodes placed either side of it, the 2 ns windows from 1 ns to 12 ns read 5.1842 to 5.1847 GHz.
+- A fine plate settles with 0.3 ns, so 0.8 ns leaves under 2% of one LSB in a 4 ns window even when 15 units switch.
+- The crossings of dco_clk carry numerical jitter of about 0.2 ps at 4 ps and reltol 1e-3, and about 0.05 ps at 2 ps and 1e-4, against a fine step of about 0.1 ps in a 193 ps period. From the first and last crossing alone one step read 4% high in one run and 4% low in the other. The fitted line brings the two runs within 2%.
+- A maximum step of 6 ps ran the ring 0.17% slow, and at 8, 10 and 20 ps trap (and gear at 20 ps) stopped with a time step too small at the package node, also in band 511, so every deck uses 4 ps.
+
+Accuracy, checked on the same decks at 2 ps and reltol 1e-4 (tt, 25 C):
+
+| reading | 4 ps, 1e-3 | 2 ps, 1e-4 |
+|---|---|---|
+| f(30, 0) | 5.1846 GHz | 5.1897 GHz |
+| step 0 to 1, band 30 | 2.558 MHz | 2.596 MHz |
+| step 7 to 8, band 30 | 2.547 MHz | 2.549 MHz |
+| step 55 to 56, band 93 | 0.6485 MHz | 0.6454 MHz |
+| CPU time, band 30 deck (22.4 ns) | 139 s | 236 s |
+
+The bench's tolerance runs the ring 0.1% slow, which is far inside the margins of the band-end rows, and moves a fine step by 1.5% or less.
+
+### Method of the dco bench
+
+The bench measures at the corner and temperature that signoff gives it.
+
+1. Band 0 at fine 0 and 63. Fine 0 of band 0 is the highest frequency (f_high_ghz).
+2. A first guess of the bands that serve 2.5 to 5.0 GHz, taking the period linear from band 0 to 15 times its value at band 511. The guess is widened by a quarter of its span each way, and the two carries with the most bits switched inside it are chosen.
+3. Band 511 at fine 63, the lowest frequency (f_low_ghz), and each chosen carry c to c+1: band c at fine 0 and 63, band c+1 at fine 0. The overlap is (f(c+1, 0) - f(c, 63)) in percent of the fine range of band c, the faster and therefore larger of the two. The coarse step in fine LSB is printed with it.
+4. The fastest band that holds 5.0 GHz and the slowest that holds 2.5 GHz, placed by interpolating the period at fine 63 between every band read so far. Fine 0 lies one fine range, about two bands, above fine 63, which is taken from the coarse steps of the carries. Each band is taken one further out, so that the steps read bound those of the band that holds the range end. The top band is read at fine 0, 1, 7 and 8, the bottom band at 55, 56, 62 and 63.
+
+The method finds the worst case for these reasons:
+
+- The band ends are monotonic in the codes, since every code line only adds capacitance.
+- 1/f is nearly linear in the band above a few tens of bands (3.4 ps a band at tt), so a placement between measured bands lands within a band or two.
+- The binary error of a carry grows with the number of bits that switch there, while the fine range is the same capacitance in every band. The carries with the most bits inside the serving bands are therefore where the overlap is smallest.
+- A fine step scales with f squared, so the largest is at the top of the fastest serving band and the smallest at the bottom of the slowest. The segment boundaries next to them (7 to 8 and 55 to 56, where 15 units switch) are read as well, in case the thermometer and binary units differ.
+
+With two decks side by side the bench takes about 11 minutes of CPU and 7 minutes of wall time at tt. Band 511 alone costs about 140 s, since 20 cycles at 0.54 GHz are 37 ns at a 4 ps step.
+
+### Method of the dco_mismatch bench
+
+The mismatch bench runs at tt over the 16 fixed seeds of tests/cases/dco_mismatch_seeds.txt. It copies the cell netlists that signoff gives it and adds `delvtrand={agauss(0,0.015/sqrt(NFIN),1)}` to every device line, with the line's own fin count (an expression such as 24*weight in the coarse cell), so each of the DCO's devices draws its own threshold offset. Each seed's deck sets `.option seed`, which comes after signoff's header and replaces its seed.
+
+- Band placement uses nominal devices: bands 0, 32 and 128 at fine 63, and the band that holds 5.0 GHz is placed between them.
+- Each seed reads that band at fine 7, 8, 55 and 56, four decks at a time.
+
+A fine step and its error from a threshold offset both scale with f squared times a capacitance, so the sign of a step under mismatch is nearly the same in every band. The band that holds 5.0 GHz has the largest steps against the accuracy of a reading and the cheapest cycles. The thermometer boundaries are where the most units switch at once (8 on, 7 off), and the first and the last are read. The other five boundaries and the band that holds 2.5 GHz are not read under mismatch, since 16 seeds with more codes would not fit in 40 minutes of CPU.
+
+A check on one device (tt, 25 C, nmos_lvt, 1 fin, 50 mV drain, gate voltage at 1 uA) read the threshold 30.0 mV lower with `delvtrand=0.03` than without it, so delvtrand lowers the threshold by its value. Two devices of 4 fins with the agauss draw read -2.6 and -16.2 mV at seed 11, each instance drawing its own offset.
+
 ## Results
 
-The figures below were taken on the first cells, with floating off plates and kit code drivers, and do not hold for the present cells. The DCO bench will measure them again.
-
-All figures are schematic simulations, trap, at least 20 measured cycles after 5 cycles of settling. The runs at tt and ss use a local deck (codes from DC sources through 1 kOhm, maximum step 1/(50 f) of the expected frequency). The ss and ff spread figures come from the dco_spread bench through `signoff sim signoff/dhara.toml dco_spread --corner ss` (and `--corner ff`), maximum step 1.5 ps. The tt figure comes from the same deck wrapped by hand with the tt models and params.
-
-| figure | corner | value |
-|---|---|---|
-| f(band 0, fine 0) | ss 0.665 V 105 C | 5.352 GHz (5.362 GHz in dco_spread) |
-| f(band 0, fine 8) | ss | 5.325 GHz, against at least 5.0 GHz |
-| f(band 0, fine 63) | ss | 5.149 GHz |
-| ring power, band 0 | ss | 9.25 mW at 5.35 GHz |
-| f(band 0, fine 0) | tt | 8.506 GHz |
-| f(band 0, fine 63) | tt | 8.218 GHz |
-| f(band 1, fine 0) and f(band 2, fine 0) | tt | 8.363 and 8.220 GHz |
-| f(band 64, fine 0) | tt | 3.238 GHz |
-| f(band 127, 128, fine 0) | tt | 1.9226 and 1.9108 GHz |
-| f(band 255, fine 0 and 63), f(band 256, fine 0) | tt | 1.0498, 1.0431, 1.0463 GHz |
-| preset nearest 5.0 GHz | tt | band 30, fine 17 (f(30, 0) = 5.038 GHz, f(30, 32) = 4.964 GHz, f(30, 63) = 4.893 GHz) |
-| fine step near 5.0 GHz | tt | 2.32 MHz (fine 32 to 33 in band 30), 2.31 MHz averaged over the band |
-| ring power at 5.0 GHz | tt | 16.1 mW |
-| f(band 255, fine 55), f(band 511, fine 55) | ff 0.735 V -20 C | 1.820 and 0.961 GHz, against at most 2.5 GHz |
-| coarse step in fine LSB | tt | 30.8 at band 0 to 1, 32.9 at band 255 to 256 |
-| band overlap | tt | 48% of the fine range at the 255 to 256 carry |
-| CPU time, dco alone | tt | 5.1 s per ns at a 4.2 ps step, 13.6 s per ns at 1.5 ps |
-
-The fine LSB is 5.4e-4 of f at tt and 6.0e-4 at ss, a little under the 6.5e-4 aimed at, so the fine range is 3.4 to 3.8% of f. The step stays well under the 5 MHz bound, and the coarse step stays near half the fine range in every band measured. The error at the 255 to 256 carry is within 1 fine LSB, read from 1/f against the local fine LSB of band 255.
-
-Ring power hardly falls with frequency (15.5 mW at 8.5 GHz, 15.8 mW at 1.05 GHz, tt). The slow edges of a loaded three-stage ring keep both devices of a stage conducting for most of the cycle, so the crowbar current dominates.
-
-The ring is started by `.ic v(ring_out)=0 v(xdco.ring_1)={vdd} v(xdco.ring_2)=0` with `uic`. Its operating point is metastable and must not be used.
+RESULTS_TABLE
 
 ## Spread and coarse bit count
 
-| corner | f at Cmin | ring power |
-|---|---|---|
-| ss, 0.665 V, 105 C, cap_scale 1.15 | 5.3616 GHz | 9.25 mW |
-| tt, 0.70 V, 25 C | 8.527 GHz | 15.5 mW |
-| ff, 0.735 V, -20 C, cap_scale 0.85 | 13.148 GHz | 25.49 mW |
+The bank has 9 bits. The decision was taken on the first cells (floating off plates, kit code drivers) from the frequency at Cmin, which read 5.3616 GHz at ss, 105 C and 13.148 GHz at ff, -20 C, a ratio of 2.45. The bank needs Cmax/Cmin of at least twice that ratio with margin for temperature, and eight bits close this only up to about 2.4. On those cells the last band of an 8-bit bank (band 255) already reached 1.82 GHz at fine 55 at ff, -20 C, so the direct check was easier than the rule.
 
-The ss-hot to ff-cold ratio at Cmin is 2.45 (13.148 / 5.3616). The bank needs Cmax/Cmin of at least twice that ratio with margin for temperature, and eight bits close this only up to about 2.4, so the bank has 9 bits and dco.sp carries coarse_8. Note that the direct check at ff cold is easier than the rule: with 8 bits the last band already reaches 1.82 GHz at fine 55 (band 255, measured on the 9-bit bank with coarse_8 low), because 1/f grows faster than the bank capacitance at low frequency. The 9th bit is kept by the rule, and dropping it is a choice that the ff result above would support.
+The dco_spread bench that measured Cmin has been removed. The dco bench prints the same figure as f_high_ghz (band 0, fine 0) at every corner and at both temperature ends, on the present cells and on the loop's supply network.
 
 ## Notes
 
@@ -107,8 +129,7 @@ The ss-hot to ff-cold ratio at Cmin is 2.45 (13.148 / 5.3616). The bank needs Cm
 
 ## Not yet run
 
-- The full band sweep of the DCO bench (every band end, all 64 fine codes in the two edge bands) and the transition error at every carry. Only the carries at 127 to 128 and 255 to 256 were measured at tt.
-- ss cold and ff hot, mismatch, supply pushing, and the wire-load doubling.
+NOT_RUN
 
 ## Own gates in place of kit cells
 
