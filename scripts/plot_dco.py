@@ -41,13 +41,12 @@ def main():
         if not points:
             sys.exit(f"plot_dco: no readings in {path}")
         # 32 fine codes to a band, near the coarse step
-        codes = sorted(points, key=lambda key: 32 * key[0] + key[1])
-        axes.plot([32 * band + fine for band, fine in codes], [points[key] for key in codes],
+        codes = sorted(points, key=lambda key: key[0] + key[1] / 32)
+        axes.plot([band + fine / 32 for band, fine in codes], [points[key] for key in codes],
                   ".-", markersize=4, linewidth=0.8, label=label)
     axes.axhspan(2.5, 5.0, color="0.9", zorder=0)
-    axes.set_xscale("symlog", linthresh=32)
     axes.set_yscale("log")
-    axes.set_xlabel("32 x band + fine code")
+    axes.set_xlabel("band + fine code / 32")
     axes.set_ylabel("frequency (GHz)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)

@@ -96,7 +96,7 @@ The method finds the worst case for these reasons:
 - The binary error of a carry grows with the number of bits that switch there, while the fine range is the same capacitance in every band. The carries with the most bits inside the serving bands are therefore where the overlap is smallest.
 - A fine step scales with f squared, so the largest is at the top of the fastest serving band and the smallest at the bottom of the slowest. The segment boundaries next to them (7 to 8 and 55 to 56, where 15 units switch) are read as well, in case the thermometer and binary units differ.
 
-With two decks side by side the bench takes about 11 minutes of CPU and 7 minutes of wall time at tt. Band 511 alone costs about 140 s, since 20 cycles at 0.54 GHz are 37 ns at a 4 ps step.
+With two decks side by side the bench took 13.1 minutes of CPU and 7.6 minutes of wall time at tt, 25 C. Band 511 alone cost 143 s, since 20 cycles at 0.54 GHz are 37 ns at a 4 ps step.
 
 ### Method of the dco_mismatch bench
 
@@ -111,7 +111,32 @@ A check on one device (tt, 25 C, nmos_lvt, 1 fin, 50 mV drain, gate voltage at 1
 
 ## Results
 
-RESULTS_TABLE
+The figures come from `signoff sim signoff/dhara.toml dco --corner tt` at commit ef7643f (runs tt_temp_-20 and tt_temp_105, with DCO_SLOTS=1 so that each run held one deck at a time on a machine shared with other work).
+
+| figure | tt, -20 C | tt, 105 C | limit |
+|---|---|---|---|
+| f_high_ghz (band 0, fine 0) | 9.3048 | 8.1504 | at least 5.0 |
+| f_low_ghz (band 511, fine 63) | 0.5711 | 0.5010 | at most 2.5 |
+| overlap_min_pct | 46.60 (carry 31) | 48.53 (carry 63) | at least 30 |
+| coarse step at carries 31 and 63 | 33.64 and 32.94 LSB | 32.32 and 32.43 LSB | |
+| fine_step_max_mhz | 2.3976 (band 34, 7 to 8) | 3.1855 (band 25, 0 to 1) | at most 5 |
+| fine_step_min_mhz | 0.5749 (band 100, 55 to 56) | 0.6686 (band 86, 62 to 63) | at least 0 |
+| bands read for 5.0 and 2.5 GHz | 34 and 100 | 25 and 86 | |
+| CPU time | 20.1 min | 22.6 min | |
+
+Every row is met at tt at both temperature ends. A direct run of the bench at 25 C (commit 7cfc3cd, two decks at a time, 13.1 minutes of CPU, readings from the first and last crossing) read f_high 8.7633 GHz, f_low 0.5379 GHz, an overlap of 48.1% at carry 63 (coarse steps of 32.60 and 32.70 LSB at carries 31 and 63), and placed 5.0 and 2.5 GHz in bands 30 and 93. Its fine decks, read again with the fitted line, gave 2.558 and 2.547 MHz (band 30, 0 to 1 and 7 to 8) and 0.6485 and 0.6354 MHz (band 93, 55 to 56 and 62 to 63).
+
+The steps within one band differ by more than their f squared scaling would give at the two temperature ends: at 105 C the step from 0 to 1 in band 25 read 3.19 MHz against 2.75 MHz from 7 to 8, and 55 to 56 in band 86 read 0.83 MHz against 0.67 MHz from 62 to 63. The check of accuracy above was made at 25 C only, so the accuracy of a single step at -20 and 105 C is not established. Both rows keep a wide margin against this spread.
+
+Two decks of the tt runs stopped once with a time step too small (band 31 at -20 C, band 86 at 105 C) and ran again at 3.5 ps. Their CPU time includes both runs.
+
+The CPU time of a run is the sum of ngspice's analysis time over its decks. It rose from 13.1 minutes to 20 to 23 minutes when the machine was loaded by other runs, with the same decks. Band 511 (37 ns for 20 cycles) and the band that holds 2.5 GHz (four readings of 8 ns) make up over half of it. The bench is therefore above the 10 minutes a run aimed at for CI, and the signoff time-out of the bench is set to 30 minutes from the slowest run.
+
+![Tuning curve](dco_tuning.png)
+
+The tuning curve shows every reading of the two runs at tt, drawn by `python3 scripts/plot_dco.py doc/dco_tuning.png LABEL=LOG ...` from the bench logs.
+
+MISMATCH_RESULTS
 
 ## Spread and coarse bit count
 
@@ -129,7 +154,12 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 
 ## Not yet run
 
-NOT_RUN
+- The dco bench at ss and ff (NOT_RUN_CORNERS).
+- The full sweep, `make dco-sweep CORNER=tt` (band ends of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, resumable from build/dco_sweep/CORNER/sweep.csv). SWEEP_RUN
+- The other thermometer boundaries (15 to 16 up to 47 to 48) in the dco bench, and every carry but the two with the most bits in the serving bands. Both belong to the sweep.
+- A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C.
+- A dco bench within the 10 minutes of CPU a run that CI allows. The slow readings (band 511 and the band that holds 2.5 GHz) would need a larger time step, which trap does not take on the package network.
+- Supply pushing and the wire-load doubling.
 
 ## Own gates in place of kit cells
 
