@@ -290,7 +290,7 @@ proc mismatch_figures {} {
     puts "place: 5.0 GHz is held from band $band"
 
     set dco::netlist [file join $dir cells_mismatch.sp]
-    puts "mismatch: [dco::mismatch_netlist [spice::env SIGNOFF_NETLIST] $dco::netlist] devices draw a threshold offset"
+    puts "mismatch: [dco::mismatch_netlist [spice::env SIGNOFF_NETLIST] $dco::netlist] device lines draw a threshold offset in every instance"
     set items [lmap seed $seeds {
         list seed_$seed $band {7 8 55 56} $f_band {} [dco::seed_header [file join $dir header_seed_$seed.sp] $seed]
     }]
@@ -318,7 +318,7 @@ proc mismatch_figures {} {
 # done, and a band already there is not run again, so a sweep can be
 # stopped and resumed.
 proc sweep {first last fine_bands} {
-    global dir cpu
+    global dir cpu expected_top period_ratio last_band
     set cpu 0.0
     set table [file join $dir sweep.csv]
     set done {}
@@ -337,10 +337,9 @@ proc sweep {first last fine_bands} {
     }
 
     # Windows are sized on a period growing linearly from band 0 to
-    # period_ratio times at band 511, which overestimates the period of the
-    # upper bands.
-    global expected_top period_ratio last_band
-    set f_first [expr {0.8 * [dict get $expected_top [string tolower [spice::env SIGNOFF_PROCESS]]]}]
+    # period_ratio times at band 511, less 15%, which covers the period of
+    # every band read at tt.
+    set f_first [expr {0.85 * [dict get $expected_top [string tolower [spice::env SIGNOFF_PROCESS]]]}]
     set order {}
     for {set band $first} {$band <= $last} {incr band} {
         if {$band ni $fine_bands} {
@@ -352,7 +351,10 @@ proc sweep {first last fine_bands} {
         if {[dict exists $done $band]} {
             continue
         }
-        set codes [expr {$band in $fine_bands ? $all_codes : {0 63}}]
+        set codes {0 63}
+        if {$band in $fine_bands} {
+            set codes $all_codes
+        }
         set f_estimate [expr {$f_first / (1 + ($period_ratio - 1) * $band / $last_band)}]
         lappend pending [list band_$band $band $codes $f_estimate]
     }
