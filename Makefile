@@ -48,7 +48,7 @@ loop-whole: all
 # Band ends of bands FIRST to LAST and all 64 fine codes in FINE_BANDS, at
 # one corner, into build/dco_sweep/CORNER/sweep.csv. A band already in the
 # table is skipped, so a stopped sweep resumes. Every band takes about a
-# minute of CPU and a fine band about half an hour.
+# minute of CPU and a fine band 30 to 45 minutes.
 CORNER     ?= tt
 FIRST      ?= 0
 LAST       ?= 511
