@@ -136,7 +136,16 @@ The CPU time of a run is the sum of ngspice's analysis time over its decks. It r
 
 The tuning curve shows every reading of the two runs at tt, drawn by `python3 scripts/plot_dco.py doc/dco_tuning.png LABEL=LOG ...` from the bench logs.
 
-MISMATCH_RESULTS
+`signoff sim signoff/dhara.toml dco_mismatch --corner tt` at commit cf798c4 (DCO_SLOTS=2, two decks at a time) placed 5.0 GHz in band 31 from nominal readings at fine 63 (8.4493, 4.8760 and 1.9210 GHz in bands 0, 32 and 128).
+
+| figure | value | limit |
+|---|---|---|
+| fine_step_min_mhz, 16 seeds | 2.2688 (seed 79, 55 to 56) | at least 0 |
+| step 55 to 56 over the seeds | 2.2688 to 2.4045 MHz | |
+| step 7 to 8 over the seeds | 2.4386 to 2.6567 MHz | |
+| CPU time | 48.3 min, wall 24 min | |
+
+The threshold offsets move a boundary step by a few percent, about as much as the accuracy of a reading, and no step comes near zero. The run took 48.3 minutes of CPU against the 40 planned, on a machine loaded by other runs.
 
 ## Spread and coarse bit count
 
