@@ -100,16 +100,18 @@ With two decks side by side the bench took 13.1 minutes of CPU and 7.6 minutes o
 
 ### Method of the dco_mismatch bench
 
-The mismatch bench runs at tt over the 16 fixed seeds of tests/cases/dco_mismatch_seeds.txt. It copies the cell netlists that signoff gives it and adds `delvtrand={agauss(0,0.015/sqrt(NFIN),1)}` to every device line, with the line's own fin count (an expression such as 24*weight in the coarse cell), so each of the DCO's devices draws its own threshold offset. Each seed's deck sets `.option seed`, which comes after signoff's header and replaces its seed.
+The mismatch bench runs at tt over the 16 fixed seeds of tests/cases/dco_mismatch_seeds.txt. It copies the cell netlists that signoff gives it and adds `delvtrand={agauss(0,0.015/sqrt(NFIN),1)}` to every device line, with the line's own fin count (an expression such as 24*weight in the coarse cell), so each of the DCO's devices draws its own threshold offset. Each seed's deck includes its own copy of signoff's header with the seed replaced. ngspice keeps the first `.option seed` it reads: with `seed=1` followed by `seed=11` the draws were those of seed 1.
 
 - Band placement uses nominal devices: bands 0, 32 and 128 at fine 63, and the band that holds 5.0 GHz is placed between them.
 - Each seed reads that band at fine 7, 8, 55 and 56, four decks at a time.
 
 A fine step and its error from a threshold offset both scale with f squared times a capacitance, so the sign of a step under mismatch is nearly the same in every band. The band that holds 5.0 GHz has the largest steps against the accuracy of a reading and the cheapest cycles. The thermometer boundaries are where the most units switch at once (8 on, 7 off), and the first and the last are read. The other five boundaries and the band that holds 2.5 GHz are not read under mismatch, since 16 seeds with more codes would not fit in 40 minutes of CPU.
 
-A check on one device (tt, 25 C, nmos_lvt, 1 fin, 50 mV drain, gate voltage at 1 uA) read the threshold 30.0 mV lower with `delvtrand=0.03` than without it, so delvtrand lowers the threshold by its value. Two devices of 4 fins with the agauss draw read -2.6 and -16.2 mV at seed 11, each instance drawing its own offset.
+A check on one device (tt, 25 C, nmos_lvt, 1 fin, 50 mV drain, gate voltage at 1 uA) read the threshold 30.0 mV lower with `delvtrand=0.03` than without it, so delvtrand lowers the threshold by its value. Two devices of 4 fins with the agauss draw (sigma 7.5 mV) read -2.6 and -16.2 mV at seed 11 and +8.2 and +7.3 mV at seed 23, so each instance draws its own offset and the seed changes the draws.
 
 ## Results
+
+### dco bench
 
 The figures come from `signoff sim signoff/dhara.toml dco --corner tt` at commit ef7643f (runs tt_temp_-20 and tt_temp_105, with DCO_SLOTS=1 so that each run held one deck at a time on a machine shared with other work).
 
@@ -126,7 +128,7 @@ The figures come from `signoff sim signoff/dhara.toml dco --corner tt` at commit
 
 Every row is met at tt at both temperature ends. A direct run of the bench at 25 C (commit 7cfc3cd, two decks at a time, 13.1 minutes of CPU, readings from the first and last crossing) read f_high 8.7633 GHz, f_low 0.5379 GHz, an overlap of 48.1% at carry 63 (coarse steps of 32.60 and 32.70 LSB at carries 31 and 63), and placed 5.0 and 2.5 GHz in bands 30 and 93. Its fine decks, read again with the fitted line, gave 2.558 and 2.547 MHz (band 30, 0 to 1 and 7 to 8) and 0.6485 and 0.6354 MHz (band 93, 55 to 56 and 62 to 63).
 
-The steps within one band differ by more than their f squared scaling would give at the two temperature ends: at 105 C the step from 0 to 1 in band 25 read 3.19 MHz against 2.75 MHz from 7 to 8, and 55 to 56 in band 86 read 0.83 MHz against 0.67 MHz from 62 to 63. The check of accuracy above was made at 25 C only, so the accuracy of a single step at -20 and 105 C is not established. Both rows keep a wide margin against this spread.
+The steps within one band differ by more than their f squared scaling would give at the two temperature ends. At -20 C the step from 7 to 8 in band 34 read 2.40 MHz against 2.23 MHz from 0 to 1, and at 105 C the step from 0 to 1 in band 25 read 3.19 MHz against 2.75 MHz from 7 to 8, and 55 to 56 in band 86 read 0.83 MHz against 0.67 MHz from 62 to 63. The check of accuracy above was made at 25 C only, so the accuracy of a single step at -20 and 105 C is not established. Both rows keep a wide margin against this spread.
 
 Two decks of the tt runs stopped once with a time step too small (band 31 at -20 C, band 86 at 105 C) and ran again at 3.5 ps. Their CPU time includes both runs.
 
@@ -135,6 +137,8 @@ The CPU time of a run is the sum of ngspice's analysis time over its decks. It r
 ![Tuning curve](dco_tuning.png)
 
 The tuning curve shows every reading of the two runs at tt, drawn by `python3 scripts/plot_dco.py doc/dco_tuning.png LABEL=LOG ...` from the bench logs.
+
+### dco_mismatch bench
 
 `signoff sim signoff/dhara.toml dco_mismatch --corner tt` at commit cf798c4 (DCO_SLOTS=2, two decks at a time) placed 5.0 GHz in band 31 from nominal readings at fine 63 (8.4493, 4.8760 and 1.9210 GHz in bands 0, 32 and 128).
 
@@ -146,6 +150,18 @@ The tuning curve shows every reading of the two runs at tt, drawn by `python3 sc
 | CPU time | 48.3 min, wall 24 min | |
 
 The threshold offsets move a boundary step by a few percent, about as much as the accuracy of a reading, and no step comes near zero. The run took 48.3 minutes of CPU against the 40 planned, on a machine loaded by other runs.
+
+### Sweep
+
+`make dco-sweep CORNER=tt FIRST=0 LAST=511 FINE_BANDS="30 93"` reads the band ends (fine 0 and 63) of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, each band in its own deck, and appends them to build/dco_sweep/CORNER/sweep.csv. A band already in the table is skipped, so a stopped sweep resumes. Only bands 29 to 32 were run, at tt and 25 C (`make dco-sweep CORNER=tt FIRST=29 LAST=32` at commit fcb4182, two decks at a time, 8.0 minutes of CPU and 4.3 minutes of wall time). No deck failed, and the overlaps from 29 to 30, 30 to 31 and 31 to 32 read 48.7%, 48.7% and 48.2%.
+
+| band | f(fine 0) | f(fine 63) |
+|---|---|---|
+| 29 | 5.2675 GHz | 5.1057 GHz |
+| 30 | 5.1845 GHz | 5.0274 GHz |
+| 31 | 5.1039 GHz | 4.9511 GHz |
+| 32 | 5.0247 GHz | 4.8759 GHz |
+
 
 ## Spread and coarse bit count
 
@@ -164,9 +180,9 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 ## Not yet run
 
 - The dco bench at ss and ff (NOT_RUN_CORNERS).
-- The full sweep, `make dco-sweep CORNER=tt` (band ends of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, resumable from build/dco_sweep/CORNER/sweep.csv). SWEEP_RUN
+- The full sweep beyond bands 29 to 32 at tt, and any fine band (64 codes).
 - The other thermometer boundaries (15 to 16 up to 47 to 48) in the dco bench, and every carry but the two with the most bits in the serving bands. Both belong to the sweep.
-- A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C.
+- A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C, and of the start drift at ss and ff, where the ring's mean level may differ from the 0.444 vdd of the presets.
 - A dco bench within the 10 minutes of CPU a run that CI allows. The slow readings (band 511 and the band that holds 2.5 GHz) would need a larger time step, which trap does not take on the package network.
 - Supply pushing and the wire-load doubling.
 
