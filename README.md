@@ -36,8 +36,9 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), fit
 | preset band and fine code for 5.0 GHz, fine step | 31, 45, 2.406 MHz | 5, 25, 3.316 MHz | 74, 43, 1.468 MHz | same, DCO search | schematic |
 | frequency one reference cycle after a thermometer element switches off, against a held run | 4.3% of a fine step | 0.5% | 3.8% | same, DCO search | schematic |
 | DCO frequency at fine 32, bands 0, 32 and 128 | 8.623, 4.952, 1.933 GHz | 5.491, 3.010, 1.140 GHz | 13.196, 8.131, 3.312 GHz | same, DCO search (reltol 1e-3) | schematic |
-| DCO band ends f(0, 0) and f(511, 63), at -20 and 105 C | 9.3048 and 0.5711 GHz, 8.1504 and 0.5010 GHz | | | `signoff sim signoff/dhara.toml dco --corner tt` on ef7643f | schematic |
-| DCO smallest band overlap, largest and smallest fine step, at -20 and 105 C | 46.60%, 2.3976 MHz, 0.5749 MHz; 48.53%, 3.1855 MHz, 0.6686 MHz | | | same | schematic |
+| DCO band ends f(0, 0) and f(511, 63), at -20 and 105 C | 9.3048 and 0.5711 GHz, 8.1504 and 0.5010 GHz | 6.3291 and 0.3533 GHz, 5.5984 and 0.3118 GHz | not run | `signoff sim signoff/dhara.toml dco --corner tt` on ef7643f, `--corner ss` on fcb4182 | schematic |
+| DCO smallest band overlap, largest and smallest fine step, at -20 and 105 C | 46.60%, 2.3976 MHz, 0.5749 MHz; 48.53%, 3.1855 MHz, 0.6686 MHz | 47.05%, 3.5647 MHz, 0.7943 MHz; 48.21%, 3.4432 MHz, 1.0246 MHz | not run | same | schematic |
+| smallest fine step over 16 mismatch seeds | 2.2688 MHz | | | `signoff sim signoff/dhara.toml dco_mismatch --corner tt` on cf798c4 | schematic |
 | TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500 | schematic |
 | wall time of `.ci/run` on 8 cores | 69 minutes, over the 45 aimed at | | | `.ci/run` of b3c24bc in a clean clone | |
 

@@ -113,22 +113,22 @@ A check on one device (tt, 25 C, nmos_lvt, 1 fin, 50 mV drain, gate voltage at 1
 
 ### dco bench
 
-The figures come from `signoff sim signoff/dhara.toml dco --corner tt` at commit ef7643f (runs tt_temp_-20 and tt_temp_105, with DCO_SLOTS=1 so that each run held one deck at a time on a machine shared with other work).
+The figures come from `signoff sim signoff/dhara.toml dco --corner tt` at commit ef7643f and `--corner ss` at commit fcb4182, each run with DCO_SLOTS=1, so that each of the two temperature runs held one deck at a time on a machine shared with other work. The ff corner was not run.
 
-| figure | tt, -20 C | tt, 105 C | limit |
-|---|---|---|---|
-| f_high_ghz (band 0, fine 0) | 9.3048 | 8.1504 | at least 5.0 |
-| f_low_ghz (band 511, fine 63) | 0.5711 | 0.5010 | at most 2.5 |
-| overlap_min_pct | 46.60 (carry 31) | 48.53 (carry 63) | at least 30 |
-| coarse step at carries 31 and 63 | 33.64 and 32.94 LSB | 32.32 and 32.43 LSB | |
-| fine_step_max_mhz | 2.3976 (band 34, 7 to 8) | 3.1855 (band 25, 0 to 1) | at most 5 |
-| fine_step_min_mhz | 0.5749 (band 100, 55 to 56) | 0.6686 (band 86, 62 to 63) | at least 0 |
-| bands read for 5.0 and 2.5 GHz | 34 and 100 | 25 and 86 | |
-| CPU time | 20.1 min | 22.6 min | |
+| figure | tt, -20 C | tt, 105 C | ss, -20 C | ss, 105 C | limit |
+|---|---|---|---|---|---|
+| f_high_ghz (band 0, fine 0) | 9.3048 | 8.1504 | 6.3291 | 5.5984 | at least 5.0 |
+| f_low_ghz (band 511, fine 63) | 0.5711 | 0.5010 | 0.3533 | 0.3118 | at most 2.5 |
+| overlap_min_pct | 46.60 (carry 31) | 48.53 (carry 63) | 47.05 (carry 63) | 48.21 (carry 31) | at least 30 |
+| coarse steps at the carries, fine LSB | 33.64 (31), 32.94 (63) | 32.32 (31), 32.43 (63) | 33.26 (31), 33.36 (63) | 32.15 (15), 32.63 (31) | |
+| fine_step_max_mhz | 2.3976 (band 34, 7 to 8) | 3.1855 (band 25, 0 to 1) | 3.5647 (band 8, 7 to 8) | 3.4432 (band 3, 7 to 8) | at most 5 |
+| fine_step_min_mhz | 0.5749 (band 100, 55 to 56) | 0.6686 (band 86, 62 to 63) | 0.7943 (band 54, 55 to 56) | 1.0246 (band 45, 62 to 63) | at least 0 |
+| bands read for 5.0 and 2.5 GHz | 34 and 100 | 25 and 86 | 8 and 54 | 3 and 45 | |
+| CPU time | 20.1 min | 22.6 min | 21.4 min | 20.1 min | |
 
-Every row is met at tt at both temperature ends. A direct run of the bench at 25 C (commit 7cfc3cd, two decks at a time, 13.1 minutes of CPU, readings from the first and last crossing) read f_high 8.7633 GHz, f_low 0.5379 GHz, an overlap of 48.1% at carry 63 (coarse steps of 32.60 and 32.70 LSB at carries 31 and 63), and placed 5.0 and 2.5 GHz in bands 30 and 93. Its fine decks, read again with the fitted line, gave 2.558 and 2.547 MHz (band 30, 0 to 1 and 7 to 8) and 0.6485 and 0.6354 MHz (band 93, 55 to 56 and 62 to 63).
+Every row is met at tt and ss at both temperature ends. At ss, 105 C band 0 reaches 5.5984 GHz at fine 0, 12% above the top of the range. A direct run of the bench at 25 C (commit 7cfc3cd, two decks at a time, 13.1 minutes of CPU, readings from the first and last crossing) read f_high 8.7633 GHz, f_low 0.5379 GHz, an overlap of 48.1% at carry 63 (coarse steps of 32.60 and 32.70 LSB at carries 31 and 63), and placed 5.0 and 2.5 GHz in bands 30 and 93. Its fine decks, read again with the fitted line, gave 2.558 and 2.547 MHz (band 30, 0 to 1 and 7 to 8) and 0.6485 and 0.6354 MHz (band 93, 55 to 56 and 62 to 63).
 
-The steps within one band differ by more than their f squared scaling would give at the two temperature ends. At -20 C the step from 7 to 8 in band 34 read 2.40 MHz against 2.23 MHz from 0 to 1, and at 105 C the step from 0 to 1 in band 25 read 3.19 MHz against 2.75 MHz from 7 to 8, and 55 to 56 in band 86 read 0.83 MHz against 0.67 MHz from 62 to 63. The check of accuracy above was made at 25 C only, so the accuracy of a single step at -20 and 105 C is not established. Both rows keep a wide margin against this spread.
+The steps within one band differ by more than their f squared scaling would give at the two temperature ends. At -20 C the step from 7 to 8 in band 34 read 2.40 MHz against 2.23 MHz from 0 to 1, and at 105 C the step from 0 to 1 in band 25 read 3.19 MHz against 2.75 MHz from 7 to 8, and 55 to 56 in band 86 read 0.83 MHz against 0.67 MHz from 62 to 63. At ss the same pattern appears (band 8 at -20 C: 3.56 MHz from 7 to 8 against 2.88 MHz from 0 to 1; band 45 at 105 C: 1.28 MHz from 55 to 56 against 1.02 MHz from 62 to 63). The check of accuracy above was made at 25 C only, so the accuracy of a single step at -20 and 105 C is not established. Both rows keep a wide margin against this spread.
 
 Two decks of the tt runs stopped once with a time step too small (band 31 at -20 C, band 86 at 105 C) and ran again at 3.5 ps. Their CPU time includes both runs.
 
@@ -136,7 +136,7 @@ The CPU time of a run is the sum of ngspice's analysis time over its decks. It r
 
 ![Tuning curve](dco_tuning.png)
 
-The tuning curve shows every reading of the two runs at tt, drawn by `python3 scripts/plot_dco.py doc/dco_tuning.png LABEL=LOG ...` from the bench logs.
+The tuning curve shows every reading of the four runs at tt and ss, drawn by `python3 scripts/plot_dco.py doc/dco_tuning.png LABEL=LOG ...` from the bench logs.
 
 ### dco_mismatch bench
 
@@ -179,7 +179,7 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 
 ## Not yet run
 
-- The dco bench at ss and ff (NOT_RUN_CORNERS).
+- The dco bench at ff (both temperature ends).
 - The full sweep beyond bands 29 to 32 at tt, and any fine band (64 codes).
 - The other thermometer boundaries (15 to 16 up to 47 to 48) in the dco bench, and every carry but the two with the most bits in the serving bands. Both belong to the sweep.
 - A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C, and of the start drift at ss and ff, where the ring's mean level may differ from the 0.444 vdd of the presets.
