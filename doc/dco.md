@@ -153,7 +153,7 @@ The threshold offsets move a boundary step by a few percent, about as much as th
 
 ### Sweep
 
-`make dco-sweep CORNER=tt FIRST=0 LAST=511 FINE_BANDS="30 93"` reads the band ends (fine 0 and 63) of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, each band in its own deck, and appends them to build/dco_sweep/CORNER/sweep.csv. A band already in the table is skipped, so a stopped sweep resumes. Only bands 29 to 32 were run, at tt and 25 C (`make dco-sweep CORNER=tt FIRST=29 LAST=32` at commit fcb4182, two decks at a time, 8.0 minutes of CPU and 4.3 minutes of wall time). No deck failed, and the overlaps from 29 to 30, 30 to 31 and 31 to 32 read 48.7%, 48.7% and 48.2%.
+`make dco-sweep CORNER=tt FIRST=0 LAST=511 FINE_BANDS="30 93"` reads the band ends (fine 0 and 63) of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, each band in its own deck, and appends them to build/dco_sweep/CORNER/sweep.csv. A band already in the table is skipped, so a stopped sweep resumes. Only bands 29 to 32 were run, at tt and 25 C (`make dco-sweep CORNER=tt FIRST=29 LAST=32` at commit d111d9e, two decks at a time, 8.0 minutes of CPU and 4.3 minutes of wall time). No deck failed, and the overlaps from 29 to 30, 30 to 31 and 31 to 32 read 48.7%, 48.7% and 48.2%.
 
 | band | f(fine 0) | f(fine 63) |
 |---|---|---|
