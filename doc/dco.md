@@ -64,7 +64,7 @@ The DCO benches run the DCO with its code drivers, the dco_buffer and a closed c
 Each deck holds one band. It starts from an operating point with the ring nodes held at 0.444, 0.40 and 0.49 of vdd and released at the start, and it can step the fine code in sequence with 20 ps edges at the sources. A reading is taken over at least 20 cycles, after 1.5 ns from the start or 0.8 ns after a fine step, and its frequency is the slope of a least-squares line through every rising crossing of dco_clk at vdd/2.
 
 - The running ring keeps every node at a mean of 0.444 vdd (tt, band 30). With the loop's presets of 0.45, 0.55 and 0.5 the off coarse plates started displaced and the ring drifted by 1000 ppm over 20 ns (5.1899 GHz at 2 to 4 ns, 5.1844 GHz at 18 to 20 ns). With 0.444 at ring_out and the other two nodes placed either side of it, the 2 ns windows from 1 ns to 12 ns read 5.1842 to 5.1847 GHz.
-- A fine plate settles with 0.3 ns, so 0.8 ns leaves under 2% of one LSB in a 4 ns window even when 15 units switch.
+- A fine plate settles with 0.3 ns. From that time constant alone, 0.8 ns would leave under 2% of one LSB in a 4 ns window when 15 units switch. This is an estimate, and no reading after a step was compared with a deck held at the new code from its start.
 - The crossings of dco_clk carry numerical jitter of about 0.2 ps at 4 ps and reltol 1e-3, and about 0.05 ps at 2 ps and 1e-4, against a fine step of about 0.1 ps in a 193 ps period. From the first and last crossing alone one step read 4% high in one run and 4% low in the other. The fitted line brings the two runs within 2%.
 - A maximum step of 6 ps ran the ring 0.17% slow, and at 8, 10 and 20 ps trap (and gear at 20 ps) stopped with a time step too small at the package node, also in band 511, so every deck uses 4 ps.
 
