@@ -184,6 +184,7 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 - The other thermometer boundaries (15 to 16 up to 47 to 48) in the dco bench, and every carry but the two with the most bits in the serving bands. Both belong to the sweep.
 - A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C, and of the start drift at ss and ff, where the ring's mean level may differ from the 0.444 vdd of the presets.
 - A dco bench within the 10 minutes of CPU a run that CI allows. The slow readings (band 511 and the band that holds 2.5 GHz) would need a larger time step, which trap does not take on the package network.
+- A reading after a fine step against a deck held at the new code from its start, which would show whether the 0.8 ns settle explains the spread of the boundary steps.
 - Supply pushing and the wire-load doubling.
 
 ## Own gates in place of kit cells
