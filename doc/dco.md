@@ -143,47 +143,120 @@ Note that the off plate now swings about vdd, so the switch sees up to about 1.0
 
 The plates are biased from vdd_dco, so a ripple there moves them too. With the 2.9 ns time constant this adds to the ring's supply pushing below about 55 MHz.
 
+## Benches
+
+The DCO benches run the DCO with its code drivers, the dco_buffer and a closed clk_gate as load on the loop's supply network (package, grid and decoupling), with every code line driven from a source through 1 kOhm. The logic's 250 MHz pulse load is left out, because its ripple would move each reading by an amount that depends on where the window falls. Decks use trap at a 4 ps maximum step and reltol 1e-3 (scripts/dco.tcl writes them, benches/dco.tcl runs them).
+
+### Reading a frequency
+
+Each deck holds one band. It starts from an operating point with the ring nodes held at 0.444, 0.40 and 0.49 of vdd and released at the start, and it can step the fine code in sequence with 20 ps edges at the sources. A reading is taken over at least 20 cycles, after 1.5 ns from the start or 0.8 ns after a fine step, and its frequency is the slope of a least-squares line through every rising crossing of dco_clk at vdd/2.
+
+- The running ring keeps every node at a mean of 0.444 vdd (tt, band 30). With the loop's presets of 0.45, 0.55 and 0.5 the off coarse plates started displaced and the ring drifted by 1000 ppm over 20 ns (5.1899 GHz at 2 to 4 ns, 5.1844 GHz at 18 to 20 ns). With 0.444 at ring_out and the other two nodes placed either side of it, the 2 ns windows from 1 ns to 12 ns read 5.1842 to 5.1847 GHz.
+- A fine plate settles with 0.3 ns. From that time constant alone, 0.8 ns would leave under 2% of one LSB in a 4 ns window when 15 units switch. This is an estimate, and no reading after a step was compared with a deck held at the new code from its start.
+- The crossings of dco_clk carry numerical jitter of about 0.2 ps at 4 ps and reltol 1e-3, and about 0.05 ps at 2 ps and 1e-4, against a fine step of about 0.1 ps in a 193 ps period. From the first and last crossing alone one step read 4% high in one run and 4% low in the other. The fitted line brings the two runs within 2%.
+- A maximum step of 6 ps ran the ring 0.17% slow, and at 8, 10 and 20 ps trap (and gear at 20 ps) stopped with a time step too small at the package node, also in band 511, so every deck uses 4 ps.
+
+Accuracy, checked on the same decks at 2 ps and reltol 1e-4 (tt, 25 C):
+
+| reading | 4 ps, 1e-3 | 2 ps, 1e-4 |
+|---|---|---|
+| f(30, 0) | 5.1846 GHz | 5.1897 GHz |
+| step 0 to 1, band 30 | 2.558 MHz | 2.596 MHz |
+| step 7 to 8, band 30 | 2.547 MHz | 2.549 MHz |
+| step 55 to 56, band 93 | 0.6485 MHz | 0.6454 MHz |
+| CPU time, band 30 deck (22.4 ns) | 139 s | 236 s |
+
+The bench's tolerance runs the ring 0.1% slow, which is far inside the margins of the band-end rows, and moves a fine step by 1.5% or less.
+
+### Method of the dco bench
+
+The bench measures at the corner and temperature that signoff gives it.
+
+1. Band 0 at fine 0 and 63. Fine 0 of band 0 is the highest frequency (f_high_ghz).
+2. A first guess of the bands that serve 2.5 to 5.0 GHz, taking the period linear from band 0 to 15 times its value at band 511. The guess is widened by a quarter of its span each way, and the two carries with the most bits switched inside it are chosen.
+3. Band 511 at fine 63, the lowest frequency (f_low_ghz), and each chosen carry c to c+1: band c at fine 0 and 63, band c+1 at fine 0. The overlap is (f(c+1, 0) - f(c, 63)) in percent of the fine range of band c, the faster and therefore larger of the two. The coarse step in fine LSB is printed with it.
+4. The fastest band that holds 5.0 GHz and the slowest that holds 2.5 GHz, placed by interpolating the period at fine 63 between every band read so far. Fine 0 lies one fine range, about two bands, above fine 63, which is taken from the coarse steps of the carries. Each band is taken one further out, so that the steps read bound those of the band that holds the range end. The top band is read at fine 0, 1, 7 and 8, the bottom band at 55, 56, 62 and 63.
+
+The method finds the worst case for these reasons:
+
+- The band ends are monotonic in the codes, since every code line only adds capacitance.
+- 1/f is nearly linear in the band above a few tens of bands (3.4 ps a band at tt), so a placement between measured bands lands within a band or two.
+- The binary error of a carry grows with the number of bits that switch there, while the fine range is the same capacitance in every band. The carries with the most bits inside the serving bands are therefore where the overlap is smallest.
+- A fine step scales with f squared, so the largest is at the top of the fastest serving band and the smallest at the bottom of the slowest. The segment boundaries next to them (7 to 8 and 55 to 56, where 15 units switch) are read as well, in case the thermometer and binary units differ.
+
+With two decks side by side the bench took 13.1 minutes of CPU and 7.6 minutes of wall time at tt, 25 C. Band 511 alone cost 143 s, since 20 cycles at 0.54 GHz are 37 ns at a 4 ps step.
+
+### Method of the dco_mismatch bench
+
+The mismatch bench runs at tt over the 16 fixed seeds of tests/cases/dco_mismatch_seeds.txt. It copies the cell netlists that signoff gives it and adds `delvtrand={agauss(0,0.015/sqrt(NFIN),1)}` to every device line, with the line's own fin count (an expression such as 24*weight in the coarse cell), so each of the DCO's devices draws its own threshold offset. Each seed's deck includes its own copy of signoff's header with the seed replaced. ngspice keeps the first `.option seed` it reads: with `seed=1` followed by `seed=11` the draws were those of seed 1.
+
+- Band placement uses nominal devices: bands 0, 32 and 128 at fine 63, and the band that holds 5.0 GHz is placed between them.
+- Each seed reads that band at fine 7, 8, 55 and 56, four decks at a time.
+
+A fine step and its error from a threshold offset both scale with f squared times a capacitance, so the sign of a step under mismatch is nearly the same in every band. The band that holds 5.0 GHz has the largest steps against the accuracy of a reading and the cheapest cycles. The thermometer boundaries are where the most units switch at once (8 on, 7 off), and the first and the last are read. The other five boundaries and the band that holds 2.5 GHz are not read under mismatch, since 16 seeds with more codes would not fit in 40 minutes of CPU.
+
+A check on one device (tt, 25 C, nmos_lvt, 1 fin, 50 mV drain, gate voltage at 1 uA) read the threshold 30.0 mV lower with `delvtrand=0.03` than without it, so delvtrand lowers the threshold by its value. Two devices of 4 fins with the agauss draw (sigma 7.5 mV) read -2.6 and -16.2 mV at seed 11 and +8.2 and +7.3 mV at seed 23, so each instance draws its own offset and the seed changes the draws.
+
 ## Results
 
-The figures below were taken on the first cells, with floating off plates and kit code drivers, and do not hold for the present cells. The DCO bench will measure them again.
+### dco bench
 
-All figures are schematic simulations, trap, at least 20 measured cycles after 5 cycles of settling. The runs at tt and ss use a local deck (codes from DC sources through 1 kOhm, maximum step 1/(50 f) of the expected frequency). The ss and ff spread figures come from the dco_spread bench through `signoff sim signoff/dhara.toml dco_spread --corner ss` (and `--corner ff`), maximum step 1.5 ps. The tt figure comes from the same deck wrapped by hand with the tt models and params.
+The figures come from `signoff sim signoff/dhara.toml dco --corner tt` at commit ef7643f and `--corner ss` at commit fcb4182, each run with DCO_SLOTS=1, so that each of the two temperature runs held one deck at a time on a machine shared with other work. The ff corner was not run.
 
-| figure | corner | value |
+| figure | tt, -20 C | tt, 105 C | ss, -20 C | ss, 105 C | limit |
+|---|---|---|---|---|---|
+| f_high_ghz (band 0, fine 0) | 9.3048 | 8.1504 | 6.3291 | 5.5984 | at least 5.0 |
+| f_low_ghz (band 511, fine 63) | 0.5711 | 0.5010 | 0.3533 | 0.3118 | at most 2.5 |
+| overlap_min_pct | 46.60 (carry 31) | 48.53 (carry 63) | 47.05 (carry 63) | 48.21 (carry 31) | at least 30 |
+| coarse steps at the carries, fine LSB | 33.64 (31), 32.94 (63) | 32.32 (31), 32.43 (63) | 33.26 (31), 33.36 (63) | 32.15 (15), 32.63 (31) | |
+| fine_step_max_mhz | 2.3976 (band 34, 7 to 8) | 3.1855 (band 25, 0 to 1) | 3.5647 (band 8, 7 to 8) | 3.4432 (band 3, 7 to 8) | at most 5 |
+| fine_step_min_mhz | 0.5749 (band 100, 55 to 56) | 0.6686 (band 86, 62 to 63) | 0.7943 (band 54, 55 to 56) | 1.0246 (band 45, 62 to 63) | at least 0 |
+| bands read for 5.0 and 2.5 GHz | 34 and 100 | 25 and 86 | 8 and 54 | 3 and 45 | |
+| CPU time | 20.1 min | 22.6 min | 21.4 min | 20.1 min | |
+
+Every row is met at tt and ss at both temperature ends. At ss, 105 C band 0 reaches 5.5984 GHz at fine 0, 12% above the top of the range. A direct run of the bench at 25 C (commit 7cfc3cd, two decks at a time, 13.1 minutes of CPU, readings from the first and last crossing) read f_high 8.7633 GHz, f_low 0.5379 GHz, an overlap of 48.1% at carry 63 (coarse steps of 32.60 and 32.70 LSB at carries 31 and 63), and placed 5.0 and 2.5 GHz in bands 30 and 93. Its fine decks, read again with the fitted line, gave 2.558 and 2.547 MHz (band 30, 0 to 1 and 7 to 8) and 0.6485 and 0.6354 MHz (band 93, 55 to 56 and 62 to 63).
+
+The steps within one band differ by more than their f squared scaling would give at the two temperature ends. At -20 C the step from 7 to 8 in band 34 read 2.40 MHz against 2.23 MHz from 0 to 1, and at 105 C the step from 0 to 1 in band 25 read 3.19 MHz against 2.75 MHz from 7 to 8, and 55 to 56 in band 86 read 0.83 MHz against 0.67 MHz from 62 to 63. At ss the same pattern appears (band 8 at -20 C: 3.56 MHz from 7 to 8 against 2.88 MHz from 0 to 1; band 45 at 105 C: 1.28 MHz from 55 to 56 against 1.02 MHz from 62 to 63). The check of accuracy above was made at 25 C only, so the accuracy of a single step at -20 and 105 C is not established. Both rows keep a wide margin against this spread.
+
+Two decks of the tt runs stopped once with a time step too small (band 31 at -20 C, band 86 at 105 C) and ran again at 3.5 ps. Their CPU time includes both runs.
+
+The CPU time of a run is the sum of ngspice's analysis time over its decks. It rose from 13.1 minutes to 20 to 23 minutes when the machine was loaded by other runs, with the same decks. Band 511 (37 ns for 20 cycles) and the band that holds 2.5 GHz (four readings of 8 ns) make up over half of it. The bench is therefore above the 10 minutes a run aimed at for CI, and the signoff time-out of the bench is set to 30 minutes from the slowest run.
+
+![Tuning curve](dco_tuning.png)
+
+The tuning curve shows every reading of the four runs at tt and ss, drawn by `python3 scripts/plot_dco.py doc/dco_tuning.png LABEL=LOG ...` from the bench logs.
+
+### dco_mismatch bench
+
+`signoff sim signoff/dhara.toml dco_mismatch --corner tt` at commit cf798c4 (DCO_SLOTS=2, two decks at a time) placed 5.0 GHz in band 31 from nominal readings at fine 63 (8.4493, 4.8760 and 1.9210 GHz in bands 0, 32 and 128).
+
+| figure | value | limit |
 |---|---|---|
-| f(band 0, fine 0) | ss 0.665 V 105 C | 5.352 GHz (5.362 GHz in dco_spread) |
-| f(band 0, fine 8) | ss | 5.325 GHz, against at least 5.0 GHz |
-| f(band 0, fine 63) | ss | 5.149 GHz |
-| ring power, band 0 | ss | 9.25 mW at 5.35 GHz |
-| f(band 0, fine 0) | tt | 8.506 GHz |
-| f(band 0, fine 63) | tt | 8.218 GHz |
-| f(band 1, fine 0) and f(band 2, fine 0) | tt | 8.363 and 8.220 GHz |
-| f(band 64, fine 0) | tt | 3.238 GHz |
-| f(band 127, 128, fine 0) | tt | 1.9226 and 1.9108 GHz |
-| f(band 255, fine 0 and 63), f(band 256, fine 0) | tt | 1.0498, 1.0431, 1.0463 GHz |
-| preset nearest 5.0 GHz | tt | band 30, fine 17 (f(30, 0) = 5.038 GHz, f(30, 32) = 4.964 GHz, f(30, 63) = 4.893 GHz) |
-| fine step near 5.0 GHz | tt | 2.32 MHz (fine 32 to 33 in band 30), 2.31 MHz averaged over the band |
-| ring power at 5.0 GHz | tt | 16.1 mW |
-| f(band 255, fine 55), f(band 511, fine 55) | ff 0.735 V -20 C | 1.820 and 0.961 GHz, against at most 2.5 GHz |
-| coarse step in fine LSB | tt | 30.8 at band 0 to 1, 32.9 at band 255 to 256 |
-| band overlap | tt | 48% of the fine range at the 255 to 256 carry |
-| CPU time, dco alone | tt | 5.1 s per ns at a 4.2 ps step, 13.6 s per ns at 1.5 ps |
+| fine_step_min_mhz, 16 seeds | 2.2688 (seed 79, 55 to 56) | at least 0 |
+| step 55 to 56 over the seeds | 2.2688 to 2.4045 MHz | |
+| step 7 to 8 over the seeds | 2.4386 to 2.6567 MHz | |
+| CPU time | 48.3 min, wall 24 min | |
 
-The fine LSB is 5.4e-4 of f at tt and 6.0e-4 at ss, a little under the 6.5e-4 aimed at, so the fine range is 3.4 to 3.8% of f. The step stays well under the 5 MHz bound, and the coarse step stays near half the fine range in every band measured. The error at the 255 to 256 carry is within 1 fine LSB, read from 1/f against the local fine LSB of band 255.
+The threshold offsets move a boundary step by a few percent, about as much as the accuracy of a reading, and no step comes near zero. The run took 48.3 minutes of CPU against the 40 planned, on a machine loaded by other runs.
 
-Ring power hardly falls with frequency (15.5 mW at 8.5 GHz, 15.8 mW at 1.05 GHz, tt). The slow edges of a loaded three-stage ring keep both devices of a stage conducting for most of the cycle, so the crowbar current dominates.
+### Sweep
 
-These runs started the ring by `.ic v(ring_out)=0 v(xdco.ring_1)={vdd} v(xdco.ring_2)=0` with `uic`, before the ring had an enable. Its operating point is metastable and must not be used. The dco_spread deck and the loop bench's search decks still tie enable_n low and start the ring from `.ic`, and every deck with the logic now starts it through enable_n (see Enable and start-up).
+`make dco-sweep CORNER=tt FIRST=0 LAST=511 FINE_BANDS="30 93"` reads the band ends (fine 0 and 63) of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, each band in its own deck, and appends them to build/dco_sweep/CORNER/sweep.csv. A band already in the table is skipped, so a stopped sweep resumes. Only bands 29 to 32 were run, at tt and 25 C (`make dco-sweep CORNER=tt FIRST=29 LAST=32` at commit d111d9e, two decks at a time, 8.0 minutes of CPU and 4.3 minutes of wall time). No deck failed, and the overlaps from 29 to 30, 30 to 31 and 31 to 32 read 48.7%, 48.7% and 48.2%.
+
+| band | f(fine 0) | f(fine 63) |
+|---|---|---|
+| 29 | 5.2675 GHz | 5.1057 GHz |
+| 30 | 5.1845 GHz | 5.0274 GHz |
+| 31 | 5.1039 GHz | 4.9511 GHz |
+| 32 | 5.0247 GHz | 4.8759 GHz |
+
+These runs started the ring by `.ic v(ring_out)=0 v(xdco.ring_1)={vdd} v(xdco.ring_2)=0` with `uic`, before the ring had an enable. Its operating point is metastable and must not be used. The dco bench and the loop bench's search decks tie enable_n low and start the ring from an operating point with its nodes held, and every deck with the logic starts it through enable_n (see Enable and start-up).
 
 ## Spread and coarse bit count
 
-| corner | f at Cmin | ring power |
-|---|---|---|
-| ss, 0.665 V, 105 C, cap_scale 1.15 | 5.3616 GHz | 9.25 mW |
-| tt, 0.70 V, 25 C | 8.527 GHz | 15.5 mW |
-| ff, 0.735 V, -20 C, cap_scale 0.85 | 13.148 GHz | 25.49 mW |
+The bank has 9 bits. The decision was taken on the first cells (floating off plates, kit code drivers) from the frequency at Cmin, which read 5.3616 GHz at ss, 105 C and 13.148 GHz at ff, -20 C, a ratio of 2.45. The bank needs Cmax/Cmin of at least twice that ratio with margin for temperature, and eight bits close this only up to about 2.4. On those cells the last band of an 8-bit bank (band 255) already reached 1.82 GHz at fine 55 at ff, -20 C, so the direct check was easier than the rule.
 
-The ss-hot to ff-cold ratio at Cmin is 2.45 (13.148 / 5.3616). The bank needs Cmax/Cmin of at least twice that ratio with margin for temperature, and eight bits close this only up to about 2.4, so the bank has 9 bits and dco.sp carries coarse_8. Note that the direct check at ff cold is easier than the rule: with 8 bits the last band already reaches 1.82 GHz at fine 55 (band 255, measured on the 9-bit bank with coarse_8 low), because 1/f grows faster than the bank capacitance at low frequency. The 9th bit is kept by the rule, and dropping it is a choice that the ff result above would support.
+The dco_spread bench that measured Cmin has been removed. The dco bench prints the same figure as f_high_ghz (band 0, fine 0) at every corner and at both temperature ends, on the present cells and on the loop's supply network.
 
 ## Notes
 
@@ -195,8 +268,13 @@ The ss-hot to ff-cold ratio at Cmin is 2.45 (13.148 / 5.3616). The bank needs Cm
 
 ## Not yet run
 
-- The full band sweep of the DCO bench (every band end, all 64 fine codes in the two edge bands) and the transition error at every carry. Only the carries at 127 to 128 and 255 to 256 were measured at tt.
-- ss cold and ff hot, mismatch, supply pushing, and the wire-load doubling.
+- The dco bench at ff (both temperature ends).
+- The full sweep beyond bands 29 to 32 at tt, and any fine band (64 codes).
+- The other thermometer boundaries (15 to 16 up to 47 to 48) in the dco bench, and every carry but the two with the most bits in the serving bands. Both belong to the sweep.
+- A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C, and of the start drift at ss and ff, where the ring's mean level may differ from the 0.444 vdd of the presets.
+- A dco bench within the 10 minutes of CPU a run that CI allows. The slow readings (band 511 and the band that holds 2.5 GHz) would need a larger time step, which trap does not take on the package network.
+- A reading after a fine step against a deck held at the new code from its start, which would show whether the 0.8 ns settle explains the spread of the boundary steps.
+- Supply pushing and the wire-load doubling.
 
 ## Own gates in place of kit cells
 
