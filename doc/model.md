@@ -92,7 +92,7 @@ At tt the threshold lies inside the sweep's bracket (-2.4 to +2.6 ps of lead). A
 
 ## Results
 
-Runs: `tclsh benches/model.tcl /work/exp/model/final_CORNER CORNER LOOP_FOLDER settling phase_step frequency_step` at each corner, with `long` added at tt, against the loop folders of that `.ci/run`. The settling run there holds the transistor TDC and reference buffer, the RTL and a behavioural DCO that is a line in frequency, so it checks the TDC model and the deck, not the DCO law.
+Runs: `tclsh benches/model.tcl RUN_FOLDER CORNER LOOP_FOLDER settling phase_step frequency_step` at each corner, with `long` added at tt, against the loop folders of that `.ci/run`. The settling run there holds the transistor TDC and reference buffer, the RTL and a behavioural DCO that is a line in frequency, so it checks the TDC model and the deck, not the DCO law.
 
 | figure | tt model | tt settling run | ss model | ss settling run | ff model |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Runs: `tclsh benches/model.tcl /work/exp/model/final_CORNER CORNER LOOP_FOLDER s
 
 The leads at the first 11 edges agree within 0.3 ps at tt and 2.7 ps at ss. Later the sigma-delta sits near a TDC threshold, where a fraction of a picosecond decides a code, and the two runs then dither differently by a few picoseconds. That tail sets the figure over 100 cycles, and it also moves the lock time in steps of several cycles (at ss a start lead of 60.0 ps in place of 61.5 ps moved it from 248 to 272 ns). The frequency error over 16 cycles is the dither's own wander in both runs.
 
-At ss the DCO law accounts for most of the difference. The settling run takes the fine step in MHz from the band where the search measured it (band 4) and applies it in the preset band 5, while the model scales it as f^2, so the two differ by 163 ppm at the preset. With `MODEL_LAW=line`, which makes the law agree with the settling run's line at the preset in frequency and slope, the figures over 10, 30 and 100 cycles were 0.2, 4.0 and 14.5% at ss and 0.3, 2.0 and 7.6% at tt (runs in /work/exp/model/ss_line and tt_line). Which law is nearer the transistors at ss has not been checked. The bypass deck reads the transistor DCO at the preset, but at a tighter tolerance than the search, which moves the frequency by a few hundred ppm, so its reading does not decide it.
+At ss the DCO law accounts for most of the difference. The settling run takes the fine step in MHz from the band where the search measured it (band 4) and applies it in the preset band 5, while the model scales it as f^2, so the two differ by 163 ppm at the preset. With `MODEL_LAW=line`, which makes the law agree with the settling run's line at the preset in frequency and slope, the figures over 10, 30 and 100 cycles were 0.2, 4.0 and 14.5% at ss and 0.3, 2.0 and 7.6% at tt (scratch runs, not kept). Which law is nearer the transistors at ss has not been checked. The bypass deck reads the transistor DCO at the preset, but at a tighter tolerance than the search, which moves the frequency by a few hundred ppm, so its reading does not decide it.
 
 Step cases, div lead at its peak:
 
@@ -115,11 +115,11 @@ Step cases, div lead at its peak:
 | frequency_step (fine code + 6 LSB) | -80.8 ps (8.1 LSB, code 0 for 6 cycles) | -118.9 ps (8.2 LSB) | -52.9 ps (7.2 LSB) |
 | frequency_step_5 (fine code + 5 LSB) | -69.2 ps (6.9 LSB) | -99.1 ps (6.8 LSB) | -44.9 ps (6.1 LSB) |
 
-A 6 LSB frequency step drives the TDC into saturation at tt and ss. A 5 LSB step peaks at 6 to 7 TDC LSB at every corner (runs in /work/exp/model/step5_CORNER), so it suits the comparison with the transistors better.
+A 6 LSB frequency step drives the TDC into saturation at tt and ss. A 5 LSB step peaks at 6 to 7 TDC LSB at every corner (scratch runs, not kept), so it suits the comparison with the transistors better.
 
 ## CPU time
 
-The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's `times` gave 20.8 s of user and 6.0 s of system CPU for ngspice and the logic together (26.7 s), and ngspice reported 24.6 s of analysis time, against the 2 minutes allowed for a 2 us hop. A 100-cycle case takes 4 to 7 s. At a 50 ps maximum step the long case took 8.3 s of analysis time (run /work/exp/model/tt_step50). Its codes matched the 10 ps run for 425 cycles, and after one code near a threshold went the other way, the leads differed by at most 1.8 ps. The cases stay at 10 ps, the settling run's step.
+The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's `times` gave 20.8 s of user and 6.0 s of system CPU for ngspice and the logic together (26.7 s), and ngspice reported 24.6 s of analysis time, against the 2 minutes allowed for a 2 us hop. A 100-cycle case takes 4 to 7 s. At a 50 ps maximum step the long case took 8.3 s of analysis time (a scratch run, not kept). Its codes matched the 10 ps run for 425 cycles, and after one code near a threshold went the other way, the leads differed by at most 1.8 ps. The cases stay at 10 ps, the settling run's step.
 
 ## Not built yet
 

@@ -118,7 +118,7 @@ so other nets of the TDC are close to the same limit at ff.
 With the dummies loaded, the settling run at ff in the CI run of b3c24bc
 stopped at 39.34 ns with "Timestep too small ... cause unrecorded".
 We copied that deck to a scratch folder and ran it with the logging wrapper
-(runs base, a and c in /work/exp/ffs). The stop is on the rising div edge
+(scratch runs base, a and c, not kept). The stop is on the rising div edge
 just ahead of the reference edge at 39.35 ns, 15 ps before the reference
 source starts to rise.
 Because the step control does not see the TDC (see Cause above), the solver

@@ -37,7 +37,7 @@ The cell delay and the code at zero phase error are measured by the tdc bench, w
 
 At tt the bench reads 10.31 ps, not the 9.43 ps on which the reset loop gains rest. That figure came from a phase sweep run outside signoff (rise 9.47 ps, fall 9.38 ps), and the gains have not been moved to the bench figure. The load of the samplers explains most of the gap. A copy of the bench deck run once at tt with the reference held high, so that every sampler master is closed, read 8.65 / 9.04 ps. The sweep's 9.43 ps lies between the open and the closed figures, but its deck is not in the project, so the state of its samplers could not be checked. The code depends only on how far the rising div edge has travelled before the sample clock rises, and the samplers are transparent over that time, so the TDC LSB is the bench's rising figure (10.03 ps at tt).
 
-The remaining figures are from schematic simulations in /work/runs/tdc with ngspice 45, trap, 1 ps maximum step. The phase error is the div crossing minus the ref_clk crossing at the TDC pins, both at vdd/2, so a positive error means div is late.
+The remaining figures are from schematic simulations in scratch run folders, not kept, with ngspice 45, trap, 1 ps maximum step. The phase error is the div crossing minus the ref_clk crossing at the TDC pins, both at vdd/2, so a positive error means div is late.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
