@@ -264,8 +264,7 @@ out of it.
        of a separate bypass deck, the settling run beside it from the end of
        the search, own gates in place of kit cells, a short reset and write
        sequence on fast reference edges, a 10 ps step in the settling run,
-       damped tile capacitance, and each bench's minutes from its measured
-       time.
+       and each bench's minutes from its measured time.
      - the wall time of ``.ci/run``, in the README
    * - DR17
      - The plate of every off bank cell floated, so the ring ran 0.73% fast

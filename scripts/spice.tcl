@@ -190,11 +190,9 @@ proc spice::preamble {root parents} {
 # PACKAGE AND RETURN
 # The stated network from the ideal source to the tile node and from the
 # tile's vss to ground, with the supply either at vdd or ramped from 0 V over
-# ramp seconds. Each tile node carries 1 pF of grid capacitance with 7 Ohm in
-# series, an estimate. Without it the tile nodes are set by the inductors
-# alone, and a step in current has no finite solution. Without the series
-# resistance the 1 pF rings with the package at 22 GHz with a Q near 140,
-# which no grid shows, and the solver follows that ringing with 3 ps steps.
+# ramp seconds. Each tile node carries 1 pF of grid capacitance, an estimate:
+# without it the tile nodes are set by the inductors alone, and a step in
+# current has no finite solution.
 proc spice::package_lines {{ramp {}} {ripple 0}} {
     if {$ramp ne {}} {
         set source "pwl(0 0 $ramp [env SIGNOFF_VDD])"
@@ -209,8 +207,6 @@ proc spice::package_lines {{ramp {}} {ripple 0}} {
         "lpackage package tile {50p}" \
         "rreturn vss package_return {0.05*res_scale}" \
         "lreturn package_return 0 {50p}" \
-        "ctile tile tile_esr {1p*cap_scale}" \
-        "resr tile_esr 0 {7*res_scale}" \
-        "ctile_return vss return_esr {1p*cap_scale}" \
-        "resr_return return_esr 0 {7*res_scale}"]
+        "ctile tile 0 {1p*cap_scale}" \
+        "ctile_return vss 0 {1p*cap_scale}"]
 }
