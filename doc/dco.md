@@ -49,7 +49,7 @@ div2_tspc is dynamic. Its toggle node floats while the clock is stopped low, and
 
 ### Run from reset at ff
 
-The deck holds the DCO with its code drivers and dco_enable, dco_buffer, clk_gate, the dividers, the reference buffer, a tdc_cell as the load on div and on ref_clk, and the logic through d_cosim. It is built like the loop bench's bypass deck but has no register writes, so COARSE keeps its reset value (511) and FINE its reset value (32). The supply ramps from 0 V to vdd in 0.5 ns through the stated package and grid, and no node has an `.ic`. The reference runs at 250 MHz from 1 ns, rst_n rises at 0.75 ns and falls again at 17.31 ns. The run was made at ff (7nm_FF.pm, 0.735 V, -20 C, cap_scale 0.85) with trap, a 2.5 ps maximum step and reltol 1e-4, for 25 ns, in the scratch folder /work/exp/ring/reset_ff_long. It took 309 s of CPU.
+The deck holds the DCO with its code drivers and dco_enable, dco_buffer, clk_gate, the dividers, the reference buffer, a tdc_cell as the load on div and on ref_clk, and the logic through d_cosim. It is built like the loop bench's bypass deck but has no register writes, so COARSE keeps its reset value (511) and FINE its reset value (32). The supply ramps from 0 V to vdd in 0.5 ns through the stated package and grid, and no node has an `.ic`. The reference runs at 250 MHz from 1 ns, rst_n rises at 0.75 ns and falls again at 17.31 ns. The run was made at ff (7nm_FF.pm, 0.735 V, -20 C, cap_scale 0.85) with trap, a 2.5 ps maximum step and reltol 1e-4, for 25 ns, in the scratch folder a scratch run, not kept. It took 309 s of CPU.
 
 | figure | value |
 |---|---|
@@ -71,7 +71,7 @@ The deck holds the DCO with its code drivers and dco_enable, dco_buffer, clk_gat
 
 The ring starts within 0.33 ns of enable_n falling, and its first period is within 1% of the settled one. No clk_out pulse appears before clk_enable rises or after the reset, and every pulse passed is whole.
 
-The same deck was run at tt (7nm_TT.pm, 0.70 V, 25 C) and ss (7nm_SS.pm, 0.665 V, 105 C, cap_scale 1.15) in /work/exp/ring/reset_tt_long and reset_ss_long.
+The same deck was run at tt (7nm_TT.pm, 0.70 V, 25 C) and ss (7nm_SS.pm, 0.665 V, 105 C, cap_scale 1.15) in scratch runs, not kept.
 
 | figure | ff | tt | ss |
 |---|---|---|---|
@@ -90,11 +90,11 @@ At tt and ss the reset came during a high phase of dco_clk. The gate had already
 
 The loop bench's bypass deck at tt (below) also starts the ring through enable_n, with no `.ic`. There enable_n falls on the third reference edge at 3.5 ns, dco_clk stays below 13 mV up to then, and its first rise comes at 4.039 ns.
 
-A second deck holds clk_gate and dco_buffer alone, with the master set high by `.ic` as a clock stopped before its last falling edge would leave it, clk_enable low, and the ring node a sine that starts low at 1.5 ns (5.0 GHz at tt and ss, 6.49 GHz at ff, in /work/exp/ring/gate_clear). With enable_n high until 1 ns, clk_out stays below 1 mV at every corner. With enable_n held low, the first clock pulse passes whole (0.75 V at ff, 0.71 V at tt, 0.67 V at ss).
+A second deck holds clk_gate and dco_buffer alone, with the master set high by `.ic` as a clock stopped before its last falling edge would leave it, clk_enable low, and the ring node a sine that starts low at 1.5 ns (5.0 GHz at tt and ss, 6.49 GHz at ff, scratch runs, not kept). With enable_n high until 1 ns, clk_out stays below 1 mV at every corner. With enable_n held low, the first clock pulse passes whole (0.75 V at ff, 0.71 V at tt, 0.67 V at ss).
 
 ### Stopped state at DC
 
-A long reset ends in the DC state of the stopped ring. An operating point of the DCO with its code drivers (COARSE 511, FINE 32), dco_buffer, clk_gate and a div2_tspc, on ideal supplies with enable_n at vdd and clk_enable low (/work/exp/ring/stopped_op), gives it at each corner. ngspice reached it through its transient operating point at ff and tt, after gmin and source stepping failed.
+A long reset ends in the DC state of the stopped ring. An operating point of the DCO with its code drivers (COARSE 511, FINE 32), dco_buffer, clk_gate and a div2_tspc, on ideal supplies with enable_n at vdd and clk_enable low (a scratch run, not kept), gives it at each corner. ngspice reached it through its transient operating point at ff and tt, after gmin and source stepping failed.
 
 | figure | ff | tt | ss |
 |---|---|---|---|
@@ -107,15 +107,15 @@ The hold device keeps ring_out within 7.2 mV of vss against the leakage of the o
 
 ### Frequency with the enable
 
-At tt, band 31, fine 32, the loop bench's search deck (15 ns, read from 5 ns over 49 whole cycles, enable_n from a 0 V source through 1 kOhm, reltol 1e-4, in /work/exp/ring/freq) ran at 5.038372 GHz with the enable against 5.029811 GHz with the cells before it (every header gate on vss, no dco_enable, clk_gate without Nn16). The enable moves the ring by +8.56 MHz (+1702 ppm), about 3.6 fine steps, which the band search takes up.
+At tt, band 31, fine 32, the loop bench's search deck (15 ns, read from 5 ns over 49 whole cycles, enable_n from a 0 V source through 1 kOhm, reltol 1e-4, a scratch run, not kept) ran at 5.038372 GHz with the enable against 5.029811 GHz with the cells before it (every header gate on vss, no dco_enable, clk_gate without Nn16). The enable moves the ring by +8.56 MHz (+1702 ppm), about 3.6 fine steps, which the band search takes up.
 
 The shift comes from header_gate. The rail of stage 0 dips while the stage pulls up, and the header's own gate capacitance couples the dip onto header_gate (-22 to 13 mV in the search deck), which makes the header stronger just when it conducts. The driver cannot hold the node against this at 5 GHz. With a 48-fin pull-down in place of 12 the ring still ran at 5.037638 GHz (+1556 ppm). The first cut, with one header_gate on all three stages, shifted the ring by only +201 ppm, because the three dips cancel on a shared net.
 
-The dco_spread bench at tt (`signoff sim signoff/dhara.toml dco_spread --corner tt`, every code low, ideal supplies) gave 9.1108 GHz and 18.566 mW with the enable, and the same deck on the cells before it 9.1008 GHz and 18.570 mW (/work/exp/ring/spread_tt and spread_base), so the shift at Cmin is +1098 ppm.
+The dco_spread bench at tt (`signoff sim signoff/dhara.toml dco_spread --corner tt`, every code low, ideal supplies) gave 9.1108 GHz and 18.566 mW with the enable, and the same deck on the cells before it 9.1008 GHz and 18.570 mW (scratch runs, not kept), so the shift at Cmin is +1098 ppm.
 
 ### Loop bench at tt
 
-`signoff sim signoff/dhara.toml loop --corner tt` was run with these decks (in /work/exp/ring/tt_full) and stopped after its transistor run, while the settling run was still going. The search chose band 31 and fine 48 (fine step 2.3882 MHz, `fine_step_memory_pct` 1.2). The bypass deck counted 20 DCO edges in each of its two div periods and gave -105.4 and -209.1 ppm over them (`bypass_freq_error_ppm` -157.3). The transistor run passed its checks (`check_locked` 1): TDC codes 12 down to 8, 20 DCO edges in every div period, the first correction moved the fine code from 48 to 50, and the div-to-reference error fell from 37.0 to 1.9 ps (`check_run_freq_error_ppm` -1028.2, CPU 2798 s). The settling run, and with it the lock figures, was not run to the end.
+`signoff sim signoff/dhara.toml loop --corner tt` was run with these decks (a scratch run, not kept) and stopped after its transistor run, while the settling run was still going. The search chose band 31 and fine 48 (fine step 2.3882 MHz, `fine_step_memory_pct` 1.2). The bypass deck counted 20 DCO edges in each of its two div periods and gave -105.4 and -209.1 ppm over them (`bypass_freq_error_ppm` -157.3). The transistor run passed its checks (`check_locked` 1): TDC codes 12 down to 8, 20 DCO edges in every div period, the first correction moved the fine code from 48 to 50, and the div-to-reference error fell from 37.0 to 1.9 ps (`check_run_freq_error_ppm` -1028.2, CPU 2798 s). The settling run, and with it the lock figures, was not run to the end.
 
 ### Not run
 
