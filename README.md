@@ -22,23 +22,25 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), fit
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
-| locked (settling run and transistor run both pass) | 1 | 1 | no figure: the settling run stops at 39 ns | loop bench, `.ci/run` of b3c24bc | fitted model and schematic |
-| frequency error, last 16 cycles of the settling run | 12.69 ppm | 64.16 ppm | | same | fitted model |
-| settling run: lock detector asserted, after closing | 244.0 ns | 264.0 ns | | same | fitted model |
-| settling run: first of the cycles that stay within one code of 8 | 120.0 ns | 140.0 ns | | same | fitted model |
-| transistor run: TDC codes after closing | 12 12 11 11 10 9 9 9 8 8 | 11 10 10 9 9 9 8 8 7 7 | 14 14 13 12 11 11 10 10 9 9 | same | schematic |
+| locked (settling run and transistor run both pass) | 1 | 1 | no figure: the settling run stops at 13.47 ns | loop bench, `.ci/run` of 5b83b0e | fitted model and schematic |
+| frequency error, last 16 cycles of the settling run | 11.55 ppm | 22.70 ppm | | same | fitted model |
+| settling run: lock detector asserted, after closing | 272.0 ns | 156.0 ns | | same | fitted model |
+| settling run: first of the cycles that stay within one code of 8 | 148.0 ns | 32.0 ns | | same | fitted model |
+| transistor run: TDC codes after closing | 12 12 11 11 10 9 9 9 8 8 | 11 10 10 9 9 9 8 8 7 7 | 14 14 13 12 12 11 10 10 9 9 | same | schematic |
 | transistor run: DCO edges in each div period | 20 in all 10 | 20 in all 10 | 20 in all 10 | same | schematic |
 | transistor run: first correction | e = +4, fine 45 to 47 | e = +3, fine 25 to 26 | e = +6, fine 43 to 46 | same | schematic |
-| transistor run: div-to-reference error, first and mean of the last three | 39.3 and 4.6 ps | 36.9 and 11.9 ps | 38.8 and 3.8 ps | same | schematic |
-| bypass deck: frequency over the two div periods before closing | -420 ppm | -146 ppm | -258 ppm | same | schematic |
+| transistor run: div-to-reference error, first and mean of the last three | 39.6 and 4.7 ps | 37.7 and 11.9 ps | 40.1 and 3.7 ps | same | schematic |
+| transistor run in bypass: frequency over the two div periods before closing | -391.2 ppm | -113.1 ppm | -234.1 ppm | same | schematic |
 | supply power, transistor run in lock | 15.844 mW | | | same | schematic |
-| spur at 250 MHz offset, transistor run in lock | -55.20 dBc | -54.68 dBc | no figure | same | schematic |
+| spur at 250 MHz offset, transistor run in lock | -55.14 dBc | -54.58 dBc | no figure | same | schematic |
 | preset band and fine code for 5.0 GHz, fine step | 31, 45, 2.406 MHz | 5, 25, 3.316 MHz | 74, 43, 1.468 MHz | same, DCO search | schematic |
 | frequency one reference cycle after a thermometer element switches off, against a held run | 4.3% of a fine step | 0.5% | 3.8% | same, DCO search | schematic |
 | DCO frequency at fine 32, bands 0, 32 and 128 | 8.623, 4.952, 1.933 GHz | 5.491, 3.010, 1.140 GHz | 13.196, 8.131, 3.312 GHz | same, DCO search (reltol 1e-3) | schematic |
-| TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500 | schematic |
-| random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.085 ps | 1.512 ps | 0.721 ps | `tclsh benches/jitter.tcl` by hand, on 11ecc5d (tt, ss) and 8b55412 (ff) | estimate |
-| wall time of `.ci/run` on 8 cores | 69 minutes, over the 45 aimed at | | | `.ci/run` of b3c24bc in a clean clone | |
+| random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.085 ps | 1.512 ps | 0.721 ps | model bench, `.ci/run` of 5b83b0e | estimate |
+| logic bench failures, outputs unknown after reset | 0, 0 | | | logic bench, `.ci/run` of 5b83b0e (around a SystemVerilog stand-in plant) | RTL |
+| spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
+| TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500, the same figures on cf4de8c after the keeper change | schematic |
+| wall time of `.ci/run` on 8 cores | 56 minutes, over the 45 aimed at | | | `.ci/run` of 5b83b0e in a clean clone | |
 
 The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.
 
@@ -46,7 +48,7 @@ Rows not met, and parts not built yet, are on `signoff/pending`.
 
 ## Commands
 
-The closed loop at the typical corner, which prints its figures and leaves a table of them in the sign-off folder (about 40 minutes):
+The closed loop at the typical corner, which prints its figures and leaves a table of them in the sign-off folder (about 50 minutes on a loaded machine):
 
     make loop
 
@@ -61,7 +63,7 @@ The tests (the project's own unit tests, then the sign-off run):
 | folder | contents |
 |---|---|
 | `xschem/cells` | leaf schematics, one block a file, with the reason for each size beside the device |
-| `model` | Verilog-A DCO and TDC of the loop model (`doc/model.md`), and stand-in decks |
+| `model` | Verilog-A DCO and TDC of the loop model (`doc/model.md`), and the logic's demonstration deck |
 | `spice` | hand-written parents (`dco`, `tdc`, `divider`, `pll_top`) and the logic's co-simulation wrapper |
 | `rtl` | the loop logic in SystemVerilog |
 | `benches` | sign-off benches (ngspice decks and Tcl scripts) |

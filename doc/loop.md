@@ -51,18 +51,19 @@ The settling run has no ring and takes a 10 ps maximum step at the configuration
 - With XSPICE devices in the deck the truncation tolerance falls to 1, which drives the mean step of the ring decks down to 1.4 ps. `.options xtrtol=7` restores the analog default there. In the settling run, which has no ring, xtrtol=7 let one step span a whole TDC transition, so that deck keeps 1.
 - KLU stopped the loop decks with a time step too small. The default solver serves.
 
+- In the clean-clone run of 5b83b0e the settling run at ff stopped with a time step too small at 13.47 ns, on the div edge that leads the closing reference edge by 60 ps. The same deck in its earlier form, closing at 27.8 ns, ran its 100 cycles at ff with the changed keepers. The present form sets div's start phase at a pause at 7 ns, which moves div by a step in phase, and closes after fewer div periods. Neither has been checked as the cause yet, and the ff lock rows stay open.
+
 ## CPU time
 
-Measured in the clean-clone `.ci/run` of aec29d1, with the three corners side by side on 8 cores (ngspice's analysis time, one thread a run):
+Measured in the clean-clone `.ci/run` of 5b83b0e, with the three corners side by side on 8 cores, beside the model bench's jitter decks and the logic bench (ngspice's analysis time, one thread a run):
 
 | deck | simulated | tt | ss | ff |
 |---|---|---|---|---|
-| search, one setting | 10 ns | 109 to 170 s (11 to 17 s a ns) | | |
-| bypass deck | 29.5 ns | 513 s (17.4 s a ns) | 503 s | 539 s |
-| transistor run | about 68 ns | 2,135 s (31.4 s a ns) | 2,137 s | 2,163 s |
-| settling run | about 428 ns | 2,309 s (5.4 s a ns) | 1,827 s (4.3 s a ns) | stopped at 39 ns |
+| search, one setting | 10 ns | about 11 to 17 s a ns | | |
+| transistor run, with its bypass up to the pause | about 72 ns | 2,668 s (37 s a ns) | 2,635 s | 2,662 s |
+| settling run | 413.7 ns | 2,699 s (6.5 s a ns) | 2,221 s (5.4 s a ns) | stopped at 13.47 ns |
 
-The whole `.ci/run` took 52 minutes of wall time (3,138 s), of which the loop bench took 3,124 s. The next clean-clone run, of b3c24bc with the same decks, took 69 minutes (4,116 s), with the transistor run at tt at 2,887 s and the settling run at 3,177 s; the cause of the spread between the two runs was not looked into. The critical path of a corner is the search (about 5 minutes), the bypass deck (9 minutes) and the transistor run (36 minutes), with the settling run beside the transistor run. The transistor run is the long pole, and its pre-roll of 28 ns before closing is set by the coarse plates' settling after the COARSE write.
+The whole `.ci/run` took 56 minutes of wall time (3,372 s). The searches took about 15 minutes, because the model bench's six jitter decks started beside the fifteen search decks, and the transistor runs and the settling runs then took about 40 minutes side by side. The earlier form, with a separate bypass deck before the transistor run, took 69 minutes in the clean-clone run of b3c24bc. The whole deck runs at about 25 s a ns alone and at 31 to 42 s a ns with five other decks beside it, and its time step is held at 2.5 ps by the maximum step, since 5 ps stops it (Time step and tolerance).
 
 ## Results
 
