@@ -532,8 +532,8 @@ proc settling_deck {path edges t_close t_stop} {
         "* offset of the divided phase from the reference, in cycles" \
         "bphase 0 phase i = 1e-9*(v(frequency)/$ratio - $f_ref)" \
         "cphase phase 0 1e-9" \
-        "* start phase of div, set at the pause once the reference buffer's delay is known" \
-        "vphase_start phase_start 0 dc 0" \
+        "* start phase of div, ramped in after the pause once the reference buffer's delay is known" \
+        "vphase_start phase_start 0 pwl(0 0)" \
         "bdiv div_source vss v = [expr {$vdd / 2}]*(1 + tanh(100*sin(2*pi*($f_ref*time + v(phase) + v(phase_start)))))" \
         "rdiv div_source div 100" \
         ".ic v(phase)=0" \
@@ -558,8 +558,10 @@ proc buffer_delay {times ref_clk} {
 # SETTLING RUN
 # It closes on the first 250 MHz edge after the writes and pauses once the
 # reference buffer has passed the edge at 5.5 ns. div's start phase is then
-# set from the buffer's delay, so that div leads ref_clk by the phase error
-# at the closing edge.
+# ramped in from 7.5 to 11.5 ns, from the buffer's delay, so that div leads
+# ref_clk by the phase error at the closing edge. A step in that phase at
+# the pause stopped the run at ff with a time step too small on the div edge
+# before closing.
 proc start_settling {} {
     global dir fast_edges t_ref lock_cycles tdc_nets
     set t_close [expr {[lindex $fast_edges end] + $t_ref}]
@@ -586,7 +588,7 @@ proc resume_settling {run} {
     set phase_start [expr {$phase_start - floor($phase_start)}]
     dict set run session [spice::send [dict get $run session] [join [list \
         "delete all" \
-        "alter @vphase_start\[dc\] = $phase_start" \
+        "alter @vphase_start\[pwl\] = \[ 0 0 7.5e-9 0 11.5e-9 $phase_start \]" \
         "resume" \
         "rusage time" \
         "wrdata settling.txt [join [dict get $run saves] { }]"] \n]]
