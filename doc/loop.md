@@ -51,7 +51,7 @@ The settling run has no ring and takes a 10 ps maximum step at the configuration
 - With XSPICE devices in the deck the truncation tolerance falls to 1, which drives the mean step of the ring decks down to 1.4 ps. `.options xtrtol=7` restores the analog default there. In the settling run, which has no ring, xtrtol=7 let one step span a whole TDC transition, so that deck keeps 1.
 - KLU stopped the loop decks with a time step too small. The default solver serves.
 
-- In the clean-clone run of 5b83b0e the settling run at ff stopped with a time step too small at 13.47 ns, on the div edge that leads the closing reference edge by 60 ps. The same deck in its earlier form, closing at 27.8 ns, ran its 100 cycles at ff with the changed keepers. The present form sets div's start phase at a pause at 7 ns, which moves div by a step in phase. Scratch copies of the ff deck run to 16 ns showed that step to be the cause: with the start phase set from 0 ns the deck ran past 13.47 ns, with the step at 7 ns it stopped there again, and with the phase ramped in from 7.5 to 11.5 ns it ran past, with the same div edge at closing (13.473 ns). The ramp is not in the bench yet, so the ff lock rows stay open.
+- In the clean-clone run of 5b83b0e the settling run at ff stopped with a time step too small at 13.47 ns, on the div edge that leads the closing reference edge by 60 ps. The same deck in its earlier form, closing at 27.8 ns, ran its 100 cycles at ff with the changed keepers. The present form sets div's start phase at a pause at 7 ns, which moves div by a step in phase. Scratch copies of the ff deck run to 16 ns showed that step to be the cause: with the start phase set from 0 ns the deck ran past 13.47 ns, with the step at 7 ns it stopped there again, and with the phase ramped in from 7.5 to 11.5 ns it ran past, with the same div edge at closing (13.473 ns). The bench now ramps the phase in, and the ff lock rows stay open until a CI run shows them.
 
 ## CPU time
 
