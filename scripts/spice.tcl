@@ -95,6 +95,7 @@ proc spice::open_session {folder deck} {
     set ::spice::marks($id) 0
     set ::spice::ended($id) 0
     set out [open $log w]
+    fconfigure $out -buffering line
     fileevent $channel readable [list spice::session_read $id $channel $out]
     set session [dict create id $id channel $channel deck $deck log $log out $out sent 0]
     return [send $session "set noaskquit\nset wr_singlescale\nset wr_vecnames"]
