@@ -3,6 +3,8 @@
 set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts spice.tcl]
+source [file join $root scripts tdc.tcl]
+source [file join $root scripts model.tcl]
 
 set dir [spice::env SIGNOFF_DIR]
 set vdd [spice::env SIGNOFF_VDD]
@@ -41,11 +43,6 @@ set options ".options method=trap xtrtol=7 rshunt=1e12"
 # oscillator that the loop sees, and takes up whatever the search's tolerance
 # moved (about 400 ppm at tt).
 set search_options ".options reltol=1e-3"
-
-# The settling run has no ring and takes a 10 ps maximum step. Its truncation
-# tolerance stays at the 1 that XSPICE sets: at 7 one step can span a whole
-# TDC gate transition, Newton fails there, and no retry converges.
-set settling_options ".options method=trap rshunt=1e12"
 
 # The ring has no stable operating point. In the search decks its nodes are
 # held near mid-supply for the operating point and released at the start, so
@@ -212,9 +209,11 @@ proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}}} {
     spice::write [file join $dir $name.sp] [join $lines \n]
 }
 
-# Frequencies of a list of {band fine} settings, run side by side.
+# Frequencies of a list of {band fine} settings, run side by side. Those
+# held at one setting are kept for the model's fit.
+set searched {}
 proc search_round {settings} {
-    global dir search_settle search_stop vdd t_ref
+    global dir search_settle search_stop vdd t_ref searched
     set runs {}
     foreach setting $settings {
         lassign $setting band fine step
@@ -231,6 +230,9 @@ proc search_round {settings} {
         set frequency [measure::mean_frequency [measure::column $waves time] [measure::column $waves v(dco_clk)] \
             [expr {$vdd / 2}] $t_start $search_stop]
         puts "search: $name: [format %.6f [expr {$frequency / 1e9}]] GHz from [format %.1f [expr {$t_start * 1e9}]] ns"
+        if {$step eq {}} {
+            dict set searched [list $band $fine] $frequency
+        }
         lappend result $frequency
     }
     return $result
@@ -498,50 +500,6 @@ proc edge_after {edges t} {
     return $found
 }
 
-# SETTLING RUN
-# Behavioural DCO and dividers fitted at this corner, with the TDC, the
-# reference buffer and the logic. The oscillator is the fitted line of
-# frequency against fine code in the preset band, and the divided phase is
-# integrated as its offset from the reference (in cycles) so that the node
-# stays small against the solver's relative tolerance.
-proc settling_deck {path edges t_close t_stop} {
-    global root vdd f_ref ratio fine f32 fine_step code_nets tdc_nets count_nets power_ramp settling_options
-    set slope [expr {-$fine_step}]
-    set f_preset [expr {$f32 + ($fine - 32) * $slope}]
-
-    set lines [list "dhara-tile settling run" [spice::preamble $root {tdc logic_cosim}]]
-    lappend lines {*}[supply_lines $edges $power_ramp] "cdecouple vdd vss {20p*cap_scale}"
-    lassign [stimulus $edges 1] stimulus_lines port
-    lappend lines {*}$stimulus_lines \
-        "xref_buffer ref_in ref_clk vdd vss ref_buffer" \
-        "xtdc div ref_clk [join $tdc_nets { }] vdd vss tdc" \
-        "xlogic ref_clk rst_n [join $tdc_nets { }] [join $count_nets { }] reg_we $port [join $code_nets { }] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable vdd vss logic" \
-        "clogic_clock ref_clk vss {2f*cap_scale}"
-    foreach net [concat ref_clk div $tdc_nets $code_nets m_0 m_1 m_2 m_3 count_gate enable_n clk_enable] {
-        lappend lines "cwire_$net $net vss {1f*cap_scale*wire_scale}"
-    }
-    foreach net $count_nets {
-        lappend lines "rcount_$net $net vss 1meg"
-    }
-
-    # FITTED OSCILLATOR AND DIVIDERS
-    set fine_sum "8*([join [lmap k {0 1 2 3 4 5 6} {format v(fine_therm_%d,vss) $k}] +]) + 4*v(fine_bin_2,vss) + 2*v(fine_bin_1,vss) + v(fine_bin_0,vss)"
-    lappend lines \
-        "bfine fine_code 0 v = ($fine_sum)/$vdd" \
-        "bfrequency frequency 0 v = time < $t_close ? $f_preset : [format %.6e $f32] + (v(fine_code) - 32)*[format %.6e $slope]" \
-        "* offset of the divided phase from the reference, in cycles" \
-        "bphase 0 phase i = 1e-9*(v(frequency)/$ratio - $f_ref)" \
-        "cphase phase 0 1e-9" \
-        "* start phase of div, ramped in after the pause once the reference buffer's delay is known" \
-        "vphase_start phase_start 0 pwl(0 0)" \
-        "bdiv div_source vss v = [expr {$vdd / 2}]*(1 + tanh(100*sin(2*pi*($f_ref*time + v(phase) + v(phase_start)))))" \
-        "rdiv div_source div 100" \
-        ".ic v(phase)=0" \
-        $settling_options ".end"
-    spice::write $path [join $lines \n]
-    return $f_preset
-}
-
 # RUNS
 file copy -force [file join $root build logic dhara_cosim.vvp] [file join $dir dhara_cosim.vvp]
 set half [expr {$vdd / 2}]
@@ -556,43 +514,33 @@ proc buffer_delay {times ref_clk} {
 }
 
 # SETTLING RUN
-# It closes on the first 250 MHz edge after the writes and pauses once the
-# reference buffer has passed the edge at 5.5 ns. div's start phase is then
-# ramped in from 7.5 to 11.5 ns, from the buffer's delay, so that div leads
-# ref_clk by the phase error at the closing edge. A step in that phase at
-# the pause stopped the run at ff with a time step too small on the div edge
-# before closing.
-proc start_settling {} {
-    global dir fast_edges t_ref lock_cycles tdc_nets
-    set t_close [expr {[lindex $fast_edges end] + $t_ref}]
-    set edges [edge_train $t_close [expr {$lock_cycles + 1}]]
-    set t_stop [whole_ps [expr {$t_close + $lock_cycles * $t_ref + 0.2e-9}]]
-    set f_preset [settling_deck [file join $dir settling.sp] $edges $t_close $t_stop]
-    set saves [concat v(ref_clk) v(div) v(locked) v(phase) v(fine_code) [lmap net $tdc_nets {format v(%s) $net}]]
-    set session [spice::open_session $dir [file join $dir settling.sp]]
-    set session [spice::send $session [join [list \
-        "save [join $saves { }]" \
-        "stop when time > 7e-9" \
-        "tran 1p $t_stop 0 10p uic" \
-        "wrdata settling_start.txt v(ref_clk)"] \n]]
-    return [dict create session $session t_close $t_close t_stop $t_stop f_preset $f_preset saves $saves]
-}
+# The loop model fitted at this corner: the DCO law from the search, the TDC
+# cell delay and the step from 8 to 9 from sample decks of the transistor
+# TDC, and the logic. It closes on the preset codes with div leading by the
+# phase error.
+proc run_settling {} {
+    global root dir vdd ratio band fine searched lock_cycles phase_error max_step
+    set gap [tdc::find_threshold $dir $root $vdd $max_step]
+    foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [dict get $r code] [dict get $r lead]}]] {
+        lassign $reading code lead
+        puts "tdc sample: lead [format %.2f [expr {$lead * 1e12}]] ps, code $code"
+    }
+    puts "tdc_cell_delay_ps = [format %.2f [expr {[dict get $gap cell_delay] * 1e12}]]"
+    puts "tdc_threshold_ps = [format %.2f [expr {[dict get $gap threshold] * 1e12}]]"
 
-proc resume_settling {run} {
-    global dir ratio phase_error
-    spice::wait [dict get $run session]
-    set waves [measure::read_table [file join $dir settling_start.txt]]
-    set ref_delay [buffer_delay [measure::column $waves time] [measure::column $waves v(ref_clk)]]
-    set t_div [expr {[dict get $run t_close] + $ref_delay - $phase_error}]
-    set phase_start [expr {-[dict get $run f_preset] / $ratio * $t_div}]
-    set phase_start [expr {$phase_start - floor($phase_start)}]
-    dict set run session [spice::send [dict get $run session] [join [list \
-        "delete all" \
-        "alter @vphase_start\[pwl\] = \[ 0 0 7.5e-9 0 11.5e-9 $phase_start \]" \
-        "resume" \
-        "rusage time" \
-        "wrdata settling.txt [join [dict get $run saves] { }]"] \n]]
-    return $run
+    set parameters [model::fit $searched $band [dict filter $gap key cell_delay threshold]]
+    dict set parameters preset_fine $fine
+    puts "model: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
+    set folder [file join $dir settling]
+    file mkdir $folder
+    set deck [file join $folder settling.sp]
+    set layout [model::deck $deck $parameters [dict create name settling cycles $lock_cycles lead $phase_error \
+        step 0 step_cycle 0 fine_offset 0 ratio $ratio max_step 10p vdd $vdd root $root]]
+    set run [model::start $folder $deck \
+        [list [file join $root build model dco.osdi] [file join $root build model tdc.osdi]] \
+        [file join $root build logic dhara_cosim.vvp]]
+    set log [spice::finish $run]
+    return [dict merge $layout [dict create log $log waves [file join $folder settling.txt] t_close $model::t_close]]
 }
 
 # TRANSISTOR RUN
@@ -698,15 +646,12 @@ if {[lindex $argv 0] eq "whole"} {
     set div_name v(xtop.div)
 } else {
     # TWO RUNS
-    # The settling run and the transistor run go side by side. The settling
-    # run pauses first, within a minute, and is resumed before the
-    # transistor run reaches its own pause.
-    set settling [start_settling]
+    # The TDC sample decks and the model run beside the transistor run.
     set saves [list v(xtop.dco_clk) v(xtop.ref_clk) v(xtop.div) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) \
         {*}[lmap n $tdc_nets {format v(xtop.%s) $n}] \
         {*}[lmap n {0 1 2 3 4 5 6} {format v(xtop.fine_therm_%d) $n}] {*}[lmap n {0 1 2} {format v(xtop.fine_bin_%d) $n}]]
     set check [start_closed check $check_cycles $saves]
-    set settling [resume_settling $settling]
+    set settling [run_settling]
     lassign [finish_closed $check $check_error] t_close bypass_ppm ref_delay t_stop log
     puts "check_run_cpu_s = [cpu_seconds $log]"
 
@@ -754,10 +699,8 @@ if {[lindex $argv 0] eq "whole"} {
     set spur [measure::spur_dbc $times $clock $t_window $t_stop $f_check $f_ref 1 1e-12]
     puts "check_run_freq_error_ppm = [format %.1f [measure::ppm $f_check $f_target]]"
 
-    spice::wait [dict get $settling session]
-    set log [spice::close_session [dict get $settling session]]
-    puts "settling_run_cpu_s = [cpu_seconds $log]"
-    set waves [measure::read_table [file join $dir settling.txt]]
+    puts "settling_run_cpu_s = [cpu_seconds [dict get $settling log]]"
+    set waves [measure::read_table [dict get $settling waves]]
     set times [measure::column $waves time]
     set t_close [dict get $settling t_close]
     set t_stop [dict get $settling t_stop]

@@ -28,8 +28,8 @@ set case_table {
 }
 
 # FIT
-# The model takes the DCO search lines and preset band that the loop bench
-# printed at the same corner.
+# The model takes the DCO search lines, the preset and the TDC sample
+# figures that the loop bench printed at the same corner.
 proc search_table {path} {
     set in [open $path]
     set text [read $in]
@@ -42,33 +42,11 @@ proc search_table {path} {
             || ![regexp -line {^preset_fine = (\d+)} $text -> fine]} {
         error "model: no preset band and fine code in $path"
     }
-    return [list $search $band $fine]
-}
-
-# Edge errors of a loop deck from its div and ref_clk crossings, from the
-# closing edge on, with the codes read before each next edge.
-proc deck_edges {folder name} {
-    global vdd
-    set in [open [file join $folder $name.sp]]
-    set text [read $in]
-    close $in
-    if {![regexp {time < ([0-9.eE+-]+) \?} $text -> t_close]} {
-        error "model: no closing time in $name.sp"
+    if {![regexp -line {^tdc_cell_delay_ps = ([0-9.eE+-]+)$} $text -> cell_delay]
+            || ![regexp -line {^tdc_threshold_ps = ([0-9.eE+-]+)$} $text -> threshold]} {
+        error "model: no TDC cell delay and threshold in $path"
     }
-    set waves [measure::read_table [file join $folder $name.txt]]
-    set times [measure::column $waves time]
-    set half [expr {$vdd / 2}]
-    set ref [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
-    set div [measure::crossings $times [measure::column $waves v(div)] $half rise]
-    set t_pin [lindex [measure::within $ref $t_close [expr {$t_close + 1e-9}]] 0]
-    set edges [measure::within $ref [expr {$t_pin - 1e-12}] [lindex $times end]]
-    set columns [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {measure::column $waves v(tdc_code_$k)}]
-    set codes {}
-    foreach t_edge [lrange $edges 1 end] {
-        set index [lsearch -sorted -real -bisect $times [expr {$t_edge - 50e-12}]]
-        lappend codes [measure::tdc_code [lmap column $columns {lindex $column $index}] $vdd]
-    }
-    return [list $edges [measure::edge_errors $edges $div] $codes]
+    return [list $search $band $fine [dict create cell_delay [expr {$cell_delay * 1e-12}] threshold [expr {$threshold * 1e-12}]]]
 }
 
 proc write_edges {path edges errors} {
@@ -82,52 +60,13 @@ proc write_edges {path edges errors} {
     close $out
 }
 
-lassign [search_table [file join $loop_dir command.log]] search preset_band preset_fine
-set tdc [model::tdc_at $corner]
-
-# The settling run of the loop bench holds the transistor TDC, so where it
-# is there its codes against the div lead give the TDC threshold.
-set settling_edges {}
-set settling_log [file join $loop_dir settling.log]
-set settling_done 0
-if {[file readable $settling_log]} {
-    set in [open $settling_log]
-    set text [read $in]
-    close $in
-    set settling_done [expr {[regexp {Total analysis time} $text] && ![regexp {[Tt]imestep too small} $text]}]
-}
-if {!$settling_done} {
-    puts "note: no finished settling run in $loop_dir, so the TDC threshold is the phase sweep's, [format %.2f [expr {[dict get $tdc threshold] * 1e12}]] ps"
-} else {
-    lassign [deck_edges $loop_dir settling] edges errors codes
-    set fit [model::fit_threshold [lrange $errors 0 end-1] $codes [dict get $tdc cell_delay]]
-    puts "tdc_threshold_ps = [format %.2f [expr {[dict get $fit threshold] * 1e12}]]"
-    puts "tdc_codes_missed = [dict get $fit missed] of [llength $codes]"
-    dict set tdc threshold [dict get $fit threshold]
-    file mkdir $dir
-    set settling_edges [file join $dir settling_transistor_tdc_edges.txt]
-    write_edges $settling_edges $edges $errors
-    # The settling case starts from the lead that the settling run had.
-    dict set case_table settling lead [lindex $errors 0]
-    puts "settling: the settling run closed with div [format %.2f [expr {[lindex $errors 0] * 1e12}]] ps early"
-}
+lassign [search_table [file join $loop_dir command.log]] search preset_band preset_fine tdc
 if {[info exists env(MODEL_TDC_THRESHOLD)]} {
     dict set tdc threshold $env(MODEL_TDC_THRESHOLD)
 }
 set parameters [model::fit $search $preset_band $tdc]
 dict set parameters preset_fine $preset_fine
 
-# With MODEL_LAW=line the law takes the settling run's line at the preset,
-# so that a comparison with that run sees the TDC and the logic alone.
-if {[info exists env(MODEL_LAW)] && $env(MODEL_LAW) eq "line"} {
-    set in [open [file join $loop_dir settling.sp]]
-    set text [read $in]
-    close $in
-    if {![regexp {\? ([0-9.eE+-]+) : ([0-9.eE+-]+) \+ \(v\(fine_code\) - 32\)\*([0-9.eE+-]+)} $text -> f_preset f_32 slope]} {
-        error "model: no fitted line in the settling run of $loop_dir"
-    }
-    set parameters [model::match_line $parameters $preset_fine $f_preset $slope]
-}
 puts "fit: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
 
 # RUNS
@@ -213,12 +152,4 @@ foreach name $cases {
         }
     }
     puts "${name}_peak_lead_ps = [format %.1f [expr {$peak * 1e12}]]"
-    if {$name eq "settling" && $settling_edges ne {}} {
-        set model_errors [measure::edge_error_table [file join $folder ${name}_edges.txt]]
-        set settling_errors [measure::edge_error_table $settling_edges]
-        foreach cycles {11 31 101} {
-            puts "settling_against_transistor_tdc_${cycles}_edges_pct = [format %.1f [measure::normalised_rms_pct \
-                [lrange $model_errors 0 [expr {$cycles - 1}]] [lrange $settling_errors 0 [expr {$cycles - 1}]]]]"
-        }
-    }
 }

@@ -6,16 +6,6 @@ namespace eval model {
     variable f_ref 250e6
     variable edge_time 20e-12
 
-    # TDC cell delay (rising, which sets the LSB) and the div lead at which the
-    # code steps from 8 to 9, from the TDC notes, section Results. The lead is
-    # the middle of the bracket that the phase sweep found at tt and ff, and
-    # half a cell at ss, where the sweep found code 8 centred.
-    variable tdc_table {
-        tt {cell_delay 10.03e-12 threshold 0.1e-12}
-        ss {cell_delay 14.54e-12 threshold 7.3e-12}
-        ff {cell_delay 7.35e-12 threshold 0.85e-12}
-    }
-
     # Reset and register writes follow the loop bench. The model closes on
     # the first 250 MHz edge after them, not on the edge that the bench
     # places, and since the phase is held until closing the start is the same.
@@ -94,46 +84,6 @@ proc model::fit {search preset_band tdc} {
     return $parameters
 }
 
-# TDC threshold from pairs of div lead (s) and the code that the TDC read
-# for it, at a known cell delay: the middle of the thresholds that explain
-# the most codes. Returns the threshold and the codes that it leaves
-# unexplained, which can exceed the fewest where those thresholds are split.
-proc model::fit_threshold {leads codes cell_delay} {
-    measure::require_numbers leads $leads number
-    measure::require_numbers codes $codes integer
-    if {[llength $leads] != [llength $codes] || [llength $codes] < 4} {
-        error "model: a threshold fit needs at least 4 pairs of lead and code, got [llength $leads] and [llength $codes]"
-    }
-    if {$cell_delay <= 0} {
-        error "model: TDC cell delay must be positive"
-    }
-    set best {}
-    set fewest Inf
-    for {set k -1000} {$k <= 1000} {incr k} {
-        set threshold [expr {$k * $cell_delay / 1000.0}]
-        set missed 0
-        foreach lead $leads code $codes {
-            if {[tdc_code $lead $threshold $cell_delay] != $code} {
-                incr missed
-            }
-        }
-        if {$missed < $fewest} {
-            set fewest $missed
-            set best [list $threshold]
-        } elseif {$missed == $fewest} {
-            lappend best $threshold
-        }
-    }
-    set threshold [expr {([lindex $best 0] + [lindex $best end]) / 2.0}]
-    set missed 0
-    foreach lead $leads code $codes {
-        if {[tdc_code $lead $threshold $cell_delay] != $code} {
-            incr missed
-        }
-    }
-    return [dict create threshold $threshold missed $missed]
-}
-
 # The code of dhara_tdc in tdc.va for a lead.
 proc model::tdc_code {lead threshold cell_delay} {
     set code [expr {8 + int(ceil(($lead - $threshold) / $cell_delay))}]
@@ -144,14 +94,6 @@ proc model::nearer {target a b} {
     set da [expr {abs($a - $target)}]
     set db [expr {abs($b - $target)}]
     expr {$da < $db ? -1 : ($da > $db ? 1 : $a - $b)}
-}
-
-proc model::tdc_at {corner} {
-    variable tdc_table
-    if {![dict exists $tdc_table $corner]} {
-        error "model: no TDC figures for corner '$corner'"
-    }
-    dict get $tdc_table $corner
 }
 
 # The law in dco.va, for the preset and the start phase.
@@ -176,23 +118,6 @@ proc model::preset_fine {parameters band target} {
         error "model: band $band needs fine code $fine for $target Hz"
     }
     return $fine
-}
-
-# The law made to agree with a line of frequency against fine code in the
-# preset band (the settling run's law) at one code, in frequency and slope.
-proc model::match_line {parameters fine frequency slope} {
-    if {$frequency <= 0 || $slope >= 0} {
-        error "model: a line needs a positive frequency and a negative slope"
-    }
-    set band [dict get $parameters preset_band]
-    set fine_period [expr {-$slope / $frequency ** 2}]
-    set period_32 [expr {1.0 / $frequency - ($fine - 32) * $fine_period}]
-    for {set k 1} {$k <= 5} {incr k} {
-        if {[dict get $parameters band_$k] == $band} {
-            return [dict replace $parameters fine_period $fine_period freq_$k [expr {1.0 / $period_32}]]
-        }
-    }
-    error "model: preset band $band is not in the band table"
 }
 
 # STIMULUS

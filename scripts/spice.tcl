@@ -43,10 +43,13 @@ proc spice::init_file {folder} {
     file rename -force $draft $init
 }
 
+# The wait goes through the event loop, so that open sessions are read
+# meanwhile.
 proc spice::finish {run} {
     lassign $run deck log status
     while {![file exists $status] || [file size $status] == 0} {
-        after 2000
+        after 2000 [list set ::spice::tick 1]
+        vwait ::spice::tick
     }
     set in [open $status]
     set code [string trim [read $in]]

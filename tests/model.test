@@ -121,57 +121,10 @@ test fit-10 {a missing TDC figure fails} -body {
     model::fit $search 31 {cell_delay 10e-12}
 } -returnCodes error -match glob -result {*number for threshold*}
 
-# TDC THRESHOLD
-proc tdc_pairs {threshold cell_delay} {
-    set leads {}
-    set codes {}
-    for {set k -60} {$k <= 60} {incr k} {
-        set lead [expr {$k * 0.7e-12}]
-        lappend leads $lead
-        lappend codes [model::tdc_code $lead $threshold $cell_delay]
-    }
-    return [list $leads $codes]
-}
-
+# TDC LAW
 test tdc-1 {code 8 at zero lead, 9 above the threshold, saturated at 0 and 16} -body {
     lmap lead {0 2.5e-12 -9e-12 -100e-12 100e-12} {model::tdc_code $lead 2e-12 10e-12}
 } -result {8 9 7 0 16}
-
-test tdc-2 {a threshold of +3 ps is found within 0.4 ps} -body {
-    set fit [model::fit_threshold {*}[tdc_pairs 3e-12 10e-12] 10e-12]
-    list [expr {abs([dict get $fit threshold] - 3e-12) < 0.4e-12}] [dict get $fit missed]
-} -result {1 0}
-
-test tdc-3 {a threshold of -3 ps is found with its sign} -body {
-    set fit [model::fit_threshold {*}[tdc_pairs -3e-12 10e-12] 10e-12]
-    expr {abs([dict get $fit threshold] + 3e-12) < 0.4e-12}
-} -result 1
-
-test tdc-4 {codes from a cell twice as long are not explained} -body {
-    expr {[dict get [model::fit_threshold {*}[tdc_pairs 0 20e-12] 10e-12] missed] > 20}
-} -result 1
-
-test tdc-5 {a garbled code fails} -body {
-    model::fit_threshold {0 1e-12 2e-12 3e-12} {8 8 x 9} 10e-12
-} -returnCodes error -match glob -result {*'x', which is not an integer*}
-
-test tdc-6 {unpaired leads fail} -body {
-    model::fit_threshold {0 1e-12 2e-12 3e-12 4e-12} {8 8 8 9} 10e-12
-} -returnCodes error -match glob -result {*at least 4 pairs*}
-
-test line-1 {the law matched to a line gives its frequency at the code} -body {
-    set fit [model::match_line [model::fit $search 31 $tdc] 45 5.0e9 -2.4e6]
-    format %.1f [model::frequency $fit 31 45]
-} -result 5000000000.0
-
-test line-2 {the matched law has the line's slope at the code, so a step of the wrong sign is caught} -body {
-    set fit [model::match_line [model::fit $search 31 $tdc] 45 5.0e9 -2.4e6]
-    format %.3f [expr {([model::frequency $fit 31 46] - [model::frequency $fit 31 44]) / 2e6}]
-} -result -2.400
-
-test line-3 {a rising line fails} -body {
-    model::match_line [model::fit $search 31 $tdc] 45 5.0e9 2.4e6
-} -returnCodes error -match glob -result {*negative slope*}
 
 # DECK
 proc deck_for {run} {
