@@ -338,10 +338,10 @@ if {[lindex $argv 0] eq "ripple"} {
 # 1 ns apart, so that the transistor run spends little time before it
 # closes. FINE reaches the code lines through the loop filter's output
 # register, one edge after its write, so one more edge follows at 9.5 ns.
-# Every deck has the same edges up to there, and the bypass deck places the
-# closing edge on them. COARSE and FINE take the preset in bypass, and from the closing
-# edge on the reference runs at 250 MHz. The logic ignores the TDC in bypass,
-# and RATIO keeps its reset value, N = 20.
+# COARSE and FINE take the preset in bypass. The writes of KP and KI, when
+# the gains are given, come on two more edges 1 ns apart, and from the
+# closing edge on the reference runs at 250 MHz. The logic ignores the TDC
+# in bypass, and RATIO keeps its reset value, N = 20.
 set fast_edges {1.5e-9 2.5e-9 3.5e-9 4.5e-9 5.5e-9 9.5e-9}
 set edge_coarse 3
 set edge_fine 4
@@ -351,11 +351,12 @@ set edge_fine 4
 # frequency 9 ns after the write and within 200 ppm 4 ns later.
 set t_codes_settled 17e-9
 
-# Rising edges: the writes, then the closing edge and the 250 MHz train.
-proc edge_train {t_close cycles} {
+# Rising edges: the writes, the gain writes if any, then the closing edge
+# and the 250 MHz train.
+proc edge_train {t_close cycles {gain_edges {}}} {
     global fast_edges t_ref
-    set edges $fast_edges
-    if {$t_close < [lindex $edges end] + 2e-9} {
+    set edges [concat $fast_edges $gain_edges]
+    if {$t_close < [lindex $edges end] + 1e-9} {
         error "loop: the closing edge at $t_close s comes too soon after the register writes"
     }
     for {set k 0} {$k <= $cycles} {incr k} {
@@ -375,36 +376,54 @@ proc ref_points {edges} {
     return $points
 }
 
-# A register write is held from 0.75 ns after the rising edge before its
-# own to 0.75 ns after its own. The write that closes the loop is then on
-# the port 0.75 ns after the last fast edge, whenever the closing edge comes,
-# so a deck can place that edge while it runs.
-set write_delay 0.75e-9
+# A register write is on the port from 0.25 ns before its rising edge to
+# 0.75 ns after it, and the port is low between writes. A write then never
+# reaches the port before 0.25 ns ahead of its edge, so a run can place the
+# later edges while it runs, once it has paused before them.
+set write_setup 0.25e-9
+set write_hold 0.75e-9
 
 proc write_points {edges writes bit} {
-    global vdd edge_time write_delay
+    global vdd edge_time write_setup write_hold
     set level 0
     set points [list 0 0]
-    for {set k 1} {$k < [llength $edges]} {incr k} {
+    set count [llength $edges]
+    for {set k 0} {$k < $count} {incr k} {
+        set t_edge [lindex $edges $k]
         set value [expr {[dict exists $writes $k] ? (([dict get $writes $k] >> $bit) & 1) : 0}]
         if {$value != $level} {
-            set t [expr {[lindex $edges [expr {$k - 1}]] + $write_delay}]
+            set t [expr {$t_edge - $write_setup}]
             lappend points $t [expr {$level * $vdd}] [expr {$t + $edge_time}] [expr {$value * $vdd}]
             set level $value
+        }
+        set t_next [expr {$k + 1 < $count ? [lindex $edges [expr {$k + 1}]] - $write_setup : Inf}]
+        set t_end [expr {$t_edge + $write_hold}]
+        if {$level && $t_next > $t_end + $edge_time} {
+            lappend points $t_end $vdd [expr {$t_end + $edge_time}] 0
+            set level 0
         }
     }
     return $points
 }
 
-# Reference, reset and register port of every deck with the logic. The
+# Reference, reset and register port of every deck with the logic. gains
+# holds KP and KI in register units, or nothing for their reset values. The
 # closing edge writes CTRL to lock mode when close is set. Returns the
 # source lines and the port nets.
-proc stimulus {edges close} {
+proc stimulus {edges close {gains {}}} {
     global edge_coarse edge_fine band fine fast_edges vdd
     set edge_lock [llength $fast_edges]
     set address [dict create $edge_coarse 2 $edge_fine 3]
     set data [dict create $edge_coarse $band $edge_fine $fine]
     set enable [dict create $edge_coarse 1 $edge_fine 1]
+    foreach {name register} {kp 4 ki 5} {
+        if {[dict exists $gains $name]} {
+            dict set address $edge_lock $register
+            dict set data $edge_lock [dict get $gains $name]
+            dict set enable $edge_lock 1
+            incr edge_lock
+        }
+    }
     if {$close} {
         dict set address $edge_lock 0
         dict set data $edge_lock 1
@@ -429,9 +448,9 @@ proc stimulus {edges close} {
 # WHOLE DECK
 # Sources only, so that a run can alter them when it has placed its closing
 # edge. The commands come over the pipe.
-proc source_lines {edges} {
+proc source_lines {edges {gains {}}} {
     global power_ramp
-    lassign [stimulus $edges 1] lines port
+    lassign [stimulus $edges 1 $gains] lines port
     return [split [join [list {*}[supply_lines $edges $power_ramp] {*}$lines] \n] \n]
 }
 
@@ -531,6 +550,7 @@ proc run_settling {} {
     set parameters [model::fit $searched $band [dict filter $gap key cell_delay threshold]]
     dict set parameters preset_fine $fine
     puts "model: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
+    set gains [dict create kp 2569 ki 1550]
     set folder [file join $dir settling]
     file mkdir $folder
     set deck [file join $folder settling.sp]
@@ -540,7 +560,7 @@ proc run_settling {} {
         [list [file join $root build model dco.osdi] [file join $root build model tdc.osdi]] \
         [file join $root build logic dhara_cosim.vvp]]
     set log [spice::finish $run]
-    return [dict merge $layout [dict create log $log waves [file join $folder settling.txt] t_close $model::t_close]]
+    return [dict merge $layout [dict create log $log waves [file join $folder settling.txt] t_close $model::t_close gains $gains]]
 }
 
 # TRANSISTOR RUN
@@ -548,12 +568,12 @@ proc run_settling {} {
 # codes have settled. Its first two whole div periods after that are judged
 # there, and the closing edge is placed on a later div edge, predicted from
 # their mean period, so that div leads ref_clk by the error wanted. The
-# reference, the write that closes the loop and the logic's load are then
-# altered from the pause on.
+# reference, the gain writes, the write that closes the loop and the logic's
+# load are then altered from the pause on.
 proc start_closed {name cycles saves} {
     global dir t_codes_settled t_ref max_step
     set t_pause [whole_ps [expr {$t_codes_settled + 12.5e-9}]]
-    set t_latest [whole_ps [expr {$t_pause + 4.5e-9 + $cycles * $t_ref + 0.2e-9}]]
+    set t_latest [whole_ps [expr {$t_pause + 7.5e-9 + $cycles * $t_ref + 0.2e-9}]]
     set provisional [edge_train 1.0 0]
     set deck [file join $dir $name.sp]
     pll_deck $deck $provisional
@@ -567,7 +587,7 @@ proc start_closed {name cycles saves} {
         t_pause $t_pause t_latest $t_latest provisional $provisional]
 }
 
-proc finish_closed {run error} {
+proc finish_closed {run error gains} {
     global dir half ratio f_target t_codes_settled t_ref
     set session [dict get $run session]
     set name [dict get $run name]
@@ -598,24 +618,32 @@ proc finish_closed {run error} {
     puts "ref_buffer_delay_ps = [format %.2f [expr {$ref_delay * 1e12}]]"
 
     # CLOSING EDGE
+    # The gain writes take two edges 1 ns apart after the pause.
+    set gain_edges {}
+    if {[dict size $gains]} {
+        set gain_edges [list [expr {$t_pause + 1e-9}] [expr {$t_pause + 2e-9}]]
+        set t_earliest [expr {$t_pause + 3e-9}]
+    } else {
+        set t_earliest [expr {$t_pause + 0.3e-9}]
+    }
     set t_close {}
-    for {set k 1} {$k <= 2} {incr k} {
+    for {set k 1} {$k <= 3} {incr k} {
         set candidate [expr {[lindex $div_edges end] + $k * $judged / 2 + $error - $ref_delay}]
-        if {$candidate >= $t_pause + 0.1e-9} {
+        if {$candidate >= $t_earliest} {
             set t_close $candidate
             break
         }
     }
     if {$t_close eq {}} {
-        error "loop: no div edge to close on within two periods after the pause"
+        error "loop: no div edge to close on within three periods after the pause"
     }
-    set edges [edge_train $t_close [expr {[dict get $run cycles] + 1}]]
+    set edges [edge_train $t_close [expr {[dict get $run cycles] + 1}] $gain_edges]
     set t_stop [whole_ps [expr {$t_close + [dict get $run cycles] * $t_ref + 0.2e-9}]]
     if {$t_stop > [dict get $run t_latest]} {
         error "loop: the run would stop at $t_stop s, after its analysis ends"
     }
     set commands [list "delete all" \
-        {*}[source_alters [source_lines [dict get $run provisional]] [source_lines $edges] $t_pause] \
+        {*}[source_alters [source_lines [dict get $run provisional]] [source_lines $edges $gains] $t_pause] \
         "stop when time > $t_stop" \
         "resume" \
         "rusage time" \
@@ -628,7 +656,7 @@ proc finish_closed {run error} {
 if {[lindex $argv 0] eq "whole"} {
     # WHOLE LOOP ON TRANSISTORS
     set saves [list v(clk_out) v(xtop.ref_clk) v(xtop.div) v(locked) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) {*}[lmap n $tdc_nets {format v(xtop.%s) $n}]]
-    lassign [finish_closed [start_closed lock $lock_cycles $saves] $phase_error] t_close bypass_ppm ref_delay t_stop log
+    lassign [finish_closed [start_closed lock $lock_cycles $saves] $phase_error {}] t_close bypass_ppm ref_delay t_stop log
     puts "lock_run_cpu_s = [cpu_seconds $log]"
     set waves [measure::read_table [file join $dir lock.txt]]
     set times [measure::column $waves time]
@@ -652,7 +680,7 @@ if {[lindex $argv 0] eq "whole"} {
         {*}[lmap n {0 1 2 3 4 5 6} {format v(xtop.fine_therm_%d) $n}] {*}[lmap n {0 1 2} {format v(xtop.fine_bin_%d) $n}]]
     set check [start_closed check $check_cycles $saves]
     set settling [run_settling]
-    lassign [finish_closed $check $check_error] t_close bypass_ppm ref_delay t_stop log
+    lassign [finish_closed $check $check_error [dict get $settling gains]] t_close bypass_ppm ref_delay t_stop log
     puts "check_run_cpu_s = [cpu_seconds $log]"
 
     set waves [measure::read_table [file join $dir check.txt]]
