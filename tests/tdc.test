@@ -78,7 +78,7 @@ proc write_table {path code} {
     close $out
 }
 
-set table [file join [tcltest::temporaryDirectory] tdc_samples.txt]
+close [file tempfile table tdc_samples.txt]
 write_table $table 11
 set samples [list [dict create t_sample 3.8e-9 lead 3e-12 t_read 4.7e-9]]
 
@@ -97,10 +97,12 @@ test read-3 {a sample with no edges near it fails} -body {
 } -returnCodes error -match glob -result {*0 div and 0 ref_clk rising edges*}
 
 test read-4 {a missing table fails} -body {
-    tdc::read [file join [tcltest::temporaryDirectory] none.txt] 0.7 $samples
+    tdc::read $table.missing 0.7 $samples
 } -returnCodes error -match glob -result {*no table*}
 
 # DECK
 test deck-1 {a lead that does not fit between samples fails} -body {
-    tdc::deck [file join [tcltest::temporaryDirectory] deck.sp] [file join $here ..] 0.7 {0 0.3e-9} 1p
+    tdc::deck $table.sp [file join $here ..] 0.7 {0 0.3e-9} 1p
 } -returnCodes error -match glob -result {*does not fit*}
+
+file delete $table
