@@ -4,11 +4,11 @@ The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 
 
 1. **DCO search.** The DCO with its code drivers, dco_buffer and clk_gate (closed, as a load) runs on the stated supply network with its codes from sources through 1 kOhm. One deck a setting, run side by side, each 10 ns long and read over 5 to 10 ns. Bands 0, 32 and 128 at fine 32 give a piecewise-linear guess of the band from 1/f. The second round measures the guess at fine 16 and 48 (the fine step) and its neighbours at fine 32, and keeps the band nearest 5.0 GHz at fine 32. Where that band is at an end of those measured, the search goes on outward a band at a time. A fifth run of the second round steps the fine code from 24 to 16 at 2 ns and prints `fine_step_memory_pct`, its frequency from one reference cycle after the step against the run held at 16, in % of one fine step.
 2. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, starts in bypass on the preset codes and pauses at 29.5 ns. ngspice runs on a pipe, so the bench reads the run so far at the pause. It prints the DCO edges in each div period and the frequency over each one, and judges the first two whole div periods after 17 ns together (`bypass_freq_error_ppm`). The closing reference edge is then placed on a later div edge, predicted from the mean of those two periods, so that div leads ref_clk by 40 ps at the TDC pins. The reference, the write that closes the loop and the logic's pulse load are altered from the pause on, and the run resumes for ten reference cycles after closing.
-3. **Settling run**, side by side with step 2. The DCO and the dividers are behavioural, fitted to the search at this corner (a line through the preset band's frequency at fine 32 with the slope measured between fine codes 16 and 48, and div from the integrated phase). The reference buffer, the TDC and the logic are the real ones. The run pauses at 7 ns, once the reference buffer has passed the edge at 5.5 ns, and div's start phase is set from the buffer's delay so that div leads ref_clk by 60 ps at the closing edge (13.5 ns). It runs 100 reference cycles after closing and gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles.
+3. **Settling run**, beside step 2. It is the loop model (Loop model) fitted at this corner. The DCO law comes from the search of step 1. The TDC's cell delay and the lead of div at which its code steps from 8 to 9 come from sample decks of the transistor TDC and reference buffers (`tdc::find_threshold`, TDC notes). Those decks run in two rounds, eleven leads 2.5 ps apart from -10 to +15 ps and then four leads inside the gap found, so the step is known to about 0.5 ps. The bench prints `tdc_cell_delay_ps` and `tdc_threshold_ps`. The model closes on the preset codes at 13.5 ns with div leading by 60 ps, runs 100 reference cycles, and gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles.
 
 ## Start and register writes
 
-Every deck with the dividers or the logic powers up: all nodes start at 0 V and the supply ramps to vdd in 0.5 ns, with no `.ic`. The ring stays stopped until the logic drops enable_n on the third reference edge (3.5 ns), and then starts by itself (DCO, Enable and start-up). The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). FINE reaches the code lines through the loop filter's output register one edge after its write, so one more edge follows at 9.5 ns. A write is on the port from 0.75 ns after the edge before its own to 0.75 ns after its own, so the write that closes the loop is on the port from 10.25 ns, whenever the closing edge comes. From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
+Every deck with the dividers or the logic powers up: all nodes start at 0 V and the supply ramps to vdd in 0.5 ns, with no `.ic`. The ring stays stopped until the logic drops enable_n on the third reference edge (3.5 ns), and then starts by itself (DCO, Enable and start-up). The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). FINE reaches the code lines through the loop filter's output register one edge after its write, so one more edge follows at 9.5 ns. A write is on the port from 0.25 ns before its edge to 0.75 ns after it, and the port is low between writes. Nothing reaches the port earlier than 0.25 ns before an edge, so the transistor run can place its later edges at the pause. Where the gains are given, KP and KI are written on two edges 1 ns and 2 ns after the pause, and the closing edge comes at least 1 ns after the second. From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
 
 COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. The off plates then charge to vdd with a time constant of 2.9 ns, and the DCO runs up to 2% fast at first. At tt it is within about 2000 ppm of its final frequency 9 ns after the write and within 200 ppm 4 ns later, and the plates settle about 30% more slowly at ss, so the transistor run judges the two whole div periods after 17 ns and closes after them. Two periods are judged together so that the noise of single edge times counts half as much.
 
@@ -18,7 +18,7 @@ The DCO search decks start from an operating point instead, with enable_n held l
 
 `locked` is 1 only if both runs pass.
 
-- Settling run: the lock detector asserted before the last 16 cycles and stayed asserted, and the last code is within one of 8.
+- Settling run (the model): the lock detector asserted before the last 16 cycles and stayed asserted, and the last code is within one of 8.
 - Transistor run (`measure::check_decision`): the bypass frequency over the two whole div periods before closing is within ±500 ppm of N·250 MHz, every TDC code after closing lies inside 1 to 15, at least 8 whole div periods hold exactly N DCO edges each, the first correction moves the fine code in the direction of the first error, and the div-to-reference error shrinks (the mean of the last three magnitudes below the first).
 
 The bench prints each figure (`bypass_freq_error_ppm`, `check_lowest_code`, `check_highest_code`, `check_wrong_counts`, `check_error_start_ps`, `check_error_end_ps`, `check_locked`). Power and spur are printed only from a transistor run that passes. clk_out stays gated until the lock detector asserts, after 32 cycles, so the transistor run is read at the dco_buffer output ahead of the gate.
@@ -33,9 +33,11 @@ The spur sensitivity to ripple on the tile node is measured once, at tt, by `mak
 
 The decks with the ring run trap with a 2.5 ps maximum step. At 5 ps the whole deck stopped with a time step too small at 4.6 to 6.3 ns, and at 10 ps at 4.8 ns. At 5 ps the last Newton iterates before the stop took the series nodes of div_counter's next-state gates to -18 and +40 V (read with a logging wrapper around the kit's model library), the runaway of DR14 on nets that do carry their wire loads. The search decks run at a relative tolerance of 1e-3, which cuts their cost by a third. The transistor run keeps the configuration's 1e-4. The search's tolerance and its shorter settling leave the preset about 400 ppm off at tt, inside the ±500 ppm that the transistor run allows before closing. The DCO figures of the specification come from the DCO bench, not from these decks.
 
-The settling run has no ring and takes a 10 ps maximum step at the configuration's 1e-4. Its truncation tolerance stays at the 1 that XSPICE sets (`doc/settling_step_note.md`).
+The TDC sample decks take the 2.5 ps maximum step of the ring decks, so that the step from 8 to 9 is the one the transistor run sees. The model takes a 10 ps maximum step (Loop model, CPU time).
 
 ## Failures met
+
+The settling run held the transistor TDC, the reference buffer and a behavioural DCO until the loop model replaced it. Its failures below stay as a record, since the same TDC and buffer are in the transistor run.
 
 - The ring has no stable operating point, and on the first whole deck gmin stepping failed. The first bench started every run with `uic` from the ring nodes alone, so every other node, the decoupling included, started at 0 V, and the supply and the off plates settled during the measured cycles.
 - The plate of every off bank cell floated, held only by its capacitor and the off switch's leakage. Plate and ring levels settled together over tens of ns, and the search deck, measured during that transient, read 0.73% faster than the whole deck at the same codes, so the transistor runs started out of lock. Every off plate is now held at vdd through a resistor (`doc/dco.md`).

@@ -1,11 +1,11 @@
 # Loop model
 
-The loop model is an ngspice deck with no transistors. A Verilog-A DCO with the divider inside it, a Verilog-A quantiser with XSPICE flops for the TDC, and the RTL through d_cosim close the loop at ratio N. The logic sees exactly the ports of the transistor decks (spice/logic_cosim.sp and the d_cosim wrapper), so a new RTL drops in unchanged. Both Verilog-A files are compiled by OpenVAF into `build/model/` by `make model`, which `make all` runs. The deck is written and run by `benches/model.tcl` with the procs in `scripts/model.tcl`. It is not a sign-off bench yet.
+The loop model is an ngspice deck with no transistors. A Verilog-A DCO with the divider inside it, a Verilog-A quantiser with XSPICE flops for the TDC, and the RTL through d_cosim close the loop at ratio N. The logic sees exactly the ports of the transistor decks (spice/logic_cosim.sp and the d_cosim wrapper), so a new RTL drops in unchanged. Both Verilog-A files are compiled by OpenVAF into `build/model/` by `make model`, which `make all` runs. The deck is written by the procs in `scripts/model.tcl`. The loop bench runs it as its settling run at every corner (As the settling run), and `benches/model.tcl` runs the other cases by hand.
 
     make all
     tclsh benches/model.tcl FOLDER CORNER LOOP_FOLDER CASE...
 
-LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model takes the DCO search lines and the preset codes from its `command.log`. Where the folder holds a finished settling run, the TDC threshold is fitted to it and the settling case is compared with it. Three environment variables change a run: MODEL_MAX_STEP (10p unless set), MODEL_TDC_THRESHOLD (in s, in place of the fitted threshold) and MODEL_LAW=line (see Results).
+LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model takes the DCO search lines, the preset codes and the TDC figures (`tdc_cell_delay_ps`, `tdc_threshold_ps`) from its `command.log`. Two environment variables change a run: MODEL_MAX_STEP (10p unless set) and MODEL_TDC_THRESHOLD (in s, in place of the loop bench's threshold).
 
 `make model-test`, which `make test` runs, checks the compiled models in one ngspice run against the Tcl law that the fit and the deck use: the DCO frequency from the phase drift at two fine codes and at N = 20 and 10 (within 1 ppm), the div edges at f/N from their crossings (within 100 ppm), the lead of a held phase (within 0.01 ps), and the TDC code at leads of 0, 2.5, -100 and 100 ps.
 
@@ -75,9 +75,9 @@ Each case prints its codes, the lock detector's decision, the lock and settling 
 
 `model::fit` takes the DCO search of the loop bench at the corner (bands 0, 32 and 128 at fine 32, the preset band's neighbours at fine 32, and one band at fine 16 and 48). The fine period is (T48 - T16)/32 in that band, and the band's period at fine 32 is the mean of T16 and T48 where the search did not measure it. The table keeps the lowest and the highest band and the three nearest the preset. The preset fine code is the one the loop bench wrote. The same fit made from the search decks left in the tt folder of b3c24bc agreed with the one from its log to 1e-5.
 
-The TDC cell delay is the tdc bench's rising figure, which sets the LSB (TDC notes, Results). The threshold comes from the settling run of the loop bench where it finished: `model::fit_threshold` takes the middle of the thresholds that explain the most pairs of div lead (from the crossings) and code. Where no settling run finished (ff), it is the middle of the bracket that the phase sweep in the TDC notes found.
+The TDC cell delay (the rising figure, which sets the LSB) and the threshold come from the sample decks that the loop bench runs at its corner (`tdc::find_threshold`, TDC notes, Results). The threshold is the lead of div at the pins at which the transistor TDC's code steps from 8 to 9, to about 0.5 ps.
 
-Fitted to the loop bench of the clean-clone `.ci/run` of b3c24bc:
+Fitted to the loop bench of the clean-clone `.ci/run` of b3c24bc, where the threshold was still fitted to the codes of the transistor TDC in the settling run of that time (at ff, which had none, the middle of the phase sweep's bracket):
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -92,7 +92,7 @@ At tt the threshold lies inside the sweep's bracket (-2.4 to +2.6 ps of lead). A
 
 ## Results
 
-Runs: `tclsh benches/model.tcl RUN_FOLDER CORNER LOOP_FOLDER settling phase_step frequency_step` at each corner, with `long` added at tt, against the loop folders of that `.ci/run`. The settling run there holds the transistor TDC and reference buffer, the RTL and a behavioural DCO that is a line in frequency, so it checks the TDC model and the deck, not the DCO law.
+Runs: `tclsh benches/model.tcl RUN_FOLDER CORNER LOOP_FOLDER settling phase_step frequency_step` at each corner, with `long` added at tt, against the loop folders of that `.ci/run`. The settling run of that time held the transistor TDC and reference buffer, the RTL and a behavioural DCO that is a line in frequency, so the comparison checks the TDC model and the deck, not the DCO law. That deck has since given way to the model.
 
 | figure | tt model | tt settling run | ss model | ss settling run | ff model |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Runs: `tclsh benches/model.tcl RUN_FOLDER CORNER LOOP_FOLDER settling phase_step
 
 The leads at the first 11 edges agree within 0.3 ps at tt and 2.7 ps at ss. Later the sigma-delta sits near a TDC threshold, where a fraction of a picosecond decides a code, and the two runs then dither differently by a few picoseconds. That tail sets the figure over 100 cycles, and it also moves the lock time in steps of several cycles (at ss a start lead of 60.0 ps in place of 61.5 ps moved it from 248 to 272 ns). The frequency error over 16 cycles is the dither's own wander in both runs.
 
-At ss the DCO law accounts for most of the difference. The settling run takes the fine step in MHz from the band where the search measured it (band 4) and applies it in the preset band 5, while the model scales it as f^2, so the two differ by 163 ppm at the preset. With `MODEL_LAW=line`, which makes the law agree with the settling run's line at the preset in frequency and slope, the figures over 10, 30 and 100 cycles were 0.2, 4.0 and 14.5% at ss and 0.3, 2.0 and 7.6% at tt (scratch runs, not kept). Which law is nearer the transistors at ss has not been checked. The bypass deck reads the transistor DCO at the preset, but at a tighter tolerance than the search, which moves the frequency by a few hundred ppm, so its reading does not decide it.
+At ss the DCO law accounts for most of the difference. The settling run takes the fine step in MHz from the band where the search measured it (band 4) and applies it in the preset band 5, while the model scales it as f^2, so the two differ by 163 ppm at the preset. With the law made to agree with the settling run's line at the preset in frequency and slope (an option since removed with that deck), the figures over 10, 30 and 100 cycles were 0.2, 4.0 and 14.5% at ss and 0.3, 2.0 and 7.6% at tt (scratch runs, not kept). Which law is nearer the transistors at ss has not been checked. The bypass deck reads the transistor DCO at the preset, but at a tighter tolerance than the search, which moves the frequency by a few hundred ppm, so its reading does not decide it.
 
 Step cases, div lead at its peak:
 
@@ -123,20 +123,12 @@ The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's
 
 ## Not built yet
 
-- No sign-off bench runs the model, and no row reads it. The loop bench's settling run still uses its own B-source DCO.
+- No row reads the model apart from the loop bench's settling figures.
 - The transistor runs of the phase and frequency steps, and the comparison rows model_phase_step and model_frequency_step, are not built. The model side writes its edge errors, and `measure::step_match_pct` compares them with a transistor table in the same format.
-- The tdc bench measures the cell delay and the code at zero error, not the threshold, so the threshold comes from the settling run or the sweep in the TDC notes.
 - The divider's and the reference buffer's delays are not in the model. A fixed delay shifts the lock point and does not change the loop.
 - The model has no ring enable, no supply, no noise, no band search (freq_count is tied low) and no hop. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled.
 - Bandwidth, phase margin, jitter and the hop time are not read from the model yet.
 
-## Using it as the settling run
+## As the settling run
 
-The switch-over would take these changes in the loop bench:
-
-- Fit the model from the search decks in the bench's own folder after the search (`model::fit`) and write the deck with `model::deck`. The deck closes at 13.5 ns, and the bench's own closing time would become an input of it.
-- Run it with `model::start`, which writes a `.spiceinit` that loads `build/model/dco.osdi` and `tdc.osdi`. The bench's command then needs them built, which `make all` does.
-- Take the TDC threshold from a phase sweep in the tdc bench at every corner, because no run with the transistor TDC would be left to fit it from.
-- Mark the settling figures as model figures in the README.
-
-The settling run cost 2,309 to 3,177 s of CPU at tt in the last two clean-clone runs, longer than the transistor run beside it, and it stopped at ff. The model run takes about 7 s.
+After its DCO search, the loop bench runs the TDC sample decks, fits the model from its own search with `model::fit`, and runs the settling case with `model::deck` and `model::start` in a folder of its own (`settling/`). The model closes on the preset codes at 13.5 ns with div leading by 60 ps and runs 100 reference cycles. The loop bench's figures (codes, lock decision, lock and settling times, frequency error) are read from it as from any loop deck, and the README marks them as model figures. The settling deck of the transistor TDC and behavioural DCO that it replaced cost 2,221 to 3,177 s of CPU a corner in the last clean-clone runs and stopped at ff. The model run takes 14 to 18 s, and the sample decks about 10 minutes of wall time beside the transistor run.

@@ -35,6 +35,14 @@ The cell delay and the code at zero phase error are measured by the tdc bench, w
 | code at zero phase error | 8 | 8 | 8 | same |
 | bench analysis time (4.8 ns, one thread) | 81 s | 73 s | 71 s | same, two corners side by side |
 
+The bench then finds the lead of div at which the code steps from 8 to 9, which the loop model takes as its TDC threshold (`tdc::find_threshold`, also run by the loop bench at its corner). Each sample deck holds the same drivers and TDC, runs div once down the line for the cell delay, and then takes one sample a nanosecond, each at its own lead. The first round reads eleven leads 2.5 ps apart from -10 to +15 ps in two decks, the second four leads inside the gap between the last 8 and the first 9, so the step is known to about 0.5 ps. The lead is read at the pins from the crossings, and the codes must not fall as the lead grows. The decks take the loop decks' 2.5 ps maximum step.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| step from 8 to 9, div leading by | 2.71 ps (2.46 to 2.97) | 7.78 ps (7.51 to 8.05) | 1.13 ps (0.96 to 1.29) | scratch runs of `tdc::find_threshold` with the signoff corner headers, not kept |
+| cell delay, rise, at 2.5 ps | 10.17 ps | 14.62 ps | 7.56 ps | same |
+| wall time of the two rounds, beside a loaded CI run | 593 s | 578 s | 542 s | same |
+
 At tt the bench reads 10.31 ps, not the 9.43 ps on which the reset loop gains rest. That figure came from a phase sweep run outside signoff (rise 9.47 ps, fall 9.38 ps), and the gains have not been moved to the bench figure. The load of the samplers explains most of the gap. A copy of the bench deck run once at tt with the reference held high, so that every sampler master is closed, read 8.65 / 9.04 ps. The sweep's 9.43 ps lies between the open and the closed figures, but its deck is not in the project, so the state of its samplers could not be checked. The code depends only on how far the rising div edge has travelled before the sample clock rises, and the samplers are transparent over that time, so the TDC LSB is the bench's rising figure (10.03 ps at tt).
 
 The remaining figures are from schematic simulations in scratch run folders, not kept, with ngspice 45, trap, 1 ps maximum step. The phase error is the div crossing minus the ref_clk crossing at the TDC pins, both at vdd/2, so a positive error means div is late.
@@ -54,7 +62,7 @@ At tt the code is monotonic over the whole sweep, and each code spans two 5 ps s
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | code | 16 | 15 | 14 | 13 | 12 | 11 | 10 | 9 | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
 
-The 8 to 9 threshold lies between -2.6 and +2.4 ps at tt, so zero phase error sits about half an LSB off the centre of code 8, on its upper edge. At ss code 8 is centred on zero. At ff the sweep read 9 at -1.7 ps, and the bench reads 8 at zero, so the threshold lies between the two. The loop locks near the 8 to 9 edge at tt and ff, and the model must take the offset from these runs at each corner.
+The 8 to 9 threshold lies between -2.6 and +2.4 ps at tt, so zero phase error sits about half an LSB off the centre of code 8, on its upper edge. At ss code 8 is centred on zero. At ff the sweep read 9 at -1.7 ps, and the bench reads 8 at zero, so the threshold lies between the two. The sample decks above agree at tt and ff to within their 0.5 ps, and at ss they put the step half a cell above zero, where the sweep found code 8 centred.
 
 Sampler (aperture_tt, tt, each d edge from two line cells, the clock from a ref_buffer carrying 16 clock pins): the decision threshold is d leading the clock by 12.0 ps at vdd/2. The clock-to-q delay is 17.6 ps, and it grows by 10% only within 2.9 ps of the threshold. With d later than the threshold the output does not move. At 0.25 ps steps every output settled to a rail, so the window in which the flop is wrong or slow is well under the 9.4 ps cell. The sampler was not characterised at ss or ff.
 
