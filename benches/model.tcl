@@ -25,7 +25,9 @@ set case_table {
     frequency_step   {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 6}
     frequency_step_5 {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 5}
     long             {cycles 500 lead 60e-12 step 0 step_cycle 0 fine_offset 0}
+    start_up         {cycles 5000 start 1}
 }
+set ratios {10 12 14 16 18 20}
 
 # FIT
 # The model takes the DCO search lines, the preset and the TDC sample
@@ -96,6 +98,71 @@ while {[llength $pending] || [llength $running]} {
     dict set finished $name [list $log $layout]
 }
 
+# CPU of ngspice and the logic together, from the shell's times.
+proc cpu_seconds {path} {
+    set in [open $path]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    set total 0
+    foreach field [lindex $lines end] {
+        if {![regexp {^(\d+)m([0-9.]+)s$} $field -> minutes seconds]} {
+            error "model: no CPU times in $path"
+        }
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
+}
+
+proc final_value {log net} {
+    if {![regexp -line "^final_$net\\s+=\\s+(\\S+)" $log -> value] || ![string is double -strict $value]} {
+        error "model: no final value of $net in the log"
+    }
+    return $value
+}
+
+# START-UP
+# The logic's own trace gives the stored sets, lock and cal_fail. The run
+# fails unless every ratio stored a set and the loop is locked at the end.
+proc start_up_figures {name log layout parameters} {
+    global ratios vdd f_ref
+    set t_write $model::t_close
+    set sets [model::gain_sets $log]
+    set cal_fail [regexp -line {^cal_fail: 1 } $log]
+    set lock_times [regexp -all -inline -line {^locked: (\d) time_ps (\d+)} $log]
+    set final_locked [expr {[final_value $log locked] > $vdd / 2}]
+    set locked_at {}
+    foreach {- level time} $lock_times {
+        set locked_at [expr {$level ? $time * 1e-12 : {}}]
+    }
+    puts "$name: [regexp -all -line {^sequence: } $log] sequencer states, [llength [regexp -all -inline -line {^sequence: state 4 } $log]] divider restarts"
+    foreach ratio $ratios {
+        if {![dict exists $sets $ratio]} {
+            puts "$name: no gain set for N = $ratio"
+            continue
+        }
+        set kp [dict get $sets $ratio kp]
+        set ki [dict get $sets $ratio ki]
+        set gain [expr {$ratio * $f_ref * [dict get $parameters fine_period] / $f_ref / [dict get $parameters cell_delay]}]
+        puts "${name}_kp_$ratio = $kp"
+        puts "${name}_ki_$ratio = $ki"
+        puts "${name}_kp_g_$ratio = [format %.4f [expr {$kp / 4096.0 * $gain}]]"
+        puts "${name}_stored_us_$ratio = [format %.3f [expr {([dict get $sets $ratio time] - $t_write) * 1e6}]]"
+    }
+    puts "${name}_calibrated = [expr {[dict size $sets] == [llength $ratios]}]"
+    puts "${name}_cal_fail = $cal_fail"
+    puts "${name}_locked = $final_locked"
+    if {$locked_at ne ""} {
+        puts "${name}_lock_us = [format %.3f [expr {($locked_at - $t_write) * 1e6}]]"
+    }
+    puts "$name: band [format %.0f [final_value $log band_code]], fine [format %.2f [final_value $log fine_code]], lead [format %.2f [final_value $log lead]] ps, [format %.3f [final_value $log count]] edges counted at the end"
+    if {[dict size $sets] < [llength $ratios]} {
+        model::gain_sets $log $ratios
+    }
+    if {!$final_locked || $locked_at eq ""} {
+        error "model: $name is not locked at the end"
+    }
+}
+
 # FIGURES
 set half [expr {$vdd / 2}]
 set tdc_nets [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tdc_code_%d $k}]
@@ -106,6 +173,14 @@ foreach name $cases {
         error "model: no analysis time in the log of $name"
     }
     set t_stop [dict get $layout t_stop]
+    if {$name eq "start_up"} {
+        set log [string map {\r \n} $log]
+        puts "${name}_cpu_s = $analysis"
+        puts "${name}_total_cpu_s = [format %.1f [cpu_seconds [file join $folder $name.cpu]]]"
+        puts "${name}_simulated_us = [format %.3f [expr {$t_stop * 1e6}]]"
+        start_up_figures $name $log $layout $parameters
+        continue
+    }
     puts "$name: preset band [dict get $layout band], fine [dict get $layout fine], [format %.6f [expr {[dict get $layout f_preset] / 1e9}]] GHz"
     puts "${name}_cpu_s = $analysis"
     puts "${name}_simulated_ns = [format %.1f [expr {$t_stop * 1e9}]]"

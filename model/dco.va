@@ -4,16 +4,22 @@
 module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6,
                  coarse_7, coarse_8, fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3,
                  fine_therm_4, fine_therm_5, fine_therm_6, fine_bin_0, fine_bin_1, fine_bin_2,
-                 m_0, m_1, m_2, m_3, ref_delay, phase, div, clk, lead, vdd, vss);
+                 m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart, phase, count, div, clk, lead,
+                 freq_count_0, freq_count_1, freq_count_2, freq_count_3, freq_count_4, freq_count_5,
+                 freq_count_6, freq_count_7, freq_count_8, freq_count_9, vdd, vss);
   input coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7, coarse_8;
   input fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3, fine_therm_4, fine_therm_5, fine_therm_6;
-  input fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay;
-  output phase, div, clk, lead;
+  input fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart;
+  output phase, count, div, clk, lead;
+  output freq_count_0, freq_count_1, freq_count_2, freq_count_3, freq_count_4;
+  output freq_count_5, freq_count_6, freq_count_7, freq_count_8, freq_count_9;
   inout vdd, vss;
   electrical coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7, coarse_8;
   electrical fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3, fine_therm_4, fine_therm_5, fine_therm_6;
-  electrical fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay;
-  electrical phase, div, clk, lead, vdd, vss;
+  electrical fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart;
+  electrical phase, count, div, clk, lead, vdd, vss;
+  electrical freq_count_0, freq_count_1, freq_count_2, freq_count_3, freq_count_4;
+  electrical freq_count_5, freq_count_6, freq_count_7, freq_count_8, freq_count_9;
 
   // BAND TABLE
   // Frequency at fine 32 of five bands in ascending order. The period is
@@ -36,14 +42,25 @@ module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coa
   parameter real closing = 0;                     // s, phase held until then
   parameter real ratio = 0 from [0:inf);          // 0 takes N from the m inputs
   parameter real sharpness = 100 from (0:inf);
+  parameter real restart_rate = 2e10 from (0:inf);  // 1/s, phase pull while div_restart is high
+  parameter real count_sharpness = 1000 from (0:inf); // 1/edge, slope of a counter bit at its step
+  parameter real count_start = 0.5;                 // edges counted before the run
 
-  real supply, coarse, fine, period, frequency, divide, drift, cycles, ahead;
+  real supply, coarse, fine, period, frequency, divide, drift, cycles, ahead, gate, restart, edges;
   real period_1, period_2, period_3, period_4, period_5;
 
   analog function real segment;
     input code, band_a, band_b, period_a, period_b;
     real code, band_a, band_b, period_a, period_b;
     segment = period_a + (code - band_a) * (period_b - period_a) / (band_b - band_a);
+  endfunction
+
+  // Bit i of floor(edges): low while edges mod 2^(i+1) lies in (0, 2^i).
+  // The scale makes every bit step over the same fraction of an edge.
+  analog function real count_bit;
+    input edges, weight, sharpness;
+    real edges, weight, sharpness;
+    count_bit = 0.5 * (1 - tanh(sharpness * weight / `M_PI * sin(`M_PI * edges / weight)));
   endfunction
 
   analog begin
@@ -82,17 +99,39 @@ module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coa
     // The phase node holds the divided phase less the reference's, in cycles,
     // so it stays small against the relative tolerance over a long run. It
     // must be left open in the deck, and it starts from 0 V with uic.
+    // div_restart pulls the phase to the nearest whole div cycle of the
+    // delayed reference, so the next div edge falls on a reference edge.
+    cycles = V(phase) + phase_start;
+    ahead = cycles + f_ref * 1e-12 * V(ref_delay, vss);
+    restart = min(max(V(div_restart, vss) / supply, 0), 1);
     if ($abstime < closing)
       drift = 0;
     else
-      drift = frequency / divide - f_ref;
+      drift = frequency / divide - f_ref - restart_rate * restart * sin(2 * `M_PI * ahead) / (2 * `M_PI);
     I(phase) <+ 1e-9 * (ddt(V(phase)) - drift);
+
+    // FREQUENCY COUNTER
+    // The count node holds the f/2 edges counted while count_gate is high,
+    // with no clear. It is left open and starts from 0 V with uic. The
+    // count starts half an edge in, since a whole count would leave every
+    // bit halfway between its levels.
+    gate = min(max(V(count_gate, vss) / supply, 0), 1);
+    I(count) <+ 1e-9 * (ddt(V(count)) - 0.5 * gate * frequency);
+    edges = V(count) + count_start;
+    V(freq_count_0, vss) <+ V(vdd, vss) * count_bit(edges, 1, count_sharpness);
+    V(freq_count_1, vss) <+ V(vdd, vss) * count_bit(edges, 2, count_sharpness);
+    V(freq_count_2, vss) <+ V(vdd, vss) * count_bit(edges, 4, count_sharpness);
+    V(freq_count_3, vss) <+ V(vdd, vss) * count_bit(edges, 8, count_sharpness);
+    V(freq_count_4, vss) <+ V(vdd, vss) * count_bit(edges, 16, count_sharpness);
+    V(freq_count_5, vss) <+ V(vdd, vss) * count_bit(edges, 32, count_sharpness);
+    V(freq_count_6, vss) <+ V(vdd, vss) * count_bit(edges, 64, count_sharpness);
+    V(freq_count_7, vss) <+ V(vdd, vss) * count_bit(edges, 128, count_sharpness);
+    V(freq_count_8, vss) <+ V(vdd, vss) * count_bit(edges, 256, count_sharpness);
+    V(freq_count_9, vss) <+ V(vdd, vss) * count_bit(edges, 512, count_sharpness);
 
     // OUTPUTS
     // lead is the time by which the div edge leads the reference edge, in ps,
     // and ref_delay delays the reference edges, in ps.
-    cycles = V(phase) + phase_start;
-    ahead = cycles + f_ref * 1e-12 * V(ref_delay, vss);
     ahead = ahead - floor(ahead + 0.5);
     V(lead, vss) <+ 1e12 * ahead * divide / frequency;
     V(div, vss) <+ 0.5 * V(vdd, vss) * (1 + tanh(sharpness * sin(2 * `M_PI * (f_ref * ($abstime - ref_edge) + cycles))));

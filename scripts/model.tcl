@@ -12,6 +12,11 @@ namespace eval model {
     variable fast_edges {1.5e-9 2.5e-9 3.5e-9 4.5e-9 5.5e-9 9.5e-9}
     variable edge_coarse 3
     variable edge_fine 4
+
+    # The registers leave reset after the second edge, so the first write
+    # that takes is on the third.
+    variable edge_kp 2
+    variable edge_ki 5
     variable t_close 13.5e-9
 }
 
@@ -109,6 +114,22 @@ proc model::frequency {parameters band fine} {
     expr {1.0 / ($period + ($fine - 32) * [dict get $parameters fine_period])}
 }
 
+# Edges counted by the freq_counter law in dco.va after a gated time, and
+# the code its bits give.
+proc model::counted {start frequency gated} {
+    expr {$start + 0.5 * $frequency * $gated}
+}
+
+proc model::count_code {edges} {
+    expr {int(floor($edges)) % 1024}
+}
+
+# Lead of div in s after a free run of elapsed s from zero lead.
+proc model::drift_lead {frequency ratio f_ref elapsed} {
+    set ahead [expr {($frequency / $ratio - $f_ref) * $elapsed}]
+    expr {($ahead - floor($ahead + 0.5)) * $ratio / $frequency}
+}
+
 # Fine code nearest a frequency in a band.
 proc model::preset_fine {parameters band target} {
     set at_32 [frequency $parameters $band 32]
@@ -179,39 +200,66 @@ proc model::edges {cycles} {
 # run holds the case: cycles after closing, lead of div at closing (s), a
 # reference delay step (s) and the cycle after closing where it falls, the
 # fine code offset added to the preset, the ratio, the maximum step, vdd and
-# the folder of the compiled models.
+# the folder of the compiled models. With start set, the CTRL write at
+# closing is the start-up (lock mode with the start bit) from reset, with
+# no preset and the phase free from the start. kp and ki, where given, are
+# written to KP and KI before the preset.
 proc model::deck {path parameters run} {
     variable f_ref
     variable edge_coarse
     variable edge_fine
+    variable edge_kp
+    variable edge_ki
     variable fast_edges
     variable t_close
+    set run [dict merge {start 0 lead 0 step 0 step_cycle 0 fine_offset 0} $run]
     dict with run {}
     set period [expr {1.0 / $f_ref}]
     set edges [edges [expr {$cycles + 1}]]
     set t_stop [expr {round(($t_close + $cycles * $period + 0.2e-9) * 1e12) / 1e12}]
-    set band [dict get $parameters preset_band]
-    if {[dict exists $parameters preset_fine]} {
-        set fine [dict get $parameters preset_fine]
-    } else {
-        set fine [preset_fine $parameters $band [expr {$ratio * $f_ref}]]
-    }
-    incr fine $fine_offset
-    if {$fine < 0 || $fine > 63} {
-        error "model: preset fine code $fine is outside 0 to 63"
-    }
-    set f_preset [frequency $parameters $band $fine]
-    set phase_start [expr {$lead * $f_preset / $ratio}]
     set t_shift [expr {$t_close + $step_cycle * $period - $period / 4}]
+    set edge_lock [llength $fast_edges]
+    if {$start} {
+        set band {}
+        set fine {}
+        set f_preset {}
+        set phase_start 0
+        set closing 0
+        set address [dict create $edge_lock 0]
+        set data [dict create $edge_lock 5]
+    } else {
+        set band [dict get $parameters preset_band]
+        if {[dict exists $parameters preset_fine]} {
+            set fine [dict get $parameters preset_fine]
+        } else {
+            set fine [preset_fine $parameters $band [expr {$ratio * $f_ref}]]
+        }
+        incr fine $fine_offset
+        if {$fine < 0 || $fine > 63} {
+            error "model: preset fine code $fine is outside 0 to 63"
+        }
+        set f_preset [frequency $parameters $band $fine]
+        set phase_start [expr {$lead * $f_preset / $ratio}]
+        set closing $t_close
+        set address [dict create $edge_coarse 2 $edge_fine 3 $edge_lock 0]
+        set data [dict create $edge_coarse $band $edge_fine $fine $edge_lock 1]
+    }
+    foreach {key edge register} [list kp $edge_kp 4 ki $edge_ki 5] {
+        if {[dict exists $run $key]} {
+            set value [dict get $run $key]
+            if {![string is integer -strict $value] || $value < 0 || $value > 65535} {
+                error "model: $key '$value' is not a 16-bit register value"
+            }
+            dict set address $edge $register
+            dict set data $edge $value
+        }
+    }
+    set enable [dict map {edge value} $address {expr 1}]
 
     set lines [list "dhara-tile loop model, $name" ".param vdd=$vdd" \
         ".include [file join $root spice logic_cosim.sp]"]
 
     # SUPPLY, REFERENCE AND REGISTER PORT
-    set edge_lock [llength $fast_edges]
-    set address [dict create $edge_coarse 2 $edge_fine 3 $edge_lock 0]
-    set data [dict create $edge_coarse $band $edge_fine $fine $edge_lock 1]
-    set enable [dict create $edge_coarse 1 $edge_fine 1 $edge_lock 1]
     set release [expr {[lindex $edges 0] - 0.25e-9}]
     lappend lines "vsupply vdd 0 $vdd" "vground vss 0 0" \
         [pwl ref ref_clk [reference_points $edges $vdd $t_shift $step]] \
@@ -226,15 +274,12 @@ proc model::deck {path parameters run} {
         }
     }
     set counts [lmap k {0 1 2 3 4 5 6 7 8 9} {format freq_count_%d $k}]
-    foreach net $counts {
-        lappend lines "v$net $net 0 0"
-    }
 
     # LOGIC
     set codes [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tdc_code_%d $k}]
     set code_nets [concat [lmap k {0 1 2 3 4 5 6 7 8} {format coarse_%d $k}] \
         [lmap k {0 1 2 3 4 5 6} {format fine_therm_%d $k}] [lmap k {0 1 2} {format fine_bin_%d $k}]]
-    lappend lines "xlogic ref_clk rst_n [join $codes] [join $counts] reg_we [join $port] [join $code_nets] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable vdd vss logic"
+    lappend lines "xlogic ref_clk rst_n [join $codes] [join $counts] reg_we [join $port] [join $code_nets] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable div_restart vdd vss logic"
 
     # DCO AND DIVIDER
     set law {}
@@ -242,9 +287,10 @@ proc model::deck {path parameters run} {
         append law " band_$k=[dict get $parameters band_$k] freq_$k=[format %.7e [dict get $parameters freq_$k]]"
     }
     lappend lines ".model dco dhara_dco$law fine_period=[format %.6e [dict get $parameters fine_period]]" \
-        "+ f_ref=$f_ref ref_edge=[format %.6e [expr {$t_close + 15e-12}]] phase_start=[format %.9f $phase_start] closing=$t_close" \
-        "ndco [join $code_nets] m_0 m_1 m_2 m_3 ref_delay phase div clk lead vdd vss dco" \
-        "bfine fine_code 0 v = (8*([join [lmap k {0 1 2 3 4 5 6} {format v(fine_therm_%d) $k}] +]) + 4*v(fine_bin_2) + 2*v(fine_bin_1) + v(fine_bin_0))/$vdd"
+        "+ f_ref=$f_ref ref_edge=[format %.6e [expr {$t_close + 15e-12}]] phase_start=[format %.9f $phase_start] closing=$closing" \
+        "ndco [join $code_nets] m_0 m_1 m_2 m_3 ref_delay count_gate div_restart phase count div clk lead [join $counts] vdd vss dco" \
+        "bfine fine_code 0 v = (8*([join [lmap k {0 1 2 3 4 5 6} {format v(fine_therm_%d) $k}] +]) + 4*v(fine_bin_2) + 2*v(fine_bin_1) + v(fine_bin_0))/$vdd" \
+        "bband band_code 0 v = ([join [lmap k {0 1 2 3 4 5 6 7 8} {format %d*v(coarse_%d) [expr {1 << $k}] $k}] +])/$vdd"
 
     # TDC
     # The quantiser gives the tap levels from the lead. XSPICE flops sample
@@ -266,9 +312,20 @@ proc model::deck {path parameters run} {
     lappend lines "acode \[[join [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format d_code_%d $k}]]\] \[[join $codes]\] code_out"
 
     # CONTROL
-    set saves [concat v(ref_clk) v(div) v(locked) v(phase) v(lead) v(fine_code) [lmap net $codes {format v(%s) $net}]]
-    lappend lines ".options method=trap rshunt=1e12" ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames" \
-        "save [join $saves]" "tran 1p $t_stop 0 $max_step uic" "rusage time" "wrdata $name.txt [join $saves]" ".endc" ".end"
+    # A start-up runs for tens of microseconds, so it keeps no waveform. The
+    # logic prints its own trace, and the deck the state at the end.
+    lappend lines ".options method=trap rshunt=1e12" ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames"
+    if {$start} {
+        set finals {locked band_code fine_code lead count phase}
+        lappend lines "save [join [lmap net $finals {format v(%s) $net}]]" "tran 1p $t_stop 0 $max_step uic" "rusage time"
+        foreach net $finals {
+            lappend lines "meas tran final_$net find v($net) at=[format %.6e [expr {$t_stop - 0.5e-9}]]"
+        }
+    } else {
+        set saves [concat v(ref_clk) v(div) v(locked) v(phase) v(lead) v(fine_code) [lmap net $codes {format v(%s) $net}]]
+        lappend lines "save [join $saves]" "tran 1p $t_stop 0 $max_step uic" "rusage time" "wrdata $name.txt [join $saves]"
+    }
+    lappend lines ".endc" ".end"
     set out [open $path w]
     puts $out [join $lines \n]
     close $out
@@ -310,4 +367,33 @@ proc model::start {folder deck osdi_files vvp} {
     # The shell's times gives the CPU of ngspice and the logic together.
     exec sh -c "cd '$folder' && { ngspice -b '[file tail $deck]' > '$log' 2>&1; code=\$?; times > '$name.cpu'; echo \$code > '$status'; }" &
     return [list $deck $log $status]
+}
+
+# GAIN SETS
+# The gain sets that the logic stored, from the lines the cosim wrapper
+# prints: a dict keyed by ratio of kp and ki in register units and the
+# time of the storing edge in s. Every ratio in required must be there.
+proc model::gain_sets {text {required {}}} {
+    set sets {}
+    # ngspice ends its progress lines with a bare carriage return.
+    foreach line [split $text \r\n] {
+        if {![string match normalised:* [string trimleft $line]]} {
+            continue
+        }
+        if {![regexp {^\s*normalised: ratio (\d+) kp (\d+) ki (\d+) time_ps (\d+)\s*$} $line -> ratio kp ki time]} {
+            error "model: garbled gain set line '[string trim $line]'"
+        }
+        if {$ratio < 10 || $ratio > 20 || $ratio % 2 || $kp > 65535 || $ki > 65535} {
+            error "model: gain set out of range in '[string trim $line]'"
+        }
+        if {[dict exists $sets $ratio]} {
+            error "model: ratio $ratio stored twice"
+        }
+        dict set sets $ratio [dict create kp $kp ki $ki time [expr {$time * 1e-12}]]
+    }
+    set missing [lmap ratio $required {expr {[dict exists $sets $ratio] ? [continue] : $ratio}}]
+    if {[llength $missing]} {
+        error "model: no gain set stored for ratio [join $missing {, }]"
+    }
+    return $sets
 }

@@ -36,7 +36,7 @@ Xlogic ref_clk rst_n tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_
 + reg_wdata_14 reg_wdata_15 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7
 + coarse_8 fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5
 + fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n
-+ clk_enable vdd vss logic
++ clk_enable div_restart vdd vss logic
 
 * The logic's clock pin, an estimate until the flow gives it.
 Clogic_clock ref_clk vss {2f*cap_scale}
@@ -99,4 +99,8 @@ Cwire_tdc_code_13 tdc_code_13 vss {1f*cap_scale*wire_scale}
 Cwire_tdc_code_14 tdc_code_14 vss {1f*cap_scale*wire_scale}
 Cwire_tdc_code_15 tdc_code_15 vss {1f*cap_scale*wire_scale}
 Cwire_count_gate count_gate vss {1f*cap_scale*wire_scale}
+
+* div_counter has no restart input yet, so div_restart drives its wire
+* load only.
+Cwire_div_restart div_restart vss {1f*cap_scale*wire_scale}
 .ends pll_top

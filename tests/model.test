@@ -162,3 +162,73 @@ test deck-3 {a reference step delays ref_delay by 60 ps at the closing edge} -bo
 test deck-4 {a fine code beyond 63 fails} -body {
     deck_for {fine_offset 20}
 } -returnCodes error -match glob -result {*outside 0 to 63*}
+
+# Value on a register line's pwl at time t.
+proc line_level {text net t} {
+    regexp -line "^v$net $net 0 pwl\\((.*)\\)$" $text -> points
+    set level 0
+    foreach {time value} $points {
+        if {$time <= $t} {
+            set level $value
+        }
+    }
+    return $level
+}
+
+proc register_word {text field width t} {
+    set word 0
+    for {set k 0} {$k < $width} {incr k} {
+        if {[line_level $text ${field}_$k $t] > 0.35} {
+            incr word [expr {1 << $k}]
+        }
+    }
+    return $word
+}
+
+test deck-5 {the start-up writes CTRL = 5 at closing and nothing else, with the phase free from the start} -body {
+    lassign [deck_for {start 1 cycles 10}] layout text
+    set writes {}
+    foreach t {1.5e-9 2.5e-9 3.5e-9 4.5e-9 5.5e-9 9.5e-9 13.5e-9} {
+        lappend writes [expr {[line_level $text reg_we $t] > 0.35}] [register_word $text reg_addr 4 $t] [register_word $text reg_wdata 16 $t]
+    }
+    list $writes [regexp -line { closing=0$} $text] [regexp -line {^vfreq_count} $text] \
+        [regexp -line {^ndco .* count_gate div_restart phase count .* freq_count_9 vdd vss dco$} $text]
+} -result {{0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 5} 1 0 1}
+
+test deck-6 {KP and KI are written on the third and sixth edges, ahead of the preset and the CTRL write} -body {
+    lassign [deck_for {kp 2569 ki 1550}] layout text
+    lmap t {2.5e-9 3.5e-9 4.5e-9 5.5e-9 9.5e-9 13.5e-9} {
+        list [register_word $text reg_addr 4 $t] [register_word $text reg_wdata 16 $t]
+    }
+} -result {{0 0} {4 2569} {2 31} {3 45} {5 1550} {0 1}}
+
+test deck-7 {a KP beyond 16 bits fails} -body {
+    deck_for {kp 70000}
+} -returnCodes error -match glob -result {*kp '70000' is not a 16-bit register value*}
+
+# GAIN SETS
+proc case_text {name} {
+    global cases
+    set in [open [file join $cases $name]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+test gains-1 {six stored sets read with their times, through ngspice progress lines} -body {
+    set sets [model::gain_sets [case_text gain_sets.log] {10 12 14 16 18 20}]
+    list [dict keys $sets] [dict get $sets 10 kp] [dict get $sets 10 ki] [dict get $sets 20 kp] [dict get $sets 20 ki] \
+        [format %.6f [expr {[dict get $sets 12 time] * 1e6}]]
+} -result {{10 12 14 16 18 20} 5021 3105 2569 1550 5.600526}
+
+test gains-2 {a garbled set fails} -body {
+    model::gain_sets [case_text gain_sets_garbled.log] {10 12 14 16 18 20}
+} -returnCodes error -match glob -result {*garbled gain set line 'normalised: ratio 16 kp 31O0*}
+
+test gains-3 {a missing ratio fails} -body {
+    model::gain_sets [case_text gain_sets_missing.log] {10 12 14 16 18 20}
+} -returnCodes error -match glob -result {*no gain set stored for ratio 14}
+
+test gains-4 {a set stored twice fails} -body {
+    model::gain_sets "normalised: ratio 12 kp 1 ki 1 time_ps 5\nnormalised: ratio 12 kp 2 ki 2 time_ps 9\n"
+} -returnCodes error -match glob -result {*ratio 12 stored twice*}

@@ -75,7 +75,7 @@ xlogic ref_clk rst_n tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_
 + reg_wdata_14 reg_wdata_15 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7
 + coarse_8 fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5
 + fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n
-+ clk_enable vdd vss logic
++ clk_enable div_restart vdd vss logic
 
 * CODE LINE LOADS
 c_coarse_0 coarse_0 0 {1f*cap_scale*wire_scale}
@@ -106,6 +106,7 @@ c_locked locked 0 {1f*cap_scale*wire_scale}
 c_reg_error reg_error 0 {1f*cap_scale*wire_scale}
 c_enable_n enable_n 0 {1f*cap_scale*wire_scale}
 c_clk_enable clk_enable 0 {1f*cap_scale*wire_scale}
+c_div_restart div_restart 0 {1f*cap_scale*wire_scale}
 .param cap_scale=1 wire_scale=1
 
 * FINE CODE AS A NUMBER

@@ -7,13 +7,13 @@
 // bridge k drives bit k. Between its thresholds an adc_bridge gives x, and
 // Icarus takes 0 to x as a rising edge, so every input keeps its last
 // known level until the bridge settles. That clocks the logic once per edge
-// and gives the inputs hysteresis. The read port, div_restart, tdc_dither,
-// lock_lost and cal_fail stay inside, because the transistor blocks have
-// no pins for them yet and the decks keep their port list.
+// and gives the inputs hysteresis. The read port, tdc_dither, lock_lost and
+// cal_fail stay inside, because the transistor blocks have no pins for them
+// yet.
 module dhara_cosim (
   input  logic [0:27] control,  // ref_clk, rst_n, tdc_code, freq_count
   input  logic [0:20] bus,      // reg_we, reg_addr, reg_wdata
-  output logic [0:27] status    // coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error, enable_n, clk_enable
+  output logic [0:28] status    // coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error, enable_n, clk_enable, div_restart
 );
 
   logic [0:27] control_level;
@@ -82,7 +82,7 @@ module dhara_cosim (
     .fine_bin   (fine_bin),
     .m          (m),
     .count_gate (status[23]),
-    .div_restart(),
+    .div_restart(status[28]),
     .tdc_dither (),
     .locked     (status[24]),
     .lock_lost  (),
@@ -91,5 +91,46 @@ module dhara_cosim (
     .enable_n   (status[26]),
     .clk_enable (status[27])
   );
+
+  // TRACE
+  // Every stored gain set and every change of sequencer state, locked and
+  // cal_fail is printed on the falling edge after the rising edge that
+  // made it, once the registers have settled, with the time of that edge.
+  // Each line is flushed at once, so that ngspice's own progress output on
+  // stderr cannot split it.
+  logic [5:0] printed;
+  logic [3:0] state_printed;
+  logic       locked_printed, fail_printed;
+  time        store_edge;
+
+  initial begin
+    printed        = '0;
+    state_printed  = '0;
+    locked_printed = 1'b0;
+    fail_printed   = 1'b0;
+  end
+
+  always @(posedge control_level[0])
+    store_edge = $time;
+
+  always @(negedge control_level[0])
+    if (!$isunknown({core.control.normalised, core.control.state_code, core.locked, core.cal_fail})) begin
+      for (int i = 0; i < 6; i++)
+        if (core.control.normalised[i] && !printed[i])
+          $display("normalised: ratio %0d kp %0d ki %0d time_ps %0d", 10 + 2 * i,
+                   core.control.stored_kp[i], core.control.stored_ki[i], store_edge);
+      if (core.control.state_code != state_printed)
+        $display("sequence: state %0d ratio %0d band %0d time_ps %0d", core.control.state_code,
+                 2 * m, coarse, store_edge);
+      if (core.locked != locked_printed)
+        $display("locked: %0d time_ps %0d", core.locked, store_edge);
+      if (core.cal_fail != fail_printed)
+        $display("cal_fail: %0d time_ps %0d", core.cal_fail, store_edge);
+      $fflush();
+      printed        = core.control.normalised;
+      state_printed  = core.control.state_code;
+      locked_printed = core.locked;
+      fail_printed   = core.cal_fail;
+    end
 
 endmodule

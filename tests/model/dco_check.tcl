@@ -5,6 +5,7 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts model.tcl]
 
 set dir [file join $root build model_check]
+set count_large 30000
 file mkdir $dir
 set vdd 0.7
 set parameters [dict create band_1 0 freq_1 8.623035e9 band_2 30 freq_2 5.108504e9 band_3 31 freq_3 5.029992e9 \
@@ -33,7 +34,8 @@ proc levels {band fine m} {
 
 # DECK
 # Free-running copies at three settings, one copy held with a start phase,
-# and the quantiser at four leads.
+# two counters gated twice (one started near the count a cold start
+# reaches), one copy restarted once, and the quantiser at four leads.
 set law {}
 for {set k 1} {$k <= 5} {incr k} {
     append law " band_$k=[dict get $parameters band_$k] freq_$k=[dict get $parameters freq_$k]"
@@ -41,8 +43,13 @@ for {set k 1} {$k <= 5} {incr k} {
 set lines [list "model check" ".model dco dhara_dco$law fine_period=[dict get $parameters fine_period]" \
     ".model held dhara_dco$law fine_period=[dict get $parameters fine_period] phase_start=0.015 closing=1" \
     ".model tdc dhara_tdc cell_delay=10e-12 threshold=2e-12" \
-    "vsupply vdd 0 $vdd" "vzero zero 0 0"]
-set settings {fast {31 45 10} slow {31 51 10} half {31 45 5} held {31 45 10}}
+    "vsupply vdd 0 $vdd" "vzero zero 0 0" \
+    [model::pwl gate gate [list 0 0 10e-9 0 10.02e-9 $vdd 42e-9 $vdd 42.02e-9 0 60e-9 0 60.02e-9 $vdd 76e-9 $vdd 76.02e-9 0]] \
+    [model::pwl restart restart [list 0 0 50e-9 0 50.02e-9 $vdd 54e-9 $vdd 54.02e-9 0]] \
+    ".ic v(count_large)=$count_large"]
+set settings {fast {31 45 10} slow {31 51 10} half {31 45 5} held {31 45 10} small {31 45 10} large {31 45 10} restarted {31 51 10}}
+set gates {small gate large gate}
+set restarts {restarted restart}
 foreach {name setting} $settings {
     set nets {}
     set k 0
@@ -52,7 +59,10 @@ foreach {name setting} $settings {
         incr k
     }
     set card [expr {$name eq "held" ? "held" : "dco"}]
-    lappend lines "n$name [join $nets] zero phase_$name div_$name clk_$name lead_$name vdd 0 $card"
+    set gate [expr {[dict exists $gates $name] ? [dict get $gates $name] : "zero"}]
+    set restart [expr {[dict exists $restarts $name] ? [dict get $restarts $name] : "zero"}]
+    set bits [lmap k {0 1 2 3 4 5 6 7 8 9} {format count_%s_%d $name $k}]
+    lappend lines "n$name [join $nets] zero $gate $restart phase_$name count_$name div_$name clk_$name lead_$name [join $bits] vdd 0 $card"
 }
 set leads {0 2.5 -100 100}
 set k 0
@@ -61,12 +71,15 @@ foreach lead $leads {
         "ntdc_$k lead_in_$k [join [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d_%d $k $t}]] vdd 0 tdc"
     incr k
 }
-set saves {v(phase_fast) v(phase_slow) v(phase_half) v(lead_held) v(div_fast)}
+set saves {v(phase_fast) v(phase_slow) v(phase_half) v(lead_held) v(div_fast) v(lead_restarted)}
+foreach name {small large} {
+    lappend saves v(count_$name) {*}[lmap k {0 1 2 3 4 5 6 7 8 9} {format v(count_%s_%d) $name $k}]
+}
 for {set k 0} {$k < [llength $leads]} {incr k} {
     lappend saves {*}[lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format v(tap_%d_%d) $k $t}]
 }
 lappend lines ".options method=trap rshunt=1e12" ".control" "set wr_singlescale" "set wr_vecnames" \
-    "save [join $saves]" "tran 1p 100n 0 5p uic" "wrdata check.txt [join $saves]" ".endc" ".end"
+    "save [join $saves]" "tran 1p 100n 0 10p uic" "wrdata check.txt [join $saves]" ".endc" ".end"
 set out [open [file join $dir check.sp] w]
 puts $out [join $lines \n]
 close $out
@@ -106,6 +119,44 @@ set lead [measure::interpolate $times [measure::column $waves v(lead_held)] 50e-
 set expected [expr {0.015 * 20 / [model::frequency $parameters 31 45] * 1e12}]
 check "lead of a held phase" [expr {abs($lead - $expected) < 0.01}] \
     "[format %.3f $lead] ps against [format %.3f $expected] ps"
+
+# COUNTER
+# Edges from the start (half an edge in), before each window and after it,
+# against the gated time at f/2. The bits must read floor(edges) modulo 1024.
+set f_counter [model::frequency $parameters 31 45]
+foreach {name start} [list small 0 large $count_large] {
+    foreach {t_read gated} {5e-9 0 50e-9 32e-9 58e-9 32e-9 90e-9 48e-9} {
+        set expected [model::counted [expr {$start + 0.5}] $f_counter $gated]
+        set edges [expr {[measure::interpolate $times [measure::column $waves v(count_$name)] $t_read] + 0.5}]
+        set levels [lmap k {0 1 2 3 4 5 6 7 8 9} {measure::interpolate $times [measure::column $waves v(count_${name}_$k)] $t_read}]
+        set code [model::count_code $expected]
+        set read 0
+        set clean 1
+        foreach level $levels weight {1 2 4 8 16 32 64 128 256 512} {
+            if {$level > 0.9 * $vdd} {
+                incr read $weight
+            } elseif {$level > 0.1 * $vdd} {
+                set clean 0
+            }
+        }
+        check "count from $start at [format %.0f [expr {$t_read * 1e9}]] ns" \
+            [expr {abs($edges - $expected) < 0.01 && $clean && $read == $code}] \
+            "[format %.4f $edges] edges against [format %.4f $expected], bits read $read against $code"
+    }
+}
+
+# RESTART
+# The lead drifts from the start, is pulled to zero while div_restart is
+# high (50 to 54 ns) and drifts again from there.
+set f_restarted [model::frequency $parameters 31 51]
+set lead_restarted [measure::column $waves v(lead_restarted)]
+foreach {t_read t_from} {49e-9 0 54e-9 54.01e-9 66e-9 54.01e-9} {
+    set lead [measure::interpolate $times $lead_restarted $t_read]
+    set expected [model::drift_lead $f_restarted 20 250e6 [expr {max($t_read - $t_from, 0)}]]
+    check "lead of a restarted divider at [format %.0f [expr {$t_read * 1e9}]] ns" \
+        [expr {abs($lead - $expected * 1e12) < 0.5}] "[format %.2f $lead] ps against [format %.2f [expr {$expected * 1e12}]] ps"
+}
+
 set k 0
 foreach lead $leads {
     set taps [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {measure::interpolate $times [measure::column $waves v(tap_${k}_$t)] 50e-9}]

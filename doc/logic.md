@@ -62,7 +62,7 @@ The search runs with the fine code at 32 and clk_out gated. Each of its 9 steps 
 
 An end band widens the count tolerance by the fine range left, 32 LSB at the design fine step of 6.5e-4 of f at 5.0 GHz (scaled with N), plus one count. That is 2 counts at N = 10 and 8 at N = 20. Band 0 is never a trial, so when every trial was too slow it gets a step of its own. The search raises cal_fail if band 511 still counts above the target by more than the tolerance, or band 0 below it.
 
-When the search ends, `div_restart` pulses for one cycle, and the divider is to restart on the next reference edge so that the loop starts with no phase error. The transistor div_counter has no restart input yet, so in the decks the divider runs freely through a search.
+When the search ends, `div_restart` pulses for one cycle, and the divider is to restart on the next reference edge so that the loop starts with no phase error. The transistor div_counter has no restart input yet, so in the transistor decks the divider runs freely through a search, and div_restart drives only its wire load. The loop model's divider takes it.
 
 ## Band walk
 
@@ -139,10 +139,19 @@ The nominal gains of ratio N are those values times 20/N, because the fine step 
 xlogic ref_clk rst_n tdc_code_0 ... tdc_code_15 freq_count_0 ... freq_count_9 reg_we
 + reg_addr_0 ... reg_addr_3 reg_wdata_0 ... reg_wdata_15 coarse_0 ... coarse_8
 + fine_therm_0 ... fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 ... m_3
-+ count_gate locked reg_error enable_n clk_enable vdd vss logic
++ count_gate locked reg_error enable_n clk_enable div_restart vdd vss logic
 ```
 
-The wrapper keeps this port list. It ties reg_re low and leaves reg_rdata, div_restart, tdc_dither, lock_lost and cal_fail inside, because the transistor blocks have no pins for the two controls and the decks have no use for the rest yet. spice/logic_cosim.sp, spice/pll_top.sp and benches/loop.tcl are unchanged.
+The wrapper ties reg_re low and leaves reg_rdata, tdc_dither, lock_lost and cal_fail inside, because the TDC has no dither pin and the decks have no use for the rest yet. div_restart is the last output. It reaches the loop model's divider, and in spice/pll_top.sp it drives only its 1 fF wire load until div_counter has a restart input.
+
+The wrapper also prints a trace from the RTL's own signals, on the falling reference edge after the rising edge that made each change, with the time of that rising edge in ps. Each line is flushed at once, so ngspice's progress output cannot split it. The loop model reads it (Loop model notes, Deck and cases).
+
+| line | printed when |
+|---|---|
+| `normalised: ratio N kp KP ki KI time_ps T` | the sequencer stores the gain set of ratio N (raw register units, Kp with 12 and Ki with 16 fractional bits) |
+| `sequence: state S ratio N band B time_ps T` | the sequencer state changes (codes as in the state table, N = 2m) |
+| `locked: L time_ps T` | locked changes |
+| `cal_fail: F time_ps T` | cal_fail changes |
 
 model/standin/logic_demo.sp shows the wrapper working: reset, a FINE write in bypass, the switch to lock with e = +1, and a rejected RATIO write (fine 32 after reset, 20 in bypass, 21 after 36 cycles in lock where y = 21.1, m = 10, and reg_error and locked asserted at 200 ns). A copy of the deck with its include path made absolute was run in ngspice with the present RTL and gave the same figures.
 
@@ -150,7 +159,7 @@ Points to know when the logic goes into a transistor deck:
 
 - The outputs reach the deck only from the first input event, and read 0 V before it. The rst_n edge serves, so a deck should release reset early (the demonstration releases it at 1 ns).
 - The wrapper keeps the last known level of each input while its bridge reads x, between the two thresholds. Without that, Icarus takes 0 to x and x to 1 as two rising edges and the logic is clocked twice per reference edge.
-- The wrapper has two input ports (28 and 21 bits) and one output port (28 bits), in this order. The Icarus shim moves each port as one 32-bit VPI word, so one 49-bit input vector loses its upper bits. It also maps the first bridge of a port to the leftmost bit, so the port ranges ascend.
+- The wrapper has two input ports (28 and 21 bits) and one output port (29 bits), in this order. The Icarus shim moves each port as one 32-bit VPI word, so one 49-bit input vector loses its upper bits. It also maps the first bridge of a port to the leftmost bit, so the port ranges ascend.
 
 ## Logic bench
 
@@ -216,7 +225,7 @@ The loop testbench checks the reset gains, the gate open in bypass, the bypass c
 
 ## Not built
 
-- div_counter has no restart input and the TDC has no dither input, so div_restart and tdc_dither reach no circuit yet. The bench stands in for the restart latency of a real divider with two hops whose restarted div edge comes 60 ps late and 60 ps early, and nothing longer has been tried.
+- div_counter has no restart input and the TDC has no dither input, so div_restart reaches only the loop model and tdc_dither no circuit yet. The bench stands in for the restart latency of a real divider with two hops whose restarted div edge comes 60 ps late and 60 ps early, and nothing longer has been tried.
 - The bench closes the loop around the SystemVerilog plant only, not around the ngspice loop model. The plant has no coarse-plate transient (2.9 ns time constant), no supply pushing and no TDC offset or nonlinearity, and only the tt_jitter set has jitter.
 - A trial faster than 6.5 GHz is possible at ff (band 32 near 7.3 GHz on the plant's fit, if band 64 falls just under 5.0 GHz), above the rate that div2_tspc and freq_counter are sized for.
 - The logic has not been through the OpenROAD flow, so its timing and power are not known.

@@ -1,13 +1,20 @@
 # Loop model
 
-The loop model is an ngspice deck with no transistors. A Verilog-A DCO with the divider inside it, a Verilog-A quantiser with XSPICE flops for the TDC, and the RTL through d_cosim close the loop at ratio N. The logic sees exactly the ports of the transistor decks (spice/logic_cosim.sp and the d_cosim wrapper), so a new RTL drops in unchanged. Both Verilog-A files are compiled by OpenVAF into `build/model/` by `make model`, which `make all` runs. The deck is written and run by `benches/model.tcl` with the procs in `scripts/model.tcl`. It is not a sign-off bench yet.
+The loop model is an ngspice deck with no transistors. A Verilog-A DCO with the divider and the frequency counter inside it, a Verilog-A quantiser with XSPICE flops for the TDC, and the RTL through d_cosim close the loop at ratio N, either from preset codes or through the logic's whole start-up sequence. The logic sees exactly the ports of the transistor decks (spice/logic_cosim.sp and the d_cosim wrapper), so a new RTL drops in unchanged. Both Verilog-A files are compiled by OpenVAF into `build/model/` by `make model`, which `make all` runs. The deck is written and run by `benches/model.tcl` with the procs in `scripts/model.tcl`. It is not a sign-off bench yet.
 
     make all
     tclsh benches/model.tcl FOLDER CORNER LOOP_FOLDER CASE...
 
 LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model takes the DCO search lines and the preset codes from its `command.log`. Where the folder holds a finished settling run, the TDC threshold is fitted to it and the settling case is compared with it. Three environment variables change a run: MODEL_MAX_STEP (10p unless set), MODEL_TDC_THRESHOLD (in s, in place of the fitted threshold) and MODEL_LAW=line (see Results).
 
-`make model-test`, which `make test` runs, checks the compiled models in one ngspice run against the Tcl law that the fit and the deck use: the DCO frequency from the phase drift at two fine codes and at N = 20 and 10 (within 1 ppm), the div edges at f/N from their crossings (within 100 ppm), the lead of a held phase (within 0.01 ps), and the TDC code at leads of 0, 2.5, -100 and 100 ps.
+`make model-test`, which `make test` runs, checks the compiled models in one ngspice run at the decks' 10 ps maximum step against the Tcl law that the fit and the deck use:
+
+- the DCO frequency from the phase drift at two fine codes and at N = 20 and 10 (within 1 ppm)
+- the div edges at f/N from their crossings (within 100 ppm)
+- the lead of a held phase (within 0.01 ps)
+- the counter through two gate windows of 32 and 16 ns, from 0 and from 30,000 edges (more than a cold start counts): the count within 0.01 edge of f/2 times the gated time, held while the gate is low, and every bit at a full level reading floor(count) modulo 1024
+- the lead of a divider restarted from -150 ps by a 4 ns pulse, before it, at its end and 12 ns later (within 0.5 ps)
+- the TDC code at leads of 0, 2.5, -100 and 100 ps
 
 ## DCO and divider
 
@@ -29,15 +36,31 @@ The divider is a phase division. The node `phase` integrates the divided clock's
     clk = vdd/2 (1 + tanh(100 sin(2 pi N (f_ref (t - ref_edge) + psi))))
     lead = wrap(psi + f_ref ref_delay) N / f,   wrap(x) = x - floor(x + 1/2)
 
-A change of N changes the rate and not the phase, as a counter that loads its modulus at the terminal count would. `clk` is for plots only: no capacitor loads it, so it sets no time step. `lead` is the time by which the div edge leads the reference edge, in ps, and it is the model's div edge-time error. ref_delay delays the reference grid, which is how a reference phase step reaches the model.
+A change of N changes the rate and not the phase, as a counter that loads its modulus at the terminal count would. While div_restart is high, a pull term is added to the rate,
+
+    d(phase)/dt = f/N - f_ref - restart_rate r sin(2 pi (psi + f_ref ref_delay)) / (2 pi)
+
+with r the restart line over the supply. It pulls the divided phase to the nearest whole div cycle of the reference, so the next div edge falls on a reference edge, which is what the divider's restart is to do. At 2e10/s the pull settles within 1 ns of the 4 ns pulse from any start short of half a cycle, and it leaves an offset of the frequency error over the rate (0.15 ps at 0.3% off). `clk` is for plots only: no capacitor loads it, so it sets no time step.
+
+The counter follows freq_counter: f/2 edges while count_gate is high, held while it is low, never cleared, modulo 1024. The node `count` integrates them, and the bits are read from it with no event:
+
+    d(count)/dt = g f/2,   g = count_gate / vdd, limited to 0..1
+    edges = count + count_start
+    freq_count_i = vdd/2 (1 - tanh(S 2^i/pi sin(pi edges / 2^i)))
+
+Bit i is floor(edges) bit i. The scale 2^i/pi gives every bit the same slope at its step, S = 1000 per edge, so a bit is within 1% of the supply of its rail from 0.0023 edge either side of its step, and all the bits of one carry step together. The count starts at half an edge, because a whole count would leave every bit at half the supply. The node grows to some 20,000 edges over a cold start. It is a plain integral of a source that does not depend on it, so the relative tolerance does not enter, and the check above reads it within 2e-4 edge at 30,000. `lead` is the time by which the div edge leads the reference edge, in ps, and it is the model's div edge-time error. ref_delay delays the reference grid, which is how a reference phase step reaches the model.
 
 | port | direction | meaning |
 |---|---|---|
 | coarse_0 .. coarse_8, fine_therm_0 .. fine_therm_6, fine_bin_0 .. fine_bin_2 | in | code lines from the logic |
 | m_0 .. m_3 | in | divider modulus M = N/2 from the logic |
 | ref_delay | in | delay of the reference edges, in ps (1 V = 1 ps) |
+| count_gate | in | counter window from the logic |
+| div_restart | in | divider restart from the logic |
 | phase | state | divided phase less the reference's, in cycles, left open and started at 0 V under uic |
+| count | state | f/2 edges counted, left open and started at 0 V under uic |
 | div, clk | out | divided clock and DCO clock |
+| freq_count_0 .. freq_count_9 | out | count modulo 1024, to the logic |
 | lead | out | lead of div on the reference, in ps |
 | vdd, vss | supply | output levels only |
 
@@ -46,8 +69,11 @@ A change of N changes the rate and not the phase, as a counter that loads its mo
 | band_1 .. band_5, freq_1 .. freq_5 | band table at fine 32, bands ascending |
 | fine_period | period added by one fine LSB (s) |
 | f_ref, ref_edge | reference frequency and the time of one of its rising edges at half the supply |
-| phase_start, closing | start phase (div cycles ahead of the reference) and the time before which the phase is held |
+| phase_start, closing | start phase (div cycles ahead of the reference) and the time before which the phase is held (0 lets it run from the start) |
 | ratio | N, or 0 to take it from the m inputs |
+| sharpness | slope of the div and clk edges (100) |
+| restart_rate | pull of div_restart on the phase (2e10/s) |
+| count_sharpness, count_start | slope of a counter bit at its step (1000 per edge) and the count at the start (0.5) |
 
 ## TDC
 
@@ -59,7 +85,9 @@ Zero lead reads 8 for any threshold from 0 to one cell, and the code saturates a
 
 ## Deck and cases
 
-The reference, reset and register writes follow the loop bench: a reset release at 1.25 ns, reference edges at 1.5, 2.5, 3.5, 4.5, 5.5 and 9.5 ns that carry the writes of COARSE and FINE, then the closing edge at 13.5 ns with the write of CTRL to lock mode, and 250 MHz from there on. The phase is held until the closing edge, as in the settling run, so the loop closes on the preset codes with the wanted lead. freq_count is tied low. The run uses trap at a 10 ps maximum step with `rshunt=1e12`, which gives the phase node its DC path, and `uic`.
+The reference, reset and register writes follow the loop bench: a reset release at 1.25 ns, reference edges at 1.5, 2.5, 3.5, 4.5, 5.5 and 9.5 ns that carry the writes of COARSE and FINE, then the closing edge at 13.5 ns with the write of CTRL to lock mode, and 250 MHz from there on. The phase is held until the closing edge, as in the settling run, so the loop closes on the preset codes with the wanted lead. The run dict keys kp and ki, where given, write KP and KI (raw register values) on the edges at 3.5 and 9.5 ns. The registers leave reset after the edge at 2.5 ns, so a write there would be lost. freq_count comes from the model and div_restart goes into it in every case, and in the preset cases the gate stays low and the count at 0. The run uses trap at a 10 ps maximum step with `rshunt=1e12`, which gives the state nodes their DC path, and `uic`.
+
+The start-up case writes nothing but CTRL = 5 (lock mode with the start bit) at 13.5 ns, with RATIO left at its reset value of 20, so the logic runs its whole start-up sequence from reset. The phase runs from the start (closing = 0) with no preset lead. The case keeps no waveform. It reads the logic's trace (Loop logic notes, Co-simulation) and the codes, lead and count at the end from `meas` lines, and prints each stored Kp and Ki, Kp·G with G = N·fine_period/cell_delay from the fit, the time of each store and of the calibrated lock from the CTRL write, whether the logic calibrated and locked, cal_fail, and the CPU time (the shell's `times` for ngspice and the logic together, and ngspice's analysis time). It fails if fewer than six sets were stored or the loop is not locked at the end.
 
 | case | start | cycles |
 |---|---|---|
@@ -68,6 +96,7 @@ The reference, reset and register writes follow the loop bench: a reset release 
 | frequency_step | preset fine code plus 6 LSB, zero lead | 100 |
 | frequency_step_5 | preset fine code plus 5 LSB, zero lead | 100 |
 | long | as settling at 60 ps, for the CPU time of 2 us | 500 |
+| start_up | reset, then CTRL = 5 (cold start, all six ratios, lock at N = 20) | 5,000 |
 
 Each case prints its codes, the lock detector's decision, the lock and settling times and the frequency error over the last 16 cycles, with the loop bench's own measurements. It writes `CASE_edges.txt` with the lead at every rising reference edge from the closing edge on (columns cycle, time_ns, error_ps, positive when div is early, as `measure::edge_errors` gives it for a transistor waveform). `measure::normalised_rms_pct` compares two such sequences as the RMS of their difference over the RMS of the transistor sequence, and `measure::step_match_pct` does it over every cycle of the transistor run from the two files.
 
@@ -127,7 +156,7 @@ The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's
 - The transistor runs of the phase and frequency steps, and the comparison rows model_phase_step and model_frequency_step, are not built. The model side writes its edge errors, and `measure::step_match_pct` compares them with a transistor table in the same format.
 - The tdc bench measures the cell delay and the code at zero error, not the threshold, so the threshold comes from the settling run or the sweep in the TDC notes.
 - The divider's and the reference buffer's delays are not in the model. A fixed delay shifts the lock point and does not change the loop.
-- The model has no ring enable, no supply, no noise, no band search (freq_count is tied low) and no hop. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled.
+- The model has no ring enable, no supply, no noise and no hop case. The restart is a pull on the phase, and how the transistor divider will restart (its latency and which edge it takes) is not known yet. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled.
 - Bandwidth, phase margin, jitter and the hop time are not read from the model yet.
 
 ## Using it as the settling run
