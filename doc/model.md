@@ -96,7 +96,7 @@ The start-up case writes nothing but CTRL = 5 (lock mode with the start bit) at 
 | frequency_step | preset fine code plus 6 LSB, zero lead | 100 |
 | frequency_step_5 | preset fine code plus 5 LSB, zero lead | 100 |
 | long | as settling at 60 ps, for the CPU time of 2 us | 500 |
-| start_up | reset, then CTRL = 5 (cold start, all six ratios, lock at N = 20) | 5,000 |
+| start_up | reset, then CTRL = 5 (cold start, all six ratios, lock at N = 20) | 4,000 |
 
 Each case prints its codes, the lock detector's decision, the lock and settling times and the frequency error over the last 16 cycles, with the loop bench's own measurements. It writes `CASE_edges.txt` with the lead at every rising reference edge from the closing edge on (columns cycle, time_ns, error_ps, positive when div is early, as `measure::edge_errors` gives it for a transistor waveform). `measure::normalised_rms_pct` compares two such sequences as the RMS of their difference over the RMS of the transistor sequence, and `measure::step_match_pct` does it over every cycle of the transistor run from the two files.
 
@@ -146,7 +146,39 @@ Step cases, div lead at its peak:
 
 A 6 LSB frequency step drives the TDC into saturation at tt and ss. A 5 LSB step peaks at 6 to 7 TDC LSB at every corner (scratch runs, not kept), so it suits the comparison with the transistors better.
 
+## Start-up
+
+Runs: `tclsh benches/model.tcl RUN_FOLDER CORNER LOOP_FOLDER start_up` at 5,000 cycles (20 µs), with the DCO law from a later clean-clone loop folder at tt (fine period 0.09506 ps, bands as in the Fit table within 1e-5) and from search lines whose fit reproduces the Fit table at ss and ff. The TDC cell delay and threshold were 10.17 and 2.71 ps at tt, and those of the Fit table at ss and ff. At every corner the logic stored all six gain sets with no cal_fail, went from Normalise at N = 20 straight to tracking, and stayed locked to the end of the run. The run is deterministic, so the case now stops at 4,000 cycles, 1.1 µs after the latest lock.
+
+Stored gains, in register units (Kp with 12 and Ki with 16 fractional bits), with Kp·G where G = N·fine_period/cell_delay from the fit:
+
+| N | nominal Kp / Ki | tt Kp / Ki | tt Kp·G | ss Kp / Ki | ss Kp·G | ff Kp / Ki | ff Kp·G |
+|---|---|---|---|---|---|---|---|
+| 10 | 5139 / 3100 | 5416 / 3267 | 0.124 | 5919 / 3570 | 0.128 | 6545 / 3948 | 0.124 |
+| 12 | 4282 / 2583 | 4576 / 2760 | 0.125 | 4874 / 2940 | 0.126 | 5668 / 3419 | 0.129 |
+| 14 | 3671 / 2214 | 4063 / 2450 | 0.130 | 4063 / 2450 | 0.123 | 4745 / 2862 | 0.126 |
+| 16 | 3212 / 1937 | 3421 / 2063 | 0.125 | 3786 / 2283 | 0.131 | 4062 / 2450 | 0.124 |
+| 18 | 2855 / 1722 | 3078 / 1856 | 0.126 | 3062 / 1846 | 0.119 | 3571 / 2154 | 0.122 |
+| 20 | 2569 / 1550 | 2715 / 1638 | 0.124 | 2954 / 1782 | 0.128 | 3196 / 1928 | 0.122 |
+
+Kp·G lies within 0.119 to 0.131 against the design value of 0.124, inside the 0.093 to 0.150 that the logic bench asks of its plant. The stored Kp is about 0.124 over the G that the pattern measured, so equal readings give equal sets at different corners (4063 at N = 14 at tt and ss, 4062 at N = 16 at ff), and the spread of Kp·G is the reading's own resolution.
+
+Times from the CTRL write, in µs:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| set stored at N = 10, 12, 14, 16, 18, 20 | 2.43, 4.72, 7.16, 9.57, 11.88, 14.26 | 2.48, 4.88, 7.54, 9.84, 12.13, 14.72 | 2.46, 4.89, 7.32, 9.73, 11.96, 14.33 |
+| calibrated lock (locked rises) | 14.38 | 14.85 | 14.46 |
+| bands found by the searches at N = 10 .. 20 | 92, 72, 57, 46, 38, 31 | 41, 29, 20, 14, 9, 4 | 180, 145, 119, 100, 86, 74 |
+| band / fine at the end | 31 / 44 | 5 / 24 | 74 / 43 |
+
+The bands at N = 20 sit where the loop bench's search put the preset (31 at tt). At ss the search keeps band 4, the slowest at or above 5.0 GHz at fine 32, and the loop walks to band 5 (the preset band) during tracking.
+
 ## CPU time
+
+The 20 µs start-up runs cost 366.8 s (tt), 365.6 s (ss) and 347.5 s (ff) of CPU by the shell's `times` for ngspice and the logic together, and ngspice reported 376.8, 376.2 and 357.2 s of analysis time. About 18 s of CPU goes to each simulated microsecond, so the cold start itself (14.4 to 14.9 µs to lock) costs some 265 to 275 s. The time goes to the number of time points. At the 10 ps maximum step a microsecond takes at least 100,000 steps, the step never grows beyond it, and each step costs about 180 µs of CPU in the models, the bridges, the XSPICE flops and the logic. The length of the reference source is not the cause: the first 1.6 µs cost 24.2 s with the 5,000-cycle pwl and 26.8 s with one cycle repeated (scratch runs, not kept, on a machine shared with other ngspice runs, which also slows every figure here).
+
+At the case's 4,000 cycles (16 µs) the tt run cost 239.0 s of CPU (252.3 s of analysis time), stored the same six sets and locked at the same 14.38 µs.
 
 The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's `times` gave 20.8 s of user and 6.0 s of system CPU for ngspice and the logic together (26.7 s), and ngspice reported 24.6 s of analysis time, against the 2 minutes allowed for a 2 us hop. A 100-cycle case takes 4 to 7 s. At a 50 ps maximum step the long case took 8.3 s of analysis time (a scratch run, not kept). Its codes matched the 10 ps run for 425 cycles, and after one code near a threshold went the other way, the leads differed by at most 1.8 ps. The cases stay at 10 ps, the settling run's step.
 
