@@ -1,13 +1,20 @@
 # Loop model
 
-The loop model is an ngspice deck with no transistors. A Verilog-A DCO with the divider inside it, a Verilog-A quantiser with XSPICE flops for the TDC, and the RTL through d_cosim close the loop at ratio N. The logic sees exactly the ports of the transistor decks (spice/logic_cosim.sp and the d_cosim wrapper), so a new RTL drops in unchanged. Both Verilog-A files are compiled by OpenVAF into `build/model/` by `make model`, which `make all` runs. The deck is written by the procs in `scripts/model.tcl`. The loop bench runs it as its settling run at every corner (As the settling run), and `benches/model.tcl` runs the other cases by hand.
+The loop model is an ngspice deck with no transistors. A Verilog-A DCO with the divider and the frequency counter inside it, a Verilog-A quantiser with XSPICE flops for the TDC, and the RTL through d_cosim close the loop at ratio N, either from preset codes or through the logic's whole start-up sequence. The logic sees exactly the ports of the transistor decks (spice/logic_cosim.sp and the d_cosim wrapper), so a new RTL drops in unchanged. Both Verilog-A files are compiled by OpenVAF into `build/model/` by `make model`, which `make all` runs. The deck is written by the procs in `scripts/model.tcl`. The loop bench runs the start-up and the settling run at every corner (As the settling run), and `benches/model.tcl` runs the other cases by hand.
 
     make all
     tclsh benches/model.tcl FOLDER CORNER LOOP_FOLDER CASE...
 
 LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model takes the DCO search lines, the preset codes and the TDC figures (`tdc_cell_delay_ps`, `tdc_threshold_ps`) from its `command.log`. Two environment variables change a run: MODEL_MAX_STEP (10p unless set) and MODEL_TDC_THRESHOLD (in s, in place of the loop bench's threshold).
 
-`make model-test`, which `make test` runs, checks the compiled models in one ngspice run against the Tcl law that the fit and the deck use: the DCO frequency from the phase drift at two fine codes and at N = 20 and 10 (within 1 ppm), the div edges at f/N from their crossings (within 100 ppm), the lead of a held phase (within 0.01 ps), and the TDC code at leads of 0, 2.5, -100 and 100 ps.
+`make model-test`, which `make test` runs, checks the compiled models in one ngspice run at the decks' 10 ps maximum step against the Tcl law that the fit and the deck use:
+
+- the DCO frequency from the phase drift at two fine codes and at N = 20 and 10 (within 1 ppm)
+- the div edges at f/N from their crossings (within 100 ppm)
+- the lead of a held phase (within 0.01 ps)
+- the counter through two gate windows of 32 and 16 ns, from 0 and from 30,000 edges (more than a cold start counts): the count within 0.01 edge of f/2 times the gated time, held while the gate is low, and every bit at a full level reading floor(count) modulo 1024
+- the lead of a divider restarted from -150 ps by a 4 ns pulse, before it, at its end and 12 ns later (within 0.5 ps)
+- the TDC code at leads of 0, 2.5, -100 and 100 ps
 
 ## DCO and divider
 
@@ -29,15 +36,31 @@ The divider is a phase division. The node `phase` integrates the divided clock's
     clk = vdd/2 (1 + tanh(100 sin(2 pi N (f_ref (t - ref_edge) + psi))))
     lead = wrap(psi + f_ref ref_delay) N / f,   wrap(x) = x - floor(x + 1/2)
 
-A change of N changes the rate and not the phase, as a counter that loads its modulus at the terminal count would. `clk` is for plots only: no capacitor loads it, so it sets no time step. `lead` is the time by which the div edge leads the reference edge, in ps, and it is the model's div edge-time error. ref_delay delays the reference grid, which is how a reference phase step reaches the model.
+A change of N changes the rate and not the phase, as a counter that loads its modulus at the terminal count would. While div_restart is high, a pull term is added to the rate,
+
+    d(phase)/dt = f/N - f_ref - restart_rate r sin(2 pi (psi + f_ref ref_delay)) / (2 pi)
+
+with r the restart line over the supply. It pulls the divided phase to the nearest whole div cycle of the reference, so the next div edge falls on a reference edge, which is what the divider's restart is to do. At 2e10/s the pull settles within 1 ns of the 4 ns pulse from any start short of half a cycle, and it leaves an offset of the frequency error over the rate (0.15 ps at 0.3% off). `clk` is for plots only: no capacitor loads it, so it sets no time step.
+
+The counter follows freq_counter: f/2 edges while count_gate is high, held while it is low, never cleared, modulo 1024. The node `count` integrates them, and the bits are read from it with no event:
+
+    d(count)/dt = g f/2,   g = count_gate / vdd, limited to 0..1
+    edges = count + count_start
+    freq_count_i = vdd/2 (1 - tanh(S 2^i/pi sin(pi edges / 2^i)))
+
+Bit i is floor(edges) bit i. The scale 2^i/pi gives every bit the same slope at its step, S = 1000 per edge, so a bit is within 1% of the supply of its rail from 0.0023 edge either side of its step, and all the bits of one carry step together. The count starts at half an edge, because a whole count would leave every bit at half the supply. The node grows to some 20,000 edges over a cold start. It is a plain integral of a source that does not depend on it, so the relative tolerance does not enter, and the check above reads it within 2e-4 edge at 30,000. `lead` is the time by which the div edge leads the reference edge, in ps, and it is the model's div edge-time error. ref_delay delays the reference grid, which is how a reference phase step reaches the model.
 
 | port | direction | meaning |
 |---|---|---|
 | coarse_0 .. coarse_8, fine_therm_0 .. fine_therm_6, fine_bin_0 .. fine_bin_2 | in | code lines from the logic |
 | m_0 .. m_3 | in | divider modulus M = N/2 from the logic |
 | ref_delay | in | delay of the reference edges, in ps (1 V = 1 ps) |
+| count_gate | in | counter window from the logic |
+| div_restart | in | divider restart from the logic |
 | phase | state | divided phase less the reference's, in cycles, left open and started at 0 V under uic |
+| count | state | f/2 edges counted, left open and started at 0 V under uic |
 | div, clk | out | divided clock and DCO clock |
+| freq_count_0 .. freq_count_9 | out | count modulo 1024, to the logic |
 | lead | out | lead of div on the reference, in ps |
 | vdd, vss | supply | output levels only |
 
@@ -46,8 +69,11 @@ A change of N changes the rate and not the phase, as a counter that loads its mo
 | band_1 .. band_5, freq_1 .. freq_5 | band table at fine 32, bands ascending |
 | fine_period | period added by one fine LSB (s) |
 | f_ref, ref_edge | reference frequency and the time of one of its rising edges at half the supply |
-| phase_start, closing | start phase (div cycles ahead of the reference) and the time before which the phase is held |
+| phase_start, closing | start phase (div cycles ahead of the reference) and the time before which the phase is held (0 lets it run from the start) |
 | ratio | N, or 0 to take it from the m inputs |
+| sharpness | slope of the div and clk edges (100) |
+| restart_rate | pull of div_restart on the phase (2e10/s) |
+| count_sharpness, count_start | slope of a counter bit at its step (1000 per edge) and the count at the start (0.5) |
 
 ## TDC
 
@@ -59,7 +85,9 @@ Zero lead reads 8 for any threshold from 0 to one cell, and the code saturates a
 
 ## Deck and cases
 
-The reference, reset and register writes follow the loop bench: a reset release at 1.25 ns, reference edges at 1.5, 2.5, 3.5, 4.5, 5.5 and 9.5 ns that carry the writes of COARSE and FINE, then the closing edge at 13.5 ns with the write of CTRL to lock mode, and 250 MHz from there on. The phase is held until the closing edge, as in the settling run, so the loop closes on the preset codes with the wanted lead. freq_count is tied low. The run uses trap at a 10 ps maximum step with `rshunt=1e12`, which gives the phase node its DC path, and `uic`.
+The reference, reset and register writes follow the loop bench: a reset release at 1.25 ns, reference edges at 1.5, 2.5, 3.5, 4.5, 5.5 and 9.5 ns that carry the writes of COARSE and FINE, then the closing edge at 13.5 ns with the write of CTRL to lock mode, and 250 MHz from there on. The phase is held until the closing edge, as in the settling run, so the loop closes on the preset codes with the wanted lead. The run dict keys kp and ki, where given, write KP and KI (raw register values) on the edges at 3.5 and 9.5 ns. The registers leave reset after the edge at 2.5 ns, so a write there would be lost. freq_count comes from the model and div_restart goes into it in every case, and in the preset cases the gate stays low and the count at 0. The run uses trap at a 10 ps maximum step with `rshunt=1e12`, which gives the state nodes their DC path, and `uic`.
+
+The start-up case writes nothing but CTRL = 5 (lock mode with the start bit) at 13.5 ns, with RATIO left at its reset value of 20, so the logic runs its whole start-up sequence from reset. The phase runs from the start (closing = 0) with no preset lead. The case keeps no waveform. It reads the logic's trace (Loop logic notes, Co-simulation) and the codes, lead and count at the end from `meas` lines, and prints each stored Kp and Ki, Kp·G with G = N·fine_period/cell_delay from the fit, the time of each store and of the calibrated lock from the CTRL write, whether the logic calibrated and locked, cal_fail, and the CPU time (the shell's `times` for ngspice and the logic together, and ngspice's analysis time). It fails if fewer than six sets were stored or the loop is not locked at the end.
 
 | case | start | cycles |
 |---|---|---|
@@ -68,6 +96,7 @@ The reference, reset and register writes follow the loop bench: a reset release 
 | frequency_step | preset fine code plus 6 LSB, zero lead | 100 |
 | frequency_step_5 | preset fine code plus 5 LSB, zero lead | 100 |
 | long | as settling at 60 ps, for the CPU time of 2 us | 500 |
+| start_up | reset, then CTRL = 5 (cold start, all six ratios, lock at N = 20) | 4,000 |
 
 Each case prints its codes, the lock detector's decision, the lock and settling times and the frequency error over the last 16 cycles, with the loop bench's own measurements. It writes `CASE_edges.txt` with the lead at every rising reference edge from the closing edge on (columns cycle, time_ns, error_ps, positive when div is early, as `measure::edge_errors` gives it for a transistor waveform). `measure::normalised_rms_pct` compares two such sequences as the RMS of their difference over the RMS of the transistor sequence, and `measure::step_match_pct` does it over every cycle of the transistor run from the two files.
 
@@ -117,7 +146,39 @@ Step cases, div lead at its peak:
 
 A 6 LSB frequency step drives the TDC into saturation at tt and ss. A 5 LSB step peaks at 6 to 7 TDC LSB at every corner (scratch runs, not kept), so it suits the comparison with the transistors better.
 
+## Start-up
+
+Runs: `tclsh benches/model.tcl RUN_FOLDER CORNER LOOP_FOLDER start_up` at 5,000 cycles (20 µs), with the DCO law from a later clean-clone loop folder at tt (fine period 0.09506 ps, bands as in the Fit table within 1e-5) and from search lines whose fit reproduces the Fit table at ss and ff. The TDC cell delay and threshold were 10.17 and 2.71 ps at tt, and those of the Fit table at ss and ff. At every corner the logic stored all six gain sets with no cal_fail, went from Normalise at N = 20 straight to tracking, and stayed locked to the end of the run. The run is deterministic, so the case now stops at 4,000 cycles, 1.1 µs after the latest lock.
+
+Stored gains, in register units (Kp with 12 and Ki with 16 fractional bits), with Kp·G where G = N·fine_period/cell_delay from the fit:
+
+| N | nominal Kp / Ki | tt Kp / Ki | tt Kp·G | ss Kp / Ki | ss Kp·G | ff Kp / Ki | ff Kp·G |
+|---|---|---|---|---|---|---|---|
+| 10 | 5139 / 3100 | 5416 / 3267 | 0.124 | 5919 / 3570 | 0.128 | 6545 / 3948 | 0.124 |
+| 12 | 4282 / 2583 | 4576 / 2760 | 0.125 | 4874 / 2940 | 0.126 | 5668 / 3419 | 0.129 |
+| 14 | 3671 / 2214 | 4063 / 2450 | 0.130 | 4063 / 2450 | 0.123 | 4745 / 2862 | 0.126 |
+| 16 | 3212 / 1937 | 3421 / 2063 | 0.125 | 3786 / 2283 | 0.131 | 4062 / 2450 | 0.124 |
+| 18 | 2855 / 1722 | 3078 / 1856 | 0.126 | 3062 / 1846 | 0.119 | 3571 / 2154 | 0.122 |
+| 20 | 2569 / 1550 | 2715 / 1638 | 0.124 | 2954 / 1782 | 0.128 | 3196 / 1928 | 0.122 |
+
+Kp·G lies within 0.119 to 0.131 against the design value of 0.124, inside the 0.093 to 0.150 that the logic bench asks of its plant. The stored Kp is about 0.124 over the G that the pattern measured, so equal readings give equal sets at different corners (4063 at N = 14 at tt and ss, 4062 at N = 16 at ff), and the spread of Kp·G is the reading's own resolution.
+
+Times from the CTRL write, in µs:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| set stored at N = 10, 12, 14, 16, 18, 20 | 2.43, 4.72, 7.16, 9.57, 11.88, 14.26 | 2.48, 4.88, 7.54, 9.84, 12.13, 14.72 | 2.46, 4.89, 7.32, 9.73, 11.96, 14.33 |
+| calibrated lock (locked rises) | 14.38 | 14.85 | 14.46 |
+| bands found by the searches at N = 10 .. 20 | 92, 72, 57, 46, 38, 31 | 41, 29, 20, 14, 9, 4 | 180, 145, 119, 100, 86, 74 |
+| band / fine at the end | 31 / 44 | 5 / 24 | 74 / 43 |
+
+The bands at N = 20 sit where the loop bench's search put the preset (31 at tt). At ss the search keeps band 4, the slowest at or above 5.0 GHz at fine 32, and the loop walks to band 5 (the preset band) during tracking.
+
 ## CPU time
+
+The 20 µs start-up runs cost 366.8 s (tt), 365.6 s (ss) and 347.5 s (ff) of CPU by the shell's `times` for ngspice and the logic together, and ngspice reported 376.8, 376.2 and 357.2 s of analysis time. About 18 s of CPU goes to each simulated microsecond, so the cold start itself (14.4 to 14.9 µs to lock) costs some 265 to 275 s. The time goes to the number of time points. At the 10 ps maximum step a microsecond takes at least 100,000 steps, the step never grows beyond it, and each step costs about 180 µs of CPU in the models, the bridges, the XSPICE flops and the logic. The length of the reference source is not the cause: the first 1.6 µs cost 24.2 s with the 5,000-cycle pwl and 26.8 s with one cycle repeated (scratch runs, not kept, on a machine shared with other ngspice runs, which also slows every figure here).
+
+At the case's 4,000 cycles (16 µs) the tt run cost 239.0 s of CPU (252.3 s of analysis time) and the ss run 239.7 s (245.9 s). Both stored the same six sets and locked at the same time as their 20 µs runs (14.38 and 14.85 µs).
 
 The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's `times` gave 20.8 s of user and 6.0 s of system CPU for ngspice and the logic together (26.7 s), and ngspice reported 24.6 s of analysis time, against the 2 minutes allowed for a 2 us hop. A 100-cycle case takes 4 to 7 s. At a 50 ps maximum step the long case took 8.3 s of analysis time (a scratch run, not kept). Its codes matched the 10 ps run for 425 cycles, and after one code near a threshold went the other way, the leads differed by at most 1.8 ps. The cases stay at 10 ps, the settling run's step.
 
@@ -126,7 +187,7 @@ The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's
 - No row reads the model apart from the loop bench's settling figures.
 - The transistor runs of the phase and frequency steps, and the comparison rows model_phase_step and model_frequency_step, are not built. The model side writes its edge errors, and `measure::step_match_pct` compares them with a transistor table in the same format.
 - The divider's and the reference buffer's delays are not in the model. A fixed delay shifts the lock point and does not change the loop.
-- The model has no ring enable, no supply, no noise, no band search (freq_count is tied low) and no hop. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled.
+- The model has no ring enable, no supply, no noise and no hop case. The restart is a pull on the phase, and how the transistor divider will restart (its latency and which edge it takes) is not known yet. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled.
 - Bandwidth, phase margin, jitter and the hop time are not read from the model yet.
 
 ## As the settling run
