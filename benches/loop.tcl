@@ -550,16 +550,49 @@ proc run_settling {} {
     set parameters [model::fit $searched $band [dict filter $gap key cell_delay threshold]]
     dict set parameters preset_fine $fine
     puts "model: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
-    set gains [dict create kp 2569 ki 1550]
+    set osdi [list [file join $root build model dco.osdi] [file join $root build model tdc.osdi]]
+    set vvp [file join $root build logic dhara_cosim.vvp]
+
+    # START-UP
+    # The logic's own start-up from reset on the model: a band search,
+    # acquisition, tracking and normalisation at every ratio, then lock at
+    # N = 20. The gain set it stores for N = 20 serves both runs.
+    set folder [file join $dir start_up]
+    file mkdir $folder
+    set deck [file join $folder start_up.sp]
+    model::deck $deck $parameters [dict create name start_up cycles 4000 start 1 \
+        ratio $ratio max_step 10p vdd $vdd root $root]
+    set log [string map {\r \n} [spice::finish [model::start $folder $deck $osdi $vvp]]]
+    puts "start_up_cpu_s = [cpu_seconds $log]"
+    if {[regexp -line {^cal_fail: 1 } $log]} {
+        error "loop: the logic raised cal_fail in its start-up on the model"
+    }
+    set sets [model::gain_sets $log {10 12 14 16 18 20}]
+    foreach n [lsort -integer [dict keys $sets]] {
+        set gain [expr {$n * [dict get $parameters fine_period] / [dict get $parameters cell_delay]}]
+        puts "start-up: N = $n, KP [dict get $sets $n kp], KI [dict get $sets $n ki], Kp G [format %.4f [expr {[dict get $sets $n kp] / 4096.0 * $gain}]]"
+    }
+    # The sets' loop response, with the TDC as a linear gain of one code a
+    # cell delay.
+    set arguments {}
+    foreach n [lsort -integer [dict keys $sets]] {
+        set gain [expr {$n * [dict get $parameters fine_period] / [dict get $parameters cell_delay]}]
+        lappend arguments [format "%d:%.6g:%d:%d" $n $gain [dict get $sets $n kp] [dict get $sets $n ki]]
+    }
+    foreach line [split [exec python3 [file join $root scripts loop_response.py] 4e-9 {*}$arguments] \n] {
+        puts [regsub {^(\w+) = } $line {normalised_\1 = }]
+    }
+    set gains [dict filter [dict get $sets $ratio] key kp ki]
+    puts "normalised_kp = [dict get $gains kp]"
+    puts "normalised_ki = [dict get $gains ki]"
+
+    # SETTLING
     set folder [file join $dir settling]
     file mkdir $folder
     set deck [file join $folder settling.sp]
     set layout [model::deck $deck $parameters [dict create name settling cycles $lock_cycles lead $phase_error \
-        step 0 step_cycle 0 fine_offset 0 ratio $ratio max_step 10p vdd $vdd root $root]]
-    set run [model::start $folder $deck \
-        [list [file join $root build model dco.osdi] [file join $root build model tdc.osdi]] \
-        [file join $root build logic dhara_cosim.vvp]]
-    set log [spice::finish $run]
+        step 0 step_cycle 0 fine_offset 0 ratio $ratio max_step 10p vdd $vdd root $root {*}$gains]]
+    set log [spice::finish [model::start $folder $deck $osdi $vvp]]
     return [dict merge $layout [dict create log $log waves [file join $folder settling.txt] t_close $model::t_close gains $gains]]
 }
 

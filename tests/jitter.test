@@ -8,3 +8,9 @@ set budget_tests [file join [file dirname [file normalize [info script]]] jitter
 test jitter-1 {the jitter budget's unit tests pass} -body {
     exec python3 $budget_tests 2>@1
 } -match glob -result {*Ran * tests*OK*}
+
+set response_tests [file join [file dirname [file normalize [info script]]] loop_response_test.py]
+
+test jitter-2 {the loop response's unit tests pass} -body {
+    exec python3 $response_tests 2>@1
+} -match glob -result {*Ran * tests*OK*}
