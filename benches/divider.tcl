@@ -1,318 +1,352 @@
 #!/usr/bin/env tclsh
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "divider: $name is not set"
-        exit 2
-    }
-}
 set root [pwd]
-set dir $env(SIGNOFF_DIR)
+source [file join $root scripts measure.tcl]
+source [file join $root scripts spice.tcl]
+
+set dir [spice::env SIGNOFF_DIR]
+set vdd [spice::env SIGNOFF_VDD]
 file mkdir $dir
 
-# CORNER FROM THE HEADER
-set header [open $env(SIGNOFF_HEADER)]
-set header_text [read $header]
-close $header
-if {![regexp -nocase {vdd\s*=\s*([0-9.eE+-]+)} $header_text -> vdd]} {
-    puts stderr "divider: no vdd in $env(SIGNOFF_HEADER)"
-    exit 2
-}
-set cap_scale 1.0
-regexp -nocase {cap_scale\s*=\s*([0-9.eE+-]+)} $header_text -> cap_scale
-
-# The fast corner also runs the search's top frequency, 6.5 GHz at the DCO.
+# SETTINGS
+set t_ref 4e-9
+set window_cycles 32
 set modulus_hz 5.0e9
-if {$cap_scale < 1.0} {
-    set count_hz 6.5e9
-} else {
-    set count_hz 2.5e9
+set count_hz [dict create slow 2.5e9 fast 6.5e9]
+set sequence {6 5 7 8 9 10 5}
+set power_ramp 0.5e-9
+set clock_start 1.0e-9
+set edge_time 30e-12                  ;# logic outputs, behind 1 kOhm
+set read_margin 0.2e-9                ;# clock-to-output of the logic and its setup
+
+# Clock pins of the cells left out of a deck, as measured at ff, the largest
+# of the three corners (charge of a 20 ps edge over vdd, clk_gate closed).
+set counter_clock_pin 2.0f
+set frequency_clock_pin 1.3f
+set gate_clock_pin 1.4f
+
+if {[info exists env(DIVIDER_WINDOW_CYCLES)] && $env(DIVIDER_WINDOW_CYCLES) ne ""} {
+    set window_cycles $env(DIVIDER_WINDOW_CYCLES)
+    puts "note: windows shortened to $window_cycles reference cycles"
 }
-if {[info exists env(DIVIDER_COUNT_GHZ)]} {
-    set count_hz [expr {$env(DIVIDER_COUNT_GHZ) * 1e9}]
-}
-set decks {modulus count}
-if {[info exists env(DIVIDER_DECKS)]} {
+set decks {fast slow modulus}
+if {[info exists env(DIVIDER_DECKS)] && $env(DIVIDER_DECKS) ne ""} {
     set decks $env(DIVIDER_DECKS)
 }
-
-set out [open $dir/.spiceinit w]
-puts $out "set num_threads=1"
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
+set slots 3
+if {[info exists env(DIVIDER_SLOTS)] && $env(DIVIDER_SLOTS) ne ""} {
+    set slots $env(DIVIDER_SLOTS)
 }
-puts $out "osdi $env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
-close $out
+
+# Input periods are a whole even number of ps, so both halves are whole ps.
+proc whole_period {frequency} {
+    expr {round(0.5e12 / $frequency) * 2e-12}
+}
+
+proc ps {t} {
+    format %.0fp [expr {$t * 1e12}]
+}
 
 # DECK PARTS
-proc common {title period} {
-    global env root
-    set period_ps [expr {round($period * 1e12)}]
-    return [join [list \
-        "* $title" \
-        ".include $env(SIGNOFF_HEADER)" \
-        ".include $root/build/kit/asap7_cells.sp" \
-        ".include $env(SIGNOFF_NETLIST)" \
-        ".include $root/spice/divider.sp" \
-        "" \
-        "* supply ramp, so the counters start from whatever state power-up leaves" \
-        "Vdd vdd 0 pwl(0 0 300p {vdd})" \
-        "Vss vss 0 0" \
-        "" \
-        "* dco_buffer stand-in" \
-        "Vclock source 0 pulse({vdd} 0 [expr {400 + $period_ps / 2}]p 20p 20p [expr {$period_ps / 2 - 20}]p ${period_ps}p)" \
-        "Rclock source drive {1k*res_scale}" \
-        "Xdrive vss vdd drive clk INVx4_ASAP7_75t_R" \
-        "Cclk clk vss {1f*cap_scale*wire_scale}" \
-        "" \
-        "Xdivider clk m_0 m_1 m_2 m_3 count_gate" \
-        "+ freq_count_0 freq_count_1 freq_count_2 freq_count_3 freq_count_4" \
-        "+ freq_count_5 freq_count_6 freq_count_7 freq_count_8 freq_count_9" \
-        "+ div vdd vss divider" \
-        "" \
-        "* div wire and the first TDC cell" \
-        "Cdiv div vss {2f*cap_scale*wire_scale}" \
-        [join [lmap bit {0 1 2 3 4 5 6 7 8 9} {
-            format "Cread%d freq_count_%d vss {1f*cap_scale*wire_scale}" $bit $bit
-        }] \n] \
-        "" \
-        ".options method=trap klu" \
-        ] \n]
+# The ring node is a rail-to-rail sine through 1 kOhm into dco_buffer, and
+# div_out clocks div2_tspc. clk_gate hangs on dco_clk, open as in lock. The
+# count decks stand for the band search, where the gate is closed, and carry
+# its clock pin as a capacitor instead.
+proc common_lines {title period gate_open} {
+    global root vdd power_ramp clock_start gate_clock_pin
+    set high [format %.4f $vdd]
+    set half_level [format %.4f [expr {$vdd / 2}]]
+    set lines [list $title [spice::preamble $root {}]]
+    lappend lines \
+        "* SUPPLY AND RETURN" \
+        {*}[spice::package_lines $power_ramp] \
+        "rgrid tile vdd {0.25*res_scale}" \
+        "cdecouple vdd vss {20p*cap_scale}" \
+        "* RING NODE AND BUFFER" \
+        "vring ring_source 0 sin($half_level $half_level [format %.6e [expr {1.0 / $period}]] [ps $clock_start] 0 -90)" \
+        "rring ring_source ring_out 1k" \
+        "cring ring_out vss {1f*cap_scale*wire_scale}" \
+        "xbuffer ring_out dco_clk div_out vdd vss dco_buffer"
+    if {$gate_open} {
+        lappend lines \
+            "venable_n enable_n_source 0 0" \
+            "renable_n enable_n_source enable_n 1k" \
+            "vclk_enable clk_enable_source 0 $high" \
+            "rclk_enable clk_enable_source clk_enable 1k" \
+            "xgate dco_clk clk_enable enable_n clk_out vdd vss clk_gate" \
+            "croot clk_out vss {10f*cap_scale}"
+        set wires {dco_clk 1f div_out 1f half 1f clk_out 10f enable_n 1f clk_enable 1f}
+    } else {
+        lappend lines "cgate_clock dco_clk vss $gate_clock_pin"
+        set wires {dco_clk 1f div_out 1f half 1f}
+    }
+    foreach {net load} $wires {
+        lappend lines "cwire_$net $net vss {$load*cap_scale*wire_scale}"
+    }
+    lappend lines "* DIVIDE BY 2" "xhalf div_out half vdd vss div2_tspc"
+    return $lines
 }
 
-# Logic outputs reach the block through 1 kOhm with 30 ps edges.
-proc logic_line {name node points} {
-    set text "V$name ${node}_source 0 pwl("
+# A logic output: levels in units of vdd at the given times.
+proc logic_lines {node points} {
+    global vdd edge_time
     set level [lindex $points 1]
-    append text "0 [expr {$level * $::vdd}]"
-    foreach {time value} [lrange $points 2 end] {
-        append text " [expr {$time * 1e12}]p [expr {$level * $::vdd}]"
-        append text " [expr {$time * 1e12 + 30}]p [expr {$value * $::vdd}]"
+    set pwl [list 0 [expr {$level * $vdd}]]
+    foreach {t value} [lrange $points 2 end] {
+        lappend pwl [format %.6e $t] [expr {$level * $vdd}] [format %.6e [expr {$t + $edge_time}]] [expr {$value * $vdd}]
         set level $value
     }
-    append text ")\n"
-    append text "R$name ${node}_source $node {1k*res_scale}\n"
-    append text "C$name $node vss {1f*cap_scale*wire_scale}\n"
-    return $text
+    return [list \
+        "v$node ${node}_source 0 pwl($pwl)" \
+        "r$node ${node}_source $node 1k" \
+        "cwire_$node $node vss {1f*cap_scale*wire_scale}"]
+}
+
+proc control_lines {step t_stop outputs} {
+    set lines [list ".options method=trap klu rshunt=1e12" ".control" "set noaskquit" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "tran [ps $step] [format %.4fn [expr {$t_stop * 1e9}]] 0 [ps $step]" "rusage time"]
+    if {$outputs ne {}} {
+        lappend lines "wrdata [lindex $outputs 0] [lrange $outputs 1 end]"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return $lines
 }
 
 # MODULUS DECK
 # Each ratio is held for 2.5 periods of the longer of old and new, so the
-# last whole period in a segment is clean; changes land mid-count.
-set period [expr {round(0.5e12 / $modulus_hz) * 2e-12}]
-set half_period [expr {2 * $period}]
-set sequence {6 5 7 8 9 10 5}
+# last whole period of a segment is clean, and the changes land mid-count.
+set modulus_period [whole_period $modulus_hz]
+set half_period [expr {2 * $modulus_period}]
 set changes {}
-set time [expr {0.4e-9 + 3 * 6 * $half_period + 0.37 * $period}]
-set previous 6
+set t [expr {$clock_start + 3 * [lindex $sequence 0] * $half_period + 0.37 * $modulus_period}]
+set previous [lindex $sequence 0]
 foreach ratio [lrange $sequence 1 end] {
-    lappend changes $time
-    set longest [expr {max($ratio, $previous)}]
-    set time [expr {$time + 2.5 * $longest * $half_period + 0.3 * $period}]
+    lappend changes $t
+    set t [expr {$t + 2.5 * max($ratio, $previous) * $half_period + 0.3 * $modulus_period}]
     set previous $ratio
 }
-set modulus_stop $time
+set modulus_stop $t
+set modulus_step 4e-12
 
-set deck [common "divider modulus" $period]
-append deck "\n* ratio steps\n"
-foreach bit {0 1 2 3} {
-    set points [list 0 [expr {([lindex $sequence 0] >> $bit) & 1}]]
-    foreach change $changes ratio [lrange $sequence 1 end] {
-        lappend points $change [expr {($ratio >> $bit) & 1}]
+proc modulus_deck {path} {
+    global sequence changes modulus_period modulus_stop modulus_step frequency_clock_pin
+    set lines [common_lines "dhara-tile divider modulus" $modulus_period 1]
+    lappend lines \
+        "* COUNTER OF MODULUS M" \
+        "xcounter half m_0 m_1 m_2 m_3 div vdd vss div_counter" \
+        "* freq_counter's clock pin" \
+        "cfrequency_clock half vss $frequency_clock_pin" \
+        "* div wire and the first TDC cell" \
+        "cdiv div vss {2f*cap_scale*wire_scale}"
+    foreach bit {0 1 2 3} {
+        set points [list 0 [expr {([lindex $sequence 0] >> $bit) & 1}]]
+        foreach t $changes ratio [lrange $sequence 1 end] {
+            lappend points $t [expr {($ratio >> $bit) & 1}]
+        }
+        lappend lines {*}[logic_lines m_$bit $points]
     }
-    append deck [logic_line m$bit m_$bit $points]
+    lappend lines {*}[control_lines $modulus_step $modulus_stop {modulus.txt v(div)}]
+    spice::write $path [join $lines \n]
 }
-append deck [logic_line gate count_gate {0 0}]
-append deck "\n.tran [expr {$period / 50 * 1e12}]p [expr {$modulus_stop * 1e9}]n 0 [expr {$period / 50 * 1e12}]p\n"
-append deck ".control\nrun\nrusage time\nwrdata $dir/modulus.txt v(div)\nquit\n.endc\n.end\n"
-set out [open $dir/modulus.sp w]
-puts $out $deck
-close $out
 
-# COUNT DECK
-# Two windows of 32 reference cycles, read two cycles after each gate falls.
-# The gate opens off the reference grid, so it is asynchronous to the clock.
-set reference 4e-9
-set cycles 32
-if {[info exists env(DIVIDER_WINDOW_CYCLES)]} {
-    set cycles $env(DIVIDER_WINDOW_CYCLES)
-}
-set window [expr {$cycles * $reference}]
-set open_1 [expr {1.0937 * $reference}]
+# COUNT DECKS
+# Two windows as the band search makes them: the gate opens off the
+# reference grid, so asynchronous to the clock, and closes 32 reference
+# cycles later. The count is read two cycles after the gate falls, less the
+# logic's own delay, and again just before the next gate, three cycles after
+# the fall.
+set window [expr {$window_cycles * $t_ref}]
+set open_1 [expr {2.4137e-9}]
 set close_1 [expr {$open_1 + $window}]
-set open_2 [expr {$close_1 + 2 * $reference}]
+set open_2 [expr {$close_1 + 3 * $t_ref}]
 set close_2 [expr {$open_2 + $window}]
-set reads [list [expr {$open_1 - 0.2e-9}] [expr {$open_2 - 0.5e-9}] [expr {$close_2 + 2 * $reference}]]
-set count_stop [expr {[lindex $reads end] + 0.2e-9}]
+set reads [list [expr {$open_1 - $read_margin}] [expr {$close_1 + 2 * $t_ref - $read_margin}] \
+    [expr {$open_2 - $read_margin}] [expr {$close_2 + 2 * $t_ref - $read_margin}]]
+set count_stop [expr {[lindex $reads end] + 0.1e-9}]
+set count_bits {0 1 2 3 4 5 6 7 8 9}
 
-# The input period is a whole even number of ps. At 153.846 ps the pulse
-# breakpoints drift and the run stops at 17.65 ns (timestep too small).
-set period [expr {round(0.5e12 / $count_hz) * 2e-12}]
-set count_hz [expr {1.0 / $period}]
-set deck [common "divider count" $period]
-# A step of 8 ps stalls the run at 2.5 GHz (timestep too small), so the
-# maximum step is 4 ps at most.
-set step [expr {min($period / 50, 4e-12)}]
-append deck "\n* ratio 10, gate windows\n"
-foreach bit {0 1 2 3} {
-    append deck [logic_line m$bit m_$bit [list 0 [expr {(10 >> $bit) & 1}]]]
+proc count_step {period} {
+    expr {min($period / 50, 4e-12)}
 }
-append deck [logic_line gate count_gate [list 0 0 $open_1 1 $close_1 0 $open_2 1 $close_2 0]]
-append deck "\n"
-foreach read {0 1 2} at $reads {
-    foreach bit {0 1 2 3 4 5 6 7 8 9} {
-        append deck ".meas tran read${read}_$bit find v(freq_count_$bit) at=[expr {$at * 1e9}]n\n"
+
+proc count_deck {path period} {
+    global open_1 close_1 open_2 close_2 reads count_stop count_bits counter_clock_pin
+    set nets [lmap bit $count_bits {format freq_count_%d $bit}]
+    set lines [common_lines "dhara-tile divider count" $period 0]
+    lappend lines \
+        "* FREQUENCY COUNTER" \
+        "xfrequency half count_gate [join $nets { }] vdd vss freq_counter" \
+        "* div_counter's clock pin" \
+        "ccounter_clock half vss $counter_clock_pin"
+    foreach net $nets {
+        lappend lines "cwire_$net $net vss {1f*cap_scale*wire_scale}"
     }
+    lappend lines {*}[logic_lines count_gate [list 0 0 $open_1 1 $close_1 0 $open_2 1 $close_2 0]]
+    foreach read {0 1 2 3} at $reads {
+        foreach net $nets bit $count_bits {
+            lappend lines ".meas tran read${read}_$bit find v($net) at=[format %.6e $at]"
+        }
+    }
+    lappend lines {*}[control_lines [count_step $period] $count_stop {}]
+    spice::write $path [join $lines \n]
 }
-append deck ".tran [expr {$step * 1e12}]p [expr {$count_stop * 1e9}]n 0 [expr {$step * 1e12}]p\n"
-append deck ".end\n"
-set out [open $dir/count.sp w]
-puts $out $deck
-close $out
 
-# RUN BOTH DECKS
-set failed 0
-cd $dir
-set pipes {}
+# RUNS
+# At most slots decks at a time, the longest first.
+set jobs {}
 foreach deck $decks {
-    lappend pipes $deck [open [list | sh -c "ngspice -b $deck.sp > $deck.log 2>&1; echo \$?"] r]
-}
-foreach {deck pipe} $pipes {
-    set status [string trim [read $pipe]]
-    close $pipe
-    if {$status ne "0"} {
-        puts stderr "divider: ngspice $deck exited with status $status"
-        set failed 1
+    set path [file join $dir $deck.sp]
+    switch -- $deck {
+        modulus { modulus_deck $path }
+        slow - fast { count_deck $path [whole_period [dict get $count_hz $deck]] }
+        default { error "divider: unknown deck '$deck'" }
     }
+    lappend jobs $deck $path
 }
-cd $root
 
-array set cpu {}
-foreach deck $decks {
-    set in [open $dir/$deck.log]
-    set log [read $in]
-    close $in
-    if {[regexp -nocase {(simulation\(s\) aborted|timestep too small|singular matrix|error:)} $log match]} {
-        puts stderr "divider: $deck run failed ($match)"
-        set failed 1
+set active {}
+set logs {}
+set failures {}
+while {[llength $jobs] || [dict size $active]} {
+    while {[llength $jobs] && [dict size $active] < $slots} {
+        set jobs [lassign $jobs deck path]
+        dict set active $deck [spice::start $dir $path]
     }
-    if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> seconds]} {
-        set cpu($deck) $seconds
+    set done {}
+    dict for {deck run} $active {
+        set status [lindex $run 2]
+        if {[file exists $status] && [file size $status] > 0} {
+            set done $deck
+            break
+        }
     }
-    set logs($deck) $log
+    if {$done eq {}} {
+        after 2000
+        continue
+    }
+    if {[catch {spice::finish [dict get $active $done]} log]} {
+        lappend failures $log
+    } else {
+        dict set logs $done $log
+    }
+    dict unset active $done
 }
-if {$failed} {
+foreach failure $failures {
+    puts stderr "divider: $failure"
+}
+if {[llength $failures]} {
     exit 1
+}
+
+proc cpu_seconds {deck log} {
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+        error "divider: no analysis time in the $deck log"
+    }
+    return $seconds
 }
 
 # MODULUS CHECK
-proc crossings {file threshold} {
-    set in [open $file]
-    set rises {}
-    set falls {}
-    set last_time ""
-    while {[gets $in line] >= 0} {
-        if {[scan $line {%g %g} time value] != 2} continue
-        if {$last_time ne ""} {
-            if {$last_value < $threshold && $value >= $threshold} {
-                lappend rises [expr {$last_time + ($threshold - $last_value) / ($value - $last_value) * ($time - $last_time)}]
-            } elseif {$last_value >= $threshold && $value < $threshold} {
-                lappend falls [expr {$last_time + ($threshold - $last_value) / ($value - $last_value) * ($time - $last_time)}]
-            }
-        }
-        set last_time $time
-        set last_value $value
-    }
-    close $in
-    return [list $rises $falls]
-}
-
-if {"modulus" in $decks && ![file exists $dir/modulus.txt]} {
-    puts stderr "divider: no div waveform"
-    exit 1
-}
-if {"modulus" in $decks} {
-    lassign [crossings $dir/modulus.txt [expr {$vdd / 2}]] rises falls
+# The last whole period of each segment must be M cycles of half with
+# floor(M/2) high, and every half period after the first change a whole 2
+# to 5 cycles.
+set failed 0
+if {[dict exists $logs modulus]} {
+    set waves [measure::read_table [file join $dir modulus.txt]]
+    set times [measure::column $waves time]
+    set div [measure::column $waves v(div)]
+    set rises [measure::crossings $times $div [expr {$vdd / 2}] rise]
+    set falls [measure::crossings $times $div [expr {$vdd / 2}] fall]
     set modulus_errors 0
-    set bounds [concat [list 0.4e-9] $changes [list $modulus_stop]]
+    set bounds [concat [list $clock_start] $changes [list $modulus_stop]]
     foreach ratio $sequence start [lrange $bounds 0 end-1] stop [lrange $bounds 1 end] {
-        set inside {}
-        foreach edge $rises {
-            if {$edge > $start && $edge <= $stop} {
-                lappend inside $edge
-            }
-        }
-        if {[llength $inside] < 2} {
-            puts "M = $ratio: no whole period"
+        if {[catch {measure::last_period $rises $falls $start $stop} period]} {
+            puts "M = $ratio: $period"
             incr modulus_errors
             continue
         }
-        set first [lindex $inside end-1]
-        set last [lindex $inside end]
-        set fall ""
-        foreach edge $falls {
-            if {$edge > $first && $edge < $last} {
-                set fall $edge
-            }
-        }
-        set cycles [expr {($last - $first) / $half_period}]
-        set high [expr {$fall eq "" ? 0 : ($fall - $first) / $half_period}]
-        set ok [expr {abs($cycles - $ratio) < 0.05 && abs($high - $ratio / 2) < 0.05}]
-        puts [format "M = %2d: period %.3f, high %.3f f/2 cycles %s" $ratio $cycles $high [expr {$ok ? "" : "WRONG"}]]
-        if {!$ok} {
+        lassign $period length high
+        set cycles [expr {$length / $half_period}]
+        set high_cycles [expr {$high / $half_period}]
+        set right [expr {abs($cycles - $ratio) < 0.05 && abs($high_cycles - $ratio / 2) < 0.05}]
+        puts [format "M = %d: period %.3f, high %.3f cycles of half%s" $ratio $cycles $high_cycles [expr {$right ? "" : ", WRONG"}]]
+        if {!$right} {
             incr modulus_errors
         }
     }
-
-    # Every half period after the first segment must be a whole 2 to 5 f/2 cycles.
-    set edges [lsort -real [concat $rises $falls]]
-    set runts 0
-    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
-        if {$earlier < [lindex $changes 0]} continue
-        set cycles [expr {($later - $earlier) / $half_period}]
+    foreach {t cycles} [measure::half_periods $rises $falls [lindex $changes 0] $half_period] {
         if {abs($cycles - round($cycles)) > 0.05 || $cycles < 1.95 || $cycles > 5.05} {
-            puts [format "half period of %.3f f/2 cycles at %.3f ns" $cycles [expr {$earlier * 1e9}]]
-            incr runts
+            puts [format "half period of %.3f cycles of half at %.3f ns" $cycles [expr {$t * 1e9}]]
+            incr modulus_errors
         }
     }
-    incr modulus_errors $runts
     puts "modulus_errors = $modulus_errors"
+    set cpu [cpu_seconds modulus [dict get $logs modulus]]
+    puts [format "modulus_cpu_s = %.0f" $cpu]
+    puts [format "modulus_run_ns = %.1f" [expr {$modulus_stop * 1e9}]]
+    if {$modulus_errors} {
+        set failed 1
+    }
 }
 
 # COUNT CHECK
-if {"count" in $decks} {
-    set count_errors 0
+# Each window must hold window x f/2 edges within one, and the count must
+# not move between the two reads of the gap.
+set count_errors 0
+foreach deck {slow fast} {
+    if {![dict exists $logs $deck]} {
+        continue
+    }
+    set log [dict get $logs $deck]
+    set period [whole_period [dict get $count_hz $deck]]
+    set expected [expr {$window / $period / 2}]
     set counts {}
-    foreach read {0 1 2} {
-        set value 0
-        foreach bit {0 1 2 3 4 5 6 7 8 9} {
-            if {![regexp "read${read}_$bit\\s+=\\s+(\[-0-9.eE+\]+)" $logs(count) -> level]} {
-                puts stderr "divider: measure read${read}_$bit is missing"
-                exit 1
-            }
-            if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
-                puts "read $read bit $bit is not settled ($level V)"
-                incr count_errors
-            }
-            if {$level > $vdd / 2} {
-                incr value [expr {1 << $bit}]
-            }
+    foreach read {0 1 2 3} {
+        set names [lmap bit $count_bits {format read${read}_%d $bit}]
+        set levels [dict values [spice::values $log $names]]
+        if {[catch {measure::count_value $levels $vdd} value]} {
+            puts "$deck read $read: $value"
+            incr count_errors
+            set value {}
         }
         lappend counts $value
     }
-    set expected [expr {$window * $count_hz / 2}]
-    foreach earlier [lrange $counts 0 end-1] later [lrange $counts 1 end] index {1 2} {
-        set difference [expr {($later - $earlier) % 1024}]
-        puts [format "window %d: reads %d to %d, %d f/2 edges, %.1f expected" $index $earlier $later $difference $expected]
-        if {abs($difference - $expected) > 1} {
+    lassign $counts before_1 after_1 before_2 after_2
+    foreach read {0 1 2 3} value $counts {
+        if {$value ne {}} {
+            puts "${deck}_read_$read = $value"
+        }
+    }
+    if {$after_1 ne {} && $before_2 ne {} && $after_1 != $before_2} {
+        puts "$deck: count moved from $after_1 to $before_2 with the gate low"
+        incr count_errors
+    }
+    foreach index {1 2} before [list $before_1 $before_2] after [list $after_1 $after_2] {
+        if {$before eq {} || $after eq {}} {
+            continue
+        }
+        set edges [measure::window_count $before $after]
+        set right [expr {abs($edges - $expected) <= 1}]
+        puts [format "%s_count_%d = %d" $deck $index $edges]
+        puts [format "%s window %d: %d edges of half against %.2f at %.4f GHz%s" $deck $index $edges $expected \
+            [expr {1e-9 / $period}] [expr {$right ? "" : ", WRONG"}]]
+        if {!$right} {
             incr count_errors
         }
     }
+    puts [format "%s_cpu_s = %.0f" $deck [cpu_seconds $deck $log]]
+    puts [format "%s_run_ns = %.1f" $deck [expr {$count_stop * 1e9}]]
+}
+if {"slow" in $decks || "fast" in $decks} {
     puts "count_errors = $count_errors"
+    if {$count_errors} {
+        set failed 1
+    }
 }
 
-foreach deck {modulus count} stop [list $modulus_stop $count_stop] {
-    if {[info exists cpu($deck)]} {
-        puts [format "%s_cpu_per_ns = %.2f" $deck [expr {$cpu($deck) / ($stop * 1e9)}]]
-    }
+# A wrong count or period fails the run, since no specification row reads
+# these figures.
+if {$failed} {
+    puts stderr "divider: wrong division or count"
+    exit 1
 }

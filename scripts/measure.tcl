@@ -672,3 +672,75 @@ proc measure::major_carries {first last count} {
     set ordered [lsort -integer -decreasing -index 1 $carries]
     return [lmap pair [lrange $ordered 0 [expr {$count - 1}]] {lindex $pair 0}]
 }
+
+# DIVIDER
+# The last whole period of a divided clock inside a window: its two last
+# rising edges and the fall between them. Returns {period high} in seconds.
+proc measure::last_period {rises falls t_start t_stop} {
+    require_numbers "rising edges" $rises real
+    require_numbers "falling edges" $falls real
+    set inside [within $rises $t_start $t_stop]
+    if {[llength $inside] < 2} {
+        error "measure: [llength $inside] rising edges between $t_start and $t_stop, no whole period"
+    }
+    set first [lindex $inside end-1]
+    set last [lindex $inside end]
+    set between [lmap t $falls {expr {$t > $first && $t < $last ? $t : [continue]}}]
+    if {[llength $between] != 1} {
+        error "measure: [llength $between] falling edges inside the period from $first to $last"
+    }
+    return [list [expr {$last - $first}] [expr {[lindex $between 0] - $first}]]
+}
+
+# Every half period from t_start on, from each edge to the next of either
+# sense, in units of cycle. Returns {start length} pairs, flat. Two edges of
+# one sense in a row are a garbled record.
+proc measure::half_periods {rises falls t_start cycle} {
+    require_numbers "rising edges" $rises real
+    require_numbers "falling edges" $falls real
+    if {![finite $cycle] || $cycle <= 0} {
+        error "measure: cycle '$cycle' is not a positive time"
+    }
+    set edges [lsort -real -index 0 [concat [lmap t $rises {list $t rise}] [lmap t $falls {list $t fall}]]]
+    set result {}
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        if {[lindex $earlier 1] eq [lindex $later 1]} {
+            error "measure: two [lindex $earlier 1] edges in a row at [lindex $earlier 0] and [lindex $later 0]"
+        }
+        if {[lindex $earlier 0] < $t_start} {
+            continue
+        }
+        lappend result [lindex $earlier 0] [expr {([lindex $later 0] - [lindex $earlier 0]) / $cycle}]
+    }
+    if {![llength $result]} {
+        error "measure: no half period after $t_start"
+    }
+    return $result
+}
+
+# Count read from its bit lines, least significant first. A line between
+# 20% and 80% of the supply has not settled, and fails.
+proc measure::count_value {levels vdd} {
+    require_numbers "count bits" $levels real
+    if {![llength $levels]} {
+        error "measure: no count bits"
+    }
+    set value 0
+    set bit 0
+    foreach level $levels {
+        if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
+            error "measure: count bit $bit at [format %.3f $level] V has not settled"
+        }
+        if {$level > 0.5 * $vdd} {
+            incr value [expr {1 << $bit}]
+        }
+        incr bit
+    }
+    return $value
+}
+
+# Edges counted between two reads of a 10-bit counter with no clear.
+proc measure::window_count {before after {bits 10}} {
+    require_numbers "counts" [list $before $after] integer
+    expr {($after - $before) % (1 << $bits)}
+}

@@ -486,3 +486,107 @@ test check-20 {too few edge errors to judge the trend fail} -body {
 test check-21 {a NaN edge error fails} -body {
     measure::check_decision [dict replace $centred errors {40e-12 30e-12 NaN 16e-12 12e-12}]
 } -returnCodes error -match glob -result {*'NaN', which is not a finite number*}
+
+# DIVIDER
+# A divided clock drawn from its edges: each modulus holds for its count of
+# periods, high for floor(M/2) cycles of half and low for the rest.
+proc divided_clock {moduli cycle} {
+    set times {0.0}
+    set values {0.0}
+    set t [expr {$cycle / 2}]
+    foreach {modulus periods} $moduli {
+        for {set k 0} {$k < $periods} {incr k} {
+            foreach level {1.0 0.0} length [list [expr {$modulus / 2}] [expr {$modulus - $modulus / 2}]] {
+                lappend times $t [expr {$t + 10e-12}]
+                lappend values [expr {1.0 - $level}] $level
+                set t [expr {$t + $length * $cycle}]
+            }
+        }
+    }
+    lappend times $t
+    lappend values 0.0
+    return [list $times $values]
+}
+
+proc divided_edges {moduli cycle} {
+    lassign [divided_clock $moduli $cycle] times values
+    list [measure::crossings $times $values 0.5 rise] [measure::crossings $times $values 0.5 fall]
+}
+
+proc in_cycles {values cycle} {
+    lmap value $values {format %.3f [expr {$value / $cycle}]}
+}
+
+test divider-1 {M = 7 reads a period of 7 cycles with 3 high} -body {
+    lassign [divided_edges {7 3} 400e-12] rises falls
+    in_cycles [measure::last_period $rises $falls 0 10e-9] 400e-12
+} -result {7.000 3.000}
+
+test divider-2 {the last period of each segment is read, not the first} -body {
+    lassign [divided_edges {6 3 9 3} 400e-12] rises falls
+    in_cycles [measure::last_period $rises $falls 0 20e-9] 400e-12
+} -result {9.000 4.000}
+
+test divider-3 {a window with one rising edge fails} -body {
+    lassign [divided_edges {7 3} 400e-12] rises falls
+    measure::last_period $rises $falls 0 1e-9
+} -returnCodes error -match glob -result {*no whole period*}
+
+test divider-4 {a runt inside the last period fails} -body {
+    measure::last_period {0.0 4e-9} {1e-9 2e-9} 0 5e-9
+} -returnCodes error -match glob -result {*2 falling edges*}
+
+test divider-5 {a garbled edge fails} -body {
+    measure::last_period {0.0 4e-9} {1e-9O} 0 5e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test halves-1 {M = 5 alternates 2 high and 3 low cycles} -body {
+    lassign [divided_edges {5 3} 400e-12] rises falls
+    in_cycles [lmap {t length} [measure::half_periods $rises $falls 0 400e-12] {set length}] 1
+} -result {2.000 3.000 2.000 3.000 2.000}
+
+test halves-2 {a change from 6 to 5 gives 3 3 then 2 3} -body {
+    lassign [divided_edges {6 1 5 2} 400e-12] rises falls
+    in_cycles [lmap {t length} [measure::half_periods $rises $falls 0 400e-12] {set length}] 1
+} -result {3.000 3.000 2.000 3.000 2.000}
+
+test halves-3 {halves before the start are left out} -body {
+    lassign [divided_edges {6 1 5 2} 400e-12] rises falls
+    llength [measure::half_periods $rises $falls 2.3e-9 400e-12]
+} -result 6
+
+test halves-4 {two rising edges in a row fail} -body {
+    measure::half_periods {0.0 1e-9} {2e-9} 0 400e-12
+} -returnCodes error -match glob -result {*two rise edges in a row*}
+
+test halves-5 {a zero cycle fails} -body {
+    measure::half_periods {0.0} {1e-9} 0 0
+} -returnCodes error -match glob -result {*not a positive time*}
+
+test readout-1 {bits are read least significant first} -body {
+    measure::count_value {0.7 0.0 0.7 0.0 0.0 0.0 0.0 0.0 0.0 0.7} 0.7
+} -result 517
+
+test readout-2 {a bit half way up has not settled} -body {
+    measure::count_value {0.7 0.35 0.7 0 0 0 0 0 0 0} 0.7
+} -returnCodes error -match glob -result {*bit 1 at 0.350 V has not settled*}
+
+test readout-3 {a garbled level fails} -body {
+    measure::count_value {0.7 0.0 0.7O 0 0 0 0 0 0 0} 0.7
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test readout-4 {no bits fail} -body {
+    measure::count_value {} 0.7
+} -returnCodes error -match glob -result {*no count bits*}
+
+test wrap-1 {a window across the wrap counts 160} -body {
+    measure::window_count 1000 136
+} -result 160
+
+test wrap-2 {the reads in the other order count the rest} -body {
+    measure::window_count 136 1000
+} -result 864
+
+test wrap-3 {a count that is not an integer fails} -body {
+    measure::window_count 136 1000.5
+} -returnCodes error -match glob -result {*not an integer*}

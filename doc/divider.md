@@ -93,12 +93,42 @@ The divider deck holds about 560 BSIM-CMG devices, almost all in the kit flops, 
 
 ## Bench
 
-benches/divider.tcl writes two decks into $SIGNOFF_DIR and runs them side by side. The clock comes from a pulse through 1 kOhm with 20 ps edges into a kit INVx4, which stands in for dco_buffer, with 1 fF of wire on clk. div is loaded with 2 fF (wire and the first TDC cell), and every freq_count line with 1 fF. The m lines and count_gate are driven through 1 kOhm with 30 ps edges and carry 1 fF. The supply ramps up in 300 ps, so both counters start from whatever state power-up leaves them in.
+The sign-off bench `divider` (benches/divider.tcl) runs at every corner of the limits file. It writes three decks into $SIGNOFF_DIR and runs them side by side, at most three at a time (DIVIDER_SLOTS sets fewer on a shared machine). Each deck holds only the leaf cells that its check needs, behind the project's own dco_buffer.
 
-- modulus: 5.0 GHz at the input, M stepped 6, 5, 7, 8, 9, 10, 5 at times that fall mid-count, each held for 2.5 periods of the longer of the old and new ratio. The last whole period of each step must be M cycles of half with floor(M/2) high, and every half period after the first step must be a whole 2 to 5 cycles (no runt). The failures are printed as modulus_errors.
-- count: M = 10, two windows of 32 reference cycles (128 ns) with 8 ns between them, read 0.2 ns before the first window, just before the second and 8 ns after it. Each difference modulo 1024 must be within one edge of 128 ns x f/2. The input runs at 2.5 GHz, or at 6.5 GHz where the header's cap_scale is below 1 (the fast corner). DIVIDER_COUNT_GHZ overrides it, and DIVIDER_WINDOW_CYCLES shortens the windows for design runs. The input period is rounded to a whole even number of ps (154 ps, 6.49 GHz, for the fast corner) and the expected count follows it. DIVIDER_DECKS (modulus, count or both) selects the decks. A read bit that sits between 20% and 80% of vdd also counts in count_errors.
+| deck | input | cells | check |
+|---|---|---|---|
+| modulus | 5.0 GHz | dco_buffer, clk_gate (open), div2_tspc, div_counter | M = 6, 5, 7, 8, 9, 10, 5 |
+| slow | 2.5 GHz | dco_buffer, div2_tspc, freq_counter | two successive windows of 32 reference cycles |
+| fast | 6.49 GHz (154 ps) | dco_buffer, div2_tspc, freq_counter | two successive windows of 32 reference cycles |
 
-The bench exits 1 if ngspice fails, its log shows an aborted run or a missing measure, or the div waveform is missing.
+Every deck takes its corner from $SIGNOFF_HEADER and its cells from $SIGNOFF_NETLIST, and sits on the stated supply network (package, 1 pF tile node, 0.25 Ohm grid and 20 pF on vdd, as in pll_top). The supply ramps from 0 V over 0.5 ns, so the counters start from whatever state power-up leaves them in. The ring node is a rail-to-rail sine through 1 kOhm into dco_buffer from 1 ns on, and div_out clocks div2_tspc. Input periods are whole even picoseconds, and the expected counts follow the rounded period. The wires are those of pll_top: 1 fF on ring_out, dco_clk, div_out, half and every logic line, 2 fF on div (wire and the first TDC cell), and 10 fF plus the 10 fF root on clk_out. The m lines and count_gate are driven through 1 kOhm with 30 ps edges.
+
+A leaf that a deck leaves out is replaced by the charge of its clock pin, as a capacitor. The charge of a 20 ps edge, over vdd, was measured in a run-folder deck at each corner, and the bench takes the largest, at ff:
+
+| pin | tt | ss | ff | in the bench |
+|---|---|---|---|---|
+| div_counter clk | 1.76 fF | 1.61 fF | 2.00 fF | 2.0 fF on half, count decks |
+| freq_counter clk (gate low) | 1.12 fF | 1.04 fF | 1.27 fF | 1.3 fF on half, modulus deck |
+| clk_gate clk (closed) | 1.20 fF | 1.09 fF | 1.39 fF | 1.4 fF on dco_clk, count decks |
+
+The modulus deck steps M at times that fall mid-count, each value held for 2.5 periods of the longer of the old and new ratio. The last whole period of each value must be M cycles of half (within 0.05) with floor(M/2) high, and every half period after the first change must be a whole 2 to 5 cycles, so no runt.
+
+The count decks open count_gate 2.41 ns into the run, off the reference grid and so asynchronous to the clock, for 32 reference cycles (128 ns). As in the band search, the count is read two reference cycles after the gate falls, less 0.2 ns for the logic's clock-to-output and setup, and the second window opens three cycles after the first closed. The count is read again just before the second window and must not have moved. Each window's difference, modulo 1024, must lie within one edge of 128 ns times f/2. A read bit between 20% and 80% of vdd is a wrong count.
+
+The band search moves the DCO over the trial bands, and the architecture sizes div2_tspc and freq_counter for 2.5 to 6.5 GHz during the search, so both ends run at every corner. At ss the DCO tops out at 5.6 GHz (band 0, fine 0, 105 C), and the fast deck there is margin. Two parts of the search lie outside the decks. The first trial (band 256) is far slower than 2.5 GHz, about 1.1 GHz at tt on the logic bench's plant fit. At ff a band 64 just under 5.0 GHz leads to a trial of band 32 near 7.3 GHz, which is the open band search item.
+
+The bench prints one figure a line:
+
+| figure | meaning |
+|---|---|
+| modulus_errors | wrong periods, high times and runts; 0 passes |
+| slow_reads, fast_reads | the four reads of freq_count |
+| slow_count_1, slow_count_2, fast_count_1, fast_count_2 | edges of half counted in each window |
+| count_errors | wrong counts, unsettled bits and a count that moved with the gate low; 0 passes |
+| modulus_cpu_s, slow_cpu_s, fast_cpu_s | ngspice analysis time of each deck |
+| modulus_run_ns, slow_run_ns, fast_run_ns | simulated time of each deck |
+
+No specification row reads these figures, so the bench exits 1 on any wrong period or count, as it does when ngspice fails, a log shows a failed analysis or measure, or a figure is missing. The sign-off run then fails on the bench. DIVIDER_DECKS selects decks and DIVIDER_WINDOW_CYCLES shortens the windows, both for design runs only.
 
 ## Failures met
 
