@@ -127,7 +127,11 @@ foreach ratio [lrange $sequence 1 end] {
     set previous $ratio
 }
 set modulus_stop $t
-set modulus_step 4e-12
+
+# At 4 ps the ff run stopped 0.5 ns after the clock started, with a time
+# step too small at the package node, where the open clk_gate's edges into
+# clk_out meet the tile's ringing. 2 ps ran through.
+set modulus_step 2e-12
 
 proc modulus_deck {path} {
     global sequence changes modulus_period modulus_stop modulus_step frequency_clock_pin
@@ -167,7 +171,7 @@ set count_stop [expr {[lindex $reads end] + 0.1e-9}]
 set count_bits {0 1 2 3 4 5 6 7 8 9}
 
 proc count_step {period} {
-    expr {min($period / 50, 4e-12)}
+    expr {min(floor($period / 50 * 1e12), 4) * 1e-12}
 }
 
 proc count_deck {path period} {
@@ -261,7 +265,7 @@ if {[dict exists $logs modulus]} {
     set bounds [concat [list $clock_start] $changes [list $modulus_stop]]
     foreach ratio $sequence start [lrange $bounds 0 end-1] stop [lrange $bounds 1 end] {
         if {[catch {measure::last_period $rises $falls $start $stop} period]} {
-            puts "M = $ratio: $period"
+            puts "modulus $ratio: $period"
             incr modulus_errors
             continue
         }
@@ -269,7 +273,7 @@ if {[dict exists $logs modulus]} {
         set cycles [expr {$length / $half_period}]
         set high_cycles [expr {$high / $half_period}]
         set right [expr {abs($cycles - $ratio) < 0.05 && abs($high_cycles - $ratio / 2) < 0.05}]
-        puts [format "M = %d: period %.3f, high %.3f cycles of half%s" $ratio $cycles $high_cycles [expr {$right ? "" : ", WRONG"}]]
+        puts [format "modulus %d: period %.3f, high %.3f cycles of half%s" $ratio $cycles $high_cycles [expr {$right ? "" : ", WRONG"}]]
         if {!$right} {
             incr modulus_errors
         }

@@ -56,13 +56,30 @@ Wire loads follow the stated rule for local nets. Every net inside div2_tspc, di
 
 ## Results
 
-The figures in this section, but for the first modulus row, were taken with the first cut, which used kit flops (DFFHQNx1) and the kit ICG. They show the logic of the counters. The present cut, with our own flops and the NOR gate, is checked by the first row and by the loop bench.
+### Sign-off runs
+
+The sign-off bench (see Bench) ran with `signoff sim signoff/dhara.toml divider --corner tt` (then ss and ff) on the decks of commit 0cc4985, with DIVIDER_SLOTS=2 on a machine shared with other work. Later commits change only what the bench prints.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| M = 6, 5, 7, 8, 9, 10, 5, period in cycles of half | every one exact (within 0.001) | every one exact | @FF_M@ |
+| high time in cycles of half | floor(M/2) - 0.001 | floor(M/2) - 0.005 | @FF_H@ |
+| modulus_errors | 0 | 0 | @FF_ME@ |
+| reads at 2.5 GHz | 1023, 159, 159, 319 | 1023, 159, 159, 319 | @FF_SR@ |
+| slow_count_1, slow_count_2 (160.00 expected) | 160, 160 | 160, 160 | @FF_SC@ |
+| reads at 6.49 GHz | 1023, 414, 414, 830 | 1023, 414, 414, 830 | @FF_FR@ |
+| fast_count_1, fast_count_2 (415.58 expected) | 415, 416 | 415, 416 | @FF_FC@ |
+| count_errors | 0 | 0 | @FF_CE@ |
+
+### Earlier runs
+
+The figures in this subsection, but for the first modulus row, were taken with the first cut, which used kit flops (DFFHQNx1) and the kit ICG. They show the logic of the counters. The present cut, with our own flops and the NOR gate, is checked by the first row, by the sign-off runs above and by the loop bench.
 
 | check | corner | result |
 |---|---|---|
 | M = 6, 5, 7, 8, 9, 10, 5 with our own flops | tt | every period exact, high floor(M/2) + 0.011 to 0.012, modulus_errors = 0 (modulus deck of benches/divider.tcl) |
 
-All figures are schematic simulations with trap integration. The modulus figures come from the bench's modulus deck (benches/divider.tcl, 5.0 GHz input, maximum step 4 ps). The TSPC range comes from a run-folder deck that drives div2_tspc alone through the same INVx4 stand-in, loaded with eight DFFHQNx1 clock pins and 2.2 fF, over 16 input cycles.
+All figures are schematic simulations with trap integration. The modulus figures come from the modulus deck of the earlier form of the bench, which drove clk from a pulse through a kit INVx4 on an ideal supply (5.0 GHz input, maximum step 4 ps). The TSPC range comes from a run-folder deck that drives div2_tspc alone through the same INVx4 stand-in, loaded with eight DFFHQNx1 clock pins and 2.2 fF, over 16 input cycles.
 
 | check | corner | result |
 |---|---|---|
@@ -76,7 +93,7 @@ All figures are schematic simulations with trap integration. The modulus figures
 | div2_tspc divides by 2 | ss | 2.5, 5.0, 7.0 and 9.0 GHz, full swing |
 | div2_tspc divides by 2 | ff | 6.5 and 10 GHz, full swing |
 
-The count figures come from the bench's count deck shortened to windows of 4 reference cycles (DIVIDER_WINDOW_CYCLES=4, 16 ns each, M = 10, maximum step 4 ps). The full windows of 32 reference cycles have not been run yet at any corner.
+The count figures come from the count deck of that earlier form, with the whole divider and M = 10, shortened to windows of 4 reference cycles (16 ns each, maximum step 4 ps).
 
 | check | corner | result |
 |---|---|---|
@@ -85,11 +102,20 @@ The count figures come from the bench's count deck shortened to windows of 4 ref
 | reads, 6.49 GHz input (154 ps) | ff | 1, 53, 105 (power-up value 1) |
 | f/2 edges in each window | ff | 52 and 52 against 51.9, count_errors = 0 |
 
-The TSPC still divides at 9 GHz at ss, so it has 80% margin over the 5.0 GHz lock limit. We did not search for its upper limit, and the kit INVx4 that drives it may set it first.
+The TSPC still divides at 9 GHz at ss, so it has 80% margin over the 5.0 GHz lock limit. We did not search for its upper limit, and the kit INVx4 that drove it in that deck may have set it first.
 
 ### CPU time
 
-The divider deck holds about 560 BSIM-CMG devices, almost all in the kit flops, and the kit cells bring their extracted parasitic networks. With KLU and a 4 ps maximum step it needs about 16 s of CPU a simulated ns at 5.0 GHz (tt, 3 ns run) and about 20 s a ns of wall time in the 58 ns modulus deck with a second run beside it. The count deck needed 8.0 s of CPU a ns at 2.5 GHz (tt) and 17.6 s a ns at 6.49 GHz (ff), both 52.6 ns with 4-cycle windows. The modulus deck therefore takes about 20 minutes a corner, and a full count deck (two 128 ns windows, 276 ns) would take about 37 minutes at 2.5 GHz and about 80 minutes at 6.49 GHz (estimates from the short runs).
+The stated supply network sets the time step. The package's 50 pH and the lossless 1 pF tile capacitance ring at 22 GHz, and trap follows that ringing with a mean step of about 4 ps whatever the maximum step. In 12 ns scratch runs of the slow deck at tt, a maximum step of 4 ps took 3,049 time points and one of 6 ps took 3,173, and 8 ps stopped (see Failures met). In the fast deck 5 ps saved 16% of the CPU time against 3.08 ps, but was run at tt only, so the count decks keep the smaller of period/50 and 4 ps, in whole ps (3 ps in the fast deck). The modulus deck takes 2 ps (see Failures met). A deck then costs about its device count times its simulated time: 287 BSIM-CMG devices in a count deck and 246 in the modulus deck, about 4.3 ms of CPU a Newton iteration and 3.3 to 4 iterations a time point.
+
+| deck | simulated | tt | ss | ff |
+|---|---|---|---|---|
+| modulus | 58.6 ns | 176 s | 93 s | @FF_MC@ |
+| slow | 278.3 ns | 767 s | 575 s | @FF_SCPU@ |
+| fast | 278.3 ns | 1,140 s | 814 s | @FF_FCPU@ |
+| bench, two decks at a time | | about 19.5 min of wall time | 14.5 min of wall time | @FF_W@ |
+
+These are ngspice analysis times (CPU) from the sign-off runs above, on a machine that carried a load of about 20 on its 8 cores, so the corners compare only roughly. With three decks side by side the wall time of a corner is that of the fast deck, which alone is over the 15 minutes a corner that CI aims at. The signoff time-out of the bench is @MINUTES@ minutes.
 
 ## Bench
 
@@ -138,6 +164,8 @@ No specification row reads these figures, so the bench exits 1 on any wrong peri
 - The count deck at 2.5 GHz first ran with a maximum step of 1/50 of the input period (8 ps) and stopped at 3.98 ns with "timestep too small" at the INVx4 input (drive), with KLU and without it. Moving the clock by 3.7 ps moved the stop by the same amount, and the same deck ran through with a 4 ps step. The bench now caps the step at 4 ps, which doubles the count deck's CPU time at 2.5 GHz.
 - The count deck at 6.5 GHz (ff) stopped at 17.65 ns with "timestep too small" at an INVx4 internal node, whatever the solver, the trap damping (xmu 0.45) or the iteration limit (itl4 50). The pulse was written with a period of 153.846 ps, and the run went through once the period, delay and width were whole ps (154, 477 and 57 ps). The bench now rounds the input period to a whole even number of ps.
 - KLU halves the CPU time of these decks against the default sparse solver (16.6 s against 29.9 s for the first nanosecond at tt), so the bench sets it.
+- On the stated supply network the count decks stopped with "timestep too small" at node package: the slow deck with an 8 ps maximum step at 5.17 ns, and at 1.15 ns with reltol 1e-3 as well, and the fast deck with a 6 ps step and reltol 1e-3 at 2.99 ns (12 ns scratch runs at tt). The tile node rings with the package inductance at 22 GHz, and the dco bench stops at the same node at 8 ps. A larger step would save little, since the ringing holds the mean step near 4 ps, so the bench keeps the configuration's reltol and a maximum step of at most 4 ps.
+- The modulus deck at ff stopped at 1.53 ns, 0.5 ns after the clock started, with "timestep too small" at node package and a 4 ps maximum step, in its first sign-off run. The count decks of that run ran through, and their logs read 160 and 160 edges at 2.5 GHz and 415 and 416 at 6.49 GHz through the bench's own procs. It is the only deck with clk_gate open, whose 32 and 22 fin driver switches clk_out at 5 GHz, and its edges meet the tile's ringing there. Scratch copies ran 8 ns at 3 ps and at 2 ps, and the deck now takes 2 ps at every corner.
 
 ## Own gates in place of kit cells
 
