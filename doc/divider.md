@@ -58,18 +58,18 @@ Wire loads follow the stated rule for local nets. Every net inside div2_tspc, di
 
 ### Sign-off runs
 
-The sign-off bench (see Bench) ran with `signoff sim signoff/dhara.toml divider --corner tt` (then ss and ff) on the decks of commit 0cc4985, with DIVIDER_SLOTS=2 on a machine shared with other work. Later commits change only what the bench prints.
+The sign-off bench (see Bench) ran with `signoff sim signoff/dhara.toml divider --corner tt` (then ss and ff), with DIVIDER_SLOTS=2 on a machine shared with other work. The count decks at tt and ss are those of commit 0cc4985. The ff run and the modulus decks at tt and ss (DIVIDER_DECKS=modulus) are those of commit edf4116, which moved the modulus deck to a 2 ps step. Later commits change only what the bench prints.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| M = 6, 5, 7, 8, 9, 10, 5, period in cycles of half | every one exact (within 0.001) | every one exact | @FF_M@ |
-| high time in cycles of half | floor(M/2) - 0.001 | floor(M/2) - 0.005 | @FF_H@ |
-| modulus_errors | 0 | 0 | @FF_ME@ |
-| reads at 2.5 GHz | 1023, 159, 159, 319 | 1023, 159, 159, 319 | @FF_SR@ |
-| slow_count_1, slow_count_2 (160.00 expected) | 160, 160 | 160, 160 | @FF_SC@ |
-| reads at 6.49 GHz | 1023, 414, 414, 830 | 1023, 414, 414, 830 | @FF_FR@ |
-| fast_count_1, fast_count_2 (415.58 expected) | 415, 416 | 415, 416 | @FF_FC@ |
-| count_errors | 0 | 0 | @FF_CE@ |
+| M = 6, 5, 7, 8, 9, 10, 5, period in cycles of half | every one exact (within 0.001) | every one exact | every one exact |
+| high time in cycles of half | floor(M/2) - 0.001 (the 4 ps run, since the printout of the 2 ps run was not kept) | floor(M/2) - 0.004 to - 0.005 | floor(M/2) + 0.001 to 0.002 |
+| modulus_errors | 0 | 0 | 0 |
+| reads at 2.5 GHz | 1023, 159, 159, 319 | 1023, 159, 159, 319 | 1023, 159, 159, 319 |
+| slow_count_1, slow_count_2 (160.00 expected) | 160, 160 | 160, 160 | 160, 160 |
+| reads at 6.49 GHz | 1023, 414, 414, 830 | 1023, 414, 414, 830 | 1023, 414, 414, 830 |
+| fast_count_1, fast_count_2 (415.58 expected) | 415, 416 | 415, 416 | 415, 416 |
+| count_errors | 0 | 0 | 0 |
 
 ### Earlier runs
 
@@ -110,12 +110,14 @@ The stated supply network sets the time step. The package's 50 pH and the lossle
 
 | deck | simulated | tt | ss | ff |
 |---|---|---|---|---|
-| modulus | 58.6 ns | 176 s | 93 s | @FF_MC@ |
-| slow | 278.3 ns | 767 s | 575 s | @FF_SCPU@ |
-| fast | 278.3 ns | 1,140 s | 814 s | @FF_FCPU@ |
-| bench, two decks at a time | | about 19.5 min of wall time | 14.5 min of wall time | @FF_W@ |
+| modulus | 58.6 ns | 256 s | 296 s | 230 s |
+| slow | 278.3 ns | 767 s | 575 s | 622 s |
+| fast | 278.3 ns | 1,140 s | 814 s | 931 s |
+| bench, two decks at a time | | about 19.5 min of wall time | 14.5 min of wall time | 15.5 min of wall time |
 
-These are ngspice analysis times (CPU) from the sign-off runs above, on a machine that carried a load of about 20 on its 8 cores, so the corners compare only roughly. With three decks side by side the wall time of a corner is that of the fast deck, which alone is over the 15 minutes a corner that CI aims at. The signoff time-out of the bench is @MINUTES@ minutes.
+The wall times at tt and ss come from the runs with the modulus deck at 4 ps (176 s at tt and 93 s at ss), which ran beside the fast deck after the slow one and did not set the wall time.
+
+These are ngspice analysis times (CPU) from the sign-off runs above, on a machine that carried a load of about 20 on its 8 cores, so the corners compare only roughly. With three decks side by side the wall time of a corner is that of the fast deck, which alone is over the 15 minutes a corner that CI aims at. The signoff time-out of the bench is 40 minutes.
 
 ## Bench
 
