@@ -56,13 +56,30 @@ Wire loads follow the stated rule for local nets. Every net inside div2_tspc, di
 
 ## Results
 
-The figures in this section, but for the first modulus row, were taken with the first cut, which used kit flops (DFFHQNx1) and the kit ICG. They show the logic of the counters. The present cut, with our own flops and the NOR gate, is checked by the first row and by the loop bench.
+### Sign-off runs
+
+The sign-off bench (see Bench) ran with `signoff sim signoff/dhara.toml divider --corner tt` (then ss and ff), with DIVIDER_SLOTS=2 on a machine shared with other work. The count decks at tt and ss are those of commit 0cc4985. The ff run and the modulus decks at tt and ss (DIVIDER_DECKS=modulus) are those of commit edf4116, which moved the modulus deck to a 2 ps step. Later commits change only what the bench prints.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| M = 6, 5, 7, 8, 9, 10, 5, period in cycles of half | every one exact (within 0.001) | every one exact | every one exact |
+| high time in cycles of half | floor(M/2) - 0.001 (the 4 ps run, since the printout of the 2 ps run was not kept) | floor(M/2) - 0.004 to - 0.005 | floor(M/2) + 0.001 to 0.002 |
+| modulus_errors | 0 | 0 | 0 |
+| reads at 2.5 GHz | 1023, 159, 159, 319 | 1023, 159, 159, 319 | 1023, 159, 159, 319 |
+| slow_count_1, slow_count_2 (160.00 expected) | 160, 160 | 160, 160 | 160, 160 |
+| reads at 6.49 GHz | 1023, 414, 414, 830 | 1023, 414, 414, 830 | 1023, 414, 414, 830 |
+| fast_count_1, fast_count_2 (415.58 expected) | 415, 416 | 415, 416 | 415, 416 |
+| count_errors | 0 | 0 | 0 |
+
+### Earlier runs
+
+The figures in this subsection, but for the first modulus row, were taken with the first cut, which used kit flops (DFFHQNx1) and the kit ICG. They show the logic of the counters. The present cut, with our own flops and the NOR gate, is checked by the first row, by the sign-off runs above and by the loop bench.
 
 | check | corner | result |
 |---|---|---|
 | M = 6, 5, 7, 8, 9, 10, 5 with our own flops | tt | every period exact, high floor(M/2) + 0.011 to 0.012, modulus_errors = 0 (modulus deck of benches/divider.tcl) |
 
-All figures are schematic simulations with trap integration. The modulus figures come from the bench's modulus deck (benches/divider.tcl, 5.0 GHz input, maximum step 4 ps). The TSPC range comes from a run-folder deck that drives div2_tspc alone through the same INVx4 stand-in, loaded with eight DFFHQNx1 clock pins and 2.2 fF, over 16 input cycles.
+All figures are schematic simulations with trap integration. The modulus figures come from the modulus deck of the earlier form of the bench, which drove clk from a pulse through a kit INVx4 on an ideal supply (5.0 GHz input, maximum step 4 ps). The TSPC range comes from a run-folder deck that drives div2_tspc alone through the same INVx4 stand-in, loaded with eight DFFHQNx1 clock pins and 2.2 fF, over 16 input cycles.
 
 | check | corner | result |
 |---|---|---|
@@ -76,7 +93,7 @@ All figures are schematic simulations with trap integration. The modulus figures
 | div2_tspc divides by 2 | ss | 2.5, 5.0, 7.0 and 9.0 GHz, full swing |
 | div2_tspc divides by 2 | ff | 6.5 and 10 GHz, full swing |
 
-The count figures come from the bench's count deck shortened to windows of 4 reference cycles (DIVIDER_WINDOW_CYCLES=4, 16 ns each, M = 10, maximum step 4 ps). The full windows of 32 reference cycles have not been run yet at any corner.
+The count figures come from the count deck of that earlier form, with the whole divider and M = 10, shortened to windows of 4 reference cycles (16 ns each, maximum step 4 ps).
 
 | check | corner | result |
 |---|---|---|
@@ -85,20 +102,61 @@ The count figures come from the bench's count deck shortened to windows of 4 ref
 | reads, 6.49 GHz input (154 ps) | ff | 1, 53, 105 (power-up value 1) |
 | f/2 edges in each window | ff | 52 and 52 against 51.9, count_errors = 0 |
 
-The TSPC still divides at 9 GHz at ss, so it has 80% margin over the 5.0 GHz lock limit. We did not search for its upper limit, and the kit INVx4 that drives it may set it first.
+The TSPC still divides at 9 GHz at ss, so it has 80% margin over the 5.0 GHz lock limit. We did not search for its upper limit, and the kit INVx4 that drove it in that deck may have set it first.
 
 ### CPU time
 
-The divider deck holds about 560 BSIM-CMG devices, almost all in the kit flops, and the kit cells bring their extracted parasitic networks. With KLU and a 4 ps maximum step it needs about 16 s of CPU a simulated ns at 5.0 GHz (tt, 3 ns run) and about 20 s a ns of wall time in the 58 ns modulus deck with a second run beside it. The count deck needed 8.0 s of CPU a ns at 2.5 GHz (tt) and 17.6 s a ns at 6.49 GHz (ff), both 52.6 ns with 4-cycle windows. The modulus deck therefore takes about 20 minutes a corner, and a full count deck (two 128 ns windows, 276 ns) would take about 37 minutes at 2.5 GHz and about 80 minutes at 6.49 GHz (estimates from the short runs).
+The stated supply network sets the time step. The package's 50 pH and the lossless 1 pF tile capacitance ring at 22 GHz, and trap follows that ringing with a mean step of about 4 ps whatever the maximum step. In 12 ns scratch runs of the slow deck at tt, a maximum step of 4 ps took 3,049 time points and one of 6 ps took 3,173, and 8 ps stopped (see Failures met). In the fast deck 5 ps saved 16% of the CPU time against 3.08 ps, but was run at tt only, so the count decks keep the smaller of period/50 and 4 ps, in whole ps (3 ps in the fast deck). The modulus deck takes 2 ps (see Failures met). A deck then costs about its device count times its simulated time: 287 BSIM-CMG devices in a count deck and 246 in the modulus deck, about 4.3 ms of CPU a Newton iteration and 3.3 to 4 iterations a time point.
+
+| deck | simulated | tt | ss | ff |
+|---|---|---|---|---|
+| modulus | 58.6 ns | 256 s | 296 s | 230 s |
+| slow | 278.3 ns | 767 s | 575 s | 622 s |
+| fast | 278.3 ns | 1,140 s | 814 s | 931 s |
+| bench, two decks at a time | | about 19.5 min of wall time | 14.5 min of wall time | 15.5 min of wall time |
+
+The wall times at tt and ss come from the runs with the modulus deck at 4 ps (176 s at tt and 93 s at ss), which ran beside the fast deck after the slow one and did not set the wall time.
+
+These are ngspice analysis times (CPU) from the sign-off runs above, on a machine that carried a load of about 20 on its 8 cores, so the corners compare only roughly. With three decks side by side the wall time of a corner is that of the fast deck, which alone is over the 15 minutes a corner that CI aims at. The signoff time-out of the bench is 40 minutes.
 
 ## Bench
 
-benches/divider.tcl writes two decks into $SIGNOFF_DIR and runs them side by side. The clock comes from a pulse through 1 kOhm with 20 ps edges into a kit INVx4, which stands in for dco_buffer, with 1 fF of wire on clk. div is loaded with 2 fF (wire and the first TDC cell), and every freq_count line with 1 fF. The m lines and count_gate are driven through 1 kOhm with 30 ps edges and carry 1 fF. The supply ramps up in 300 ps, so both counters start from whatever state power-up leaves them in.
+The sign-off bench `divider` (benches/divider.tcl) runs at every corner of the limits file. It writes three decks into $SIGNOFF_DIR and runs them side by side, at most three at a time (DIVIDER_SLOTS sets fewer on a shared machine). Each deck holds only the leaf cells that its check needs, behind the project's own dco_buffer.
 
-- modulus: 5.0 GHz at the input, M stepped 6, 5, 7, 8, 9, 10, 5 at times that fall mid-count, each held for 2.5 periods of the longer of the old and new ratio. The last whole period of each step must be M cycles of half with floor(M/2) high, and every half period after the first step must be a whole 2 to 5 cycles (no runt). The failures are printed as modulus_errors.
-- count: M = 10, two windows of 32 reference cycles (128 ns) with 8 ns between them, read 0.2 ns before the first window, just before the second and 8 ns after it. Each difference modulo 1024 must be within one edge of 128 ns x f/2. The input runs at 2.5 GHz, or at 6.5 GHz where the header's cap_scale is below 1 (the fast corner). DIVIDER_COUNT_GHZ overrides it, and DIVIDER_WINDOW_CYCLES shortens the windows for design runs. The input period is rounded to a whole even number of ps (154 ps, 6.49 GHz, for the fast corner) and the expected count follows it. DIVIDER_DECKS (modulus, count or both) selects the decks. A read bit that sits between 20% and 80% of vdd also counts in count_errors.
+| deck | input | cells | check |
+|---|---|---|---|
+| modulus | 5.0 GHz | dco_buffer, clk_gate (open), div2_tspc, div_counter | M = 6, 5, 7, 8, 9, 10, 5 |
+| slow | 2.5 GHz | dco_buffer, div2_tspc, freq_counter | two successive windows of 32 reference cycles |
+| fast | 6.49 GHz (154 ps) | dco_buffer, div2_tspc, freq_counter | two successive windows of 32 reference cycles |
 
-The bench exits 1 if ngspice fails, its log shows an aborted run or a missing measure, or the div waveform is missing.
+Every deck takes its corner from $SIGNOFF_HEADER and its cells from $SIGNOFF_NETLIST, and sits on the stated supply network (package, 1 pF tile node, 0.25 Ohm grid and 20 pF on vdd, as in pll_top). The supply ramps from 0 V over 0.5 ns, so the counters start from whatever state power-up leaves them in. The ring node is a rail-to-rail sine through 1 kOhm into dco_buffer from 1 ns on, and div_out clocks div2_tspc. Input periods are whole even picoseconds, and the expected counts follow the rounded period. The wires are those of pll_top: 1 fF on ring_out, dco_clk, div_out, half and every logic line, 2 fF on div (wire and the first TDC cell), and 10 fF plus the 10 fF root on clk_out. The m lines and count_gate are driven through 1 kOhm with 30 ps edges.
+
+A leaf that a deck leaves out is replaced by the charge of its clock pin, as a capacitor. The charge of a 20 ps edge, over vdd, was measured in a run-folder deck at each corner, and the bench takes the largest, at ff:
+
+| pin | tt | ss | ff | in the bench |
+|---|---|---|---|---|
+| div_counter clk | 1.76 fF | 1.61 fF | 2.00 fF | 2.0 fF on half, count decks |
+| freq_counter clk (gate low) | 1.12 fF | 1.04 fF | 1.27 fF | 1.3 fF on half, modulus deck |
+| clk_gate clk (closed) | 1.20 fF | 1.09 fF | 1.39 fF | 1.4 fF on dco_clk, count decks |
+
+The modulus deck steps M at times that fall mid-count, each value held for 2.5 periods of the longer of the old and new ratio. The last whole period of each value must be M cycles of half (within 0.05) with floor(M/2) high, and every half period after the first change must be a whole 2 to 5 cycles, so no runt.
+
+The count decks open count_gate 2.41 ns into the run, off the reference grid and so asynchronous to the clock, for 32 reference cycles (128 ns). As in the band search, the count is read two reference cycles after the gate falls, less 0.2 ns for the logic's clock-to-output and setup, and the second window opens three cycles after the first closed. The count is read again just before the second window and must not have moved. Each window's difference, modulo 1024, must lie within one edge of 128 ns times f/2. A read bit between 20% and 80% of vdd is a wrong count.
+
+The band search moves the DCO over the trial bands, and the architecture sizes div2_tspc and freq_counter for 2.5 to 6.5 GHz during the search, so both ends run at every corner. At ss the DCO tops out at 5.6 GHz (band 0, fine 0, 105 C), and the fast deck there is margin. Two parts of the search lie outside the decks. The first trial (band 256) is far slower than 2.5 GHz, about 1.1 GHz at tt on the logic bench's plant fit. At ff a band 64 just under 5.0 GHz leads to a trial of band 32 near 7.3 GHz, which is the open band search item.
+
+The bench prints one figure a line:
+
+| figure | meaning |
+|---|---|
+| modulus_errors | wrong periods, high times and runts; 0 passes |
+| slow_reads, fast_reads | the four reads of freq_count |
+| slow_count_1, slow_count_2, fast_count_1, fast_count_2 | edges of half counted in each window |
+| count_errors | wrong counts, unsettled bits and a count that moved with the gate low; 0 passes |
+| modulus_cpu_s, slow_cpu_s, fast_cpu_s | ngspice analysis time of each deck |
+| modulus_run_ns, slow_run_ns, fast_run_ns | simulated time of each deck |
+
+No specification row reads these figures, so the bench exits 1 on any wrong period or count, as it does when ngspice fails, a log shows a failed analysis or measure, or a figure is missing. The sign-off run then fails on the bench. DIVIDER_DECKS selects decks and DIVIDER_WINDOW_CYCLES shortens the windows, both for design runs only.
 
 ## Failures met
 
@@ -108,6 +166,8 @@ The bench exits 1 if ngspice fails, its log shows an aborted run or a missing me
 - The count deck at 2.5 GHz first ran with a maximum step of 1/50 of the input period (8 ps) and stopped at 3.98 ns with "timestep too small" at the INVx4 input (drive), with KLU and without it. Moving the clock by 3.7 ps moved the stop by the same amount, and the same deck ran through with a 4 ps step. The bench now caps the step at 4 ps, which doubles the count deck's CPU time at 2.5 GHz.
 - The count deck at 6.5 GHz (ff) stopped at 17.65 ns with "timestep too small" at an INVx4 internal node, whatever the solver, the trap damping (xmu 0.45) or the iteration limit (itl4 50). The pulse was written with a period of 153.846 ps, and the run went through once the period, delay and width were whole ps (154, 477 and 57 ps). The bench now rounds the input period to a whole even number of ps.
 - KLU halves the CPU time of these decks against the default sparse solver (16.6 s against 29.9 s for the first nanosecond at tt), so the bench sets it.
+- On the stated supply network the count decks stopped with "timestep too small" at node package: the slow deck with an 8 ps maximum step at 5.17 ns, and at 1.15 ns with reltol 1e-3 as well, and the fast deck with a 6 ps step and reltol 1e-3 at 2.99 ns (12 ns scratch runs at tt). The tile node rings with the package inductance at 22 GHz, and the dco bench stops at the same node at 8 ps. A larger step would save little, since the ringing holds the mean step near 4 ps, so the bench keeps the configuration's reltol and a maximum step of at most 4 ps.
+- The modulus deck at ff stopped at 1.53 ns, 0.5 ns after the clock started, with "timestep too small" at node package and a 4 ps maximum step, in its first sign-off run. The count decks of that run ran through, and their logs read 160 and 160 edges at 2.5 GHz and 415 and 416 at 6.49 GHz through the bench's own procs. It is the only deck with clk_gate open, whose 32 and 22 fin driver switches clk_out at 5 GHz, and its edges meet the tile's ringing there. Scratch copies ran 8 ns at 3 ps and at 2 ps, and the deck now takes 2 ps at every corner.
 
 ## Own gates in place of kit cells
 
