@@ -57,15 +57,20 @@ The settling run held the transistor TDC, the reference buffer and a behavioural
 
 ## CPU time
 
-Measured in the clean-clone `.ci/run` of 5b83b0e, with the three corners side by side on 8 cores, beside the model bench's jitter decks and the logic bench (ngspice's analysis time, one thread a run):
+Measured in scratch runs of `signoff sim signoff/dhara.toml loop` on 782a435, the three corners side by side on 8 cores shared with other work (a load of 6 to 27), with ngspice's analysis time, one thread a run:
 
 | deck | simulated | tt | ss | ff |
 |---|---|---|---|---|
-| search, one setting | 10 ns | about 11 to 17 s a ns | | |
-| transistor run, with its bypass up to the pause | about 72 ns | 2,668 s (37 s a ns) | 2,635 s | 2,662 s |
-| settling run | 413.7 ns | 2,699 s (6.5 s a ns) | 2,221 s (5.4 s a ns) | stopped at 13.47 ns |
+| search, one setting | 10 ns | about 11 to 17 s a ns alone | | |
+| TDC sample decks, two rounds | 9.8 and 7.8 ns, then 7.8 ns | 593 s of wall time (a scratch run of the decks alone) | 578 s | 542 s |
+| logic's start-up on the model | 16.0 us | 284 s (a scratch run on 369f683) | | |
+| transistor run, with its bypass up to the pause | about 75 ns | 2,071 s | 2,106 s | 2,183 s |
+| settling run on the model | 413.7 ns | 7.0 s | 4.5 s | 6.3 s |
+| whole bench, wall time | | 55 minutes | 58 minutes | 59 minutes |
 
-The whole `.ci/run` took 56 minutes of wall time (3,372 s). The searches took about 15 minutes, because the model bench's six jitter decks started beside the fifteen search decks, and the transistor runs and the settling runs then took about 40 minutes side by side. The earlier form, with a separate bypass deck before the transistor run, took 69 minutes in the clean-clone run of b3c24bc. The whole deck runs at about 25 s a ns alone and at 31 to 42 s a ns with five other decks beside it, and its time step is held at 2.5 ps by the maximum step, since 5 ps stops it (Time step and tolerance).
+The settling deck of the transistor TDC that the model replaced took 2,221 to 2,699 s in the clean-clone run of 5b83b0e. The transistor run is now the only long deck. It runs at about 25 s a ns alone and at 28 to 42 s a ns beside other decks, and its time step is held at 2.5 ps by the maximum step, since 5 ps stops it (Time step and tolerance). The bench's `minutes` is 150, about two and a half times these wall times, because signoff runs at most eight benches at once and a clean-clone run puts the loop bench beside the DCO, divider and model benches.
+
+The clean-clone `.ci/run` of fad9733 was stopped after 25 minutes. signoff runs eight bench runs at a time, and with the DCO bench's six runs, its mismatch run and the model bench's first corner started first, the loop bench had not started. The DCO runs, with their own decks side by side on a load of 20 to 27, were near their 30 minutes then.
 
 ## Results
 
