@@ -66,7 +66,7 @@ Measured in scratch runs of `signoff sim signoff/dhara.toml loop` on 782a435, th
 | logic's start-up on the model | 16.0 us | 284 s (a scratch run on 369f683) | | |
 | transistor run, with its bypass up to the pause | about 75 ns | 2,071 s | 2,106 s | 2,183 s |
 | settling run on the model | 413.7 ns | 7.0 s | 4.5 s | 6.3 s |
-| whole bench, wall time | | 55 minutes | 58 minutes | 59 minutes |
+| whole bench, wall time | | 51 minutes | 53 minutes | 55 minutes |
 
 The settling deck of the transistor TDC that the model replaced took 2,221 to 2,699 s in the clean-clone run of 5b83b0e. The transistor run is now the only long deck. It runs at about 25 s a ns alone and at 28 to 42 s a ns beside other decks, and its time step is held at 2.5 ps by the maximum step, since 5 ps stops it (Time step and tolerance). The bench's `minutes` is 150, about two and a half times these wall times, because signoff runs at most eight benches at once and a clean-clone run puts the loop bench beside the DCO, divider and model benches.
 
