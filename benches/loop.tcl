@@ -593,7 +593,31 @@ proc run_settling {} {
     set layout [model::deck $deck $parameters [dict create name settling cycles $lock_cycles lead $phase_error \
         step 0 step_cycle 0 fine_offset 0 ratio $ratio max_step 10p vdd $vdd root $root {*}$gains]]
     set log [spice::finish [model::start $folder $deck $osdi $vvp]]
-    return [dict merge $layout [dict create log $log waves [file join $folder settling.txt] t_close $model::t_close gains $gains]]
+    return [dict merge $layout [dict create log $log waves [file join $folder settling.txt] t_close $model::t_close \
+        gains $gains parameters $parameters osdi $osdi vvp $vvp]]
+}
+
+# MODEL AGAINST TRANSISTORS
+# The transistor run is the loop's response to a phase step: the loop closes
+# on its held preset with div leading by about the check error. The model
+# takes the same start, gains and codes, with its law moved to the DCO
+# frequency that the transistor run had in bypass, and returns its div lead
+# at each reference edge from closing on.
+proc model_phase_step {settling lead f_bypass} {
+    global dir vdd ratio fine check_cycles root half
+    set parameters [model::match_frequency [dict get $settling parameters] $fine $f_bypass]
+    set folder [file join $dir phase_step]
+    file mkdir $folder
+    set deck [file join $folder phase_step.sp]
+    set layout [model::deck $deck $parameters [dict create name phase_step cycles $check_cycles lead $lead \
+        step 0 step_cycle 0 fine_offset 0 ratio $ratio max_step 10p vdd $vdd root $root {*}[dict get $settling gains]]]
+    spice::finish [model::start $folder $deck [dict get $settling osdi] [dict get $settling vvp]]
+    set waves [measure::read_table [file join $folder phase_step.txt]]
+    set times [measure::column $waves time]
+    set ref_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
+    set t_pin [edge_after $ref_edges $model::t_close]
+    set edges [measure::within $ref_edges [expr {$t_pin - 1e-12}] [dict get $layout t_stop]]
+    return [model::edge_leads $times [measure::column $waves v(lead)] $edges]
 }
 
 # TRANSISTOR RUN
@@ -759,6 +783,19 @@ if {[lindex $argv 0] eq "whole"} {
     set f_check [measure::mean_frequency $times $clock $half $t_window $t_stop]
     set spur [measure::spur_dbc $times $clock $t_window $t_stop $f_check $f_ref 1 1e-12]
     puts "check_run_freq_error_ppm = [format %.1f [measure::ppm $f_check $f_target]]"
+
+    set model_errors [model_phase_step $settling [lindex $errors 0] [expr {$f_target * (1 + $bypass_ppm * 1e-6)}]]
+    set compared [expr {min([llength $model_errors], [llength $errors])}]
+    if {$compared < $check_cycles} {
+        error "loop: $compared div edges to compare with the model, not $check_cycles"
+    }
+    set model_errors [lrange $model_errors 0 [expr {$compared - 1}]]
+    puts "phase step, model: div-to-reference error [lmap e $model_errors {format %.1f [expr {$e * 1e12}]}] ps"
+    if {$check_locked} {
+        puts "phase_step_error_pct = [format %.1f [measure::normalised_rms_pct $model_errors [lrange $errors 0 [expr {$compared - 1}]]]]"
+    } else {
+        puts "the model is not compared with a transistor run that failed its checks"
+    }
 
     puts "settling_run_cpu_s = [cpu_seconds [dict get $settling log]]"
     set waves [measure::read_table [dict get $settling waves]]

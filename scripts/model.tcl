@@ -141,6 +141,23 @@ proc model::preset_fine {parameters band target} {
     return $fine
 }
 
+# The law moved in the preset band so that it gives frequency at one fine
+# code, with its fine period kept. This fits the model to a transistor run's
+# own DCO frequency before the two are compared.
+proc model::match_frequency {parameters fine frequency} {
+    if {![string is double -strict $frequency] || $frequency <= 0} {
+        error "model: '$frequency' is not a positive frequency"
+    }
+    set band [dict get $parameters preset_band]
+    set period_32 [expr {1.0 / $frequency - ($fine - 32) * [dict get $parameters fine_period]}]
+    for {set k 1} {$k <= 5} {incr k} {
+        if {[dict get $parameters band_$k] == $band} {
+            return [dict replace $parameters freq_$k [expr {1.0 / $period_32}]]
+        }
+    }
+    error "model: preset band $band is not in the band table"
+}
+
 # STIMULUS
 proc model::bits {value count} {
     set result {}

@@ -126,6 +126,27 @@ test tdc-1 {code 8 at zero lead, 9 above the threshold, saturated at 0 and 16} -
     lmap lead {0 2.5e-12 -9e-12 -100e-12 100e-12} {model::tdc_code $lead 2e-12 10e-12}
 } -result {8 9 7 0 16}
 
+# FREQUENCY MATCH
+test match-1 {the matched law gives the frequency at the code} -body {
+    set fit [dict replace [model::fit $search 31 $tdc] preset_band 31]
+    format %.1f [model::frequency [model::match_frequency $fit 45 4.999e9] 31 45]
+} -result 4999000000.0
+
+test match-2 {the matched law keeps its fine period, so the step keeps its sign} -body {
+    set fit [dict replace [model::fit $search 31 $tdc] preset_band 31]
+    set matched [model::match_frequency $fit 45 4.999e9]
+    expr {[model::frequency $matched 31 46] < [model::frequency $matched 31 45]
+        && [dict get $matched fine_period] == [dict get $fit fine_period]}
+} -result 1
+
+test match-3 {a band outside the table fails} -body {
+    model::match_frequency [dict replace [model::fit $search 31 $tdc] preset_band 7] 45 5e9
+} -returnCodes error -match glob -result {*not in the band table*}
+
+test match-4 {a garbled frequency fails} -body {
+    model::match_frequency [model::fit $search 31 $tdc] 45 5e9x
+} -returnCodes error -match glob -result {*not a positive frequency*}
+
 # DECK
 proc deck_for {run} {
     global search tdc here

@@ -174,6 +174,10 @@ Times from the CTRL write, in µs:
 
 The bands at N = 20 sit where the loop bench's search put the preset (31 at tt). At ss the search keeps band 4, the slowest at or above 5.0 GHz at fine 32, and the loop walks to band 5 (the preset band) during tracking.
 
+## Against the transistors
+
+The loop bench compares the model with its transistor run (row model_phase_step). That run is the loop's response to a phase step: it closes on the held preset with div leading by about 40 ps. The model runs the same start (`model_phase_step` in the loop bench), with the same codes and gains, its law moved in the preset band to the DCO frequency that the transistor run read in bypass (`model::match_frequency`), and its lead at closing set to the transistor run's first error. The div edge errors of the two, from the closing edge on, are compared as a normalised RMS difference (`phase_step_error_pct`). A scratch copy of the bench at tt on the transistor run of 782a435 (reset gains) against the model on the start-up's gains read 4.9%: the model's errors were 39.1, 38.5, 34.2, 28.0, 21.8, 17.4, 13.0, 8.7, 4.3, 1.8 and -0.7 ps against 39.1, 38.1, 33.5, 26.9, 20.2, 15.4, 12.5, 7.8, 4.8, 2.0 and -2.7 ps. The frequency step (row model_frequency_step) needs a second transistor run and is not built.
+
 ## CPU time
 
 The 20 µs start-up runs cost 366.8 s (tt), 365.6 s (ss) and 347.5 s (ff) of CPU by the shell's `times` for ngspice and the logic together, and ngspice reported 376.8, 376.2 and 357.2 s of analysis time. About 18 s of CPU goes to each simulated microsecond, so the cold start itself (14.4 to 14.9 µs to lock) costs some 265 to 275 s. The time goes to the number of time points. At the 10 ps maximum step a microsecond takes at least 100,000 steps, the step never grows beyond it, and each step costs about 180 µs of CPU in the models, the bridges, the XSPICE flops and the logic. The length of the reference source is not the cause: the first 1.6 µs cost 24.2 s with the 5,000-cycle pwl and 26.8 s with one cycle repeated (scratch runs, not kept, on a machine shared with other ngspice runs, which also slows every figure here).
@@ -185,7 +189,7 @@ The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's
 ## Not built yet
 
 - No row reads the model apart from the loop bench's settling figures.
-- The transistor runs of the phase and frequency steps, and the comparison rows model_phase_step and model_frequency_step, are not built. The model side writes its edge errors, and `measure::step_match_pct` compares them with a transistor table in the same format.
+- The transistor run of the frequency step, and with it row model_frequency_step, is not built. The model side writes its edge errors, and `measure::step_match_pct` compares them with a transistor table in the same format.
 - The divider's and the reference buffer's delays are not in the model. A fixed delay shifts the lock point and does not change the loop.
 - The model has no ring enable, no supply, no noise and no hop case. The restart is a pull on the phase, and how the transistor divider will restart (its latency and which edge it takes) is not known yet. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled.
 - Bandwidth, phase margin, jitter and the hop time are not read from the model yet.
