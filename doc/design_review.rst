@@ -258,18 +258,19 @@ out of it.
      - the reset test (enable_n high, COARSE 511, clk_enable low after
        reset); the clock gate's own runs (Clock gate, Results); a
        transistor run from reset at ff with the logic through d_cosim, and
-       the loop bench's bypass deck and transistor run at tt with no
-       ``.ic`` (DCO, Enable and start-up)
+       the loop bench's transistor run at tt, ss and ff with no ``.ic``
+       (DCO, Enable and start-up; Closed loop, CPU time)
    * - DR16
      - A clean-clone CI run took 74 minutes, and every bench still to come
        would push it further.
      - CI time
      - Search decks side by side at a relative tolerance of 1e-3, the whole
        deck judging its own bypass at a pause in place of the phase run and
-       of a separate bypass deck, the settling run beside it from the end of
-       the search, own gates in place of kit cells, a short reset and write
-       sequence on fast reference edges, a 10 ps step in the settling run,
-       and each bench's minutes from its measured time.
+       of a separate bypass deck, the loop model as the settling run in
+       place of the deck with the transistor TDC, own gates in place of kit
+       cells, a short reset and write sequence on fast reference edges, and
+       each bench's minutes from its measured time. The benches of the
+       DCO, the divider and the model still leave CI well over 45 minutes.
      - the wall time of ``.ci/run``, in the README
    * - DR17
      - The plate of every off bank cell floated, so the ring ran 0.73% fast
