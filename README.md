@@ -18,7 +18,7 @@ dhara-tile is a per-tile clock IP for a many-core accelerator. It is an all-digi
 
 ## Results
 
-Figures are schematic (transistors, pre-layout, with the stated wire loads), fitted model (behavioural DCO and dividers fitted at the corner, with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop bench and its runs are described in `doc/loop.md`. The jitter bench, its method and what its estimate leaves out are described in `doc/jitter.md`. It runs by hand for now and is not in the configuration.
+Figures are schematic (transistors, pre-layout, with the stated wire loads), model (the loop model fitted at the corner from the loop bench's own DCO search and TDC sample decks, with the RTL) or estimate. Each names the run that made it. The loop bench and its runs are described in `doc/loop.md`, the model in `doc/model.md`. The model bench prints the jitter estimate, whose method and omissions are in `doc/jitter.md`.
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
