@@ -30,8 +30,16 @@ set slots [deck_slots 2]
 set f_top 5.0e9
 set f_bottom 2.5e9
 set last_band 511
-set window_cycles 21                  ;# windows are sized on an estimate, and each reading must hold 20
 set settle [dict create start 1.5e-9 coarse 3e-9 fine 0.8e-9]
+
+# Cycles a reading must hold, by the figure it serves. A window is sized
+# for one cycle more at the estimated frequency. The crossings wander by
+# about 0.1 ps over a few cycles, so a fine step needs 20 cycles to read
+# within about 4%. A carry is read to about 50 ppm, a few tenths of a
+# percent of the fine range, and band 511 within 5 ppm of a long window in
+# 4 cycles, both far inside their margins. A reading that only places a
+# band needs 8.
+set cycles [dict create high 20 low 4 guess 8 carry 12 top 20 bottom 20 place 8 seed 20 sweep 20]
 
 # The ring runs at about 8.5 GHz at tt in band 0, 0.63 times that at ss
 # and 1.54 times at ff, and band 511 at fine 63 about 15 times slower. Only
@@ -40,43 +48,50 @@ set expected_top [dict create tt 8.5e9 ss 5.35e9 ff 13.1e9]
 set period_ratio 15.0
 
 # DECKS
-# Schedule of one band: each code is read over window_cycles at the
-# estimated frequency after its settle time.
-proc schedule {band codes f_estimate} {
-    global settle window_cycles
-    set window [expr {$window_cycles / $f_estimate}]
+# Schedule of one band from readings {code cycles}: each code is read over
+# one cycle more than it needs at the estimated frequency, after its settle
+# time. Returns the entries {time band code cycles} and the stop time.
+proc schedule {band readings f_estimate start} {
+    global settle
     set entries {}
     set t 0.0
-    set wait [dict get $settle start]
-    foreach code $codes {
-        lappend entries [list [dco::whole_ps $t] $band $code]
-        set t [expr {$t + $wait + $window}]
+    set wait $start
+    foreach reading $readings {
+        lassign $reading code count
+        lappend entries [list [dco::whole_ps $t] $band $code $count]
+        set t [expr {$t + $wait + ($count + 1) / $f_estimate}]
         set wait [dict get $settle fine]
     }
     return [list $entries [dco::whole_ps $t]]
 }
 
-# Runs one deck for each item {key band codes f_estimate extra header}, at
-# most slots at a time, and returns a dict of key to readings {band code f}.
+# Runs one deck for each item {key band readings f_estimate start extra
+# header}, at most slots at a time, and returns a dict of key to readings
+# {band code f}. An empty start takes the usual settle after the start.
 proc run_decks {name items slots} {
     global dir max_step options settle vdd cpu
     set jobs {}
     set plans {}
     foreach item $items {
-        lassign $item key band codes f_estimate extra header
-        lassign [schedule $band $codes $f_estimate] entries t_stop
+        lassign $item key band readings f_estimate start extra header
+        if {$start eq {}} {
+            set start [dict get $settle start]
+        }
+        lassign [schedule $band $readings $f_estimate $start] entries t_stop
         set deck [file join $dir ${name}_$key.sp]
         set output [dco::deck $deck "dco $name $key" $entries $t_stop $max_step $options $extra $header]
         lappend jobs [list $key $deck]
-        dict set plans $key [list $entries $t_stop $output]
+        dict set plans $key [list $entries $t_stop $output [dict replace $settle start $start]]
     }
     set logs [dco::run_all $dir $jobs $slots]
     set result {}
     foreach item $items {
         set key [lindex $item 0]
-        lassign [dict get $plans $key] entries t_stop output
-        set cpu [expr {$cpu + [dco::cpu_seconds [dict get $logs $key]]}]
-        set readings [dco::readings [measure::read_table $output] $entries $t_stop $settle $vdd]
+        lassign [dict get $plans $key] entries t_stop output waits
+        set seconds [dco::cpu_seconds [dict get $logs $key]]
+        set cpu [expr {$cpu + $seconds}]
+        puts "$name $key: [format %.1f $seconds] s of CPU"
+        set readings [dco::readings [measure::read_table $output] $entries $t_stop $waits $vdd]
         foreach reading $readings {
             lassign $reading band code f
             puts "$name $key: band $band fine $code: [format %.6f [expr {$f / 1e9}]] GHz"
@@ -86,8 +101,8 @@ proc run_decks {name items slots} {
     return $result
 }
 
-# Runs one deck a band, {band codes f_estimate} each, and adds the readings
-# to the dict measured (band, then code, to frequency).
+# Runs one deck a band, {band readings f_estimate start} each, and adds
+# the readings to the dict measured (band, then code, to frequency).
 proc run_bands {name bands} {
     global measured slots
     set items [lmap item $bands {list band_[lindex $item 0] {*}$item}]
@@ -162,7 +177,7 @@ proc clamp_band {band} {
 # bottom of the slowest band that holds 2.5 GHz, each with the segment
 # boundary next to it, where the most units switch.
 proc corner_figures {} {
-    global expected_top period_ratio f_top f_bottom last_band measured cpu
+    global expected_top period_ratio f_top f_bottom last_band measured cpu cycles settle
     set measured {}
     set cpu 0.0
     set process [string tolower [spice::env SIGNOFF_PROCESS]]
@@ -170,8 +185,17 @@ proc corner_figures {} {
         error "dco: no expected frequency for process '$process'"
     }
 
-    run_bands ends [list [list 0 {0 63} [expr {0.8 * [dict get $expected_top $process]}]]]
+    # Band ends. Band 511 ran 16.3 times slower than band 0 at tt, and the
+    # loop's search decks suggest about 17 at ss, so its window is sized on
+    # 20. Its first period after the start ran 6 to 8% short, and the next
+    # ones held within 0.03%, so its reading starts a period later.
+    set f_fast [dict get $expected_top $process]
+    set f_slow [expr {$f_fast / 20.0}]
+    run_bands ends [list \
+        [list 0 [list [list 0 [dict get $cycles high]] [list 63 [dict get $cycles guess]]] [expr {0.8 * $f_fast}]] \
+        [list $last_band [list [list 63 [dict get $cycles low]]] $f_slow [expr {[dict get $settle start] + 1.0 / $f_slow}]]]
     set f_high [dict get $measured 0 0]
+    set f_low [dict get $measured $last_band 63]
 
     # First guess: the period grows linearly from band 0 to period_ratio
     # times at band 511.
@@ -185,16 +209,14 @@ proc corner_figures {} {
     set carries [measure::major_carries $first $last 2]
     puts "guess: 5.0 GHz near band [format %.1f $guess_top], 2.5 GHz near band [format %.1f $guess_bottom], carries at $carries"
 
-    # Band 511 ran 16.3 times slower than band 0 at tt, and the loop's search
-    # decks suggest about 17 at ss.
-    set slow_estimate [expr {$f_high / 18.0}]
-    set bands [list [list $last_band {63} $slow_estimate]]
+    set count [dict get $cycles carry]
+    set bands {}
     foreach carry $carries {
         set f_estimate [expr {0.9 / ($period_0 + $slope * ($carry + 1))}]
-        lappend bands [list $carry {0 63} $f_estimate] [list [expr {$carry + 1}] {0} $f_estimate]
+        lappend bands [list $carry [list [list 0 $count] [list 63 $count]] $f_estimate] \
+            [list [expr {$carry + 1}] [list [list 0 $count]] $f_estimate]
     }
     run_bands carries $bands
-    set f_low [dict get $measured $last_band 63]
 
     # Bands that hold the range ends, placed between every band read so far
     # at fine 63, and fine 0 lies the coarse steps of one fine range
@@ -210,9 +232,11 @@ proc corner_figures {} {
     set band_top [clamp_band [expr {int(ceil([place 63 $f_top])) - 1}]]
     set band_bottom [clamp_band [expr {int(floor([place 63 $f_bottom] + $fine_bands)) + 1}]]
     puts "bands: 5.0 GHz is held from band $band_top, 2.5 GHz down to band $band_bottom"
+    set top [lmap code {0 1 7 8} {list $code [dict get $cycles top]}]
+    set bottom [lmap code {55 56 62 63} {list $code [dict get $cycles bottom]}]
     run_bands fine [list \
-        [list $band_top {0 1 7 8} [expr {0.97 * [estimate $band_top 63]}]] \
-        [list $band_bottom {55 56 62 63} [expr {0.97 * [estimate $band_bottom 63]}]]]
+        [list $band_top $top [expr {0.97 * [estimate $band_top 63]}]] \
+        [list $band_bottom $bottom [expr {0.97 * [estimate $band_bottom 63]}]]]
 
     # Overlap at each carry, and the carry's coarse step in fine LSB.
     set overlap {}
@@ -260,7 +284,7 @@ proc corner_figures {} {
 # at the first and the last thermometer boundary (7 to 8 and 55 to 56),
 # where 15 units switch at once.
 proc mismatch_figures {} {
-    global root dir expected_top f_top measured cpu
+    global root dir expected_top f_top measured cpu cycles
     set measured {}
     set cpu 0.0
     set in [open [file join $root tests cases dco_mismatch_seeds.txt]]
@@ -283,16 +307,18 @@ proc mismatch_figures {} {
     # Nominal devices place the band, from 1/f at fine 63 in bands 0, 32
     # and 128.
     set f_estimate [expr {0.8 * [dict get $expected_top tt]}]
-    run_bands place [list [list 0 {63} $f_estimate] [list 32 {63} [expr {$f_estimate / 2.2}]] \
-        [list 128 {63} [expr {$f_estimate / 5}]]]
+    set place [list [list 63 [dict get $cycles place]]]
+    run_bands place [list [list 0 $place $f_estimate] [list 32 $place [expr {$f_estimate / 2.2}]] \
+        [list 128 $place [expr {$f_estimate / 5}]]]
     set band [clamp_band [expr {int(ceil([place 63 $f_top]))}]]
     set f_band [expr {0.97 * [estimate $band 63]}]
     puts "place: 5.0 GHz is held from band $band"
 
     set dco::netlist [file join $dir cells_mismatch.sp]
     puts "mismatch: [dco::mismatch_netlist [spice::env SIGNOFF_NETLIST] $dco::netlist] device lines draw a threshold offset in every instance"
+    set readings [lmap code {7 8 55 56} {list $code [dict get $cycles seed]}]
     set items [lmap seed $seeds {
-        list seed_$seed $band {7 8 55 56} $f_band {} [dco::seed_header [file join $dir header_seed_$seed.sp] $seed]
+        list seed_$seed $band $readings $f_band {} {} [dco::seed_header [file join $dir header_seed_$seed.sp] $seed]
     }]
     set worst {}
     dict for {key readings} [run_decks mismatch $items [deck_slots 4]] {
@@ -318,7 +344,7 @@ proc mismatch_figures {} {
 # done, and a band already there is not run again, so a sweep can be
 # stopped and resumed.
 proc sweep {first last fine_bands} {
-    global dir cpu expected_top period_ratio last_band
+    global dir cpu expected_top period_ratio last_band cycles
     set cpu 0.0
     set table [file join $dir sweep.csv]
     set done {}
@@ -356,7 +382,7 @@ proc sweep {first last fine_bands} {
             set codes $all_codes
         }
         set f_estimate [expr {$f_first / (1 + ($period_ratio - 1) * $band / $last_band)}]
-        lappend pending [list band_$band $band $codes $f_estimate]
+        lappend pending [list band_$band $band [lmap code $codes {list $code [dict get $cycles sweep]}] $f_estimate]
     }
     set slots [deck_slots 2]
     for {set index 0} {$index < [llength $pending]} {incr index $slots} {

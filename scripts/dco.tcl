@@ -149,6 +149,8 @@ proc dco::cpu_seconds {log} {
 # One frequency for each entry of the schedule, over the window from its
 # settle time after the entry to the next entry (or the stop). The settle
 # time is start after 0, coarse after a band change and fine otherwise.
+# An entry {time band fine cycles} must hold that many cycles in its
+# window, and one without a count must hold the default.
 # The crossings of dco_clk carry about 0.05 ps of numerical jitter at 2 ps
 # and reltol 1e-4, and 0.2 ps at 4 ps and 1e-3, so a period is fitted
 # through every rising edge rather than taken from the first and last.
@@ -158,7 +160,13 @@ proc dco::readings {table schedule t_stop settle vdd {cycles 20}} {
     set result {}
     set band {}
     foreach entry $schedule next [concat [lrange $schedule 1 end] [list {}]] {
-        lassign $entry t_entry band_now fine
+        lassign $entry t_entry band_now fine count
+        if {$count eq {}} {
+            set count $cycles
+        }
+        if {![string is integer -strict $count] || $count < 1} {
+            error "dco: entry '$entry' asks for '$count' cycles"
+        }
         if {$band eq {}} {
             set wait [dict get $settle start]
         } elseif {$band_now != $band} {
@@ -168,7 +176,7 @@ proc dco::readings {table schedule t_stop settle vdd {cycles 20}} {
         }
         set band $band_now
         set t_end [expr {$next eq {} ? $t_stop : [lindex $next 0]}]
-        set f [measure::fitted_frequency $times $clock [expr {$vdd / 2}] [expr {$t_entry + $wait}] $t_end $cycles]
+        set f [measure::fitted_frequency $times $clock [expr {$vdd / 2}] [expr {$t_entry + $wait}] $t_end $count]
         lappend result [list $band $fine $f]
     }
     return $result

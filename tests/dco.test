@@ -106,3 +106,61 @@ test fitted-3 {fewer than 20 cycles in the window fail} -body {
     lassign [clock 5e9 10e-9 1e-12] times values
     measure::fitted_frequency $times $values 0.35 1e-9 4e-9
 } -returnCodes error -match glob -result {*fewer than 20 cycles*}
+
+# READINGS OF A SCHEDULE
+source [file join [file dirname [info script]] .. scripts dco.tcl]
+
+# A clock whose frequency changes, phase continuous, at each time of steps
+# {time frequency}, sampled every step seconds up to t_stop.
+proc stepped_clock {steps t_stop step} {
+    set times {}
+    set values {}
+    set phase 0.0
+    set t 0.0
+    set f [lindex $steps 0 1]
+    while {$t <= $t_stop} {
+        foreach pair $steps {
+            if {$t >= [lindex $pair 0]} {
+                set f [lindex $pair 1]
+            }
+        }
+        lappend times $t
+        lappend values [expr {0.35 + 0.35 * sin(2 * acos(-1) * $phase)}]
+        set phase [expr {$phase + $f * $step}]
+        set t [expr {$t + $step}]
+    }
+    return [dict create time $times v(dco_clk) $values]
+}
+
+set waits [dict create start 1e-9 coarse 3e-9 fine 0.5e-9]
+
+test readings-1 {5 GHz then 4 GHz read in their own windows, each held to its count} -body {
+    set table [stepped_clock {{0 5e9} {4e-9 4e9}} 8e-9 1e-12]
+    lmap reading [dco::readings $table {{0 30 0 12} {4e-9 30 1 12}} 8e-9 $waits 0.7] {
+        lassign $reading band code f
+        list $band $code [format %.4f [expr {$f / 1e9}]]
+    }
+} -result {{30 0 5.0000} {30 1 4.0000}}
+
+test readings-2 {an entry that asks for more cycles than its window holds fails} -body {
+    set table [stepped_clock {{0 5e9} {4e-9 4e9}} 8e-9 1e-12]
+    dco::readings $table {{0 30 0 12} {4e-9 30 1 14}} 8e-9 $waits 0.7
+} -returnCodes error -match glob -result {*fewer than 14 cycles*}
+
+test readings-3 {an entry without a count must hold the default} -body {
+    set table [stepped_clock {{0 5e9}} 4e-9 1e-12]
+    list [catch {dco::readings $table {{0 30 0}} 4e-9 $waits 0.7 20} message] $message \
+        [format %.4f [expr {[lindex [dco::readings $table {{0 30 0}} 4e-9 $waits 0.7 12] 0 2] / 1e9}]]
+} -match glob -result {1 {*fewer than 20 cycles*} 5.0000}
+
+test readings-4 {a garbled count fails} -body {
+    set table [stepped_clock {{0 5e9}} 4e-9 1e-12]
+    dco::readings $table {{0 30 0 many}} 4e-9 $waits 0.7
+} -returnCodes error -match glob -result {*asks for 'many' cycles*}
+
+test readings-5 {the start settle is taken from the settle dict} -body {
+    set table [stepped_clock {{0 3e9} {2e-9 5e9}} 6e-9 1e-12]
+    set late [dict replace $waits start 2.2e-9]
+    list [format %.4f [expr {[lindex [dco::readings $table {{0 0 63 8}} 6e-9 $late 0.7] 0 2] / 1e9}]] \
+        [expr {abs([lindex [dco::readings $table {{0 0 63 8}} 6e-9 $waits 0.7] 0 2] - 5e9) > 1e7}]
+} -result {5.0000 1}

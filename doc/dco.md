@@ -149,7 +149,27 @@ The DCO benches run the DCO with its code drivers, the dco_buffer and a closed c
 
 ### Reading a frequency
 
-Each deck holds one band. It starts from an operating point with the ring nodes held at 0.444, 0.40 and 0.49 of vdd and released at the start, and it can step the fine code in sequence with 20 ps edges at the sources. A reading is taken over at least 20 cycles, after 1.5 ns from the start or 0.8 ns after a fine step, and its frequency is the slope of a least-squares line through every rising crossing of dco_clk at vdd/2.
+Each deck holds one band. It starts from an operating point with the ring nodes held at 0.444, 0.40 and 0.49 of vdd and released at the start, and it can step the fine code in sequence with 20 ps edges at the sources. A reading is taken after 1.5 ns from the start or 0.8 ns after a fine step, and its frequency is the slope of a least-squares line through every rising crossing of dco_clk at vdd/2. Its window must hold the number of cycles that its figure needs, and is sized for one cycle more at an estimate of the frequency. A window that holds fewer fails the run.
+
+| reading | serves | cycles | settle before the window |
+|---|---|---|---|
+| band 0, fine 0 | f_high_ghz | 20 | 1.5 ns from the start |
+| band 0, fine 63 | first guess of the serving bands | 8 | 0.8 ns after the fine step |
+| band 511, fine 63 | f_low_ghz | 4 | 1.5 ns and one period at the estimate from the start (3.85 ns at tt) |
+| carry bands c at fine 0 and 63, c+1 at fine 0 | overlap_min_pct, coarse steps | 12 | 1.5 ns from the start, 0.8 ns after a fine step |
+| top and bottom bands, four codes each | fine_step_max_mhz, fine_step_min_mhz | 20 | 1.5 ns from the start, 0.8 ns after a fine step |
+| dco_mismatch, bands 0, 32 and 128 at fine 63 | band that holds 5.0 GHz | 8 | 1.5 ns from the start |
+| dco_mismatch, one deck a seed, four codes | fine_step_min_mhz | 20 | 1.5 ns from the start, 0.8 ns after a fine step |
+
+The cycle counts come from the tt run at commit f47f9ec, whose windows were read again with only their first N cycles. A shorter window of the same deck reads what a shorter deck would, since nothing after the window acts on it.
+
+- Band 511 at fine 63 switches no plate, and only the ring's own start remains. Its first period after the release ran 7 to 8% short (1627 against 1749 ps at -20 C, 1831 against 1994 ps at 105 C), and every later period held within 0.01% (1748.80 to 1748.91 ps, 1994.17 to 1994.29 ps). The bench therefore waits one period more, and 4 cycles then read within 5 ppm of the 22 cycles read before, against a margin of 77% to the 2.5 GHz row. In the runs after, the first period ran 6% short at ss and 8% at ff, the second came within 0.03% at ff and 0.01% at ss, and the window began after it at every corner and temperature.
+- At the carries 12 cycles read the overlap within 0.01 of a point (carry 31) and 0.3 of a point (carry 63) of 20 cycles at -20 C. A carry's readings are thus good to about 50 ppm, a few tenths of a percent of the fine range.
+- The fine steps need their 20 cycles. With 12 the steps of the top bands (34 at -20 C, 25 at 105 C) moved by 0.04 to 0.10 MHz, and those of band 86 at 105 C by 0.06 MHz (8%). Even 16 cycles still moved the step from 0 to 1 in band 34 by 0.11 MHz. A step over 20 cycles is resolved to about 0.1 MHz (4%) at the top band and about 0.05 MHz at the bottom band.
+- The crossings wander about the fitted line by about 0.1 ps at 4 ps and reltol 1e-3. Part of this repeats every few cycles as the edges walk over the time grid (every 7 cycles in band 34), and part is slower, over 10 to 25 cycles. A window must span several of these, and the error of a reading falls steeply with its length.
+- The start settle stays at 1.5 ns. After the release the periods of band 34 (-20 C) held within 0.3 ps of 193.6 ps from 0.45 ns on, and those of band 0 within 0.4 ps of 107.3 ps from 1.1 ns on.
+
+The presets, the settle after a fine step and the time step were set as follows.
 
 - The running ring keeps every node at a mean of 0.444 vdd (tt, band 30). With the loop's presets of 0.45, 0.55 and 0.5 the off coarse plates started displaced and the ring drifted by 1000 ppm over 20 ns (5.1899 GHz at 2 to 4 ns, 5.1844 GHz at 18 to 20 ns). With 0.444 at ring_out and the other two nodes placed either side of it, the 2 ns windows from 1 ns to 12 ns read 5.1842 to 5.1847 GHz.
 - A fine plate settles with 0.3 ns. From that time constant alone, 0.8 ns would leave under 2% of one LSB in a 4 ns window when 15 units switch. This is an estimate, and no reading after a step was compared with a deck held at the new code from its start.
@@ -172,9 +192,9 @@ The bench's tolerance runs the ring 0.1% slow, which is far inside the margins o
 
 The bench measures at the corner and temperature that signoff gives it.
 
-1. Band 0 at fine 0 and 63. Fine 0 of band 0 is the highest frequency (f_high_ghz).
+1. Band 0 at fine 0 and 63, and band 511 at fine 63 in a deck beside it. Fine 0 of band 0 is the highest frequency (f_high_ghz), and fine 63 of band 511 the lowest (f_low_ghz).
 2. A first guess of the bands that serve 2.5 to 5.0 GHz, taking the period linear from band 0 to 15 times its value at band 511. The guess is widened by a quarter of its span each way, and the two carries with the most bits switched inside it are chosen.
-3. Band 511 at fine 63, the lowest frequency (f_low_ghz), and each chosen carry c to c+1: band c at fine 0 and 63, band c+1 at fine 0. The overlap is (f(c+1, 0) - f(c, 63)) in percent of the fine range of band c, the faster and therefore larger of the two. The coarse step in fine LSB is printed with it.
+3. Each chosen carry c to c+1: band c at fine 0 and 63, band c+1 at fine 0. The overlap is (f(c+1, 0) - f(c, 63)) in percent of the fine range of band c, the faster and therefore larger of the two. The coarse step in fine LSB is printed with it.
 4. The fastest band that holds 5.0 GHz and the slowest that holds 2.5 GHz, placed by interpolating the period at fine 63 between every band read so far. Fine 0 lies one fine range, about two bands, above fine 63, which is taken from the coarse steps of the carries. Each band is taken one further out, so that the steps read bound those of the band that holds the range end. The top band is read at fine 0, 1, 7 and 8, the bottom band at 55, 56, 62 and 63.
 
 The method finds the worst case for these reasons:
@@ -184,13 +204,13 @@ The method finds the worst case for these reasons:
 - The binary error of a carry grows with the number of bits that switch there, while the fine range is the same capacitance in every band. The carries with the most bits inside the serving bands are therefore where the overlap is smallest.
 - A fine step scales with f squared, so the largest is at the top of the fastest serving band and the smallest at the bottom of the slowest. The segment boundaries next to them (7 to 8 and 55 to 56, where 15 units switch) are read as well, in case the thermometer and binary units differ.
 
-With two decks side by side the bench took 13.1 minutes of CPU and 7.6 minutes of wall time at tt, 25 C. Band 511 alone cost 143 s, since 20 cycles at 0.54 GHz are 37 ns at a 4 ps step.
+The decks run in three rounds, two at a time unless DCO_SLOTS sets fewer: bands 0 and 511, then the four carry bands, then the top and bottom bands. Each round uses the readings of the rounds before it. Band 511 needs none of them, so it runs beside band 0.
 
 ### Method of the dco_mismatch bench
 
 The mismatch bench runs at tt over the 16 fixed seeds of tests/cases/dco_mismatch_seeds.txt. It copies the cell netlists that signoff gives it and adds `delvtrand={agauss(0,0.015/sqrt(NFIN),1)}` to every device line, with the line's own fin count (an expression such as 24*weight in the coarse cell), so each of the DCO's devices draws its own threshold offset. Each seed's deck includes its own copy of signoff's header with the seed replaced. ngspice keeps the first `.option seed` it reads: with `seed=1` followed by `seed=11` the draws were those of seed 1.
 
-- Band placement uses nominal devices: bands 0, 32 and 128 at fine 63, and the band that holds 5.0 GHz is placed between them.
+- Band placement uses nominal devices: bands 0, 32 and 128 at fine 63 over 8 cycles, and the band that holds 5.0 GHz is placed between them.
 - Each seed reads that band at fine 7, 8, 55 and 56, four decks at a time.
 
 A fine step and its error from a threshold offset both scale with f squared times a capacitance, so the sign of a step under mismatch is nearly the same in every band. The band that holds 5.0 GHz has the largest steps against the accuracy of a reading and the cheapest cycles. The thermometer boundaries are where the most units switch at once (8 on, 7 off), and the first and the last are read. The other five boundaries and the band that holds 2.5 GHz are not read under mismatch, since 16 seeds with more codes would not fit in 40 minutes of CPU.
@@ -201,26 +221,58 @@ A check on one device (tt, 25 C, nmos_lvt, 1 fin, 50 mV drain, gate voltage at 1
 
 ### dco bench
 
-The figures come from `signoff sim signoff/dhara.toml dco --corner tt` at commit ef7643f and `--corner ss` at commit fcb4182, each run with DCO_SLOTS=1, so that each of the two temperature runs held one deck at a time on a machine shared with other work. The ff corner was not run.
+The figures come from `signoff sim signoff/dhara.toml dco --corner CORNER` with DCO_SLOTS=1, so that each of the two temperature runs of a corner held one deck at a time on a machine shared with other work. At tt the bench was run before the windows were sized by figure (commit f47f9ec) and after. The ss and ff corners were run after only.
 
-| figure | tt, -20 C | tt, 105 C | ss, -20 C | ss, 105 C | limit |
+| figure | tt, -20 C, before | after | tt, 105 C, before | after | limit |
 |---|---|---|---|---|---|
-| f_high_ghz (band 0, fine 0) | 9.3048 | 8.1504 | 6.3291 | 5.5984 | at least 5.0 |
-| f_low_ghz (band 511, fine 63) | 0.5711 | 0.5010 | 0.3533 | 0.3118 | at most 2.5 |
-| overlap_min_pct | 46.60 (carry 31) | 48.53 (carry 63) | 47.05 (carry 63) | 48.21 (carry 31) | at least 30 |
-| coarse steps at the carries, fine LSB | 33.64 (31), 32.94 (63) | 32.32 (31), 32.43 (63) | 33.26 (31), 33.36 (63) | 32.15 (15), 32.63 (31) | |
-| fine_step_max_mhz | 2.3976 (band 34, 7 to 8) | 3.1855 (band 25, 0 to 1) | 3.5647 (band 8, 7 to 8) | 3.4432 (band 3, 7 to 8) | at most 5 |
-| fine_step_min_mhz | 0.5749 (band 100, 55 to 56) | 0.6686 (band 86, 62 to 63) | 0.7943 (band 54, 55 to 56) | 1.0246 (band 45, 62 to 63) | at least 0 |
-| bands read for 5.0 and 2.5 GHz | 34 and 100 | 25 and 86 | 8 and 54 | 3 and 45 | |
-| CPU time | 20.1 min | 22.6 min | 21.4 min | 20.1 min | |
+| f_high_ghz (band 0, fine 0) | 9.3174 | 9.3174 | 8.1624 | 8.1624 | at least 5.0 |
+| f_low_ghz (band 511, fine 63) | 0.5718 | 0.5718 | 0.5014 | 0.5014 | at most 2.5 |
+| overlap_min_pct | 47.74 (carry 31) | 47.54 (carry 31) | 47.85 (carry 31) | 48.72 (carry 63) | at least 30 |
+| coarse steps at carries 31 and 63, fine LSB | 32.93, 32.88 | 33.05, 32.86 | 32.85, 32.40 | 32.28, 32.30 | |
+| fine_step_max_mhz | 2.4589 (band 34, 7 to 8) | 2.4589 (band 34, 7 to 8) | 3.1741 (band 25, 0 to 1) | 3.1806 (band 25, 0 to 1) | at most 5 |
+| fine_step_min_mhz | 0.5746 (band 100, 55 to 56) | 0.5746 (band 100, 55 to 56) | 0.6923 (band 86, 62 to 63) | 0.7008 (band 86, 62 to 63) | at least 0 |
+| other steps | 2.1989 (34, 0 to 1), 0.5973 (100, 62 to 63) | the same | 2.7818 (25, 7 to 8), 0.8169 (86, 55 to 56) | 2.7689, 0.8169 | |
+| bands read for 5.0 and 2.5 GHz | 34 and 100 | 34 and 100 | 25 and 86 | 25 and 86 | |
+| CPU time | 14.1 min | 9.6 min | 14.8 min | 8.3 min | |
 
-Every row is met at tt and ss at both temperature ends. At ss, 105 C band 0 reaches 5.5984 GHz at fine 0, 12% above the top of the range. A direct run of the bench at 25 C (commit 7cfc3cd, two decks at a time, 13.1 minutes of CPU, readings from the first and last crossing) read f_high 8.7633 GHz, f_low 0.5379 GHz, an overlap of 48.1% at carry 63 (coarse steps of 32.60 and 32.70 LSB at carries 31 and 63), and placed 5.0 and 2.5 GHz in bands 30 and 93. Its fine decks, read again with the fitted line, gave 2.558 and 2.547 MHz (band 30, 0 to 1 and 7 to 8) and 0.6485 and 0.6354 MHz (band 93, 55 to 56 and 62 to 63).
+The band ends read the same to four places. The deck of band 0 is unchanged up to the end of the fine 0 window, and band 511 read 0.571806 and 0.501446 GHz over 4 cycles against 0.571805 and 0.501448 GHz over 22. The fine decks at -20 C are the same decks as before and read the same steps. At 105 C their windows were sized on slightly different readings of the carries, and the steps moved by 0.006 to 0.013 MHz, well inside their resolution. At -20 C the overlap at carry 31 moved by 0.2 of a point, inside the 0.3 of a point that 12 cycles allow.
 
-The steps within one band differ by more than their f squared scaling would give at the two temperature ends. At -20 C the step from 7 to 8 in band 34 read 2.40 MHz against 2.23 MHz from 0 to 1, and at 105 C the step from 0 to 1 in band 25 read 3.19 MHz against 2.75 MHz from 7 to 8, and 55 to 56 in band 86 read 0.83 MHz against 0.67 MHz from 62 to 63. At ss the same pattern appears (band 8 at -20 C: 3.56 MHz from 7 to 8 against 2.88 MHz from 0 to 1; band 45 at 105 C: 1.28 MHz from 55 to 56 against 1.02 MHz from 62 to 63). The check of accuracy above was made at 25 C only, so the accuracy of a single step at -20 and 105 C is not established. Both rows keep a wide margin against this spread.
+The change of the overlap at 105 C does not come from the windows. In the run before, the deck of band 31 stopped with a time step too small and ran again at 3.5 ps, and it read 230 ppm faster at fine 0 and 250 ppm faster at fine 63 than the deck after, which ran at 4 ps. With the band 31 readings of the run after, the readings of band 32 before give 48.6% at carry 31. An overlap whose three readings come from different maximum steps is therefore off by about a point.
 
-Two decks of the tt runs stopped once with a time step too small (band 31 at -20 C, band 86 at 105 C) and ran again at 3.5 ps. Their CPU time includes both runs.
+| deck | simulated, before | after | CPU at -20 C, before | after | CPU at 105 C, before | after |
+|---|---|---|---|---|---|---|
+| band 0, fine 0 and 63 | 8.48 ns | 6.71 ns | 102.1 s | 49.9 s | 65.3 s | 30.0 s |
+| band 511, fine 63 | 42.07 and 47.81 ns | 15.62 ns | 211.9 s | 47.3 s | 230.6 s | 48.3 s |
+| band 31, fine 0 and 63 | 12.05 and 13.42 ns | 8.34 and 9.18 ns | 57.1 s | 49.7 s | 143.3 s, two runs | 42.7 s |
+| band 32, fine 0 | 6.38 and 7.06 ns | 4.52 and 4.94 ns | 51.9 s | 35.1 s | 31.0 s | 23.5 s |
+| band 63, fine 0 and 63 | 16.61 and 18.61 ns | 11.16 and 12.40 ns | 83.5 s | 42.5 s | 93.6 s | 46.1 s |
+| band 64, fine 0 | 8.65 and 9.66 ns | 5.93 and 6.55 ns | 46.6 s | 31.5 s | 47.3 s | 25.8 s |
+| top band (34, 25), four codes | 21.19 and 21.00 ns | 21.19 and 21.01 ns | 116.7 s | 117.2 s | 120.2 s | 107.1 s |
+| bottom band (100, 86), four codes | 39.22 and 39.33 ns | 39.22 and 39.33 ns | 178.9 s | 203.2 s | 156.9 s | 177.5 s |
+| run | 154.7 and 165.4 ns | 112.7 and 115.7 ns | 14.1 min | 9.6 min | 14.8 min | 8.3 min |
 
-The CPU time of a run is the sum of ngspice's analysis time over its decks. It rose from 13.1 minutes to 20 to 23 minutes when the machine was loaded by other runs, with the same decks. Band 511 (37 ns for 20 cycles) and the band that holds 2.5 GHz (four readings of 8 ns) make up over half of it. The bench is therefore above the 10 minutes a run aimed at for CI, and the signoff time-out of the bench is set to 30 minutes from the slowest run.
+Where two simulated times are given, the first is at -20 C and the second at 105 C. The simulated time of a run fell by 27 to 30%. The same fine decks cost up to 14% more or 11% less from one run to the other as the load of the machine changed, so CPU times from different runs compare to about 15%. Band 511 now costs 48 s in place of 212 to 231 s. The top and bottom bands, whose windows are unchanged, now take 56% of a run, the bottom band alone 35%. The two temperature runs took 17 minutes of wall time side by side before, and 10.5 minutes after.
+
+The ss and ff corners, run after only:
+
+| figure | ss, -20 C | ss, 105 C | ff, -20 C | ff, 105 C | limit |
+|---|---|---|---|---|---|
+| f_high_ghz (band 0, fine 0) | 6.3403 | 5.6081 | 13.3600 | 11.6320 | at least 5.0 |
+| f_low_ghz (band 511, fine 63) | 0.3535 | 0.3120 | 0.9434 | 0.8214 | at most 2.5 |
+| overlap_min_pct | 46.93 (carry 63) | 47.88 (carry 31) | 47.97 (carry 127) | 48.73 (carry 127) | at least 30 |
+| coarse steps at the carries, fine LSB | 33.30 (31), 33.43 (63) | 32.14 (15), 32.84 (31) | 32.63 (63), 32.78 (127) | 32.20 (63), 32.30 (127) | |
+| fine_step_max_mhz | 3.5398 (band 8, 7 to 8) | 3.4663 (band 3, 7 to 8) | 1.4477 (band 73, 7 to 8) | 1.8981 (band 60, 0 to 1) | at most 5 |
+| fine_step_min_mhz | 0.7904 (band 54, 55 to 56) | 1.0291 (band 45, 62 to 63) | 0.3623 (band 179, 55 to 56) | 0.4186 (band 154, 62 to 63) | at least 0 |
+| bands read for 5.0 and 2.5 GHz | 8 and 54 | 3 and 45 | 73 and 179 | 60 and 154 | |
+| CPU time | 11.2 min | 11.6 min | 10.5 min | 10.1 min | |
+
+Every row is met at every corner and temperature end. The smallest margin is that of f_high at ss, 105 C, where band 0 reaches 5.6081 GHz at fine 0, 12% above the top of the range. The ss run of commit fcb4182, made before the bench's decks took enable_n and with 20-cycle windows throughout, read the band ends within 0.2%, the overlaps within 0.35 of a point and the steps within 0.7% of these. At ss, 105 C the deck of band 31 stopped once with a time step too small and ran again at 3.5 ps, and its CPU time includes both runs. The ss and ff runs each took about 12 minutes of wall time for their two temperatures side by side.
+
+A direct run of the bench at 25 C (commit 7cfc3cd, two decks at a time, 13.1 minutes of CPU, readings from the first and last crossing) read f_high 8.7633 GHz, f_low 0.5379 GHz, an overlap of 48.1% at carry 63 (coarse steps of 32.60 and 32.70 LSB at carries 31 and 63), and placed 5.0 and 2.5 GHz in bands 30 and 93. Its fine decks, read again with the fitted line, gave 2.558 and 2.547 MHz (band 30, 0 to 1 and 7 to 8) and 0.6485 and 0.6354 MHz (band 93, 55 to 56 and 62 to 63).
+
+The steps within one band differ by more than their f squared scaling would give at the two temperature ends. At -20 C the step from 7 to 8 in band 34 read 2.46 MHz against 2.20 MHz from 0 to 1, and at 105 C the step from 0 to 1 in band 25 read 3.18 MHz against 2.77 MHz from 7 to 8, and 55 to 56 in band 86 read 0.82 MHz against 0.70 MHz from 62 to 63. At ss the same pattern appears (band 8 at -20 C: 3.54 MHz from 7 to 8 against 2.85 MHz from 0 to 1; band 45 at 105 C: 1.27 MHz from 55 to 56 against 1.03 MHz from 62 to 63). These differences are two to four times the resolution of a step over 20 cycles. The check of accuracy against 2 ps and reltol 1e-4 above was made at 25 C only. Both rows keep a wide margin against this spread.
+
+The CPU time of a run is the sum of ngspice's analysis time over its decks. A run of the bench at tt, -20 C outside signoff, with two decks at a time as in CI, took 7.2 minutes of wall time and 12.6 minutes of CPU, against 9.6 minutes with one deck at a time, and read the same figures. Under load a CI run takes about 2.5 times the wall time of each deck, about 18 minutes, so the signoff time-out of the bench is set to 25 minutes. The round of the fine bands is the longest, and the bottom band alone took 3.6 of the 7.2 minutes.
 
 ![Tuning curve](dco_tuning.png)
 
@@ -268,11 +320,11 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 
 ## Not yet run
 
-- The dco bench at ff (both temperature ends).
 - The full sweep beyond bands 29 to 32 at tt, and any fine band (64 codes).
 - The other thermometer boundaries (15 to 16 up to 47 to 48) in the dco bench, and every carry but the two with the most bits in the serving bands. Both belong to the sweep.
 - A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C, and of the start drift at ss and ff, where the ring's mean level may differ from the 0.444 vdd of the presets.
-- A dco bench within the 10 minutes of CPU a run that CI allows. The slow readings (band 511 and the band that holds 2.5 GHz) would need a larger time step, which trap does not take on the package network.
+- A dco bench within the 10 minutes of CPU a run that CI allows. A run now takes 8 to 12 minutes, and the two fine decks take over half of it. The bottom band would need a larger time step, which trap does not take on the package network, or a reading with less crossing wander. A maximum step of 6 ps was not tried on the fine decks.
+- A retry of a deck at the same maximum step. A deck that stops with a time step too small runs again at 3.5 ps and reads about 240 ppm faster than at 4 ps, which moves the overlap of its carry by about a point.
 - A reading after a fine step against a deck held at the new code from its start, which would show whether the 0.8 ns settle explains the spread of the boundary steps.
 - Supply pushing and the wire-load doubling.
 
