@@ -291,6 +291,17 @@ The tuning curve shows every reading of the four runs at tt and ss, drawn by `py
 
 The threshold offsets move a boundary step by a few percent, about as much as the accuracy of a reading, and no step comes near zero. The run took 48.3 minutes of CPU against the 40 planned, on a machine loaded by other runs.
 
+The bench was run again after the placement readings were cut to 8 cycles (DCO_SLOTS=2). The nominal readings at fine 63 were 8.4618, 4.8843 and 1.9244 GHz in bands 0, 32 and 128, and 5.0 GHz was again placed in band 31.
+
+| figure | value | limit |
+|---|---|---|
+| fine_step_min_mhz, 16 seeds | 2.2828 (seed 131, 7 to 8) | at least 0 |
+| step 55 to 56 over the seeds | 2.2982 to 2.4257 MHz | |
+| step 7 to 8 over the seeds | 2.2828 to 2.8050 MHz | |
+| CPU time | 32.8 min, wall 17.5 min | |
+
+The three placement decks took 2.8, 4.4 and 8.1 ns of simulated time and 75 s of CPU together, against about 4.6, 8.3 and 16.9 ns over 21 cycles. The seed decks are unchanged (four readings of 20 cycles, 21.4 ns, 103 to 146 s of CPU each). The readings of a seed are not comparable with those of commit cf798c4, whose DCO had no dco_enable, so its netlist drew over another list of devices. The step of seed 79 from 55 to 56, for example, read 2.2688 MHz there and 2.4257 MHz here. With two decks at a time a loaded CI machine would take about 2.5 times the 17.5 minutes, so the time-out of the bench stays at 45 minutes.
+
 ### Sweep
 
 `make dco-sweep CORNER=tt FIRST=0 LAST=511 FINE_BANDS="30 93"` reads the band ends (fine 0 and 63) of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, each band in its own deck, and appends them to build/dco_sweep/CORNER/sweep.csv. A band already in the table is skipped, so a stopped sweep resumes. Only bands 29 to 32 were run, at tt and 25 C (`make dco-sweep CORNER=tt FIRST=29 LAST=32` at commit d111d9e, two decks at a time, 8.0 minutes of CPU and 4.3 minutes of wall time). No deck failed, and the overlaps from 29 to 30, 30 to 31 and 31 to 32 read 48.7%, 48.7% and 48.2%.
