@@ -334,7 +334,7 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 - The full sweep beyond bands 29 to 32 at tt, and any fine band (64 codes).
 - The other thermometer boundaries (15 to 16 up to 47 to 48) in the dco bench, and every carry but the two with the most bits in the serving bands. Both belong to the sweep.
 - A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C, and of the start drift at ss and ff, where the ring's mean level may differ from the 0.444 vdd of the presets.
-- A dco bench within the 10 minutes of CPU a run that CI allows. A run now takes 8 to 12 minutes, and the two fine decks take over half of it. The bottom band would need a larger time step, which trap does not take on the package network, or a reading with less crossing wander. A maximum step of 6 ps was not tried on the fine decks.
+- A dco bench within the 10 minutes of CPU a run that CI allows. A run now takes 8 to 12 minutes, and the two fine decks take over half of it. The bottom band would need a larger time step or a reading with less crossing wander. The two fine decks of tt, -20 C were run once at a 6 ps maximum step (scratch runs, not kept). They took 80.6 and 127.6 s of CPU against 117.2 and 203.2 s, ran 0.16% slow in band 34 and 0.04% slow in band 100, and moved the steps over 20 cycles by -0.027 and +0.011 MHz in band 34 and by +0.030 and -0.046 MHz in band 100 (5 to 8%). That is at or beyond the resolution of a bottom step, and the crossings of band 34 wandered by 0.16 ps in place of 0.10 ps, so the decks stay at 4 ps.
 - A retry of a deck at the same maximum step. A deck that stops with a time step too small runs again at 3.5 ps and reads about 240 ppm faster than at 4 ps, which moves the overlap of its carry by about a point.
 - A reading after a fine step against a deck held at the new code from its start, which would show whether the 0.8 ns settle explains the spread of the boundary steps.
 - Supply pushing and the wire-load doubling.
