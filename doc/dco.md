@@ -272,7 +272,7 @@ A direct run of the bench at 25 C (commit 7cfc3cd, two decks at a time, 13.1 min
 
 The steps within one band differ by more than their f squared scaling would give at the two temperature ends. At -20 C the step from 7 to 8 in band 34 read 2.46 MHz against 2.20 MHz from 0 to 1, and at 105 C the step from 0 to 1 in band 25 read 3.18 MHz against 2.77 MHz from 7 to 8, and 55 to 56 in band 86 read 0.82 MHz against 0.70 MHz from 62 to 63. At ss the same pattern appears (band 8 at -20 C: 3.54 MHz from 7 to 8 against 2.85 MHz from 0 to 1; band 45 at 105 C: 1.27 MHz from 55 to 56 against 1.03 MHz from 62 to 63). These differences are two to four times the resolution of a step over 20 cycles. The check of accuracy against 2 ps and reltol 1e-4 above was made at 25 C only. Both rows keep a wide margin against this spread.
 
-The CPU time of a run is the sum of ngspice's analysis time over its decks. A run of the bench at tt, -20 C outside signoff, with two decks at a time as in CI, took 7.2 minutes of wall time and 12.6 minutes of CPU, against 9.6 minutes with one deck at a time, and read the same figures. Under load a CI run takes about 2.5 times the wall time of each deck, about 18 minutes, so the signoff time-out of the bench is set to 25 minutes. The round of the fine bands is the longest, and the bottom band alone took 3.6 of the 7.2 minutes.
+The CPU time of a run is the sum of ngspice's analysis time over its decks. A run of the bench at tt, -20 C outside signoff, with two decks at a time as in CI, took 7.2 minutes of wall time and 12.6 minutes of CPU, against 9.6 minutes with one deck at a time, and read the same figures. Under load a CI run takes about 2.5 times the wall time of each deck, about 18 minutes. The clean-clone CI run of fad9733, stopped after 25 minutes, had dco runs of the earlier windows (about 14 minutes of CPU) still going after 22, with eight bench runs and their own decks side by side, so the signoff time-out of the bench is 40 minutes. The round of the fine bands is the longest, and the bottom band alone took 3.6 of the 7.2 minutes.
 
 ![Tuning curve](dco_tuning.png)
 
@@ -300,7 +300,7 @@ The bench was run again after the placement readings were cut to 8 cycles (DCO_S
 | step 7 to 8 over the seeds | 2.2828 to 2.8050 MHz | |
 | CPU time | 32.8 min, wall 17.5 min | |
 
-The three placement decks took 2.8, 4.4 and 8.1 ns of simulated time and 75 s of CPU together, against about 4.6, 8.3 and 16.9 ns over 21 cycles. The seed decks are unchanged (four readings of 20 cycles, 21.4 ns, 103 to 146 s of CPU each). The readings of a seed are not comparable with those of commit cf798c4, whose DCO had no dco_enable, so its netlist drew over another list of devices. The step of seed 79 from 55 to 56, for example, read 2.2688 MHz there and 2.4257 MHz here. With two decks at a time a loaded CI machine would take about 2.5 times the 17.5 minutes, so the time-out of the bench stays at 45 minutes.
+The three placement decks took 2.8, 4.4 and 8.1 ns of simulated time and 75 s of CPU together, against about 4.6, 8.3 and 16.9 ns over 21 cycles. The seed decks are unchanged (four readings of 20 cycles, 21.4 ns, 103 to 146 s of CPU each). The readings of a seed are not comparable with those of commit cf798c4, whose DCO had no dco_enable, so its netlist drew over another list of devices. The step of seed 79 from 55 to 56, for example, read 2.2688 MHz there and 2.4257 MHz here. With two decks at a time a loaded CI machine would take about 2.5 times the 17.5 minutes, 44 minutes, so the time-out of the bench is 75 minutes.
 
 ### Sweep
 
