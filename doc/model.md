@@ -176,7 +176,7 @@ The bands at N = 20 sit where the loop bench's search put the preset (31 at tt).
 
 ## Against the transistors
 
-The loop bench compares the model with its transistor run (row model_phase_step). That run is the loop's response to a phase step: it closes on the held preset with div leading by about 40 ps. The model runs the same start (`model_phase_step` in the loop bench), with the same codes and gains, its law moved in the preset band to the DCO frequency that the transistor run read in bypass (`model::match_frequency`), and its lead at closing set to the transistor run's first error. The div edge errors of the two, from the closing edge on, are compared as a normalised RMS difference (`phase_step_error_pct`). A scratch copy of the bench at tt on the transistor run of 782a435 (reset gains) against the model on the start-up's gains read 4.9%: the model's errors were 39.1, 38.5, 34.2, 28.0, 21.8, 17.4, 13.0, 8.7, 4.3, 1.8 and -0.7 ps against 39.1, 38.1, 33.5, 26.9, 20.2, 15.4, 12.5, 7.8, 4.8, 2.0 and -2.7 ps. The frequency step (row model_frequency_step) needs a second transistor run and is not built.
+The loop bench compares the model with its transistor run (row model_phase_step). That run is the loop's response to a phase step: it closes on the held preset with div leading by about 40 ps. The model runs the same start (`model_phase_step` in the loop bench), with the same codes and gains, its law moved in the preset band to the DCO frequency that the transistor run read in bypass (`model::match_frequency`), and its lead at closing set to the transistor run's first error. The div edge errors of the two, from the closing edge on, are compared as a normalised RMS difference (`phase_step_error_pct`). A scratch copy of the bench at tt on the transistor run of 782a435 (reset gains) against the model on the start-up's gains read 4.9%: the model's errors were 39.1, 38.5, 34.2, 28.0, 21.8, 17.4, 13.0, 8.7, 4.3, 1.8 and -0.7 ps against 39.1, 38.1, 33.5, 26.9, 20.2, 15.4, 12.5, 7.8, 4.8, 2.0 and -2.7 ps. Scratch copies of the comparison against the three transistor runs of 782a435, with the reset gains that those runs wrote, read 8.4%, 67.9% and 0.7% at tt, ss and ff. At ss the transistor run's two bypass periods read +661 and +23 ppm, so its DCO was still slowing after the COARSE write (the coarse plates' tail, DCO notes), and after closing the loop ran 974 ppm slow, with div's lead falling 3.8 ps a cycle against 1.5 ps in the model. The model has no such tail, so the row is met at tt and ff only. The frequency step (row model_frequency_step) needs a second transistor run and is not built.
 
 ## CPU time
 
