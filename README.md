@@ -40,7 +40,7 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | logic bench failures, outputs unknown after reset | 0, 0 | | | logic bench, `.ci/run` of 5b83b0e (around a SystemVerilog stand-in plant) | RTL |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
 | TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500, the same figures on cf4de8c after the keeper change | schematic |
-| divider: wrong periods over M = 5 to 10 and a change of M, edges of half in two windows of 32 reference cycles at 2.5 and 6.49 GHz, wrong counts | 0; 160, 160 and 415, 416; 0 | the same | the same | `signoff sim signoff/dhara.toml divider --corner tt,ss,ff` on the decks of edf4116 (tt and ss count decks on 0cc4985) | schematic |
+| divider: wrong periods over M = 5 to 10 and a change of M, edges of half in two windows of 32 reference cycles at 2.5 and 6.49 GHz, wrong counts | 0; 160, 160 and 415, 416; 0 | the same | the same | `signoff sim signoff/dhara.toml divider --corner tt,ss,ff` on the decks of edf4116 (tt and ss count decks on 0cc4985); `signoff run` does not run it, since no row reads its figures | schematic |
 | wall time of `.ci/run` on 8 cores | 56 minutes, over the 45 aimed at | | | `.ci/run` of 5b83b0e in a clean clone | |
 
 The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.

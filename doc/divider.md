@@ -121,7 +121,7 @@ These are ngspice analysis times (CPU) from the sign-off runs above, on a machin
 
 ## Bench
 
-The sign-off bench `divider` (benches/divider.tcl) runs at every corner of the limits file. It writes three decks into $SIGNOFF_DIR and runs them side by side, at most three at a time (DIVIDER_SLOTS sets fewer on a shared machine). Each deck holds only the leaf cells that its check needs, behind the project's own dco_buffer.
+The sign-off bench `divider` (benches/divider.tcl) runs at every corner of the limits file under `signoff sim`. `signoff run` runs only the benches whose figures a row reads, and no row reads the divider's yet, so the clean-clone CI run of 28b5949 did not run it. It writes three decks into $SIGNOFF_DIR and runs them side by side, at most three at a time (DIVIDER_SLOTS sets fewer on a shared machine). Each deck holds only the leaf cells that its check needs, behind the project's own dco_buffer.
 
 | deck | input | cells | check |
 |---|---|---|---|
