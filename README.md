@@ -22,26 +22,36 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
-| locked (settling run and transistor run both pass) | 1 | 1 | no figure: the settling run stops at 13.47 ns | loop bench, `.ci/run` of 5b83b0e | fitted model and schematic |
-| frequency error, last 16 cycles of the settling run | 11.55 ppm | 22.70 ppm | | same | fitted model |
-| settling run: lock detector asserted, after closing | 272.0 ns | 156.0 ns | | same | fitted model |
-| settling run: first of the cycles that stay within one code of 8 | 148.0 ns | 32.0 ns | | same | fitted model |
-| transistor run: TDC codes after closing | 12 12 11 11 10 9 9 9 8 8 | 11 10 10 9 9 9 8 8 7 7 | 14 14 13 12 12 11 10 10 9 9 | same | schematic |
+| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, `.ci/run` of dbd858d | model and schematic |
+| frequency error, last 16 cycles of the settling run | 6.67 ppm | 31.01 ppm | 26.44 ppm | same | model |
+| settling run: lock detector asserted, after closing | 168.0 ns | 156.0 ns | 172.0 ns | same | model |
+| settling run: first of the cycles that stay within one code of 8 | 44.0 ns | 32.0 ns | 48.0 ns | same | model |
+| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 2696, 1627 | 2957, 1784 | 3407, 2055 | same | model |
+| loop response of the six stored gain sets, TDC as a linear gain: bandwidth, lowest phase margin | 7.68 to 8.34 MHz, 62.84 deg | 7.88 to 8.53 MHz, 62.94 deg | 7.41 to 8.29 MHz, 62.69 deg | same | model |
+| transistor run: TDC codes after closing | 12 12 12 11 10 10 9 9 9 8 | 10 10 10 10 9 9 9 8 8 8 | 14 14 13 12 12 11 10 10 9 9 | same | schematic |
 | transistor run: DCO edges in each div period | 20 in all 10 | 20 in all 10 | 20 in all 10 | same | schematic |
-| transistor run: first correction | e = +4, fine 45 to 47 | e = +3, fine 25 to 26 | e = +6, fine 43 to 46 | same | schematic |
-| transistor run: div-to-reference error, first and mean of the last three | 39.6 and 4.7 ps | 37.7 and 11.9 ps | 40.1 and 3.7 ps | same | schematic |
-| transistor run in bypass: frequency over the two div periods before closing | -391.2 ppm | -113.1 ppm | -234.1 ppm | same | schematic |
-| supply power, transistor run in lock | 15.844 mW | | | same | schematic |
-| spur at 250 MHz offset, transistor run in lock | -55.14 dBc | -54.58 dBc | no figure | same | schematic |
-| preset band and fine code for 5.0 GHz, fine step | 31, 45, 2.406 MHz | 5, 25, 3.316 MHz | 74, 43, 1.468 MHz | same, DCO search | schematic |
-| frequency one reference cycle after a thermometer element switches off, against a held run | 4.3% of a fine step | 0.5% | 3.8% | same, DCO search | schematic |
-| DCO frequency at fine 32, bands 0, 32 and 128 | 8.623, 4.952, 1.933 GHz | 5.491, 3.010, 1.140 GHz | 13.196, 8.131, 3.312 GHz | same, DCO search (reltol 1e-3) | schematic |
-| random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.085 ps | 1.512 ps | 0.721 ps | model bench, `.ci/run` of 5b83b0e | estimate |
-| logic bench failures, outputs unknown after reset | 0, 0 | | | logic bench, `.ci/run` of 5b83b0e (around a SystemVerilog stand-in plant) | RTL |
+| transistor run: first correction | e = +4, fine 48 to 50 | e = +2, fine 27 to 28 | e = +6, fine 47 to 52 | same | schematic |
+| transistor run: div-to-reference error, first and mean of the last three | 39.1 and 1.95 ps | 34.9 and 1.79 ps | 39.9 and 5.13 ps | same | schematic |
+| transistor run in bypass: frequency over the two div periods before closing | -149.8 ppm | +341.9 ppm | +40.1 ppm | same | schematic |
+| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 7.7% | 66.9% | 3.3% | same | model and schematic |
+| supply power, transistor run in lock | 15.866 mW | 9.628 mW | 25.780 mW | same | schematic |
+| spur at 250 MHz offset, transistor run in lock | -55.30 dBc | -54.73 dBc | -56.62 dBc | same | schematic |
+| TDC cell delay (rising) and div lead at which the code steps from 8 to 9 | 10.17 ps, 2.71 ps | 14.62 ps, 7.78 ps | 7.56 ps, 1.13 ps | same, TDC sample decks | schematic |
+| preset band and fine code for 5.0 GHz, fine step | 31, 48, 2.388 MHz | 5, 27, 3.326 MHz | 74, 47, 1.493 MHz | same, DCO search | schematic |
+| frequency one reference cycle after a thermometer element switches off, against a held run | 1.2% of a fine step | 0.5% | -49.7%, within the search decks' noise at reltol 1e-3 | same, DCO search | schematic |
+| DCO frequency at fine 32, bands 0, 32 and 128 | 8.636, 4.961, 1.936 GHz | 5.501, 3.015, 1.142 GHz | 13.210, 8.142, 3.317 GHz | same, DCO search (reltol 1e-3) | schematic |
+| DCO f_low (band 511, fine 63) at -20 / 105 C | 0.5718 / 0.5014 GHz | 0.3535 / 0.3120 GHz | 0.9434 / 0.8214 GHz | dco bench, `.ci/run` of dbd858d | schematic |
+| DCO f_high (band 0, fine 0) at -20 / 105 C | 9.3174 / 8.1624 GHz | 6.3403 / 5.6081 GHz | 13.3599 / 11.6319 GHz | same | schematic |
+| smallest band overlap at -20 / 105 C | 47.54 / 48.72% | 46.93 / 47.88% | 47.97 / 48.73% | same | schematic |
+| largest and smallest fine step at -20 C | 2.4589, 0.5746 MHz | 3.5398, 0.7904 MHz | 1.4477, 0.3623 MHz | same | schematic |
+| largest and smallest fine step at 105 C | 3.1806, 0.7008 MHz | 3.4663, 1.0291 MHz | 1.8981, 0.4186 MHz | same | schematic |
+| smallest fine step over 16 mismatch seeds | 2.2828 MHz | | | dco_mismatch bench, `.ci/run` of dbd858d | schematic |
+| random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.085 ps | 4.5e9 ps, from one .noise bias point that gives the kit model's gate tunnelling noise an unphysical value (pending) | 0.721 ps | model bench, `.ci/run` of dbd858d | estimate |
+| logic bench failures, outputs unknown after reset | 0, 0 | | | logic bench, `.ci/run` of dbd858d (around a SystemVerilog stand-in plant) | RTL |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
 | TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500, the same figures on cf4de8c after the keeper change | schematic |
 | divider: wrong periods over M = 5 to 10 and a change of M, edges of half in two windows of 32 reference cycles at 2.5 and 6.49 GHz, wrong counts | 0; 160, 160 and 415, 416; 0 | the same | the same | `signoff sim signoff/dhara.toml divider --corner tt,ss,ff` on the decks of edf4116 (tt and ss count decks on 0cc4985); `signoff run` does not run it, since no row reads its figures | schematic |
-| wall time of `.ci/run` on 8 cores | 56 minutes, over the 45 aimed at | | | `.ci/run` of 5b83b0e in a clean clone | |
+| wall time of `.ci/run` on 8 cores | 74 minutes, over the 45 aimed at | | | `.ci/run` of dbd858d in a clean clone | |
 
 The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.
 
@@ -56,6 +66,10 @@ The closed loop at the typical corner, which prints its figures and leaves a tab
 The DCO sweep at one corner (band ends of bands FIRST to LAST and all 64 fine codes in FINE_BANDS, about a minute of CPU a band and 30 to 45 minutes a fine band, resumable):
 
     make dco-sweep CORNER=tt FIRST=0 LAST=511 FINE_BANDS="30 93"
+
+The lock transient plot from a loop bench folder (the model's settling run, and the phase step against the transistor run):
+
+    python3 scripts/plot_lock.py build/signoff/dhara/spec/loop/tt doc/lock_transient.png --title "(tt)"
 
 The tests (the project's own unit tests, then the sign-off run):
 

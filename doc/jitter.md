@@ -94,7 +94,8 @@ ss is the worst corner, at 1.51 ps against the 5 ps limit and the 4 ps stretch. 
 - The ring's noise is not aliased by the sampled loop in this model, and the white density of the bank group, which rises with frequency through the bank capacitors, is read at the ring's frequency only.
 - The three ring nodes are taken as alike, although ring_out carries the buffer input and the other two a matched dummy.
 - 16 bias points a cycle and a 2 ps step were chosen for CPU time. The same ss transients with 32 bias points (noise decks alone, 435 s of CPU) moved the pull-down's part from 0.1852 to 0.1847 ps and the free ring at 1 MHz by 0.01 dB, and left jitter_rms_ps at 1.5121 ps. The whole ss bench with a 1 ps maximum step (1,183 s of CPU) read the ring 240 ppm faster, Γ rms 0.990 against 0.993, the free ring at 1 MHz 0.02 dB lower and jitter_rms_ps 1.5120 ps.
-- The loop runs on the reset gains derived at tt until normalisation is built.
+- The loop runs on the reset gains derived at tt, not on the sets that the logic's start-up stores (the loop bench prints those).
+- The clean-clone CI run of 28b5949, the first with stage 0's header on enable_n, gave 4.5e9 ps at ss. One of the sixteen bias points (ring_out 0.10 V, ring_1 0.56 V, ring_2 0.15 V) read 1.46 V/√Hz at the sense node against about 3e-10 at the others. A rerun of that deck with every contribution written out put all of it in the gate-drain tunnelling noise of stage 1's pull-up (`onoise_n.xdco.xstage_1.npull_igd`, 1.45 V/√Hz), which no device gives at that bias: the kit model's gate-current noise has run away at that operating point. The budget takes every point as it comes and has no check for such a point, so the row is open at ss until it has one (tt 1.085 ps and ff 0.721 ps in the same run).
 
 ## Running it
 
