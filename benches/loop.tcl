@@ -567,16 +567,13 @@ proc run_settling {} {
     if {[regexp -line {^cal_fail: 1 } $log]} {
         error "loop: the logic raised cal_fail in its start-up on the model"
     }
-    set sets [model::gain_sets $log {10 12 14 16 18 20}]
-    foreach n [lsort -integer [dict keys $sets]] {
-        set gain [expr {$n * [dict get $parameters fine_period] / [dict get $parameters cell_delay]}]
-        puts "start-up: N = $n, KP [dict get $sets $n kp], KI [dict get $sets $n ki], Kp G [format %.4f [expr {[dict get $sets $n kp] / 4096.0 * $gain}]]"
-    }
     # The sets' loop response, with the TDC as a linear gain of one code a
     # cell delay.
+    set sets [model::gain_sets $log {10 12 14 16 18 20}]
     set arguments {}
     foreach n [lsort -integer [dict keys $sets]] {
         set gain [expr {$n * [dict get $parameters fine_period] / [dict get $parameters cell_delay]}]
+        puts "start-up: N = $n, KP [dict get $sets $n kp], KI [dict get $sets $n ki], Kp G [format %.4f [expr {[dict get $sets $n kp] / 4096.0 * $gain}]]"
         lappend arguments [format "%d:%.6g:%d:%d" $n $gain [dict get $sets $n kp] [dict get $sets $n ki]]
     }
     foreach line [split [exec python3 [file join $root scripts loop_response.py] 4e-9 {*}$arguments] \n] {
