@@ -10,7 +10,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .sp,$(LEAVES)))
 XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist kit model model-test clean test loop loop-whole spur-sensitivity pending dco-sweep
+.PHONY: all netlist kit model model-test clean test loop loop-whole spur-sensitivity settling-step pending dco-sweep
 all: netlist logic model
 
 include rtl/rtl.mk
@@ -55,13 +55,18 @@ TT_RUN = mkdir -p $(1) && \
 	printf '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.option reltol=1e-4\n.temp 25\n.param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale=1.0\n' > $(1)/header.sp && \
 	for cell in $(NETLISTS); do echo ".include $(CURDIR)/$$cell"; done > $(1)/cells.sp && \
 	SIGNOFF_HEADER=$(CURDIR)/$(1)/header.sp SIGNOFF_NETLIST=$(CURDIR)/$(1)/cells.sp \
-	SIGNOFF_DIR=$(CURDIR)/$(1) SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt tclsh benches/loop.tcl $(2)
+	SIGNOFF_DIR=$(CURDIR)/$(1) SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt SIGNOFF_RES_SCALE=1.0 SIGNOFF_CAP_SCALE=1.0 tclsh benches/loop.tcl $(2)
 
 loop-whole: all
 	$(call TT_RUN,build/loop_whole,whole)
 
 spur-sensitivity: all
 	$(call TT_RUN,build/spur_sensitivity,ripple)
+
+# The settling run at its 5 ps forced step and at 2.5 ps, with the figures
+# of each, after the search, the TDC sample decks and the start-up.
+settling-step: all
+	$(call TT_RUN,build/settling_step,settling-step)
 
 # DCO SWEEP
 # Band ends of bands FIRST to LAST and all 64 fine codes in FINE_BANDS, at

@@ -6,6 +6,10 @@ source [file join $root scripts spice.tcl]
 source [file join $root scripts tdc.tcl]
 source [file join $root scripts model.tcl]
 
+# The transistor run is the long pole of the sign-off, so this bench's
+# ngspice keeps its priority while the other benches' yield.
+set spice::niceness 0
+
 set dir [spice::env SIGNOFF_DIR]
 set vdd [spice::env SIGNOFF_VDD]
 file mkdir $dir
@@ -37,12 +41,11 @@ set max_step 2.5p
 # any device leakage, and the operating point then converges.
 set options ".options method=trap xtrtol=7 rshunt=1e12"
 
-# The search decks run at a relative tolerance of 1e-3, which cuts their
-# cost by a third. The bypass deck and the transistor run keep the
-# configuration's 1e-4, so the bypass deck judges the preset on the same
-# oscillator that the loop sees, and takes up whatever the search's tolerance
-# moved (about 400 ppm at tt).
-set search_options ".options reltol=1e-3"
+# The first round of the search, which only guesses the band, runs at a
+# relative tolerance of 1e-3 to cut its cost by a third. Every later round
+# keeps the configuration's 1e-4, as the transistor run does, since 1e-3
+# moves the ring by 400 to 545 ppm.
+set guess_options ".options reltol=1e-3"
 
 # The ring has no stable operating point. In the search decks its nodes are
 # held near mid-supply for the operating point and released at the start, so
@@ -137,13 +140,6 @@ proc whole_ps {t} {
     expr {round($t * 1e12) / 1e12}
 }
 
-proc cpu_seconds {log} {
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
-        error "loop: no analysis time in the log"
-    }
-    return $cpu
-}
-
 proc control_lines {t_stop saves output extra} {
     global max_step options
     list $options {*}$extra \
@@ -170,8 +166,8 @@ proc control_lines {t_stop saves output extra} {
 set search_settle 5e-9
 set search_stop 10e-9
 
-proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}}} {
-    global root dir vdd code_nets search_stop search_options edge_time
+proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}} {tolerance {}}} {
+    global root dir vdd code_nets search_stop edge_time
     if {$t_stop eq {}} {
         set t_stop $search_stop
     }
@@ -205,25 +201,27 @@ proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}}} {
         "cdiv div_out vss {1f*cap_scale*wire_scale}" \
         "cdiv_pin div_out vss {0.5f*cap_scale}" \
         [ring_ic ""] \
-        {*}[control_lines $t_stop {v(dco_clk) v(vdd) v(vdd_dco)} $name.txt [list $search_options]]
+        {*}[control_lines $t_stop {v(dco_clk) v(vdd) v(vdd_dco)} $name.txt $tolerance]
     spice::write [file join $dir $name.sp] [join $lines \n]
 }
 
 # Frequencies of a list of {band fine} settings, run side by side. Those
 # held at one setting are kept for the model's fit.
 set searched {}
-proc search_round {settings} {
-    global dir search_settle search_stop vdd t_ref searched
+set search_cpu 0.0
+proc search_round {settings {tolerance {}}} {
+    global dir search_settle search_stop vdd t_ref searched search_cpu
     set runs {}
     foreach setting $settings {
         lassign $setting band fine step
         set name search_${band}_$fine[expr {$step eq {} ? {} : "_from_[lindex $step 1]"}]
-        search_deck $name $band $fine $step
+        search_deck $name $band $fine $step 0 {} $tolerance
         lappend runs $name $setting [spice::start $dir [file join $dir $name.sp]]
     }
     set result {}
     foreach {name setting run} $runs {
         spice::finish $run
+        set search_cpu [expr {$search_cpu + [spice::cpu_seconds $run]}]
         lassign $setting band fine step
         set t_start [expr {$step eq {} ? $search_settle : [lindex $step 0] + $t_ref}]
         set waves [measure::read_table [file join $dir $name.txt]]
@@ -246,10 +244,10 @@ proc search_round {settings} {
 # off, and is read from one reference cycle after the step against the run
 # held at 16.
 proc find_preset {} {
-    global coarse_bits f_target dir vdd search_stop t_ref
+    global coarse_bits f_target dir vdd search_stop t_ref guess_options
     set last [expr {(1 << $coarse_bits) - 1}]
     set anchors {0 32 128}
-    set periods [lmap f [search_round [lmap b $anchors {list $b 32}]] {expr {1.0 / $f}}]
+    set periods [lmap f [search_round [lmap b $anchors {list $b 32}] [list $guess_options]] {expr {1.0 / $f}}]
     set target [expr {1.0 / $f_target}]
     set guess [expr {$target < [lindex $periods 1] ? 0 : 1}]
     lassign [lrange $anchors $guess [expr {$guess + 1}]] band_a band_b
@@ -301,11 +299,31 @@ proc find_preset {} {
     return [list $band $f32 $fine_step]
 }
 
+# TDC SAMPLE DECKS
+# They need only the corner, so a child runs them from the bench's start,
+# beside the search. They give the TDC cell delay, the div lead at which the
+# code steps from 8 to 9, and the reference buffer's delay.
+proc start_samples {} {
+    global root dir
+    set folder [file join $dir tdc_samples]
+    file mkdir $folder
+    set out [file join $folder samples.log]
+    set status [file join $folder samples.status]
+    file delete -force $status
+    exec sh -c "cd '$root' && SIGNOFF_DIR='$folder' tclsh benches/tdc.tcl threshold > '$out' 2>&1; echo \$? > '$status'" &
+    return [list [file join $folder samples] $out $status]
+}
+
+if {![llength $argv] || [lindex $argv 0] eq "settling-step"} {
+    set sample_run [start_samples]
+}
+
 lassign [find_preset] band f32 fine_step
 set fine [expr {int(round(32 + ($f32 - $f_target) / $fine_step))}]
 if {$fine < 4 || $fine > 59} {
     error "loop: band $band needs fine code $fine for $f_target Hz, outside 4 to 59"
 }
+puts "search_cpu_s = [format %.0f $search_cpu]"
 puts "preset_band = $band"
 puts "preset_fine = $fine"
 puts "fine_step_mhz = [format %.4f [expr {$fine_step / 1e6}]]"
@@ -320,8 +338,9 @@ if {[lindex $argv 0] eq "ripple"} {
     set t_start 5e-9
     set t_stop [expr {$t_start + 10 * $t_ref}]
     search_deck ripple $band $fine {} $ripple $t_stop
-    set log [spice::run $dir [file join $dir ripple.sp]]
-    puts "ripple_run_cpu_s = [cpu_seconds $log]"
+    set run [spice::start $dir [file join $dir ripple.sp]]
+    spice::finish $run
+    puts "ripple_run_cpu_s = [format %.0f [spice::cpu_seconds $run]]"
     set waves [measure::read_table [file join $dir ripple.txt]]
     set times [measure::column $waves time]
     set clock [measure::column $waves v(dco_clk)]
@@ -346,10 +365,13 @@ set fast_edges {1.5e-9 2.5e-9 3.5e-9 4.5e-9 5.5e-9 9.5e-9}
 set edge_coarse 3
 set edge_fine 4
 # COARSE resets to the slowest band, so its write switches most of the bank
-# off, and the off plates then charge with a time constant of 2.9 ns at tt
-# and 3.8 ns at ss. At tt the DCO is within about 2000 ppm of its final
-# frequency 9 ns after the write and within 200 ppm 4 ns later.
-set t_codes_settled 17e-9
+# off, and the off plates then charge through their resistors with a time
+# constant of 2.9 ns at tt, which scales with the corner's passives. The
+# bypass frequency is judged only after eight of them from the edge that
+# follows the write. The plates are not preset, because every cell is on
+# until that write.
+set plate_tau [expr {2.9e-9 * [spice::env SIGNOFF_RES_SCALE] * [spice::env SIGNOFF_CAP_SCALE]}]
+set t_codes_settled [expr {[lindex $fast_edges [expr {$edge_coarse + 1}]] + 8 * $plate_tau}]
 
 # Rising edges: the writes, the gain writes if any, then the closing edge
 # and the 250 MHz train.
@@ -532,38 +554,43 @@ proc buffer_delay {times ref_clk} {
     return [expr {$crossing - $t_source}]
 }
 
-# SETTLING RUN
-# The loop model fitted at this corner: the DCO law from the search, the TDC
-# cell delay and the step from 8 to 9 from sample decks of the transistor
-# TDC, and the logic. It closes on the preset codes with div leading by the
-# phase error.
-proc run_settling {} {
-    global root dir vdd ratio band fine searched lock_cycles phase_error max_step
-    set gap [tdc::find_threshold $dir $root $vdd $max_step]
-    foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [dict get $r code] [dict get $r lead]}]] {
-        lassign $reading code lead
-        puts "tdc sample: lead [format %.2f [expr {$lead * 1e12}]] ps, code $code"
+proc finish_samples {run} {
+    set text [spice::finish $run]
+    foreach line [split $text \n] {
+        if {[string match "tdc sample:*" $line]} {
+            puts $line
+        }
     }
-    puts "tdc_cell_delay_ps = [format %.2f [expr {[dict get $gap cell_delay] * 1e12}]]"
-    puts "tdc_threshold_ps = [format %.2f [expr {[dict get $gap threshold] * 1e12}]]"
+    set samples [spice::values $text {cell_delay threshold ref_delay cpu}]
+    puts "tdc_cell_delay_ps = [format %.2f [expr {[dict get $samples cell_delay] * 1e12}]]"
+    puts "tdc_threshold_ps = [format %.2f [expr {[dict get $samples threshold] * 1e12}]]"
+    puts "ref_buffer_delay_samples_ps = [format %.2f [expr {[dict get $samples ref_delay] * 1e12}]]"
+    puts "tdc_samples_cpu_s = [format %.0f [dict get $samples cpu]]"
+    return $samples
+}
 
-    set parameters [model::fit $searched $band [dict filter $gap key cell_delay threshold]]
+# START-UP ON THE MODEL
+# The loop model fitted at this corner: the DCO law from the search, the TDC
+# cell delay and the step from 8 to 9 from the sample decks, and the logic.
+# The logic's own start-up from reset runs on it: a band search,
+# acquisition, tracking and normalisation at every ratio, then lock at
+# N = 20. The gain set it stores for N = 20 serves both runs.
+proc start_up {samples} {
+    global root dir vdd ratio band fine searched
+    set parameters [model::fit $searched $band [dict filter $samples key cell_delay threshold]]
     dict set parameters preset_fine $fine
     puts "model: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
     set osdi [list [file join $root build model dco.osdi] [file join $root build model tdc.osdi]]
     set vvp [file join $root build logic dhara_cosim.vvp]
 
-    # START-UP
-    # The logic's own start-up from reset on the model: a band search,
-    # acquisition, tracking and normalisation at every ratio, then lock at
-    # N = 20. The gain set it stores for N = 20 serves both runs.
     set folder [file join $dir start_up]
     file mkdir $folder
     set deck [file join $folder start_up.sp]
     model::deck $deck $parameters [dict create name start_up cycles 4000 start 1 \
         ratio $ratio max_step 10p vdd $vdd root $root]
-    set log [string map {\r \n} [spice::finish [model::start $folder $deck $osdi $vvp]]]
-    puts "start_up_cpu_s = [cpu_seconds $log]"
+    set run [model::start $folder $deck $osdi $vvp]
+    set log [string map {\r \n} [spice::finish $run]]
+    puts "start_up_cpu_s = [format %.0f [spice::cpu_seconds $run]]"
     if {[regexp -line {^cal_fail: 1 } $log]} {
         error "loop: the logic raised cal_fail in its start-up on the model"
     }
@@ -582,16 +609,71 @@ proc run_settling {} {
     set gains [dict filter [dict get $sets $ratio] key kp ki]
     puts "normalised_kp = [dict get $gains kp]"
     puts "normalised_ki = [dict get $gains ki]"
+    return [dict create parameters $parameters gains $gains osdi $osdi vvp $vvp]
+}
 
-    # SETTLING
-    set folder [file join $dir settling]
+# SETTLING RUN
+# The fitted DCO and dividers of the model with the transistor TDC and
+# reference buffer on the stated supply network, and the logic. It closes
+# on the preset codes with div leading by the phase error, and runs until
+# the lock detector has held 16 cycles. Its forced step is 5 ps, which gave
+# the same settling figures as 2.5 ps (make settling-step).
+set settling_step 5p
+set settling_cycles 120
+set hold_cycles 16
+
+proc settling_blocks {samples edges} {
+    global root power_ramp tdc_nets
+    set tdc [list \
+        "rref ref_source ref_in 1k" \
+        "cref_in ref_in vss {1f*cap_scale*wire_scale}" \
+        "xref_buffer ref_in ref_clk vdd vss ref_buffer" \
+        "rdiv div_model div 1k" \
+        "xtdc div ref_clk [join $tdc_nets { }] vdd vss tdc" \
+        "clogic_clock ref_clk vss {2f*cap_scale}"]
+    foreach net [concat ref_clk div $tdc_nets] {
+        lappend tdc "cwire_$net $net vss {1f*cap_scale*wire_scale}"
+    }
+    set supply [list {*}[supply_lines $edges $power_ramp] "cdecouple vdd vss {20p*cap_scale}"]
+    # xtrtol stays at 1 here: at 7 one step spanned a whole TDC transition
+    # in this deck, which has no ring to bound the step.
+    return [dict create preamble [split [spice::preamble $root {tdc}] \n] supply $supply tdc $tdc \
+        options ".options method=trap rshunt=1e12" buffer_delay [dict get $samples ref_delay]]
+}
+
+proc start_settling {model samples {name settling} {step {}}} {
+    global root dir vdd ratio phase_error settling_step settling_cycles hold_cycles
+    if {$step eq {}} {
+        set step $settling_step
+    }
+    set folder [file join $dir $name]
     file mkdir $folder
     set deck [file join $folder settling.sp]
-    set layout [model::deck $deck $parameters [dict create name settling cycles $lock_cycles lead $phase_error \
-        step 0 step_cycle 0 fine_offset 0 ratio $ratio max_step 10p vdd $vdd root $root {*}$gains]]
-    set log [spice::finish [model::start $folder $deck $osdi $vvp]]
-    return [dict merge $layout [dict create log $log waves [file join $folder settling.txt] t_close $model::t_close \
-        gains $gains parameters $parameters osdi $osdi vvp $vvp]]
+    set blocks [settling_blocks $samples [model::edges [expr {$settling_cycles + 1}]]]
+    set layout [model::deck $deck [dict get $model parameters] [dict create name settling cycles $settling_cycles \
+        lead $phase_error ratio $ratio max_step $step vdd $vdd root $root blocks $blocks \
+        hold_cycles $hold_cycles {*}[dict get $model gains]]]
+    set osdi [list [file join [spice::env PDK_ROOT] asap7 models osdi bsimcmg.osdi] [file join $root build model dco.osdi]]
+    set run [model::start $folder $deck $osdi [dict get $model vvp]]
+    return [dict merge $layout [dict create run $run waves [file join $folder settling.txt] t_close $model::t_close step $step]]
+}
+
+# Waits for a settling run and reads it: the codes from closing on, the
+# frequency error over the last cycles and the lock detector.
+proc finish_settling {settling} {
+    global half t_ref window_cycles f_ref
+    set run [dict get $settling run]
+    spice::finish $run
+    set waves [measure::read_table [dict get $settling waves]]
+    set times [measure::column $waves time]
+    set t_stop [lindex $times end]
+    set ref_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
+    set t_pin [edge_after $ref_edges [dict get $settling t_close]]
+    set t_window [expr {$t_stop - $window_cycles * $t_ref}]
+    return [dict create cpu [spice::cpu_seconds $run] waves $waves times $times t_stop $t_stop t_pin $t_pin \
+        codes [read_codes $waves $ref_edges $t_pin $t_stop ""] t_window $t_window \
+        locked_volts [measure::column $waves v(locked)] \
+        ppm [measure::phase_drift_ppm $times [measure::column $waves v(phase)] $t_window $t_stop $f_ref]]
 }
 
 # MODEL AGAINST TRANSISTORS
@@ -600,15 +682,15 @@ proc run_settling {} {
 # takes the same start, gains and codes, with its law moved to the DCO
 # frequency that the transistor run had in bypass, and returns its div lead
 # at each reference edge from closing on.
-proc model_phase_step {settling lead f_bypass} {
+proc model_phase_step {model lead f_bypass} {
     global dir vdd ratio fine check_cycles root half
-    set parameters [model::match_frequency [dict get $settling parameters] $fine $f_bypass]
+    set parameters [model::match_frequency [dict get $model parameters] $fine $f_bypass]
     set folder [file join $dir phase_step]
     file mkdir $folder
     set deck [file join $folder phase_step.sp]
     set layout [model::deck $deck $parameters [dict create name phase_step cycles $check_cycles lead $lead \
-        step 0 step_cycle 0 fine_offset 0 ratio $ratio max_step 10p vdd $vdd root $root {*}[dict get $settling gains]]]
-    spice::finish [model::start $folder $deck [dict get $settling osdi] [dict get $settling vvp]]
+        step 0 step_cycle 0 fine_offset 0 ratio $ratio max_step 10p vdd $vdd root $root {*}[dict get $model gains]]]
+    spice::finish [model::start $folder $deck [dict get $model osdi] [dict get $model vvp]]
     set waves [measure::read_table [file join $folder phase_step.txt]]
     set times [measure::column $waves time]
     set ref_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
@@ -618,12 +700,12 @@ proc model_phase_step {settling lead f_bypass} {
 }
 
 # TRANSISTOR RUN
-# The whole deck starts in bypass on the preset codes and pauses once the
-# codes have settled. Its first two whole div periods after that are judged
-# there, and the closing edge is placed on a later div edge, predicted from
-# their mean period, so that div leads ref_clk by the error wanted. The
-# reference, the gain writes, the write that closes the loop and the logic's
-# load are then altered from the pause on.
+# The whole deck starts in bypass on the preset codes and pauses two whole
+# div periods after the plates have settled. Those last two periods before
+# the pause are judged there, and the closing edge is placed on a later div
+# edge, predicted from their mean period, so that div leads ref_clk by the
+# error wanted. The reference, the gain writes, the write that closes the
+# loop and the logic's load are then altered from the pause on.
 proc start_closed {name cycles saves} {
     global dir t_codes_settled t_ref max_step
     set t_pause [whole_ps [expr {$t_codes_settled + 12.5e-9}]]
@@ -642,7 +724,7 @@ proc start_closed {name cycles saves} {
 }
 
 proc finish_closed {run error gains} {
-    global dir half ratio f_target t_codes_settled t_ref
+    global dir half ratio f_target t_codes_settled t_ref plate_tau
     set session [dict get $run session]
     set name [dict get $run name]
     set t_pause [dict get $run t_pause]
@@ -655,16 +737,18 @@ proc finish_closed {run error gains} {
     if {[llength $div_edges] < 3} {
         error "loop: [llength $div_edges] div edges in bypass between [expr {$t_codes_settled * 1e9}] and [expr {$t_pause * 1e9}] ns, not 3"
     }
+    set div_edges [lrange $div_edges end-2 end]
     set clock_edges [measure::crossings $times [measure::column $waves v(xtop.dco_clk)] $half rise]
     set counts [measure::edge_counts $clock_edges $div_edges]
     set periods [lmap a [lrange $div_edges 0 end-1] b [lrange $div_edges 1 end] {expr {$b - $a}}]
+    set bypass_ppm [lmap p $periods {measure::ppm [expr {$ratio / $p}] $f_target}]
+    puts "bypass: plate time constant [format %.2f [expr {$plate_tau * 1e9}]] ns, periods judged from [format %.2f [expr {[lindex $div_edges 0] * 1e9}]] ns"
     puts "bypass: DCO edges a div period $counts"
-    puts "bypass: DCO frequency over each div period [lmap p $periods {format %.1f [measure::ppm [expr {$ratio / $p}] $f_target]}] ppm"
-    # The first two whole periods are judged together: one period of 4 ns
-    # carries about 1 ps of edge noise at the ring decks' tolerance, 250 ppm.
+    puts "bypass: DCO frequency over each of the last two div periods [lmap p $bypass_ppm {format %.1f $p}] ppm"
     set judged [expr {[lindex $periods 0] + [lindex $periods 1]}]
     set ppm [measure::ppm [expr {2 * $ratio / $judged}] $f_target]
     puts "bypass_freq_error_ppm = [format %.1f $ppm]"
+    puts "bypass_period_spread_ppm = [format %.1f [expr {abs([lindex $bypass_ppm 0] - [lindex $bypass_ppm 1])}]]"
     if {[llength [lsearch -all -not -exact $counts $ratio]]} {
         error "loop: the whole deck counts $counts DCO edges in its div periods in bypass, not $ratio"
     }
@@ -704,14 +788,37 @@ proc finish_closed {run error gains} {
         "wrdata $name.txt [join [dict get $run saves] { }]"]
     spice::wait [spice::send $session [join $commands \n]]
     set log [spice::close_session $session]
-    return [list $t_close $ppm $ref_delay $t_stop $log]
+    return [list $t_close $bypass_ppm $ref_delay $t_stop $log]
+}
+
+# SETTLING STEP
+# The settling run at its forced step and at half of it, side by side, and
+# the figures of each. It runs outside CI (make settling-step).
+if {[lindex $argv 0] eq "settling-step"} {
+    set samples [finish_samples $sample_run]
+    set model [start_up $samples]
+    set runs [lmap step [list $settling_step 2.5p] {start_settling $model $samples settling_$step $step}]
+    foreach settling $runs {
+        set result [finish_settling $settling]
+        dict with result {}
+        set decision [measure::lock_decision $times $locked_volts $vdd [lindex $codes end] $t_window]
+        set settled [measure::settled_index $codes]
+        set step [dict get $settling step]
+        puts "settling at $step: cpu [format %.0f $cpu] s, [format %.1f [expr {($t_stop - $t_pin) * 1e9}]] ns after closing, [dict get $decision reason]"
+        puts "settling at $step: codes $codes"
+        if {[dict get $decision asserted] ne ""} {
+            puts "settling at $step: lock asserted [format %.1f [expr {([dict get $decision asserted] - $t_pin) * 1e9}]] ns after closing"
+        }
+        puts "settling at $step: settled from cycle [expr {$settled + 1}], frequency error [format %.2f $ppm] ppm"
+    }
+    exit 0
 }
 
 if {[lindex $argv 0] eq "whole"} {
     # WHOLE LOOP ON TRANSISTORS
     set saves [list v(clk_out) v(xtop.ref_clk) v(xtop.div) v(locked) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) {*}[lmap n $tdc_nets {format v(xtop.%s) $n}]]
     lassign [finish_closed [start_closed lock $lock_cycles $saves] $phase_error {}] t_close bypass_ppm ref_delay t_stop log
-    puts "lock_run_cpu_s = [cpu_seconds $log]"
+    puts "lock_run_cpu_s = [format %.0f [spice::times_seconds $log {the lock run's log}]]"
     set waves [measure::read_table [file join $dir lock.txt]]
     set times [measure::column $waves time]
     set ref_edges [measure::crossings $times [measure::column $waves v(xtop.ref_clk)] $half rise]
@@ -728,14 +835,17 @@ if {[lindex $argv 0] eq "whole"} {
     set div_name v(xtop.div)
 } else {
     # TWO RUNS
-    # The TDC sample decks and the model run beside the transistor run.
+    # The transistor run starts right after the search, and the model's
+    # start-up and the settling run beside it.
     set saves [list v(xtop.dco_clk) v(xtop.ref_clk) v(xtop.div) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) \
         {*}[lmap n $tdc_nets {format v(xtop.%s) $n}] \
         {*}[lmap n {0 1 2 3 4 5 6} {format v(xtop.fine_therm_%d) $n}] {*}[lmap n {0 1 2} {format v(xtop.fine_bin_%d) $n}]]
     set check [start_closed check $check_cycles $saves]
-    set settling [run_settling]
-    lassign [finish_closed $check $check_error [dict get $settling gains]] t_close bypass_ppm ref_delay t_stop log
-    puts "check_run_cpu_s = [cpu_seconds $log]"
+    set samples [finish_samples $sample_run]
+    set model [start_up $samples]
+    set settling [start_settling $model $samples]
+    lassign [finish_closed $check $check_error [dict get $model gains]] t_close bypass_ppm ref_delay t_stop log
+    puts "check_run_cpu_s = [format %.0f [spice::times_seconds $log {the transistor run's log}]]"
 
     set waves [measure::read_table [file join $dir check.txt]]
     set times [measure::column $waves time]
@@ -761,11 +871,25 @@ if {[lindex $argv 0] eq "whole"} {
         lappend fine_at [expr {8 * [tcl::mathop::+ {*}[lrange $bits 0 6]] + 4 * [lindex $bits 9] + 2 * [lindex $bits 8] + [lindex $bits 7]}]
     }
     lassign $fine_at fine_before fine_after
+
+    # The model from the same start, at the mean bypass frequency.
+    set f_bypass [expr {$f_target * (1 + [tcl::mathop::+ {*}$bypass_ppm] / 2 * 1e-6)}]
+    set model_errors [model_phase_step $model [lindex $errors 0] $f_bypass]
+    set compared [expr {min([llength $model_errors], [llength $errors])}]
+    if {$compared < $check_cycles} {
+        error "loop: $compared div edges to compare with the model, not $check_cycles"
+    }
+    set model_errors [lrange $model_errors 0 [expr {$compared - 1}]]
+    set errors [lrange $errors 0 [expr {$compared - 1}]]
+    puts "phase step, model: div-to-reference error [lmap e $model_errors {format %.1f [expr {$e * 1e12}]}] ps"
+
     set check [measure::check_decision [dict create bypass_ppm $bypass_ppm codes $check_codes counts $counts ratio $ratio \
-        first_error [expr {[lindex $check_codes 0] - 8}] fine_before $fine_before fine_after $fine_after errors $errors]]
+        first_error [expr {[lindex $check_codes 0] - 8}] fine_before $fine_before fine_after $fine_after errors $errors \
+        ref_period $t_ref model_errors $model_errors]]
     puts "check run: codes $check_codes, DCO edges a div period $counts"
     puts "check run: first error [dict get $check first_error], fine code $fine_before to $fine_after"
     puts "check run: div-to-reference error [lmap e $errors {format %.1f [expr {$e * 1e12}]}] ps"
+    puts "check run: last change of the error [format %.2f [expr {[dict get $check last_change] * 1e12}]] ps, model [format %.2f [expr {[dict get $check model_change] * 1e12}]] ps"
     puts "check run: [dict get $check reason]"
     puts "check_lowest_code = [dict get $check lowest_code]"
     puts "check_highest_code = [dict get $check highest_code]"
@@ -780,31 +904,16 @@ if {[lindex $argv 0] eq "whole"} {
     set f_check [measure::mean_frequency $times $clock $half $t_window $t_stop]
     set spur [measure::spur_dbc $times $clock $t_window $t_stop $f_check $f_ref 1 1e-12]
     puts "check_run_freq_error_ppm = [format %.1f [measure::ppm $f_check $f_target]]"
-
-    set model_errors [model_phase_step $settling [lindex $errors 0] [expr {$f_target * (1 + $bypass_ppm * 1e-6)}]]
-    set compared [expr {min([llength $model_errors], [llength $errors])}]
-    if {$compared < $check_cycles} {
-        error "loop: $compared div edges to compare with the model, not $check_cycles"
-    }
-    set model_errors [lrange $model_errors 0 [expr {$compared - 1}]]
-    puts "phase step, model: div-to-reference error [lmap e $model_errors {format %.1f [expr {$e * 1e12}]}] ps"
     if {$check_locked} {
-        puts "phase_step_error_pct = [format %.1f [measure::normalised_rms_pct $model_errors [lrange $errors 0 [expr {$compared - 1}]]]]"
+        puts "phase_step_error_pct = [format %.1f [measure::normalised_rms_pct $model_errors $errors]]"
     } else {
         puts "the model is not compared with a transistor run that failed its checks"
     }
 
-    puts "settling_run_cpu_s = [cpu_seconds [dict get $settling log]]"
-    set waves [measure::read_table [dict get $settling waves]]
-    set times [measure::column $waves time]
-    set t_close [dict get $settling t_close]
-    set t_stop [dict get $settling t_stop]
-    set ref_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
-    set t_pin [edge_after $ref_edges $t_close]
-    set codes [read_codes $waves $ref_edges $t_pin $t_stop ""]
-    set t_window [expr {$t_stop - $window_cycles * $t_ref}]
-    set locked_volts [measure::column $waves v(locked)]
-    set ppm [measure::phase_drift_ppm $times [measure::column $waves v(phase)] $t_window $t_stop $f_ref]
+    set result [finish_settling $settling]
+    dict with result {}
+    puts "settling_run_cpu_s = [format %.0f $cpu]"
+    puts "settling run: [format %.1f [expr {($t_stop - $t_pin) * 1e9}]] ns after closing, at a [string map {p { ps}} $settling_step] maximum step"
     set div_name v(div)
 }
 

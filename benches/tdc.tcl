@@ -9,13 +9,27 @@ set dir [spice::env SIGNOFF_DIR]
 set vdd [spice::env SIGNOFF_VDD]
 file mkdir $dir
 
+# THRESHOLD ALONE
+# The loop bench runs this beside its DCO search, since the sample decks
+# need only the corner. Its ngspice keeps the loop bench's priority.
+if {[lindex $argv 0] eq "threshold"} {
+    set spice::niceness 0
+    set gap [tdc::find_threshold $dir $root $vdd 2.5p]
+    foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [dict get $r code] [dict get $r lead]}]] {
+        lassign $reading code lead
+        puts "tdc sample: lead [format %.2f [expr {$lead * 1e12}]] ps, code $code"
+    }
+    foreach key {cell_delay threshold ref_delay cpu} {
+        puts "$key = [format %.6e [dict get $gap $key]]"
+    }
+    exit 0
+}
+
 # CELL DELAY AND CODE AT ZERO LEAD
 set max_step 1p
 set samples [tdc::deck [file join $dir tdc.sp] $root $vdd {0} $max_step]
-set log [spice::run $dir [file join $dir tdc.sp]]
-if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> analysis]} {
-    error "tdc: no analysis time in the log"
-}
+set run [spice::start $dir [file join $dir tdc.sp]]
+spice::finish $run
 set result [tdc::read [file join $dir tdc.txt] $vdd $samples]
 set rise [dict get $result rise]
 set fall [dict get $result fall]
@@ -37,7 +51,7 @@ if {abs($error_ps) > 1.0} {
 }
 puts "zero_error_ps = [format %.3f $error_ps]"
 puts "code_at_zero = [dict get $reading code]"
-puts "analysis_s = $analysis"
+puts "cpu_s = [format %.1f [spice::cpu_seconds $run]]"
 
 # THRESHOLD
 # The decks that find the step from 8 to 9 take the loop decks' 2.5 ps

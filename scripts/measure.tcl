@@ -407,26 +407,33 @@ proc measure::edge_errors {ref_edges div_edges} {
 }
 
 # Lock decision of the transistor run, which starts in lock. The record holds
-# the bypass frequency error, the TDC codes, DCO edge counts and edge errors
-# after closing, and the fine code around the first correction. Returns
-# locked, the first failed condition as reason, and the figures judged.
+# the frequency error of the last two whole div periods in bypass, the TDC
+# codes, DCO edge counts and edge errors after closing, the fine code around
+# the first correction, the reference period, and the edge errors of the
+# model's run from the same start. Returns locked, the first failed
+# condition as reason, and the figures judged.
 proc measure::check_decision {record} {
     set bypass_limit_ppm 500
+    # One 4 ns period carries about 1 ps of edge noise, 250 ppm.
+    set bypass_noise_ppm 250
     set code_low 1
     set code_high 15
     set least_periods 8
 
     # INPUT
-    foreach key {bypass_ppm codes counts ratio first_error fine_before fine_after errors} {
+    foreach key {bypass_ppm codes counts ratio first_error fine_before fine_after errors ref_period model_errors} {
         if {![dict exists $record $key]} {
             error "measure: check record has no '$key'"
         }
         set $key [dict get $record $key]
     }
-    foreach key {bypass_ppm ratio first_error fine_before fine_after} {
+    foreach key {ratio first_error fine_before fine_after ref_period} {
         if {[llength [set $key]] != 1} {
             error "measure: $key must be a single value, not '[set $key]'"
         }
+    }
+    if {[llength $bypass_ppm] != 2} {
+        error "measure: bypass_ppm must hold the errors of two div periods, not '$bypass_ppm'"
     }
     require_numbers bypass_ppm $bypass_ppm number
     require_numbers codes $codes integer
@@ -436,6 +443,11 @@ proc measure::check_decision {record} {
     require_numbers fine_before $fine_before integer
     require_numbers fine_after $fine_after integer
     require_numbers errors $errors number
+    require_numbers ref_period $ref_period number
+    require_numbers model_errors $model_errors number
+    if {$ref_period <= 0} {
+        error "measure: reference period $ref_period is not positive"
+    }
     if {![llength $codes]} {
         error "measure: check record holds no TDC codes"
     }
@@ -445,6 +457,9 @@ proc measure::check_decision {record} {
     # the first error must lie outside the last three
     if {[llength $errors] < 4} {
         error "measure: [llength $errors] edge errors, at least 4 needed to judge the trend"
+    }
+    if {[llength $model_errors] < [llength $errors]} {
+        error "measure: [llength $model_errors] model edge errors against [llength $errors] of the run"
     }
 
     # FIGURES
@@ -469,19 +484,31 @@ proc measure::check_decision {record} {
             }
         }
     }
+    lassign $bypass_ppm bypass_first bypass_last
     set fine_step [expr {$fine_after - $fine_before}]
     set error_start [expr {abs([lindex $errors 0])}]
     set error_end [expr {(abs([lindex $errors end-2]) + abs([lindex $errors end-1]) + abs([lindex $errors end])) / 3.0}]
+    # An offset within the bypass allowance moves the error this much over
+    # the run with no loop action at all.
+    set allowance [expr {$bypass_limit_ppm * 1e-6 * $ref_period * ([llength $errors] - 1)}]
+    set last [expr {[llength $errors] - 1}]
+    set last_change [expr {[lindex $errors $last] - [lindex $errors $last-1]}]
+    set model_change [expr {[lindex $model_errors $last] - [lindex $model_errors $last-1]}]
+    set change_limit [expr {$bypass_limit_ppm * 1e-6 * $ref_period}]
     set figures [dict create bypass_ppm $bypass_ppm \
         lowest_code [tcl::mathfunc::min {*}$codes] highest_code [tcl::mathfunc::max {*}$codes] \
         periods [llength $counts] wrong_counts $wrong_counts \
         first_error $first_error fine_step $fine_step \
-        error_start $error_start error_end $error_end]
+        error_start $error_start error_end $error_end allowance $allowance \
+        last_change $last_change model_change $model_change]
 
     # CONDITIONS IN ORDER
     set reason ok
-    if {abs($bypass_ppm) > $bypass_limit_ppm} {
-        set reason "bypass frequency error $bypass_ppm ppm is beyond $bypass_limit_ppm ppm"
+    if {abs($bypass_first) > $bypass_limit_ppm || abs($bypass_last) > $bypass_limit_ppm} {
+        set worst [expr {abs($bypass_first) > abs($bypass_last) ? $bypass_first : $bypass_last}]
+        set reason "bypass frequency error $worst ppm is beyond $bypass_limit_ppm ppm"
+    } elseif {abs($bypass_first - $bypass_last) > $bypass_noise_ppm} {
+        set reason "bypass periods read $bypass_first and $bypass_last ppm, more than $bypass_noise_ppm ppm apart, so the DCO is still moving"
     } elseif {$bad_code ne {}} {
         lassign $bad_code cycle code
         set reason "TDC code $code in cycle $cycle after closing is outside $code_low to $code_high"
@@ -494,16 +521,16 @@ proc measure::check_decision {record} {
         set reason "first code sits on the centre, so the correction sign cannot be judged"
     } elseif {$fine_step * $first_error <= 0} {
         set reason "fine code went from $fine_before to $fine_after against a first error of $first_error"
-    } elseif {$error_end >= $error_start} {
-        set reason [format "edge error did not shrink: %.1f ps at closing, %.1f ps over the last three cycles" \
-            [expr {$error_start * 1e12}] [expr {$error_end * 1e12}]]
+    } elseif {$error_start - $error_end <= $allowance} {
+        set reason [format "edge error shrank from %.1f ps at closing to %.1f ps over the last three cycles, not by more than the %.1f ps that a %d ppm offset gives alone" \
+            [expr {$error_start * 1e12}] [expr {$error_end * 1e12}] [expr {$allowance * 1e12}] $bypass_limit_ppm]
+    } elseif {abs($last_change - $model_change) > $change_limit} {
+        set reason [format "last change of the edge error %.2f ps against the model's %.2f ps, more than %.2f ps apart" \
+            [expr {$last_change * 1e12}] [expr {$model_change * 1e12}] [expr {$change_limit * 1e12}]]
     }
     return [dict create locked [expr {$reason eq "ok"}] reason $reason {*}$figures]
 }
 
-# MODEL AGAINST TRANSISTORS
-# RMS of the difference of two sequences of div edge errors, in % of the RMS
-# of the reference sequence, which is the transistors' run.
 proc measure::normalised_rms_pct {model reference} {
     require_numbers "model errors" $model number
     require_numbers "reference errors" $reference number

@@ -221,6 +221,14 @@ proc model::edges {cycles} {
 # closing is the start-up (lock mode with the start bit) from reset, with
 # no preset and the phase free from the start. kp and ki, where given, are
 # written to KP and KI before the preset.
+#
+# blocks, where given, puts transistor blocks in place of the model's own:
+# its preamble, supply and tdc lines replace the ideal supply and the
+# behavioural TDC, the reference source then drives ref_source, the DCO's
+# div drives div_model, and buffer_delay (s, from the start of a source edge
+# to the ref_clk crossing) places the model's reference edges. With
+# hold_cycles the run stops once the lock detector has held that many
+# cycles, or after cycles.
 proc model::deck {path parameters run} {
     variable f_ref
     variable edge_coarse
@@ -229,7 +237,7 @@ proc model::deck {path parameters run} {
     variable edge_ki
     variable fast_edges
     variable t_close
-    set run [dict merge {start 0 lead 0 step 0 step_cycle 0 fine_offset 0} $run]
+    set run [dict merge {start 0 lead 0 step 0 step_cycle 0 fine_offset 0 blocks {} hold_cycles 0} $run]
     dict with run {}
     set period [expr {1.0 / $f_ref}]
     set edges [edges [expr {$cycles + 1}]]
@@ -273,13 +281,36 @@ proc model::deck {path parameters run} {
     }
     set enable [dict map {edge value} $address {expr 1}]
 
-    set lines [list "dhara-tile loop model, $name" ".param vdd=$vdd" \
-        ".include [file join $root spice logic_cosim.sp]"]
+    set transistors [dict size $blocks]
+    if {$transistors} {
+        foreach key {preamble supply tdc options buffer_delay} {
+            if {![dict exists $blocks $key]} {
+                error "model: transistor blocks need '$key'"
+            }
+        }
+        set ref_node ref_source
+        set div_node div_model
+        set ref_edge [expr {$t_close + [dict get $blocks buffer_delay]}]
+    } else {
+        set ref_node ref_clk
+        set div_node div
+        # the middle of the source's 30 ps edge
+        set ref_edge [expr {$t_close + 15e-12}]
+    }
+    set lines [list "dhara-tile loop model, $name"]
+    if {$transistors} {
+        lappend lines {*}[dict get $blocks preamble]
+    }
+    lappend lines ".param vdd=$vdd" ".include [file join $root spice logic_cosim.sp]"
 
     # SUPPLY, REFERENCE AND REGISTER PORT
     set release [expr {[lindex $edges 0] - 0.25e-9}]
-    lappend lines "vsupply vdd 0 $vdd" "vground vss 0 0" \
-        [pwl ref ref_clk [reference_points $edges $vdd $t_shift $step]] \
+    if {$transistors} {
+        lappend lines {*}[dict get $blocks supply]
+    } else {
+        lappend lines "vsupply vdd 0 $vdd" "vground vss 0 0"
+    }
+    lappend lines [pwl ref $ref_node [reference_points $edges $vdd $t_shift $step]] \
         [pwl ref_delay ref_delay [list 0 0 $t_shift 0 [expr {$t_shift + 1e-12}] [expr {$step * 1e12}]]] \
         [pwl rst_n rst_n [list 0 0 $release 0 [expr {$release + 20e-12}] $vdd]] \
         [pwl reg_we reg_we [write_points $edges $enable 0 $vdd]]
@@ -304,34 +335,40 @@ proc model::deck {path parameters run} {
         append law " band_$k=[dict get $parameters band_$k] freq_$k=[format %.7e [dict get $parameters freq_$k]]"
     }
     lappend lines ".model dco dhara_dco$law fine_period=[format %.6e [dict get $parameters fine_period]]" \
-        "+ f_ref=$f_ref ref_edge=[format %.6e [expr {$t_close + 15e-12}]] phase_start=[format %.9f $phase_start] closing=$closing" \
-        "ndco [join $code_nets] m_0 m_1 m_2 m_3 ref_delay count_gate div_restart phase count div clk lead [join $counts] vdd vss dco" \
+        "+ f_ref=$f_ref ref_edge=[format %.6e $ref_edge] phase_start=[format %.9f $phase_start] closing=$closing" \
+        "ndco [join $code_nets] m_0 m_1 m_2 m_3 ref_delay count_gate div_restart phase count $div_node clk lead [join $counts] vdd vss dco" \
         "bfine fine_code 0 v = (8*([join [lmap k {0 1 2 3 4 5 6} {format v(fine_therm_%d) $k}] +]) + 4*v(fine_bin_2) + 2*v(fine_bin_1) + v(fine_bin_0))/$vdd" \
         "bband band_code 0 v = ([join [lmap k {0 1 2 3 4 5 6 7 8} {format %d*v(coarse_%d) [expr {1 << $k}] $k}] +])/$vdd"
 
     # TDC
-    # The quantiser gives the tap levels from the lead. XSPICE flops sample
-    # them on the rising reference edge and retime them on the falling edge.
-    set taps [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d $k}]
-    lappend lines ".model tdc dhara_tdc cell_delay=[format %.4e [dict get $parameters cell_delay]] threshold=[format %.4e [dict get $parameters threshold]]" \
-        "ntdc lead [join $taps] vdd vss tdc" \
-        ".model level adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p" \
-        ".model sampler d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p" \
-        ".model invert d_inverter rise_delay=1p fall_delay=1p" \
-        ".model code_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=20p t_fall=20p" \
-        "aclock \[ref_clk\] \[d_ref\] level" \
-        "ainvert d_ref d_ref_n invert" \
-        "ataps \[[join $taps]\] \[[join [lmap t $taps {format d_%s $t}]]\] level"
-    for {set k 0} {$k < 16} {incr k} {
-        lappend lines "asample_$k d_tap_$k d_ref NULL NULL d_sample_$k NULL sampler" \
-            "aretime_$k d_sample_$k d_ref_n NULL NULL d_code_$k NULL sampler"
+    if {$transistors} {
+        lappend lines {*}[dict get $blocks tdc]
+    } else {
+        # The quantiser gives the tap levels from the lead. XSPICE flops
+        # sample them on the rising reference edge and retime them on the
+        # falling edge.
+        set taps [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d $k}]
+        lappend lines ".model tdc dhara_tdc cell_delay=[format %.4e [dict get $parameters cell_delay]] threshold=[format %.4e [dict get $parameters threshold]]" \
+            "ntdc lead [join $taps] vdd vss tdc" \
+            ".model level adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p" \
+            ".model sampler d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p" \
+            ".model invert d_inverter rise_delay=1p fall_delay=1p" \
+            ".model code_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=20p t_fall=20p" \
+            "aclock \[ref_clk\] \[d_ref\] level" \
+            "ainvert d_ref d_ref_n invert" \
+            "ataps \[[join $taps]\] \[[join [lmap t $taps {format d_%s $t}]]\] level"
+        for {set k 0} {$k < 16} {incr k} {
+            lappend lines "asample_$k d_tap_$k d_ref NULL NULL d_sample_$k NULL sampler" \
+                "aretime_$k d_sample_$k d_ref_n NULL NULL d_code_$k NULL sampler"
+        }
+        lappend lines "acode \[[join [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format d_code_%d $k}]]\] \[[join $codes]\] code_out"
     }
-    lappend lines "acode \[[join [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format d_code_%d $k}]]\] \[[join $codes]\] code_out"
 
     # CONTROL
     # A start-up runs for tens of microseconds, so it keeps no waveform. The
     # logic prints its own trace, and the deck the state at the end.
-    lappend lines ".options method=trap rshunt=1e12" ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames"
+    lappend lines [expr {$transistors ? [dict get $blocks options] : ".options method=trap rshunt=1e12"}] \
+        ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames"
     if {$start} {
         set finals {locked band_code fine_code lead count phase}
         lappend lines "save [join [lmap net $finals {format v(%s) $net}]]" "tran 1p $t_stop 0 $max_step uic" "rusage time"
@@ -340,7 +377,19 @@ proc model::deck {path parameters run} {
         }
     } else {
         set saves [concat v(ref_clk) v(div) v(locked) v(phase) v(lead) v(fine_code) [lmap net $codes {format v(%s) $net}]]
-        lappend lines "save [join $saves]" "tran 1p $t_stop 0 $max_step uic" "rusage time" "wrdata $name.txt [join $saves]"
+        lappend lines "save [join $saves]"
+        if {$hold_cycles} {
+            # The run pauses when the lock detector asserts and goes on for
+            # hold_cycles more. Where it never asserts, the run ends at t_stop.
+            lappend lines "stop when v(locked) > [expr {0.75 * $vdd}]" "tran 1p $t_stop 0 $max_step uic" \
+                "let t_locked = time\[length(time) - 1\]" \
+                "let t_held = t_locked + [format %.6e [expr {$hold_cycles * $period + 0.2e-9}]]" \
+                "echo lock paused at \$&t_locked, held to \$&t_held" \
+                "delete all" "stop when time > \$&t_held" "resume"
+        } else {
+            lappend lines "tran 1p $t_stop 0 $max_step uic"
+        }
+        lappend lines "rusage time" "wrdata $name.txt [join $saves]"
     }
     lappend lines ".endc" ".end"
     set out [open $path w]
@@ -377,13 +426,8 @@ proc model::start {folder deck osdi_files vvp} {
         error "model: no logic image at $vvp (make logic)"
     }
     file copy -force $vvp [file join $folder [file tail $vvp]]
-    set name [file rootname [file tail $deck]]
-    set log [file join $folder $name.log]
-    set status [file join $folder $name.status]
-    file delete -force $status
-    # The shell's times gives the CPU of ngspice and the logic together.
-    exec sh -c "cd '$folder' && { ngspice -b '[file tail $deck]' > '$log' 2>&1; code=\$?; times > '$name.cpu'; echo \$code > '$status'; }" &
-    return [list $deck $log $status]
+    # The CPU record holds ngspice and the logic together.
+    spice::background $folder $deck
 }
 
 # GAIN SETS

@@ -1,6 +1,11 @@
 package require Tcl 8.6
 
-namespace eval spice {}
+namespace eval spice {
+    # The loop bench's transistor run is the longest run of the sign-off, so
+    # every other bench's ngspice runs at a lower priority and yields a core
+    # to it. The loop bench sets 0.
+    variable niceness 10
+}
 
 proc spice::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -26,12 +31,47 @@ proc spice::run {folder deck} {
 # rename and never seen half written.
 proc spice::start {folder deck} {
     init_file $folder
+    background $folder $deck
+}
+
+# The shell's times after ngspice gives the CPU of the run itself, which
+# ngspice's own analysis time (wall time) does not on a loaded machine.
+proc spice::background {folder deck} {
+    variable niceness
     set name [file rootname [file tail $deck]]
     set log [file join $folder $name.log]
     set status [file join $folder $name.status]
-    file delete -force $status
-    exec sh -c "cd '$folder' && { ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$status'; }" &
+    file delete -force $status [file join $folder $name.cpu]
+    exec sh -c "cd '$folder' && { nice -n $niceness ngspice -b '[file tail $deck]' > '$log' 2>&1; code=\$?; times > '$name.cpu'; echo \$code > '$status'; }" &
     return [list $deck $log $status]
+}
+
+# CPU seconds (user and system) of a finished run, from the shell's times:
+# its second line holds the children's.
+proc spice::cpu_seconds {run} {
+    lassign $run deck log status
+    set path [file rootname $log].cpu
+    if {![file readable $path]} {
+        error "spice: no CPU record at $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return [times_seconds $text $path]
+}
+
+# The last line of the form "1m2.50s 0m0.10s" in a text, in seconds.
+proc spice::times_seconds {text what} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s\s*$} $line -> user_m user_s system_m system_s]} {
+            set found [expr {60 * $user_m + $user_s + 60 * $system_m + $system_s}]
+        }
+    }
+    if {$found eq {}} {
+        error "spice: no CPU time in $what"
+    }
+    return $found
 }
 
 proc spice::init_file {folder} {
@@ -91,7 +131,8 @@ proc spice::open_session {folder deck} {
     set id [incr sessions]
     set name [file rootname [file tail $deck]]
     set log [file join $folder $name.log]
-    set script "cd '$folder' && exec ngspice -p '[file tail $deck]' 2>&1"
+    variable niceness
+    set script "cd '$folder' && nice -n $niceness ngspice -p '[file tail $deck]' 2>&1; times"
     set channel [open |[list sh -c $script] r+]
     fconfigure $channel -buffering line -blocking 0
     set ::spice::output($id) {}

@@ -114,8 +114,9 @@ proc tdc::points {points} {
 
 # READING
 # Cell delay down the line with the samplers open, and at each sample the
-# lead of div on ref_clk at the TDC pins and the code that the retime flops
-# hold afterwards.
+# lead of div on ref_clk at the TDC pins, the code that the retime flops
+# hold afterwards, and the reference buffer's delay from the start of the
+# source edge to the ref_clk crossing.
 proc tdc::read {path vdd samples} {
     variable t_rise
     variable t_fall
@@ -142,7 +143,8 @@ proc tdc::read {path vdd samples} {
             error "tdc: [llength $div] div and [llength $ref] ref_clk rising edges at the pins near [expr {$t_sample * 1e9}] ns, expected one each"
         }
         set bits [lmap column $code_waves {measure::interpolate $times $column [dict get $sample t_read]}]
-        lappend readings [dict create lead [expr {[lindex $ref 0] - [lindex $div 0]}] code [measure::tdc_code $bits $vdd]]
+        lappend readings [dict create lead [expr {[lindex $ref 0] - [lindex $div 0]}] code [measure::tdc_code $bits $vdd] \
+            ref_delay [expr {[lindex $ref 0] - $t_sample}]]
     }
     return [dict create rise $rise fall $fall readings $readings]
 }
@@ -199,15 +201,17 @@ proc tdc::run_samples {folder root vdd lead_sets max_step prefix} {
     }
     set readings {}
     set first {}
+    set cpu 0.0
     foreach {name samples run} $runs {
         spice::finish $run
+        set cpu [expr {$cpu + [spice::cpu_seconds $run]}]
         set result [read [file join $folder $name.txt] $vdd $samples]
         if {$first eq {}} {
             set first $result
         }
         lappend readings {*}[dict get $result readings]
     }
-    return [dict create rise [dict get $first rise] fall [dict get $first fall] readings $readings]
+    return [dict create rise [dict get $first rise] fall [dict get $first fall] readings $readings cpu $cpu]
 }
 
 # The threshold found in two rounds: leads 2.5 ps apart from -10 to +15 ps
@@ -219,6 +223,7 @@ proc tdc::find_threshold {folder root vdd max_step} {
         lappend [expr {$k % 2 ? "second" : "first"}] [expr {($k - 4) * 2.5e-12}]
     }
     set round [run_samples $folder $root $vdd [list $first $second] $max_step threshold_a]
+    set cpu [dict get $round cpu]
     set cell_delay [dict get $round rise mean]
     set readings [dict get $round readings]
     set gap [threshold [lmap r $readings {dict get $r lead}] [lmap r $readings {dict get $r code}]]
@@ -231,9 +236,13 @@ proc tdc::find_threshold {folder root vdd max_step} {
     set high [dict get $gap high]
     set inside [lmap k {1 2 3 4} {expr {$low + $k * ($high - $low) / 5 + $offset}}]
     set round [run_samples $folder $root $vdd [list $inside] $max_step threshold_b]
+    set cpu [expr {$cpu + [dict get $round cpu]}]
     lappend readings {*}[dict get $round readings]
     set gap [threshold [lmap r $readings {dict get $r lead}] [lmap r $readings {dict get $r code}]]
     dict set gap readings $readings
     dict set gap cell_delay $cell_delay
+    set delays [lmap r $readings {dict get $r ref_delay}]
+    dict set gap ref_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    dict set gap cpu $cpu
     return $gap
 }

@@ -400,15 +400,17 @@ proc decide {record args} {
     list [dict get $result locked] [dict get $result reason]
 }
 
+set walking [check_case walking]
+
 test check-1 {the slipping record of the first transistor run is no lock} -body {
     decide $slipping
-} -match glob -result {0 {bypass frequency error -20500 ppm is beyond 500 ppm}}
+} -result {0 {bypass frequency error -20500 ppm is beyond 500 ppm}}
 
 test check-2 {the slipping record fails on its codes too} -body {
-    decide $slipping bypass_ppm 120
+    decide $slipping bypass_ppm {120 95}
 } -result {0 {TDC code 0 in cycle 3 after closing is outside 1 to 15}}
 
-test check-3 {the centred record is lock} -body {
+test check-3 {the centred record, which follows the model, is lock} -body {
     decide $centred
 } -result {1 ok}
 
@@ -416,8 +418,11 @@ test check-4 {the figures judged come back} -body {
     set result [measure::check_decision $centred]
     list [dict get $result lowest_code] [dict get $result highest_code] [dict get $result periods] \
         [dict get $result fine_step] [format %.1f [expr {[dict get $result error_start] * 1e12}]] \
-        [format %.1f [expr {[dict get $result error_end] * 1e12}]]
-} -result {8 13 9 3 40.0 4.0}
+        [format %.1f [expr {[dict get $result error_end] * 1e12}]] \
+        [format %.1f [expr {[dict get $result allowance] * 1e12}]] \
+        [format %.2f [expr {[dict get $result last_change] * 1e12}]] \
+        [format %.2f [expr {[dict get $result model_change] * 1e12}]]
+} -result {8 13 9 3 40.0 4.0 18.0 -1.00 -1.10}
 
 test check-5 {one code of 0 is no lock} -body {
     decide $centred codes {13 11 10 9 9 0 8 8 8 8}
@@ -449,30 +454,74 @@ test check-11 {a first code on the centre cannot show the sign} -body {
 
 test check-12 {a growing edge error is no lock} -body {
     decide $centred errors {40e-12 45e-12 50e-12 55e-12 60e-12 65e-12 70e-12 75e-12 80e-12 85e-12}
-} -result {0 {edge error did not shrink: 40.0 ps at closing, 80.0 ps over the last three cycles}}
+} -result {0 {edge error shrank from 40.0 ps at closing to 80.0 ps over the last three cycles, not by more than the 18.0 ps that a 500 ppm offset gives alone}}
 
 test check-13 {an edge error that returns to its start is no lock} -body {
     decide $centred errors {-40e-12 20e-12 5e-12 1e-12 -10e-12 20e-12 39e-12 -40e-12 41e-12 -39e-12}
-} -match glob -result {0 {edge error did not shrink*}}
+} -match glob -result {0 {edge error shrank from 40.0 ps*}}
 
-test check-14 {a bypass error of +600 ppm is no lock} -body {
-    decide $centred bypass_ppm 600
+test check-14 {a bypass error of +600 ppm in the last period is no lock} -body {
+    decide $centred bypass_ppm {400 600}
 } -result {0 {bypass frequency error 600 ppm is beyond 500 ppm}}
 
-test check-15 {a bypass error of -600 ppm is no lock} -body {
-    decide $centred bypass_ppm -600
+test check-15 {a bypass error of -600 ppm in the first period is no lock} -body {
+    decide $centred bypass_ppm {-600 -450}
 } -result {0 {bypass frequency error -600 ppm is beyond 500 ppm}}
 
+test check-15a {two bypass periods far apart are no lock, though their mean is within the allowance} -body {
+    decide $centred bypass_ppm {+661 +23}
+} -match glob -result {0 {bypass frequency error 661 ppm*}}
+
+test check-15b {a DCO still moving inside the allowance is no lock, in either order} -body {
+    list [decide $centred bypass_ppm {400 -20}] [decide $centred bypass_ppm {-20 400}]
+} -result {{0 {bypass periods read 400 and -20 ppm, more than 250 ppm apart, so the DCO is still moving}} {0 {bypass periods read -20 and 400 ppm, more than 250 ppm apart, so the DCO is still moving}}}
+
+test check-15c {a bypass error of two values is required} -body {
+    measure::check_decision [dict replace $centred bypass_ppm 120]
+} -returnCodes error -match glob -result {*two div periods*}
+
+# A phase that walks 8 ps a cycle (div 2000 ppm slow) shrinks through zero
+# by drift alone.
+test check-22 {the walking record is no lock} -body {
+    decide $walking
+} -result {0 {edge error shrank from 40.0 ps at closing to 24.0 ps over the last three cycles, not by more than the 18.0 ps that a 500 ppm offset gives alone}}
+
+proc constant_offset {ppm} {
+    set step [expr {$ppm * 1e-6 * 4e-9}]
+    lmap k {0 1 2 3 4 5 6 7 8 9} {expr {40e-12 - $k * $step}}
+}
+
+test check-23 {a constant offset of 500 ppm with no loop action is no lock} -body {
+    decide $centred errors [constant_offset 500]
+} -match glob -result {0 {edge error shrank from 40.0 ps at closing to 24.0 ps*}}
+
+test check-24 {a constant offset of 1000 ppm with no loop action is no lock} -body {
+    decide $centred errors [constant_offset 1000]
+} -result {0 {last change of the edge error -4.00 ps against the model's -1.10 ps, more than 2.00 ps apart}}
+
+test check-25 {a constant offset of 2000 ppm with no loop action is no lock} -body {
+    decide $centred errors [constant_offset 2000]
+} -match glob -result {0 {edge error shrank from 40.0 ps at closing to 24.0 ps*}}
+
+test check-26 {a run that goes flat while the model still moves 3.5 ps a cycle is no lock} -body {
+    decide $centred model_errors {40e-12 32e-12 26e-12 21e-12 17e-12 14e-12 11e-12 9e-12 7e-12 3.5e-12}
+} -result {0 {last change of the edge error -1.00 ps against the model's -3.50 ps, more than 2.00 ps apart}}
+
+test check-27 {a run within 2 ps of the model's last change is lock} -body {
+    decide $centred model_errors {40e-12 32e-12 26e-12 21e-12 17e-12 14e-12 11e-12 9e-12 6.5e-12 3.6e-12}
+} -result {1 ok}
+
 test check-16 {a missing key fails} -body {
-    measure::check_decision [dict remove $centred errors]
-} -returnCodes error -match glob -result {*no 'errors'*}
+    list [catch {measure::check_decision [dict remove $centred errors]} one] $one \
+        [catch {measure::check_decision [dict remove $centred model_errors]} two] $two
+} -match glob -result {1 *no 'errors'* 1 *no 'model_errors'*}
 
 test check-17 {a garbled code fails} -body {
     measure::check_decision [dict replace $centred codes {13 11 1O 9 9 8 8 8 8 8}]
 } -returnCodes error -match glob -result {*'1O', which is not an integer*}
 
 test check-18 {a garbled bypass error fails} -body {
-    measure::check_decision [dict replace $centred bypass_ppm 1.2.0]
+    measure::check_decision [dict replace $centred bypass_ppm {120 1.2.0}]
 } -returnCodes error -match glob -result {*not a finite number*}
 
 test check-19 {a first error that is not the first code minus 8 fails} -body {
@@ -486,6 +535,14 @@ test check-20 {too few edge errors to judge the trend fail} -body {
 test check-21 {a NaN edge error fails} -body {
     measure::check_decision [dict replace $centred errors {40e-12 30e-12 NaN 16e-12 12e-12}]
 } -returnCodes error -match glob -result {*'NaN', which is not a finite number*}
+
+test check-28 {fewer model errors than the run's fail} -body {
+    measure::check_decision [dict replace $centred model_errors {40e-12 31e-12 23e-12}]
+} -returnCodes error -match glob -result {*3 model edge errors against 10*}
+
+test check-29 {a garbled reference period fails} -body {
+    measure::check_decision [dict replace $centred ref_period 4ns]
+} -returnCodes error -match glob -result {*'4ns', which is not a finite number*}
 
 # DIVIDER
 # A divided clock drawn from its edges: each modulus holds for its count of

@@ -92,6 +92,11 @@ test read-2 {div 3 ps ahead of ref_clk reads a lead of +3 ps, and the code after
     format "%.2f %d" [expr {[dict get $reading lead] * 1e12}] [dict get $reading code]
 } -result {3.00 11}
 
+test read-2a {ref_clk crossing 25 ps after the source edge starts reads a buffer delay of 25 ps} -body {
+    set reading [lindex [dict get [tdc::read $table 0.7 [list [dict create t_sample 3.775e-9 lead 3e-12 t_read 4.7e-9]]] readings] 0]
+    format "%.2f" [expr {[dict get $reading ref_delay] * 1e12}]
+} -result {25.00}
+
 test read-3 {a sample with no edges near it fails} -body {
     tdc::read $table 0.7 [list [dict create t_sample 2.0e-9 lead 0 t_read 2.9e-9]]
 } -returnCodes error -match glob -result {*0 div and 0 ref_clk rising edges*}

@@ -2,15 +2,18 @@
 
 The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 GHz) at the corner that signoff gives it. The whole deck runs at about 25 s of CPU a simulated ns, so a lock from a 60 ps error would take hours, and the bench takes the specification's two-run form. It runs in three steps.
 
-1. **DCO search.** The DCO with its code drivers, dco_buffer and clk_gate (closed, as a load) runs on the stated supply network with its codes from sources through 1 kOhm. One deck a setting, run side by side, each 10 ns long and read over 5 to 10 ns. Bands 0, 32 and 128 at fine 32 give a piecewise-linear guess of the band from 1/f. The second round measures the guess at fine 16 and 48 (the fine step) and its neighbours at fine 32, and keeps the band nearest 5.0 GHz at fine 32. Where that band is at an end of those measured, the search goes on outward a band at a time. A fifth run of the second round steps the fine code from 24 to 16 at 2 ns and prints `fine_step_memory_pct`, its frequency from one reference cycle after the step against the run held at 16, in % of one fine step.
-2. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, starts in bypass on the preset codes and pauses at 29.5 ns. ngspice runs on a pipe, so the bench reads the run so far at the pause. It prints the DCO edges in each div period and the frequency over each one, and judges the first two whole div periods after 17 ns together (`bypass_freq_error_ppm`). The closing reference edge is then placed on a later div edge, predicted from the mean of those two periods, so that div leads ref_clk by 40 ps at the TDC pins. The reference, the write that closes the loop and the logic's pulse load are altered from the pause on, and the run resumes for ten reference cycles after closing.
-3. **Settling run**, beside step 2. It is the loop model (Loop model) fitted at this corner. The DCO law comes from the search of step 1. The TDC's cell delay and the lead of div at which its code steps from 8 to 9 come from sample decks of the transistor TDC and reference buffers (`tdc::find_threshold`, TDC notes). Those decks run in two rounds, eleven leads 2.5 ps apart from -10 to +15 ps and then four leads inside the gap found, so the step is known to about 0.5 ps. The bench prints `tdc_cell_delay_ps` and `tdc_threshold_ps`. The model closes on the preset codes at 13.5 ns with div leading by 60 ps, runs 100 reference cycles, and gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles.
+1. **DCO search.** The DCO with its code drivers, dco_buffer and clk_gate (closed, as a load) runs on the stated supply network with its codes from sources through 1 kOhm. One deck a setting, run side by side, each 10 ns long and read over 5 to 10 ns. Bands 0, 32 and 128 at fine 32 give a piecewise-linear guess of the band from 1/f, at a relative tolerance of 1e-3. The second round, at the configuration's 1e-4 like the transistor run, measures the guess at fine 16 and 48 (the fine step) and its neighbours at fine 32, and keeps the band nearest 5.0 GHz at fine 32. Where that band is at an end of those measured, the search goes on outward a band at a time. A fifth run of the second round steps the fine code from 24 to 16 at 2 ns and prints `fine_step_memory_pct`, its frequency from one reference cycle after the step against the run held at 16, in % of one fine step. The TDC sample decks (below) start with the search, in a child of the bench, since they need only the corner.
+2. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, starts in bypass on the preset codes and pauses two whole div periods after the coarse plates have settled (below). ngspice runs on a pipe, so the bench reads the run so far at the pause. It prints the DCO edges in each div period and judges the last two whole div periods before the pause, each on its own. The closing reference edge is then placed on a later div edge, predicted from the mean of those two periods, so that div leads ref_clk by 40 ps at the TDC pins. The reference, the gain writes, the write that closes the loop and the logic's pulse load are altered from the pause on, and the run resumes for ten reference cycles after closing.
+3. **Start-up on the model.** The loop model (Loop model) is fitted at this corner from the search of step 1 and the TDC sample decks, and the logic's own start-up runs on it from reset: band search, acquisition, tracking and normalisation at all six ratios, then lock at N = 20. The gain set stored for N = 20 is written to KP and KI in steps 2 and 4. The sample decks (`tdc::find_threshold`, TDC notes) run eleven leads 2.5 ps apart from -10 to +15 ps and then four leads inside the gap found, so the step of the code from 8 to 9 is known to about 0.5 ps, and they also give the reference buffer's delay.
+4. **Settling run**, beside step 2. The specification's two-run form lets only the oscillator and dividers be behavioural, so this deck holds the model's fitted DCO and dividers (the Verilog-A DCO with its divided phase, freq_counter and restart) with the transistor TDC and reference buffer on the stated supply network, and the logic through d_cosim. div leaves the DCO through 1 kOhm and 1 fF of wire, and the reference comes through 1 kOhm and the reference buffer, as in the whole deck. It closes on the preset codes at 13.5 ns with div leading ref_clk by 60 ps, placed from the buffer delay of the sample decks, and runs until the lock detector has held 16 cycles (at most 120 cycles). It gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles. Its forced maximum step is 5 ps (Time step and tolerance).
+
+The model keeps its own TDC for the phase-step comparison with the transistor run, for the model bench and for the hop.
 
 ## Start and register writes
 
 Every deck with the dividers or the logic powers up: all nodes start at 0 V and the supply ramps to vdd in 0.5 ns, with no `.ic`. The ring stays stopped until the logic drops enable_n on the third reference edge (3.5 ns), and then starts by itself (DCO, Enable and start-up). The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). FINE reaches the code lines through the loop filter's output register one edge after its write, so one more edge follows at 9.5 ns. A write is on the port from 0.25 ns before its edge to 0.75 ns after it, and the port is low between writes. Nothing reaches the port earlier than 0.25 ns before an edge, so the transistor run can place its later edges at the pause. Where the gains are given, KP and KI are written on two edges 1 ns and 2 ns after the pause, and the closing edge comes at least 1 ns after the second. From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
 
-COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. The off plates then charge to vdd with a time constant of 2.9 ns, and the DCO runs up to 2% fast at first. At tt it is within about 2000 ppm of its final frequency 9 ns after the write and within 200 ppm 4 ns later, and the plates settle about 30% more slowly at ss, so the transistor run judges the two whole div periods after 17 ns and closes after them. Two periods are judged together so that the noise of single edge times counts half as much.
+COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. The off plates then charge to vdd through their resistors with a time constant of 2.9 ns at tt, and the DCO runs up to 2% fast at first. The time constant is an RC of ideal passives, so the bench scales it by res_scale·cap_scale (3.8 ns at ss, 2.1 ns at ff) and judges the bypass frequency only after eight of them from the edge after the write (28.7, 36.2 and 22.3 ns at tt, ss and ff). The pause comes 12.5 ns later, so that two whole div periods fall between. The plates are not preset, since every coarse cell is on until the write. At ss the earlier fixed judgement at 17 ns read +661 and +23 ppm in its two periods, a DCO still slowing.
 
 The DCO search decks start from an operating point instead, with enable_n held low by a source and the ring nodes held at 0.45, 0.55 and 0.5 of vdd and released at the start. The mean level of every node, and with it every off plate, then starts close to where the running ring holds it, and 5 ns is enough to settle.
 
@@ -18,10 +21,17 @@ The DCO search decks start from an operating point instead, with enable_n held l
 
 `locked` is 1 only if both runs pass.
 
-- Settling run (the model): the lock detector asserted before the last 16 cycles and stayed asserted, and the last code is within one of 8.
-- Transistor run (`measure::check_decision`): the bypass frequency over the two whole div periods before closing is within ±500 ppm of N·250 MHz, every TDC code after closing lies inside 1 to 15, at least 8 whole div periods hold exactly N DCO edges each, the first correction moves the fine code in the direction of the first error, and the div-to-reference error shrinks (the mean of the last three magnitudes below the first).
+- Settling run: the lock detector asserted before the last 16 cycles and stayed asserted, and the last code is within one of 8.
+- Transistor run (`measure::check_decision`), in this order:
+  - each of the last two whole div periods before the pause is within ±500 ppm of N·250 MHz, and the two differ by at most 250 ppm, the edge noise of one 4 ns period;
+  - every TDC code after closing lies inside 1 to 15, and at least 8 whole div periods hold exactly N DCO edges each;
+  - the first correction moves the fine code in the direction of the first error;
+  - the div-to-reference error shrinks by more than a 500 ppm offset alone could move it over the run (18 ps over nine cycles), from the first error to the mean of the last three magnitudes;
+  - the last change of the error agrees within 500 ppm of its interval (2 ps) with the last change of the model's run from the same start, at the bypass frequency.
 
-The bench prints each figure (`bypass_freq_error_ppm`, `check_lowest_code`, `check_highest_code`, `check_wrong_counts`, `check_error_start_ps`, `check_error_end_ps`, `check_locked`). Power and spur are printed only from a transistor run that passes. clk_out stays gated until the lock detector asserts, after 32 cycles, so the transistor run is read at the dco_buffer output ahead of the gate.
+A healthy loop still moves 2 to 3 ps a cycle after ten cycles, so the last test is against the model, not against a flat phase. A phase that walks through zero by drift alone (div 2000 ppm slow, 8 ps a cycle) shrinks by only 16 ps, and a constant 1000 ppm offset with no loop action changes by 4 ps a cycle against the model's 1 ps, so both fail. The unit tests hold these records.
+
+The bench prints each figure (`bypass_freq_error_ppm`, `bypass_period_spread_ppm`, `check_lowest_code`, `check_highest_code`, `check_wrong_counts`, `check_error_start_ps`, `check_error_end_ps`, `check_locked`). Power and spur are printed only from a transistor run that passes, and the model is compared with it only then. clk_out stays gated until the lock detector asserts, after 32 cycles, so the transistor run is read at the dco_buffer output ahead of the gate.
 
 ## Supply and return
 
@@ -31,9 +41,9 @@ The spur sensitivity to ripple on the tile node is measured once, at tt, by `mak
 
 ## Time step and tolerance
 
-The decks with the ring run trap with a 2.5 ps maximum step. At 5 ps the whole deck stopped with a time step too small at 4.6 to 6.3 ns, and at 10 ps at 4.8 ns. At 5 ps the last Newton iterates before the stop took the series nodes of div_counter's next-state gates to -18 and +40 V (read with a logging wrapper around the kit's model library), the runaway of DR14 on nets that do carry their wire loads. The search decks run at a relative tolerance of 1e-3, which cuts their cost by a third. The transistor run keeps the configuration's 1e-4. The search's tolerance and its shorter settling leave the preset about 400 ppm off at tt, inside the ±500 ppm that the transistor run allows before closing. The DCO figures of the specification come from the DCO bench, not from these decks.
+The decks with the ring run trap with a 2.5 ps maximum step. At 5 ps the whole deck stopped with a time step too small at 4.6 to 6.3 ns, and at 10 ps at 4.8 ns. At 5 ps the last Newton iterates before the stop took the series nodes of div_counter's next-state gates to -18 and +40 V (read with a logging wrapper around the kit's model library), the runaway of DR14 on nets that do carry their wire loads. Only the search's first round, which guesses the band, runs at a relative tolerance of 1e-3. Every round that sets the preset runs at the configuration's 1e-4, as the transistor run does, since 1e-3 moved the ring by 400 to 545 ppm against the whole deck. The DCO figures of the specification come from the DCO bench, not from these decks.
 
-The TDC sample decks take the 2.5 ps maximum step of the ring decks, so that the step from 8 to 9 is the one the transistor run sees. The model takes a 10 ps maximum step (Loop model, CPU time).
+The TDC sample decks take the 2.5 ps maximum step of the ring decks, so that the step from 8 to 9 is the one the transistor run sees. The model takes a 10 ps maximum step (Loop model, CPU time). The settling run has no ring, and its step is forced to 5 ps. At 10 ps and 50 ps that deck stopped at its first reference edge. `make settling-step` runs it at 5 ps and at 2.5 ps side by side at tt, after the same search, sample decks and start-up, and prints the settling figures of both (Results below).
 
 ## Failures met
 
