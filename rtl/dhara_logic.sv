@@ -9,7 +9,7 @@ module dhara_logic (
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   output logic [15:0] reg_rdata,
-  output logic [8:0]  coarse,
+  output logic [7:0]  coarse,
   output logic [6:0]  fine_therm,
   output logic [2:0]  fine_bin,
   output logic [3:0]  m,
@@ -41,7 +41,7 @@ module dhara_logic (
   logic [1:0]        mode;
   logic              start_bit, dither_bit;
   logic [4:0]        ratio;
-  logic [8:0]        coarse_register;
+  logic [7:0]        coarse_register;
   logic [5:0]        fine_preset;
   logic [15:0]       kp, ki;
   logic              mode_write, start_write, close_write, ratio_change, status_read;
@@ -80,7 +80,7 @@ module dhara_logic (
   // set until the next valid CTRL write, so software clears it there.
   assign ctrl_valid   = reg_wdata[15:4] == '0 && reg_wdata[1:0] != 2'd3;
   assign ratio_valid  = !reg_wdata[0] && reg_wdata >= 16'd10 && reg_wdata <= 16'd20;
-  assign coarse_valid = reg_wdata[15:9] == '0;
+  assign coarse_valid = reg_wdata[15:8] == '0;
   assign coarse_write = reg_we && reg_addr == AddrCoarse && coarse_valid;
 
   always_ff @(posedge ref_clk or negedge rst_sync_n) begin
@@ -89,7 +89,7 @@ module dhara_logic (
       start_bit       <= 1'b0;
       dither_bit      <= 1'b0;
       ratio           <= 5'd20;
-      coarse_register <= 9'd511;  // slowest band
+      coarse_register <= 8'd255;  // slowest band
       fine_preset     <= 6'd32;
       kp              <= KpDefault;
       ki              <= KiDefault;
@@ -124,7 +124,7 @@ module dhara_logic (
               reg_error <= 1'b1;
           AddrCoarse:
             if (coarse_valid)
-              coarse_register <= reg_wdata[8:0];
+              coarse_register <= reg_wdata[7:0];
             else
               reg_error <= 1'b1;
           AddrFine:
@@ -151,12 +151,12 @@ module dhara_logic (
       case (reg_addr)
         AddrCtrl:   reg_rdata <= {12'b0, dither_bit, start_bit, mode};
         AddrRatio:  reg_rdata <= {11'b0, ratio};
-        AddrCoarse: reg_rdata <= {7'b0, coarse_register};
+        AddrCoarse: reg_rdata <= {8'b0, coarse_register};
         AddrFine:   reg_rdata <= {10'b0, fine_preset};
         AddrKp:     reg_rdata <= kp;
         AddrKi:     reg_rdata <= ki;
         AddrStatus: reg_rdata <= {8'b0, state_code, calibrated, cal_fail, lock_lost, locked};
-        AddrCodes:  reg_rdata <= {1'b0, fine, coarse};
+        AddrCodes:  reg_rdata <= {2'b0, fine, coarse};
         default:    reg_rdata <= '0;
       endcase
     end
@@ -215,7 +215,7 @@ module dhara_logic (
     .ratio_change   (ratio_change),
     .ratio          (ratio),
     .coarse_write   (coarse_write),
-    .coarse_value   (reg_wdata[8:0]),
+    .coarse_value   (reg_wdata[7:0]),
     .coarse_register(coarse_register),
     .fine_register  (fine_preset),
     .ring_running   (ring_running),

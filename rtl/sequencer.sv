@@ -10,8 +10,8 @@ module sequencer (
   input  logic              ratio_change,
   input  logic [4:0]        ratio,
   input  logic              coarse_write,
-  input  logic [8:0]        coarse_value,
-  input  logic [8:0]        coarse_register,
+  input  logic [7:0]        coarse_value,
+  input  logic [7:0]        coarse_register,
   input  logic [5:0]        fine_register,
   input  logic              ring_running,
   input  logic [9:0]        freq_count,
@@ -26,7 +26,7 @@ module sequencer (
   input  logic [15:0]       norm_kp,
   input  logic [15:0]       norm_ki,
   input  logic              status_read,
-  output logic [8:0]        band,
+  output logic [7:0]        band,
   output logic [3:0]        m,
   output logic [1:0]        filter_command,
   output logic [5:0]        filter_preset,
@@ -59,6 +59,7 @@ module sequencer (
 
   localparam logic [15:0] StepDefault = 16'd32256;  // 31.5 fine LSB
   localparam logic [3:0]  BandZeroStep = 4'd15;
+  localparam logic [7:0]  LastBand = 8'd255;        // slowest band
 
   state_t             state;
   logic               calibrating;
@@ -66,23 +67,23 @@ module sequencer (
   logic [2:0]         target_index;
   logic [5:0]         normalised;
   logic [5:0][15:0]   stored_kp, stored_ki;
-  logic [8:0]         search_code;
+  logic [7:0]         search_code;
   logic [3:0]         search_bit;
   logic [5:0]         timer;
   logic [9:0]         count_start, count, target, tolerance;
   logic               keep;
-  logic [8:0]         trial;
+  logic [7:0]         trial;
   logic [3:0]         settle_count;
   logic [6:0]         dwell;
-  logic [8:0]         last_band;
+  logic [7:0]         last_band;
   logic [5:0]         last_fine;
-  logic [8:0][15:0]   step_table;
-  logic [3:0]         carry;
+  logic [7:0][15:0]   step_table;
+  logic [2:0]         carry;
   logic [5:0]         integer_part;
   logic               want_up, want_down, walk_now, beyond;
   logic [2:0]         walk_holdoff;
   logic [6:0]         learn_timer;
-  logic [3:0]         learn_index;
+  logic [2:0]         learn_index;
   logic               learn_up;
   logic [21:0]        learn_before;
   logic signed [22:0] learned;
@@ -128,7 +129,7 @@ module sequencer (
   // SEARCH STEP
   assign count = freq_count - count_start;
   assign keep  = count >= target;
-  assign trial = search_code | (9'd1 << search_bit);
+  assign trial = search_code | (8'd1 << search_bit);
 
   // BAND WALK
   // The step for a carry into bit k is kept apart for each k, since the
@@ -139,10 +140,10 @@ module sequencer (
 
   always_comb begin
     carry = '0;
-    for (int i = 8; i >= 0; i--)
-      if (walk_up ? band[i] == 1'b0 && (band & ((9'd1 << i) - 9'd1)) == ((9'd1 << i) - 9'd1)
-                  : band[i] == 1'b1 && (band & ((9'd1 << i) - 9'd1)) == '0)
-        carry = 4'(i);
+    for (int i = 7; i >= 0; i--)
+      if (walk_up ? band[i] == 1'b0 && (band & ((8'd1 << i) - 8'd1)) == ((8'd1 << i) - 8'd1)
+                  : band[i] == 1'b1 && (band & ((8'd1 << i) - 8'd1)) == '0)
+        carry = 3'(i);
   end
 
   always_comb begin
@@ -150,13 +151,13 @@ module sequencer (
     walk_up  = want_up;
     beyond   = 1'b0;
     if (mode == ModeLock && (state == Acquire || state == Track) && walk_holdoff == 0) begin
-      if (want_up && band == 9'd511 || want_down && band == 9'd0)
+      if (want_up && band == LastBand || want_down && band == 8'd0)
         beyond = 1'b1;
       else if (want_up || want_down)
         walk_now = 1'b1;
     end else if (mode == ModeLock && state == Prepare) begin
       walk_up  = integer_part > 6'd55;
-      walk_now = (integer_part > 6'd55 && band != 9'd511) || (integer_part < 6'd8 && band != 9'd0);
+      walk_now = (integer_part > 6'd55 && band != LastBand) || (integer_part < 6'd8 && band != 8'd0);
     end
   end
 
@@ -167,7 +168,7 @@ module sequencer (
 
   // LOSS OF LOCK AND RAIL
   assign lose   = (state == Track || closing) && (lost || beyond && lock);
-  assign railed = band == 9'd0 && integ == '0 || band == 9'd511 && integer_part == 6'd63;
+  assign railed = band == 8'd0 && integ == '0 || band == LastBand && integer_part == 6'd63;
 
   // FILTER AND LOCK CONTROL
   always_comb begin
@@ -226,7 +227,7 @@ module sequencer (
       normalised        <= '0;
       stored_kp         <= '0;
       stored_ki         <= '0;
-      band              <= 9'd511;  // slowest band
+      band              <= LastBand;
       search_code       <= '0;
       search_bit        <= '0;
       timer             <= '0;
@@ -236,9 +237,9 @@ module sequencer (
       settle_count      <= '0;
       dwell             <= '0;
       rail_count        <= '0;
-      last_band         <= 9'd511;
+      last_band         <= LastBand;
       last_fine         <= 6'd32;
-      step_table        <= {9{StepDefault}};
+      step_table        <= {8{StepDefault}};
       walk_holdoff      <= '0;
       learn_timer       <= '0;
       learn_index       <= '0;
@@ -261,7 +262,7 @@ module sequencer (
 
       // Walk and learning
       if (walk_now) begin
-        band         <= walk_up ? band + 9'd1 : band - 9'd1;
+        band         <= walk_up ? band + 8'd1 : band - 8'd1;
         walk_holdoff <= 3'd7;
         learn_timer  <= 7'd96;
         learn_index  <= carry;
@@ -438,8 +439,8 @@ module sequencer (
   task automatic begin_search();
     state       <= Search;
     search_code <= '0;
-    search_bit  <= 4'd8;
-    band        <= 9'd256;
+    search_bit  <= 4'd7;
+    band        <= 8'd128;
     timer       <= '0;
     count_gate  <= 1'b0;
     learn_timer <= '0;
@@ -449,7 +450,7 @@ module sequencer (
   // The band kept is the slowest whose count still reaches 16 N. Band 0 is
   // never a trial, so it gets its own step when every trial was too slow.
   task automatic end_step();
-    logic [8:0] code;
+    logic [7:0] code;
     timer <= '0;
     code = keep ? trial : search_code;
     if (search_bit == BandZeroStep) begin
@@ -464,11 +465,11 @@ module sequencer (
       search_code <= code;
       if (search_bit != 0) begin
         search_bit <= search_bit - 4'd1;
-        band       <= code | (9'd1 << (search_bit - 4'd1));
-      end else if (code == 9'd0) begin
+        band       <= code | (8'd1 << (search_bit - 4'd1));
+      end else if (code == 8'd0) begin
         search_bit <= BandZeroStep;
         band       <= '0;
-      end else if (code == 9'd511 && count - target > tolerance) begin
+      end else if (code == LastBand && count - target > tolerance) begin
         cal_fail <= 1'b1;
         state    <= Fail;
       end else begin

@@ -5,7 +5,7 @@
 + reg_addr_2 reg_addr_3 reg_wdata_0 reg_wdata_1 reg_wdata_2 reg_wdata_3 reg_wdata_4 reg_wdata_5
 + reg_wdata_6 reg_wdata_7 reg_wdata_8 reg_wdata_9 reg_wdata_10 reg_wdata_11 reg_wdata_12
 + reg_wdata_13 reg_wdata_14 reg_wdata_15 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5
-+ coarse_6 coarse_7 coarse_8 fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4
++ coarse_6 coarse_7 fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4
 + fine_therm_5 fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked
 + reg_error enable_n clk_enable div_restart vdd vss
 
@@ -48,18 +48,18 @@ alogic [ d_ref_clk d_rst_n d_tdc_code_0 d_tdc_code_1 d_tdc_code_2 d_tdc_code_3 d
 + d_reg_wdata_0 d_reg_wdata_1 d_reg_wdata_2 d_reg_wdata_3 d_reg_wdata_4 d_reg_wdata_5 d_reg_wdata_6
 + d_reg_wdata_7 d_reg_wdata_8 d_reg_wdata_9 d_reg_wdata_10 d_reg_wdata_11 d_reg_wdata_12
 + d_reg_wdata_13 d_reg_wdata_14 d_reg_wdata_15 ] [ d_coarse_0 d_coarse_1 d_coarse_2 d_coarse_3
-+ d_coarse_4 d_coarse_5 d_coarse_6 d_coarse_7 d_coarse_8 d_fine_therm_0 d_fine_therm_1
++ d_coarse_4 d_coarse_5 d_coarse_6 d_coarse_7 d_fine_therm_0 d_fine_therm_1
 + d_fine_therm_2 d_fine_therm_3 d_fine_therm_4 d_fine_therm_5 d_fine_therm_6 d_fine_bin_0
 + d_fine_bin_1 d_fine_bin_2 d_m_0 d_m_1 d_m_2 d_m_3 d_count_gate d_locked d_reg_error d_enable_n
 + d_clk_enable d_div_restart ] logic_rtl
 
 * OUTPUT BRIDGES
 adac [ d_coarse_0 d_coarse_1 d_coarse_2 d_coarse_3 d_coarse_4 d_coarse_5 d_coarse_6 d_coarse_7
-+ d_coarse_8 d_fine_therm_0 d_fine_therm_1 d_fine_therm_2 d_fine_therm_3 d_fine_therm_4
++ d_fine_therm_0 d_fine_therm_1 d_fine_therm_2 d_fine_therm_3 d_fine_therm_4
 + d_fine_therm_5 d_fine_therm_6 d_fine_bin_0 d_fine_bin_1 d_fine_bin_2 d_m_0 d_m_1 d_m_2 d_m_3
 + d_count_gate d_locked d_reg_error d_enable_n d_clk_enable d_div_restart ] [ %vd(coarse_0 vss) %vd(coarse_1 vss)
 + %vd(coarse_2 vss) %vd(coarse_3 vss) %vd(coarse_4 vss) %vd(coarse_5 vss) %vd(coarse_6 vss)
-+ %vd(coarse_7 vss) %vd(coarse_8 vss) %vd(fine_therm_0 vss) %vd(fine_therm_1 vss)
++ %vd(coarse_7 vss) %vd(fine_therm_0 vss) %vd(fine_therm_1 vss)
 + %vd(fine_therm_2 vss) %vd(fine_therm_3 vss) %vd(fine_therm_4 vss) %vd(fine_therm_5 vss)
 + %vd(fine_therm_6 vss) %vd(fine_bin_0 vss) %vd(fine_bin_1 vss) %vd(fine_bin_2 vss) %vd(m_0 vss)
 + %vd(m_1 vss) %vd(m_2 vss) %vd(m_3 vss) %vd(count_gate vss) %vd(locked vss) %vd(reg_error vss)

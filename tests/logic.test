@@ -47,10 +47,13 @@ proc bench_failures {output} {
     return [list $count [regexp -all -line -inline {^failed: .*$} $output]]
 }
 
+# Without the bump the band-0 case also fails: its acquisition slips whole
+# div periods, each slip takes the fine code off the rail and restarts the
+# rail count, so cal_fail never comes.
 test logic-4 {the plant bench names the gear-change case when the bump is taken out} -body {
     lassign [bench_failures [icarus logic_tb FAULT_NO_BUMP loop_plant]] count names
-    list [expr {$count > 0}] $names
-} -result {1 {{failed: acquisition gear change}}}
+    list $count $names
+} -result {2 {{failed: walk beyond the end band} {failed: acquisition gear change}}}
 
 test logic-5 {the plant bench fails every hop when the divider is never restarted} -body {
     lassign [bench_failures [icarus logic_tb FAULT_NO_RESTART loop_plant]] count names

@@ -73,8 +73,8 @@ xlogic ref_clk rst_n tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_
 + reg_addr_3 reg_wdata_0 reg_wdata_1 reg_wdata_2 reg_wdata_3 reg_wdata_4 reg_wdata_5 reg_wdata_6
 + reg_wdata_7 reg_wdata_8 reg_wdata_9 reg_wdata_10 reg_wdata_11 reg_wdata_12 reg_wdata_13
 + reg_wdata_14 reg_wdata_15 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7
-+ coarse_8 fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5
-+ fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n
++ fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5 fine_therm_6
++ fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n
 + clk_enable div_restart vdd vss logic
 
 * CODE LINE LOADS
@@ -86,7 +86,6 @@ c_coarse_4 coarse_4 0 {1f*cap_scale*wire_scale}
 c_coarse_5 coarse_5 0 {1f*cap_scale*wire_scale}
 c_coarse_6 coarse_6 0 {1f*cap_scale*wire_scale}
 c_coarse_7 coarse_7 0 {1f*cap_scale*wire_scale}
-c_coarse_8 coarse_8 0 {1f*cap_scale*wire_scale}
 c_fine_therm_0 fine_therm_0 0 {1f*cap_scale*wire_scale}
 c_fine_therm_1 fine_therm_1 0 {1f*cap_scale*wire_scale}
 c_fine_therm_2 fine_therm_2 0 {1f*cap_scale*wire_scale}

@@ -13,7 +13,7 @@
 module dhara_cosim (
   input  logic [0:27] control,  // ref_clk, rst_n, tdc_code, freq_count
   input  logic [0:20] bus,      // reg_we, reg_addr, reg_wdata
-  output logic [0:28] status    // coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error, enable_n, clk_enable, div_restart
+  output logic [0:27] status    // coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error, enable_n, clk_enable, div_restart
 );
 
   logic [0:27] control_level;
@@ -21,7 +21,7 @@ module dhara_cosim (
   logic [15:0] tdc_code, reg_wdata;
   logic [9:0]  freq_count;
   logic [3:0]  reg_addr, m;
-  logic [8:0]  coarse;
+  logic [7:0]  coarse;
   logic [6:0]  fine_therm;
   logic [2:0]  fine_bin;
 
@@ -52,19 +52,19 @@ module dhara_cosim (
 
   for (genvar i = 0; i < 4; i++) begin : g_four
     assign reg_addr[i]   = bus_level[1 + i];
-    assign status[19 + i] = m[i];
+    assign status[18 + i] = m[i];
   end
 
-  for (genvar i = 0; i < 9; i++) begin : g_coarse
+  for (genvar i = 0; i < 8; i++) begin : g_coarse
     assign status[i] = coarse[i];
   end
 
   for (genvar i = 0; i < 7; i++) begin : g_therm
-    assign status[9 + i] = fine_therm[i];
+    assign status[8 + i] = fine_therm[i];
   end
 
   for (genvar i = 0; i < 3; i++) begin : g_bin
-    assign status[16 + i] = fine_bin[i];
+    assign status[15 + i] = fine_bin[i];
   end
 
   dhara_logic core (
@@ -81,15 +81,15 @@ module dhara_cosim (
     .fine_therm (fine_therm),
     .fine_bin   (fine_bin),
     .m          (m),
-    .count_gate (status[23]),
-    .div_restart(status[28]),
+    .count_gate (status[22]),
+    .div_restart(status[27]),
     .tdc_dither (),
-    .locked     (status[24]),
+    .locked     (status[23]),
     .lock_lost  (),
     .cal_fail   (),
-    .reg_error  (status[25]),
-    .enable_n   (status[26]),
-    .clk_enable (status[27])
+    .reg_error  (status[24]),
+    .enable_n   (status[25]),
+    .clk_enable (status[26])
   );
 
   // TRACE

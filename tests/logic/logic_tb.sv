@@ -24,7 +24,7 @@ module logic_tb;
   logic [15:0] reg_rdata;
   logic [15:0] tdc_code;
   logic [9:0]  freq_count;
-  logic [8:0]  coarse;
+  logic [7:0]  coarse;
   logic [6:0]  fine_therm;
   logic [2:0]  fine_bin;
   logic [3:0]  m;
@@ -66,13 +66,17 @@ module logic_tb;
   // The code after the switch to nominal gains is compared with the code that
   // the acquisition gains would have given from the same state. Only the
   // integral gain differs between the two, so the difference must stay
-  // within Ki*e plus one LSB of the sigma-delta.
+  // within Ki*e plus one LSB of the sigma-delta. A walk on the same edge
+  // moves the integrator by its step as well, and both codes are clamped
+  // to the fine range.
   always @(posedge ref_clk) begin
-    real previous, e, with_acquisition, bound;
+    real previous, e, with_acquisition, bound, walked;
     if (dut.bump) begin
       previous = dut.integ / 65536.0;
       e        = dut.error / 2.0;
-      with_acquisition = previous + e * (2.0 * dut.loop_ki / 65536.0 + 2.0 * dut.loop_kp / 4096.0);
+      walked   = !dut.walk ? 0.0 : dut.walk_up ? -dut.walk_step / 1024.0 : dut.walk_step / 1024.0;
+      with_acquisition = previous + walked + e * (2.0 * dut.loop_ki / 65536.0 + 2.0 * dut.loop_kp / 4096.0);
+      with_acquisition = (with_acquisition < 0.0) ? 0.0 : (with_acquisition > 63.0) ? 63.0 : with_acquisition;
       bound    = 1.0 + $abs(e) * dut.loop_ki / 65536.0;
       #1;
       gear_changes++;
@@ -188,6 +192,10 @@ module logic_tb;
       set_plant(1.99064e-10, 1.17e-13, 14.7e-12);
     else if (name == "narrow")
       set_plant(2.2727e-10, 1.17e-13, 14.7e-12);
+    else if (name == "ff_band255")
+      set_plant(7.70e-11, 4.0e-14, 7.6e-12);
+    else if (name == "fast")
+      set_plant(7.664e-11, 3.5e-14, 7.6e-12);
     else
       $fatal(1, "unknown parameter set %s", name);
   endtask
@@ -329,7 +337,7 @@ module logic_tb;
       if (k >= first + 6000 && $abs(window(k) / (dut.ratio * 250.0e6) - 1.0) > worst_back)
         worst_back = $abs(window(k) / (dut.ratio * 250.0e6) - 1.0);
     end
-    expected = plant.capacitance(9'(band_before + 1), 7'b0, 3'b0) - plant.capacitance(9'(band_before), 7'b0, 3'b0);
+    expected = plant.capacitance(8'(band_before + 1), 7'b0, 3'b0) - plant.capacitance(8'(band_before), 7'b0, 3'b0);
     learned  = dut.control.step_table[carry_length(band_before)] / 1024.0;
     verdict("drift with band walks", held && walks - walks_before >= 2 && coarse == band_before && worst_back < SettlePpm * 1.0e-6
                                      && $abs(learned - expected) < 1.5,
@@ -344,19 +352,22 @@ module logic_tb;
     return length;
   endfunction
 
-  // At band 0 a slower ring needs a walk that is not there, so lock is lost,
-  // and the fine code then rails in the end band.
-  task automatic beyond_end_band();
-    bit seen_lost, seen_fail;
-    int band, code, changes;
-    if (!locked || coarse != 0) begin
-      verdict("walk beyond the end band", 1'b0, $sformatf("not locked in band 0 at the start (band %0d)", coarse));
+  // In an end band a ring pushed past it needs a walk that is not there, so
+  // lock is lost, and the fine code then rails in the end band. At band 0
+  // the ring is slowed, at band 255 sped up.
+  task automatic beyond_end_band(input string name, input int end_band);
+    bit  seen_lost, seen_fail;
+    int  band, code, changes;
+    real push;
+    if (!locked || coarse != end_band) begin
+      verdict(name, 1'b0, $sformatf("not locked in band %0d at the start (band %0d)", end_band, coarse));
       return;
     end
+    push      = (end_band == 0) ? -0.008 : 0.008;
     seen_lost = 1'b0;
     seen_fail = 1'b0;
     for (int k = 0; k < 8000 && !seen_fail; k++) begin
-      plant.disturbance = -0.008 * ((k < 2000) ? k / 2000.0 : 1.0);
+      plant.disturbance = push * ((k < 2000) ? k / 2000.0 : 1.0);
       cycles(1);
       seen_lost |= lock_lost;
       seen_fail |= cal_fail;
@@ -370,7 +381,7 @@ module logic_tb;
       if (coarse != band || fine() != code)
         changes++;
     end
-    verdict("walk beyond the end band", seen_lost && seen_fail && changes == 0 && !clk_enable,
+    verdict(name, seen_lost && seen_fail && changes == 0 && !clk_enable,
             $sformatf("lock_lost %b, cal_fail %b, codes %0d/%0d held with %0d changes, clk_enable %b",
                       seen_lost, seen_fail, band, code, changes, clk_enable));
     plant.disturbance = 0.0;
@@ -385,8 +396,10 @@ module logic_tb;
     int   gate_seen;
     logic was_locked;
     logic [3:0] m_before;
-    was_locked = locked;
-    m_before   = m;
+    logic [7:0] coarse_before;
+    was_locked    = locked;
+    m_before      = m;
+    coarse_before = dut.coarse_register;
     write(1, 16'd22);
     gate_seen = 0;
     repeat (50) begin
@@ -395,8 +408,8 @@ module logic_tb;
     end
     verdict("out-of-range RATIO write", was_locked && reg_error && m == m_before && locked && gate_seen == 0,
             $sformatf("reg_error %b, m %0d, locked %b, count_gate cycles %0d", reg_error, m, locked, gate_seen));
-    write(2, 16'd600);
-    verdict("out-of-range COARSE write", reg_error && dut.coarse_register != 9'(600) && locked,
+    write(2, 16'd256);
+    verdict("out-of-range COARSE write", reg_error && dut.coarse_register == coarse_before && locked,
             $sformatf("reg_error %b, COARSE %0d", reg_error, dut.coarse_register));
     write(0, 16'd3);
     cycles(2);
@@ -434,25 +447,27 @@ module logic_tb;
     write(3, 16'd20);
     write(0, 16'(ModeBypass));
     cycles(3);
-    expected = 1.0 / (plant.base + plant.slope * plant.capacitance(9'd100, 7'b0000011, 3'd4));
+    expected = 1.0 / (plant.base + plant.slope * plant.capacitance(8'd100, 7'b0000011, 3'd4));
     verdict("bypass", coarse == 100 && fine() == 20 && clk_enable && !count_gate
                       && $abs(plant.frequency / expected - 1.0) < 1.0e-9,
             $sformatf("coarse %0d fine %0d, DCO %0.4f GHz against %0.4f GHz", coarse, fine(),
                       plant.frequency / 1.0e9, expected / 1.0e9));
   endtask
 
-  task automatic failed_calibration();
+  task automatic failed_calibration(input string name, input string plant_set, input int ratio,
+                                   input int limit);
     int  taken, changes, band, code;
     bit  seen;
-    configure("narrow");
+    configure(plant_set);
     power_on();
-    write(1, 16'd20);
+    write(1, 16'(ratio));
     write(0, CtrlStart);
     seen = 1'b0;
-    repeat (30000) begin
+    repeat (limit) begin
       cycles(1);
       if (cal_fail) begin
-        seen = 1'b1;
+        seen  = 1'b1;
+        taken = now();
         break;
       end
     end
@@ -465,9 +480,9 @@ module logic_tb;
       if (coarse != band || fine() != code)
         changes++;
     end
-    verdict("calibration cannot succeed", seen && cal_fail && changes == 0 && !locked && !clk_enable,
+    verdict(name, seen && cal_fail && changes == 0 && !locked && !clk_enable,
             $sformatf("cal_fail %b at %0.2f us in state %0d, codes %0d/%0d held with %0d changes, clk_enable %b",
-                      cal_fail, now() * RefPeriod * 1.0e6, dut.control.state, band, code, changes, clk_enable));
+                      cal_fail, taken * RefPeriod * 1.0e6, dut.control.state, band, code, changes, clk_enable));
   endtask
 
   // SEQUENCE
@@ -498,8 +513,12 @@ module logic_tb;
     end
     configure("ss_band0");
     cold_start(20, 20000);
-    beyond_end_band();
-    failed_calibration();
+    beyond_end_band("walk beyond the end band", 0);
+    configure("ff_band255");
+    cold_start(10, 20000);
+    beyond_end_band("walk beyond the slowest band", 255);
+    failed_calibration("calibration cannot succeed", "narrow", 20, 30000);
+    failed_calibration("calibration cannot succeed at the slowest band", "fast", 10, 600);
     gear_case();
 
     $display("failures = %0d", failures);

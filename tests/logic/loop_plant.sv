@@ -4,7 +4,7 @@
 module loop_plant (
   input  logic        ref_clk,
   input  logic        enable_n,
-  input  logic [8:0]  coarse,
+  input  logic [7:0]  coarse,
   input  logic [6:0]  fine_therm,
   input  logic [2:0]  fine_bin,
   input  logic [3:0]  m,
@@ -28,7 +28,7 @@ module loop_plant (
   real restart_delay = 0.0;   // s, from the reference edge to the restarted div edge
   real jitter = 0.0;          // s rms, on the div edge at the TDC
   int  seed = 11;
-  real weight_error [9] = '{0.0, 1.0, -1.5, 2.0, -2.5, 3.0, -2.0, 1.5, -3.0};  // fine LSB
+  real weight_error [8] = '{0.0, 1.0, -1.5, 2.0, -2.5, 3.0, -2.0, 1.5};  // fine LSB
 
   // STATE
   real         phase = 0.0;   // DCO cycles since time 0
@@ -45,11 +45,11 @@ module loop_plant (
     freq_count = 10'(count);
   end
 
-  function automatic real capacitance(input logic [8:0] band, input logic [6:0] therm,
+  function automatic real capacitance(input logic [7:0] band, input logic [6:0] therm,
                                       input logic [2:0] binary);
     real total;
     total = 8.0 * $countones(therm) + binary;
-    for (int k = 0; k < 9; k++)
+    for (int k = 0; k < 8; k++)
       if (band[k])
         total += CoarseStep * (2.0 ** k) + weight_error[k];
     return total;

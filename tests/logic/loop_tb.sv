@@ -15,7 +15,7 @@ module loop_tb;
   logic [15:0] reg_rdata;
   logic [9:0]  freq_count = '0;
   logic [3:0]  reg_addr = '0;
-  logic [8:0]  coarse;
+  logic [7:0]  coarse;
   logic [6:0]  fine_therm;
   logic [2:0]  fine_bin;
   logic [3:0]  m;
@@ -84,14 +84,14 @@ module loop_tb;
 
     // RESET STATE
     expect_true("gain defaults", dut.kp == 16'd2569 && dut.ki == 16'd1550);
-    expect_true("reset outputs", coarse == 511 && fine() == 32 && m == 10 && !locked && !reg_error && !count_gate);
+    expect_true("reset outputs", coarse == 255 && fine() == 32 && m == 10 && !locked && !reg_error && !count_gate);
     expect_true("ring on, gate open in bypass", !enable_n && clk_enable);
 
     // BYPASS CODES AND DECODE
-    write(2, 16'd300);
+    write(2, 16'd200);
     write(3, 16'd45);
     cycles(2);
-    expect_true("bypass codes", coarse == 300 && fine() == 45);
+    expect_true("bypass codes", coarse == 200 && fine() == 45);
     expect_true("fine decode", fine_therm == 7'b0011111 && fine_bin == 3'd5);
 
     // BUMPLESS SWITCH TO LOCK
@@ -186,8 +186,8 @@ module loop_tb;
     write(0, 16'(ModeLock));
     write(1, 16'd12);
     expect_true("ratio 12 accepted", !reg_error && m == 6);
-    write(2, 16'd512);
-    expect_true("coarse 512 rejected", reg_error && dut.coarse_register == 300);
+    write(2, 16'd256);
+    expect_true("coarse 256 rejected", reg_error && dut.coarse_register == 200);
     write(0, 16'(ModeLock));
     write(3, 16'd64);
     expect_true("fine 64 rejected", reg_error && dut.fine_preset == 32);
@@ -220,7 +220,7 @@ module loop_tb;
     read(6, data);
     expect_true("STATUS shows the closed loop", data[7:4] == 4'd1 && !data[2]);
     read(7, data);
-    expect_true("CODES reads the code lines", data[8:0] == coarse && data[14:9] == 6'(fine()));
+    expect_true("CODES reads the code lines", data[7:0] == coarse && data[13:8] == 6'(fine()) && data[15:14] == 2'b0);
     write(0, 16'd16);
     expect_true("CTRL above bit 3 rejected", reg_error && dut.dither_bit);
 

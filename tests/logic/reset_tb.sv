@@ -7,7 +7,7 @@ module reset_tb;
   logic [15:0] tdc_code, reg_wdata, reg_rdata;
   logic [9:0]  freq_count;
   logic [3:0]  reg_addr;
-  logic [8:0]  coarse;
+  logic [7:0]  coarse;
   logic [6:0]  fine_therm;
   logic [2:0]  fine_bin;
   logic [3:0]  m;
@@ -17,14 +17,14 @@ module reset_tb;
 
   dhara_logic dut (.*);
 
-  wire [47:0] outputs = {reg_rdata, coarse, fine_therm, fine_bin, m, count_gate, div_restart,
+  wire [46:0] outputs = {reg_rdata, coarse, fine_therm, fine_bin, m, count_gate, div_restart,
                          tdc_dither, locked, lock_lost, cal_fail, reg_error, enable_n, clk_enable};
 
   // FAULTS FOR THE TEST OF THIS TEST
 `ifdef FAULT_ENABLE_N
   initial #10500 force enable_n = 1'b0;
 `elsif FAULT_COARSE
-  initial #10500 force coarse = 9'd0;
+  initial #10500 force coarse = 8'd0;
 `elsif FAULT_CLK_ENABLE
   initial #10500 force clk_enable = 1'b1;
 `endif
@@ -39,7 +39,7 @@ module reset_tb;
       unknown++;
     if (clk_enable !== gate_open)
       unknown++;
-    if (coarse !== 9'd511)
+    if (coarse !== 8'd255)
       unknown++;
     if (unknown != start)
       $display("FAIL %s: enable_n %b clk_enable %b coarse %0d outputs %b", label, enable_n,
