@@ -9,6 +9,8 @@ if {[llength $argv] < 4} {
     error "usage: tclsh benches/model.tcl FOLDER CORNER LOOP_FOLDER CASE..."
 }
 set argv [lassign $argv dir corner loop_dir]
+# ngspice runs inside each case folder, so its log paths must not be relative.
+set dir [file normalize $dir]
 set cases $argv
 set vdd 0.7
 set ratio 20

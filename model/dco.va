@@ -2,19 +2,19 @@
 `include "constants.vams"
 
 module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6,
-                 coarse_7, coarse_8, fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3,
+                 coarse_7, fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3,
                  fine_therm_4, fine_therm_5, fine_therm_6, fine_bin_0, fine_bin_1, fine_bin_2,
                  m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart, phase, count, div, clk, lead,
                  freq_count_0, freq_count_1, freq_count_2, freq_count_3, freq_count_4, freq_count_5,
                  freq_count_6, freq_count_7, freq_count_8, freq_count_9, vdd, vss);
-  input coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7, coarse_8;
+  input coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7;
   input fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3, fine_therm_4, fine_therm_5, fine_therm_6;
   input fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart;
   output phase, count, div, clk, lead;
   output freq_count_0, freq_count_1, freq_count_2, freq_count_3, freq_count_4;
   output freq_count_5, freq_count_6, freq_count_7, freq_count_8, freq_count_9;
   inout vdd, vss;
-  electrical coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7, coarse_8;
+  electrical coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7;
   electrical fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3, fine_therm_4, fine_therm_5, fine_therm_6;
   electrical fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart;
   electrical phase, count, div, clk, lead, vdd, vss;
@@ -25,11 +25,11 @@ module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coa
   // Frequency at fine 32 of five bands in ascending order. The period is
   // interpolated linearly between them, since 1/f is close to linear in the
   // bank capacitance.
-  parameter real band_1 = 0 from [0:511];
-  parameter real band_2 = 30 from [0:511];
-  parameter real band_3 = 31 from [0:511];
-  parameter real band_4 = 32 from [0:511];
-  parameter real band_5 = 128 from [0:511];
+  parameter real band_1 = 0 from [0:255];
+  parameter real band_2 = 30 from [0:255];
+  parameter real band_3 = 31 from [0:255];
+  parameter real band_4 = 32 from [0:255];
+  parameter real band_5 = 128 from [0:255];
   parameter real freq_1 = 8.623035e9 from (0:inf);
   parameter real freq_2 = 5.108504e9 from (0:inf);
   parameter real freq_3 = 5.029992e9 from (0:inf);
@@ -69,7 +69,7 @@ module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coa
     // CODES
     coarse = (V(coarse_0, vss) + 2 * V(coarse_1, vss) + 4 * V(coarse_2, vss) + 8 * V(coarse_3, vss)
             + 16 * V(coarse_4, vss) + 32 * V(coarse_5, vss) + 64 * V(coarse_6, vss)
-            + 128 * V(coarse_7, vss) + 256 * V(coarse_8, vss)) / supply;
+            + 128 * V(coarse_7, vss)) / supply;
     fine = (8 * (V(fine_therm_0, vss) + V(fine_therm_1, vss) + V(fine_therm_2, vss) + V(fine_therm_3, vss)
                + V(fine_therm_4, vss) + V(fine_therm_5, vss) + V(fine_therm_6, vss))
             + 4 * V(fine_bin_2, vss) + 2 * V(fine_bin_1, vss) + V(fine_bin_0, vss)) / supply;

@@ -5,6 +5,7 @@ namespace eval model {
 
     variable f_ref 250e6
     variable edge_time 20e-12
+    variable coarse_bits 8
 
     # Reset and register writes follow the loop bench. The model closes on
     # the first 250 MHz edge after them, not on the edge that the bench
@@ -27,6 +28,7 @@ namespace eval model {
 # the fine code, so the step in frequency grows as f^2. Five bands at fine 32
 # form the table: the lowest, the highest and those nearest the preset band.
 proc model::fit {search preset_band tdc} {
+    check_band $preset_band
     set stepped {}
     set anchors {}
     dict for {setting frequency} $search {
@@ -34,6 +36,7 @@ proc model::fit {search preset_band tdc} {
                 || ![string is integer -strict [lindex $setting 1]]} {
             error "model: search setting '$setting' is not a band and a fine code"
         }
+        check_band [lindex $setting 0]
         if {![string is double -strict $frequency] || $frequency <= 0} {
             error "model: search frequency '$frequency' at $setting is not a positive number"
         }
@@ -87,6 +90,14 @@ proc model::fit {search preset_band tdc} {
         error "model: TDC cell delay must be positive"
     }
     return $parameters
+}
+
+proc model::check_band {band} {
+    variable coarse_bits
+    set last [expr {(1 << $coarse_bits) - 1}]
+    if {![string is integer -strict $band] || $band < 0 || $band > $last} {
+        error "model: band '$band' is outside 0 to $last"
+    }
 }
 
 # The code of dhara_tdc in tdc.va for a lead.
@@ -229,6 +240,7 @@ proc model::deck {path parameters run} {
     variable edge_ki
     variable fast_edges
     variable t_close
+    variable coarse_bits
     set run [dict merge {start 0 lead 0 step 0 step_cycle 0 fine_offset 0} $run]
     dict with run {}
     set period [expr {1.0 / $f_ref}]
@@ -246,6 +258,7 @@ proc model::deck {path parameters run} {
         set data [dict create $edge_lock 5]
     } else {
         set band [dict get $parameters preset_band]
+        check_band $band
         if {[dict exists $parameters preset_fine]} {
             set fine [dict get $parameters preset_fine]
         } else {
@@ -294,8 +307,13 @@ proc model::deck {path parameters run} {
 
     # LOGIC
     set codes [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tdc_code_%d $k}]
-    set code_nets [concat [lmap k {0 1 2 3 4 5 6 7 8} {format coarse_%d $k}] \
-        [lmap k {0 1 2 3 4 5 6} {format fine_therm_%d $k}] [lmap k {0 1 2} {format fine_bin_%d $k}]]
+    set coarse_terms {}
+    set code_nets {}
+    for {set k 0} {$k < $coarse_bits} {incr k} {
+        lappend coarse_terms "[expr {1 << $k}]*v(coarse_$k)"
+        lappend code_nets coarse_$k
+    }
+    lappend code_nets {*}[lmap k {0 1 2 3 4 5 6} {format fine_therm_%d $k}] {*}[lmap k {0 1 2} {format fine_bin_%d $k}]
     lappend lines "xlogic ref_clk rst_n [join $codes] [join $counts] reg_we [join $port] [join $code_nets] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable div_restart vdd vss logic"
 
     # DCO AND DIVIDER
@@ -307,7 +325,7 @@ proc model::deck {path parameters run} {
         "+ f_ref=$f_ref ref_edge=[format %.6e [expr {$t_close + 15e-12}]] phase_start=[format %.9f $phase_start] closing=$closing" \
         "ndco [join $code_nets] m_0 m_1 m_2 m_3 ref_delay count_gate div_restart phase count div clk lead [join $counts] vdd vss dco" \
         "bfine fine_code 0 v = (8*([join [lmap k {0 1 2 3 4 5 6} {format v(fine_therm_%d) $k}] +]) + 4*v(fine_bin_2) + 2*v(fine_bin_1) + v(fine_bin_0))/$vdd" \
-        "bband band_code 0 v = ([join [lmap k {0 1 2 3 4 5 6 7 8} {format %d*v(coarse_%d) [expr {1 << $k}] $k}] +])/$vdd"
+        "bband band_code 0 v = ([join $coarse_terms +])/$vdd"
 
     # TDC
     # The quantiser gives the tap levels from the lead. XSPICE flops sample

@@ -121,6 +121,14 @@ test fit-10 {a missing TDC figure fails} -body {
     model::fit $search 31 {cell_delay 10e-12}
 } -returnCodes error -match glob -result {*number for threshold*}
 
+test fit-11 {a search band beyond the 8-bit bank fails} -body {
+    model::fit [dict replace $search {256 32} [law 256 32]] 31 $tdc
+} -returnCodes error -match glob -result {*band '256' is outside 0 to 255*}
+
+test fit-12 {a preset band beyond the 8-bit bank fails} -body {
+    model::fit $search 511 $tdc
+} -returnCodes error -match glob -result {*band '511' is outside 0 to 255*}
+
 # TDC LAW
 test tdc-1 {code 8 at zero lead, 9 above the threshold, saturated at 0 and 16} -body {
     lmap lead {0 2.5e-12 -9e-12 -100e-12 100e-12} {model::tdc_code $lead 2e-12 10e-12}
@@ -148,9 +156,9 @@ test match-4 {a garbled frequency fails} -body {
 } -returnCodes error -match glob -result {*not a positive frequency*}
 
 # DECK
-proc deck_for {run} {
+proc deck_for {run {preset_band 31}} {
     global search tdc here
-    set parameters [dict replace [model::fit $search 31 $tdc] preset_fine 45]
+    set parameters [dict replace [model::fit $search 31 $tdc] preset_fine 45 preset_band $preset_band]
     set run [dict merge {name case cycles 5 lead 0 step 0 step_cycle 0 fine_offset 0 ratio 20 max_step 10p vdd 0.7} \
         [dict create root [file join $here ..]] $run]
     set channel [file tempfile path deck.sp]
@@ -222,6 +230,24 @@ test deck-6 {KP and KI are written on the third and sixth edges, ahead of the pr
         list [register_word $text reg_addr 4 $t] [register_word $text reg_wdata 16 $t]
     }
 } -result {{0 0} {4 2569} {2 31} {3 45} {5 1550} {0 1}}
+
+test deck-8 {eight coarse lines reach the logic and the DCO, and band_code weighs them 1 to 128} -body {
+    lassign [deck_for {start 1 cycles 10}] layout text
+    regexp -line {^xlogic (.*)$} $text -> logic_nets
+    regexp -line {^ndco (.*)$} $text -> dco_nets
+    regexp -line {^bband band_code 0 v = \((.*)\)/0.7$} $text -> terms
+    set weights [lmap term [split $terms +] {
+        if {![regexp {^(\d+)\*v\(coarse_(\d+)\)$} $term -> weight bit] || $weight != (1 << $bit)} {
+            error "bad band_code term '$term'"
+        }
+        set weight
+    }]
+    list [lsearch -all -inline $logic_nets coarse_*] [lsearch -all -inline $dco_nets coarse_*] $weights
+} -result {{coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7} {coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7} {1 2 4 8 16 32 64 128}}
+
+test deck-9 {a preset band beyond the 8-bit bank fails} -body {
+    deck_for {} 256
+} -returnCodes error -match glob -result {*band '256' is outside 0 to 255*}
 
 test deck-7 {a KP beyond 16 bits fails} -body {
     deck_for {kp 70000}

@@ -23,7 +23,7 @@ proc check {name ok detail} {
 # Code line levels of one setting: coarse, thermometer, binary fine, m.
 proc levels {band fine m} {
     global vdd
-    set result [lmap bit [model::bits $band 9] {expr {$bit * $vdd}}]
+    set result [lmap bit [model::bits $band $model::coarse_bits] {expr {$bit * $vdd}}]
     for {set k 0} {$k < 7} {incr k} {
         lappend result [expr {(($fine >> 3) > $k) * $vdd}]
     }
@@ -33,7 +33,8 @@ proc levels {band fine m} {
 }
 
 # DECK
-# Free-running copies at three settings, one copy held with a start phase,
+# Free-running copies at five settings (two with the upper coarse bits, up
+# to the slowest band), one copy held with a start phase,
 # two counters gated twice (one started near the count a cold start
 # reaches), one copy restarted once, and the quantiser at four leads.
 set law {}
@@ -47,7 +48,8 @@ set lines [list "model check" ".model dco dhara_dco$law fine_period=[dict get $p
     [model::pwl gate gate [list 0 0 10e-9 0 10.02e-9 $vdd 42e-9 $vdd 42.02e-9 0 60e-9 0 60.02e-9 $vdd 76e-9 $vdd 76.02e-9 0]] \
     [model::pwl restart restart [list 0 0 50e-9 0 50.02e-9 $vdd 54e-9 $vdd 54.02e-9 0]] \
     ".ic v(count_large)=$count_large"]
-set settings {fast {31 45 10} slow {31 51 10} half {31 45 5} held {31 45 10} small {31 45 10} large {31 45 10} restarted {31 51 10}}
+set settings {fast {31 45 10} slow {31 51 10} half {31 45 5} upper {200 20 10} slowest {255 45 10} held {31 45 10}
+    small {31 45 10} large {31 45 10} restarted {31 51 10}}
 set gates {small gate large gate}
 set restarts {restarted restart}
 foreach {name setting} $settings {
@@ -71,7 +73,7 @@ foreach lead $leads {
         "ntdc_$k lead_in_$k [join [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d_%d $k $t}]] vdd 0 tdc"
     incr k
 }
-set saves {v(phase_fast) v(phase_slow) v(phase_half) v(lead_held) v(div_fast) v(lead_restarted)}
+set saves {v(phase_fast) v(phase_slow) v(phase_half) v(phase_upper) v(phase_slowest) v(lead_held) v(div_fast) v(lead_restarted)}
 foreach name {small large} {
     lappend saves v(count_$name) {*}[lmap k {0 1 2 3 4 5 6 7 8 9} {format v(count_%s_%d) $name $k}]
 }
@@ -102,7 +104,7 @@ if {[catch {exec sh -c "cd '$dir' && ngspice -b check.sp > check.log 2>&1"} mess
 # CHECKS
 set waves [measure::read_table [file join $dir check.txt]]
 set times [measure::column $waves time]
-foreach {name setting} {fast {31 45 20} slow {31 51 20} half {31 45 10}} {
+foreach {name setting} {fast {31 45 20} slow {31 51 20} half {31 45 10} upper {200 20 20} slowest {255 45 20}} {
     lassign $setting band fine ratio
     set drift [measure::phase_drift_ppm $times [measure::column $waves v(phase_$name)] 10e-9 100e-9 250e6]
     set measured [expr {250e6 * (1 + 1e-6 * $drift) * $ratio}]
