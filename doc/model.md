@@ -9,7 +9,7 @@ LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model take
 
 `make model-test`, which `make test` runs, checks the compiled models in one ngspice run at the decks' 10 ps maximum step against the Tcl law that the fit and the deck use:
 
-- the DCO frequency from the phase drift at two fine codes and at N = 20 and 10 (within 1 ppm)
+- the DCO frequency from the phase drift at two fine codes, at N = 20 and 10, and in bands 200 and 255, which set the upper coarse bits (within 1 ppm)
 - the div edges at f/N from their crossings (within 100 ppm)
 - the lead of a held phase (within 0.01 ps)
 - the counter through two gate windows of 32 and 16 ns, from 0 and from 30,000 edges (more than a cold start counts): the count within 0.01 edge of f/2 times the gated time, held while the gate is low, and every bit at a full level reading floor(count) modulo 1024
@@ -20,13 +20,13 @@ LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model take
 
 `model/dco.va` (module dhara_dco) takes the code lines as voltages. The codes are linear in the line voltages, so the 20 ps edges of the logic's output bridges give smooth steps and no event is needed:
 
-    c = sum_i 2^i V(coarse_i) / vdd
+    c = sum_i 2^i V(coarse_i) / vdd                   (i = 0 to 7)
     k = (8 sum_j V(fine_therm_j) + 4 V(fine_bin_2) + 2 V(fine_bin_1) + V(fine_bin_0)) / vdd
     N = 2 sum_i 2^i V(m_i) / vdd                      (or the ratio parameter)
     T32(c) = piecewise linear through (band_n, 1/freq_n), n = 1..5
     f = 1 / (T32(c) + (k - 32) fine_period)
 
-The period is linear in the fine code because 1/f is close to linear in the bank capacitance, so one fine step is df = -f^2 fine_period and grows as f^2. OpenVAF takes no array parameters, so the band table is five scalar pairs, extrapolated beyond its end bands.
+The period is linear in the fine code because 1/f is close to linear in the bank capacitance, so one fine step is df = -f^2 fine_period and grows as f^2. OpenVAF takes no array parameters, so the band table is five scalar pairs, extrapolated beyond its end bands. The bank has 8 bits, so bands run from 0 to 255, and the fit and the deck stop on a band outside that range.
 
 The divider is a phase division. The node `phase` integrates the divided clock's phase less the reference's, in cycles, so it stays small against the relative tolerance over a long run:
 
@@ -52,7 +52,7 @@ Bit i is floor(edges) bit i. The scale 2^i/pi gives every bit the same slope at 
 
 | port | direction | meaning |
 |---|---|---|
-| coarse_0 .. coarse_8, fine_therm_0 .. fine_therm_6, fine_bin_0 .. fine_bin_2 | in | code lines from the logic |
+| coarse_0 .. coarse_7, fine_therm_0 .. fine_therm_6, fine_bin_0 .. fine_bin_2 | in | code lines from the logic |
 | m_0 .. m_3 | in | divider modulus M = N/2 from the logic |
 | ref_delay | in | delay of the reference edges, in ps (1 V = 1 ps) |
 | count_gate | in | counter window from the logic |
@@ -174,6 +174,19 @@ Times from the CTRL write, in µs:
 
 The bands at N = 20 sit where the loop bench's search put the preset (31 at tt). At ss the search keeps band 4, the slowest at or above 5.0 GHz at fine 32, and the loop walks to band 5 (the preset band) during tracking.
 
+The figures above are from the logic with a 9-bit bank, whose search had nine steps. With the 8-bit bank the search starts from band 128 and takes 8 steps (1.12 µs). We ran the start-up again at tt only, at 4,000 cycles, with `tclsh benches/model.tcl RUN_FOLDER tt LOOP_FOLDER start_up`. No finished loop folder was at hand, so LOOP_FOLDER held a command.log written for the run: search lines that give the law of the dco.va defaults (bands 0, 30, 31, 32 and 128 at 8.623035, 5.108504, 5.029992, 4.952282 and 1.932868 GHz at fine 32, fine period 0.095079 ps, band 31 at fine 16 and 48), the preset 31/45, and the TDC cell delay and threshold of 10.17 and 2.71 ps. The searches found the same bands as before (92, 72, 57, 46, 38, 31), the logic stored all six sets with no cal_fail, went from Normalise at N = 20 straight to tracking and locked 13.54 µs after the CTRL write. That is 0.84 µs earlier than the 9-bit run, one step of 140 ns less in each of the six searches. It ended in band 31 at fine 45.
+
+| N | Kp / Ki | Kp·G | stored at |
+|---|---|---|---|
+| 10 | 5447 / 3286 | 0.124 | 2.29 µs |
+| 12 | 4721 / 2847 | 0.129 | 4.44 µs |
+| 14 | 3980 / 2400 | 0.127 | 6.74 µs |
+| 16 | 3437 / 2072 | 0.126 | 9.02 µs |
+| 18 | 2974 / 1793 | 0.122 | 11.18 µs |
+| 20 | 2708 / 1634 | 0.124 | 13.42 µs |
+
+The ss and ff start-ups have not been run with the 8-bit bank.
+
 ## Against the transistors
 
 The loop bench compares the model with its transistor run (row model_phase_step). That run is the loop's response to a phase step: it closes on the held preset with div leading by about 40 ps. The model runs the same start (`model_phase_step` in the loop bench), with the same codes and gains, its law moved in the preset band to the DCO frequency that the transistor run read in bypass (`model::match_frequency`), and its lead at closing set to the transistor run's first error. The div edge errors of the two, from the closing edge on, are compared as a normalised RMS difference (`phase_step_error_pct`). A scratch copy of the bench at tt on the transistor run of 782a435 (reset gains) against the model on the start-up's gains read 4.9%: the model's errors were 39.1, 38.5, 34.2, 28.0, 21.8, 17.4, 13.0, 8.7, 4.3, 1.8 and -0.7 ps against 39.1, 38.1, 33.5, 26.9, 20.2, 15.4, 12.5, 7.8, 4.8, 2.0 and -2.7 ps. Scratch copies of the comparison against the three transistor runs of 782a435, with the reset gains that those runs wrote, read 8.4%, 67.9% and 0.7% at tt, ss and ff. At ss the transistor run's two bypass periods read +661 and +23 ppm, so its DCO was still slowing after the COARSE write (the coarse plates' tail, DCO notes), and after closing the loop ran 974 ppm slow, with div's lead falling 3.8 ps a cycle against 1.5 ps in the model. The model has no such tail, so the row is met at tt and ff only. The frequency step (row model_frequency_step) needs a second transistor run and is not built.
@@ -183,6 +196,8 @@ The loop bench compares the model with its transistor run (row model_phase_step)
 The 20 µs start-up runs cost 366.8 s (tt), 365.6 s (ss) and 347.5 s (ff) of CPU by the shell's `times` for ngspice and the logic together, and ngspice reported 376.8, 376.2 and 357.2 s of analysis time. About 18 s of CPU goes to each simulated microsecond, so the cold start itself (14.4 to 14.9 µs to lock) costs some 265 to 275 s. The time goes to the number of time points. At the 10 ps maximum step a microsecond takes at least 100,000 steps, the step never grows beyond it, and each step costs about 180 µs of CPU in the models, the bridges, the XSPICE flops and the logic. The length of the reference source is not the cause: the first 1.6 µs cost 24.2 s with the 5,000-cycle pwl and 26.8 s with one cycle repeated (scratch runs, not kept, on a machine shared with other ngspice runs, which also slows every figure here).
 
 At the case's 4,000 cycles (16 µs) the tt run cost 239.0 s of CPU (252.3 s of analysis time) and the ss run 239.7 s (245.9 s). Both stored the same six sets and locked at the same time as their 20 µs runs (14.38 and 14.85 µs).
+
+The 8-bit run at tt cost 200.3 s of CPU (149.6 s user and 50.7 s system) by the shell's `times`, with 204.7 s of analysis time, on a machine loaded to about 11 on its 8 cores.
 
 The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's `times` gave 20.8 s of user and 6.0 s of system CPU for ngspice and the logic together (26.7 s), and ngspice reported 24.6 s of analysis time, against the 2 minutes allowed for a 2 us hop. A 100-cycle case takes 4 to 7 s. At a 50 ps maximum step the long case took 8.3 s of analysis time (a scratch run, not kept). Its codes matched the 10 ps run for 425 cycles, and after one code near a threshold went the other way, the leads differed by at most 1.8 ps. The cases stay at 10 ps, the settling run's step.
 
