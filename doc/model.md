@@ -174,7 +174,7 @@ Times from the CTRL write, in µs:
 
 The bands at N = 20 sit where the loop bench's search put the preset (31 at tt). At ss the search keeps band 4, the slowest at or above 5.0 GHz at fine 32, and the loop walks to band 5 (the preset band) during tracking.
 
-The figures above are from the logic with a 9-bit bank, whose search had nine steps. With the 8-bit bank the search starts from band 128 and takes 8 steps (1.12 µs). We ran the start-up again at tt only, at 4,000 cycles, with `tclsh benches/model.tcl RUN_FOLDER tt LOOP_FOLDER start_up`. No finished loop folder was at hand, so LOOP_FOLDER held a command.log written for the run: search lines that give the law of the dco.va defaults (bands 0, 30, 31, 32 and 128 at 8.623035, 5.108504, 5.029992, 4.952282 and 1.932868 GHz at fine 32, fine period 0.095079 ps, band 31 at fine 16 and 48), the preset 31/45, and the TDC cell delay and threshold of 10.17 and 2.71 ps. The searches found the same bands as before (92, 72, 57, 46, 38, 31), the logic stored all six sets with no cal_fail, went from Normalise at N = 20 straight to tracking and locked 13.54 µs after the CTRL write. That is 0.84 µs earlier than the 9-bit run, one step of 140 ns less in each of the six searches. It ended in band 31 at fine 45.
+The figures above are from the logic with a 9-bit bank, whose search had nine steps. With the 8-bit bank the search starts from band 128 and takes 8 steps (1.12 µs). The start-up was run again at tt only, at 4,000 cycles, with `tclsh benches/model.tcl RUN_FOLDER tt LOOP_FOLDER start_up`. No finished loop folder was at hand, so LOOP_FOLDER held a command.log written for the run: search lines that give the law of the dco.va defaults (bands 0, 30, 31, 32 and 128 at 8.623035, 5.108504, 5.029992, 4.952282 and 1.932868 GHz at fine 32, fine period 0.095079 ps, band 31 at fine 16 and 48), the preset 31/45, and the TDC cell delay and threshold of 10.17 and 2.71 ps. The searches found the same bands as before (92, 72, 57, 46, 38, 31), the logic stored all six sets with no cal_fail, went from Normalise at N = 20 straight to tracking and locked 13.54 µs after the CTRL write. That is 0.84 µs earlier than the 9-bit run, one step of 140 ns less in each of the six searches. It ended in band 31 at fine 45.
 
 | N | Kp / Ki | Kp·G | stored at |
 |---|---|---|---|
