@@ -20,7 +20,7 @@ set f_ref 250e6
 set t_ref [expr {1.0 / $f_ref}]
 set f_target [expr {$ratio * $f_ref}]
 set phase_error 60e-12                ;# div leads the reference at the first closed sample
-set coarse_bits 9
+set coarse_bits 8
 set lock_cycles 100                   ;# closed-loop cycles of the settling run
 set check_cycles 10                   ;# closed-loop cycles of the transistor run started in lock
 set check_error 40e-12                ;# div leads by this much when the transistor run closes
