@@ -211,6 +211,7 @@ foreach deck $decks {
 
 set active {}
 set logs {}
+set runs {}
 set failures {}
 while {[llength $jobs] || [dict size $active]} {
     while {[llength $jobs] && [dict size $active] < $slots} {
@@ -233,6 +234,7 @@ while {[llength $jobs] || [dict size $active]} {
         lappend failures $log
     } else {
         dict set logs $done $log
+        dict set runs $done [dict get $active $done]
     }
     dict unset active $done
 }
@@ -243,11 +245,9 @@ if {[llength $failures]} {
     exit 1
 }
 
-proc cpu_seconds {deck log} {
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
-        error "divider: no analysis time in the $deck log"
-    }
-    return $seconds
+proc cpu_seconds {deck} {
+    global runs
+    spice::cpu_seconds [dict get $runs $deck]
 }
 
 # MODULUS CHECK
@@ -285,7 +285,7 @@ if {[dict exists $logs modulus]} {
         }
     }
     puts "modulus_errors = $modulus_errors"
-    set cpu [cpu_seconds modulus [dict get $logs modulus]]
+    set cpu [cpu_seconds modulus]
     puts [format "modulus_cpu_s = %.0f" $cpu]
     puts [format "modulus_run_ns = %.1f" [expr {$modulus_stop * 1e9}]]
     if {$modulus_errors} {
@@ -338,7 +338,7 @@ foreach deck {slow fast} {
             incr count_errors
         }
     }
-    puts [format "%s_cpu_s = %.0f" $deck [cpu_seconds $deck $log]]
+    puts [format "%s_cpu_s = %.0f" $deck [cpu_seconds $deck]]
     puts [format "%s_run_ns = %.1f" $deck [expr {$count_stop * 1e9}]]
 }
 if {"slow" in $decks || "fast" in $decks} {

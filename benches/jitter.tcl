@@ -214,16 +214,11 @@ proc noise_deck {index levels shunt} {
     return [file join $dir $name.sp]
 }
 
-proc cpu_seconds {log} {
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
-        error "jitter: no analysis time in the log"
-    }
-    return $cpu
-}
-
 # UNKICKED RUN
 transient_deck isf_free {}
-set seconds [cpu_seconds [spice::run $dir [file join $dir isf_free.sp]]]
+set run [spice::start $dir [file join $dir isf_free.sp]]
+spice::finish $run
+set seconds [spice::cpu_seconds $run]
 puts "cpu_isf_free_s = $seconds"
 set cpu $seconds
 set waves [measure::read_table [file join $dir isf_free.txt]]
@@ -282,14 +277,7 @@ while {[llength $running] || ($failure eq {} && [llength $queue])} {
     set running [lassign $running point run]
     lassign $point index levels shunt
     if {[catch {spice::finish $run} log]} {
-        set in [open [file join $dir noise_$index.log]]
-        set text [read $in]
-        close $in
-        if {[catch {cpu_seconds $text} seconds]} {
-            puts "noise_$index: the failed run's CPU time is not in its log and is not counted"
-        } else {
-            set noise_cpu [expr {$noise_cpu + $seconds}]
-        }
+        set noise_cpu [expr {$noise_cpu + [spice::cpu_seconds $run]}]
         if {$shunt == 1e12} {
             puts "noise_$index: operating point failed, run again with rshunt at 1e9"
             set queue [linsert $queue 0 [list $index $levels 1e9]]
@@ -298,7 +286,7 @@ while {[llength $running] || ($failure eq {} && [llength $queue])} {
         }
         continue
     }
-    set noise_cpu [expr {$noise_cpu + [cpu_seconds $log]}]
+    set noise_cpu [expr {$noise_cpu + [spice::cpu_seconds $run]}]
     if {$index % $capacitance_every == 0} {
         puts $out "cnode_$index [dict get [spice::values $log cnode_$index] cnode_$index]"
     }
@@ -307,7 +295,7 @@ close $out
 if {[catch {spice::finish $kicked} log]} {
     error "jitter: the kicked run failed: $log"
 }
-set seconds [cpu_seconds $log]
+set seconds [spice::cpu_seconds $kicked]
 puts "cpu_isf_kick_s = $seconds"
 set cpu [expr {$cpu + $seconds}]
 if {$failure ne {}} {
