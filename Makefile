@@ -10,8 +10,8 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .sp,$(LEAVES)))
 XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist kit model model-test clean test loop loop-whole spur-sensitivity pending dco-sweep
-all: netlist logic model
+.PHONY: all netlist kit fine model model-test clean test loop loop-whole spur-sensitivity pending dco-sweep
+all: netlist fine logic model
 
 include rtl/rtl.mk
 
@@ -29,6 +29,15 @@ build/netlist/%.sp: xschem/cells/%.sch build/kit/asap7_cells.sp
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.sp $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# MERGED FINE ELEMENTS
+# Each element of 8, 4 or 2 fine units as one equivalent cell, for the
+# decks without mismatch.
+fine: build/fine/dco_fine_merged.sp
+
+build/fine/dco_fine_merged.sp: build/netlist/dco_fine_unit.sp scripts/fine_merge.tcl
+	@mkdir -p build/fine
+	tclsh scripts/fine_merge.tcl $< $@ 8 4 2
 
 # LOOP MODEL
 # Verilog-A DCO and TDC, compiled for ngspice's OSDI loader.

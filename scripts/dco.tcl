@@ -17,6 +17,7 @@ namespace eval dco {
     variable ring_preset {ring_out 0.444 ring_1 0.40 ring_2 0.49}
 
     variable netlist {}                ;# cell netlist in place of signoff's, for the mismatch decks
+    variable fine_cells merged         ;# or units; the mismatch decks always take units
 }
 
 # CODES
@@ -55,8 +56,9 @@ proc dco::deck {path title schedule t_stop max_step options {extra {}} {header {
     variable edge_time
     variable ring_preset
     variable netlist
+    variable fine_cells
     set vdd [spice::env SIGNOFF_VDD]
-    set preamble [spice::preamble $::root {dco}]
+    set preamble [spice::preamble $::root {dco} [expr {$netlist ne {} ? "units" : $fine_cells}]]
     if {$netlist ne {}} {
         set preamble [string map [list [spice::env SIGNOFF_NETLIST] $netlist] $preamble]
     }

@@ -29,9 +29,27 @@ proc spice::start {folder deck} {
     set name [file rootname [file tail $deck]]
     set log [file join $folder $name.log]
     set status [file join $folder $name.status]
-    file delete -force $status
-    exec sh -c "cd '$folder' && { ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$status'; }" &
+    set cpu [file join $folder $name.cpu]
+    file delete -force $status $cpu
+    exec sh -c "cd '$folder' && { ngspice -b '[file tail $deck]' > '$log' 2>&1; code=\$?; times > '$cpu'; echo \$code > '$status'; }" &
     return [list $deck $log $status]
+}
+
+# User CPU of the ngspice of a finished run, from the shell's times, which
+# counts the children it waited for. A run started again replaces it.
+proc spice::cpu_seconds {folder deck} {
+    set path [file join $folder [file rootname [file tail $deck]].cpu]
+    if {![file readable $path]} {
+        error "spice: no CPU time at $path"
+    }
+    set in [open $path]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    if {[llength $lines] != 2
+        || ![regexp {^(\d+)m([0-9.]+)s\s+\d+m[0-9.]+s$} [lindex $lines 1] -> minutes seconds]} {
+        error "spice: CPU time at $path not understood"
+    }
+    expr {60 * $minutes + $seconds}
 }
 
 proc spice::init_file {folder} {
@@ -182,13 +200,37 @@ proc spice::values {text names} {
 }
 
 # Header and cell netlist from signoff, then the kit cells and the parents.
-proc spice::preamble {root parents} {
+# The dco takes its fine elements either merged or unit by unit. A deck
+# that draws mismatch must take units, since a merged device has one draw
+# for the units it stands for.
+proc spice::preamble {root parents {fine merged}} {
     set lines [list ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]"]
     lappend lines ".include [file join $root build kit asap7_cells.sp]"
     foreach parent $parents {
+        if {$parent eq "dco"} {
+            lappend lines ".include [fine_cells $root $fine]"
+        }
         lappend lines ".include [file join $root spice $parent.sp]"
     }
     return [join $lines \n]
+}
+
+proc spice::fine_cells {root fine} {
+    switch -- $fine {
+        merged {
+            set path [file join $root build fine dco_fine_merged.sp]
+            if {![file exists $path]} {
+                error "spice: no merged fine cells at $path (make all builds them)"
+            }
+            return $path
+        }
+        units {
+            return [file join $root spice dco_fine_units.sp]
+        }
+        default {
+            error "spice: fine cells must be merged or units, not '$fine'"
+        }
+    }
 }
 
 # PACKAGE AND RETURN

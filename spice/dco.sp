@@ -34,70 +34,20 @@ Xdrive_fine_bin_1 fine_bin_1 fine_bin_1_bank vdd vss code_driver
 Xdrive_fine_bin_2 fine_bin_2 fine_bin_2_bank vdd vss code_driver
 
 * BANKS
+* The fine elements (dco_fine_x8, and dco_fine_x4 and dco_fine_x2 for the
+* binary cells) come from the file that the deck includes with this one,
+* merged equivalent cells or unit by unit for the mismatch decks.
 * ring_out
-Xfine_ring_out_t0_0 ring_out fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t0_1 ring_out fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t0_2 ring_out fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t0_3 ring_out fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t0_4 ring_out fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t0_5 ring_out fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t0_6 ring_out fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t0_7 ring_out fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t1_0 ring_out fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t1_1 ring_out fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t1_2 ring_out fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t1_3 ring_out fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t1_4 ring_out fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t1_5 ring_out fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t1_6 ring_out fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t1_7 ring_out fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t2_0 ring_out fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t2_1 ring_out fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t2_2 ring_out fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t2_3 ring_out fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t2_4 ring_out fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t2_5 ring_out fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t2_6 ring_out fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t2_7 ring_out fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t3_0 ring_out fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t3_1 ring_out fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t3_2 ring_out fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t3_3 ring_out fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t3_4 ring_out fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t3_5 ring_out fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t3_6 ring_out fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t3_7 ring_out fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t4_0 ring_out fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t4_1 ring_out fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t4_2 ring_out fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t4_3 ring_out fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t4_4 ring_out fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t4_5 ring_out fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t4_6 ring_out fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t4_7 ring_out fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t5_0 ring_out fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t5_1 ring_out fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t5_2 ring_out fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t5_3 ring_out fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t5_4 ring_out fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t5_5 ring_out fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t5_6 ring_out fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t5_7 ring_out fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t6_0 ring_out fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t6_1 ring_out fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t6_2 ring_out fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t6_3 ring_out fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t6_4 ring_out fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t6_5 ring_out fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t6_6 ring_out fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_t6_7 ring_out fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_b0_0 ring_out fine_bin_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_b1_0 ring_out fine_bin_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_b1_1 ring_out fine_bin_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_b2_0 ring_out fine_bin_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_b2_1 ring_out fine_bin_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_b2_2 ring_out fine_bin_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_out_b2_3 ring_out fine_bin_2_bank vdd_dco vss dco_fine_unit
+Xfine_ring_out_t0 ring_out fine_therm_0_bank vdd_dco vss dco_fine_x8
+Xfine_ring_out_t1 ring_out fine_therm_1_bank vdd_dco vss dco_fine_x8
+Xfine_ring_out_t2 ring_out fine_therm_2_bank vdd_dco vss dco_fine_x8
+Xfine_ring_out_t3 ring_out fine_therm_3_bank vdd_dco vss dco_fine_x8
+Xfine_ring_out_t4 ring_out fine_therm_4_bank vdd_dco vss dco_fine_x8
+Xfine_ring_out_t5 ring_out fine_therm_5_bank vdd_dco vss dco_fine_x8
+Xfine_ring_out_t6 ring_out fine_therm_6_bank vdd_dco vss dco_fine_x8
+Xfine_ring_out_b0 ring_out fine_bin_0_bank vdd_dco vss dco_fine_unit
+Xfine_ring_out_b1 ring_out fine_bin_1_bank vdd_dco vss dco_fine_x2
+Xfine_ring_out_b2 ring_out fine_bin_2_bank vdd_dco vss dco_fine_x4
 Xcoarse_ring_out_0 ring_out coarse_0_bank vdd_dco vss dco_coarse_cell weight=1
 Xcoarse_ring_out_1 ring_out coarse_1_bank vdd_dco vss dco_coarse_cell weight=2
 Xcoarse_ring_out_2 ring_out coarse_2_bank vdd_dco vss dco_coarse_cell weight=4
@@ -108,69 +58,16 @@ Xcoarse_ring_out_6 ring_out coarse_6_bank vdd_dco vss dco_coarse_cell weight=64
 Xcoarse_ring_out_7 ring_out coarse_7_bank vdd_dco vss dco_coarse_cell weight=128
 Xcoarse_ring_out_8 ring_out coarse_8_bank vdd_dco vss dco_coarse_cell weight=256
 * ring_1
-Xfine_ring_1_t0_0 ring_1 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t0_1 ring_1 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t0_2 ring_1 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t0_3 ring_1 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t0_4 ring_1 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t0_5 ring_1 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t0_6 ring_1 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t0_7 ring_1 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t1_0 ring_1 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t1_1 ring_1 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t1_2 ring_1 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t1_3 ring_1 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t1_4 ring_1 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t1_5 ring_1 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t1_6 ring_1 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t1_7 ring_1 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t2_0 ring_1 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t2_1 ring_1 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t2_2 ring_1 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t2_3 ring_1 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t2_4 ring_1 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t2_5 ring_1 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t2_6 ring_1 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t2_7 ring_1 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t3_0 ring_1 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t3_1 ring_1 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t3_2 ring_1 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t3_3 ring_1 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t3_4 ring_1 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t3_5 ring_1 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t3_6 ring_1 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t3_7 ring_1 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t4_0 ring_1 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t4_1 ring_1 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t4_2 ring_1 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t4_3 ring_1 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t4_4 ring_1 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t4_5 ring_1 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t4_6 ring_1 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t4_7 ring_1 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t5_0 ring_1 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t5_1 ring_1 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t5_2 ring_1 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t5_3 ring_1 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t5_4 ring_1 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t5_5 ring_1 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t5_6 ring_1 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t5_7 ring_1 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t6_0 ring_1 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t6_1 ring_1 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t6_2 ring_1 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t6_3 ring_1 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t6_4 ring_1 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t6_5 ring_1 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t6_6 ring_1 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_t6_7 ring_1 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_b0_0 ring_1 fine_bin_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_b1_0 ring_1 fine_bin_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_b1_1 ring_1 fine_bin_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_b2_0 ring_1 fine_bin_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_b2_1 ring_1 fine_bin_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_b2_2 ring_1 fine_bin_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_1_b2_3 ring_1 fine_bin_2_bank vdd_dco vss dco_fine_unit
+Xfine_ring_1_t0 ring_1 fine_therm_0_bank vdd_dco vss dco_fine_x8
+Xfine_ring_1_t1 ring_1 fine_therm_1_bank vdd_dco vss dco_fine_x8
+Xfine_ring_1_t2 ring_1 fine_therm_2_bank vdd_dco vss dco_fine_x8
+Xfine_ring_1_t3 ring_1 fine_therm_3_bank vdd_dco vss dco_fine_x8
+Xfine_ring_1_t4 ring_1 fine_therm_4_bank vdd_dco vss dco_fine_x8
+Xfine_ring_1_t5 ring_1 fine_therm_5_bank vdd_dco vss dco_fine_x8
+Xfine_ring_1_t6 ring_1 fine_therm_6_bank vdd_dco vss dco_fine_x8
+Xfine_ring_1_b0 ring_1 fine_bin_0_bank vdd_dco vss dco_fine_unit
+Xfine_ring_1_b1 ring_1 fine_bin_1_bank vdd_dco vss dco_fine_x2
+Xfine_ring_1_b2 ring_1 fine_bin_2_bank vdd_dco vss dco_fine_x4
 Xcoarse_ring_1_0 ring_1 coarse_0_bank vdd_dco vss dco_coarse_cell weight=1
 Xcoarse_ring_1_1 ring_1 coarse_1_bank vdd_dco vss dco_coarse_cell weight=2
 Xcoarse_ring_1_2 ring_1 coarse_2_bank vdd_dco vss dco_coarse_cell weight=4
@@ -181,69 +78,16 @@ Xcoarse_ring_1_6 ring_1 coarse_6_bank vdd_dco vss dco_coarse_cell weight=64
 Xcoarse_ring_1_7 ring_1 coarse_7_bank vdd_dco vss dco_coarse_cell weight=128
 Xcoarse_ring_1_8 ring_1 coarse_8_bank vdd_dco vss dco_coarse_cell weight=256
 * ring_2
-Xfine_ring_2_t0_0 ring_2 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t0_1 ring_2 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t0_2 ring_2 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t0_3 ring_2 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t0_4 ring_2 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t0_5 ring_2 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t0_6 ring_2 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t0_7 ring_2 fine_therm_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t1_0 ring_2 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t1_1 ring_2 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t1_2 ring_2 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t1_3 ring_2 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t1_4 ring_2 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t1_5 ring_2 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t1_6 ring_2 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t1_7 ring_2 fine_therm_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t2_0 ring_2 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t2_1 ring_2 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t2_2 ring_2 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t2_3 ring_2 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t2_4 ring_2 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t2_5 ring_2 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t2_6 ring_2 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t2_7 ring_2 fine_therm_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t3_0 ring_2 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t3_1 ring_2 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t3_2 ring_2 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t3_3 ring_2 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t3_4 ring_2 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t3_5 ring_2 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t3_6 ring_2 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t3_7 ring_2 fine_therm_3_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t4_0 ring_2 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t4_1 ring_2 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t4_2 ring_2 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t4_3 ring_2 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t4_4 ring_2 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t4_5 ring_2 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t4_6 ring_2 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t4_7 ring_2 fine_therm_4_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t5_0 ring_2 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t5_1 ring_2 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t5_2 ring_2 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t5_3 ring_2 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t5_4 ring_2 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t5_5 ring_2 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t5_6 ring_2 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t5_7 ring_2 fine_therm_5_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t6_0 ring_2 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t6_1 ring_2 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t6_2 ring_2 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t6_3 ring_2 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t6_4 ring_2 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t6_5 ring_2 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t6_6 ring_2 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_t6_7 ring_2 fine_therm_6_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_b0_0 ring_2 fine_bin_0_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_b1_0 ring_2 fine_bin_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_b1_1 ring_2 fine_bin_1_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_b2_0 ring_2 fine_bin_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_b2_1 ring_2 fine_bin_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_b2_2 ring_2 fine_bin_2_bank vdd_dco vss dco_fine_unit
-Xfine_ring_2_b2_3 ring_2 fine_bin_2_bank vdd_dco vss dco_fine_unit
+Xfine_ring_2_t0 ring_2 fine_therm_0_bank vdd_dco vss dco_fine_x8
+Xfine_ring_2_t1 ring_2 fine_therm_1_bank vdd_dco vss dco_fine_x8
+Xfine_ring_2_t2 ring_2 fine_therm_2_bank vdd_dco vss dco_fine_x8
+Xfine_ring_2_t3 ring_2 fine_therm_3_bank vdd_dco vss dco_fine_x8
+Xfine_ring_2_t4 ring_2 fine_therm_4_bank vdd_dco vss dco_fine_x8
+Xfine_ring_2_t5 ring_2 fine_therm_5_bank vdd_dco vss dco_fine_x8
+Xfine_ring_2_t6 ring_2 fine_therm_6_bank vdd_dco vss dco_fine_x8
+Xfine_ring_2_b0 ring_2 fine_bin_0_bank vdd_dco vss dco_fine_unit
+Xfine_ring_2_b1 ring_2 fine_bin_1_bank vdd_dco vss dco_fine_x2
+Xfine_ring_2_b2 ring_2 fine_bin_2_bank vdd_dco vss dco_fine_x4
 Xcoarse_ring_2_0 ring_2 coarse_0_bank vdd_dco vss dco_coarse_cell weight=1
 Xcoarse_ring_2_1 ring_2 coarse_1_bank vdd_dco vss dco_coarse_cell weight=2
 Xcoarse_ring_2_2 ring_2 coarse_2_bank vdd_dco vss dco_coarse_cell weight=4
