@@ -184,10 +184,15 @@ proc fine_merge::write {source target counts} {
 }
 
 # COMPARISON
+# Tcl reads nan and inf as doubles.
+proc fine_merge::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
 # Frequency of the merged deck against the unit-by-unit deck, in ppm.
 proc fine_merge::frequency_ppm {f_units f_merged} {
     foreach f [list $f_units $f_merged] {
-        if {![string is double -strict $f] || !($f > 0) || $f == Inf} {
+        if {![finite $f] || $f <= 0} {
             error "fine_merge: '$f' is not a frequency"
         }
     }
@@ -200,7 +205,7 @@ proc fine_merge::frequency_ppm {f_units f_merged} {
 proc fine_merge::edge_offset_ps {edges_units edges_merged t_start t_stop} {
     foreach edges [list $edges_units $edges_merged] {
         foreach t $edges {
-            if {![string is double -strict $t]} {
+            if {![finite $t]} {
                 error "fine_merge: edge time '$t' is not a number"
             }
         }

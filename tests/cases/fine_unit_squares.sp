@@ -1,0 +1,6 @@
+.subckt dco_fine_unit node ctl vdd vss
+Cunit node plate {1.2f*cap_scale} m=1
+Nswitch plate ctl vss vss nmos_lvt l=20n nfin=1 nrd=2
+Nbias bias ctl vdd vdd pmos_lvt l=20n nfin=1
+Rbias plate bias {200k*res_scale} m=1
+.ends
