@@ -217,6 +217,23 @@ A fine step and its error from a threshold offset both scale with f squared time
 
 A check on one device (tt, 25 C, nmos_lvt, 1 fin, 50 mV drain, gate voltage at 1 uA) read the threshold 30.0 mV lower with `delvtrand=0.03` than without it, so delvtrand lowers the threshold by its value. Two devices of 4 fins with the agauss draw (sigma 7.5 mV) read -2.6 and -16.2 mV at seed 11 and +8.2 and +7.3 mV at seed 23, so each instance draws its own offset and the seed changes the draws.
 
+### Merged fine elements
+
+In a deck without mismatch the units of one fine element are in parallel on the same control line, so they can be simulated as one equivalent cell. spice/dco.sp instantiates every thermometer element as dco_fine_x8, the binary cells of 4 and 2 units as dco_fine_x4 and dco_fine_x2, and the 1-unit cell as dco_fine_unit. Two files define the three element cells, and a deck includes one of them beside dco.sp:
+
+| file | cells | used by |
+|---|---|---|
+| build/fine/dco_fine_merged.sp, generated | one equivalent cell for each count | every deck that includes the dco through spice::preamble (dco bench, loop bench's search, bypass and whole decks, jitter bench, dco sweep), unless told otherwise |
+| spice/dco_fine_units.sp | 8, 4 and 2 instances of dco_fine_unit | dco_mismatch decks, and the unit side of dco_merge |
+
+`make all` writes the merged file with scripts/fine_merge.tcl from the unit's xschem netlist. Each capacitor and wire load is multiplied by the count, each resistor divided by it, and the nfin of each FinFET multiplied by it. Junction and overlap areas and perimeters (as, ad, ps, pd and the eo and ej sets of BSIM-CMG), if the unit ever carries them, are multiplied too, whether they are numbers or expressions of a parameter. The generator stops on any line or instance parameter that it cannot scale. A ring node then holds 10 fine cells and 20 devices in place of 63 cells and 126 devices.
+
+A plain m=8 on the subcircuit line would not do the same, because the leaf's R and C lines carry m=1 and ngspice can drop m on a subcircuit line. The project puts no m= on its own subcircuits.
+
+The mismatch decks must keep every unit, since each device draws its own delvtrand and a merged device would draw one offset for eight units. dco::deck therefore takes the units whenever a mismatch netlist is set, whatever else was chosen.
+
+The dco_merge bench checks the equivalence at every corner. It runs the same DCO deck twice, unit by unit and merged, at the dco bench's step and tolerance (4 ps, reltol 1e-3). Each deck holds a band near 5.0 GHz at a fine code ending in binary 011 for 12 cycles and then the next code (ending in 100) for 12 more, so that every kind of element is read both on and off. The readings follow the dco bench (1.5 ns after the start, 0.8 ns after the step, fitted through every rising crossing). The bench prints the largest frequency difference (freq_diff_ppm), the largest offset between matching rising edges of dco_clk from 1.5 ns to the end (edge_diff_ps), the difference of the fine step (step_diff_pct) and the CPU ratio. The row dco_merge_frequency holds freq_diff_ppm to at most 20 ppm, well under a fine step (about 500 ppm) and the lock allowance (500 ppm). The CPU of each deck is the user time of its ngspice from the shell's times, written beside the log.
+
 ## Results
 
 ### dco bench
@@ -301,6 +318,39 @@ The bench was run again after the placement readings were cut to 8 cycles (DCO_S
 | CPU time | 32.8 min, wall 17.5 min | |
 
 The three placement decks took 2.8, 4.4 and 8.1 ns of simulated time and 75 s of CPU together, against about 4.6, 8.3 and 16.9 ns over 21 cycles. The seed decks are unchanged (four readings of 20 cycles, 21.4 ns, 103 to 146 s of CPU each). The readings of a seed are not comparable with those of commit cf798c4, whose DCO had no dco_enable, so its netlist drew over another list of devices. The step of seed 79 from 55 to 56, for example, read 2.2688 MHz there and 2.4257 MHz here. With two decks at a time a loaded CI machine would take about 2.5 times the 17.5 minutes, 44 minutes, so the time-out of the bench is 75 minutes.
+
+### dco_merge bench
+
+`signoff sim signoff/dhara.toml dco_merge --corner CORNER` at commit 790536e, one corner at a time, two decks side by side:
+
+| corner | band, codes | units | merged | difference | edge_diff_ps | step, units and merged | CPU, units and merged |
+|---|---|---|---|---|---|---|---|
+| tt, 25 C | 31, 43 and 44 | 5.007538, 5.005150 GHz | 5.007534, 5.005155 GHz | -0.76, +1.08 ppm | 0.011 | 2.3882, 2.3790 MHz | 31.5, 9.1 s |
+| ss, 105 C | 5, 27 and 28 | 4.994711, 4.991438 GHz | 4.994708, 4.991438 GHz | -0.61, -0.14 ppm | 0.007 | 3.2725, 3.2701 MHz | 41.2, 10.5 s |
+| ff, -20 C | 74, 43 and 44 | 5.001929, 5.001104 GHz | 5.001929, 5.001104 GHz | +0.00, +0.01 ppm | 0.000 | 0.8251, 0.8251 MHz | 38.3, 11.0 s |
+
+The row is met at every corner, with freq_diff_ppm at most 1.08 ppm. The edges agree within 0.011 ps over 6 ns, and the step read from the two decks differs by 0.38% at most, a tenth of the 4% that a 20-cycle reading resolves. The merged deck takes 3.5 to 3.9 times less CPU. A run of the same commit before these (the same figures to every printed digit) took 28.0 and 10.7 s at tt, and each run took about 45 s of wall time, so the bench's time-out is 5 minutes.
+
+The tt decks were also run once at 2.5 ps and reltol 1e-4, the whole loop deck's settings (a scratch copy of the bench, not kept). Merged against units read -0.39 and -0.06 ppm, the edges agreed within 0.012 ps, the step read 2.4081 and 2.4064 MHz, and the decks took 56.6 and 21.4 s of CPU.
+
+### dco bench with the merged cells
+
+`signoff sim -j 1 signoff/dhara.toml dco --corner tt` at commit 790536e ran the two temperature ends one after the other, each with two decks side by side, in 190 s of wall time. CPU is the sum of the ngspice user times of a run's decks. The earlier figures are the unit-by-unit run after the windows were sized (table above), whose CPU is ngspice's analysis time with one deck at a time on a shared machine, so part of the difference is the load.
+
+| figure | -20 C, units | merged | 105 C, units | merged |
+|---|---|---|---|---|
+| f_high_ghz | 9.3174 | 9.3174 | 8.1624 | 8.1624 |
+| f_low_ghz | 0.5718 | 0.5718 | 0.5014 | 0.5014 |
+| overlap_min_pct | 47.54 (carry 31) | 47.54 (carry 31) | 48.72 (carry 63) | 48.72 (carry 63) |
+| fine_step_max_mhz | 2.4589 (band 34) | 2.4584 (band 34) | 3.1806 (band 25) | 3.1807 (band 25) |
+| fine_step_min_mhz | 0.5746 (band 100) | 0.5743 (band 100) | 0.7008 (band 86) | 0.7009 (band 86) |
+| top band deck | 117.2 s | 30.8 s | 107.1 s | 23.9 s |
+| bottom band deck | 203.2 s | 41.4 s | 177.5 s | 45.3 s |
+| run | 9.6 min | 2.6 min | 8.3 min | 2.6 min |
+
+Every figure reads within 0.0005 MHz or the last printed digit of the run unit by unit, and the same bands are chosen. A run at tt now takes 2.6 minutes of CPU at each temperature end. The bench's own cpu_minutes figure still sums ngspice's analysis time, which read 2.7 and 2.6 minutes here on a lightly loaded machine.
+
+The merged cells were not yet run in the loop and jitter benches, nor in the dco bench at ss and ff, and the equivalence at 2.5 ps and reltol 1e-4 was checked at tt only.
 
 ### Sweep
 
