@@ -215,12 +215,25 @@ proc spice::preamble {root parents {fine merged}} {
     return [join $lines \n]
 }
 
+# The merged cells are generated from the unit's xschem netlist, so signoff's
+# netlist must hold that same file. Where it gives another unit (a layout,
+# say), the merged cells would not follow it.
 proc spice::fine_cells {root fine} {
     switch -- $fine {
         merged {
             set path [file join $root build fine dco_fine_merged.sp]
             if {![file exists $path]} {
                 error "spice: no merged fine cells at $path (make all builds them)"
+            }
+            set unit [file normalize [file join $root build netlist dco_fine_unit.sp]]
+            set netlist [env SIGNOFF_NETLIST]
+            if {[catch {open $netlist} in]} {
+                error "spice: cannot read the cell netlist $netlist"
+            }
+            set included [regexp -all -inline -line {^\.include\s+"?([^"\s]+)"?\s*$} [read $in]]
+            close $in
+            if {$unit ni [lmap {line file} $included {file normalize $file}]} {
+                error "spice: $netlist does not include $unit, from which the merged fine cells are made"
             }
             return $path
         }

@@ -232,6 +232,8 @@ A plain m=8 on the subcircuit line would not do the same, because the leaf's R a
 
 The mismatch decks must keep every unit, since each device draws its own delvtrand and a merged device would draw one offset for eight units. dco::deck therefore takes the units whenever a mismatch netlist is set, whatever else was chosen.
 
+The merged cells follow the unit's xschem netlist only. A deck that takes them fails unless signoff's cell netlist includes that same file, so a unit netlist from elsewhere (a layout, for example) cannot be passed over unnoticed.
+
 The dco_merge bench checks the equivalence at every corner. It runs the same DCO deck twice, unit by unit and merged, at the dco bench's step and tolerance (4 ps, reltol 1e-3). Each deck holds a band near 5.0 GHz at a fine code ending in binary 011 for 12 cycles and then the next code (ending in 100) for 12 more, so that every kind of element is read both on and off. The readings follow the dco bench (1.5 ns after the start, 0.8 ns after the step, fitted through every rising crossing). The bench prints the largest frequency difference (freq_diff_ppm), the largest offset between matching rising edges of dco_clk from 1.5 ns to the end (edge_diff_ps), the difference of the fine step (step_diff_pct) and the CPU ratio. The row dco_merge_frequency holds freq_diff_ppm to at most 20 ppm, well under a fine step (about 500 ppm) and the lock allowance (500 ppm). The CPU of each deck is the user time of its ngspice from the shell's times, written beside the log.
 
 ## Results
