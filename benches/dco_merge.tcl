@@ -11,18 +11,17 @@ set vdd [spice::env SIGNOFF_VDD]
 file mkdir $dir
 
 # SETTINGS
-# The dco bench's step and tolerance, so that the check holds where the
-# merged cells do most of their work.
+# The dco bench's step and tolerance, the coarsest of the decks that take
+# the merged cells.
 set max_step 4p
 set options "method=trap reltol=1e-3"
 set settle [dict create start 1.5e-9 coarse 3e-9 fine 0.8e-9]
 set cycles 12
 set f_estimate 4.85e9
 
-# A band and fine code near 5.0 GHz at each corner, from the dco bench's
-# placement and the loop bench's search. The code ends in binary 011 and
-# the next one in 100, so that every kind of element is read both on and
-# off.
+# A band and fine code near 5.0 GHz at each corner (5.008, 4.995 and
+# 5.002 GHz at tt, ss and ff). The code ends in binary 011 and the next one
+# in 100, so that every kind of element is read both on and off.
 set settings [dict create tt {31 43} ss {5 27} ff {74 43}]
 
 # DECKS
