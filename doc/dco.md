@@ -331,7 +331,7 @@ The three placement decks took 2.8, 4.4 and 8.1 ns of simulated time and 75 s of
 | ss, 105 C | 5, 27 and 28 | 4.994711, 4.991438 GHz | 4.994708, 4.991438 GHz | -0.61, -0.14 ppm | 0.007 | 3.2725, 3.2701 MHz | 41.2, 10.5 s |
 | ff, -20 C | 74, 43 and 44 | 5.001929, 5.001104 GHz | 5.001929, 5.001104 GHz | +0.00, +0.01 ppm | 0.000 | 0.8251, 0.8251 MHz | 38.3, 11.0 s |
 
-The row is met at every corner, with freq_diff_ppm at most 1.08 ppm. The edges agree within 0.011 ps over 6 ns, and the step read from the two decks differs by 0.38% at most, a tenth of the 4% that a 20-cycle reading resolves. The merged deck takes 3.5 to 3.9 times less CPU. A run of the same commit before these (the same figures to every printed digit) took 28.0 and 10.7 s at tt, and each run took about 45 s of wall time, so the bench's time-out is 5 minutes.
+The row is met at every corner, with freq_diff_ppm at most 1.08 ppm. The edges agree within 0.011 ps over 6 ns, and the step read from the two decks differs by 0.38% at most, a tenth of the 4% that a 20-cycle reading resolves. The merged deck takes 3.5 to 3.9 times less CPU. A run of the same commit before these (the same figures to every printed digit) took 28.0 and 10.7 s at tt, and each run took about 45 s of wall time, so the bench's time-out is 5 minutes. Runs at commit 2ee9bb0, which adds the check of the cell netlist, read the same figures at all three corners.
 
 The tt decks were also run once at 2.5 ps and reltol 1e-4, the whole loop deck's settings (a scratch copy of the bench, not kept). Merged against units read -0.39 and -0.06 ppm, the edges agreed within 0.012 ps, the step read 2.4081 and 2.4064 MHz, and the decks took 56.6 and 21.4 s of CPU.
 
