@@ -52,7 +52,7 @@ proc spice::cpu_seconds {run} {
     lassign $run deck log status
     set path [file rootname $log].cpu
     if {![file readable $path]} {
-        error "spice: no CPU record at $path"
+        error "spice: no CPU time at $path"
     }
     set in [open $path]
     set text [read $in]
@@ -60,18 +60,16 @@ proc spice::cpu_seconds {run} {
     return [times_seconds $text $path]
 }
 
-# The last line of the form "1m2.50s 0m0.10s" in a text, in seconds.
+# The children's line of the two that times prints, where they are the last
+# two lines of a text, in seconds.
 proc spice::times_seconds {text what} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s\s*$} $line -> user_m user_s system_m system_s]} {
-            set found [expr {60 * $user_m + $user_s + 60 * $system_m + $system_s}]
-        }
+    set lines [lrange [lmap line [split $text \n] {expr {[string trim $line] eq "" ? [continue] : [string trim $line]}}] end-1 end]
+    set pattern {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s$}
+    if {[llength $lines] != 2 || ![regexp $pattern [lindex $lines 0]]
+            || ![regexp $pattern [lindex $lines 1] -> user_m user_s system_m system_s]} {
+        error "spice: CPU time in $what not understood"
     }
-    if {$found eq {}} {
-        error "spice: no CPU time in $what"
-    }
-    return $found
+    expr {60 * $user_m + $user_s + 60 * $system_m + $system_s}
 }
 
 proc spice::init_file {folder} {
@@ -223,13 +221,50 @@ proc spice::values {text names} {
 }
 
 # Header and cell netlist from signoff, then the kit cells and the parents.
-proc spice::preamble {root parents} {
+# The dco takes its fine elements either merged or unit by unit. A deck
+# that draws mismatch must take units, since a merged device has one draw
+# for the units it stands for.
+proc spice::preamble {root parents {fine merged}} {
     set lines [list ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]"]
     lappend lines ".include [file join $root build kit asap7_cells.sp]"
     foreach parent $parents {
+        if {$parent eq "dco"} {
+            lappend lines ".include [fine_cells $root $fine]"
+        }
         lappend lines ".include [file join $root spice $parent.sp]"
     }
     return [join $lines \n]
+}
+
+# The merged cells are generated from the unit's xschem netlist, so signoff's
+# netlist must hold that same file. Where it gives another unit (a layout,
+# say), the merged cells would not follow it.
+proc spice::fine_cells {root fine} {
+    switch -- $fine {
+        merged {
+            set path [file join $root build fine dco_fine_merged.sp]
+            if {![file exists $path]} {
+                error "spice: no merged fine cells at $path (make all builds them)"
+            }
+            set unit [file normalize [file join $root build netlist dco_fine_unit.sp]]
+            set netlist [env SIGNOFF_NETLIST]
+            if {[catch {open $netlist} in]} {
+                error "spice: cannot read the cell netlist $netlist"
+            }
+            set included [regexp -all -inline -line {^\.include\s+"?([^"\s]+)"?\s*$} [read $in]]
+            close $in
+            if {$unit ni [lmap {line file} $included {file normalize $file}]} {
+                error "spice: $netlist does not include $unit, from which the merged fine cells are made"
+            }
+            return $path
+        }
+        units {
+            return [file join $root spice dco_fine_units.sp]
+        }
+        default {
+            error "spice: fine cells must be merged or units, not '$fine'"
+        }
+    }
 }
 
 # PACKAGE AND RETURN
