@@ -479,7 +479,7 @@ proc source_lines {edges {gains {}}} {
 proc pll_deck {path edges} {
     global root options
     lassign [stimulus $edges 1] stimulus_lines port
-    set lines [list "dhara-tile closed loop" [spice::preamble $root {dco tdc divider logic_cosim pll_top}]]
+    set lines [list "dhara-tile closed loop" [spice::preamble $root {dco tdc divider logic_cosim pll_top} merged]]
     lappend lines {*}[source_lines $edges] \
         "xtop ref_in clk_out vdd vdd_dco vss rst_n reg_we $port locked reg_error pll_top" \
         "croot clk_out vss {10f*cap_scale}" \

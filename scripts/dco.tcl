@@ -17,7 +17,7 @@ namespace eval dco {
     variable ring_preset {ring_out 0.444 ring_1 0.40 ring_2 0.49}
 
     variable netlist {}                ;# cell netlist in place of signoff's, for the mismatch decks
-    variable fine_cells merged         ;# or units; the mismatch decks always take units
+    variable fine_cells units          ;# or merged; the mismatch decks always take units
 }
 
 # CODES

@@ -224,7 +224,7 @@ proc spice::values {text names} {
 # The dco takes its fine elements either merged or unit by unit. A deck
 # that draws mismatch must take units, since a merged device has one draw
 # for the units it stands for.
-proc spice::preamble {root parents {fine merged}} {
+proc spice::preamble {root parents {fine units}} {
     set lines [list ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]"]
     lappend lines ".include [file join $root build kit asap7_cells.sp]"
     foreach parent $parents {

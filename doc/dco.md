@@ -223,12 +223,14 @@ In a deck without mismatch the units of one fine element are in parallel on the 
 
 | file | cells | used by |
 |---|---|---|
-| build/fine/dco_fine_merged.sp, generated | one equivalent cell for each count | every deck that includes the dco through spice::preamble (dco bench, loop bench's search, bypass and whole decks, jitter bench, dco sweep), unless told otherwise |
-| spice/dco_fine_units.sp | 8, 4 and 2 instances of dco_fine_unit | dco_mismatch decks, and the unit side of dco_merge |
+| build/fine/dco_fine_merged.sp, generated | one equivalent cell for each count | the loop bench's whole deck (the transistor run), and the merged side of dco_merge |
+| spice/dco_fine_units.sp | 8, 4 and 2 instances of dco_fine_unit | every deck that starts from a DC operating point (dco bench, loop bench's search, jitter bench, dco sweep), the dco_mismatch decks, and the unit side of dco_merge |
 
 `make all` writes the merged file with scripts/fine_merge.tcl from the unit's xschem netlist. Each capacitor and wire load is multiplied by the count, each resistor divided by it, and the nfin of each FinFET multiplied by it. Junction and overlap areas and perimeters (as, ad, ps, pd and the eo and ej sets of BSIM-CMG), if the unit ever carries them, are multiplied too, whether they are numbers or expressions of a parameter. The generator stops on any line or instance parameter that it cannot scale. A ring node then holds 10 fine cells and 20 devices in place of 63 cells and 126 devices.
 
 A plain m=8 on the subcircuit line would not do the same, because the leaf's R and C lines carry m=1 and ngspice can drop m on a subcircuit line. The project puts no m= on its own subcircuits.
+
+Only the whole deck, which powers up from 0 V with no operating point, takes the merged cells for now. The loop bench's search deck at ff (band 74, fine 48, reltol 1e-4) found no operating point with them: gmin and source stepping failed and every node went to NaN, while the same deck unit by unit, and merged at reltol 1e-3, converged (scratch runs on the integration of the merged cells, not kept). The cause was not found, so every deck that solves an operating point keeps the units.
 
 The mismatch decks must keep every unit, since each device draws its own delvtrand and a merged device would draw one offset for eight units. dco::deck therefore takes the units whenever a mismatch netlist is set, whatever else was chosen.
 
