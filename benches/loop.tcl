@@ -220,9 +220,25 @@ proc search_round {settings {tolerance {}}} {
     }
     set result {}
     foreach {name setting run} $runs {
-        spice::finish $run
-        set search_cpu [expr {$search_cpu + [spice::cpu_seconds $run]}]
         lassign $setting band fine step
+        if {[catch {spice::finish $run} message]} {
+            set search_cpu [expr {$search_cpu + [spice::cpu_seconds $run]}]
+            set in [open [lindex $run 1]]
+            set log [read $in]
+            close $in
+            if {![string match "*Transient op failed*" $log]} {
+                error $message
+            }
+            # At ff some settings found no operating point at reltol 1e-4:
+            # every node ran to NaN in gmin and source stepping. The same
+            # deck with vntol at 10 uV converged, so a setting is solved
+            # once more with it and its frequency taken from that run.
+            puts "search: $name found no operating point, run again with vntol=1e-5"
+            search_deck $name $band $fine $step 0 {} [concat $tolerance [list ".options vntol=1e-5"]]
+            set run [spice::start $dir [file join $dir $name.sp]]
+            spice::finish $run
+        }
+        set search_cpu [expr {$search_cpu + [spice::cpu_seconds $run]}]
         set t_start [expr {$step eq {} ? $search_settle : [lindex $step 0] + $t_ref}]
         set waves [measure::read_table [file join $dir $name.txt]]
         set frequency [measure::mean_frequency [measure::column $waves time] [measure::column $waves v(dco_clk)] \
