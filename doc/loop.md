@@ -41,7 +41,7 @@ The spur sensitivity to ripple on the tile node is measured once, at tt, by `mak
 
 ## Time step and tolerance
 
-The decks with the ring run trap with a 2.5 ps maximum step. At 5 ps the whole deck stopped with a time step too small at 4.6 to 6.3 ns, and at 10 ps at 4.8 ns. At 5 ps the last Newton iterates before the stop took the series nodes of div_counter's next-state gates to -18 and +40 V (read with a logging wrapper around the kit's model library), the runaway of DR14 on nets that do carry their wire loads. Only the search's first round, which guesses the band, runs at a relative tolerance of 1e-3. Every round that sets the preset runs at the configuration's 1e-4, as the transistor run does, since 1e-3 moved the ring by 400 to 545 ppm against the whole deck. The DCO figures of the specification come from the DCO bench, not from these decks.
+The decks with the ring run trap with a 2.5 ps maximum step. At 5 ps the whole deck stopped with a time step too small at 4.6 to 6.3 ns, and at 10 ps at 4.8 ns. At 5 ps the last Newton iterates before the stop took the series nodes of div_counter's next-state gates to -18 and +40 V (read with a logging wrapper around the kit's model library), the runaway of DR14 on nets that do carry their wire loads. Only the search's first round, which guesses the band, runs at a relative tolerance of 1e-3. Every round that sets the preset runs at the configuration's 1e-4, as the transistor run does, since 1e-3 moved the ring by 400 to 545 ppm against the whole deck. At 1e-4 some search decks at ff found no operating point (bands 73 and 74 in scratch runs at ff): gmin and source stepping failed and every node went to NaN, the runaway of a Newton iterate with no voltage limiting. The same decks converged with vntol at 10 uV (about a seventh of what reltol allows on a 0.7 V node), so a setting whose operating point fails is run once more with it, and the bench says so. The DCO figures of the specification come from the DCO bench, not from these decks.
 
 The TDC sample decks take the 2.5 ps maximum step of the ring decks, so that the step from 8 to 9 is the one the transistor run sees. The model takes a 10 ps maximum step (Loop model, CPU time). The settling run has no ring, and its step is forced to 5 ps. At 10 ps and 50 ps that deck stopped at its first reference edge. `make settling-step` runs it at 5 ps and at 2.5 ps side by side at tt, after the same search, sample decks and start-up, and prints the settling figures of both (Results below).
 
