@@ -284,3 +284,157 @@ out of it.
      - ``fine_step_memory_pct`` of the ``loop`` bench (a fine step read one
        reference cycle later against a held run); the DCO bench step case
        (*to come*)
+   * - DR18
+     - The coarse bank spanned about 17:1 in capacitance. The bands that
+       serve 2.5 to 5.0 GHz at any corner are 3 to 179, so bit 8 never
+       served, yet it cost 28 pF, 6% of Cmin in switch drain and one 140 ns
+       search step in every hop.
+     - area, power, hop time
+     - Eight bits: COARSE resets to band 255, the search starts from bit 7
+       and takes 8 steps, and the walk and the rail tests hold at bands 0
+       and 255.
+     - DCO_RANGE_COVER
+   * - DR19
+     - The transistor run's decision asked only that the mean of the last
+       three error magnitudes be below the first, so a phase walking 8 ps a
+       cycle through zero, and constant offsets of 500 to 2000 ppm with no
+       loop action, passed as lock.
+     - lock rows pass for the wrong reason
+     - The error must shrink by more than a 500 ppm offset alone gives over
+       the run (18 ps over nine cycles), and its last change must agree
+       with the model's from the same start within 500 ppm of the interval.
+     - unit tests of ``measure::check_decision`` with the walking record and
+       constant offsets of 500, 1000 and 2000 ppm (each no lock); the
+       ``loop`` bench at every corner
+   * - DR20
+     - The bypass frequency was judged over the two div periods after
+       17 ns at every corner. At ss the plates settle about 30% more
+       slowly, the two periods read +661 and +23 ppm, their mean passed, and
+       the model comparison started on a DCO still slowing.
+     - lock decision and model_phase_step at ss
+     - The last two whole periods before the pause are judged, each against
+       ±500 ppm, after eight plate time constants at the corner (2.9 ns at
+       tt times res_scale·cap_scale), and fail when they differ by more
+       than 250 ppm, the edge noise of one period. The coarse plates' lag
+       in the model is left to the model bench.
+     - unit tests with periods of +661 and +23 ppm and a spread of 420 ppm
+       in both orders (each no lock); ``bypass_period_spread_ppm`` of the
+       ``loop`` bench at every corner; the model's lag (*to come*)
+   * - DR21
+     - Acquisition had no exit: a RATIO write in Restart was dropped, and a
+       ring slowed past band 0 stayed in Acquire with no status, since each
+       phase slip reset the rail count.
+     - sequencer hangs with no status
+     - A RATIO write in every state, a time-out of acquisition and tracking
+       with a second search and then cal_fail, and a leaky rail count.
+     - logic bench cases (*to come*, with the logic repairs)
+   * - DR22
+     - The gear change added Kp,acq·e to the integrator, not
+       (Kp,acq - Kp)·e, and the bench's reference carried the same fault,
+       so a doubled KI passed every loop case.
+     - gain and bump faults pass the logic bench
+     - The bump adds (Kp,acq - Kp)·e, and the bench checks the filter's
+       increments against the gains taken before the edge.
+     - logic bench gear case and deliberate-bug patches (*to come*, with the
+       logic repairs)
+   * - DR23
+     - In band 0 a lock at fine 0 to 7 was treated as a loss, and the
+       normalisation pattern clipped at code 0.
+     - false cal_fail or wrong gains at the ss end
+     - A loss only when the code is on its rail and the error persists, and
+       an asymmetric pattern in an end band.
+     - logic bench band-0 cases at fine 3, 5 and 6 (*to come*, with the logic
+       repairs)
+   * - DR24
+     - The jitter budget took the TDC as a white quantiser, where the
+       integer error sits at 0 for most cycles and the phase wanders inside
+       the code-8 bin, and the TDC had no dither input.
+     - jitter, stretch and bandwidth rows optimistic
+     - A dither input on the TDC, and a cycle-by-cycle budget with the RTL's
+       arithmetic and the measured thresholds.
+     - model bench jitter and bandwidth rows (*to come*)
+   * - DR25
+     - At ss one .noise bias point converged onto a false operating point,
+       and the budget printed 4.5e9 ps.
+     - jitter row at ss
+     - Nodesets from the transient for every held node, an operating-point
+       check after each point, and a stop on a density beyond the largest
+       branch's shot noise.
+     - model bench jitter at ss and a unit test with the false point
+       (*to come*)
+   * - DR26
+     - The budget left out supply noise, which at 13.7 GHz/V is first
+       order.
+     - jitter row without its supply condition
+     - The row stays on a quiet supply, and the budget prints Kvdd and the
+       vdd_dco density that takes the total to 5 ps.
+     - model bench figures and the datasheet's supply table (*to come*)
+   * - DR27
+     - CI took 74 minutes, since the loop bench started behind the six DCO
+       runs and about 20 ngspice shared 8 cores, and the CPU figures were
+       ngspice's analysis time, which is wall time under load.
+     - CI time
+     - The closed-loop rows come first in the limits file, every other
+       bench's ngspice runs at a lower priority, the TDC sample decks start
+       at the bench's start, and every CPU figure comes from the process.
+     - the wall time and summed CPU of ``.ci/run``, in the README
+   * - DR28
+     - The DCO bench read its first fine windows inside the coarse plates'
+       settling, so the first steps read low by up to a third, and the
+       search ran at a tolerance that moves the ring by 400 to 545 ppm.
+     - DCO step rows; the loop bench's bypass error
+     - DCO_SETTLE_FIX Every round of the search after the first runs at 1e-4.
+     - DCO_SETTLE_COVER
+   * - DR29
+     - Read with the plan's old fine LSB, the coarse LSB was 77% of the fine
+       range. The built fine LSB is 1.0e-3 of Cmin, so the built coarse step
+       is 31.5 LSB.
+     - plan out of step with the build
+     - The plan's DCO table carries the built LSBs.
+     - ``dco`` bench overlap and step rows at every corner
+   * - DR30
+     - A flat-phase test at the end of the transistor run would fail a
+       healthy loop, which still moves 2 to 3 ps a cycle after ten cycles.
+     - lock rows would fail a good loop
+     - The last change of the error is compared with the model's run from
+       the same start, within 500 ppm of the interval.
+     - unit tests: a model-matched record gives lock, a run that goes flat
+       while the model still moves 3.5 ps a cycle gives no lock
+   * - DR31
+     - The normalisation text gave m·n per ratio, and in an end band a
+       symmetric pattern clips.
+     - wrong gain sets at the range ends
+     - m = 8 at every ratio, and an asymmetric pattern in an end band.
+     - logic bench end-band cases (*to come*, with the logic repairs)
+   * - DR32
+     - A shot-noise bound on every .noise density would fire on legitimate
+       flicker at 10 kHz.
+     - blocks the jitter row
+     - The bound applies to the white floor above the flicker corner.
+     - a unit test with a normal point and the false ss point (*to come*)
+   * - DR33
+     - The bench budget did not close: the loop bench's transistor runs
+       alone were about 62 CPU minutes a corner unmerged.
+     - CI time
+     - Budgets from the measured CPU of each deck, MERGE_FIX and the
+       transistor runs first.
+     - the wall time and summed CPU of ``.ci/run``, in the README
+   * - DR34
+     - Gains normalised at one temperature and used at the other move G by
+       about 28% at tt, past the +21% that the bandwidth rows allow.
+     - bandwidth rows across temperature
+     - The model bench prints the bandwidth with the gains normalised at one
+       end and G at the other, and a background correlation tracks the
+       gains where needed.
+     - the model bench's cross-temperature figures (*to come*)
+   * - DR35
+     - The settling run was the whole loop model, with a behavioural TDC
+       and reference buffer, where the specification's two-run form lets
+       only the oscillator and dividers be behavioural.
+     - lock rows rest on a run the specification does not allow
+     - The settling run holds the transistor TDC and reference buffer with
+       the model's fitted DCO and dividers and the logic, at a forced 5 ps
+       step, and runs until the lock detector has held 16 cycles. The model
+       keeps its own TDC for the comparisons and the model bench.
+     - the ``loop`` bench's settling figures at every corner;
+       ``make settling-step`` (5 ps against 2.5 ps at tt, Closed loop)

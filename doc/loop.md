@@ -43,7 +43,7 @@ The spur sensitivity to ripple on the tile node is measured once, at tt, by `mak
 
 The decks with the ring run trap with a 2.5 ps maximum step. At 5 ps the whole deck stopped with a time step too small at 4.6 to 6.3 ns, and at 10 ps at 4.8 ns. At 5 ps the last Newton iterates before the stop took the series nodes of div_counter's next-state gates to -18 and +40 V (read with a logging wrapper around the kit's model library), the runaway of DR14 on nets that do carry their wire loads. Only the search's first round, which guesses the band, runs at a relative tolerance of 1e-3. Every round that sets the preset runs at the configuration's 1e-4, as the transistor run does, since 1e-3 moved the ring by 400 to 545 ppm against the whole deck. The DCO figures of the specification come from the DCO bench, not from these decks.
 
-The TDC sample decks take the 2.5 ps maximum step of the ring decks, so that the step from 8 to 9 is the one the transistor run sees. The model takes a 10 ps maximum step (Loop model, CPU time). The settling run has no ring, and its step is forced to 5 ps. At 10 ps and 50 ps that deck stopped at its first reference edge. `make settling-step` runs it at 5 ps and at 2.5 ps side by side at tt, after the same search, sample decks and start-up, and prints the settling figures of both (Results below).
+The TDC sample decks take the 2.5 ps maximum step of the ring decks, so that the step from 8 to 9 is the one the transistor run sees. The model takes a 10 ps maximum step (Loop model, CPU time). The settling run has no ring, and its step is forced to 5 ps. At 10 ps and 50 ps that deck stopped at its first reference edge. `make settling-step` runs it at 5 ps and at 2.5 ps side by side at tt, after the same search, sample decks and start-up, and prints the settling figures of both. In its run on 13a6eb2 (tt, preset band 31 and fine 48, KP 2825 and KI 1704 from the start-up) the two decks gave the same 57 codes after closing, the lock detector asserted 164.0 ns after closing in both, both settled from cycle 10, and the frequency error over the last 16 cycles was -11.69 ppm at 5 ps and -11.63 ppm at 2.5 ps. They took 1,214 and 1,412 s of CPU side by side on a machine loaded to about 10, so the smaller step costs little here, since the TDC's own edges hold the step near 2 ps most of the time.
 
 ## Failures met
 
