@@ -70,7 +70,7 @@ spur-sensitivity: all
 # minute of CPU and a fine band 30 to 45 minutes.
 CORNER     ?= tt
 FIRST      ?= 0
-LAST       ?= 511
+LAST       ?= 255
 FINE_BANDS ?=
 CORNER_tt  := TT 25 0.70 1.0
 CORNER_ss  := SS 105 0.665 1.15

@@ -22,30 +22,46 @@ proc deck_slots {count} {
 # SETTINGS
 # A 4 ps maximum step is 50 steps a cycle at 5 GHz. At 6 ps the ring ran
 # 0.17% slow, and at 8 ps and more trap stopped with a time step too small
-# at the package node, also in band 511. reltol 1e-3 runs the ring 0.1%
+# at the package node, also in the last band. reltol 1e-3 runs the ring 0.1%
 # slow against 2 ps and 1e-4, and moves a fine step by 2% or less.
 set max_step 4p
 set options "method=trap reltol=1e-3"
 set slots [deck_slots 2]
 set f_top 5.0e9
 set f_bottom 2.5e9
-set last_band 511
+set last_band 255
 set settle [dict create start 1.5e-9 coarse 3e-9 fine 0.8e-9]
+set t_ref 4e-9
+
+# The coarse plates settle with 2.9 ns at tt (67.5 kOhm over the weight
+# against the plate), and the time constant follows res_scale*cap_scale.
+# A deck that reads fine steps waits three of them after its start, since
+# the plates of the off cells drift for that long and a first step read
+# inside the drift came out a third low at ss, -20 C.
+set plate_tau_tt 2.9e-9
+proc plate_tau {} {
+    global plate_tau_tt
+    expr {$plate_tau_tt * [spice::env SIGNOFF_RES_SCALE] * [spice::env SIGNOFF_CAP_SCALE]}
+}
 
 # Cycles a reading must hold, by the figure it serves. A window is sized
 # for one cycle more at the estimated frequency. The crossings wander by
 # about 0.1 ps over a few cycles, so a fine step needs 20 cycles to read
 # within about 4%. A carry is read to about 50 ppm, a few tenths of a
-# percent of the fine range, and band 511 within 5 ppm of a long window in
-# 4 cycles, both far inside their margins. A reading that only places a
-# band needs 8.
-set cycles [dict create high 20 low 4 guess 8 carry 12 top 20 bottom 20 place 8 seed 20 sweep 20]
+# percent of the fine range, and the last band within 5 ppm of a long
+# window in 4 cycles, both far inside their margins. A reading that only
+# places a band needs 8. The step case compares two decks in one window, so
+# the reading after a fine step takes 40 cycles to bring the difference of
+# two readings within about 2% of a step. The plate fit takes windows of 6
+# cycles, back to back.
+set cycles [dict create high 20 low 4 guess 8 carry 12 top 20 bottom 20 place 8 seed 20 sweep 20 \
+    step_before 12 step_after 40 coarse_after 20 plate 6]
 
 # The ring runs at about 8.5 GHz at tt in band 0, 0.63 times that at ss
-# and 1.54 times at ff, and band 511 at fine 63 about 15 times slower. Only
+# and 1.54 times at ff, and band 255 at fine 63 about 8 times slower. Only
 # the first deck's window and the first guess of the bands use these.
 set expected_top [dict create tt 8.5e9 ss 5.35e9 ff 13.1e9]
-set period_ratio 15.0
+set period_ratio 8.0
 
 # DECKS
 # Schedule of one band from readings {code cycles}: each code is read over
@@ -65,53 +81,156 @@ proc schedule {band readings f_estimate start} {
     return [list $entries [dco::whole_ps $t]]
 }
 
-# Runs one deck for each item {key band readings f_estimate start extra
-# header}, at most slots at a time, and returns a dict of key to readings
-# {band code f}. An empty start takes the usual settle after the start.
-proc run_decks {name items slots} {
-    global dir max_step options settle vdd cpu
-    set jobs {}
-    set plans {}
-    foreach item $items {
-        lassign $item key band readings f_estimate start extra header
-        if {$start eq {}} {
-            set start [dict get $settle start]
-        }
-        lassign [schedule $band $readings $f_estimate $start] entries t_stop
-        set deck [file join $dir ${name}_$key.sp]
-        set output [dco::deck $deck "dco $name $key" $entries $t_stop $max_step $options $extra $header]
-        lappend jobs [list $key $deck]
-        dict set plans $key [list $entries $t_stop $output [dict replace $settle start $start]]
+# A deck of one band from readings {code cycles}. An empty start takes the
+# usual settle after the start.
+proc band_plan {name key band readings f_estimate {start {}} {extra {}} {header {}}} {
+    global dir max_step options settle
+    if {$start eq {}} {
+        set start [dict get $settle start]
     }
+    lassign [schedule $band $readings $f_estimate $start] entries t_stop
+    set deck [file join $dir ${name}_$key.sp]
+    set output [dco::deck $deck "dco $name $key" $entries $t_stop $max_step $options $extra $header]
+    return [dict create key $key deck $deck output $output kind band \
+        entries $entries t_stop $t_stop waits [dict replace $settle start $start]]
+}
+
+# A deck of code changes {time band code} read in the given windows
+# {label start end cycles}.
+proc window_plan {name key changes windows t_stop} {
+    global dir max_step options
+    set deck [file join $dir ${name}_$key.sp]
+    set output [dco::deck $deck "dco $name $key" $changes $t_stop $max_step $options]
+    return [dict create key $key deck $deck output $output kind windows windows $windows]
+}
+
+# Runs the decks of plans, at most slots at a time, and returns a dict of
+# key to readings: {band code f} for a band deck, and label to f for a
+# window deck.
+proc run_plans {name plans slots} {
+    global dir vdd cpu
+    set jobs [lmap plan $plans {list [dict get $plan key] [dict get $plan deck]}]
     set logs [dco::run_all $dir $jobs $slots]
     set result {}
-    foreach item $items {
-        set key [lindex $item 0]
-        lassign [dict get $plans $key] entries t_stop output waits
-        set seconds [dco::cpu_seconds [dict get $logs $key]]
+    foreach plan $plans {
+        set key [dict get $plan key]
+        set seconds [lindex [dict get $logs $key] 1]
         set cpu [expr {$cpu + $seconds}]
         puts "$name $key: [format %.1f $seconds] s of CPU"
-        set readings [dco::readings [measure::read_table $output] $entries $t_stop $waits $vdd]
-        foreach reading $readings {
-            lassign $reading band code f
-            puts "$name $key: band $band fine $code: [format %.6f [expr {$f / 1e9}]] GHz"
+        set table [measure::read_table [dict get $plan output]]
+        if {[dict get $plan kind] eq "band"} {
+            set readings [dco::readings $table [dict get $plan entries] [dict get $plan t_stop] [dict get $plan waits] $vdd]
+            foreach reading $readings {
+                lassign $reading band code f
+                puts "$name $key: band $band fine $code: [format %.6f [expr {$f / 1e9}]] GHz"
+            }
+        } else {
+            set readings [dco::window_readings $table [dict get $plan windows] $vdd]
+            dict for {label f} $readings {
+                puts "$name $key: $label: [format %.6f [expr {$f / 1e9}]] GHz"
+            }
         }
         dict set result $key $readings
     }
     return $result
 }
 
-# Runs one deck a band, {band readings f_estimate start} each, and adds
-# the readings to the dict measured (band, then code, to frequency).
-proc run_bands {name bands} {
+# Runs one deck for each item {key band readings f_estimate start extra
+# header} and returns a dict of key to readings {band code f}.
+proc run_decks {name items slots} {
+    run_plans $name [lmap item $items {band_plan $name {*}$item}] $slots
+}
+
+# Runs one deck a band, {band readings f_estimate start} each, with the
+# window decks of others beside them, and adds the readings to the dict
+# measured (band, then code, to frequency). Returns the readings of others.
+proc run_bands {name bands {others {}}} {
     global measured slots
-    set items [lmap item $bands {list band_[lindex $item 0] {*}$item}]
-    dict for {key readings} [run_decks $name $items $slots] {
+    set plans [lmap item $bands {band_plan $name band_[lindex $item 0] {*}$item}]
+    set extra {}
+    dict for {key readings} [run_plans $name [concat $plans $others] $slots] {
+        if {![string match band_* $key]} {
+            dict set extra $key $readings
+            continue
+        }
         foreach reading $readings {
             lassign $reading band code f
             dict set measured $band $code $f
         }
     }
+    return $extra
+}
+
+# STEP CASE
+# A thermometer element switched off (fine 16 to 8) in band c, and the
+# carry from band c+1 to c at fine 32, where the bit of weight c+1 turns
+# off with its plate at vss. Each stepped deck has a held twin at the new
+# code from its start, read in the same windows, so that the drift after
+# the start is common to both. The fine step comes from the twins before
+# the switch (16 against 8). The carry comes three plate time constants
+# after the start, and the plate fit reads the difference of the twins
+# from 1.5 ns after it, past the slow edge of the upper code lines.
+proc step_plans {band f_estimate} {
+    global cycles settle t_ref
+    set next [expr {$band + 1}]
+    set plans {}
+
+    set before [dict get $cycles step_before]
+    set after [dict get $cycles step_after]
+    set start [dict get $settle start]
+    set t_switch [dco::whole_ps [expr {$start + ($before + 1) / $f_estimate}]]
+    set t_read [expr {$t_switch + $t_ref}]
+    set t_stop [dco::whole_ps [expr {$t_read + ($after + 1) / $f_estimate}]]
+    set windows [list [list before $start $t_switch $before] [list after $t_read $t_stop $after]]
+    lappend plans [window_plan step fine_stepped [list [list 0 $band 16] [list $t_switch $band 8]] $windows $t_stop] \
+        [window_plan step fine_held [list [list 0 $band 8]] $windows $t_stop]
+
+    set tau [plate_tau]
+    set count [dict get $cycles coarse_after]
+    set t_switch [dco::whole_ps [expr {3 * $tau}]]
+    set t_read [expr {$t_switch + $t_ref}]
+    set t_stop [dco::whole_ps [expr {max($t_read + ($count + 1) / $f_estimate, $t_switch + 3.5 * $tau)}]]
+    set windows [list [list after $t_read $t_stop $count]]
+    set length [expr {([dict get $cycles plate] + 1) / $f_estimate}]
+    set index 0
+    for {set t [expr {$t_switch + 1.5e-9}]} {$t + $length <= $t_stop} {set t [expr {$t + $length}]} {
+        lappend windows [list plate_$index $t [expr {$t + $length}] [dict get $cycles plate]]
+        incr index
+    }
+    lappend plans [window_plan step coarse_stepped [list [list 0 $next 32] [list $t_switch $band 32]] $windows $t_stop] \
+        [window_plan step coarse_held [list [list 0 $band 32]] $windows $t_stop]
+    return [list $plans $t_switch $windows]
+}
+
+# Figures of the step case from the readings of its four decks. The coarse
+# case is given in percent of band c's mean fine step, coarse_step.
+proc step_figures {readings t_switch windows coarse_step} {
+    set stepped [dict get $readings fine_stepped]
+    set held [dict get $readings fine_held]
+    set fine_step [expr {([dict get $held before] - [dict get $stepped before]) / 8.0}]
+    set fine_pct [measure::step_memory_pct [dict get $stepped after] [dict get $held after] $fine_step]
+
+    set stepped [dict get $readings coarse_stepped]
+    set held [dict get $readings coarse_held]
+    set coarse_pct [measure::step_memory_pct [dict get $stepped after] [dict get $held after] $coarse_step]
+    set points {}
+    foreach window $windows {
+        lassign $window label t_start t_end
+        if {[string match plate_* $label]} {
+            set t [expr {($t_start + $t_end) / 2 - $t_switch}]
+            set difference [expr {[dict get $stepped $label] - [dict get $held $label]}]
+            puts "plate: [format %.3f [expr {$t * 1e9}]] ns after the carry: [format %+.4f [expr {$difference / 1e6}]] MHz"
+            lappend points [list $t $difference]
+        }
+    }
+    set fit [measure::decay_fit $points]
+    puts "plate fit: [format %+.3f [expr {[dict get $fit amplitude] / 1e6}]] MHz at the carry, rms [format %.4f [expr {[dict get $fit rms] / 1e6}]] MHz"
+    puts "step case: fine step [format %.4f [expr {$fine_step / 1e6}]] MHz (fine 8 to 16), mean fine step [format %.4f [expr {$coarse_step / 1e6}]] MHz"
+    return [dict create \
+        step_fine_pct [format %.2f $fine_pct] \
+        step_fine_abs_pct [format %.2f [expr {abs($fine_pct)}]] \
+        step_coarse_pct [format %.2f $coarse_pct] \
+        coarse_plate_tau_ns [format %.3f [expr {[dict get $fit tau] * 1e9}]]]
 }
 
 # Readings {band frequency} at one fine code.
@@ -147,8 +266,8 @@ proc estimate {band code} {
     return [expr {1.0 / $period}]
 }
 
-# Band at which one fine code reaches a frequency, 0 or 511 beyond the
-# bands read.
+# Band at which one fine code reaches a frequency, 0 or the last band
+# beyond the bands read.
 proc place {code target} {
     global last_band
     set points [at_code $code]
@@ -167,7 +286,7 @@ proc clamp_band {band} {
 }
 
 # CORNER FIGURES
-# The band ends are band 0 at fine 0 and band 511 at fine 63. The bands that
+# The band ends are band 0 at fine 0 and band 255 at fine 63. The bands that
 # serve 2.5 to 5.0 GHz are placed from 1/f, which is close to linear in the
 # band above a few tens of bands. The overlap is read at the two carries
 # with the most bits switched inside those bands (widened by a quarter of
@@ -175,7 +294,8 @@ proc clamp_band {band} {
 # largest. The fine step grows with f squared, so the largest is read at
 # the top of the fastest band that holds 5.0 GHz and the smallest at the
 # bottom of the slowest band that holds 2.5 GHz, each with the segment
-# boundary next to it, where the most units switch.
+# boundary next to it, where the most units switch. The step case is read
+# at the first carry.
 proc corner_figures {} {
     global expected_top period_ratio f_top f_bottom last_band measured cpu cycles settle
     set measured {}
@@ -185,20 +305,21 @@ proc corner_figures {} {
         error "dco: no expected frequency for process '$process'"
     }
 
-    # Band ends. Band 511 ran 16.3 times slower than band 0 at tt, and the
-    # loop's search decks suggest about 17 at ss, so its window is sized on
-    # 20. Its first period after the start ran 6 to 8% short, and the next
-    # ones held within 0.03%, so its reading starts a period later.
+    # Band ends, and the codes that the range rows keep a margin at (fine 8
+    # of band 0, fine 55 of the last band). The last band runs about 8 times
+    # slower than band 0, so its window is sized on 10. Its first period
+    # after the start ran 6 to 8% short, and the next ones held within
+    # 0.03%, so its reading starts a period later.
     set f_fast [dict get $expected_top $process]
-    set f_slow [expr {$f_fast / 20.0}]
+    set f_slow [expr {$f_fast / 10.0}]
     run_bands ends [list \
-        [list 0 [list [list 0 [dict get $cycles high]] [list 63 [dict get $cycles guess]]] [expr {0.8 * $f_fast}]] \
-        [list $last_band [list [list 63 [dict get $cycles low]]] $f_slow [expr {[dict get $settle start] + 1.0 / $f_slow}]]]
+        [list 0 [list [list 0 [dict get $cycles high]] [list 8 [dict get $cycles guess]] [list 63 [dict get $cycles guess]]] [expr {0.8 * $f_fast}]] \
+        [list $last_band [list [list 63 [dict get $cycles low]] [list 55 [dict get $cycles low]]] $f_slow [expr {[dict get $settle start] + 1.0 / $f_slow}]]]
     set f_high [dict get $measured 0 0]
     set f_low [dict get $measured $last_band 63]
 
     # First guess: the period grows linearly from band 0 to period_ratio
-    # times at band 511.
+    # times at the last band.
     set period_0 [expr {1.0 / [dict get $measured 0 63]}]
     set slope [expr {($period_ratio - 1) * $period_0 / $last_band}]
     set guess_top [expr {(1.0 / $f_top - $period_0) / $slope}]
@@ -216,7 +337,18 @@ proc corner_figures {} {
         lappend bands [list $carry [list [list 0 $count] [list 63 $count]] $f_estimate] \
             [list [expr {$carry + 1}] [list [list 0 $count]] $f_estimate]
     }
-    run_bands carries $bands
+    set step_band [lindex $carries 0]
+    lassign [step_plans $step_band [expr {0.9 / ($period_0 + $slope * ($step_band + 1))}]] plans t_switch windows
+    set step_readings [run_bands carries $bands $plans]
+    set mean_step [expr {([dict get $measured $step_band 0] - [dict get $measured $step_band 63]) / 63.0}]
+    set step [step_figures $step_readings $t_switch $windows $mean_step]
+    puts "step case: band $step_band, carry from band [expr {$step_band + 1}] at [format %.3f [expr {$t_switch * 1e9}]] ns"
+
+    # The fine decks start after three plate time constants, the larger of
+    # the fitted one and the corner's estimate.
+    set wait [expr {3 * max([plate_tau], 1e-9 * [dict get $step coarse_plate_tau_ns])}]
+    set start [dco::whole_ps [expr {max([dict get $settle start], $wait)}]]
+    puts "fine decks: first window [format %.2f [expr {$start * 1e9}]] ns after the start"
 
     # Bands that hold the range ends, placed between every band read so far
     # at fine 63, and fine 0 lies the coarse steps of one fine range
@@ -235,8 +367,8 @@ proc corner_figures {} {
     set top [lmap code {0 1 7 8} {list $code [dict get $cycles top]}]
     set bottom [lmap code {55 56 62 63} {list $code [dict get $cycles bottom]}]
     run_bands fine [list \
-        [list $band_top $top [expr {0.97 * [estimate $band_top 63]}]] \
-        [list $band_bottom $bottom [expr {0.97 * [estimate $band_bottom 63]}]]]
+        [list $band_top $top [expr {0.97 * [estimate $band_top 63]}] $start] \
+        [list $band_bottom $bottom [expr {0.97 * [estimate $band_bottom 63]}] $start]]
 
     # Overlap at each carry, and the carry's coarse step in fine LSB.
     set overlap {}
@@ -265,15 +397,17 @@ proc corner_figures {} {
     }
     lassign [measure::step_extremes $steps] largest smallest
 
-    return [dict create \
+    return [dict merge [dict create \
         f_low_ghz [format %.4f [expr {$f_low / 1e9}]] \
         f_high_ghz [format %.4f [expr {$f_high / 1e9}]] \
+        f_low_fine55_ghz [format %.4f [expr {[dict get $measured $last_band 55] / 1e9}]] \
+        f_high_fine8_ghz [format %.4f [expr {[dict get $measured 0 8] / 1e9}]] \
         overlap_min_pct [format %.2f [tcl::mathfunc::min {*}$overlap]] \
         fine_step_max_mhz [format %.4f [expr {[lindex $largest 1] / 1e6}]] \
         fine_step_min_mhz [format %.4f [expr {[lindex $smallest 1] / 1e6}]] \
         band_top $band_top \
         band_bottom $band_bottom \
-        cpu_minutes [format %.1f [expr {$cpu / 60}]]]
+        step_band $step_band] $step [dict create cpu_minutes [format %.1f [expr {$cpu / 60}]]]]
 }
 
 # MISMATCH AT TT
@@ -282,7 +416,7 @@ proc corner_figures {} {
 # nearly the same in every band. The seeds are read in the band that holds
 # 5.0 GHz, where the steps are largest against the accuracy of a reading,
 # at the first and the last thermometer boundary (7 to 8 and 55 to 56),
-# where 15 units switch at once.
+# where 15 units switch at once, after three plate time constants.
 proc mismatch_figures {} {
     global root dir expected_top f_top measured cpu cycles
     set measured {}
@@ -317,8 +451,9 @@ proc mismatch_figures {} {
     set dco::netlist [file join $dir cells_mismatch.sp]
     puts "mismatch: [dco::mismatch_netlist [spice::env SIGNOFF_NETLIST] $dco::netlist] device lines draw a threshold offset in every instance"
     set readings [lmap code {7 8 55 56} {list $code [dict get $cycles seed]}]
+    set start [dco::whole_ps [expr {3 * [plate_tau]}]]
     set items [lmap seed $seeds {
-        list seed_$seed $band $readings $f_band {} {} [dco::seed_header [file join $dir header_seed_$seed.sp] $seed]
+        list seed_$seed $band $readings $f_band $start {} [dco::seed_header [file join $dir header_seed_$seed.sp] $seed]
     }]
     set worst {}
     dict for {key readings} [run_decks mismatch $items [deck_slots 4]] {
@@ -363,8 +498,7 @@ proc sweep {first last fine_bands} {
     }
 
     # Windows are sized on a period growing linearly from band 0 to
-    # period_ratio times at band 511, less 15%, which covers the period of
-    # every band read at tt.
+    # period_ratio times at the last band, less 15%.
     set f_first [expr {0.85 * [dict get $expected_top [string tolower [spice::env SIGNOFF_PROCESS]]]}]
     set order {}
     for {set band $first} {$band <= $last} {incr band} {

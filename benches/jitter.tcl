@@ -31,7 +31,7 @@ foreach {name variable} {fine_step JITTER_FINE_STEP_HZ tdc_delay JITTER_TDC_DELA
 }
 set band [dict get $setting band]
 set fine 32
-set coarse_bits 9
+set coarse_bits 8
 
 # KICKS
 # Charge kicks into ring_out, triangles of 2 ps base, much shorter than a

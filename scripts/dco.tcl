@@ -1,11 +1,11 @@
 package require Tcl 8.6
 
 namespace eval dco {
-    variable coarse_bits 9
+    variable coarse_bits 8
     variable fine_last 63
     variable edge_time 20e-12
     variable code_nets {}
-    for {set k 0} {$k < 9} {incr k} { lappend code_nets coarse_$k }
+    for {set k 0} {$k < $coarse_bits} {incr k} { lappend code_nets coarse_$k }
     for {set k 0} {$k < 7} {incr k} { lappend code_nets fine_therm_$k }
     for {set k 0} {$k < 3} {incr k} { lappend code_nets fine_bin_$k }
 
@@ -20,7 +20,7 @@ namespace eval dco {
 }
 
 # CODES
-# Levels of the 19 code lines: coarse, then thermometer, then binary fine.
+# Levels of the 18 code lines: coarse, then thermometer, then binary fine.
 proc dco::code_levels {band fine vdd} {
     variable coarse_bits
     variable fine_last
@@ -132,19 +132,6 @@ proc dco::whole_ps {t} {
     expr {round($t * 1e12) / 1e12}
 }
 
-# Analysis time of every run in a log.
-proc dco::cpu_seconds {log} {
-    set times [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log]
-    if {![llength $times]} {
-        error "dco: no analysis time in the log"
-    }
-    set total 0.0
-    foreach {line seconds} $times {
-        set total [expr {$total + $seconds}]
-    }
-    return $total
-}
-
 # READINGS
 # One frequency for each entry of the schedule, over the window from its
 # settle time after the entry to the next entry (or the stop). The settle
@@ -182,13 +169,35 @@ proc dco::readings {table schedule t_stop settle vdd {cycles 20}} {
     return $result
 }
 
+# One frequency for each window {label t_start t_end cycles}, read over
+# every rising crossing inside it. Returns a dict of label to frequency.
+proc dco::window_readings {table windows vdd} {
+    set times [measure::column $table time]
+    set clock [measure::column $table v(dco_clk)]
+    set result {}
+    foreach window $windows {
+        if {[llength $window] != 4} {
+            error "dco: window '$window' is not {label start end cycles}"
+        }
+        lassign $window label t_start t_end count
+        if {![string is integer -strict $count] || $count < 1} {
+            error "dco: window '$label' asks for '$count' cycles"
+        }
+        if {[dict exists $result $label]} {
+            error "dco: window '$label' is given twice"
+        }
+        dict set result $label [measure::fitted_frequency $times $clock [expr {$vdd / 2}] $t_start $t_end $count]
+    }
+    return $result
+}
+
 # RUNS
 # Decks run at most slots at a time. Each job is {key deck}, and the
-# result is a dict of key to log. The kit's models do no voltage limiting,
-# and a deck can stop with a time step too small at one time point whatever
-# the step (once at tt, -20 C, band 31, 12 ns). Such a deck runs once more
-# at retry_step, whose time points fall elsewhere, and its log then holds
-# both runs.
+# result is a dict of key to {log cpu}, the log and the user CPU seconds of
+# ngspice. The kit's models do no voltage limiting, and a deck can stop with
+# a time step too small at one time point whatever the step (once at tt,
+# -20 C, band 31, 12 ns). Such a deck runs once more at retry_step, whose
+# time points fall elsewhere, and its log and CPU then hold both runs.
 proc dco::run_all {folder jobs slots {retry_step 3.5p}} {
     set waiting $jobs
     set active {}
@@ -214,13 +223,14 @@ proc dco::run_all {folder jobs slots {retry_step 3.5p}} {
         }
         set run [dict get $active $done]
         dict unset active $done
+        set seconds [spice::cpu_seconds [lindex $run 3]]
         if {[catch {spice::finish $run} log]} {
             lassign $run deck path
             if {![string match "*imestep too small*" $log] || [dict exists $failed $done]} {
                 error $log
             }
             set in [open $path]
-            dict set failed $done [read $in]
+            dict set failed $done [list [read $in] $seconds]
             close $in
             set in [open $deck]
             set text [read $in]
@@ -234,9 +244,11 @@ proc dco::run_all {folder jobs slots {retry_step 3.5p}} {
             continue
         }
         if {[dict exists $failed $done]} {
-            set log "[dict get $failed $done]\n$log"
+            lassign [dict get $failed $done] first_log first_seconds
+            set log "$first_log\n$log"
+            set seconds [expr {$seconds + $first_seconds}]
         }
-        dict set logs $done $log
+        dict set logs $done [list $log $seconds]
     }
     return $logs
 }

@@ -618,6 +618,96 @@ proc measure::step_extremes {steps} {
     return [list $largest $smallest]
 }
 
+# STEP MEMORY
+# Frequency of a deck stepped to a code against a deck held at that code
+# from its start, read in the same window, in percent of a fine step.
+proc measure::step_memory_pct {stepped held step} {
+    foreach f [list $stepped $held] {
+        if {![finite $f] || $f <= 0} {
+            error "measure: reading '$f' is not a frequency"
+        }
+    }
+    if {![finite $step] || $step <= 0} {
+        error "measure: fine step '$step' is not a positive frequency"
+    }
+    return [expr {100.0 * ($stepped - $held) / $step}]
+}
+
+# Decay y = A exp(-t/tau) through points {t y}, t from the step, by least
+# squares: A in closed form at each tau of a log scan, then a golden-section
+# search between the neighbours of the best. A best tau at either end of the
+# scan, or an amplitude within three times the residual, is no decay.
+# Returns a dict of tau, amplitude and rms.
+proc measure::decay_fit {points} {
+    if {[llength $points] < 4} {
+        error "measure: a decay fit needs at least four points, got [llength $points]"
+    }
+    set times {}
+    set values {}
+    foreach point $points {
+        if {[llength $point] != 2 || ![finite [lindex $point 0]] || ![finite [lindex $point 1]]} {
+            error "measure: decay point '$point' is not {time value}"
+        }
+        lassign $point t y
+        if {$t < 0 || ([llength $times] && $t <= [lindex $times end])} {
+            error "measure: decay times must rise from zero ($t after [lindex $times end])"
+        }
+        lappend times $t
+        lappend values $y
+    }
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set low [expr {log(0.05 * $span)}]
+    set high [expr {log(20.0 * $span)}]
+    set count 200
+    set best {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set tau [expr {exp($low + ($high - $low) * $k / $count)}]
+        set residual [lindex [decay_residual $times $values $tau] 1]
+        if {$best eq {} || $residual < [lindex $best 1]} {
+            set best [list $k $residual]
+        }
+    }
+    set index [lindex $best 0]
+    if {$index == 0 || $index == $count} {
+        error "measure: no decay within the points"
+    }
+    set a [expr {$low + ($high - $low) * ($index - 1) / $count}]
+    set b [expr {$low + ($high - $low) * ($index + 1) / $count}]
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    for {set k 0} {$k < 60} {incr k} {
+        set c [expr {$b - $ratio * ($b - $a)}]
+        set d [expr {$a + $ratio * ($b - $a)}]
+        if {[lindex [decay_residual $times $values [expr {exp($c)}]] 1] < [lindex [decay_residual $times $values [expr {exp($d)}]] 1]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set tau [expr {exp(($a + $b) / 2)}]
+    lassign [decay_residual $times $values $tau] amplitude residual
+    set rms [expr {sqrt($residual / [llength $times])}]
+    if {abs($amplitude) * exp(-[lindex $times 0] / $tau) <= 3 * $rms} {
+        error "measure: the decay is not resolved against the residual"
+    }
+    return [dict create tau $tau amplitude $amplitude rms $rms]
+}
+
+proc measure::decay_residual {times values tau} {
+    set num 0.0
+    set den 0.0
+    foreach t $times y $values {
+        set e [expr {exp(-$t / $tau)}]
+        set num [expr {$num + $y * $e}]
+        set den [expr {$den + $e * $e}]
+    }
+    set amplitude [expr {$num / $den}]
+    set residual 0.0
+    foreach t $times y $values {
+        set residual [expr {$residual + ($y - $amplitude * exp(-$t / $tau)) ** 2}]
+    }
+    return [list $amplitude $residual]
+}
+
 # Overlap of a band with the next slower one, in percent of the faster
 # band's fine range, which is the larger of the two. Negative for a gap.
 proc measure::band_overlap_pct {fast_top fast_bottom slow_top} {

@@ -21,17 +21,33 @@ proc spice::run {folder deck} {
     finish [start $folder $deck]
 }
 
-# A run in the background: ngspice writes its exit status beside the log.
-# Runs start side by side in one folder, so .spiceinit is replaced by a
-# rename and never seen half written.
+# A run in the background: ngspice writes its exit status beside the log,
+# and the shell's times its CPU. Runs start side by side in one folder, so
+# .spiceinit is replaced by a rename and never seen half written.
 proc spice::start {folder deck} {
     init_file $folder
     set name [file rootname [file tail $deck]]
     set log [file join $folder $name.log]
     set status [file join $folder $name.status]
-    file delete -force $status
-    exec sh -c "cd '$folder' && { ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$status'; }" &
-    return [list $deck $log $status]
+    set cpu [file join $folder $name.cpu]
+    file delete -force $status $cpu
+    exec sh -c "cd '$folder' && { ngspice -b '[file tail $deck]' > '$log' 2>&1; code=\$?; times > '$cpu'; echo \$code > '$status'; }" &
+    return [list $deck $log $status $cpu]
+}
+
+# User CPU of the children from the shell's times, whose last line holds
+# the children's user and system time.
+proc spice::cpu_seconds {path} {
+    if {![file readable $path]} {
+        error "spice: no CPU times at $path"
+    }
+    set in [open $path]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    if {![regexp {^(\d+)m([0-9.]+)s\s+\d+m[0-9.]+s$} [lindex $lines end] -> minutes seconds]} {
+        error "spice: no CPU times in $path"
+    }
+    return [expr {60 * $minutes + $seconds}]
 }
 
 proc spice::init_file {folder} {

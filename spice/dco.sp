@@ -1,4 +1,4 @@
-.subckt dco ring_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7 coarse_8 fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5 fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 enable_n vdd_dco vdd vss
+.subckt dco ring_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7 fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5 fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 enable_n vdd_dco vdd vss
 
 * RING
 * Only stage 0 is switched. With its header off, stage 0's pull-down and
@@ -21,7 +21,6 @@ Xdrive_coarse_4 coarse_4 coarse_4_bank vdd vss code_driver
 Xdrive_coarse_5 coarse_5 coarse_5_bank vdd vss code_driver
 Xdrive_coarse_6 coarse_6 coarse_6_bank vdd vss code_driver
 Xdrive_coarse_7 coarse_7 coarse_7_bank vdd vss code_driver
-Xdrive_coarse_8 coarse_8 coarse_8_bank vdd vss code_driver
 Xdrive_fine_therm_0 fine_therm_0 fine_therm_0_bank vdd vss code_driver
 Xdrive_fine_therm_1 fine_therm_1 fine_therm_1_bank vdd vss code_driver
 Xdrive_fine_therm_2 fine_therm_2 fine_therm_2_bank vdd vss code_driver
@@ -106,7 +105,6 @@ Xcoarse_ring_out_4 ring_out coarse_4_bank vdd_dco vss dco_coarse_cell weight=16
 Xcoarse_ring_out_5 ring_out coarse_5_bank vdd_dco vss dco_coarse_cell weight=32
 Xcoarse_ring_out_6 ring_out coarse_6_bank vdd_dco vss dco_coarse_cell weight=64
 Xcoarse_ring_out_7 ring_out coarse_7_bank vdd_dco vss dco_coarse_cell weight=128
-Xcoarse_ring_out_8 ring_out coarse_8_bank vdd_dco vss dco_coarse_cell weight=256
 * ring_1
 Xfine_ring_1_t0_0 ring_1 fine_therm_0_bank vdd_dco vss dco_fine_unit
 Xfine_ring_1_t0_1 ring_1 fine_therm_0_bank vdd_dco vss dco_fine_unit
@@ -179,7 +177,6 @@ Xcoarse_ring_1_4 ring_1 coarse_4_bank vdd_dco vss dco_coarse_cell weight=16
 Xcoarse_ring_1_5 ring_1 coarse_5_bank vdd_dco vss dco_coarse_cell weight=32
 Xcoarse_ring_1_6 ring_1 coarse_6_bank vdd_dco vss dco_coarse_cell weight=64
 Xcoarse_ring_1_7 ring_1 coarse_7_bank vdd_dco vss dco_coarse_cell weight=128
-Xcoarse_ring_1_8 ring_1 coarse_8_bank vdd_dco vss dco_coarse_cell weight=256
 * ring_2
 Xfine_ring_2_t0_0 ring_2 fine_therm_0_bank vdd_dco vss dco_fine_unit
 Xfine_ring_2_t0_1 ring_2 fine_therm_0_bank vdd_dco vss dco_fine_unit
@@ -252,13 +249,12 @@ Xcoarse_ring_2_4 ring_2 coarse_4_bank vdd_dco vss dco_coarse_cell weight=16
 Xcoarse_ring_2_5 ring_2 coarse_5_bank vdd_dco vss dco_coarse_cell weight=32
 Xcoarse_ring_2_6 ring_2 coarse_6_bank vdd_dco vss dco_coarse_cell weight=64
 Xcoarse_ring_2_7 ring_2 coarse_7_bank vdd_dco vss dco_coarse_cell weight=128
-Xcoarse_ring_2_8 ring_2 coarse_8_bank vdd_dco vss dco_coarse_cell weight=256
 
 * WIRE LOADS
-* Every ring node spans its bank, with 74 cells on it.
-Cwire_ring_out ring_out vss {(2f+74*0.15f)*cap_scale*wire_scale}
-Cwire_ring_1 ring_1 vss {(2f+74*0.15f)*cap_scale*wire_scale}
-Cwire_ring_2 ring_2 vss {(2f+74*0.15f)*cap_scale*wire_scale}
+* Every ring node spans its bank, with 73 cells on it.
+Cwire_ring_out ring_out vss {(2f+73*0.15f)*cap_scale*wire_scale}
+Cwire_ring_1 ring_1 vss {(2f+73*0.15f)*cap_scale*wire_scale}
+Cwire_ring_2 ring_2 vss {(2f+73*0.15f)*cap_scale*wire_scale}
 * The buffer loads ring_out only, so the other nodes carry a matching dummy.
 Cdummy_ring_1 ring_1 vss {2f*cap_scale}
 Cdummy_ring_2 ring_2 vss {2f*cap_scale}
@@ -271,7 +267,6 @@ Cwire_coarse_4_bank coarse_4_bank vss {(1f+4*0.15f)*cap_scale*wire_scale}
 Cwire_coarse_5_bank coarse_5_bank vss {(1f+4*0.15f)*cap_scale*wire_scale}
 Cwire_coarse_6_bank coarse_6_bank vss {(1f+4*0.15f)*cap_scale*wire_scale}
 Cwire_coarse_7_bank coarse_7_bank vss {(1f+4*0.15f)*cap_scale*wire_scale}
-Cwire_coarse_8_bank coarse_8_bank vss {(1f+4*0.15f)*cap_scale*wire_scale}
 Cwire_fine_therm_0_bank fine_therm_0_bank vss {(1f+25*0.15f)*cap_scale*wire_scale}
 Cwire_fine_therm_1_bank fine_therm_1_bank vss {(1f+25*0.15f)*cap_scale*wire_scale}
 Cwire_fine_therm_2_bank fine_therm_2_bank vss {(1f+25*0.15f)*cap_scale*wire_scale}

@@ -10,7 +10,7 @@ Xtdc div ref_clk tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_code
 + tdc_code_15 vdd vss tdc
 
 * OSCILLATOR
-Xdco ring_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7 coarse_8
+Xdco ring_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7
 + fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5 fine_therm_6
 + fine_bin_0 fine_bin_1 fine_bin_2 enable_n vdd_dco vdd vss dco
 Xdco_buffer ring_out dco_clk div_out vdd vss dco_buffer
@@ -34,7 +34,7 @@ Xlogic ref_clk rst_n tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_
 + reg_addr_3 reg_wdata_0 reg_wdata_1 reg_wdata_2 reg_wdata_3 reg_wdata_4 reg_wdata_5 reg_wdata_6
 + reg_wdata_7 reg_wdata_8 reg_wdata_9 reg_wdata_10 reg_wdata_11 reg_wdata_12 reg_wdata_13
 + reg_wdata_14 reg_wdata_15 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7
-+ coarse_8 fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5
++ fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5
 + fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n
 + clk_enable div_restart vdd vss logic
 
@@ -57,7 +57,6 @@ Cwire_coarse_4 coarse_4 vss {1f*cap_scale*wire_scale}
 Cwire_coarse_5 coarse_5 vss {1f*cap_scale*wire_scale}
 Cwire_coarse_6 coarse_6 vss {1f*cap_scale*wire_scale}
 Cwire_coarse_7 coarse_7 vss {1f*cap_scale*wire_scale}
-Cwire_coarse_8 coarse_8 vss {1f*cap_scale*wire_scale}
 Cwire_fine_therm_0 fine_therm_0 vss {1f*cap_scale*wire_scale}
 Cwire_fine_therm_1 fine_therm_1 vss {1f*cap_scale*wire_scale}
 Cwire_fine_therm_2 fine_therm_2 vss {1f*cap_scale*wire_scale}

@@ -164,3 +164,106 @@ test readings-5 {the start settle is taken from the settle dict} -body {
     list [format %.4f [expr {[lindex [dco::readings $table {{0 0 63 8}} 6e-9 $late 0.7] 0 2] / 1e9}]] \
         [expr {abs([lindex [dco::readings $table {{0 0 63 8}} 6e-9 $waits 0.7] 0 2] - 5e9) > 1e7}]
 } -result {5.0000 1}
+
+# CODE LINES
+test codes-1 {the last of 256 bands sets every coarse line, and band 256 is out of range} -body {
+    list [lrange [dco::code_levels 255 0 0.7] 0 8] [llength [dco::code_levels 255 0 0.7]] \
+        [catch {dco::code_levels 256 0 0.7} message] $message
+} -result {{0.7 0.7 0.7 0.7 0.7 0.7 0.7 0.7 0.0} 18 1 {dco: band '256' is out of range}}
+
+test codes-2 {fine 16 to 8 switches one thermometer element off and nothing else} -body {
+    set before [dco::code_levels 63 16 0.7]
+    set after [dco::code_levels 63 8 0.7]
+    lmap net $dco::code_nets a $before b $after {expr {$a == $b ? [continue] : "$net $a $b"}}
+} -result {{fine_therm_1 0.7 0.0}}
+
+# WINDOWS
+test windows-1 {two windows of a stepped clock read their own frequencies} -body {
+    set table [stepped_clock {{0 5e9} {4e-9 4e9}} 8e-9 1e-12]
+    set readings [dco::window_readings $table {{before 0.5e-9 3.9e-9 12} {after 4.5e-9 7.9e-9 12}} 0.7]
+    dict map {label f} $readings {format %.4f [expr {$f / 1e9}]}
+} -result {before 5.0000 after 4.0000}
+
+test windows-2 {a window given twice fails} -body {
+    set table [stepped_clock {{0 5e9}} 4e-9 1e-12]
+    dco::window_readings $table {{after 0.5e-9 3.9e-9 12} {after 0.5e-9 3.9e-9 12}} 0.7
+} -returnCodes error -match glob -result {*given twice*}
+
+test windows-3 {a garbled window fails} -body {
+    set table [stepped_clock {{0 5e9}} 4e-9 1e-12]
+    dco::window_readings $table {{after 0.5e-9 3.9e-9}} 0.7
+} -returnCodes error -match glob -result {*not {label start end cycles}*}
+
+# STEP MEMORY
+test memory-1 {a stepped deck 0.12 MHz above its held twin is +5% of a 2.4 MHz step, and below it -5%} -body {
+    list [format %.2f [measure::step_memory_pct 5.00012e9 5.0e9 2.4e6]] \
+        [format %.2f [measure::step_memory_pct 5.0e9 5.00012e9 2.4e6]]
+} -result {5.00 -5.00}
+
+test memory-2 {a garbled reading fails} -body {
+    measure::step_memory_pct 5.0e9 {} 2.4e6
+} -returnCodes error -match glob -result {*not a frequency*}
+
+test memory-3 {a fine step that is not positive fails} -body {
+    measure::step_memory_pct 5.0e9 5.0e9 -2.4e6
+} -returnCodes error -match glob -result {*not a positive frequency*}
+
+# PLATE DECAY
+proc decay_points {amplitude tau times} {
+    lmap t $times {list $t [expr {$amplitude * exp(-$t / $tau)}]}
+}
+set decay_times {1.5e-9 2.9e-9 4.3e-9 5.7e-9 7.1e-9 8.5e-9 9.9e-9}
+
+test decay-1 {a decay of 2.9 ns from +12 MHz is read back, and one from -12 MHz keeps its sign} -body {
+    lmap amplitude {12e6 -12e6} {
+        set fit [measure::decay_fit [decay_points $amplitude 2.9e-9 $::decay_times]]
+        list [format %.3f [expr {[dict get $fit tau] * 1e9}]] [format %.2f [expr {[dict get $fit amplitude] / 1e6}]]
+    }
+} -result {{2.900 12.00} {2.900 -12.00}}
+
+test decay-2 {a decay of 5.8 ns is not read as 2.9 ns, and alternating noise of 0.2 MHz moves 2.9 ns by under 10%} -body {
+    set slow [dict get [measure::decay_fit [decay_points 12e6 5.8e-9 $::decay_times]] tau]
+    set noisy {}
+    set sign 1
+    foreach point [decay_points 12e6 2.9e-9 $::decay_times] {
+        lappend noisy [list [lindex $point 0] [expr {[lindex $point 1] + $sign * 0.2e6}]]
+        set sign [expr {-$sign}]
+    }
+    set tau [dict get [measure::decay_fit $noisy] tau]
+    list [format %.3f [expr {$slow * 1e9}]] [expr {abs($tau / 2.9e-9 - 1) < 0.1}]
+} -result {5.800 1}
+
+test decay-3 {a flat difference is no decay} -body {
+    measure::decay_fit [lmap t $::decay_times {list $t 3e6}]
+} -returnCodes error -match glob -result {*no decay*}
+
+test decay-4 {noise alone is not resolved} -body {
+    measure::decay_fit {{1.5e-9 0.2e6} {2.9e-9 -0.2e6} {4.3e-9 0.2e6} {5.7e-9 -0.2e6} {7.1e-9 0.2e6} {8.5e-9 -0.2e6}}
+} -returnCodes error -match regexp -result {no decay|not resolved}
+
+test decay-5 {a garbled point fails} -body {
+    measure::decay_fit {{1.5e-9 8e6} {2.9e-9 5e6} {4.3e-9 nan} {5.7e-9 2e6}}
+} -returnCodes error -match glob -result {*not {time value}*}
+
+test decay-6 {times out of order fail} -body {
+    measure::decay_fit {{1.5e-9 8e6} {4.3e-9 3e6} {2.9e-9 5e6} {5.7e-9 2e6}}
+} -returnCodes error -match glob -result {*must rise*}
+
+test decay-7 {three points are too few} -body {
+    measure::decay_fit {{1.5e-9 8e6} {2.9e-9 5e6} {4.3e-9 3e6}}
+} -returnCodes error -match glob -result {*at least four*}
+
+# CPU TIME
+source [file join [file dirname [info script]] .. scripts spice.tcl]
+
+test cpu-1 {the children's user time is read from the shell's times} -body {
+    spice::cpu_seconds [file join [file dirname [info script]] cases times_run.txt]
+} -result 125.25
+
+test cpu-2 {a times file without the children's line fails} -body {
+    spice::cpu_seconds [file join [file dirname [info script]] cases times_garbled.txt]
+} -returnCodes error -match glob -result {*no CPU times*}
+
+test cpu-3 {a missing times file fails} -body {
+    spice::cpu_seconds [file join [file dirname [info script]] cases no_such_times.txt]
+} -returnCodes error -match glob -result {*no CPU times at*}
