@@ -52,10 +52,10 @@ proc plate_tau {} {
 # window in 4 cycles, both far inside their margins. A reading that only
 # places a band needs 8. The step case compares two decks in one window, so
 # the reading after a fine step takes 40 cycles to bring the difference of
-# two readings within about 2% of a step. The plate fit takes windows of 6
-# cycles, back to back.
+# two readings within about 2% of a step. The plate fit takes windows of 4
+# cycles, back to back, up to four plate time constants after the carry.
 set cycles [dict create high 20 low 4 guess 8 carry 12 top 20 bottom 20 place 8 seed 20 sweep 20 \
-    step_before 12 step_after 40 coarse_after 20 plate 6]
+    step_before 12 step_after 40 coarse_after 20 plate 4]
 
 # The ring runs at about 8.5 GHz at tt in band 0, 0.63 times that at ss
 # and 1.54 times at ff, and band 255 at fine 63 about 8 times slower. Only
@@ -189,7 +189,7 @@ proc step_plans {band f_estimate} {
     set count [dict get $cycles coarse_after]
     set t_switch [dco::whole_ps [expr {3 * $tau}]]
     set t_read [expr {$t_switch + $t_ref}]
-    set t_stop [dco::whole_ps [expr {max($t_read + ($count + 1) / $f_estimate, $t_switch + 3.5 * $tau)}]]
+    set t_stop [dco::whole_ps [expr {max($t_read + ($count + 1) / $f_estimate, $t_switch + 4 * $tau)}]]
     set windows [list [list after $t_read $t_stop $count]]
     set length [expr {([dict get $cycles plate] + 1) / $f_estimate}]
     set index 0

@@ -6,11 +6,11 @@ dhara-tile is a per-tile clock IP for a many-core accelerator. It is an all-digi
  ref_in ─► ref_buffer ─► ref_clk ─┬──────────────────────────► logic (250 MHz)
                                   ▼                               │ ▲
                            tdc (16 cells) ◄──── div ◄─┐    coarse │ │ tdc_code[15:0]
-                                  │                   │  [8:0]    │ │ freq_count[9:0]
+                                  │                   │  [7:0]    │ │ freq_count[9:0]
                                   └─► tdc_code ──────────────────►┘ │
                                                       │    fine   ▼ │ count_gate
  dco ring (3 stages, banks) ─► dco_buffer ─┬─► clk_gate ─► clk_out (tile root)
-        ▲  coarse 9 bits binary           │      ▲ clk_enable
+        ▲  coarse 8 bits binary           │      ▲ clk_enable
         │  fine 7 x 8 LSB thermometer     └─► div2_tspc ─┬─► div_counter (M = 5..10) ─► div
         │  + 4, 2, 1 LSB binary                          └─► freq_counter (gated, f/2 edges)
         └──────────── code_driver ◄──────── logic outputs
@@ -65,7 +65,7 @@ The closed loop at the typical corner, which prints its figures and leaves a tab
 
 The DCO sweep at one corner (band ends of bands FIRST to LAST and all 64 fine codes in FINE_BANDS, about a minute of CPU a band and 30 to 45 minutes a fine band, resumable):
 
-    make dco-sweep CORNER=tt FIRST=0 LAST=511 FINE_BANDS="30 93"
+    make dco-sweep CORNER=tt FIRST=0 LAST=255 FINE_BANDS="30 93"
 
 The lock transient plot from a loop bench folder (the model's settling run, and the phase step against the transistor run):
 

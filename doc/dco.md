@@ -1,11 +1,11 @@
 # DCO
 
-The DCO is a three-stage inverter ring on its own supply (vdd_dco), tuned by a switched-capacitor bank on every ring node. Each node carries 63 identical fine units (seven thermometer elements of 8 units, binary cells of 4, 2 and 1) and a 9-bit binary coarse bank. The code drivers run on vdd and buffer each code line once for the three bank copies. The ring runs only while enable_n is low. The parent is hand-written in spice/dco.sp and instantiates the five leaf schematics.
+The DCO is a three-stage inverter ring on its own supply (vdd_dco), tuned by a switched-capacitor bank on every ring node. Each node carries 63 identical fine units (seven thermometer elements of 8 units, binary cells of 4, 2 and 1) and an 8-bit binary coarse bank. The code drivers run on vdd and buffer each code line once for the three bank copies. The ring runs only while enable_n is low. The parent is hand-written in spice/dco.sp and instantiates the five leaf schematics.
 
 | port | direction | meaning |
 |---|---|---|
 | ring_out | out | ring node loaded by the dco_buffer |
-| coarse_0 ... coarse_8 | in | binary band code, coarse_0 weighs one coarse LSB |
+| coarse_0 ... coarse_7 | in | binary band code, coarse_0 weighs one coarse LSB |
 | fine_therm_0 ... fine_therm_6 | in | thermometer fine code, 8 LSB each |
 | fine_bin_0 ... fine_bin_2 | in | binary fine code, 1, 2 and 4 LSB |
 | enable_n | in | ring stopped while high, from the logic |
