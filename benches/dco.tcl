@@ -163,8 +163,8 @@ proc run_bands {name bands {others {}}} {
 
 # STEP CASE
 # A thermometer element switched off (fine 16 to 8) in band c, and the
-# carry from band c+1 to c at fine 32, where the bit of weight c+1 turns
-# off with its plate at vss. Each stepped deck has a held twin at the new
+# carry from band c+1 to c at fine 32, where the highest bit that changes
+# turns off with its plate at vss. Each stepped deck has a held twin at the new
 # code from its start, read in the same windows, so that the drift after
 # the start is common to both. The fine step comes from the twins before
 # the switch (16 against 8). The carry comes three plate time constants
@@ -341,12 +341,12 @@ proc corner_figures {} {
     lassign [step_plans $step_band [expr {0.9 / ($period_0 + $slope * ($step_band + 1))}]] plans t_switch windows
     set step_readings [run_bands carries $bands $plans]
     set mean_step [expr {([dict get $measured $step_band 0] - [dict get $measured $step_band 63]) / 63.0}]
-    set step [step_figures $step_readings $t_switch $windows $mean_step]
+    set step_case [step_figures $step_readings $t_switch $windows $mean_step]
     puts "step case: band $step_band, carry from band [expr {$step_band + 1}] at [format %.3f [expr {$t_switch * 1e9}]] ns"
 
     # The fine decks start after three plate time constants, the larger of
     # the fitted one and the corner's estimate.
-    set wait [expr {3 * max([plate_tau], 1e-9 * [dict get $step coarse_plate_tau_ns])}]
+    set wait [expr {3 * max([plate_tau], 1e-9 * [dict get $step_case coarse_plate_tau_ns])}]
     set start [dco::whole_ps [expr {max([dict get $settle start], $wait)}]]
     puts "fine decks: first window [format %.2f [expr {$start * 1e9}]] ns after the start"
 
@@ -407,7 +407,7 @@ proc corner_figures {} {
         fine_step_min_mhz [format %.4f [expr {[lindex $smallest 1] / 1e6}]] \
         band_top $band_top \
         band_bottom $band_bottom \
-        step_band $step_band] $step [dict create cpu_minutes [format %.1f [expr {$cpu / 60}]]]]
+        step_band $step_band] $step_case [dict create cpu_minutes [format %.1f [expr {$cpu / 60}]]]]
 }
 
 # MISMATCH AT TT

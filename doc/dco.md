@@ -154,12 +154,15 @@ Each deck holds one band. It starts from an operating point with the ring nodes 
 | reading | serves | cycles | settle before the window |
 |---|---|---|---|
 | band 0, fine 0 | f_high_ghz | 20 | 1.5 ns from the start |
+| band 0, fine 8 | f_high_fine8_ghz, the margin of the high range row | 8 | 0.8 ns after the fine step |
 | band 0, fine 63 | first guess of the serving bands | 8 | 0.8 ns after the fine step |
-| band 511, fine 63 | f_low_ghz | 4 | 1.5 ns and one period at the estimate from the start (3.85 ns at tt) |
+| band 255, fine 63 | f_low_ghz | 4 | 1.5 ns and one period at the estimate from the start |
+| band 255, fine 55 | f_low_fine55_ghz, the margin of the low range row | 4 | 0.8 ns after the fine step |
 | carry bands c at fine 0 and 63, c+1 at fine 0 | overlap_min_pct, coarse steps | 12 | 1.5 ns from the start, 0.8 ns after a fine step |
-| top and bottom bands, four codes each | fine_step_max_mhz, fine_step_min_mhz | 20 | 1.5 ns from the start, 0.8 ns after a fine step |
+| step case, four decks | step_fine_pct, step_coarse_pct, coarse_plate_tau_ns | 12, 40, 20 and 4 | see Step case |
+| top and bottom bands, four codes each | fine_step_max_mhz, fine_step_min_mhz | 20 | three plate time constants from the start, 0.8 ns after a fine step |
 | dco_mismatch, bands 0, 32 and 128 at fine 63 | band that holds 5.0 GHz | 8 | 1.5 ns from the start |
-| dco_mismatch, one deck a seed, four codes | fine_step_min_mhz | 20 | 1.5 ns from the start, 0.8 ns after a fine step |
+| dco_mismatch, one deck a seed, four codes | fine_step_min_mhz | 20 | three plate time constants from the start (8.7 ns at tt), 0.8 ns after a fine step |
 
 The cycle counts come from the tt run at commit f47f9ec, whose windows were read again with only their first N cycles. A shorter window of the same deck reads what a shorter deck would, since nothing after the window acts on it.
 
@@ -167,12 +170,13 @@ The cycle counts come from the tt run at commit f47f9ec, whose windows were read
 - At the carries 12 cycles read the overlap within 0.01 of a point (carry 31) and 0.3 of a point (carry 63) of 20 cycles at -20 C. A carry's readings are thus good to about 50 ppm, a few tenths of a percent of the fine range.
 - The fine steps need their 20 cycles. With 12 the steps of the top bands (34 at -20 C, 25 at 105 C) moved by 0.04 to 0.10 MHz, and those of band 86 at 105 C by 0.06 MHz (8%). Even 16 cycles still moved the step from 0 to 1 in band 34 by 0.11 MHz. A step over 20 cycles is resolved to about 0.1 MHz (4%) at the top band and about 0.05 MHz at the bottom band.
 - The crossings wander about the fitted line by about 0.1 ps at 4 ps and reltol 1e-3. Part of this repeats every few cycles as the edges walk over the time grid (every 7 cycles in band 34), and part is slower, over 10 to 25 cycles. A window must span several of these, and the error of a reading falls steeply with its length.
-- The start settle stays at 1.5 ns. After the release the periods of band 34 (-20 C) held within 0.3 ps of 193.6 ps from 0.45 ns on, and those of band 0 within 0.4 ps of 107.3 ps from 1.1 ns on.
+- The start settle is 1.5 ns for the band ends and the carries. After the release the periods of band 34 (-20 C) held within 0.3 ps of 193.6 ps from 0.45 ns on, and those of band 0 within 0.4 ps of 107.3 ps from 1.1 ns on.
+- The decks that read fine steps wait three coarse plate time constants after the start instead (see Settle before the fine windows).
 
 The presets, the settle after a fine step and the time step were set as follows.
 
 - The running ring keeps every node at a mean of 0.444 vdd (tt, band 30). With the loop's presets of 0.45, 0.55 and 0.5 the off coarse plates started displaced and the ring drifted by 1000 ppm over 20 ns (5.1899 GHz at 2 to 4 ns, 5.1844 GHz at 18 to 20 ns). With 0.444 at ring_out and the other two nodes placed either side of it, the 2 ns windows from 1 ns to 12 ns read 5.1842 to 5.1847 GHz.
-- A fine plate settles with 0.3 ns. From that time constant alone, 0.8 ns would leave under 2% of one LSB in a 4 ns window when 15 units switch. This is an estimate, and no reading after a step was compared with a deck held at the new code from its start.
+- A fine plate settles with 0.3 ns. From that time constant alone, 0.8 ns would leave under 2% of one LSB in a 4 ns window when 15 units switch. The step case and the check in Settle before the fine windows compare a reading after a step with a deck held at the new code from its start.
 - The crossings of dco_clk carry numerical jitter of about 0.2 ps at 4 ps and reltol 1e-3, and about 0.05 ps at 2 ps and 1e-4, against a fine step of about 0.1 ps in a 193 ps period. From the first and last crossing alone one step read 4% high in one run and 4% low in the other. The fitted line brings the two runs within 2%.
 - A maximum step of 6 ps ran the ring 0.17% slow, and at 8, 10 and 20 ps trap (and gear at 20 ps) stopped with a time step too small at the package node, also in band 511, so every deck uses 4 ps.
 
@@ -192,9 +196,9 @@ The bench's tolerance runs the ring 0.1% slow, which is far inside the margins o
 
 The bench measures at the corner and temperature that signoff gives it.
 
-1. Band 0 at fine 0 and 63, and band 511 at fine 63 in a deck beside it. Fine 0 of band 0 is the highest frequency (f_high_ghz), and fine 63 of band 511 the lowest (f_low_ghz).
-2. A first guess of the bands that serve 2.5 to 5.0 GHz, taking the period linear from band 0 to 15 times its value at band 511. The guess is widened by a quarter of its span each way, and the two carries with the most bits switched inside it are chosen.
-3. Each chosen carry c to c+1: band c at fine 0 and 63, band c+1 at fine 0. The overlap is (f(c+1, 0) - f(c, 63)) in percent of the fine range of band c, the faster and therefore larger of the two. The coarse step in fine LSB is printed with it.
+1. Band 0 at fine 0, 8 and 63, and band 255 at fine 63 and 55 in a deck beside it. Fine 0 of band 0 is the highest frequency (f_high_ghz), and fine 63 of band 255 the lowest (f_low_ghz). Fine 8 and fine 55 are the codes at which the range rows keep their margin (f_high_fine8_ghz, f_low_fine55_ghz).
+2. A first guess of the bands that serve 2.5 to 5.0 GHz, taking the period linear from band 0 to 8 times its value at band 255. The guess is widened by a quarter of its span each way, and the two carries with the most bits switched inside it are chosen.
+3. Each chosen carry c to c+1: band c at fine 0 and 63, band c+1 at fine 0. The overlap is (f(c+1, 0) - f(c, 63)) in percent of the fine range of band c, the faster and therefore larger of the two. The coarse step in fine LSB is printed with it. The step case runs at the first carry beside these decks.
 4. The fastest band that holds 5.0 GHz and the slowest that holds 2.5 GHz, placed by interpolating the period at fine 63 between every band read so far. Fine 0 lies one fine range, about two bands, above fine 63, which is taken from the coarse steps of the carries. Each band is taken one further out, so that the steps read bound those of the band that holds the range end. The top band is read at fine 0, 1, 7 and 8, the bottom band at 55, 56, 62 and 63.
 
 The method finds the worst case for these reasons:
@@ -204,14 +208,44 @@ The method finds the worst case for these reasons:
 - The binary error of a carry grows with the number of bits that switch there, while the fine range is the same capacitance in every band. The carries with the most bits inside the serving bands are therefore where the overlap is smallest.
 - A fine step scales with f squared, so the largest is at the top of the fastest serving band and the smallest at the bottom of the slowest. The segment boundaries next to them (7 to 8 and 55 to 56, where 15 units switch) are read as well, in case the thermometer and binary units differ.
 
-The decks run in three rounds, two at a time unless DCO_SLOTS sets fewer: bands 0 and 511, then the four carry bands, then the top and bottom bands. Each round uses the readings of the rounds before it. Band 511 needs none of them, so it runs beside band 0.
+The decks run in three rounds, two at a time unless DCO_SLOTS sets fewer: bands 0 and 255, then the four carry bands and the four decks of the step case, then the top and bottom bands. Each round uses the readings of the rounds before it. Band 255 needs none of them, so it runs beside band 0.
+
+### Settle before the fine windows
+
+The off coarse plates start near their running level, but not exactly on it, and they settle with the plate time constant. A fine window read inside that drift takes part of it into the step. At ss, -20 C (9-bit bank) band 0 drifted by +1.25 MHz between its first two readings, and the first step of the top band read low by as much (2.85 against 3.54 MHz, and 2.20 against 2.46 MHz at tt).
+
+We chose to wait rather than reorder the readings. The drift decays, so an order that cancels it needs the same codes read more than once, which costs about as much as the wait. The top and bottom decks start their first window three plate time constants after the start, the larger of the corner's estimate (2.9 ns at tt times res_scale and cap_scale, so 8.7 ns at tt, 11.5 ns at ss and 6.3 ns at ff) and three times the constant fitted in the same run. The mismatch decks wait three times the estimate, since that bench runs no step case. After three time constants 5% of the drift is left, and between the first two windows about a tenth of that.
+
+One step was checked against a held deck. In the run of `signoff sim signoff/dhara.toml dco --corner tt` at commit 01e771f (tt, -20 C, DCO_SLOTS=1), the top deck (band 34) read fine 1 at 5.214595 GHz over 13.783 to 18.066 ns, after fine 0 from 8.7 ns. A copy of that deck held at fine 1 from its start and read over the same window gave 5.214690 GHz (a scratch run, 83 s of CPU, not kept). The difference is -0.095 MHz, 4% of the step there and within the 0.1 MHz to which a step over 20 cycles is read.
+
+### Step case
+
+The step case shows how far a code change is settled one reference cycle later. It runs at the first carry c of the method (63 at tt), in four decks.
+
+| deck | codes | windows |
+|---|---|---|
+| fine_stepped | band c, fine 16, then fine 8 (fine_therm_1 switched off) after 12 cycles | before the switch (12 cycles), and from 4 ns after it (40 cycles) |
+| fine_held | band c, fine 8 from the start | the same two windows |
+| coarse_stepped | fine 32, band c+1, then band c three plate time constants after the start | from 4 ns after the carry (20 cycles), and windows of 4 cycles back to back from 1.5 ns after the carry to four time constants |
+| coarse_held | band c, fine 32 from the start | the same windows |
+
+Each stepped deck is read against its held twin in the same windows, so the start drift is common to both and drops out. The carry turns off the highest cell that changes (weight 64 from band 64 to 63) with its plate at vss, which is the slow direction of a band walk, and turns on the lower cells, whose plates the switches pull down at once.
+
+| figure | meaning |
+|---|---|
+| step_fine_pct | (f_stepped - f_held) from 4 ns after the fine switch, in percent of band c's fine step, which is read as (f_held - f_stepped)/8 before the switch |
+| step_fine_abs_pct | magnitude of step_fine_pct, held to at most 10% by the dco_step_settle row |
+| step_coarse_pct | (f_stepped - f_held) from 4 ns after the carry, in percent of band c's mean fine step, (f(c, 0) - f(c, 63))/63 from the carry deck, printed only |
+| coarse_plate_tau_ns | time constant of A exp(-t/tau) fitted by least squares to the differences of the plate windows, t from the carry |
+
+The fit starts 1.5 ns after the carry, because the upper code lines take up to about 1 ns to switch. The differences decay faster at first than later, so one time constant is an approximation, and the fit's rms is printed beside it.
 
 ### Method of the dco_mismatch bench
 
 The mismatch bench runs at tt over the 16 fixed seeds of tests/cases/dco_mismatch_seeds.txt. It copies the cell netlists that signoff gives it and adds `delvtrand={agauss(0,0.015/sqrt(NFIN),1)}` to every device line, with the line's own fin count (an expression such as 24*weight in the coarse cell), so each of the DCO's devices draws its own threshold offset. Each seed's deck includes its own copy of signoff's header with the seed replaced. ngspice keeps the first `.option seed` it reads: with `seed=1` followed by `seed=11` the draws were those of seed 1.
 
 - Band placement uses nominal devices: bands 0, 32 and 128 at fine 63 over 8 cycles, and the band that holds 5.0 GHz is placed between them.
-- Each seed reads that band at fine 7, 8, 55 and 56, four decks at a time.
+- Each seed reads that band at fine 7, 8, 55 and 56, four decks at a time, from three plate time constants after the start.
 
 A fine step and its error from a threshold offset both scale with f squared times a capacitance, so the sign of a step under mismatch is nearly the same in every band. The band that holds 5.0 GHz has the largest steps against the accuracy of a reading and the cheapest cycles. The thermometer boundaries are where the most units switch at once (8 on, 7 off), and the first and the last are read. The other five boundaries and the band that holds 2.5 GHz are not read under mismatch, since 16 seeds with more codes would not fit in 40 minutes of CPU.
 
@@ -317,7 +351,9 @@ These runs started the ring by `.ic v(ring_out)=0 v(xdco.ring_1)={vdd} v(xdco.ri
 
 ## Spread and coarse bit count
 
-The bank has 9 bits. The decision was taken on the first cells (floating off plates, kit code drivers) from the frequency at Cmin, which read 5.3616 GHz at ss, 105 C and 13.148 GHz at ff, -20 C, a ratio of 2.45. The bank needs Cmax/Cmin of at least twice that ratio with margin for temperature, and eight bits close this only up to about 2.4. On those cells the last band of an 8-bit bank (band 255) already reached 1.82 GHz at fine 55 at ff, -20 C, so the direct check was easier than the rule.
+The bank has 8 bits at the built coarse LSB (37 fF a weight). The first build had 9, chosen on the first cells (floating off plates, kit code drivers) from the frequency at Cmin, which read 5.3616 GHz at ss, 105 C and 13.148 GHz at ff, -20 C, a ratio of 2.45. The bands that serve 2.5 to 5.0 GHz at any corner were 3 to 179, so bit 8 never served. It cost 28 pF and 18,432 switch fins over the three nodes, about 6% of Cmin in switch drain, and one step of the band search. Coarse_8, its code driver and its three cells have been removed.
+
+The range rows keep their margin at the codes the loop can rest on: f(band 0, fine 8) at least 5.5 GHz at ss, 105 C, and f(band 255, fine 55) at most 2.25 GHz at ff, -20 C, each 10% beyond the row. The bench prints both as f_high_fine8_ghz and f_low_fine55_ghz at every corner and temperature end.
 
 The dco_spread bench that measured Cmin has been removed. The dco bench prints the same figure as f_high_ghz (band 0, fine 0) at every corner and at both temperature ends, on the present cells and on the loop's supply network.
 
@@ -343,7 +379,7 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 
 code_driver is now two inverters of our own devices (nmos_lvt and pmos_lvt, l=20n), drawn with the fin counts of the kit cells it used. The first has 3 fins in each device, as INVx1, and the second 12, the four 3-fin fingers of INVx4 drawn as one device. The kit cells were rvt and carried extracted resistor networks and fixed capacitors that did not follow cap_scale. The 19 drivers now hold 76 devices in place of 190, and the DCO loses 2,128 resistors and 1,064 capacitors.
 
-A run-folder deck drives a code line from a 1 kOhm source with 30 ps edges and 1 fF, as the benches drive the logic outputs. One code_driver carries the load of coarse_8_bank in spice/dco.sp (three dco_coarse_cell of weight 256 and 1.6 fF of wire), and a second one the load of fine_therm_0_bank (24 fine units and 4.75 fF). The ring nodes are held at vdd/2 by a source. The runs are at tt with trap and a 1 ps maximum step. The middle column is the same deck with the own devices switched to nmos_rvt and pmos_rvt, which separates the threshold from the parasitics.
+A run-folder deck drives a code line from a 1 kOhm source with 30 ps edges and 1 fF, as the benches drive the logic outputs. One code_driver carries the load of coarse_8_bank of the 9-bit bank (three dco_coarse_cell of weight 256 and 1.6 fF of wire, twice the load of the present MSB line, coarse_7), and a second one the load of fine_therm_0_bank (24 fine units and 4.75 fF). The ring nodes are held at vdd/2 by a source. The runs are at tt with trap and a 1 ps maximum step. The middle column is the same deck with the own devices switched to nmos_rvt and pmos_rvt, which separates the threshold from the parasitics.
 
 | line | figure | kit INVx1, INVx4 | own gates, rvt | own gates, lvt (as drawn) |
 |---|---|---|---|---|
