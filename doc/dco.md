@@ -220,7 +220,7 @@ One step was checked against a held deck. In the run of `signoff sim signoff/dha
 
 ### Step case
 
-The step case shows how far a code change is settled one reference cycle later. It runs at the first carry c of the method (63 at tt), in four decks.
+The step case shows how far a code change is settled one reference cycle later. It runs at the first carry c of the method (63 at tt and at ss, -20 C, 31 at ss, 105 C and 127 at ff), in four decks.
 
 | deck | codes | windows |
 |---|---|---|
@@ -253,9 +253,42 @@ A check on one device (tt, 25 C, nmos_lvt, 1 fin, 50 mV drain, gate voltage at 1
 
 ## Results
 
-### dco bench
+### dco bench, 8-bit bank
 
-The figures come from `signoff sim signoff/dhara.toml dco --corner CORNER` with DCO_SLOTS=1, so that each of the two temperature runs of a corner held one deck at a time on a machine shared with other work. At tt the bench was run before the windows were sized by figure (commit f47f9ec) and after. The ss and ff corners were run after only.
+`signoff sim signoff/dhara.toml dco --corner tt,ss,ff -j 2` at commit 35011c0, with DCO_SLOTS=1, ran the six temperature runs two at a time, one deck each, on a machine shared with other work (a load of 6 to 10 on 8 cores). The CPU time of a run is the user time of its ngspice runs from the shell's times.
+
+| figure | tt, -20 C | tt, 105 C | ss, -20 C | ss, 105 C | ff, -20 C | ff, 105 C | limit |
+|---|---|---|---|---|---|---|---|
+| f_high_ghz (band 0, fine 0) | 9.6190 | 8.3825 | 6.4933 | 5.7090 | 13.9275 | 12.0335 | at least 5.0 |
+| f_high_fine8_ghz (band 0, fine 8) | 9.5743 | 8.3453 | 6.4585 | 5.6793 | 13.8501 | 11.9873 | 5.5 with the 10% margin |
+| f_low_ghz (band 255, fine 63) | 1.0981 | 0.9632 | 0.6775 | 0.5990 | 1.8000 | 1.5682 | at most 2.5 |
+| f_low_fine55_ghz (band 255, fine 55) | 1.0990 | 0.9639 | 0.6780 | 0.5995 | 1.8013 | 1.5695 | 2.25 with the 10% margin |
+| overlap_min_pct | 47.85 (carry 63) | 48.49 (carry 63) | 47.02 (carry 63) | 48.03 (carry 31) | 48.38 (carry 127) | 48.81 (carry 63) | at least 30 |
+| coarse steps at the carries, fine LSB | 32.85 (63), 32.74 (31) | 32.45 (63), 32.42 (31) | 33.37 (63), 33.23 (31) | 32.74 (31), 32.24 (15) | 32.52 (127), 32.43 (63) | 32.20 (127), 32.25 (63) |  |
+| fine_step_max_mhz | 2.6430 (band 34, 7 to 8) | 2.8505 (band 26, 7 to 8) | 3.8314 (band 8, 7 to 8) | 3.6752 (band 3, 0 to 1) | 1.5489 (band 73, 7 to 8) | 1.8406 (band 60, 0 to 1) | at most 5 |
+| fine_step_min_mhz | 0.5982 (band 100, 62 to 63) | 0.6602 (band 86, 55 to 56) | 0.9146 (band 54, 62 to 63) | 1.0444 (band 45, 62 to 63) | 0.3567 (band 179, 62 to 63) | 0.4160 (band 153, 62 to 63) | at least 0 |
+| all four steps read, MHz | 2.4009, 2.6430, 0.6040, 0.5982 | 2.8392, 2.8505, 0.6602, 0.6649 | 3.8132, 3.8314, 0.9314, 0.9146 | 3.6752, 3.6256, 1.0505, 1.0444 | 1.5199, 1.5489, 0.3724, 0.3567 | 1.8406, 1.7964, 0.4222, 0.4160 |  |
+| bands read for 5.0 and 2.5 GHz | 34 and 100 | 26 and 86 | 8 and 54 | 3 and 45 | 73 and 179 | 60 and 153 |  |
+| first fine window after the start | 8.74 ns | 8.70 ns | 11.51 ns | 11.51 ns | 6.29 ns | 6.34 ns |  |
+| step_fine_pct (band c, fine 16 to 8) | 0.63 | -0.12 | -0.08 | -0.09 | -0.71 | 0.10 | magnitude at most 10 |
+| step_coarse_pct (band c+1 to c) | 104.54 | 144.65 | 164.76 | 83.66 | 90.75 | 125.05 |  |
+| coarse_plate_tau_ns (fitted amplitude, rms) | 2.912 (+15.622, 0.1852 MHz) | 2.750 (+22.884, 0.0273 MHz) | 3.571 (+14.770, 0.0437 MHz) | 3.830 (+13.910, 0.1352 MHz) | 2.029 (+22.667, 0.1837 MHz) | 2.113 (+29.249, 0.1907 MHz) |  |
+| band c, its fine step (8 to 16) and mean step, MHz | 63, 1.2225, 1.1998 | 63, 1.0922, 1.0780 | 63, 0.7694, 0.7558 | 31, 1.6323, 1.6030 | 127, 0.6641, 0.6616 | 127, 0.5882, 0.5856 |  |
+| CPU time | 13.6 min | 15.0 min | 15.6 min | 13.9 min | 17.4 min | 14.4 min |  |
+
+Every row is met at every corner and temperature end, and so is the new dco_step_settle row. The range rows keep their 10% margin at the codes the loop rests on: f(band 0, fine 8) reads 5.6793 GHz at ss, 105 C (13.6% above 5.0 GHz), and f(band 255, fine 55) reads 1.8013 GHz at ff, -20 C (28.0% below 2.5 GHz). The bank still spans far more than the range needs, with the coarse LSB unchanged.
+
+Without bit 8 the ring runs 1.8 to 4.2% faster at band 0 (9.6190 against 9.3174 GHz at tt, -20 C, 5.7090 against 5.6081 GHz at ss, 105 C and 13.9275 against 13.3600 GHz at ff, -20 C), since its 18,432 switch fins no longer load the nodes. The bands read for 5.0 and 2.5 GHz are within one band of those of the 9-bit bank, and the overlaps and coarse steps stay where they were (47.0 to 48.8%, 32.2 to 33.4 fine LSB).
+
+With the wait, the two steps of the top band agree within 2.5% at five of the six runs, for example at ss, -20 C (3.8132 and 3.8314 MHz, against 2.85 and 3.54 MHz on the 9-bit bank) and at tt, 105 C (2.8392 and 2.8505 MHz). At tt, -20 C they still differ by 10% (2.4009 and 2.6430 MHz, against 2.1989 and 2.4589 MHz before). The held deck of that check shares the start drift, so it cannot show whether a slower part of the drift remains there.
+
+A thermometer element switched off is settled one reference cycle later to within 0.71% of a fine step at every corner and temperature end, which is at the resolution of the comparison. The carry is not. The cell that turns off (weight 64 at band 63, 32 at band 31 and 128 at band 127) leaves the ring fast by 14 to 29 MHz at the carry (9 to 50 fine steps of that band, by the fit), and 4 ns later it is still 0.84 to 1.65 fine steps fast. The fitted time constant follows the corner's res_scale*cap_scale (2.75 to 2.91 ns at tt, 3.57 to 3.83 ns at ss, 2.03 to 2.11 ns at ff). The plate windows at tt, 105 C fall by a factor of about two every 1.9 ns with a residual of 0.03 MHz, so one time constant describes the tail well there. At tt, -20 C the held readings scatter by about 0.5 MHz and the residual is 0.19 MHz.
+
+The first fine window came 3 times the fitted time constant after the start where the fit gave more than the estimate (8.74 ns at tt, -20 C and 6.34 ns at ff, 105 C), and 3 times the estimate elsewhere. Two decks stopped once with a time step too small and ran again at 3.5 ps: band 255 at tt, 105 C, which moves only f_low_ghz, and the bottom band (179) at ff, -20 C, whose CPU time (332.6 s) includes both runs. The whole command took 46.7 minutes of wall time.
+
+### dco bench, 9-bit bank
+
+These runs were made before bit 8 was cut and before the fine decks waited for the plates. The figures come from `signoff sim signoff/dhara.toml dco --corner CORNER` with DCO_SLOTS=1, so that each of the two temperature runs of a corner held one deck at a time on a machine shared with other work. At tt the bench was run before the windows were sized by figure (commit f47f9ec) and after. The ss and ff corners were run after only.
 
 | figure | tt, -20 C, before | after | tt, 105 C, before | after | limit |
 |---|---|---|---|---|---|
@@ -372,7 +405,8 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 - A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C, and of the start drift at ss and ff, where the ring's mean level may differ from the 0.444 vdd of the presets.
 - A dco bench within the 10 minutes of CPU a run that CI allows. A run now takes 8 to 12 minutes, and the two fine decks take over half of it. The bottom band would need a larger time step or a reading with less crossing wander. The two fine decks of tt, -20 C were run once at a 6 ps maximum step (scratch runs, not kept). They took 80.6 and 127.6 s of CPU against 117.2 and 203.2 s, ran 0.16% slow in band 34 and 0.04% slow in band 100, and moved the steps over 20 cycles by -0.027 and +0.011 MHz in band 34 and by +0.030 and -0.046 MHz in band 100 (5 to 8%). That is at or beyond the resolution of a bottom step, and the crossings of band 34 wandered by 0.16 ps in place of 0.10 ps, so the decks stay at 4 ps.
 - A retry of a deck at the same maximum step. A deck that stops with a time step too small runs again at 3.5 ps and reads about 240 ppm faster than at 4 ps, which moves the overlap of its carry by about a point.
-- A reading after a fine step against a deck held at the new code from its start, which would show whether the 0.8 ns settle explains the spread of the boundary steps.
+- A long deck held at one code and read in successive windows, which would show how much of the start drift is left after three plate time constants at -20 C, where the two steps of the top band at tt still differ by 10%.
+- The dco_mismatch bench on the 8-bit bank with the wait (see its results for what was run).
 - Supply pushing and the wire-load doubling.
 
 ## Own gates in place of kit cells
