@@ -40,11 +40,15 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | preset band and fine code for 5.0 GHz, fine step | 31, 48, 2.388 MHz | 5, 27, 3.326 MHz | 74, 47, 1.493 MHz | same, DCO search | schematic |
 | frequency one reference cycle after a thermometer element switches off, against a held run | 1.2% of a fine step | 0.5% | -49.7%, within the search decks' noise at reltol 1e-3 | same, DCO search | schematic |
 | DCO frequency at fine 32, bands 0, 32 and 128 | 8.636, 4.961, 1.936 GHz | 5.501, 3.015, 1.142 GHz | 13.210, 8.142, 3.317 GHz | same, DCO search (reltol 1e-3) | schematic |
-| DCO f_low (band 511, fine 63) at -20 / 105 C | 0.5718 / 0.5014 GHz | 0.3535 / 0.3120 GHz | 0.9434 / 0.8214 GHz | dco bench, `.ci/run` of dbd858d | schematic |
-| DCO f_high (band 0, fine 0) at -20 / 105 C | 9.3174 / 8.1624 GHz | 6.3403 / 5.6081 GHz | 13.3599 / 11.6319 GHz | same | schematic |
-| smallest band overlap at -20 / 105 C | 47.54 / 48.72% | 46.93 / 47.88% | 47.97 / 48.73% | same | schematic |
-| largest and smallest fine step at -20 C | 2.4589, 0.5746 MHz | 3.5398, 0.7904 MHz | 1.4477, 0.3623 MHz | same | schematic |
-| largest and smallest fine step at 105 C | 3.1806, 0.7008 MHz | 3.4663, 1.0291 MHz | 1.8981, 0.4186 MHz | same | schematic |
+| DCO f_low (band 255, fine 63) at -20 / 105 C | 1.0981 / 0.9632 GHz | 0.6775 / 0.5990 GHz | 1.8000 / 1.5682 GHz | dco bench, `signoff sim signoff/dhara.toml dco --corner tt,ss,ff` at 35011c0 | schematic |
+| DCO f_high (band 0, fine 0) at -20 / 105 C | 9.6190 / 8.3825 GHz | 6.4933 / 5.7090 GHz | 13.9275 / 12.0335 GHz | same | schematic |
+| DCO at the range rows' margin codes: band 0, fine 8 at 105 C and band 255, fine 55 at -20 C | 8.3453, 1.0990 GHz | 5.6793, 0.6780 GHz | 11.9873, 1.8013 GHz | same | schematic |
+| smallest band overlap at -20 / 105 C | 47.85 / 48.49% | 47.02 / 48.03% | 48.38 / 48.81% | same | schematic |
+| largest and smallest fine step at -20 C | 2.6430, 0.5982 MHz | 3.8314, 0.9146 MHz | 1.5489, 0.3567 MHz | same | schematic |
+| largest and smallest fine step at 105 C | 2.8505, 0.6602 MHz | 3.6752, 1.0444 MHz | 1.8406, 0.4160 MHz | same | schematic |
+| DCO step case at -20 / 105 C: thermometer element off, one reference cycle later against a held deck, in % of a fine step | 0.63 / -0.12% | -0.08 / -0.09% | -0.71 / 0.10% | same | schematic |
+| DCO step case at -20 / 105 C: carry to a faster band, the same | 104.54 / 144.65% | 164.76 / 83.66% | 90.75 / 125.05% | same | schematic |
+| coarse plate time constant, fitted after the carry, at -20 / 105 C | 2.912 / 2.750 ns | 3.571 / 3.830 ns | 2.029 / 2.113 ns | same | schematic |
 | smallest fine step over 16 mismatch seeds | 2.2828 MHz | | | dco_mismatch bench, `.ci/run` of dbd858d | schematic |
 | random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.085 ps | 4.5e9 ps, from one .noise bias point that gives the kit model's gate tunnelling noise an unphysical value (pending) | 0.721 ps | model bench, `.ci/run` of dbd858d | estimate |
 | logic bench failures, outputs unknown after reset | 0, 0 | | | logic bench, `.ci/run` of dbd858d (around a SystemVerilog stand-in plant) | RTL |
