@@ -166,7 +166,7 @@ Each deck holds one band. It starts from an operating point with the ring nodes 
 
 The cycle counts come from the tt run at commit f47f9ec, whose windows were read again with only their first N cycles. A shorter window of the same deck reads what a shorter deck would, since nothing after the window acts on it.
 
-- Band 511 at fine 63 switches no plate, and only the ring's own start remains. Its first period after the release ran 7 to 8% short (1627 against 1749 ps at -20 C, 1831 against 1994 ps at 105 C), and every later period held within 0.01% (1748.80 to 1748.91 ps, 1994.17 to 1994.29 ps). The bench therefore waits one period more, and 4 cycles then read within 5 ppm of the 22 cycles read before, against a margin of 77% to the 2.5 GHz row. In the runs after, the first period ran 6% short at ss and 8% at ff, the second came within 0.03% at ff and 0.01% at ss, and the window began after it at every corner and temperature.
+- The last band at fine 63 switches no plate, and only the ring's own start remains. On the 9-bit bank (band 511) its first period after the release ran 7 to 8% short (1627 against 1749 ps at -20 C, 1831 against 1994 ps at 105 C), and every later period held within 0.01% (1748.80 to 1748.91 ps, 1994.17 to 1994.29 ps). The bench therefore waits one period more, and 4 cycles then read within 5 ppm of the 22 cycles read before, against a margin of 77% to the 2.5 GHz row. In the runs after, the first period ran 6% short at ss and 8% at ff, the second came within 0.03% at ff and 0.01% at ss, and the window began after it at every corner and temperature.
 - At the carries 12 cycles read the overlap within 0.01 of a point (carry 31) and 0.3 of a point (carry 63) of 20 cycles at -20 C. A carry's readings are thus good to about 50 ppm, a few tenths of a percent of the fine range.
 - The fine steps need their 20 cycles. With 12 the steps of the top bands (34 at -20 C, 25 at 105 C) moved by 0.04 to 0.10 MHz, and those of band 86 at 105 C by 0.06 MHz (8%). Even 16 cycles still moved the step from 0 to 1 in band 34 by 0.11 MHz. A step over 20 cycles is resolved to about 0.1 MHz (4%) at the top band and about 0.05 MHz at the bottom band.
 - The crossings wander about the fitted line by about 0.1 ps at 4 ps and reltol 1e-3. Part of this repeats every few cycles as the edges walk over the time grid (every 7 cycles in band 34), and part is slower, over 10 to 25 cycles. A window must span several of these, and the error of a reading falls steeply with its length.
@@ -178,7 +178,7 @@ The presets, the settle after a fine step and the time step were set as follows.
 - The running ring keeps every node at a mean of 0.444 vdd (tt, band 30). With the loop's presets of 0.45, 0.55 and 0.5 the off coarse plates started displaced and the ring drifted by 1000 ppm over 20 ns (5.1899 GHz at 2 to 4 ns, 5.1844 GHz at 18 to 20 ns). With 0.444 at ring_out and the other two nodes placed either side of it, the 2 ns windows from 1 ns to 12 ns read 5.1842 to 5.1847 GHz.
 - A fine plate settles with 0.3 ns. From that time constant alone, 0.8 ns would leave under 2% of one LSB in a 4 ns window when 15 units switch. The step case and the check in Settle before the fine windows compare a reading after a step with a deck held at the new code from its start.
 - The crossings of dco_clk carry numerical jitter of about 0.2 ps at 4 ps and reltol 1e-3, and about 0.05 ps at 2 ps and 1e-4, against a fine step of about 0.1 ps in a 193 ps period. From the first and last crossing alone one step read 4% high in one run and 4% low in the other. The fitted line brings the two runs within 2%.
-- A maximum step of 6 ps ran the ring 0.17% slow, and at 8, 10 and 20 ps trap (and gear at 20 ps) stopped with a time step too small at the package node, also in band 511, so every deck uses 4 ps.
+- A maximum step of 6 ps ran the ring 0.17% slow, and at 8, 10 and 20 ps trap (and gear at 20 ps) stopped with a time step too small at the package node, also in band 511 of the 9-bit bank, so every deck uses 4 ps.
 
 Accuracy, checked on the same decks at 2 ps and reltol 1e-4 (tt, 25 C):
 
@@ -371,7 +371,7 @@ The three placement decks took 2.8, 4.4 and 8.1 ns of simulated time and 75 s of
 
 ### Sweep
 
-`make dco-sweep CORNER=tt FIRST=0 LAST=511 FINE_BANDS="30 93"` reads the band ends (fine 0 and 63) of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, each band in its own deck, and appends them to build/dco_sweep/CORNER/sweep.csv. A band already in the table is skipped, so a stopped sweep resumes. Only bands 29 to 32 were run, at tt and 25 C (`make dco-sweep CORNER=tt FIRST=29 LAST=32` at commit d111d9e, two decks at a time, 8.0 minutes of CPU and 4.3 minutes of wall time). No deck failed, and the overlaps from 29 to 30, 30 to 31 and 31 to 32 read 48.7%, 48.7% and 48.2%.
+`make dco-sweep CORNER=tt FIRST=0 LAST=255 FINE_BANDS="30 93"` reads the band ends (fine 0 and 63) of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, each band in its own deck, and appends them to build/dco_sweep/CORNER/sweep.csv. A band already in the table is skipped, so a stopped sweep resumes. Only bands 29 to 32 were run, at tt and 25 C (`make dco-sweep CORNER=tt FIRST=29 LAST=32` at commit d111d9e, two decks at a time, 8.0 minutes of CPU and 4.3 minutes of wall time). No deck failed, and the overlaps from 29 to 30, 30 to 31 and 31 to 32 read 48.7%, 48.7% and 48.2%.
 
 | band | f(fine 0) | f(fine 63) |
 |---|---|---|
@@ -403,7 +403,7 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 - The full sweep beyond bands 29 to 32 at tt, and any fine band (64 codes).
 - The other thermometer boundaries (15 to 16 up to 47 to 48) in the dco bench, and every carry but the two with the most bits in the serving bands. Both belong to the sweep.
 - A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C, and of the start drift at ss and ff, where the ring's mean level may differ from the 0.444 vdd of the presets.
-- A dco bench within the 10 minutes of CPU a run that CI allows. A run now takes 8 to 12 minutes, and the two fine decks take over half of it. The bottom band would need a larger time step or a reading with less crossing wander. The two fine decks of tt, -20 C were run once at a 6 ps maximum step (scratch runs, not kept). They took 80.6 and 127.6 s of CPU against 117.2 and 203.2 s, ran 0.16% slow in band 34 and 0.04% slow in band 100, and moved the steps over 20 cycles by -0.027 and +0.011 MHz in band 34 and by +0.030 and -0.046 MHz in band 100 (5 to 8%). That is at or beyond the resolution of a bottom step, and the crossings of band 34 wandered by 0.16 ps in place of 0.10 ps, so the decks stay at 4 ps.
+- A dco bench within the 10 minutes of CPU a run that CI allows. A run now takes 13.6 to 17.4 minutes, of which the step case takes 5.1 to 6.4 minutes and the two fine decks 3.5 to 7.6 minutes (signoff sim at 35011c0). The bottom band would need a larger time step or a reading with less crossing wander. The two fine decks of tt, -20 C were run once at a 6 ps maximum step (scratch runs, not kept). They took 80.6 and 127.6 s of CPU against 117.2 and 203.2 s, ran 0.16% slow in band 34 and 0.04% slow in band 100, and moved the steps over 20 cycles by -0.027 and +0.011 MHz in band 34 and by +0.030 and -0.046 MHz in band 100 (5 to 8%). That is at or beyond the resolution of a bottom step, and the crossings of band 34 wandered by 0.16 ps in place of 0.10 ps, so the decks stay at 4 ps.
 - A retry of a deck at the same maximum step. A deck that stops with a time step too small runs again at 3.5 ps and reads about 240 ppm faster than at 4 ps, which moves the overlap of its carry by about a point.
 - A long deck held at one code and read in successive windows, which would show how much of the start drift is left after three plate time constants at -20 C, where the two steps of the top band at tt still differ by 10%.
 - The dco_mismatch bench on the 8-bit bank with the wait (see its results for what was run).
