@@ -164,9 +164,9 @@ proc run_bands {name bands {others {}}} {
 # STEP CASE
 # A thermometer element switched off (fine 16 to 8) in band c, and the
 # carry from band c+1 to c at fine 32, where the highest bit that changes
-# turns off with its plate at vss. Each stepped deck has a held twin at the new
-# code from its start, read in the same windows, so that the drift after
-# the start is common to both. The fine step comes from the twins before
+# turns off with its plate at vss. Each stepped deck has a held twin at
+# the new code from its start, read in the same windows, so that the drift
+# after the start is common to both. The fine step comes from the twins before
 # the switch (16 against 8). The carry comes three plate time constants
 # after the start, and the plate fit reads the difference of the twins
 # from 1.5 ns after it, past the slow edge of the upper code lines.
