@@ -49,7 +49,7 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | DCO step case at -20 / 105 C: thermometer element off, one reference cycle later against a held deck, in % of a fine step | 0.63 / -0.12% | -0.08 / -0.09% | -0.71 / 0.10% | same | schematic |
 | DCO step case at -20 / 105 C: carry to a faster band, the same | 104.54 / 144.65% | 164.76 / 83.66% | 90.75 / 125.05% | same | schematic |
 | coarse plate time constant, fitted after the carry, at -20 / 105 C | 2.912 / 2.750 ns | 3.571 / 3.830 ns | 2.029 / 2.113 ns | same | schematic |
-| smallest fine step over 16 mismatch seeds | 2.2828 MHz | | | dco_mismatch bench, `.ci/run` of dbd858d | schematic |
+| smallest fine step over 16 mismatch seeds | 2.3733 MHz | | | dco_mismatch bench, `signoff sim` at 35011c0 | schematic |
 | random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.085 ps | 4.5e9 ps, from one .noise bias point that gives the kit model's gate tunnelling noise an unphysical value (pending) | 0.721 ps | model bench, `.ci/run` of dbd858d | estimate |
 | logic bench failures, outputs unknown after reset | 0, 0 | | | logic bench, `.ci/run` of dbd858d (around a SystemVerilog stand-in plant) | RTL |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |

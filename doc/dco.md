@@ -369,6 +369,17 @@ The bench was run again after the placement readings were cut to 8 cycles (DCO_S
 
 The three placement decks took 2.8, 4.4 and 8.1 ns of simulated time and 75 s of CPU together, against about 4.6, 8.3 and 16.9 ns over 21 cycles. The seed decks are unchanged (four readings of 20 cycles, 21.4 ns, 103 to 146 s of CPU each). The readings of a seed are not comparable with those of commit cf798c4, whose DCO had no dco_enable, so its netlist drew over another list of devices. The step of seed 79 from 55 to 56, for example, read 2.2688 MHz there and 2.4257 MHz here. With two decks at a time a loaded CI machine would take about 2.5 times the 17.5 minutes, 44 minutes, so the time-out of the bench is 75 minutes.
 
+The bench was run on the 8-bit bank with the wait of three plate time constants (`signoff sim signoff/dhara.toml dco_mismatch --corner tt` at commit 35011c0, DCO_SLOTS=2). The placement readings put 5.0 GHz in band 31 again, and every seed deck started its first window at 8.7 ns.
+
+| figure | value | limit |
+|---|---|---|
+| fine_step_min_mhz, 16 seeds | 2.3733 (seed 151, 55 to 56) | at least 0 |
+| step 55 to 56 over the seeds | 2.3733 to 2.5547 MHz | |
+| step 7 to 8 over the seeds | 2.5546 to 2.6526 MHz | |
+| CPU time | 32.7 min, wall 17.0 min | |
+
+The seeds now spread the step from 7 to 8 by 3.8% in place of 20%, so most of the spread before came from the drift after the start. The seed decks ran 28.5 ns each and took 95 to 140 s of CPU.
+
 ### Sweep
 
 `make dco-sweep CORNER=tt FIRST=0 LAST=255 FINE_BANDS="30 93"` reads the band ends (fine 0 and 63) of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, each band in its own deck, and appends them to build/dco_sweep/CORNER/sweep.csv. A band already in the table is skipped, so a stopped sweep resumes. Only bands 29 to 32 were run, at tt and 25 C (`make dco-sweep CORNER=tt FIRST=29 LAST=32` at commit d111d9e, two decks at a time, 8.0 minutes of CPU and 4.3 minutes of wall time). No deck failed, and the overlaps from 29 to 30, 30 to 31 and 31 to 32 read 48.7%, 48.7% and 48.2%.
@@ -406,7 +417,6 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 - A dco bench within the 10 minutes of CPU a run that CI allows. A run now takes 13.6 to 17.4 minutes, of which the step case takes 5.1 to 6.4 minutes and the two fine decks 3.5 to 7.6 minutes (signoff sim at 35011c0). The bottom band would need a larger time step or a reading with less crossing wander. The two fine decks of tt, -20 C were run once at a 6 ps maximum step (scratch runs, not kept). They took 80.6 and 127.6 s of CPU against 117.2 and 203.2 s, ran 0.16% slow in band 34 and 0.04% slow in band 100, and moved the steps over 20 cycles by -0.027 and +0.011 MHz in band 34 and by +0.030 and -0.046 MHz in band 100 (5 to 8%). That is at or beyond the resolution of a bottom step, and the crossings of band 34 wandered by 0.16 ps in place of 0.10 ps, so the decks stay at 4 ps.
 - A retry of a deck at the same maximum step. A deck that stops with a time step too small runs again at 3.5 ps and reads about 240 ppm faster than at 4 ps, which moves the overlap of its carry by about a point.
 - A long deck held at one code and read in successive windows, which would show how much of the start drift is left after three plate time constants at -20 C, where the two steps of the top band at tt still differ by 10%.
-- The dco_mismatch bench on the 8-bit bank with the wait (see its results for what was run).
 - Supply pushing and the wire-load doubling.
 
 ## Own gates in place of kit cells
