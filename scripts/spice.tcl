@@ -26,9 +26,9 @@ proc spice::run {folder deck} {
     finish [start $folder $deck]
 }
 
-# A run in the background: ngspice writes its exit status beside the log.
-# Runs start side by side in one folder, so .spiceinit is replaced by a
-# rename and never seen half written.
+# A run in the background: ngspice writes its exit status beside the log,
+# and the shell's times its CPU. Runs start side by side in one folder, so
+# .spiceinit is replaced by a rename and never seen half written.
 proc spice::start {folder deck} {
     init_file $folder
     background $folder $deck

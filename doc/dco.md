@@ -1,11 +1,11 @@
 # DCO
 
-The DCO is a three-stage inverter ring on its own supply (vdd_dco), tuned by a switched-capacitor bank on every ring node. Each node carries 63 identical fine units (seven thermometer elements of 8 units, binary cells of 4, 2 and 1) and a 9-bit binary coarse bank. The code drivers run on vdd and buffer each code line once for the three bank copies. The ring runs only while enable_n is low. The parent is hand-written in spice/dco.sp and instantiates the five leaf schematics.
+The DCO is a three-stage inverter ring on its own supply (vdd_dco), tuned by a switched-capacitor bank on every ring node. Each node carries 63 identical fine units (seven thermometer elements of 8 units, binary cells of 4, 2 and 1) and an 8-bit binary coarse bank. The code drivers run on vdd and buffer each code line once for the three bank copies. The ring runs only while enable_n is low. The parent is hand-written in spice/dco.sp and instantiates the five leaf schematics.
 
 | port | direction | meaning |
 |---|---|---|
 | ring_out | out | ring node loaded by the dco_buffer |
-| coarse_0 ... coarse_8 | in | binary band code, coarse_0 weighs one coarse LSB |
+| coarse_0 ... coarse_7 | in | binary band code, coarse_0 weighs one coarse LSB |
 | fine_therm_0 ... fine_therm_6 | in | thermometer fine code, 8 LSB each |
 | fine_bin_0 ... fine_bin_2 | in | binary fine code, 1, 2 and 4 LSB |
 | enable_n | in | ring stopped while high, from the logic |
@@ -154,27 +154,31 @@ Each deck holds one band. It starts from an operating point with the ring nodes 
 | reading | serves | cycles | settle before the window |
 |---|---|---|---|
 | band 0, fine 0 | f_high_ghz | 20 | 1.5 ns from the start |
+| band 0, fine 8 | f_high_fine8_ghz, the margin of the high range row | 8 | 0.8 ns after the fine step |
 | band 0, fine 63 | first guess of the serving bands | 8 | 0.8 ns after the fine step |
-| band 511, fine 63 | f_low_ghz | 4 | 1.5 ns and one period at the estimate from the start (3.85 ns at tt) |
+| band 255, fine 63 | f_low_ghz | 4 | 1.5 ns and one period at the estimate from the start |
+| band 255, fine 55 | f_low_fine55_ghz, the margin of the low range row | 4 | 0.8 ns after the fine step |
 | carry bands c at fine 0 and 63, c+1 at fine 0 | overlap_min_pct, coarse steps | 12 | 1.5 ns from the start, 0.8 ns after a fine step |
-| top and bottom bands, four codes each | fine_step_max_mhz, fine_step_min_mhz | 20 | 1.5 ns from the start, 0.8 ns after a fine step |
+| step case, four decks | step_fine_pct, step_coarse_pct, coarse_plate_tau_ns | 12, 40, 20 and 4 | see Step case |
+| top and bottom bands, four codes each | fine_step_max_mhz, fine_step_min_mhz | 20 | three plate time constants from the start, 0.8 ns after a fine step |
 | dco_mismatch, bands 0, 32 and 128 at fine 63 | band that holds 5.0 GHz | 8 | 1.5 ns from the start |
-| dco_mismatch, one deck a seed, four codes | fine_step_min_mhz | 20 | 1.5 ns from the start, 0.8 ns after a fine step |
+| dco_mismatch, one deck a seed, four codes | fine_step_min_mhz | 20 | three plate time constants from the start (8.7 ns at tt), 0.8 ns after a fine step |
 
 The cycle counts come from the tt run at commit f47f9ec, whose windows were read again with only their first N cycles. A shorter window of the same deck reads what a shorter deck would, since nothing after the window acts on it.
 
-- Band 511 at fine 63 switches no plate, and only the ring's own start remains. Its first period after the release ran 7 to 8% short (1627 against 1749 ps at -20 C, 1831 against 1994 ps at 105 C), and every later period held within 0.01% (1748.80 to 1748.91 ps, 1994.17 to 1994.29 ps). The bench therefore waits one period more, and 4 cycles then read within 5 ppm of the 22 cycles read before, against a margin of 77% to the 2.5 GHz row. In the runs after, the first period ran 6% short at ss and 8% at ff, the second came within 0.03% at ff and 0.01% at ss, and the window began after it at every corner and temperature.
+- The last band at fine 63 switches no plate, and only the ring's own start remains. On the 9-bit bank (band 511) its first period after the release ran 7 to 8% short (1627 against 1749 ps at -20 C, 1831 against 1994 ps at 105 C), and every later period held within 0.01% (1748.80 to 1748.91 ps, 1994.17 to 1994.29 ps). The bench therefore waits one period more, and 4 cycles then read within 5 ppm of the 22 cycles read before, against a margin of 77% to the 2.5 GHz row. In the runs after, the first period ran 6% short at ss and 8% at ff, the second came within 0.03% at ff and 0.01% at ss, and the window began after it at every corner and temperature.
 - At the carries 12 cycles read the overlap within 0.01 of a point (carry 31) and 0.3 of a point (carry 63) of 20 cycles at -20 C. A carry's readings are thus good to about 50 ppm, a few tenths of a percent of the fine range.
 - The fine steps need their 20 cycles. With 12 the steps of the top bands (34 at -20 C, 25 at 105 C) moved by 0.04 to 0.10 MHz, and those of band 86 at 105 C by 0.06 MHz (8%). Even 16 cycles still moved the step from 0 to 1 in band 34 by 0.11 MHz. A step over 20 cycles is resolved to about 0.1 MHz (4%) at the top band and about 0.05 MHz at the bottom band.
 - The crossings wander about the fitted line by about 0.1 ps at 4 ps and reltol 1e-3. Part of this repeats every few cycles as the edges walk over the time grid (every 7 cycles in band 34), and part is slower, over 10 to 25 cycles. A window must span several of these, and the error of a reading falls steeply with its length.
-- The start settle stays at 1.5 ns. After the release the periods of band 34 (-20 C) held within 0.3 ps of 193.6 ps from 0.45 ns on, and those of band 0 within 0.4 ps of 107.3 ps from 1.1 ns on.
+- The start settle is 1.5 ns for the band ends and the carries. After the release the periods of band 34 (-20 C) held within 0.3 ps of 193.6 ps from 0.45 ns on, and those of band 0 within 0.4 ps of 107.3 ps from 1.1 ns on.
+- The decks that read fine steps wait three coarse plate time constants after the start instead (see Settle before the fine windows).
 
 The presets, the settle after a fine step and the time step were set as follows.
 
 - The running ring keeps every node at a mean of 0.444 vdd (tt, band 30). With the loop's presets of 0.45, 0.55 and 0.5 the off coarse plates started displaced and the ring drifted by 1000 ppm over 20 ns (5.1899 GHz at 2 to 4 ns, 5.1844 GHz at 18 to 20 ns). With 0.444 at ring_out and the other two nodes placed either side of it, the 2 ns windows from 1 ns to 12 ns read 5.1842 to 5.1847 GHz.
-- A fine plate settles with 0.3 ns. From that time constant alone, 0.8 ns would leave under 2% of one LSB in a 4 ns window when 15 units switch. This is an estimate, and no reading after a step was compared with a deck held at the new code from its start.
+- A fine plate settles with 0.3 ns. From that time constant alone, 0.8 ns would leave under 2% of one LSB in a 4 ns window when 15 units switch. The step case and the check in Settle before the fine windows compare a reading after a step with a deck held at the new code from its start.
 - The crossings of dco_clk carry numerical jitter of about 0.2 ps at 4 ps and reltol 1e-3, and about 0.05 ps at 2 ps and 1e-4, against a fine step of about 0.1 ps in a 193 ps period. From the first and last crossing alone one step read 4% high in one run and 4% low in the other. The fitted line brings the two runs within 2%.
-- A maximum step of 6 ps ran the ring 0.17% slow, and at 8, 10 and 20 ps trap (and gear at 20 ps) stopped with a time step too small at the package node, also in band 511, so every deck uses 4 ps.
+- A maximum step of 6 ps ran the ring 0.17% slow, and at 8, 10 and 20 ps trap (and gear at 20 ps) stopped with a time step too small at the package node, also in band 511 of the 9-bit bank, so every deck uses 4 ps.
 
 Accuracy, checked on the same decks at 2 ps and reltol 1e-4 (tt, 25 C):
 
@@ -192,9 +196,9 @@ The bench's tolerance runs the ring 0.1% slow, which is far inside the margins o
 
 The bench measures at the corner and temperature that signoff gives it.
 
-1. Band 0 at fine 0 and 63, and band 511 at fine 63 in a deck beside it. Fine 0 of band 0 is the highest frequency (f_high_ghz), and fine 63 of band 511 the lowest (f_low_ghz).
-2. A first guess of the bands that serve 2.5 to 5.0 GHz, taking the period linear from band 0 to 15 times its value at band 511. The guess is widened by a quarter of its span each way, and the two carries with the most bits switched inside it are chosen.
-3. Each chosen carry c to c+1: band c at fine 0 and 63, band c+1 at fine 0. The overlap is (f(c+1, 0) - f(c, 63)) in percent of the fine range of band c, the faster and therefore larger of the two. The coarse step in fine LSB is printed with it.
+1. Band 0 at fine 0, 8 and 63, and band 255 at fine 63 and 55 in a deck beside it. Fine 0 of band 0 is the highest frequency (f_high_ghz), and fine 63 of band 255 the lowest (f_low_ghz). Fine 8 and fine 55 are the codes at which the range rows keep their margin (f_high_fine8_ghz, f_low_fine55_ghz).
+2. A first guess of the bands that serve 2.5 to 5.0 GHz, taking the period linear from band 0 to 8 times its value at band 255. The guess is widened by a quarter of its span each way, and the two carries with the most bits switched inside it are chosen.
+3. Each chosen carry c to c+1: band c at fine 0 and 63, band c+1 at fine 0. The overlap is (f(c+1, 0) - f(c, 63)) in percent of the fine range of band c, the faster and therefore larger of the two. The coarse step in fine LSB is printed with it. The step case runs at the first carry beside these decks.
 4. The fastest band that holds 5.0 GHz and the slowest that holds 2.5 GHz, placed by interpolating the period at fine 63 between every band read so far. Fine 0 lies one fine range, about two bands, above fine 63, which is taken from the coarse steps of the carries. Each band is taken one further out, so that the steps read bound those of the band that holds the range end. The top band is read at fine 0, 1, 7 and 8, the bottom band at 55, 56, 62 and 63.
 
 The method finds the worst case for these reasons:
@@ -204,14 +208,44 @@ The method finds the worst case for these reasons:
 - The binary error of a carry grows with the number of bits that switch there, while the fine range is the same capacitance in every band. The carries with the most bits inside the serving bands are therefore where the overlap is smallest.
 - A fine step scales with f squared, so the largest is at the top of the fastest serving band and the smallest at the bottom of the slowest. The segment boundaries next to them (7 to 8 and 55 to 56, where 15 units switch) are read as well, in case the thermometer and binary units differ.
 
-The decks run in three rounds, two at a time unless DCO_SLOTS sets fewer: bands 0 and 511, then the four carry bands, then the top and bottom bands. Each round uses the readings of the rounds before it. Band 511 needs none of them, so it runs beside band 0.
+The decks run in three rounds, two at a time unless DCO_SLOTS sets fewer: bands 0 and 255, then the four carry bands and the four decks of the step case, then the top and bottom bands. Each round uses the readings of the rounds before it. Band 255 needs none of them, so it runs beside band 0.
+
+### Settle before the fine windows
+
+The off coarse plates start near their running level, but not exactly on it, and they settle with the plate time constant. A fine window read inside that drift takes part of it into the step. At ss, -20 C (9-bit bank) band 0 drifted by +1.25 MHz between its first two readings, and the first step of the top band read low by as much (2.85 against 3.54 MHz, and 2.20 against 2.46 MHz at tt).
+
+We chose to wait rather than reorder the readings. The drift decays, so an order that cancels it needs the same codes read more than once, which costs about as much as the wait. The top and bottom decks start their first window three plate time constants after the start, the larger of the corner's estimate (2.9 ns at tt times res_scale and cap_scale, so 8.7 ns at tt, 11.5 ns at ss and 6.3 ns at ff) and three times the constant fitted in the same run. The mismatch decks wait three times the estimate, since that bench runs no step case. After three time constants 5% of the drift is left, and between the first two windows about a tenth of that.
+
+One step was checked against a held deck. In the run of `signoff sim signoff/dhara.toml dco --corner tt` at commit 01e771f (tt, -20 C, DCO_SLOTS=1), the top deck (band 34) read fine 1 at 5.214595 GHz over 13.783 to 18.066 ns, after fine 0 from 8.7 ns. A copy of that deck held at fine 1 from its start and read over the same window gave 5.214690 GHz (a scratch run, 83 s of CPU, not kept). The difference is -0.095 MHz, 4% of the step there and within the 0.1 MHz to which a step over 20 cycles is read.
+
+### Step case
+
+The step case shows how far a code change is settled one reference cycle later. It runs at the first carry c of the method (63 at tt and at ss, -20 C, 31 at ss, 105 C and 127 at ff), in four decks.
+
+| deck | codes | windows |
+|---|---|---|
+| fine_stepped | band c, fine 16, then fine 8 (fine_therm_1 switched off) after 12 cycles | before the switch (12 cycles), and from 4 ns after it (40 cycles) |
+| fine_held | band c, fine 8 from the start | the same two windows |
+| coarse_stepped | fine 32, band c+1, then band c three plate time constants after the start | from 4 ns after the carry (20 cycles), and windows of 4 cycles back to back from 1.5 ns after the carry to four time constants |
+| coarse_held | band c, fine 32 from the start | the same windows |
+
+Each stepped deck is read against its held twin in the same windows, so the start drift is common to both and drops out. The carry turns off the highest cell that changes (weight 64 from band 64 to 63) with its plate at vss, which is the slow direction of a band walk, and turns on the lower cells, whose plates the switches pull down at once.
+
+| figure | meaning |
+|---|---|
+| step_fine_pct | (f_stepped - f_held) from 4 ns after the fine switch, in percent of band c's fine step, which is read as (f_held - f_stepped)/8 before the switch |
+| step_fine_abs_pct | magnitude of step_fine_pct, held to at most 10% by the dco_step_settle row |
+| step_coarse_pct | (f_stepped - f_held) from 4 ns after the carry, in percent of band c's mean fine step, (f(c, 0) - f(c, 63))/63 from the carry deck, printed only |
+| coarse_plate_tau_ns | time constant of A exp(-t/tau) fitted by least squares to the differences of the plate windows, t from the carry |
+
+The fit starts 1.5 ns after the carry, because the upper code lines take up to about 1 ns to switch. The differences decay faster at first than later, so one time constant is an approximation, and the fit's rms is printed beside it.
 
 ### Method of the dco_mismatch bench
 
 The mismatch bench runs at tt over the 16 fixed seeds of tests/cases/dco_mismatch_seeds.txt. It copies the cell netlists that signoff gives it and adds `delvtrand={agauss(0,0.015/sqrt(NFIN),1)}` to every device line, with the line's own fin count (an expression such as 24*weight in the coarse cell), so each of the DCO's devices draws its own threshold offset. Each seed's deck includes its own copy of signoff's header with the seed replaced. ngspice keeps the first `.option seed` it reads: with `seed=1` followed by `seed=11` the draws were those of seed 1.
 
 - Band placement uses nominal devices: bands 0, 32 and 128 at fine 63 over 8 cycles, and the band that holds 5.0 GHz is placed between them.
-- Each seed reads that band at fine 7, 8, 55 and 56, four decks at a time.
+- Each seed reads that band at fine 7, 8, 55 and 56, four decks at a time, from three plate time constants after the start.
 
 A fine step and its error from a threshold offset both scale with f squared times a capacitance, so the sign of a step under mismatch is nearly the same in every band. The band that holds 5.0 GHz has the largest steps against the accuracy of a reading and the cheapest cycles. The thermometer boundaries are where the most units switch at once (8 on, 7 off), and the first and the last are read. The other five boundaries and the band that holds 2.5 GHz are not read under mismatch, since 16 seeds with more codes would not fit in 40 minutes of CPU.
 
@@ -240,9 +274,42 @@ The dco_merge bench checks the equivalence at every corner. It runs the same DCO
 
 ## Results
 
-### dco bench
+### dco bench, 8-bit bank
 
-The figures come from `signoff sim signoff/dhara.toml dco --corner CORNER` with DCO_SLOTS=1, so that each of the two temperature runs of a corner held one deck at a time on a machine shared with other work. At tt the bench was run before the windows were sized by figure (commit f47f9ec) and after. The ss and ff corners were run after only.
+`signoff sim signoff/dhara.toml dco --corner tt,ss,ff -j 2` at commit 35011c0, with DCO_SLOTS=1, ran the six temperature runs two at a time, one deck each, on a machine shared with other work (a load of 6 to 10 on 8 cores). The CPU time of a run is the user time of its ngspice runs from the shell's times.
+
+| figure | tt, -20 C | tt, 105 C | ss, -20 C | ss, 105 C | ff, -20 C | ff, 105 C | limit |
+|---|---|---|---|---|---|---|---|
+| f_high_ghz (band 0, fine 0) | 9.6190 | 8.3825 | 6.4933 | 5.7090 | 13.9275 | 12.0335 | at least 5.0 |
+| f_high_fine8_ghz (band 0, fine 8) | 9.5743 | 8.3453 | 6.4585 | 5.6793 | 13.8501 | 11.9873 | 5.5 with the 10% margin |
+| f_low_ghz (band 255, fine 63) | 1.0981 | 0.9632 | 0.6775 | 0.5990 | 1.8000 | 1.5682 | at most 2.5 |
+| f_low_fine55_ghz (band 255, fine 55) | 1.0990 | 0.9639 | 0.6780 | 0.5995 | 1.8013 | 1.5695 | 2.25 with the 10% margin |
+| overlap_min_pct | 47.85 (carry 63) | 48.49 (carry 63) | 47.02 (carry 63) | 48.03 (carry 31) | 48.38 (carry 127) | 48.81 (carry 63) | at least 30 |
+| coarse steps at the carries, fine LSB | 32.85 (63), 32.74 (31) | 32.45 (63), 32.42 (31) | 33.37 (63), 33.23 (31) | 32.74 (31), 32.24 (15) | 32.52 (127), 32.43 (63) | 32.20 (127), 32.25 (63) |  |
+| fine_step_max_mhz | 2.6430 (band 34, 7 to 8) | 2.8505 (band 26, 7 to 8) | 3.8314 (band 8, 7 to 8) | 3.6752 (band 3, 0 to 1) | 1.5489 (band 73, 7 to 8) | 1.8406 (band 60, 0 to 1) | at most 5 |
+| fine_step_min_mhz | 0.5982 (band 100, 62 to 63) | 0.6602 (band 86, 55 to 56) | 0.9146 (band 54, 62 to 63) | 1.0444 (band 45, 62 to 63) | 0.3567 (band 179, 62 to 63) | 0.4160 (band 153, 62 to 63) | at least 0 |
+| all four steps read, MHz | 2.4009, 2.6430, 0.6040, 0.5982 | 2.8392, 2.8505, 0.6602, 0.6649 | 3.8132, 3.8314, 0.9314, 0.9146 | 3.6752, 3.6256, 1.0505, 1.0444 | 1.5199, 1.5489, 0.3724, 0.3567 | 1.8406, 1.7964, 0.4222, 0.4160 |  |
+| bands read for 5.0 and 2.5 GHz | 34 and 100 | 26 and 86 | 8 and 54 | 3 and 45 | 73 and 179 | 60 and 153 |  |
+| first fine window after the start | 8.74 ns | 8.70 ns | 11.51 ns | 11.51 ns | 6.29 ns | 6.34 ns |  |
+| step_fine_pct (band c, fine 16 to 8) | 0.63 | -0.12 | -0.08 | -0.09 | -0.71 | 0.10 | magnitude at most 10 |
+| step_coarse_pct (band c+1 to c) | 104.54 | 144.65 | 164.76 | 83.66 | 90.75 | 125.05 |  |
+| coarse_plate_tau_ns (fitted amplitude, rms) | 2.912 (+15.622, 0.1852 MHz) | 2.750 (+22.884, 0.0273 MHz) | 3.571 (+14.770, 0.0437 MHz) | 3.830 (+13.910, 0.1352 MHz) | 2.029 (+22.667, 0.1837 MHz) | 2.113 (+29.249, 0.1907 MHz) |  |
+| band c, its fine step (8 to 16) and mean step, MHz | 63, 1.2225, 1.1998 | 63, 1.0922, 1.0780 | 63, 0.7694, 0.7558 | 31, 1.6323, 1.6030 | 127, 0.6641, 0.6616 | 127, 0.5882, 0.5856 |  |
+| CPU time | 13.6 min | 15.0 min | 15.6 min | 13.9 min | 17.4 min | 14.4 min |  |
+
+Every row is met at every corner and temperature end, and so is the new dco_step_settle row. The range rows keep their 10% margin at the codes the loop rests on: f(band 0, fine 8) reads 5.6793 GHz at ss, 105 C (13.6% above 5.0 GHz), and f(band 255, fine 55) reads 1.8013 GHz at ff, -20 C (28.0% below 2.5 GHz). The bank still spans far more than the range needs, with the coarse LSB unchanged.
+
+Without bit 8 the ring runs 1.8 to 4.2% faster at band 0 (9.6190 against 9.3174 GHz at tt, -20 C, 5.7090 against 5.6081 GHz at ss, 105 C and 13.9275 against 13.3600 GHz at ff, -20 C), since its 18,432 switch fins no longer load the nodes. The bands read for 5.0 and 2.5 GHz are within one band of those of the 9-bit bank, and the overlaps and coarse steps stay where they were (47.0 to 48.8%, 32.2 to 33.4 fine LSB).
+
+With the wait, the two steps of the top band agree within 2.5% at five of the six runs, for example at ss, -20 C (3.8132 and 3.8314 MHz, against 2.85 and 3.54 MHz on the 9-bit bank) and at tt, 105 C (2.8392 and 2.8505 MHz). At tt, -20 C they still differ by 10% (2.4009 and 2.6430 MHz, against 2.1989 and 2.4589 MHz before). The held deck of that check shares the start drift, so it cannot show whether a slower part of the drift remains there.
+
+A thermometer element switched off is settled one reference cycle later to within 0.71% of a fine step at every corner and temperature end, which is at the resolution of the comparison. The carry is not. The cell that turns off (weight 64 at band 63, 32 at band 31 and 128 at band 127) leaves the ring fast by 14 to 29 MHz at the carry (9 to 50 fine steps of that band, by the fit), and 4 ns later it is still 0.84 to 1.65 fine steps fast. The fitted time constant follows the corner's res_scale*cap_scale (2.75 to 2.91 ns at tt, 3.57 to 3.83 ns at ss, 2.03 to 2.11 ns at ff). The plate windows at tt, 105 C fall by a factor of about two every 1.9 ns with a residual of 0.03 MHz, so one time constant describes the tail well there. At tt, -20 C the held readings scatter by about 0.5 MHz and the residual is 0.19 MHz.
+
+The first fine window came 3 times the fitted time constant after the start where the fit gave more than the estimate (8.74 ns at tt, -20 C and 6.34 ns at ff, 105 C), and 3 times the estimate elsewhere. Two decks stopped once with a time step too small and ran again at 3.5 ps: band 255 at tt, 105 C, which moves only f_low_ghz, and the bottom band (179) at ff, -20 C, whose CPU time (332.6 s) includes both runs. The whole command took 46.7 minutes of wall time.
+
+### dco bench, 9-bit bank
+
+These runs were made before bit 8 was cut and before the fine decks waited for the plates. The figures come from `signoff sim signoff/dhara.toml dco --corner CORNER` with DCO_SLOTS=1, so that each of the two temperature runs of a corner held one deck at a time on a machine shared with other work. At tt the bench was run before the windows were sized by figure (commit f47f9ec) and after. The ss and ff corners were run after only.
 
 | figure | tt, -20 C, before | after | tt, 105 C, before | after | limit |
 |---|---|---|---|---|---|
@@ -323,6 +390,17 @@ The bench was run again after the placement readings were cut to 8 cycles (DCO_S
 
 The three placement decks took 2.8, 4.4 and 8.1 ns of simulated time and 75 s of CPU together, against about 4.6, 8.3 and 16.9 ns over 21 cycles. The seed decks are unchanged (four readings of 20 cycles, 21.4 ns, 103 to 146 s of CPU each). The readings of a seed are not comparable with those of commit cf798c4, whose DCO had no dco_enable, so its netlist drew over another list of devices. The step of seed 79 from 55 to 56, for example, read 2.2688 MHz there and 2.4257 MHz here. With two decks at a time a loaded CI machine would take about 2.5 times the 17.5 minutes, 44 minutes, so the time-out of the bench is 75 minutes.
 
+The bench was run on the 8-bit bank with the wait of three plate time constants (`signoff sim signoff/dhara.toml dco_mismatch --corner tt` at commit 35011c0, DCO_SLOTS=2). The placement readings put 5.0 GHz in band 31 again, and every seed deck started its first window at 8.7 ns.
+
+| figure | value | limit |
+|---|---|---|
+| fine_step_min_mhz, 16 seeds | 2.3733 (seed 151, 55 to 56) | at least 0 |
+| step 55 to 56 over the seeds | 2.3733 to 2.5547 MHz | |
+| step 7 to 8 over the seeds | 2.5546 to 2.6526 MHz | |
+| CPU time | 32.7 min, wall 17.0 min | |
+
+The seeds now spread the step from 7 to 8 by 3.8% in place of 20%, so most of the spread before came from the drift after the start. The seed decks ran 28.5 ns each and took 95 to 140 s of CPU.
+
 ### dco_merge bench
 
 `signoff sim signoff/dhara.toml dco_merge --corner CORNER` at commit 790536e, one corner at a time, two decks side by side:
@@ -354,11 +432,11 @@ The tt decks were also run once at 2.5 ps and reltol 1e-4, the whole loop deck's
 
 Every figure reads within 0.0005 MHz or the last printed digit of the run unit by unit, and the same bands are chosen. A run at tt now takes 2.6 minutes of CPU at each temperature end. The bench's own cpu_minutes figure still sums ngspice's analysis time, which read 2.7 and 2.6 minutes here on a lightly loaded machine.
 
-The merged cells were not yet run in the loop and jitter benches, nor in the dco bench at ss and ff, and the equivalence at 2.5 ps and reltol 1e-4 was checked at tt only.
+These dco bench figures are of the 9-bit bank, before the wait of three plate time constants. The dco bench now keeps the units (Merged fine elements), and the equivalence at 2.5 ps and reltol 1e-4 was checked at tt only.
 
 ### Sweep
 
-`make dco-sweep CORNER=tt FIRST=0 LAST=511 FINE_BANDS="30 93"` reads the band ends (fine 0 and 63) of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, each band in its own deck, and appends them to build/dco_sweep/CORNER/sweep.csv. A band already in the table is skipped, so a stopped sweep resumes. Only bands 29 to 32 were run, at tt and 25 C (`make dco-sweep CORNER=tt FIRST=29 LAST=32` at commit d111d9e, two decks at a time, 8.0 minutes of CPU and 4.3 minutes of wall time). No deck failed, and the overlaps from 29 to 30, 30 to 31 and 31 to 32 read 48.7%, 48.7% and 48.2%.
+`make dco-sweep CORNER=tt FIRST=0 LAST=255 FINE_BANDS="30 93"` reads the band ends (fine 0 and 63) of every band from FIRST to LAST and all 64 fine codes in FINE_BANDS, each band in its own deck, and appends them to build/dco_sweep/CORNER/sweep.csv. A band already in the table is skipped, so a stopped sweep resumes. Only bands 29 to 32 were run, at tt and 25 C (`make dco-sweep CORNER=tt FIRST=29 LAST=32` at commit d111d9e, two decks at a time, 8.0 minutes of CPU and 4.3 minutes of wall time). No deck failed, and the overlaps from 29 to 30, 30 to 31 and 31 to 32 read 48.7%, 48.7% and 48.2%.
 
 | band | f(fine 0) | f(fine 63) |
 |---|---|---|
@@ -371,7 +449,9 @@ These runs started the ring by `.ic v(ring_out)=0 v(xdco.ring_1)={vdd} v(xdco.ri
 
 ## Spread and coarse bit count
 
-The bank has 9 bits. The decision was taken on the first cells (floating off plates, kit code drivers) from the frequency at Cmin, which read 5.3616 GHz at ss, 105 C and 13.148 GHz at ff, -20 C, a ratio of 2.45. The bank needs Cmax/Cmin of at least twice that ratio with margin for temperature, and eight bits close this only up to about 2.4. On those cells the last band of an 8-bit bank (band 255) already reached 1.82 GHz at fine 55 at ff, -20 C, so the direct check was easier than the rule.
+The bank has 8 bits at the built coarse LSB (37 fF a weight). The first build had 9, chosen on the first cells (floating off plates, kit code drivers) from the frequency at Cmin, which read 5.3616 GHz at ss, 105 C and 13.148 GHz at ff, -20 C, a ratio of 2.45. The bands that serve 2.5 to 5.0 GHz at any corner were 3 to 179, so bit 8 never served. It cost 28 pF and 18,432 switch fins over the three nodes, about 6% of Cmin in switch drain, and one step of the band search. Coarse_8, its code driver and its three cells have been removed.
+
+The range rows keep their margin at the codes the loop can rest on: f(band 0, fine 8) at least 5.5 GHz at ss, 105 C, and f(band 255, fine 55) at most 2.25 GHz at ff, -20 C, each 10% beyond the row. The bench prints both as f_high_fine8_ghz and f_low_fine55_ghz at every corner and temperature end.
 
 The dco_spread bench that measured Cmin has been removed. The dco bench prints the same figure as f_high_ghz (band 0, fine 0) at every corner and at both temperature ends, on the present cells and on the loop's supply network.
 
@@ -388,16 +468,16 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 - The full sweep beyond bands 29 to 32 at tt, and any fine band (64 codes).
 - The other thermometer boundaries (15 to 16 up to 47 to 48) in the dco bench, and every carry but the two with the most bits in the serving bands. Both belong to the sweep.
 - A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C, and of the start drift at ss and ff, where the ring's mean level may differ from the 0.444 vdd of the presets.
-- A dco bench within the 10 minutes of CPU a run that CI allows. A run now takes 8 to 12 minutes, and the two fine decks take over half of it. The bottom band would need a larger time step or a reading with less crossing wander. The two fine decks of tt, -20 C were run once at a 6 ps maximum step (scratch runs, not kept). They took 80.6 and 127.6 s of CPU against 117.2 and 203.2 s, ran 0.16% slow in band 34 and 0.04% slow in band 100, and moved the steps over 20 cycles by -0.027 and +0.011 MHz in band 34 and by +0.030 and -0.046 MHz in band 100 (5 to 8%). That is at or beyond the resolution of a bottom step, and the crossings of band 34 wandered by 0.16 ps in place of 0.10 ps, so the decks stay at 4 ps.
+- A dco bench within the 10 minutes of CPU a run that CI allows. A run now takes 13.6 to 17.4 minutes, of which the step case takes 5.1 to 6.4 minutes and the two fine decks 3.5 to 7.6 minutes (signoff sim at 35011c0). The bottom band would need a larger time step or a reading with less crossing wander. The two fine decks of tt, -20 C were run once at a 6 ps maximum step (scratch runs, not kept). They took 80.6 and 127.6 s of CPU against 117.2 and 203.2 s, ran 0.16% slow in band 34 and 0.04% slow in band 100, and moved the steps over 20 cycles by -0.027 and +0.011 MHz in band 34 and by +0.030 and -0.046 MHz in band 100 (5 to 8%). That is at or beyond the resolution of a bottom step, and the crossings of band 34 wandered by 0.16 ps in place of 0.10 ps, so the decks stay at 4 ps.
 - A retry of a deck at the same maximum step. A deck that stops with a time step too small runs again at 3.5 ps and reads about 240 ppm faster than at 4 ps, which moves the overlap of its carry by about a point.
-- A reading after a fine step against a deck held at the new code from its start, which would show whether the 0.8 ns settle explains the spread of the boundary steps.
+- A long deck held at one code and read in successive windows, which would show how much of the start drift is left after three plate time constants at -20 C, where the two steps of the top band at tt still differ by 10%.
 - Supply pushing and the wire-load doubling.
 
 ## Own gates in place of kit cells
 
 code_driver is now two inverters of our own devices (nmos_lvt and pmos_lvt, l=20n), drawn with the fin counts of the kit cells it used. The first has 3 fins in each device, as INVx1, and the second 12, the four 3-fin fingers of INVx4 drawn as one device. The kit cells were rvt and carried extracted resistor networks and fixed capacitors that did not follow cap_scale. The 19 drivers now hold 76 devices in place of 190, and the DCO loses 2,128 resistors and 1,064 capacitors.
 
-A run-folder deck drives a code line from a 1 kOhm source with 30 ps edges and 1 fF, as the benches drive the logic outputs. One code_driver carries the load of coarse_8_bank in spice/dco.sp (three dco_coarse_cell of weight 256 and 1.6 fF of wire), and a second one the load of fine_therm_0_bank (24 fine units and 4.75 fF). The ring nodes are held at vdd/2 by a source. The runs are at tt with trap and a 1 ps maximum step. The middle column is the same deck with the own devices switched to nmos_rvt and pmos_rvt, which separates the threshold from the parasitics.
+A run-folder deck drives a code line from a 1 kOhm source with 30 ps edges and 1 fF, as the benches drive the logic outputs. One code_driver carries the load of coarse_8_bank of the 9-bit bank (three dco_coarse_cell of weight 256 and 1.6 fF of wire, twice the load of the present MSB line, coarse_7), and a second one the load of fine_therm_0_bank (24 fine units and 4.75 fF). The ring nodes are held at vdd/2 by a source. The runs are at tt with trap and a 1 ps maximum step. The middle column is the same deck with the own devices switched to nmos_rvt and pmos_rvt, which separates the threshold from the parasitics.
 
 | line | figure | kit INVx1, INVx4 | own gates, rvt | own gates, lvt (as drawn) |
 |---|---|---|---|---|
