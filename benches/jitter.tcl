@@ -15,10 +15,12 @@ file mkdir $dir
 # delay go to the budget's loop. They are the loop bench's search and the
 # tdc bench at the corner, and a caller that has measured them at the same
 # corner passes its own as JITTER_FINE_STEP_HZ and JITTER_TDC_DELAY_S.
+# tt and ff come from the search on the 8-bit bank. The ss figures are
+# those of the 9-bit bank, which ran about 2% slower at band 0 there.
 set corners {
-    tt {band 31 fine_step 2.406e6 tdc_delay 10.31e-12}
+    tt {band 32 fine_step 2.489e6 tdc_delay 10.31e-12}
     ss {band 5  fine_step 3.316e6 tdc_delay 14.71e-12}
-    ff {band 74 fine_step 1.468e6 tdc_delay 7.60e-12}
+    ff {band 75 fine_step 1.479e6 tdc_delay 7.60e-12}
 }
 if {![dict exists $corners $corner]} {
     error "jitter: no band is known for corner '$corner'"
