@@ -255,7 +255,7 @@ out of it.
        ring stage 0 through dco_enable, which also holds ring_out low, so
        the ring stops with its clock low and restarts by itself, and
        enable_n clears the master of clk_gate.
-     - the reset test (enable_n high, COARSE 511, clk_enable low after
+     - the reset test (enable_n high, COARSE at the last band, clk_enable low after
        reset); the clock gate's own runs (Clock gate, Results); a
        transistor run from reset at ff with the logic through d_cosim, and
        the loop bench's transistor run at tt, ss and ff with no ``.ic``
@@ -282,8 +282,10 @@ out of it.
        weight a coarse cell), and frequencies are measured after a stated
        settle time.
      - ``fine_step_memory_pct`` of the ``loop`` bench (a fine step read one
-       reference cycle later against a held run); the DCO bench step case
-       (*to come*)
+       reference cycle later against a held run); the ``dco`` bench's step
+       case at every corner and both temperature ends (row
+       ``dco_step_settle``, at most 10% of a fine step), which also prints
+       the coarse plates' time constant
    * - DR18
      - The coarse bank spanned about 17:1 in capacitance. The bands that
        serve 2.5 to 5.0 GHz at any corner are 3 to 179, so bit 8 never
@@ -293,7 +295,12 @@ out of it.
      - Eight bits: COARSE resets to band 255, the search starts from bit 7
        and takes 8 steps, and the walk and the rail tests hold at bands 0
        and 255.
-     - DCO_RANGE_COVER
+     - ``dco`` bench range and overlap rows at every corner and both
+       temperature ends on the 8-bit bank (f(band 0, fine 8) 5.679 GHz at
+       ss, 105 C, and f(band 255, fine 55) 1.801 GHz at ff, -20 C, each
+       over 10% beyond its end); the logic bench's cold start in band 255,
+       walk beyond band 255 and failed search at band 255; the reset test
+       (COARSE 255)
    * - DR19
      - The transistor run's decision asked only that the mean of the last
        three error magnitudes be below the first, so a phase walking 8 ps a
@@ -383,8 +390,16 @@ out of it.
        settling, so the first steps read low by up to a third, and the
        search ran at a tolerance that moves the ring by 400 to 545 ppm.
      - DCO step rows; the loop bench's bypass error
-     - DCO_SETTLE_FIX Every round of the search after the first runs at 1e-4.
-     - DCO_SETTLE_COVER
+     - The DCO bench's band-end decks and the mismatch seed decks start
+       their first fine window after three coarse-plate time constants (the
+       larger of 2.9 ns times res_scale·cap_scale and the one fitted in the
+       same run). Every round of the loop bench's search after the first
+       runs at 1e-4.
+     - ``dco`` and ``dco_mismatch`` benches at every corner (the mismatch
+       spread of the step from 7 to 8 fell from 20% to 3.8%); a deck held
+       at fine 1 from its start read within 4% of a step of the bench's
+       reading (tt, -20 C, band 34). At tt, -20 C the two steps of the top
+       band still differ by 10% (open)
    * - DR29
      - Read with the plan's old fine LSB, the coarse LSB was 77% of the fine
        range. The built fine LSB is 1.0e-3 of Cmin, so the built coarse step
@@ -416,9 +431,14 @@ out of it.
      - The bench budget did not close: the loop bench's transistor runs
        alone were about 62 CPU minutes a corner unmerged.
      - CI time
-     - Budgets from the measured CPU of each deck, MERGE_FIX and the
-       transistor runs first.
-     - the wall time and summed CPU of ``.ci/run``, in the README
+     - Budgets from the measured CPU of each deck, the units of each fine
+       element merged into one equivalent cell in the whole deck (generated
+       from the unit's netlist), and the transistor runs first. The decks
+       that solve an operating point keep the units, since a search deck at
+       ff found none with the merged cells.
+     - the wall time and summed CPU of ``.ci/run``, in the README; the
+       ``dco_merge`` bench holds merged against unit-by-unit decks within
+       20 ppm at every corner
    * - DR34
      - Gains normalised at one temperature and used at the other move G by
        about 28% at tt, past the +21% that the bandwidth rows allow.
