@@ -47,7 +47,7 @@ The TDC sample decks take the 2.5 ps maximum step of the ring decks, so that the
 
 ## Failures met
 
-The settling run held the transistor TDC, the reference buffer and a behavioural DCO until the loop model replaced it. Its failures below stay as a record, since the same TDC and buffer are in the transistor run.
+The settling run held the transistor TDC, the reference buffer and a behavioural DCO, was replaced for a while by the whole loop model, and now holds the transistor TDC and buffer again with the model's DCO. Its failures below stay as a record.
 
 - The ring has no stable operating point, and on the first whole deck gmin stepping failed. The first bench started every run with `uic` from the ring nodes alone, so every other node, the decoupling included, started at 0 V, and the supply and the off plates settled during the measured cycles.
 - The plate of every off bank cell floated, held only by its capacitor and the off switch's leakage. Plate and ring levels settled together over tens of ns, and the search deck, measured during that transient, read 0.73% faster than the whole deck at the same codes, so the transistor runs started out of lock. Every off plate is now held at vdd through a resistor (`doc/dco.md`).
@@ -62,30 +62,32 @@ The settling run held the transistor TDC, the reference buffer and a behavioural
 - Kit flops in the counters had no DC operating point in ngspice, and kit cells carried about 3,800 parasitic resistors into the whole deck. The counters and code drivers now use our own gates (`doc/divider.md`).
 - With XSPICE devices in the deck the truncation tolerance falls to 1, which drives the mean step of the ring decks down to 1.4 ps. `.options xtrtol=7` restores the analog default there. In the settling run, which has no ring, xtrtol=7 let one step span a whole TDC transition, so that deck keeps 1.
 - KLU stopped the loop decks with a time step too small. The default solver serves.
+- The settling run as the whole loop model, with a behavioural TDC and reference buffer, went beyond the specification's two-run form, which lets only the oscillator and dividers be behavioural. The TDC's dead zone and thresholds set the loop's behaviour in lock, and with the transistor TDC back the codes rest on 7 for about 25 cycles before they settle on 8 (tt, 13a6eb2), which the behavioural TDC did not show.
+- The transistor run's decision passed a phase that walked through zero by drift alone, and constant offsets with no loop action, because it asked only that the error shrink. It now asks for a shrink beyond what the 500 ppm allowance could give and a last change that agrees with the model's (Lock decision).
+- At ss the fixed bypass judgement after 17 ns read +661 and +23 ppm in its two periods, a DCO still slowing after the COARSE write, and passed on their mean. The bench now waits eight plate time constants at the corner and judges each period, and at ss the two read -354.1 and -346.4 ppm (13a6eb2).
 
 - In the clean-clone run of 5b83b0e the settling run at ff stopped with a time step too small at 13.47 ns, on the div edge that leads the closing reference edge by 60 ps. The same deck in its earlier form, closing at 27.8 ns, ran its 100 cycles at ff with the changed keepers. The present form sets div's start phase at a pause at 7 ns, which moves div by a step in phase. Scratch copies of the ff deck run to 16 ns showed that step to be the cause: with the start phase set from 0 ns the deck ran past 13.47 ns, with the step at 7 ns it stopped there again, and with the phase ramped in from 7.5 to 11.5 ns it ran past, with the same div edge at closing (13.473 ns). The bench now ramps the phase in, and the ff lock rows stay open until a CI run shows them.
 
 ## CPU time
 
-Measured in scratch runs of `signoff sim signoff/dhara.toml loop` on 782a435, the three corners side by side on 8 cores shared with other work (a load of 6 to 27), with ngspice's analysis time, one thread a run:
+CPU is taken from the process (the shell's times after each ngspice), since ngspice's analysis time is wall time on a loaded machine. Measured in `signoff sim signoff/dhara.toml loop` runs, one corner at a time beside other work on 8 cores (a load of about 6 to 12): tt and ff on the integration of the 8-bit bank with the merged fine elements in the whole deck, ss on 13a6eb2 (9-bit bank, every unit):
 
 | deck | simulated | tt | ss | ff |
 |---|---|---|---|---|
-| search, one setting | 10 ns | about 11 to 17 s a ns alone | | |
-| TDC sample decks, two rounds | 9.8 and 7.8 ns, then 7.8 ns | 593 s of wall time (a scratch run of the decks alone) | 578 s | 542 s |
-| logic's start-up on the model | 16.0 us | 284 s (a scratch run on 369f683) | | |
-| transistor run, with its bypass up to the pause | about 75 ns | 2,071 s | 2,106 s | 2,183 s |
-| settling run on the model | 413.7 ns | 7.0 s | 4.5 s | 6.3 s |
-| whole bench, wall time | | 51 minutes | 53 minutes | 55 minutes |
+| search, every round | 10 ns a setting | 148 s (merged cells) | 548 s | 715 s (two settings run twice) |
+| TDC sample decks, two rounds | 9.8 and 7.8 ns, then 7.8 ns | 127 s | 166 s | 188 s |
+| logic's start-up on the model | 16.0 us | 187 s | 191 s | 219 s |
+| transistor run, with its bypass up to the pause | 84 to 93 ns | 1,610 s (merged cells) | 2,077 s | 1,649 s (merged cells) |
+| settling run, transistor TDC, until lock has held 16 cycles | 228 to 332 ns after closing | 1,210 s | 1,148 s | 1,824 s |
 
-The settling deck of the transistor TDC that the model replaced took 2,221 to 2,699 s in the clean-clone run of 5b83b0e. The transistor run is now the only long deck. It runs at about 25 s a ns alone and at 28 to 42 s a ns beside other decks, and its time step is held at 2.5 ps by the maximum step, since 5 ps stops it (Time step and tolerance). The bench's `minutes` is 150, about two and a half times these wall times, because signoff runs at most eight benches at once and a clean-clone run puts the loop bench beside the DCO, divider and model benches.
+The transistor run is the long pole: it starts after the search and runs to the end, while the sample decks, the start-up and the settling run go on beside it. Its time step is held at 2.5 ps by the maximum step, since 5 ps stops it (Time step and tolerance). The bench runs its ngspice at normal priority and every other bench at nice 10, so in CI the transistor and settling runs of the three corners keep a core each. The bench's `minutes` is 150.
 
-The clean-clone `.ci/run` of fad9733 was stopped after 25 minutes. signoff runs eight bench runs at a time, and with the DCO bench's six runs, its mismatch run and the model bench's first corner started first, the loop bench had not started. The DCO runs, with their own decks side by side on a load of 20 to 27, were near their 30 minutes then.
+The clean-clone `.ci/run` of fad9733 was stopped after 25 minutes. signoff runs eight bench runs at a time, and with the DCO bench's six runs, its mismatch run and the model bench's first corner started first, the loop bench had not started. The closed-loop rows now come first in the limits file.
 
 ## Results
 
 See the README's table for the figures, each with its run.
 
-![Lock transient at tt: the settling run on the model, and the phase step against the transistor run](lock_transient.png)
+![Lock transient at tt: the settling run on the model, and the phase step against the transistor run (a run before the settling run held the transistor TDC)](lock_transient.png)
 
 The plot is drawn by `python3 scripts/plot_lock.py FOLDER doc/lock_transient.png --title "(tt)"` from the tt folder of the loop bench in the clean-clone run of dbd858d. The top two panels are the model's settling run (div lead at each reference edge, and the fine code), the bottom one the div-to-reference error of the transistor run and of the model on the same start.
