@@ -62,7 +62,7 @@ The settling run held the transistor TDC, the reference buffer and a behavioural
 - Kit flops in the counters had no DC operating point in ngspice, and kit cells carried about 3,800 parasitic resistors into the whole deck. The counters and code drivers now use our own gates (`doc/divider.md`).
 - With XSPICE devices in the deck the truncation tolerance falls to 1, which drives the mean step of the ring decks down to 1.4 ps. `.options xtrtol=7` restores the analog default there. In the settling run, which has no ring, xtrtol=7 let one step span a whole TDC transition, so that deck keeps 1.
 - KLU stopped the loop decks with a time step too small. The default solver serves.
-- The settling run as the whole loop model, with a behavioural TDC and reference buffer, went beyond the specification's two-run form, which lets only the oscillator and dividers be behavioural. The TDC's dead zone and thresholds set the loop's behaviour in lock, and with the transistor TDC back the codes rest on 7 for about 25 cycles before they settle on 8 (tt, 13a6eb2), which the behavioural TDC did not show.
+- The settling run as the whole loop model, with a behavioural TDC and reference buffer, went beyond the specification's two-run form, which lets only the oscillator and dividers be behavioural. The TDC's dead zone and thresholds set the loop's behaviour in lock, With the transistor TDC back, the codes at tt rest on 7 for about 25 cycles before they settle on 8 (13a6eb2).
 - The transistor run's decision passed a phase that walked through zero by drift alone, and constant offsets with no loop action, because it asked only that the error shrink. It now asks for a shrink beyond what the 500 ppm allowance could give and a last change that agrees with the model's (Lock decision).
 - At ss the fixed bypass judgement after 17 ns read +661 and +23 ppm in its two periods, a DCO still slowing after the COARSE write, and passed on their mean. The bench now waits eight plate time constants at the corner and judges each period, and at ss the two read -354.1 and -346.4 ppm (13a6eb2).
 
