@@ -206,10 +206,10 @@ proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}} {tolerance {}}
 }
 
 # Frequencies of a list of {band fine} settings, run side by side. Those
-# held at one setting are kept for the model's fit.
+# held at one setting are kept for the model's fit, unless keep is 0.
 set searched {}
 set search_cpu 0.0
-proc search_round {settings {tolerance {}}} {
+proc search_round {settings {tolerance {}} {keep 1}} {
     global dir search_settle search_stop vdd t_ref searched search_cpu
     set runs {}
     foreach setting $settings {
@@ -244,7 +244,7 @@ proc search_round {settings {tolerance {}}} {
         set frequency [measure::mean_frequency [measure::column $waves time] [measure::column $waves v(dco_clk)] \
             [expr {$vdd / 2}] $t_start $search_stop]
         puts "search: $name: [format %.6f [expr {$frequency / 1e9}]] GHz from [format %.1f [expr {$t_start * 1e9}]] ns"
-        if {$step eq {}} {
+        if {$step eq {} && $keep} {
             dict set searched [list $band $fine] $frequency
         }
         lappend result $frequency
@@ -303,8 +303,17 @@ proc find_preset {} {
         }
         dict set measured $next [lindex [search_round [list [list $next 32]]] 0]
     }
+    # The fine step grows as f^2, so a band kept away from the guess takes
+    # its own. With the guess's step, two bands away at ss, the preset came
+    # a whole code out (-719 ppm in bypass).
+    set band_step $fine_step
     if {$band != $predicted} {
-        puts "note: band $band is nearer the target than the guess $predicted, and takes the guess's fine step"
+        puts "note: band $band is nearer the target than the guess $predicted, and its own fine step is measured"
+        lassign [search_round [list [list $band 16] [list $band 48]] {} 0] band_16 band_48
+        set band_step [expr {($band_16 - $band_48) / 32.0}]
+        if {$band_step <= 0} {
+            error "loop: fine step at band $band is not positive ($band_16 Hz at fine 16, $band_48 Hz at fine 48)"
+        }
     }
 
     set t_read [expr {$t_step + $t_ref}]
@@ -312,7 +321,7 @@ proc find_preset {} {
     set f_held [measure::mean_frequency [measure::column $waves time] [measure::column $waves v(dco_clk)] \
         [expr {$vdd / 2}] $t_read $search_stop]
     puts "fine_step_memory_pct = [format %.1f [expr {100.0 * ($f_stepped - $f_held) / $fine_step}]]"
-    return [list $band $f32 $fine_step]
+    return [list $band $f32 $band_step]
 }
 
 # TDC SAMPLE DECKS

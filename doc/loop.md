@@ -2,7 +2,7 @@
 
 The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 GHz) at the corner that signoff gives it. The whole deck runs at about 25 s of CPU a simulated ns, so a lock from a 60 ps error would take hours, and the bench takes the specification's two-run form. It runs in three steps.
 
-1. **DCO search.** The DCO with its code drivers, dco_buffer and clk_gate (closed, as a load) runs on the stated supply network with its codes from sources through 1 kOhm. One deck a setting, run side by side, each 10 ns long and read over 5 to 10 ns. Bands 0, 32 and 128 at fine 32 give a piecewise-linear guess of the band from 1/f, at a relative tolerance of 1e-3. The second round, at the configuration's 1e-4 like the transistor run, measures the guess at fine 16 and 48 (the fine step) and its neighbours at fine 32, and keeps the band nearest 5.0 GHz at fine 32. Where that band is at an end of those measured, the search goes on outward a band at a time. A fifth run of the second round steps the fine code from 24 to 16 at 2 ns and prints `fine_step_memory_pct`, its frequency from one reference cycle after the step against the run held at 16, in % of one fine step. The TDC sample decks (below) start with the search, in a child of the bench, since they need only the corner.
+1. **DCO search.** The DCO with its code drivers, dco_buffer and clk_gate (closed, as a load) runs on the stated supply network with its codes from sources through 1 kOhm. One deck a setting, run side by side, each 10 ns long and read over 5 to 10 ns. Bands 0, 32 and 128 at fine 32 give a piecewise-linear guess of the band from 1/f, at a relative tolerance of 1e-3. The second round, at the configuration's 1e-4 like the transistor run, measures the guess at fine 16 and 48 (the fine step) and its neighbours at fine 32, and keeps the band nearest 5.0 GHz at fine 32. Where that band is at an end of those measured, the search goes on outward a band at a time. A band kept other than the guess gets its own fine step from two more decks at fine 16 and 48, since the step grows as f². A fifth run of the second round steps the fine code from 24 to 16 at 2 ns and prints `fine_step_memory_pct`, its frequency from one reference cycle after the step against the run held at 16, in % of one fine step. The TDC sample decks (below) start with the search, in a child of the bench, since they need only the corner.
 2. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, starts in bypass on the preset codes and pauses two whole div periods after the coarse plates have settled (below). ngspice runs on a pipe, so the bench reads the run so far at the pause. It prints the DCO edges in each div period and judges the last two whole div periods before the pause, each on its own. The closing reference edge is then placed on a later div edge, predicted from the mean of those two periods, so that div leads ref_clk by 40 ps at the TDC pins. The reference, the gain writes, the write that closes the loop and the logic's pulse load are altered from the pause on, and the run resumes for ten reference cycles after closing.
 3. **Start-up on the model.** The loop model (Loop model) is fitted at this corner from the search of step 1 and the TDC sample decks, and the logic's own start-up runs on it from reset: band search, acquisition, tracking and normalisation at all six ratios, then lock at N = 20. The gain set stored for N = 20 is written to KP and KI in steps 2 and 4. The sample decks (`tdc::find_threshold`, TDC notes) run eleven leads 2.5 ps apart from -10 to +15 ps and then four leads inside the gap found, so the step of the code from 8 to 9 is known to about 0.5 ps, and they also give the reference buffer's delay.
 4. **Settling run**, beside step 2. The specification's two-run form lets only the oscillator and dividers be behavioural, so this deck holds the model's fitted DCO and dividers (the Verilog-A DCO with its divided phase, freq_counter and restart) with the transistor TDC and reference buffer on the stated supply network, and the logic through d_cosim. div leaves the DCO through 1 kOhm and 1 fF of wire, and the reference comes through 1 kOhm and the reference buffer, as in the whole deck. It closes on the preset codes at 13.5 ns with div leading ref_clk by 60 ps, placed from the buffer delay of the sample decks, and runs until the lock detector has held 16 cycles (at most 120 cycles). It gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles. Its forced maximum step is 5 ps (Time step and tolerance).
@@ -64,6 +64,7 @@ The settling run held the transistor TDC, the reference buffer and a behavioural
 - KLU stopped the loop decks with a time step too small. The default solver serves.
 - The settling run as the whole loop model, with a behavioural TDC and reference buffer, went beyond the specification's two-run form, which lets only the oscillator and dividers be behavioural. The TDC's dead zone and thresholds set the loop's behaviour in lock, With the transistor TDC back, the codes at tt rest on 7 for about 25 cycles before they settle on 8 (13a6eb2).
 - The transistor run's decision passed a phase that walked through zero by drift alone, and constant offsets with no loop action, because it asked only that the error shrink. It now asks for a shrink beyond what the 500 ppm allowance could give and a last change that agrees with the model's (Lock decision).
+- On the 8-bit bank at ss the search guessed band 4 and kept band 6, and took the fine code for band 6 from band 4's fine step, 9% larger. The preset came a whole code out, and the two bypass periods read -718.6 and -718.7 ppm, beyond the ±500 ppm allowance (scratch run on the integration of the 8-bit bank, stopped at the pause). A band kept other than the guess now gets its own fine step, which puts that preset at fine 17 in place of 18, about 650 ppm faster.
 - At ss the fixed bypass judgement after 17 ns read +661 and +23 ppm in its two periods, a DCO still slowing after the COARSE write, and passed on their mean. The bench now waits eight plate time constants at the corner and judges each period, and at ss the two read -354.1 and -346.4 ppm (13a6eb2).
 
 - In the clean-clone run of 5b83b0e the settling run at ff stopped with a time step too small at 13.47 ns, on the div edge that leads the closing reference edge by 60 ps. The same deck in its earlier form, closing at 27.8 ns, ran its 100 cycles at ff with the changed keepers. The present form sets div's start phase at a pause at 7 ns, which moves div by a step in phase. Scratch copies of the ff deck run to 16 ns showed that step to be the cause: with the start phase set from 0 ns the deck ran past 13.47 ns, with the step at 7 ns it stopped there again, and with the phase ramped in from 7.5 to 11.5 ns it ran past, with the same div edge at closing (13.473 ns). The bench now ramps the phase in, and the ff lock rows stay open until a CI run shows them.
