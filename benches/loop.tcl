@@ -660,7 +660,7 @@ proc settling_blocks {samples edges} {
         lappend tdc "cwire_$net $net vss {1f*cap_scale*wire_scale}"
     }
     set supply [list {*}[supply_lines $edges $power_ramp] "cdecouple vdd vss {20p*cap_scale}"]
-    # xtrtol stays at 1 here: at 7 one step spanned a whole TDC transition
+    # xtrtol stays at 1 here. At 7 one step spanned a whole TDC transition
     # in this deck, which has no ring to bound the step.
     return [dict create preamble [split [spice::preamble $root {tdc}] \n] supply $supply tdc $tdc \
         options ".options method=trap rshunt=1e12" buffer_delay [dict get $samples ref_delay]]
