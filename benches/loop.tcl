@@ -731,8 +731,11 @@ proc model_phase_step {model lead f_bypass} {
 # edge, predicted from their mean period, so that div leads ref_clk by the
 # error wanted. The reference, the gain writes, the write that closes the
 # loop and the logic's load are then altered from the pause on.
-proc start_closed {name cycles saves} {
+proc start_closed {name cycles saves {step {}}} {
     global dir t_codes_settled t_ref max_step
+    if {$step eq {}} {
+        set step $max_step
+    }
     set t_pause [whole_ps [expr {$t_codes_settled + 12.5e-9}]]
     set t_latest [whole_ps [expr {$t_pause + 7.5e-9 + $cycles * $t_ref + 0.2e-9}]]
     set provisional [edge_train 1.0 0]
@@ -742,7 +745,7 @@ proc start_closed {name cycles saves} {
     set session [spice::send $session [join [list \
         "save [join $saves { }]" \
         "stop when time > $t_pause" \
-        "tran 1p $t_latest 0 $max_step uic" \
+        "tran 1p $t_latest 0 $step uic" \
         "wrdata ${name}_bypass.txt v(xtop.dco_clk) v(xtop.div) v(xtop.ref_clk)"] \n]]
     return [dict create session $session name $name cycles $cycles saves $saves \
         t_pause $t_pause t_latest $t_latest provisional $provisional]
@@ -869,7 +872,24 @@ if {[lindex $argv 0] eq "whole"} {
     set samples [finish_samples $sample_run]
     set model [start_up $samples]
     set settling [start_settling $model $samples]
-    lassign [finish_closed $check $check_error [dict get $model gains]] t_close bypass_ppm ref_delay t_stop log
+    # At ss the run once stopped with a time step too small at vdd_dco's
+    # sense branch 3.2 ns after the pause, among the gain writes and the
+    # closing edge, the runaway of a Newton iterate with no voltage
+    # limiting. Such a run starts once more at a 2 ps maximum step, whose
+    # time points fall elsewhere.
+    if {[catch {finish_closed $check $check_error [dict get $model gains]} closed]} {
+        if {![string match "*imestep too small*" $closed]} {
+            error $closed
+        }
+        puts "check run: [lindex [split $closed \n] 0]"
+        puts "check run: stopped with a time step too small, run again at a 2 ps maximum step"
+        if {![catch {spice::close_session [dict get $check session]} text] && ![catch {spice::times_seconds $text {the stopped run's log}} seconds]} {
+            puts "check_run_stopped_cpu_s = [format %.0f $seconds]"
+        }
+        set check [start_closed check $check_cycles $saves 2p]
+        set closed [finish_closed $check $check_error [dict get $model gains]]
+    }
+    lassign $closed t_close bypass_ppm ref_delay t_stop log
     puts "check_run_cpu_s = [format %.0f [spice::times_seconds $log {the transistor run's log}]]"
 
     set waves [measure::read_table [file join $dir check.txt]]
