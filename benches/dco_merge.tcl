@@ -11,8 +11,8 @@ set vdd [spice::env SIGNOFF_VDD]
 file mkdir $dir
 
 # SETTINGS
-# The dco bench's step and tolerance, the coarsest of the decks that take
-# the merged cells.
+# The dco bench's step and tolerance, coarser than those of the whole
+# deck, which takes the merged cells.
 set max_step 4p
 set options "method=trap reltol=1e-3"
 set settle [dict create start 1.5e-9 coarse 3e-9 fine 0.8e-9]

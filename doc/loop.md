@@ -64,6 +64,7 @@ The settling run held the transistor TDC, the reference buffer and a behavioural
 - KLU stopped the loop decks with a time step too small. The default solver serves.
 - The settling run as the whole loop model, with a behavioural TDC and reference buffer, went beyond the specification's two-run form, which lets only the oscillator and dividers be behavioural. The TDC's dead zone and thresholds set the loop's behaviour in lock, With the transistor TDC back, the codes at tt rest on 7 for about 25 cycles before they settle on 8 (13a6eb2).
 - The transistor run's decision passed a phase that walked through zero by drift alone, and constant offsets with no loop action, because it asked only that the error shrink. It now asks for a shrink beyond what the 500 ppm allowance could give and a last change that agrees with the model's (Lock decision).
+- In the clean-clone `.ci/run` of 2494a34 the transistor run at ss stopped with a time step too small at 51.9 ns, at vdd_dco's sense branch, 3.2 ns after the pause, among the gain writes and the closing edge (the runaway of a Newton iterate with no voltage limiting, as in DR14). The same deck on the 9-bit bank with every unit had run through at ss. A transistor run that stops so now starts once more at a 2 ps maximum step, whose time points fall elsewhere, and the bench prints both.
 - On the 8-bit bank at ss the search guessed band 4 and kept band 6, and took the fine code for band 6 from band 4's fine step, 9% larger. The preset came a whole code out, and the two bypass periods read -718.6 and -718.7 ppm, beyond the ±500 ppm allowance (scratch run on the integration of the 8-bit bank, stopped at the pause). A band kept other than the guess now gets its own fine step, which puts that preset at fine 17 in place of 18, about 650 ppm faster.
 - At ss the fixed bypass judgement after 17 ns read +661 and +23 ppm in its two periods, a DCO still slowing after the COARSE write, and passed on their mean. The bench now waits eight plate time constants at the corner and judges each period, and at ss the two read -354.1 and -346.4 ppm (13a6eb2).
 
