@@ -65,7 +65,7 @@ def main():
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.4))
     top.plot(cycles, lead, ".-", markersize=3)
     top.set_ylabel("div lead (ps)")
-    top.set_title(f"Settling run on the model {arguments.title}".strip())
+    top.set_title(f"Settling run, model DCO and transistor TDC {arguments.title}".strip())
     middle.plot(cycles, fine, ".-", markersize=3)
     middle.set_ylabel("fine code")
     middle.set_xlabel("time after closing (ns)")

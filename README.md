@@ -18,29 +18,28 @@ dhara-tile is a per-tile clock IP for a many-core accelerator. It is an all-digi
 
 ## Results
 
-Figures are schematic (transistors, pre-layout, with the stated wire loads), model (the loop model fitted at the corner from the loop bench's own DCO search and TDC sample decks, with the RTL) or estimate. Each names the run that made it. The loop bench and its runs are described in `doc/loop.md`, the model in `doc/model.md`. The model bench prints the jitter estimate, whose method and omissions are in `doc/jitter.md`.
+Figures are schematic (transistors, pre-layout, with the stated wire loads), model (the loop model fitted at the corner from the loop bench's own DCO search and TDC sample decks, with the RTL), model DCO with schematic TDC (the settling run of the specification's two-run form: the model's fitted DCO and dividers with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop bench and its runs are described in `doc/loop.md`, the model in `doc/model.md`. The model bench prints the jitter estimate, whose method and omissions are in `doc/jitter.md`.
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
-| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, `.ci/run` of dbd858d | model and schematic |
-| frequency error, last 16 cycles of the settling run | 6.67 ppm | 31.01 ppm | 26.44 ppm | same | model |
-| settling run: lock detector asserted, after closing | 168.0 ns | 156.0 ns | 172.0 ns | same | model |
-| settling run: first of the cycles that stay within one code of 8 | 44.0 ns | 32.0 ns | 48.0 ns | same | model |
-| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 2696, 1627 | 2957, 1784 | 3407, 2055 | same | model |
-| loop response of the six stored gain sets, TDC as a linear gain: bandwidth, lowest phase margin | 7.68 to 8.34 MHz, 62.84 deg | 7.88 to 8.53 MHz, 62.94 deg | 7.41 to 8.29 MHz, 62.69 deg | same | model |
-| transistor run: TDC codes after closing | 12 12 12 11 10 10 9 9 9 8 | 10 10 10 10 9 9 9 8 8 8 | 14 14 13 12 12 11 10 10 9 9 | same | schematic |
-| transistor run: DCO edges in each div period | 20 in all 10 | 20 in all 10 | 20 in all 10 | same | schematic |
-| transistor run: first correction | e = +4, fine 48 to 50 | e = +2, fine 27 to 28 | e = +6, fine 47 to 52 | same | schematic |
-| transistor run: div-to-reference error, first and mean of the last three | 39.1 and 1.95 ps | 34.9 and 1.79 ps | 39.9 and 5.13 ps | same | schematic |
-| transistor run in bypass: frequency over the two div periods before closing | -149.8 ppm | +341.9 ppm | +40.1 ppm | same | schematic |
-| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 7.7% | 66.9% | 3.3% | same | model and schematic |
-| supply power, transistor run in lock | 15.866 mW | 9.628 mW | 25.780 mW | same | schematic |
-| spur at 250 MHz offset, transistor run in lock | -55.30 dBc | -54.73 dBc | -56.62 dBc | same | schematic |
+| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, `.ci/run` of 05ab377 | model DCO with schematic TDC, and schematic |
+| settling run: frequency error over the last 16 cycles | 9.81 ppm | 159.81 ppm | 23.84 ppm | same | model DCO with schematic TDC |
+| settling run: lock detector asserted, after closing | 164.0 ns | 156.0 ns | 268.0 ns | same | model DCO with schematic TDC |
+| settling run: first of the cycles that stay within one code of 8 | 40.0 ns | 32.0 ns | 144.0 ns | same | model DCO with schematic TDC |
+| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 2589, 1562 | 2749, 1658 | 3436, 2073 | same | model |
+| loop response of the six stored gain sets, TDC as a linear gain: bandwidth, lowest phase margin | 7.673 to 8.512 MHz, 62.85 deg | 7.797 to 8.326 MHz, 62.90 deg | 7.428 to 8.401 MHz, 62.70 deg | same | model |
+| transistor run: TDC codes after closing | 12 12 12 11 11 10 10 9 9 9 | 11 11 10 10 10 10 9 9 9 9 | 14 14 13 12 11 10 10 9 8 8 | same | schematic |
+| transistor run: first correction | 4, fine 33 to 35 | 3, fine 17 to 19 | 6, fine 25 to 30 | same | schematic |
+| transistor run: div-to-reference error, first and mean of the last three magnitudes | 39.91 and 4.38 ps | 39.85 and 11.12 ps | 39.89 and 2.97 ps | same | schematic |
+| transistor run: last change of that error, and the model's from the same start | -2.16 ps, model -2.19 ps | -2.29 ps, model -2.14 ps | -2.25 ps, model -3.31 ps | same | schematic and model |
+| transistor run in bypass: frequency over each of the last two div periods before the pause | -50.6 -48.5 ppm | 133.0 134.1 ppm | -245.5 -245.8 ppm | same | schematic |
+| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 0.3% | 3.8% | 5.9% | same | model and schematic |
+| supply power, transistor run in lock | 15.765 mW | 9.506 mW | 25.593 mW | same | schematic |
+| spur at 250 MHz offset, transistor run in lock | -55.55 dBc | -54.72 dBc | -56.02 dBc | same | schematic |
 | TDC cell delay (rising) and div lead at which the code steps from 8 to 9 | 10.17 ps, 2.71 ps | 14.62 ps, 7.78 ps | 7.56 ps, 1.13 ps | same, TDC sample decks | schematic |
-| preset band and fine code for 5.0 GHz, fine step | 31, 48, 2.388 MHz | 5, 27, 3.326 MHz | 74, 47, 1.493 MHz | same, DCO search | schematic |
-| frequency one reference cycle after a thermometer element switches off, against a held run | 1.2% of a fine step | 0.5% | -49.7%, within the search decks' noise at reltol 1e-3 | same, DCO search | schematic |
-| DCO frequency at fine 32, bands 0, 32 and 128 | 8.636, 4.961, 1.936 GHz | 5.501, 3.015, 1.142 GHz | 13.210, 8.142, 3.317 GHz | same, DCO search (reltol 1e-3) | schematic |
-| DCO f_low (band 255, fine 63) at -20 / 105 C | 1.0981 / 0.9632 GHz | 0.6775 / 0.5990 GHz | 1.8000 / 1.5682 GHz | dco bench, `signoff sim signoff/dhara.toml dco --corner tt,ss,ff` at 35011c0 | schematic |
+| preset band and fine code for 5.0 GHz, fine step in that band | 32, 33, 2.4895 MHz | 6, 17, 3.3848 MHz | 75, 25, 1.5112 MHz | same, DCO search | schematic |
+| frequency one reference cycle after a thermometer element switches off, against a held run | 3.2% of a fine step | 2.3% of a fine step | -0.5% of a fine step | same, DCO search | schematic |
+| DCO f_low (band 255, fine 63) at -20 / 105 C | 1.0981 / 0.9632 GHz | 0.6775 / 0.5990 GHz | 1.8000 / 1.5682 GHz | dco bench, same `.ci/run` | schematic |
 | DCO f_high (band 0, fine 0) at -20 / 105 C | 9.6190 / 8.3825 GHz | 6.4933 / 5.7090 GHz | 13.9275 / 12.0335 GHz | same | schematic |
 | DCO at the range rows' margin codes: band 0, fine 8 at 105 C and band 255, fine 55 at -20 C | 8.3453, 1.0990 GHz | 5.6793, 0.6780 GHz | 11.9873, 1.8013 GHz | same | schematic |
 | smallest band overlap at -20 / 105 C | 47.85 / 48.49% | 47.02 / 48.03% | 48.38 / 48.81% | same | schematic |
@@ -49,15 +48,16 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | DCO step case at -20 / 105 C: thermometer element off, one reference cycle later against a held deck, in % of a fine step | 0.63 / -0.12% | -0.08 / -0.09% | -0.71 / 0.10% | same | schematic |
 | DCO step case at -20 / 105 C: carry to a faster band, the same | 104.54 / 144.65% | 164.76 / 83.66% | 90.75 / 125.05% | same | schematic |
 | coarse plate time constant, fitted after the carry, at -20 / 105 C | 2.912 / 2.750 ns | 3.571 / 3.830 ns | 2.029 / 2.113 ns | same | schematic |
-| smallest fine step over 16 mismatch seeds | 2.3733 MHz | | | dco_mismatch bench, `signoff sim` at 35011c0 | schematic |
-| random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.085 ps | 4.5e9 ps, from one .noise bias point that gives the kit model's gate tunnelling noise an unphysical value (pending) | 0.721 ps | model bench, `.ci/run` of dbd858d | estimate |
-| logic bench failures, outputs unknown after reset | 0, 0 | | | logic bench, `.ci/run` of dbd858d (around a SystemVerilog stand-in plant) | RTL |
+| smallest fine step over 16 mismatch seeds | 2.3733 MHz |  |  | dco_mismatch bench, same `.ci/run` | schematic |
+| merged fine elements against unit by unit, largest frequency difference | 0.19 ppm | 0.01 ppm | 0.49 ppm | dco_merge bench, same `.ci/run` | schematic |
+| random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.1061 ps | 1.5106 ps | 0.7237 ps | model bench, same `.ci/run` | estimate |
+| logic bench failures, outputs unknown after reset | 0, 0 |  |  | logic bench, same `.ci/run` (around a SystemVerilog stand-in plant) | RTL |
+| divider: wrong periods over M = 5 to 10 and a change of M, wrong counts | 0, 0 | 0, 0 | 0, 0 | divider bench, same `.ci/run` | schematic |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
 | TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500, the same figures on cf4de8c after the keeper change | schematic |
-| divider: wrong periods over M = 5 to 10 and a change of M, edges of half in two windows of 32 reference cycles at 2.5 and 6.49 GHz, wrong counts | 0; 160, 160 and 415, 416; 0 | the same | the same | `signoff sim signoff/dhara.toml divider --corner tt,ss,ff` on the decks of edf4116 (tt and ss count decks on 0cc4985); `signoff run` does not run it, since no row reads its figures | schematic |
-| wall time of `.ci/run` on 8 cores | 74 minutes, over the 45 aimed at | | | `.ci/run` of dbd858d in a clean clone | |
+| wall time and summed CPU of `.ci/run` on 8 cores | 35.7 minutes, 253 minutes of CPU | | | `.ci/run` of 05ab377 in a clean clone (CPU from the shell's times of every ngspice and the transistor runs' own) | |
 
-The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.
+At ss the transistor run at the 2.5 ps maximum step stopped with a time step too small 3.2 ns after its pause, and its figures come from the same run started again at 2 ps (Closed loop, Failures met). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.
 
 Rows not met, and parts not built yet, are on `signoff/pending`.
 
@@ -71,7 +71,11 @@ The DCO sweep at one corner (band ends of bands FIRST to LAST and all 64 fine co
 
     make dco-sweep CORNER=tt FIRST=0 LAST=255 FINE_BANDS="30 93"
 
-The lock transient plot from a loop bench folder (the model's settling run, and the phase step against the transistor run):
+The settling run at its 5 ps forced step and at 2.5 ps side by side at the typical corner, with the settling figures of each:
+
+    make settling-step
+
+The lock transient plot from a loop bench folder (the settling run, and the phase step against the transistor run):
 
     python3 scripts/plot_lock.py build/signoff/dhara/spec/loop/tt doc/lock_transient.png --title "(tt)"
 

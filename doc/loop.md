@@ -90,6 +90,6 @@ The clean-clone `.ci/run` of fad9733 was stopped after 25 minutes. signoff runs 
 
 See the README's table for the figures, each with its run.
 
-![Lock transient at tt: the settling run on the model, and the phase step against the transistor run (a run before the settling run held the transistor TDC)](lock_transient.png)
+![Lock transient at tt: the settling run on the model, and the phase step against the transistor run (drawn before the settling run held the transistor TDC)](lock_transient.png)
 
-The plot is drawn by `python3 scripts/plot_lock.py FOLDER doc/lock_transient.png --title "(tt)"` from the tt folder of the loop bench in the clean-clone run of dbd858d. The top two panels are the model's settling run (div lead at each reference edge, and the fine code), the bottom one the div-to-reference error of the transistor run and of the model on the same start.
+The plot is drawn by `python3 scripts/plot_lock.py FOLDER doc/lock_transient.png --title "(tt)"` from the tt folder of the loop bench in the clean-clone run of dbd858d, when the settling run was still the whole model, and was not drawn again (matplotlib is not installed here). The top two panels are the model's settling run (div lead at each reference edge, and the fine code), the bottom one the div-to-reference error of the transistor run and of the model on the same start.
