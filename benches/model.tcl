@@ -100,21 +100,6 @@ while {[llength $pending] || [llength $running]} {
     dict set finished $name [list $log $layout]
 }
 
-# CPU of ngspice and the logic together, from the shell's times.
-proc cpu_seconds {path} {
-    set in [open $path]
-    set lines [split [string trim [read $in]] \n]
-    close $in
-    set total 0
-    foreach field [lindex $lines end] {
-        if {![regexp {^(\d+)m([0-9.]+)s$} $field -> minutes seconds]} {
-            error "model: no CPU times in $path"
-        }
-        set total [expr {$total + 60 * $minutes + $seconds}]
-    }
-    return $total
-}
-
 proc final_value {log net} {
     if {![regexp -line "^final_$net\\s+=\\s+(\\S+)" $log -> value] || ![string is double -strict $value]} {
         error "model: no final value of $net in the log"
@@ -178,7 +163,7 @@ foreach name $cases {
     if {$name eq "start_up"} {
         set log [string map {\r \n} $log]
         puts "${name}_cpu_s = $analysis"
-        puts "${name}_total_cpu_s = [format %.1f [cpu_seconds [file join $folder $name.cpu]]]"
+        puts "${name}_total_cpu_s = [format %.1f [spice::cpu_seconds [list $name.sp [file join $folder $name.log] {}]]]"
         puts "${name}_simulated_us = [format %.3f [expr {$t_stop * 1e6}]]"
         start_up_figures $name $log $layout $parameters
         continue
