@@ -166,8 +166,9 @@ list with the rule that the part must follow.
        about 12 MHz with cal_fail low.
      - bandwidth row
      - m = 8 at every ratio with a longer, even n, and a band walk before the
-       pattern until the fine code lies within 8 to 55. Built in
-       ``rtl/normaliser.sv`` and ``rtl/sequencer.sv``.
+       pattern until the fine code lies within 8 to 54 (55 before the
+       logic repairs, which stop the top step one LSB short of 63). Built
+       in ``rtl/normaliser.sv`` and ``rtl/sequencer.sv``.
      - logic bench normalisation cases at five parameter sets (now); the
        model's bandwidth row (*to come*)
    * - R5
@@ -332,9 +333,17 @@ out of it.
        ring slowed past band 0 stayed in Acquire with no status, since each
        phase slip reset the rail count.
      - sequencer hangs with no status
-     - A RATIO write in every state, a time-out of acquisition and tracking
-       with a second search and then cal_fail, and a leaky rail count.
-     - logic bench cases (*to come*, with the logic repairs)
+     - A RATIO write is taken in every state. Acquisition, tracking and
+       Close without lock time out after 512 cycles (2.05 µs): the first
+       time-out searches again, the second in a row raises cal_fail with
+       the last good codes held. The rail count leaks one count every four
+       cycles off the rail in place of restarting.
+     - ``logic`` bench cases ``RATIO write in`` Idle, Close, Ring, Search,
+       Restart, Acquire, Track, Prepare, Normalise and Fail, and ``band 0
+       short of the target by`` 0.7, 1.5 and 2.0% at a cold start, from
+       acquisition and in lock (cal_fail within 7 µs); on the RTL before the
+       repair the Restart, Acquire, Track and Fail writes and five of the
+       nine short cases fail
    * - DR22
      - The gear change added Kp,acq·e to the integrator, not
        (Kp,acq - Kp)·e, and the bench's reference carried the same fault,
@@ -342,16 +351,20 @@ out of it.
      - gain and bump faults pass the logic bench
      - The bump adds (Kp,acq - Kp)·e, and the bench checks the filter's
        increments against the gains taken before the edge.
-     - logic bench gear case and deliberate-bug patches (*to come*, with the
-       logic repairs)
+     - ``logic`` bench cases ``acquisition gear change`` and ``loop filter
+       increments``; the deliberate-bug patches in tests/logic/bugs (a
+       doubled Ki, a doubled Kp, a flipped error sign, the bump of the
+       review, a doubled nominal Ki) each fail a named case in tests
+       logic-4 to logic-8
    * - DR23
      - In band 0 a lock at fine 0 to 7 was treated as a loss, and the
        normalisation pattern clipped at code 0.
      - false cal_fail or wrong gains at the ss end
      - A loss only when the code is on its rail and the error persists, and
        an asymmetric pattern in an end band.
-     - logic bench band-0 cases at fine 3, 5 and 6 (*to come*, with the logic
-       repairs)
+     - ``logic`` bench cases ``band-0 lock at fine`` 3, 5 and 6, each with
+       its ``normalisation`` case (Kp·G within 0.093 to 0.150 at every
+       ratio); on the RTL before the repair all six fail
    * - DR24
      - The jitter budget took the TDC as a white quantiser, where the
        integer error sits at 0 for most cycles and the phase wanders inside
@@ -419,8 +432,12 @@ out of it.
      - The normalisation text gave m·n per ratio, and in an end band a
        symmetric pattern clips.
      - wrong gain sets at the range ends
-     - m = 8 at every ratio, and an asymmetric pattern in an end band.
-     - logic bench end-band cases (*to come*, with the logic repairs)
+     - m = 8 at every ratio, and in an end band an asymmetric pattern
+       (-min(8, c), +min(8, 62 - c)) with G = (s_up - s_down)/(m_up +
+       m_down), eight patterns with the loop re-centring the phase between
+       them, and no clipped reading stored.
+     - ``logic`` bench ``normalisation`` cases of the band-0 sets; the
+       model bench's bandwidth at every ratio (*to come*)
    * - DR32
      - A shot-noise bound on every .noise density would fire on legitimate
        flicker at 10 kHz.

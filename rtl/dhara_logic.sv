@@ -55,6 +55,8 @@ module dhara_logic (
   logic [1:0]        filter_command;
   logic [5:0]        filter_preset, fine;
   logic              bump, walk, walk_up;
+  logic [15:0]       bump_kp;
+  logic              norm_recentre;
   logic [15:0]       walk_step, loop_kp, loop_ki;
   logic [21:0]       integ;
   logic signed [4:0] offset;
@@ -227,6 +229,7 @@ module dhara_logic (
     .kp_register    (kp),
     .ki_register    (ki),
     .norm_done      (norm_done),
+    .norm_recentre  (norm_recentre),
     .norm_fail      (norm_fail),
     .norm_kp        (norm_kp),
     .norm_ki        (norm_ki),
@@ -236,6 +239,7 @@ module dhara_logic (
     .filter_command (filter_command),
     .filter_preset  (filter_preset),
     .bump           (bump),
+    .bump_kp        (bump_kp),
     .walk           (walk),
     .walk_up        (walk_up),
     .walk_step      (walk_step),
@@ -262,6 +266,7 @@ module dhara_logic (
     .kp         (loop_kp),
     .ki         (loop_ki),
     .bump       (bump),
+    .bump_kp    (bump_kp),
     .preset     (filter_preset),
     .walk       (walk),
     .walk_up    (walk_up),
@@ -281,7 +286,9 @@ module dhara_logic (
     .ratio_index (ratio_index),
     .error       (error),
     .saturated   (saturated),
+    .code        (integ[21:16]),
     .offset      (offset),
+    .recentre    (norm_recentre),
     .done        (norm_done),
     .fail        (norm_fail),
     .kp          (norm_kp),

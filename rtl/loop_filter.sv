@@ -7,6 +7,7 @@ module loop_filter (
   input  logic [15:0]       kp,         // 12 fractional bits
   input  logic [15:0]       ki,         // 16 fractional bits
   input  logic              bump,
+  input  logic [15:0]       bump_kp,    // Kp,acq - Kp, 12 fractional bits
   input  logic [5:0]        preset,
   input  logic              walk,
   input  logic              walk_up,
@@ -27,6 +28,8 @@ module loop_filter (
   logic [Frac-1:0]          accum;
   logic signed [22:0]       ki_term;
   logic signed [22:0]       kp_term;
+  logic signed [22:0]       bump_term;
+  logic signed [Width-1:0]  bump_shifted;
   logic signed [Width-1:0]  kp_shifted, integ_base, integ_sum, integ_next, y_sum, y;
   logic signed [Width-1:0]  held;
   logic [Frac:0]            dither;
@@ -53,6 +56,11 @@ module loop_filter (
   assign kp_term    = error * $signed({1'b0, kp});
   assign kp_shifted = Width'(kp_term) <<< (Frac - 13);
 
+  // At the end of acquisition the integrator takes over the part of the
+  // proportional step that the nominal gain drops, so the code does not jump.
+  assign bump_term    = error * $signed({1'b0, bump_kp});
+  assign bump_shifted = Width'(bump_term) <<< (Frac - 13);
+
   always_comb begin
     integ_base = $signed({6'b0, integ});
     if (walk)
@@ -60,7 +68,7 @@ module loop_filter (
                            : integ_base + $signed({6'b0, walk_step, 6'b0});
   end
 
-  assign integ_sum  = integ_base + (Width'(ki_term) >>> 1) + (bump ? kp_shifted : 28'sd0);
+  assign integ_sum  = integ_base + (Width'(ki_term) >>> 1) + (bump ? bump_shifted : 28'sd0);
   assign integ_next = clamp(integ_sum);
   assign y_sum      = integ_next + kp_shifted;
 

@@ -7,7 +7,9 @@ module normaliser (
   input  logic [2:0]        ratio_index,  // (N - 10) / 2
   input  logic signed [5:0] error,        // half TDC cells
   input  logic              saturated,
+  input  logic [5:0]        code,         // integer part of the held integrator
   output logic signed [4:0] offset,
+  output logic              recentre,     // run the loop between two patterns
   output logic              done,
   output logic              fail,
   output logic [15:0]       kp,
@@ -16,16 +18,34 @@ module normaliser (
 
   `include "loop_gains.svh"
 
-  typedef enum logic [2:0] {Idle, Pattern, Check, Divide, Scale} state_t;
+  typedef enum logic [2:0] {Idle, Pattern, Recentre, Check, Divide, Scale} state_t;
+
+  // PATTERN SIZE
+  // The code steps by -m_down for L cycles, +m_up for 2L and -m_down for L.
+  // Away from the ends both are 8 and four patterns run back to back, each
+  // ending where the next begins. In an end band the step on the side of
+  // the rail is cut to what is left (the top one LSB short of 63, so that
+  // the fractional bits never clamp). The phase then drifts over a pattern,
+  // so the loop runs between patterns to bring it back, eight patterns are
+  // averaged, and L starts at half its value.
+  localparam logic [3:0] Step = 4'd8;
+  localparam int         RecentreLimit = 127;
 
   state_t                    state;
   logic [3:0]                half;         // L, the half segment, n = 2L
   logic [1:0]                retries;
   logic [2:0]                pattern;
+  logic                      end_band;
+  logic [1:0]                closing;      // 1: take the sample after a pattern's last
+                                           // step, 2: wait for it
   logic [5:0]                position;
-  logic [2:0]                sample_pattern;
   logic [5:0]                sample_position;
-  logic                      sample_valid;
+  logic                      sample_first, sample_closing, sample_valid;
+  logic                      fresh;        // the next position 0 starts a new run
+  logic [3:0]                m_up, m_down;
+  logic [7:0]                step_total;   // sum of m_up + m_down over the patterns
+  logic [6:0]                recentre_timer;
+  logic [2:0]                centred;
   logic signed [19:0]        sum_up, sum_down;
   logic signed [5:0]         weight_up, weight_down;
   logic [5:0]                peak;
@@ -44,6 +64,15 @@ module normaliser (
   logic [31:0]               kp_product, ki_product;
   logic [47:0]               numerator;
   logic                      overflow;
+  logic [2:0]                last_pattern;
+  logic [3:0]                length;       // L at the nominal G of the ratio
+  logic                      starts_in_end;
+
+  assign m_down       = (code < 6'd8) ? 4'(code) : Step;
+  assign m_up         = (code > 6'd62) ? 4'd0 : (code > 6'd54) ? 4'(6'd62 - code) : Step;
+  assign last_pattern = end_band ? 3'd7 : 3'd3;
+  assign length        = PatternHalf[4 * ratio_index +: 4];
+  assign starts_in_end = code < 6'd8 || code > 6'd54;
 
   // LEAST-SQUARES WEIGHTS
   // Sums of the squared weights 2i - L over a segment of L + 1 samples, for
@@ -63,37 +92,39 @@ module normaliser (
   end
 
   // The sample read at an edge is the one taken at the edge before, so the
-  // weights follow the pattern position one cycle late. The corner samples
-  // belong to both segments that meet there.
+  // weights follow the pattern position one cycle late. Back to back, the
+  // sample where one pattern ends and the next begins belongs to both half
+  // segments, and its weights -L and +L cancel.
   always_comb begin
     logic signed [6:0] p, l;
     p = $signed({1'b0, sample_position});
     l = $signed({3'b0, half});
     weight_up   = '0;
     weight_down = '0;
-    if (sample_pattern == 3'd4)
+    if (sample_closing)
       weight_up = 6'(l);
     else if (sample_position == 0)
-      weight_up = (sample_pattern == 0) ? 6'(-l) : 6'sd0;
+      weight_up = sample_first ? 6'(-l) : 6'sd0;
     else if (p <= l)
       weight_up = 6'(2 * p - l);
     else if (p >= 3 * l)
       weight_up = 6'(2 * (p - 3 * l) - l);
-    if (sample_pattern != 3'd4 && p >= l && p <= 3 * l)
+    if (!sample_closing && p >= l && p <= 3 * l)
       weight_down = 6'(2 * (p - l) - 2 * l);
   end
 
   // PATTERN
   always_comb begin
     offset = '0;
-    if (state == Pattern && pattern != 3'd4) begin
+    if (state == Pattern && closing == 2'd0) begin
       if (position < 6'(half) || position >= 6'(3 * half))
-        offset = -5'sd8;
+        offset = -$signed({1'b0, m_down});
       else
-        offset = 5'sd8;
+        offset = $signed({1'b0, m_up});
     end
   end
 
+  assign recentre  = state == Recentre;
   assign magnitude = error < 0 ? 6'(-error) : 6'(error);
   assign slope_sum = 36'(sum_up) * $signed({1'b0, denominator_full})
                    - 36'(sum_down) * $signed({1'b0, denominator_half});
@@ -104,10 +135,17 @@ module normaliser (
       half            <= 4'd2;
       retries         <= '0;
       pattern         <= '0;
+      end_band        <= 1'b0;
+      closing         <= '0;
       position        <= '0;
-      sample_pattern  <= '0;
       sample_position <= '0;
+      sample_first    <= 1'b0;
+      sample_closing  <= 1'b0;
       sample_valid    <= 1'b0;
+      fresh           <= 1'b0;
+      step_total      <= '0;
+      recentre_timer  <= '0;
+      centred         <= '0;
       sum_up          <= '0;
       sum_down        <= '0;
       peak            <= '0;
@@ -132,29 +170,38 @@ module normaliser (
           Idle:
             if (start) begin
               state        <= Pattern;
-              half         <= PatternHalf[4 * ratio_index +: 4];
+              end_band     <= starts_in_end;
+              half         <= (starts_in_end && length > 4'd1) ? (length + 4'd1) >> 1 : length;
               retries      <= '0;
-              pattern      <= '0;
-              position     <= '0;
-              sample_valid <= 1'b0;
-              sum_up       <= '0;
-              sum_down     <= '0;
-              peak         <= '0;
-              clipped      <= 1'b0;
+              begin_run();
               fail         <= 1'b0;
             end
 
-          // FOUR PATTERNS
+          // PATTERNS
           Pattern: begin
-            sample_pattern  <= pattern;
-            sample_position <= position;
-            sample_valid    <= 1'b1;
-            if (pattern != 3'd4) begin
+            if (closing == 2'd0) begin
+              sample_position <= position;
+              sample_first    <= position == 0 && fresh;
+              sample_closing  <= 1'b0;
+              sample_valid    <= 1'b1;
               if (position == 6'(4 * half - 1)) begin
-                position <= '0;
-                pattern  <= pattern + 3'd1;
-              end else
+                position   <= '0;
+                fresh      <= 1'b0;
+                step_total <= step_total + 8'(m_up) + 8'(m_down);
+                if (end_band || pattern == last_pattern)
+                  closing <= 2'd1;
+                else
+                  pattern <= pattern + 3'd1;
+              end else begin
                 position <= position + 6'd1;
+                if (position == 0)
+                  fresh <= 1'b0;
+              end
+            end else if (closing == 2'd1) begin
+              sample_first   <= 1'b0;
+              sample_closing <= 1'b1;
+              sample_valid   <= 1'b1;
+              closing        <= 2'd2;
             end
             if (sample_valid) begin
               sum_up   <= sum_up + 20'(weight_up) * 20'(error);
@@ -163,16 +210,41 @@ module normaliser (
                 peak <= magnitude;
               if (saturated)
                 clipped <= 1'b1;
-              if (sample_pattern == 3'd4) begin
-                state        <= Check;
+              if (sample_closing) begin
                 sample_valid <= 1'b0;
+                closing      <= '0;
+                if (pattern == last_pattern)
+                  state <= Check;
+                else begin
+                  state          <= Recentre;
+                  pattern        <= pattern + 3'd1;
+                  recentre_timer <= '0;
+                  centred        <= '0;
+                end
               end
+            end
+          end
+
+          // RE-CENTRING
+          // The loop runs until |e| <= 1 cell for 8 cycles. One that takes
+          // longer than 128 cycles spoils the reading like a clip.
+          Recentre: begin
+            recentre_timer <= recentre_timer + 7'd1;
+            centred        <= (error >= -6'sd2 && error <= 6'sd2) ? centred + 3'd1 : 3'd0;
+            if (centred == 3'd7) begin
+              state    <= Pattern;
+              position <= '0;
+              fresh    <= 1'b1;
+            end else if (recentre_timer == 7'(RecentreLimit)) begin
+              clipped <= 1'b1;
+              state   <= Check;
             end
           end
 
           // SWEEP SIZE
           // A clipped sweep is run again at half the length, and one under
-          // 2.5 cells at twice the length, at most three times.
+          // 2.5 cells at twice the length, at most three times. A reading
+          // that still clips is never stored: it fails.
           Check: begin
             if (retries != 2'd3 && clipped && half > 4'd1) begin
               half    <= half >> 1;
@@ -182,7 +254,7 @@ module normaliser (
               half    <= (half > 4'd4) ? 4'd8 : half << 1;
               retries <= retries + 2'd1;
               state   <= Pattern;
-            end else if (slope_sum <= 0) begin
+            end else if (clipped || slope_sum <= 0) begin
               fail  <= 1'b1;
               done  <= 1'b1;
               state <= Idle;
@@ -195,12 +267,7 @@ module normaliser (
               bit_index <= 4'd15;
               state     <= Divide;
             end
-            pattern  <= '0;
-            position <= '0;
-            sum_up   <= '0;
-            sum_down <= '0;
-            peak     <= '0;
-            clipped  <= 1'b0;
+            begin_run();
           end
 
           // GAIN RATIO
@@ -233,9 +300,27 @@ module normaliser (
     end
   end
 
+  // The sums and counters of a run of patterns start clear. In Check the
+  // divider's inputs are taken from the sums before they clear.
+  task automatic begin_run();
+    pattern      <= '0;
+    position     <= '0;
+    closing      <= '0;
+    fresh        <= 1'b1;
+    sample_valid <= 1'b0;
+    step_total   <= '0;
+    sum_up       <= '0;
+    sum_down     <= '0;
+    peak         <= '0;
+    clipped      <= 1'b0;
+  endtask
+
   // Long division, one quotient bit a cycle, with no shifter on the divisor.
   assign shifted    = {remainder, dividend_low[15]};
-  assign numerator  = 48'(GainNumerator[16 * ratio_index +: 16]) * 48'(denominator_product);
+  // The slope difference is G times the summed steps, 64 LSB for four
+  // patterns of +8 and -8, so the numerator scales with the steps taken.
+  assign numerator  = (48'(GainNumerator[16 * ratio_index +: 16]) * 48'(denominator_product)
+                       * 48'(step_total)) >> 6;
   assign kp_product = KpNominal[16 * ratio_index +: 16] * quotient;
   assign ki_product = KiNominal[16 * ratio_index +: 16] * quotient;
 

@@ -22,6 +22,7 @@ module sequencer (
   input  logic [15:0]       kp_register,
   input  logic [15:0]       ki_register,
   input  logic              norm_done,
+  input  logic              norm_recentre,
   input  logic              norm_fail,
   input  logic [15:0]       norm_kp,
   input  logic [15:0]       norm_ki,
@@ -31,6 +32,7 @@ module sequencer (
   output logic [1:0]        filter_command,
   output logic [5:0]        filter_preset,
   output logic              bump,
+  output logic [15:0]       bump_kp,
   output logic              walk,
   output logic              walk_up,
   output logic [15:0]       walk_step,
@@ -60,6 +62,12 @@ module sequencer (
   localparam logic [15:0] StepDefault = 16'd32256;  // 31.5 fine LSB
   localparam logic [3:0]  BandZeroStep = 4'd15;
   localparam logic [7:0]  LastBand = 8'd255;        // slowest band
+  // Acquisition, tracking and Close without lock end after 2.05 us (512
+  // cycles), some four times what an acquisition takes after a hop.
+  localparam logic [8:0]  WaitLimit = 9'd511;
+  // A code on its rail in an end band with the error pushing past it for
+  // 16 cycles is a loss of lock.
+  localparam logic [3:0]  BeyondLimit = 4'd15;
 
   state_t             state;
   logic               calibrating;
@@ -92,6 +100,12 @@ module sequencer (
   logic               railed;
   logic               closing;
   logic [7:0]         rail_count;
+  logic [1:0]         rail_leak;
+  logic [8:0]         wait_timer;
+  logic               timed_out;
+  logic               waiting, time_out;
+  logic [3:0]         beyond_count;
+  logic               pushing;
 
   // RATIO IN USE
   assign target_index = 3'((ratio - 5'd10) >> 1);
@@ -126,6 +140,10 @@ module sequencer (
   assign kp = state != Acquire ? kp_base : kp_base >= 16'h8000 ? 16'hffff : kp_base << 1;
   assign ki = state != Acquire ? ki_base : ki_base >= 16'h8000 ? 16'hffff : ki_base << 1;
 
+  // At the switch to the nominal gains the integrator takes (Kp,acq - Kp)·e,
+  // the part of the proportional step that the new gain no longer gives.
+  assign bump_kp = kp - kp_base;
+
   // SEARCH STEP
   assign count = freq_count - count_start;
   assign keep  = count >= target;
@@ -146,18 +164,17 @@ module sequencer (
         carry = 3'(i);
   end
 
+  // In an end band the walk holds and the fine code uses its whole range,
+  // so a lock at fine 0 to 7 in band 0 stays a lock.
   always_comb begin
     walk_now = 1'b0;
     walk_up  = want_up;
-    beyond   = 1'b0;
     if (mode == ModeLock && (state == Acquire || state == Track) && walk_holdoff == 0) begin
-      if (want_up && band == LastBand || want_down && band == 8'd0)
-        beyond = 1'b1;
-      else if (want_up || want_down)
+      if (want_up && band != LastBand || want_down && band != 8'd0)
         walk_now = 1'b1;
     end else if (mode == ModeLock && state == Prepare) begin
-      walk_up  = integer_part > 6'd55;
-      walk_now = (integer_part > 6'd55 && band != LastBand) || (integer_part < 6'd8 && band != 8'd0);
+      walk_up  = integer_part > 6'd54;
+      walk_now = (integer_part > 6'd54 && band != LastBand) || (integer_part < 6'd8 && band != 8'd0);
     end
   end
 
@@ -167,8 +184,16 @@ module sequencer (
                               : $signed({1'b0, integ}) - $signed({1'b0, learn_before});
 
   // LOSS OF LOCK AND RAIL
-  assign lose   = (state == Track || closing) && (lost || beyond && lock);
-  assign railed = band == 8'd0 && integ == '0 || band == LastBand && integer_part == 6'd63;
+  // Past an end band the code sits on its rail and the error keeps pushing
+  // beyond it: negative in band 0 (faster wanted), positive in band 255.
+  assign railed  = band == 8'd0 && integ == '0 || band == LastBand && integer_part == 6'd63;
+  assign pushing = railed && (band == 8'd0 ? error < -6'sd2 : error > 6'sd2);
+  assign beyond  = beyond_count == BeyondLimit;
+  assign lose    = (state == Track || closing) && (lost || beyond && lock);
+
+  // TIME-OUT
+  assign waiting  = (state == Acquire || state == Track || state == Close) && !lock;
+  assign time_out = waiting && wait_timer == WaitLimit;
 
   // FILTER AND LOCK CONTROL
   always_comb begin
@@ -206,8 +231,10 @@ module sequencer (
       end
       Prepare:
         norm_start = !walk_now;
+      // Between the patterns of an end band the loop runs to bring the
+      // phase back to the middle of the TDC.
       Normalise:
-        filter_command = FilterPattern;
+        filter_command = norm_recentre ? FilterRun : FilterPattern;
       Fail: begin
         filter_command = FilterLoad;
         filter_preset  = last_fine;
@@ -237,6 +264,10 @@ module sequencer (
       settle_count      <= '0;
       dwell             <= '0;
       rail_count        <= '0;
+      rail_leak         <= '0;
+      wait_timer        <= '0;
+      timed_out         <= 1'b0;
+      beyond_count      <= '0;
       last_band         <= LastBand;
       last_fine         <= 6'd32;
       step_table        <= {8{StepDefault}};
@@ -283,12 +314,32 @@ module sequencer (
         end
       end
 
-      // A fine code on its rail in an end band counts once it has stayed
-      // there for longer than an acquisition takes.
-      if (railed && (state == Acquire || state == Track))
-        rail_count <= (rail_count == 8'd255) ? rail_count : rail_count + 8'd1;
-      else
+      // A fine code on its rail in an end band counts up a cycle on the
+      // rail and leaks one count every four cycles off it, so the phase
+      // slips of a ring that cannot reach the target do not reset it.
+      if (state != Acquire && state != Track) begin
         rail_count <= '0;
+        rail_leak  <= '0;
+      end else if (railed)
+        rail_count <= (rail_count == 8'd255) ? rail_count : rail_count + 8'd1;
+      else begin
+        rail_leak <= rail_leak + 2'd1;
+        if (rail_leak == 2'd3 && rail_count != 0)
+          rail_count <= rail_count - 8'd1;
+      end
+
+      if (pushing && (state == Track || closing))
+        beyond_count <= beyond ? beyond_count : beyond_count + 4'd1;
+      else
+        beyond_count <= '0;
+
+      // Cycles without lock since the loop closed. Lock ends a run of
+      // time-outs.
+      if (lock) begin
+        wait_timer <= '0;
+        timed_out  <= 1'b0;
+      end else if (waiting)
+        wait_timer <= wait_timer + 9'd1;
 
       // Bypass band
       if (mode == ModeBypass) begin
@@ -304,6 +355,8 @@ module sequencer (
         count_gate  <= 1'b0;
         learn_timer <= '0;
         calibrating <= 1'b0;
+        wait_timer  <= '0;
+        timed_out   <= 1'b0;
         if (mode_write && mode == ModeLock) begin
           if (start) begin
             state             <= Ring;
@@ -313,14 +366,31 @@ module sequencer (
           end else if (close)
             state <= Close;
         end
+      // A RATIO write is taken in every state. Out of calibration it starts
+      // a search for the new ratio at once. In calibration the sequencer
+      // goes on with the ratio it is measuring, and searches for the one in
+      // RATIO when the last gain set is stored. In Idle, in bypass or hold,
+      // it sets the modulus and the search waits for the CTRL write.
+      end else if (ratio_change && !calibrating && state != Idle || ratio_change && state == Fail) begin
+        calibrating <= 1'b0;
+        timed_out   <= 1'b0;
+        begin_search();
+      end else if (time_out) begin
+        // The first time-out searches again, the second in a row raises
+        // cal_fail with the last good codes held.
+        if (timed_out) begin
+          cal_fail <= 1'b1;
+          state    <= Fail;
+        end else begin
+          timed_out <= 1'b1;
+          begin_search();
+        end
       end else begin
         case (state)
           Idle: ;
 
           Close:
-            if (ratio_change)
-              begin_search();
-            else if (lose)
+            if (lose)
               lock_lost <= 1'b1;
 
           Ring:
@@ -340,8 +410,6 @@ module sequencer (
               count_gate <= 1'b0;
             else if (timer == 6'd34)
               end_step();
-            if (ratio_change && !calibrating)
-              begin_search();
           end
 
           // DIVIDER RESTART
@@ -359,9 +427,7 @@ module sequencer (
 
           // ACQUISITION
           Acquire:
-            if (ratio_change && !calibrating)
-              begin_search();
-            else if (rail_count == 8'd255) begin
+            if (rail_count == 8'd255) begin
               cal_fail <= 1'b1;
               state    <= Fail;
             end else if (error >= -6'sd4 && error <= 6'sd4) begin
@@ -376,9 +442,7 @@ module sequencer (
           // settle, since a residual drift would carry the pattern into the
           // TDC rails.
           Track:
-            if (ratio_change && !calibrating)
-              begin_search();
-            else if (rail_count == 8'd255) begin
+            if (rail_count == 8'd255) begin
               cal_fail <= 1'b1;
               state    <= Fail;
             end else if (lose) begin
@@ -392,8 +456,9 @@ module sequencer (
               dwell <= '0;
 
           // NORMALISATION
-          // A walk first brings the fine code within 8 to 55, so the steps of
-          // the pattern never reach a rail.
+          // A walk first brings the fine code within 8 to 54, so the steps of
+          // the pattern never reach a rail. In an end band the normaliser
+          // shortens the step on the side of the rail.
           Prepare:
             if (walk_now) begin
               state <= Track;
@@ -424,11 +489,8 @@ module sequencer (
             end
 
           // FAILURE
-          Fail: begin
+          Fail:
             band <= last_band;
-            if (ratio_change && !calibrating)
-              begin_search();
-          end
 
           default: state <= Idle;
         endcase
@@ -445,6 +507,7 @@ module sequencer (
     count_gate  <= 1'b0;
     learn_timer <= '0;
     dwell       <= '0;
+    wait_timer  <= '0;
   endtask
 
   // The band kept is the slowest whose count still reaches 16 N. Band 0 is

@@ -47,15 +47,49 @@ proc bench_failures {output} {
     return [list $count [regexp -all -line -inline {^failed: .*$} $output]]
 }
 
-# Without the bump the band-0 case also fails: its acquisition slips whole
-# div periods, each slip takes the fine code off the rail and restarts the
-# rail count, so cal_fail never comes.
-test logic-4 {the plant bench names the gear-change case when the bump is taken out} -body {
-    lassign [bench_failures [icarus logic_tb FAULT_NO_BUMP loop_plant]] count names
-    list $count $names
-} -result {2 {{failed: walk beyond the end band} {failed: acquisition gear change}}}
+# DELIBERATE TEST BUGS
+# Each patch in tests/logic/bugs is applied to a copy of rtl/, and the plant
+# bench is run on the copy. Each must fail, and name the cases given.
+proc bug_bench {name} {
+    global root work
+    set copy [file join $work bug_$name]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $root rtl] [file join $copy rtl]
+    exec patch -p1 -s -d $copy -i [file join $root tests logic bugs $name.patch] 2>@1
+    set rtl [file join $copy rtl]
+    set image [file join $copy logic_tb.vvp]
+    exec iverilog -g2012 -I $rtl -s logic_tb -o $image {*}[lsort [glob [file join $rtl *.sv]]] \
+        [file join $root tests logic loop_plant.sv] [file join $root tests logic logic_tb.sv] 2>@1
+    bench_failures [exec vvp -n $image 2>@1]
+}
 
-test logic-5 {the plant bench fails every hop when the divider is never restarted} -body {
-    lassign [bench_failures [icarus logic_tb FAULT_NO_RESTART loop_plant]] count names
-    list $count [llength [lsearch -all $names {failed: hop *}]]
-} -result {21 21}
+# A doubled Ki still locks every case (9.5 MHz and 50.8 degrees by
+# calculation), so only the checks of the increments name it.
+test logic-4 {a doubled Ki in the integral path fails the gear and increments cases only} -body {
+    bug_bench doubled_ki
+} -result {2 {{failed: acquisition gear change} {failed: loop filter increments}}}
+
+test logic-5 {a doubled Kp in the proportional path fails the increments case} -body {
+    bug_bench doubled_kp
+} -result {1 {{failed: loop filter increments}}}
+
+test logic-6 {a flipped error sign in the filter fails the increments case} -body {
+    lassign [bug_bench flipped_sign] count names
+    list [expr {$count > 0}] [expr {"failed: loop filter increments" in $names}]
+} -result {1 1}
+
+test logic-7 {the gear bump of the corner review, Kp,acq·e, fails the gear and increments cases} -body {
+    lassign [bug_bench acquisition_bump] count names
+    list [expr {"failed: acquisition gear change" in $names}] [expr {"failed: loop filter increments" in $names}]
+} -result {1 1}
+
+test logic-8 {a doubled nominal Ki fails a normalisation case at every parameter set} -body {
+    lassign [bug_bench doubled_ki_gains] count names
+    llength [lsearch -all $names {failed: normalisation *}]
+} -result 9
+
+test logic-9 {a divider never restarted fails every hop} -body {
+    lassign [bug_bench no_restart] count names
+    list [expr {$count >= 21}] [llength [lsearch -all $names {failed: hop *}]]
+} -result {1 21}

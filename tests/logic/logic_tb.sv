@@ -10,6 +10,8 @@ module logic_tb;
   localparam real HopLimitUs = 2.0;
   localparam real AlphaLow   = 0.093;
   localparam real AlphaHigh  = 0.150;
+  localparam real ZeroMhz    = 1.5;
+  localparam real TimeOutUs  = 2.048;  // 512 cycles without lock
 
   // CTRL words: lock with start-up and dither, lock from the present codes
   localparam logic [15:0] CtrlStart = 16'd13;
@@ -38,19 +40,25 @@ module logic_tb;
   int          restarts = 0;
   int          walks = 0;
   int          gear_changes = 0;
+  int          gear_misses = 0;
   real         gear_worst = 0.0;
+  int          filter_cycles = 0;
+  int          filter_misses = 0;
+  string       filter_first_miss = "";
+  int          change_state = -1;
 
   dhara_logic dut (.*);
   loop_plant plant (.*);
 
-  // FAULTS FOR THE TEST OF THIS TEST
-`ifdef FAULT_NO_BUMP
-  initial force dut.bump = 1'b0;
-`elsif FAULT_NO_RESTART
-  initial force dut.div_restart = 1'b0;
-`endif
-
   always #2000 ref_clk = ~ref_clk;
+
+  // A run that goes on past 5 ms of simulated time (the bench takes about
+  // 0.7 ms) stops without its failures line, so the bench reports it.
+  initial begin
+    #5.0e9;
+    $display("logic_tb: watchdog, the bench ran past 5 ms of simulated time");
+    $finish;
+  end
 
   // MONITORS
   // clk_out must stay gated whenever lock is low in lock mode.
@@ -62,32 +70,71 @@ module logic_tb;
       restarts++;
   end
 
-  // GEAR CHANGE
-  // The code after the switch to nominal gains is compared with the code that
-  // the acquisition gains would have given from the same state. Only the
-  // integral gain differs between the two, so the difference must stay
-  // within Ki*e plus one LSB of the sigma-delta. A walk on the same edge
-  // moves the integrator by its step as well, and both codes are clamped
-  // to the fine range.
+  // FILTER INCREMENTS
+  // On every edge where the loop runs, the integrator and the code after
+  // the edge are computed from the state, error and gains taken before it:
+  //   integrator += Ki·e, plus a walk step, plus (Kp,acq - Kp)·e at the
+  //   switch from acquisition, where Kp is the gain after the edge
+  //   y = integrator + Kp·e, both clamped to 0..63
+  // The code must be y rounded down, or up by the sigma-delta's carry. A
+  // doubled gain or a flipped sign in either path misses here. At each
+  // switch the gains before it must be twice those after it.
   always @(posedge ref_clk) begin
-    real previous, e, with_acquisition, bound, walked;
-    if (dut.bump) begin
-      previous = dut.integ / 65536.0;
-      e        = dut.error / 2.0;
-      walked   = !dut.walk ? 0.0 : dut.walk_up ? -dut.walk_step / 1024.0 : dut.walk_step / 1024.0;
-      with_acquisition = previous + walked + e * (2.0 * dut.loop_ki / 65536.0 + 2.0 * dut.loop_kp / 4096.0);
-      with_acquisition = (with_acquisition < 0.0) ? 0.0 : (with_acquisition > 63.0) ? 63.0 : with_acquisition;
-      bound    = 1.0 + $abs(e) * dut.loop_ki / 65536.0;
-      #1;
-      gear_changes++;
-      if ($abs(fine() - with_acquisition) - bound > gear_worst)
-        gear_worst = $abs(fine() - with_acquisition) - bound;
+    real e, integ_expected, y, walked, kp_before, ki_before, integ_after, bump_step;
+    logic run, bump, walk, walk_up;
+    logic [15:0] walk_step;
+    int code;
+    run       = dut.filter_command == 2'd1;
+    bump      = dut.bump;
+    walk      = dut.walk;
+    walk_up   = dut.walk_up;
+    walk_step = dut.walk_step;
+    e         = dut.error / 2.0;
+    kp_before = dut.loop_kp / 4096.0;
+    ki_before = dut.loop_ki / 65536.0;
+    integ_expected = dut.integ / 65536.0 + e * ki_before;
+    #1;
+    if (run && rst_n) begin
+      walked    = !walk ? 0.0 : walk_up ? -(walk_step / 1024.0) : walk_step / 1024.0;
+      bump_step = bump ? e * (kp_before - dut.loop_kp / 4096.0) : 0.0;
+      integ_expected += walked + bump_step;
+      integ_expected = (integ_expected < 0.0) ? 0.0 : (integ_expected > 63.0) ? 63.0 : integ_expected;
+      y           = integ_expected + e * kp_before;
+      y           = (y < 0.0) ? 0.0 : (y > 63.0) ? 63.0 : y;
+      integ_after = dut.integ / 65536.0;
+      code        = dut.fine;
+      filter_cycles++;
+      if ($abs(integ_after - integ_expected) > 2.0 / 65536.0 || code < $floor(y - 1.0e-6)
+          || code > $floor(y + 1.0e-6) + 1) begin
+        filter_misses++;
+        if (filter_first_miss == "")
+          filter_first_miss = $sformatf("first at %0d ns: e %0.1f, integrator %0.4f against %0.4f, code %0d against y %0.3f",
+                                        now() * 4, e, integ_after, integ_expected, code, y);
+      end
+      if (bump) begin
+        gear_changes++;
+        if ($abs(integ_after - integ_expected) > 2.0 / 65536.0
+            || kp_before * 4096.0 != doubled(dut.loop_kp) || ki_before * 65536.0 != doubled(dut.loop_ki))
+          gear_misses++;
+        if ($abs(integ_after - integ_expected) > gear_worst)
+          gear_worst = $abs(integ_after - integ_expected);
+      end
     end
-    if (dut.walk)
+    if (walk)
       walks++;
   end
 
+  // The state in which the sequencer last saw a RATIO write
+  always @(posedge ref_clk)
+    if (dut.ratio_change)
+      change_state = dut.control.state;
+
   // HELPERS
+  // Acquisition gain from the nominal one, saturating at the register's top
+  function automatic real doubled(input logic [15:0] gain);
+    return (gain >= 16'h8000) ? 65535.0 : 2.0 * gain;
+  endfunction
+
   function automatic int fine();
     return 8 * $countones(fine_therm) + fine_bin;
   endfunction
@@ -116,13 +163,32 @@ module logic_tb;
     #10;
   endtask
 
+  // A write from the next falling edge, taken on the rising edge after it
   task automatic write(input logic [3:0] addr, input logic [15:0] data);
     @(negedge ref_clk);
+    write_now(addr, data);
+  endtask
+
+  // A write from now, for a caller already at a falling edge
+  task automatic write_now(input logic [3:0] addr, input logic [15:0] data);
     reg_we    = 1'b1;
     reg_addr  = addr;
     reg_wdata = data;
     @(posedge ref_clk);
     #10 reg_we = 1'b0;
+  endtask
+
+  // Codes 4 cycles on, and how often they change over the next 200
+  task automatic held_codes(output int band, output int code, output int changes);
+    cycles(4);
+    band    = coarse;
+    code    = fine();
+    changes = 0;
+    repeat (200) begin
+      cycles(1);
+      if (coarse != band || fine() != code)
+        changes++;
+    end
   endtask
 
   task automatic read(input logic [3:0] addr, output logic [15:0] data);
@@ -232,7 +298,7 @@ module logic_tb;
   endtask
 
   task automatic normalisation_check();
-    real   gain, alpha, worst_low, worst_high;
+    real   gain, alpha, worst_low, worst_high, zero;
     bit    ok;
     string detail;
     ok         = dut.calibrated;
@@ -246,8 +312,17 @@ module logic_tb;
       if (alpha < AlphaLow || alpha > AlphaHigh)
         ok = 1'b0;
     end
+    // The PI zero sits at Ki/Kp = 2π·1.5 MHz·T_ref whatever the gain read.
+    detail = {detail, $sformatf(" at N 10 to 20 against %0.3f to %0.3f, zero", AlphaLow, AlphaHigh)};
+    for (int k = 0; k < 6; k++) begin
+      zero = dut.control.stored_ki[k] / 65536.0 / (dut.control.stored_kp[k] / 4096.0)
+             / (2.0 * 3.14159265 * RefPeriod) / 1.0e6;
+      detail = {detail, $sformatf(" %0.2f", zero)};
+      if ($abs(zero / ZeroMhz - 1.0) > 0.05)
+        ok = 1'b0;
+    end
     verdict($sformatf("normalisation %s", set_name), ok,
-            {detail, $sformatf(" at N 10 to 20 against %0.3f to %0.3f", AlphaLow, AlphaHigh)});
+            {detail, $sformatf(" MHz against %0.2f MHz within 5%%", ZeroMhz)});
   endtask
 
   task automatic hop(input int from, input int to, input int limit, input string label = "");
@@ -372,15 +447,7 @@ module logic_tb;
       seen_lost |= lock_lost;
       seen_fail |= cal_fail;
     end
-    cycles(4);
-    band    = coarse;
-    code    = fine();
-    changes = 0;
-    repeat (200) begin
-      cycles(1);
-      if (coarse != band || fine() != code)
-        changes++;
-    end
+    held_codes(band, code, changes);
     verdict(name, seen_lost && seen_fail && changes == 0 && !clk_enable,
             $sformatf("lock_lost %b, cal_fail %b, codes %0d/%0d held with %0d changes, clk_enable %b",
                       seen_lost, seen_fail, band, code, changes, clk_enable));
@@ -388,8 +455,230 @@ module logic_tb;
   endtask
 
   task automatic gear_case();
-    verdict("acquisition gear change", gear_changes > 0 && gear_worst <= 0.0,
-            $sformatf("%0d switches, worst excess over the bound %0.2f LSB", gear_changes, gear_worst));
+    verdict("acquisition gear change", gear_changes > 0 && gear_misses == 0,
+            $sformatf("%0d switches, %0d with the integrator off (Kp,acq - Kp)·e or the gains not doubled before the switch, worst integrator error %0.3f LSB",
+                      gear_changes, gear_misses, gear_worst));
+  endtask
+
+  task automatic increments_case();
+    string detail;
+    detail = $sformatf("%0d cycles with the loop running, %0d off Ki·e and Kp·e taken before the edge",
+                       filter_cycles, filter_misses);
+    if (filter_misses != 0)
+      detail = {detail, ", ", filter_first_miss};
+    verdict("loop filter increments", filter_cycles > 10000 && filter_misses == 0, detail);
+  endtask
+
+  // RATIO WRITE IN EVERY STATE
+  // The write is placed so that the sequencer sees it in the state named.
+  // The loop must end locked and settled at the ratio written, with no
+  // cal_fail unless it was already set.
+  task automatic ratio_end(input string state_name, input int state_code, input int ratio,
+                           input int first, input int limit, input bit fail_expected);
+    int  taken;
+    real settle;
+    wait_lock(limit, taken);
+    cycles(150);
+    settle = settle_us(first, now(), ratio);
+    verdict($sformatf("RATIO write in %s", state_name),
+            change_state == state_code && taken > 0 && m == 4'(ratio / 2) && settle >= 0.0
+            && cal_fail == fail_expected,
+            $sformatf("seen in state %0d, locked %b after %0.2f us at m %0d, settled at %0.2f us, cal_fail %b",
+                      change_state, locked, (now() - first) * RefPeriod * 1.0e6, m, settle, cal_fail));
+  endtask
+
+  // Reset, then the start write, with the time of its edge
+  task automatic start_write(output int first);
+    power_on();
+    change_state = -1;
+    write(0, CtrlStart);
+    first = now();
+  endtask
+
+  task automatic ratio_in_every_state();
+    int first;
+    // Idle, in bypass: the write sets the modulus, the search waits for CTRL.
+    configure("tt");
+    power_on();
+    change_state = -1;
+    first = now();
+    write(1, 16'd12);
+    write(0, CtrlStart);
+    ratio_end("Idle", 0, 12, first, 20000, 1'b0);
+    // Ring: the write on the edge after the start write
+    start_write(first);
+    write(1, 16'd14);
+    ratio_end("Ring", 2, 14, first, 20000, 1'b0);
+    // Prepare and Normalise, in calibration: taken when the last set is stored
+    start_write(first);
+    do @(negedge ref_clk);
+    while (!(dut.control.state == 6 && dut.control.calibrating && dut.control.dwell == 127
+             && dut.control.lock && !dut.control.walk_now) && now() < first + 20000);
+    write_now(1, 16'd16);
+    ratio_end("Prepare", 7, 16, first, 20000, 1'b0);
+    start_write(first);
+    do @(negedge ref_clk);
+    while (dut.control.state != 8 && now() < first + 20000);
+    write_now(1, 16'd18);
+    ratio_end("Normalise", 8, 18, first, 20000, 1'b0);
+    // Out of calibration, each from its own cold start to lock at N = 20
+    // and a hop to N = 10 begun
+    hop_write_in("Search", 3);
+    hop_write_in("Restart", 4);
+    hop_write_in("Acquire", 5);
+    hop_write_in("Track", 6);
+    // Close: the loop closed from the present codes
+    if (!locked) begin
+      power_on();
+      write(0, CtrlStart);
+      wait_lock(20000, first);
+    end
+    change_state = -1;
+    write(0, CtrlClose);
+    cycles(100);
+    first = now();
+    write(1, 16'd12);
+    ratio_end("Close", 1, 12, first, 2000, 1'b0);
+    // Fail: after a calibration that could not succeed at N = 18
+    configure("narrow");
+    power_on();
+    write(0, CtrlStart);
+    do @(negedge ref_clk);
+    while (!cal_fail && now() < 30000);
+    change_state = -1;
+    cycles(20);
+    first = now();
+    write(1, 16'd12);
+    ratio_end("Fail", 9, 12, first, 2000, 1'b1);
+  endtask
+
+  // From lock, a hop from the present ratio is written, and a second ratio
+  // is written once the sequencer is in the state named. Track is caught
+  // before lock.
+  task automatic hop_write_in(input string state_name, input int state_code);
+    int from, to, first;
+    power_on();
+    write(0, CtrlStart);
+    wait_lock(20000, first);
+    from = dut.ratio;
+    to   = 14;
+    if (!locked) begin
+      verdict($sformatf("RATIO write in %s", state_name), 1'b0, "not locked at the start");
+      return;
+    end
+    change_state = -1;
+    first = now();
+    write(1, 16'd10);
+    do @(negedge ref_clk);
+    while (!(dut.control.state == state_code && !locked
+             && (state_code != 4 || dut.control.timer == 0)) && now() < first + 2000);
+    write_now(1, 16'(to));
+    ratio_end(state_name, state_code, to, first, 2000, 1'b0);
+  endtask
+
+  // BAND 0
+  // A ring that 5.0 GHz needs at fine c in band 0 must lock there, with its
+  // gain set inside the window and no loss of lock over 2,000 cycles.
+  task automatic band0_lock(input real code);
+    int taken, searches;
+    bit held;
+    string when;
+    set_name = $sformatf("band0_fine_%0.1f", code);
+    set_plant(2.0e-10 - 1.17e-13 * code, 1.17e-13, 14.7e-12);
+    plant.disturbance = 0.0;
+    plant.jitter      = 0.0;
+    power_on();
+    write(0, CtrlStart);
+    wait_lock(20000, taken);
+    held     = 1'b1;
+    searches = 0;
+    repeat (2000) begin
+      cycles(1);
+      held &= locked && !lock_lost && !cal_fail;
+      if (dut.control.state == 3)
+        searches++;
+    end
+    if (taken > 0)
+      when = $sformatf("after %0.2f us", taken * RefPeriod * 1.0e6);
+    else
+      when = "never in 20000 cycles";
+    verdict($sformatf("band-0 lock at fine %0d", int'($floor(code))),
+            taken > 0 && held && searches == 0 && coarse == 0 && !cal_fail,
+            $sformatf("locked %b %0s in band %0d at fine %0d, held for 2000 cycles %b with %0d search cycles, cal_fail %b",
+                      locked, when, coarse, fine(), held, searches, cal_fail));
+    normalisation_check();
+  endtask
+
+  // A ring that band 0 at fine 0 leaves short of 5.0 GHz by the fraction
+  // given must raise cal_fail within 7 us (two searches and two time-outs),
+  // hold its codes and keep the gate closed. Three ways in:
+  //   cold start: the ring is short from the start, and the time runs from
+  //     the first search at N = 20
+  //   acquisition: the ss_band0 ring (5.0 GHz in band 0 near fine 8) slows
+  //     in one step as the first acquisition at N = 20 begins, after a
+  //     search that kept band 0, and the time runs from the step
+  //   lock: the same ring slows in one step in lock in band 0, and the time
+  //     runs from the step
+  localparam real ShortLimitUs = 7.0;
+
+  task automatic band0_short(input real fraction, input int way);
+    int  start, raised, changes, band, code, taken;
+    bit  seen_lost;
+    real slowed;
+    string name, from, taken_text;
+    from = (way == 0) ? "first search at N 20" : "step";
+    if (way == 0)
+      name = $sformatf("band 0 short of the target by %0.1f%% at a cold start", fraction * 100.0);
+    else if (way == 1)
+      name = $sformatf("band 0 short of the target by %0.1f%% from acquisition", fraction * 100.0);
+    else
+      name = $sformatf("band 0 short of the target by %0.1f%% in lock", fraction * 100.0);
+    set_name = name;
+    if (way == 0)
+      set_plant(2.0e-10 / (1.0 - fraction), 1.17e-13, 14.7e-12);
+    else
+      set_plant(1.99064e-10, 1.17e-13, 14.7e-12);
+    slowed = (1.0 - fraction) * 5.0e9 * plant.base - 1.0;
+    plant.disturbance = 0.0;
+    plant.jitter      = 0.0;
+    power_on();
+    write(0, CtrlStart);
+    start = -1;
+    if (way == 2) begin
+      wait_lock(20000, taken);
+      if (!locked || coarse != 0) begin
+        verdict(name, 1'b0, $sformatf("not locked in band 0 at the start (band %0d)", coarse));
+        return;
+      end
+      plant.disturbance = slowed;
+      start = now();
+    end
+    raised    = -1;
+    seen_lost = 1'b0;
+    repeat (30000) begin
+      cycles(1);
+      seen_lost |= lock_lost;
+      if (start < 0 && way == 0 && dut.control.state == 3 && dut.control.ratio_index == 5)
+        start = now();
+      if (start < 0 && way == 1 && dut.control.state == 5 && dut.control.ratio_index == 5) begin
+        plant.disturbance = slowed;
+        start = now();
+      end
+      if (cal_fail) begin
+        raised = now();
+        break;
+      end
+    end
+    held_codes(band, code, changes);
+    if (raised > 0 && start > 0)
+      taken_text = $sformatf("%0.2f us", (raised - start) * RefPeriod * 1.0e6);
+    else
+      taken_text = "never in 30000 cycles";
+    verdict(name, start > 0 && raised > 0 && (raised - start) * RefPeriod * 1.0e6 <= ShortLimitUs
+                  && changes == 0 && !clk_enable && !locked && (seen_lost || way != 2),
+            $sformatf("cal_fail %b %0s after the %0s (limit %0.1f us), lock_lost %b, codes %0d/%0d held with %0d changes, clk_enable %b",
+                      cal_fail, taken_text, from, ShortLimitUs, seen_lost, band, code, changes, clk_enable));
+    plant.disturbance = 0.0;
   endtask
 
   task automatic bad_write();
@@ -471,15 +760,7 @@ module logic_tb;
         break;
       end
     end
-    cycles(4);
-    band    = coarse;
-    code    = fine();
-    changes = 0;
-    repeat (200) begin
-      cycles(1);
-      if (coarse != band || fine() != code)
-        changes++;
-    end
+    held_codes(band, code, changes);
     verdict(name, seen && cal_fail && changes == 0 && !locked && !clk_enable,
             $sformatf("cal_fail %b at %0.2f us in state %0d, codes %0d/%0d held with %0d changes, clk_enable %b",
                       cal_fail, taken * RefPeriod * 1.0e6, dut.control.state, band, code, changes, clk_enable));
@@ -487,6 +768,7 @@ module logic_tb;
 
   // SEQUENCE
   string sets [6] = '{"tt", "ss", "ff", "gain_0.5", "gain_2", "tt_jitter"};
+  real   short_fractions [3] = '{0.007, 0.015, 0.02};
 
   initial begin
     foreach (sets[i]) begin
@@ -519,8 +801,17 @@ module logic_tb;
     beyond_end_band("walk beyond the slowest band", 255);
     failed_calibration("calibration cannot succeed", "narrow", 20, 30000);
     failed_calibration("calibration cannot succeed at the slowest band", "fast", 10, 600);
+    ratio_in_every_state();
+    band0_lock(3.4);
+    band0_lock(5.4);
+    band0_lock(6.4);
+    for (int way = 0; way < 3; way++)
+      foreach (short_fractions[i])
+        band0_short(short_fractions[i], way);
     gear_case();
+    increments_case();
 
+    $display("simulated %0.1f us", $realtime / 1.0e6);
     $display("failures = %0d", failures);
     foreach (failed[i])
       $display("failed: %s", failed[i]);

@@ -165,12 +165,29 @@ module loop_tb;
     write(0, 16'(ModeLock));
     cycles(300);
     expect_true("upper clamp", fine() == 63 && integ() == (longint'(63) << 16));
+    // A CTRL write restarts the 512-cycle time-out of a loop without lock,
+    // and the lower clamp is reached at four times KI within it.
+    write(0, 16'(ModeLock));
     set_error(-1);
     cycles(2);
     expect_true("leaves the rail at once", integ() == (longint'(63) << 16) - 2 * longint'(dut.ki));
+    write(5, 16'd6200);
+    write(0, 16'(ModeLock));
     set_error(-8);
-    cycles(600);
+    cycles(300);
     expect_true("lower clamp", fine() == 0 && integ() == 0);
+    write(5, 16'd1550);
+
+    // TIME-OUT
+    // A loop closed from the present codes that does not lock within 512
+    // cycles in Close starts a search (the CTRL write's own edge and the
+    // edge that enters Close come first).
+    write(0, 16'(ModeLock));
+    set_error(8);
+    cycles(509);
+    expect_true("no search before 512 cycles without lock", dut.control.state == 4'd1);
+    cycles(5);
+    expect_true("search within 514 cycles without lock", dut.control.state == 4'd3);
     set_error(0);
 
     // REGISTER ERRORS

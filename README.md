@@ -101,4 +101,4 @@ The tests (the project's own unit tests, then the sign-off run):
 
 ## Tools
 
-ngspice 45 with the kit's BSIM-CMG models through OSDI, OpenVAF for the loop model's Verilog-A, xschem for netlisting, Icarus Verilog for the logic (run inside ngspice through XSPICE d_cosim), Tcl 8.6, GNU make and `signoff`. `.ci/run` installs the Debian packages (tcl, make) where they are missing and checks that the others, openvaf among them, are on the path.
+ngspice 45 with the kit's BSIM-CMG models through OSDI, OpenVAF for the loop model's Verilog-A, xschem for netlisting, Icarus Verilog for the logic (run inside ngspice through XSPICE d_cosim), Tcl 8.6, GNU make and `signoff`. `.ci/run` installs the Debian packages (tcl, make, patch, python3, python3-numpy) where they are missing and checks that the others, openvaf among them, are on the path.

@@ -17,24 +17,33 @@ In reset the ring is stopped (`enable_n` high), the band is the slowest (255) an
 A CTRL write of lock mode with the start bit set (CTRL = 5, or 13 with dither) runs the start-up sequence:
 
 1. The sequencer waits for the ring to run.
-2. For each ratio N = 10, 12, ... 20 in turn, it sets the divider modulus, runs a band search, restarts the divider, acquires at twice the nominal gains, tracks at the nominal gains until lock has held for 128 cycles, walks the band if the fine code is outside 8 to 55, and normalises. The gain set measured at each ratio is stored.
+2. For each ratio N = 10, 12, ... 20 in turn, it sets the divider modulus, runs a band search, restarts the divider, acquires at twice the nominal gains, tracks at the nominal gains until lock has held for 128 cycles, walks the band if the fine code is outside 8 to 54 (except in an end band), and normalises. The gain set measured at each ratio is stored.
 3. It then sets the modulus from RATIO, searches again (unless RATIO is 20, where the loop is already locked), acquires and tracks on the stored gains of that ratio.
 4. `locked` is asserted, and clk_out opens, after 32 consecutive cycles with |e| ≤ 1 in that last tracking stage. It stays low through the whole calibration.
 
-On the bench plant the sequence locks 13 to 17 µs after the CTRL write. A RATIO write during the calibration changes only the final ratio.
+On the bench plant the sequence locks 13 to 17 µs after the CTRL write.
+
+A RATIO write is taken in every state. Out of calibration (Close, Search, Restart, Acquire, Track, Fail) it starts a search for the new ratio on the next edge. In calibration (Ring, Search, Restart, Acquire, Track, Prepare, Normalise) the sequencer goes on with the ratio it is measuring and searches for the one in RATIO once the last gain set is stored. In Idle, in bypass or hold, it sets the divider modulus and the search waits for the next CTRL write. In Fail it ends the failed calibration: the sequencer searches for the new ratio on the gain sets stored so far (the nominal gains for the rest), and cal_fail stays set until the next CTRL write.
 
 | state | code | what it does | leaves on |
 |---|---|---|---|
 | Idle | 0 | bypass or hold, or lock mode waiting for a CTRL write | CTRL write of lock mode |
-| Close | 1 | closed loop from the present codes, no search, walk or normalisation | RATIO write (to Search), mode change |
+| Close | 1 | closed loop from the present codes, no search, walk or normalisation | RATIO write (to Search), time-out (to Search, then Fail), mode change |
 | Ring | 2 | waits for the ring to run | ring running |
-| Search | 3 | binary band search, fine at 32 | end of the eighth step (or the band-0 step) |
-| Restart | 4 | div_restart pulse, then two cycles for its TDC sample | 4 cycles |
-| Acquire | 5 | closed loop at twice the gains in use | \|e\| ≤ 2 for 8 cycles |
-| Track | 6 | closed loop at the gains in use, band walks, lock detection | lock in calibration (after 128 cycles), loss of lock, rail, RATIO write |
-| Prepare | 7 | a walk if the fine code is outside 8 to 55 | 1 cycle |
-| Normalise | 8 | both filter paths held, fine-code pattern | gain set stored, or a reading out of bounds |
+| Search | 3 | binary band search, fine at 32 | end of the eighth step (or the band-0 step), RATIO write out of calibration |
+| Restart | 4 | div_restart pulse, then two cycles for its TDC sample | 4 cycles, RATIO write out of calibration |
+| Acquire | 5 | closed loop at twice the gains in use | \|e\| ≤ 2 for 8 cycles, time-out, rail count full, RATIO write out of calibration |
+| Track | 6 | closed loop at the gains in use, band walks, lock detection | lock in calibration (after 128 cycles), loss of lock, time-out, rail count full, RATIO write out of calibration |
+| Prepare | 7 | a walk if the fine code is outside 8 to 54, except in an end band | 1 cycle |
+| Normalise | 8 | both filter paths held, fine-code pattern; in an end band the loop runs between patterns | gain set stored, or a reading out of bounds or clipped |
 | Fail | 9 | cal_fail, last good codes held, loop open | CTRL write, RATIO write |
+
+| fixed setting | value | where |
+|---|---|---|
+| time-out | 512 cycles (2.05 µs) without lock in Acquire, Track or Close; the first searches again, the second in a row raises cal_fail; lock or a CTRL or RATIO write ends the run of time-outs | sequencer.sv, WaitLimit |
+| rail count | +1 a cycle with the fine code on its rail in an end band (0 in band 0, 63 in band 255), -1 every fourth cycle off it; cal_fail at 255 | sequencer.sv |
+| loss past an end band | 16 cycles with the code on its rail and \|e\| > 1 cell pushing past it, while locked | sequencer.sv, BeyondLimit |
+| end-band pattern | fine code c below 8 or above 54 in the band kept: steps -min(8, c) and +min(8, 62 - c), L halved, eight patterns, the loop re-centring the phase between them | normaliser.sv |
 
 A CTRL write of lock mode without the start bit (CTRL = 1) closes the loop straight from the present codes on the edge after the write. After reset it runs on the gains in KP and KI. This is the loop bench's mode: it writes COARSE and FINE in bypass and then CTRL = 1 at a placed reference edge. The codes it produces are the same, cycle by cycle, as those of the logic before the sequencer was added (a scratch harness drove both with the loop bench's write sequence and 600 cycles of random TDC codes, and every code line, m, count_gate, reg_error and enable_n matched). Only `locked`, and clk_enable with it, differ, because lock now drops on a loss of lock (the random codes saturated the TDC for 4 cycles after lock).
 
@@ -66,21 +75,37 @@ When the search ends, `div_restart` pulses for one cycle, and the divider is to 
 
 ## Band walk
 
-When the integer part of the fine integrator reaches 59, the band steps up by one and the integrator down by the learned coarse step for that carry, and at 4 the reverse. The step is kept apart for each carry length (the index of the highest bit that toggles, 0 to 7), since the binary weights differ there. Every entry starts at 31.5 fine LSB and is learned from the walks: 96 cycles after a walk in acquisition or tracking, the change of the integrator since the walk is stored, limited to 16 to 47 LSB. Walks run in acquisition, tracking and preparation, and not in Close. The loss-of-lock count rests for 32 cycles after a walk in lock. At band 0 and band 255 the walk holds, and a walk asked for beyond them while locked counts as a loss of lock.
+When the integer part of the fine integrator reaches 59, the band steps up by one and the integrator down by the learned coarse step for that carry, and at 4 the reverse. The step is kept apart for each carry length (the index of the highest bit that toggles, 0 to 7), since the binary weights differ there. Every entry starts at 31.5 fine LSB and is learned from the walks: 96 cycles after a walk in acquisition or tracking, the change of the integrator since the walk is stored, limited to 16 to 47 LSB. Walks run in acquisition, tracking and preparation, and not in Close. The loss-of-lock count rests for 32 cycles after a walk in lock.
+
+At band 0 and band 255 the walk holds and the fine code uses its whole range, so a lock at fine 0 to 7 in band 0 (or 56 to 63 in band 255) that still reaches the target is a lock. It is lost only when the code sits on its rail and the error keeps pushing past it (more than one cell, negative in band 0 and positive in band 255) for 16 cycles.
 
 ## Normalisation
 
-Normalisation runs only in lock on the nominal gains of the ratio. Both filter paths are held and the fine code steps by -8 for L cycles, +8 for 2L cycles and -8 for L cycles, four times. L is 0.5/G at the nominal G of the ratio, rounded (5 at N = 10 and 3 at N = 20), so the phase sweeps by about ±4 to ±5 cells. The sample read at an edge is the one taken one edge earlier, so the weights follow the pattern one cycle late. Each segment of n cycles is fitted by least squares over its n + 1 samples with integer weights 2i - n, the two half segments of a pattern sharing one slope. The up and down slopes are averaged over the four patterns, which takes out the held code's residual frequency. A pattern that clips the TDC is run again at half the length, and one that sweeps under 2.5 cells at twice the length, at most three times.
+Normalisation runs only in lock on the nominal gains of the ratio. Both filter paths are held and the fine code steps by -m_down for L cycles, +m_up for 2L cycles and -m_down for L cycles. L is 0.5/G at the nominal G of the ratio, rounded (5 at N = 10 and 3 at N = 20), so the phase sweeps by about ±4 to ±5 cells. The sample read at an edge is the one taken one edge earlier, so the weights follow the pattern one cycle late. Each segment of n cycles is fitted by least squares over its n + 1 samples with integer weights 2i - n, the two half segments of a pattern sharing one slope. G = (s_up - s_down)/(m_up + m_down), summed over the patterns, which takes out the held code's residual frequency.
 
-The fit gives G nominal over G measured in 12 fractional bits by long division (16 cycles), and the stored Kp and Ki are the nominal gains times that ratio. A reading outside 0.25 to 4 times nominal, or a slope of the wrong sign, raises cal_fail.
+- Away from the ends (the held code c within 8 to 54, where Prepare's walk brings it) m_up = m_down = 8 and four patterns run back to back, each ending where the next begins.
+- In an end band, where c cannot be walked into 8 to 54, m_down = min(8, c) and m_up = min(8, 62 - c). The top step stops one LSB short of 63 so that the fractional bits of the held code never clamp, and no step clips. With unequal steps the phase drifts over a pattern, by (m_up - m_down)·2L·G cells, so after each pattern the loop runs at the nominal gains until |e| ≤ 1 cell for 8 cycles (at most 128), and the next pattern starts from there. L starts at half its value, since the +m_up segment alone sweeps 2·m_up·L·G, and eight patterns are averaged. On the band-0 sets of the bench the pattern ran with c = 2 to 7, swept 4 cells and did not clip.
+
+A pattern that clips the TDC is run again at half the length, and one that sweeps under 2.5 cells at twice the length, at most three times. A reading that still clips after that is never stored: it fails.
+
+The fit gives G nominal over G measured in 12 fractional bits by long division (16 cycles), and the stored Kp and Ki are the nominal gains times that ratio. A reading outside 0.25 to 4 times nominal, a clipped reading, or a slope of the wrong sign raises cal_fail.
 
 ## Acquisition, lock and failures
 
-After a search the loop runs at twice the gains in use until |e| ≤ 2 for 8 cycles. At the switch to the normal gains, Kp·e (which is Kp,acq - Kp times e) is added to the integrator, so the code does not jump.
+After a search the loop runs at twice the gains in use until |e| ≤ 2 for 8 cycles. At the switch to the normal gains the integrator takes (Kp,acq - Kp)·e, the part of the proportional step that the nominal gain drops, so the code does not jump. The sequencer gives the filter that difference (`bump_kp`), which is Kp unless Kp,acq saturated at the register's top.
 
-Lock is asserted after 32 consecutive cycles with |e| ≤ 1. Loss of lock is a saturated TDC (code 0 or 16) for 4 consecutive cycles while locked, or a walk asked for beyond an end band while locked. It sets `lock_lost`, which stays set until STATUS is read, and drops locked. In the sequenced modes the sequencer then searches again at the same ratio. In Close only the flag is set.
+Acquisition, tracking and Close without lock time out after 512 cycles (2.05 µs, about four times what an acquisition takes after a hop on the bench plant). The first time-out runs the search again at the same ratio. A second one in a row, with no lock between them, raises cal_fail with the last good codes held. Lock, a CTRL write or a RATIO write ends the run. So no ratio, write or drift leaves the sequencer waiting with clk_out gated and no status.
 
-cal_fail is raised by a search that ends at an end band with the count outside its tolerance, by a normalisation reading out of bounds, and by a fine code on the rail that points past an end band (fine 0 in band 0, 63 in band 255) for 256 cycles in acquisition or tracking. The sequencer then holds the last codes that were locked (255 and 32 if there were none) with the loop open and clk_out gated. cal_fail clears on the next CTRL write.
+Lock is asserted after 32 consecutive cycles with |e| ≤ 1. Loss of lock is a saturated TDC (code 0 or 16) for 4 consecutive cycles while locked, or the code on its rail in an end band with the error pushing past it for 16 cycles while locked. It sets `lock_lost`, which stays set until STATUS is read, and drops locked. In the sequenced modes the sequencer then searches again at the same ratio. In Close only the flag is set, and the time-out then applies.
+
+cal_fail is raised by:
+
+- a search that ends at an end band with the count outside its tolerance
+- a normalisation reading out of bounds or still clipped after its retries
+- a fine code on the rail that points past an end band (fine 0 in band 0, 63 in band 255) in acquisition or tracking, counted by a leaky counter: +1 a cycle on the rail, -1 every fourth cycle off it, cal_fail at 255, so the phase slips of a ring that cannot reach the target do not reset it
+- a second time-out in a row
+
+The sequencer then holds the last codes that were locked (255 and 32 if there were none) with the loop open and clk_out gated. cal_fail clears on the next CTRL write.
 
 ## Ports
 
@@ -116,7 +141,7 @@ cal_fail is raised by a search that ends at an end band with the count outside i
 | 3 | FINE | [5:0] | 32 | 0 to 63 |
 | 4 | KP | unsigned, 12 fractional bits | 2569 (0.627) | any |
 | 5 | KI | unsigned, 16 fractional bits | 1550 (0.0236) | any |
-| 6 | STATUS | locked [0], lock_lost [1], cal_fail [2], calibrated [3], state [7:4] | 0 | read only |
+| 6 | STATUS | locked [0], lock_lost [1], cal_fail [2] (search, normalisation, leaky rail count or second time-out), calibrated [3], state [7:4] (codes of the state table) | 0 | read only |
 | 7 | CODES | coarse [7:0], fine [13:8] | 255, 32 | read only |
 
 The whole 16-bit word is checked, so a value with any bit set above its field is out of range. An out-of-range value, a write to STATUS or CODES, or an unknown address changes nothing and sets `reg_error`. It stays set until the next accepted write to CTRL. A read of an unknown address returns 0. Reading STATUS clears lock_lost. The start and dither bits act only in lock mode. COARSE and FINE reach the code lines only in bypass.
@@ -163,7 +188,7 @@ Points to know when the logic goes into a transistor deck:
 
 ## Logic bench
 
-The `logic` bench (benches/logic.tcl) runs two Icarus testbenches and prints two figures, `reset_unknown_outputs` and `failures`, with a line for every case and the name of every failed case. It takes about 14 s.
+The `logic` bench (benches/logic.tcl) runs two Icarus testbenches and prints two figures, `reset_unknown_outputs` and `failures`, with a line for every case and the name of every failed case. It takes about 10 s. A run past 5 ms of simulated time (the bench takes 0.67 ms) stops without its failures line, which fails the bench.
 
 The second testbench, tests/logic/logic_tb.sv, closes the logic's loops around a behavioural plant, tests/logic/loop_plant.sv. The plant is a SystemVerilog stand-in for the ngspice loop model, which runs by hand only so far (`doc/model.md`) and has not been run around these cases. It holds:
 
@@ -186,33 +211,86 @@ The second testbench, tests/logic/logic_tb.sv, closes the logic's loops around a
 | ff_band255 | 77.0 ps | 0.040 ps | 7.6 ps | 2.5 GHz only in band 255, near fine 41 |
 | fast | 76.64 ps | 0.035 ps | 7.6 ps | band 255 at fine 63 near 2.78 GHz, so 2.5 GHz is out of range |
 
-Frequency settling is judged on the DCO frequency averaged over every window of 4 reference cycles. A case settles at the end of the last window outside ±500 ppm, measured from the register write, and every window up to 150 cycles after lock must be inside. A hop passes if it locks, settles within 2 µs, pulses div_restart once, closes the gate within 2 cycles of the write with m already new, and never opens it before lock. Normalisation passes if Kp·G at every ratio, with the plant's own G at N·250 MHz, lies within 0.093 to 0.150.
+| band0_fine_3.4, 5.4, 6.4 | 200 ps - 0.117 ps·c | 0.117 ps | 14.7 ps | 5.0 GHz only in band 0 at fine c = 3.4, 5.4 or 6.4 |
+| band 0 short by x (cold start) | 200 ps/(1 - x) | 0.117 ps | 14.7 ps | band 0 at fine 0 short of 5.0 GHz by x = 0.7, 1.5 or 2% |
+| band 0 short by x (acquisition, lock) | as ss_band0 | as ss_band0 | 14.7 ps | slowed in one step so that band 0 at fine 0 is short by x |
+
+Frequency settling is judged on the DCO frequency averaged over every window of 4 reference cycles. A case settles at the end of the last window outside ±500 ppm, measured from the register write, and every window up to 150 cycles after lock must be inside. A hop passes if it locks, settles within 2 µs, pulses div_restart once, closes the gate within 2 cycles of the write with m already new, and never opens it before lock. Normalisation passes if Kp·G at every ratio, with the plant's own G at N·250 MHz, lies within 0.093 to 0.150, and the PI zero Ki/(Kp·2π·T_ref) of every stored set lies within 5% of 1.5 MHz.
+
+Two checks run on every cycle of every case:
+
+- **Loop filter increments.** On each edge where the loop runs, the bench computes the integrator and the code after the edge from the integrator, the error and the gains before it: integrator + Ki·e, plus the walk step on a walk edge, plus (Kp,acq - Kp)·e on the switch from acquisition (Kp taken after the edge), and y = integrator + Kp·e, each clamped to 0 to 63. The integrator must match to 2^-15 LSB and the code must be y rounded down or up by the sigma-delta's carry. A doubled gain or a flipped sign in either path misses here, and the case fails on the first miss.
+- **Acquisition gear change.** At each switch the integrator must have taken exactly (Kp,acq - Kp)·e, and the gains before the switch must be twice those after it (or the register's top).
+
+The bench's earlier gear reference took the gains after the switch, doubled them as acquisition gains, and doubled them again, so it asked for Kp,acq·e and passed the fault of the corner review.
 
 | case | sets | result |
 |---|---|---|
-| cold start at N = 20 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 13.3 to 15.8 µs |
-| normalisation at all six ratios | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, Kp·G from 0.115 to 0.132 |
-| hop 5.0 to 2.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.16, 1.34, 1.30, 1.16, 1.15, 1.15 µs |
-| hop 2.5 to 5.0 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.16, 1.37, 1.24, 1.16, 1.00, 1.20 µs |
-| hop 5.0 to 4.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.30, 1.34, 1.36, 1.25, 1.27, 1.32 µs |
-| cold start at N = 10 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 14.5 to 17.0 µs |
+| cold start at N = 20 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 13.3 to 15.5 µs |
+| normalisation at all six ratios | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, Kp·G from 0.114 to 0.133, zero 1.50 MHz |
+| hop 5.0 to 2.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.16, 1.26, 1.31, 1.16, 1.15, 1.16 µs |
+| hop 2.5 to 5.0 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.16, 1.34, 1.15, 1.16, 1.00, 1.00 µs |
+| hop 5.0 to 4.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.19, 1.30, 1.26, 1.24, 1.25, 1.30 µs |
+| cold start at N = 10 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 14.5 to 16.7 µs |
 | hop 2.5 to 5.0 GHz after the cold start at N = 10 | tt | pass, settled in 1.16 µs |
-| hop 5.0 to 2.5 GHz with the divider restarted 60 ps late | tt | pass, settled in 1.21 µs |
+| hop 5.0 to 2.5 GHz with the divider restarted 60 ps late | tt | pass, settled in 1.18 µs |
 | hop 2.5 to 5.0 GHz with the divider restarted 60 ps early | tt | pass, settled in 1.18 µs |
-| drift of +2% and back over 48 µs | tt | pass, two walks with lock held, step for a carry of 5 learned as 34.7 against 35.5 LSB, worst window 1776 ppm at the first walk and 369 ppm at the second |
-| loss of lock and recovery (2% frequency step) | tt | pass, lock_lost after 6 cycles, STATUS bit 1 then 0, settled again in 1.15 µs |
+| drift of +2% and back over 48 µs | tt | pass, two walks with lock held, step for a carry of 5 learned as 34.7 against 35.5 LSB, worst window 1776 ppm at the first walk and 361 ppm at the second |
+| loss of lock and recovery (2% frequency step) | tt | pass, lock_lost after 6 cycles, STATUS bit 1 then 0, settled again in 1.05 µs |
 | out-of-range RATIO, COARSE (256) and CTRL writes | tt | pass, reg_error set, m, COARSE and mode kept, lock held, no search |
 | hold | tt | pass, no code change in 100 cycles with the DCO moved 0.3%, gate open |
 | bypass | tt | pass, codes and DCO frequency from COARSE and FINE |
-| cold start with 5.0 GHz only in band 0 | ss_band0 | pass, locked in band 0 at fine 9, no cal_fail |
-| walk beyond the end band (ring slowed 0.8% in band 0) | ss_band0 | pass, lock_lost, then cal_fail with codes 0/5 held |
+| cold start with 5.0 GHz only in band 0 | ss_band0 | pass, locked in band 0 at fine 7, no cal_fail |
+| walk beyond the end band (ring slowed 0.8% in band 0) | ss_band0 | pass, lock_lost, then cal_fail with codes 0/0 held (the last locked codes, taken as the ring slowed) |
 | cold start at N = 10 with 2.5 GHz only in band 255 | ff_band255 | pass, locked in band 255 at fine 42, no cal_fail |
-| walk beyond the slowest band (ring sped up 0.8% in band 255) | ff_band255 | pass, lock_lost, then cal_fail with codes 255/59 held |
-| calibration cannot succeed | narrow | pass, cal_fail at 10.2 µs, codes 5/38 held for 200 cycles, gate closed |
+| walk beyond the slowest band (ring sped up 0.8% in band 255) | ff_band255 | pass, lock_lost, then cal_fail with codes 255/63 held |
+| calibration cannot succeed | narrow | pass, cal_fail at 10.3 µs, codes 5/38 held for 200 cycles, gate closed |
 | calibration cannot succeed at the slowest band (N = 10) | fast | pass, cal_fail at 1.16 µs, at the end of the first search, codes 255/32 held for 200 cycles, gate closed |
-| acquisition gear change | all | pass, 118 switches, the code after each within Ki·e plus one LSB of the code at acquisition gains |
+| RATIO write in Idle (bypass), Ring, Prepare, Normalise | tt, cold start | pass, the write seen in that state, locked at the ratio written 15.1 to 15.3 µs after the start write |
+| RATIO write in Search, Restart, Acquire, Track (before lock) | tt, from lock at N = 20 and a hop to N = 10 begun | pass, seen in that state, locked at N = 14 2.0 to 3.2 µs after the hop write |
+| RATIO write in Close | tt | pass, locked at N = 12 1.9 µs after the write |
+| RATIO write in Fail | narrow, after the calibration failed at N = 18 | pass, locked at N = 12 1.95 µs after the write, cal_fail still set |
+| band-0 lock at fine 3, 5 and 6 | band0_fine_3.4, 5.4, 6.4 | pass, locked in band 0 at fine 3, 5 and 7, held 2,000 cycles with no search, Kp·G at N = 20 0.124, 0.119 and 0.125 |
+| band 0 short of the target at a cold start | 0.7, 1.5, 2% | pass, cal_fail 6.65 µs after the first search at N = 20 (two time-outs) at 0.7%, and at the end of that search (1.26 µs) at 1.5 and 2% |
+| band 0 short of the target from acquisition | 0.7, 1.5, 2% | pass, cal_fail 5.37, 3.31 and 3.31 µs after the step |
+| band 0 short of the target in lock | 0.7, 1.5, 2% | pass, lock_lost, then cal_fail 6.68, 1.29 and 1.29 µs after the step |
+| acquisition gear change | all | pass, 247 switches, each with the integrator moved by exactly (Kp,acq - Kp)·e |
+| loop filter increments | all | pass, 78,004 cycles with the loop running, none off |
 
-The run above (`signoff sim signoff/dhara.toml logic --corner tt` on the 8-bit RTL) gave `failures = 0` and `reset_unknown_outputs = 0`. The first walk of the drift case uses the default step, 4 LSB short of the plant's carry into bit 5, so the frequency leaves ±500 ppm there for a few cycles while the loop holds lock. The walk back uses the learned step and stays inside. The ff_band255 and fast sets exercise the slow end: the search keeping band 255, the walk held there, the rail at fine 63 and the search failure at the last band. The gear check clamps the code at acquisition gains to 0 to 63 and adds a walk on the same edge, as the filter does.
+The run above (`tclsh benches/logic.tcl` on this tree, the same bench that `signoff sim signoff/dhara.toml logic --corner tt` runs, which gave the same two figures) gave `failures = 0` and `reset_unknown_outputs = 0` over 79 cases. The limit of the band-0 short cases, 7 µs, is two searches (1.26 µs each with the count reads) and two time-outs (2.05 µs each) with 0.1 µs to spare. The first walk of the drift case uses the default step, 4 LSB short of the plant's carry into bit 5, so the frequency leaves ±500 ppm there for a few cycles while the loop holds lock. The walk back uses the learned step and stays inside. The ff_band255 and fast sets exercise the slow end: the search keeping band 255, the walk held there, the rail at fine 63 and the search failure at the last band.
+
+### The cases on the RTL before the repairs
+
+`make logic-before` runs this bench on the RTL of 5bbe991, whose sequences are those of 2814c5c, the landing that the corner review read, with the coarse bank widened to 8 bits. It gave failures = 16:
+
+| case | result on 5bbe991 | fault |
+|---|---|---|
+| RATIO write in Restart | locked 0 at 9.7 µs, m 7 | DR21: Restart had no ratio branch, so the loop acquired at the old band for the new ratio |
+| RATIO write in Fail | locked 0 at 8.6 µs | DR21: after a failed calibration the write was dropped |
+| band 0 short of the target by 0.7% (cold start, from acquisition, in lock) and by 1.5 and 2% from acquisition | no cal_fail in 30,000 cycles, codes moving | DR21: each slip restarted the rail count, and nothing timed out |
+| band-0 lock at fine 3 | never locked, 951 search cycles in 2,000 | DR23: the beyond test fired at integer code 4 or less |
+| band-0 lock at fine 5 | cal_fail | DR23 |
+| normalisation of band0_fine_3.4, 5.4 | no set stored at N = 20 | DR23 |
+| normalisation of band0_fine_6.4 | Kp·G 0.158 at N = 20 | DR23: the -8 step clipped at code 0 |
+| acquisition gear change | 254 of 256 switches off | DR22: Kp,acq·e added |
+| loop filter increments | 254 misses, all on switch edges | DR22 |
+
+The other RATIO cases and the 1.5 and 2% short cases at a cold start and in lock pass there too: the old RTL took those writes, and its search already fails a ring short by more than its count tolerance.
+
+### Deliberate test bugs
+
+tests/logic/bugs holds patches that tests/logic.test applies to a copy of rtl/ before running this bench on the copy. Each patch says at its head that it is a deliberate test bug. Their runs (`tclsh tests/logic.test`, logic-4 to logic-9):
+
+| patch | what it breaks | failed cases |
+|---|---|---|
+| doubled_ki | Ki·e twice over in the integral path | acquisition gear change, loop filter increments (every loop case still locks and settles) |
+| doubled_kp | Kp·e twice over in the proportional path | loop filter increments only |
+| flipped_sign | the error's sign in both filter paths | 76 cases, the increments case among them |
+| acquisition_bump | Kp,acq·e at the switch, the fault of DR22 | acquisition gear change, loop filter increments |
+| doubled_ki_gains | the nominal Ki of every ratio doubled, so the zero moves to 3 MHz | the nine normalisation cases (their zero check) |
+| no_restart | div_restart never pulsed | the 21 hops |
+
+A doubled Ki or Kp passes every lock, hop and settling case of the plant, so only the increment and gear checks name them.
 
 The reset test checks every output after reset with the clock stopped, after four reference cycles in reset, and after each of eight edges from the release. An x or z bit, COARSE other than 255, or a wrong enable_n or clk_enable (high and low in reset, enable_n low from the third edge on and clk_enable high from the fourth) each add one to reset_unknown_outputs. The test also holds reg_we and reg_re at x after reset. Icarus takes an x condition as false, so the registers keep their reset values.
 
@@ -222,11 +300,11 @@ The reset test checks every output after reset with the clock stopped, after fou
 |---|---|---|
 | reset test and the bench around the plant | `tclsh benches/logic.tcl` | reset_unknown_outputs = 0, failures = 0 |
 | reset test with enable_n, COARSE or clk_enable forced wrong | `tclsh tests/run.tcl` (logic-3) | a count above 0 for each |
-| bench around the plant with the gear-change bump forced off, and with div_restart forced low | `tclsh tests/run.tcl` (logic-4, logic-5) | the gear-change and band-0 end-band cases fail, and only the 21 hops fail |
-| filter, sigma-delta, lock, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 37 passed, 0 failed |
-| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 11885 generic cells with 792 flops, no read_slang warnings |
+| bench around the plant on each deliberate test bug | `tclsh tests/run.tcl` (logic-4 to logic-9) | each fails the cases in the table above |
+| filter, sigma-delta, lock, time-out, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 39 passed, 0 failed |
+| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 13983 generic cells with 834 flops, no read_slang warnings |
 
-The loop testbench checks the reset gains, the gate open in bypass, the bypass codes and their decode, the switch to lock without a jump, the integrator slope (20 cycles of e = +1 give exactly 20·KI), the proportional step, the sigma-delta mean (the sum of 2^16 codes equals y exactly), the lock count (not at 31 cycles, asserted at 32, restarted by |e| = 2) with clk_enable closed until locked and open from it, the gate kept open into hold, both clamps without windup, every register rejection, the dither toggling every cycle with its half cell taken out of e, and the read-back of CTRL, STATUS and CODES.
+The loop testbench checks the reset gains, the gate open in bypass, the bypass codes and their decode, the switch to lock without a jump, the integrator slope (20 cycles of e = +1 give exactly 20·KI), the proportional step, the sigma-delta mean (the sum of 2^16 codes equals y exactly), the lock count (not at 31 cycles, asserted at 32, restarted by |e| = 2) with clk_enable closed until locked and open from it, the gate kept open into hold, both clamps without windup, every register rejection, the dither toggling every cycle with its half cell taken out of e, the search that a loop closed from the present codes starts after 512 cycles without lock, and the read-back of CTRL, STATUS and CODES.
 
 ## Not built
 
@@ -234,7 +312,6 @@ The loop testbench checks the reset gains, the gate open in bypass, the bypass c
 - The bench closes the loop around the SystemVerilog plant only, not around the ngspice loop model. The plant has no coarse-plate transient (2.9 ns time constant), no supply pushing and no TDC offset or nonlinearity, and only the tt_jitter set has jitter.
 - A trial faster than 6.5 GHz is possible at ff (band 32 near 7.3 GHz on the plant's fit, if band 64 falls just under 5.0 GHz), above the rate that div2_tspc and freq_counter are sized for.
 - The logic has not been through the OpenROAD flow, so its timing and power are not known.
-- The rail count restarts whenever the fine code leaves its rail, and acquisition has no time-out. An acquisition in an end band that keeps slipping whole div periods therefore never raises cal_fail. The band-0 case shows it with the gear-change bump forced off (logic-4), where cal_fail does not come within 8,000 cycles.
 
 ## Design notes
 
