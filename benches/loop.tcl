@@ -29,8 +29,13 @@ set logic_power 0.1e-3                ;# estimate until the flow gives the logic
 set edge_time 20e-12
 
 # The decks with the ring take a 2.5 ps maximum step. At 5 ps the whole deck
-# stopped with a time step too small at its first reference edge.
+# stopped with a time step too small at its first reference edge. The
+# transistor run takes 2 ps, since at 2.5 ps the ss run stopped 3.2 ns after
+# its pause in every clean-clone run, and its rerun put 8 minutes on CI's
+# longest path. The TDC sample decks take the same 2 ps.
 set max_step 2.5p
+set closed_step 2p
+set closed_retry_step 1.6p
 
 # XSPICE devices cut the truncation tolerance to 1, which drives the mean
 # step of the whole deck down to 1.4 ps and triples its run time. xtrtol
@@ -732,9 +737,9 @@ proc model_phase_step {model lead f_bypass} {
 # error wanted. The reference, the gain writes, the write that closes the
 # loop and the logic's load are then altered from the pause on.
 proc start_closed {name cycles saves {step {}}} {
-    global dir t_codes_settled t_ref max_step
+    global dir t_codes_settled t_ref closed_step
     if {$step eq {}} {
-        set step $max_step
+        set step $closed_step
     }
     set t_pause [whole_ps [expr {$t_codes_settled + 12.5e-9}]]
     set t_latest [whole_ps [expr {$t_pause + 7.5e-9 + $cycles * $t_ref + 0.2e-9}]]
@@ -879,11 +884,11 @@ if {[lindex $argv 0] eq "whole"} {
     set samples [finish_samples $sample_run]
     set model [start_up $samples]
     set settling [start_settling $model $samples]
-    # At ss the run once stopped with a time step too small at vdd_dco's
-    # sense branch 3.2 ns after the pause, among the gain writes and the
-    # closing edge, the runaway of a Newton iterate with no voltage
-    # limiting. Such a run starts once more at a 2 ps maximum step, whose
-    # time points fall elsewhere.
+    # At ss and a 2.5 ps step the run stopped with a time step too small at
+    # vdd_dco's sense branch 3.2 ns after the pause, among the gain writes
+    # and the closing edge, the runaway of a Newton iterate with no voltage
+    # limiting. A run that stops so starts once more at a smaller step,
+    # whose time points fall elsewhere.
     if {[catch {finish_closed $check $check_error [dict get $model gains]} closed]} {
         if {![string match "*imestep too small*" $closed]} {
             error $closed
@@ -894,8 +899,8 @@ if {[lindex $argv 0] eq "whole"} {
             puts "check_run_stopped_cpu_s = [format %.0f $seconds]"
         }
         file rename -force [file join $dir check.log] [file join $dir check_stopped.out]
-        puts "check run: stopped before its end at the [string map {p { ps}} $max_step] maximum step (check_stopped.out), run again at a 2 ps maximum step"
-        set check [start_closed check $check_cycles $saves 2p]
+        puts "check run: stopped before its end at the [string map {p { ps}} $closed_step] maximum step (check_stopped.out), run again at a [string map {p { ps}} $closed_retry_step] maximum step"
+        set check [start_closed check $check_cycles $saves $closed_retry_step]
         set closed [finish_closed $check $check_error [dict get $model gains]]
     }
     lassign $closed t_close bypass_ppm ref_delay t_stop log

@@ -9,12 +9,16 @@ set dir [spice::env SIGNOFF_DIR]
 set vdd [spice::env SIGNOFF_VDD]
 file mkdir $dir
 
+# The decks that find the step from 8 to 9 take the 2 ps maximum step of the
+# loop bench's transistor run, so that the figure is the one the loop sees.
+set threshold_step 2p
+
 # THRESHOLD ALONE
 # The loop bench runs this beside its DCO search, since the sample decks
 # need only the corner. Its ngspice keeps the loop bench's priority.
 if {[lindex $argv 0] eq "threshold"} {
     set spice::niceness 0
-    set gap [tdc::find_threshold $dir $root $vdd 2.5p]
+    set gap [tdc::find_threshold $dir $root $vdd $threshold_step]
     foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [dict get $r code] [dict get $r lead]}]] {
         lassign $reading code lead
         puts "tdc sample: lead [format %.2f [expr {$lead * 1e12}]] ps, code $code"
@@ -54,9 +58,7 @@ puts "code_at_zero = [dict get $reading code]"
 puts "cpu_s = [format %.1f [spice::cpu_seconds $run]]"
 
 # THRESHOLD
-# The decks that find the step from 8 to 9 take the loop decks' 2.5 ps
-# maximum step, so that the figure is the one the loop sees.
-set gap [tdc::find_threshold $dir $root $vdd 2.5p]
+set gap [tdc::find_threshold $dir $root $vdd $threshold_step]
 foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [dict get $r code] [dict get $r lead]}]] {
     lassign $reading code lead
     puts "sample: lead [format %.2f [expr {$lead * 1e12}]] ps, code $code"

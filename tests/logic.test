@@ -49,8 +49,9 @@ proc bench_failures {output} {
 
 # DELIBERATE TEST BUGS
 # Each patch in tests/logic/bugs is applied to a copy of rtl/, and the plant
-# bench is run on the copy. Each must fail, and name the cases given.
-proc bug_bench {name} {
+# bench is run on the copy. Each must fail, and name the cases given. The
+# six runs go side by side, and each test reads its own.
+proc bug_start {name} {
     global root work
     set copy [file join $work bug_$name]
     file delete -force $copy
@@ -61,7 +62,20 @@ proc bug_bench {name} {
     set image [file join $copy logic_tb.vvp]
     exec iverilog -g2012 -I $rtl -s logic_tb -o $image {*}[lsort [glob [file join $rtl *.sv]]] \
         [file join $root tests logic loop_plant.sv] [file join $root tests logic logic_tb.sv] 2>@1
-    bench_failures [exec vvp -n $image 2>@1]
+    open [list | vvp -n $image 2>@1] r
+}
+
+proc bug_bench {name} {
+    global bug_runs
+    set channel [dict get $bug_runs $name]
+    set output [read $channel]
+    close $channel
+    bench_failures $output
+}
+
+set bug_runs {}
+foreach name {doubled_ki doubled_kp flipped_sign acquisition_bump doubled_ki_gains no_restart} {
+    dict set bug_runs $name [bug_start $name]
 }
 
 # A doubled Ki still locks every case (9.5 MHz and 50.8 degrees by

@@ -84,9 +84,9 @@ At band 0 and band 255 the walk holds and the fine code uses its whole range, so
 Normalisation runs only in lock on the nominal gains of the ratio. Both filter paths are held and the fine code steps by -m_down for L cycles, +m_up for 2L cycles and -m_down for L cycles. L is 0.5/G at the nominal G of the ratio, rounded (5 at N = 10 and 3 at N = 20), so the phase sweeps by about ±4 to ±5 cells. The sample read at an edge is the one taken one edge earlier, so the weights follow the pattern one cycle late. Each segment of n cycles is fitted by least squares over its n + 1 samples with integer weights 2i - n, the two half segments of a pattern sharing one slope. G = (s_up - s_down)/(m_up + m_down), summed over the patterns, which takes out the held code's residual frequency.
 
 - Away from the ends (the held code c within 8 to 54, where Prepare's walk brings it) m_up = m_down = 8 and four patterns run back to back, each ending where the next begins.
-- In an end band, where c cannot be walked into 8 to 54, m_down = min(8, c) and m_up = min(8, 62 - c). The top step stops one LSB short of 63 so that the fractional bits of the held code never clamp, and no step clips. With unequal steps the phase drifts over a pattern, by (m_up - m_down)·2L·G cells, so after each pattern the loop runs at the nominal gains until |e| ≤ 1 cell for 8 cycles (at most 128), and the next pattern starts from there. L starts at half its value, since the +m_up segment alone sweeps 2·m_up·L·G, and eight patterns are averaged. On the band-0 sets of the bench the pattern ran with c = 2 to 7, swept 4 cells and did not clip.
+- In an end band, where c cannot be walked into 8 to 54, m_down = min(8, c) and m_up = min(8, 62 - c). The top step stops one LSB short of 63 so that the fractional bits of the held code never clamp, and no step clips. With unequal steps the phase drifts over a pattern, by (m_up - m_down)·2L·G cells, so after each pattern the loop runs at the nominal gains until |e| ≤ 1 cell for 8 cycles (at most 128), and the next pattern starts from there. L starts at half its value, since the +m_up segment alone sweeps 2·m_up·L·G, and eight patterns are averaged.
 
-A pattern that clips the TDC is run again at half the length, and one that sweeps under 2.5 cells at twice the length, at most three times. A reading that still clips after that is never stored: it fails.
+A pattern that clips the TDC is run again at half the length, and one that sweeps under 2.5 cells at twice the length, at most three times. A reading that still clips after that is not stored, and the normalisation fails.
 
 The fit gives G nominal over G measured in 12 fractional bits by long division (16 cycles), and the stored Kp and Ki are the nominal gains times that ratio. A reading outside 0.25 to 4 times nominal, a clipped reading, or a slope of the wrong sign raises cal_fail.
 
@@ -220,7 +220,7 @@ Frequency settling is judged on the DCO frequency averaged over every window of 
 Two checks run on every cycle of every case:
 
 - **Loop filter increments.** On each edge where the loop runs, the bench computes the integrator and the code after the edge from the integrator, the error and the gains before it: integrator + Ki·e, plus the walk step on a walk edge, plus (Kp,acq - Kp)·e on the switch from acquisition (Kp taken after the edge), and y = integrator + Kp·e, each clamped to 0 to 63. The integrator must match to 2^-15 LSB and the code must be y rounded down or up by the sigma-delta's carry. A doubled gain or a flipped sign in either path misses here, and the case fails on the first miss.
-- **Acquisition gear change.** At each switch the integrator must have taken exactly (Kp,acq - Kp)·e, and the gains before the switch must be twice those after it (or the register's top).
+- **Acquisition gear change.** At each switch the integrator must have taken (Kp,acq - Kp)·e to within 2^-15 LSB, and the gains before the switch must be twice those after it (or the register's top).
 
 The bench's earlier gear reference took the gains after the switch, doubled them as acquisition gains, and doubled them again, so it asked for Kp,acq·e and passed the fault of the corner review.
 
@@ -254,7 +254,7 @@ The bench's earlier gear reference took the gains after the switch, doubled them
 | band 0 short of the target at a cold start | 0.7, 1.5, 2% | pass, cal_fail 6.65 µs after the first search at N = 20 (two time-outs) at 0.7%, and at the end of that search (1.26 µs) at 1.5 and 2% |
 | band 0 short of the target from acquisition | 0.7, 1.5, 2% | pass, cal_fail 5.37, 3.31 and 3.31 µs after the step |
 | band 0 short of the target in lock | 0.7, 1.5, 2% | pass, lock_lost, then cal_fail 6.68, 1.29 and 1.29 µs after the step |
-| acquisition gear change | all | pass, 247 switches, each with the integrator moved by exactly (Kp,acq - Kp)·e |
+| acquisition gear change | all | pass, 247 switches, each with the integrator moved by (Kp,acq - Kp)·e to within 2^-15 LSB |
 | loop filter increments | all | pass, 78,004 cycles with the loop running, none off |
 
 The run above (`tclsh benches/logic.tcl` on this tree, the same bench that `signoff sim signoff/dhara.toml logic --corner tt` runs, which gave the same two figures) gave `failures = 0` and `reset_unknown_outputs = 0` over 79 cases. The limit of the band-0 short cases, 7 µs, is two searches (1.26 µs each with the count reads) and two time-outs (2.05 µs each) with 0.1 µs to spare. The first walk of the drift case uses the default step, 4 LSB short of the plant's carry into bit 5, so the frequency leaves ±500 ppm there for a few cycles while the loop holds lock. The walk back uses the learned step and stays inside. The ff_band255 and fast sets exercise the slow end: the search keeping band 255, the walk held there, the rail at fine 63 and the search failure at the last band.
