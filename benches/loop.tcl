@@ -32,7 +32,7 @@ set edge_time 20e-12
 # stopped with a time step too small at its first reference edge. The
 # transistor run takes 2 ps, since at 2.5 ps the ss run stopped 3.2 ns after
 # its pause in every clean-clone run, and its rerun put 8 minutes on CI's
-# longest path. The TDC sample decks take the same 2 ps.
+# longest path.
 set max_step 2.5p
 set closed_step 2p
 set closed_retry_step 1.6p

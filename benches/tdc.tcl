@@ -9,9 +9,10 @@ set dir [spice::env SIGNOFF_DIR]
 set vdd [spice::env SIGNOFF_VDD]
 file mkdir $dir
 
-# The decks that find the step from 8 to 9 take the 2 ps maximum step of the
-# loop bench's transistor run, so that the figure is the one the loop sees.
-set threshold_step 2p
+# The decks that find the step from 8 to 9 take the ring decks' 2.5 ps
+# maximum step. At 2 ps, the transistor run's, the settling run at ff that
+# the loop bench fits from them stopped with a time step too small.
+set threshold_step 2.5p
 
 # THRESHOLD ALONE
 # The loop bench runs this beside its DCO search, since the sample decks

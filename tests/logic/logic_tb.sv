@@ -1,6 +1,16 @@
 // Self-checking bench of the loop logic closed around the behavioural plant.
 `timescale 1ps / 1ps
 
+// DELIBERATE TEST BUGS
+// tests/logic.test runs this bench on copies of the RTL with each patch of
+// tests/logic/bugs applied, and each must fail the cases named there:
+//   doubled_ki        loop filter increments, acquisition gear change
+//   doubled_kp        loop filter increments
+//   flipped_sign      loop filter increments, and most loop cases
+//   acquisition_bump  acquisition gear change, loop filter increments
+//   doubled_ki_gains  the normalisation cases
+//   no_restart        every hop
+
 module logic_tb;
 
   `include "modes.svh"

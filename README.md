@@ -75,6 +75,10 @@ The settling run at its 5 ps forced step and at 2.5 ps side by side at the typic
 
     make settling-step
 
+The logic bench on the RTL before the logic repairs of the corner review, for the record in `doc/logic.md` (needs the git history):
+
+    make logic-before
+
 The lock transient plot from a loop bench folder (the settling run, and the phase step against the transistor run):
 
     python3 scripts/plot_lock.py build/signoff/dhara/spec/loop/tt doc/lock_transient.png --title "(tt)"

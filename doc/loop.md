@@ -41,9 +41,9 @@ The spur sensitivity to ripple on the tile node is measured once, at tt, by `mak
 
 ## Time step and tolerance
 
-The decks with the ring run trap with a 2.5 ps maximum step. At 5 ps the whole deck stopped with a time step too small at 4.6 to 6.3 ns, and at 10 ps at 4.8 ns. At 5 ps the last Newton iterates before the stop took the series nodes of div_counter's next-state gates to -18 and +40 V (read with a logging wrapper around the kit's model library), the runaway of DR14 on nets that do carry their wire loads. Only the search's first round, which guesses the band, runs at a relative tolerance of 1e-3. Every round that sets the preset runs at the configuration's 1e-4, as the transistor run does, since 1e-3 moved the ring by 400 to 545 ppm against the whole deck. At 1e-4 some search decks at ff found no operating point (bands 73 and 74 in scratch runs at ff): gmin and source stepping failed and every node went to NaN, the runaway of a Newton iterate with no voltage limiting. The same decks converged with vntol at 10 uV (about a seventh of what reltol allows on a 0.7 V node), so a setting whose operating point fails is run once more with it, and the bench says so. The DCO figures of the specification come from the DCO bench, not from these decks.
+The decks with the ring run trap with a 2.5 ps maximum step, and the transistor run with 2 ps. At 5 ps the whole deck stopped with a time step too small at 4.6 to 6.3 ns, and at 10 ps at 4.8 ns. At 5 ps the last Newton iterates before the stop took the series nodes of div_counter's next-state gates to -18 and +40 V (read with a logging wrapper around the kit's model library), the runaway of DR14 on nets that do carry their wire loads. Only the search's first round, which guesses the band, runs at a relative tolerance of 1e-3. Every round that sets the preset runs at the configuration's 1e-4, as the transistor run does, since 1e-3 moved the ring by 400 to 545 ppm against the whole deck. At 1e-4 some search decks at ff found no operating point (bands 73 and 74 in scratch runs at ff): gmin and source stepping failed and every node went to NaN, the runaway of a Newton iterate with no voltage limiting. The same decks converged with vntol at 10 uV (about a seventh of what reltol allows on a 0.7 V node), so a setting whose operating point fails is run once more with it, and the bench says so. The DCO figures of the specification come from the DCO bench, not from these decks.
 
-The TDC sample decks take the 2.5 ps maximum step of the ring decks, so that the step from 8 to 9 is the one the transistor run sees. The model takes a 10 ps maximum step (Loop model, CPU time). The settling run has no ring, and its step is forced to 5 ps. At 10 ps and 50 ps that deck stopped at its first reference edge. `make settling-step` runs it at 5 ps and at 2.5 ps side by side at tt, after the same search, sample decks and start-up, and prints the settling figures of both. In its run on 13a6eb2 (tt, preset band 31 and fine 48, KP 2825 and KI 1704 from the start-up) the two decks gave the same 57 codes after closing, the lock detector asserted 164.0 ns after closing in both, both settled from cycle 10, and the frequency error over the last 16 cycles was -11.69 ppm at 5 ps and -11.63 ppm at 2.5 ps. They took 1,214 and 1,412 s of CPU side by side on a machine loaded to about 10, so the smaller step costs little here, since the TDC's own edges hold the step near 2 ps most of the time.
+The TDC sample decks take the 2.5 ps maximum step of the ring decks. With them at the transistor run's 2 ps (clean-clone run of 321289b), the settling run at ff, whose delays the bench fits from them, stopped with a time step too small at 47.6 ns, so they stay at 2.5 ps, and the step from 8 to 9 that they read is taken at a step half a ps above the transistor run's. The model takes a 10 ps maximum step (Loop model, CPU time). The settling run has no ring, and its step is forced to 5 ps. At 10 ps and 50 ps that deck stopped at its first reference edge. `make settling-step` runs it at 5 ps and at 2.5 ps side by side at tt, after the same search, sample decks and start-up, and prints the settling figures of both. In its run on 13a6eb2 (tt, preset band 31 and fine 48, KP 2825 and KI 1704 from the start-up) the two decks gave the same 57 codes after closing, the lock detector asserted 164.0 ns after closing in both, both settled from cycle 10, and the frequency error over the last 16 cycles was -11.69 ppm at 5 ps and -11.63 ppm at 2.5 ps. They took 1,214 and 1,412 s of CPU side by side on a machine loaded to about 10, so the smaller step costs little here, since the TDC's own edges hold the step near 2 ps most of the time.
 
 ## Failures met
 
@@ -64,7 +64,7 @@ The settling run held the transistor TDC, the reference buffer and a behavioural
 - KLU stopped the loop decks with a time step too small. The default solver serves.
 - The settling run as the whole loop model, with a behavioural TDC and reference buffer, went beyond the specification's two-run form, which lets only the oscillator and dividers be behavioural. The TDC's dead zone and thresholds set the loop's behaviour in lock, With the transistor TDC back, the codes at tt rest on 7 for about 25 cycles before they settle on 8 (13a6eb2).
 - The transistor run's decision passed a phase that walked through zero by drift alone, and constant offsets with no loop action, because it asked only that the error shrink. It now asks for a shrink beyond what the 500 ppm allowance could give and a last change that agrees with the model's (Lock decision).
-- In the clean-clone `.ci/run` of 2494a34 the transistor run at ss stopped with a time step too small at 51.9 ns, at vdd_dco's sense branch, 3.2 ns after the pause, among the gain writes and the closing edge (the runaway of a Newton iterate with no voltage limiting, as in DR14). The same deck on the 9-bit bank with every unit had run through at ss. A transistor run that stops so now starts once more at a 2 ps maximum step, whose time points fall elsewhere, and the bench prints both.
+- In the clean-clone `.ci/run` of 2494a34 the transistor run at ss stopped with a time step too small at 51.9 ns, at vdd_dco's sense branch, 3.2 ns after the pause, among the gain writes and the closing edge (the runaway of a Newton iterate with no voltage limiting, as in DR14). The same deck on the 9-bit bank with every unit had run through at ss. A transistor run that stopped so started once more at a 2 ps maximum step, whose time points fall elsewhere, and the bench printed both. It stopped at the same point in every clean-clone run after that (the last on 3a2b546, after 640 s of CPU), and with the rerun (1,479 s) the ss loop bench was CI's longest path, 45.1 minutes in all. The transistor run now takes 2 ps at every corner from the start, and a run that stops starts once more at 1.6 ps.
 - On the 8-bit bank at ss the search guessed band 4 and kept band 6, and took the fine code for band 6 from band 4's fine step, 9% larger. The preset came a whole code out, and the two bypass periods read -718.6 and -718.7 ppm, beyond the ±500 ppm allowance (scratch run on the integration of the 8-bit bank, stopped at the pause). A band kept other than the guess now gets its own fine step, which puts that preset at fine 17 in place of 18, about 650 ppm faster.
 - At ss the fixed bypass judgement after 17 ns read +661 and +23 ppm in its two periods, a DCO still slowing after the COARSE write, and passed on their mean. The bench now waits eight plate time constants at the corner and judges each period, and at ss the two read -354.1 and -346.4 ppm (13a6eb2).
 
@@ -82,7 +82,7 @@ CPU is taken from the process (the shell's times after each ngspice), since ngsp
 | transistor run, with its bypass up to the pause | 84 to 93 ns | 1,610 s (merged cells) | 2,077 s | 1,649 s (merged cells) |
 | settling run, transistor TDC, until lock has held 16 cycles | 228 to 332 ns after closing | 1,210 s | 1,148 s | 1,824 s |
 
-The transistor run is the long pole: it starts after the search and runs to the end, while the sample decks, the start-up and the settling run go on beside it. Its time step is held at 2.5 ps by the maximum step, since 5 ps stops it (Time step and tolerance). The bench runs its ngspice at normal priority and every other bench at nice 10, so in CI the transistor and settling runs of the three corners keep a core each. The bench's `minutes` is 150.
+The transistor run is the long pole: it starts after the search and runs to the end, while the sample decks, the start-up and the settling run go on beside it. Its time step is held at 2 ps by the maximum step (Time step and tolerance). The bench runs its ngspice at normal priority and every other bench at nice 10, so in CI the transistor and settling runs of the three corners keep a core each. The bench's `minutes` is 150.
 
 The clean-clone `.ci/run` of fad9733 was stopped after 25 minutes. signoff runs eight bench runs at a time, and with the DCO bench's six runs, its mismatch run and the model bench's first corner started first, the loop bench had not started. The closed-loop rows now come first in the limits file.
 

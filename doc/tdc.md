@@ -35,7 +35,7 @@ The cell delay and the code at zero phase error are measured by the tdc bench, w
 | code at zero phase error | 8 | 8 | 8 | same |
 | bench analysis time (4.8 ns, one thread) | 81 s | 73 s | 71 s | same, two corners side by side |
 
-The bench then finds the lead of div at which the code steps from 8 to 9, which the loop model takes as its TDC threshold (`tdc::find_threshold`, also run by the loop bench at its corner). Each sample deck holds the same drivers and TDC, runs div once down the line for the cell delay, and then takes one sample a nanosecond, each at its own lead. The first round reads eleven leads 2.5 ps apart from -10 to +15 ps in two decks, the second four leads inside the gap between the last 8 and the first 9, so the step is known to about 0.5 ps. The lead is read at the pins from the crossings, and the codes must not fall as the lead grows. The decks take the 2 ps maximum step of the loop bench's transistor run. The runs of the table below took 2.5 ps, the step of that run then.
+The bench then finds the lead of div at which the code steps from 8 to 9, which the loop model takes as its TDC threshold (`tdc::find_threshold`, also run by the loop bench at its corner). Each sample deck holds the same drivers and TDC, runs div once down the line for the cell delay, and then takes one sample a nanosecond, each at its own lead. The first round reads eleven leads 2.5 ps apart from -10 to +15 ps in two decks, the second four leads inside the gap between the last 8 and the first 9, so the step is known to about 0.5 ps. The lead is read at the pins from the crossings, and the codes must not fall as the lead grows. The decks take the 2.5 ps maximum step of the ring decks.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
