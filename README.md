@@ -22,20 +22,20 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
-| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, `.ci/run` of 05ab377 | model DCO with schematic TDC, and schematic |
-| settling run: frequency error over the last 16 cycles | 9.81 ppm | 159.81 ppm | 23.84 ppm | same | model DCO with schematic TDC |
-| settling run: lock detector asserted, after closing | 164.0 ns | 156.0 ns | 268.0 ns | same | model DCO with schematic TDC |
-| settling run: first of the cycles that stay within one code of 8 | 40.0 ns | 32.0 ns | 144.0 ns | same | model DCO with schematic TDC |
-| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 2589, 1562 | 2749, 1658 | 3436, 2073 | same | model |
-| loop response of the six stored gain sets, TDC as a linear gain: bandwidth, lowest phase margin | 7.673 to 8.512 MHz, 62.85 deg | 7.797 to 8.326 MHz, 62.90 deg | 7.428 to 8.401 MHz, 62.70 deg | same | model |
-| transistor run: TDC codes after closing | 12 12 12 11 11 10 10 9 9 9 | 11 11 10 10 10 10 9 9 9 9 | 14 14 13 12 11 10 10 9 8 8 | same | schematic |
-| transistor run: first correction | 4, fine 33 to 35 | 3, fine 17 to 19 | 6, fine 25 to 30 | same | schematic |
-| transistor run: div-to-reference error, first and mean of the last three magnitudes | 39.91 and 4.38 ps | 39.85 and 11.12 ps | 39.89 and 2.97 ps | same | schematic |
-| transistor run: last change of that error, and the model's from the same start | -2.16 ps, model -2.19 ps | -2.29 ps, model -2.14 ps | -2.25 ps, model -3.31 ps | same | schematic and model |
-| transistor run in bypass: frequency over each of the last two div periods before the pause | -50.6 -48.5 ppm | 133.0 134.1 ppm | -245.5 -245.8 ppm | same | schematic |
-| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 0.3% | 3.8% | 5.9% | same | model and schematic |
-| supply power, transistor run in lock | 15.765 mW | 9.506 mW | 25.593 mW | same | schematic |
-| spur at 250 MHz offset, transistor run in lock | -55.55 dBc | -54.72 dBc | -56.02 dBc | same | schematic |
+| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, `.ci/run` of e71be1e | model DCO with schematic TDC, and schematic |
+| settling run: frequency error over the last 16 cycles | 21.28 ppm | 159.81 ppm | 5.58 ppm | same | model DCO with schematic TDC |
+| settling run: lock detector asserted, after closing | 164.0 ns | 156.0 ns | 296.0 ns | same | model DCO with schematic TDC |
+| settling run: first of the cycles that stay within one code of 8 | 40.0 ns | 32.0 ns | 172.0 ns | same | model DCO with schematic TDC |
+| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 2708, 1634 | 2767, 1669 | 3097, 1868 | same | model |
+| loop response of the six stored gain sets, TDC as a linear gain: bandwidth, lowest phase margin | 7.580 to 8.405 MHz, 62.79 deg | 7.987 to 8.373 MHz, 62.98 deg | 7.509 to 8.036 MHz, 62.75 deg | same | model |
+| transistor run: TDC codes after closing | 12 12 12 11 11 10 10 10 9 9 | 11 11 10 10 10 10 9 9 9 9 | 14 14 13 12 12 11 10 10 9 9 | same | schematic |
+| transistor run: first correction | 4, fine 33 to 35 | 3, fine 17 to 19 | 6, fine 25 to 29 | same | schematic |
+| transistor run: div-to-reference error, first and mean of the last three magnitudes | 39.74 and 7.85 ps | 39.85 and 10.25 ps | 39.82 and 2.40 ps | same | schematic |
+| transistor run: last change of that error, and the model's from the same start | -3.41 ps, model -3.46 ps | -4.89 ps, model -4.79 ps | -1.66 ps, model -1.61 ps | same | schematic and model |
+| transistor run in bypass: frequency over each of the last two div periods before the pause | 123.4 128.7 ppm | 133.0 134.1 ppm | -103.9 -111.8 ppm | same | schematic |
+| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 0.2% | 3.8% | 5.0% | same | model and schematic |
+| supply power, transistor run in lock | 15.766 mW | 9.506 mW | 25.594 mW | same | schematic |
+| spur at 250 MHz offset, transistor run in lock | -55.66 dBc | -54.80 dBc | -56.85 dBc | same | schematic |
 | TDC cell delay (rising) and div lead at which the code steps from 8 to 9 | 10.17 ps, 2.71 ps | 14.62 ps, 7.78 ps | 7.56 ps, 1.13 ps | same, TDC sample decks | schematic |
 | preset band and fine code for 5.0 GHz, fine step in that band | 32, 33, 2.4895 MHz | 6, 17, 3.3848 MHz | 75, 25, 1.5112 MHz | same, DCO search | schematic |
 | frequency one reference cycle after a thermometer element switches off, against a held run | 3.2% of a fine step | 2.3% of a fine step | -0.5% of a fine step | same, DCO search | schematic |
@@ -55,9 +55,9 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | divider: wrong periods over M = 5 to 10 and a change of M, wrong counts | 0, 0 | 0, 0 | 0, 0 | divider bench, same `.ci/run` | schematic |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
 | TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500, the same figures on cf4de8c after the keeper change | schematic |
-| wall time and summed CPU of `.ci/run` on 8 cores | 35.7 minutes, 253 minutes of CPU | | | `.ci/run` of 05ab377 in a clean clone (CPU from the shell's times of every ngspice and the transistor runs' own) | |
+| wall time and summed CPU of `.ci/run` on 8 cores | 41.5 minutes, 293 minutes of CPU | | | `.ci/run` of e71be1e in a clean clone (CPU from the shell's times of every ngspice and the transistor runs' own) | |
 
-At ss the transistor run at the 2.5 ps maximum step stopped with a time step too small 3.2 ns after its pause, and its figures come from the same run started again at 2 ps (Closed loop, Failures met). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.
+The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.
 
 Rows not met, and parts not built yet, are on `signoff/pending`.
 
