@@ -371,7 +371,7 @@ module sequencer (
       // goes on with the ratio it is measuring, and searches for the one in
       // RATIO when the last gain set is stored. In Idle, in bypass or hold,
       // it sets the modulus and the search waits for the CTRL write.
-      end else if (ratio_change && !calibrating && state != Idle || ratio_change && state == Fail) begin
+      end else if (ratio_change && state != Idle && (!calibrating || state == Fail)) begin
         calibrating <= 1'b0;
         timed_out   <= 1'b0;
         begin_search();

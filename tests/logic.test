@@ -5,13 +5,19 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests logic]
 file mkdir $work
 
-proc icarus {bench {defines {}} {extra {}}} {
-    global root work
-    set image [file join $work $bench[join $defines ""].vvp]
-    set sources [concat [lsort [glob [file join $root rtl *.sv]]] \
+# A testbench of tests/logic, with the sources before it, on the RTL in rtl
+proc compile {rtl image bench {defines {}} {extra {}}} {
+    global root
+    set sources [concat [lsort [glob [file join $rtl *.sv]]] \
                      [lmap name [concat $extra $bench] {file join $root tests logic $name.sv}]]
     set flags [lmap name $defines {format -D%s $name}]
-    exec iverilog -g2012 -I [file join $root rtl] {*}$flags -s $bench -o $image {*}$sources 2>@1
+    exec iverilog -g2012 -I $rtl {*}$flags -s $bench -o $image {*}$sources 2>@1
+}
+
+proc icarus {bench {defines {}}} {
+    global root work
+    set image [file join $work $bench[join $defines ""].vvp]
+    compile [file join $root rtl] $image $bench $defines
     exec vvp -n $image 2>@1
 }
 
@@ -58,10 +64,8 @@ proc bug_start {name} {
     file mkdir $copy
     file copy [file join $root rtl] [file join $copy rtl]
     exec patch -p1 -s -d $copy -i [file join $root tests logic bugs $name.patch] 2>@1
-    set rtl [file join $copy rtl]
     set image [file join $copy logic_tb.vvp]
-    exec iverilog -g2012 -I $rtl -s logic_tb -o $image {*}[lsort [glob [file join $rtl *.sv]]] \
-        [file join $root tests logic loop_plant.sv] [file join $root tests logic logic_tb.sv] 2>@1
+    compile [file join $copy rtl] $image logic_tb {} loop_plant
     open [list | vvp -n $image 2>@1] r
 }
 
