@@ -325,4 +325,6 @@ The loop testbench checks the reset gains, the gate open in bypass, the bypass c
 - With 0.3/0.7 bridge thresholds, each reference edge clocked the logic twice, and an x sampled by the stand-in TDC reached the integrator and stayed there (fine code at 0.5 vdd from 75 ns on). The wrapper now holds the last known input level, and the stand-in TDC bridges use one threshold.
 - The fine outputs reset to 0, so the stand-in DCO ran 2% fast during reset. They now reset to the FINE reset value, 32.
 - d_cosim has its own output delay, which defaults to 1 ns, and it was not set. Every logic output reached the deck about 1 ns after its reference edge. It is now 1 ps.
+- The old gear check took the walk step as `-walk_step / 1024.0` on an unsigned 16-bit vector. The negation wrapped modulo 2^16 before the division, so a walk up on a switch edge was read as a walk down of 32.5 LSB. The increments check met it on its first run, and the step is now negated after the division.
+- Icarus rejects a conditional whose two arms are strings built by `$sformatf` or concatenation ("data types string and bool do not match"), so the bench's messages pick their text with an if.
 - COARSE reset to band 0, the fastest, so at ff the ring ran far above the tile's maximum from reset until software wrote COARSE. It now resets to the slowest band with the ring stopped.
