@@ -55,7 +55,7 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | divider: wrong periods over M = 5 to 10 and a change of M, wrong counts | 0, 0 | 0, 0 | 0, 0 | divider bench, same `.ci/run` | schematic |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
 | TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500, the same figures on cf4de8c after the keeper change | schematic |
-| wall time and summed CPU of `.ci/run` on 8 cores | 41.5 minutes, 293 minutes of CPU | | | `.ci/run` of e71be1e in a clean clone (CPU from the shell's times of every ngspice and the transistor runs' own) | |
+| wall time and summed CPU of `.ci/run` on 8 cores | 41.5 minutes, 293 minutes of CPU; 47.8 minutes, 342 minutes of CPU | | | `.ci/run` of e71be1e in a clean clone, and of b2469dd (the same benches, the logic tests' compile step shared and one RTL condition rewritten to the same logic) an hour later on a host about 20% slower; CPU from the shell's times of every ngspice and the transistor runs' own. The second is over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`) | |
 
 The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.
 

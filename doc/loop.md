@@ -82,7 +82,7 @@ CPU is taken from the process (the shell's times after each ngspice), since ngsp
 | transistor run, with its bypass up to the pause | 84 to 93 ns | 1,610 s (merged cells) | 2,077 s | 1,649 s (merged cells) |
 | settling run, transistor TDC, until lock has held 16 cycles | 228 to 332 ns after closing | 1,210 s | 1,148 s | 1,824 s |
 
-In the clean-clone `.ci/run` of e71be1e, with the transistor run at 2 ps, the search took 335, 501 and 562 s of CPU at tt, ss and ff, the transistor run 1,279, 1,335 and 1,155 s, and the settling run 767, 710 and 1,160 s. The whole `.ci/run` took 41.5 minutes and 293 minutes of CPU. The same search decks took 430, 603 and 665 s in the run of 321289b an hour earlier, so these figures move by some 20% with the host's load.
+In the clean-clone `.ci/run` of e71be1e, with the transistor run at 2 ps, the search took 335, 501 and 562 s of CPU at tt, ss and ff, the transistor run 1,279, 1,335 and 1,155 s, and the settling run 767, 710 and 1,160 s. The whole `.ci/run` took 41.5 minutes and 293 minutes of CPU. The same search decks took 430, 603 and 665 s in the run of 321289b an hour earlier, and 414, 580 and 634 s in the run of b2469dd an hour later, which took 47.8 minutes and 342 CPU minutes in all, over CI's budget (pending `ci_time`). These figures move by some 20% with the host's load.
 
 The transistor run is the long pole: it starts after the search and runs to the end, while the sample decks, the start-up and the settling run go on beside it. Its time step is held at 2 ps by the maximum step (Time step and tolerance). The bench runs its ngspice at normal priority and every other bench at nice 10, so in CI the transistor and settling runs of the three corners keep a core each. The bench's `minutes` is 150.
 
