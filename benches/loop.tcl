@@ -25,6 +25,7 @@ set lock_cycles 100                   ;# closed-loop cycles of the settling run
 set check_cycles 10                   ;# closed-loop cycles of the transistor run started in lock
 set check_error 40e-12                ;# div leads by this much when the transistor run closes
 set window_cycles 16                  ;# last cycles of a lock, for the frequency error
+set dither 1                          ;# CTRL dither bit at closing, so tdc_dither toggles in lock
 set logic_power 0.1e-3                ;# estimate until the flow gives the logic's power
 set edge_time 20e-12
 
@@ -463,7 +464,7 @@ proc write_points {edges writes bit} {
 # closing edge writes CTRL to lock mode when close is set. Returns the
 # source lines and the port nets.
 proc stimulus {edges close {gains {}}} {
-    global edge_coarse edge_fine band fine fast_edges vdd
+    global edge_coarse edge_fine band fine fast_edges vdd dither
     set edge_lock [llength $fast_edges]
     set address [dict create $edge_coarse 2 $edge_fine 3]
     set data [dict create $edge_coarse $band $edge_fine $fine]
@@ -478,7 +479,7 @@ proc stimulus {edges close {gains {}}} {
     }
     if {$close} {
         dict set address $edge_lock 0
-        dict set data $edge_lock 1
+        dict set data $edge_lock [expr {1 + 8 * $dither}]
         dict set enable $edge_lock 1
     }
 
@@ -509,9 +510,11 @@ proc source_lines {edges {gains {}}} {
 proc pll_deck {path edges} {
     global root options
     lassign [stimulus $edges 1] stimulus_lines port
+    set readback [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format reg_rdata_%d $k}]
     set lines [list "dhara-tile closed loop" [spice::preamble $root {dco tdc divider logic_cosim pll_top} merged]]
     lappend lines {*}[source_lines $edges] \
-        "xtop ref_in clk_out vdd vdd_dco vss rst_n reg_we $port locked reg_error pll_top" \
+        "vreg_re reg_re 0 0" \
+        "xtop ref_in clk_out vdd vdd_dco vss rst_n reg_we $port locked reg_error reg_re [join $readback] lock_lost cal_fail pll_top" \
         "croot clk_out vss {10f*cap_scale}" \
         $options ".end"
     spice::write $path [join $lines \n]
@@ -591,9 +594,10 @@ proc finish_samples {run} {
             puts $line
         }
     }
-    set samples [spice::values $text {cell_delay threshold ref_delay cpu}]
+    set samples [spice::values $text {cell_delay threshold dither_step ref_delay cpu}]
     puts "tdc_cell_delay_ps = [format %.2f [expr {[dict get $samples cell_delay] * 1e12}]]"
     puts "tdc_threshold_ps = [format %.2f [expr {[dict get $samples threshold] * 1e12}]]"
+    puts "tdc_dither_step_ps = [format %.2f [expr {[dict get $samples dither_step] * 1e12}]]"
     puts "ref_buffer_delay_samples_ps = [format %.2f [expr {[dict get $samples ref_delay] * 1e12}]]"
     puts "tdc_samples_cpu_s = [format %.0f [dict get $samples cpu]]"
     return $samples
@@ -607,7 +611,7 @@ proc finish_samples {run} {
 # N = 20. The gain set it stores for N = 20 serves both runs.
 proc start_up {samples} {
     global root dir vdd ratio band fine searched
-    set parameters [model::fit $searched $band [dict filter $samples key cell_delay threshold]]
+    set parameters [model::fit $searched $band [dict filter $samples key cell_delay threshold dither_step]]
     dict set parameters preset_fine $fine
     puts "model: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
     set osdi [list [file join $root build model dco.osdi] [file join $root build model tdc.osdi]]
@@ -659,9 +663,9 @@ proc settling_blocks {samples edges} {
         "cref_in ref_in vss {1f*cap_scale*wire_scale}" \
         "xref_buffer ref_in ref_clk vdd vss ref_buffer" \
         "rdiv div_model div 1k" \
-        "xtdc div ref_clk [join $tdc_nets { }] vdd vss tdc" \
+        "xtdc div ref_clk tdc_dither [join $tdc_nets { }] vdd vss tdc" \
         "clogic_clock ref_clk vss {2f*cap_scale}"]
-    foreach net [concat ref_clk div $tdc_nets] {
+    foreach net [concat ref_clk div tdc_dither $tdc_nets] {
         lappend tdc "cwire_$net $net vss {1f*cap_scale*wire_scale}"
     }
     set supply [list {*}[supply_lines $edges $power_ramp] "cdecouple vdd vss {20p*cap_scale}"]

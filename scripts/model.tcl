@@ -80,7 +80,7 @@ proc model::fit {search preset_band tdc} {
         dict set parameters freq_$k [expr {1.0 / [dict get $anchors $b]}]
     }
 
-    foreach key {cell_delay threshold} {
+    foreach key {cell_delay threshold dither_step} {
         if {![dict exists $tdc $key] || ![string is double -strict [dict get $tdc $key]]} {
             error "model: the TDC fit needs a number for $key"
         }
@@ -88,6 +88,9 @@ proc model::fit {search preset_band tdc} {
     }
     if {[dict get $parameters cell_delay] <= 0} {
         error "model: TDC cell delay must be positive"
+    }
+    if {[dict get $parameters dither_step] < 0 || [dict get $parameters dither_step] >= [dict get $parameters cell_delay]} {
+        error "model: dither step [dict get $parameters dither_step] s is not within 0 to one cell delay"
     }
     return $parameters
 }
@@ -100,9 +103,10 @@ proc model::check_band {band} {
     }
 }
 
-# The code of dhara_tdc in tdc.va for a lead.
-proc model::tdc_code {lead threshold cell_delay} {
-    set code [expr {8 + int(ceil(($lead - $threshold) / $cell_delay))}]
+# The code of dhara_tdc in tdc.va for a lead, with the sampling edge
+# delayed by delay (the dither step while tdc_dither is high).
+proc model::tdc_code {lead threshold cell_delay {delay 0}} {
+    set code [expr {8 + int(ceil(($lead + $delay - $threshold) / $cell_delay))}]
     expr {min(max($code, 0), 16)}
 }
 
@@ -231,7 +235,8 @@ proc model::edges {cycles} {
 # the folder of the compiled models. With start set, the CTRL write at
 # closing is the start-up (lock mode with the start bit) from reset, with
 # no preset and the phase free from the start. kp and ki, where given, are
-# written to KP and KI before the preset.
+# written to KP and KI before the preset. dither (1 unless given) sets the
+# CTRL bit that toggles tdc_dither in lock mode.
 #
 # blocks, where given, puts transistor blocks in place of the model's own:
 # its preamble, supply and tdc lines replace the ideal supply and the
@@ -249,7 +254,7 @@ proc model::deck {path parameters run} {
     variable fast_edges
     variable t_close
     variable coarse_bits
-    set run [dict merge {start 0 lead 0 step 0 step_cycle 0 fine_offset 0 blocks {} hold_cycles 0} $run]
+    set run [dict merge {start 0 lead 0 step 0 step_cycle 0 fine_offset 0 blocks {} hold_cycles 0 dither 1} $run]
     dict with run {}
     set period [expr {1.0 / $f_ref}]
     set edges [edges [expr {$cycles + 1}]]
@@ -263,7 +268,7 @@ proc model::deck {path parameters run} {
         set phase_start 0
         set closing 0
         set address [dict create $edge_lock 0]
-        set data [dict create $edge_lock 5]
+        set data [dict create $edge_lock [expr {5 + 8 * $dither}]]
     } else {
         set band [dict get $parameters preset_band]
         check_band $band
@@ -280,7 +285,7 @@ proc model::deck {path parameters run} {
         set phase_start [expr {$lead * $f_preset / $ratio}]
         set closing $t_close
         set address [dict create $edge_coarse 2 $edge_fine 3 $edge_lock 0]
-        set data [dict create $edge_coarse $band $edge_fine $fine $edge_lock 1]
+        set data [dict create $edge_coarse $band $edge_fine $fine $edge_lock [expr {1 + 8 * $dither}]]
     }
     foreach {key edge register} [list kp $edge_kp 4 ki $edge_ki 5] {
         if {[dict exists $run $key]} {
@@ -345,7 +350,9 @@ proc model::deck {path parameters run} {
         lappend code_nets coarse_$k
     }
     lappend code_nets {*}[lmap k {0 1 2 3 4 5 6} {format fine_therm_%d $k}] {*}[lmap k {0 1 2} {format fine_bin_%d $k}]
-    lappend lines "xlogic ref_clk rst_n [join $codes] [join $counts] reg_we [join $port] [join $code_nets] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable div_restart vdd vss logic"
+    set readback [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format reg_rdata_%d $k}]
+    lappend lines "vreg_re reg_re 0 0" \
+        "xlogic ref_clk rst_n [join $codes] [join $counts] reg_we reg_re [join $port] [join $code_nets] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable div_restart [join $readback] tdc_dither lock_lost cal_fail vdd vss logic"
 
     # DCO AND DIVIDER
     set law {}
@@ -366,8 +373,8 @@ proc model::deck {path parameters run} {
         # sample them on the rising reference edge and retime them on the
         # falling edge.
         set taps [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d $k}]
-        lappend lines ".model tdc dhara_tdc cell_delay=[format %.4e [dict get $parameters cell_delay]] threshold=[format %.4e [dict get $parameters threshold]]" \
-            "ntdc lead [join $taps] vdd vss tdc" \
+        lappend lines ".model tdc dhara_tdc cell_delay=[format %.4e [dict get $parameters cell_delay]] threshold=[format %.4e [dict get $parameters threshold]] dither_step=[format %.4e [dict get $parameters dither_step]]" \
+            "ntdc lead tdc_dither [join $taps] vdd vss tdc" \
             ".model level adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p" \
             ".model sampler d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p" \
             ".model invert d_inverter rise_delay=1p fall_delay=1p" \

@@ -71,7 +71,7 @@ set search {}
 foreach setting {{0 32} {30 32} {32 32} {128 32} {31 16} {31 48}} {
     dict set search $setting [law {*}$setting]
 }
-set tdc {cell_delay 10e-12 threshold 2e-12}
+set tdc {cell_delay 10e-12 threshold 2e-12 dither_step 5e-12}
 
 test fit-1 {the fine period of the law is found} -body {
     format %.4e [dict get [model::fit $search 31 $tdc] fine_period]
@@ -121,6 +121,14 @@ test fit-10 {a missing TDC figure fails} -body {
     model::fit $search 31 {cell_delay 10e-12}
 } -returnCodes error -match glob -result {*number for threshold*}
 
+test fit-10a {a missing dither step fails} -body {
+    model::fit $search 31 {cell_delay 10e-12 threshold 2e-12}
+} -returnCodes error -match glob -result {*number for dither_step*}
+
+test fit-10b {a dither step of a whole cell or more fails} -body {
+    model::fit $search 31 {cell_delay 10e-12 threshold 2e-12 dither_step 10e-12}
+} -returnCodes error -match glob -result {*not within 0 to one cell delay*}
+
 test fit-11 {a search band beyond the 8-bit bank fails} -body {
     model::fit [dict replace $search {256 32} [law 256 32]] 31 $tdc
 } -returnCodes error -match glob -result {*band '256' is outside 0 to 255*}
@@ -133,6 +141,10 @@ test fit-12 {a preset band beyond the 8-bit bank fails} -body {
 test tdc-1 {code 8 at zero lead, 9 above the threshold, saturated at 0 and 16} -body {
     lmap lead {0 2.5e-12 -9e-12 -100e-12 100e-12} {model::tdc_code $lead 2e-12 10e-12}
 } -result {8 9 7 0 16}
+
+test tdc-2 {the dither delays the sampling edge, so the code rises by one near the threshold only} -body {
+    lmap lead {0 -4e-12 2.5e-12} {model::tdc_code $lead 2e-12 10e-12 5e-12}
+} -result {9 8 9}
 
 # FREQUENCY MATCH
 test match-1 {the matched law gives the frequency at the code} -body {

@@ -7,18 +7,17 @@
 // bridge k drives bit k. Between its thresholds an adc_bridge gives x, and
 // Icarus takes 0 to x as a rising edge, so every input keeps its last
 // known level until the bridge settles. That clocks the logic once per edge
-// and gives the inputs hysteresis. The read port, tdc_dither, lock_lost and
-// cal_fail stay inside, because the transistor blocks have no pins for them
-// yet.
+// and gives the inputs hysteresis.
 module dhara_cosim (
   input  logic [0:27] control,  // ref_clk, rst_n, tdc_code, freq_count
-  input  logic [0:20] bus,      // reg_we, reg_addr, reg_wdata
-  output logic [0:27] status    // coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error, enable_n, clk_enable, div_restart
+  input  logic [0:21] bus,      // reg_we, reg_addr, reg_wdata, reg_re
+  output logic [0:27] status,   // coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error, enable_n, clk_enable, div_restart
+  output logic [0:18] readback  // reg_rdata, tdc_dither, lock_lost, cal_fail
 );
 
   logic [0:27] control_level;
-  logic [0:20] bus_level;
-  logic [15:0] tdc_code, reg_wdata;
+  logic [0:21] bus_level;
+  logic [15:0] tdc_code, reg_wdata, reg_rdata;
   logic [9:0]  freq_count;
   logic [3:0]  reg_addr, m;
   logic [7:0]  coarse;
@@ -33,7 +32,7 @@ module dhara_cosim (
         control_level[i] = control[i];
   end
 
-  for (genvar i = 0; i < 21; i++) begin : g_bus
+  for (genvar i = 0; i < 22; i++) begin : g_bus
     initial bus_level[i] = 1'b0;
     always @(bus[i])
       if (bus[i] === 1'b0 || bus[i] === 1'b1)
@@ -44,6 +43,7 @@ module dhara_cosim (
   for (genvar i = 0; i < 16; i++) begin : g_sixteen
     assign tdc_code[i]  = control_level[2 + i];
     assign reg_wdata[i] = bus_level[5 + i];
+    assign readback[i]  = reg_rdata[i];
   end
 
   for (genvar i = 0; i < 10; i++) begin : g_count
@@ -73,20 +73,20 @@ module dhara_cosim (
     .tdc_code   (tdc_code),
     .freq_count (freq_count),
     .reg_we     (bus_level[0]),
-    .reg_re     (1'b0),
+    .reg_re     (bus_level[21]),
     .reg_addr   (reg_addr),
     .reg_wdata  (reg_wdata),
-    .reg_rdata  (),
+    .reg_rdata  (reg_rdata),
     .coarse     (coarse),
     .fine_therm (fine_therm),
     .fine_bin   (fine_bin),
     .m          (m),
     .count_gate (status[22]),
     .div_restart(status[27]),
-    .tdc_dither (),
+    .tdc_dither (readback[16]),
     .locked     (status[23]),
-    .lock_lost  (),
-    .cal_fail   (),
+    .lock_lost  (readback[17]),
+    .cal_fail   (readback[18]),
     .reg_error  (status[24]),
     .enable_n   (status[25]),
     .clk_enable (status[26])

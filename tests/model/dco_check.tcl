@@ -43,7 +43,7 @@ for {set k 1} {$k <= 5} {incr k} {
 }
 set lines [list "model check" ".model dco dhara_dco$law fine_period=[dict get $parameters fine_period]" \
     ".model held dhara_dco$law fine_period=[dict get $parameters fine_period] phase_start=0.015 closing=1" \
-    ".model tdc dhara_tdc cell_delay=10e-12 threshold=2e-12" \
+    ".model tdc dhara_tdc cell_delay=10e-12 threshold=2e-12 dither_step=5e-12" \
     "vsupply vdd 0 $vdd" "vzero zero 0 0" \
     [model::pwl gate gate [list 0 0 10e-9 0 10.02e-9 $vdd 42e-9 $vdd 42.02e-9 0 60e-9 0 60.02e-9 $vdd 76e-9 $vdd 76.02e-9 0]] \
     [model::pwl restart restart [list 0 0 50e-9 0 50.02e-9 $vdd 54e-9 $vdd 54.02e-9 0]] \
@@ -66,11 +66,14 @@ foreach {name setting} $settings {
     set bits [lmap k {0 1 2 3 4 5 6 7 8 9} {format count_%s_%d $name $k}]
     lappend lines "n$name [join $nets] zero $gate $restart phase_$name count_$name div_$name clk_$name lead_$name [join $bits] vdd 0 $card"
 }
-set leads {0 2.5 -100 100}
+# Each lead is read with the dither low and high. With a 5 ps dither step
+# the code at 0 and -4 ps moves only with the dither high at 0 ps.
+set leads {0 2.5 -100 100 0 -4}
+set dithers {0 0 0 0 1 1}
 set k 0
-foreach lead $leads {
-    lappend lines "vlead_$k lead_in_$k 0 $lead" \
-        "ntdc_$k lead_in_$k [join [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d_%d $k $t}]] vdd 0 tdc"
+foreach lead $leads dither $dithers {
+    lappend lines "vlead_$k lead_in_$k 0 $lead" "vdither_$k dither_$k 0 [expr {$dither * $vdd}]" \
+        "ntdc_$k lead_in_$k dither_$k [join [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d_%d $k $t}]] vdd 0 tdc"
     incr k
 }
 set saves {v(phase_fast) v(phase_slow) v(phase_half) v(phase_upper) v(phase_slowest) v(lead_held) v(div_fast) v(lead_restarted)}
@@ -160,11 +163,11 @@ foreach {t_read t_from} {49e-9 0 54e-9 54.01e-9 66e-9 54.01e-9} {
 }
 
 set k 0
-foreach lead $leads {
+foreach lead $leads dither $dithers {
     set taps [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {measure::interpolate $times [measure::column $waves v(tap_${k}_$t)] 50e-9}]
     set code [measure::tdc_code $taps $vdd]
-    set expected [model::tdc_code [expr {$lead * 1e-12}] 2e-12 10e-12]
-    check "TDC code at a lead of $lead ps" [expr {$code == $expected}] "$code against $expected"
+    set expected [model::tdc_code [expr {$lead * 1e-12}] 2e-12 10e-12 [expr {$dither * 5e-12}]]
+    check "TDC code at a lead of $lead ps, dither $dither" [expr {$code == $expected}] "$code against $expected"
     incr k
 }
 exit [expr {$failures > 0}]

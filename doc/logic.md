@@ -161,13 +161,14 @@ The nominal gains of ratio N are those values times 20/N, because the fine step 
 ```
 .param vdd=0.7
 .include spice/logic_cosim.sp
-xlogic ref_clk rst_n tdc_code_0 ... tdc_code_15 freq_count_0 ... freq_count_9 reg_we
+xlogic ref_clk rst_n tdc_code_0 ... tdc_code_15 freq_count_0 ... freq_count_9 reg_we reg_re
 + reg_addr_0 ... reg_addr_3 reg_wdata_0 ... reg_wdata_15 coarse_0 ... coarse_7
 + fine_therm_0 ... fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 ... m_3
-+ count_gate locked reg_error enable_n clk_enable div_restart vdd vss logic
++ count_gate locked reg_error enable_n clk_enable div_restart
++ reg_rdata_0 ... reg_rdata_15 tdc_dither lock_lost cal_fail vdd vss logic
 ```
 
-The wrapper ties reg_re low and leaves reg_rdata, tdc_dither, lock_lost and cal_fail inside, because the TDC has no dither pin and the decks have no use for the rest yet. div_restart is the last output. It reaches the loop model's divider, and in spice/pll_top.sp it drives only its 1 fF wire load until div_counter has a restart input.
+Every port of the logic is a port of the subcircuit. The Icarus shim moves each Verilog port as one word of at most 32 bits, so the wrapper takes its inputs as two vectors (the clock, reset and block inputs, then the register port with reg_re last) and gives its outputs as two (the code and control lines, then reg_rdata, tdc_dither, lock_lost and cal_fail). In spice/pll_top.sp, div_restart drives div_counter's restart input, tdc_dither the TDC's dither load, and the register port, lock_lost and cal_fail are pins of pll_top, each with the stated 1 fF wire load between blocks.
 
 The wrapper also prints a trace from the RTL's own signals, on the falling reference edge after the rising edge that made each change, with the time of that rising edge in ps. Each line is flushed at once, so ngspice's progress output cannot split it. The loop model reads it (Loop model notes, Deck and cases).
 
