@@ -226,7 +226,7 @@ proc register_word {text field width t} {
     return $word
 }
 
-test deck-5 {the start-up writes CTRL = 5 at closing and nothing else, with the phase free from the start} -body {
+test deck-5 {the start-up writes CTRL = 13 (lock, start and dither) at closing and nothing else, with the phase free from the start} -body {
     lassign [deck_for {start 1 cycles 10}] layout text
     set writes {}
     foreach t {1.5e-9 2.5e-9 3.5e-9 4.5e-9 5.5e-9 9.5e-9 13.5e-9} {
@@ -234,14 +234,21 @@ test deck-5 {the start-up writes CTRL = 5 at closing and nothing else, with the 
     }
     list $writes [regexp -line { closing=0$} $text] [regexp -line {^vfreq_count} $text] \
         [regexp -line {^ndco .* count_gate div_restart phase count .* freq_count_9 vdd vss dco$} $text]
-} -result {{0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 5} 1 0 1}
+} -result {{0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 13} 1 0 1}
+
+test deck-5a {without the dither the start-up writes CTRL = 5 and a closing writes 1, and the TDC takes tdc_dither} -body {
+    lassign [deck_for {start 1 cycles 10 dither 0}] layout text
+    lassign [deck_for {cycles 10 dither 0}] layout closed
+    list [register_word $text reg_wdata 16 13.5e-9] [register_word $closed reg_wdata 16 13.5e-9] \
+        [regexp -line {^ntdc lead tdc_dither tap_0 } $text] [regexp -line {^xlogic .* div_restart reg_rdata_0 .* reg_rdata_15 tdc_dither lock_lost cal_fail vdd vss logic$} $text]
+} -result {5 1 1 1}
 
 test deck-6 {KP and KI are written on the third and sixth edges, ahead of the preset and the CTRL write} -body {
     lassign [deck_for {kp 2569 ki 1550}] layout text
     lmap t {2.5e-9 3.5e-9 4.5e-9 5.5e-9 9.5e-9 13.5e-9} {
         list [register_word $text reg_addr 4 $t] [register_word $text reg_wdata 16 $t]
     }
-} -result {{0 0} {4 2569} {2 31} {3 45} {5 1550} {0 1}}
+} -result {{0 0} {4 2569} {2 31} {3 45} {5 1550} {0 9}}
 
 test deck-8 {eight coarse lines reach the logic and the DCO, and band_code weighs them 1 to 128} -body {
     lassign [deck_for {start 1 cycles 10}] layout text
