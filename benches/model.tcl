@@ -28,6 +28,7 @@ set case_table {
     frequency_step_5 {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 5}
     long             {cycles 500 lead 60e-12 step 0 step_cycle 0 fine_offset 0}
     start_up         {cycles 4000 start 1}
+    hop              {cycles 5250 start 1 writes {3750 1 10 4500 1 20}}
 }
 set ratios {10 12 14 16 18 20}
 
@@ -92,6 +93,10 @@ while {[llength $pending] || [llength $running]} {
         file mkdir $folder
         set run [dict merge [dict get $case_table $name] \
             [dict create name $name ratio $ratio max_step $max_step vdd $vdd root $root]]
+        if {[dict exists $run writes]} {
+            set first [lindex [dict get $run writes] 0]
+            dict set run record [list [expr {$model::t_close + ($first - 10) / $f_ref}] 0.5n {phase locked band_code fine_code}]
+        }
         set layout [model::deck [file join $folder $name.sp] $parameters $run]
         dict set running $name [list [model::start $folder [file join $folder $name.sp] $osdi $vvp] $layout]
     }
@@ -152,6 +157,36 @@ proc start_up_figures {name log layout parameters} {
     }
 }
 
+# HOPS
+# Each write's settling: the DCO frequency averaged over windows of four
+# reference cycles from the write, N (f_ref + d(phase)/dt), and the end of
+# the last window outside +-500 ppm of N x 250 MHz before the next write.
+proc hop_figures {name path writes t_stop} {
+    global f_ref
+    set waves [measure::read_table $path]
+    set times [measure::column $waves time]
+    set phase [measure::column $waves v(phase)]
+    set window [expr {4 / $f_ref}]
+    set bounds {}
+    foreach {cycle register value} $writes {
+        lappend bounds [list [expr {$model::t_close + $cycle / $f_ref}] $value]
+    }
+    foreach bound $bounds next [concat [lrange $bounds 1 end] [list [list $t_stop 0]]] {
+        lassign $bound t_write target
+        set t_end [lindex $next 0]
+        set settled $t_write
+        set worst 0
+        for {set t $t_write} {$t + $window <= $t_end} {set t [expr {$t + $window}]} {
+            set drift [expr {([measure::interpolate $times $phase [expr {$t + $window}]] - [measure::interpolate $times $phase $t]) / $window}]
+            set ppm [expr {1e6 * $drift / $f_ref}]
+            if {abs($ppm) > 500} {
+                set settled [expr {$t + $window}]
+            }
+        }
+        puts "${name}_settle_us_to_$target = [format %.3f [expr {($settled - $t_write) * 1e6}]]"
+    }
+}
+
 # FIGURES
 set half [expr {$vdd / 2}]
 set tdc_nets [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tdc_code_%d $k}]
@@ -162,6 +197,14 @@ foreach name $cases {
         error "model: no analysis time in the log of $name"
     }
     set t_stop [dict get $layout t_stop]
+    if {$name eq "hop"} {
+        set log [string map {\r \n} $log]
+        puts "${name}_total_cpu_s = [format %.1f [spice::cpu_seconds [list $name.sp [file join $folder $name.log] {}]]]"
+        puts "${name}_simulated_us = [format %.3f [expr {$t_stop * 1e6}]]"
+        start_up_figures $name $log $layout $parameters
+        hop_figures $name [file join $folder $name.txt] [dict get $case_table $name writes] $t_stop
+        continue
+    }
     if {$name eq "start_up"} {
         set log [string map {\r \n} $log]
         puts "${name}_cpu_s = $analysis"

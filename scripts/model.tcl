@@ -254,7 +254,7 @@ proc model::deck {path parameters run} {
     variable fast_edges
     variable t_close
     variable coarse_bits
-    set run [dict merge {start 0 lead 0 step 0 step_cycle 0 fine_offset 0 blocks {} hold_cycles 0 dither 1} $run]
+    set run [dict merge {start 0 lead 0 step 0 step_cycle 0 fine_offset 0 blocks {} hold_cycles 0 dither 1 writes {} record {}} $run]
     dict with run {}
     set period [expr {1.0 / $f_ref}]
     set edges [edges [expr {$cycles + 1}]]
@@ -296,6 +296,15 @@ proc model::deck {path parameters run} {
             dict set address $edge $register
             dict set data $edge $value
         }
+    }
+    foreach {cycle register value} $writes {
+        if {![string is integer -strict $cycle] || $cycle < 1 || $cycle > $cycles
+                || ![string is integer -strict $register] || $register < 0 || $register > 15
+                || ![string is integer -strict $value] || $value < 0 || $value > 65535} {
+            error "model: write '$cycle $register $value' is not a cycle after closing, an address and a 16-bit value"
+        }
+        dict set address [expr {$edge_lock + $cycle}] $register
+        dict set data [expr {$edge_lock + $cycle}] $value
     }
     set enable [dict map {edge value} $address {expr 1}]
 
@@ -395,10 +404,23 @@ proc model::deck {path parameters run} {
     lappend lines [expr {$transistors ? [dict get $blocks options] : ".options method=trap rshunt=1e12"}] \
         ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames"
     if {$start} {
+        # record {from step nets} keeps those nets from a time on, put on a
+        # grid of step, in NAME.txt.
         set finals {locked band_code fine_code lead count phase}
-        lappend lines "save [join [lmap net $finals {format v(%s) $net}]]" "tran 1p $t_stop 0 $max_step uic" "rusage time"
+        set saves [lmap net $finals {format v(%s) $net}]
+        if {[llength $record]} {
+            lassign $record t_from grid kept
+            lappend saves {*}[lmap net $kept {format v(%s) $net}]
+            lappend lines "save [join [lsort -unique $saves]]" "tran $grid $t_stop [format %.6e $t_from] $max_step uic" "rusage time"
+        } else {
+            lappend lines "save [join $saves]" "tran 1p $t_stop 0 $max_step uic" "rusage time"
+        }
         foreach net $finals {
             lappend lines "meas tran final_$net find v($net) at=[format %.6e [expr {$t_stop - 0.5e-9}]]"
+        }
+        if {[llength $record]} {
+            set kept [lmap net [lindex $record 2] {format v(%s) $net}]
+            lappend lines "linearize [join $kept]" "wrdata $name.txt [join $kept]"
         }
     } else {
         set saves [concat v(ref_clk) v(div) v(locked) v(phase) v(lead) v(fine_code) [lmap net $codes {format v(%s) $net}]]

@@ -14,3 +14,9 @@ set response_tests [file join [file dirname [file normalize [info script]]] loop
 test jitter-2 {the loop response's unit tests pass} -body {
     exec python3 $response_tests 2>@1
 } -match glob -result {*Ran * tests*OK*}
+
+set quantiser_tests [file join [file dirname [file normalize [info script]]] quantiser_gain_test.py]
+
+test jitter-3 {the quantiser gain's unit tests pass} -body {
+    exec python3 $quantiser_tests 2>@1
+} -match glob -result {*Ran * tests*OK*}
