@@ -633,7 +633,7 @@ proc start_up {samples} {
     set sets [model::gain_sets $log {10 12 14 16 18 20}]
     set arguments {}
     foreach n [lsort -integer [dict keys $sets]] {
-        set gain [expr {$n * [dict get $parameters fine_period] / [dict get $parameters cell_delay]}]
+        set gain [model::loop_gain $parameters $n]
         puts "start-up: N = $n, KP [dict get $sets $n kp], KI [dict get $sets $n ki], Kp G [format %.4f [expr {[dict get $sets $n kp] / 4096.0 * $gain}]]"
         lappend arguments [format "%d:%.6g:%d:%d" $n $gain [dict get $sets $n kp] [dict get $sets $n ki]]
     }

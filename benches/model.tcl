@@ -136,7 +136,7 @@ proc start_up_figures {name log layout parameters} {
         }
         set kp [dict get $sets $ratio kp]
         set ki [dict get $sets $ratio ki]
-        set gain [expr {$ratio * $f_ref * [dict get $parameters fine_period] / $f_ref / [dict get $parameters cell_delay]}]
+        set gain [model::loop_gain $parameters $ratio]
         puts "${name}_kp_$ratio = $kp"
         puts "${name}_ki_$ratio = $ki"
         puts "${name}_kp_g_$ratio = [format %.4f [expr {$kp / 4096.0 * $gain}]]"

@@ -4,38 +4,61 @@
 module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6,
                  coarse_7, fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3,
                  fine_therm_4, fine_therm_5, fine_therm_6, fine_bin_0, fine_bin_1, fine_bin_2,
-                 m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart, phase, count, div, clk, lead,
+                 m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart, phase, count, behind, div, clk, lead,
                  freq_count_0, freq_count_1, freq_count_2, freq_count_3, freq_count_4, freq_count_5,
                  freq_count_6, freq_count_7, freq_count_8, freq_count_9, vdd, vss);
   input coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7;
   input fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3, fine_therm_4, fine_therm_5, fine_therm_6;
   input fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart;
-  output phase, count, div, clk, lead;
+  output phase, count, behind, div, clk, lead;
   output freq_count_0, freq_count_1, freq_count_2, freq_count_3, freq_count_4;
   output freq_count_5, freq_count_6, freq_count_7, freq_count_8, freq_count_9;
   inout vdd, vss;
   electrical coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7;
   electrical fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3, fine_therm_4, fine_therm_5, fine_therm_6;
   electrical fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart;
-  electrical phase, count, div, clk, lead, vdd, vss;
+  electrical phase, count, behind, div, clk, lead, vdd, vss;
   electrical freq_count_0, freq_count_1, freq_count_2, freq_count_3, freq_count_4;
   electrical freq_count_5, freq_count_6, freq_count_7, freq_count_8, freq_count_9;
 
   // BAND TABLE
-  // Frequency at fine 32 of five bands in ascending order. The period is
-  // interpolated linearly between them, since 1/f is close to linear in the
-  // bank capacitance.
+  // Frequency at fine 32 and the period of one fine LSB in up to eight
+  // bands, ascending. Both periods are interpolated linearly between them,
+  // since 1/f is close to linear in the bank capacitance, and extrapolated
+  // beyond the end entries.
+  parameter integer bands = 5 from [2:8];
   parameter real band_1 = 0 from [0:255];
   parameter real band_2 = 30 from [0:255];
   parameter real band_3 = 31 from [0:255];
   parameter real band_4 = 32 from [0:255];
   parameter real band_5 = 128 from [0:255];
+  parameter real band_6 = 192 from [0:255];
+  parameter real band_7 = 224 from [0:255];
+  parameter real band_8 = 255 from [0:255];
   parameter real freq_1 = 8.623035e9 from (0:inf);
   parameter real freq_2 = 5.108504e9 from (0:inf);
   parameter real freq_3 = 5.029992e9 from (0:inf);
   parameter real freq_4 = 4.952282e9 from (0:inf);
   parameter real freq_5 = 1.932868e9 from (0:inf);
-  parameter real fine_period = 9.5079e-14;        // s per fine LSB
+  parameter real freq_6 = 1.5e9 from (0:inf);
+  parameter real freq_7 = 1.3e9 from (0:inf);
+  parameter real freq_8 = 1.2e9 from (0:inf);
+  parameter real fine_1 = 9.5079e-14 from (0:inf);   // s per fine LSB
+  parameter real fine_2 = 9.5079e-14 from (0:inf);
+  parameter real fine_3 = 9.5079e-14 from (0:inf);
+  parameter real fine_4 = 9.5079e-14 from (0:inf);
+  parameter real fine_5 = 9.5079e-14 from (0:inf);
+  parameter real fine_6 = 9.5079e-14 from (0:inf);
+  parameter real fine_7 = 9.5079e-14 from (0:inf);
+  parameter real fine_8 = 9.5079e-14 from (0:inf);
+
+  // COARSE PLATES
+  // A coarse cell switched off leaves its plate low, and the ring runs
+  // fast by lag_amplitude of the band step, decaying with lag_tau. A cell
+  // switched on pulls its plate down at once, so a slower band has no lag.
+  parameter real lag_amplitude = 0 from [0:inf);
+  parameter real lag_tau = 2.9e-9 from (0:inf);
+
   parameter real f_ref = 250e6 from (0:inf);
   parameter real ref_edge = 0;                    // s, a rising reference edge
   parameter real phase_start = 0;                 // div cycles ahead of the reference
@@ -46,13 +69,13 @@ module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coa
   parameter real count_sharpness = 1000 from (0:inf); // 1/edge, slope of a counter bit at its step
   parameter real count_start = 0.5;                 // edges counted before the run
 
-  real supply, coarse, fine, period, frequency, divide, drift, cycles, ahead, gate, restart, edges;
-  real period_1, period_2, period_3, period_4, period_5;
+  real supply, coarse, fine, period, step, frequency, divide, drift, cycles, ahead, gate, restart, edges;
+  real band_a, band_b, period_a, period_b, step_a, step_b, base;
 
   analog function real segment;
-    input code, band_a, band_b, period_a, period_b;
-    real code, band_a, band_b, period_a, period_b;
-    segment = period_a + (code - band_a) * (period_b - period_a) / (band_b - band_a);
+    input code, band_a, band_b, value_a, value_b;
+    real code, band_a, band_b, value_a, value_b;
+    segment = value_a + (code - band_a) * (value_b - value_a) / (band_b - band_a);
   endfunction
 
   // Bit i of floor(edges): low while edges mod 2^(i+1) lies in (0, 2^i).
@@ -79,20 +102,36 @@ module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coa
       divide = max(2 * (V(m_0, vss) + 2 * V(m_1, vss) + 4 * V(m_2, vss) + 8 * V(m_3, vss)) / supply, 2);
 
     // PERIOD
-    period_1 = 1 / freq_1;
-    period_2 = 1 / freq_2;
-    period_3 = 1 / freq_3;
-    period_4 = 1 / freq_4;
-    period_5 = 1 / freq_5;
-    if (coarse < band_2)
-      period = segment(coarse, band_1, band_2, period_1, period_2);
-    else if (coarse < band_3)
-      period = segment(coarse, band_2, band_3, period_2, period_3);
-    else if (coarse < band_4)
-      period = segment(coarse, band_3, band_4, period_3, period_4);
-    else
-      period = segment(coarse, band_4, band_5, period_4, period_5);
-    period = max(period + (fine - 32) * fine_period, 1e-12);
+    // The segment is the first pair of entries whose upper band lies above
+    // the code, or the last pair.
+    band_a = band_1; band_b = band_2; period_a = 1 / freq_1; period_b = 1 / freq_2; step_a = fine_1; step_b = fine_2;
+    if (bands > 2 && coarse >= band_2) begin
+      band_a = band_2; band_b = band_3; period_a = 1 / freq_2; period_b = 1 / freq_3; step_a = fine_2; step_b = fine_3;
+    end
+    if (bands > 3 && coarse >= band_3) begin
+      band_a = band_3; band_b = band_4; period_a = 1 / freq_3; period_b = 1 / freq_4; step_a = fine_3; step_b = fine_4;
+    end
+    if (bands > 4 && coarse >= band_4) begin
+      band_a = band_4; band_b = band_5; period_a = 1 / freq_4; period_b = 1 / freq_5; step_a = fine_4; step_b = fine_5;
+    end
+    if (bands > 5 && coarse >= band_5) begin
+      band_a = band_5; band_b = band_6; period_a = 1 / freq_5; period_b = 1 / freq_6; step_a = fine_5; step_b = fine_6;
+    end
+    if (bands > 6 && coarse >= band_6) begin
+      band_a = band_6; band_b = band_7; period_a = 1 / freq_6; period_b = 1 / freq_7; step_a = fine_6; step_b = fine_7;
+    end
+    if (bands > 7 && coarse >= band_7) begin
+      band_a = band_7; band_b = band_8; period_a = 1 / freq_7; period_b = 1 / freq_8; step_a = fine_7; step_b = fine_8;
+    end
+    base = segment(coarse, band_a, band_b, period_a, period_b);
+    step = segment(coarse, band_a, band_b, step_a, step_b);
+
+    // The node behind holds the base period less its lagged copy, in ps.
+    // It is left open in the deck and starts from 0 V with uic. A step to a
+    // slower band is let go within 50 ps, so only faster steps lag, whatever
+    // the code lines do at the start.
+    I(behind) <+ 1e-9 * (ddt(V(behind)) + V(behind) / lag_tau + max(V(behind), 0) / 50e-12 - 1e12 * ddt(base));
+    period = max(base + lag_amplitude * min(1e-12 * V(behind), 0) + (fine - 32) * step, 1e-12);
     frequency = 1 / period;
 
     // DIVIDED PHASE

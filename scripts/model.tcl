@@ -6,6 +6,7 @@ namespace eval model {
     variable f_ref 250e6
     variable edge_time 20e-12
     variable coarse_bits 8
+    variable table_size 8                ;# band entries in dco.va
 
     # Reset and register writes follow the loop bench. The model closes on
     # the first 250 MHz edge after them, not on the edge that the bench
@@ -22,12 +23,15 @@ namespace eval model {
 }
 
 # FIT
-# Parameters of the DCO law from the DCO search at one corner. search holds
-# frequencies keyed by {band fine}: bands at fine 32 and exactly one band at
-# fine 16 and 48, which gives the fine step. The period is taken as linear in
-# the fine code, so the step in frequency grows as f^2. Five bands at fine 32
-# form the table: the lowest, the highest and those nearest the preset band.
-proc model::fit {search preset_band tdc} {
+# Parameters of the DCO law from the DCO decks at one corner. search holds
+# frequencies keyed by {band fine}: bands at fine 32, and fine 16 and 48 in
+# one band or more, which give the fine step there. The period is taken as
+# linear in the fine code, so the step in frequency grows as f^2, and the
+# fine period is interpolated between the bands that measured it. The table
+# holds up to eight bands: the lowest and the highest, every band with a
+# fine step, then those nearest the preset band.
+proc model::fit {search preset_band tdc {lag {}}} {
+    variable table_size
     check_band $preset_band
     set stepped {}
     set anchors {}
@@ -46,19 +50,24 @@ proc model::fit {search preset_band tdc} {
             16 - 48 { dict set stepped $band $fine [expr {1.0 / $frequency}] }
         }
     }
-    set pairs [dict keys [dict filter $stepped script {band codes} {expr {[dict size $codes] == 2}}]]
-    if {[llength $pairs] != 1} {
-        error "model: the search must hold fine 16 and 48 in exactly one band, it holds [llength $pairs]"
+    set steps {}
+    dict for {band codes} $stepped {
+        if {[dict size $codes] != 2} {
+            error "model: band $band holds only one of fine 16 and 48"
+        }
+        set period_16 [dict get $codes 16]
+        set period_48 [dict get $codes 48]
+        set fine_period [expr {($period_48 - $period_16) / 32.0}]
+        if {$fine_period <= 0} {
+            error "model: the period at fine 48 is not longer than at fine 16 in band $band"
+        }
+        dict set steps $band $fine_period
+        if {![dict exists $anchors $band]} {
+            dict set anchors $band [expr {($period_16 + $period_48) / 2.0}]
+        }
     }
-    set band [lindex $pairs 0]
-    set period_16 [dict get $stepped $band 16]
-    set period_48 [dict get $stepped $band 48]
-    set fine_period [expr {($period_48 - $period_16) / 32.0}]
-    if {$fine_period <= 0} {
-        error "model: the period at fine 48 is not longer than at fine 16 in band $band"
-    }
-    if {![dict exists $anchors $band]} {
-        dict set anchors $band [expr {($period_16 + $period_48) / 2.0}]
+    if {![dict size $steps]} {
+        error "model: the search must hold fine 16 and 48 in one band at least"
     }
 
     # BAND TABLE
@@ -67,18 +76,27 @@ proc model::fit {search preset_band tdc} {
         error "model: the search holds [llength $bands] bands at fine 32, 5 are needed"
     }
     set kept [list [lindex $bands 0] [lindex $bands end]]
+    foreach band [lsort -integer [dict keys $steps]] {
+        if {$band ni $kept && [llength $kept] < $table_size} {
+            lappend kept $band
+        }
+    }
     foreach candidate [lsort -command [list model::nearer $preset_band] [lrange $bands 1 end-1]] {
-        if {[llength $kept] < 5} {
+        if {$candidate ni $kept && [llength $kept] < $table_size} {
             lappend kept $candidate
         }
     }
-    set parameters [dict create fine_period $fine_period preset_band $preset_band]
+    set step_bands [lsort -integer [dict keys $steps]]
+    set step_values [lmap band $step_bands {dict get $steps $band}]
+    set parameters [dict create preset_band $preset_band bands [llength $kept]]
     set k 0
     foreach b [lsort -integer $kept] {
         incr k
         dict set parameters band_$k $b
         dict set parameters freq_$k [expr {1.0 / [dict get $anchors $b]}]
+        dict set parameters fine_$k [interpolate $step_bands $step_values $b]
     }
+    dict set parameters fine_period [fine_period $parameters $preset_band]
 
     foreach key {cell_delay threshold dither_step} {
         if {![dict exists $tdc $key] || ![string is double -strict [dict get $tdc $key]]} {
@@ -92,7 +110,45 @@ proc model::fit {search preset_band tdc} {
     if {[dict get $parameters dither_step] < 0 || [dict get $parameters dither_step] >= [dict get $parameters cell_delay]} {
         error "model: dither step [dict get $parameters dither_step] s is not within 0 to one cell delay"
     }
+
+    # COARSE PLATES
+    # lag holds the fraction of a band step by which a faster band overshoots
+    # and its time constant, or nothing for no lag.
+    dict set parameters lag_amplitude 0
+    dict set parameters lag_tau 2.9e-9
+    if {[llength $lag]} {
+        foreach key {amplitude tau} {
+            if {![dict exists $lag $key] || ![string is double -strict [dict get $lag $key]]} {
+                error "model: the plate lag needs a number for $key"
+            }
+        }
+        if {[dict get $lag amplitude] < 0 || [dict get $lag tau] <= 0} {
+            error "model: the plate lag needs an amplitude of 0 or more and a positive time constant"
+        }
+        dict set parameters lag_amplitude [dict get $lag amplitude]
+        dict set parameters lag_tau [dict get $lag tau]
+    }
     return $parameters
+}
+
+# Linear interpolation through points in ascending x, held flat beyond
+# the ends.
+proc model::interpolate {xs ys x} {
+    if {$x <= [lindex $xs 0]} {
+        return [lindex $ys 0]
+    }
+    if {$x >= [lindex $xs end]} {
+        return [lindex $ys end]
+    }
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        set x_b [lindex $xs $k]
+        if {$x <= $x_b} {
+            set x_a [lindex $xs [expr {$k - 1}]]
+            set y_a [lindex $ys [expr {$k - 1}]]
+            set y_b [lindex $ys $k]
+            return [expr {$y_a + ($x - $x_a) * ($y_b - $y_a) / double($x_b - $x_a)}]
+        }
+    }
 }
 
 proc model::check_band {band} {
@@ -116,17 +172,55 @@ proc model::nearer {target a b} {
     expr {$da < $db ? -1 : ($da > $db ? 1 : $a - $b)}
 }
 
-# The law in dco.va, for the preset and the start phase.
-proc model::frequency {parameters band fine} {
-    for {set k 1} {$k <= 5} {incr k} {
-        lappend bands [dict get $parameters band_$k]
-        lappend periods [expr {1.0 / [dict get $parameters freq_$k]}]
+# The law in dco.va, for the preset and the start phase: the segment is the
+# first pair of entries whose upper band lies above the band, or the last.
+proc model::segment {parameters band} {
+    set count [dict get $parameters bands]
+    for {set k 1} {$k < $count - 1} {incr k} {
+        if {$band < [dict get $parameters band_[expr {$k + 1}]]} {
+            break
+        }
     }
-    set segment [expr {$band < [lindex $bands 1] ? 0 : ($band < [lindex $bands 2] ? 1 : ($band < [lindex $bands 3] ? 2 : 3))}]
-    lassign [lrange $bands $segment [expr {$segment + 1}]] band_a band_b
-    lassign [lrange $periods $segment [expr {$segment + 1}]] period_a period_b
-    set period [expr {$period_a + ($band - $band_a) * ($period_b - $period_a) / double($band_b - $band_a)}]
-    expr {1.0 / ($period + ($fine - 32) * [dict get $parameters fine_period])}
+    return $k
+}
+
+proc model::along {parameters band key transform} {
+    set k [segment $parameters $band]
+    set j [expr {$k + 1}]
+    set band_a [dict get $parameters band_$k]
+    set band_b [dict get $parameters band_$j]
+    set value_a [apply $transform [dict get $parameters ${key}_$k]]
+    set value_b [apply $transform [dict get $parameters ${key}_$j]]
+    expr {$value_a + ($band - $band_a) * ($value_b - $value_a) / double($band_b - $band_a)}
+}
+
+proc model::fine_period {parameters band} {
+    along $parameters $band fine {x {return $x}}
+}
+
+# The band that the logic's search keeps for a target: the slowest whose
+# frequency at fine 32 still reaches it, or band 0.
+proc model::serving_band {parameters target} {
+    variable coarse_bits
+    for {set band [expr {(1 << $coarse_bits) - 1}]} {$band > 0} {incr band -1} {
+        if {[frequency $parameters $band 32] >= $target} {
+            return $band
+        }
+    }
+    return 0
+}
+
+# G at ratio N: the lead in TDC cells that one fine LSB moves in a reference
+# cycle, in the band that serves N.
+proc model::loop_gain {parameters ratio} {
+    variable f_ref
+    set band [serving_band $parameters [expr {$ratio * $f_ref}]]
+    expr {$ratio * [fine_period $parameters $band] / [dict get $parameters cell_delay]}
+}
+
+proc model::frequency {parameters band fine} {
+    set period [along $parameters $band freq {x {expr {1.0 / $x}}}]
+    expr {1.0 / ($period + ($fine - 32) * [fine_period $parameters $band])}
 }
 
 # Edges counted by the freq_counter law in dco.va after a gated time, and
@@ -148,7 +242,7 @@ proc model::drift_lead {frequency ratio f_ref elapsed} {
 # Fine code nearest a frequency in a band.
 proc model::preset_fine {parameters band target} {
     set at_32 [frequency $parameters $band 32]
-    set period_step [dict get $parameters fine_period]
+    set period_step [fine_period $parameters $band]
     set fine [expr {int(round(32 + (1.0 / $target - 1.0 / $at_32) / $period_step))}]
     if {$fine < 0 || $fine > 63} {
         error "model: band $band needs fine code $fine for $target Hz"
@@ -164,13 +258,26 @@ proc model::match_frequency {parameters fine frequency} {
         error "model: '$frequency' is not a positive frequency"
     }
     set band [dict get $parameters preset_band]
-    set period_32 [expr {1.0 / $frequency - ($fine - 32) * [dict get $parameters fine_period]}]
-    for {set k 1} {$k <= 5} {incr k} {
+    set period_32 [expr {1.0 / $frequency - ($fine - 32) * [fine_period $parameters $band]}]
+    for {set k 1} {$k <= [dict get $parameters bands]} {incr k} {
         if {[dict get $parameters band_$k] == $band} {
             return [dict replace $parameters freq_$k [expr {1.0 / $period_32}]]
         }
     }
     error "model: preset band $band is not in the band table"
+}
+
+# The .model card of the DCO law, with no line break.
+proc model::law_card {name parameters {extra {}}} {
+    set card ".model $name dhara_dco bands=[dict get $parameters bands]"
+    for {set k 1} {$k <= [dict get $parameters bands]} {incr k} {
+        append card " band_$k=[dict get $parameters band_$k] freq_$k=[format %.7e [dict get $parameters freq_$k]] fine_$k=[format %.6e [dict get $parameters fine_$k]]"
+    }
+    append card " lag_amplitude=[format %.4g [dict get $parameters lag_amplitude]] lag_tau=[format %.4e [dict get $parameters lag_tau]]"
+    if {$extra ne {}} {
+        append card " $extra"
+    }
+    return $card
 }
 
 # STIMULUS
@@ -364,13 +471,9 @@ proc model::deck {path parameters run} {
         "xlogic ref_clk rst_n [join $codes] [join $counts] reg_we reg_re [join $port] [join $code_nets] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable div_restart [join $readback] tdc_dither lock_lost cal_fail vdd vss logic"
 
     # DCO AND DIVIDER
-    set law {}
-    for {set k 1} {$k <= 5} {incr k} {
-        append law " band_$k=[dict get $parameters band_$k] freq_$k=[format %.7e [dict get $parameters freq_$k]]"
-    }
-    lappend lines ".model dco dhara_dco$law fine_period=[format %.6e [dict get $parameters fine_period]]" \
+    lappend lines [law_card dco $parameters] \
         "+ f_ref=$f_ref ref_edge=[format %.6e $ref_edge] phase_start=[format %.9f $phase_start] closing=$closing" \
-        "ndco [join $code_nets] m_0 m_1 m_2 m_3 ref_delay count_gate div_restart phase count $div_node clk lead [join $counts] vdd vss dco" \
+        "ndco [join $code_nets] m_0 m_1 m_2 m_3 ref_delay count_gate div_restart phase count behind $div_node clk lead [join $counts] vdd vss dco" \
         "bfine fine_code 0 v = (8*([join [lmap k {0 1 2 3 4 5 6} {format v(fine_therm_%d) $k}] +]) + 4*v(fine_bin_2) + 2*v(fine_bin_1) + v(fine_bin_0))/$vdd" \
         "bband band_code 0 v = ([join $coarse_terms +])/$vdd"
 

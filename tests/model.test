@@ -91,16 +91,50 @@ test fit-4 {the preset for a target is the nearest code} -body {
     model::preset_fine [model::fit $search 31 $tdc] 31 [law 31 45.3]
 } -result 45
 
-test fit-5 {the table holds the end bands and those nearest the preset} -body {
+test fit-5 {with more than eight bands the table holds the ends, the stepped bands and those nearest the preset} -body {
     set more $search
-    dict set more {64 32} [law 64 32]
+    foreach band {2 4 64 90 100 200} {
+        dict set more [list $band 32] [law $band 32]
+    }
+    foreach fine {16 48} {
+        dict set more [list 90 $fine] [law 90 $fine]
+    }
     set fit [model::fit $more 31 $tdc]
-    lmap k {1 2 3 4 5} {dict get $fit band_$k}
-} -result {0 30 31 32 128}
+    list [dict get $fit bands] [lmap k {1 2 3 4 5 6 7 8} {dict get $fit band_$k}]
+} -result {8 {0 2 4 30 31 32 90 200}}
+
+test fit-5c {the serving band is the slowest that reaches the target at fine 32, and G takes its fine period} -body {
+    set fit [model::fit $search 31 $tdc]
+    set band [model::serving_band $fit [law 40 32]]
+    list $band [expr {[model::frequency $fit 41 32] < [law 40 32]}] [format %.4f [model::loop_gain $fit 20]]
+} -result {40 1 0.2000}
+
+# Fine periods of 0.1 ps in band 31 and 0.2 ps in band 91.
+proc stepped_law {band fine} {
+    set fine_period [expr {$band <= 31 ? 0.1e-12 : ($band >= 91 ? 0.2e-12 : 0.1e-12 + ($band - 31) * 0.1e-12 / 60)}]
+    expr {1.0 / (100e-12 + 3e-12 * $band + $fine_period * ($fine - 32))}
+}
+
+test fit-5a {the fine period is read in every stepped band and interpolated between them, so the law holds at both} -body {
+    set stepped {}
+    foreach setting {{0 32} {30 32} {32 32} {128 32} {255 32} {31 16} {31 48} {91 16} {91 48}} {
+        dict set stepped $setting [stepped_law {*}$setting]
+    }
+    set fit [model::fit $stepped 31 $tdc]
+    lmap {band fine} {31 45 91 20 61 40} {
+        format %.2f [expr {1e6 * ([model::frequency $fit $band $fine] / [stepped_law $band $fine] - 1)}]
+    }
+} -result {0.00 0.00 0.00}
+
+test fit-5b {the plate lag reaches the parameters, and a negative amplitude fails} -body {
+    set fit [model::fit $search 31 $tdc {amplitude 0.4 tau 3.1e-9}]
+    list [dict get $fit lag_amplitude] [dict get $fit lag_tau] \
+        [catch {model::fit $search 31 $tdc {amplitude -0.4 tau 3.1e-9}} message] $message
+} -result {0.4 3.1e-9 1 {model: the plate lag needs an amplitude of 0 or more and a positive time constant}}
 
 test fit-6 {a search without fine 48 fails} -body {
     model::fit [dict remove $search {31 48}] 31 $tdc
-} -returnCodes error -match glob -result {*fine 16 and 48 in exactly one band*}
+} -returnCodes error -match glob -result {*band 31 holds only one of fine 16 and 48*}
 
 test fit-7 {fine 48 faster than fine 16 fails} -body {
     set wrong $search

@@ -8,8 +8,14 @@ set dir [file join $root build model_check]
 set count_large 30000
 file mkdir $dir
 set vdd 0.7
-set parameters [dict create band_1 0 freq_1 8.623035e9 band_2 30 freq_2 5.108504e9 band_3 31 freq_3 5.029992e9 \
-    band_4 32 freq_4 4.952282e9 band_5 128 freq_5 1.932868e9 fine_period 9.5079e-14]
+# Seven bands, with a fine period that grows in the slower bands, so that
+# both interpolations are read.
+set parameters [dict create bands 7 \
+    band_1 0 freq_1 8.623035e9 fine_1 9.5079e-14 band_2 30 freq_2 5.108504e9 fine_2 9.5079e-14 \
+    band_3 31 freq_3 5.029992e9 fine_3 9.5079e-14 band_4 32 freq_4 4.952282e9 fine_4 9.6e-14 \
+    band_5 128 freq_5 1.932868e9 fine_5 1.05e-13 band_6 200 freq_6 1.33e9 fine_6 1.10e-13 \
+    band_7 255 freq_7 1.07e9 fine_7 1.12e-13 lag_amplitude 0 lag_tau 3e-9]
+set lagged [dict replace $parameters lag_amplitude 0.5]
 set failures 0
 
 proc check {name ok detail} {
@@ -33,38 +39,43 @@ proc levels {band fine m} {
 }
 
 # DECK
-# Free-running copies at five settings (two with the upper coarse bits, up
+# Free-running copies at six settings (three with the upper coarse bits, up
 # to the slowest band), one copy held with a start phase,
 # two counters gated twice (one started near the count a cold start
-# reaches), one copy restarted once, and the quantiser at four leads.
-set law {}
-for {set k 1} {$k <= 5} {incr k} {
-    append law " band_$k=[dict get $parameters band_$k] freq_$k=[dict get $parameters freq_$k]"
-}
-set lines [list "model check" ".model dco dhara_dco$law fine_period=[dict get $parameters fine_period]" \
-    ".model held dhara_dco$law fine_period=[dict get $parameters fine_period] phase_start=0.015 closing=1" \
+# reaches), one copy restarted once, two copies that step to a faster and
+# a slower band with the plate lag, and the quantiser at six leads.
+set lines [list "model check" [model::law_card dco $parameters] \
+    [model::law_card held $parameters "phase_start=0.015 closing=1"] \
+    [model::law_card lagged $lagged] \
     ".model tdc dhara_tdc cell_delay=10e-12 threshold=2e-12 dither_step=5e-12" \
     "vsupply vdd 0 $vdd" "vzero zero 0 0" \
     [model::pwl gate gate [list 0 0 10e-9 0 10.02e-9 $vdd 42e-9 $vdd 42.02e-9 0 60e-9 0 60.02e-9 $vdd 76e-9 $vdd 76.02e-9 0]] \
     [model::pwl restart restart [list 0 0 50e-9 0 50.02e-9 $vdd 54e-9 $vdd 54.02e-9 0]] \
     ".ic v(count_large)=$count_large"]
-set settings {fast {31 45 10} slow {31 51 10} half {31 45 5} upper {200 20 10} slowest {255 45 10} held {31 45 10}
-    small {31 45 10} large {31 45 10} restarted {31 51 10}}
+set settings {fast {31 45 10} slow {31 51 10} half {31 45 5} upper {200 20 10} slowest {255 45 10} between {160 10 10}
+    held {31 45 10} small {31 45 10} large {31 45 10} restarted {31 51 10} faster {31 45 10} slower {30 45 10}}
 set gates {small gate large gate}
 set restarts {restarted restart}
+set t_band 20e-9
+set band_lines {faster {vdd 0} slower {0 vdd}}
 foreach {name setting} $settings {
     set nets {}
     set k 0
     foreach level [levels {*}$setting] {
-        lappend lines "v${name}_$k ${name}_$k 0 $level"
+        if {$k == 0 && [dict exists $band_lines $name]} {
+            lassign [string map [list vdd $vdd] [dict get $band_lines $name]] before after
+            lappend lines [model::pwl ${name}_$k ${name}_$k [list 0 $before $t_band $before [expr {$t_band + 20e-12}] $after]]
+        } else {
+            lappend lines "v${name}_$k ${name}_$k 0 $level"
+        }
         lappend nets ${name}_$k
         incr k
     }
-    set card [expr {$name eq "held" ? "held" : "dco"}]
+    set card [expr {$name eq "held" ? "held" : ([dict exists $band_lines $name] ? "lagged" : "dco")}]
     set gate [expr {[dict exists $gates $name] ? [dict get $gates $name] : "zero"}]
     set restart [expr {[dict exists $restarts $name] ? [dict get $restarts $name] : "zero"}]
     set bits [lmap k {0 1 2 3 4 5 6 7 8 9} {format count_%s_%d $name $k}]
-    lappend lines "n$name [join $nets] zero $gate $restart phase_$name count_$name div_$name clk_$name lead_$name [join $bits] vdd 0 $card"
+    lappend lines "n$name [join $nets] zero $gate $restart phase_$name count_$name behind_$name div_$name clk_$name lead_$name [join $bits] vdd 0 $card"
 }
 # Each lead is read with the dither low and high. With a 5 ps dither step
 # the code at 0 and -4 ps moves only with the dither high at 0 ps.
@@ -76,7 +87,8 @@ foreach lead $leads dither $dithers {
         "ntdc_$k lead_in_$k dither_$k [join [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d_%d $k $t}]] vdd 0 tdc"
     incr k
 }
-set saves {v(phase_fast) v(phase_slow) v(phase_half) v(phase_upper) v(phase_slowest) v(lead_held) v(div_fast) v(lead_restarted)}
+set saves {v(phase_fast) v(phase_slow) v(phase_half) v(phase_upper) v(phase_slowest) v(phase_between) v(lead_held) v(div_fast)
+    v(lead_restarted) v(phase_faster) v(phase_slower)}
 foreach name {small large} {
     lappend saves v(count_$name) {*}[lmap k {0 1 2 3 4 5 6 7 8 9} {format v(count_%s_%d) $name $k}]
 }
@@ -107,7 +119,7 @@ if {[catch {exec sh -c "cd '$dir' && ngspice -b check.sp > check.log 2>&1"} mess
 # CHECKS
 set waves [measure::read_table [file join $dir check.txt]]
 set times [measure::column $waves time]
-foreach {name setting} {fast {31 45 20} slow {31 51 20} half {31 45 10} upper {200 20 20} slowest {255 45 20}} {
+foreach {name setting} {fast {31 45 20} slow {31 51 20} half {31 45 10} upper {200 20 20} slowest {255 45 20} between {160 10 20}} {
     lassign $setting band fine ratio
     set drift [measure::phase_drift_ppm $times [measure::column $waves v(phase_$name)] 10e-9 100e-9 250e6]
     set measured [expr {250e6 * (1 + 1e-6 * $drift) * $ratio}]
@@ -124,6 +136,37 @@ set lead [measure::interpolate $times [measure::column $waves v(lead_held)] 50e-
 set expected [expr {0.015 * 20 / [model::frequency $parameters 31 45] * 1e12}]
 check "lead of a held phase" [expr {abs($lead - $expected) < 0.01}] \
     "[format %.3f $lead] ps against [format %.3f $expected] ps"
+
+# PLATE LAG
+# Band 31 to 30 overshoots by half the band step in period, decaying with
+# 3 ns from the middle of the code edge, and band 30 to 31 has no lag. Each
+# window's mean frequency from the phase drift against the law integrated
+# over the same window.
+proc lagged_mean {parameters band_from band_to fine t_step t_from t_to} {
+    set base [expr {1.0 / [model::frequency $parameters $band_to 32]}]
+    set before [expr {1.0 / [model::frequency $parameters $band_from 32]}]
+    set offset [expr {($fine - 32) * [model::fine_period $parameters $band_to]}]
+    set amplitude [dict get $parameters lag_amplitude]
+    set tau [dict get $parameters lag_tau]
+    set count 2000
+    set sum 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$t_from + ($k + 0.5) * ($t_to - $t_from) / $count - $t_step}]
+        set behind [expr {min($base - $before, 0) * exp(-$t / $tau)}]
+        set sum [expr {$sum + 1.0 / ($base + $amplitude * $behind + $offset)}]
+    }
+    expr {$sum / $count}
+}
+foreach {name band_from band_to} {faster 31 30 slower 30 31} {
+    foreach {t_from t_to} {20.1e-9 23.1e-9 30e-9 40e-9} {
+        set drift [measure::phase_drift_ppm $times [measure::column $waves v(phase_$name)] $t_from $t_to 250e6]
+        set measured [expr {250e6 * (1 + 1e-6 * $drift) * 20}]
+        set expected [lagged_mean $lagged $band_from $band_to 45 [expr {$t_band + 10e-12}] $t_from $t_to]
+        set ppm [measure::ppm $measured $expected]
+        check "band $band_from to $band_to with the plate lag, [format %.1f [expr {$t_from * 1e9}]] to [format %.1f [expr {$t_to * 1e9}]] ns" \
+            [expr {abs($ppm) < 20}] "[format %.6f [expr {$measured / 1e9}]] GHz against [format %.6f [expr {$expected / 1e9}]] GHz"
+    }
+}
 
 # COUNTER
 # Edges from the start (half an edge in), before each window and after it,
