@@ -23,10 +23,14 @@ LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model take
     c = sum_i 2^i V(coarse_i) / vdd                   (i = 0 to 7)
     k = (8 sum_j V(fine_therm_j) + 4 V(fine_bin_2) + 2 V(fine_bin_1) + V(fine_bin_0)) / vdd
     N = 2 sum_i 2^i V(m_i) / vdd                      (or the ratio parameter)
-    T32(c) = piecewise linear through (band_n, 1/freq_n), n = 1..5
-    f = 1 / (T32(c) + (k - 32) fine_period)
+    T32(c) = piecewise linear through (band_n, 1/freq_n), n = 1..bands
+    P(c)   = piecewise linear through (band_n, fine_n)
+    b' = 1e12 dT32/dt - b/lag_tau - max(b, 0)/50 ps       (b in ps, 0 at the start)
+    f = 1 / (T32(c) + lag_amplitude min(b, 0) + (k - 32) P(c))
 
-The period is linear in the fine code because 1/f is close to linear in the bank capacitance, so one fine step is df = -f^2 fine_period and grows as f^2. OpenVAF takes no array parameters, so the band table is five scalar pairs, extrapolated beyond its end bands. The bank has 8 bits, so bands run from 0 to 255, and the fit and the deck stop on a band outside that range.
+The period is linear in the fine code because 1/f is close to linear in the bank capacitance, so one fine step is df = -f^2 P and grows as f^2. The fine period P itself grows by some 10% from the top bands to the bottom ones, so the table holds it for each band. OpenVAF takes no array parameters, so the table is up to eight scalar triples, extrapolated beyond its end bands. The bank has 8 bits, so bands run from 0 to 255, and the fit and the deck stop on a band outside that range.
+
+The node `behind` (b) holds T32 less a copy of it that follows with the coarse plates' time constant. A step to a faster band makes b negative, and the ring then runs fast by lag_amplitude of the band step in period, decaying with lag_tau, as a coarse cell that is switched off leaves its plate low (DCO notes, Coarse plates). A cell switched on pulls its plate down at once, so a positive b is let go within 50 ps, and a slower band has no lag. The release also clears the jump of the code lines at the start of a run under uic. With lag_amplitude 0 the law is the table alone.
 
 The divider is a phase division. The node `phase` integrates the divided clock's phase less the reference's, in cycles, so it stays small against the relative tolerance over a long run:
 
@@ -59,6 +63,7 @@ Bit i is floor(edges) bit i. The scale 2^i/pi gives every bit the same slope at 
 | div_restart | in | divider restart from the logic |
 | phase | state | divided phase less the reference's, in cycles, left open and started at 0 V under uic |
 | count | state | f/2 edges counted, left open and started at 0 V under uic |
+| behind | state | T32 less its lagged copy, in ps, left open and started at 0 V under uic |
 | div, clk | out | divided clock and DCO clock |
 | freq_count_0 .. freq_count_9 | out | count modulo 1024, to the logic |
 | lead | out | lead of div on the reference, in ps |
@@ -66,8 +71,9 @@ Bit i is floor(edges) bit i. The scale 2^i/pi gives every bit the same slope at 
 
 | parameter | meaning |
 |---|---|
-| band_1 .. band_5, freq_1 .. freq_5 | band table at fine 32, bands ascending |
-| fine_period | period added by one fine LSB (s) |
+| bands | entries of the table in use, 2 to 8 |
+| band_n, freq_n, fine_n | band, its frequency at fine 32 and the period added by one fine LSB there (s), bands ascending |
+| lag_amplitude, lag_tau | coarse plates' overshoot, as a fraction of a faster band step in period, and its time constant |
 | f_ref, ref_edge | reference frequency and the time of one of its rising edges at half the supply |
 | phase_start, closing | start phase (div cycles ahead of the reference) and the time before which the phase is held (0 lets it run from the start) |
 | ratio | N, or 0 to take it from the m inputs |
@@ -77,11 +83,11 @@ Bit i is floor(edges) bit i. The scale 2^i/pi gives every bit the same slope at 
 
 ## TDC
 
-`model/tdc.va` (module dhara_tdc) turns the lead into the 16 tap levels at the sampling instant. Tap k is high when the lead exceeds threshold + (k - 8)·cell_delay, with a tanh edge 0.1 ps wide, so the code is
+`model/tdc.va` (module dhara_tdc) turns the lead into the 16 tap levels at the sampling instant. Its dither input (tdc_dither from the logic) delays the sampling instant by dither_step while high, as the dither load does on the transistor TDC's reference path. Tap k is high when the lead plus that delay exceeds threshold + (k - 8)·cell_delay, with a tanh edge 0.1 ps wide, so the code is
 
-    code = min(16, max(0, 8 + ceil((lead - threshold) / cell_delay)))
+    code = min(16, max(0, 8 + ceil((lead + d dither_step - threshold) / cell_delay)))
 
-Zero lead reads 8 for any threshold from 0 to one cell, and the code saturates at 0 and 16. XSPICE flops then do what the transistor TDC does: an adc_bridge at half the supply, a d_dff per tap on the rising ref_clk edge, a d_dff per tap on the falling edge (through a d_inverter), and a dac_bridge with 20 ps edges to tdc_code. Every XSPICE delay is 1 ps. In these cases the lead moves by less than 0.05 ps in a 10 ps step (4,000 ppm at most), so the adc_bridge's one-step uncertainty in the sampling instant does not move a code, and no div edge needs to be resolved.
+with d the dither line over the supply. Zero lead reads 8 for any threshold from 0 to one cell with the dither low, and the code saturates at 0 and 16. XSPICE flops then do what the transistor TDC does: an adc_bridge at half the supply, a d_dff per tap on the rising ref_clk edge, a d_dff per tap on the falling edge (through a d_inverter), and a dac_bridge with 20 ps edges to tdc_code. Every XSPICE delay is 1 ps. In these cases the lead moves by less than 0.05 ps in a 10 ps step (4,000 ppm at most), so the adc_bridge's one-step uncertainty in the sampling instant does not move a code, and no div edge needs to be resolved.
 
 ## Deck and cases
 
@@ -96,13 +102,14 @@ The start-up case writes nothing but CTRL = 5 (lock mode with the start bit) at 
 | frequency_step | preset fine code plus 6 LSB, zero lead | 100 |
 | frequency_step_5 | preset fine code plus 5 LSB, zero lead | 100 |
 | long | as settling at 60 ps, for the CPU time of 2 us | 500 |
-| start_up | reset, then CTRL = 5 (cold start, all six ratios, lock at N = 20) | 4,000 |
+| start_up | reset, then CTRL = 13 (cold start with the dither, all six ratios, lock at N = 20) | 4,000 |
+| hop | as start_up, then RATIO = 10 at cycle 3,750 and RATIO = 20 at cycle 4,500 | 5,250 |
 
 Each case prints its codes, the lock detector's decision, the lock and settling times and the frequency error over the last 16 cycles, with the loop bench's own measurements. It writes `CASE_edges.txt` with the lead at every rising reference edge from the closing edge on (columns cycle, time_ns, error_ps, positive when div is early, as `measure::edge_errors` gives it for a transistor waveform). `measure::normalised_rms_pct` compares two such sequences as the RMS of their difference over the RMS of the transistor sequence, and `measure::step_match_pct` does it over every cycle of the transistor run from the two files.
 
 ## Fit
 
-`model::fit` takes the DCO search of the loop bench at the corner (bands 0, 32 and 128 at fine 32, the preset band's neighbours at fine 32, and one band at fine 16 and 48). The fine period is (T48 - T16)/32 in that band, and the band's period at fine 32 is the mean of T16 and T48 where the search did not measure it. The table keeps the lowest and the highest band and the three nearest the preset. The preset fine code is the one the loop bench wrote. The same fit made from the search decks left in the tt folder of b3c24bc agreed with the one from its log to 1e-5.
+`model::fit` takes the DCO decks of a bench at the corner: bands at fine 32, and fine 16 and 48 in one band or more (the loop bench's search holds bands 0, 32 and 128 at fine 32, the preset band's neighbours at fine 32, and the preset band at fine 16 and 48). The fine period is (T48 - T16)/32 in each band that has both, interpolated linearly between those bands and held beyond them, and a band's period at fine 32 is the mean of T16 and T48 where it was not measured. The table keeps the lowest and the highest band, every band with a fine step, then those nearest the preset, up to eight. G at ratio N takes the fine period of the band that serves N, the slowest whose frequency at fine 32 reaches N·250 MHz, as the logic's search keeps it (`model::serving_band`, `model::loop_gain`). The coarse plates' lag is given to the fit as an amplitude and a time constant, or left at 0. The TDC's dither step is the difference of the two thresholds that the sample decks read with tdc_dither low and high. The preset fine code is the one the loop bench wrote. The same fit made from the search decks left in the tt folder of b3c24bc agreed with the one from its log to 1e-5.
 
 The TDC cell delay (the rising figure, which sets the LSB) and the threshold come from the sample decks that the loop bench runs at its corner (`tdc::find_threshold`, TDC notes, Results). The threshold is the lead of div at the pins at which the transistor TDC's code steps from 8 to 9, to about 0.5 ps.
 
