@@ -23,7 +23,7 @@ Cdecouple_dco vdd_dco vss {50p*cap_scale}
 Cdecouple vdd vss {20p*cap_scale}
 
 * DIVIDERS
-Xdivider div_out m_0 m_1 m_2 m_3 count_gate freq_count_0 freq_count_1 freq_count_2 freq_count_3
+Xdivider div_out m_0 m_1 m_2 m_3 count_gate div_restart freq_count_0 freq_count_1 freq_count_2 freq_count_3
 + freq_count_4 freq_count_5 freq_count_6 freq_count_7 freq_count_8 freq_count_9 div vdd vss divider
 
 * LOGIC
@@ -99,7 +99,5 @@ Cwire_tdc_code_14 tdc_code_14 vss {1f*cap_scale*wire_scale}
 Cwire_tdc_code_15 tdc_code_15 vss {1f*cap_scale*wire_scale}
 Cwire_count_gate count_gate vss {1f*cap_scale*wire_scale}
 
-* div_counter has no restart input yet, so div_restart drives its wire
-* load only.
 Cwire_div_restart div_restart vss {1f*cap_scale*wire_scale}
 .ends pll_top
