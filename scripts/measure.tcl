@@ -835,6 +835,63 @@ proc measure::half_periods {rises falls t_start cycle} {
     return $result
 }
 
+# A restart of the divider, judged from div's edges. The first rising edge
+# after t_end, the reference edge that ends the restart pulse, must come
+# within window ({earliest latest}, delays after t_end), and every whole
+# period from it up to t_stop must be ratio cycles of half with
+# floor(ratio/2) high, within 0.05. Returns a dict: delay (s), inside (0 or
+# 1), cycles (each period and its high time, in cycles of half) and wrong
+# (the periods that miss).
+proc measure::restart_record {rises falls t_end t_stop cycle ratio window} {
+    require_numbers "rising edges" $rises real
+    require_numbers "falling edges" $falls real
+    require_numbers "restart times" [list $t_end $t_stop $cycle] real
+    require_numbers "restart window" $window real
+    if {[llength $window] != 2 || [lindex $window 0] >= [lindex $window 1]} {
+        error "measure: restart window '$window' is not an earliest and a later latest delay"
+    }
+    if {$cycle <= 0 || ![string is integer -strict $ratio] || $ratio < 2} {
+        error "measure: restart needs a positive cycle and a whole ratio, not '$cycle' and '$ratio'"
+    }
+    set after [within $rises $t_end $t_stop]
+    if {![llength $after]} {
+        error "measure: no rising edge of div between $t_end and $t_stop after the restart"
+    }
+    set delay [expr {[lindex $after 0] - $t_end}]
+    lassign $window earliest latest
+    set cycles {}
+    set wrong 0
+    foreach first [lrange $after 0 end-1] last [lrange $after 1 end] {
+        set between [lmap t $falls {expr {$t > $first && $t < $last ? $t : [continue]}}]
+        if {[llength $between] != 1} {
+            error "measure: [llength $between] falling edges inside the period from $first to $last"
+        }
+        set length [expr {($last - $first) / $cycle}]
+        set high [expr {([lindex $between 0] - $first) / $cycle}]
+        lappend cycles [list $length $high]
+        if {abs($length - $ratio) > 0.05 || abs($high - $ratio / 2) > 0.05} {
+            incr wrong
+        }
+    }
+    dict create delay $delay inside [expr {$delay >= $earliest && $delay <= $latest}] \
+        cycles $cycles wrong $wrong
+}
+
+# Where the first div edge after a restart came from: the rising edges of
+# half from the first one after t_release (the restart input falling through
+# vdd/2) up to the last one before t_div, the first div edge. Returns the
+# cycles of half between those two edges of half and the delay from the
+# second to div.
+proc measure::restart_release {half_rises t_release t_div} {
+    require_numbers "rising edges of half" $half_rises real
+    require_numbers "release and div times" [list $t_release $t_div] real
+    set edges [lmap t $half_rises {expr {$t > $t_release && $t <= $t_div ? $t : [continue]}}]
+    if {[llength $edges] < 2} {
+        error "measure: [llength $edges] rising edges of half between the release at $t_release and div at $t_div"
+    }
+    list [expr {[llength $edges] - 1}] [expr {$t_div - [lindex $edges end]}]
+}
+
 # Count read from its bit lines, least significant first. A line between
 # 20% and 80% of the supply has not settled, and fails.
 proc measure::count_value {levels vdd} {

@@ -620,6 +620,104 @@ test halves-5 {a zero cycle fails} -body {
     measure::half_periods {0.0} {1e-9} 0 0
 } -returnCodes error -match glob -result {*not a positive time*}
 
+# RESTART
+# div, half and restart around a restart at M = 5, from tests/cases: the
+# pulse ends at 8 ns and restart crosses vdd/2 at 8.016 ns, half next rises
+# at 8.65 ns (a cycle of half is 0.8 ns), div falls two cycles later and
+# rises five cycles later, 45 ps after its edge of half, then runs on at
+# M = 5.
+proc restart_waves {name} {
+    set table [measure::read_table [file join [file dirname [info script]] cases $name]]
+    set times [measure::column $table time]
+    set waves {}
+    foreach column {v(div) v(half) v(restart)} {
+        set values [measure::column $table $column]
+        dict set waves $column rise [measure::crossings $times $values 0.35 rise]
+        dict set waves $column fall [measure::crossings $times $values 0.35 fall]
+    }
+    return $waves
+}
+
+proc restart_edges {name} {
+    set waves [restart_waves $name]
+    list [dict get $waves v(div) rise] [dict get $waves v(div) fall]
+}
+
+proc restart_summary {record} {
+    list [format %.3f [expr {[dict get $record delay] * 1e9}]] [dict get $record inside] \
+        [lmap pair [dict get $record cycles] {format "%.3f %.3f" {*}$pair}] [dict get $record wrong]
+}
+
+test restart-1 {the first edge comes 4.695 ns after the pulse, then two periods of 5 with 2 high} -body {
+    lassign [restart_edges restart_div.txt] rises falls
+    restart_summary [measure::restart_record $rises $falls 8e-9 21e-9 0.8e-9 5 {4.0e-9 4.95e-9}]
+} -result {4.695 1 {{5.000 2.000} {5.000 2.000}} 0}
+
+test restart-2 {an edge past the window is outside} -body {
+    lassign [restart_edges restart_div.txt] rises falls
+    dict get [measure::restart_record $rises $falls 8e-9 21e-9 0.8e-9 5 {4.0e-9 4.6e-9}] inside
+} -result 0
+
+test restart-3 {the same periods are wrong at M = 10 or for a cycle twice as long} -body {
+    lassign [restart_edges restart_div.txt] rises falls
+    list [dict get [measure::restart_record $rises $falls 8e-9 21e-9 0.8e-9 10 {4.0e-9 4.95e-9}] wrong] \
+        [dict get [measure::restart_record $rises $falls 8e-9 21e-9 1.6e-9 5 {4.0e-9 4.95e-9}] wrong]
+} -result {2 2}
+
+test restart-8 {falling edges taken for rising ones put the first edge outside} -body {
+    lassign [restart_edges restart_div.txt] rises falls
+    lrange [restart_summary [measure::restart_record $falls $rises 8e-9 21e-9 0.8e-9 5 {4.0e-9 4.95e-9}]] 0 1
+} -result {2.295 0}
+
+test restart-4 {a period one cycle short counts as wrong} -body {
+    lassign [restart_edges restart_div.txt] rises falls
+    set rises [lreplace $rises end end 19.895e-9]
+    restart_summary [measure::restart_record $rises $falls 8e-9 21e-9 0.8e-9 5 {4.0e-9 4.95e-9}]
+} -result {4.695 1 {{5.000 2.000} {4.000 2.000}} 1}
+
+test restart-5 {no rising edge after the pulse fails} -body {
+    lassign [restart_edges restart_div.txt] rises falls
+    measure::restart_record $rises $falls 21e-9 21.5e-9 0.8e-9 5 {4.0e-9 4.95e-9}
+} -returnCodes error -match glob -result {*no rising edge of div*}
+
+test restart-6 {a garbled record fails} -body {
+    restart_edges restart_div_garbled.txt
+} -returnCodes error -match glob -result {*'0.7O' is not a number*}
+
+test restart-7 {a garbled edge or a window that is not two delays fails} -body {
+    lassign [restart_edges restart_div.txt] rises falls
+    list [catch {measure::restart_record [lreplace $rises 0 0 1e-9O] $falls 8e-9 21e-9 0.8e-9 5 {4.0e-9 4.95e-9}} message] \
+        [string match {*not a finite number*} $message] \
+        [catch {measure::restart_record $rises $falls 8e-9 21e-9 0.8e-9 5 4.95e-9} message] \
+        [string match {*not an earliest*} $message]
+} -result {1 1 1 1}
+
+test release-1 {div comes five cycles of half after the release, 45 ps after its edge} -body {
+    set waves [restart_waves restart_div.txt]
+    set t_release [lindex [dict get $waves v(restart) fall] 0]
+    set t_div [lindex [measure::within [dict get $waves v(div) rise] 8e-9 21e-9] 0]
+    lassign [measure::restart_release [dict get $waves v(half) rise] $t_release $t_div] cycles delay
+    list [format %.3f [expr {$t_release * 1e9}]] $cycles [format %.1f [expr {$delay * 1e12}]]
+} -result {8.016 5 45.0}
+
+test release-2 {falling edges of half move the delay by half a cycle, every other rising edge halves the count} -body {
+    set waves [restart_waves restart_div.txt]
+    set every_other [lmap {a b} [dict get $waves v(half) rise] {set a}]
+    lassign [measure::restart_release [dict get $waves v(half) fall] 8.016e-9 12.695e-9] cycles delay
+    list $cycles [format %.1f [expr {$delay * 1e12}]] \
+        [lindex [measure::restart_release $every_other 8.016e-9 12.695e-9] 0]
+} -result {5 445.0 2}
+
+test release-3 {div before a second edge of half fails} -body {
+    set waves [restart_waves restart_div.txt]
+    measure::restart_release [dict get $waves v(half) rise] 8.016e-9 8.7e-9
+} -returnCodes error -match glob -result {*1 rising edges of half between*}
+
+test release-4 {a garbled release time fails} -body {
+    set waves [restart_waves restart_div.txt]
+    measure::restart_release [dict get $waves v(half) rise] 8.016e-9x 12.695e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
 test readout-1 {bits are read least significant first} -body {
     measure::count_value {0.7 0.0 0.7 0.0 0.0 0.0 0.0 0.0 0.0 0.7} 0.7
 } -result 517
