@@ -129,10 +129,12 @@ proc control_lines {step t_stop outputs} {
 
 # RESTART TIMING
 # The logic's restart output rises at one reference edge and falls at the
-# next. Both decks place their grid of reference edges half a DCO period
-# after the input edges that can clock div2_tspc, so every restart meets
-# half a quarter or three quarters of its cycle before the next rising
-# edge, clear of the first synchroniser stage's sampling instant.
+# next. Both decks place their grid of reference edges half an input period
+# after the input edges that can clock div2_tspc, so restart crosses vdd/2
+# about a quarter or three quarters of a cycle of half before the next
+# rising edge of half, clear of the first synchroniser stage's sampling
+# instant. restart_skew is the delay through dco_buffer and div2_tspc less
+# that of the restart edge, as measured at tt.
 proc grid_edge {period k} {
     global clock_start t_ref restart_skew
     expr {$clock_start + 0.75 * $period + $restart_skew + $k * $t_ref}
@@ -184,6 +186,7 @@ set previous [lindex $sequence 0]
 foreach ratio [lrange $sequence 1 end] {
     lappend changes $t
     if {$ratio == $restart_ratio_high} {
+        # third restart, a reference period after the change
         set k [expr {int(ceil(($t + $t_ref - [grid_edge $modulus_period 0]) / $t_ref))}]
         lappend modulus_restarts $k
         set t [expr {[grid_edge $modulus_period [expr {$k + 3}]] + 0.3 * $t_ref}]

@@ -7,6 +7,7 @@ The divider takes the DCO clock from dco_buffer and makes two things from it: di
 | clk | in | DCO clock from dco_buffer |
 | m_0 ... m_3 | in | modulus M of div_counter, 5 to 10, from the logic |
 | count_gate | in | counting window, ref_clk domain |
+| div_restart | in | restart of div_counter, one reference cycle wide, ref_clk domain |
 | freq_count_0 ... freq_count_9 | out | f/2 edges counted, modulo 1024 |
 | div | out | f/(2M), to the TDC |
 | vdd, vss | supply | |
@@ -15,7 +16,7 @@ The total ratio is N = 2M, so M = 5 to 10 gives N = 10 to 20.
 
 ## div2_tspc
 
-A nine-transistor TSPC flop (two dynamic stages and a clocked output stage) with its output fed back to its input, followed by two inverters. The first inverter is small so the dynamic output node stays lightly loaded, and the second drives the half net (the clocks of seven flops, the gate and 2.2 fF of wire).
+A nine-transistor TSPC flop (two dynamic stages and a clocked output stage) with its output fed back to its input, followed by two inverters. The first inverter is small so the dynamic output node stays lightly loaded, and the second drives the half net (the clocks of nine flops, the gate and 2.2 fF of wire).
 
 ## div_counter
 
@@ -23,11 +24,27 @@ A 3-bit down counter (count) is loaded with M>>1 at the terminal count and decre
 
 terminal = ~count_2 & ~count_1 & (count_0 ^ (~state & odd))
 
-so div is high for floor(M/2) and low for ceil(M/2) cycles of half. Both m[3:1] and m_0 are taken only at the terminal count, so a new M takes effect at the next half period of div and never cuts one short. A change made while div is high makes one period with the old high half and the new low half, and the period after it is clean. Every half period of div is 2 to 5 cycles of half, in every case.
+so div is high for floor(M/2) and low for ceil(M/2) cycles of half. Both m[3:1] and m_0 are taken only at the terminal count (and during a restart, below), so a new M takes effect at the next half period of div and never cuts one short. A change made while div is high makes one period with the old high half and the new low half, and the period after it is clean. Every half period of div is 2 to 5 cycles of half, in every case.
 
 There is no reset. The counter wraps from 0 to 7 and reaches its terminal count within 8 cycles from any state, so the block starts by itself.
 
 The m lines are asynchronous to half. A change that meets a terminal count can load a mix of old and new bits, which gives one half period of 0 to 7 cycles and then the new M. The logic changes m in the ref_clk domain, normally right after a div edge, where no terminal count is due.
+
+### Restart
+
+After a band search the logic raises restart (div_restart in the parent) for one reference cycle, from just after reference edge k to just after edge k+1, so that div starts from a known phase. restart is asynchronous to half, so two more of the same flops synchronise it. The first takes the rising edge of half and the second the falling edge, so the first stage has half a cycle of half to resolve (200 ps at 5.0 GHz) and reload, the synchronised restart, changes only while half is low. The count then never takes a partial load from it. While reload is high, a load happens at every edge, and the state gate holds div high:
+
+load = terminal | reload, state' = reload | (state ^ terminal)
+
+count therefore holds M>>1 and odd holds m_0, whatever state the counter was in. The terminal count is unchanged, and so are the glitch-free change of M and the self start.
+
+Call edge 0 the first rising edge of half that samples restart low. reload falls half a cycle later, and from edge 1 on the counter runs from the top of a high half, so div falls on edge floor(M/2) and rises on edge M. The load is the one the terminal count makes, and the first div period after a restart ends one whole div period after edge 0. The first div edge therefore rises
+
+T_ref + d + q after reference edge k+1,
+
+where d is a fixed delay (the restart edge to vdd/2, then half to div through the state flop and BUFx2) and q is the wait from restart crossing vdd/2 to edge 0, between 0 and one cycle of half. With the DCO at N x 250 MHz the edge lands d + q after reference edge k+2, the edge that the TDC samples. It lands at most one cycle of half plus d late, against up to 2 ns either way with the divider left free running. The TDC spans about ±80 ps at tt, so it saturates over most of that range, with the sign of a late div, and the loop pulls the rest in. A load one cycle shorter would centre the edge on the reference edge, but it needs its own value of M>>1 - 1, and the whole period keeps the load of the terminal count.
+
+A restart edge that meets the first stage's sampling instant can resolve either way. Resolved late, it moves edge 0 to the next edge, so q is at most one cycle of half plus the first stage's sampling window. A restart comes once a hop.
 
 ## freq_counter
 
@@ -47,29 +64,66 @@ The counter has no clear. The logic reads it before and after each window and ta
 | div2_tspc | second inverter | 4 p, 3 n fins | drives the half net |
 | div_counter, freq_counter | flops | static master-slave, 1 and 2 fins, QN inverter 2 p / 1 n fins | 3.3 GHz toggle at ff with light clock load |
 | div_counter | next-state muxes | AOI22xp5 | one gate per bit, output inverted into the QN flop |
-| div_counter | terminal_n | INVx2 | drives four mux inputs |
+| div_counter | load | OAI31xp33 of count_2, count_1, match_n and reload_n | load at the terminal count or on reload, at the depth of the terminal NOR3 |
+| div_counter | load_n | INVx2 | drives four mux inputs |
+| div_counter | state gate | XNOR2xp5 with its second stage as O2A1O1Ixp33 | reload holds div high with no stage added |
+| div_counter | restart synchroniser | two of the static flops, rising then falling edge of half | first stage gets half a cycle of half to resolve |
+| div_counter | reload_n | INVx1 | one input of the load gate |
 | div_counter | output | BUFx2 | div wire and the first TDC cell |
 | freq_counter | gate | NOR2xp33 with an INVx1 on the clock | enable moves only while half is low |
 | freq_counter | read-out | INVx1 | 1 fF line to the logic |
 
-Wire loads follow the stated rule for local nets. Every net inside div2_tspc, div_counter and freq_counter carries 0.15 fF. The half net between the blocks carries 1 fF in spice/divider.sp. The port nets (clk, m, count_gate, freq_count, div) get their 1 fF in the level above, and in the bench.
+Wire loads follow the stated rule for local nets. Every net inside div2_tspc, div_counter and freq_counter carries 0.15 fF. The half net between the blocks carries 1 fF in spice/divider.sp. The port nets (clk, m, count_gate, div_restart, freq_count, div) get their 1 fF in the level above, and in the bench.
 
 ## Results
 
 ### Sign-off runs
 
-The sign-off bench (see Bench) ran with `signoff sim signoff/dhara.toml divider --corner tt` (then ss and ff), with DIVIDER_SLOTS=2 on a machine shared with other work. The count decks at tt and ss are those of commit 0cc4985. The ff run and the modulus decks at tt and ss (DIVIDER_DECKS=modulus) are those of commit edf4116, which moved the modulus deck to a 2 ps step. Later commits change only what the bench prints.
+`signoff sim signoff/dhara.toml divider --corner tt,ss,ff -j 1` at commit 777016e ran every deck at every corner, with DIVIDER_SLOTS=2, on a machine shared with other work (a load of about 5 on its 8 cores). Both rows, divider_modulus and divider_count, are met at every corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| M = 6, 5, 7, 8, 9, 10, 5, period in cycles of half | every one exact (within 0.001) | every one exact | every one exact |
-| high time in cycles of half | floor(M/2) - 0.001 (the 4 ps run, since the printout of the 2 ps run was not kept) | floor(M/2) - 0.004 to - 0.005 | floor(M/2) + 0.001 to 0.002 |
+| M = 10, 6, 5, 7, 8, 9, 10, 5, period in cycles of half | every one exact (within 0.001) | every one exact | every one exact |
+| high time in cycles of half | floor(M/2) - 0.001 to 0 | floor(M/2) - 0.006 to - 0.005 | floor(M/2) + 0.001 |
+| restarts, three at M = 10 and three at M = 5 | every first edge inside its window and from edge M, every next period exact | same | same |
 | modulus_errors | 0 | 0 | 0 |
 | reads at 2.5 GHz | 1023, 159, 159, 319 | 1023, 159, 159, 319 | 1023, 159, 159, 319 |
 | slow_count_1, slow_count_2 (160.00 expected) | 160, 160 | 160, 160 | 160, 160 |
-| reads at 6.49 GHz | 1023, 414, 414, 830 | 1023, 414, 414, 830 | 1023, 414, 414, 830 |
-| fast_count_1, fast_count_2 (415.58 expected) | 415, 416 | 415, 416 | 415, 416 |
+| fast deck input | 6.49 GHz | 6.49 GHz | 13.89 GHz |
+| reads | 1023, 414, 414, 830 | 1023, 414, 414, 830 | 1023, 888, 888, 753 |
+| fast_count_1, fast_count_2 | 415, 416 (415.58 expected) | 415, 416 (415.58) | 889, 889 (888.89) |
 | count_errors | 0 | 0 | 0 |
+
+The sign-off runs of commits 0cc4985 and edf4116, before the restart input, read every period exact and the same counts at 2.5 and 6.49 GHz at every corner.
+
+### Restart
+
+These figures come from the same runs. The delay runs from the reference edge that ends the pulse to div crossing vdd/2, and T_ref is 4 ns. The restarts of one M at one corner read the same delay to the picosecond, because the input is locked to the grid, and they differ in where the divider stood when the pulse came.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| first div edge, M = 10 (5.0 GHz) | 4.356 ns | 4.396 ns | 4.331 ns |
+| first div edge, M = 5 (2.5 GHz) | 4.663 ns | 4.704 ns | 4.637 ns |
+| edge M of half to div (state flop and BUFx2) | 45 ps | 64 ps | 33 to 34 ps |
+| d, with the 16 ps of the bench's restart edge | 61 ps | 80 ps | 49 to 50 ps |
+| q at M = 10 and at M = 5 | 0.295 and 0.602 ns | 0.316 and 0.624 ns | 0.282 and 0.587 ns |
+| div rose before each pulse, cycles of half, M = 10 | 0.11, 9.11, 4.11 | 0.01, 9.01, 4.01 | 0.17, 9.17, 4.17 |
+| div rose before each pulse, cycles of half, M = 5 | 0.17, 4.17, 3.17 | 0.12, 4.12, 3.12 | 0.20, 4.20, 3.20 |
+
+The three phases are div just risen, a terminal count due on the very edge that takes restart, and div high late in its half (M = 10) or low with the count mid-way (M = 5). d lies between 49 and 80 ps, well inside the 0 to 150 ps that the bench allows, and q is about three quarters of a cycle of half, as the grid places it. With the DCO at N x 250 MHz, div therefore meets the reference edge that the TDC samples 0.33 to 0.40 ns late at M = 10 and 0.64 to 0.70 ns late at M = 5 in these decks. Over every phase of the DCO against the reference it can be d to d plus one cycle of half late, at most 0.48 ns at M = 10 and 0.88 ns at M = 5. In the transistor loop, restart comes through the co-simulation's bridge with 20 ps edges, so d is a few ps shorter there.
+
+### Band-search ceiling
+
+Scratch copies of the fast deck at ff, with the input period set by hand, 4-cycle windows (DIVIDER_WINDOW_CYCLES=4, 54.3 ns) and a 1 ps maximum step (1.2 ps at 60 ps), counted right at the fastest trial and well beyond it. div_out and half swung rail to rail in every run, and every period of half read twice the input period within 0.3 ps.
+
+| input | reads | edges of half a window (expected) | CPU |
+|---|---|---|---|
+| 74 ps (13.51 GHz) | 1023, 107, 107, 215 | 108, 108 (108.11) | 220 s |
+| 72 ps (13.89 GHz) | 1023, 110, 110, 221 | 111, 111 (111.11) | 222 s |
+| 60 ps (16.67 GHz) | 1023, 132, 132, 266 | 133, 134 (133.33) | 192 s |
+| 50 ps (20.00 GHz) | 1023, 159, 159, 319 | 160, 160 (160.00) | 227 s |
+
+dco_buffer, div2_tspc and freq_counter therefore count right at 13.89 GHz at ff, above band 0 at fine 8, with at least 44% to spare, and the sign-off fast deck at ff now runs there over the whole two windows (889 and 889 edges above). No bound on the trials is needed for these three blocks. div_counter was not run at these rates. It runs through the search unwatched, and the restart after the search loads it whatever state it is in.
 
 ### Earlier runs
 
@@ -106,57 +160,81 @@ The TSPC still divides at 9 GHz at ss, so it has 80% margin over the 5.0 GHz loc
 
 ### CPU time
 
-The stated supply network sets the time step. The package's 50 pH and the lossless 1 pF tile capacitance ring at 22 GHz, and trap follows that ringing with a mean step of about 4 ps whatever the maximum step. In 12 ns scratch runs of the slow deck at tt, a maximum step of 4 ps took 3,049 time points and one of 6 ps took 3,173, and 8 ps stopped (see Failures met). In the fast deck 5 ps saved 16% of the CPU time against 3.08 ps, but was run at tt only, so the count decks keep the smaller of period/50 and 4 ps, in whole ps (3 ps in the fast deck). The modulus deck takes 2 ps (see Failures met). A deck then costs about its device count times its simulated time: 287 BSIM-CMG devices in a count deck and 246 in the modulus deck, about 4.3 ms of CPU a Newton iteration and 3.3 to 4 iterations a time point.
+The stated supply network sets the time step. The package's 50 pH and the lossless 1 pF tile capacitance ring at 22 GHz, and trap follows that ringing with a mean step of about 4 ps whatever the maximum step. In 12 ns scratch runs of the slow deck at tt, a maximum step of 4 ps took 3,049 time points and one of 6 ps took 3,173, and 8 ps stopped (see Failures met). The count decks take a 36th of the input period, at most 4 ps: 4 ps at 2.5 and 6.49 GHz and 2 ps at 13.89 GHz. The modulus deck takes 2 ps and the restart deck 3 ps (see Failures met). A deck costs about its device count times its simulated time: 287 BSIM-CMG devices in a count deck, 298 in the modulus deck and 267 in the restart deck.
 
-| deck | simulated | tt | ss | ff |
+The count step used to be a 50th of the period in whole ps (3 ps in the fast deck at 6.49 GHz, 1 ps at 13.89 GHz). Scratch copies of the fast deck with 4-cycle windows (54.3 ns) and div_out, half and the two lowest count bits written out ran in pairs at each step. The edge shift is the largest difference of a crossing time against the smaller step, over every edge of the run.
+
+| corner, input | step | counts | largest edge shift on half, on freq_count_1 | CPU |
 |---|---|---|---|---|
-| modulus | 58.6 ns | 256 s | 296 s | 230 s |
-| slow | 278.3 ns | 767 s | 575 s | 622 s |
-| fast | 278.3 ns | 1,140 s | 814 s | 931 s |
-| bench, two decks at a time | | about 19.5 min of wall time | 14.5 min of wall time | 15.5 min of wall time |
+| tt, 6.49 GHz | 3 ps | 52, 52 | | 90 s |
+| tt, 6.49 GHz | 4 ps | 52, 52 | 0.52 ps, 1.18 ps | 70 s |
+| ss, 6.49 GHz | 3 ps | 52, 52 | | 78 s |
+| ss, 6.49 GHz | 4 ps | 52, 52 | 0.75 ps, 0.81 ps | 61 s |
+| ff, 13.89 GHz | 1 ps | 111, 111 | | 222 s |
+| ff, 13.89 GHz | 1.44 ps | 111, 111 | 0.09 ps, 0.26 ps | 173 s |
+| ff, 13.89 GHz | 2 ps | 111, 111 | 0.29 ps, 0.68 ps | 125 s |
 
-The wall times at tt and ss come from the runs with the modulus deck at 4 ps (176 s at tt and 93 s at ss), which ran beside the fast deck after the slow one and did not set the wall time.
+The whole fast deck at tt took 461 s at 3 ps and 348 s at 4 ps, with the same reads, and the old fast deck at ff (6.49 GHz, 3 ps) took 479 s against 650 s for the new one at 13.89 GHz and 2 ps. These ran on the same machine as the sign-off runs, two decks at a time, the 3 ps decks as scratch copies of the bench of commit b1a905b.
 
-These are ngspice analysis times (CPU) from the sign-off runs above, on a machine that carried a load of about 20 on its 8 cores, so the corners compare only roughly. With three decks side by side the wall time of a corner is that of the fast deck, which alone is over the 15 minutes a corner that CI aims at. The signoff time-out of the bench is 40 minutes.
+| deck | simulated | step | tt | ss | ff |
+|---|---|---|---|---|---|
+| modulus | 104.5 ns | 2 ps | 235 s | 233 s | 240 s |
+| restart | 54.6 ns | 3 ps | 71 s | 69 s | 68 s |
+| slow | 278.3 ns | 4 ps | 292 s | 278 s | 272 s |
+| fast | 278.3 ns | 4 ps, 2 ps at ff | 348 s | 327 s | 650 s |
+| bench | | | 946 s | 907 s | 1,230 s |
+
+This is the CPU of each deck's ngspice from the sign-off runs above. The restart case added 45.9 ns to the modulus deck (58.6 ns before, about 2.25 s a ns) and the 54.6 ns restart deck, about 170 s a corner together. With three decks at a time, as in CI, the fast deck sets the wall time of a corner, and at ff it now costs about twice any other deck.
 
 ## Bench
 
-The sign-off bench `divider` (benches/divider.tcl) runs at every corner of the limits file under `signoff sim`. `signoff run` runs only the benches whose figures a row reads, and no row reads the divider's yet, so the clean-clone CI run of 28b5949 did not run it. It writes three decks into $SIGNOFF_DIR and runs them side by side, at most three at a time (DIVIDER_SLOTS sets fewer on a shared machine). Each deck holds only the leaf cells that its check needs, behind the project's own dco_buffer.
+The sign-off bench `divider` (benches/divider.tcl) runs at every corner of the limits file. The rows divider_modulus and divider_count read its modulus_errors and count_errors. It writes four decks into $SIGNOFF_DIR and runs them side by side, at most three at a time (DIVIDER_SLOTS sets fewer on a shared machine). Each deck holds only the leaf cells that its check needs, behind the project's own dco_buffer.
 
 | deck | input | cells | check |
 |---|---|---|---|
-| modulus | 5.0 GHz | dco_buffer, clk_gate (open), div2_tspc, div_counter | M = 6, 5, 7, 8, 9, 10, 5 |
+| modulus | 5.0 GHz | dco_buffer, clk_gate (open), div2_tspc, div_counter | M = 10, 6, 5, 7, 8, 9, 10, 5, and three restarts at M = 10 |
+| restart | 2.5 GHz | dco_buffer, div2_tspc, div_counter | three restarts at M = 5 |
 | slow | 2.5 GHz | dco_buffer, div2_tspc, freq_counter | two successive windows of 32 reference cycles |
-| fast | 6.49 GHz (154 ps) | dco_buffer, div2_tspc, freq_counter | two successive windows of 32 reference cycles |
+| fast | 6.49 GHz (154 ps) at tt and ss, 13.89 GHz (72 ps) at ff | dco_buffer, div2_tspc, freq_counter | two successive windows of 32 reference cycles |
 
-Every deck takes its corner from $SIGNOFF_HEADER and its cells from $SIGNOFF_NETLIST, and sits on the stated supply network (package, 1 pF tile node, 0.25 Ohm grid and 20 pF on vdd, as in pll_top). The supply ramps from 0 V over 0.5 ns, so the counters start from whatever state power-up leaves them in. The ring node is a rail-to-rail sine through 1 kOhm into dco_buffer from 1 ns on, and div_out clocks div2_tspc. Input periods are whole even picoseconds, and the expected counts follow the rounded period. The wires are those of pll_top: 1 fF on ring_out, dco_clk, div_out, half and every logic line, 2 fF on div (wire and the first TDC cell), and 10 fF plus the 10 fF root on clk_out. The m lines and count_gate are driven through 1 kOhm with 30 ps edges.
+Every deck takes its corner from $SIGNOFF_HEADER and its cells from $SIGNOFF_NETLIST, and sits on the stated supply network (package, 1 pF tile node, 0.25 Ohm grid and 20 pF on vdd, as in pll_top). The supply ramps from 0 V over 0.5 ns, so the counters start from whatever state power-up leaves them in. The ring node is a rail-to-rail sine through 1 kOhm into dco_buffer from 1 ns on, and div_out clocks div2_tspc. Input periods are whole even picoseconds, and the expected counts follow the rounded period. The wires are those of pll_top: 1 fF on ring_out, dco_clk, div_out, half and every logic line, 2 fF on div (wire and the first TDC cell), and 10 fF plus the 10 fF root on clk_out. The m lines, restart and count_gate are driven through 1 kOhm with 30 ps edges.
 
 A leaf that a deck leaves out is replaced by the charge of its clock pin, as a capacitor. The charge of a 20 ps edge, over vdd, was measured in a run-folder deck at each corner, and the bench takes the largest, at ff:
 
 | pin | tt | ss | ff | in the bench |
 |---|---|---|---|---|
-| div_counter clk | 1.76 fF | 1.61 fF | 2.00 fF | 2.0 fF on half, count decks |
-| freq_counter clk (gate low) | 1.12 fF | 1.04 fF | 1.27 fF | 1.3 fF on half, modulus deck |
-| clk_gate clk (closed) | 1.20 fF | 1.09 fF | 1.39 fF | 1.4 fF on dco_clk, count decks |
+| div_counter clk | 1.64 fF | 1.42 fF | 1.96 fF | 2.0 fF on half, count decks |
+| freq_counter clk (gate low) | 1.12 fF | 1.04 fF | 1.27 fF | 1.3 fF on half, modulus and restart decks |
+| clk_gate clk (closed) | 1.20 fF | 1.09 fF | 1.39 fF | 1.4 fF on dco_clk, count and restart decks |
 
-The modulus deck steps M at times that fall mid-count, each value held for 2.5 periods of the longer of the old and new ratio. The last whole period of each value must be M cycles of half (within 0.05) with floor(M/2) high, and every half period after the first change must be a whole 2 to 5 cycles, so no runt.
+The restart input added two flops on clk, so div_counter's pin was measured again, in a run-folder deck with ideal 20 ps edges at 500 MHz, as the mean of six rising edges. The same deck gave 1.18, 1.03 and 1.40 fF for the cell before the restart input, against the 1.76, 1.61 and 2.00 fF first measured in a deck that was not kept. 2.0 fF covers every figure.
+
+The modulus deck steps M at times that fall mid-count, each value held for 2.5 periods of the longer of the old and new ratio. The last whole period of each value must be M cycles of half (within 0.05) with floor(M/2) high, and every half period from the first restart on must be a whole 2 to 5 cycles, so no runt. A half period that meets a restart, from its pulse to the latest first edge, need only be whole.
+
+Both decks with div_counter place a grid of reference edges at 250 MHz, with the input at exactly N x 250 MHz (M = 10 at 5.0 GHz, M = 5 at 2.5 GHz). restart rises at one grid edge and falls at the next, as the logic drives it. The restart deck keeps clk_gate closed, as in a hop. The grid sits half an input period from the edges of the input that can clock half, so restart crosses vdd/2 about a quarter or three quarters of a cycle of half before edge 0 and never at the sampling instant. Each deck restarts three times, each from its own phase of the divider: from where power-up left it, then right after the first restart with div aligned, then after a change of M has moved it (the sequence before the second M = 10 in the modulus deck, one reference cycle at M = 7 in the restart deck). Each restart is judged on three things, and each miss adds one to modulus_errors:
+
+- the first div edge after the grid edge that ends the pulse must lie within T_ref to T_ref + one cycle of half + 150 ps of it, the window of the design with d taken as 0 to 150 ps;
+- that edge must leave the state flop from edge M, the M-th rising edge of half after restart crosses vdd/2, 10 to 150 ps before div crosses vdd/2, so a load one cycle off fails even where it stays inside the window;
+- the whole period after it must be M cycles with floor(M/2) high.
+
+Three restarts at one M that do not start from three phases at least half a cycle apart also count as errors.
 
 The count decks open count_gate 2.41 ns into the run, off the reference grid and so asynchronous to the clock, for 32 reference cycles (128 ns). As in the band search, the count is read two reference cycles after the gate falls, less 0.2 ns for the logic's clock-to-output and setup, and the second window opens three cycles after the first closed. The count is read again just before the second window and must not have moved. Each window's difference, modulo 1024, must lie within one edge of 128 ns times f/2. A read bit between 20% and 80% of vdd is a wrong count.
 
-The band search moves the DCO over the trial bands, and the architecture sizes div2_tspc and freq_counter for 2.5 to 6.5 GHz during the search, so both ends run at every corner. At ss the DCO tops out at 5.6 GHz (band 0, fine 0, 105 C), and the fast deck there is margin. Two parts of the search lie outside the decks. The first trial (band 256) is far slower than 2.5 GHz, about 1.1 GHz at tt on the logic bench's plant fit. At ff a band 64 just under 5.0 GHz leads to a trial of band 32 near 7.3 GHz, which is the open band search item.
+The band search moves the DCO over the trial bands, so the count decks run at both ends of what it reaches. The slow deck runs at 2.5 GHz at every corner. The fastest trial the search can reach is band 0 at fine 32 (a band 64 just under 5.0 GHz at ff already leads to a trial of band 32 near 7.3 GHz). At ff, -20 C, the dco bench reads band 0 at 13.93 GHz at fine 0 and 13.85 GHz at fine 8, so the fast deck there runs at 72 ps (13.89 GHz), the whole even period just above every trial. At tt the fast deck keeps 6.49 GHz, since band 0 (about 9.6 GHz at -20 C) would need a step under 4 ps and more switching, and at ss the DCO tops out at 5.7 GHz (band 0, fine 0, 105 C), below the fast deck. Trials slower than 2.5 GHz, down to about 1.1 GHz (band 255 at tt, -20 C, in the dco bench), lie outside the decks.
 
 The bench prints one figure a line:
 
 | figure | meaning |
 |---|---|
-| modulus_errors | wrong periods, high times and runts; 0 passes |
+| modulus_errors | wrong periods, high times and runts, and restarts that miss their window, their edge of half or their next period; 0 passes |
 | slow_reads, fast_reads | the four reads of freq_count |
 | slow_count_1, slow_count_2, fast_count_1, fast_count_2 | edges of half counted in each window |
 | count_errors | wrong counts, unsettled bits and a count that moved with the gate low; 0 passes |
-| modulus_cpu_s, slow_cpu_s, fast_cpu_s | ngspice analysis time of each deck |
-| modulus_run_ns, slow_run_ns, fast_run_ns | simulated time of each deck |
+| modulus_cpu_s, restart_cpu_s, slow_cpu_s, fast_cpu_s | CPU of each deck's ngspice, from the shell's times |
+| modulus_run_ns, restart_run_ns, slow_run_ns, fast_run_ns | simulated time of each deck |
 
-No specification row reads these figures, so the bench exits 1 on any wrong period or count, as it does when ngspice fails, a log shows a failed analysis or measure, or a figure is missing. The sign-off run then fails on the bench. DIVIDER_DECKS selects decks and DIVIDER_WINDOW_CYCLES shortens the windows, both for design runs only.
+The bench exits 1 on any wrong period, restart or count, as it does when ngspice fails, a log shows a failed analysis or measure, or a figure is missing. The sign-off run then fails on the bench. DIVIDER_DECKS selects decks and DIVIDER_WINDOW_CYCLES shortens the windows, both for design runs only.
 
 ## Failures met
 
@@ -167,6 +245,7 @@ No specification row reads these figures, so the bench exits 1 on any wrong peri
 - The count deck at 6.5 GHz (ff) stopped at 17.65 ns with "timestep too small" at an INVx4 internal node, whatever the solver, the trap damping (xmu 0.45) or the iteration limit (itl4 50). The pulse was written with a period of 153.846 ps, and the run went through once the period, delay and width were whole ps (154, 477 and 57 ps). The bench now rounds the input period to a whole even number of ps.
 - KLU halves the CPU time of these decks against the default sparse solver (16.6 s against 29.9 s for the first nanosecond at tt), so the bench sets it.
 - On the stated supply network the count decks stopped with "timestep too small" at node package: the slow deck with an 8 ps maximum step at 5.17 ns, and at 1.15 ns with reltol 1e-3 as well, and the fast deck with a 6 ps step and reltol 1e-3 at 2.99 ns (12 ns scratch runs at tt). The tile node rings with the package inductance at 22 GHz, and the dco bench stops at the same node at 8 ps. A larger step would save little, since the ringing holds the mean step near 4 ps, so the bench keeps the configuration's reltol and a maximum step of at most 4 ps.
+- The restart deck at ff stopped at 4.39 ns, 34 ps after a rising edge of half, with "timestep too small" at node package and a 4 ps maximum step, in its first run. 12 ns scratch copies ran through at 3 ps (14.5 s of CPU) and at 2 ps (19.7 s), and the deck takes 3 ps. The clk_gate of the restart deck is closed, so the modulus deck's stop below may owe as much to div_counter's edges as to clk_gate's.
 - The modulus deck at ff stopped at 1.53 ns, 0.5 ns after the clock started, with "timestep too small" at node package and a 4 ps maximum step, in its first sign-off run. The count decks of that run ran through, and their logs read 160 and 160 edges at 2.5 GHz and 415 and 416 at 6.49 GHz through the bench's own procs. It is the only deck with clk_gate open, whose 32 and 22 fin driver switches clk_out at 5 GHz, and its edges meet the tile's ringing there. Scratch copies ran 8 ns at 3 ps and at 2 ps, and the deck now takes 2 ps at every corner.
 
 ## Own gates in place of kit cells
@@ -183,8 +262,10 @@ The next-state gates and the output buffer of div_counter, and the clock gate, t
 | AOI22xp5 | two series pairs down, two parallel pairs up | 3 a device |
 | XOR2xp5 | NOR2 of the inputs into an AOI21 (both inputs high, or the NOR) | NOR 3 / 2, AOI21 3 a device |
 | XNOR2xp5 | NAND2 of the inputs into an OAI21 (either input high, and the NAND) | NAND 2 / 3, OAI21 3 a device |
+| OAI31xp33 | three parallel pull-downs in series with a fourth, three series pull-ups beside a fourth | series pull-ups 3, the rest 2 |
+| O2A1O1Ixp33 | an OAI21 with a fourth input, parallel below and in series above | 3 a device, 2 for the fourth pull-down |
 
-A switch-level evaluation of each own gate against the collapsed kit netlist agrees on every input combination (a run-folder script). div_counter now holds 196 devices in place of 200, of which 100 sat in kit cells with 1,183 resistors and 774 capacitors. freq_counter keeps its 268 devices and loses 488 resistors and 255 capacitors. Every capacitor in the two counters now follows cap_scale.
+A switch-level evaluation of each own gate against the collapsed kit netlist agrees on every input combination (a run-folder script). The OAI31xp33 and O2A1O1Ixp33 forms came with the restart input, and a switch-level evaluation of the netlist gives their functions on every input combination too. div_counter held 196 devices in place of 200 before the restart input, which brought it to 248, of which 100 sat in kit cells with 1,183 resistors and 774 capacitors. freq_counter keeps its 268 devices and loses 488 resistors and 255 capacitors. Every capacitor in the two counters now follows cap_scale.
 
 The figures below come from benches/divider.tcl at tt, run by hand with the signoff tt header (7nm_TT, 25 C, reltol 1e-4), one deck a run (DIVIDER_DECKS), and with 4-cycle windows for the count deck (DIVIDER_WINDOW_CYCLES=4). The kit and own versions ran side by side in pairs (the two modulus decks together, then the two count decks), one thread each, on a machine shared with other runs. The circuit equations come from an operating point of the modulus deck with `rusage all`. Both versions keep the bench's kit INVx4 on clk.
 
