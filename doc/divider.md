@@ -79,7 +79,7 @@ Wire loads follow the stated rule for local nets. Every net inside div2_tspc, di
 
 ### Sign-off runs
 
-`signoff sim signoff/dhara.toml divider --corner tt,ss,ff -j 1` at commit 777016e ran every deck at every corner, with DIVIDER_SLOTS=2, on a machine shared with other work (a load of about 5 on its 8 cores). Both rows, divider_modulus and divider_count, are met at every corner.
+`signoff sim signoff/dhara.toml divider --corner tt,ss,ff -j 1` at commit 777016e ran every deck at every corner, with DIVIDER_SLOTS=2, on a machine shared with other work (a load of about 5 on its 8 cores). Later commits change only the bench's comments. Both rows, divider_modulus and divider_count, are met at every corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
