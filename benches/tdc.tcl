@@ -20,19 +20,22 @@ set threshold_step 2.5p
 if {[lindex $argv 0] eq "threshold"} {
     set spice::niceness 0
     set gap [tdc::find_threshold $dir $root $vdd $threshold_step]
-    foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [dict get $r code] [dict get $r lead]}]] {
-        lassign $reading code lead
-        puts "tdc sample: lead [format %.2f [expr {$lead * 1e12}]] ps, code $code"
+    foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [dict get $r code] [dict get $r lead] [dict get $r dither]}]] {
+        lassign $reading code lead dither
+        puts "tdc sample: lead [format %.2f [expr {$lead * 1e12}]] ps, code $code, dither $dither"
     }
-    foreach key {cell_delay threshold ref_delay cpu} {
+    foreach key {cell_delay threshold ref_delay cpu threshold_high dither_step} {
         puts "$key = [format %.6e [dict get $gap $key]]"
     }
     exit 0
 }
 
-# CELL DELAY AND CODE AT ZERO LEAD
+# CELL DELAY, CODE AT ZERO LEAD AND DITHER STEP
+# Two samples at zero lead, the second with tdc_dither high. The dither
+# step is the shift of the sample clock between them, judged against half
+# the rising cell delay, since the code counts the rising div edge.
 set max_step 1p
-set samples [tdc::deck [file join $dir tdc.sp] $root $vdd {0} $max_step]
+set samples [tdc::deck [file join $dir tdc.sp] $root $vdd {0 0} $max_step {0 1}]
 set run [spice::start $dir [file join $dir tdc.sp]]
 spice::finish $run
 set result [tdc::read [file join $dir tdc.txt] $vdd $samples]
@@ -56,13 +59,24 @@ if {abs($error_ps) > 1.0} {
 }
 puts "zero_error_ps = [format %.3f $error_ps]"
 puts "code_at_zero = [dict get $reading code]"
+puts "code_at_zero_high = [dict get [lindex [dict get $result readings] 1] code]"
+set step [tdc::clock_shift [dict get $result readings]]
+set error_pct [tdc::step_error_pct $step [dict get $rise mean]]
+puts "dither_step_ps = [format %.2f [expr {$step * 1e12}]]"
+puts "dither_half_cell_ps = [format %.2f [expr {[dict get $rise mean] / 2 * 1e12}]]"
+puts "dither_step_error_pct = [format %.1f $error_pct]"
+puts "dither_step_error_abs_pct = [format %.1f [expr {abs($error_pct)}]]"
 puts "cpu_s = [format %.1f [spice::cpu_seconds $run]]"
 
-# THRESHOLD
+# THRESHOLDS
 set gap [tdc::find_threshold $dir $root $vdd $threshold_step]
-foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [dict get $r code] [dict get $r lead]}]] {
-    lassign $reading code lead
-    puts "sample: lead [format %.2f [expr {$lead * 1e12}]] ps, code $code"
+foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [dict get $r code] [dict get $r lead] [dict get $r dither]}]] {
+    lassign $reading code lead dither
+    puts "sample: lead [format %.2f [expr {$lead * 1e12}]] ps, code $code, dither $dither"
 }
 puts "threshold_ps = [format %.2f [expr {[dict get $gap threshold] * 1e12}]]"
 puts "threshold_gap_ps = [format %.2f [expr {([dict get $gap high] - [dict get $gap low]) * 1e12}]]"
+puts "threshold_high_ps = [format %.2f [expr {[dict get $gap threshold_high] * 1e12}]]"
+puts "threshold_high_gap_ps = [format %.2f [expr {[dict get $gap gap_high] * 1e12}]]"
+puts "threshold_step_ps = [format %.2f [expr {[dict get $gap dither_step] * 1e12}]]"
+puts "threshold_cpu_s = [format %.1f [dict get $gap cpu]]"

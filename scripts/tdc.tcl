@@ -14,6 +14,23 @@ namespace eval tdc {
     variable t_high 0.4e-9               ;# reference high, then the retime flops take the code
     variable t_read 0.9e-9               ;# code read after each sample
 
+    # The samplers leave the supply ramp holding ones. Where all 16 switched
+    # at the first sample, its sample clock came 0.56 ps early at tt, so one
+    # sample at zero lead before the line run, never read, leaves them
+    # holding a code near 8, as in operation.
+    variable t_warm 2.0e-9
+
+    # tdc_dither moves once the sample clock has risen, as the logic moves
+    # it just after a reference edge, and 0.8 ns ahead of the next sample,
+    # since the off plate of the load takes about 0.7 ns to settle.
+    variable t_dither 0.2e-9
+
+    # At the decks' 2.5 ps step the sample clock delays of one level differ
+    # by up to 0.9 ps at ff (0.12 ps at tt, 0.08 ps at ff at a 1 ps step),
+    # and the shift comes from one high sample, so the high samples of the
+    # second round reach this far past the gap on each side.
+    variable shift_margin 1.5e-12
+
     variable taps {}
     variable code_nets {}
     for {set k 0} {$k < 16} {incr k} {
@@ -26,8 +43,9 @@ namespace eval tdc {
 # div and ref_clk each come from a ref_buffer behind 1 kOhm, and each drives
 # one tdc_cell input beside its 1 fF wire in the TDC parent, so the two pins
 # cross close together when the two sources rise together. leads holds the
-# source lead of div (s) at each sample, positive when div rises first.
-proc tdc::deck {path root vdd leads max_step} {
+# source lead of div (s) at each sample, positive when div rises first, and
+# states the level of tdc_dither at each sample (all low if not given).
+proc tdc::deck {path root vdd leads max_step {states {}}} {
     variable edge_time
     variable t_rise
     variable t_fall
@@ -35,6 +53,8 @@ proc tdc::deck {path root vdd leads max_step} {
     variable spacing
     variable t_high
     variable t_read
+    variable t_warm
+    variable t_dither
     variable taps
     variable code_nets
     if {[llength $leads] < 1} {
@@ -46,21 +66,44 @@ proc tdc::deck {path root vdd leads max_step} {
             error "tdc: a lead of $lead s does not fit between two samples"
         }
     }
+    if {$states eq {}} {
+        set states [lrepeat [llength $leads] 0]
+    }
+    if {[llength $states] != [llength $leads]} {
+        error "tdc: [llength $leads] leads but [llength $states] dither states"
+    }
+    foreach state $states {
+        if {$state ni {0 1}} {
+            error "tdc: a dither state is 0 or 1, not '$state'"
+        }
+    }
 
     set v_high [format %.4f $vdd]
-    set ref_points [list 0 0]
-    set div_points [list 0 0 $t_rise 0 [expr {$t_rise + $edge_time}] $v_high \
+    set warm_release [expr {$t_warm + $t_high}]
+    set warm_up [list $t_warm 0 [expr {$t_warm + $edge_time}] $v_high \
+        $warm_release $v_high [expr {$warm_release + $edge_time}] 0]
+    set ref_points [list 0 0 {*}$warm_up]
+    set div_points [list 0 0 {*}$warm_up $t_rise 0 [expr {$t_rise + $edge_time}] $v_high \
         $t_fall $v_high [expr {$t_fall + $edge_time}] 0]
+    set dither_points [list 0 0]
+    set level 0
+    set t_previous $t_warm
     set samples {}
     set k 0
-    foreach lead $leads {
+    foreach lead $leads state $states {
         set t_sample [expr {$t_first + $k * $spacing}]
         set t_release [expr {$t_sample + $t_high}]
         lappend ref_points $t_sample 0 [expr {$t_sample + $edge_time}] $v_high \
             $t_release $v_high [expr {$t_release + $edge_time}] 0
         lappend div_points [expr {$t_sample - $lead}] 0 [expr {$t_sample - $lead + $edge_time}] $v_high \
             $t_release $v_high [expr {$t_release + $edge_time}] 0
-        lappend samples [dict create t_sample $t_sample lead $lead t_read [expr {$t_sample + $t_read}]]
+        if {$state != $level} {
+            set t_switch [expr {$t_previous + $t_dither}]
+            lappend dither_points $t_switch [lindex [list 0 $v_high] $level] [expr {$t_switch + $edge_time}] [lindex [list 0 $v_high] $state]
+            set level $state
+        }
+        lappend samples [dict create t_sample $t_sample lead $lead dither $state t_read [expr {$t_sample + $t_read}]]
+        set t_previous $t_sample
         incr k
     }
     set t_stop [expr {round(($t_first + ($k - 1) * $spacing + $t_read + 0.1e-9) * 1e12) / 1e12}]
@@ -80,17 +123,18 @@ proc tdc::deck {path root vdd leads max_step} {
         "vdiv div_source 0 pwl([points $div_points])" \
         "rdiv div_source div_in 1k" \
         "cdiv_in div_in vss {1f*cap_scale*wire_scale}" \
-        "xdiv_buffer div_in div vdd vss ref_buffer"
+        "xdiv_buffer div_in div vdd vss ref_buffer" \
+        "vdither tdc_dither 0 pwl([points $dither_points])"
     lappend lines \
         "* TDC" \
-        "xtdc div ref_clk [join $code_nets { }] vdd vss tdc"
+        "xtdc div ref_clk tdc_dither [join $code_nets { }] vdd vss tdc"
     foreach net $code_nets {
         lappend lines "c$net $net vss {1f*cap_scale*wire_scale}"
     }
 
     # The supply ramps from 0 V with uic, because decks with flops found no
     # operating point at ff.
-    set saved [concat v(vdd) v(vss) v(div) v(ref_clk) [lmap net $taps {format v(%s) $net}] [lmap net $code_nets {format v(%s) $net}]]
+    set saved [concat v(vdd) v(vss) v(div) v(ref_clk) v(xtdc.sample_clk) [lmap net $taps {format v(%s) $net}] [lmap net $code_nets {format v(%s) $net}]]
     set name [file rootname [file tail $path]]
     lappend lines \
         ".options method=trap rshunt=1e12" \
@@ -115,8 +159,9 @@ proc tdc::points {points} {
 # READING
 # Cell delay down the line with the samplers open, and at each sample the
 # lead of div on ref_clk at the TDC pins, the code that the retime flops
-# hold afterwards, and the reference buffer's delay from the start of the
-# source edge to the ref_clk crossing.
+# hold afterwards, the reference buffer's delay from the start of the source
+# edge to the ref_clk crossing, and the delay from the ref_clk pin to the
+# sample clock.
 proc tdc::read {path vdd samples} {
     variable t_rise
     variable t_fall
@@ -132,6 +177,7 @@ proc tdc::read {path vdd samples} {
 
     set div_edges [measure::crossings $times [measure::column $waves v(div)] $half rise]
     set ref_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
+    set clock_edges [measure::crossings $times [measure::column $waves v(xtdc.sample_clk)] $half rise]
     set code_waves [lmap net $code_nets {measure::column $waves v($net)}]
     set readings {}
     foreach sample $samples {
@@ -142,9 +188,14 @@ proc tdc::read {path vdd samples} {
         if {[llength $div] != 1 || [llength $ref] != 1} {
             error "tdc: [llength $div] div and [llength $ref] ref_clk rising edges at the pins near [expr {$t_sample * 1e9}] ns, expected one each"
         }
+        set clock [measure::within $clock_edges {*}$window]
+        if {[llength $clock] != 1} {
+            error "tdc: [llength $clock] rising edges of the sample clock near [expr {$t_sample * 1e9}] ns, expected one"
+        }
         set bits [lmap column $code_waves {measure::interpolate $times $column [dict get $sample t_read]}]
         lappend readings [dict create lead [expr {[lindex $ref 0] - [lindex $div 0]}] code [measure::tdc_code $bits $vdd] \
-            ref_delay [expr {[lindex $ref 0] - $t_sample}]]
+            ref_delay [expr {[lindex $ref 0] - $t_sample}] clock_delay [expr {[lindex $clock 0] - [lindex $ref 0]}] \
+            dither [dict get $sample dither]]
     }
     return [dict create rise $rise fall $fall readings $readings]
 }
@@ -187,15 +238,72 @@ proc tdc::threshold {leads codes} {
     return [dict create threshold [expr {($low + $high) / 2}] low $low high $high]
 }
 
-# Runs decks side by side in folder, one for each list of leads, and returns
-# every reading and the cell delays of the first deck.
-proc tdc::run_samples {folder root vdd lead_sets max_step prefix} {
+# DITHER
+# Readings grouped by the level of tdc_dither.
+proc tdc::by_state {readings} {
+    set groups [dict create 0 {} 1 {}]
+    foreach reading $readings {
+        if {![dict exists $reading dither] || [dict get $reading dither] ni {0 1}} {
+            error "tdc: a sample without a dither level of 0 or 1"
+        }
+        dict lappend groups [dict get $reading dither] $reading
+    }
+    return $groups
+}
+
+# The shift of the sample clock from tdc_dither low to high, from the mean
+# delay at each level, positive when the high level is later.
+proc tdc::clock_shift {readings} {
+    set groups [by_state $readings]
+    foreach state {0 1} {
+        set delays [lmap r [dict get $groups $state] {dict get $r clock_delay}]
+        if {![llength $delays]} {
+            error "tdc: no sample with tdc_dither at $state"
+        }
+        measure::require_numbers "sample clock delays" $delays number
+        set mean($state) [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    }
+    expr {$mean(1) - $mean(0)}
+}
+
+# The step from 8 to 9 at each level of tdc_dither, each from its own
+# samples, and the dither step between them, positive when the high level
+# reads more taps high at the same lead.
+proc tdc::thresholds {readings} {
+    set groups [by_state $readings]
+    foreach state {0 1} {
+        set group [dict get $groups $state]
+        if {[llength $group] < 2} {
+            error "tdc: [llength $group] samples with tdc_dither at $state, a threshold needs two"
+        }
+        set gap($state) [threshold [lmap r $group {dict get $r lead}] [lmap r $group {dict get $r code}]]
+    }
+    return [dict create threshold [dict get $gap(0) threshold] low [dict get $gap(0) low] high [dict get $gap(0) high] \
+        threshold_high [dict get $gap(1) threshold] gap_high [expr {[dict get $gap(1) high] - [dict get $gap(1) low]}] \
+        dither_step [expr {[dict get $gap(0) threshold] - [dict get $gap(1) threshold]}]]
+}
+
+# The dither step against half a cell, in % of half a cell, positive when
+# the step is larger.
+proc tdc::step_error_pct {step cell_delay} {
+    measure::require_numbers "dither step and cell delay" [list $step $cell_delay] number
+    if {$cell_delay <= 0} {
+        error "tdc: a cell delay of $cell_delay s"
+    }
+    set half [expr {$cell_delay / 2.0}]
+    expr {100.0 * ($step - $half) / $half}
+}
+
+# Runs decks side by side in folder, one for each list of leads with its
+# list of dither states, and returns every reading and the cell delays of
+# the first deck.
+proc tdc::run_samples {folder root vdd lead_sets state_sets max_step prefix} {
     set runs {}
     set k 0
-    foreach leads $lead_sets {
+    foreach leads $lead_sets states $state_sets {
         set name ${prefix}_$k
         set deck [file join $folder $name.sp]
-        set samples [deck $deck $root $vdd $leads $max_step]
+        set samples [deck $deck $root $vdd $leads $max_step $states]
         lappend runs $name $samples [spice::start $folder $deck]
         incr k
     }
@@ -214,35 +322,65 @@ proc tdc::run_samples {folder root vdd lead_sets max_step prefix} {
     return [dict create rise [dict get $first rise] fall [dict get $first fall] readings $readings cpu $cpu]
 }
 
-# The threshold found in two rounds: leads 2.5 ps apart from -10 to +15 ps
-# in two decks, then four leads inside the gap found.
+# Source leads and dither levels of the second round, in one deck: four
+# low samples inside the gap from low to high, and six high samples spread
+# over the same gap moved down by the shift of the sample clock and widened
+# by its margin. offset is the source lead less the pin lead.
+proc tdc::second_round {low high shift offset} {
+    variable shift_margin
+    measure::require_numbers "gap, shift and offset" [list $low $high $shift $offset] number
+    if {$high <= $low} {
+        error "tdc: a gap from $low to $high s"
+    }
+    set span [expr {$high - $low + 2 * $shift_margin}]
+    set leads {}
+    set states {}
+    for {set k 0} {$k <= 5} {incr k} {
+        lappend leads [expr {$low - $shift - $shift_margin + $k * $span / 5 + $offset}]
+        lappend states 1
+        if {$k < 4} {
+            lappend leads [expr {$low + ($k + 1) * ($high - $low) / 5 + $offset}]
+            lappend states 0
+        }
+    }
+    return [list $leads $states]
+}
+
+# Both thresholds found in two rounds. The first reads leads 2.5 ps apart
+# from -10 to +15 ps in two decks with tdc_dither low, and one sample with
+# it high for the shift of the sample clock.
 proc tdc::find_threshold {folder root vdd max_step} {
     set first {}
     set second {}
     for {set k 0} {$k <= 10} {incr k} {
         lappend [expr {$k % 2 ? "second" : "first"}] [expr {($k - 4) * 2.5e-12}]
     }
-    set round [run_samples $folder $root $vdd [list $first $second] $max_step threshold_a]
+    set first_states [lrepeat [llength $first] 0]
+    set second_states [lrepeat [llength $second] 0]
+    lappend second 0.0
+    lappend second_states 1
+    set round [run_samples $folder $root $vdd [list $first $second] [list $first_states $second_states] $max_step threshold_a]
     set cpu [dict get $round cpu]
     set cell_delay [dict get $round rise mean]
     set readings [dict get $round readings]
-    set gap [threshold [lmap r $readings {dict get $r lead}] [lmap r $readings {dict get $r code}]]
+    set groups [by_state $readings]
+    set gap [threshold [lmap r [dict get $groups 0] {dict get $r lead}] [lmap r [dict get $groups 0] {dict get $r code}]]
+    set shift [clock_shift $readings]
 
     # The source lead that gave each pin lead, shifted by the mean offset,
-    # places the second round inside the gap.
+    # places the second round.
     set offsets [lmap r $readings source [concat $first $second] {expr {$source - [dict get $r lead]}}]
     set offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
-    set low [dict get $gap low]
-    set high [dict get $gap high]
-    set inside [lmap k {1 2 3 4} {expr {$low + $k * ($high - $low) / 5 + $offset}}]
-    set round [run_samples $folder $root $vdd [list $inside] $max_step threshold_b]
+    lassign [second_round [dict get $gap low] [dict get $gap high] $shift $offset] leads states
+    set round [run_samples $folder $root $vdd [list $leads] [list $states] $max_step threshold_b]
     set cpu [expr {$cpu + [dict get $round cpu]}]
     lappend readings {*}[dict get $round readings]
-    set gap [threshold [lmap r $readings {dict get $r lead}] [lmap r $readings {dict get $r code}]]
-    dict set gap readings $readings
-    dict set gap cell_delay $cell_delay
+
+    set result [thresholds $readings]
+    dict set result readings $readings
+    dict set result cell_delay $cell_delay
     set delays [lmap r $readings {dict get $r ref_delay}]
-    dict set gap ref_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
-    dict set gap cpu $cpu
-    return $gap
+    dict set result ref_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    dict set result cpu $cpu
+    return $result
 }

@@ -5,9 +5,9 @@
 
 * REFERENCE AND TDC
 Xref_buffer ref_in ref_clk vdd vss ref_buffer
-Xtdc div ref_clk tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_code_5 tdc_code_6
-+ tdc_code_7 tdc_code_8 tdc_code_9 tdc_code_10 tdc_code_11 tdc_code_12 tdc_code_13 tdc_code_14
-+ tdc_code_15 vdd vss tdc
+Xtdc div ref_clk tdc_dither tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_code_5
++ tdc_code_6 tdc_code_7 tdc_code_8 tdc_code_9 tdc_code_10 tdc_code_11 tdc_code_12 tdc_code_13
++ tdc_code_14 tdc_code_15 vdd vss tdc
 
 * OSCILLATOR
 Xdco ring_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7
@@ -97,6 +97,7 @@ Cwire_tdc_code_12 tdc_code_12 vss {1f*cap_scale*wire_scale}
 Cwire_tdc_code_13 tdc_code_13 vss {1f*cap_scale*wire_scale}
 Cwire_tdc_code_14 tdc_code_14 vss {1f*cap_scale*wire_scale}
 Cwire_tdc_code_15 tdc_code_15 vss {1f*cap_scale*wire_scale}
+Cwire_tdc_dither tdc_dither vss {1f*cap_scale*wire_scale}
 Cwire_count_gate count_gate vss {1f*cap_scale*wire_scale}
 
 * div_counter has no restart input yet, so div_restart drives its wire

@@ -1,4 +1,4 @@
-.subckt tdc div ref_clk tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_code_5 tdc_code_6 tdc_code_7 tdc_code_8 tdc_code_9 tdc_code_10 tdc_code_11 tdc_code_12 tdc_code_13 tdc_code_14 tdc_code_15 vdd vss
+.subckt tdc div ref_clk tdc_dither tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_code_5 tdc_code_6 tdc_code_7 tdc_code_8 tdc_code_9 tdc_code_10 tdc_code_11 tdc_code_12 tdc_code_13 tdc_code_14 tdc_code_15 vdd vss
 
 * DELAY LINE
 Cdiv div vss {1f*cap_scale*wire_scale}
@@ -75,6 +75,13 @@ Xref_dummy6 ref_6 ref_dummy_6 vdd vss tdc_cell
 Cref_dummy6 ref_dummy_6 vss {0.45f*cap_scale*wire_scale}
 Xclock_driver ref_7 sample_clk vdd vss ref_buffer
 Csample_clk sample_clk vss {2.55f*cap_scale*wire_scale}
+
+* DITHER
+* The load is on the first reference tap, so that the rising reference edge
+* has passed it before the logic moves tdc_dither, and every sample is taken
+* with the level of the cycle before it.
+Cdither tdc_dither vss {1f*cap_scale*wire_scale}
+Xdither ref_0 tdc_dither vdd vss tdc_dither_load
 
 * SAMPLE AND RETIME
 Xsample0 tap_0 sample_clk sampled_0 vdd vss tdc_sampler

@@ -53,7 +53,7 @@ proc ramp {t t_edge rising} {
 
 proc write_table {path code} {
     set out [open $path w]
-    set names [list time v(div) v(ref_clk)]
+    set names [list time v(div) v(ref_clk) v(xtdc.sample_clk)]
     for {set k 0} {$k < 16} {incr k} {
         lappend names v(xtdc.tap_$k)
     }
@@ -65,7 +65,7 @@ proc write_table {path code} {
         set t [expr {$step * 1e-12}]
         set div [expr {$t < 3.2e-9 ? [ramp $t 3.0e-9 1] : ($t < 3.6e-9 ? [ramp $t 3.4e-9 0] : [ramp $t 3.797e-9 1])}]
         set ref [ramp $t 3.8e-9 1]
-        set row [list $t $div $ref]
+        set row [list $t $div $ref [ramp $t 3.9e-9 1]]
         for {set k 0} {$k < 16} {incr k} {
             set level [expr {$t < 3.2e-9 ? [ramp $t [expr {3.0e-9 + ($k + 1) * 10e-12}] 1] : [ramp $t [expr {3.4e-9 + ($k + 1) * 12e-12}] 0]}]
             lappend row $level
@@ -80,7 +80,7 @@ proc write_table {path code} {
 
 close [file tempfile table tdc_samples.txt]
 write_table $table 11
-set samples [list [dict create t_sample 3.8e-9 lead 3e-12 t_read 4.7e-9]]
+set samples [list [dict create t_sample 3.8e-9 lead 3e-12 dither 0 t_read 4.7e-9]]
 
 test read-1 {the rising and falling cell delays are 10 and 12 ps} -body {
     set result [tdc::read $table 0.7 $samples]
@@ -93,12 +93,12 @@ test read-2 {div 3 ps ahead of ref_clk reads a lead of +3 ps, and the code after
 } -result {3.00 11}
 
 test read-2a {ref_clk crossing 25 ps after the source edge starts reads a buffer delay of 25 ps} -body {
-    set reading [lindex [dict get [tdc::read $table 0.7 [list [dict create t_sample 3.775e-9 lead 3e-12 t_read 4.7e-9]]] readings] 0]
+    set reading [lindex [dict get [tdc::read $table 0.7 [list [dict create t_sample 3.775e-9 lead 3e-12 dither 0 t_read 4.7e-9]]] readings] 0]
     format "%.2f" [expr {[dict get $reading ref_delay] * 1e12}]
 } -result {25.00}
 
 test read-3 {a sample with no edges near it fails} -body {
-    tdc::read $table 0.7 [list [dict create t_sample 2.0e-9 lead 0 t_read 2.9e-9]]
+    tdc::read $table 0.7 [list [dict create t_sample 2.0e-9 lead 0 dither 0 t_read 2.9e-9]]
 } -returnCodes error -match glob -result {*0 div and 0 ref_clk rising edges*}
 
 test read-4 {a missing table fails} -body {
@@ -110,4 +110,117 @@ test deck-1 {a lead that does not fit between samples fails} -body {
     tdc::deck $table.sp [file join $here ..] 0.7 {0 0.3e-9} 1p
 } -returnCodes error -match glob -result {*does not fit*}
 
-file delete $table
+test deck-2 {fewer dither states than leads fail} -body {
+    tdc::deck $table.sp [file join $here ..] 0.7 {0 1e-12} 1p {0}
+} -returnCodes error -match glob -result {*2 leads but 1 dither states*}
+
+test deck-3 {a dither state other than 0 or 1 fails} -body {
+    tdc::deck $table.sp [file join $here ..] 0.7 {0 1e-12} 1p {0 high}
+} -returnCodes error -match glob -result {*not 'high'*}
+
+# tdc_dither moves 0.2 ns after the reference edge before the sample that
+# needs the new level: the warm-up at 2 ns for the first sample, and the
+# sample before it for the others.
+test deck-4 {tdc_dither rises while the reference is high before each high sample} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_HEADER header.sp SIGNOFF_NETLIST cells.sp SIGNOFF_VDD 0.7}
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+} -body {
+    set samples [tdc::deck $table.sp [file join $here ..] 0.7 {0 0 1e-12 0} 1p {1 0 1 1}]
+    set in [open $table.sp]
+    regexp -line {^vdither tdc_dither 0 pwl\((.*)\)$} [read $in] -> points
+    close $in
+    list [lmap {t v} $points {format "%.2f %s" [expr {$t * 1e9}] $v}] [lmap sample $samples {dict get $sample dither}]
+} -result {{{0.00 0} {2.20 0} {2.23 0.7000} {4.00 0.7000} {4.03 0} {5.00 0} {5.03 0.7000}} {1 0 1 1}}
+
+# DITHER
+# Sample tables in tests/cases: one sample with tdc_dither low at 3.8 ns (div
+# 3 ps ahead, code 8, sample clock 96 ps after ref_clk) and one with it high
+# at 4.8 ns (div 2 ps ahead, code 9, sample clock 101 ps after ref_clk).
+set dither_samples [list [dict create t_sample 3.8e-9 lead 3e-12 dither 0 t_read 4.7e-9] \
+    [dict create t_sample 4.8e-9 lead 2e-12 dither 1 t_read 5.7e-9]]
+
+test read-5 {the sample clock 96 and 101 ps after ref_clk, each with its code and state} -body {
+    set result [tdc::read [file join $here cases tdc_dither_samples.txt] 0.7 $dither_samples]
+    lmap r [dict get $result readings] {
+        format "%.2f %d %.2f %d" [expr {[dict get $r lead] * 1e12}] [dict get $r code] [expr {[dict get $r clock_delay] * 1e12}] [dict get $r dither]
+    }
+} -result {{3.00 8 96.00 0} {2.00 9 101.00 1}}
+
+test read-6 {a table without the sample clock fails} -body {
+    tdc::read [file join $here cases tdc_dither_no_clock.txt] 0.7 $dither_samples
+} -returnCodes error -match glob -result {*no column 'v(xtdc.sample_clk)'*}
+
+proc reading {lead code dither clock} {
+    dict create lead [expr {$lead * 1e-12}] code $code dither $dither clock_delay [expr {$clock * 1e-12}]
+}
+
+# Low: the step between 2 and 4 ps. High: between -3 and -1 ps, with the
+# sample clock 5 ps later.
+set low_readings [list [reading -3 8 0 96] [reading 2 8 0 96] [reading 4 9 0 96] [reading 9 9 0 96]]
+set high_readings [list [reading -8 8 1 101] [reading -3 8 1 101] [reading -1 9 1 101] [reading 4 9 1 101]]
+
+test thresholds-1 {a 5 ps later sample clock moves the step from 3 to -2 ps} -body {
+    set result [tdc::thresholds [concat $low_readings $high_readings]]
+    lmap key {threshold threshold_high dither_step gap_high} {format %.2f [expr {[dict get $result $key] * 1e12}]}
+} -result {3.00 -2.00 5.00 2.00}
+
+test thresholds-2 {a load that speeds the sample clock gives a negative step} -body {
+    set early [list [reading 3 8 1 91] [reading 7 8 1 91] [reading 9 9 1 91] [reading 14 9 1 91]]
+    format %.2f [expr {[dict get [tdc::thresholds [concat $low_readings $early]] dither_step] * 1e12}]
+} -result {-5.00}
+
+test thresholds-3 {no samples with tdc_dither high fail} -body {
+    tdc::thresholds $low_readings
+} -returnCodes error -match glob -result {*0 samples with tdc_dither at 1*}
+
+test thresholds-4 {a garbled dither level fails} -body {
+    tdc::thresholds [concat $low_readings [list [reading 0 8 on 101]]]
+} -returnCodes error -match glob -result {*without a dither level of 0 or 1*}
+
+test clock-shift-1 {the high level 5 ps later reads +5 ps, 5 ps earlier -5 ps} -body {
+    set early [lmap r $high_readings {dict set r clock_delay 91e-12}]
+    list [format %.2f [expr {[tdc::clock_shift [concat $low_readings $high_readings]] * 1e12}]] \
+        [format %.2f [expr {[tdc::clock_shift [concat $low_readings $early]] * 1e12}]]
+} -result {5.00 -5.00}
+
+test clock-shift-2 {the shift from the case table is 5 ps} -body {
+    set result [tdc::read [file join $here cases tdc_dither_samples.txt] 0.7 $dither_samples]
+    format %.2f [expr {[tdc::clock_shift [dict get $result readings]] * 1e12}]
+} -result {5.00}
+
+test clock-shift-3 {no samples with tdc_dither high fail} -body {
+    tdc::clock_shift $low_readings
+} -returnCodes error -match glob -result {*no sample with tdc_dither at 1*}
+
+test clock-shift-4 {a garbled sample clock delay fails} -body {
+    tdc::clock_shift [concat $low_readings [list [dict create lead 0 code 8 dither 1 clock_delay nan]]]
+} -returnCodes error -match glob -result {*'nan', which is not a finite number*}
+
+# Low gap from 2 to 4.5 ps, shift 5 ps, source leads 0.1 ps above the pin
+# leads: low samples at 2.5 to 4 ps, high samples from 2 - 5 - 1.5 to
+# 4.5 - 5 + 1.5 ps, 1.1 ps apart.
+test second-round-1 {four low leads inside the gap, six high leads around it moved down by the shift} -body {
+    lassign [tdc::second_round 2e-12 4.5e-12 5e-12 0.1e-12] leads states
+    list [lmap lead $leads {format %.2f [expr {$lead * 1e12}]}] $states
+} -result {{-4.40 2.60 -3.30 3.10 -2.20 3.60 -1.10 4.10 0.00 1.10} {1 0 1 0 1 0 1 0 1 1}}
+
+test second-round-2 {a gap that does not open fails} -body {
+    tdc::second_round 4e-12 4e-12 5e-12 0
+} -returnCodes error -match glob -result {*a gap from*}
+
+test step-error-1 {half a cell reads 0, 6 ps of a 10 ps cell +20, a whole cell +100, a swapped step -200} -body {
+    lmap step {5e-12 6e-12 10e-12 -5e-12} {format %.1f [tdc::step_error_pct $step 10e-12]}
+} -result {0.0 20.0 100.0 -200.0}
+
+test step-error-2 {a garbled cell delay fails} -body {
+    tdc::step_error_pct 5e-12 x
+} -returnCodes error -match glob -result {*'x', which is not a finite number*}
+
+test step-error-3 {a cell delay of zero fails} -body {
+    tdc::step_error_pct 5e-12 0
+} -returnCodes error -match glob -result {*cell delay of 0*}
+
+file delete $table $table.sp
