@@ -24,7 +24,7 @@ if {[lindex $argv 0] eq "threshold"} {
         lassign $reading code lead dither
         puts "tdc sample: lead [format %.2f [expr {$lead * 1e12}]] ps, code $code, dither $dither"
     }
-    foreach key {cell_delay threshold ref_delay cpu threshold_high dither_step} {
+    foreach key {cell_delay threshold ref_delay cpu threshold_high dither_step clock_shift} {
         puts "$key = [format %.6e [dict get $gap $key]]"
     }
     exit 0
@@ -69,6 +69,10 @@ puts "dither_step_error_abs_pct = [format %.1f [expr {abs($error_pct)}]]"
 puts "cpu_s = [format %.1f [spice::cpu_seconds $run]]"
 
 # THRESHOLDS
+# At the decks' 2.5 ps step a code can move by about 0.5 ps of lead from
+# one sample to another, so the difference of the two thresholds is the
+# coarser reading of the dither step, and the mean shift of the sample
+# clock in the same decks the finer one.
 set gap [tdc::find_threshold $dir $root $vdd $threshold_step]
 foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [dict get $r code] [dict get $r lead] [dict get $r dither]}]] {
     lassign $reading code lead dither
@@ -79,4 +83,5 @@ puts "threshold_gap_ps = [format %.2f [expr {([dict get $gap high] - [dict get $
 puts "threshold_high_ps = [format %.2f [expr {[dict get $gap threshold_high] * 1e12}]]"
 puts "threshold_high_gap_ps = [format %.2f [expr {[dict get $gap gap_high] * 1e12}]]"
 puts "threshold_step_ps = [format %.2f [expr {[dict get $gap dither_step] * 1e12}]]"
+puts "threshold_clock_shift_ps = [format %.2f [expr {[dict get $gap clock_shift] * 1e12}]]"
 puts "threshold_cpu_s = [format %.1f [dict get $gap cpu]]"

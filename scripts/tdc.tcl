@@ -377,6 +377,7 @@ proc tdc::find_threshold {folder root vdd max_step} {
     lappend readings {*}[dict get $round readings]
 
     set result [thresholds $readings]
+    dict set result clock_shift [clock_shift $readings]
     dict set result readings $readings
     dict set result cell_delay $cell_delay
     set delays [lmap r $readings {dict get $r ref_delay}]
