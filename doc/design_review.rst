@@ -190,9 +190,11 @@ list with the rule that the part must follow.
      - Dither the TDC threshold by half a cell on alternate cycles with the
        error corrected for it, and compute bandwidth and jitter with the
        quantiser's gain at the estimated jitter. The logic drives
-       tdc_dither and takes the half cell out of the error, but the TDC has
-       no dither input yet and the model is not built.
-     - pending ``tdc_dead_zone`` (*to come*)
+       tdc_dither and takes the half cell out of the error, and the TDC
+       takes it through ``tdc_dither_load``; the wiring between them in the
+       loop decks and the model are not built.
+     - ``tdc`` bench dither step at every corner (now); pending
+       ``tdc_dead_zone`` (*to come*)
 
 Review of the first loop
 ------------------------
@@ -372,7 +374,8 @@ out of it.
      - jitter, stretch and bandwidth rows optimistic
      - A dither input on the TDC, and a cycle-by-cycle budget with the RTL's
        arithmetic and the measured thresholds.
-     - model bench jitter and bandwidth rows (*to come*)
+     - ``tdc`` bench dither step and both thresholds at every corner (now);
+       model bench jitter and bandwidth rows (*to come*)
    * - DR25
      - At ss one .noise bias point converged onto a false operating point,
        and the budget printed 4.5e9 ps.

@@ -2,12 +2,15 @@
 
 The TDC is a flash delay line. div runs down 16 non-inverting tdc_cell stages, and a tdc_sampler on every tap samples the line at the rising edge of a delayed ref_clk. The delayed ref_clk comes from 8 more tdc_cell stages and one ref_buffer that drives the 16 sampler clock pins. A second ref_buffer on the same tap drives the 16 tdc_retime flops, which take the code on the falling edge, so the logic sees a code that is static at its next rising edge. tdc_code_k is high when the div edge has passed tap k at the sampling instant, and the code is the number of ones.
 
-Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are not used (see the failures below). The whole TDC holds 712 devices.
+tdc_dither switches a load onto the first reference tap (ref_0). With tdc_dither high the sample clock comes half a cell later, so at the same lead the code reads half a cell more taps high on average, and the logic takes that half cell out of the error. The logic moves tdc_dither just after each rising reference edge, so the 8-to-9 step alternates between two thresholds half a cell apart and the code-8 bin no longer holds the phase.
+
+Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are not used (see the failures below). The whole TDC holds 717 devices.
 
 | port | direction | note |
 |---|---|---|
 | div | in | 1 fF wire, drives the first line cell only |
 | ref_clk | in | 1 fF wire, drives the first reference cell only |
+| tdc_dither | in | 1 fF wire, drives one 1-fin inverter in tdc_dither_load. High delays the sample clock by half a cell. It must hold until 36 ps after the rising ref_clk crossing and be steady from 0.8 ns before the next (see Dither) |
 | tdc_code_0 .. tdc_code_15 | out | thermometer code, valid from about 100 ps after the falling edge of ref_clk |
 | vdd, vss | supply | |
 
@@ -19,29 +22,64 @@ Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are no
 | tdc_sampler | static transmission-gate master-slave flop, rising edge, 18 devices | 1-fin pass gates to keep the tap load light, 2-fin master inverter, local clock inverse, keepers of a 1-fin inverter and a 1-fin pass gate |
 | tdc_retime | the same flop on the falling edge | its own clock driver, so ref_clk is not loaded with 16 clock pins |
 | ref_buffer | two inverters, 2/2 then 10/7 fins | squares the 30 ps reference edge behind 1 kOhm. Inside the TDC the same cell drives the 16 sampler clocks, and its second stage is sized for the sampling offset there |
+| tdc_dither_load | 1/1-fin inverter from ctl, 4-fin PMOS switch from the plate to vdd, 1-fin NMOS and 200 kOhm from the plate to vss, 0.62 fF metal and a 14-fin PMOS gate from the node to the plate | the step is half a cell at every corner (see Dither) |
 | dco_buffer | 4/3 fins, then 16/11 fins to out and 4/3 fins to div_out | input load below 1 fF against the 12 fF allowed, clk_out swings rail to rail at 6.5 GHz at ff |
 
-Each reference cell carries a dummy tdc_cell on its output, so it sees about the same load as a line cell with its sampler. The last reference tap drives the two ref_buffer inputs instead. Wire loads follow the plan: 0.15 fF for each cell on a tap or reference net, 2.55 fF on each of the two 17-pin clock nets, 0.30 fF on each sampled net and 1 fF on div and ref_clk. The output of each reference dummy carries 0.45 fF, the load of a tap, because the dummy copies a line cell. With a bare 0.15 fF it was the lightest switching net of the TDC, and at ff a Newton iterate there ran away and stopped the settling run with a time step too small.
+Each reference cell carries a dummy tdc_cell on its output, so it sees about the same load as a line cell with its sampler. The last reference tap drives the two ref_buffer inputs instead. Wire loads follow the plan: 0.15 fF for each cell on a tap or reference net, 2.55 fF on each of the two 17-pin clock nets, 0.30 fF on each sampled net and 1 fF on div, ref_clk and tdc_dither. The output of each reference dummy carries 0.45 fF, the load of a tap, because the dummy copies a line cell. With a bare 0.15 fF it was the lightest switching net of the TDC, and at ff a Newton iterate there ran away and stopped the settling run with a time step too small.
+
+## Dither
+
+The load sits on ref_0, the output of the first reference cell. The rising reference edge passes it about one cell after the ref_clk crossing, before the logic can move tdc_dither, so each sample is taken with the level of the cycle before it, as the logic's error assumes. A later tap would see the new level, and the logic would then add the half cell where it should take it out. The driver of ref_0 is a tdc_cell like every line cell, so the added delay follows the cell.
+
+The load is a capacitor from ref_0 to a plate, switched the way the DCO's fine unit switches its plate but with the polarity reversed. With ctl high a PMOS switch holds the plate at vdd. With ctl low the plate sits at vss through 200 kOhm, and it then follows the edges of ref_0, so only its small capacitance to ground loads the node. The reversal matters because ref_0 is high whenever tdc_dither moves: a plate pulled to vss in that state pulls ref_0 down with it (0.70 to 0.44 V at tt in the sizing runs), where a plate pulled to vdd only pushes ref_0 up (to 0.80 V), and the slow release through 200 kOhm moved it by less than 10 mV.
+
+The capacitor is in two parts, 0.62 fF of metal and the gate of a 14-fin PMOS whose channel is the plate. The gate is inverted over the low part of each ref_0 edge, and only while the plate is at vdd. The two parts follow the corners in opposite ways. In the sizing runs (1 ps step, ideal supply), a metal capacitor alone sized for half a cell at tt gave 60.5% of a cell at ss and 41.0% at ff, since it scales with cap_scale and the cell's own load is mostly gates, and a PMOS gate alone gave 43.0% and 61.5%. Together they give 49.9%, 49.9% and 50.6% of the rising cell delay at tt, ss and ff in the bench runs below.
+
+The load also delays the sample clock when off: by 0.84 ps at tt and 1.38 ps at ss in scratch decks at a 1 ps step run with and without it. The 8-to-9 step of the low level moves down by as much.
+
+Timing of tdc_dither, from scratch decks with a 20 ps edge on tdc_dither and its midpoint at a set time after the ref_clk crossing:
+
+| midpoint after ref_clk | tt | ss |
+|---|---|---|
+| 6 ps | | sample clock 2.9 ps early |
+| 9 ps | 0.49 ps early | |
+| 16 ps | | 0.62 ps early |
+| 19 ps | within 0.01 ps | |
+| 36 ps | within 0.01 ps | within 0.01 ps |
+
+The error is on the samples that were taken high, because the switch then lets go of the plate while ref_0 is still rising. A change while the reference is low lifts ref_0 to 0.19 V at tt and ss without reaching ref_1. The off plate settles in about 0.7 ns: a change 0.32 ns before a sample delayed its clock by 0.19 ps at tt and 0.41 ps at ss, and one 0.75 ns before left it within 0.01 ps. The logic therefore has to hold tdc_dither until 36 ps after the rising ref_clk crossing. The co-simulated logic and the flow's constraints have not been checked against this.
 
 ## Results
 
-The cell delay and the code at zero phase error are measured by the tdc bench, which signoff runs at every corner (`signoff sim signoff/dhara.toml tdc --corner tt,ss,ff`). Its deck holds the TDC parent on the supply network of the other decks, with ref_clk from a ref_buffer behind a 1 kOhm source with 30 ps edges and div from a second ref_buffer driven the same way. One div edge rises and then falls down the line while the reference is low, so every sampler is transparent, and the cell delay is the time from tap 0 to tap 15 over 15 cells at vdd/2. The spread is the slowest of those 15 cells against the mean of its edge. div and the reference then rise together at their sources, and since the two drivers see the same load, the two pins cross within 1 ps (the bench fails otherwise, and it reads 0.000 ps). The retime flops take that code on the falling edge.
+The cell delay, the code at zero phase error and the dither step are measured by the tdc bench, which signoff runs at every corner. Its deck holds the TDC parent on the supply network of the other decks, with ref_clk from a ref_buffer behind a 1 kOhm source with 30 ps edges and div from a second ref_buffer driven the same way. One sample at zero lead is taken first and not read. The samplers come out of the supply ramp holding ones, and in a scratch deck at tt where all 16 switched at the first sample, its sample clock came 0.56 ps early, so every deck now starts with the samplers holding a code near 8, as in operation. One div edge then rises and falls down the line while the reference is low, so every sampler is transparent, and the cell delay is the time from tap 0 to tap 15 over 15 cells at vdd/2. The spread is the slowest of those 15 cells against the mean of its edge. div and the reference then rise together at their sources twice, first with tdc_dither low and then high. Since the two drivers see the same load, the two pins cross within 1 ps (the bench fails otherwise, and it reads 0.000 ps). The retime flops take each code on the falling edge. tdc_dither moves 0.2 ns after a rising reference edge, once the sample clock has risen, and 0.8 ns before the next sample.
+
+The dither step is the delay from the ref_clk pin to the sample clock (xtdc.sample_clk at vdd/2) with tdc_dither high, less the same delay with it low. Because the load only delays the clock, the 8-to-9 step moves by the same amount. The step is judged against half the rising cell delay, the LSB, in the own row tdc_dither_step (magnitude at most 20%).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| cell delay, rise / fall | 10.03 / 10.59 ps | 14.54 / 14.87 ps | 7.35 / 7.85 ps | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` |
+| cell delay, rise / fall | 10.03 / 10.59 ps | 14.54 / 14.87 ps | 7.35 / 7.85 ps | `signoff sim signoff/dhara.toml tdc --corner tt`, then ss, then ff, at 8509d1a |
 | cell delay, mean of rise and fall | 10.31 ps | 14.71 ps | 7.60 ps | same |
 | slowest cell against the mean | 0.4% | 0.4% | 0.6% | same |
-| code at zero phase error | 8 | 8 | 8 | same |
-| bench analysis time (4.8 ns, one thread) | 81 s | 73 s | 71 s | same, two corners side by side |
+| code at zero phase error, tdc_dither low / high | 8 / 9 | 8 / 9 | 8 / 9 | same |
+| dither step | 5.00 ps | 7.25 ps | 3.72 ps | same |
+| half the rising cell delay | 5.02 ps | 7.27 ps | 3.68 ps | same |
+| dither step error | -0.3% | -0.3% | +1.3% | same |
+| CPU of the 1 ps deck (5.8 ns, one thread) | 50.3 s | 55.2 s | 52.1 s | same, beside other work at a load of about 5 to 6 on 8 cores |
 
-The bench then finds the lead of div at which the code steps from 8 to 9, which the loop model takes as its TDC threshold (`tdc::find_threshold`, also run by the loop bench at its corner). Each sample deck holds the same drivers and TDC, runs div once down the line for the cell delay, and then takes one sample a nanosecond, each at its own lead. The first round reads eleven leads 2.5 ps apart from -10 to +15 ps in two decks, the second four leads inside the gap between the last 8 and the first 9, so the step is known to about 0.5 ps. The lead is read at the pins from the crossings, and the codes must not fall as the lead grows. The decks take the 2.5 ps maximum step of the ring decks.
+The bench then finds the lead of div at which the code steps from 8 to 9 with tdc_dither low and with it high, which the loop model takes as its TDC thresholds (`tdc::find_threshold`, also run by the loop bench at its corner). Each sample deck holds the same drivers and TDC, takes the warm-up sample, runs div once down the line for the cell delay, and then takes one sample a nanosecond, each at its own lead and level. The first round reads eleven leads 2.5 ps apart from -10 to +15 ps with tdc_dither low in two decks, and one sample at zero lead with it high for the shift of the sample clock. The second round is one deck. It holds four low samples inside the gap between the last 8 and the first 9, and six high samples spread over the same gap moved down by the shift and widened by 1.5 ps on each side. The lead is read at the pins from the crossings, the codes of each level must not fall as the lead grows, and each level's step is the middle of its own gap. The decks take the 2.5 ps maximum step of the ring decks.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| step from 8 to 9, div leading by | 2.71 ps (2.46 to 2.97) | 7.78 ps (7.51 to 8.05) | 1.13 ps (0.96 to 1.29) | scratch runs of `tdc::find_threshold` with the signoff corner headers, not kept |
+| step from 8 to 9, tdc_dither low, div leading by | 2.72 ps (2.46 to 2.98) | 6.77 ps (6.52 to 7.02) | 1.12 ps (0.95 to 1.29) | `signoff sim signoff/dhara.toml tdc --corner tt`, then ss, then ff, at 8509d1a |
+| the same, tdc_dither high | -3.44 ps (-4.00 to -2.88) | -0.21 ps (-0.41 to 0.00) | -2.86 ps (-3.42 to -2.29) | same |
+| difference of the two steps | 6.16 ps | 6.98 ps | 3.98 ps | same |
+| mean shift of the sample clock in the same decks | 4.96 ps | 7.26 ps | 3.51 ps | same |
 | cell delay, rise, at 2.5 ps | 10.17 ps | 14.62 ps | 7.56 ps | same |
-| wall time of the two rounds, beside a loaded CI run | 593 s | 578 s | 542 s | same |
+| CPU of the three decks | 131.0 s | 141.3 s | 165.6 s | same, beside other work at a load of about 5 to 6 on 8 cores |
+
+The difference of the two steps is a coarse reading of the dither step. At the 2.5 ps step the sample clock delays of one level spread over the three decks by 0.12 ps at tt, 0.18 ps at ss and 0.86 ps at ff (0.08 ps at ff at a 1 ps step), and a code near its step moves with them. At ff the 2.5 ps step also puts the sample clock 1.2 to 2.1 ps later than a 1 ps step does (73.1 to 74.0 against 71.9 ps from the ref_clk pin). At tt two of the decks rerun at 1 ps put the low step between 2.97 and 3.47 ps and the high one between -2.89 and -1.78 ps, which agrees with the 5.00 ps shift, where at 2.5 ps a high sample at -2.88 ps read 9. The shift of the sample clock is therefore the figure to use for the step, in the model as in the row, and the 1 ps deck gives it best. The off load should lower the low step by 0.84 ps at tt and 1.38 ps at ss. Against the decks of b1a905b it moved from 2.71 to 2.72 ps at tt and from 7.78 to 6.77 ps at ss, within the decks' scatter.
+
+The sample decks hold 33.4 ns of simulated time in all against 26.4 ns before, since the second deck of the first round has one more sample and the second round ten instead of four. Run one after the other at tt, beside other work at a load of about 6 on 8 cores, the decks of b1a905b took 106.6 s of CPU and those of 81ee0cb 117.2 s (scratch runs of `tclsh benches/tdc.tcl threshold` with the signoff tt header). The CPU figures come from the shell's times after each ngspice, not from ngspice's analysis time.
 
 At tt the bench reads 10.31 ps, not the 9.43 ps on which the reset loop gains rest. That figure came from a phase sweep run outside signoff (rise 9.47 ps, fall 9.38 ps), and the gains have not been moved to the bench figure. The load of the samplers explains most of the gap. A copy of the bench deck run once at tt with the reference held high, so that every sampler master is closed, read 8.65 / 9.04 ps. The sweep's 9.43 ps lies between the open and the closed figures, but its deck is not in the project, so the state of its samplers could not be checked. The code depends only on how far the rising div edge has travelled before the sample clock rises, and the samplers are transparent over that time, so the TDC LSB is the bench's rising figure (10.03 ps at tt).
 
@@ -77,3 +115,4 @@ dco_buffer (buffers_tt, in driven by a 5 GHz pulse through 100 Ohm into 0.6 pF, 
 - The reference cells first had no sampler load and were faster than the line cells, which moved the zero-error code by more than one LSB. A dummy tdc_cell now loads each reference tap.
 - The sampler needs d 12 ps ahead of its clock, and the clock driver adds its own delay, so the first build read code 9 across zero error. The second stage of ref_buffer was raised from 4/3 to 6/4 and then to 10/7 fins. This moved the threshold by about 8 ps, which leaves it half an LSB short of centring at tt. A faster clock driver of its own, or one less fin of delay in the reference path, is the next step.
 - The keepers of the sampler and the retime flop were first clocked inverters, a stack of two devices to each rail. The middle node of a stack floats whenever both its devices are off, and then only its 0.15 fF holds it. At ff a Newton iterate on such a node in a transparent sampler ran away and stopped the settling run of the loop bench. The two middle nodes of each keeper are now joined, which makes the keeper an inverter that always drives its output and a pass gate with the same clocks. The devices and sizes are unchanged, and the keeper holds through two 1-fin devices in series as before.
+- The second round first placed its high samples over the low gap moved by the shift and widened by 0.75 ps. At ff all six read 9 and the bench stopped, because one high sample gives the shift there only to within the decks' 0.9 ps of scatter. The widening is now 1.5 ps.
