@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 600 0 1 {name=l16 lab=vss}
 C {res.sym} 400 400 0 0 {name=Rbias value="\{200k*res_scale\}" m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l17 lab=plate}
 C {lab_pin.sym} 400 430 0 0 {name=l18 lab=bias}
-T {200k: the off plate settles in 0.3 ns and follows a 10 ps edge, so the off load is its small series capacitance} 440 390 0 0 0.2 0.2 {}
+T {200k: about 0.3 ns with the plate, settled 0.75 ns after ctl falls; the off plate follows a 10 ps edge, so the off load is its small series capacitance} 440 390 0 0 0.2 0.2 {}
 C {capa.sym} 400 0 0 0 {name=Cload m=1 value="\{0.62f*cap_scale\}"}
 C {lab_pin.sym} 400 -30 0 0 {name=l19 lab=node}
 C {lab_pin.sym} 400 30 0 0 {name=l20 lab=plate}
