@@ -594,9 +594,14 @@ proc finish_samples {run} {
             puts $line
         }
     }
-    set samples [spice::values $text {cell_delay threshold dither_step ref_delay cpu}]
+    # The model's dither step is the shift of the sample clock, since the
+    # difference of the two thresholds scatters by about 1 ps at the decks'
+    # 2.5 ps step (TDC notes, Dither).
+    set samples [spice::values $text {cell_delay threshold dither_step clock_shift ref_delay cpu}]
     puts "tdc_cell_delay_ps = [format %.2f [expr {[dict get $samples cell_delay] * 1e12}]]"
     puts "tdc_threshold_ps = [format %.2f [expr {[dict get $samples threshold] * 1e12}]]"
+    puts "tdc_threshold_difference_ps = [format %.2f [expr {[dict get $samples dither_step] * 1e12}]]"
+    dict set samples dither_step [dict get $samples clock_shift]
     puts "tdc_dither_step_ps = [format %.2f [expr {[dict get $samples dither_step] * 1e12}]]"
     puts "ref_buffer_delay_samples_ps = [format %.2f [expr {[dict get $samples ref_delay] * 1e12}]]"
     puts "tdc_samples_cpu_s = [format %.0f [dict get $samples cpu]]"

@@ -10,7 +10,7 @@ namespace eval tdc {
     variable t_rise 3.0e-9
     variable t_fall 3.4e-9
     variable t_first 3.8e-9
-    variable spacing 1.0e-9              ;# one sample a nanosecond
+    variable spacing 1.5e-9              ;# one sample every 1.5 ns
     variable t_high 0.4e-9               ;# reference high, then the retime flops take the code
     variable t_read 0.9e-9               ;# code read after each sample
 
@@ -21,8 +21,9 @@ namespace eval tdc {
     variable t_warm 2.0e-9
 
     # tdc_dither moves once the sample clock has risen, as the logic moves
-    # it just after a reference edge, and 0.8 ns ahead of the next sample,
-    # since the off plate of the load takes about 0.7 ns to settle.
+    # it just after a reference edge. The TDC takes it on the falling edge,
+    # and the load then switches about 0.95 ns ahead of the next sample,
+    # since its off plate takes about 0.7 ns to settle.
     variable t_dither 0.2e-9
 
     # At the decks' 2.5 ps step the sample clock delays of one level differ

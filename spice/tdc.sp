@@ -77,11 +77,16 @@ Xclock_driver ref_7 sample_clk vdd vss ref_buffer
 Csample_clk sample_clk vss {2.55f*cap_scale*wire_scale}
 
 * DITHER
-* The load is on the first reference tap, so that the rising reference edge
-* has passed it before the logic moves tdc_dither, and every sample is taken
-* with the level of the cycle before it.
+* The load is on the first reference tap. The logic moves tdc_dither some
+* 13 ps after the rising ref_clk crossing, while ref_0 is still rising, and
+* the load must hold until 36 ps after it, so a retime flop takes
+* tdc_dither on the falling edge, as it takes the code. Every sample is then
+* taken with the level set at the edge before it, and the load has about
+* 1.9 ns to settle.
 Cdither tdc_dither vss {1f*cap_scale*wire_scale}
-Xdither ref_0 tdc_dither vdd vss tdc_dither_load
+Xretime_dither tdc_dither retime_clk dither_held vdd vss tdc_retime
+Cdither_held dither_held vss {0.30f*cap_scale*wire_scale}
+Xdither ref_0 dither_held vdd vss tdc_dither_load
 
 * SAMPLE AND RETIME
 Xsample0 tap_0 sample_clk sampled_0 vdd vss tdc_sampler
@@ -117,7 +122,7 @@ Csampled13 sampled_13 vss {0.30f*cap_scale*wire_scale}
 Csampled14 sampled_14 vss {0.30f*cap_scale*wire_scale}
 Csampled15 sampled_15 vss {0.30f*cap_scale*wire_scale}
 Xretime_driver ref_7 retime_clk vdd vss ref_buffer
-Cretime_clk retime_clk vss {2.55f*cap_scale*wire_scale}
+Cretime_clk retime_clk vss {2.70f*cap_scale*wire_scale}
 Xretime0 sampled_0 retime_clk tdc_code_0 vdd vss tdc_retime
 Xretime1 sampled_1 retime_clk tdc_code_1 vdd vss tdc_retime
 Xretime2 sampled_2 retime_clk tdc_code_2 vdd vss tdc_retime

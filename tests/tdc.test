@@ -121,7 +121,7 @@ test deck-3 {a dither state other than 0 or 1 fails} -body {
 # tdc_dither moves 0.2 ns after the reference edge before the sample that
 # needs the new level: the warm-up at 2 ns for the first sample, and the
 # sample before it for the others.
-test deck-4 {tdc_dither rises while the reference is high before each high sample} -setup {
+test deck-4 {tdc_dither rises while the reference is high before each high sample, before the falling edge that the TDC takes it on} -setup {
     set saved [array get ::env SIGNOFF_*]
     array set ::env {SIGNOFF_HEADER header.sp SIGNOFF_NETLIST cells.sp SIGNOFF_VDD 0.7}
 } -cleanup {
@@ -133,7 +133,7 @@ test deck-4 {tdc_dither rises while the reference is high before each high sampl
     regexp -line {^vdither tdc_dither 0 pwl\((.*)\)$} [read $in] -> points
     close $in
     list [lmap {t v} $points {format "%.2f %s" [expr {$t * 1e9}] $v}] [lmap sample $samples {dict get $sample dither}]
-} -result {{{0.00 0} {2.20 0} {2.23 0.7000} {4.00 0.7000} {4.03 0} {5.00 0} {5.03 0.7000}} {1 0 1 1}}
+} -result {{{0.00 0} {2.20 0} {2.23 0.7000} {4.00 0.7000} {4.03 0} {5.50 0} {5.53 0.7000}} {1 0 1 1}}
 
 # DITHER
 # Sample tables in tests/cases: one sample with tdc_dither low at 3.8 ns (div

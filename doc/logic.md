@@ -63,7 +63,7 @@ The phase error is e = popcount(tdc_code) - 8, from -8 to +8, carried in half ce
 
 The fine code leaves the logic as `fine_therm` (bit i set when fine[5:3] > i) and `fine_bin` = fine[2:0], both registered, so the code lines never glitch. Both the integrator and y are clamped at 63.0 and not 63 plus a fraction, so the sigma-delta mean equals y on the rail as well.
 
-With the dither bit set in CTRL, `tdc_dither` toggles every reference cycle in lock mode. It is meant to move the TDC threshold by half a cell, so that the count goes up by half a cell on average when it is high, and the logic subtracts that half cell from the error of the sample it was applied to. The TDC circuit has no dither input yet, so the bit must stay clear in any deck with the transistor TDC.
+With the dither bit set in CTRL, `tdc_dither` toggles every reference cycle in lock mode. The TDC takes it on the falling edge of ref_clk and then delays its sample clock by half a cell (TDC notes, Dither), so a sample taken with it high reads half a cell more taps high on average, and the logic subtracts that half cell from the error of the sample it was applied to. The loop bench closes its transistor and settling runs with the dither bit set, and the loop model's TDC takes the same dither with the step measured at the corner.
 
 ## Band search
 
@@ -71,7 +71,9 @@ The search runs with the fine code at 32 and clk_out gated. It starts from band 
 
 An end band widens the count tolerance by the fine range left, 32 LSB at the design fine step of 6.5e-4 of f at 5.0 GHz (scaled with N), plus one count. That is 2 counts at N = 10 and 8 at N = 20. Band 0 is never a trial, so when every trial was too slow it gets a step of its own. The search raises cal_fail if band 255 still counts above the target by more than the tolerance, or band 0 below it.
 
-When the search ends, `div_restart` pulses for one cycle, and the divider is to restart on the next reference edge so that the loop starts with no phase error. The transistor div_counter has no restart input yet, so in the transistor decks the divider runs freely through a search, and div_restart drives only its wire load. The loop model's divider takes it.
+When the search ends, `div_restart` pulses for one cycle. div_counter holds its count loaded while the pulse lasts and releases it on the next edge of f/2 after the pulse ends, so the first div edge comes one div period later, on the reference edge after that, late by a fixed delay and at most one f/2 period (0.33 to 0.88 ns in the divider bench, Divider notes). The TDC then saturates with a known sign, and acquisition pulls the phase in. The loop model's divider takes the pulse too, and so far pulls div exactly onto the reference edge.
+
+The logic does not bound the trial bands. The fastest trial that the search can reach is band 0 at fine 32, and at ff, -20 °C the divider bench counts f/2 edges right at 13.89 GHz, just above band 0 there (13.85 GHz at fine 8 in the dco bench). Scratch runs at ff counted right up to 20 GHz through dco_buffer, div2_tspc and freq_counter (Divider notes, Band-search ceiling). At tt the fast count deck stays at 6.49 GHz. From right counts the fastest tt trial is band 16, near 6.5 GHz when 5.0 GHz lies just under band 32, so band 0 at tt (about 9.6 GHz at -20 °C) is reached only after a wrong count and is not in the bench.
 
 ## Band walk
 
@@ -309,9 +311,8 @@ The loop testbench checks the reset gains, the gate open in bypass, the bypass c
 
 ## Not built
 
-- div_counter has no restart input and the TDC has no dither input, so div_restart reaches only the loop model and tdc_dither no circuit yet. The bench stands in for the restart latency of a real divider with two hops whose restarted div edge comes 60 ps late and 60 ps early, and nothing longer has been tried.
+- The bench stands in for the restart latency of the divider with two hops whose restarted div edge comes 60 ps late and 60 ps early. The transistor div_counter lands it 0.33 to 0.88 ns late, and no hop has been run with that.
 - The bench closes the loop around the SystemVerilog plant only, not around the ngspice loop model. The plant has no coarse-plate transient (2.9 ns time constant), no supply pushing and no TDC offset or nonlinearity, and only the tt_jitter set has jitter.
-- A trial faster than 6.5 GHz is possible at ff (band 32 near 7.3 GHz on the plant's fit, if band 64 falls just under 5.0 GHz), above the rate that div2_tspc and freq_counter are sized for.
 - The logic has not been through the OpenROAD flow, so its timing and power are not known.
 
 ## Design notes

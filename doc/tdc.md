@@ -2,15 +2,15 @@
 
 The TDC is a flash delay line. div runs down 16 non-inverting tdc_cell stages, and a tdc_sampler on every tap samples the line at the rising edge of a delayed ref_clk. The delayed ref_clk comes from 8 more tdc_cell stages and one ref_buffer that drives the 16 sampler clock pins. A second ref_buffer on the same tap drives the 16 tdc_retime flops, which take the code on the falling edge, so the logic sees a code that is static at its next rising edge. tdc_code_k is high when the div edge has passed tap k at the sampling instant, and the code is the number of ones.
 
-tdc_dither switches a load onto the first reference tap (ref_0). With tdc_dither high the sample clock comes half a cell later, so at the same lead the code reads half a cell more taps high on average, and the logic takes that half cell out of the error. The logic moves tdc_dither just after each rising reference edge, so the 8-to-9 step alternates between two thresholds half a cell apart and the code-8 bin no longer holds the phase.
+tdc_dither switches a load onto the first reference tap (ref_0) through a retime flop on the falling edge. With it high the sample clock comes half a cell later, so at the same lead the code reads half a cell more taps high on average, and the logic takes that half cell out of the error. The logic moves tdc_dither just after each rising reference edge, so the 8-to-9 step alternates between two thresholds half a cell apart and the code-8 bin no longer holds the phase.
 
-Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are not used (see the failures below). The whole TDC holds 717 devices.
+Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are not used (see the failures below). The whole TDC holds 735 devices.
 
 | port | direction | note |
 |---|---|---|
 | div | in | 1 fF wire, drives the first line cell only |
 | ref_clk | in | 1 fF wire, drives the first reference cell only |
-| tdc_dither | in | 1 fF wire, drives one 1-fin inverter in tdc_dither_load. High delays the sample clock by half a cell. It must hold until 36 ps after the rising ref_clk crossing and be steady from 0.8 ns before the next (see Dither) |
+| tdc_dither | in | 1 fF wire, drives one tdc_retime flop, which takes it on the falling edge of ref_clk. High delays the next sample clock by half a cell (see Dither) |
 | tdc_code_0 .. tdc_code_15 | out | thermometer code, valid from about 100 ps after the falling edge of ref_clk |
 | vdd, vss | supply | |
 
@@ -25,11 +25,11 @@ Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are no
 | tdc_dither_load | 1/1-fin inverter from ctl, 4-fin PMOS switch from the plate to vdd, 1-fin NMOS and 200 kOhm from the plate to vss, 0.62 fF metal and a 14-fin PMOS gate from the node to the plate | the step is half a cell at every corner (see Dither) |
 | dco_buffer | 4/3 fins, then 16/11 fins to out and 4/3 fins to div_out | input load below 1 fF against the 12 fF allowed, clk_out swings rail to rail at 6.5 GHz at ff |
 
-Each reference cell carries a dummy tdc_cell on its output, so it sees about the same load as a line cell with its sampler. The last reference tap drives the two ref_buffer inputs instead. Wire loads follow the plan: 0.15 fF for each cell on a tap or reference net, 2.55 fF on each of the two 17-pin clock nets, 0.30 fF on each sampled net and 1 fF on div, ref_clk and tdc_dither. The output of each reference dummy carries 0.45 fF, the load of a tap, because the dummy copies a line cell. With a bare 0.15 fF it was the lightest switching net of the TDC, and at ff a Newton iterate there ran away and stopped the settling run with a time step too small.
+Each reference cell carries a dummy tdc_cell on its output, so it sees about the same load as a line cell with its sampler. The last reference tap drives the two ref_buffer inputs instead. Wire loads follow the plan: 0.15 fF for each cell on a tap or reference net, 2.55 fF on the 17-pin sample clock and 2.70 fF on the 18-pin retime clock, 0.30 fF on each sampled net and on the retimed dither control, and 1 fF on div, ref_clk and tdc_dither. The output of each reference dummy carries 0.45 fF, the load of a tap, because the dummy copies a line cell. With a bare 0.15 fF it was the lightest switching net of the TDC, and at ff a Newton iterate there ran away and stopped the settling run with a time step too small.
 
 ## Dither
 
-The load sits on ref_0, the output of the first reference cell. The rising reference edge passes it about one cell after the ref_clk crossing, before the logic can move tdc_dither, so each sample is taken with the level of the cycle before it, as the logic's error assumes. A later tap would see the new level, and the logic would then add the half cell where it should take it out. The driver of ref_0 is a tdc_cell like every line cell, so the added delay follows the cell.
+The load sits on ref_0, the output of the first reference cell, whose driver is a tdc_cell like every line cell, so the added delay follows the cell. Its control is tdc_dither retimed by one more tdc_retime flop on the retime clock, so it changes about 0.1 ns after the falling reference edge and has some 1.9 ns to settle before the next sample. Each sample is then taken with the level that the logic set at the rising edge before it, as the logic's error assumes. The retime is needed because the load must hold until 36 ps after the rising ref_clk crossing (table below), and the co-simulated logic moves tdc_dither about 13 ps after it (a 1 ps d_cosim delay and a 20 ps bridge edge from the adc_bridge's crossing), while ref_0 is still rising. The first cut drove the load from tdc_dither directly and relied on that hold.
 
 The load is a capacitor from ref_0 to a plate, switched the way the DCO's fine unit switches its plate but with the polarity reversed. With ctl high a PMOS switch holds the plate at vdd. With ctl low the plate sits at vss through 200 kOhm, and it then follows the edges of ref_0, so only its small capacitance to ground loads the node. The reversal matters because ref_0 is high whenever tdc_dither moves: a plate pulled to vss in that state pulls ref_0 down with it (0.70 to 0.44 V at tt in the sizing runs), where a plate pulled to vdd only pushes ref_0 up (to 0.80 V), and the slow release through 200 kOhm moved it by less than 10 mV.
 
@@ -47,7 +47,7 @@ Timing of tdc_dither, from scratch decks with a 20 ps edge on tdc_dither and its
 | 19 ps | within 0.01 ps | |
 | 36 ps | within 0.01 ps | within 0.01 ps |
 
-The error is on the samples that were taken high, because the switch then lets go of the plate while ref_0 is still rising. A change while the reference is low lifts ref_0 to 0.19 V at tt and ss without reaching ref_1. The off plate settles in about 0.7 ns: a change 0.32 ns before a sample delayed its clock by 0.19 ps at tt and 0.41 ps at ss, and one 0.75 ns before left it within 0.01 ps. The logic therefore has to hold tdc_dither until 36 ps after the rising ref_clk crossing. The co-simulated logic and the flow's constraints have not been checked against this.
+The error is on the samples that were taken high, because the switch then lets go of the plate while ref_0 is still rising. A change while the reference is low lifts ref_0 to 0.19 V at tt and ss without reaching ref_1, which is where the retimed control now changes. The off plate settles in about 0.7 ns: a change 0.32 ns before a sample delayed its clock by 0.19 ps at tt and 0.41 ps at ss, and one 0.75 ns before left it within 0.01 ps. The sample decks therefore take one sample every 1.5 ns, so that the retimed control moves about 0.95 ns before the next sample.
 
 ## Results
 
