@@ -155,10 +155,12 @@ list with the rule that the part must follow.
      - hop row
      - Restart div_counter from a reference edge when the search ends, and
        run the hop bench from several starting phases, reporting the slowest.
-       The logic drives div_restart, but the transistor div_counter has no
-       restart input yet.
-     - logic bench hops on the stand-in plant (now); pending ``hop_mode``
-       and ``hop_settle`` (*to come*)
+       The logic drives div_restart, and div_counter reloads its count while
+       it is high, so the first div edge comes one div period after the
+       pulse, late by a fixed delay and at most one f/2 period.
+     - divider bench restart case at M = 5 and 10 at every corner (now);
+       logic bench hops on the stand-in plant (now); pending ``hop_mode``
+       and ``hop_settle`` for the model's hop with that delay (*to come*)
    * - R4
      - At N = 10 the pattern steps the fine code by 16, but lock can sit at
        any code from 4 to 59. From code 5 the steps applied are -5 and +16,
@@ -191,10 +193,13 @@ list with the rule that the part must follow.
        error corrected for it, and compute bandwidth and jitter with the
        quantiser's gain at the estimated jitter. The logic drives
        tdc_dither and takes the half cell out of the error, and the TDC
-       takes it through ``tdc_dither_load``; the wiring between them in the
-       loop decks and the model are not built.
-     - ``tdc`` bench dither step at every corner (now); pending
-       ``tdc_dead_zone`` (*to come*)
+       retimes it on the falling edge and takes it through
+       ``tdc_dither_load``. pll_top and the loop decks wire it, and the
+       model's TDC takes the measured step. The quantiser's mean gain comes
+       from ``scripts/quantiser_gain.py`` and is not yet in a bench.
+     - ``tdc`` bench dither step at every corner, loop bench runs with the
+       dither (now); pending ``tdc_dead_zone`` for the bandwidth with the
+       quantiser's gain (*to come*)
 
 Review of the first loop
 ------------------------
