@@ -51,35 +51,35 @@ The error is on the samples that were taken high, because the switch then lets g
 
 ## Results
 
-The cell delay, the code at zero phase error and the dither step are measured by the tdc bench, which signoff runs at every corner. Its deck holds the TDC parent on the supply network of the other decks, with ref_clk from a ref_buffer behind a 1 kOhm source with 30 ps edges and div from a second ref_buffer driven the same way. One sample at zero lead is taken first and not read. The samplers come out of the supply ramp holding ones, and in a scratch deck at tt where all 16 switched at the first sample, its sample clock came 0.56 ps early, so every deck now starts with the samplers holding a code near 8, as in operation. One div edge then rises and falls down the line while the reference is low, so every sampler is transparent, and the cell delay is the time from tap 0 to tap 15 over 15 cells at vdd/2. The spread is the slowest of those 15 cells against the mean of its edge. div and the reference then rise together at their sources twice, first with tdc_dither low and then high. Since the two drivers see the same load, the two pins cross within 1 ps (the bench fails otherwise, and it reads 0.000 ps). The retime flops take each code on the falling edge. tdc_dither moves 0.2 ns after a rising reference edge, once the sample clock has risen, and 0.8 ns before the next sample.
+The cell delay, the code at zero phase error and the dither step are measured by the tdc bench, which signoff runs at every corner. Its deck holds the TDC parent on the supply network of the other decks, with ref_clk from a ref_buffer behind a 1 kOhm source with 30 ps edges and div from a second ref_buffer driven the same way. One sample at zero lead is taken first and not read. The samplers come out of the supply ramp holding ones, and in a scratch deck at tt where all 16 switched at the first sample, its sample clock came 0.56 ps early, so every deck now starts with the samplers holding a code near 8, as in operation. One div edge then rises and falls down the line while the reference is low, so every sampler is transparent, and the cell delay is the time from tap 0 to tap 15 over 15 cells at vdd/2. The spread is the slowest of those 15 cells against the mean of its edge. div and the reference then rise together at their sources twice, first with tdc_dither low and then high. Since the two drivers see the same load, the two pins cross within 1 ps (the bench fails otherwise, and it reads 0.000 ps). The retime flops take each code on the falling edge. tdc_dither moves 0.2 ns after a rising reference edge, once the sample clock has risen, and the TDC takes it on the falling edge 0.2 ns later.
 
 The dither step is the delay from the ref_clk pin to the sample clock (xtdc.sample_clk at vdd/2) with tdc_dither high, less the same delay with it low. Because the load only delays the clock, the 8-to-9 step moves by the same amount. The step is judged against half the rising cell delay, the LSB, in the own row tdc_dither_step (magnitude at most 20%).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| cell delay, rise / fall | 10.03 / 10.59 ps | 14.54 / 14.87 ps | 7.35 / 7.85 ps | `signoff sim signoff/dhara.toml tdc --corner tt`, then ss, then ff, at 8509d1a |
+| cell delay, rise / fall | 10.03 / 10.59 ps | 14.54 / 14.87 ps | 7.35 / 7.85 ps | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` at 33f6f9e (dither retimed) |
 | cell delay, mean of rise and fall | 10.31 ps | 14.71 ps | 7.60 ps | same |
 | slowest cell against the mean | 0.4% | 0.4% | 0.6% | same |
 | code at zero phase error, tdc_dither low / high | 8 / 9 | 8 / 9 | 8 / 9 | same |
-| dither step | 5.00 ps | 7.25 ps | 3.72 ps | same |
+| dither step | 4.99 ps | 7.21 ps | 3.70 ps | same |
 | half the rising cell delay | 5.02 ps | 7.27 ps | 3.68 ps | same |
-| dither step error | -0.3% | -0.3% | +1.3% | same |
-| CPU of the 1 ps deck (5.8 ns, one thread) | 50.3 s | 55.2 s | 52.1 s | same, beside other work at a load of about 5 to 6 on 8 cores |
+| dither step error | -0.5% | -0.8% | +0.6% | same |
+| CPU of the 1 ps deck (one thread) | 59.6 s | 57.7 s | 63.6 s | same, the three corners side by side beside other work at a load of about 6 to 8 on 8 cores |
 
-The bench then finds the lead of div at which the code steps from 8 to 9 with tdc_dither low and with it high, which the loop model takes as its TDC thresholds (`tdc::find_threshold`, also run by the loop bench at its corner). Each sample deck holds the same drivers and TDC, takes the warm-up sample, runs div once down the line for the cell delay, and then takes one sample a nanosecond, each at its own lead and level. The first round reads eleven leads 2.5 ps apart from -10 to +15 ps with tdc_dither low in two decks, and one sample at zero lead with it high for the shift of the sample clock. The second round is one deck. It holds four low samples inside the gap between the last 8 and the first 9, and six high samples spread over the same gap moved down by the shift and widened by 1.5 ps on each side. The lead is read at the pins from the crossings, the codes of each level must not fall as the lead grows, and each level's step is the middle of its own gap. The decks take the 2.5 ps maximum step of the ring decks.
+The bench then finds the lead of div at which the code steps from 8 to 9 with tdc_dither low and with it high, which the loop model takes as its TDC thresholds (`tdc::find_threshold`, also run by the loop bench at its corner). Each sample deck holds the same drivers and TDC, takes the warm-up sample, runs div once down the line for the cell delay, and then takes one sample every 1.5 ns, each at its own lead and level. The first round reads eleven leads 2.5 ps apart from -10 to +15 ps with tdc_dither low in two decks, and one sample at zero lead with it high for the shift of the sample clock. The second round is one deck. It holds four low samples inside the gap between the last 8 and the first 9, and six high samples spread over the same gap moved down by the shift and widened by 1.5 ps on each side. The lead is read at the pins from the crossings, the codes of each level must not fall as the lead grows, and each level's step is the middle of its own gap. The decks take the 2.5 ps maximum step of the ring decks.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| step from 8 to 9, tdc_dither low, div leading by | 2.72 ps (2.46 to 2.98) | 6.77 ps (6.52 to 7.02) | 1.12 ps (0.95 to 1.29) | `signoff sim signoff/dhara.toml tdc --corner tt`, then ss, then ff, at 8509d1a |
-| the same, tdc_dither high | -3.44 ps (-4.00 to -2.88) | -0.21 ps (-0.41 to 0.00) | -2.86 ps (-3.42 to -2.29) | same |
-| difference of the two steps | 6.16 ps | 6.98 ps | 3.98 ps | same |
-| mean shift of the sample clock in the same decks | 4.96 ps | 7.26 ps | 3.51 ps | same |
+| step from 8 to 9, tdc_dither low, div leading by (gap) | 2.71 ps (0.51) | 6.73 ps (0.49) | 1.13 ps (0.33) | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` at 33f6f9e |
+| the same, tdc_dither high | -3.42 ps (1.12) | -0.20 ps (0.41) | -2.85 ps (1.13) | same |
+| difference of the two steps | 6.13 ps | 6.94 ps | 3.98 ps | same |
+| mean shift of the sample clock in the same decks | 4.95 ps | 7.21 ps | 3.51 ps | same |
 | cell delay, rise, at 2.5 ps | 10.17 ps | 14.62 ps | 7.56 ps | same |
-| CPU of the three decks | 131.0 s | 141.3 s | 165.6 s | same, beside other work at a load of about 5 to 6 on 8 cores |
+| CPU of the three decks | 182.0 s | 194.4 s | 182.6 s | same |
 
 The difference of the two steps is a coarse reading of the dither step. At the 2.5 ps step the sample clock delays of one level spread over the three decks by 0.12 ps at tt, 0.18 ps at ss and 0.86 ps at ff (0.08 ps at ff at a 1 ps step), and a code near its step moves with them. At ff the 2.5 ps step also puts the sample clock 1.2 to 2.1 ps later than a 1 ps step does (73.1 to 74.0 against 71.9 ps from the ref_clk pin). At tt two of the decks rerun at 1 ps put the low step between 2.97 and 3.47 ps and the high one between -2.89 and -1.78 ps, which agrees with the 5.00 ps shift, where at 2.5 ps a high sample at -2.88 ps read 9. The shift of the sample clock is therefore the figure to use for the step, in the model as in the row, and the 1 ps deck gives it best. The off load should lower the low step by 0.84 ps at tt and 1.38 ps at ss. Against the decks of b1a905b it moved from 2.71 to 2.72 ps at tt and from 7.78 to 6.77 ps at ss, within the decks' scatter.
 
-The sample decks hold 33.4 ns of simulated time in all against 26.4 ns before, since the second deck of the first round has one more sample and the second round ten instead of four. Run one after the other at tt, beside other work at a load of about 6 on 8 cores, the decks of b1a905b took 106.6 s of CPU and those of 81ee0cb 117.2 s (scratch runs of `tclsh benches/tdc.tcl threshold` with the signoff tt header). The CPU figures come from the shell's times after each ngspice, not from ngspice's analysis time.
+The sample decks hold 33.4 ns of simulated time at one sample a nanosecond, and 42.9 ns at one sample every 1.5 ns (12.3, 12.3 and 18.3 ns), which the retimed dither needs (Dither). Their CPU rose from 131 to 182 s at tt, 141 to 194 s at ss and 166 to 183 s at ff (the runs of 8509d1a and 33f6f9e above). The CPU figures come from the shell's times after each ngspice, not from ngspice's analysis time.
 
 At tt the bench reads 10.31 ps, not the 9.43 ps on which the reset loop gains rest. That figure came from a phase sweep run outside signoff (rise 9.47 ps, fall 9.38 ps), and the gains have not been moved to the bench figure. The load of the samplers explains most of the gap. A copy of the bench deck run once at tt with the reference held high, so that every sampler master is closed, read 8.65 / 9.04 ps. The sweep's 9.43 ps lies between the open and the closed figures, but its deck is not in the project, so the state of its samplers could not be checked. The code depends only on how far the rising div edge has travelled before the sample clock rises, and the samplers are transparent over that time, so the TDC LSB is the bench's rising figure (10.03 ps at tt).
 
