@@ -9,6 +9,8 @@ The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 
 
 The model keeps its own TDC for the phase-step comparison with the transistor run, for the model bench and for the hop.
 
+Every run closes the loop with CTRL = 9 (lock mode with the dither bit), so tdc_dither toggles every cycle from the closing edge on and the TDC's sample clock steps by half a cell on alternate cycles. The model's TDC takes the same dither, with the shift of the sample clock that the sample decks measure at the corner as its step (TDC notes, Dither). No run searches, so div_restart stays low, and div_counter's restart input is held by the logic's output through its wire.
+
 ## Start and register writes
 
 Every deck with the dividers or the logic powers up: all nodes start at 0 V and the supply ramps to vdd in 0.5 ns, with no `.ic`. The ring stays stopped until the logic drops enable_n on the third reference edge (3.5 ns), and then starts by itself (DCO, Enable and start-up). The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). FINE reaches the code lines through the loop filter's output register one edge after its write, so one more edge follows at 9.5 ns. A write is on the port from 0.25 ns before its edge to 0.75 ns after it, and the port is low between writes. Nothing reaches the port earlier than 0.25 ns before an edge, so the transistor run can place its later edges at the pause. Where the gains are given, KP and KI are written on two edges 1 ns and 2 ns after the pause, and the closing edge comes at least 1 ns after the second. From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
