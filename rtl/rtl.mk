@@ -30,3 +30,9 @@ logic-before:
 	    build/logic/before/rtl/*.sv tests/logic/loop_plant.sv tests/logic/logic_tb.sv
 	vvp -n build/logic/before/logic_tb.vvp > build/logic/before/logic_tb.log
 	grep -E '^(logic_tb: .* FAIL|failures|failed:)' build/logic/before/logic_tb.log
+
+# FLOW
+# The stock OpenROAD flow on the logic, into build/flow (benches/flow.tcl).
+.PHONY: flow
+flow:
+	tclsh benches/flow.tcl
