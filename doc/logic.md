@@ -303,15 +303,81 @@ The reset test checks every output after reset with the clock stopped, after fou
 | bench around the plant on each deliberate test bug | `tclsh tests/run.tcl` (logic-4 to logic-9) | each fails the cases in the table above |
 | filter, sigma-delta, lock, time-out, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 39 passed, 0 failed |
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 13983 generic cells with 834 flops, no read_slang warnings |
+| parser of the flow's reports | `tclsh tests/run.tcl` (flow-1 to flow-19) | all pass |
+| stock OpenROAD flow | `signoff sim signoff/dhara.toml flow` | route_violations = 0, setup_slack_ns = -1.025, hold_slack_ns = 0.0288 |
 
 The loop testbench checks the reset gains, the gate open in bypass, the bypass codes and their decode, the switch to lock without a jump, the integrator slope (20 cycles of e = +1 give exactly 20·KI), the proportional step, the sigma-delta mean (the sum of 2^16 codes equals y exactly), the lock count (not at 31 cycles, asserted at 32, restarted by |e| = 2) with clk_enable closed until locked and open from it, the gate kept open into hold, both clamps without windup, every register rejection, the dither toggling every cycle with its half cell taken out of e, the search that a loop closed from the present codes starts after 512 cycles without lock, and the read-back of CTRL, STATUS and CODES.
+
+## OpenROAD flow
+
+The logic goes through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, platform asap7) with our own settings in flow/config.mk and constraints in flow/dhara_logic.sdc. Yosys reads rtl/*.sv with read_slang (rtl/cosim stays out), and the flow runs floorplan, placement, clock tree, routing and its final report. `tclsh benches/flow.tcl` (or `make flow`) runs it on two cores into build/flow, or into the bench's run folder under signoff, and always from an empty folder. The `flow` bench of signoff/dhara.toml runs the same command. It reads the flow's own reports and prints:
+
+| figure | taken from |
+|---|---|
+| route_violations | the last violation count of detailed routing, which runs again after an antenna repair |
+| setup_slack_ns | `report_worst_slack` of the final report, the worst max-path slack over both corners, recovery and the rst_n bound included |
+| hold_slack_ns | the least slack of the final report's `report_checks -path_delay min` paths, one a path group, removal included |
+| cells | the final cell table less fill and tap cells |
+| area_um2 | `report_design_area` of the final report |
+| power_slow_mw, power_fast_mw | the Total row of `report_power` at each corner |
+| cpu_s | user and system CPU of the whole flow from /usr/bin/time |
+
+The bench fails on a flow that stops, a missing report, a line it cannot read, a slack whose sign disagrees with its MET or VIOLATED, a max path under the min heading, or cell rows that do not add up to their total. tests/flow.test checks the parser on reports in tests/cases (flow-1 to flow-19).
+
+### Settings
+
+- Synthesis maps on the slow Liberty (CORNER = WC), since the platform's default is the fast one. Placement, the tree and routing repair at both Liberty corners (CORNERS = slow fast), with a hold margin of 20 ps. The kit's corners are SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C, so the slow one runs 35 mV under our ss supply.
+- The platform's adder map is switched off. It builds every adder as a ripple chain of FAx1 cells. On the synthesised netlist without wires (openroad's timer, this SDC), the path from tdc_code missed by 3.21 ns at the slow corner and 0.68 ns at the fast one. With Yosys's Kogge-Stone adders mapped by ABC it missed by 1.57 ns at the slow corner and met with 0.28 ns at the fast one, for 1953 against 1626 µm² of cells. Booth multipliers (`SYNTH_ARGS = -booth`) and Yosys's wrapped operators were no faster.
+- TNS_END_PERCENT = 5 and SKIP_LAST_GASP = 1 limit the setup repair to the worst 5% of failing endpoints. The slow corner cannot close, and in the first run, with the adder map, the full repair spent 243 s of CPU at the floorplan and 660 s at the tree on paths it could not mend.
+- 35% utilisation and a placement density of 0.5.
+
+### Constraints
+
+The SDC is in ps and fF, as the kit's Liberty.
+
+| constraint | value | reason |
+|---|---|---|
+| ref_clk | 4000 ps | 250 MHz reference |
+| derate | 0.95 early, 1.05 late, on cells and nets | |
+| tdc_code, freq_count | after the falling edge, 300 ps max, 50 ps min | the TDC retimes on the falling edge behind 8 tdc_cell delays and a ref_buffer, about 200 ps at ss with the flop's clock-to-q and 80 ps at ff. freq_count is static when read and is stated the same |
+| reg_we, reg_re, reg_addr, reg_wdata | after the rising edge, 1000 ps max, 20 ps min | launched by a flop outside on the same ref_clk, with a quarter of the period for the wire |
+| reg_rdata, locked, lock_lost, cal_fail, reg_error | output delay 1000 ps max, 0 min | read back the same way |
+| coarse, fine_therm, fine_bin, m, count_gate, div_restart, tdc_dither, enable_n, clk_enable | output delay 3500 ps max, 0 min | settled 500 ps after the edge, which costs the loop under 1° of phase at its 5.2 MHz crossover |
+| every output | 1.7 fF | 1 fF of wire and the first inverter of code_driver, which has the fins of INVx1 (0.68 fF at ff) |
+| every input | driven by BUFx2 | |
+| rst_n | 4000 ps max delay to the synchroniser, no hold check | asserted asynchronously and released only through the two-flop synchroniser |
+
+The input and output delays count from ref_clk at the logic's pin, before the clock tree, since the TDC's clock leaves the same net.
+
+### Results
+
+`signoff sim signoff/dhara.toml flow` at 68f28d4 ran the bench once (at tt, its only corner) and printed:
+
+| figure | value | row |
+|---|---|---|
+| route_violations | 0 | flow_routed, met |
+| setup_slack_ns | -1.025 | flow_setup_slack, missed |
+| hold_slack_ns | 0.0288 | flow_hold_slack, met |
+| cells | 18,263, of which 834 flops | |
+| area_um2 | 2137, 38% of the core | |
+| power_slow_mw, power_fast_mw | 6.07, 9.92 | |
+| cpu_s | 3604 | |
+
+The run took 60 minutes of CPU and 32 minutes of wall time on two cores, against the 15 minutes of CPU that the architecture allows the bench. Detailed routing took 42 of them (its first two passes 14 and 15 minutes), the pin access of the global and the detailed router 5.4 and the tree with its repair 4.4. An earlier run of the same flow settings outside signoff (`tclsh benches/flow.tcl`) gave the same violations, slacks, area and power in 58.5 minutes of CPU. The power is at 250 MHz with the tool's default switching activity, since the flow is given no activity from simulation.
+
+Setup fails at the slow corner only. An openroad session on that run's final database, SPEF and SDC (`report_checks` with `-scenes slow` and `-scenes fast`, a scratch script not kept in the tree) gave:
+
+- Slow: 69 endpoints fail, with a total of -30.4 ns. The worst is -1025 ps from tdc_code[7] to filter.accum[15]. The 64 failing registers are reached from tdc_code, through the error, the gain products, the integrator, both clamps and the sigma-delta into accum, integ, fine, fine_therm and fine_bin, or into the normaliser's slope sums (sum_up and sum_down). The outputs m and clk_enable, both decoded after flops, miss their 500 ps by 113 and 143 ps. count_gate leaves the pin 391 ps after the edge, tree included.
+- Fast: every path meets. The worst setup slack is 190 ps (clk_enable) and the worst hold slack 28.8 ps (the synchroniser's second flop).
+
+After the TDC's 300 ps, half a period leaves 1.7 ns for the path from tdc_code to the code registers, and at the kit's slow corner it takes about 2.7 ns. The one-cycle loop latency rests on that path, so the clock, the derate and the RTL stay as they are, and the miss stands in signoff/pending.
 
 ## Not built
 
 - div_counter has no restart input and the TDC has no dither input, so div_restart reaches only the loop model and tdc_dither no circuit yet. The bench stands in for the restart latency of a real divider with two hops whose restarted div edge comes 60 ps late and 60 ps early, and nothing longer has been tried.
 - The bench closes the loop around the SystemVerilog plant only, not around the ngspice loop model. The plant has no coarse-plate transient (2.9 ns time constant), no supply pushing and no TDC offset or nonlinearity, and only the tt_jitter set has jitter.
 - A trial faster than 6.5 GHz is possible at ff (band 32 near 7.3 GHz on the plant's fit, if band 64 falls just under 5.0 GHz), above the rate that div2_tspc and freq_counter are sized for.
-- The logic has not been through the OpenROAD flow, so its timing and power are not known.
+- The path from tdc_code to the code registers misses half a reference cycle by 1.0 ns at the kit's slow corner (OpenROAD flow, Results), and no change of the RTL that would close it has been tried.
 
 ## Design notes
 
@@ -328,3 +394,4 @@ The loop testbench checks the reset gains, the gate open in bypass, the bypass c
 - The old gear check took the walk step as `-walk_step / 1024.0` on an unsigned 16-bit vector. The negation wrapped modulo 2^16 before the division, so a walk up on a switch edge was read as a walk down of 32.5 LSB. The increments check met it on its first run, and the step is now negated after the division.
 - Icarus rejects a conditional whose two arms are strings built by `$sformatf` or concatenation ("data types string and bool do not match"), so the bench's messages pick their text with an if.
 - COARSE reset to band 0, the fastest, so at ff the ring ran far above the tile's maximum from reset until software wrote COARSE. It now resets to the slowest band with the ring stopped.
+- The kit's fast Liberty for its SIMPLE cells is a later release (250407) than the slow one (211120). Every openroad step of the flow warns (STA-1111) that an arc of XOR2, XNOR2 or HAxp5 at the fast corner has no match in the slow cell. What the fast corner then times through those cells was not checked.
