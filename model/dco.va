@@ -66,11 +66,13 @@ module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coa
   parameter real ratio = 0 from [0:inf);          // 0 takes N from the m inputs
   parameter real sharpness = 100 from (0:inf);
   parameter real restart_rate = 2e10 from (0:inf);  // 1/s, phase pull while div_restart is high
+  parameter real restart_delay = 0;                 // s, div late on the reference after a restart
+  parameter real restart_phase = 0 from [0:1);      // of an f/2 period, added to the delay
   parameter real count_sharpness = 1000 from (0:inf); // 1/edge, slope of a counter bit at its step
   parameter real count_start = 0.5;                 // edges counted before the run
 
   real supply, coarse, fine, period, step, frequency, divide, drift, cycles, ahead, gate, restart, edges;
-  real band_a, band_b, period_a, period_b, step_a, step_b, base;
+  real band_a, band_b, period_a, period_b, step_a, step_b, base, behind_restart;
 
   analog function real segment;
     input code, band_a, band_b, value_a, value_b;
@@ -138,15 +140,18 @@ module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coa
     // The phase node holds the divided phase less the reference's, in cycles,
     // so it stays small against the relative tolerance over a long run. It
     // must be left open in the deck, and it starts from 0 V with uic.
-    // div_restart pulls the phase to the nearest whole div cycle of the
-    // delayed reference, so the next div edge falls on a reference edge.
+    // div_restart pulls the phase to a whole div cycle of the delayed
+    // reference less the restart's lag, so the next div edge follows a
+    // reference edge by restart_delay and restart_phase of an f/2 period,
+    // as div_counter's release on an edge of f/2 leaves it.
     cycles = V(phase) + phase_start;
     ahead = cycles + f_ref * 1e-12 * V(ref_delay, vss);
     restart = min(max(V(div_restart, vss) / supply, 0), 1);
+    behind_restart = (restart_delay + restart_phase * 2 / frequency) * frequency / divide;
     if ($abstime < closing)
       drift = 0;
     else
-      drift = frequency / divide - f_ref - restart_rate * restart * sin(2 * `M_PI * ahead) / (2 * `M_PI);
+      drift = frequency / divide - f_ref - restart_rate * restart * sin(2 * `M_PI * (ahead + behind_restart)) / (2 * `M_PI);
     I(phase) <+ 1e-9 * (ddt(V(phase)) - drift);
 
     // FREQUENCY COUNTER

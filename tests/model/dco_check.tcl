@@ -47,15 +47,16 @@ proc levels {band fine m} {
 set lines [list "model check" [model::law_card dco $parameters] \
     [model::law_card held $parameters "phase_start=0.015 closing=1"] \
     [model::law_card lagged $lagged] \
+    [model::law_card late $parameters "restart_delay=50e-12 restart_phase=0.5"] \
     ".model tdc dhara_tdc cell_delay=10e-12 threshold=2e-12 dither_step=5e-12" \
     "vsupply vdd 0 $vdd" "vzero zero 0 0" \
     [model::pwl gate gate [list 0 0 10e-9 0 10.02e-9 $vdd 42e-9 $vdd 42.02e-9 0 60e-9 0 60.02e-9 $vdd 76e-9 $vdd 76.02e-9 0]] \
     [model::pwl restart restart [list 0 0 50e-9 0 50.02e-9 $vdd 54e-9 $vdd 54.02e-9 0]] \
     ".ic v(count_large)=$count_large"]
 set settings {fast {31 45 10} slow {31 51 10} half {31 45 5} upper {200 20 10} slowest {255 45 10} between {160 10 10}
-    held {31 45 10} small {31 45 10} large {31 45 10} restarted {31 51 10} faster {31 45 10} slower {30 45 10}}
+    held {31 45 10} small {31 45 10} large {31 45 10} restarted {31 51 10} late {31 51 10} faster {31 45 10} slower {30 45 10}}
 set gates {small gate large gate}
-set restarts {restarted restart}
+set restarts {restarted restart late restart}
 set t_band 20e-9
 set band_lines {faster {vdd 0} slower {0 vdd}}
 foreach {name setting} $settings {
@@ -71,7 +72,7 @@ foreach {name setting} $settings {
         lappend nets ${name}_$k
         incr k
     }
-    set card [expr {$name eq "held" ? "held" : ([dict exists $band_lines $name] ? "lagged" : "dco")}]
+    set card [expr {$name in {held late} ? $name : ([dict exists $band_lines $name] ? "lagged" : "dco")}]
     set gate [expr {[dict exists $gates $name] ? [dict get $gates $name] : "zero"}]
     set restart [expr {[dict exists $restarts $name] ? [dict get $restarts $name] : "zero"}]
     set bits [lmap k {0 1 2 3 4 5 6 7 8 9} {format count_%s_%d $name $k}]
@@ -88,7 +89,7 @@ foreach lead $leads dither $dithers {
     incr k
 }
 set saves {v(phase_fast) v(phase_slow) v(phase_half) v(phase_upper) v(phase_slowest) v(phase_between) v(lead_held) v(div_fast)
-    v(lead_restarted) v(phase_faster) v(phase_slower)}
+    v(lead_restarted) v(lead_late) v(phase_faster) v(phase_slower)}
 foreach name {small large} {
     lappend saves v(count_$name) {*}[lmap k {0 1 2 3 4 5 6 7 8 9} {format v(count_%s_%d) $name $k}]
 }
@@ -202,6 +203,17 @@ foreach {t_read t_from} {49e-9 0 54e-9 54.01e-9 66e-9 54.01e-9} {
     set lead [measure::interpolate $times $lead_restarted $t_read]
     set expected [model::drift_lead $f_restarted 20 250e6 [expr {max($t_read - $t_from, 0)}]]
     check "lead of a restarted divider at [format %.0f [expr {$t_read * 1e9}]] ns" \
+        [expr {abs($lead - $expected * 1e12) < 0.5}] "[format %.2f $lead] ps against [format %.2f [expr {$expected * 1e12}]] ps"
+}
+
+# A restart with a delay of 50 ps and half an f/2 period leaves div that
+# much behind the reference edge.
+set lead_late [measure::column $waves v(lead_late)]
+set behind [expr {-(50e-12 + 0.5 * 2 / $f_restarted)}]
+foreach {t_read t_from} {54e-9 54.01e-9 66e-9 54.01e-9} {
+    set lead [measure::interpolate $times $lead_late $t_read]
+    set expected [expr {$behind + [model::drift_lead $f_restarted 20 250e6 [expr {max($t_read - $t_from, 0)}]]}]
+    check "lead of a divider restarted late at [format %.0f [expr {$t_read * 1e9}]] ns" \
         [expr {abs($lead - $expected * 1e12) < 0.5}] "[format %.2f $lead] ps against [format %.2f [expr {$expected * 1e12}]] ps"
 }
 

@@ -13,7 +13,8 @@ LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model take
 - the div edges at f/N from their crossings (within 100 ppm)
 - the lead of a held phase (within 0.01 ps)
 - the counter through two gate windows of 32 and 16 ns, from 0 and from 30,000 edges (more than a cold start counts): the count within 0.01 edge of f/2 times the gated time, held while the gate is low, and every bit at a full level reading floor(count) modulo 1024
-- the lead of a divider restarted from -150 ps by a 4 ns pulse, before it, at its end and 12 ns later (within 0.5 ps)
+- the lead of a divider restarted from -150 ps by a 4 ns pulse, before it, at its end and 12 ns later, and of one restarted with a lag of 50 ps and half an f/2 period (within 0.5 ps)
+- the frequency after a step to a faster band with half the band step of plate lag and a 3 ns time constant, and after a step to a slower band with none, each over a window 0.1 to 3.1 ns and 10 to 20 ns after the step (within 20 ppm)
 - the TDC code at leads of 0, 2.5, -100 and 100 ps
 
 ## DCO and divider
@@ -42,9 +43,9 @@ The divider is a phase division. The node `phase` integrates the divided clock's
 
 A change of N changes the rate and not the phase, as a counter that loads its modulus at the terminal count would. While div_restart is high, a pull term is added to the rate,
 
-    d(phase)/dt = f/N - f_ref - restart_rate r sin(2 pi (psi + f_ref ref_delay)) / (2 pi)
+    d(phase)/dt = f/N - f_ref - restart_rate r sin(2 pi (psi + f_ref ref_delay + (restart_delay + restart_phase 2/f) f/N)) / (2 pi)
 
-with r the restart line over the supply. It pulls the divided phase to the nearest whole div cycle of the reference, so the next div edge falls on a reference edge, which is what the divider's restart is to do. At 2e10/s the pull settles within 1 ns of the 4 ns pulse from any start short of half a cycle, and it leaves an offset of the frequency error over the rate (0.15 ps at 0.3% off). `clk` is for plots only: no capacitor loads it, so it sets no time step.
+with r the restart line over the supply. It pulls the divided phase to the nearest whole div cycle of the reference less a lag, so the next div edge follows a reference edge by restart_delay plus restart_phase of an f/2 period. The transistor div_counter releases its count on the first edge of f/2 after the pulse, so its first div edge comes a fixed delay and 0 to 1 period of f/2 late (Divider notes, Restart), and restart_phase stands for where that edge falls. With both at 0 the div edge falls on the reference edge. At 2e10/s the pull settles within 1 ns of the 4 ns pulse from any start short of half a cycle, and it leaves an offset of the frequency error over the rate (0.15 ps at 0.3% off). `clk` is for plots only: no capacitor loads it, so it sets no time step.
 
 The counter follows freq_counter: f/2 edges while count_gate is high, held while it is low, never cleared, modulo 1024. The node `count` integrates them, and the bits are read from it with no event:
 
@@ -79,6 +80,7 @@ Bit i is floor(edges) bit i. The scale 2^i/pi gives every bit the same slope at 
 | ratio | N, or 0 to take it from the m inputs |
 | sharpness | slope of the div and clk edges (100) |
 | restart_rate | pull of div_restart on the phase (2e10/s) |
+| restart_delay, restart_phase | lag of div behind the reference edge after a restart: a delay (s) and a fraction of an f/2 period (0 to 1) |
 | count_sharpness, count_start | slope of a counter bit at its step (1000 per edge) and the count at the start (0.5) |
 
 ## TDC
