@@ -73,6 +73,13 @@ if {[info exists env(MODEL_TDC_THRESHOLD)]} {
 }
 set parameters [model::fit $search $preset_band $tdc]
 dict set parameters preset_fine $preset_fine
+# MODEL_RESTART holds the divider's restart lag, a delay in s and a
+# fraction of an f/2 period.
+if {[info exists env(MODEL_RESTART)]} {
+    lassign $env(MODEL_RESTART) delay phase
+    dict set parameters restart_delay $delay
+    dict set parameters restart_phase $phase
+}
 
 puts "fit: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
 

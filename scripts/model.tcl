@@ -274,6 +274,11 @@ proc model::law_card {name parameters {extra {}}} {
         append card " band_$k=[dict get $parameters band_$k] freq_$k=[format %.7e [dict get $parameters freq_$k]] fine_$k=[format %.6e [dict get $parameters fine_$k]]"
     }
     append card " lag_amplitude=[format %.4g [dict get $parameters lag_amplitude]] lag_tau=[format %.4e [dict get $parameters lag_tau]]"
+    foreach key {restart_delay restart_phase} {
+        if {[dict exists $parameters $key]} {
+            append card " $key=[format %.4g [dict get $parameters $key]]"
+        }
+    }
     if {$extra ne {}} {
         append card " $extra"
     }

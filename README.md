@@ -79,6 +79,10 @@ The logic bench on the RTL before the logic repairs of the corner review, for th
 
     make logic-before
 
+The logic through the kit's stock OpenROAD flow, which prints route violations, setup and hold slack at the kit's slow and fast Liberty corners, cells, area and power (about 60 minutes of CPU on two cores, so it runs outside CI for now; `doc/logic.md`, OpenROAD flow):
+
+    make flow
+
 The lock transient plot from a loop bench folder (the settling run, and the phase step against the transistor run):
 
     python3 scripts/plot_lock.py build/signoff/dhara/spec/loop/tt doc/lock_transient.png --title "(tt)"
@@ -97,6 +101,7 @@ The tests (the project's own unit tests, then the sign-off run):
 | `model` | Verilog-A DCO and TDC of the loop model (`doc/model.md`), and the logic's demonstration deck |
 | `spice` | hand-written parents (`dco`, `tdc`, `divider`, `pll_top`) and the logic's co-simulation wrapper |
 | `rtl` | the loop logic in SystemVerilog |
+| `flow` | the logic's settings and constraints for the stock OpenROAD flow |
 | `benches` | sign-off benches (ngspice decks and Tcl scripts) |
 | `scripts` | netlisting of kit cells, and the measurements the benches use |
 | `tests` | unit tests of the measurements and logic benches, with their inputs in `tests/cases` |
@@ -105,4 +110,4 @@ The tests (the project's own unit tests, then the sign-off run):
 
 ## Tools
 
-ngspice 45 with the kit's BSIM-CMG models through OSDI, OpenVAF for the loop model's Verilog-A, xschem for netlisting, Icarus Verilog for the logic (run inside ngspice through XSPICE d_cosim), Tcl 8.6, GNU make and `signoff`. `.ci/run` installs the Debian packages (tcl, make, patch, python3, python3-numpy) where they are missing and checks that the others, openvaf among them, are on the path.
+ngspice 45 with the kit's BSIM-CMG models through OSDI, OpenVAF for the loop model's Verilog-A, xschem for netlisting, Icarus Verilog for the logic (run inside ngspice through XSPICE d_cosim), Yosys with read_slang and OpenROAD-flow-scripts for `make flow`, Tcl 8.6, GNU make and `signoff`. `.ci/run` installs the Debian packages (tcl, make, patch, python3, python3-numpy) where they are missing and checks that the others, openvaf among them, are on the path.
