@@ -210,12 +210,26 @@ The 8-bit run at tt cost 200.3 s of CPU (149.6 s user and 50.7 s system) by the 
 
 The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's `times` gave 20.8 s of user and 6.0 s of system CPU for ngspice and the logic together (26.7 s), and ngspice reported 24.6 s of analysis time, against the 2 minutes allowed for a 2 us hop. A 100-cycle case takes 4 to 7 s. At a 50 ps maximum step the long case took 8.3 s of analysis time (a scratch run, not kept). Its codes matched the 10 ps run for 425 cycles, and after one code near a threshold went the other way, the leads differed by at most 1.8 ps. The cases stay at 10 ps, the settling run's step.
 
+## Hop by hand
+
+The hop case runs the start-up and then two hops on the same run, 2.5 GHz from lock at 5.0 GHz and back. Each hop settles at the end of the last window of four reference cycles whose mean frequency, N (f_ref + d(phase)/dt), lies outside ±500 ppm, before the next write. Runs: `MODEL_MAX_STEP=50p MODEL_RESTART="61e-12 U" tclsh benches/model.tcl FOLDER tt LOOP_FOLDER hop` at 2816293, fitted to the tt folder of the loop bench in the clean-clone run of b2469dd with the dither step set to 5 ps by hand (that run predates the dither), beside other work at a load of about 2 to 5 on 8 cores. 61 ps is the fixed part of div_counter's restart lag at tt (the restart edge and half to div, Divider notes), and U is where the release falls in an f/2 period.
+
+| restart lag | hop to 2.5 GHz | hop to 5.0 GHz | CPU (start-up and both hops, 21 µs) |
+|---|---|---|---|
+| none (div on the reference edge), 10 ps step | 1.152 µs | 1.136 µs | 227.2 s |
+| none, 50 ps step | 1.184 µs | 1.136 µs | 71.6 s |
+| 61 ps | 1.184 µs | 1.168 µs | 85.4 s |
+| 61 ps and half an f/2 period | 1.280 µs | 1.200 µs | 85.6 s |
+| 61 ps and 0.9 of an f/2 period | 1.392 µs | 1.216 µs | 85.2 s |
+
+The search takes 1.12 µs of each hop, so with the lag the loop settles within 0.06 to 0.27 µs of the restart, against the 2 µs of hop_settle and above the 1 µs of the stretch row. At a 50 ps maximum step the start-up and both hops cost a third of the CPU of the 10 ps run. The start-up at 50 ps stored Kp·G of 0.122 to 0.131 against 0.119 to 0.131 at 10 ps, within the normalisation's own spread, and both locked. No bench runs the hop yet (pending hop_settle), and the ss and ff hops have not been run.
+
 ## Not built yet
 
 - No row reads the model apart from the loop bench's settling figures.
 - The transistor run of the frequency step, and with it row model_frequency_step, is not built. The model side writes its edge errors, and `measure::step_match_pct` compares them with a transistor table in the same format.
-- The divider's and the reference buffer's delays are not in the model. A fixed delay shifts the lock point and does not change the loop.
-- The model has no ring enable, no supply, no noise and no hop case. The restart is a pull on the phase, and how the transistor divider will restart (its latency and which edge it takes) is not known yet. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled.
+- The divider's and the reference buffer's delays are not fitted into the model. A fixed delay shifts the lock point and does not change the loop. The restart lag is a parameter, set by hand so far.
+- The model has no ring enable, no supply and no noise. The restart is a pull on the phase to the stated lag. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled. The plate lag is built but not fitted by any bench.
 - Bandwidth, phase margin, jitter and the hop time are not read from the model yet.
 
 ## As the settling run
