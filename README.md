@@ -18,25 +18,25 @@ dhara-tile is a per-tile clock IP for a many-core accelerator. It is an all-digi
 
 ## Results
 
-Figures are schematic (transistors, pre-layout, with the stated wire loads), model (the loop model fitted at the corner from the loop bench's own DCO search and TDC sample decks, with the RTL), model DCO with schematic TDC (the settling run of the specification's two-run form: the model's fitted DCO and dividers with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop bench and its runs are described in `doc/loop.md`, the model in `doc/model.md`. The model bench prints the jitter estimate, whose method and omissions are in `doc/jitter.md`.
+Figures are schematic (transistors, pre-layout, with the stated wire loads), model (the loop model fitted at the corner from the loop bench's own DCO search and TDC sample decks, with the RTL and the TDC dither), model DCO with schematic TDC (the settling run of the specification's two-run form: the model's fitted DCO and dividers with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop bench and its runs are described in `doc/loop.md`, the model in `doc/model.md`. The model bench prints the jitter estimate, whose method and omissions are in `doc/jitter.md`.
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
-| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, `.ci/run` of e71be1e | model DCO with schematic TDC, and schematic |
-| settling run: frequency error over the last 16 cycles | 21.28 ppm | 159.81 ppm | 5.58 ppm | same | model DCO with schematic TDC |
-| settling run: lock detector asserted, after closing | 164.0 ns | 156.0 ns | 296.0 ns | same | model DCO with schematic TDC |
-| settling run: first of the cycles that stay within one code of 8 | 40.0 ns | 32.0 ns | 172.0 ns | same | model DCO with schematic TDC |
-| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 2708, 1634 | 2767, 1669 | 3097, 1868 | same | model |
-| loop response of the six stored gain sets, TDC as a linear gain: bandwidth, lowest phase margin | 7.580 to 8.405 MHz, 62.79 deg | 7.987 to 8.373 MHz, 62.98 deg | 7.509 to 8.036 MHz, 62.75 deg | same | model |
-| transistor run: TDC codes after closing | 12 12 12 11 11 10 10 10 9 9 | 11 11 10 10 10 10 9 9 9 9 | 14 14 13 12 12 11 10 10 9 9 | same | schematic |
-| transistor run: first correction | 4, fine 33 to 35 | 3, fine 17 to 19 | 6, fine 25 to 29 | same | schematic |
-| transistor run: div-to-reference error, first and mean of the last three magnitudes | 39.74 and 7.85 ps | 39.85 and 10.25 ps | 39.82 and 2.40 ps | same | schematic |
-| transistor run: last change of that error, and the model's from the same start | -3.41 ps, model -3.46 ps | -4.89 ps, model -4.79 ps | -1.66 ps, model -1.61 ps | same | schematic and model |
-| transistor run in bypass: frequency over each of the last two div periods before the pause | 123.4 128.7 ppm | 133.0 134.1 ppm | -103.9 -111.8 ppm | same | schematic |
-| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 0.2% | 3.8% | 5.0% | same | model and schematic |
-| supply power, transistor run in lock | 15.766 mW | 9.506 mW | 25.594 mW | same | schematic |
-| spur at 250 MHz offset, transistor run in lock | -55.66 dBc | -54.80 dBc | -56.85 dBc | same | schematic |
-| TDC cell delay (rising) and div lead at which the code steps from 8 to 9 | 10.17 ps, 2.71 ps | 14.62 ps, 7.78 ps | 7.56 ps, 1.13 ps | same, TDC sample decks | schematic |
+| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, `.ci/run` of d2259ab | model DCO with schematic TDC, and schematic |
+| settling run: frequency error over the last 16 cycles | 51.80 ppm | 75.76 ppm | 50.09 ppm | same | model DCO with schematic TDC |
+| settling run: lock detector asserted, after closing | 236.0 ns | 244.0 ns | 308.0 ns | same | model DCO with schematic TDC |
+| settling run: first of the cycles that stay within one code of 8 | 48.0 ns | 32.0 ns | 140.0 ns | same | model DCO with schematic TDC |
+| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 2708, 1634 | 2868, 1730 | 3457, 2085 | same | model |
+| loop response of the six stored gain sets, TDC as a linear gain: bandwidth, lowest phase margin | 7.505 to 8.492 MHz, 62.75 deg | 7.805 to 8.302 MHz, 62.90 deg | 7.673 to 9.206 MHz, 62.84 deg | same | model |
+| transistor run: TDC codes after closing | 12 12 12 11 11 11 11 10 10 9 | 11 11 11 10 10 10 10 9 9 9 | 14 14 13 12 12 11 10 9 9 9 | same | schematic |
+| transistor run: first correction | 4, fine 33 to 35 | 3, fine 17 to 19 | 6, fine 25 to 30 | same | schematic |
+| transistor run: div-to-reference error, first and mean of the last three magnitudes | 39.87 and 7.21 ps | 39.64 and 8.34 ps | 39.85 and 1.60 ps | same | schematic |
+| transistor run: last change of that error, and the model's from the same start | -1.57 ps, model -3.49 ps | -2.29 ps, model -2.14 ps | -1.65 ps, model -1.61 ps | same | schematic and model |
+| transistor run in bypass: frequency over each of the last two div periods before the pause | 119.7 123.9 ppm | 137.5 137.5 ppm | -107.2 -113.5 ppm | same | schematic |
+| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 3.9% | 7.4% | 4.7% | same | model and schematic |
+| supply power, transistor run in lock | 15.769 mW | 9.508 mW | 25.596 mW | same | schematic |
+| spur at 250 MHz offset, transistor run in lock | -56.22 dBc | -54.59 dBc | -56.27 dBc | same | schematic |
+| TDC cell delay (rising) and div lead at which the code steps from 8 to 9 | 10.17 ps, 2.71 ps | 14.62 ps, 6.73 ps | 7.57 ps, 1.13 ps | same, TDC sample decks | schematic |
 | preset band and fine code for 5.0 GHz, fine step in that band | 32, 33, 2.4895 MHz | 6, 17, 3.3848 MHz | 75, 25, 1.5112 MHz | same, DCO search | schematic |
 | frequency one reference cycle after a thermometer element switches off, against a held run | 3.2% of a fine step | 2.3% of a fine step | -0.5% of a fine step | same, DCO search | schematic |
 | DCO f_low (band 255, fine 63) at -20 / 105 C | 1.0981 / 0.9632 GHz | 0.6775 / 0.5990 GHz | 1.8000 / 1.5682 GHz | dco bench, same `.ci/run` | schematic |
@@ -52,10 +52,13 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | merged fine elements against unit by unit, largest frequency difference | 0.19 ppm | 0.01 ppm | 0.49 ppm | dco_merge bench, same `.ci/run` | schematic |
 | random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.1061 ps | 1.5106 ps | 0.7237 ps | model bench, same `.ci/run` | estimate |
 | logic bench failures, outputs unknown after reset | 0, 0 |  |  | logic bench, same `.ci/run` (around a SystemVerilog stand-in plant) | RTL |
-| divider: wrong periods over M = 5 to 10 and a change of M, wrong counts | 0, 0 | 0, 0 | 0, 0 | divider bench, same `.ci/run` | schematic |
+| divider: wrong periods over M = 5 to 10, a change of M and three restarts at M = 5 and 10, wrong counts | 0, 0 | 0, 0 | 0, 0 | divider bench, same `.ci/run` | schematic |
+| divider: first div edge after the reference edge that ends div_restart, M = 10 / M = 5 | 4.356 / 4.663 ns | 4.396 / 4.704 ns | 4.331 / 4.637 ns | same | schematic |
+| TDC dither step, against half the rising cell delay | 4.99 ps, -0.5% | 7.21 ps, -0.8% | 3.70 ps, 0.6% | tdc bench, same `.ci/run` | schematic |
+| TDC step from 8 to 9 with tdc_dither high, and the sample clock shift the model takes | 6.13 ps below the low step, 4.95 ps | 6.94 ps below the low step, 7.21 ps | 3.98 ps below the low step, 3.51 ps | loop bench, TDC sample decks | schematic |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
 | TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500, the same figures on cf4de8c after the keeper change | schematic |
-| wall time and summed CPU of `.ci/run` on 8 cores | 41.5 minutes, 293 minutes of CPU; 47.8 minutes, 342 minutes of CPU | | | `.ci/run` of e71be1e in a clean clone, and of b2469dd (the same benches, the logic tests' compile step shared and one RTL condition rewritten to the same logic) an hour later on a host about 20% slower; CPU from the shell's times of every ngspice and the transistor runs' own. The second is over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`) | |
+| wall time and summed CPU of `.ci/run` on 8 cores | 56.3 minutes, 352 minutes of CPU | | | `.ci/run` of d2259ab in a clean clone; CPU from the shell's times of every ngspice and the transistor runs' own (dco 67, dco_mismatch 24, divider 59, loop 103 plus 71 in the transistor runs, model 14, tdc 11 minutes). Over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`): the divider bench, which starts once the loop runs free their tokens, ends the run with its ff count deck at 13.89 GHz | |
 
 The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.
 

@@ -86,6 +86,8 @@ CPU is taken from the process (the shell's times after each ngspice), since ngsp
 
 In the clean-clone `.ci/run` of e71be1e, with the transistor run at 2 ps, the search took 335, 501 and 562 s of CPU at tt, ss and ff, the transistor run 1,279, 1,335 and 1,155 s, and the settling run 767, 710 and 1,160 s. The whole `.ci/run` took 41.5 minutes and 293 minutes of CPU. The same search decks took 430, 603 and 665 s in the run of 321289b an hour earlier, and 414, 580 and 634 s in the run of b2469dd an hour later, which took 47.8 minutes and 342 CPU minutes in all, over CI's budget (pending `ci_time`). These figures move by some 20% with the host's load.
 
+In the clean-clone `.ci/run` of d2259ab, the first with the dither and the restart input in the whole deck, the transistor run took 1,418, 1,516 and 1,349 s of CPU at tt, ss and ff, and the whole `.ci/run` 56.3 minutes and 352 CPU minutes (pending `ci_time`). Its transistor runs passed at every corner. At tt the last change of the error read -1.57 ps against the model's -3.49 ps, 1.92 ps apart against the 2 ps allowed: the two runs took one dither decision apart at the eighth cycle and met again at the tenth, so with the dither this check has less room than before (ss 0.15 ps, ff 0.04 ps apart).
+
 The transistor run is the long pole: it starts after the search and runs to the end, while the sample decks, the start-up and the settling run go on beside it. Its time step is held at 2 ps by the maximum step (Time step and tolerance). The bench runs its ngspice at normal priority and every other bench at nice 10, so in CI the transistor and settling runs of the three corners keep a core each. The bench's `minutes` is 150.
 
 The clean-clone `.ci/run` of fad9733 was stopped after 25 minutes. signoff runs eight bench runs at a time, and with the DCO bench's six runs, its mismatch run and the model bench's first corner started first, the loop bench had not started. The closed-loop rows now come first in the limits file.
