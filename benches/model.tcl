@@ -76,7 +76,14 @@ dict set parameters preset_fine $preset_fine
 # MODEL_RESTART holds the divider's restart lag, a delay in s and a
 # fraction of an f/2 period.
 if {[info exists env(MODEL_RESTART)]} {
+    if {[llength $env(MODEL_RESTART)] != 2} {
+        error "model: MODEL_RESTART '$env(MODEL_RESTART)' is not a delay and a phase"
+    }
     lassign $env(MODEL_RESTART) delay phase
+    if {![string is double -strict $delay] || $delay < 0
+            || ![string is double -strict $phase] || $phase < 0 || $phase >= 1} {
+        error "model: MODEL_RESTART needs a delay of 0 s or more and a phase from 0 to under 1, not '$env(MODEL_RESTART)'"
+    }
     dict set parameters restart_delay $delay
     dict set parameters restart_phase $phase
 }
