@@ -35,7 +35,7 @@ proc fine_merge::logical_lines {text} {
 
 proc fine_merge::tokens {line} {
     set result [regexp -all -inline {[^\s=\{]+=\{[^\}]*\}|\{[^\}]*\}|[^\s\{]+} $line]
-    if {[join $result ""] ne [regsub -all {\s+} $line ""]} {
+    if {[regsub -all {\s+} [join $result ""] ""] ne [regsub -all {\s+} $line ""]} {
         error "fine_merge: cannot split '$line'"
     }
     foreach token $result {

@@ -7,6 +7,20 @@ if {$kit_sp eq "" || $out_sp eq "" || $symbol_dir eq "" || ![llength $cells]} {
     exit 2
 }
 
+# Junction areas and source and drain overlaps by the rule of the
+# xschem device symbols: 27 nm a fin, 25 nm of diffusion each side.
+proc junctions {fins} {
+    set area [expr {$fins * 27e-9 * 25e-9}]
+    set perimeter [expr {2 * ($fins * 27e-9 + 25e-9)}]
+    set result {}
+    foreach kind {ej eo} {
+        foreach side {s d} {
+            lappend result a$side$kind=[format %.4g $area] p$side$kind=[format %.4g $perimeter]
+        }
+    }
+    return [join $result " "]
+}
+
 set in [open $kit_sp]
 set text [read $in]
 close $in
@@ -37,7 +51,11 @@ foreach line [split $text \n] {
     if {[regexp {^M(\S+)\s+(.*)$} $line -> name rest]} {
         # BSIM-CMG takes fins, not a drawn width
         regsub -nocase {\s+W=\S+} $rest {} rest
-        set line "NM$name $rest"
+        if {![regexp {nfin=(\d+)} $rest -> fins]} {
+            puts stderr "kit_cells: no fin count on '$line'"
+            exit 1
+        }
+        set line "NM$name $rest [junctions $fins]"
     }
     lappend body($current) $line
 }

@@ -1,7 +1,9 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist @model l=@l nfin=@nfin"
+format="@name @pinlist @model l=@l nfin=\{ @nfin \}
++ asej=\{675e-18* @nfin \} adej=\{675e-18* @nfin \} psej=\{54e-9* @nfin +50e-9\} pdej=\{54e-9* @nfin +50e-9\}
++ aseo=\{675e-18* @nfin \} adeo=\{675e-18* @nfin \} pseo=\{54e-9* @nfin +50e-9\} pdeo=\{54e-9* @nfin +50e-9\}"
 template="name=Np1 model=pmos_lvt l=20n nfin=1"}
 V {}
 S {}
