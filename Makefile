@@ -10,7 +10,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .sp,$(LEAVES)))
 XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist kit fine model model-test clean test loop loop-whole spur-sensitivity settling-step pending dco-sweep
+.PHONY: all netlist kit fine model model-test clean test loop loop-whole spur-sensitivity settling-step pending dco-sweep dco-ends
 all: netlist fine logic model
 
 include rtl/rtl.mk
@@ -86,19 +86,33 @@ CORNER     ?= tt
 FIRST      ?= 0
 LAST       ?= 255
 FINE_BANDS ?=
+WIRE_SCALE ?= 1.0
 CORNER_tt  := TT 25 0.70 1.0
 CORNER_ss  := SS 105 0.665 1.15
 CORNER_ff  := FF -20 0.735 0.85
+TEMP       ?= $(word 2,$(CORNER_$(CORNER)))
 SWEEP      := build/dco_sweep/$(CORNER)
-dco-sweep: all
-	@test -n "$(CORNER_$(CORNER))" || { echo "dco-sweep: CORNER must be tt, ss or ff"; exit 1; }
-	@mkdir -p $(SWEEP)
+ENDS       := build/dco_ends/$(CORNER)_$(TEMP)_wire$(WIRE_SCALE)
+
+# DCO bench in MODE at CORNER and TEMP into folder $(1), with every wire
+# load scaled by WIRE_SCALE.
+DCO_RUN = test -n "$(CORNER_$(CORNER))" || { echo "dco: CORNER must be tt, ss or ff"; exit 1; }; \
+	mkdir -p $(1); \
 	set -- $(CORNER_$(CORNER)); \
-	printf '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_%s.pm\n.temp %s\n.param vdd=%s\n.param res_scale=%s\n.param cap_scale=%s\n.param wire_scale=1.0\n' $$1 $$2 $$3 $$4 $$4 > $(SWEEP)/header.sp; \
-	for cell in dco_stage dco_enable dco_fine_unit dco_coarse_cell code_driver dco_buffer clk_gate; do echo ".include $(CURDIR)/build/netlist/$$cell.sp"; done > $(SWEEP)/cells.sp; \
-	SIGNOFF_HEADER=$(CURDIR)/$(SWEEP)/header.sp SIGNOFF_NETLIST=$(CURDIR)/$(SWEEP)/cells.sp \
-	SIGNOFF_DIR=$(CURDIR)/$(SWEEP) SIGNOFF_VDD=$$3 SIGNOFF_PROCESS=$(CORNER) SIGNOFF_CORNER=$(CORNER) \
-	tclsh benches/dco.tcl sweep $(FIRST) $(LAST) "$(FINE_BANDS)"
+	printf '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_%s.pm\n.temp %s\n.param vdd=%s\n.param res_scale=%s\n.param cap_scale=%s\n.param wire_scale=%s\n' $$1 $(TEMP) $$3 $$4 $$4 $(WIRE_SCALE) > $(1)/header.sp; \
+	for cell in dco_stage dco_enable dco_fine_unit dco_coarse_cell code_driver dco_buffer clk_gate; do echo ".include $(CURDIR)/build/netlist/$$cell.sp"; done > $(1)/cells.sp; \
+	SIGNOFF_HEADER=$(CURDIR)/$(1)/header.sp SIGNOFF_NETLIST=$(CURDIR)/$(1)/cells.sp \
+	SIGNOFF_DIR=$(CURDIR)/$(1) SIGNOFF_VDD=$$3 SIGNOFF_PROCESS=$(CORNER) SIGNOFF_CORNER=$(CORNER) \
+	SIGNOFF_RES_SCALE=$$4 SIGNOFF_CAP_SCALE=$$4 tclsh benches/dco.tcl $(2)
+
+dco-sweep: all
+	@$(call DCO_RUN,$(SWEEP),sweep $(FIRST) $(LAST) "$(FINE_BANDS)")
+
+# The range ends alone (band 0 at fine 0 and 8, the last band at fine 55
+# and 63). The top-end check of the DCO notes runs it at ss, 105 C with
+# WIRE_SCALE=2.
+dco-ends: all
+	@$(call DCO_RUN,$(ENDS),ends)
 
 pending:
 	@echo "Open items (signoff/pending):"

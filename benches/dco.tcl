@@ -285,6 +285,39 @@ proc clamp_band {band} {
     expr {min(max($band, 0), $last_band)}
 }
 
+# BAND ENDS
+# Band 0 at fine 0 and the last band at fine 63, and the codes that the
+# range rows keep a margin at (fine 8 of band 0, fine 55 of the last band).
+# The last band runs about 8 times slower than band 0, so its window is
+# sized on 10. Its first period after the start ran 6 to 8% short, and the
+# next ones held within 0.03%, so its reading starts a period later.
+proc band_ends {process} {
+    global expected_top cycles settle last_band
+    set f_fast [dict get $expected_top $process]
+    set f_slow [expr {$f_fast / 10.0}]
+    run_bands ends [list \
+        [list 0 [list [list 0 [dict get $cycles high]] [list 8 [dict get $cycles guess]] [list 63 [dict get $cycles guess]]] [expr {0.8 * $f_fast}]] \
+        [list $last_band [list [list 63 [dict get $cycles low]] [list 55 [dict get $cycles low]]] $f_slow [expr {[dict get $settle start] + 1.0 / $f_slow}]]]
+}
+
+# Range ends alone, for the check with every wire load doubled.
+proc end_figures {} {
+    global measured cpu last_band expected_top
+    set measured {}
+    set cpu 0.0
+    set process [string tolower [spice::env SIGNOFF_PROCESS]]
+    if {![dict exists $expected_top $process]} {
+        error "dco: no expected frequency for process '$process'"
+    }
+    band_ends $process
+    dict create \
+        f_high_ghz [format %.4f [expr {[dict get $measured 0 0] / 1e9}]] \
+        f_high_fine8_ghz [format %.4f [expr {[dict get $measured 0 8] / 1e9}]] \
+        f_low_ghz [format %.4f [expr {[dict get $measured $last_band 63] / 1e9}]] \
+        f_low_fine55_ghz [format %.4f [expr {[dict get $measured $last_band 55] / 1e9}]] \
+        cpu_minutes [format %.1f [expr {$cpu / 60}]]
+}
+
 # CORNER FIGURES
 # The band ends are band 0 at fine 0 and band 255 at fine 63. The bands that
 # serve 2.5 to 5.0 GHz are placed from 1/f, which is close to linear in the
@@ -305,16 +338,7 @@ proc corner_figures {} {
         error "dco: no expected frequency for process '$process'"
     }
 
-    # Band ends, and the codes that the range rows keep a margin at (fine 8
-    # of band 0, fine 55 of the last band). The last band runs about 8 times
-    # slower than band 0, so its window is sized on 10. Its first period
-    # after the start ran 6 to 8% short, and the next ones held within
-    # 0.03%, so its reading starts a period later.
-    set f_fast [dict get $expected_top $process]
-    set f_slow [expr {$f_fast / 10.0}]
-    run_bands ends [list \
-        [list 0 [list [list 0 [dict get $cycles high]] [list 8 [dict get $cycles guess]] [list 63 [dict get $cycles guess]]] [expr {0.8 * $f_fast}]] \
-        [list $last_band [list [list 63 [dict get $cycles low]] [list 55 [dict get $cycles low]]] $f_slow [expr {[dict get $settle start] + 1.0 / $f_slow}]]]
+    band_ends $process
     set f_high [dict get $measured 0 0]
     set f_low [dict get $measured $last_band 63]
 
@@ -536,6 +560,11 @@ proc sweep {first last fine_bands} {
 switch -- $mode {
     {} {
         dict for {name value} [corner_figures] {
+            puts "$name = $value"
+        }
+    }
+    ends {
+        dict for {name value} [end_figures] {
             puts "$name = $value"
         }
     }

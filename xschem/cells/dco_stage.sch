@@ -27,7 +27,7 @@ C {lab_pin.sym} -20 80 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 20 110 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 80 0 1 {name=l12 lab=vss}
 T {1620 fins at 40n: matched to the pull-up through the header} 90 70 0 0 0.2 0.2 {}
-C {capa.sym} 400 -60 0 0 {name=Cload m=1 value="\{790f*cap_scale\}"}
+C {capa.sym} 400 -60 0 0 {name=Cload m=1 value="\{650f*cap_scale\}"}
 C {lab_pin.sym} 400 -90 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 400 -30 0 0 {name=l14 lab=vss}
 T {790 fF: node near 1 pF, 9.2 mW at ss for the jitter budget} 440 -70 0 0 0.2 0.2 {}
