@@ -57,10 +57,10 @@ proc plate_tau {} {
 set cycles [dict create high 20 low 4 guess 8 carry 12 top 20 bottom 20 place 8 seed 20 sweep 20 \
     step_before 12 step_after 40 coarse_after 20 plate 4]
 
-# The ring runs at about 8.5 GHz at tt in band 0, 0.63 times that at ss
-# and 1.54 times at ff, and band 255 at fine 63 about 8 times slower. Only
+# The ring runs at about 8.5 GHz at tt in band 0, 0.64 times that at ss
+# and 1.51 times at ff, and band 255 at fine 63 about 8 times slower. Only
 # the first deck's window and the first guess of the bands use these.
-set expected_top [dict create tt 8.5e9 ss 5.35e9 ff 13.1e9]
+set expected_top [dict create tt 8.5e9 ss 5.45e9 ff 12.8e9]
 set period_ratio 8.0
 
 # DECKS

@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -90 0 1 {name=l5 lab=out}
 C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=rail}
 C {lab_pin.sym} 20 -60 0 1 {name=l8 lab=vdd}
-T {1620 fins at 40n: 5.35 GHz at ss in band 0 (schematic)} 90 -70 0 0 0.2 0.2 {}
+T {1620 fins at 40n: sets the power and noise at 5.0 GHz} 90 -70 0 0 0.2 0.2 {}
 C {nfet.sym} 0 80 0 0 {name=Nfall model=nmos_lvt l=40n nfin=1620}
 C {lab_pin.sym} 20 50 0 1 {name=l9 lab=out}
 C {lab_pin.sym} -20 80 0 0 {name=l10 lab=in}
@@ -30,7 +30,7 @@ T {1620 fins at 40n: matched to the pull-up through the header} 90 70 0 0 0.2 0.
 C {capa.sym} 400 -60 0 0 {name=Cload m=1 value="\{650f*cap_scale\}"}
 C {lab_pin.sym} 400 -90 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 400 -30 0 0 {name=l14 lab=vss}
-T {790 fF: node near 1 pF, 9.2 mW at ss for the jitter budget} 440 -70 0 0 0.2 0.2 {}
+T {650 fF: band 0, fine 8 at 5.33 GHz at ss, 105 C with wire loads doubled; the junctions take the rest of the node} 440 -70 0 0 0.2 0.2 {}
 C {capa.sym} 400 80 0 0 {name=Crail m=1 value="\{0.15f*cap_scale*wire_scale\}"}
 C {lab_pin.sym} 400 50 0 0 {name=l15 lab=rail}
 C {lab_pin.sym} 400 110 0 0 {name=l16 lab=vss}

@@ -19,8 +19,8 @@ A high code line adds capacitance, so code 0 everywhere is the fastest setting (
 | cell | device | size | reason |
 |---|---|---|---|
 | dco_stage | header, pmos_lvt | 3240 fins, l=40n | twice the pull-up, so the ring is only lightly starved while it runs. Stage 0's header takes header_gate and stops the ring. The other two have their gate on vss |
-| dco_stage | pull-up and pull-down, lvt | 1620 fins each, l=40n | band 0 reaches 5.35 GHz at ss |
-| dco_stage | node load | 790 fF | node near 1 pF, which sets 9.2 mW at ss |
+| dco_stage | pull-up and pull-down, lvt | 1620 fins each, l=40n | sets the ring's power and noise at 5.0 GHz (about 9.6 mW at ss) |
+| dco_stage | node load | 650 fF | band 0 at fine 8 reaches 5.33 GHz at ss, 105 C with every wire load doubled |
 | dco_fine_unit | capacitor, switch | 1.2 fF, 1 fin nmos_lvt | one fine LSB, 6 ps RC |
 | dco_coarse_cell | capacitor | weight x 37 fF less (weight-1) x 0.15 fF | 31.5 fine LSB per weight, trimmed for the plate wire |
 | dco_fine_unit | plate bias | 200 kOhm, 1 fin pmos_lvt to vdd_dco, gate on the unit's control | off plate held at vdd, settles in 0.3 ns, and wRC = 9 at 5 GHz so the unit still looks open |
@@ -29,6 +29,23 @@ A high code line adds capacitance, so code 0 everywhere is the fastest setting (
 | code_driver | own inverters, lvt | 3 fins, then 12 fins (as INVx1 and INVx4) | one size for every line |
 | dco_enable | own inverters, lvt, l=20n | 3 fins, then 12 fins | drives the header of stage 0 (3240 fins at l=40n), and the 12-fin pull-down holds it at vss while the ring runs |
 | dco_enable | hold, nmos_lvt, gate on header_gate | 4 fins, l=20n | holds ring_out low against the leakage of the off header, and adds about 0.05 fF to ring_out |
+
+## Junction areas
+
+Every device carries junction areas and perimeters (asej, adej, psej, pdej) and source and drain overlaps (aseo, adeo, pseo, pdeo) by one rule, written by the xschem device symbols from the fin count. The width is 27 nm a fin (the card's fin pitch) and the diffusion is 25 nm on each side of the gate, so a device of n fins has n x 675e-18 m² and a perimeter of 2 x (n x 27 nm + 25 nm) on each side. The kit cells that the decks include take the same rule.
+
+The kit's model cards set no junction parameters, so BSIM-CMG falls back on its built-in defaults (cjs 5e-4 F/m² and cjsws 5e-10 F/m), and the perimeter term dominates. These are not kit data. We take them as they are, because they give more capacitance than nfin alone, which puts no junction on a node at all, and the top end of the range is the binding side. A ring that reaches 5.0 GHz with the defaults has margin if the real junctions are smaller. The overlaps to the substrate through the buried oxide add almost nothing (0.005 fF on a 24-fin switch).
+
+The junctions slowed the ring by about 15%. With the earlier 790 fF node load, band 0 at fine 8 read 4.768 GHz at ss, 105 C with every wire load doubled, under the 5.0 GHz top of the range. Most of the added capacitance sits in the drains of the off coarse switches. The bank still spans about 9:1 and about 80 bands were spare at the low end, so the fixed node load is the lever, and it came down from 790 to 650 fF. The drive and the coarse LSB are unchanged, so the node capacitance at 5.0 GHz, the ring's power there and the coarse step in fine LSB stay where they were.
+
+| figure | 790 fF, no junctions | 790 fF, junctions | 650 fF, junctions | target |
+|---|---|---|---|---|
+| band 0, fine 8, ss, 105 C, wire loads doubled | not run | 4.768 GHz | 5.329 GHz | at least 5.25 GHz |
+| band 0, fine 8, ss, 105 C | 5.679 GHz | not run | 5.420 GHz | at least 5.0 GHz |
+| band 255, fine 55, ff, -20 C | 1.801 GHz | 1.785 GHz | 1.810 GHz | at most 2.25 GHz |
+| band 0, fine 0, ff, -20 C (fastest trial of the search) | 13.93 GHz | not run | 12.81 GHz | |
+
+The two columns with junctions are `make dco-ends` runs, on commit 1e314e7 for 790 fF and 651ca00 for 650 fF, and the column without junctions is the dco bench of the clean-clone CI run of d2259ab. `make dco-ends CORNER=ss WIRE_SCALE=2` repeats the top-end check with every wire load doubled. It is a make target and not a CI row, since the sign-off corners keep the stated wire loads.
 
 ## Enable and start-up
 
@@ -273,6 +290,28 @@ The merged cells follow the unit's xschem netlist only. A deck that takes them f
 The dco_merge bench checks the equivalence at every corner. It runs the same DCO deck twice, unit by unit and merged, at the dco bench's step and tolerance (4 ps, reltol 1e-3). Each deck holds a band near 5.0 GHz at a fine code ending in binary 011 for 12 cycles and then the next code (ending in 100) for 12 more, so that every kind of element is read both on and off. The readings follow the dco bench (1.5 ns after the start, 0.8 ns after the step, fitted through every rising crossing). The bench prints the largest frequency difference (freq_diff_ppm), the largest offset between matching rising edges of dco_clk from 1.5 ns to the end (edge_diff_ps), the difference of the fine step (step_diff_pct) and the CPU ratio. The row dco_merge_frequency holds freq_diff_ppm to at most 20 ppm, well under a fine step (about 500 ppm) and the lock allowance (500 ppm). The CPU of each deck is the user time of its ngspice from the shell's times, written beside the log.
 
 ## Results
+
+### dco bench with junction areas
+
+`signoff sim -j 3 signoff/dhara.toml dco --corner tt,ss,ff` at commit 651ca00 (junction areas, 650 fF node load, DCO_SLOTS=1, one deck a run at a time):
+
+| figure | tt, -20 C | tt, 105 C | ss, -20 C | ss, 105 C | ff, -20 C | ff, 105 C | limit |
+|---|---|---|---|---|---|---|---|
+| f_high_ghz (band 0, fine 0) | 9.0176 | 7.8640 | 6.1939 | 5.4473 | 12.8072 | 11.1045 | at least 5.0 |
+| f_high_fine8_ghz | 8.9796 | 7.8313 | 6.1622 | 5.4203 | 12.7769 | 11.0681 | |
+| f_low_ghz (band 255, fine 63) | 1.1049 | 0.9691 | 0.6824 | 0.6033 | 1.8084 | 1.5758 | at most 2.5 |
+| f_low_fine55_ghz | 1.1058 | 0.9699 | 0.6829 | 0.6038 | 1.8098 | 1.5770 | |
+| overlap_min_pct | 46.66 | 47.23 | 46.38 | 47.08 | 47.01 | 46.74 | at least 30 |
+| fine_step_max_mhz | 2.3828 | 2.6868 | 3.5126 | 3.3110 | 1.5023 | 1.7278 | at most 5 |
+| fine_step_min_mhz | 0.5731 | 0.6608 | 0.9064 | 1.0084 | 0.3411 | 0.3778 | at least 0 |
+| bands read for 5.0 and 2.5 GHz | 32 and 99 | 23 and 84 | 7 and 52 | 2 and 44 | 71 and 178 | 57 and 152 | |
+| step_fine_pct | -0.05 | -0.07 | 0.02 | 0.04 | 0.20 | 0.04 | at most 10 in magnitude |
+| step_coarse_pct | 71.78 | 103.81 | 44.08 | 68.33 | 68.14 | 96.08 | |
+| coarse_plate_tau_ns | 2.979 | 3.196 | 4.016 | 4.396 | 2.070 | 2.052 | |
+| CPU time | 11.5 min | 12.4 min | 11.9 min | 12.5 min | 11.5 min | 11.5 min | |
+
+Every row is met at every corner and both temperature ends. The coarse step reads 32.9 to 33.8 fine LSB at the carries, at most 54% of the fine range against the 70% allowed. The smallest margin is still f_high at ss, 105 C, 9% above the top of the range.
+
 
 ### dco bench, 8-bit bank
 
