@@ -483,3 +483,16 @@ out of it.
        keeps its own TDC for the comparisons and the model bench.
      - the ``loop`` bench's settling figures at every corner;
        ``make settling-step`` (5 ps against 2.5 ps at tt, Closed loop)
+   * - DR36
+     - The netlists carried no junction areas. With them, by the rule of
+       27 nm a fin and 25 nm of diffusion each side, the ring slowed by
+       about 15%, and band 0 at fine 8 read 4.768 GHz at ss, 105 C with
+       every wire load doubled, under the 5.0 GHz top of the range.
+     - binding row
+     - Every device carries junction areas, perimeters and oxide overlaps
+       by that rule, written by the xschem device symbols. The kit's cards
+       give no junction data, so the model's defaults apply and are named as
+       such (DCO notes, Junction areas). The fixed node load came down from
+       790 to 650 fF, so band 0 at fine 8 reads 5.33 GHz there.
+     - the ``dco`` bench at every corner and both temperature ends;
+       ``make dco-ends CORNER=ss WIRE_SCALE=2`` (DCO notes, Junction areas)

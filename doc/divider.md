@@ -221,7 +221,7 @@ Three restarts at one M that do not start from three phases at least half a cycl
 
 The count decks open count_gate 2.41 ns into the run, off the reference grid and so asynchronous to the clock, for 32 reference cycles (128 ns). As in the band search, the count is read two reference cycles after the gate falls, less 0.2 ns for the logic's clock-to-output and setup, and the second window opens three cycles after the first closed. The count is read again just before the second window and must not have moved. Each window's difference, modulo 1024, must lie within one edge of 128 ns times f/2. A read bit between 20% and 80% of vdd is a wrong count.
 
-The band search moves the DCO over the trial bands, so the count decks run at both ends of what it reaches. The slow deck runs at 2.5 GHz at every corner. The fastest trial the search can reach is band 0 at fine 32 (a band 64 just under 5.0 GHz at ff already leads to a trial of band 32 near 7.3 GHz). At ff, -20 C, the dco bench reads band 0 at 13.93 GHz at fine 0 and 13.85 GHz at fine 8, so the fast deck there runs at 72 ps (13.89 GHz), the whole even period just above every trial. At tt the fast deck keeps 6.49 GHz, since band 0 (about 9.6 GHz at -20 C) would need a step under 4 ps and more switching, and at ss the DCO tops out at 5.7 GHz (band 0, fine 0, 105 C), below the fast deck. Trials slower than 2.5 GHz, down to about 1.1 GHz (band 255 at tt, -20 C, in the dco bench), lie outside the decks.
+The band search moves the DCO over the trial bands, so the count decks run at both ends of what it reaches. The slow deck runs at 2.5 GHz at every corner. The fastest trial the search can reach is band 0 at fine 32 (a band 64 just under 5.0 GHz at ff already leads to a trial of band 32 near 7.3 GHz). At ff, -20 C, the dco bench read band 0 at 13.93 GHz at fine 0 before the junction areas, so the fast deck there runs at 72 ps (13.89 GHz), the whole even period just above every trial. With the junction areas and the re-centred node load band 0 reads 12.81 GHz there (DCO notes, Junction areas), and the deck keeps its 13.89 GHz. At tt the fast deck keeps 6.49 GHz, since band 0 (about 9.6 GHz at -20 C) would need a step under 4 ps and more switching, and at ss the DCO tops out at 5.7 GHz (band 0, fine 0, 105 C), below the fast deck. Trials slower than 2.5 GHz, down to about 1.1 GHz (band 255 at tt, -20 C, in the dco bench), lie outside the decks.
 
 The bench prints one figure a line:
 

@@ -73,7 +73,7 @@ An end band widens the count tolerance by the fine range left, 32 LSB at the des
 
 When the search ends, `div_restart` pulses for one cycle. div_counter holds its count loaded while the pulse lasts and releases it on the next edge of f/2 after the pulse ends, so the first div edge comes one div period later, on the reference edge after that, late by a fixed delay and at most one f/2 period (0.33 to 0.88 ns in the divider bench, Divider notes). The TDC then saturates with a known sign, and acquisition pulls the phase in. The loop model's divider takes the pulse too, and so far pulls div exactly onto the reference edge.
 
-The logic does not bound the trial bands. The fastest trial that the search can reach is band 0 at fine 32, and at ff, -20 °C the divider bench counts f/2 edges right at 13.89 GHz, just above band 0 there (13.85 GHz at fine 8 in the dco bench). Scratch runs at ff counted right up to 20 GHz through dco_buffer, div2_tspc and freq_counter (Divider notes, Band-search ceiling). At tt the fast count deck stays at 6.49 GHz. From right counts the fastest tt trial is band 16, near 6.5 GHz when 5.0 GHz lies just under band 32, so band 0 at tt (about 9.6 GHz at -20 °C) is reached only after a wrong count and is not in the bench.
+The logic does not bound the trial bands. The fastest trial that the search can reach is band 0 at fine 32, and at ff, -20 °C the divider bench counts f/2 edges right at 13.89 GHz, above band 0 there (12.81 GHz at fine 0 in the dco bench with junction areas, 13.93 GHz before them). The re-centred ring is slower at band 0 than the ring without junctions, so the fast count deck stays where it was. Scratch runs at ff counted right up to 20 GHz through dco_buffer, div2_tspc and freq_counter (Divider notes, Band-search ceiling). At tt the fast count deck stays at 6.49 GHz. From right counts the fastest tt trial is band 16, near 6.5 GHz when 5.0 GHz lies just under band 32, so band 0 at tt (about 9.6 GHz at -20 °C) is reached only after a wrong count and is not in the bench.
 
 ## Band walk
 
