@@ -10,17 +10,16 @@ set corner [spice::env SIGNOFF_CORNER]
 file mkdir $dir
 
 # CORNER SETTINGS
-# The band that serves 5.0 GHz at each corner, from the loop bench's DCO
-# search, with the fine code at mid-range. The fine step and the TDC cell
-# delay go to the budget's loop. They are the loop bench's search and the
-# tdc bench at the corner, and a caller that has measured them at the same
-# corner passes its own as JITTER_FINE_STEP_HZ and JITTER_TDC_DELAY_S.
-# tt and ff come from the search on the 8-bit bank. The ss figures are
-# those of the 9-bit bank, which ran about 2% slower at band 0 there.
+# The band that serves 5.0 GHz at each corner, with the fine code at
+# mid-range. The fine step and the TDC cell delay go to the budget's loop,
+# and a caller that has measured them at the same corner passes its own as
+# JITTER_FINE_STEP_HZ and JITTER_TDC_DELAY_S. With the junction areas, tt
+# comes from the loop bench's search and ss and ff from the dco bench's top
+# band at the corner's temperature; the cell delays are the tdc bench's.
 set corners {
-    tt {band 32 fine_step 2.489e6 tdc_delay 10.31e-12}
-    ss {band 5  fine_step 3.316e6 tdc_delay 14.71e-12}
-    ff {band 75 fine_step 1.479e6 tdc_delay 7.60e-12}
+    tt {band 30 fine_step 2.378e6 tdc_delay 13.68e-12}
+    ss {band 2  fine_step 3.311e6 tdc_delay 19.53e-12}
+    ff {band 71 fine_step 1.502e6 tdc_delay 9.98e-12}
 }
 if {![dict exists $corners $corner]} {
     error "jitter: no band is known for corner '$corner'"
@@ -72,6 +71,11 @@ set ring_nodes {ring_out xdco.ring_1 xdco.ring_2}
 set bias_count 16
 set noise_sweep "dec 2 1e4 1e10"
 set capacitance_every 4
+
+# The node capacitance is read at the ring's frequency, since the reading
+# moves with frequency (the first point at ff: 5.14 pF at 100 MHz, 3.07 pF
+# at 1 GHz, 2.10 pF at 5 GHz), and at 1 GHz one point at ff read -0.12 pF.
+set capacitance_frequency 5e9
 set stage xdco.xstage_0
 set devices {nfall npull nheader}
 
@@ -180,13 +184,13 @@ proc transient_deck {name kicks} {
 # failed one cannot leave the plot of another point current. Each ring node
 # is held by its own source, so the current into vhold_ring_out is the noise
 # that the devices on ring_out inject there. A 1 Ohm transresistance makes
-# that current a voltage for .noise. An AC run at 1 GHz gives the node's
+# that current a voltage for .noise. An AC run at 5 GHz gives the node's
 # capacitance from the same source. At ff one operating point (ring nodes at
 # 0.677, 0.138 and 0.217 V) failed in every stepping method until the supply
 # network's nodes were given their levels as a nodeset, and another (0.609,
 # 0.218 and 0.065 V) failed even so and converged with 1 GOhm on every node.
 proc noise_deck {index levels shunt} {
-    global dir noise_sweep stage devices capacitance_every vdd
+    global dir noise_sweep stage devices capacitance_every capacitance_frequency vdd
     set name noise_$index
     set lines [dco_lines "dco jitter $name"]
     set supplies [lmap node {supply package tile grid vdd grid_dco vdd_dco} {format "v(%s)=%s" $node $vdd}]
@@ -207,8 +211,8 @@ proc noise_deck {index levels shunt} {
         "setplot noise1" \
         "wrdata $name.txt [join $vectors { }]"
     if {$index % $capacitance_every == 0} {
-        lappend lines "ac lin 1 1e9 1e9" \
-            "let cnode_$index = -imag(i(vhold_ring_out)) / (2 * pi * 1e9)" \
+        lappend lines "ac lin 1 $capacitance_frequency $capacitance_frequency" \
+            "let cnode_$index = -imag(i(vhold_ring_out)) / (2 * pi * $capacitance_frequency)" \
             "print cnode_$index"
     }
     lappend lines "rusage time" ".endc" ".end"

@@ -14,7 +14,7 @@ The deck is the DCO search deck of the loop bench: the DCO with its code drivers
 
 The unkicked run comes first, 18.8 ns long (trap, 2 ps maximum step). The kicked run is the same deck with 26 current triangles of 2 ps base into ring_out, placed on the unkicked run's rising edges of ring_out: kick k falls in the period that starts 3k periods after the first edge past 2 ns, at the fraction frac(0.618k) of it, so the phases spread over the cycle at whatever frequency the ring runs. Every fourth kick carries 20 fC and the others 10 fC, about 1% of the node's charge swing. Every crossing of the three ring nodes at vdd/2 in the kicked run is compared with the same crossing in the unkicked run. The lasting shift of a kick is the mean delay of the crossings from one period after it up to the next kick, less the same mean before it.
 
-The 20 small kicks are fitted with a Fourier series of five harmonics, in rad/C. The doubled kicks are compared with that fit at their own phases, and the budget fails when they stray by more than 15% of the fit's rms. Γ is normalised by q_max = C·V, with C the small-signal capacitance of ring_out at 1 GHz averaged over four bias points and V the swing of ring_out. The budget itself uses the phase shift per coulomb and does not depend on that normalisation.
+The 20 small kicks are fitted with a Fourier series of five harmonics, in rad/C. The doubled kicks are compared with that fit at their own phases, and the budget fails when they stray by more than 15% of the fit's rms. Γ is normalised by q_max = C·V, with C the small-signal capacitance of ring_out at 5 GHz, the ring's frequency, averaged over four bias points and V the swing of ring_out. The budget itself uses the phase shift per coulomb and does not depend on that normalisation.
 
 A 2 ps maximum step moved the shifts of four kicks at ss by 0.01 to 0.03 ps (about 5%) against 1 ps, in a short pair of runs. The delay of single crossings scatters by about 0.02 ps, against kick shifts of 0.1 to 0.9 ps.
 
@@ -96,6 +96,7 @@ ss is the worst corner, at 1.51 ps against the 5 ps limit and the 4 ps stretch. 
 - 16 bias points a cycle and a 2 ps step were chosen for CPU time. The same ss transients with 32 bias points (noise decks alone, 435 s of CPU) moved the pull-down's part from 0.1852 to 0.1847 ps and the free ring at 1 MHz by 0.01 dB, and left jitter_rms_ps at 1.5121 ps. The whole ss bench with a 1 ps maximum step (1,183 s of CPU) read the ring 240 ppm faster, Γ rms 0.990 against 0.993, the free ring at 1 MHz 0.02 dB lower and jitter_rms_ps 1.5120 ps.
 - The loop runs on the reset gains derived at tt, not on the sets that the logic's start-up stores (the loop bench prints those).
 - The clean-clone CI run of 28b5949, the first with stage 0's header on enable_n, gave 4.5e9 ps at ss. One of the sixteen bias points (ring_out 0.10 V, ring_1 0.56 V, ring_2 0.15 V) read 1.46 V/√Hz at the sense node against about 3e-10 at the others. A rerun of that deck with every contribution written out put all of it in the gate-drain tunnelling noise of stage 1's pull-up (`onoise_n.xdco.xstage_1.npull_igd`, 1.45 V/√Hz), which no device gives at that bias: the kit model's gate-current noise has run away at that operating point. The budget takes every point as it comes and has no check for such a point, so the row is open at ss until it has one (tt 1.085 ps and ff 0.721 ps in the same run).
+- With the junction areas the bench stopped at ff (band 71, commit 0f9a3f1 of the junction work), because the fourth capacitance point (ring_out 0.03 V, ring_1 0.52 V, ring_2 0.54 V) read -0.12 pF at 1 GHz. The same decks read 2.10, 2.64, 1.76 and 1.13 pF at 5 GHz and 5.14 pF at the first point at 100 MHz, so the reading depends strongly on frequency there, and the capacitance is now read at 5 GHz, the ring's frequency. The cause of the negative reading at 1 GHz was not found. Only Γ's normalisation uses it.
 
 ## Running it
 
