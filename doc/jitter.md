@@ -96,7 +96,7 @@ ss is the worst corner, at 1.51 ps against the 5 ps limit and the 4 ps stretch. 
 - 16 bias points a cycle and a 2 ps step were chosen for CPU time. The same ss transients with 32 bias points (noise decks alone, 435 s of CPU) moved the pull-down's part from 0.1852 to 0.1847 ps and the free ring at 1 MHz by 0.01 dB, and left jitter_rms_ps at 1.5121 ps. The whole ss bench with a 1 ps maximum step (1,183 s of CPU) read the ring 240 ppm faster, Γ rms 0.990 against 0.993, the free ring at 1 MHz 0.02 dB lower and jitter_rms_ps 1.5120 ps.
 - The loop runs on the reset gains derived at tt, not on the sets that the logic's start-up stores (the loop bench prints those).
 - The clean-clone CI run of 28b5949, the first with stage 0's header on enable_n, gave 4.5e9 ps at ss. One of the sixteen bias points (ring_out 0.10 V, ring_1 0.56 V, ring_2 0.15 V) read 1.46 V/√Hz at the sense node against about 3e-10 at the others. A rerun of that deck with every contribution written out put all of it in the gate-drain tunnelling noise of stage 1's pull-up (`onoise_n.xdco.xstage_1.npull_igd`, 1.45 V/√Hz), which no device gives at that bias: the kit model's gate-current noise has run away at that operating point. The budget takes every point as it comes and has no check for such a point, so the row is open at ss until it has one (tt 1.085 ps and ff 0.721 ps in the same run).
-- With the junction areas the bench stopped at ff (band 71, commit 0f9a3f1 of the junction work), because the fourth capacitance point (ring_out 0.03 V, ring_1 0.52 V, ring_2 0.54 V) read -0.12 pF at 1 GHz. The same decks read 2.10, 2.64, 1.76 and 1.13 pF at 5 GHz and 5.14 pF at the first point at 100 MHz, so the reading depends strongly on frequency there, and the capacitance is now read at 5 GHz, the ring's frequency. The cause of the negative reading at 1 GHz was not found. Only Γ's normalisation uses it.
+- With the junction areas a `signoff sim` run of the bench at ff (band 71, the tree of 155a6f1 with the 1 GHz reading) stopped, because the fourth capacitance point (ring_out 0.03 V, ring_1 0.52 V, ring_2 0.54 V) read -0.12 pF at 1 GHz. The same decks read 2.10, 2.64, 1.76 and 1.13 pF at 5 GHz and 5.14 pF at the first point at 100 MHz, so the reading depends strongly on frequency there, and the capacitance is now read at 5 GHz, the ring's frequency. The cause of the negative reading at 1 GHz was not found. Only Γ's normalisation uses it.
 
 ## Running it
 
