@@ -15,7 +15,7 @@ module dhara_logic (
   output logic [3:0]  m,
   output logic        count_gate,
   output logic        div_restart,
-  output logic        tdc_dither,
+  output logic [2:0]  tdc_dither,
   output logic        locked,
   output logic        lock_lost,
   output logic        cal_fail,
@@ -47,7 +47,11 @@ module dhara_logic (
   logic              mode_write, start_write, close_write, ratio_change, status_read;
   logic              ring_running;
   logic [4:0]        ones;
-  logic              dither_sampled;
+  logic              dither_on, dither_applied, dither_active;
+  logic [14:0]       lfsr;
+  logic [2:0]        dither_sampled;
+  logic signed [9:0] fine_sum;
+  logic signed [8:0] fine_error;
   logic signed [5:0] error;
   logic              saturated;
   logic              ctrl_valid, ratio_valid, coarse_valid, coarse_write;
@@ -183,16 +187,26 @@ module dhara_logic (
   assign clk_enable = ring_running && (mode != ModeLock || locked);
 
   // PHASE ERROR
-  // With dither on, the TDC threshold moves by half a cell on alternate
-  // cycles. The half cell is taken out of the error of the sample it was
-  // applied to, one cycle later.
+  // With dither on, the TDC delays its sample clock by tdc_dither eighths of
+  // a cell, a new pseudo-random code every cycle. The LFSR (x^15 + x^14 + 1)
+  // moves three steps a cycle, so each code takes three fresh bits and all
+  // eight codes occur. The TDC takes the code on the falling edge, so it
+  // acts on the next sample, whose code the logic reads one cycle later.
+  assign dither_on = dither_bit && mode == ModeLock;
+
   always_ff @(posedge ref_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      tdc_dither     <= 1'b0;
-      dither_sampled <= 1'b0;
+      lfsr           <= 15'h5a5b;
+      tdc_dither     <= '0;
+      dither_applied <= 1'b0;
+      dither_sampled <= '0;
+      dither_active  <= 1'b0;
     end else begin
-      tdc_dither     <= dither_bit && mode == ModeLock && !tdc_dither;
+      lfsr           <= {lfsr[11:0], lfsr[14:12] ^ lfsr[13:11]};
+      tdc_dither     <= dither_on ? lfsr[2:0] : 3'd0;
+      dither_applied <= dither_on;
       dither_sampled <= tdc_dither;
+      dither_active  <= dither_applied;
     end
   end
 
@@ -202,8 +216,16 @@ module dhara_logic (
       ones = ones + 5'(tdc_code[i]);
   end
 
-  assign error     = $signed({ones, 1'b0}) - 6'sd16 - $signed({5'b0, dither_sampled});
-  assign saturated = ones == 5'd0 || ones == 5'd16;
+  // The dither less its mean, d/8 - 7/16 of a cell, comes out of the error
+  // of the sample it delayed, so the lock stays centred in the code range.
+  // The filter takes the error in sixteenths of a cell. The sequencer,
+  // normaliser and lock detector take it rounded to half cells, which never
+  // ties, since the corrected error is odd while the dither runs.
+  assign fine_sum   = $signed({1'b0, ones, 4'b0}) - 10'sd128
+                    - (dither_active ? $signed({5'b0, dither_sampled, 1'b0}) - 10'sd7 : 10'sd0);
+  assign fine_error = fine_sum[8:0];
+  assign error      = 6'((fine_sum + 10'sd4) >>> 3);
+  assign saturated  = ones == 5'd0 || ones == 5'd16;
 
   // LOOP
   sequencer control (
@@ -262,7 +284,7 @@ module dhara_logic (
     .clk        (ref_clk),
     .rst_n      (rst_sync_n),
     .command    (filter_command),
-    .error      (error),
+    .error      (fine_error),
     .kp         (loop_kp),
     .ki         (loop_ki),
     .bump       (bump),

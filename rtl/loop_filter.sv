@@ -3,7 +3,7 @@ module loop_filter (
   input  logic              clk,
   input  logic              rst_n,
   input  logic [1:0]        command,
-  input  logic signed [5:0] error,      // half TDC cells
+  input  logic signed [8:0] error,      // sixteenths of a TDC cell
   input  logic [15:0]       kp,         // 12 fractional bits
   input  logic [15:0]       ki,         // 16 fractional bits
   input  logic              bump,
@@ -26,9 +26,9 @@ module loop_filter (
   localparam logic signed [Width-1:0] Top = Width'(63) <<< Frac;
 
   logic [Frac-1:0]          accum;
-  logic signed [22:0]       ki_term;
-  logic signed [22:0]       kp_term;
-  logic signed [22:0]       bump_term;
+  logic signed [25:0]       ki_term;
+  logic signed [25:0]       kp_term;
+  logic signed [25:0]       bump_term;
   logic signed [Width-1:0]  bump_shifted;
   logic signed [Width-1:0]  kp_shifted, integ_base, integ_sum, integ_next, y_sum, y;
   logic signed [Width-1:0]  held;
@@ -51,15 +51,16 @@ module loop_filter (
   endfunction
 
   // PI SUM
-  // The error carries one fractional bit, so KI lands on 17 bits and drops one.
+  // The error carries four fractional bits, so KI lands on 20 bits and
+  // drops four, and KP lands on the integrator's 16.
   assign ki_term    = error * $signed({1'b0, ki});
   assign kp_term    = error * $signed({1'b0, kp});
-  assign kp_shifted = Width'(kp_term) <<< (Frac - 13);
+  assign kp_shifted = Width'(kp_term) <<< (Frac - 16);
 
   // At the end of acquisition the integrator takes over the part of the
   // proportional step that the nominal gain drops, so the code does not jump.
   assign bump_term    = error * $signed({1'b0, bump_kp});
-  assign bump_shifted = Width'(bump_term) <<< (Frac - 13);
+  assign bump_shifted = Width'(bump_term) <<< (Frac - 16);
 
   always_comb begin
     integ_base = $signed({6'b0, integ});
@@ -68,7 +69,7 @@ module loop_filter (
                            : integ_base + $signed({6'b0, walk_step, 6'b0});
   end
 
-  assign integ_sum  = integ_base + (Width'(ki_term) >>> 1) + (bump ? bump_shifted : 28'sd0);
+  assign integ_sum  = integ_base + (Width'(ki_term) >>> 4) + (bump ? bump_shifted : 28'sd0);
   assign integ_next = clamp(integ_sum);
   assign y_sum      = integ_next + kp_shifted;
 

@@ -9,7 +9,8 @@
 + fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n
 + clk_enable div_restart reg_rdata_0 reg_rdata_1 reg_rdata_2 reg_rdata_3 reg_rdata_4 reg_rdata_5
 + reg_rdata_6 reg_rdata_7 reg_rdata_8 reg_rdata_9 reg_rdata_10 reg_rdata_11 reg_rdata_12
-+ reg_rdata_13 reg_rdata_14 reg_rdata_15 tdc_dither lock_lost cal_fail vdd vss
++ reg_rdata_13 reg_rdata_14 reg_rdata_15 tdc_dither_0 tdc_dither_1 tdc_dither_2 lock_lost cal_fail
++ vdd vss
 
 * Thresholds at 30% and 70% of the supply, and every delay set because
 * XSPICE defaults to 1 ns.
@@ -56,7 +57,8 @@ alogic [ d_ref_clk d_rst_n d_tdc_code_0 d_tdc_code_1 d_tdc_code_2 d_tdc_code_3 d
 + d_fine_bin_1 d_fine_bin_2 d_m_0 d_m_1 d_m_2 d_m_3 d_count_gate d_locked d_reg_error d_enable_n
 + d_clk_enable d_div_restart d_reg_rdata_0 d_reg_rdata_1 d_reg_rdata_2 d_reg_rdata_3 d_reg_rdata_4
 + d_reg_rdata_5 d_reg_rdata_6 d_reg_rdata_7 d_reg_rdata_8 d_reg_rdata_9 d_reg_rdata_10
-+ d_reg_rdata_11 d_reg_rdata_12 d_reg_rdata_13 d_reg_rdata_14 d_reg_rdata_15 d_tdc_dither
++ d_reg_rdata_11 d_reg_rdata_12 d_reg_rdata_13 d_reg_rdata_14 d_reg_rdata_15 d_tdc_dither_0
++ d_tdc_dither_1 d_tdc_dither_2
 + d_lock_lost d_cal_fail ] logic_rtl
 
 * OUTPUT BRIDGES
@@ -66,7 +68,8 @@ adac [ d_coarse_0 d_coarse_1 d_coarse_2 d_coarse_3 d_coarse_4 d_coarse_5 d_coars
 + d_locked d_reg_error d_enable_n d_clk_enable d_div_restart d_reg_rdata_0 d_reg_rdata_1
 + d_reg_rdata_2 d_reg_rdata_3 d_reg_rdata_4 d_reg_rdata_5 d_reg_rdata_6 d_reg_rdata_7 d_reg_rdata_8
 + d_reg_rdata_9 d_reg_rdata_10 d_reg_rdata_11 d_reg_rdata_12 d_reg_rdata_13 d_reg_rdata_14
-+ d_reg_rdata_15 d_tdc_dither d_lock_lost d_cal_fail ] [ %vd(coarse_0 vss) %vd(coarse_1 vss)
++ d_reg_rdata_15 d_tdc_dither_0 d_tdc_dither_1 d_tdc_dither_2 d_lock_lost d_cal_fail ]
++ [ %vd(coarse_0 vss) %vd(coarse_1 vss)
 + %vd(coarse_2 vss) %vd(coarse_3 vss) %vd(coarse_4 vss) %vd(coarse_5 vss) %vd(coarse_6 vss)
 + %vd(coarse_7 vss) %vd(fine_therm_0 vss) %vd(fine_therm_1 vss) %vd(fine_therm_2 vss)
 + %vd(fine_therm_3 vss) %vd(fine_therm_4 vss) %vd(fine_therm_5 vss) %vd(fine_therm_6 vss)
@@ -76,7 +79,8 @@ adac [ d_coarse_0 d_coarse_1 d_coarse_2 d_coarse_3 d_coarse_4 d_coarse_5 d_coars
 + %vd(reg_rdata_2 vss) %vd(reg_rdata_3 vss) %vd(reg_rdata_4 vss) %vd(reg_rdata_5 vss)
 + %vd(reg_rdata_6 vss) %vd(reg_rdata_7 vss) %vd(reg_rdata_8 vss) %vd(reg_rdata_9 vss)
 + %vd(reg_rdata_10 vss) %vd(reg_rdata_11 vss) %vd(reg_rdata_12 vss) %vd(reg_rdata_13 vss)
-+ %vd(reg_rdata_14 vss) %vd(reg_rdata_15 vss) %vd(tdc_dither vss) %vd(lock_lost vss)
++ %vd(reg_rdata_14 vss) %vd(reg_rdata_15 vss) %vd(tdc_dither_0 vss) %vd(tdc_dither_1 vss)
++ %vd(tdc_dither_2 vss) %vd(lock_lost vss)
 + %vd(cal_fail vss) ] logic_dac
 
 .ends logic

@@ -7,9 +7,9 @@
 
 * REFERENCE AND TDC
 Xref_buffer ref_in ref_clk vdd vss ref_buffer
-Xtdc div ref_clk tdc_dither tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_code_5
-+ tdc_code_6 tdc_code_7 tdc_code_8 tdc_code_9 tdc_code_10 tdc_code_11 tdc_code_12 tdc_code_13
-+ tdc_code_14 tdc_code_15 vdd vss tdc
+Xtdc div ref_clk tdc_dither_0 tdc_dither_1 tdc_dither_2 tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3
++ tdc_code_4 tdc_code_5 tdc_code_6 tdc_code_7 tdc_code_8 tdc_code_9 tdc_code_10 tdc_code_11
++ tdc_code_12 tdc_code_13 tdc_code_14 tdc_code_15 vdd vss tdc
 
 * OSCILLATOR
 Xdco ring_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7
@@ -40,7 +40,7 @@ Xlogic ref_clk rst_n tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_
 + fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable
 + div_restart reg_rdata_0 reg_rdata_1 reg_rdata_2 reg_rdata_3 reg_rdata_4 reg_rdata_5 reg_rdata_6
 + reg_rdata_7 reg_rdata_8 reg_rdata_9 reg_rdata_10 reg_rdata_11 reg_rdata_12 reg_rdata_13
-+ reg_rdata_14 reg_rdata_15 tdc_dither lock_lost cal_fail vdd vss logic
++ reg_rdata_14 reg_rdata_15 tdc_dither_0 tdc_dither_1 tdc_dither_2 lock_lost cal_fail vdd vss logic
 
 * The logic's clock pin, an estimate until the flow gives it.
 Clogic_clock ref_clk vss {2f*cap_scale}
@@ -101,7 +101,9 @@ Cwire_tdc_code_12 tdc_code_12 vss {1f*cap_scale*wire_scale}
 Cwire_tdc_code_13 tdc_code_13 vss {1f*cap_scale*wire_scale}
 Cwire_tdc_code_14 tdc_code_14 vss {1f*cap_scale*wire_scale}
 Cwire_tdc_code_15 tdc_code_15 vss {1f*cap_scale*wire_scale}
-Cwire_tdc_dither tdc_dither vss {1f*cap_scale*wire_scale}
+Cwire_tdc_dither_0 tdc_dither_0 vss {1f*cap_scale*wire_scale}
+Cwire_tdc_dither_1 tdc_dither_1 vss {1f*cap_scale*wire_scale}
+Cwire_tdc_dither_2 tdc_dither_2 vss {1f*cap_scale*wire_scale}
 Cwire_count_gate count_gate vss {1f*cap_scale*wire_scale}
 Cwire_lock_lost lock_lost vss {1f*cap_scale*wire_scale}
 Cwire_cal_fail cal_fail vss {1f*cap_scale*wire_scale}

@@ -12,7 +12,7 @@ module dhara_cosim (
   input  logic [0:27] control,  // ref_clk, rst_n, tdc_code, freq_count
   input  logic [0:21] bus,      // reg_we, reg_addr, reg_wdata, reg_re
   output logic [0:27] status,   // coarse, fine_therm, fine_bin, m, count_gate, locked, reg_error, enable_n, clk_enable, div_restart
-  output logic [0:18] readback  // reg_rdata, tdc_dither, lock_lost, cal_fail
+  output logic [0:20] readback  // reg_rdata, tdc_dither, lock_lost, cal_fail
 );
 
   logic [0:27] control_level;
@@ -22,7 +22,7 @@ module dhara_cosim (
   logic [3:0]  reg_addr, m;
   logic [7:0]  coarse;
   logic [6:0]  fine_therm;
-  logic [2:0]  fine_bin;
+  logic [2:0]  fine_bin, tdc_dither;
 
   // HYSTERESIS
   for (genvar i = 0; i < 28; i++) begin : g_control
@@ -63,8 +63,9 @@ module dhara_cosim (
     assign status[8 + i] = fine_therm[i];
   end
 
-  for (genvar i = 0; i < 3; i++) begin : g_bin
-    assign status[15 + i] = fine_bin[i];
+  for (genvar i = 0; i < 3; i++) begin : g_three
+    assign status[15 + i]   = fine_bin[i];
+    assign readback[16 + i] = tdc_dither[i];
   end
 
   dhara_logic core (
@@ -83,10 +84,10 @@ module dhara_cosim (
     .m          (m),
     .count_gate (status[22]),
     .div_restart(status[27]),
-    .tdc_dither (readback[16]),
+    .tdc_dither (tdc_dither),
     .locked     (status[23]),
-    .lock_lost  (readback[17]),
-    .cal_fail   (readback[18]),
+    .lock_lost  (readback[19]),
+    .cal_fail   (readback[20]),
     .reg_error  (status[24]),
     .enable_n   (status[25]),
     .clk_enable (status[26])

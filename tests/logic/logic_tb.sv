@@ -40,7 +40,8 @@ module logic_tb;
   logic [6:0]  fine_therm;
   logic [2:0]  fine_bin;
   logic [3:0]  m;
-  logic        count_gate, div_restart, tdc_dither, locked, lock_lost, cal_fail, reg_error;
+  logic        count_gate, div_restart, locked, lock_lost, cal_fail, reg_error;
+  logic [2:0]  tdc_dither;
   logic        enable_n, clk_enable;
 
   int          failures = 0;
@@ -99,7 +100,7 @@ module logic_tb;
     walk      = dut.walk;
     walk_up   = dut.walk_up;
     walk_step = dut.walk_step;
-    e         = dut.error / 2.0;
+    e         = dut.fine_error / 16.0;
     kp_before = dut.loop_kp / 4096.0;
     ki_before = dut.loop_ki / 65536.0;
     integ_expected = dut.integ / 65536.0 + e * ki_before;

@@ -10,7 +10,7 @@ module loop_plant (
   input  logic [3:0]  m,
   input  logic        count_gate,
   input  logic        div_restart,
-  input  logic        tdc_dither,
+  input  logic [2:0]  tdc_dither,
   output logic [15:0] tdc_code,
   output logic [9:0]  freq_count
 );
@@ -37,7 +37,8 @@ module loop_plant (
   int          ratio = 20;
   int          count = 717;   // the counter has no clear
   int          cycle = 0;
-  logic        gate_held = 1'b0, restart_held = 1'b0, dither_held = 1'b0;
+  logic        gate_held = 1'b0, restart_held = 1'b0;
+  logic [2:0]  dither_held = '0;
   real         phase_log [$];
 
   initial begin
@@ -82,7 +83,7 @@ module loop_plant (
     if (frequency > 0.0) begin
       lead  = div_lead();
       delay = lead / frequency + jitter * $dist_normal(seed, 0, 1000) / 1000.0;
-      ones  = int'($floor(8.0 + delay / cell_delay + (dither_held ? 0.5 : 0.0)));
+      ones  = int'($floor(8.0 + delay / cell_delay + dither_held / 8.0));
     end else
       ones = 0;
     if (ones < 0)

@@ -19,7 +19,8 @@ module loop_tb;
   logic [6:0]  fine_therm;
   logic [2:0]  fine_bin;
   logic [3:0]  m;
-  logic        count_gate, div_restart, tdc_dither, locked, lock_lost, cal_fail, reg_error;
+  logic        count_gate, div_restart, locked, lock_lost, cal_fail, reg_error;
+  logic [2:0]  tdc_dither;
   logic        enable_n, clk_enable;
   int          passed = 0, failed = 0;
 
@@ -76,7 +77,8 @@ module loop_tb;
 
   initial begin
     longint      start, expected;
-    int          sum, code, toggles, corrected;
+    int          sum, code, aligned, corrected;
+    logic [7:0]  seen;
     logic [15:0] data;
 
     #5000 rst_n = 1'b1;
@@ -217,29 +219,40 @@ module loop_tb;
     cycles(2);
     expect_true("bypass restores preset", !reg_error && fine() == 32);
 
+    read(7, data);
+    expect_true("CODES reads the code lines", data[7:0] == coarse && data[13:8] == 6'(fine()) && data[15:14] == 2'b0);
+
     // DITHER
+    // Each sample's error loses the code that delayed it, less 7/16 of a
+    // cell, and every code occurs.
     write(0, 16'd9);
     set_error(0);
-    toggles   = 0;
+    cycles(2);
     corrected = 0;
-    repeat (8) begin
+    aligned   = 0;
+    seen      = '0;
+    repeat (64) begin
       code = tdc_dither;
       @(posedge ref_clk) #1;
-      toggles   += (tdc_dither != code);
-      corrected += (dut.error == -6'sd1 * dut.dither_sampled);
+      seen[code] = 1'b1;
+      aligned   += (dut.dither_sampled == 3'(code));
+      corrected += (dut.fine_error == 9'sd7 - 9'sd2 * $signed({6'b0, dut.dither_sampled})
+                    && dut.error == (dut.dither_sampled < 3'd2 ? 6'sd1 : dut.dither_sampled > 3'd5 ? -6'sd1 : 6'sd0));
     end
-    expect_true("dither toggles every cycle", toggles == 8);
-    expect_true("half cell taken out of e", corrected == 8);
+    expect_true("every dither code occurs", seen == 8'hff);
+    expect_true("dither taken out of the sample it delayed", aligned == 64);
+    expect_true("dither less its mean taken out of e", corrected == 64);
 
     // READ BACK
     read(0, data);
     expect_true("CTRL reads back", data == 16'd9);
     read(6, data);
     expect_true("STATUS shows the closed loop", data[7:4] == 4'd1 && !data[2]);
-    read(7, data);
-    expect_true("CODES reads the code lines", data[7:0] == coarse && data[13:8] == 6'(fine()) && data[15:14] == 2'b0);
     write(0, 16'd16);
     expect_true("CTRL above bit 3 rejected", reg_error && dut.dither_bit);
+    write(0, 16'd1);
+    cycles(3);
+    expect_true("no dither and no correction with the bit clear", tdc_dither == 3'd0 && dut.fine_error == 9'sd0);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -11,13 +11,14 @@ module reset_tb;
   logic [6:0]  fine_therm;
   logic [2:0]  fine_bin;
   logic [3:0]  m;
-  logic        count_gate, div_restart, tdc_dither, locked, lock_lost, cal_fail, reg_error;
+  logic        count_gate, div_restart, locked, lock_lost, cal_fail, reg_error;
+  logic [2:0]  tdc_dither;
   logic        enable_n, clk_enable;
   int          unknown;
 
   dhara_logic dut (.*);
 
-  wire [46:0] outputs = {reg_rdata, coarse, fine_therm, fine_bin, m, count_gate, div_restart,
+  wire [48:0] outputs = {reg_rdata, coarse, fine_therm, fine_bin, m, count_gate, div_restart,
                          tdc_dither, locked, lock_lost, cal_fail, reg_error, enable_n, clk_enable};
 
   // FAULTS FOR THE TEST OF THIS TEST
