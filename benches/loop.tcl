@@ -25,7 +25,7 @@ set lock_cycles 100                   ;# closed-loop cycles of the settling run
 set check_cycles 10                   ;# closed-loop cycles of the transistor run started in lock
 set check_error 40e-12                ;# div leads by this much when the transistor run closes
 set window_cycles 16                  ;# last cycles of a lock, for the frequency error
-set dither 1                          ;# CTRL dither bit at closing, so tdc_dither toggles in lock
+set dither 1                          ;# CTRL dither bit at closing, so tdc_dither runs in lock
 set logic_power 0.1e-3                ;# estimate until the flow gives the logic's power
 set edge_time 20e-12
 
@@ -594,15 +594,22 @@ proc finish_samples {run} {
             puts $line
         }
     }
-    # The model's dither step is the shift of the sample clock, since the
-    # difference of the two thresholds scatters by about 1 ps at the decks'
-    # 2.5 ps step (TDC notes, Dither).
-    set samples [spice::values $text {cell_delay threshold dither_step clock_shift ref_delay cpu}]
+    # The model takes the shift of the sample clock at each dither code
+    # (TDC notes, Dither).
+    set keys {cell_delay threshold ref_delay cpu}
+    for {set code 0} {$code < 8} {incr code} {
+        lappend keys clock_shift_$code
+    }
+    set samples [spice::values $text $keys]
+    if {[dict get $samples clock_shift_0] != 0} {
+        error "loop: the sample clock shift at dither code 0 reads [dict get $samples clock_shift_0] s, not 0"
+    }
     puts "tdc_cell_delay_ps = [format %.2f [expr {[dict get $samples cell_delay] * 1e12}]]"
     puts "tdc_threshold_ps = [format %.2f [expr {[dict get $samples threshold] * 1e12}]]"
-    puts "tdc_threshold_difference_ps = [format %.2f [expr {[dict get $samples dither_step] * 1e12}]]"
-    dict set samples dither_step [dict get $samples clock_shift]
-    puts "tdc_dither_step_ps = [format %.2f [expr {[dict get $samples dither_step] * 1e12}]]"
+    for {set code 1} {$code < 8} {incr code} {
+        dict set samples shift_$code [dict get $samples clock_shift_$code]
+        puts "tdc_clock_shift_${code}_ps = [format %.3f [expr {[dict get $samples shift_$code] * 1e12}]]"
+    }
     puts "ref_buffer_delay_samples_ps = [format %.2f [expr {[dict get $samples ref_delay] * 1e12}]]"
     puts "tdc_samples_cpu_s = [format %.0f [dict get $samples cpu]]"
     return $samples
@@ -616,7 +623,7 @@ proc finish_samples {run} {
 # N = 20. The gain set it stores for N = 20 serves both runs.
 proc start_up {samples} {
     global root dir vdd ratio band fine searched
-    set parameters [model::fit $searched $band [dict filter $samples key cell_delay threshold dither_step]]
+    set parameters [model::fit $searched $band [dict filter $samples key cell_delay threshold shift_*]]
     dict set parameters preset_fine $fine
     puts "model: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
     set osdi [list [file join $root build model dco.osdi] [file join $root build model tdc.osdi]]
@@ -633,14 +640,19 @@ proc start_up {samples} {
     if {[regexp -line {^cal_fail: 1 } $log]} {
         error "loop: the logic raised cal_fail in its start-up on the model"
     }
-    # The sets' loop response, with the TDC as a linear gain of one code a
-    # cell delay.
+    # The sets' loop response, with the TDC at its in-lock gain: the
+    # quantiser gain of the locked loop with the set, the measured shifts
+    # and the random time error of the jitter budget at the corner.
     set sets [model::gain_sets $log {10 12 14 16 18 20}]
+    set sigma [tdc::random_error [spice::env SIGNOFF_CORNER]]
+    set shifts [concat 0.0 [lmap code {1 2 3 4 5 6 7} {dict get $parameters shift_$code}]]
     set arguments {}
     foreach n [lsort -integer [dict keys $sets]] {
         set gain [model::loop_gain $parameters $n]
-        puts "start-up: N = $n, KP [dict get $sets $n kp], KI [dict get $sets $n ki], Kp G [format %.4f [expr {[dict get $sets $n kp] / 4096.0 * $gain}]]"
-        lappend arguments [format "%d:%.6g:%d:%d" $n $gain [dict get $sets $n kp] [dict get $sets $n ki]]
+        set in_lock [tdc::in_lock_gain $root $gain [dict get $sets $n kp] [dict get $sets $n ki] \
+            [dict get $parameters threshold] [dict get $parameters cell_delay] $shifts $sigma]
+        puts "start-up: N = $n, KP [dict get $sets $n kp], KI [dict get $sets $n ki], Kp G [format %.4f [expr {[dict get $sets $n kp] / 4096.0 * $gain}]], in-lock gain [dict get $in_lock one] ([dict get $in_lock half] and [dict get $in_lock twice] at half and twice [format %.3f [expr {$sigma * 1e12}]] ps)"
+        lappend arguments [format "%d:%.6g:%d:%d" $n [expr {$gain * [dict get $in_lock one]}] [dict get $sets $n kp] [dict get $sets $n ki]]
     }
     foreach line [split [exec python3 [file join $root scripts loop_response.py] 4e-9 {*}$arguments] \n] {
         puts [regsub {^(\w+) = } $line {normalised_\1 = }]
@@ -668,9 +680,9 @@ proc settling_blocks {samples edges} {
         "cref_in ref_in vss {1f*cap_scale*wire_scale}" \
         "xref_buffer ref_in ref_clk vdd vss ref_buffer" \
         "rdiv div_model div 1k" \
-        "xtdc div ref_clk tdc_dither [join $tdc_nets { }] vdd vss tdc" \
+        "xtdc div ref_clk tdc_dither_0 tdc_dither_1 tdc_dither_2 [join $tdc_nets { }] vdd vss tdc" \
         "clogic_clock ref_clk vss {2f*cap_scale}"]
-    foreach net [concat ref_clk div tdc_dither $tdc_nets] {
+    foreach net [concat ref_clk div tdc_dither_0 tdc_dither_1 tdc_dither_2 $tdc_nets] {
         lappend tdc "cwire_$net $net vss {1f*cap_scale*wire_scale}"
     }
     set supply [list {*}[supply_lines $edges $power_ramp] "cdecouple vdd vss {20p*cap_scale}"]

@@ -48,12 +48,17 @@ proc search_table {path} {
         error "model: no preset band and fine code in $path"
     }
     if {![regexp -line {^tdc_cell_delay_ps = ([0-9.eE+-]+)$} $text -> cell_delay]
-            || ![regexp -line {^tdc_threshold_ps = ([0-9.eE+-]+)$} $text -> threshold]
-            || ![regexp -line {^tdc_dither_step_ps = ([0-9.eE+-]+)$} $text -> dither_step]} {
-        error "model: no TDC cell delay, threshold and dither step in $path"
+            || ![regexp -line {^tdc_threshold_ps = ([0-9.eE+-]+)$} $text -> threshold]} {
+        error "model: no TDC cell delay and threshold in $path"
     }
-    return [list $search $band $fine [dict create cell_delay [expr {$cell_delay * 1e-12}] threshold [expr {$threshold * 1e-12}] \
-        dither_step [expr {$dither_step * 1e-12}]]]
+    set tdc [dict create cell_delay [expr {$cell_delay * 1e-12}] threshold [expr {$threshold * 1e-12}]]
+    for {set code 1} {$code < 8} {incr code} {
+        if {![regexp -line "^tdc_clock_shift_${code}_ps = (\\S+)$" $text -> shift] || ![string is double -strict $shift]} {
+            error "model: no sample clock shift for dither code $code in $path"
+        }
+        dict set tdc shift_$code [expr {$shift * 1e-12}]
+    }
+    return [list $search $band $fine $tdc]
 }
 
 proc write_edges {path edges errors} {

@@ -24,24 +24,34 @@ if {[lindex $argv 0] eq "threshold"} {
         lassign $reading code lead dither
         puts "tdc sample: lead [format %.2f [expr {$lead * 1e12}]] ps, code $code, dither $dither"
     }
-    foreach key {cell_delay threshold ref_delay cpu threshold_high dither_step clock_shift} {
+    foreach key {cell_delay threshold ref_delay cpu} {
         puts "$key = [format %.6e [dict get $gap $key]]"
+    }
+    set k 0
+    foreach shift [dict get $gap clock_shifts] {
+        puts "clock_shift_$k = [format %.6e $shift]"
+        incr k
     }
     exit 0
 }
 
-# CELL DELAY, CODE AT ZERO LEAD AND DITHER STEP
-# Two samples at zero lead, the second with tdc_dither high. The dither
-# step is the shift of the sample clock between them, judged against half
-# the rising cell delay, since the code counts the rising div edge.
+# CELL DELAY, CODE AT ZERO LEAD AND DITHER STEPS
+# Nine samples at zero lead, one at each dither code and code 0 twice, in
+# an order that makes every load switch both ways. Each step is the shift
+# of the sample clock from one code to the next, judged against an eighth
+# of the rising cell delay, since the code counts the rising div edge. The
+# eighth gap, the cell less the shift at code 7, is where the locked loop
+# sits (TDC notes, Dither), so it is judged with them.
 set max_step 1p
-set samples [tdc::deck [file join $dir tdc.sp] $root $vdd {0 0} $max_step {0 1}]
+set order {0 7 1 6 2 5 3 4 0}
+set samples [tdc::deck [file join $dir tdc.sp] $root $vdd [lrepeat [llength $order] 0] $max_step $order]
 set run [spice::start $dir [file join $dir tdc.sp]]
 spice::finish $run
 set result [tdc::read [file join $dir tdc.txt] $vdd $samples]
 set rise [dict get $result rise]
 set fall [dict get $result fall]
-set rise_ps [expr {[dict get $rise mean] * 1e12}]
+set cell [dict get $rise mean]
+set rise_ps [expr {$cell * 1e12}]
 set fall_ps [expr {[dict get $fall mean] * 1e12}]
 puts "cells rise (ps): [lmap d [dict get $rise cells] {format %.2f [expr {$d * 1e12}]}]"
 puts "cells fall (ps): [lmap d [dict get $fall cells] {format %.2f [expr {$d * 1e12}]}]"
@@ -52,27 +62,58 @@ puts "cell_delay_spread_pct = [format %.1f [expr {max([dict get $rise spread_pct
 
 # The error is the div crossing minus the ref_clk crossing at the pins, so
 # a positive error means div is late.
-set reading [lindex [dict get $result readings] 0]
+set readings [dict get $result readings]
+set reading [lindex $readings 0]
 set error_ps [expr {-[dict get $reading lead] * 1e12}]
 if {abs($error_ps) > 1.0} {
     error "tdc: div and ref_clk cross the pins [format %.2f $error_ps] ps apart, more than 1 ps"
 }
 puts "zero_error_ps = [format %.3f $error_ps]"
-puts "code_at_zero = [dict get $reading code]"
-puts "code_at_zero_high = [dict get [lindex [dict get $result readings] 1] code]"
-set step [tdc::clock_shift [dict get $result readings]]
-set error_pct [tdc::step_error_pct $step [dict get $rise mean]]
-puts "dither_step_ps = [format %.2f [expr {$step * 1e12}]]"
-puts "dither_half_cell_ps = [format %.2f [expr {[dict get $rise mean] / 2 * 1e12}]]"
-puts "dither_step_error_pct = [format %.1f $error_pct]"
-puts "dither_step_error_abs_pct = [format %.1f [expr {abs($error_pct)}]]"
+foreach reading $readings {
+    puts "sample at zero lead: dither [dict get $reading dither], code [dict get $reading code], sample clock [format %.3f [expr {[dict get $reading clock_delay] * 1e12}]] ps after ref_clk"
+}
+puts "code_at_zero = [dict get [lindex $readings 0] code]"
+set shifts [tdc::clock_shifts $readings]
+set gaps [tdc::dither_gaps $shifts $cell]
+set errors [dict get $gaps errors]
+for {set k 1} {$k < 8} {incr k} {
+    puts "dither_step_${k}_ps = [format %.3f [expr {[lindex [dict get $gaps gaps] [expr {$k - 1}]] * 1e12}]]"
+}
+puts "dither_gap_closing_ps = [format %.3f [expr {[lindex [dict get $gaps gaps] 7] * 1e12}]]"
+puts "dither_eighth_ps = [format %.3f [expr {$cell / 8 * 1e12}]]"
+puts "dither_gap_errors (cell): [lmap e $errors {format %+.4f $e}]"
+lassign [tdc::worst_step $errors] worst position
+puts "dither_worst_gap = $position"
+puts "dither_step_error_pct_cell = [format %.2f [expr {100 * $worst}]]"
+puts "dither_step_error_abs_pct_cell = [format %.2f [expr {100 * abs($worst)}]]"
+puts "dither_span_ps = [format %.3f [expr {[lindex $shifts 7] * 1e12}]]"
 puts "cpu_s = [format %.1f [spice::cpu_seconds $run]]"
 
-# THRESHOLDS
-# At the decks' 2.5 ps step a code can move by about 0.5 ps of lead from
-# one sample to another, so the difference of the two thresholds is the
-# coarser reading of the dither step, and the mean shift of the sample
-# clock in the same decks the finer one.
+# IN-LOCK GAIN
+# The quantiser gain of the locked loop, cycle by cycle with the logic's
+# arithmetic and these shifts, at the random time error of the jitter
+# budget and at half and twice it, for N = 20 and N = 10 at the design
+# loop (Kp G = 0.124, zero at 1.5 MHz). The error and G are estimates from
+# the jitter notes (tdc::random_error), since no bench measures the random
+# error of a sample at the corner.
+set corner [spice::env SIGNOFF_CORNER]
+set sigma [tdc::random_error $corner]
+puts "random_time_error_ps = [format %.3f [expr {$sigma * 1e12}]]"
+set worst_gain 0.0
+foreach ratio {20 10} {
+    set gain [tdc::budget_gain $corner $cell $ratio]
+    set kp [expr {round(0.124 / $gain * 4096)}]
+    set ki [expr {round(0.124 / $gain * 2 * 3.14159265358979 * 1.5e6 * 4e-9 * 65536)}]
+    set values [tdc::in_lock_gain $root $gain $kp $ki 0.0 $cell $shifts $sigma]
+    puts "in-lock gain at N = $ratio (G [format %.4f $gain], KP $kp, KI $ki): [dict get $values half], [dict get $values one] and [dict get $values twice] at half, one and twice the random error"
+    puts "in_lock_gain_n$ratio = [dict get $values one]"
+    set worst_gain [expr {max($worst_gain, [dict get $values deviation_pct])}]
+}
+puts "in_lock_gain_deviation_pct = [format %.2f $worst_gain]"
+
+# THRESHOLD AND CLOCK SHIFTS AT THE LOOP'S STEP
+# The loop model takes the step from 8 to 9 at code 0 and the clock shifts
+# of these decks, at the ring decks' 2.5 ps step.
 set gap [tdc::find_threshold $dir $root $vdd $threshold_step]
 foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [dict get $r code] [dict get $r lead] [dict get $r dither]}]] {
     lassign $reading code lead dither
@@ -80,8 +121,5 @@ foreach reading [lsort -real -index 1 [lmap r [dict get $gap readings] {list [di
 }
 puts "threshold_ps = [format %.2f [expr {[dict get $gap threshold] * 1e12}]]"
 puts "threshold_gap_ps = [format %.2f [expr {([dict get $gap high] - [dict get $gap low]) * 1e12}]]"
-puts "threshold_high_ps = [format %.2f [expr {[dict get $gap threshold_high] * 1e12}]]"
-puts "threshold_high_gap_ps = [format %.2f [expr {[dict get $gap gap_high] * 1e12}]]"
-puts "threshold_step_ps = [format %.2f [expr {[dict get $gap dither_step] * 1e12}]]"
-puts "threshold_clock_shift_ps = [format %.2f [expr {[dict get $gap clock_shift] * 1e12}]]"
+puts "threshold_clock_shifts (ps): [lmap shift [dict get $gap clock_shifts] {format %.2f [expr {$shift * 1e12}]}]"
 puts "threshold_cpu_s = [format %.1f [dict get $gap cpu]]"

@@ -34,7 +34,7 @@ set_output_delay -clock ref_clk -min 0 $status_outputs
 # CODES AND CONTROLS TO THE ANALOG BLOCKS
 # Every line must settle within 500 ps of the edge. That delay costs the
 # loop under 1 degree of phase at its 5.2 MHz crossover.
-set analog_outputs [get_ports {coarse[*] fine_therm[*] fine_bin[*] m[*] count_gate div_restart tdc_dither enable_n clk_enable}]
+set analog_outputs [get_ports {coarse[*] fine_therm[*] fine_bin[*] m[*] count_gate div_restart tdc_dither[*] enable_n clk_enable}]
 set_output_delay -clock ref_clk -max 3500 $analog_outputs
 set_output_delay -clock ref_clk -min 0 $analog_outputs
 

@@ -1,23 +1,32 @@
 `include "disciplines.vams"
 
-module dhara_tdc(lead, dither, tap_0, tap_1, tap_2, tap_3, tap_4, tap_5, tap_6, tap_7, tap_8, tap_9,
+module dhara_tdc(lead, dither_0, dither_1, dither_2, tap_0, tap_1, tap_2, tap_3, tap_4, tap_5, tap_6, tap_7, tap_8, tap_9,
                  tap_10, tap_11, tap_12, tap_13, tap_14, tap_15, vdd, vss);
-  input lead, dither;
+  input lead, dither_0, dither_1, dither_2;
   output tap_0, tap_1, tap_2, tap_3, tap_4, tap_5, tap_6, tap_7, tap_8, tap_9;
   output tap_10, tap_11, tap_12, tap_13, tap_14, tap_15;
   inout vdd, vss;
-  electrical lead, dither, tap_0, tap_1, tap_2, tap_3, tap_4, tap_5, tap_6, tap_7, tap_8, tap_9;
+  electrical lead, dither_0, dither_1, dither_2, tap_0, tap_1, tap_2, tap_3, tap_4, tap_5, tap_6, tap_7, tap_8, tap_9;
   electrical tap_10, tap_11, tap_12, tap_13, tap_14, tap_15, vdd, vss;
 
   // Tap k is high once div leads the sampling edge by more than
   // threshold + (k - 8) cells, so the code steps from 8 to 9 at threshold.
-  // dither high delays the sampling edge by dither_step.
+  // The dither code on dither_2..0 delays the sampling edge by the shift
+  // measured at that code, shift_1 to shift_7, none at code 0. Between
+  // levels the shift is interpolated over the three bits, so it is smooth
+  // while a bit moves and exact once the bits have settled.
   parameter real cell_delay = 10.03e-12 from (0:inf);
   parameter real threshold = 0.1e-12;
-  parameter real dither_step = 0 from [0:inf);
+  parameter real shift_1 = 0 from [0:inf);
+  parameter real shift_2 = 0 from [0:inf);
+  parameter real shift_3 = 0 from [0:inf);
+  parameter real shift_4 = 0 from [0:inf);
+  parameter real shift_5 = 0 from [0:inf);
+  parameter real shift_6 = 0 from [0:inf);
+  parameter real shift_7 = 0 from [0:inf);
   parameter real width = 0.1e-12 from (0:inf);
 
-  real half, scale, sampled;
+  real half, scale, sampled, rail, b0, b1, b2, shift;
 
   analog function real level;
     input lead, boundary, scale;
@@ -28,7 +37,13 @@ module dhara_tdc(lead, dither, tap_0, tap_1, tap_2, tap_3, tap_4, tap_5, tap_6, 
   analog begin
     half = 0.5 * V(vdd, vss);
     scale = 1e-12 / width;
-    sampled = V(lead, vss) + 1e12 * dither_step * min(max(V(dither, vss) / max(V(vdd, vss), 1e-3), 0), 1);
+    rail = max(V(vdd, vss), 1e-3);
+    b0 = min(max(V(dither_0, vss) / rail, 0), 1);
+    b1 = min(max(V(dither_1, vss) / rail, 0), 1);
+    b2 = min(max(V(dither_2, vss) / rail, 0), 1);
+    shift = (1 - b2) * ((1 - b1) * b0 * shift_1 + b1 * ((1 - b0) * shift_2 + b0 * shift_3))
+          + b2 * ((1 - b1) * ((1 - b0) * shift_4 + b0 * shift_5) + b1 * ((1 - b0) * shift_6 + b0 * shift_7));
+    sampled = V(lead, vss) + 1e12 * shift;
     V(tap_0, vss) <+ half * level(sampled, 1e12 * (threshold - 8 * cell_delay), scale);
     V(tap_1, vss) <+ half * level(sampled, 1e12 * (threshold - 7 * cell_delay), scale);
     V(tap_2, vss) <+ half * level(sampled, 1e12 * (threshold - 6 * cell_delay), scale);

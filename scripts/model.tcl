@@ -98,7 +98,11 @@ proc model::fit {search preset_band tdc {lag {}}} {
     }
     dict set parameters fine_period [fine_period $parameters $preset_band]
 
-    foreach key {cell_delay threshold dither_step} {
+    set keys {cell_delay threshold}
+    for {set code 1} {$code < 8} {incr code} {
+        lappend keys shift_$code
+    }
+    foreach key $keys {
         if {![dict exists $tdc $key] || ![string is double -strict [dict get $tdc $key]]} {
             error "model: the TDC fit needs a number for $key"
         }
@@ -107,8 +111,13 @@ proc model::fit {search preset_band tdc {lag {}}} {
     if {[dict get $parameters cell_delay] <= 0} {
         error "model: TDC cell delay must be positive"
     }
-    if {[dict get $parameters dither_step] < 0 || [dict get $parameters dither_step] >= [dict get $parameters cell_delay]} {
-        error "model: dither step [dict get $parameters dither_step] s is not within 0 to one cell delay"
+    set previous 0.0
+    for {set code 1} {$code < 8} {incr code} {
+        set shift [dict get $parameters shift_$code]
+        if {$shift <= $previous || $shift >= [dict get $parameters cell_delay]} {
+            error "model: the sample clock shift at dither code $code, $shift s, does not lie between the shift at code [expr {$code - 1}] and one cell delay"
+        }
+        set previous $shift
     }
 
     # COARSE PLATES
@@ -160,7 +169,7 @@ proc model::check_band {band} {
 }
 
 # The code of dhara_tdc in tdc.va for a lead, with the sampling edge
-# delayed by delay (the dither step while tdc_dither is high).
+# delayed by delay (the shift of the dither code on tdc_dither).
 proc model::tdc_code {lead threshold cell_delay {delay 0}} {
     set code [expr {8 + int(ceil(($lead + $delay - $threshold) / $cell_delay))}]
     expr {min(max($code, 0), 16)}
@@ -348,7 +357,7 @@ proc model::edges {cycles} {
 # closing is the start-up (lock mode with the start bit) from reset, with
 # no preset and the phase free from the start. kp and ki, where given, are
 # written to KP and KI before the preset. dither (1 unless given) sets the
-# CTRL bit that toggles tdc_dither in lock mode.
+# CTRL bit that runs the pseudo-random tdc_dither in lock mode.
 #
 # blocks, where given, puts transistor blocks in place of the model's own:
 # its preamble, supply and tdc lines replace the ideal supply and the
@@ -473,7 +482,7 @@ proc model::deck {path parameters run} {
     lappend code_nets {*}[lmap k {0 1 2 3 4 5 6} {format fine_therm_%d $k}] {*}[lmap k {0 1 2} {format fine_bin_%d $k}]
     set readback [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format reg_rdata_%d $k}]
     lappend lines "vreg_re reg_re 0 0" \
-        "xlogic ref_clk rst_n [join $codes] [join $counts] reg_we reg_re [join $port] [join $code_nets] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable div_restart [join $readback] tdc_dither lock_lost cal_fail vdd vss logic"
+        "xlogic ref_clk rst_n [join $codes] [join $counts] reg_we reg_re [join $port] [join $code_nets] m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n clk_enable div_restart [join $readback] tdc_dither_0 tdc_dither_1 tdc_dither_2 lock_lost cal_fail vdd vss logic"
 
     # DCO AND DIVIDER
     lappend lines [law_card dco $parameters] \
@@ -490,8 +499,9 @@ proc model::deck {path parameters run} {
         # sample them on the rising reference edge and retime them on the
         # falling edge.
         set taps [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d $k}]
-        lappend lines ".model tdc dhara_tdc cell_delay=[format %.4e [dict get $parameters cell_delay]] threshold=[format %.4e [dict get $parameters threshold]] dither_step=[format %.4e [dict get $parameters dither_step]]" \
-            "ntdc lead tdc_dither [join $taps] vdd vss tdc" \
+        set shifts [lmap code {1 2 3 4 5 6 7} {format shift_%d=%.4e $code [dict get $parameters shift_$code]}]
+        lappend lines ".model tdc dhara_tdc cell_delay=[format %.4e [dict get $parameters cell_delay]] threshold=[format %.4e [dict get $parameters threshold]] [join $shifts]" \
+            "ntdc lead tdc_dither_0 tdc_dither_1 tdc_dither_2 [join $taps] vdd vss tdc" \
             ".model level adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p" \
             ".model sampler d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p" \
             ".model invert d_inverter rise_delay=1p fall_delay=1p" \

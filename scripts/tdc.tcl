@@ -26,12 +26,6 @@ namespace eval tdc {
     # since its off plate takes about 0.7 ns to settle.
     variable t_dither 0.2e-9
 
-    # At the decks' 2.5 ps step the sample clock delays of one level differ
-    # by up to 0.9 ps at ff (0.12 ps at tt, 0.08 ps at ff at a 1 ps step),
-    # and the shift comes from one high sample, so the high samples of the
-    # second round reach this far past the gap on each side.
-    variable shift_margin 1.5e-12
-
     variable taps {}
     variable code_nets {}
     for {set k 0} {$k < 16} {incr k} {
@@ -45,7 +39,7 @@ namespace eval tdc {
 # one tdc_cell input beside its 1 fF wire in the TDC parent, so the two pins
 # cross close together when the two sources rise together. leads holds the
 # source lead of div (s) at each sample, positive when div rises first, and
-# states the level of tdc_dither at each sample (all low if not given).
+# states the code on tdc_dither at each sample, 0 to 7 (all 0 if not given).
 proc tdc::deck {path root vdd leads max_step {states {}}} {
     variable edge_time
     variable t_rise
@@ -74,8 +68,8 @@ proc tdc::deck {path root vdd leads max_step {states {}}} {
         error "tdc: [llength $leads] leads but [llength $states] dither states"
     }
     foreach state $states {
-        if {$state ni {0 1}} {
-            error "tdc: a dither state is 0 or 1, not '$state'"
+        if {![string is integer -strict $state] || $state < 0 || $state > 7} {
+            error "tdc: a dither code is 0 to 7, not '$state'"
         }
     }
 
@@ -86,7 +80,7 @@ proc tdc::deck {path root vdd leads max_step {states {}}} {
     set ref_points [list 0 0 {*}$warm_up]
     set div_points [list 0 0 {*}$warm_up $t_rise 0 [expr {$t_rise + $edge_time}] $v_high \
         $t_fall $v_high [expr {$t_fall + $edge_time}] 0]
-    set dither_points [list 0 0]
+    set dither_points {{0 0} {0 0} {0 0}}
     set level 0
     set t_previous $t_warm
     set samples {}
@@ -100,7 +94,14 @@ proc tdc::deck {path root vdd leads max_step {states {}}} {
             $t_release $v_high [expr {$t_release + $edge_time}] 0
         if {$state != $level} {
             set t_switch [expr {$t_previous + $t_dither}]
-            lappend dither_points $t_switch [lindex [list 0 $v_high] $level] [expr {$t_switch + $edge_time}] [lindex [list 0 $v_high] $state]
+            for {set bit 0} {$bit < 3} {incr bit} {
+                set before [expr {($level >> $bit) & 1}]
+                set after [expr {($state >> $bit) & 1}]
+                if {$before != $after} {
+                    lset dither_points $bit [concat [lindex $dither_points $bit] \
+                        $t_switch [lindex [list 0 $v_high] $before] [expr {$t_switch + $edge_time}] [lindex [list 0 $v_high] $after]]
+                }
+            }
             set level $state
         }
         lappend samples [dict create t_sample $t_sample lead $lead dither $state t_read [expr {$t_sample + $t_read}]]
@@ -124,11 +125,13 @@ proc tdc::deck {path root vdd leads max_step {states {}}} {
         "vdiv div_source 0 pwl([points $div_points])" \
         "rdiv div_source div_in 1k" \
         "cdiv_in div_in vss {1f*cap_scale*wire_scale}" \
-        "xdiv_buffer div_in div vdd vss ref_buffer" \
-        "vdither tdc_dither 0 pwl([points $dither_points])"
+        "xdiv_buffer div_in div vdd vss ref_buffer"
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend lines "vdither$bit tdc_dither_$bit 0 pwl([points [lindex $dither_points $bit]])"
+    }
     lappend lines \
         "* TDC" \
-        "xtdc div ref_clk tdc_dither [join $code_nets { }] vdd vss tdc"
+        "xtdc div ref_clk tdc_dither_0 tdc_dither_1 tdc_dither_2 [join $code_nets { }] vdd vss tdc"
     foreach net $code_nets {
         lappend lines "c$net $net vss {1f*cap_scale*wire_scale}"
     }
@@ -240,59 +243,74 @@ proc tdc::threshold {leads codes} {
 }
 
 # DITHER
-# Readings grouped by the level of tdc_dither.
+# Readings grouped by the code on tdc_dither.
 proc tdc::by_state {readings} {
-    set groups [dict create 0 {} 1 {}]
+    set groups [dict create]
     foreach reading $readings {
-        if {![dict exists $reading dither] || [dict get $reading dither] ni {0 1}} {
-            error "tdc: a sample without a dither level of 0 or 1"
+        if {![dict exists $reading dither] || ![string is integer -strict [dict get $reading dither]]
+            || [dict get $reading dither] < 0 || [dict get $reading dither] > 7} {
+            error "tdc: a sample without a dither code of 0 to 7"
         }
         dict lappend groups [dict get $reading dither] $reading
     }
     return $groups
 }
 
-# The shift of the sample clock from tdc_dither low to high, from the mean
-# delay at each level, positive when the high level is later.
-proc tdc::clock_shift {readings} {
+# The delay of the sample clock at every dither code, from the mean of its
+# samples, less the delay at code 0. Every code must be there.
+proc tdc::clock_shifts {readings} {
     set groups [by_state $readings]
-    foreach state {0 1} {
-        set delays [lmap r [dict get $groups $state] {dict get $r clock_delay}]
-        if {![llength $delays]} {
-            error "tdc: no sample with tdc_dither at $state"
+    for {set code 0} {$code < 8} {incr code} {
+        if {![dict exists $groups $code]} {
+            error "tdc: no sample with tdc_dither at $code"
         }
+        set delays [lmap r [dict get $groups $code] {dict get $r clock_delay}]
         measure::require_numbers "sample clock delays" $delays number
-        set mean($state) [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+        set mean($code) [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
     }
-    expr {$mean(1) - $mean(0)}
+    set shifts {}
+    for {set code 0} {$code < 8} {incr code} {
+        lappend shifts [expr {$mean($code) - $mean(0)}]
+    }
+    return $shifts
 }
 
-# The step from 8 to 9 at each level of tdc_dither, each from its own
-# samples, and the dither step between them, positive when the high level
-# reads more taps high at the same lead.
-proc tdc::thresholds {readings} {
-    set groups [by_state $readings]
-    foreach state {0 1} {
-        set group [dict get $groups $state]
-        if {[llength $group] < 2} {
-            error "tdc: [llength $group] samples with tdc_dither at $state, a threshold needs two"
-        }
-        set gap($state) [threshold [lmap r $group {dict get $r lead}] [lmap r $group {dict get $r code}]]
+# The gaps between the eight thresholds of one cell, in s: the seven steps
+# from code to code, and the cell less the shift at code 7, which closes
+# the cell from code 7 back to code 0 of the next cell. Each gap's error is
+# taken against an eighth of the cell delay, in cells, positive when the
+# gap is larger.
+proc tdc::dither_gaps {shifts cell_delay} {
+    measure::require_numbers "clock shifts and cell delay" [concat $shifts [list $cell_delay]] number
+    if {[llength $shifts] != 8} {
+        error "tdc: [llength $shifts] clock shifts, one for each of the 8 codes expected"
     }
-    return [dict create threshold [dict get $gap(0) threshold] low [dict get $gap(0) low] high [dict get $gap(0) high] \
-        threshold_high [dict get $gap(1) threshold] gap_high [expr {[dict get $gap(1) high] - [dict get $gap(1) low]}] \
-        dither_step [expr {[dict get $gap(0) threshold] - [dict get $gap(1) threshold]}]]
-}
-
-# The dither step against half a cell, in % of half a cell, positive when
-# the step is larger.
-proc tdc::step_error_pct {step cell_delay} {
-    measure::require_numbers "dither step and cell delay" [list $step $cell_delay] number
     if {$cell_delay <= 0} {
         error "tdc: a cell delay of $cell_delay s"
     }
-    set half [expr {$cell_delay / 2.0}]
-    expr {100.0 * ($step - $half) / $half}
+    set gaps {}
+    for {set code 1} {$code < 8} {incr code} {
+        lappend gaps [expr {[lindex $shifts $code] - [lindex $shifts [expr {$code - 1}]]}]
+    }
+    lappend gaps [expr {$cell_delay - [lindex $shifts 7] + [lindex $shifts 0]}]
+    set errors [lmap gap $gaps {expr {$gap / $cell_delay - 0.125}}]
+    return [dict create gaps $gaps errors $errors]
+}
+
+# The error of largest magnitude, with its sign, and the gap it belongs to
+# (1 for the step from code 0 to 1, 8 for the gap that closes the cell).
+proc tdc::worst_step {errors} {
+    measure::require_numbers "step errors" $errors number
+    if {![llength $errors]} {
+        error "tdc: no step errors"
+    }
+    set worst 0
+    for {set k 1} {$k < [llength $errors]} {incr k} {
+        if {abs([lindex $errors $k]) > abs([lindex $errors $worst])} {
+            set worst $k
+        }
+    }
+    return [list [lindex $errors $worst] [expr {$worst + 1}]]
 }
 
 # Runs decks side by side in folder, one for each list of leads with its
@@ -323,33 +341,25 @@ proc tdc::run_samples {folder root vdd lead_sets state_sets max_step prefix} {
     return [dict create rise [dict get $first rise] fall [dict get $first fall] readings $readings cpu $cpu]
 }
 
-# Source leads and dither levels of the second round, in one deck: four
-# low samples inside the gap from low to high, and six high samples spread
-# over the same gap moved down by the shift of the sample clock and widened
-# by its margin. offset is the source lead less the pin lead.
-proc tdc::second_round {low high shift offset} {
-    variable shift_margin
-    measure::require_numbers "gap, shift and offset" [list $low $high $shift $offset] number
+# Source leads of the second round, in one deck: four samples at code 0
+# inside the gap from low to high. offset is the source lead less the pin
+# lead.
+proc tdc::second_round {low high offset} {
+    measure::require_numbers "gap and offset" [list $low $high $offset] number
     if {$high <= $low} {
         error "tdc: a gap from $low to $high s"
     }
-    set span [expr {$high - $low + 2 * $shift_margin}]
     set leads {}
-    set states {}
-    for {set k 0} {$k <= 5} {incr k} {
-        lappend leads [expr {$low - $shift - $shift_margin + $k * $span / 5 + $offset}]
-        lappend states 1
-        if {$k < 4} {
-            lappend leads [expr {$low + ($k + 1) * ($high - $low) / 5 + $offset}]
-            lappend states 0
-        }
+    for {set k 1} {$k <= 4} {incr k} {
+        lappend leads [expr {$low + $k * ($high - $low) / 5 + $offset}]
     }
-    return [list $leads $states]
+    return [list $leads [lrepeat 4 0]]
 }
 
-# Both thresholds found in two rounds. The first reads leads 2.5 ps apart
-# from -10 to +15 ps in two decks with tdc_dither low, and one sample with
-# it high for the shift of the sample clock.
+# The step from 8 to 9 at code 0 found in two rounds, and the shift of
+# the sample clock at every code. The first round reads leads 2.5 ps apart
+# from -10 to +15 ps at code 0 in two decks, each with samples at zero lead
+# at the other codes.
 proc tdc::find_threshold {folder root vdd max_step} {
     set first {}
     set second {}
@@ -358,31 +368,86 @@ proc tdc::find_threshold {folder root vdd max_step} {
     }
     set first_states [lrepeat [llength $first] 0]
     set second_states [lrepeat [llength $second] 0]
-    lappend second 0.0
-    lappend second_states 1
+    foreach code {7 1 5 3} {
+        lappend first 0.0
+        lappend first_states $code
+    }
+    foreach code {6 2 4} {
+        lappend second 0.0
+        lappend second_states $code
+    }
     set round [run_samples $folder $root $vdd [list $first $second] [list $first_states $second_states] $max_step threshold_a]
     set cpu [dict get $round cpu]
     set cell_delay [dict get $round rise mean]
     set readings [dict get $round readings]
     set groups [by_state $readings]
     set gap [threshold [lmap r [dict get $groups 0] {dict get $r lead}] [lmap r [dict get $groups 0] {dict get $r code}]]
-    set shift [clock_shift $readings]
 
     # The source lead that gave each pin lead, shifted by the mean offset,
     # places the second round.
     set offsets [lmap r $readings source [concat $first $second] {expr {$source - [dict get $r lead]}}]
     set offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
-    lassign [second_round [dict get $gap low] [dict get $gap high] $shift $offset] leads states
+    lassign [second_round [dict get $gap low] [dict get $gap high] $offset] leads states
     set round [run_samples $folder $root $vdd [list $leads] [list $states] $max_step threshold_b]
     set cpu [expr {$cpu + [dict get $round cpu]}]
     lappend readings {*}[dict get $round readings]
 
-    set result [thresholds $readings]
-    dict set result clock_shift [clock_shift $readings]
+    set groups [by_state $readings]
+    set result [threshold [lmap r [dict get $groups 0] {dict get $r lead}] [lmap r [dict get $groups 0] {dict get $r code}]]
+    dict set result clock_shifts [clock_shifts $readings]
     dict set result readings $readings
     dict set result cell_delay $cell_delay
     set delays [lmap r $readings {dict get $r ref_delay}]
     dict set result ref_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
     dict set result cpu $cpu
     return $result
+}
+
+# IN-LOCK GAIN
+# The random time error of a sample and the fine step at 5.0 GHz at each
+# corner, estimates of the jitter bench's runs of 11ecc5d (ss, tt) and
+# 8b55412 (ff) in the jitter notes, Results. The error is the rss of the
+# ring's share after the loop and one reference buffer edge (0.2 ps, the
+# budget's hand estimate), which adds to each sample unshaped.
+namespace eval tdc {
+    variable budget {
+        tt {ring 0.229e-12 fine_step 2.406e6 frequency 5.0314e9}
+        ss {ring 0.307e-12 fine_step 3.316e6 frequency 4.9764e9}
+        ff {ring 0.170e-12 fine_step 1.468e6 frequency 5.0163e9}
+    }
+    variable reference_edge 0.2e-12
+}
+
+proc tdc::random_error {corner} {
+    variable budget
+    variable reference_edge
+    if {![dict exists $budget $corner]} {
+        error "tdc: no jitter budget figures for corner '$corner'"
+    }
+    expr {hypot([dict get $budget $corner ring], $reference_edge)}
+}
+
+# G at a ratio from the budget's fine step, which scales with f squared.
+proc tdc::budget_gain {corner cell_delay ratio} {
+    variable budget
+    if {![dict exists $budget $corner]} {
+        error "tdc: no jitter budget figures for corner '$corner'"
+    }
+    set figures [dict get $budget $corner]
+    expr {[dict get $figures fine_step] / [dict get $figures frequency] * 4e-9 / $cell_delay * $ratio / 20.0}
+}
+
+# The quantiser gain of the locked loop at sigma and at half and twice it
+# (scripts/quantiser_gain.py), for a loop of G, KP and KI in register
+# units, with the step from 8 to 9 at code 0 and the eight clock shifts.
+proc tdc::in_lock_gain {root gain kp ki threshold cell_delay shifts sigma} {
+    if {[llength $shifts] != 8} {
+        error "tdc: [llength $shifts] clock shifts, one for each of the 8 codes expected"
+    }
+    measure::require_numbers "loop and TDC figures" [concat [list $gain $kp $ki $threshold $cell_delay $sigma] $shifts] number
+    set text [exec python3 [file join $root scripts quantiser_gain.py] $gain $kp $ki $threshold $cell_delay $sigma \
+        {*}[lmap shift [lrange $shifts 1 end] {format %.6e $shift}]]
+    set values [spice::values $text {quantiser_gain_half quantiser_gain quantiser_gain_twice quantiser_gain_deviation_pct}]
+    return [dict create half [dict get $values quantiser_gain_half] one [dict get $values quantiser_gain] \
+        twice [dict get $values quantiser_gain_twice] deviation_pct [dict get $values quantiser_gain_deviation_pct]]
 }

@@ -1,4 +1,4 @@
-.subckt tdc div ref_clk tdc_dither tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_code_5 tdc_code_6 tdc_code_7 tdc_code_8 tdc_code_9 tdc_code_10 tdc_code_11 tdc_code_12 tdc_code_13 tdc_code_14 tdc_code_15 vdd vss
+.subckt tdc div ref_clk tdc_dither_0 tdc_dither_1 tdc_dither_2 tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_code_5 tdc_code_6 tdc_code_7 tdc_code_8 tdc_code_9 tdc_code_10 tdc_code_11 tdc_code_12 tdc_code_13 tdc_code_14 tdc_code_15 vdd vss
 
 * DELAY LINE
 Cdiv div vss {1f*cap_scale*wire_scale}
@@ -47,7 +47,8 @@ Xref4 ref_3 ref_4 vdd vss tdc_cell
 Xref5 ref_4 ref_5 vdd vss tdc_cell
 Xref6 ref_5 ref_6 vdd vss tdc_cell
 Xref7 ref_6 ref_7 vdd vss tdc_cell
-Cref0 ref_0 vss {0.45f*cap_scale*wire_scale}
+* The first tap carries the seven dither units beside its three cells.
+Cref0 ref_0 vss {1.5f*cap_scale*wire_scale}
 Cref1 ref_1 vss {0.45f*cap_scale*wire_scale}
 Cref2 ref_2 vss {0.45f*cap_scale*wire_scale}
 Cref3 ref_3 vss {0.45f*cap_scale*wire_scale}
@@ -72,21 +73,37 @@ Cref_dummy4 ref_dummy_4 vss {0.45f*cap_scale*wire_scale}
 Xref_dummy5 ref_5 ref_dummy_5 vdd vss tdc_cell
 Cref_dummy5 ref_dummy_5 vss {0.45f*cap_scale*wire_scale}
 Xref_dummy6 ref_6 ref_dummy_6 vdd vss tdc_cell
-Cref_dummy6 ref_dummy_6 vss {0.45f*cap_scale*wire_scale}
+* The last dummy also clocks the three dither retime flops.
+Cref_dummy6 ref_dummy_6 vss {0.60f*cap_scale*wire_scale}
 Xclock_driver ref_7 sample_clk vdd vss ref_buffer
 Csample_clk sample_clk vss {2.55f*cap_scale*wire_scale}
 
 * DITHER
-* The load is on the first reference tap. The logic moves tdc_dither some
-* 13 ps after the rising ref_clk crossing, while ref_0 is still rising, and
-* the load must hold until 36 ps after it, so a retime flop takes
-* tdc_dither on the falling edge, as it takes the code. Every sample is then
-* taken with the level set at the edge before it, and the load has about
-* 1.9 ns to settle.
-Cdither tdc_dither vss {1f*cap_scale*wire_scale}
-Xretime_dither tdc_dither retime_clk dither_held vdd vss tdc_retime
-Cdither_held dither_held vss {0.30f*cap_scale*wire_scale}
-Xdither ref_0 dither_held vdd vss tdc_dither_load
+* tdc_dither delays the sample clock by its code in eighths of a cell:
+* seven identical units on the first reference tap, four switched by bit 2,
+* two by bit 1 and one by bit 0. The logic moves tdc_dither some 13 ps after
+* the rising ref_clk crossing, while ref_0 is still rising, and a unit must
+* hold until 36 ps after it, so each bit is retimed on the falling edge.
+* Every sample is then taken with the code set at the edge before it, and
+* the units have about 1.9 ns to settle. The retime flops take their clock
+* from the last reference dummy, so the code retime clock carries no
+* dither load.
+Cdither0 tdc_dither_0 vss {1f*cap_scale*wire_scale}
+Cdither1 tdc_dither_1 vss {1f*cap_scale*wire_scale}
+Cdither2 tdc_dither_2 vss {1f*cap_scale*wire_scale}
+Xretime_dither0 tdc_dither_0 ref_dummy_6 dither_held_0 vdd vss tdc_retime
+Xretime_dither1 tdc_dither_1 ref_dummy_6 dither_held_1 vdd vss tdc_retime
+Xretime_dither2 tdc_dither_2 ref_dummy_6 dither_held_2 vdd vss tdc_retime
+Cdither_held0 dither_held_0 vss {0.30f*cap_scale*wire_scale}
+Cdither_held1 dither_held_1 vss {0.45f*cap_scale*wire_scale}
+Cdither_held2 dither_held_2 vss {0.75f*cap_scale*wire_scale}
+Xdither0 ref_0 dither_held_0 vdd vss tdc_dither_load
+Xdither1a ref_0 dither_held_1 vdd vss tdc_dither_load
+Xdither1b ref_0 dither_held_1 vdd vss tdc_dither_load
+Xdither2a ref_0 dither_held_2 vdd vss tdc_dither_load
+Xdither2b ref_0 dither_held_2 vdd vss tdc_dither_load
+Xdither2c ref_0 dither_held_2 vdd vss tdc_dither_load
+Xdither2d ref_0 dither_held_2 vdd vss tdc_dither_load
 
 * SAMPLE AND RETIME
 Xsample0 tap_0 sample_clk sampled_0 vdd vss tdc_sampler

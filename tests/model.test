@@ -71,7 +71,8 @@ set search {}
 foreach setting {{0 32} {30 32} {32 32} {128 32} {31 16} {31 48}} {
     dict set search $setting [law {*}$setting]
 }
-set tdc {cell_delay 10e-12 threshold 2e-12 dither_step 5e-12}
+set tdc {cell_delay 10e-12 threshold 2e-12 shift_1 1.25e-12 shift_2 2.5e-12 shift_3 3.75e-12 shift_4 5e-12
+    shift_5 6.25e-12 shift_6 7.5e-12 shift_7 8.75e-12}
 
 test fit-1 {the fine period of the law is found} -body {
     format %.4e [dict get [model::fit $search 31 $tdc] fine_period]
@@ -155,13 +156,22 @@ test fit-10 {a missing TDC figure fails} -body {
     model::fit $search 31 {cell_delay 10e-12}
 } -returnCodes error -match glob -result {*number for threshold*}
 
-test fit-10a {a missing dither step fails} -body {
-    model::fit $search 31 {cell_delay 10e-12 threshold 2e-12}
-} -returnCodes error -match glob -result {*number for dither_step*}
+test fit-10a {a missing clock shift fails} -body {
+    model::fit $search 31 [dict remove $tdc shift_5]
+} -returnCodes error -match glob -result {*number for shift_5*}
 
-test fit-10b {a dither step of a whole cell or more fails} -body {
-    model::fit $search 31 {cell_delay 10e-12 threshold 2e-12 dither_step 10e-12}
-} -returnCodes error -match glob -result {*not within 0 to one cell delay*}
+test fit-10b {a dither that spans a whole cell fails} -body {
+    model::fit $search 31 [dict replace $tdc shift_7 10e-12]
+} -returnCodes error -match glob -result {*code 7, 10e-12 s, does not lie between the shift at code 6 and one cell delay*}
+
+test fit-10c {shifts that do not grow with the code fail} -body {
+    model::fit $search 31 [dict replace $tdc shift_3 2.4e-12]
+} -returnCodes error -match glob -result {*code 3, 2.4e-12 s, does not lie between the shift at code 2*}
+
+test fit-10d {the fit keeps every shift} -body {
+    set fit [model::fit $search 31 $tdc]
+    lmap code {1 4 7} {format %.2f [expr {[dict get $fit shift_$code] * 1e12}]}
+} -result {1.25 5.00 8.75}
 
 test fit-11 {a search band beyond the 8-bit bank fails} -body {
     model::fit [dict replace $search {256 32} [law 256 32]] 31 $tdc
@@ -176,7 +186,7 @@ test tdc-1 {code 8 at zero lead, 9 above the threshold, saturated at 0 and 16} -
     lmap lead {0 2.5e-12 -9e-12 -100e-12 100e-12} {model::tdc_code $lead 2e-12 10e-12}
 } -result {8 9 7 0 16}
 
-test tdc-2 {the dither delays the sampling edge, so the code rises by one near the threshold only} -body {
+test tdc-2 {the shift of a dither code delays the sampling edge, so the code rises by one near the threshold only} -body {
     lmap lead {0 -4e-12 2.5e-12} {model::tdc_code $lead 2e-12 10e-12 5e-12}
 } -result {9 8 9}
 
@@ -270,12 +280,14 @@ test deck-5 {the start-up writes CTRL = 13 (lock, start and dither) at closing a
         [regexp -line {^ndco .* count_gate div_restart phase count .* freq_count_9 vdd vss dco$} $text]
 } -result {{0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 13} 1 0 1}
 
-test deck-5a {without the dither the start-up writes CTRL = 5 and a closing writes 1, and the TDC takes tdc_dither} -body {
+test deck-5a {without the dither the start-up writes CTRL = 5 and a closing writes 1, and the TDC takes the three bits of tdc_dither with the shift of each code} -body {
     lassign [deck_for {start 1 cycles 10 dither 0}] layout text
     lassign [deck_for {cycles 10 dither 0}] layout closed
     list [register_word $text reg_wdata 16 13.5e-9] [register_word $closed reg_wdata 16 13.5e-9] \
-        [regexp -line {^ntdc lead tdc_dither tap_0 } $text] [regexp -line {^xlogic .* div_restart reg_rdata_0 .* reg_rdata_15 tdc_dither lock_lost cal_fail vdd vss logic$} $text]
-} -result {5 1 1 1}
+        [regexp -line {^ntdc lead tdc_dither_0 tdc_dither_1 tdc_dither_2 tap_0 } $text] \
+        [regexp -line {^xlogic .* div_restart reg_rdata_0 .* reg_rdata_15 tdc_dither_0 tdc_dither_1 tdc_dither_2 lock_lost cal_fail vdd vss logic$} $text] \
+        [regexp -line {^\.model tdc dhara_tdc .* shift_1=1\.2500e-12 .* shift_7=8\.7500e-12$} $text]
+} -result {5 1 1 1 1}
 
 test deck-6 {KP and KI are written on the third and sixth edges, ahead of the preset and the CTRL write} -body {
     lassign [deck_for {kp 2569 ki 1550}] layout text

@@ -114,26 +114,33 @@ test deck-2 {fewer dither states than leads fail} -body {
     tdc::deck $table.sp [file join $here ..] 0.7 {0 1e-12} 1p {0}
 } -returnCodes error -match glob -result {*2 leads but 1 dither states*}
 
-test deck-3 {a dither state other than 0 or 1 fails} -body {
-    tdc::deck $table.sp [file join $here ..] 0.7 {0 1e-12} 1p {0 high}
-} -returnCodes error -match glob -result {*not 'high'*}
+test deck-3 {a dither code outside 0 to 7 fails} -body {
+    list [catch {tdc::deck $table.sp [file join $here ..] 0.7 {0 1e-12} 1p {0 high}} message] [string match {*not 'high'*} $message] \
+        [catch {tdc::deck $table.sp [file join $here ..] 0.7 {0 1e-12} 1p {0 8}} message] [string match {*not '8'*} $message]
+} -result {1 1 1 1}
 
 # tdc_dither moves 0.2 ns after the reference edge before the sample that
-# needs the new level: the warm-up at 2 ns for the first sample, and the
-# sample before it for the others.
-test deck-4 {tdc_dither rises while the reference is high before each high sample, before the falling edge that the TDC takes it on} -setup {
+# needs the new code: the warm-up at 2 ns for the first sample, and the
+# sample before it for the others. Codes 1, 0, 3, 4 at 3.8, 5.3, 6.8 and
+# 8.3 ns.
+test deck-4 {each bit of tdc_dither moves while the reference is high before the sample that needs it, before the falling edge that the TDC takes it on} -setup {
     set saved [array get ::env SIGNOFF_*]
     array set ::env {SIGNOFF_HEADER header.sp SIGNOFF_NETLIST cells.sp SIGNOFF_VDD 0.7}
 } -cleanup {
     array unset ::env SIGNOFF_*
     array set ::env $saved
 } -body {
-    set samples [tdc::deck $table.sp [file join $here ..] 0.7 {0 0 1e-12 0} 1p {1 0 1 1}]
+    set samples [tdc::deck $table.sp [file join $here ..] 0.7 {0 0 1e-12 0} 1p {1 0 3 4}]
     set in [open $table.sp]
-    regexp -line {^vdither tdc_dither 0 pwl\((.*)\)$} [read $in] -> points
+    set text [read $in]
     close $in
-    list [lmap {t v} $points {format "%.2f %s" [expr {$t * 1e9}] $v}] [lmap sample $samples {dict get $sample dither}]
-} -result {{{0.00 0} {2.20 0} {2.23 0.7000} {4.00 0.7000} {4.03 0} {5.50 0} {5.53 0.7000}} {1 0 1 1}}
+    set result {}
+    for {set bit 0} {$bit < 3} {incr bit} {
+        regexp -line "^vdither$bit tdc_dither_$bit 0 pwl\\((.*)\\)$" $text -> points
+        lappend result [lmap {t v} $points {format "%.2f %s" [expr {$t * 1e9}] $v}]
+    }
+    lappend result [lmap sample $samples {dict get $sample dither}] [regexp -line {^xtdc div ref_clk tdc_dither_0 tdc_dither_1 tdc_dither_2 tdc_code_0 } $text]
+} -result {{{0.00 0} {2.20 0} {2.23 0.7000} {4.00 0.7000} {4.03 0} {5.50 0} {5.53 0.7000} {7.00 0.7000} {7.03 0}} {{0.00 0} {5.50 0} {5.53 0.7000} {7.00 0.7000} {7.03 0}} {{0.00 0} {7.00 0} {7.03 0.7000}} {1 0 3 4} 1}
 
 # DITHER
 # Sample tables in tests/cases: one sample with tdc_dither low at 3.8 ns (div
@@ -157,70 +164,113 @@ proc reading {lead code dither clock} {
     dict create lead [expr {$lead * 1e-12}] code $code dither $dither clock_delay [expr {$clock * 1e-12}]
 }
 
-# Low: the step between 2 and 4 ps. High: between -3 and -1 ps, with the
-# sample clock 5 ps later.
-set low_readings [list [reading -3 8 0 96] [reading 2 8 0 96] [reading 4 9 0 96] [reading 9 9 0 96]]
-set high_readings [list [reading -8 8 1 101] [reading -3 8 1 101] [reading -1 9 1 101] [reading 4 9 1 101]]
+# CLOCK SHIFTS
+# The sample clock 96 ps after ref_clk at code 0 and 1.25 ps later for each
+# code above, with code 0 read twice (96.1 and 95.9 ps) and code 5 0.3 ps
+# late.
+set shift_readings {}
+foreach code {0 7 1 6 2 5 3 4 0} clock {96.1 104.75 97.25 103.5 98.5 102.55 99.75 101.0 95.9} {
+    lappend shift_readings [reading 0 8 $code $clock]
+}
 
-test thresholds-1 {a 5 ps later sample clock moves the step from 3 to -2 ps} -body {
-    set result [tdc::thresholds [concat $low_readings $high_readings]]
-    lmap key {threshold threshold_high dither_step gap_high} {format %.2f [expr {[dict get $result $key] * 1e12}]}
-} -result {3.00 -2.00 5.00 2.00}
+test clock-shifts-1 {the shift of each code against code 0, from the mean of its samples} -body {
+    lmap shift [tdc::clock_shifts $shift_readings] {format %.2f [expr {$shift * 1e12}]}
+} -result {0.00 1.25 2.50 3.75 5.00 6.55 7.50 8.75}
 
-test thresholds-2 {a load that speeds the sample clock gives a negative step} -body {
-    set early [list [reading 3 8 1 91] [reading 7 8 1 91] [reading 9 9 1 91] [reading 14 9 1 91]]
-    format %.2f [expr {[dict get [tdc::thresholds [concat $low_readings $early]] dither_step] * 1e12}]
-} -result {-5.00}
-
-test thresholds-3 {no samples with tdc_dither high fail} -body {
-    tdc::thresholds $low_readings
-} -returnCodes error -match glob -result {*0 samples with tdc_dither at 1*}
-
-test thresholds-4 {a garbled dither level fails} -body {
-    tdc::thresholds [concat $low_readings [list [reading 0 8 on 101]]]
-} -returnCodes error -match glob -result {*without a dither level of 0 or 1*}
-
-test clock-shift-1 {the high level 5 ps later reads +5 ps, 5 ps earlier -5 ps} -body {
-    set early [lmap r $high_readings {dict set r clock_delay 91e-12}]
-    list [format %.2f [expr {[tdc::clock_shift [concat $low_readings $high_readings]] * 1e12}]] \
-        [format %.2f [expr {[tdc::clock_shift [concat $low_readings $early]] * 1e12}]]
-} -result {5.00 -5.00}
-
-test clock-shift-2 {the shift from the case table is 5 ps} -body {
+test clock-shifts-2 {the shift from the case table, code 0 then code 1, is 5 ps} -body {
     set result [tdc::read [file join $here cases tdc_dither_samples.txt] 0.7 $dither_samples]
-    format %.2f [expr {[tdc::clock_shift [dict get $result readings]] * 1e12}]
+    set readings [dict get $result readings]
+    for {set code 2} {$code < 8} {incr code} {
+        lappend readings [reading 0 8 $code [expr {96 + 5 * $code}]]
+    }
+    format %.2f [expr {[lindex [tdc::clock_shifts $readings] 1] * 1e12}]
 } -result {5.00}
 
-test clock-shift-3 {no samples with tdc_dither high fail} -body {
-    tdc::clock_shift $low_readings
-} -returnCodes error -match glob -result {*no sample with tdc_dither at 1*}
+test clock-shifts-3 {a code with no sample fails} -body {
+    tdc::clock_shifts [lrange $shift_readings 0 end-2]
+} -returnCodes error -match glob -result {*no sample with tdc_dither at 4*}
 
-test clock-shift-4 {a garbled sample clock delay fails} -body {
-    tdc::clock_shift [concat $low_readings [list [dict create lead 0 code 8 dither 1 clock_delay nan]]]
+test clock-shifts-4 {a garbled sample clock delay fails} -body {
+    tdc::clock_shifts [concat $shift_readings [list [dict create lead 0 code 8 dither 3 clock_delay nan]]]
 } -returnCodes error -match glob -result {*'nan', which is not a finite number*}
 
-# Low gap from 2 to 4.5 ps, shift 5 ps, source leads 0.1 ps above the pin
-# leads: low samples at 2.5 to 4 ps, high samples from 2 - 5 - 1.5 to
-# 4.5 - 5 + 1.5 ps, 1.1 ps apart.
-test second-round-1 {four low leads inside the gap, six high leads around it moved down by the shift} -body {
-    lassign [tdc::second_round 2e-12 4.5e-12 5e-12 0.1e-12] leads states
-    list [lmap lead $leads {format %.2f [expr {$lead * 1e12}]}] $states
-} -result {{-4.40 2.60 -3.30 3.10 -2.20 3.60 -1.10 4.10 0.00 1.10} {1 0 1 0 1 0 1 0 1 1}}
+test clock-shifts-5 {a garbled dither code fails} -body {
+    tdc::clock_shifts [concat $shift_readings [list [reading 0 8 on 101]]]
+} -returnCodes error -match glob -result {*without a dither code of 0 to 7*}
 
-test second-round-2 {a gap that does not open fails} -body {
-    tdc::second_round 4e-12 4e-12 5e-12 0
-} -returnCodes error -match glob -result {*a gap from*}
+# GAPS
+test gaps-1 {eighths of a 10 ps cell read no error, a 1.5 ps step +0.025 cell and the gap that closes the cell -0.025} -body {
+    set result [tdc::dither_gaps {0 1.25e-12 2.5e-12 3.75e-12 5e-12 6.5e-12 7.75e-12 9e-12} 10e-12]
+    list [lmap gap [dict get $result gaps] {format %.2f [expr {$gap * 1e12}]}] [lmap e [dict get $result errors] {format %+.3f [expr {round($e * 1e6) / 1e6}]}]
+} -result {{1.25 1.25 1.25 1.25 1.50 1.25 1.25 1.00} {+0.000 +0.000 +0.000 +0.000 +0.025 +0.000 +0.000 -0.025}}
 
-test step-error-1 {half a cell reads 0, 6 ps of a 10 ps cell +20, a whole cell +100, a swapped step -200} -body {
-    lmap step {5e-12 6e-12 10e-12 -5e-12} {format %.1f [tdc::step_error_pct $step 10e-12]}
-} -result {0.0 20.0 100.0 -200.0}
+test gaps-2 {a dither of half the size reads -0.0625 on each step and +0.4375 on the closing gap} -body {
+    set result [tdc::dither_gaps [lmap k {0 1 2 3 4 5 6 7} {expr {$k * 0.625e-12}}] 10e-12]
+    lmap e [dict get $result errors] {format %+.4f $e}
+} -result {-0.0625 -0.0625 -0.0625 -0.0625 -0.0625 -0.0625 -0.0625 +0.4375}
 
-test step-error-2 {a garbled cell delay fails} -body {
-    tdc::step_error_pct 5e-12 x
+test gaps-3 {seven shifts fail} -body {
+    tdc::dither_gaps {0 1 2 3 4 5 6} 10
+} -returnCodes error -match glob -result {*7 clock shifts*}
+
+test gaps-4 {a garbled cell delay fails} -body {
+    tdc::dither_gaps {0 1 2 3 4 5 6 7} x
 } -returnCodes error -match glob -result {*'x', which is not a finite number*}
 
-test step-error-3 {a cell delay of zero fails} -body {
-    tdc::step_error_pct 5e-12 0
+test gaps-5 {a cell delay of zero fails} -body {
+    tdc::dither_gaps {0 1 2 3 4 5 6 7} 0
 } -returnCodes error -match glob -result {*cell delay of 0*}
+
+test worst-1 {the worst error keeps its sign and names its gap, in both orders} -body {
+    list [tdc::worst_step {0.01 -0.03 0.02}] [tdc::worst_step {0.02 -0.03 0.01}] \
+        [tdc::worst_step {-0.01 0.004 0.03}] [tdc::worst_step {0.03 0.004 -0.01}]
+} -result {{-0.03 2} {-0.03 2} {0.03 3} {0.03 1}}
+
+test worst-2 {a garbled error fails} -body {
+    tdc::worst_step {0.01 x}
+} -returnCodes error -match glob -result {*'x', which is not a finite number*}
+
+test worst-3 {no errors fail} -body {
+    tdc::worst_step {}
+} -returnCodes error -match glob -result {*no step errors*}
+
+# Low gap from 2 to 4.5 ps, source leads 0.1 ps above the pin leads: four
+# samples at code 0 from 2.5 to 4 ps.
+test second-round-1 {four leads at code 0 inside the gap} -body {
+    lassign [tdc::second_round 2e-12 4.5e-12 0.1e-12] leads states
+    list [lmap lead $leads {format %.2f [expr {$lead * 1e12}]}] $states
+} -result {{2.60 3.10 3.60 4.10} {0 0 0 0}}
+
+test second-round-2 {a gap that does not open fails} -body {
+    tdc::second_round 4e-12 4e-12 0
+} -returnCodes error -match glob -result {*a gap from*}
+
+# IN-LOCK GAIN
+test random-error-1 {the random error at tt is the rss of the ring's 0.229 ps and 0.2 ps, at ss of 0.307 and 0.2 ps} -body {
+    list [format %.3f [expr {[tdc::random_error tt] * 1e12}]] [format %.3f [expr {[tdc::random_error ss] * 1e12}]]
+} -result {0.304 0.366}
+
+test random-error-2 {an unknown corner fails} -body {
+    tdc::random_error sf
+} -returnCodes error -match glob -result {*no jitter budget figures for corner 'sf'*}
+
+test budget-gain-1 {G at tt for a 10 ps cell, N = 20 and N = 10} -body {
+    list [format %.4f [tdc::budget_gain tt 10e-12 20]] [format %.4f [tdc::budget_gain tt 10e-12 10]]
+} -result {0.1913 0.0956}
+
+test in-lock-gain-1 {eighths of a cell give a gain within 5% of one, and the three figures agree with the deviation} -body {
+    set shifts [lmap k {0 1 2 3 4 5 6 7} {expr {$k * 10e-12 / 8}}]
+    set result [tdc::in_lock_gain [file join $here ..] 0.1913 2655 1601 0 10e-12 $shifts 0.304e-12]
+    set worst [expr {100 * max(abs([dict get $result half] - 1), abs([dict get $result one] - 1), abs([dict get $result twice] - 1))}]
+    list [expr {abs([dict get $result one] - 1) < 0.05}] [expr {abs($worst - [dict get $result deviation_pct]) < 0.01}]
+} -result {1 1}
+
+test in-lock-gain-2 {seven shifts fail} -body {
+    tdc::in_lock_gain [file join $here ..] 0.19 2655 1601 0 10e-12 {0 1 2 3 4 5 6} 0.3e-12
+} -returnCodes error -match glob -result {*7 clock shifts*}
+
+test in-lock-gain-3 {a garbled random error fails} -body {
+    tdc::in_lock_gain [file join $here ..] 0.19 2655 1601 0 10e-12 {0 1 2 3 4 5 6 7} abc
+} -returnCodes error -match glob -result {*'abc', which is not a finite number*}
 
 file delete $table $table.sp

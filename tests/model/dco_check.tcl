@@ -44,11 +44,12 @@ proc levels {band fine m} {
 # two counters gated twice (one started near the count a cold start
 # reaches), one copy restarted once, two copies that step to a faster and
 # a slower band with the plate lag, and the quantiser at six leads.
+set tdc_shifts {1.2 2.5 3.7 5.0 6.2 7.5 9.0}
 set lines [list "model check" [model::law_card dco $parameters] \
     [model::law_card held $parameters "phase_start=0.015 closing=1"] \
     [model::law_card lagged $lagged] \
     [model::law_card late $parameters "restart_delay=50e-12 restart_phase=0.5"] \
-    ".model tdc dhara_tdc cell_delay=10e-12 threshold=2e-12 dither_step=5e-12" \
+    ".model tdc dhara_tdc cell_delay=10e-12 threshold=2e-12 [join [lmap code {1 2 3 4 5 6 7} shift $tdc_shifts {format shift_%d=%se-12 $code $shift}]]" \
     "vsupply vdd 0 $vdd" "vzero zero 0 0" \
     [model::pwl gate gate [list 0 0 10e-9 0 10.02e-9 $vdd 42e-9 $vdd 42.02e-9 0 60e-9 0 60.02e-9 $vdd 76e-9 $vdd 76.02e-9 0]] \
     [model::pwl restart restart [list 0 0 50e-9 0 50.02e-9 $vdd 54e-9 $vdd 54.02e-9 0]] \
@@ -78,14 +79,18 @@ foreach {name setting} $settings {
     set bits [lmap k {0 1 2 3 4 5 6 7 8 9} {format count_%s_%d $name $k}]
     lappend lines "n$name [join $nets] zero $gate $restart phase_$name count_$name behind_$name div_$name clk_$name lead_$name [join $bits] vdd 0 $card"
 }
-# Each lead is read with the dither low and high. With a 5 ps dither step
-# the code at 0 and -4 ps moves only with the dither high at 0 ps.
-set leads {0 2.5 -100 100 0 -4}
-set dithers {0 0 0 0 1 1}
+# Each lead is read at a dither code, with unequal shifts. The code at 0
+# and -4 ps moves only at code 4 and 0 ps, and the pairs at codes 7 and 3
+# sit 0.1 ps either side of the threshold.
+set leads {0 2.5 -100 100 0 -4 -6.9 -7.1 -0.6}
+set dithers {0 0 0 0 4 4 7 7 3}
 set k 0
 foreach lead $leads dither $dithers {
-    lappend lines "vlead_$k lead_in_$k 0 $lead" "vdither_$k dither_$k 0 [expr {$dither * $vdd}]" \
-        "ntdc_$k lead_in_$k dither_$k [join [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d_%d $k $t}]] vdd 0 tdc"
+    lappend lines "vlead_$k lead_in_$k 0 $lead"
+    foreach bit {0 1 2} {
+        lappend lines "vdither_${k}_$bit dither_${k}_$bit 0 [expr {(($dither >> $bit) & 1) * $vdd}]"
+    }
+    lappend lines "ntdc_$k lead_in_$k dither_${k}_0 dither_${k}_1 dither_${k}_2 [join [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tap_%d_%d $k $t}]] vdd 0 tdc"
     incr k
 }
 set saves {v(phase_fast) v(phase_slow) v(phase_half) v(phase_upper) v(phase_slowest) v(phase_between) v(lead_held) v(div_fast)
@@ -221,7 +226,8 @@ set k 0
 foreach lead $leads dither $dithers {
     set taps [lmap t {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {measure::interpolate $times [measure::column $waves v(tap_${k}_$t)] 50e-9}]
     set code [measure::tdc_code $taps $vdd]
-    set expected [model::tdc_code [expr {$lead * 1e-12}] 2e-12 10e-12 [expr {$dither * 5e-12}]]
+    set shift [expr {$dither ? [lindex $tdc_shifts [expr {$dither - 1}]] : 0}]
+    set expected [model::tdc_code [expr {$lead * 1e-12}] 2e-12 10e-12 [expr {$shift * 1e-12}]]
     check "TDC code at a lead of $lead ps, dither $dither" [expr {$code == $expected}] "$code against $expected"
     incr k
 }
