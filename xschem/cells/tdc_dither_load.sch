@@ -36,10 +36,10 @@ C {res.sym} 400 400 0 0 {name=Rbias value="\{200k*res_scale\}" m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l17 lab=plate}
 C {lab_pin.sym} 400 430 0 0 {name=l18 lab=bias}
 T {200k: the off plate settles well within the 1.9 ns before the next sample and follows a 10 ps edge, so the off load is its small series capacitance} 440 390 0 0 0.2 0.2 {}
-C {capa.sym} 400 0 0 0 {name=Cload m=1 value="\{0.385f*cap_scale\}"}
+C {capa.sym} 400 0 0 0 {name=Cload m=1 value="\{0.403f*cap_scale\}"}
 C {lab_pin.sym} 400 -30 0 0 {name=l19 lab=node}
 C {lab_pin.sym} 400 30 0 0 {name=l20 lab=plate}
-T {0.385 fF: metal share of the load; it grows against the cell at ss (cap_scale) and shrinks at ff, so with 5 gate fins the step is an eighth of the rising cell at tt, ss and ff} 440 -10 0 0 0.2 0.2 {}
+T {0.403 fF: metal share of the load; it grows against the cell at ss (cap_scale) and shrinks at ff, so with 5 gate fins the step is an eighth of the rising cell at tt, ss and ff} 440 -10 0 0 0.2 0.2 {}
 C {pfet.sym} 400 200 0 0 {name=Ncap model=pmos_lvt l=20n nfin=5}
 T {5 fins: gate share of the load, inverted only with the plate at vdd; it gains on the cell at ff and loses at ss, the metal share the other way} 460 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 170 0 1 {name=l21 lab=plate}
