@@ -21,7 +21,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=ctl}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
 C {pfet.sym} 0 400 0 0 {name=Nswitch model=pmos_lvt l=20n nfin=2}
-T {2 fins: holds the plate at vdd through the edge; its resistance is part of the step and slows with the cell at ss, where 1 fin gave 10% less step than at tt} 60 410 0 0 0.2 0.2 {}
+T {2 fins: holds the plate at vdd through the edge; its resistance is part of the step, and a third fin adds about the same at every corner} 60 410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 1 {name=l9 lab=plate}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=ctl_n}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=vdd}

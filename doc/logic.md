@@ -55,7 +55,7 @@ Hold freezes the codes, the integrator and the sigma-delta, and opens the loop. 
 
 ## Loop filter
 
-The phase error is e = popcount(tdc_code) - 8, from -8 to +8, carried in half cells. A positive e means the div edge is early and the DCO fast, and a larger fine code adds capacitance, so both filter paths move by +K·e. The PI filter keeps the integrator with 16 fractional bits:
+The phase error is e = popcount(tdc_code) - 8, from -8 to +8 cells, less the dither correction below. The loop filter takes it in sixteenths of a cell (9 bits, signed). The sequencer, the normaliser and the lock detector take it rounded to half cells (6 bits, signed), as before the dither had three bits, so their thresholds keep their meaning. A positive e means the div edge is early and the DCO fast, and a larger fine code adds capacitance, so both filter paths move by +K·e. KP and KI keep their meaning in fine LSB per cell of error, and the products drop the error's four fractional bits. The PI filter keeps the integrator with 16 fractional bits:
 
 - integrator = clamp(integrator + Ki·e), clamped to 0..63.0
 - y = clamp(integrator + Kp·e), clamped to 0..63.0
@@ -63,7 +63,7 @@ The phase error is e = popcount(tdc_code) - 8, from -8 to +8, carried in half ce
 
 The fine code leaves the logic as `fine_therm` (bit i set when fine[5:3] > i) and `fine_bin` = fine[2:0], both registered, so the code lines never glitch. Both the integrator and y are clamped at 63.0 and not 63 plus a fraction, so the sigma-delta mean equals y on the rail as well.
 
-With the dither bit set in CTRL, `tdc_dither` toggles every reference cycle in lock mode. The TDC takes it on the falling edge of ref_clk and then delays its sample clock by half a cell (TDC notes, Dither), so a sample taken with it high reads half a cell more taps high on average, and the logic subtracts that half cell from the error of the sample it was applied to. The loop bench closes its transistor and settling runs with the dither bit set, and the loop model's TDC takes the same dither with the step measured at the corner.
+With the dither bit set in CTRL, `tdc_dither[2:0]` carries a new code d every reference cycle in lock mode, the low three bits of a 15-bit LFSR (x^15 + x^14 + 1) that steps three bits a cycle, so every code occurs (code 0 once less in 32,767 cycles) and successive codes are uncorrelated. The TDC takes d on the falling edge of ref_clk and then delays its sample clock by d eighths of a cell (TDC notes, Dither). One cycle after d leaves the logic its sample's code arrives, and the logic subtracts d/8 - 7/16 of a cell from that sample's error, which in sixteenths is 2d - 7. The dither less its mean keeps the lock centred in the TDC's range. The corrected error is odd in sixteenths while the dither runs, so its rounding to half cells never ties. With the bit clear, or outside lock mode, d is 0 and nothing is subtracted. The loop bench closes its transistor and settling runs with the dither bit set, and the loop model's TDC takes the same code with the shift of each code measured at the corner.
 
 ## Band search
 
@@ -125,7 +125,7 @@ The sequencer then holds the last codes that were locked (255 and 32 if there we
 | m | out | 4 | divider modulus, N/2 |
 | count_gate | out | 1 | freq_counter window, high for 32 cycles a search step |
 | div_restart | out | 1 | one-cycle pulse when a search ends |
-| tdc_dither | out | 1 | half-cell TDC threshold step on alternate cycles |
+| tdc_dither | out | 3 | TDC dither code, a new pseudo-random value every cycle in lock mode with the dither bit set |
 | locked | out | 1 | lock status |
 | lock_lost | out | 1 | loss of lock, held until STATUS is read |
 | cal_fail | out | 1 | calibration failed, last good codes held |
@@ -167,10 +167,10 @@ xlogic ref_clk rst_n tdc_code_0 ... tdc_code_15 freq_count_0 ... freq_count_9 re
 + reg_addr_0 ... reg_addr_3 reg_wdata_0 ... reg_wdata_15 coarse_0 ... coarse_7
 + fine_therm_0 ... fine_therm_6 fine_bin_0 fine_bin_1 fine_bin_2 m_0 ... m_3
 + count_gate locked reg_error enable_n clk_enable div_restart
-+ reg_rdata_0 ... reg_rdata_15 tdc_dither lock_lost cal_fail vdd vss logic
++ reg_rdata_0 ... reg_rdata_15 tdc_dither_0 tdc_dither_1 tdc_dither_2 lock_lost cal_fail vdd vss logic
 ```
 
-Every port of the logic is a port of the subcircuit. The Icarus shim moves each Verilog port as one word of at most 32 bits, so the wrapper takes its inputs as two vectors (the clock, reset and block inputs, then the register port with reg_re last) and gives its outputs as two (the code and control lines, then reg_rdata, tdc_dither, lock_lost and cal_fail). In spice/pll_top.sp, div_restart drives div_counter's restart input, tdc_dither the TDC's dither load, and the register port, lock_lost and cal_fail are pins of pll_top, each with the stated 1 fF wire load between blocks.
+Every port of the logic is a port of the subcircuit. The Icarus shim moves each Verilog port as one word of at most 32 bits, so the wrapper takes its inputs as two vectors (the clock, reset and block inputs, then the register port with reg_re last) and gives its outputs as two (the code and control lines, then reg_rdata, tdc_dither bits 0 to 2, lock_lost and cal_fail, 21 bits). In spice/pll_top.sp, div_restart drives div_counter's restart input, tdc_dither_0 to tdc_dither_2 the TDC's dither bits, and the register port, lock_lost and cal_fail are pins of pll_top, each with the stated 1 fF wire load between blocks.
 
 The wrapper also prints a trace from the RTL's own signals, on the falling reference edge after the rising edge that made each change, with the time of that rising edge in ps. Each line is flushed at once, so ngspice's progress output cannot split it. The loop model reads it (Loop model notes, Deck and cases).
 
@@ -198,7 +198,7 @@ The second testbench, tests/logic/logic_tb.sv, closes the logic's loops around a
 - a DCO with 1/f = base + slope·C, where C is the fine code plus the binary coarse bank of 31.5 fine LSB a coarse LSB, each bit with its own weight error (0, +1, -1.5, +2, -2.5, +3, -2 and +1.5 fine LSB for bits 0 to 7), so the fine step in Hz grows with f squared
 - a frequency offset that the cases use as a disturbance or a drift
 - div2 and the counter of modulus N/2 as phase division, restarted with a div edge on the reference edge after div_restart, or a stated time before or after that edge
-- a TDC quantiser, count = floor(8 + t/τ + dither/2) saturating at 0 and 16, where t is the time by which the div edge leads the reference edge (plus the jitter of the set), driven on the falling edge
+- a TDC quantiser, count = floor(8 + t/τ + d/8) saturating at 0 and 16, with d the dither code, where t is the time by which the div edge leads the reference edge (plus the jitter of the set), driven on the falling edge
 - freq_counter counting f/2 edges while count_gate is high, from an arbitrary start value with no clear
 
 | set | base (1/f at band 0, fine 0) | slope | TDC cell | note |
@@ -304,12 +304,12 @@ The reset test checks every output after reset with the clock stopped, after fou
 | reset test and the bench around the plant | `tclsh benches/logic.tcl` | reset_unknown_outputs = 0, failures = 0 |
 | reset test with enable_n, COARSE or clk_enable forced wrong | `tclsh tests/run.tcl` (logic-3) | a count above 0 for each |
 | bench around the plant on each deliberate test bug | `tclsh tests/run.tcl` (logic-4 to logic-9) | each fails the cases in the table above |
-| filter, sigma-delta, lock, time-out, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 39 passed, 0 failed |
+| filter, sigma-delta, lock, time-out, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 41 passed, 0 failed |
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 13983 generic cells with 834 flops, no read_slang warnings |
 | parser of the flow's reports | `tclsh tests/run.tcl` (flow-1 to flow-19) | all pass |
 | stock OpenROAD flow | `signoff sim signoff/dhara.toml flow` | route_violations = 0, setup_slack_ns = -1.025, hold_slack_ns = 0.0288 |
 
-The loop testbench checks the reset gains, the gate open in bypass, the bypass codes and their decode, the switch to lock without a jump, the integrator slope (20 cycles of e = +1 give exactly 20·KI), the proportional step, the sigma-delta mean (the sum of 2^16 codes equals y exactly), the lock count (not at 31 cycles, asserted at 32, restarted by |e| = 2) with clk_enable closed until locked and open from it, the gate kept open into hold, both clamps without windup, every register rejection, the dither toggling every cycle with its half cell taken out of e, the search that a loop closed from the present codes starts after 512 cycles without lock, and the read-back of CTRL, STATUS and CODES.
+The loop testbench checks the reset gains, the gate open in bypass, the bypass codes and their decode, the switch to lock without a jump, the integrator slope (20 cycles of e = +1 give exactly 20·KI), the proportional step, the sigma-delta mean (the sum of 2^16 codes equals y exactly), the lock count (not at 31 cycles, asserted at 32, restarted by |e| = 2) with clk_enable closed until locked and open from it, the gate kept open into hold, both clamps without windup, every register rejection, the dither codes (all eight seen in 64 cycles, each sample's correction the code that delayed it, 2d - 7 sixteenths out of e and e in half cells rounded, none with the bit clear), the search that a loop closed from the present codes starts after 512 cycles without lock, and the read-back of CTRL, STATUS and CODES (CODES in bypass, since in lock the dither moves the fine code from cycle to cycle and the bench reads it a cycle apart).
 
 ## OpenROAD flow
 

@@ -9,7 +9,7 @@ The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 
 
 The model keeps its own TDC for the phase-step comparison with the transistor run, for the model bench and for the hop.
 
-Every run closes the loop with CTRL = 9 (lock mode with the dither bit), so tdc_dither toggles every cycle from the closing edge on and the TDC's sample clock steps by half a cell on alternate cycles. The model's TDC takes the same dither, with the shift of the sample clock that the sample decks measure at the corner as its step (TDC notes, Dither). No run searches, so div_restart stays low, and div_counter's restart input is held by the logic's output through its wire.
+Every run closes the loop with CTRL = 9 (lock mode with the dither bit), so tdc_dither carries a new pseudo-random code every cycle from the closing edge on and the TDC's sample clock moves by that code in eighths of a cell. The model's TDC takes the same dither, with the shift of the sample clock at each code that the sample decks measure at the corner (TDC notes, Dither). The loop response of the six stored gain sets takes the TDC at its in-lock gain, the quantiser gain of the locked loop with that set, the measured shifts and the jitter budget's random time error at the corner (scripts/quantiser_gain.py), and prints it beside each set. No run searches, so div_restart stays low, and div_counter's restart input is held by the logic's output through its wire.
 
 ## Start and register writes
 

@@ -85,11 +85,11 @@ Bit i is floor(edges) bit i. The scale 2^i/pi gives every bit the same slope at 
 
 ## TDC
 
-`model/tdc.va` (module dhara_tdc) turns the lead into the 16 tap levels at the sampling instant. Its dither input (tdc_dither from the logic) delays the sampling instant by dither_step while high, as the dither load does on the transistor TDC's reference path. Tap k is high when the lead plus that delay exceeds threshold + (k - 8)·cell_delay, with a tanh edge 0.1 ps wide, so the code is
+`model/tdc.va` (module dhara_tdc) turns the lead into the 16 tap levels at the sampling instant. Its dither inputs (tdc_dither_0 to tdc_dither_2 from the logic) delay the sampling instant by the shift measured at their code, shift_1 to shift_7 (none at code 0), as the dither units do on the transistor TDC's reference path. Between levels the shift is interpolated over the three bits, so it is smooth while a bit moves and exact once the bits have settled. Tap k is high when the lead plus that shift exceeds threshold + (k - 8)·cell_delay, with a tanh edge 0.1 ps wide, so the code is
 
-    code = min(16, max(0, 8 + ceil((lead + d dither_step - threshold) / cell_delay)))
+    code = min(16, max(0, 8 + ceil((lead + shift_d - threshold) / cell_delay)))
 
-with d the dither line over the supply. Zero lead reads 8 for any threshold from 0 to one cell with the dither low, and the code saturates at 0 and 16. XSPICE flops then do what the transistor TDC does: an adc_bridge at half the supply, a d_dff per tap on the rising ref_clk edge, a d_dff per tap on the falling edge (through a d_inverter), and a dac_bridge with 20 ps edges to tdc_code. Every XSPICE delay is 1 ps. In these cases the lead moves by less than 0.05 ps in a 10 ps step (4,000 ppm at most), so the adc_bridge's one-step uncertainty in the sampling instant does not move a code, and no div edge needs to be resolved.
+with d the dither code. Zero lead reads 8 for any threshold from 0 to one cell at code 0, and the code saturates at 0 and 16. XSPICE flops then do what the transistor TDC does: an adc_bridge at half the supply, a d_dff per tap on the rising ref_clk edge, a d_dff per tap on the falling edge (through a d_inverter), and a dac_bridge with 20 ps edges to tdc_code. Every XSPICE delay is 1 ps. In these cases the lead moves by less than 0.05 ps in a 10 ps step (4,000 ppm at most), so the adc_bridge's one-step uncertainty in the sampling instant does not move a code, and no div edge needs to be resolved.
 
 ## Deck and cases
 

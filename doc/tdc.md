@@ -2,15 +2,15 @@
 
 The TDC is a flash delay line. div runs down 16 non-inverting tdc_cell stages, and a tdc_sampler on every tap samples the line at the rising edge of a delayed ref_clk. The delayed ref_clk comes from 8 more tdc_cell stages and one ref_buffer that drives the 16 sampler clock pins. A second ref_buffer on the same tap drives the 16 tdc_retime flops, which take the code on the falling edge, so the logic sees a code that is static at its next rising edge. tdc_code_k is high when the div edge has passed tap k at the sampling instant, and the code is the number of ones.
 
-tdc_dither switches a load onto the first reference tap (ref_0) through a retime flop on the falling edge. With it high the sample clock comes half a cell later, so at the same lead the code reads half a cell more taps high on average, and the logic takes that half cell out of the error. The logic moves tdc_dither just after each rising reference edge, so the 8-to-9 step alternates between two thresholds half a cell apart and the code-8 bin no longer holds the phase.
+tdc_dither[2:0] delays the sample clock by its code in eighths of a cell. Seven identical loads sit on the first reference tap (ref_0), four switched by bit 2, two by bit 1 and one by bit 0, each bit through a retime flop on the falling edge. The logic sends a new pseudo-random code every reference cycle and takes the code less its mean, d/8 - 7/16 of a cell, out of the error of the sample it delayed, so the locked loop sees the TDC as a gain near one, centred in its range.
 
-Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are not used (see the failures below). The whole TDC holds 735 devices.
+Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are not used (see the failures below). The whole TDC holds 801 devices.
 
 | port | direction | note |
 |---|---|---|
 | div | in | 1 fF wire, drives the first line cell only |
 | ref_clk | in | 1 fF wire, drives the first reference cell only |
-| tdc_dither | in | 1 fF wire, drives one tdc_retime flop, which takes it on the falling edge of ref_clk. High delays the next sample clock by half a cell (see Dither) |
+| tdc_dither_0, tdc_dither_1, tdc_dither_2 | in | dither code d, bit 0 first. Each bit has a 1 fF wire and drives one tdc_retime flop, which takes it on the falling edge of ref_clk. The next sample clock comes d/8 of a cell later (see Dither) |
 | tdc_code_0 .. tdc_code_15 | out | thermometer code, valid from about 100 ps after the falling edge of ref_clk |
 | vdd, vss | supply | |
 
@@ -22,22 +22,18 @@ Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are no
 | tdc_sampler | static transmission-gate master-slave flop, rising edge, 18 devices | 1-fin pass gates to keep the tap load light, 2-fin master inverter, local clock inverse, keepers of a 1-fin inverter and a 1-fin pass gate |
 | tdc_retime | the same flop on the falling edge | its own clock driver, so ref_clk is not loaded with 16 clock pins |
 | ref_buffer | two inverters, 2/2 then 10/7 fins | squares the 30 ps reference edge behind 1 kOhm. Inside the TDC the same cell drives the 16 sampler clocks, and its second stage is sized for the sampling offset there |
-| tdc_dither_load | 1/1-fin inverter from ctl, 4-fin PMOS switch from the plate to vdd, 1-fin NMOS and 200 kOhm from the plate to vss, 0.62 fF metal and a 14-fin PMOS gate from the node to the plate | the step is half a cell at every corner (see Dither) |
+| tdc_dither_load | 1/1-fin inverter from ctl, 2-fin PMOS switch from the plate to vdd, 1-fin NMOS and 200 kOhm from the plate to vss, 0.403 fF metal and a 5-fin PMOS gate from the node to the plate | one unit delays the sample clock by an eighth of the rising cell delay at every corner (see Dither) |
 | dco_buffer | 4/3 fins, then 16/11 fins to out and 4/3 fins to div_out | input load below 1 fF against the 12 fF allowed, clk_out swings rail to rail at 6.5 GHz at ff |
 
-Each reference cell carries a dummy tdc_cell on its output, so it sees about the same load as a line cell with its sampler. The last reference tap drives the two ref_buffer inputs instead. Wire loads follow the plan: 0.15 fF for each cell on a tap or reference net, 2.55 fF on the 17-pin sample clock and 2.70 fF on the 18-pin retime clock, 0.30 fF on each sampled net and on the retimed dither control, and 1 fF on div, ref_clk and tdc_dither. The output of each reference dummy carries 0.45 fF, the load of a tap, because the dummy copies a line cell. With a bare 0.15 fF it was the lightest switching net of the TDC, and at ff a Newton iterate there ran away and stopped the settling run with a time step too small.
+Each reference cell carries a dummy tdc_cell on its output, so it sees about the same load as a line cell with its sampler. The last reference tap drives the two ref_buffer inputs instead. Wire loads follow the plan: 0.15 fF for each cell on a tap or reference net (1.5 fF on ref_0, which carries its three cells and the seven dither units, and 0.60 fF on the last dummy's output, which also clocks the three dither retime flops), 2.55 fF on the 17-pin sample clock and 2.70 fF on the retime clock, 0.30 fF on each sampled net, 0.30, 0.45 and 0.75 fF on the retimed dither bits 0, 1 and 2, and 1 fF on div, ref_clk and each tdc_dither bit. The output of each reference dummy carries 0.45 fF, the load of a tap, because the dummy copies a line cell. With a bare 0.15 fF it was the lightest switching net of the TDC, and at ff a Newton iterate there ran away and stopped the settling run with a time step too small.
 
 ## Dither
 
-The load sits on ref_0, the output of the first reference cell, whose driver is a tdc_cell like every line cell, so the added delay follows the cell. Its control is tdc_dither retimed by one more tdc_retime flop on the retime clock, so it changes about 0.1 ns after the falling reference edge and has some 1.9 ns to settle before the next sample. Each sample is then taken with the level that the logic set at the rising edge before it, as the logic's error assumes. The retime is needed because the load must hold until 36 ps after the rising ref_clk crossing (table below), and the co-simulated logic moves tdc_dither about 13 ps after it (a 1 ps d_cosim delay and a 20 ps bridge edge from the adc_bridge's crossing), while ref_0 is still rising. The first cut drove the load from tdc_dither directly and relied on that hold.
+The logic sends a code d from 0 to 7 on tdc_dither every reference cycle. It comes from a 15-bit LFSR stepped three bits a cycle, so every code occurs (code 0 once less in 32,767 cycles) and successive codes are uncorrelated. Each bit is retimed by a tdc_retime flop on the falling edge and switches its units on ref_0: one for bit 0, two for bit 1 and four for bit 2. The units are identical, so the sample clock comes d units later than at code 0, and each step from code to code is one unit's worth, the step from 3 to 4 as much as the others, as long as the units add linearly. The bench checks that they do. The logic takes d/8 - 7/16 of a cell out of the error of the sample that d delayed (Logic notes, Loop filter).
 
-The load is a capacitor from ref_0 to a plate, switched the way the DCO's fine unit switches its plate but with the polarity reversed. With ctl high a PMOS switch holds the plate at vdd. With ctl low the plate sits at vss through 200 kOhm, and it then follows the edges of ref_0, so only its small capacitance to ground loads the node. The reversal matters because ref_0 is high whenever tdc_dither moves: a plate pulled to vss in that state pulls ref_0 down with it (0.70 to 0.44 V at tt in the sizing runs), where a plate pulled to vdd only pushes ref_0 up (to 0.80 V), and the slow release through 200 kOhm moved it by less than 10 mV.
+With the correction centred on the dither's mean, the error averaged over the codes is zero between two thresholds: the step of code 0 from 7 to 8 and the step of code 7 from 8 to 9, which lie one cell less the shift at code 7 apart. That gap is where the locked loop sits, and it sets the in-lock gain. Every gap between adjacent thresholds must therefore be an eighth of a cell, the seven steps and that closing gap alike. A unit 8% too large leaves the closing gap 56% short and gives an in-lock gain of about 1.2 in scripts/quantiser_gain.py, while each step alone is only 0.01 of a cell off. The bench judges all eight gaps (row tdc_dither_gap_error) and the in-lock gain with the measured shifts (row tdc_in_lock_gain).
 
-The capacitor is in two parts, 0.62 fF of metal and the gate of a 14-fin PMOS whose channel is the plate. The gate is inverted over the low part of each ref_0 edge, and only while the plate is at vdd. The two parts follow the corners in opposite ways. In the sizing runs (1 ps step, ideal supply), a metal capacitor alone sized for half a cell at tt gave 60.5% of a cell at ss and 41.0% at ff, since it scales with cap_scale and the cell's own load is mostly gates, and a PMOS gate alone gave 43.0% and 61.5%. Together they give 49.9%, 49.9% and 50.6% of the rising cell delay at tt, ss and ff in the bench runs below.
-
-The load also delays the sample clock when off: by 0.84 ps at tt and 1.38 ps at ss in scratch decks at a 1 ps step run with and without it. The 8-to-9 step of the low level moves down by as much.
-
-Timing of tdc_dither, from scratch decks with a 20 ps edge on tdc_dither and its midpoint at a set time after the ref_clk crossing:
+The retime flops take their clock from the output of the last reference dummy, not from the code retime clock, so they add no load there and follow the falling reference edge through the reference cells. Each bit then changes about 0.1 ns after the falling edge and has some 1.9 ns to settle before the next sample, so every sample is taken with the code the logic set at the rising edge before it, as the logic's correction assumes. The retime is needed because a unit must hold until 36 ps after the rising ref_clk crossing, and the co-simulated logic moves tdc_dither about 13 ps after it (a 1 ps d_cosim delay and a 20 ps bridge edge from the adc_bridge's crossing), while ref_0 is still rising. The timing below was measured on the single half-cell load of the first design, in scratch decks with a 20 ps edge on the control and its midpoint at a set time after the ref_clk crossing:
 
 | midpoint after ref_clk | tt | ss |
 |---|---|---|
@@ -47,7 +43,22 @@ Timing of tdc_dither, from scratch decks with a 20 ps edge on tdc_dither and its
 | 19 ps | within 0.01 ps | |
 | 36 ps | within 0.01 ps | within 0.01 ps |
 
-The error is on the samples that were taken high, because the switch then lets go of the plate while ref_0 is still rising. A change while the reference is low lifts ref_0 to 0.19 V at tt and ss without reaching ref_1, which is where the retimed control now changes. The off plate settles in about 0.7 ns: a change 0.32 ns before a sample delayed its clock by 0.19 ps at tt and 0.41 ps at ss, and one 0.75 ns before left it within 0.01 ps. The sample decks therefore take one sample every 1.5 ns, so that the retimed control moves about 0.95 ns before the next sample.
+The error was on samples taken with the load on, because the switch let go of the plate while ref_0 was still rising.
+
+Each unit is a capacitor from ref_0 to a plate, switched the way the DCO's fine unit switches its plate but with the polarity reversed. With ctl high a PMOS switch holds the plate at vdd. With ctl low the plate sits at vss through 200 kOhm, and it then follows the edges of ref_0, so only its small capacitance to ground loads the node. The reversal matters because ref_0 is high whenever a dither bit moves: a plate pulled to vss in that state pulls ref_0 down with it, where a plate pulled to vdd only pushes it up. The repeated code-0 sample at the end of the bench's 1 ps deck, taken after every unit has switched both ways, reads the sample clock within 0.02 ps of the first one at tt.
+
+The capacitor is in two parts, 0.403 fF of metal and the gate of a 5-fin PMOS whose channel is the plate. The gate is inverted over the low part of each ref_0 edge, and only while the plate is at vdd. The two parts follow the corners in opposite ways: the metal share grows against the cell at ss (cap_scale 1.15) and shrinks at ff, and the gate share the other way. The sizing runs (the bench's deck at a 1 ps step, span from code 0 to code 7, in eighths of the rising cell delay a unit) were:
+
+| unit | tt | ss | ff |
+|---|---|---|---|
+| 0.18 fF, 3-fin gate, 1-fin switch | 0.445 | 0.427 | 0.488 |
+| 0.5 fF, 3-fin gate, 2-fin switch | 0.960 | 1.041 | 0.904 |
+| 0.18 fF, 8-fin gate, 2-fin switch | 0.978 | 0.879 | 1.143 |
+| 0.385 fF, 5-fin gate, 2-fin switch | 0.960 | 0.959 | 0.995 |
+| 0.403 fF, 5-fin gate, 2-fin switch (as built) | 0.987 | 0.998 | 1.012 |
+| 0.403 fF, 5-fin gate, 3-fin switch | 0.997 | 1.011 | 1.025 |
+
+A third switch fin adds about 0.01 of an eighth at every corner, so the switch does not balance the corners either. The metal and the gate alone cannot hold all three corners closer than this: at ss the step follows the metal about 1.5 times as strongly as at tt, so more metal for tt also lifts ss, and more gate lifts ff. The built unit leaves the closing gap about 0.011 of a cell long at tt and as much short at ff.
 
 ## Results
 
