@@ -54,10 +54,9 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | logic bench failures, outputs unknown after reset | 0, 0 |  |  | logic bench, same `.ci/run` (around a SystemVerilog stand-in plant) | RTL |
 | divider: wrong periods over M = 5 to 10, a change of M and three restarts at M = 5 and 10, wrong counts | 0, 0 | 0, 0 | 0, 0 | divider bench, same `.ci/run` | schematic |
 | divider: first div edge after the reference edge that ends div_restart, M = 10 / M = 5 | 4.356 / 4.663 ns | 4.396 / 4.704 ns | 4.331 / 4.637 ns | same | schematic |
-| TDC dither step, against half the rising cell delay | 4.99 ps, -0.5% | 7.21 ps, -0.8% | 3.70 ps, 0.6% | tdc bench, same `.ci/run` | schematic |
-| TDC step from 8 to 9 with tdc_dither high, and the sample clock shift the model takes | 6.13 ps below the low step, 4.95 ps | 6.94 ps below the low step, 7.21 ps | 3.98 ps below the low step, 3.51 ps | loop bench, TDC sample decks | schematic |
+| TDC dither: worst of the eight gaps between dither thresholds against an eighth of the rising cell delay, and the in-lock gain's worst deviation from one at half to twice the random time error | 1.07% of a cell, 5.30% | 1.23% of a cell, 5.29% | 1.28% of a cell, 4.01% | `signoff sim signoff/dhara.toml tdc` at each corner on 4256772 | schematic, and model for the gain |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
-| TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500, the same figures on cf4de8c after the keeper change | schematic |
+| TDC cell delay, code at zero error | 13.68 ps, 8 | 19.53 ps, 8 | 9.98 ps, 8 | `signoff sim signoff/dhara.toml tdc` at each corner on 4256772, with the junction areas of 1e314e7 | schematic |
 | wall time and summed CPU of `.ci/run` on 8 cores | 56.3 minutes, 352 minutes of CPU | | | `.ci/run` of d2259ab in a clean clone; CPU from the shell's times of every ngspice and the transistor runs' own (dco 67, dco_mismatch 24, divider 59, loop 103 plus 71 in the transistor runs, model 14, tdc 11 minutes). Over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`): the divider bench, which starts once the loop runs free their tokens, ends the run with its ff count deck at 13.89 GHz | |
 
 The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.

@@ -262,6 +262,8 @@ The bench's earlier gear reference took the gains after the switch, doubled them
 
 The run above (`tclsh benches/logic.tcl` on this tree, the same bench that `signoff sim signoff/dhara.toml logic --corner tt` runs, which gave the same two figures) gave `failures = 0` and `reset_unknown_outputs = 0` over 79 cases. The limit of the band-0 short cases, 7 µs, is two searches (1.26 µs each with the count reads) and two time-outs (2.05 µs each) with 0.1 µs to spare. The first walk of the drift case uses the default step, 4 LSB short of the plant's carry into bit 5, so the frequency leaves ±500 ppm there for a few cycles while the loop holds lock. The walk back uses the learned step and stays inside. The ff_band255 and fast sets exercise the slow end: the search keeping band 255, the walk held there, the rail at fine 63 and the search failure at the last band.
 
+With the three-bit dither and the filter on sixteenths of a cell, `signoff sim signoff/dhara.toml logic` at 4256772 gave failures = 0 and reset_unknown_outputs = 0 over the same 79 cases. The cold starts at N = 20 locked after 13.45 to 14.96 µs and those at N = 10 after 14.62 to 15.38 µs, Kp·G at every ratio and set lay within 0.113 to 0.134, the 18 hops of the six sets settled in 1.00 to 1.35 µs, the band-0 locks held in band 0 at fine 4, 5 and 6, and the increments case checked 78,788 cycles with none off. The plant's TDC takes the code with d/8 of a cell, so these cases exercise the correction and its alignment, not the in-lock gain of the transistor TDC (TDC notes, Dither). The six deliberate test bugs give the results in the table below, as before (flipped_sign 76 cases, no_restart the 21 hops).
+
 ### The cases on the RTL before the repairs
 
 `make logic-before` runs this bench on the RTL of 5bbe991, whose sequences are those of 2814c5c, the landing that the corner review read, with the coarse bank widened to 8 bits. It gave failures = 16:

@@ -62,37 +62,49 @@ A third switch fin adds about 0.01 of an eighth at every corner, so the switch d
 
 ## Results
 
-The cell delay, the code at zero phase error and the dither step are measured by the tdc bench, which signoff runs at every corner. Its deck holds the TDC parent on the supply network of the other decks, with ref_clk from a ref_buffer behind a 1 kOhm source with 30 ps edges and div from a second ref_buffer driven the same way. One sample at zero lead is taken first and not read. The samplers come out of the supply ramp holding ones, and in a scratch deck at tt where all 16 switched at the first sample, its sample clock came 0.56 ps early, so every deck now starts with the samplers holding a code near 8, as in operation. One div edge then rises and falls down the line while the reference is low, so every sampler is transparent, and the cell delay is the time from tap 0 to tap 15 over 15 cells at vdd/2. The spread is the slowest of those 15 cells against the mean of its edge. div and the reference then rise together at their sources twice, first with tdc_dither low and then high. Since the two drivers see the same load, the two pins cross within 1 ps (the bench fails otherwise, and it reads 0.000 ps). The retime flops take each code on the falling edge. tdc_dither moves 0.2 ns after a rising reference edge, once the sample clock has risen, and the TDC takes it on the falling edge 0.2 ns later.
+The cell delay, the code at zero phase error and the dither steps are measured by the tdc bench, which signoff runs at every corner. Its deck holds the TDC parent on the supply network of the other decks, with ref_clk from a ref_buffer behind a 1 kOhm source with 30 ps edges and div from a second ref_buffer driven the same way. One sample at zero lead is taken first and not read. The samplers come out of the supply ramp holding ones, and in a scratch deck at tt where all 16 switched at the first sample, its sample clock came 0.56 ps early, so every deck starts with the samplers holding a code near 8, as in operation. One div edge then rises and falls down the line while the reference is low, so every sampler is transparent, and the cell delay is the time from tap 0 to tap 15 over 15 cells at vdd/2. The spread is the slowest of those 15 cells against the mean of its edge. div and the reference then rise together at their sources nine times, at dither codes 0, 7, 1, 6, 2, 5, 3, 4 and 0, so every unit switches both ways. Since the two drivers see the same load, the two pins cross within 1 ps (the bench fails otherwise, and it reads 0.000 ps). tdc_dither moves 0.2 ns after a rising reference edge, once the sample clock has risen, and the TDC takes it on the falling edge 0.2 ns later.
 
-The dither step is the delay from the ref_clk pin to the sample clock (xtdc.sample_clk at vdd/2) with tdc_dither high, less the same delay with it low. Because the load only delays the clock, the 8-to-9 step moves by the same amount. The step is judged against half the rising cell delay, the LSB, in the own row tdc_dither_step (magnitude at most 20%).
-
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| cell delay, rise / fall | 10.03 / 10.59 ps | 14.54 / 14.87 ps | 7.35 / 7.85 ps | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` at 33f6f9e (dither retimed) |
-| cell delay, mean of rise and fall | 10.31 ps | 14.71 ps | 7.60 ps | same |
-| slowest cell against the mean | 0.4% | 0.4% | 0.6% | same |
-| code at zero phase error, tdc_dither low / high | 8 / 9 | 8 / 9 | 8 / 9 | same |
-| dither step | 4.99 ps | 7.21 ps | 3.70 ps | same |
-| half the rising cell delay | 5.02 ps | 7.27 ps | 3.68 ps | same |
-| dither step error | -0.5% | -0.8% | +0.6% | same |
-| CPU of the 1 ps deck (one thread) | 59.6 s | 57.7 s | 63.6 s | same, the three corners side by side beside other work at a load of about 6 to 8 on 8 cores |
-
-The bench then finds the lead of div at which the code steps from 8 to 9 with tdc_dither low and with it high, which the loop model takes as its TDC thresholds (`tdc::find_threshold`, also run by the loop bench at its corner). Each sample deck holds the same drivers and TDC, takes the warm-up sample, runs div once down the line for the cell delay, and then takes one sample every 1.5 ns, each at its own lead and level. The first round reads eleven leads 2.5 ps apart from -10 to +15 ps with tdc_dither low in two decks, and one sample at zero lead with it high for the shift of the sample clock. The second round is one deck. It holds four low samples inside the gap between the last 8 and the first 9, and six high samples spread over the same gap moved down by the shift and widened by 1.5 ps on each side. The lead is read at the pins from the crossings, the codes of each level must not fall as the lead grows, and each level's step is the middle of its own gap. The decks take the 2.5 ps maximum step of the ring decks.
+The shift of a code is the delay from the ref_clk pin to the sample clock (xtdc.sample_clk at vdd/2) at that code, less the mean delay at code 0. Because the units only delay the clock, every step from 8 to 9 moves by the same amount. The bench prints the seven steps and the closing gap, each against an eighth of the rising cell delay, and judges the worst in the row tdc_dither_gap_error. The cell delays are some 33% longer than before the junction areas of 1e314e7.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| step from 8 to 9, tdc_dither low, div leading by (gap) | 2.71 ps (0.51) | 6.73 ps (0.49) | 1.13 ps (0.33) | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` at 33f6f9e |
-| the same, tdc_dither high | -3.42 ps (1.12) | -0.20 ps (0.41) | -2.85 ps (1.13) | same |
-| difference of the two steps | 6.13 ps | 6.94 ps | 3.98 ps | same |
-| mean shift of the sample clock in the same decks | 4.95 ps | 7.21 ps | 3.51 ps | same |
-| cell delay, rise, at 2.5 ps | 10.17 ps | 14.62 ps | 7.56 ps | same |
-| CPU of the three decks | 182.0 s | 194.4 s | 182.6 s | same |
+| cell delay, rise / fall | 13.31 / 14.06 ps | 19.32 / 19.74 ps | 9.63 / 10.34 ps | `signoff sim signoff/dhara.toml tdc --corner tt`, then ss and ff, at 4256772 |
+| slowest cell against the mean | 0.4% | 0.4% | 0.4% | same |
+| code at zero phase error, code 0 | 8 | 8 | 8 | same |
+| ref_clk pin to sample clock, code 0 (first and last sample) | 128.404 / 128.384 ps | 185.371 / 185.567 ps | 93.600 / 93.563 ps | same |
+| steps from code 0 to 1 ... 6 to 7 | 1.636, 1.621, 1.651, 1.646, 1.644, 1.671, 1.632 ps | 2.654, 2.296, 2.437, 2.351, 2.357, 2.377, 2.298 ps | 1.162, 1.202, 1.221, 1.237, 1.244, 1.226, 1.260 ps | same |
+| closing gap (cell less the shift at code 7) | 1.805 ps | 2.554 ps | 1.081 ps | same |
+| an eighth of the rising cell delay | 1.663 ps | 2.415 ps | 1.204 ps | same |
+| gap errors, in % of a cell | -0.20, -0.32, -0.09, -0.13, -0.14, +0.06, -0.24, +1.07 | +1.23, -0.62, +0.11, -0.34, -0.30, -0.20, -0.61, +0.72 | -0.44, -0.03, +0.18, +0.35, +0.42, +0.23, +0.58, -1.28 | same |
+| worst gap error (row tdc_dither_gap_error, at most 2% of a cell) | 1.07%, gap 8 | 1.23%, gap 1 | -1.28%, gap 8 | same |
+| CPU of the 1 ps deck (one thread) | 229 s | 188 s | 165 s | same |
 
-The difference of the two steps is a coarse reading of the dither step. At the 2.5 ps step the sample clock delays of one level spread over the three decks by 0.12 ps at tt, 0.18 ps at ss and 0.86 ps at ff (0.08 ps at ff at a 1 ps step), and a code near its step moves with them. At ff the 2.5 ps step also puts the sample clock 1.2 to 2.1 ps later than a 1 ps step does (73.1 to 74.0 against 71.9 ps from the ref_clk pin). At tt two of the decks rerun at 1 ps put the low step between 2.97 and 3.47 ps and the high one between -2.89 and -1.78 ps, which agrees with the 5.00 ps shift, where at 2.5 ps a high sample at -2.88 ps read 9. The shift of the sample clock is therefore the figure to use for the step, in the model as in the row, and the 1 ps deck gives it best. The off load should lower the low step by 0.84 ps at tt and 1.38 ps at ss. Against the decks of b1a905b it moved from 2.71 to 2.72 ps at tt and from 7.78 to 6.77 ps at ss, within the decks' scatter.
+At ss the two samples at code 0 differ by 0.20 ps (0.02 ps at tt and 0.04 ps at ff), so the first step and the closing gap there, which both rest on the mean at code 0, carry about 0.4% of a cell of scatter. The steps in the middle follow one another within 0.2% of a cell at every corner, so the units add linearly and the step from code 3 to 4, where every bit changes, is no different from the others.
 
-The sample decks hold 33.4 ns of simulated time at one sample a nanosecond, and 42.9 ns at one sample every 1.5 ns (12.3, 12.3 and 18.3 ns), which the retimed dither needs (Dither). Their CPU rose from 131 to 182 s at tt, 141 to 194 s at ss and 166 to 183 s at ff (the runs of 8509d1a and 33f6f9e above). The CPU figures come from the shell's times after each ngspice, not from ngspice's analysis time.
+The in-lock gain comes from scripts/quantiser_gain.py, which runs the locked loop cycle by cycle with the logic's arithmetic (the LFSR's codes, the correction in sixteenths, the PI with its fractional bits, the sigma-delta and one cycle of latency) and the TDC as its thresholds with the measured shifts. It is the least-squares slope of the error on the sampled lead, averaged over eight frequency offsets across one fine LSB, 32,768 cycles each. Every sample carries a white random time error: the rss of the ring's share of the jitter budget and 0.2 ps for one reference buffer edge, both estimates from the jitter notes (Results, runs of 11ecc5d and 8b55412). G follows from the budget's fine step at 5.0 GHz and this bench's cell delay, with KP and KI of the design loop (Kp·G = 0.124, zero at 1.5 MHz). No bench measures the random error of a sample at the corner, so this figure is a model and an estimate, and it is judged in the row tdc_in_lock_gain.
 
-At tt the bench reads 10.31 ps, not the 9.43 ps on which the reset loop gains rest. That figure came from a phase sweep run outside signoff (rise 9.47 ps, fall 9.38 ps), and the gains have not been moved to the bench figure. The load of the samplers explains most of the gap. A copy of the bench deck run once at tt with the reference held high, so that every sampler master is closed, read 8.65 / 9.04 ps. The sweep's 9.43 ps lies between the open and the closed figures, but its deck is not in the project, so the state of its samplers could not be checked. The code depends only on how far the rising div edge has travelled before the sample clock rises, and the samplers are transparent over that time, so the TDC LSB is the bench's rising figure (10.03 ps at tt).
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| random time error of a sample | 0.304 ps | 0.366 ps | 0.262 ps | `signoff sim signoff/dhara.toml tdc --corner tt`, then ss and ff, at 4256772 |
+| G, KP, KI at N = 20 (design loop) | 0.1438, 3533, 2131 | 0.1379, 3682, 2221 | 0.1215, 4180, 2521 | same |
+| in-lock gain at N = 20, half / one / twice the error | 0.9491 / 0.9470 / 0.9503 | 0.9610 / 0.9570 / 0.9471 | 1.0328 / 1.0313 / 1.0305 | same |
+| G, KP, KI at N = 10 (design loop) | 0.0719, 7066, 4262 | 0.0690, 7365, 4442 | 0.0608, 8360, 5043 | same |
+| in-lock gain at N = 10, half / one / twice the error | 0.9584 / 0.9558 / 0.9572 | 0.9660 / 0.9693 / 0.9587 | 1.0401 / 1.0290 / 1.0366 | same |
+| worst deviation from one (row tdc_in_lock_gain, at most 10%) | 5.30% | 5.29% | 4.01% | same |
+
+The gain follows the closing gap, where the loop sits: 1.07% of a cell too long at tt gives 0.95, 1.28% short at ff gives 1.03. It hardly moves from half to twice the random error. The sigma-delta moves the phase by G, 0.06 to 0.14 of a cell, for each fine LSB that it dithers the code, which likely spreads the samples over the neighbouring thresholds whatever the random error.
+
+The bench then finds the lead of div at which the code steps from 8 to 9 at code 0, which the loop model takes as its TDC threshold beside the shifts (`tdc::find_threshold`, also run by the loop bench at its corner). Each sample deck holds the same drivers and TDC, takes the warm-up sample, runs div once down the line for the cell delay, and then takes one sample every 1.5 ns, each at its own lead and code. The first round reads eleven leads 2.5 ps apart from -10 to +15 ps at code 0 in two decks, and one sample at zero lead at each of the codes 1 to 7 for the shifts. The second round is one deck of four samples at code 0 inside the gap between the last 8 and the first 9. The lead is read at the pins from the crossings, the codes must not fall as the lead grows, and the step is the middle of the gap. The decks take the 2.5 ps maximum step of the ring decks, and their shifts agree with the 1 ps deck within 0.07 ps at tt and 0.14 ps at ss and ff.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| step from 8 to 9 at code 0, div leading by (gap) | 3.75 ps (0.47) | 6.74 ps (0.48) | 2.13 ps (0.62) | `signoff sim signoff/dhara.toml tdc --corner tt`, then ss and ff, at 4256772 |
+| shifts of codes 1 to 7 at the 2.5 ps step | 1.69, 3.32, 4.90, 6.59, 8.24, 9.81, 11.52 ps | 2.78, 5.08, 7.51, 9.78, 12.02, 14.42, 16.81 ps | 1.16, 2.34, 3.57, 4.78, 6.01, 7.18, 8.42 ps | same |
+| CPU of the three decks | 262 s | 228 s | 185 s | same |
+
+The three sample decks hold 18.3, 15.3 and 9.3 ns of simulated time at one sample every 1.5 ns. The CPU figures come from the shell's times after each ngspice, not from ngspice's analysis time.
+
+Before the junction areas the bench read 10.31 ps at tt, not the 9.43 ps on which the reset loop gains rest. That figure came from a phase sweep run outside signoff (rise 9.47 ps, fall 9.38 ps), and the gains have not been moved to the bench figure. The load of the samplers explains most of the gap. A copy of the bench deck run once at tt with the reference held high, so that every sampler master is closed, read 8.65 / 9.04 ps. The sweep's 9.43 ps lies between the open and the closed figures, but its deck is not in the project, so the state of its samplers could not be checked. The code depends only on how far the rising div edge has travelled before the sample clock rises, and the samplers are transparent over that time, so the TDC LSB is the bench's rising figure (13.31 ps at tt with the junction areas).
 
 The remaining figures are from schematic simulations in scratch run folders, not kept, with ngspice 45, trap, 1 ps maximum step. The phase error is the div crossing minus the ref_clk crossing at the TDC pins, both at vdd/2, so a positive error means div is late.
 
