@@ -379,8 +379,8 @@ out of it.
      - jitter, stretch and bandwidth rows optimistic
      - A dither input on the TDC, and a cycle-by-cycle budget with the RTL's
        arithmetic and the measured thresholds.
-     - ``tdc`` bench dither step and both thresholds at every corner (now);
-       model bench jitter and bandwidth rows (*to come*)
+     - ``tdc`` bench dither gaps and in-lock gain at every corner (now,
+       see DR37); model bench jitter and bandwidth rows (*to come*)
    * - DR25
      - At ss one .noise bias point converged onto a false operating point,
        and the budget printed 4.5e9 ps.
@@ -483,3 +483,32 @@ out of it.
        keeps its own TDC for the comparisons and the model bench.
      - the ``loop`` bench's settling figures at every corner;
        ``make settling-step`` (5 ps against 2.5 ps at tt, Closed loop)
+   * - DR37
+     - In lock the half-cell dither did not make the TDC linear: the locked
+       loop sits on one threshold, and the quantiser gain read 1.43, 1.77
+       and 1.23 at 1 ps of random time error at tt, ss and ff.
+     - loop bandwidth over 10 MHz at every corner
+     - A 3-bit pseudo-random dither on seven identical units, each an eighth
+       of a cell, with d/8 - 7/16 of a cell subtracted in the logic.
+     - ``tdc`` bench rows ``tdc_dither_gap_error`` and ``tdc_in_lock_gain``
+       at every corner (now); loop bench loop response with the in-lock
+       gain (*to come*, not run with the new dither)
+   * - DR47
+     - The lock point sits on one gap between dither thresholds, so that
+       gap sets the in-lock gain, and binary loads off by 20% move it
+       from 0.70 to 1.43.
+     - bandwidth rows
+     - Identical units, four, two and one on the three bits. With the
+       correction centred the loop sits on the gap that closes the cell
+       (the cell less the shift at code 7), so that gap is judged with the
+       seven steps.
+     - ``tdc`` bench row ``tdc_dither_gap_error`` (every gap within 2% of a
+       cell) and ``tdc_in_lock_gain`` at half, one and twice the random
+       error, at every corner
+   * - DR48
+     - Subtracting the whole dither moves the lock point 7/16 of a cell
+       above the TDC's centre.
+     - TDC range in the step runs
+     - The logic subtracts d/8 - 7/16 of a cell.
+     - ``logic`` bench dither checks of ``make logic-test``; the
+       frequency-step run's codes (*to come*)

@@ -113,12 +113,19 @@ def quantiser_gain(gain, kp, ki, threshold, cell, shifts, sigma, cycles=1 << 15,
     return float(np.mean(gains)), gains
 
 
+def worst_deviation(gains):
+    """The largest distance of a gain from one."""
+    if not gains or not all(math.isfinite(g) for g in gains):
+        raise InputError("the gains must be finite numbers")
+    return max(abs(g - 1.0) for g in gains)
+
+
 def spread(gain, kp, ki, threshold, cell, shifts, sigma, **options):
     """Gains at half, one and twice sigma, and the worst deviation from one."""
     result = {}
     for name, factor in (("half", 0.5), ("one", 1.0), ("twice", 2.0)):
         result[name], _ = quantiser_gain(gain, kp, ki, threshold, cell, shifts, sigma * factor, **options)
-    result["deviation"] = max(abs(result[name] - 1.0) for name in ("half", "one", "twice"))
+    result["deviation"] = worst_deviation([result[name] for name in ("half", "one", "twice")])
     return result
 
 

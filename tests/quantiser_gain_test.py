@@ -78,6 +78,18 @@ class Loop(unittest.TestCase):
         quiet, _ = qg.quantiser_gain(GAIN, KP, KI, THRESHOLD, CELL, EIGHTHS, 0.3e-12, cycles=8192, offsets=4, dither=False)
         self.assertLess(quiet, 0.5)
 
+    def test_worst_deviation_in_both_orders(self):
+        self.assertAlmostEqual(qg.worst_deviation([0.95, 1.02, 1.08]), 0.08)
+        self.assertAlmostEqual(qg.worst_deviation([1.08, 1.02, 0.95]), 0.08)
+        self.assertAlmostEqual(qg.worst_deviation([0.91, 1.05]), 0.09)
+        self.assertAlmostEqual(qg.worst_deviation([1.05, 0.91]), 0.09)
+
+    def test_garbled_gain_fails(self):
+        with self.assertRaises(qg.InputError):
+            qg.worst_deviation([1.0, float("nan")])
+        with self.assertRaises(qg.InputError):
+            qg.worst_deviation([])
+
     def test_spread_takes_the_worst(self):
         result = qg.spread(GAIN, KP, KI, THRESHOLD, CELL, EIGHTHS, 0.3e-12, cycles=4096, offsets=2)
         worst = max(abs(result[name] - 1.0) for name in ("half", "one", "twice"))
