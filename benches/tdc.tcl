@@ -111,7 +111,7 @@ foreach ratio {20 10} {
 }
 puts "in_lock_gain_deviation_pct = [format %.2f $worst_gain]"
 
-# THRESHOLD AND CLOCK SHIFTS AT THE LOOP'S STEP
+# THRESHOLD AND CLOCK SHIFTS AT THE RING DECKS' STEP
 # The loop model takes the step from 8 to 9 at code 0 and the clock shifts
 # of these decks, at the ring decks' 2.5 ps step.
 set gap [tdc::find_threshold $dir $root $vdd $threshold_step]

@@ -33,7 +33,7 @@ The logic sends a code d from 0 to 7 on tdc_dither every reference cycle. It com
 
 With the correction centred on the dither's mean, the error averaged over the codes is zero between two thresholds: the step of code 0 from 7 to 8 and the step of code 7 from 8 to 9, which lie one cell less the shift at code 7 apart. That gap is where the locked loop sits, and it sets the in-lock gain. Every gap between adjacent thresholds must therefore be an eighth of a cell, the seven steps and that closing gap alike. A unit 8% too large leaves the closing gap 56% short and gives an in-lock gain of about 1.2 in scripts/quantiser_gain.py, while each step alone is only 0.01 of a cell off. The bench judges all eight gaps (row tdc_dither_gap_error) and the in-lock gain with the measured shifts (row tdc_in_lock_gain).
 
-The retime flops take their clock from the output of the last reference dummy, not from the code retime clock, so they add no load there and follow the falling reference edge through the reference cells. Each bit then changes about 0.1 ns after the falling edge and has some 1.9 ns to settle before the next sample, so every sample is taken with the code the logic set at the rising edge before it, as the logic's correction assumes. The retime is needed because a unit must hold until 36 ps after the rising ref_clk crossing, and the co-simulated logic moves tdc_dither about 13 ps after it (a 1 ps d_cosim delay and a 20 ps bridge edge from the adc_bridge's crossing), while ref_0 is still rising. The timing below was measured on the single half-cell load of the first design, in scratch decks with a 20 ps edge on the control and its midpoint at a set time after the ref_clk crossing:
+The retime flops take their clock from the output of the last reference dummy, not from the code retime clock, so they add no load there and follow the falling reference edge through the reference cells. Each bit then changes seven reference cells and a flop after the falling edge, by the cell delays below about 0.1 ns at tt and 0.2 ns at ss (not measured on the retimed bits), and has some 1.8 ns to settle before the next sample, so every sample is taken with the code the logic set at the rising edge before it, as the logic's correction assumes. The retime is needed because a unit must hold until 36 ps after the rising ref_clk crossing, and the co-simulated logic moves tdc_dither about 13 ps after it (a 1 ps d_cosim delay and a 20 ps bridge edge from the adc_bridge's crossing), while ref_0 is still rising. The timing below was measured on the single half-cell load of the first design, in scratch decks with a 20 ps edge on the control and its midpoint at a set time after the ref_clk crossing:
 
 | midpoint after ref_clk | tt | ss |
 |---|---|---|
