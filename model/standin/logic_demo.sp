@@ -65,17 +65,22 @@ vdata13 reg_wdata_13 0 0
 vdata14 reg_wdata_14 0 0
 vdata15 reg_wdata_15 0 0
 
+vre reg_re 0 0
+
 * LOGIC
 xlogic ref_clk rst_n tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_code_5 tdc_code_6
 + tdc_code_7 tdc_code_8 tdc_code_9 tdc_code_10 tdc_code_11 tdc_code_12 tdc_code_13 tdc_code_14
 + tdc_code_15 freq_count_0 freq_count_1 freq_count_2 freq_count_3 freq_count_4 freq_count_5
-+ freq_count_6 freq_count_7 freq_count_8 freq_count_9 reg_we reg_addr_0 reg_addr_1 reg_addr_2
++ freq_count_6 freq_count_7 freq_count_8 freq_count_9 reg_we reg_re reg_addr_0 reg_addr_1 reg_addr_2
 + reg_addr_3 reg_wdata_0 reg_wdata_1 reg_wdata_2 reg_wdata_3 reg_wdata_4 reg_wdata_5 reg_wdata_6
 + reg_wdata_7 reg_wdata_8 reg_wdata_9 reg_wdata_10 reg_wdata_11 reg_wdata_12 reg_wdata_13
 + reg_wdata_14 reg_wdata_15 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coarse_7
 + fine_therm_0 fine_therm_1 fine_therm_2 fine_therm_3 fine_therm_4 fine_therm_5 fine_therm_6
 + fine_bin_0 fine_bin_1 fine_bin_2 m_0 m_1 m_2 m_3 count_gate locked reg_error enable_n
-+ clk_enable div_restart vdd vss logic
++ clk_enable div_restart reg_rdata_0 reg_rdata_1 reg_rdata_2 reg_rdata_3 reg_rdata_4 reg_rdata_5
++ reg_rdata_6 reg_rdata_7 reg_rdata_8 reg_rdata_9 reg_rdata_10 reg_rdata_11 reg_rdata_12
++ reg_rdata_13 reg_rdata_14 reg_rdata_15 tdc_dither_0 tdc_dither_1 tdc_dither_2 lock_lost cal_fail
++ vdd vss logic
 
 * CODE LINE LOADS
 c_coarse_0 coarse_0 0 {1f*cap_scale*wire_scale}
