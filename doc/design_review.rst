@@ -189,17 +189,21 @@ list with the rule that the part must follow.
        to 0.6, so the bandwidth in lock falls near 5 MHz and the jitter rises
        above the linear budget.
      - bandwidth and jitter rows
-     - Dither the TDC threshold by half a cell on alternate cycles with the
-       error corrected for it, and compute bandwidth and jitter with the
-       quantiser's gain at the estimated jitter. The logic drives
-       tdc_dither and takes the half cell out of the error, and the TDC
-       retimes it on the falling edge and takes it through
-       ``tdc_dither_load``. pll_top and the loop decks wire it, and the
-       model's TDC takes the measured step. The quantiser's mean gain comes
-       from ``scripts/quantiser_gain.py`` and is not yet in a bench.
-     - ``tdc`` bench dither step at every corner, loop bench runs with the
-       dither (now); pending ``tdc_dead_zone`` for the bandwidth with the
-       quantiser's gain (*to come*)
+     - Dither the TDC threshold with the error corrected for it, and
+       compute bandwidth and jitter with the quantiser's gain at the
+       estimated jitter. The first dither, half a cell on alternate cycles,
+       did not make the locked gain one (DR37). The logic now drives a
+       3-bit pseudo-random tdc_dither and takes d/8 - 7/16 of a cell out of
+       the error, and the TDC retimes each bit on the falling edge and
+       switches seven identical ``tdc_dither_load`` units. pll_top and the
+       loop decks wire it, and the model's TDC takes the measured shift of
+       each code. The tdc bench gives the in-lock gain from
+       ``scripts/quantiser_gain.py``, and the loop bench's loop response
+       takes it.
+     - ``tdc`` bench rows ``tdc_dither_gap_error`` and ``tdc_in_lock_gain``
+       at every corner (now); loop bench runs with the 3-bit dither and
+       pending ``tdc_dead_zone`` for the bandwidth with the in-lock gain
+       (*to come*)
 
 Review of the first loop
 ------------------------
