@@ -189,17 +189,21 @@ list with the rule that the part must follow.
        to 0.6, so the bandwidth in lock falls near 5 MHz and the jitter rises
        above the linear budget.
      - bandwidth and jitter rows
-     - Dither the TDC threshold by half a cell on alternate cycles with the
-       error corrected for it, and compute bandwidth and jitter with the
-       quantiser's gain at the estimated jitter. The logic drives
-       tdc_dither and takes the half cell out of the error, and the TDC
-       retimes it on the falling edge and takes it through
-       ``tdc_dither_load``. pll_top and the loop decks wire it, and the
-       model's TDC takes the measured step. The quantiser's mean gain comes
-       from ``scripts/quantiser_gain.py`` and is not yet in a bench.
-     - ``tdc`` bench dither step at every corner, loop bench runs with the
-       dither (now); pending ``tdc_dead_zone`` for the bandwidth with the
-       quantiser's gain (*to come*)
+     - Dither the TDC threshold with the error corrected for it, and
+       compute bandwidth and jitter with the quantiser's gain at the
+       estimated jitter. The first dither, half a cell on alternate cycles,
+       did not make the locked gain one (DR37). The logic now drives a
+       3-bit pseudo-random tdc_dither and takes d/8 - 7/16 of a cell out of
+       the error, and the TDC retimes each bit on the falling edge and
+       switches seven identical ``tdc_dither_load`` units. pll_top and the
+       loop decks wire it, and the model's TDC takes the measured shift of
+       each code. The tdc bench gives the in-lock gain from
+       ``scripts/quantiser_gain.py``, and the loop bench's loop response
+       takes it.
+     - ``tdc`` bench rows ``tdc_dither_gap_error`` and ``tdc_in_lock_gain``
+       at every corner (now); loop bench runs with the 3-bit dither and
+       pending ``tdc_dead_zone`` for the bandwidth with the in-lock gain
+       (*to come*)
 
 Review of the first loop
 ------------------------
@@ -379,8 +383,8 @@ out of it.
      - jitter, stretch and bandwidth rows optimistic
      - A dither input on the TDC, and a cycle-by-cycle budget with the RTL's
        arithmetic and the measured thresholds.
-     - ``tdc`` bench dither step and both thresholds at every corner (now);
-       model bench jitter and bandwidth rows (*to come*)
+     - ``tdc`` bench dither gaps and in-lock gain at every corner (now,
+       see DR37); model bench jitter and bandwidth rows (*to come*)
    * - DR25
      - At ss one .noise bias point converged onto a false operating point,
        and the budget printed 4.5e9 ps.
@@ -496,3 +500,32 @@ out of it.
        790 to 650 fF, so band 0 at fine 8 reads 5.33 GHz there.
      - the ``dco`` bench at every corner and both temperature ends;
        ``make dco-ends CORNER=ss WIRE_SCALE=2`` (DCO notes, Junction areas)
+   * - DR37
+     - In lock the half-cell dither did not make the TDC linear: the locked
+       loop sits on one threshold, and the quantiser gain read 1.43, 1.77
+       and 1.23 at 1 ps of random time error at tt, ss and ff.
+     - loop bandwidth over 10 MHz at every corner
+     - A 3-bit pseudo-random dither on seven identical units, each an eighth
+       of a cell, with d/8 - 7/16 of a cell subtracted in the logic.
+     - ``tdc`` bench rows ``tdc_dither_gap_error`` and ``tdc_in_lock_gain``
+       at every corner (now); loop bench loop response with the in-lock
+       gain (*to come*, not run with the new dither)
+   * - DR47
+     - The lock point sits on one gap between dither thresholds, so that
+       gap sets the in-lock gain, and binary loads off by 20% move it
+       from 0.70 to 1.43.
+     - bandwidth rows
+     - Identical units, four, two and one on the three bits. With the
+       correction centred the loop sits on the gap that closes the cell
+       (the cell less the shift at code 7), so that gap is judged with the
+       seven steps.
+     - ``tdc`` bench row ``tdc_dither_gap_error`` (every gap within 2% of a
+       cell) and ``tdc_in_lock_gain`` at half, one and twice the random
+       error, at every corner
+   * - DR48
+     - Subtracting the whole dither moves the lock point 7/16 of a cell
+       above the TDC's centre.
+     - TDC range in the step runs
+     - The logic subtracts d/8 - 7/16 of a cell.
+     - ``logic`` bench dither checks of ``make logic-test``; the
+       frequency-step run's codes (*to come*)

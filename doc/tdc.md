@@ -2,15 +2,15 @@
 
 The TDC is a flash delay line. div runs down 16 non-inverting tdc_cell stages, and a tdc_sampler on every tap samples the line at the rising edge of a delayed ref_clk. The delayed ref_clk comes from 8 more tdc_cell stages and one ref_buffer that drives the 16 sampler clock pins. A second ref_buffer on the same tap drives the 16 tdc_retime flops, which take the code on the falling edge, so the logic sees a code that is static at its next rising edge. tdc_code_k is high when the div edge has passed tap k at the sampling instant, and the code is the number of ones.
 
-tdc_dither switches a load onto the first reference tap (ref_0) through a retime flop on the falling edge. With it high the sample clock comes half a cell later, so at the same lead the code reads half a cell more taps high on average, and the logic takes that half cell out of the error. The logic moves tdc_dither just after each rising reference edge, so the 8-to-9 step alternates between two thresholds half a cell apart and the code-8 bin no longer holds the phase.
+tdc_dither[2:0] delays the sample clock by its code in eighths of a cell. Seven identical loads sit on the first reference tap (ref_0), four switched by bit 2, two by bit 1 and one by bit 0, each bit through a retime flop on the falling edge. The logic sends a new pseudo-random code every reference cycle and takes the code less its mean, d/8 - 7/16 of a cell, out of the error of the sample it delayed, so the locked loop sees the TDC as a gain near one, centred in its range.
 
-Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are not used (see the failures below). The whole TDC holds 735 devices.
+Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are not used (see the failures below). The whole TDC holds 801 devices.
 
 | port | direction | note |
 |---|---|---|
 | div | in | 1 fF wire, drives the first line cell only |
 | ref_clk | in | 1 fF wire, drives the first reference cell only |
-| tdc_dither | in | 1 fF wire, drives one tdc_retime flop, which takes it on the falling edge of ref_clk. High delays the next sample clock by half a cell (see Dither) |
+| tdc_dither_0, tdc_dither_1, tdc_dither_2 | in | dither code d, bit 0 first. Each bit has a 1 fF wire and drives one tdc_retime flop, which takes it on the falling edge of ref_clk. The next sample clock comes d/8 of a cell later (see Dither) |
 | tdc_code_0 .. tdc_code_15 | out | thermometer code, valid from about 100 ps after the falling edge of ref_clk |
 | vdd, vss | supply | |
 
@@ -22,22 +22,18 @@ Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are no
 | tdc_sampler | static transmission-gate master-slave flop, rising edge, 18 devices | 1-fin pass gates to keep the tap load light, 2-fin master inverter, local clock inverse, keepers of a 1-fin inverter and a 1-fin pass gate |
 | tdc_retime | the same flop on the falling edge | its own clock driver, so ref_clk is not loaded with 16 clock pins |
 | ref_buffer | two inverters, 2/2 then 10/7 fins | squares the 30 ps reference edge behind 1 kOhm. Inside the TDC the same cell drives the 16 sampler clocks, and its second stage is sized for the sampling offset there |
-| tdc_dither_load | 1/1-fin inverter from ctl, 4-fin PMOS switch from the plate to vdd, 1-fin NMOS and 200 kOhm from the plate to vss, 0.62 fF metal and a 14-fin PMOS gate from the node to the plate | the step is half a cell at every corner (see Dither) |
+| tdc_dither_load | 1/1-fin inverter from ctl, 2-fin PMOS switch from the plate to vdd, 1-fin NMOS and 200 kOhm from the plate to vss, 0.403 fF metal and a 5-fin PMOS gate from the node to the plate | one unit delays the sample clock by an eighth of the rising cell delay at every corner (see Dither) |
 | dco_buffer | 4/3 fins, then 16/11 fins to out and 4/3 fins to div_out | input load below 1 fF against the 12 fF allowed, clk_out swings rail to rail at 6.5 GHz at ff |
 
-Each reference cell carries a dummy tdc_cell on its output, so it sees about the same load as a line cell with its sampler. The last reference tap drives the two ref_buffer inputs instead. Wire loads follow the plan: 0.15 fF for each cell on a tap or reference net, 2.55 fF on the 17-pin sample clock and 2.70 fF on the 18-pin retime clock, 0.30 fF on each sampled net and on the retimed dither control, and 1 fF on div, ref_clk and tdc_dither. The output of each reference dummy carries 0.45 fF, the load of a tap, because the dummy copies a line cell. With a bare 0.15 fF it was the lightest switching net of the TDC, and at ff a Newton iterate there ran away and stopped the settling run with a time step too small.
+Each reference cell carries a dummy tdc_cell on its output, so it sees about the same load as a line cell with its sampler. The last reference tap drives the two ref_buffer inputs instead. Wire loads follow the plan: 0.15 fF for each cell on a tap or reference net (1.5 fF on ref_0, which carries its three cells and the seven dither units, and 0.60 fF on the last dummy's output, which also clocks the three dither retime flops), 2.55 fF on the 17-pin sample clock and 2.70 fF on the retime clock, 0.30 fF on each sampled net, 0.30, 0.45 and 0.75 fF on the retimed dither bits 0, 1 and 2, and 1 fF on div, ref_clk and each tdc_dither bit. The output of each reference dummy carries 0.45 fF, the load of a tap, because the dummy copies a line cell. With a bare 0.15 fF it was the lightest switching net of the TDC, and at ff a Newton iterate there ran away and stopped the settling run with a time step too small.
 
 ## Dither
 
-The load sits on ref_0, the output of the first reference cell, whose driver is a tdc_cell like every line cell, so the added delay follows the cell. Its control is tdc_dither retimed by one more tdc_retime flop on the retime clock, so it changes about 0.1 ns after the falling reference edge and has some 1.9 ns to settle before the next sample. Each sample is then taken with the level that the logic set at the rising edge before it, as the logic's error assumes. The retime is needed because the load must hold until 36 ps after the rising ref_clk crossing (table below), and the co-simulated logic moves tdc_dither about 13 ps after it (a 1 ps d_cosim delay and a 20 ps bridge edge from the adc_bridge's crossing), while ref_0 is still rising. The first cut drove the load from tdc_dither directly and relied on that hold.
+The logic sends a code d from 0 to 7 on tdc_dither every reference cycle. It comes from a 15-bit LFSR stepped three bits a cycle, so every code occurs (code 0 once less in 32,767 cycles) and successive codes are uncorrelated. Each bit is retimed by a tdc_retime flop on the falling edge and switches its units on ref_0: one for bit 0, two for bit 1 and four for bit 2. The units are identical, so the sample clock comes d units later than at code 0, and each step from code to code is one unit's worth, the step from 3 to 4 as much as the others, as long as the units add linearly. The bench checks that they do. The logic takes d/8 - 7/16 of a cell out of the error of the sample that d delayed (Logic notes, Loop filter).
 
-The load is a capacitor from ref_0 to a plate, switched the way the DCO's fine unit switches its plate but with the polarity reversed. With ctl high a PMOS switch holds the plate at vdd. With ctl low the plate sits at vss through 200 kOhm, and it then follows the edges of ref_0, so only its small capacitance to ground loads the node. The reversal matters because ref_0 is high whenever tdc_dither moves: a plate pulled to vss in that state pulls ref_0 down with it (0.70 to 0.44 V at tt in the sizing runs), where a plate pulled to vdd only pushes ref_0 up (to 0.80 V), and the slow release through 200 kOhm moved it by less than 10 mV.
+With the correction centred on the dither's mean, the error averaged over the codes is zero between two thresholds: the step of code 0 from 7 to 8 and the step of code 7 from 8 to 9, which lie one cell less the shift at code 7 apart. That gap is where the locked loop sits, and it sets the in-lock gain. Every gap between adjacent thresholds must therefore be an eighth of a cell, the seven steps and that closing gap alike. A unit 8% too large leaves the closing gap 56% short and gives an in-lock gain of about 1.2 in scripts/quantiser_gain.py, while each step alone is only 0.01 of a cell off. The bench judges all eight gaps (row tdc_dither_gap_error) and the in-lock gain with the measured shifts (row tdc_in_lock_gain).
 
-The capacitor is in two parts, 0.62 fF of metal and the gate of a 14-fin PMOS whose channel is the plate. The gate is inverted over the low part of each ref_0 edge, and only while the plate is at vdd. The two parts follow the corners in opposite ways. In the sizing runs (1 ps step, ideal supply), a metal capacitor alone sized for half a cell at tt gave 60.5% of a cell at ss and 41.0% at ff, since it scales with cap_scale and the cell's own load is mostly gates, and a PMOS gate alone gave 43.0% and 61.5%. Together they give 49.9%, 49.9% and 50.6% of the rising cell delay at tt, ss and ff in the bench runs below.
-
-The load also delays the sample clock when off: by 0.84 ps at tt and 1.38 ps at ss in scratch decks at a 1 ps step run with and without it. The 8-to-9 step of the low level moves down by as much.
-
-Timing of tdc_dither, from scratch decks with a 20 ps edge on tdc_dither and its midpoint at a set time after the ref_clk crossing:
+The retime flops take their clock from the output of the last reference dummy, not from the code retime clock, so they add no load there and follow the falling reference edge through the reference cells. Each bit then changes seven reference cells and a flop after the falling edge, by the cell delays below about 0.1 ns at tt and 0.2 ns at ss (not measured on the retimed bits), and has some 1.8 ns to settle before the next sample, so every sample is taken with the code the logic set at the rising edge before it, as the logic's correction assumes. The retime is needed because a unit must hold until 36 ps after the rising ref_clk crossing, and the co-simulated logic moves tdc_dither about 13 ps after it (a 1 ps d_cosim delay and a 20 ps bridge edge from the adc_bridge's crossing), while ref_0 is still rising. The timing below was measured on the single half-cell load of the first design, in scratch decks with a 20 ps edge on the control and its midpoint at a set time after the ref_clk crossing:
 
 | midpoint after ref_clk | tt | ss |
 |---|---|---|
@@ -47,41 +43,68 @@ Timing of tdc_dither, from scratch decks with a 20 ps edge on tdc_dither and its
 | 19 ps | within 0.01 ps | |
 | 36 ps | within 0.01 ps | within 0.01 ps |
 
-The error is on the samples that were taken high, because the switch then lets go of the plate while ref_0 is still rising. A change while the reference is low lifts ref_0 to 0.19 V at tt and ss without reaching ref_1, which is where the retimed control now changes. The off plate settles in about 0.7 ns: a change 0.32 ns before a sample delayed its clock by 0.19 ps at tt and 0.41 ps at ss, and one 0.75 ns before left it within 0.01 ps. The sample decks therefore take one sample every 1.5 ns, so that the retimed control moves about 0.95 ns before the next sample.
+The error was on samples taken with the load on, because the switch let go of the plate while ref_0 was still rising.
+
+Each unit is a capacitor from ref_0 to a plate, switched the way the DCO's fine unit switches its plate but with the polarity reversed. With ctl high a PMOS switch holds the plate at vdd. With ctl low the plate sits at vss through 200 kOhm, and it then follows the edges of ref_0, so only its small capacitance to ground loads the node. The reversal matters because ref_0 is high whenever a dither bit moves: a plate pulled to vss in that state pulls ref_0 down with it, where a plate pulled to vdd only pushes it up. The repeated code-0 sample at the end of the bench's 1 ps deck, taken after every unit has switched both ways, reads the sample clock within 0.02 ps of the first one at tt.
+
+The capacitor is in two parts, 0.403 fF of metal and the gate of a 5-fin PMOS whose channel is the plate. The gate is inverted over the low part of each ref_0 edge, and only while the plate is at vdd. The two parts follow the corners in opposite ways: the metal share grows against the cell at ss (cap_scale 1.15) and shrinks at ff, and the gate share the other way. The sizing runs (the bench's deck at a 1 ps step, span from code 0 to code 7, in eighths of the rising cell delay a unit) were:
+
+| unit | tt | ss | ff |
+|---|---|---|---|
+| 0.18 fF, 3-fin gate, 1-fin switch | 0.445 | 0.427 | 0.488 |
+| 0.5 fF, 3-fin gate, 2-fin switch | 0.960 | 1.041 | 0.904 |
+| 0.18 fF, 8-fin gate, 2-fin switch | 0.978 | 0.879 | 1.143 |
+| 0.385 fF, 5-fin gate, 2-fin switch | 0.960 | 0.959 | 0.995 |
+| 0.403 fF, 5-fin gate, 2-fin switch (as built) | 0.987 | 0.998 | 1.012 |
+| 0.403 fF, 5-fin gate, 3-fin switch | 0.997 | 1.011 | 1.025 |
+
+A third switch fin adds about 0.01 of an eighth at every corner, so the switch does not balance the corners either. The metal and the gate alone cannot hold all three corners closer than this: at ss the step follows the metal about 1.5 times as strongly as at tt, so more metal for tt also lifts ss, and more gate lifts ff. The built unit leaves the closing gap about 0.011 of a cell long at tt and as much short at ff.
 
 ## Results
 
-The cell delay, the code at zero phase error and the dither step are measured by the tdc bench, which signoff runs at every corner. Its deck holds the TDC parent on the supply network of the other decks, with ref_clk from a ref_buffer behind a 1 kOhm source with 30 ps edges and div from a second ref_buffer driven the same way. One sample at zero lead is taken first and not read. The samplers come out of the supply ramp holding ones, and in a scratch deck at tt where all 16 switched at the first sample, its sample clock came 0.56 ps early, so every deck now starts with the samplers holding a code near 8, as in operation. One div edge then rises and falls down the line while the reference is low, so every sampler is transparent, and the cell delay is the time from tap 0 to tap 15 over 15 cells at vdd/2. The spread is the slowest of those 15 cells against the mean of its edge. div and the reference then rise together at their sources twice, first with tdc_dither low and then high. Since the two drivers see the same load, the two pins cross within 1 ps (the bench fails otherwise, and it reads 0.000 ps). The retime flops take each code on the falling edge. tdc_dither moves 0.2 ns after a rising reference edge, once the sample clock has risen, and the TDC takes it on the falling edge 0.2 ns later.
+The cell delay, the code at zero phase error and the dither steps are measured by the tdc bench, which signoff runs at every corner. Its deck holds the TDC parent on the supply network of the other decks, with ref_clk from a ref_buffer behind a 1 kOhm source with 30 ps edges and div from a second ref_buffer driven the same way. One sample at zero lead is taken first and not read. The samplers come out of the supply ramp holding ones, and in a scratch deck at tt where all 16 switched at the first sample, its sample clock came 0.56 ps early, so every deck starts with the samplers holding a code near 8, as in operation. One div edge then rises and falls down the line while the reference is low, so every sampler is transparent, and the cell delay is the time from tap 0 to tap 15 over 15 cells at vdd/2. The spread is the slowest of those 15 cells against the mean of its edge. div and the reference then rise together at their sources nine times, at dither codes 0, 7, 1, 6, 2, 5, 3, 4 and 0, so every unit switches both ways. Since the two drivers see the same load, the two pins cross within 1 ps (the bench fails otherwise, and it reads 0.000 ps). tdc_dither moves 0.2 ns after a rising reference edge, once the sample clock has risen, and the TDC takes it on the falling edge 0.2 ns later.
 
-The dither step is the delay from the ref_clk pin to the sample clock (xtdc.sample_clk at vdd/2) with tdc_dither high, less the same delay with it low. Because the load only delays the clock, the 8-to-9 step moves by the same amount. The step is judged against half the rising cell delay, the LSB, in the own row tdc_dither_step (magnitude at most 20%).
-
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| cell delay, rise / fall | 10.03 / 10.59 ps | 14.54 / 14.87 ps | 7.35 / 7.85 ps | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` at 33f6f9e (dither retimed) |
-| cell delay, mean of rise and fall | 10.31 ps | 14.71 ps | 7.60 ps | same |
-| slowest cell against the mean | 0.4% | 0.4% | 0.6% | same |
-| code at zero phase error, tdc_dither low / high | 8 / 9 | 8 / 9 | 8 / 9 | same |
-| dither step | 4.99 ps | 7.21 ps | 3.70 ps | same |
-| half the rising cell delay | 5.02 ps | 7.27 ps | 3.68 ps | same |
-| dither step error | -0.5% | -0.8% | +0.6% | same |
-| CPU of the 1 ps deck (one thread) | 59.6 s | 57.7 s | 63.6 s | same, the three corners side by side beside other work at a load of about 6 to 8 on 8 cores |
-
-The bench then finds the lead of div at which the code steps from 8 to 9 with tdc_dither low and with it high, which the loop model takes as its TDC thresholds (`tdc::find_threshold`, also run by the loop bench at its corner). Each sample deck holds the same drivers and TDC, takes the warm-up sample, runs div once down the line for the cell delay, and then takes one sample every 1.5 ns, each at its own lead and level. The first round reads eleven leads 2.5 ps apart from -10 to +15 ps with tdc_dither low in two decks, and one sample at zero lead with it high for the shift of the sample clock. The second round is one deck. It holds four low samples inside the gap between the last 8 and the first 9, and six high samples spread over the same gap moved down by the shift and widened by 1.5 ps on each side. The lead is read at the pins from the crossings, the codes of each level must not fall as the lead grows, and each level's step is the middle of its own gap. The decks take the 2.5 ps maximum step of the ring decks.
+The shift of a code is the delay from the ref_clk pin to the sample clock (xtdc.sample_clk at vdd/2) at that code, less the mean delay at code 0. Because the units only delay the clock, every step from 8 to 9 moves by the same amount. The bench prints the seven steps and the closing gap, each against an eighth of the rising cell delay, and judges the worst in the row tdc_dither_gap_error. The cell delays are some 33% longer than before the junction areas of 1e314e7.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| step from 8 to 9, tdc_dither low, div leading by (gap) | 2.71 ps (0.51) | 6.73 ps (0.49) | 1.13 ps (0.33) | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` at 33f6f9e |
-| the same, tdc_dither high | -3.42 ps (1.12) | -0.20 ps (0.41) | -2.85 ps (1.13) | same |
-| difference of the two steps | 6.13 ps | 6.94 ps | 3.98 ps | same |
-| mean shift of the sample clock in the same decks | 4.95 ps | 7.21 ps | 3.51 ps | same |
-| cell delay, rise, at 2.5 ps | 10.17 ps | 14.62 ps | 7.56 ps | same |
-| CPU of the three decks | 182.0 s | 194.4 s | 182.6 s | same |
+| cell delay, rise / fall | 13.31 / 14.06 ps | 19.32 / 19.74 ps | 9.63 / 10.34 ps | `signoff sim signoff/dhara.toml tdc --corner tt`, then ss and ff, at 4256772 |
+| slowest cell against the mean | 0.4% | 0.4% | 0.4% | same |
+| code at zero phase error, code 0 | 8 | 8 | 8 | same |
+| ref_clk pin to sample clock, code 0 (first and last sample) | 128.404 / 128.384 ps | 185.371 / 185.567 ps | 93.600 / 93.563 ps | same |
+| steps from code 0 to 1 ... 6 to 7 | 1.636, 1.621, 1.651, 1.646, 1.644, 1.671, 1.632 ps | 2.654, 2.296, 2.437, 2.351, 2.357, 2.377, 2.298 ps | 1.162, 1.202, 1.221, 1.237, 1.244, 1.226, 1.260 ps | same |
+| closing gap (cell less the shift at code 7) | 1.805 ps | 2.554 ps | 1.081 ps | same |
+| an eighth of the rising cell delay | 1.663 ps | 2.415 ps | 1.204 ps | same |
+| gap errors, in % of a cell | -0.20, -0.32, -0.09, -0.13, -0.14, +0.06, -0.24, +1.07 | +1.23, -0.62, +0.11, -0.34, -0.30, -0.20, -0.61, +0.72 | -0.44, -0.03, +0.18, +0.35, +0.42, +0.23, +0.58, -1.28 | same |
+| worst gap error (row tdc_dither_gap_error, at most 2% of a cell) | 1.07%, gap 8 | 1.23%, gap 1 | -1.28%, gap 8 | same |
+| CPU of the 1 ps deck (one thread) | 229 s | 188 s | 165 s | same |
 
-The difference of the two steps is a coarse reading of the dither step. At the 2.5 ps step the sample clock delays of one level spread over the three decks by 0.12 ps at tt, 0.18 ps at ss and 0.86 ps at ff (0.08 ps at ff at a 1 ps step), and a code near its step moves with them. At ff the 2.5 ps step also puts the sample clock 1.2 to 2.1 ps later than a 1 ps step does (73.1 to 74.0 against 71.9 ps from the ref_clk pin). At tt two of the decks rerun at 1 ps put the low step between 2.97 and 3.47 ps and the high one between -2.89 and -1.78 ps, which agrees with the 5.00 ps shift, where at 2.5 ps a high sample at -2.88 ps read 9. The shift of the sample clock is therefore the figure to use for the step, in the model as in the row, and the 1 ps deck gives it best. The off load should lower the low step by 0.84 ps at tt and 1.38 ps at ss. Against the decks of b1a905b it moved from 2.71 to 2.72 ps at tt and from 7.78 to 6.77 ps at ss, within the decks' scatter.
+At ss the two samples at code 0 differ by 0.20 ps (0.02 ps at tt and 0.04 ps at ff), so the first step and the closing gap there, which both rest on the mean at code 0, carry about 0.4% of a cell of scatter. The steps in the middle follow one another within 0.2% of a cell at every corner, so the units add linearly and the step from code 3 to 4, where every bit changes, is no different from the others.
 
-The sample decks hold 33.4 ns of simulated time at one sample a nanosecond, and 42.9 ns at one sample every 1.5 ns (12.3, 12.3 and 18.3 ns), which the retimed dither needs (Dither). Their CPU rose from 131 to 182 s at tt, 141 to 194 s at ss and 166 to 183 s at ff (the runs of 8509d1a and 33f6f9e above). The CPU figures come from the shell's times after each ngspice, not from ngspice's analysis time.
+The in-lock gain comes from scripts/quantiser_gain.py, which runs the locked loop cycle by cycle with the logic's arithmetic (the LFSR's codes, the correction in sixteenths, the PI with its fractional bits, the sigma-delta and one cycle of latency) and the TDC as its thresholds with the measured shifts. It is the least-squares slope of the error on the sampled lead, averaged over eight frequency offsets across one fine LSB, 32,768 cycles each. Every sample carries a white random time error: the rss of the ring's share of the jitter budget and 0.2 ps for one reference buffer edge, both estimates from the jitter notes (Results, runs of 11ecc5d and 8b55412). G follows from the budget's fine step at 5.0 GHz and this bench's cell delay, with KP and KI of the design loop (Kp·G = 0.124, zero at 1.5 MHz). No bench measures the random error of a sample at the corner, so this figure is a model and an estimate, and it is judged in the row tdc_in_lock_gain.
 
-At tt the bench reads 10.31 ps, not the 9.43 ps on which the reset loop gains rest. That figure came from a phase sweep run outside signoff (rise 9.47 ps, fall 9.38 ps), and the gains have not been moved to the bench figure. The load of the samplers explains most of the gap. A copy of the bench deck run once at tt with the reference held high, so that every sampler master is closed, read 8.65 / 9.04 ps. The sweep's 9.43 ps lies between the open and the closed figures, but its deck is not in the project, so the state of its samplers could not be checked. The code depends only on how far the rising div edge has travelled before the sample clock rises, and the samplers are transparent over that time, so the TDC LSB is the bench's rising figure (10.03 ps at tt).
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| random time error of a sample | 0.304 ps | 0.366 ps | 0.262 ps | `signoff sim signoff/dhara.toml tdc --corner tt`, then ss and ff, at 4256772 |
+| G, KP, KI at N = 20 (design loop) | 0.1438, 3533, 2131 | 0.1379, 3682, 2221 | 0.1215, 4180, 2521 | same |
+| in-lock gain at N = 20, half / one / twice the error | 0.9491 / 0.9470 / 0.9503 | 0.9610 / 0.9570 / 0.9471 | 1.0328 / 1.0313 / 1.0305 | same |
+| G, KP, KI at N = 10 (design loop) | 0.0719, 7066, 4262 | 0.0690, 7365, 4442 | 0.0608, 8360, 5043 | same |
+| in-lock gain at N = 10, half / one / twice the error | 0.9584 / 0.9558 / 0.9572 | 0.9660 / 0.9693 / 0.9587 | 1.0401 / 1.0290 / 1.0366 | same |
+| worst deviation from one (row tdc_in_lock_gain, at most 10%) | 5.30% | 5.29% | 4.01% | same |
+
+The gain follows the closing gap, where the loop sits: 1.07% of a cell too long at tt gives 0.95, 1.28% short at ff gives 1.03. It hardly moves from half to twice the random error. The sigma-delta moves the phase by G, 0.06 to 0.14 of a cell, for each fine LSB that it dithers the code, which likely spreads the samples over the neighbouring thresholds whatever the random error.
+
+The bench then finds the lead of div at which the code steps from 8 to 9 at code 0, which the loop model takes as its TDC threshold beside the shifts (`tdc::find_threshold`, also run by the loop bench at its corner). Each sample deck holds the same drivers and TDC, takes the warm-up sample, runs div once down the line for the cell delay, and then takes one sample every 1.5 ns, each at its own lead and code. The first round reads eleven leads 2.5 ps apart from -10 to +15 ps at code 0 in two decks, and one sample at zero lead at each of the codes 1 to 7 for the shifts. The second round is one deck of four samples at code 0 inside the gap between the last 8 and the first 9. The lead is read at the pins from the crossings, the codes must not fall as the lead grows, and the step is the middle of the gap. The decks take the 2.5 ps maximum step of the ring decks, and their shifts agree with the 1 ps deck within 0.07 ps at tt and 0.14 ps at ss and ff.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| step from 8 to 9 at code 0, div leading by (gap) | 3.75 ps (0.47) | 6.74 ps (0.48) | 2.13 ps (0.62) | `signoff sim signoff/dhara.toml tdc --corner tt`, then ss and ff, at 4256772 |
+| shifts of codes 1 to 7 at the 2.5 ps step | 1.69, 3.32, 4.90, 6.59, 8.24, 9.81, 11.52 ps | 2.78, 5.08, 7.51, 9.78, 12.02, 14.42, 16.81 ps | 1.16, 2.34, 3.57, 4.78, 6.01, 7.18, 8.42 ps | same |
+| CPU of the three decks | 262 s | 228 s | 185 s | same |
+
+The three sample decks hold 18.3, 15.3 and 9.3 ns of simulated time at one sample every 1.5 ns. The CPU figures come from the shell's times after each ngspice, not from ngspice's analysis time.
+
+Before the junction areas the bench read 10.31 ps at tt, not the 9.43 ps on which the reset loop gains rest. That figure came from a phase sweep run outside signoff (rise 9.47 ps, fall 9.38 ps), and the gains have not been moved to the bench figure. The load of the samplers explains most of the gap. A copy of the bench deck run once at tt with the reference held high, so that every sampler master is closed, read 8.65 / 9.04 ps. The sweep's 9.43 ps lies between the open and the closed figures, but its deck is not in the project, so the state of its samplers could not be checked. The code depends only on how far the rising div edge has travelled before the sample clock rises, and the samplers are transparent over that time, so the TDC LSB is the bench's rising figure (13.31 ps at tt with the junction areas).
 
 The remaining figures are from schematic simulations in scratch run folders, not kept, with ngspice 45, trap, 1 ps maximum step. The phase error is the div crossing minus the ref_clk crossing at the TDC pins, both at vdd/2, so a positive error means div is late.
 
