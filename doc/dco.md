@@ -45,6 +45,14 @@ The junctions slowed the ring by about 15%. With the earlier 790 fF node load, b
 | band 255, fine 55, ff, -20 C | 1.801 GHz | 1.785 GHz | 1.810 GHz | at most 2.25 GHz |
 | band 0, fine 0, ff, -20 C (fastest trial of the search) | 13.93 GHz | not run | 12.81 GHz | |
 
+The ring's power and noise at 5.0 GHz moved little, as expected from an unchanged drive. The figures are the model bench's jitter estimate at the band that serves 5.0 GHz at fine 32, before (790 fF, no junctions, Jitter notes, Results, runs 11ecc5d and 8b55412) and after (650 fF with junctions, `signoff sim signoff/dhara.toml model --corner tt,ss,ff` at 155a6f1). The free ring's phase noise is an estimate from the impulse sensitivity and .noise.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| ring power from vdd_dco | 15.82 mW | 15.71 mW | 9.60 mW | 9.38 mW | 25.71 mW | 25.53 mW |
+| free ring at 1 MHz | -101.2 dBc/Hz | -101.5 dBc/Hz | -99.2 dBc/Hz | -99.5 dBc/Hz | -104.2 dBc/Hz | -104.0 dBc/Hz |
+| figure of merit at 1 MHz | 163.3 dB | 163.5 dB | 163.3 dB | 164.0 dB | 164.1 dB | 164.1 dB |
+
 The two columns with junctions are `make dco-ends` runs, on commit 1e314e7 for 790 fF and 651ca00 for 650 fF, and the column without junctions is the dco bench of the clean-clone CI run of d2259ab. `make dco-ends CORNER=ss WIRE_SCALE=2` repeats the top-end check with every wire load doubled. It is a make target and not a CI row, since the sign-off corners keep the stated wire loads.
 
 ## Enable and start-up
