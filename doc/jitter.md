@@ -86,6 +86,24 @@ The plot comes from `scripts/jitter_plot.py` on the spectra that the budget writ
 
 ss is the worst corner, at 1.51 ps against the 5 ps limit and the 4 ps stretch. The loop removes most of the ring's noise, and the TDC's quantisation sets the in-band floor (-101.5 dBc/Hz at ss, -104.5 at tt and -107.2 at ff). The ring is far quieter than the architecture assumed (dhara-tile architecture, DCO, which sizes the ring for 3 ps at a figure of merit of 150 dB with a 5 MHz flicker corner). Its 1.3 pF nodes and 9.6 mW at ss put it near 163 dB, and the 1/f³ corner of its phase noise is near 150 kHz at ss, 250 kHz at tt and 400 kHz at ff. The devices' own flicker corners at ss lie between about 0.1 and 2 MHz over the cycle.
 
+### With the junction areas
+
+`signoff sim signoff/dhara.toml model --corner tt,ss,ff` at 155a6f1 ran the bench on the re-centred ring with junction areas (bands 30, 2 and 71 at fine 32, cell delays of 13.68, 19.53 and 9.98 ps). Every figure is an estimate.
+
+| figure | ss | tt | ff |
+|---|---|---|---|
+| ring frequency | 5.1429 GHz | 4.9961 GHz | 5.0776 GHz |
+| ring power from vdd_dco | 9.38 mW | 15.71 mW | 25.53 mW |
+| free ring at 1 MHz | -99.49 dBc/Hz | -101.49 dBc/Hz | -104.03 dBc/Hz |
+| α, bandwidth, phase margin of the budget's loop (reset gains) | 0.085, 5.53 MHz, 60.4° | 0.087, 5.66 MHz, 60.6° | 0.076, 4.97 MHz, 59.0° |
+| TDC quantisation | 1.508 ps | 1.067 ps | 0.735 ps |
+| fine-step quantisation | 0.720 ps | 0.518 ps | 0.325 ps |
+| ring, pull-down | 0.203 ps | 0.153 ps | 0.122 ps |
+| reference buffer | 0.054 ps | 0.054 ps | 0.051 ps |
+| total, jitter_rms_ps | 1.703 ps | 1.214 ps | 0.828 ps |
+
+The longer TDC cells raise the TDC's share, and the reset gains, derived for the earlier cell delay, give the budget's loop a lower α, so ss reads 1.70 ps against 1.51 ps before.
+
 ## Limits of the estimate
 
 - The TDC is taken as a quantiser with white error. Its dead zone and any limit cycle of the loop around it are not modelled (pending item tdc_dead_zone), and neither is the thermal jitter of its delay cells.
