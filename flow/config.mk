@@ -7,6 +7,7 @@ export PROJECT_DIR         := $(abspath $(FLOW_DIR)..)
 export VERILOG_FILES        = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
 export SDC_FILE             = $(FLOW_DIR)dhara_logic.sdc
+export DHARA_SDC            = $(FLOW_DIR)dhara_logic.sdc
 export SYNTH_HDL_FRONTEND   = slang
 
 # The platform's adder map chains FAx1 cells into ripple adders, which
@@ -33,3 +34,9 @@ export PLACE_DENSITY     = 0.50
 # REPAIR EFFORT
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP  = 1
+
+# CLOCK TREE
+# The register port's budgets count from the tree, so the repair after the
+# tree runs in our own script, on the SDC read again.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)post_cts.tcl

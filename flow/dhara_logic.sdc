@@ -14,26 +14,32 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 1.7 [all_outputs]
 
 # TDC AND FREQ_COUNTER
-# The TDC retimes its code on the falling edge, behind 8 tdc_cell delays and
-# a ref_buffer (about 200 ps at ss with the flop's clock-to-q, 80 ps at ff).
+# The TDC retimes its code on its own clock, a delay chain after the sample
+# edge, and that clock leaves the ref_clk net ahead of this block's tree, so
+# the launch counts from the ref_clk pin. The maximum is the slow corner's
+# launch and the minimum the fast corner's (TDC notes, Retime clock).
 # freq_count is static whenever it is read, and is stated the same way.
 set tdc_inputs [get_ports {tdc_code[*] freq_count[*]}]
-set_input_delay -clock ref_clk -clock_fall -max 300 $tdc_inputs
-set_input_delay -clock ref_clk -clock_fall -min 50 $tdc_inputs
+set_input_delay -clock ref_clk -max 520 $tdc_inputs
+set_input_delay -clock ref_clk -min 240 $tdc_inputs
 
 # REGISTER PORT
-# Launched by a flop outside on the same ref_clk, with a quarter of the
-# period for the wire, and read back the same way.
+# Launched and read back by flops outside on the same ref_clk, behind a tree
+# like this one, so the delays count from the mean clock arrival at the
+# registers once the tree is built. A quarter of the period is left for the
+# wire.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival ref_clk]
 set register_inputs [get_ports {reg_we reg_re reg_addr[*] reg_wdata[*]}]
-set_input_delay -clock ref_clk -max 1000 $register_inputs
-set_input_delay -clock ref_clk -min 20 $register_inputs
+set_input_delay {*}$outside -max 1000 $register_inputs
+set_input_delay {*}$outside -min 20 $register_inputs
 set status_outputs [get_ports {reg_rdata[*] locked lock_lost cal_fail reg_error}]
-set_output_delay -clock ref_clk -max 1000 $status_outputs
-set_output_delay -clock ref_clk -min 0 $status_outputs
+set_output_delay {*}$outside -max 1000 $status_outputs
+set_output_delay {*}$outside -min 0 $status_outputs
 
 # CODES AND CONTROLS TO THE ANALOG BLOCKS
-# Every line must settle within 500 ps of the edge. That delay costs the
-# loop under 1 degree of phase at its 5.2 MHz crossover.
+# Every line must settle within 500 ps of the edge at the ref_clk pin. That
+# delay costs the loop under 1 degree of phase at its 5.2 MHz crossover.
 set analog_outputs [get_ports {coarse[*] fine_therm[*] fine_bin[*] m[*] count_gate div_restart tdc_dither enable_n clk_enable}]
 set_output_delay -clock ref_clk -max 3500 $analog_outputs
 set_output_delay -clock ref_clk -min 0 $analog_outputs

@@ -60,7 +60,9 @@ module dhara_logic (
   logic [15:0]       walk_step, loop_kp, loop_ki;
   logic [21:0]       integ;
   logic signed [4:0] offset;
-  logic              lock_enable, lock, lost;
+  logic              lock_enable, lock, locking, lost;
+  logic [1:0]        mode_next;
+  logic [4:0]        ratio_next;
   logic              norm_start, norm_abort, norm_done, norm_fail;
   logic [15:0]       norm_kp, norm_ki;
   logic [2:0]        ratio_index;
@@ -178,9 +180,27 @@ module dhara_logic (
     end
   end
 
-  // clk_enable decodes flops only, and no step between the mode codes in use
-  // can glitch it. clk_gate passes whole clock pulses whenever it changes.
-  assign clk_enable = ring_running && (mode != ModeLock || locked);
+  // locked and clk_enable leave the logic from flops. They take the mode and
+  // the lock of the next cycle, so the gate moves on the edge that changes
+  // either, as it did when it was decoded after the flops.
+  always_comb begin
+    mode_next  = mode;
+    ratio_next = ratio;
+    if (reg_we && reg_addr == AddrCtrl && ctrl_valid)
+      mode_next = reg_wdata[1:0];
+    if (reg_we && reg_addr == AddrRatio && ratio_valid)
+      ratio_next = reg_wdata[4:0];
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      locked     <= 1'b0;
+      clk_enable <= 1'b0;
+    end else begin
+      locked     <= locking && final_stage;
+      clk_enable <= !enable_n && (mode_next != ModeLock || locking && final_stage);
+    end
+  end
 
   // PHASE ERROR
   // With dither on, the TDC threshold moves by half a cell on alternate
@@ -216,6 +236,7 @@ module dhara_logic (
     .mode_write     (mode_write),
     .ratio_change   (ratio_change),
     .ratio          (ratio),
+    .ratio_next     (ratio_next),
     .coarse_write   (coarse_write),
     .coarse_value   (reg_wdata[7:0]),
     .coarse_register(coarse_register),
@@ -280,7 +301,6 @@ module dhara_logic (
 
   normaliser gains (
     .clk         (ref_clk),
-    .rst_n       (rst_sync_n),
     .start       (norm_start),
     .abort       (norm_abort),
     .ratio_index (ratio_index),
@@ -304,9 +324,8 @@ module dhara_logic (
     .saturated (saturated),
     .walked    (walk),
     .locked    (lock),
+    .locking   (locking),
     .lost      (lost)
   );
-
-  assign locked = lock && final_stage;
 
 endmodule

@@ -8,6 +8,7 @@ module lock_detect (
   input  logic              saturated,
   input  logic              walked,
   output logic              locked,
+  output logic              locking,    // locked after the next edge
   output logic              lost
 );
 
@@ -19,20 +20,28 @@ module lock_detect (
   assign near_zero = (error >= -6'sd2) && (error <= 6'sd2);
 
   // LOCK COUNT
+  always_comb begin
+    locking = locked;
+    if (clear || !enable || lost)
+      locking = 1'b0;
+    else if (!locked && near_zero && count == 5'd31)
+      locking = 1'b1;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count  <= '0;
       locked <= 1'b0;
-    end else if (clear || !enable || lost) begin
-      count  <= '0;
-      locked <= 1'b0;
-    end else if (!locked) begin
-      if (!near_zero)
+    end else begin
+      locked <= locking;
+      if (clear || !enable || lost)
         count <= '0;
-      else if (count == 5'd31)
-        locked <= 1'b1;
-      else
-        count <= count + 5'd1;
+      else if (!locked) begin
+        if (!near_zero)
+          count <= '0;
+        else if (count != 5'd31)
+          count <= count + 5'd1;
+      end
     end
   end
 

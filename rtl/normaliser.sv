@@ -1,7 +1,6 @@
 // Loop-gain normalisation by a fine-code pattern and a least-squares slope fit.
 module normaliser (
   input  logic              clk,
-  input  logic              rst_n,
   input  logic              start,
   input  logic              abort,
   input  logic [2:0]        ratio_index,  // (N - 10) / 2
@@ -18,7 +17,7 @@ module normaliser (
 
   `include "loop_gains.svh"
 
-  typedef enum logic [2:0] {Idle, Pattern, Recentre, Check, Divide, Scale} state_t;
+  typedef enum logic [2:0] {Idle, Pattern, Recentre, Check, Products, Divide, Scale} state_t;
 
   // PATTERN SIZE
   // The code steps by -m_down for L cycles, +m_up for 2L and -m_down for L.
@@ -53,16 +52,18 @@ module normaliser (
   logic [5:0]                magnitude;
   logic [10:0]               denominator_full;
   logic [9:0]                denominator_half;
+  logic [10:0]               half_weights;
   logic [19:0]               denominator_product;
-  logic signed [35:0]        slope_sum;
+  logic signed [11:0]        product_up, product_down;
+  logic [4:0]                count;        // bit of the serial products and the division
+  logic signed [31:0]        slope_sum;    // below 2^31 in magnitude for any sums
+  logic [27:0]               factor;       // denominator product times the summed steps
   logic [31:0]               remainder;
   logic [15:0]               dividend_low;
   logic [32:0]               shifted;
-  logic [31:0]               divisor;
   logic [15:0]               quotient;
-  logic [3:0]                bit_index;
+  logic [15:0]               gain_numerator, kp_nominal, ki_nominal;
   logic [31:0]               kp_product, ki_product;
-  logic [47:0]               numerator;
   logic                      overflow;
   logic [2:0]                last_pattern;
   logic [3:0]                length;       // L at the nominal G of the ratio
@@ -79,16 +80,15 @@ module normaliser (
   // the whole segment (n = 2L) and for the two half segments together.
   always_comb begin
     case (half)
-      4'd1:    begin denominator_full = 11'd8;    denominator_half = 10'd4;   end
-      4'd2:    begin denominator_full = 11'd40;   denominator_half = 10'd16;  end
-      4'd3:    begin denominator_full = 11'd112;  denominator_half = 10'd40;  end
-      4'd4:    begin denominator_full = 11'd240;  denominator_half = 10'd80;  end
-      4'd5:    begin denominator_full = 11'd440;  denominator_half = 10'd140; end
-      4'd6:    begin denominator_full = 11'd728;  denominator_half = 10'd224; end
-      4'd7:    begin denominator_full = 11'd1120; denominator_half = 10'd336; end
-      default: begin denominator_full = 11'd1632; denominator_half = 10'd480; end
+      4'd1:    begin denominator_full = 11'd8;    denominator_half = 10'd4;   denominator_product = 20'd32;     end
+      4'd2:    begin denominator_full = 11'd40;   denominator_half = 10'd16;  denominator_product = 20'd640;    end
+      4'd3:    begin denominator_full = 11'd112;  denominator_half = 10'd40;  denominator_product = 20'd4480;   end
+      4'd4:    begin denominator_full = 11'd240;  denominator_half = 10'd80;  denominator_product = 20'd19200;  end
+      4'd5:    begin denominator_full = 11'd440;  denominator_half = 10'd140; denominator_product = 20'd61600;  end
+      4'd6:    begin denominator_full = 11'd728;  denominator_half = 10'd224; denominator_product = 20'd163072; end
+      4'd7:    begin denominator_full = 11'd1120; denominator_half = 10'd336; denominator_product = 20'd376320; end
+      default: begin denominator_full = 11'd1632; denominator_half = 10'd480; denominator_product = 20'd783360; end
     endcase
-    denominator_product = 20'(denominator_full * denominator_half);
   end
 
   // The sample read at an edge is the one taken at the edge before, so the
@@ -125,42 +125,15 @@ module normaliser (
   end
 
   assign recentre  = state == Recentre;
-  assign magnitude = error < 0 ? 6'(-error) : 6'(error);
-  assign slope_sum = 36'(sum_up) * $signed({1'b0, denominator_full})
-                   - 36'(sum_down) * $signed({1'b0, denominator_half});
+  assign half_weights = {1'b0, denominator_half};
+  assign magnitude    = error < 0 ? 6'(-error) : 6'(error);
+  assign product_up   = 12'(weight_up) * 12'(error);
+  assign product_down = 12'(weight_down) * 12'(error);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state           <= Idle;
-      half            <= 4'd2;
-      retries         <= '0;
-      pattern         <= '0;
-      end_band        <= 1'b0;
-      closing         <= '0;
-      position        <= '0;
-      sample_position <= '0;
-      sample_first    <= 1'b0;
-      sample_closing  <= 1'b0;
-      sample_valid    <= 1'b0;
-      fresh           <= 1'b0;
-      step_total      <= '0;
-      recentre_timer  <= '0;
-      centred         <= '0;
-      sum_up          <= '0;
-      sum_down        <= '0;
-      peak            <= '0;
-      clipped         <= 1'b0;
-      remainder       <= '0;
-      dividend_low    <= '0;
-      divisor         <= '0;
-      quotient        <= '0;
-      bit_index       <= '0;
-      overflow        <= 1'b0;
-      done            <= 1'b0;
-      fail            <= 1'b0;
-      kp              <= '0;
-      ki              <= '0;
-    end else begin
+  // No reset: the sequencer holds abort high from its own reset, so the
+  // first edge brings every run back to Idle.
+  always_ff @(posedge clk) begin
+    begin
       done <= 1'b0;
       if (abort) begin
         state        <= Idle;
@@ -204,8 +177,8 @@ module normaliser (
               closing        <= 2'd2;
             end
             if (sample_valid) begin
-              sum_up   <= sum_up + 20'(weight_up) * 20'(error);
-              sum_down <= sum_down + 20'(weight_down) * 20'(error);
+              sum_up   <= sum_up + 20'(product_up);
+              sum_down <= sum_down + 20'(product_down);
               if (magnitude > peak)
                 peak <= magnitude;
               if (saturated)
@@ -245,53 +218,103 @@ module normaliser (
           // A clipped sweep is run again at half the length, and one under
           // 2.5 cells at twice the length, at most three times. A reading
           // that still clips is never stored: it fails.
-          Check: begin
+          Check:
             if (retries != 2'd3 && clipped && half > 4'd1) begin
               half    <= half >> 1;
               retries <= retries + 2'd1;
               state   <= Pattern;
+              begin_run();
             end else if (retries != 2'd3 && !clipped && peak < 6'd5 && half < 4'd8) begin
               half    <= (half > 4'd4) ? 4'd8 : half << 1;
               retries <= retries + 2'd1;
               state   <= Pattern;
-            end else if (clipped || slope_sum <= 0) begin
+              begin_run();
+            end else if (clipped) begin
               fail  <= 1'b1;
               done  <= 1'b1;
               state <= Idle;
+              begin_run();
             end else begin
-              remainder    <= numerator[47:16];
-              dividend_low <= numerator[15:0];
-              divisor      <= 32'(slope_sum);
-              overflow  <= (numerator >> 16) >= 48'(slope_sum);
-              quotient  <= '0;
-              bit_index <= 4'd15;
-              state     <= Divide;
+              slope_sum                 <= '0;
+              factor                    <= '0;
+              {remainder, dividend_low} <= '0;
+              count                     <= '0;
+              state                     <= Products;
             end
-            begin_run();
+
+          // SLOPE AND NUMERATOR
+          // Both are shift-and-add products taken a bit a cycle, most
+          // significant first, side by side:
+          //   slope_sum = sum_up * full - sum_down * half (cycles 0 to 10)
+          //   factor    = product of the two * step_total (cycles 0 to 7)
+          //   numerator = factor * G nominal, 48 bits in remainder and
+          //               dividend_low (cycles 8 to 23)
+          Products: begin
+            count <= count + 5'd1;
+            if (count <= 5'd10)
+              slope_sum <= (slope_sum <<< 1)
+                         + (denominator_full[5'd10 - count] ? 32'(sum_up) : 32'sd0)
+                         - (half_weights[5'd10 - count] ? 32'(sum_down) : 32'sd0);
+            if (count <= 5'd7)
+              factor <= (factor << 1) + (step_total[3'd7 - 3'(count)] ? 28'(denominator_product) : 28'd0);
+            else if (count <= 5'd23)
+              {remainder, dividend_low} <= ({remainder, dividend_low} << 1)
+                                         + (gain_numerator[4'd15 - 4'(count - 5'd8)] ? 48'(factor) : 48'd0);
+            else begin
+              // The slope difference is G times the summed steps, 64 LSB for
+              // four patterns of +8 and -8, so the numerator drops 6 bits.
+              if (slope_sum <= 0) begin
+                fail  <= 1'b1;
+                done  <= 1'b1;
+                state <= Idle;
+              end else begin
+                {remainder, dividend_low} <= {remainder, dividend_low} >> 6;
+                overflow <= ({remainder, dividend_low} >> 22) >= 48'(slope_sum);
+                quotient <= '0;
+                count    <= '0;
+                state    <= Divide;
+              end
+              begin_run();
+            end
           end
 
           // GAIN RATIO
           // quotient = G nominal / G measured, 12 fractional bits.
           Divide: begin
-            if (shifted >= 33'(divisor)) begin
-              remainder           <= 32'(shifted - 33'(divisor));
-              quotient[bit_index] <= 1'b1;
-            end else
+            if (shifted >= 33'(slope_sum)) begin
+              remainder <= 32'(shifted - 33'(slope_sum));
+              quotient  <= {quotient[14:0], 1'b1};
+            end else begin
               remainder <= shifted[31:0];
+              quotient  <= {quotient[14:0], 1'b0};
+            end
             dividend_low <= dividend_low << 1;
-            if (bit_index == 0)
-              state <= Scale;
-            else
-              bit_index <= bit_index - 4'd1;
+            count        <= count + 5'd1;
+            if (count == 5'd15) begin
+              kp_product <= '0;
+              ki_product <= '0;
+              count      <= '0;
+              state      <= Scale;
+            end
           end
 
+          // GAINS
+          // Nominal gains times the quotient, a quotient bit a cycle. The
+          // quotient turns round once, so it is whole again at the end.
           Scale: begin
-            if (overflow || quotient < 16'd1024 || quotient > 16'd16384)
-              fail <= 1'b1;
-            kp    <= (kp_product[31:28] != 0) ? 16'hffff : kp_product[27:12];
-            ki    <= (ki_product[31:28] != 0) ? 16'hffff : ki_product[27:12];
-            done  <= 1'b1;
-            state <= Idle;
+            count    <= count + 5'd1;
+            quotient <= {quotient[14:0], quotient[15]};
+            if (count <= 5'd15) begin
+              kp_product <= (kp_product << 1) + (quotient[15] ? 32'(kp_nominal) : 32'd0);
+              ki_product <= (ki_product << 1) + (quotient[15] ? 32'(ki_nominal) : 32'd0);
+            end else begin
+              if (overflow || quotient < 16'd1024 || quotient > 16'd16384)
+                fail <= 1'b1;
+              kp    <= (kp_product[31:28] != 0) ? 16'hffff : kp_product[27:12];
+              ki    <= (ki_product[31:28] != 0) ? 16'hffff : ki_product[27:12];
+              done  <= 1'b1;
+              state <= Idle;
+            end
           end
 
           default: state <= Idle;
@@ -300,8 +323,8 @@ module normaliser (
     end
   end
 
-  // The sums and counters of a run of patterns start clear. In Check the
-  // divider's inputs are taken from the sums before they clear.
+  // The sums and counters of a run of patterns start clear. A reading keeps
+  // them until its products are taken.
   task automatic begin_run();
     pattern      <= '0;
     position     <= '0;
@@ -316,12 +339,9 @@ module normaliser (
   endtask
 
   // Long division, one quotient bit a cycle, with no shifter on the divisor.
-  assign shifted    = {remainder, dividend_low[15]};
-  // The slope difference is G times the summed steps, 64 LSB for four
-  // patterns of +8 and -8, so the numerator scales with the steps taken.
-  assign numerator  = (48'(GainNumerator[16 * ratio_index +: 16]) * 48'(denominator_product)
-                       * 48'(step_total)) >> 6;
-  assign kp_product = KpNominal[16 * ratio_index +: 16] * quotient;
-  assign ki_product = KiNominal[16 * ratio_index +: 16] * quotient;
+  assign shifted        = {remainder, dividend_low[15]};
+  assign gain_numerator = GainNumerator[16 * ratio_index +: 16];
+  assign kp_nominal     = KpNominal[16 * ratio_index +: 16];
+  assign ki_nominal     = KiNominal[16 * ratio_index +: 16];
 
 endmodule

@@ -9,6 +9,7 @@ module sequencer (
   input  logic              mode_write,    // any accepted CTRL write
   input  logic              ratio_change,
   input  logic [4:0]        ratio,
+  input  logic [4:0]        ratio_next,    // RATIO after this edge
   input  logic              coarse_write,
   input  logic [7:0]        coarse_value,
   input  logic [7:0]        coarse_register,
@@ -110,12 +111,21 @@ module sequencer (
   // RATIO IN USE
   assign target_index = 3'((ratio - 5'd10) >> 1);
   assign ratio_index  = calibrating ? calibration_index : target_index;
-  assign m            = (calibrating && state != Idle) ? 4'd5 + 4'(calibration_index) : ratio[4:1];
   assign target       = {1'b0, 4'd5 + 4'(ratio_index), 5'd0};  // 16 N
   assign tolerance    = SearchTolerance[10 * ratio_index +: 10];
   assign final_stage  = !calibrating && state == Track || closing;
   assign calibrated   = &normalised;
   assign state_code   = 4'(state);
+
+  // The modulus leaves the logic from a flop. It follows a RATIO write on
+  // the write's edge, and a calibration stage a cycle after it begins, well
+  // ahead of the divider restart.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      m <= 4'd10;
+    else
+      m <= (calibrating && state != Idle) ? 4'd5 + 4'(calibration_index) : ratio_next[4:1];
+  end
 
   // The loop closes on the edge after the CTRL write, while the state is
   // still on its way to Close, as it did before the sequencer was added.
