@@ -66,6 +66,13 @@ puts "dither_step_ps = [format %.2f [expr {$step * 1e12}]]"
 puts "dither_half_cell_ps = [format %.2f [expr {[dict get $rise mean] / 2 * 1e12}]]"
 puts "dither_step_error_pct = [format %.1f $error_pct]"
 puts "dither_step_error_abs_pct = [format %.1f [expr {abs($error_pct)}]]"
+
+# RETIME CLOCK
+# The longest delay of the retime edge after the sample edge, and the least
+# setup of a sampler output to it, over the two samples.
+set retime [tdc::retime_timing [file join $dir tdc.txt] $vdd $samples]
+puts "retime_delay_ps = [format %.1f [expr {[dict get $retime delay] * 1e12}]]"
+puts "retime_setup_ps = [format %.1f [expr {[dict get $retime setup] * 1e12}]]"
 puts "cpu_s = [format %.1f [spice::cpu_seconds $run]]"
 
 # THRESHOLDS

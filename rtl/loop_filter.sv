@@ -91,29 +91,17 @@ module loop_filter (
   // The decoded code lines are registered as well, so they never glitch.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      integ      <= {6'd32, Frac'(0)};
-      accum      <= '0;
       fine       <= 6'd32;  // mid-scale, as the FINE reset
       fine_therm <= 7'b0001111;
       fine_bin   <= '0;
     end else begin
       case (command)
-        FilterRun: begin
-          integ      <= integ_next[Frac+5:0];
-          accum      <= dither[Frac-1:0];
-          fine       <= fine_next;
-          fine_therm <= thermometer(fine_next[5:3]);
-          fine_bin   <= fine_next[2:0];
-        end
-        FilterPattern: begin
-          accum      <= dither[Frac-1:0];
+        FilterRun, FilterPattern: begin
           fine       <= fine_next;
           fine_therm <= thermometer(fine_next[5:3]);
           fine_bin   <= fine_next[2:0];
         end
         FilterLoad: begin
-          integ      <= {preset, Frac'(0)};
-          accum      <= '0;
           fine       <= preset;
           fine_therm <= thermometer(preset[5:3]);
           fine_bin   <= preset[2:0];
@@ -121,6 +109,24 @@ module loop_filter (
         default: ;
       endcase
     end
+  end
+
+  // The integrator and the sigma-delta have no reset. Bypass, the mode
+  // that reset sets, loads both from the preset on every edge.
+  always_ff @(posedge clk) begin
+    case (command)
+      FilterRun: begin
+        integ <= integ_next[Frac+5:0];
+        accum <= dither[Frac-1:0];
+      end
+      FilterPattern:
+        accum <= dither[Frac-1:0];
+      FilterLoad: begin
+        integ <= {preset, Frac'(0)};
+        accum <= '0;
+      end
+      default: ;
+    endcase
   end
 
 endmodule

@@ -86,6 +86,7 @@ module sequencer (
   logic [6:0]         dwell;
   logic [7:0]         last_band;
   logic [5:0]         last_fine;
+  logic [7:0][15:0]   step_offset;  // learned step XOR StepDefault, zero from reset
   logic [7:0][15:0]   step_table;
   logic [2:0]         carry;
   logic [5:0]         integer_part;
@@ -107,6 +108,7 @@ module sequencer (
   logic               waiting, time_out;
   logic [3:0]         beyond_count;
   logic               pushing;
+  logic               store_gains;
 
   // RATIO IN USE
   assign target_index = 3'((ratio - 5'd10) >> 1);
@@ -188,10 +190,11 @@ module sequencer (
     end
   end
 
-  assign walk      = walk_now;
-  assign walk_step = step_table[carry];
-  assign learned   = learn_up ? $signed({1'b0, learn_before}) - $signed({1'b0, integ})
-                              : $signed({1'b0, integ}) - $signed({1'b0, learn_before});
+  assign walk       = walk_now;
+  assign step_table = step_offset ^ {8{StepDefault}};
+  assign walk_step  = step_table[carry];
+  assign learned    = learn_up ? $signed({1'b0, learn_before}) - $signed({1'b0, integ})
+                               : $signed({1'b0, integ}) - $signed({1'b0, learn_before});
 
   // LOSS OF LOCK AND RAIL
   // Past an end band the code sits on its rail and the error keeps pushing
@@ -262,13 +265,10 @@ module sequencer (
       calibrating       <= 1'b0;
       calibration_index <= '0;
       normalised        <= '0;
-      stored_kp         <= '0;
-      stored_ki         <= '0;
       band              <= LastBand;
       search_code       <= '0;
       search_bit        <= '0;
       timer             <= '0;
-      count_start       <= '0;
       count_gate        <= 1'b0;
       div_restart       <= 1'b0;
       settle_count      <= '0;
@@ -280,12 +280,9 @@ module sequencer (
       beyond_count      <= '0;
       last_band         <= LastBand;
       last_fine         <= 6'd32;
-      step_table        <= {8{StepDefault}};
+      step_offset       <= '0;
       walk_holdoff      <= '0;
       learn_timer       <= '0;
-      learn_index       <= '0;
-      learn_up          <= 1'b0;
-      learn_before      <= '0;
       cal_fail          <= 1'b0;
       lock_lost         <= 1'b0;
     end else begin
@@ -306,9 +303,6 @@ module sequencer (
         band         <= walk_up ? band + 8'd1 : band - 8'd1;
         walk_holdoff <= 3'd7;
         learn_timer  <= 7'd96;
-        learn_index  <= carry;
-        learn_up     <= walk_up;
-        learn_before <= integ;
       end else begin
         if (walk_holdoff != 0)
           walk_holdoff <= walk_holdoff - 3'd1;
@@ -318,9 +312,9 @@ module sequencer (
           else
             learn_timer <= learn_timer - 7'd1;
           if (learn_timer == 7'd1 && (state == Acquire || state == Track))
-            step_table[learn_index] <= (learned < (23'sd16 <<< 16)) ? 16'd16384
-                                     : (learned > (23'sd47 <<< 16)) ? 16'd48128
-                                     : 16'(learned >>> 6);
+            step_offset[learn_index] <= StepDefault ^ ((learned < (23'sd16 <<< 16)) ? 16'd16384
+                                                     : (learned > (23'sd47 <<< 16)) ? 16'd48128
+                                                     : 16'(learned >>> 6));
         end
       end
 
@@ -413,10 +407,9 @@ module sequencer (
           // freq_counter has no clear and needs that long to settle.
           Search: begin
             timer <= timer + 6'd1;
-            if (timer == 6'd0) begin
-              count_start <= freq_count;
-              count_gate  <= 1'b1;
-            end else if (timer == 6'd32)
+            if (timer == 6'd0)
+              count_gate <= 1'b1;
+            else if (timer == 6'd32)
               count_gate <= 1'b0;
             else if (timer == 6'd34)
               end_step();
@@ -482,8 +475,6 @@ module sequencer (
                 cal_fail <= 1'b1;
                 state    <= Fail;
               end else begin
-                stored_kp[calibration_index]  <= norm_kp;
-                stored_ki[calibration_index]  <= norm_ki;
                 normalised[calibration_index] <= 1'b1;
                 if (calibration_index != 3'd5) begin
                   calibration_index <= calibration_index + 3'd1;
@@ -505,6 +496,26 @@ module sequencer (
           default: state <= Idle;
         endcase
       end
+    end
+  end
+
+  // DATA WITHOUT RESET
+  // Each is written before it is read: a gain set before its normalised
+  // bit, the count start at the first cycle of every search step, and the
+  // walk's record with the walk that starts its learning.
+  assign store_gains = mode == ModeLock && !mode_write && state == Normalise && norm_done && !norm_fail;
+
+  always_ff @(posedge clk) begin
+    if (store_gains) begin
+      stored_kp[calibration_index] <= norm_kp;
+      stored_ki[calibration_index] <= norm_ki;
+    end
+    if (state == Search && timer == 6'd0)
+      count_start <= freq_count;
+    if (walk_now) begin
+      learn_index  <= carry;
+      learn_up     <= walk_up;
+      learn_before <= integ;
     end
   end
 

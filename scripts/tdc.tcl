@@ -34,9 +34,11 @@ namespace eval tdc {
 
     variable taps {}
     variable code_nets {}
+    variable sampled_nets {}
     for {set k 0} {$k < 16} {incr k} {
         lappend taps xtdc.tap_$k
         lappend code_nets tdc_code_$k
+        lappend sampled_nets xtdc.sampled_$k
     }
 }
 
@@ -58,6 +60,7 @@ proc tdc::deck {path root vdd leads max_step {states {}}} {
     variable t_dither
     variable taps
     variable code_nets
+    variable sampled_nets
     if {[llength $leads] < 1} {
         error "tdc: a deck needs at least one sample"
     }
@@ -135,7 +138,8 @@ proc tdc::deck {path root vdd leads max_step {states {}}} {
 
     # The supply ramps from 0 V with uic, because decks with flops found no
     # operating point at ff.
-    set saved [concat v(vdd) v(vss) v(div) v(ref_clk) v(xtdc.sample_clk) [lmap net $taps {format v(%s) $net}] [lmap net $code_nets {format v(%s) $net}]]
+    set saved [concat v(vdd) v(vss) v(div) v(ref_clk) v(xtdc.sample_clk) v(xtdc.code_clk) [lmap net $taps {format v(%s) $net}] \
+        [lmap net $sampled_nets {format v(%s) $net}] [lmap net $code_nets {format v(%s) $net}]]
     set name [file rootname [file tail $path]]
     lappend lines \
         ".options method=trap rshunt=1e12" \
@@ -199,6 +203,50 @@ proc tdc::read {path vdd samples} {
             dither [dict get $sample dither]]
     }
     return [dict create rise $rise fall $fall readings $readings]
+}
+
+# RETIME CLOCK
+# At each sample, the delay from the rising sample clock to the falling
+# edge of the retime clock, and the setup of the code to that edge: from
+# the last sampler output to move after the sample clock, where one moves.
+# A sampler that resolves after the retime edge gives a negative setup.
+proc tdc::retime_timing {path vdd samples} {
+    variable sampled_nets
+    set waves [measure::read_table $path]
+    set times [measure::column $waves time]
+    set half [expr {$vdd / 2}]
+    set clock_edges [measure::crossings $times [measure::column $waves v(xtdc.sample_clk)] $half rise]
+    set retime_edges [measure::crossings $times [measure::column $waves v(xtdc.code_clk)] $half fall]
+    set sampled_edges {}
+    foreach net $sampled_nets {
+        set column [measure::column $waves v($net)]
+        lappend sampled_edges {*}[measure::crossings $times $column $half rise] {*}[measure::crossings $times $column $half fall]
+    }
+    set delays {}
+    set setups {}
+    foreach sample $samples {
+        set t_sample [dict get $sample t_sample]
+        set clock [measure::within $clock_edges [expr {$t_sample - 0.25e-9}] [expr {$t_sample + 0.35e-9}]]
+        if {[llength $clock] != 1} {
+            error "tdc: [llength $clock] rising edges of the sample clock near [expr {$t_sample * 1e9}] ns, expected one"
+        }
+        set t_clock [lindex $clock 0]
+        set t_read [dict get $sample t_read]
+        set retime [measure::within $retime_edges $t_clock $t_read]
+        if {[llength $retime] != 1} {
+            error "tdc: [llength $retime] falling edges of the retime clock between the sample clock at [expr {$t_clock * 1e9}] ns and the read, expected one"
+        }
+        set t_retime [lindex $retime 0]
+        lappend delays [expr {$t_retime - $t_clock}]
+        set moved [measure::within $sampled_edges $t_clock $t_read]
+        if {[llength $moved]} {
+            lappend setups [expr {$t_retime - [tcl::mathfunc::max {*}$moved]}]
+        }
+    }
+    if {![llength $setups]} {
+        error "tdc: no sampler output moved at any sample, so the setup to the retime clock cannot be read"
+    }
+    return [dict create delay [tcl::mathfunc::max {*}$delays] setup [tcl::mathfunc::min {*}$setups] delays $delays setups $setups]
 }
 
 # THRESHOLD

@@ -122,21 +122,31 @@ Csampled13 sampled_13 vss {0.30f*cap_scale*wire_scale}
 Csampled14 sampled_14 vss {0.30f*cap_scale*wire_scale}
 Csampled15 sampled_15 vss {0.30f*cap_scale*wire_scale}
 Xretime_driver ref_7 retime_clk vdd vss ref_buffer
-Cretime_clk retime_clk vss {2.70f*cap_scale*wire_scale}
-Xretime0 sampled_0 retime_clk tdc_code_0 vdd vss tdc_retime
-Xretime1 sampled_1 retime_clk tdc_code_1 vdd vss tdc_retime
-Xretime2 sampled_2 retime_clk tdc_code_2 vdd vss tdc_retime
-Xretime3 sampled_3 retime_clk tdc_code_3 vdd vss tdc_retime
-Xretime4 sampled_4 retime_clk tdc_code_4 vdd vss tdc_retime
-Xretime5 sampled_5 retime_clk tdc_code_5 vdd vss tdc_retime
-Xretime6 sampled_6 retime_clk tdc_code_6 vdd vss tdc_retime
-Xretime7 sampled_7 retime_clk tdc_code_7 vdd vss tdc_retime
-Xretime8 sampled_8 retime_clk tdc_code_8 vdd vss tdc_retime
-Xretime9 sampled_9 retime_clk tdc_code_9 vdd vss tdc_retime
-Xretime10 sampled_10 retime_clk tdc_code_10 vdd vss tdc_retime
-Xretime11 sampled_11 retime_clk tdc_code_11 vdd vss tdc_retime
-Xretime12 sampled_12 retime_clk tdc_code_12 vdd vss tdc_retime
-Xretime13 sampled_13 retime_clk tdc_code_13 vdd vss tdc_retime
-Xretime14 sampled_14 retime_clk tdc_code_14 vdd vss tdc_retime
-Xretime15 sampled_15 retime_clk tdc_code_15 vdd vss tdc_retime
+Cretime_clk retime_clk vss {0.45f*cap_scale*wire_scale}
+
+* RETIME CLOCK
+* The code is retimed a delay chain after the sample edge, about 0.3 ns at
+* ss, so the samplers have long resolved and the logic still has about
+* 3.5 ns for its arithmetic. The chain inverts, so the falling edge on which
+* the retime flops take the code follows the rising edge of ref_clk.
+Xcode_delay retime_clk code_clk_n vdd vss tdc_retime_delay
+Ccode_clk_n code_clk_n vss {0.30f*cap_scale*wire_scale}
+Xcode_driver code_clk_n code_clk vdd vss ref_buffer
+Ccode_clk code_clk vss {2.55f*cap_scale*wire_scale}
+Xretime0 sampled_0 code_clk tdc_code_0 vdd vss tdc_retime
+Xretime1 sampled_1 code_clk tdc_code_1 vdd vss tdc_retime
+Xretime2 sampled_2 code_clk tdc_code_2 vdd vss tdc_retime
+Xretime3 sampled_3 code_clk tdc_code_3 vdd vss tdc_retime
+Xretime4 sampled_4 code_clk tdc_code_4 vdd vss tdc_retime
+Xretime5 sampled_5 code_clk tdc_code_5 vdd vss tdc_retime
+Xretime6 sampled_6 code_clk tdc_code_6 vdd vss tdc_retime
+Xretime7 sampled_7 code_clk tdc_code_7 vdd vss tdc_retime
+Xretime8 sampled_8 code_clk tdc_code_8 vdd vss tdc_retime
+Xretime9 sampled_9 code_clk tdc_code_9 vdd vss tdc_retime
+Xretime10 sampled_10 code_clk tdc_code_10 vdd vss tdc_retime
+Xretime11 sampled_11 code_clk tdc_code_11 vdd vss tdc_retime
+Xretime12 sampled_12 code_clk tdc_code_12 vdd vss tdc_retime
+Xretime13 sampled_13 code_clk tdc_code_13 vdd vss tdc_retime
+Xretime14 sampled_14 code_clk tdc_code_14 vdd vss tdc_retime
+Xretime15 sampled_15 code_clk tdc_code_15 vdd vss tdc_retime
 .ends tdc

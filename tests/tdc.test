@@ -223,4 +223,43 @@ test step-error-3 {a cell delay of zero fails} -body {
     tdc::step_error_pct 5e-12 0
 } -returnCodes error -match glob -result {*cell delay of 0*}
 
+# RETIME CLOCK
+# Case tables: sample clock rising at 3.9 and 5.4 ns, retime clock falling
+# at 4.2 and 5.75 ns (300 and 350 ps later), and sampler 8 rising at
+# 3.92 ns (4.25 ns in the late table), nothing moving at the second sample.
+set retime_samples [list [dict create t_sample 3.8e-9 t_read 4.7e-9] [dict create t_sample 5.3e-9 t_read 6.2e-9]]
+
+proc retime_figures {name samples} {
+    set result [tdc::retime_timing [file join $::here cases $name] 0.7 $samples]
+    format "%.2f %.2f" [expr {[dict get $result delay] * 1e12}] [expr {[dict get $result setup] * 1e12}]
+}
+
+test retime-1 {retime edges 300 and 350 ps after the sample edges give 350 ps, and the sampler 280 ps of setup} -body {
+    retime_figures tdc_retime_samples.txt $retime_samples
+} -result {350.00 280.00}
+
+test retime-2 {the samples in the other order give the same figures} -body {
+    retime_figures tdc_retime_samples.txt [lreverse $retime_samples]
+} -result {350.00 280.00}
+
+test retime-3 {a sampler that moves 50 ps after the retime edge reads -50 ps of setup} -body {
+    retime_figures tdc_retime_late.txt $retime_samples
+} -result {350.00 -50.00}
+
+test retime-4 {a table without the retime clock fails} -body {
+    retime_figures tdc_retime_no_clock.txt $retime_samples
+} -returnCodes error -match glob -result {*no column 'v(xtdc.code_clk)'*}
+
+test retime-5 {no sampler output moving fails} -body {
+    retime_figures tdc_retime_still.txt $retime_samples
+} -returnCodes error -match glob -result {*no sampler output moved*}
+
+test retime-6 {two retime edges before the read fail} -body {
+    retime_figures tdc_retime_two_edges.txt $retime_samples
+} -returnCodes error -match glob -result {*2 falling edges of the retime clock*}
+
+test retime-7 {a sample with no sample clock near it fails} -body {
+    retime_figures tdc_retime_samples.txt [list [dict create t_sample 2.0e-9 t_read 2.9e-9]]
+} -returnCodes error -match glob -result {*0 rising edges of the sample clock*}
+
 file delete $table $table.sp
