@@ -21,7 +21,7 @@ set_load 1.7 [all_outputs]
 # freq_count is static whenever it is read, and is stated the same way.
 set tdc_inputs [get_ports {tdc_code[*] freq_count[*]}]
 set_input_delay -clock ref_clk -max 520 $tdc_inputs
-set_input_delay -clock ref_clk -min 240 $tdc_inputs
+set_input_delay -clock ref_clk -min 180 $tdc_inputs
 
 # REGISTER PORT
 # Launched and read back by flops outside on the same ref_clk, behind a tree

@@ -63,7 +63,6 @@ module normaliser (
   logic [32:0]               shifted;
   logic [15:0]               quotient;
   logic [15:0]               gain_numerator, kp_nominal, ki_nominal;
-  logic [31:0]               kp_product, ki_product;
   logic                      overflow;
   logic [2:0]                last_pattern;
   logic [3:0]                length;       // L at the nominal G of the ratio
@@ -291,27 +290,26 @@ module normaliser (
             dividend_low <= dividend_low << 1;
             count        <= count + 5'd1;
             if (count == 5'd15) begin
-              kp_product <= '0;
-              ki_product <= '0;
-              count      <= '0;
-              state      <= Scale;
+              remainder <= '0;
+              slope_sum <= '0;
+              count     <= '0;
+              state     <= Scale;
             end
           end
 
           // GAINS
-          // Nominal gains times the quotient, a quotient bit a cycle. The
-          // quotient turns round once, so it is whole again at the end.
+          // Nominal gains times the quotient, a quotient bit a cycle, in the
+          // registers of the remainder and the slope. The quotient turns
+          // round once, so it is whole again at the end.
           Scale: begin
             count    <= count + 5'd1;
             quotient <= {quotient[14:0], quotient[15]};
             if (count <= 5'd15) begin
-              kp_product <= (kp_product << 1) + (quotient[15] ? 32'(kp_nominal) : 32'd0);
-              ki_product <= (ki_product << 1) + (quotient[15] ? 32'(ki_nominal) : 32'd0);
+              remainder <= (remainder << 1) + (quotient[15] ? 32'(kp_nominal) : 32'd0);
+              slope_sum <= (slope_sum <<< 1) + (quotient[15] ? 32'(ki_nominal) : 32'd0);
             end else begin
               if (overflow || quotient < 16'd1024 || quotient > 16'd16384)
                 fail <= 1'b1;
-              kp    <= (kp_product[31:28] != 0) ? 16'hffff : kp_product[27:12];
-              ki    <= (ki_product[31:28] != 0) ? 16'hffff : ki_product[27:12];
               done  <= 1'b1;
               state <= Idle;
             end
@@ -341,6 +339,8 @@ module normaliser (
   // Long division, one quotient bit a cycle, with no shifter on the divisor.
   assign shifted        = {remainder, dividend_low[15]};
   assign gain_numerator = GainNumerator[16 * ratio_index +: 16];
+  assign kp             = (remainder[31:28] != 0) ? 16'hffff : remainder[27:12];
+  assign ki             = (slope_sum[31:28] != 0) ? 16'hffff : slope_sum[27:12];
   assign kp_nominal     = KpNominal[16 * ratio_index +: 16];
   assign ki_nominal     = KiNominal[16 * ratio_index +: 16];
 
