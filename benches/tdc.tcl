@@ -66,13 +66,7 @@ puts "dither_step_ps = [format %.2f [expr {$step * 1e12}]]"
 puts "dither_half_cell_ps = [format %.2f [expr {[dict get $rise mean] / 2 * 1e12}]]"
 puts "dither_step_error_pct = [format %.1f $error_pct]"
 puts "dither_step_error_abs_pct = [format %.1f [expr {abs($error_pct)}]]"
-
-# RETIME CLOCK
-# The longest delay of the retime edge after the sample edge, and the least
-# setup of a sampler output to it, over the two samples.
 set retime [tdc::retime_timing [file join $dir tdc.txt] $vdd $samples]
-puts "retime_delay_ps = [format %.1f [expr {[dict get $retime delay] * 1e12}]]"
-puts "retime_setup_ps = [format %.1f [expr {[dict get $retime setup] * 1e12}]]"
 puts "cpu_s = [format %.1f [spice::cpu_seconds $run]]"
 
 # THRESHOLDS
@@ -92,3 +86,12 @@ puts "threshold_high_gap_ps = [format %.2f [expr {[dict get $gap gap_high] * 1e1
 puts "threshold_step_ps = [format %.2f [expr {[dict get $gap dither_step] * 1e12}]]"
 puts "threshold_clock_shift_ps = [format %.2f [expr {[dict get $gap clock_shift] * 1e12}]]"
 puts "threshold_cpu_s = [format %.1f [dict get $gap cpu]]"
+
+# RETIME CLOCK
+# The longest delay of the retime edge after the sample edge, and the least
+# setup of a sampler output to it, over every sample of every deck. The
+# samples near the step from 8 to 9 give the slowest sampler.
+set worst [tdc::retime_worst [concat [dict get $retime delays] [dict get $gap retime_delays]] \
+    [concat [dict get $retime setups] [dict get $gap retime_setups]]]
+puts "retime_delay_ps = [format %.1f [expr {[dict get $worst delay] * 1e12}]]"
+puts "retime_setup_ps = [format %.1f [expr {[dict get $worst setup] * 1e12}]]"

@@ -243,10 +243,21 @@ proc tdc::retime_timing {path vdd samples} {
             lappend setups [expr {$t_retime - [tcl::mathfunc::max {*}$moved]}]
         }
     }
+    return [dict create delays $delays setups $setups]
+}
+
+# The longest retime delay and the least setup over the readings of several
+# decks. A code that stays put at every sample leaves no setup to read.
+proc tdc::retime_worst {delays setups} {
+    measure::require_numbers "retime delays" $delays number
+    measure::require_numbers "retime setups" $setups number
+    if {![llength $delays]} {
+        error "tdc: no retime edge was read"
+    }
     if {![llength $setups]} {
         error "tdc: no sampler output moved at any sample, so the setup to the retime clock cannot be read"
     }
-    return [dict create delay [tcl::mathfunc::max {*}$delays] setup [tcl::mathfunc::min {*}$setups] delays $delays setups $setups]
+    return [dict create delay [tcl::mathfunc::max {*}$delays] setup [tcl::mathfunc::min {*}$setups]]
 }
 
 # THRESHOLD
@@ -359,6 +370,8 @@ proc tdc::run_samples {folder root vdd lead_sets state_sets max_step prefix} {
     set readings {}
     set first {}
     set cpu 0.0
+    set retime_delays {}
+    set retime_setups {}
     foreach {name samples run} $runs {
         spice::finish $run
         set cpu [expr {$cpu + [spice::cpu_seconds $run]}]
@@ -367,8 +380,12 @@ proc tdc::run_samples {folder root vdd lead_sets state_sets max_step prefix} {
             set first $result
         }
         lappend readings {*}[dict get $result readings]
+        set retime [retime_timing [file join $folder $name.txt] $vdd $samples]
+        lappend retime_delays {*}[dict get $retime delays]
+        lappend retime_setups {*}[dict get $retime setups]
     }
-    return [dict create rise [dict get $first rise] fall [dict get $first fall] readings $readings cpu $cpu]
+    return [dict create rise [dict get $first rise] fall [dict get $first fall] readings $readings cpu $cpu \
+        retime_delays $retime_delays retime_setups $retime_setups]
 }
 
 # Source leads and dither levels of the second round, in one deck: four
@@ -410,6 +427,8 @@ proc tdc::find_threshold {folder root vdd max_step} {
     lappend second_states 1
     set round [run_samples $folder $root $vdd [list $first $second] [list $first_states $second_states] $max_step threshold_a]
     set cpu [dict get $round cpu]
+    set retime_delays [dict get $round retime_delays]
+    set retime_setups [dict get $round retime_setups]
     set cell_delay [dict get $round rise mean]
     set readings [dict get $round readings]
     set groups [by_state $readings]
@@ -424,6 +443,8 @@ proc tdc::find_threshold {folder root vdd max_step} {
     set round [run_samples $folder $root $vdd [list $leads] [list $states] $max_step threshold_b]
     set cpu [expr {$cpu + [dict get $round cpu]}]
     lappend readings {*}[dict get $round readings]
+    lappend retime_delays {*}[dict get $round retime_delays]
+    lappend retime_setups {*}[dict get $round retime_setups]
 
     set result [thresholds $readings]
     dict set result clock_shift [clock_shift $readings]
@@ -432,5 +453,7 @@ proc tdc::find_threshold {folder root vdd max_step} {
     set delays [lmap r $readings {dict get $r ref_delay}]
     dict set result ref_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
     dict set result cpu $cpu
+    dict set result retime_delays $retime_delays
+    dict set result retime_setups $retime_setups
     return $result
 }

@@ -231,7 +231,8 @@ set retime_samples [list [dict create t_sample 3.8e-9 t_read 4.7e-9] [dict creat
 
 proc retime_figures {name samples} {
     set result [tdc::retime_timing [file join $::here cases $name] 0.7 $samples]
-    format "%.2f %.2f" [expr {[dict get $result delay] * 1e12}] [expr {[dict get $result setup] * 1e12}]
+    set worst [tdc::retime_worst [dict get $result delays] [dict get $result setups]]
+    format "%.2f %.2f" [expr {[dict get $worst delay] * 1e12}] [expr {[dict get $worst setup] * 1e12}]
 }
 
 test retime-1 {retime edges 300 and 350 ps after the sample edges give 350 ps, and the sampler 280 ps of setup} -body {
@@ -257,6 +258,10 @@ test retime-5 {no sampler output moving fails} -body {
 test retime-6 {two retime edges before the read fail} -body {
     retime_figures tdc_retime_two_edges.txt $retime_samples
 } -returnCodes error -match glob -result {*2 falling edges of the retime clock*}
+
+test retime-8 {a garbled setup fails} -body {
+    tdc::retime_worst {300e-12} {280e-12 nan}
+} -returnCodes error -match glob -result {*'nan', which is not a finite number*}
 
 test retime-7 {a sample with no sample clock near it fails} -body {
     retime_figures tdc_retime_samples.txt [list [dict create t_sample 2.0e-9 t_read 2.9e-9]]

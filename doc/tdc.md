@@ -1,17 +1,17 @@
 # TDC and clock buffers
 
-The TDC is a flash delay line. div runs down 16 non-inverting tdc_cell stages, and a tdc_sampler on every tap samples the line at the rising edge of a delayed ref_clk. The delayed ref_clk comes from 8 more tdc_cell stages and one ref_buffer that drives the 16 sampler clock pins. A second ref_buffer on the same tap drives the 16 tdc_retime flops, which take the code on the falling edge, so the logic sees a code that is static at its next rising edge. tdc_code_k is high when the div edge has passed tap k at the sampling instant, and the code is the number of ones.
+The TDC is a flash delay line. div runs down 16 non-inverting tdc_cell stages, and a tdc_sampler on every tap samples the line at the rising edge of a delayed ref_clk. The delayed ref_clk comes from 8 more tdc_cell stages and one ref_buffer that drives the 16 sampler clock pins. A second ref_buffer on the same tap drives the retime clock of tdc_dither and the input of a delay chain (tdc_retime_delay). The chain inverts, and a third ref_buffer behind it drives the 16 tdc_retime flops, which take the code on the falling edge of that code clock, about 0.3 ns after the sample edge at ss. The logic then has nearly a whole reference cycle for its arithmetic before it registers the new DCO code at the next rising edge, one reference cycle after the sample. tdc_code_k is high when the div edge has passed tap k at the sampling instant, and the code is the number of ones.
 
 tdc_dither switches a load onto the first reference tap (ref_0) through a retime flop on the falling edge. With it high the sample clock comes half a cell later, so at the same lead the code reads half a cell more taps high on average, and the logic takes that half cell out of the error. The logic moves tdc_dither just after each rising reference edge, so the 8-to-9 step alternates between two thresholds half a cell apart and the code-8 bin no longer holds the phase.
 
-Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are not used (see the failures below). The whole TDC holds 735 devices.
+Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are not used (see the failures below). The whole TDC holds 745 devices.
 
 | port | direction | note |
 |---|---|---|
 | div | in | 1 fF wire, drives the first line cell only |
 | ref_clk | in | 1 fF wire, drives the first reference cell only |
 | tdc_dither | in | 1 fF wire, drives one tdc_retime flop, which takes it on the falling edge of ref_clk. High delays the next sample clock by half a cell (see Dither) |
-| tdc_code_0 .. tdc_code_15 | out | thermometer code, valid from about 100 ps after the falling edge of ref_clk |
+| tdc_code_0 .. tdc_code_15 | out | thermometer code, launched 225 ps (ff) to 507 ps (ss) after the rising edge at the ref_clk pin (Retime clock) |
 | vdd, vss | supply | |
 
 ## Cells
@@ -21,11 +21,26 @@ Every cell and flop is built of ASAP7 LVT FinFETs at 20 nm. The kit flops are no
 | tdc_cell | two inverters | 3 P / 2 N fins each, for about 10 ps a cell at tt with its own tap load (next cell, a transparent sampler and 0.45 fF) |
 | tdc_sampler | static transmission-gate master-slave flop, rising edge, 18 devices | 1-fin pass gates to keep the tap load light, 2-fin master inverter, local clock inverse, keepers of a 1-fin inverter and a 1-fin pass gate |
 | tdc_retime | the same flop on the falling edge | its own clock driver, so ref_clk is not loaded with 16 clock pins |
+| tdc_retime_delay | two 1/1-fin inverters, each on 6 fF of metal, then a 2/2-fin inverter | about 0.3 ns at ss with 6 devices, where tdc_cell stages would need about 20 cells. It inverts, so the code clock falls after the rising reference edge |
 | ref_buffer | two inverters, 2/2 then 10/7 fins | squares the 30 ps reference edge behind 1 kOhm. Inside the TDC the same cell drives the 16 sampler clocks, and its second stage is sized for the sampling offset there |
 | tdc_dither_load | 1/1-fin inverter from ctl, 4-fin PMOS switch from the plate to vdd, 1-fin NMOS and 200 kOhm from the plate to vss, 0.62 fF metal and a 14-fin PMOS gate from the node to the plate | the step is half a cell at every corner (see Dither) |
 | dco_buffer | 4/3 fins, then 16/11 fins to out and 4/3 fins to div_out | input load below 1 fF against the 12 fF allowed, clk_out swings rail to rail at 6.5 GHz at ff |
 
-Each reference cell carries a dummy tdc_cell on its output, so it sees about the same load as a line cell with its sampler. The last reference tap drives the two ref_buffer inputs instead. Wire loads follow the plan: 0.15 fF for each cell on a tap or reference net, 2.55 fF on the 17-pin sample clock and 2.70 fF on the 18-pin retime clock, 0.30 fF on each sampled net and on the retimed dither control, and 1 fF on div, ref_clk and tdc_dither. The output of each reference dummy carries 0.45 fF, the load of a tap, because the dummy copies a line cell. With a bare 0.15 fF it was the lightest switching net of the TDC, and at ff a Newton iterate there ran away and stopped the settling run with a time step too small.
+Each reference cell carries a dummy tdc_cell on its output, so it sees about the same load as a line cell with its sampler. The last reference tap drives the two ref_buffer inputs instead. Wire loads follow the plan: 0.15 fF for each cell on a tap or reference net, 2.55 fF on the 17-pin sample clock and on the 17-pin code clock, 0.45 fF on the 3-pin retime clock, 0.30 fF on each sampled net, on the chain's output and on the retimed dither control, and 1 fF on div, ref_clk and tdc_dither. The output of each reference dummy carries 0.45 fF, the load of a tap, because the dummy copies a line cell. With a bare 0.15 fF it was the lightest switching net of the TDC, and at ff a Newton iterate there ran away and stopped the settling run with a time step too small.
+
+## Retime clock
+
+The retime edge must come late enough for every sampler to have resolved at ss and early enough to leave the logic about 3.5 ns. The first build took the code on the falling edge of ref_clk, which left the path from tdc_code to the code registers 1.7 ns, and the flow missed setup by 1.025 ns at the kit's slow corner (DR41). The latency from sample to code is one reference cycle either way, since the logic registers the new code at the next rising edge.
+
+The chain takes its input from the retime clock of tdc_dither, not from the last reference tap, so the sample clock keeps its load. Its two slow stages are 1-fin inverters on 6 fF of metal each, sized in scratch decks (ideal supply, 2 ps step) for 311 ps at ss, 196 ps at tt and 125 ps at ff from the retime clock to the code clock. The metal follows cap_scale, so the chain spreads more over the corners than a gate delay (2.5 to 1 from ss to ff). The SDC of the logic (Loop logic notes, OpenROAD flow) states the launch at both ends: at most 520 ps, for the slow corner's setup, and at least 180 ps, for the fast corner's hold.
+
+The tdc bench reads, at every sample of its decks, the delay from the rising sample clock to the falling code clock (both at vdd/2) and the setup of the code to that edge, from the last sampler output to move after the sample clock. It prints the longest delay and the least setup, and fails when no sampler output moved at all. The threshold decks place samples close to the step from 8 to 9, so their slowest sampler is in the figure.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| ref_clk pin to sample clock | 117.3 ps | 166.8 ps | 86.9 ps | scratch copies of the bench's 1 ps deck at c0351f1, one sample at zero lead |
+| sample clock to code clock (retime delay) | 190.0 ps | 302.8 ps | 120.0 ps | same |
+| ref_clk pin to tdc_code_0 | 333.2 ps | 507.4 ps | 225.0 ps | same, the warm-up sample |
 
 ## Dither
 
