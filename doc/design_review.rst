@@ -483,3 +483,36 @@ out of it.
        keeps its own TDC for the comparisons and the model bench.
      - the ``loop`` bench's settling figures at every corner;
        ``make settling-step`` (5 ps against 2.5 ps at tt, Closed loop)
+   * - DR41
+     - The samplers hold the code for a whole cycle, but the retime flops
+       took it on the falling edge, so the arithmetic had 1.7 ns and the
+       flow missed setup by 1.025 ns at the kit's slow corner.
+     - flow_setup_slack
+     - The code is retimed on its own clock, a delay chain of the project's
+       cells (``tdc_retime_delay``) after the sample edge, about 0.3 ns at
+       ss. The latency from sample to code stays one reference cycle, and
+       the SDC states the launch at both corners.
+     - ``flow`` bench setup and hold slack; ``tdc`` bench retime delay and
+       setup (``retime_delay_ps``, ``retime_setup_ps``) at every corner
+   * - DR42
+     - The logic mapped to about 14,000 generic cells and 834 flops, the
+       normaliser 61% of it, every flop with a reset and a tie cell, and
+       a minimum input delay counted before the tree added 355 hold
+       buffers. The flow took 62 CPU minutes, so it was not in CI.
+     - flow rows not in CI
+     - The normaliser's products run a bit a cycle, flops keep only the
+       reset they need, and the register port's delays count from the
+       tree. The logic is 8,896 generic cells with 337 flops reset, and the
+       flow bench is in CI. It still takes about 37 CPU minutes, over the
+       15 planned (pending ``openroad_flow``).
+     - ``flow`` bench in CI; ``logic`` bench cases and reset test; the six
+       deliberate test bugs (``tests/logic.test``, logic-4 to logic-9)
+   * - DR44
+     - m and clk_enable were decoded after flops and missed their 500 ps
+       output budget by 176 and 202 ps at ss after the tree.
+     - flow_setup_slack
+     - m, locked and clk_enable come from flops of their own, which take
+       the next state, so the gate, locked and m follow register writes and
+       lock on the same edges as before.
+     - ``flow`` bench setup slack; ``make logic-test`` (the gate and lock
+       checks) and the reset test

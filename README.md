@@ -60,7 +60,7 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | TDC cell delay, code at zero error | 10.31 ps, 8 | 14.71 ps, 8 | 7.60 ps, 8 | `signoff sim signoff/dhara.toml tdc --corner tt,ss,ff` on 4296500, the same figures on cf4de8c after the keeper change | schematic |
 | wall time and summed CPU of `.ci/run` on 8 cores | 56.3 minutes, 352 minutes of CPU | | | `.ci/run` of d2259ab in a clean clone; CPU from the shell's times of every ngspice and the transistor runs' own (dco 67, dco_mismatch 24, divider 59, loop 103 plus 71 in the transistor runs, model 14, tdc 11 minutes). Over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`): the divider bench, which starts once the loop runs free their tokens, ends the run with its ff count deck at 13.89 GHz | |
 
-The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power is to come from the flow. The CPU time of each deck is in `doc/loop.md`.
+The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power comes from the flow (`doc/logic.md`, OpenROAD flow). The CPU time of each deck is in `doc/loop.md`.
 
 Rows not met, and parts not built yet, are on `signoff/pending`.
 
@@ -82,7 +82,7 @@ The logic bench on the RTL before the logic repairs of the corner review, for th
 
     make logic-before
 
-The logic through the kit's stock OpenROAD flow, which prints route violations, setup and hold slack at the kit's slow and fast Liberty corners, cells, area and power (about 60 minutes of CPU on two cores, so it runs outside CI for now; `doc/logic.md`, OpenROAD flow):
+The logic through the kit's stock OpenROAD flow, which prints route violations, setup and hold slack at the kit's slow and fast Liberty corners, cells, area and power (about 37 minutes of CPU on two cores; CI runs it as the `flow` bench; `doc/logic.md`, OpenROAD flow):
 
     make flow
 

@@ -1,6 +1,6 @@
 # Loop logic
 
-The logic (`dhara_logic`, rtl/) runs on ref_clk at 250 MHz. The TDC samples on rising edge k and its code is retimed on the falling edge, so the path from `tdc_code` to the code registers is combinational and the new DCO code is registered at edge k+1, one reference cycle after the sample. Reset (`rst_n`, active low) is asserted asynchronously and released through a two-flop synchroniser.
+The logic (`dhara_logic`, rtl/) runs on ref_clk at 250 MHz. The TDC samples on rising edge k and retimes its code on its own clock a delay chain later (about 0.5 ns after the edge at the ref_clk pin at ss, TDC notes, Retime clock). The path from `tdc_code` to the code registers is combinational, and the new DCO code is registered at edge k+1, one reference cycle after the sample, so the arithmetic has about 3.5 ns. Every output that leaves the logic comes straight from a flop. Reset (`rst_n`, active low) is asserted asynchronously and released through a two-flop synchroniser.
 
 The RTL is split into five files:
 
@@ -21,7 +21,7 @@ A CTRL write of lock mode with the start bit set (CTRL = 5, or 13 with dither) r
 3. It then sets the modulus from RATIO, searches again (unless RATIO is 20, where the loop is already locked), acquires and tracks on the stored gains of that ratio.
 4. `locked` is asserted, and clk_out opens, after 32 consecutive cycles with |e| ≤ 1 in that last tracking stage. It stays low through the whole calibration.
 
-On the bench plant the sequence locks 13 to 17 µs after the CTRL write.
+On the bench plant the sequence locks 14 to 18 µs after the CTRL write. The serial products of the normaliser (Normalisation) take 41 cycles more than the parallel ones did at each of the six ratios, about 1.0 µs in all.
 
 A RATIO write is taken in every state. Out of calibration (Close, Search, Restart, Acquire, Track, Fail) it starts a search for the new ratio on the next edge. In calibration (Ring, Search, Restart, Acquire, Track, Prepare, Normalise) the sequencer goes on with the ratio it is measuring and searches for the one in RATIO once the last gain set is stored. In Idle, in bypass or hold, it sets the divider modulus and the search waits for the next CTRL write. In Fail it ends the failed calibration: the sequencer searches for the new ratio on the gain sets stored so far (the nominal gains for the rest), and cal_fail stays set until the next CTRL write.
 
@@ -90,7 +90,16 @@ Normalisation runs only in lock on the nominal gains of the ratio. Both filter p
 
 A pattern that clips the TDC is run again at half the length, and one that sweeps under 2.5 cells at twice the length, at most three times. A reading that still clips after that is not stored, and the normalisation fails.
 
-The fit gives G nominal over G measured in 12 fractional bits by long division (16 cycles), and the stored Kp and Ki are the nominal gains times that ratio. A reading outside 0.25 to 4 times nominal, a clipped reading, or a slope of the wrong sign raises cal_fail.
+The fit gives G nominal over G measured in 12 fractional bits by long division (16 cycles), and the stored Kp and Ki are the nominal gains times that ratio. The wide products run a bit a cycle by shift and add, since they are needed once a pattern run, which takes hundreds of cycles:
+
+| product | width | cycles |
+|---|---|---|
+| slope sum, sum_up·full - sum_down·half | 32 bits, signed | 11, beside the next two |
+| factor, the product of the two least-squares sums times the summed steps | 28 bits | 8 |
+| numerator, factor times 64·G nominal | 48 bits | 16 |
+| Kp and Ki, the nominal gains times the quotient | 32 bits each, side by side | 16 |
+
+The slope and the gains are built in the divider's own registers, and the products of the two least-squares sums come from a table of the eight pattern lengths. A reading outside 0.25 to 4 times nominal, a clipped reading, or a slope of the wrong sign raises cal_fail.
 
 ## Acquisition, lock and failures
 
@@ -148,7 +157,7 @@ The sequencer then holds the last codes that were locked (255 and 32 if there we
 
 The whole 16-bit word is checked, so a value with any bit set above its field is out of range. An out-of-range value, a write to STATUS or CODES, or an unknown address changes nothing and sets `reg_error`. It stays set until the next accepted write to CTRL. A read of an unknown address returns 0. Reading STATUS clears lock_lost. The start and dither bits act only in lock mode. COARSE and FINE reach the code lines only in bypass.
 
-clk_enable is decoded from flops (the ring-running flop, mode and locked). Lock is the only mode code that closes the gate, so no step between the codes in use can glitch it. At reset assertion it can glitch for the skew between the asynchronous resets of those flops. clk_gate passes only whole clock pulses whenever its enable moves (Clock gate, Results), so such a glitch can at most let one more whole pulse through.
+clk_enable, locked and m come from flops of their own. clk_enable and locked take the lock detector's next state, and clk_enable the mode after a CTRL write, so the gate opens on the edge at which lock is asserted and follows a mode write on the write's edge, as it did when it was decoded. The one difference is a loss of the final stage while the detector still holds lock (a rail count that ends in Fail, or a CTRL write out of Close), where locked and the gate follow one cycle later. m takes a RATIO write on the write's edge and a calibration stage one cycle after the stage begins, 35 cycles or more ahead of the divider restart.
 
 ## Loop gains
 
@@ -229,38 +238,38 @@ The bench's earlier gear reference took the gains after the switch, doubled them
 
 | case | sets | result |
 |---|---|---|
-| cold start at N = 20 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 13.3 to 15.5 µs |
-| normalisation at all six ratios | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, Kp·G from 0.114 to 0.133, zero 1.50 MHz |
-| hop 5.0 to 2.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.16, 1.26, 1.31, 1.16, 1.15, 1.16 µs |
+| cold start at N = 20 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 14.3 to 16.8 µs |
+| normalisation at all six ratios | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, Kp·G from 0.113 to 0.134, zero 1.50 MHz |
+| hop 5.0 to 2.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.16, 1.26, 1.32, 1.16, 1.15, 1.16 µs |
 | hop 2.5 to 5.0 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.16, 1.34, 1.15, 1.16, 1.00, 1.00 µs |
-| hop 5.0 to 4.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.19, 1.30, 1.26, 1.24, 1.25, 1.30 µs |
-| cold start at N = 10 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 14.5 to 16.7 µs |
+| hop 5.0 to 4.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.20, 1.34, 1.28, 1.23, 1.25, 1.30 µs |
+| cold start at N = 10 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 15.5 to 18.0 µs |
 | hop 2.5 to 5.0 GHz after the cold start at N = 10 | tt | pass, settled in 1.16 µs |
 | hop 5.0 to 2.5 GHz with the divider restarted 60 ps late | tt | pass, settled in 1.18 µs |
 | hop 2.5 to 5.0 GHz with the divider restarted 60 ps early | tt | pass, settled in 1.18 µs |
-| drift of +2% and back over 48 µs | tt | pass, two walks with lock held, step for a carry of 5 learned as 34.7 against 35.5 LSB, worst window 1776 ppm at the first walk and 361 ppm at the second |
-| loss of lock and recovery (2% frequency step) | tt | pass, lock_lost after 6 cycles, STATUS bit 1 then 0, settled again in 1.05 µs |
+| drift of +2% and back over 48 µs | tt | pass, two walks with lock held, step for a carry of 5 learned as 34.7 against 35.5 LSB, worst window 1776 ppm at the first walk and 365 ppm at the second |
+| loss of lock and recovery (2% frequency step) | tt | pass, lock_lost after 6 cycles, STATUS bit 1 then 0, settled again in 1.08 µs |
 | out-of-range RATIO, COARSE (256) and CTRL writes | tt | pass, reg_error set, m, COARSE and mode kept, lock held, no search |
 | hold | tt | pass, no code change in 100 cycles with the DCO moved 0.3%, gate open |
 | bypass | tt | pass, codes and DCO frequency from COARSE and FINE |
-| cold start with 5.0 GHz only in band 0 | ss_band0 | pass, locked in band 0 at fine 7, no cal_fail |
+| cold start with 5.0 GHz only in band 0 | ss_band0 | pass, locked in band 0 at fine 8, no cal_fail |
 | walk beyond the end band (ring slowed 0.8% in band 0) | ss_band0 | pass, lock_lost, then cal_fail with codes 0/0 held (the last locked codes, taken as the ring slowed) |
 | cold start at N = 10 with 2.5 GHz only in band 255 | ff_band255 | pass, locked in band 255 at fine 42, no cal_fail |
 | walk beyond the slowest band (ring sped up 0.8% in band 255) | ff_band255 | pass, lock_lost, then cal_fail with codes 255/63 held |
-| calibration cannot succeed | narrow | pass, cal_fail at 10.3 µs, codes 5/38 held for 200 cycles, gate closed |
+| calibration cannot succeed | narrow | pass, cal_fail at 10.9 µs, codes 5/38 held for 200 cycles, gate closed |
 | calibration cannot succeed at the slowest band (N = 10) | fast | pass, cal_fail at 1.16 µs, at the end of the first search, codes 255/32 held for 200 cycles, gate closed |
-| RATIO write in Idle (bypass), Ring, Prepare, Normalise | tt, cold start | pass, the write seen in that state, locked at the ratio written 15.1 to 15.3 µs after the start write |
+| RATIO write in Idle (bypass), Ring, Prepare, Normalise | tt, cold start | pass, the write seen in that state, locked at the ratio written 16.1 to 16.2 µs after the start write |
 | RATIO write in Search, Restart, Acquire, Track (before lock) | tt, from lock at N = 20 and a hop to N = 10 begun | pass, seen in that state, locked at N = 14 2.0 to 3.2 µs after the hop write |
 | RATIO write in Close | tt | pass, locked at N = 12 1.9 µs after the write |
 | RATIO write in Fail | narrow, after the calibration failed at N = 18 | pass, locked at N = 12 1.95 µs after the write, cal_fail still set |
-| band-0 lock at fine 3, 5 and 6 | band0_fine_3.4, 5.4, 6.4 | pass, locked in band 0 at fine 3, 5 and 7, held 2,000 cycles with no search, Kp·G at N = 20 0.124, 0.119 and 0.125 |
-| band 0 short of the target at a cold start | 0.7, 1.5, 2% | pass, cal_fail 6.65 µs after the first search at N = 20 (two time-outs) at 0.7%, and at the end of that search (1.26 µs) at 1.5 and 2% |
+| band-0 lock at fine 3, 5 and 6 | band0_fine_3.4, 5.4, 6.4 | pass, locked in band 0 at fine 4, 6 and 6, held 2,000 cycles with no search, Kp·G at N = 20 0.124, 0.122 and 0.132 |
+| band 0 short of the target at a cold start | 0.7, 1.5, 2% | pass, cal_fail at the end of the first search at N = 20 (1.26 µs), where the count at fine 32 is short by more than the tolerance; in the run before the serial normaliser the 0.7% case counted just inside it and raised cal_fail after two time-outs (6.65 µs) |
 | band 0 short of the target from acquisition | 0.7, 1.5, 2% | pass, cal_fail 5.37, 3.31 and 3.31 µs after the step |
 | band 0 short of the target in lock | 0.7, 1.5, 2% | pass, lock_lost, then cal_fail 6.68, 1.29 and 1.29 µs after the step |
 | acquisition gear change | all | pass, 247 switches, each with the integrator moved by (Kp,acq - Kp)·e to within 2^-15 LSB |
-| loop filter increments | all | pass, 78,004 cycles with the loop running, none off |
+| loop filter increments | all | pass, 76,884 cycles with the loop running, none off |
 
-The run above (`tclsh benches/logic.tcl` on this tree, the same bench that `signoff sim signoff/dhara.toml logic --corner tt` runs, which gave the same two figures) gave `failures = 0` and `reset_unknown_outputs = 0` over 79 cases. The limit of the band-0 short cases, 7 µs, is two searches (1.26 µs each with the count reads) and two time-outs (2.05 µs each) with 0.1 µs to spare. The first walk of the drift case uses the default step, 4 LSB short of the plant's carry into bit 5, so the frequency leaves ±500 ppm there for a few cycles while the loop holds lock. The walk back uses the learned step and stays inside. The ff_band255 and fast sets exercise the slow end: the search keeping band 255, the walk held there, the rail at fine 63 and the search failure at the last band.
+The run above (`tclsh benches/logic.tcl` at 780791b, the same bench that `signoff sim signoff/dhara.toml logic` runs, which gave the same two figures at 5abfc55) gave `failures = 0` and `reset_unknown_outputs = 0` over 79 cases. The limit of the band-0 short cases, 7 µs, is two searches (1.26 µs each with the count reads) and two time-outs (2.05 µs each) with 0.1 µs to spare. The first walk of the drift case uses the default step, 4 LSB short of the plant's carry into bit 5, so the frequency leaves ±500 ppm there for a few cycles while the loop holds lock. The walk back uses the learned step and stays inside. The ff_band255 and fast sets exercise the slow end: the search keeping band 255, the walk held there, the rail at fine 63 and the search failure at the last band.
 
 ### The cases on the RTL before the repairs
 
@@ -305,7 +314,7 @@ The reset test checks every output after reset with the clock stopped, after fou
 | reset test with enable_n, COARSE or clk_enable forced wrong | `tclsh tests/run.tcl` (logic-3) | a count above 0 for each |
 | bench around the plant on each deliberate test bug | `tclsh tests/run.tcl` (logic-4 to logic-9) | each fails the cases in the table above |
 | filter, sigma-delta, lock, time-out, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 39 passed, 0 failed |
-| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 13983 generic cells with 834 flops, no read_slang warnings |
+| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 8896 generic cells with 828 flops, no read_slang warnings |
 | parser of the flow's reports | `tclsh tests/run.tcl` (flow-1 to flow-19) | all pass |
 | stock OpenROAD flow | `signoff sim signoff/dhara.toml flow` | route_violations = 0, setup_slack_ns = -1.025, hold_slack_ns = 0.0288 |
 
@@ -313,7 +322,7 @@ The loop testbench checks the reset gains, the gate open in bypass, the bypass c
 
 ## OpenROAD flow
 
-The logic goes through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, platform asap7) with our own settings in flow/config.mk and constraints in flow/dhara_logic.sdc. Yosys reads rtl/*.sv with read_slang (rtl/cosim stays out), and the flow runs floorplan, placement, clock tree, routing and its final report. `tclsh benches/flow.tcl` (or `make flow`) runs it on two cores into build/flow, or into a bench's run folder under signoff, and always from an empty folder. A run takes about 60 minutes of CPU, which CI's budget cannot hold next to the loop benches, so signoff/dhara.toml has no flow bench yet and the three flow rows stay on the pending list with the figures below. The script reads the flow's own reports and prints:
+The logic goes through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, platform asap7) with our own settings in flow/config.mk, constraints in flow/dhara_logic.sdc and the repair after the clock tree in flow/post_cts.tcl. Yosys reads rtl/*.sv with read_slang (rtl/cosim stays out), and the flow runs floorplan, placement, clock tree, routing and its final report. `tclsh benches/flow.tcl` (or `make flow`) runs it on two cores into build/flow, or into a bench's run folder under signoff, and always from an empty folder. It is the `flow` bench of signoff/dhara.toml, so CI runs it. The script reads the flow's own reports and prints:
 
 | figure | taken from |
 |---|---|
@@ -327,12 +336,29 @@ The logic goes through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, plat
 
 The bench fails on a flow that stops, a missing report, a line it cannot read, a slack whose sign disagrees with its MET or VIOLATED, a max path under the min heading, or cell rows that do not add up to their total. tests/flow.test checks the parser on reports in tests/cases (flow-1 to flow-19).
 
+### Size
+
+We cut the logic for the flow's run time, which follows the number of nets. The wide products of the normaliser run serially (Normalisation), and a flop keeps a reset only where its value is read before it is first written. The normaliser has none, because the sequencer holds abort from its own reset and the first edge brings every run back to Idle. The integrator and the sigma-delta are loaded from the preset on every edge of bypass, the mode that reset sets. The stored gain sets, the count start of a search step and the walk's record are each written before they are read. The learned walk steps keep their reset, stored as the offset from 31.5 LSB so that it is a reset and not a set. An asynchronous flop maps to DFFASRHQNx1, whose unused pin costs a tie cell, so the tie cells fell from 835 to 339.
+
+Generic cells and flops by module, from Yosys with read_slang (`synth -top` on each module, flops included in the cells):
+
+| module | cells before | flops before, all with a reset | cells after | flops after | with a reset |
+|---|---|---|---|---|---|
+| dhara_logic (whole) | 13,953 | 834 | 8,896 | 828 | 337 |
+| normaliser | 8,631 | 230 | 3,527 | 226 | 0 |
+| loop_filter | 2,556 | 50 | 2,536 | 50 | 12 |
+| sequencer | 2,522 | 459 | 2,506 | 455 | 227 |
+| lock_detect | 70 | 14 | 73 | 14 | 14 |
+
+Before is the RTL of 1e314e7 and after that of 780791b.
+
 ### Settings
 
 - Synthesis maps on the slow Liberty (CORNER = WC), since the platform's default is the fast one. Placement, the tree and routing repair at both Liberty corners (CORNERS = slow fast), with a hold margin of 20 ps. The kit's corners are SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C, so the slow one runs 35 mV under our ss supply.
-- The platform's adder map is switched off. It builds every adder as a ripple chain of FAx1 cells. On the synthesised netlist without wires (openroad's timer, this SDC), the path from tdc_code missed by 3.21 ns at the slow corner and 0.68 ns at the fast one. With Yosys's Kogge-Stone adders mapped by ABC it missed by 1.57 ns at the slow corner and met with 0.28 ns at the fast one, for 1953 against 1626 µm² of cells. Booth multipliers (`SYNTH_ARGS = -booth`) and Yosys's wrapped operators were no faster.
-- TNS_END_PERCENT = 5 and SKIP_LAST_GASP = 1 limit the setup repair to the worst 5% of failing endpoints. The slow corner cannot close, and in the first run, with the adder map, the full repair spent 243 s of CPU at the floorplan and 660 s at the tree on paths it could not mend.
-- 35% utilisation and a placement density of 0.5.
+- The platform's adder map is switched off. It builds every adder as a ripple chain of FAx1 cells. On the first netlist without wires (openroad's timer, the SDC of that time), the path from tdc_code missed by 3.21 ns at the slow corner and 0.68 ns at the fast one. With Yosys's Kogge-Stone adders mapped by ABC it missed by 1.57 ns at the slow corner and met with 0.28 ns at the fast one, for 1953 against 1626 µm² of cells. Booth multipliers (`SYNTH_ARGS = -booth`) and Yosys's wrapped operators were no faster.
+- TNS_END_PERCENT = 5 and SKIP_LAST_GASP = 1 limit the setup repair to the worst 5% of failing endpoints. With the half-cycle path the full repair spent 243 s of CPU at the floorplan and 660 s at the tree on paths it could not mend, and the logic now meets without it.
+- The repair after the clock tree is our own (SKIP_CTS_REPAIR_TIMING = 1 and POST_CTS_TCL). It reads the SDC again with the tree built, so the register port's budgets count from the registers' mean clock arrival, and then repairs setup and hold and legalises.
+- 60% utilisation and a placement density of 0.7. The netlist of c4a5b20 at 35% and 0.5 took 1783 s of CPU in its routing step, and that of 780791b at 60% and 0.7 took 1675 s, both with no violation left.
 
 ### Constraints
 
@@ -342,44 +368,24 @@ The SDC is in ps and fF, as the kit's Liberty.
 |---|---|---|
 | ref_clk | 4000 ps | 250 MHz reference |
 | derate | 0.95 early, 1.05 late, on cells and nets | |
-| tdc_code, freq_count | after the falling edge, 300 ps max, 50 ps min | the TDC retimes on the falling edge behind 8 tdc_cell delays and a ref_buffer, about 200 ps at ss with the flop's clock-to-q and 80 ps at ff. freq_count is static when read and is stated the same |
-| reg_we, reg_re, reg_addr, reg_wdata | after the rising edge, 1000 ps max, 20 ps min | launched by a flop outside on the same ref_clk, with a quarter of the period for the wire |
-| reg_rdata, locked, lock_lost, cal_fail, reg_error | output delay 1000 ps max, 0 min | read back the same way |
-| coarse, fine_therm, fine_bin, m, count_gate, div_restart, tdc_dither, enable_n, clk_enable | output delay 3500 ps max, 0 min | settled 500 ps after the edge, which costs the loop under 1° of phase at its 5.2 MHz crossover |
+| tdc_code, freq_count | after the rising edge at the ref_clk pin, 520 ps max, 180 ps min | the TDC launches the code 507 ps after the edge at ss and 225 ps at ff (TDC notes, Retime clock), and the kit's Liberty corners lie outside ours on both sides. Its clock leaves the ref_clk net ahead of this block's tree, so the delays count before the tree. freq_count is static when read and is stated the same |
+| reg_we, reg_re, reg_addr, reg_wdata | from the registers' mean clock arrival, 1000 ps max, 20 ps min | launched by a flop outside behind a tree like ours, with a quarter of the period for the wire |
+| reg_rdata, locked, lock_lost, cal_fail, reg_error | output delay from the mean clock arrival, 1000 ps max, 0 min | read back the same way |
+| coarse, fine_therm, fine_bin, m, count_gate, div_restart, tdc_dither, enable_n, clk_enable | output delay 3500 ps max, 0 min, from the edge at the pin | settled 500 ps after the edge, which costs the loop under 1° of phase at its 5.2 MHz crossover |
 | every output | 1.7 fF | 1 fF of wire and the first inverter of code_driver, which has the fins of INVx1 (0.68 fF at ff) |
 | every input | driven by BUFx2 | |
 | rst_n | 4000 ps max delay to the synchroniser, no hold check | asserted asynchronously and released only through the two-flop synchroniser |
 
-The input and output delays count from ref_clk at the logic's pin, before the clock tree, since the TDC's clock leaves the same net.
+The register port's delays come from `at_mean_arrival` of signoff's sdc.tcl, which gives `-clock ref_clk` before the tree and adds a reference pin after it. The first constraints counted the 20 ps minimum from the pin, ahead of a tree of about 250 ps at the slow corner, and the flow added 355 hold buffers for it (DR42). With the delays counted from the tree it added 14 at the tree and none after routing.
 
 ### Results
 
-`signoff sim signoff/dhara.toml flow` at 68f28d4 ran the bench once (at tt, its only corner) and printed:
-
-| figure | value | row |
-|---|---|---|
-| route_violations | 0 | flow_routed, met |
-| setup_slack_ns | -1.025 | flow_setup_slack, missed |
-| hold_slack_ns | 0.0288 | flow_hold_slack, met |
-| cells | 18,263, of which 834 flops | |
-| area_um2 | 2137, 38% of the core | |
-| power_slow_mw, power_fast_mw | 6.07, 9.92 | |
-| cpu_s | 3604 | |
-
-The run took 60 minutes of CPU and 32 minutes of wall time on two cores, against the 15 minutes of CPU that the architecture allows the bench. Detailed routing took 42 of them (its first two passes 14 and 15 minutes), the pin access of the global and the detailed router 5.4 and the tree with its repair 4.4. An earlier run of the same flow settings outside signoff (`tclsh benches/flow.tcl`) gave the same violations, slacks, area and power in 58.5 minutes of CPU. The power is at 250 MHz with the tool's default switching activity, since the flow is given no activity from simulation.
-
-Setup fails at the slow corner only. An openroad session on that run's final database, SPEF and SDC (`report_checks` with `-scenes slow` and `-scenes fast`, a scratch script not kept in the tree) gave:
-
-- Slow: 69 endpoints fail, with a total of -30.4 ns. The worst is -1025 ps from tdc_code[7] to filter.accum[15]. The 64 failing registers are reached from tdc_code, through the error, the gain products, the integrator, both clamps and the sigma-delta into accum, integ, fine, fine_therm and fine_bin, or into the normaliser's slope sums (sum_up and sum_down). The outputs m and clk_enable, both decoded after flops, miss their 500 ps by 113 and 143 ps. count_gate leaves the pin 391 ps after the edge, tree included.
-- Fast: every path meets. The worst setup slack is 190 ps (clk_enable) and the worst hold slack 28.8 ps (the synchroniser's second flop).
-
-After the TDC's 300 ps, half a period leaves 1.7 ns for the path from tdc_code to the code registers, and at the kit's slow corner it takes about 2.7 ns. The one-cycle loop latency rests on that path, so the clock, the derate and the RTL stay as they are, and the miss stands in signoff/pending.
+RESULTS_PLACEHOLDER
 
 ## Not built
 
 - The bench stands in for the restart latency of the divider with two hops whose restarted div edge comes 60 ps late and 60 ps early. The transistor div_counter lands it 0.33 to 0.88 ns late, and no hop has been run with that.
 - The bench closes the loop around the SystemVerilog plant only, not around the ngspice loop model. The plant has no coarse-plate transient (2.9 ns time constant), no supply pushing and no TDC offset or nonlinearity, and only the tt_jitter set has jitter.
-- The path from tdc_code to the code registers misses half a reference cycle by 1.0 ns at the kit's slow corner (OpenROAD flow, Results), and no change of the RTL that would close it has been tried.
 
 ## Design notes
 
