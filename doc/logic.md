@@ -380,7 +380,26 @@ The register port's delays come from `at_mean_arrival` of signoff's sdc.tcl, whi
 
 ### Results
 
-RESULTS_PLACEHOLDER
+`signoff sim signoff/dhara.toml flow` at 5abfc55 ran the bench once (at tt, its only corner) and printed:
+
+| figure | value | row |
+|---|---|---|
+| route_violations | 0 | flow_routed, met |
+| setup_slack_ns | 0.0427 | flow_setup_slack, met |
+| hold_slack_ns | 0.0245 | flow_hold_slack, met |
+| cells | 10,755, of which 828 flops and 339 tie cells | |
+| area_um2 | 1362, 61% of the core | |
+| power_slow_mw, power_fast_mw | 3.20, 5.21 | |
+| cpu_s | 2221 | |
+
+The run took 37 minutes of CPU and about 21 minutes of wall time on two cores, against the 15 minutes of CPU that the architecture allows the bench. Detailed routing took 28.6 of them, global routing with its repair 3.5, and the rest of the flow 5.0. A run of the same tree by hand (`tclsh benches/flow.tcl` at 780791b) gave the same figures in 2228 s. The power is at 250 MHz with the tool's default switching activity, since the flow is given no activity from simulation, and combinational cells draw 89% of it. The loop decks take the fast corner's figure as the logic's pulse load (Closed loop, Supply and return).
+
+An openroad session on the final database, SPEF and SDC of the hand run (`report_checks` at each corner, a scratch script not kept in the tree) gave:
+
+- Slow: the worst setup path is the output coarse[3], from the band flop, 42.7 ps inside its 500 ps. The worst path from tdc_code (to fine_therm[1]) has 284.5 ps of slack: it reaches the flop 3.31 ns after the TDC's 520 ps launch at the kit's slow corner.
+- Fast: the worst hold path is reg_wdata[9] to the KI register, 24.5 ps, and the least hold slack from tdc_code is 167.0 ps.
+
+The miss of the earlier build (-1.025 ns, with the code retimed on the falling edge and m and clk_enable decoded) is gone, so the three rows are met. The run time is not, and stands in signoff/pending (openroad_flow).
 
 ## Not built
 
