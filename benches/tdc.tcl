@@ -87,6 +87,7 @@ puts "dither_worst_gap = $position"
 puts "dither_step_error_pct_cell = [format %.2f [expr {100 * $worst}]]"
 puts "dither_step_error_abs_pct_cell = [format %.2f [expr {100 * abs($worst)}]]"
 puts "dither_span_ps = [format %.3f [expr {[lindex $shifts 7] * 1e12}]]"
+set retime [tdc::retime_timing [file join $dir tdc.txt] $vdd $samples]
 puts "cpu_s = [format %.1f [spice::cpu_seconds $run]]"
 
 # IN-LOCK GAIN
@@ -123,3 +124,12 @@ puts "threshold_ps = [format %.2f [expr {[dict get $gap threshold] * 1e12}]]"
 puts "threshold_gap_ps = [format %.2f [expr {([dict get $gap high] - [dict get $gap low]) * 1e12}]]"
 puts "threshold_clock_shifts (ps): [lmap shift [dict get $gap clock_shifts] {format %.2f [expr {$shift * 1e12}]}]"
 puts "threshold_cpu_s = [format %.1f [dict get $gap cpu]]"
+
+# RETIME CLOCK
+# The longest delay of the retime edge after the sample edge, and the least
+# setup of a sampler output to it, over every sample of every deck. The
+# samples near the step from 8 to 9 give the slowest sampler.
+set worst [tdc::retime_worst [concat [dict get $retime delays] [dict get $gap retime_delays]] \
+    [concat [dict get $retime setups] [dict get $gap retime_setups]]]
+puts "retime_delay_ps = [format %.1f [expr {[dict get $worst delay] * 1e12}]]"
+puts "retime_setup_ps = [format %.1f [expr {[dict get $worst setup] * 1e12}]]"

@@ -7,6 +7,7 @@ export PROJECT_DIR         := $(abspath $(FLOW_DIR)..)
 export VERILOG_FILES        = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
 export SDC_FILE             = $(FLOW_DIR)dhara_logic.sdc
+export DHARA_SDC            = $(FLOW_DIR)dhara_logic.sdc
 export SYNTH_HDL_FRONTEND   = slang
 
 # The platform's adder map chains FAx1 cells into ripple adders, which
@@ -25,11 +26,17 @@ export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION  = 35
+export CORE_UTILIZATION  = 60
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.50
+export PLACE_DENSITY     = 0.70
 
 # REPAIR EFFORT
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP  = 1
+
+# CLOCK TREE
+# The register port's budgets count from the tree, so the repair after the
+# tree runs in our own script, on the SDC read again.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)post_cts.tcl
