@@ -26,7 +26,7 @@ set check_cycles 10                   ;# closed-loop cycles of the transistor ru
 set check_error 40e-12                ;# div leads by this much when the transistor run closes
 set window_cycles 16                  ;# last cycles of a lock, for the frequency error
 set dither 1                          ;# CTRL dither bit at closing, so tdc_dither runs in lock
-set logic_power 5.21e-3               ;# flow at its fast corner, default activity (Loop logic notes)
+set logic_power 0.1e-3                ;# estimate; the flow's 5.21 mW is not taken yet (Closed loop notes, Supply)
 set edge_time 20e-12
 
 # The decks with the ring take a 2.5 ps maximum step. At 5 ps the whole deck

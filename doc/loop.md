@@ -37,7 +37,7 @@ The bench prints each figure (`bypass_freq_error_ppm`, `bypass_period_spread_ppm
 
 ## Supply and return
 
-Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd_dco and to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). The logic draws its charge as a 200 ps triangle after each rising reference edge, sized for 5.21 mW, the flow's power at its fast Liberty corner with the tool's default switching activity (Loop logic notes, OpenROAD flow), which is 30 pC a cycle at 0.7 V and a peak of 0.30 A. Each tile node carries 1 pF of grid capacitance, also an estimate. Without it the tile nodes are set by the package inductors alone, and a step in current (such as the release of a held node at the start) has no finite solution. The lossless 1 pF rings with the package inductance at 22 GHz with a Q near 140, which no grid shows, and the solver follows that ringing with steps of about 3 ps in the settling run. 7 Ohm in series with each 1 pF damped it and cut the settling run's time points by a third in a 60 ns scratch run at tt, but the jitter bench's kicked run at ss then stopped with a time step too small at the tile node (clean-clone run of db5e537), so the capacitance stays lossless for now. Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load.
+Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd_dco and to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). The logic draws its charge as a 200 ps triangle after each rising reference edge, sized for an estimate of 0.1 mW (0.57 pC a cycle at 0.7 V). The flow now gives 5.21 mW at its fast Liberty corner with the tool's default switching activity (Loop logic notes, OpenROAD flow), which is 30 pC a cycle and a peak of 0.30 A, and that load is not taken yet. With it the stated network cannot hold vdd: 30 pC is 1.5 V on the 20 pF of vdd, and in a `signoff sim` of the loop bench at tt (merge 54f1770 with the flow's figure in the decks) the DCO search read band 30 at fine 16 as 5.0860 GHz in one deck and 5.0185 GHz in another, and the fine step as 4.96 MHz against 2.38 MHz with the estimate, so the run was stopped. Taking the flow's load needs the logic on its own supply branch with decoupling sized for it, or a figure of its switching in lock, which is far below the default activity. That changes the stated network, so it waits for a review (pending item logic_supply). Each tile node carries 1 pF of grid capacitance, also an estimate. Without it the tile nodes are set by the package inductors alone, and a step in current (such as the release of a held node at the start) has no finite solution. The lossless 1 pF rings with the package inductance at 22 GHz with a Q near 140, which no grid shows, and the solver follows that ringing with steps of about 3 ps in the settling run. 7 Ohm in series with each 1 pF damped it and cut the settling run's time points by a third in a 60 ns scratch run at tt, but the jitter bench's kicked run at ss then stopped with a time step too small at the tile node (clean-clone run of db5e537), so the capacitance stays lossless for now. Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load.
 
 The spur sensitivity to ripple on the tile node is measured once, at tt, by `make spur-sensitivity`. It runs the DCO search and then the search deck at the preset codes (band 31, fine 45) with 1 mV of 250 MHz sine on the ideal source, read over ten reference periods after 5 ns. The loop's bandwidth is far below 250 MHz, so the open ring stands for the closed loop here. In its run on ef817d8, 0.979 mV of the ripple reached vdd_dco and the spur was -31.43 dBc, so the specification's -35 dBc allows about 0.66 mV of 250 MHz ripple on the tile node. That agrees with the supply pushing of about 14 GHz/V, which gives a deviation of 14 MHz and a sideband of -31 dBc for 1 mV.
 
