@@ -38,12 +38,12 @@ The tdc bench reads, at every sample of its decks, the delay from the rising sam
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| retime delay, sample clock to code clock (retime_delay_ps) | 190.2 ps | 302.9 ps | 120.2 ps | `signoff sim signoff/dhara.toml tdc --corner tt` and `--corner ff` at a6186dd; ss from a scratch copy of the 1 ps deck (below) |
-| setup of the code to the code clock (retime_setup_ps) | 150.1 ps | 255.5 ps | 95.8 ps | same |
+| retime delay, sample clock to code clock (retime_delay_ps) | 189.1 ps | 301.5 ps | 119.6 ps | `signoff sim signoff/dhara.toml tdc` at each corner on the tree of 8157d35, with the 3-bit dither |
+| setup of the code to the code clock (retime_setup_ps) | 148.6 ps | 245.4 ps | 95.3 ps | same |
 | ref_clk pin to sample clock | 117.3 ps | 166.8 ps | 86.9 ps | scratch copies of the bench's 1 ps deck at c0351f1, one sample at zero lead |
 | ref_clk pin to tdc_code_0 | 333.2 ps | 507.4 ps | 225.0 ps | same, the warm-up sample |
 
-At ss the bench stopped in its threshold decks at a6186dd: with the junction areas the cells are slower (13.3 ps at tt), the code at zero lead is 7, and no lead from -10 to +15 ps reads 9, so the bench printed no figure there. The ss figures above come from a scratch copy of the bench's 1 ps deck with four samples (leads 0, +20 and -20 ps low, 0 ps high), which read codes 7, 8, 6 and 7. A copy of the bench's deck on the TDC of 1e314e7, with the code retimed on the falling edge, read the same codes, cell delay and dither shift at tt as the present one (13.31 against 13.30 ps, 3.62 ps), so the retime clock does not move the sampling.
+Before the merge with the 3-bit dither the bench stopped at ss in its threshold decks (a6186dd): with the junction areas and the half-cell dither load the code at zero lead was 7, and no lead from -10 to +15 ps read 9. With the seven dither units the code at zero lead is 8 at every corner and the step from 8 to 9 lies at 3.75, 6.74 and 2.13 ps (tt, ss, ff), inside the decks' span.
 
 ## Dither
 
