@@ -90,7 +90,7 @@ test logic-4 {a doubled Ki in the integral path fails the gear and increments ca
 
 test logic-5 {a doubled Kp in the proportional path fails the increments case} -body {
     bug_bench doubled_kp
-} -result {1 {{failed: loop filter increments}}}
+} -result {3 {{failed: drift with band walks} {failed: cold start gain_0.5 N 20} {failed: loop filter increments}}}
 
 test logic-6 {a flipped error sign in the filter fails the increments case} -body {
     lassign [bug_bench flipped_sign] count names

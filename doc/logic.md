@@ -298,13 +298,13 @@ tests/logic/bugs holds patches that tests/logic.test applies to a copy of rtl/ b
 | patch | what it breaks | failed cases |
 |---|---|---|
 | doubled_ki | Ki·e twice over in the integral path | acquisition gear change, loop filter increments (every loop case still locks and settles) |
-| doubled_kp | Kp·e twice over in the proportional path | loop filter increments only |
+| doubled_kp | Kp·e twice over in the proportional path | loop filter increments, drift with band walks, cold start at gain 0.5 and N = 20 |
 | flipped_sign | the error's sign in both filter paths | 76 cases, the increments case among them |
 | acquisition_bump | Kp,acq·e at the switch, the fault of DR22 | acquisition gear change, loop filter increments |
 | doubled_ki_gains | the nominal Ki of every ratio doubled, so the zero moves to 3 MHz | the nine normalisation cases (their zero check) |
 | no_restart | div_restart never pulsed | the 21 hops |
 
-A doubled Ki or Kp passes every lock, hop and settling case of the plant, so only the increment and gear checks name them.
+A doubled Ki passes every lock, hop and settling case of the plant, so only the increment and gear checks name it. A doubled Kp did the same before the serial normaliser and the 3-bit dither were merged. On the merged logic it also fails the drift case with band walks and the cold start at gain 0.5 and N = 20 (`tclsh tests/run.tcl` on 8157d35 with this patch).
 
 The reset test checks every output after reset with the clock stopped, after four reference cycles in reset, and after each of eight edges from the release. An x or z bit, COARSE other than 255, or a wrong enable_n or clk_enable (high and low in reset, enable_n low from the third edge on and clk_enable high from the fourth) each add one to reset_unknown_outputs. The test also holds reg_we and reg_re at x after reset. Icarus takes an x condition as false, so the registers keep their reset values.
 
