@@ -315,8 +315,8 @@ The reset test checks every output after reset with the clock stopped, after fou
 | reset test and the bench around the plant | `tclsh benches/logic.tcl` | reset_unknown_outputs = 0, failures = 0 |
 | reset test with enable_n, COARSE or clk_enable forced wrong | `tclsh tests/run.tcl` (logic-3) | a count above 0 for each |
 | bench around the plant on each deliberate test bug | `tclsh tests/run.tcl` (logic-4 to logic-9) | each fails the cases in the table above |
-| filter, sigma-delta, lock, time-out, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 39 passed, 0 failed |
-| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 8896 generic cells with 828 flops, no read_slang warnings |
+| filter, sigma-delta, lock, time-out, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 41 passed, 0 failed |
+| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 9824 generic cells with 849 flops on the merged logic (8896 and 828 before the 3-bit dither), no read_slang warnings |
 | parser of the flow's reports | `tclsh tests/run.tcl` (flow-1 to flow-19) | all pass |
 | stock OpenROAD flow | `signoff sim signoff/dhara.toml flow` | route_violations = 0, setup_slack_ns = -1.025, hold_slack_ns = 0.0288 |
 
