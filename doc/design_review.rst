@@ -508,8 +508,9 @@ out of it.
      - A 3-bit pseudo-random dither on seven identical units, each an eighth
        of a cell, with d/8 - 7/16 of a cell subtracted in the logic.
      - ``tdc`` bench rows ``tdc_dither_gap_error`` and ``tdc_in_lock_gain``
-       at every corner (now); loop bench loop response with the in-lock
-       gain (*to come*, not run with the new dither)
+       at every corner; the ``loop`` bench's printed loop response of the six
+       stored gain sets with the in-lock gain at every corner; the bandwidth
+       rows on the model bench (*to come*)
    * - DR47
      - The lock point sits on one gap between dither thresholds, so that
        gap sets the in-lock gain, and binary loads off by 20% move it
