@@ -318,7 +318,7 @@ The reset test checks every output after reset with the clock stopped, after fou
 | filter, sigma-delta, lock, time-out, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 41 passed, 0 failed |
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 9824 generic cells with 849 flops on the merged logic (8896 and 828 before the 3-bit dither), no read_slang warnings |
 | parser of the flow's reports | `tclsh tests/run.tcl` (flow-1 to flow-19) | all pass |
-| stock OpenROAD flow | `signoff sim signoff/dhara.toml flow` | route_violations = 0, setup_slack_ns = -1.025, hold_slack_ns = 0.0288 |
+| stock OpenROAD flow | `signoff sim signoff/dhara.toml flow` | route_violations = 0, setup_slack_ns = 0.0339, hold_slack_ns = 0.0212 |
 
 The loop testbench checks the reset gains, the gate open in bypass, the bypass codes and their decode, the switch to lock without a jump, the integrator slope (20 cycles of e = +1 give exactly 20·KI), the proportional step, the sigma-delta mean (the sum of 2^16 codes equals y exactly), the lock count (not at 31 cycles, asserted at 32, restarted by |e| = 2) with clk_enable closed until locked and open from it, the gate kept open into hold, both clamps without windup, every register rejection, the dither codes (all eight seen in 64 cycles, each sample's correction the code that delayed it, 2d - 7 sixteenths out of e and e in half cells rounded, none with the bit clear), the search that a loop closed from the present codes starts after 512 cycles without lock, and the read-back of CTRL, STATUS and CODES (CODES in bypass, since in lock the dither moves the fine code from cycle to cycle and the bench reads it a cycle apart).
 
@@ -382,21 +382,21 @@ The register port's delays come from `at_mean_arrival` of signoff's sdc.tcl, whi
 
 ### Results
 
-`signoff sim signoff/dhara.toml flow` at 5abfc55 ran the bench once (at tt, its only corner) and printed:
+`signoff sim signoff/dhara.toml flow` on the merged logic (serial normaliser and 3-bit dither, tree of 8157d35) ran the bench once (at tt, its only corner) and printed:
 
-| figure | value | row |
-|---|---|---|
-| route_violations | 0 | flow_routed, met |
-| setup_slack_ns | 0.0427 | flow_setup_slack, met |
-| hold_slack_ns | 0.0245 | flow_hold_slack, met |
-| cells | 10,755, of which 828 flops and 339 tie cells | |
-| area_um2 | 1362, 61% of the core | |
-| power_slow_mw, power_fast_mw | 3.20, 5.21 | |
-| cpu_s | 2221 | |
+| figure | merged logic | before the 3-bit dither (5abfc55) | row |
+|---|---|---|---|
+| route_violations | 0 | 0 | flow_routed, met |
+| setup_slack_ns | 0.0339 | 0.0427 | flow_setup_slack, met |
+| hold_slack_ns | 0.0212 | 0.0245 | flow_hold_slack, met |
+| cells | 12,331 | 10,755, of which 828 flops and 339 tie cells | |
+| area_um2 | 1545 | 1362, 61% of the core | |
+| power_slow_mw, power_fast_mw | 3.47, 5.65 | 3.20, 5.21 | |
+| cpu_s | 3105 | 2221 | |
 
-The run took 37 minutes of CPU and about 21 minutes of wall time on two cores, against the 15 minutes of CPU that the architecture allows the bench. Detailed routing took 28.6 of them, global routing with its repair 3.5, and the rest of the flow 5.0. A run of the same tree by hand (`tclsh benches/flow.tcl` at 780791b) gave the same figures in 2228 s. The power is at 250 MHz with the tool's default switching activity, since the flow is given no activity from simulation, and combinational cells draw 89% of it. The loop decks take the fast corner's figure as the logic's pulse load (Closed loop, Supply and return).
+The merged run took 52 minutes of CPU on two cores, beside three other benches, against the 15 minutes of CPU that the architecture allows the bench. The run at 5abfc55 took 37 minutes of CPU and about 21 minutes of wall time, of which detailed routing took 28.6, global routing with its repair 3.5 and the rest of the flow 5.0. The merged logic maps to about 1,600 more cells, and the filter's products now take a 9-bit error in place of a 6-bit one. The power is at 250 MHz with the tool's default switching activity, since the flow is given no activity from simulation, and combinational cells draw 89% of it (run at 5abfc55). The loop decks do not take it yet: at the stated decoupling the pulse load disturbs the DCO (Closed loop, Supply and return, and pending item logic_supply).
 
-An openroad session on the final database, SPEF and SDC of the hand run (`report_checks` at each corner, a scratch script not kept in the tree) gave:
+An openroad session on the final database, SPEF and SDC of the hand run at 780791b (`report_checks` at each corner, a scratch script not kept in the tree) gave:
 
 - Slow: the worst setup path is the output coarse[3], from the band flop, 42.7 ps inside its 500 ps. The worst path from tdc_code (to fine_therm[1]) has 284.5 ps of slack: it reaches the flop 3.31 ns after the TDC's 520 ps launch at the kit's slow corner.
 - Fast: the worst hold path is reg_wdata[9] to the KI register, 24.5 ps, and the least hold slack from tdc_code is 167.0 ps.
