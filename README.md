@@ -1,6 +1,6 @@
 # dhara-tile
 
-dhara-tile is a per-tile clock IP for a many-core accelerator. It is an all-digital integer-N PLL on ASAP7 that multiplies a 250 MHz reference by N = 10 to 20 in steps of 2, so the tile clock hops between 2.5 and 5.0 GHz in 500 MHz steps. A three-stage inverter ring is tuned by a binary coarse bank and a segmented fine bank of identical switched-capacitor units, a 16-cell flash TDC compares the divided clock with the reference, and a SystemVerilog loop filter with a sigma-delta on the fine code closes the loop at 250 MHz. The design is pre-layout, at 0.7 V ±5% from -20 to 105 °C on the kit's predictive FinFET models.
+dhara-tile is a per-tile clock IP for a many-core accelerator. It is an all-digital integer-N PLL on ASAP7 that multiplies a 250 MHz reference by N = 10 to 20 in steps of 2, so the tile clock hops between 2.5 and 5.0 GHz in 500 MHz steps. A three-stage inverter ring is tuned by a binary coarse bank and a segmented fine bank of identical switched-capacitor units, a 16-cell flash TDC with a 3-bit pseudo-random dither of its sample clock compares the divided clock with the reference, and a SystemVerilog loop filter with a sigma-delta on the fine code closes the loop at 250 MHz. The design is pre-layout, at 0.7 V ±5% from -20 to 105 °C on the kit's predictive FinFET models.
 
 ```
  ref_in ─► ref_buffer ─► ref_clk ─┬──────────────────────────► logic (250 MHz)
@@ -112,4 +112,4 @@ The tests (the project's own unit tests, then the sign-off run):
 
 ## Tools
 
-ngspice 45 with the kit's BSIM-CMG models through OSDI, OpenVAF for the loop model's Verilog-A, xschem for netlisting, Icarus Verilog for the logic (run inside ngspice through XSPICE d_cosim), Yosys with read_slang and OpenROAD-flow-scripts for `make flow`, Tcl 8.6, GNU make and `signoff`. `.ci/run` installs the Debian packages (tcl, make, patch, python3, python3-numpy) where they are missing and checks that the others, openvaf among them, are on the path.
+ngspice 45 with the kit's BSIM-CMG models through OSDI, OpenVAF for the loop model's Verilog-A, xschem for netlisting, Icarus Verilog for the logic (run inside ngspice through XSPICE d_cosim), Yosys with read_slang and OpenROAD-flow-scripts (in $FLOW_HOME) for the flow bench and `make flow`, Tcl 8.6, GNU make and `signoff`. `.ci/run` installs the Debian packages (tcl, make, patch, python3, python3-numpy) where they are missing and checks that the others, openvaf, yosys, openroad and the flow scripts among them, are there.
