@@ -300,16 +300,22 @@ proc band_ends {process} {
         [list $last_band [list [list 63 [dict get $cycles low]] [list 55 [dict get $cycles low]]] $f_slow [expr {[dict get $settle start] + 1.0 / $f_slow}]]]
 }
 
-# Range ends alone, for the check with every wire load doubled.
-proc end_figures {} {
-    global measured cpu last_band expected_top
+# Clears the readings and the CPU count, and returns the process.
+proc start_corner {} {
+    global measured cpu expected_top
     set measured {}
     set cpu 0.0
     set process [string tolower [spice::env SIGNOFF_PROCESS]]
     if {![dict exists $expected_top $process]} {
         error "dco: no expected frequency for process '$process'"
     }
-    band_ends $process
+    return $process
+}
+
+# Range ends alone, for the check with every wire load doubled.
+proc end_figures {} {
+    global measured cpu last_band
+    band_ends [start_corner]
     dict create \
         f_high_ghz [format %.4f [expr {[dict get $measured 0 0] / 1e9}]] \
         f_high_fine8_ghz [format %.4f [expr {[dict get $measured 0 8] / 1e9}]] \
@@ -330,15 +336,8 @@ proc end_figures {} {
 # boundary next to it, where the most units switch. The step case is read
 # at the first carry.
 proc corner_figures {} {
-    global expected_top period_ratio f_top f_bottom last_band measured cpu cycles settle
-    set measured {}
-    set cpu 0.0
-    set process [string tolower [spice::env SIGNOFF_PROCESS]]
-    if {![dict exists $expected_top $process]} {
-        error "dco: no expected frequency for process '$process'"
-    }
-
-    band_ends $process
+    global period_ratio f_top f_bottom last_band measured cpu cycles settle
+    band_ends [start_corner]
     set f_high [dict get $measured 0 0]
     set f_low [dict get $measured $last_band 63]
 
