@@ -970,7 +970,7 @@ if {[lindex $argv 0] eq "whole"} {
     puts "check run: codes $check_codes, DCO edges a div period $counts"
     puts "check run: first error [dict get $check first_error], fine code $fine_before to $fine_after"
     puts "check run: div-to-reference error [lmap e $errors {format %.1f [expr {$e * 1e12}]}] ps"
-    puts "check run: last change of the error [format %.2f [expr {[dict get $check last_change] * 1e12}]] ps, model [format %.2f [expr {[dict get $check model_change] * 1e12}]] ps"
+    puts "check run: trend of the last five errors [format %.2f [expr {[dict get $check trend] * 1e12}]] ps a cycle, model [format %.2f [expr {[dict get $check model_trend] * 1e12}]] ps"
     puts "check run: [dict get $check reason]"
     puts "check_lowest_code = [dict get $check lowest_code]"
     puts "check_highest_code = [dict get $check highest_code]"

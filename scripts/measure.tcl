@@ -412,6 +412,26 @@ proc measure::edge_errors {ref_edges div_edges} {
 # the first correction, the reference period, and the edge errors of the
 # model's run from the same start. Returns locked, the first failed
 # condition as reason, and the figures judged.
+# Least-squares slope of values taken once a cycle, in their unit a cycle.
+proc measure::slope {values} {
+    require_numbers values $values number
+    set count [llength $values]
+    if {$count < 2} {
+        error "measure: a slope needs two values or more, not $count"
+    }
+    set mean_x [expr {($count - 1) / 2.0}]
+    set mean_y [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set numerator 0.0
+    set denominator 0.0
+    set x 0
+    foreach y $values {
+        set numerator [expr {$numerator + ($x - $mean_x) * ($y - $mean_y)}]
+        set denominator [expr {$denominator + ($x - $mean_x) ** 2}]
+        incr x
+    }
+    return [expr {$numerator / $denominator}]
+}
+
 proc measure::check_decision {record} {
     set bypass_limit_ppm 500
     # One 4 ns period carries about 1 ps of edge noise, 250 ppm.
@@ -419,6 +439,7 @@ proc measure::check_decision {record} {
     set code_low 1
     set code_high 15
     set least_periods 8
+    set trend_edges 5
 
     # INPUT
     foreach key {bypass_ppm codes counts ratio first_error fine_before fine_after errors ref_period model_errors} {
@@ -454,9 +475,9 @@ proc measure::check_decision {record} {
     if {$first_error != [lindex $codes 0] - 8} {
         error "measure: first_error $first_error does not match the first code [lindex $codes 0]"
     }
-    # the first error must lie outside the last three
-    if {[llength $errors] < 4} {
-        error "measure: [llength $errors] edge errors, at least 4 needed to judge the trend"
+    # the first error must lie outside the last five
+    if {[llength $errors] < $trend_edges + 1} {
+        error "measure: [llength $errors] edge errors, at least [expr {$trend_edges + 1}] needed to judge the trend"
     }
     if {[llength $model_errors] < [llength $errors]} {
         error "measure: [llength $model_errors] model edge errors against [llength $errors] of the run"
@@ -491,16 +512,19 @@ proc measure::check_decision {record} {
     # An offset within the bypass allowance moves the error this much over
     # the run with no loop action at all.
     set allowance [expr {$bypass_limit_ppm * 1e-6 * $ref_period * ([llength $errors] - 1)}]
-    set last [expr {[llength $errors] - 1}]
-    set last_change [expr {[lindex $errors $last] - [lindex $errors $last-1]}]
-    set model_change [expr {[lindex $model_errors $last] - [lindex $model_errors $last-1]}]
-    set change_limit [expr {$bypass_limit_ppm * 1e-6 * $ref_period}]
+    # The trend is the slope of the last five edge errors, fitted by least
+    # squares, so that one dither decision moves it by a fifth of what it
+    # moved the last change alone.
+    set count [llength $errors]
+    set trend [slope [lrange $errors end-[expr {$trend_edges - 1}] end]]
+    set model_trend [slope [lrange $model_errors [expr {$count - $trend_edges}] [expr {$count - 1}]]]
+    set trend_limit [expr {$bypass_limit_ppm * 1e-6 * $ref_period}]
     set figures [dict create bypass_ppm $bypass_ppm \
         lowest_code [tcl::mathfunc::min {*}$codes] highest_code [tcl::mathfunc::max {*}$codes] \
         periods [llength $counts] wrong_counts $wrong_counts \
         first_error $first_error fine_step $fine_step \
         error_start $error_start error_end $error_end allowance $allowance \
-        last_change $last_change model_change $model_change]
+        trend $trend model_trend $model_trend]
 
     # CONDITIONS IN ORDER
     set reason ok
@@ -524,9 +548,9 @@ proc measure::check_decision {record} {
     } elseif {$error_start - $error_end <= $allowance} {
         set reason [format "edge error shrank from %.1f ps at closing to %.1f ps over the last three cycles, not by more than the %.1f ps that a %d ppm offset gives alone" \
             [expr {$error_start * 1e12}] [expr {$error_end * 1e12}] [expr {$allowance * 1e12}] $bypass_limit_ppm]
-    } elseif {abs($last_change - $model_change) > $change_limit} {
-        set reason [format "last change of the edge error %.2f ps against the model's %.2f ps, more than %.2f ps apart" \
-            [expr {$last_change * 1e12}] [expr {$model_change * 1e12}] [expr {$change_limit * 1e12}]]
+    } elseif {abs($trend - $model_trend) > $trend_limit} {
+        set reason [format "trend of the last %d edge errors %.2f ps a cycle against the model's %.2f ps, more than %.2f ps apart" \
+            $trend_edges [expr {$trend * 1e12}] [expr {$model_trend * 1e12}] [expr {$trend_limit * 1e12}]]
     }
     return [dict create locked [expr {$reason eq "ok"}] reason $reason {*}$figures]
 }

@@ -385,6 +385,20 @@ test edge-7 {reference edges out of order fail} -body {
     measure::edge_errors {1e-9 9e-9 5e-9} {1e-9 5e-9 9e-9}
 } -returnCodes error -match glob -result {*time order*}
 
+# SLOPE
+test slope-1 {a line falling 3 ps a cycle reads -3 ps, and read backwards +3 ps} -body {
+    set line {15e-12 12e-12 9e-12 6e-12 3e-12}
+    list [format %.2f [expr {[measure::slope $line] * 1e12}]] [format %.2f [expr {[measure::slope [lreverse $line]] * 1e12}]]
+} -result {-3.00 3.00}
+
+test slope-2 {one value fails} -body {
+    measure::slope {1e-12}
+} -returnCodes error -match glob -result {*two values or more*}
+
+test slope-3 {a garbled value fails} -body {
+    measure::slope {1e-12 x 3e-12}
+} -returnCodes error -match glob -result {*'x', which is not a finite number*}
+
 # TRANSISTOR RUN DECISION
 proc check_case {name} {
     set in [open [file join [file dirname [info script]] cases check_$name.txt]]
@@ -420,9 +434,9 @@ test check-4 {the figures judged come back} -body {
         [dict get $result fine_step] [format %.1f [expr {[dict get $result error_start] * 1e12}]] \
         [format %.1f [expr {[dict get $result error_end] * 1e12}]] \
         [format %.1f [expr {[dict get $result allowance] * 1e12}]] \
-        [format %.2f [expr {[dict get $result last_change] * 1e12}]] \
-        [format %.2f [expr {[dict get $result model_change] * 1e12}]]
-} -result {8 13 9 3 40.0 4.0 18.0 -1.00 -1.10}
+        [format %.2f [expr {[dict get $result trend] * 1e12}]] \
+        [format %.2f [expr {[dict get $result model_trend] * 1e12}]]
+} -result {8 13 9 3 40.0 4.0 18.0 -1.50 -1.57}
 
 test check-5 {one code of 0 is no lock} -body {
     decide $centred codes {13 11 10 9 9 0 8 8 8 8}
@@ -497,15 +511,38 @@ test check-23 {a constant offset of 500 ppm with no loop action is no lock} -bod
 
 test check-24 {a constant offset of 1000 ppm with no loop action is no lock} -body {
     decide $centred errors [constant_offset 1000]
-} -result {0 {last change of the edge error -4.00 ps against the model's -1.10 ps, more than 2.00 ps apart}}
+} -result {0 {trend of the last 5 edge errors -4.00 ps a cycle against the model's -1.57 ps, more than 2.00 ps apart}}
 
 test check-25 {a constant offset of 2000 ppm with no loop action is no lock} -body {
     decide $centred errors [constant_offset 2000]
 } -match glob -result {0 {edge error shrank from 40.0 ps at closing to 24.0 ps*}}
 
-test check-26 {a run that goes flat while the model still moves 3.5 ps a cycle is no lock} -body {
+test check-26 {a run that goes flat while the model still moves 4 ps a cycle over the last five edges is no lock} -body {
+    decide $centred model_errors {40e-12 34e-12 30e-12 26e-12 22e-12 18e-12 14e-12 10e-12 6e-12 2e-12}
+} -result {0 {trend of the last 5 edge errors -1.50 ps a cycle against the model's -4.00 ps, more than 2.00 ps apart}}
+
+# The last-change form of the decision failed this model record (last
+# change -1.00 against -3.50 ps). Over five edges the model moves -2.45 ps
+# a cycle, so one late step no longer decides.
+test check-26a {a model that moves 3.5 ps in its last step alone is lock} -body {
     decide $centred model_errors {40e-12 32e-12 26e-12 21e-12 17e-12 14e-12 11e-12 9e-12 7e-12 3.5e-12}
-} -result {0 {last change of the edge error -1.00 ps against the model's -3.50 ps, more than 2.00 ps apart}}
+} -result {1 ok}
+
+# The ff transistor run of the clean-clone CI run of 3f8cf76, with the 3-bit
+# dither: its last change read -1.20 ps against the model's -3.39 ps and
+# failed the last-change form, while both runs settle alike.
+test check-26b {the ff record with the 3-bit dither is lock, and its trends are -3.25 and -3.95 ps a cycle} -body {
+    set record [check_case ff_dither]
+    set result [measure::check_decision $record]
+    list [dict get $result locked] [format %.2f [expr {[dict get $result trend] * 1e12}]] \
+        [format %.2f [expr {[dict get $result model_trend] * 1e12}]]
+} -result {1 -3.25 -3.95}
+
+test check-26c {the ff record against a model that settles 3 ps a cycle slower is no lock} -body {
+    set record [check_case ff_dither]
+    set model [lmap e [dict get $record model_errors] k {0 1 2 3 4 5 6 7 8 9 10} {expr {$e + $k * 3e-12}}]
+    lindex [decide $record model_errors $model] 0
+} -result {0}
 
 test check-27 {a run within 2 ps of the model's last change is lock} -body {
     decide $centred model_errors {40e-12 32e-12 26e-12 21e-12 17e-12 14e-12 11e-12 9e-12 6.5e-12 3.6e-12}
@@ -530,7 +567,7 @@ test check-19 {a first error that is not the first code minus 8 fails} -body {
 
 test check-20 {too few edge errors to judge the trend fail} -body {
     measure::check_decision [dict replace $centred errors {40e-12 3e-12 3e-12}]
-} -returnCodes error -match glob -result {*at least 4*}
+} -returnCodes error -match glob -result {*at least 6*}
 
 test check-21 {a NaN edge error fails} -body {
     measure::check_decision [dict replace $centred errors {40e-12 30e-12 NaN 16e-12 12e-12}]

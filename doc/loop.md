@@ -29,9 +29,11 @@ The DCO search decks start from an operating point instead, with enable_n held l
   - every TDC code after closing lies inside 1 to 15, and at least 8 whole div periods hold exactly N DCO edges each;
   - the first correction moves the fine code in the direction of the first error;
   - the div-to-reference error shrinks by more than a 500 ppm offset alone could move it over the run (18 ps over nine cycles), from the first error to the mean of the last three magnitudes;
-  - the last change of the error agrees within 500 ppm of its interval (2 ps) with the last change of the model's run from the same start, at the bypass frequency.
+  - the trend of the error, the least-squares slope of its last five values, agrees within 500 ppm of the interval (2 ps a cycle) with the trend of the model's run from the same start, at the bypass frequency.
 
-A healthy loop still moves 2 to 3 ps a cycle after ten cycles, so the last test is against the model, not against a flat phase. A phase that walks through zero by drift alone (div 2000 ppm slow, 8 ps a cycle) shrinks by only 16 ps, and a constant 1000 ppm offset with no loop action changes by 4 ps a cycle against the model's 1 ps, so both fail. The unit tests hold these records.
+A healthy loop still moves 2 to 3 ps a cycle after ten cycles, so the last test is against the model, not against a flat phase. A phase that walks through zero by drift alone (div 2000 ppm slow, 8 ps a cycle) shrinks by only 16 ps, and a constant 1000 ppm offset with no loop action moves 4 ps a cycle against the model's 1.6 ps, so both fail. The unit tests hold these records.
+
+The test first compared the last change of the error alone. With the 3-bit dither one decision moves that change by about a picosecond, and in the clean-clone `.ci/run` of 3f8cf76 the ff run read -1.20 ps against the model's -3.39 ps and failed, although its errors (39.9 down to -0.4 ps) and the model's (39.9 down to 0.5 ps) settle alike. Their trends over the last five edges are -3.25 and -3.95 ps a cycle, and at tt and ss of the same run -3.42 against -3.21 and -4.69 against -4.12 ps. The ff record is kept as a unit test case.
 
 The bench prints each figure (`bypass_freq_error_ppm`, `bypass_period_spread_ppm`, `check_lowest_code`, `check_highest_code`, `check_wrong_counts`, `check_error_start_ps`, `check_error_end_ps`, `check_locked`). Power and spur are printed only from a transistor run that passes, and the model is compared with it only then. clk_out stays gated until the lock detector asserts, after 32 cycles, so the transistor run is read at the dco_buffer output ahead of the gate.
 
