@@ -563,3 +563,18 @@ out of it.
        lock on the same edges as before.
      - ``flow`` bench setup slack; ``make logic-test`` (the gate and lock
        checks) and the reset test
+   * - DR39
+     - The transistor run's decision compared the last change of the edge
+       error with the model's within 2 ps, and one dither decision sets that
+       change. In the clean-clone CI run of 3f8cf76 the ff run read -1.20 ps
+       against the model's -3.39 ps and failed while both settled alike.
+     - lock rows can fail a healthy loop
+     - The decision compares the least-squares slope of the last five edge
+       errors with the model's over the same edges, within 500 ppm of the
+       interval (2 ps a cycle). The walking record, the constant offsets
+       and a run that goes flat while the model moves 4 ps a cycle still
+       give no lock.
+     - unit tests check-22 to check-26c (the ff record of that run gives
+       lock, and no lock against a model 3 ps a cycle slower); the ``loop``
+       bench at every corner. The tt record of d2259ab that the review
+       names was not kept, so it is not a test case.

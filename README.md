@@ -22,41 +22,44 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
-| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, `.ci/run` of d2259ab | model DCO with schematic TDC, and schematic |
-| settling run: frequency error over the last 16 cycles | 51.80 ppm | 75.76 ppm | 50.09 ppm | same | model DCO with schematic TDC |
-| settling run: lock detector asserted, after closing | 236.0 ns | 244.0 ns | 308.0 ns | same | model DCO with schematic TDC |
-| settling run: first of the cycles that stay within one code of 8 | 48.0 ns | 32.0 ns | 140.0 ns | same | model DCO with schematic TDC |
-| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 2708, 1634 | 2868, 1730 | 3457, 2085 | same | model |
-| loop response of the six stored gain sets, TDC as a linear gain: bandwidth, lowest phase margin | 7.505 to 8.492 MHz, 62.75 deg | 7.805 to 8.302 MHz, 62.90 deg | 7.673 to 9.206 MHz, 62.84 deg | same | model |
-| transistor run: TDC codes after closing | 12 12 12 11 11 11 11 10 10 9 | 11 11 11 10 10 10 10 9 9 9 | 14 14 13 12 12 11 10 9 9 9 | same | schematic |
-| transistor run: first correction | 4, fine 33 to 35 | 3, fine 17 to 19 | 6, fine 25 to 30 | same | schematic |
-| transistor run: div-to-reference error, first and mean of the last three magnitudes | 39.87 and 7.21 ps | 39.64 and 8.34 ps | 39.85 and 1.60 ps | same | schematic |
-| transistor run: last change of that error, and the model's from the same start | -1.57 ps, model -3.49 ps | -2.29 ps, model -2.14 ps | -1.65 ps, model -1.61 ps | same | schematic and model |
-| transistor run in bypass: frequency over each of the last two div periods before the pause | 119.7 123.9 ppm | 137.5 137.5 ppm | -107.2 -113.5 ppm | same | schematic |
-| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 3.9% | 7.4% | 4.7% | same | model and schematic |
-| supply power, transistor run in lock | 15.769 mW | 9.508 mW | 25.596 mW | same | schematic |
-| spur at 250 MHz offset, transistor run in lock | -56.22 dBc | -54.59 dBc | -56.27 dBc | same | schematic |
-| TDC cell delay (rising) and div lead at which the code steps from 8 to 9 | 10.17 ps, 2.71 ps | 14.62 ps, 6.73 ps | 7.57 ps, 1.13 ps | same, TDC sample decks | schematic |
-| preset band and fine code for 5.0 GHz, fine step in that band | 32, 33, 2.4895 MHz | 6, 17, 3.3848 MHz | 75, 25, 1.5112 MHz | same, DCO search | schematic |
-| frequency one reference cycle after a thermometer element switches off, against a held run | 3.2% of a fine step | 2.3% of a fine step | -0.5% of a fine step | same, DCO search | schematic |
-| DCO f_low (band 255, fine 63) at -20 / 105 C | 1.0981 / 0.9632 GHz | 0.6775 / 0.5990 GHz | 1.8000 / 1.5682 GHz | dco bench, same `.ci/run` | schematic |
-| DCO f_high (band 0, fine 0) at -20 / 105 C | 9.6190 / 8.3825 GHz | 6.4933 / 5.7090 GHz | 13.9275 / 12.0335 GHz | same | schematic |
-| DCO at the range rows' margin codes: band 0, fine 8 at 105 C and band 255, fine 55 at -20 C | 8.3453, 1.0990 GHz | 5.6793, 0.6780 GHz | 11.9873, 1.8013 GHz | same | schematic |
-| smallest band overlap at -20 / 105 C | 47.85 / 48.49% | 47.02 / 48.03% | 48.38 / 48.81% | same | schematic |
-| largest and smallest fine step at -20 C | 2.6430, 0.5982 MHz | 3.8314, 0.9146 MHz | 1.5489, 0.3567 MHz | same | schematic |
-| largest and smallest fine step at 105 C | 2.8505, 0.6602 MHz | 3.6752, 1.0444 MHz | 1.8406, 0.4160 MHz | same | schematic |
-| DCO step case at -20 / 105 C: thermometer element off, one reference cycle later against a held deck, in % of a fine step | 0.63 / -0.12% | -0.08 / -0.09% | -0.71 / 0.10% | same | schematic |
-| DCO step case at -20 / 105 C: carry to a faster band, the same | 104.54 / 144.65% | 164.76 / 83.66% | 90.75 / 125.05% | same | schematic |
-| coarse plate time constant, fitted after the carry, at -20 / 105 C | 2.912 / 2.750 ns | 3.571 / 3.830 ns | 2.029 / 2.113 ns | same | schematic |
-| smallest fine step over 16 mismatch seeds | 2.3733 MHz |  |  | dco_mismatch bench, same `.ci/run` | schematic |
-| merged fine elements against unit by unit, largest frequency difference | 0.19 ppm | 0.01 ppm | 0.49 ppm | dco_merge bench, same `.ci/run` | schematic |
-| random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.1061 ps | 1.5106 ps | 0.7237 ps | model bench, same `.ci/run` | estimate |
+| locked (settling run and transistor run both pass) | 1 | 1 | 0 under the last-change test, 1 under the trend test | loop bench, `.ci/run` of 3f8cf76; ff by the decision of d2bac53 on the same record (unit test check-26b) | model DCO with schematic TDC, and schematic |
+| settling run: frequency error over the last 16 cycles | 11.84 ppm | 43.18 ppm | 20.77 ppm | same `.ci/run` | model DCO with schematic TDC |
+| settling run: lock detector asserted, after closing | 280.0 ns | 280.0 ns | 320.0 ns | same | model DCO with schematic TDC |
+| settling run: first of the cycles that stay within one code of 8 | 108.0 ns | 32.0 ns | 180.0 ns | same | model DCO with schematic TDC |
+| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 3792, 2288 | 3968, 2394 | 4166, 2513 | same | model |
+| loop response of the six stored gain sets, TDC at its in-lock gain: bandwidth, lowest phase margin | 7.368 to 7.808 MHz, 62.66 deg | 7.623 to 7.819 MHz, 62.81 deg | 7.009 to 8.369 MHz, 62.38 deg | same | model |
+| transistor run: TDC codes after closing | 11 11 11 11 11 10 10 9 9 9 | 10 10 10 10 10 10 10 9 9 9 | 13 13 12 12 12 11 10 9 9 9 | same | schematic |
+| transistor run: first correction | 3, fine 30 to 32 | 2, fine 45 to 47 | 5, fine 20 to 25 | same | schematic |
+| transistor run: div-to-reference error, first and mean of the last three magnitudes | 39.85 and 3.03 ps | 39.62 and 2.44 ps | 39.91 and 1.85 ps | same | schematic |
+| transistor run: trend of that error over the last five edges, and the model's from the same start | -3.42, model -3.21 ps a cycle | -4.69, model -4.12 ps a cycle | -3.25, model -3.95 ps a cycle | same, from the printed errors | schematic and model |
+| transistor run in bypass: frequency over each of the last two div periods before the pause | 100.6 101.4 ppm | 111.9 112.0 ppm | -13.2 -13.1 ppm | same | schematic |
+| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 4.9% | 2.7% | not printed, since the run failed the last-change test | same | model and schematic |
+| supply power, transistor run in lock (logic load at its 0.1 mW estimate) | 15.765 mW | 9.461 mW | not printed | same | schematic |
+| spur at 250 MHz offset, transistor run in lock | -55.47 dBc | -56.52 dBc | not printed | same | schematic |
+| TDC cell delay (rising) and div lead at which the code steps from 8 to 9 | 13.41 ps, 3.75 ps | 19.39 ps, 6.74 ps | 9.78 ps, 2.13 ps | same, TDC sample decks | schematic |
+| preset band and fine code for 5.0 GHz, fine step in that band | 30, 30, 2.3734 MHz | 3, 45, 3.2168 MHz | 73, 20, 1.4409 MHz | same, DCO search | schematic |
+| frequency one reference cycle after a thermometer element switches off, against a held run | 4.6% of a fine step | -0.4% of a fine step | 4.0% of a fine step | same, DCO search | schematic |
+| DCO f_low (band 255, fine 63) at -20 / 105 C | 1.1049 / 0.9691 GHz | 0.6824 / 0.6033 GHz | 1.8084 / 1.5758 GHz | dco bench, same `.ci/run` | schematic |
+| DCO f_high (band 0, fine 0) at -20 / 105 C | 9.0176 / 7.8640 GHz | 6.1939 / 5.4473 GHz | 12.8075 / 11.1045 GHz | same | schematic |
+| DCO at the range rows' margin codes: band 0, fine 8 at 105 C and band 255, fine 55 at -20 C | 7.8313, 1.1058 GHz | 5.4203, 0.6829 GHz | 11.0669, 1.8098 GHz | same | schematic |
+| band 0, fine 8 at ss, 105 C with every wire load doubled | | 5.3292 GHz | | `make dco-ends CORNER=ss WIRE_SCALE=2` on 651ca00 | schematic |
+| smallest band overlap at -20 / 105 C | 46.66 / 47.23% | 46.38 / 47.07% | 47.02 / 46.74% | dco bench, same `.ci/run` | schematic |
+| largest and smallest fine step at -20 C | 2.3828, 0.5731 MHz | 3.5313, 0.9052 MHz | 1.5023, 0.3411 MHz | same | schematic |
+| largest and smallest fine step at 105 C | 2.6868, 0.6608 MHz | 3.3110, 1.0084 MHz | 1.7278, 0.3778 MHz | same | schematic |
+| DCO step case at -20 / 105 C: thermometer element off, one reference cycle later against a held deck, in % of a fine step | -0.05 / -0.07% | 0.02 / 0.00% | 0.21 / 0.04% | same | schematic |
+| DCO step case at -20 / 105 C: carry to a faster band, the same | 71.78 / 103.81% | 44.08 / 68.34% | 68.15 / 96.08% | same | schematic |
+| coarse plate time constant, fitted after the carry, at -20 / 105 C | 2.979 / 3.196 ns | 4.017 / 4.396 ns | 1.955 / 2.052 ns | same | schematic |
+| smallest fine step over 16 mismatch seeds | 2.2778 MHz |  |  | dco_mismatch bench, same `.ci/run` | schematic |
+| merged fine elements against unit by unit, largest frequency difference | 0.02 ppm | 0.03 ppm | 0.02 ppm | dco_merge bench, same `.ci/run` | schematic |
+| ring power from vdd_dco at 5.0 GHz, free ring at 1 MHz | 15.71 mW, -101.49 dBc/Hz | 9.38 mW, -99.49 dBc/Hz | 25.53 mW, -104.03 dBc/Hz | model bench, same `.ci/run` | estimate for the noise |
+| random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.2143 ps | 1.7029 ps | 0.8283 ps | same | estimate |
 | logic bench failures, outputs unknown after reset | 0, 0 |  |  | logic bench, same `.ci/run` (around a SystemVerilog stand-in plant) | RTL |
-| divider: wrong periods over M = 5 to 10, a change of M and three restarts at M = 5 and 10, wrong counts | 0, 0 | 0, 0 | 0, 0 | divider bench, same `.ci/run` | schematic |
-| divider: first div edge after the reference edge that ends div_restart, M = 10 / M = 5 | 4.356 / 4.663 ns | 4.396 / 4.704 ns | 4.331 / 4.637 ns | same | schematic |
-| TDC dither: worst of the eight gaps between dither thresholds against an eighth of the rising cell delay, and the in-lock gain's worst deviation from one at half to twice the random time error | 1.07% of a cell, 5.30% | 1.23% of a cell, 5.29% | 1.28% of a cell, 4.01% | `signoff sim signoff/dhara.toml tdc` at each corner on 4256772 | schematic, and model for the gain |
+| divider: wrong periods over M = 5 to 10, a change of M and three restarts at M = 5 and 10, wrong counts | 0, 0 | 0, 0 | DIVIDER_FF | divider bench, same `.ci/run` | schematic |
+| TDC dither: worst of the eight gaps between dither thresholds against an eighth of the rising cell delay, and the in-lock gain's worst deviation from one at half to twice the random time error | 1.05% of a cell, 5.39% | 1.25% of a cell, 5.09% | 1.29% of a cell, 3.57% | tdc bench, same `.ci/run` | schematic, and model for the gain |
+| TDC code retime: delay of the code clock after the sample clock, and the code's setup to it | 189.1, 148.6 ps | 301.5, 245.4 ps | 119.6, 95.3 ps | `signoff sim signoff/dhara.toml tdc` at each corner on the tree of 8157d35 | schematic |
+| TDC cell delay, code at zero error | 13.68 ps, 8 | 19.53 ps, 8 | 9.98 ps, 8 | tdc bench, same `.ci/run` | schematic |
+| OpenROAD flow: route violations, setup and hold slack at the kit's slow and fast corners with a 5% derate | FLOW_ROW | | | flow bench, same `.ci/run` | logic, routed |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
-| TDC cell delay, code at zero error | 13.68 ps, 8 | 19.53 ps, 8 | 9.98 ps, 8 | `signoff sim signoff/dhara.toml tdc` at each corner on 4256772, with the junction areas of 1e314e7 | schematic |
 | wall time and summed CPU of `.ci/run` on 8 cores | 56.3 minutes, 352 minutes of CPU | | | `.ci/run` of d2259ab in a clean clone; CPU from the shell's times of every ngspice and the transistor runs' own (dco 67, dco_mismatch 24, divider 59, loop 103 plus 71 in the transistor runs, model 14, tdc 11 minutes). Over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`): the divider bench, which starts once the loop runs free their tokens, ends the run with its ff count deck at 13.89 GHz | |
 
 The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power comes from the flow (`doc/logic.md`, OpenROAD flow). The CPU time of each deck is in `doc/loop.md`.
