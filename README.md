@@ -54,15 +54,16 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | ring power from vdd_dco at 5.0 GHz, free ring at 1 MHz | 15.71 mW, -101.49 dBc/Hz | 9.38 mW, -99.49 dBc/Hz | 25.53 mW, -104.03 dBc/Hz | model bench, same `.ci/run` | estimate for the noise |
 | random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.2143 ps | 1.7029 ps | 0.8283 ps | same | estimate |
 | logic bench failures, outputs unknown after reset | 0, 0 |  |  | logic bench, same `.ci/run` (around a SystemVerilog stand-in plant) | RTL |
-| divider: wrong periods over M = 5 to 10, a change of M and three restarts at M = 5 and 10, wrong counts | 0, 0 | 0, 0 | DIVIDER_FF | divider bench, same `.ci/run` | schematic |
+| divider: wrong periods over M = 5 to 10, a change of M and three restarts at M = 5 and 10, wrong counts | 0, 0 | 0, 0 | 0, 0 | divider bench, same `.ci/run` | schematic |
+| divider: first div edge after the reference edge that ends div_restart, M = 10 / M = 5 | 4.375 / 4.682 ns | 4.422 / 4.731 ns | 4.345 / 4.651 ns | same | schematic |
 | TDC dither: worst of the eight gaps between dither thresholds against an eighth of the rising cell delay, and the in-lock gain's worst deviation from one at half to twice the random time error | 1.05% of a cell, 5.39% | 1.25% of a cell, 5.09% | 1.29% of a cell, 3.57% | tdc bench, same `.ci/run` | schematic, and model for the gain |
 | TDC code retime: delay of the code clock after the sample clock, and the code's setup to it | 189.1, 148.6 ps | 301.5, 245.4 ps | 119.6, 95.3 ps | `signoff sim signoff/dhara.toml tdc` at each corner on the tree of 8157d35 | schematic |
 | TDC cell delay, code at zero error | 13.68 ps, 8 | 19.53 ps, 8 | 9.98 ps, 8 | tdc bench, same `.ci/run` | schematic |
-| OpenROAD flow: route violations, setup and hold slack at the kit's slow and fast corners with a 5% derate | FLOW_ROW | | | flow bench, same `.ci/run` | logic, routed |
+| OpenROAD flow: route violations, worst setup and hold slack at the kit's slow and fast corners with a 5% derate, cells, power at the slow and fast corners | 0, +0.0339 ns, +0.0212 ns, 12,331 cells, 3.47 and 5.65 mW | | | flow bench, same `.ci/run` | logic, routed |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
-| wall time and summed CPU of `.ci/run` on 8 cores | 56.3 minutes, 352 minutes of CPU | | | `.ci/run` of d2259ab in a clean clone; CPU from the shell's times of every ngspice and the transistor runs' own (dco 67, dco_mismatch 24, divider 59, loop 103 plus 71 in the transistor runs, model 14, tdc 11 minutes). Over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`): the divider bench, which starts once the loop runs free their tokens, ends the run with its ff count deck at 13.89 GHz | |
+| wall time and summed CPU of `.ci/run` on 8 cores | 76.4 minutes, about 474 minutes of CPU | | | `.ci/run` of 3f8cf76 in a clean clone; CPU from the run folders' records (dco 71.5, dco_mismatch 24.8, dco_merge 1.8, divider 65.3, loop 131.4 plus 82.1 in the transistor runs, model 15.0, tdc 24.9, flow 54.3 minutes; the logic bench's Icarus runs are not counted). Over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`), inside CI's 120 minutes | |
 
-The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose power comes from the flow (`doc/logic.md`, OpenROAD flow). The CPU time of each deck is in `doc/loop.md`.
+The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic (3.47 to 5.65 mW from the flow), whose load the decks carry at a 0.1 mW estimate for now (pending `logic_supply`). The CPU time of each deck is in `doc/loop.md`.
 
 Rows not met, and parts not built yet, are on `signoff/pending`.
 
