@@ -119,20 +119,7 @@ proc measure::fitted_frequency {times values threshold t_start t_stop {cycles 20
     if {$count < $cycles + 1} {
         error "measure: $count rising edges between $t_start and $t_stop, fewer than $cycles cycles"
     }
-    set mean_n [expr {($count - 1) / 2.0}]
-    set mean_t 0.0
-    foreach t $edges {
-        set mean_t [expr {$mean_t + $t / $count}]
-    }
-    set num 0.0
-    set den 0.0
-    set n 0
-    foreach t $edges {
-        set num [expr {$num + ($n - $mean_n) * ($t - $mean_t)}]
-        set den [expr {$den + ($n - $mean_n) ** 2}]
-        incr n
-    }
-    return [expr {$den / $num}]
+    return [expr {1.0 / [slope $edges]}]
 }
 
 proc measure::ppm {frequency target} {
