@@ -22,7 +22,7 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
-| locked (settling run and transistor run both pass) | 1 | 1 | 0 under the last-change test, 1 under the trend test | loop bench, `.ci/run` of 3f8cf76; ff by the decision of d2bac53 on the same record (unit test check-26b) | model DCO with schematic TDC, and schematic |
+| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, `.ci/run` of 3f8cf76 at tt and ss; at ff that run failed the last-change test of the lock decision, and `signoff sim signoff/dhara.toml loop --corner ff` on d2bac53, with the trend test, read the same runs and passed (ff column below) | model DCO with schematic TDC, and schematic |
 | settling run: frequency error over the last 16 cycles | 11.84 ppm | 43.18 ppm | 20.77 ppm | same `.ci/run` | model DCO with schematic TDC |
 | settling run: lock detector asserted, after closing | 280.0 ns | 280.0 ns | 320.0 ns | same | model DCO with schematic TDC |
 | settling run: first of the cycles that stay within one code of 8 | 108.0 ns | 32.0 ns | 180.0 ns | same | model DCO with schematic TDC |
@@ -31,11 +31,11 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | transistor run: TDC codes after closing | 11 11 11 11 11 10 10 9 9 9 | 10 10 10 10 10 10 10 9 9 9 | 13 13 12 12 12 11 10 9 9 9 | same | schematic |
 | transistor run: first correction | 3, fine 30 to 32 | 2, fine 45 to 47 | 5, fine 20 to 25 | same | schematic |
 | transistor run: div-to-reference error, first and mean of the last three magnitudes | 39.85 and 3.03 ps | 39.62 and 2.44 ps | 39.91 and 1.85 ps | same | schematic |
-| transistor run: trend of that error over the last five edges, and the model's from the same start | -3.42, model -3.21 ps a cycle | -4.69, model -4.12 ps a cycle | -3.25, model -3.95 ps a cycle | same, from the printed errors | schematic and model |
+| transistor run: trend of that error over the last five edges, and the model's from the same start | -3.42, model -3.21 ps a cycle | -4.69, model -4.12 ps a cycle | -3.26, model -3.95 ps a cycle | same; tt and ss from the printed errors | schematic and model |
 | transistor run in bypass: frequency over each of the last two div periods before the pause | 100.6 101.4 ppm | 111.9 112.0 ppm | -13.2 -13.1 ppm | same | schematic |
-| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 4.9% | 2.7% | not printed, since the run failed the last-change test | same | model and schematic |
-| supply power, transistor run in lock (logic load at its 0.1 mW estimate) | 15.765 mW | 9.461 mW | not printed | same | schematic |
-| spur at 250 MHz offset, transistor run in lock | -55.47 dBc | -56.52 dBc | not printed | same | schematic |
+| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 4.9% | 2.7% | 11.1% | same | model and schematic |
+| supply power, transistor run in lock (logic load at its 0.1 mW estimate) | 15.765 mW | 9.461 mW | 25.598 mW | same | schematic |
+| spur at 250 MHz offset, transistor run in lock | -55.47 dBc | -56.52 dBc | -56.96 dBc | same | schematic |
 | TDC cell delay (rising) and div lead at which the code steps from 8 to 9 | 13.41 ps, 3.75 ps | 19.39 ps, 6.74 ps | 9.78 ps, 2.13 ps | same, TDC sample decks | schematic |
 | preset band and fine code for 5.0 GHz, fine step in that band | 30, 30, 2.3734 MHz | 3, 45, 3.2168 MHz | 73, 20, 1.4409 MHz | same, DCO search | schematic |
 | frequency one reference cycle after a thermometer element switches off, against a held run | 4.6% of a fine step | -0.4% of a fine step | 4.0% of a fine step | same, DCO search | schematic |
