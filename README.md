@@ -77,6 +77,10 @@ The DCO sweep at one corner (band ends of bands FIRST to LAST and all 64 fine co
 
     make dco-sweep CORNER=tt FIRST=0 LAST=255 FINE_BANDS="30 93"
 
+The DCO's range ends alone at one corner and temperature, with every wire load scaled (the top-end check of the DCO notes, Junction areas, is `CORNER=ss WIRE_SCALE=2`; about a minute of CPU):
+
+    make dco-ends CORNER=ss WIRE_SCALE=2
+
 The settling run at its 5 ps forced step and at 2.5 ps side by side at the typical corner, with the settling figures of each:
 
     make settling-step
