@@ -393,12 +393,6 @@ proc measure::edge_errors {ref_edges div_edges} {
     return $errors
 }
 
-# Lock decision of the transistor run, which starts in lock. The record holds
-# the frequency error of the last two whole div periods in bypass, the TDC
-# codes, DCO edge counts and edge errors after closing, the fine code around
-# the first correction, the reference period, and the edge errors of the
-# model's run from the same start. Returns locked, the first failed
-# condition as reason, and the figures judged.
 # Least-squares slope of values taken once a cycle, in their unit a cycle.
 proc measure::slope {values} {
     require_numbers values $values number
@@ -419,6 +413,12 @@ proc measure::slope {values} {
     return [expr {$numerator / $denominator}]
 }
 
+# Lock decision of the transistor run, which starts in lock. The record holds
+# the frequency error of the last two whole div periods in bypass, the TDC
+# codes, DCO edge counts and edge errors after closing, the fine code around
+# the first correction, the reference period, and the edge errors of the
+# model's run from the same start. Returns locked, the first failed
+# condition as reason, and the figures judged.
 proc measure::check_decision {record} {
     set bypass_limit_ppm 500
     # One 4 ns period carries about 1 ps of edge noise, 250 ppm.
