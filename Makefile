@@ -53,6 +53,14 @@ build/model/%.osdi: model/%.va
 model-test: model
 	tclsh tests/model/dco_check.tcl
 
+# The model's phase step against the transistor runs that a signoff run of
+# the loop bench left, as fitted and with each deliberate model bug of
+# tests/model/bugs. The table in the model notes comes from it.
+LOOP_RUNS ?= build/signoff/dhara/spec/loop
+.PHONY: model-sensitivity
+model-sensitivity: model logic
+	tclsh scripts/model_sensitivity.tcl build/sensitivity $(LOOP_RUNS)/tt $(LOOP_RUNS)/ss $(LOOP_RUNS)/ff
+
 # MAIN JOB AND TESTS
 loop: all
 	signoff sim signoff/dhara.toml loop --corner tt

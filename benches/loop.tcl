@@ -24,6 +24,11 @@ set coarse_bits 8
 set lock_cycles 100                   ;# closed-loop cycles of the settling run
 set check_cycles 10                   ;# closed-loop cycles of the transistor run started in lock
 set check_error 40e-12                ;# div leads by this much when the transistor run closes
+
+# The model copies the closing edge's lead, and the first correction reaches
+# the ring after the next edge, so the two runs agree on these edges whatever
+# the loop's gains.
+set matched_edges 2
 set window_cycles 16                  ;# last cycles of a lock, for the frequency error
 set dither 1                          ;# CTRL dither bit at closing, so tdc_dither runs in lock
 set logic_power 0.1e-3                ;# estimate; the flow's 5.21 mW is not taken yet (Closed loop notes, Supply)
@@ -310,12 +315,12 @@ proc find_preset {} {
         dict set measured $next [lindex [search_round [list [list $next 32]]] 0]
     }
     # The fine step grows as f^2, so a band kept away from the guess takes
-    # its own. With the guess's step, two bands away at ss, the preset came
-    # a whole code out (-719 ppm in bypass).
+    # its own, and so does the model's fit. With the guess's step, two bands
+    # away at ss, the preset came a whole code out (-719 ppm in bypass).
     set band_step $fine_step
     if {$band != $predicted} {
         puts "note: band $band is nearer the target than the guess $predicted, and its own fine step is measured"
-        lassign [search_round [list [list $band 16] [list $band 48]] {} 0] band_16 band_48
+        lassign [search_round [list [list $band 16] [list $band 48]]] band_16 band_48
         set band_step [expr {($band_16 - $band_48) / 32.0}]
         if {$band_step <= 0} {
             error "loop: fine step at band $band is not positive ($band_16 Hz at fine 16, $band_48 Hz at fine 48)"
@@ -622,9 +627,14 @@ proc finish_samples {run} {
 # acquisition, tracking and normalisation at every ratio, then lock at
 # N = 20. The gain set it stores for N = 20 serves both runs.
 proc start_up {samples} {
-    global root dir vdd ratio band fine searched
+    global root dir vdd ratio band fine fine_step searched
     set parameters [model::fit $searched $band [dict filter $samples key cell_delay threshold shift_*]]
     dict set parameters preset_fine $fine
+    set f_32 [model::frequency $parameters $band 32]
+    set model_step [expr {$f_32 ** 2 * [model::fine_period $parameters $band]}]
+    if {abs($model_step / $fine_step - 1) > 1e-3} {
+        error "loop: the model's fine step in the kept band $band, [format %.4f [expr {$model_step / 1e6}]] MHz, is not the measured [format %.4f [expr {$fine_step / 1e6}]] MHz"
+    }
     puts "model: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
     set osdi [list [file join $root build model dco.osdi] [file join $root build model tdc.osdi]]
     set vvp [file join $root build logic dhara_cosim.vvp]
@@ -986,7 +996,8 @@ if {[lindex $argv 0] eq "whole"} {
     set spur [measure::spur_dbc $times $clock $t_window $t_stop $f_check $f_ref 1 1e-12]
     puts "check_run_freq_error_ppm = [format %.1f [measure::ppm $f_check $f_target]]"
     if {$check_locked} {
-        puts "phase_step_error_pct = [format %.1f [measure::normalised_rms_pct $model_errors $errors]]"
+        puts "phase_step_all_edges_pct = [format %.1f [measure::normalised_rms_pct $model_errors $errors]]"
+        puts "phase_step_error_pct = [format %.1f [measure::phase_step_rms_pct $model_errors $errors $matched_edges]]"
     } else {
         puts "the model is not compared with a transistor run that failed its checks"
     }

@@ -563,6 +563,22 @@ proc measure::normalised_rms_pct {model reference} {
     return [expr {100.0 * sqrt($difference / $power)}]
 }
 
+# A phase step compared from the first edge that the loop could have moved.
+# The leading edges that match by construction hold most of the power and
+# would hide a wrong gain, so they count in neither sum.
+proc measure::phase_step_rms_pct {model reference matched} {
+    if {![string is integer -strict $matched] || $matched < 0} {
+        error "measure: '$matched' matched edges is not a count"
+    }
+    if {[llength $reference] - $matched < 2} {
+        error "measure: [llength $reference] reference errors leave fewer than two after $matched matched edges"
+    }
+    if {[llength $model] != [llength $reference]} {
+        error "measure: [llength $model] model errors against [llength $reference] reference errors"
+    }
+    normalised_rms_pct [lrange $model $matched end] [lrange $reference $matched end]
+}
+
 # Edge errors as the loop model writes them: a header "cycle time_ns
 # error_ps", then one row a reference edge, with cycles counted from 0.
 proc measure::edge_error_table {path} {

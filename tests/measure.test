@@ -544,6 +544,14 @@ test check-26c {the ff record against a model that settles 3 ps a cycle slower i
     lindex [decide $record model_errors $model] 0
 } -result {0}
 
+# The tt transistor run of the same clean-clone run, against the model from
+# the same start.
+test check-26d {the tt record with the 3-bit dither is lock, and its trends are -3.42 and -3.21 ps a cycle} -body {
+    set result [measure::check_decision [check_case tt_dither]]
+    list [dict get $result locked] [format %.2f [expr {[dict get $result trend] * 1e12}]] \
+        [format %.2f [expr {[dict get $result model_trend] * 1e12}]]
+} -result {1 -3.42 -3.21}
+
 test check-27 {a run within 2 ps of the model's last change is lock} -body {
     decide $centred model_errors {40e-12 32e-12 26e-12 21e-12 17e-12 14e-12 11e-12 9e-12 6.5e-12 3.6e-12}
 } -result {1 ok}

@@ -38,6 +38,35 @@ test nrms-8 {empty sequences fail} -body {
     measure::normalised_rms_pct {} {}
 } -returnCodes error -match glob -result {*at least two*}
 
+# PHASE STEP
+test phase-1 {the two matched edges count in neither sum, so a model 10% high after them reads 10%} -body {
+    format %.3f [measure::phase_step_rms_pct {40 40 33 22 11} {40 40 30 20 10} 2]
+} -result 10.000
+
+test phase-2 {the same records over every edge read far less, since the matched edges hold most of the power} -body {
+    format %.3f [measure::normalised_rms_pct {40 40 33 22 11} {40 40 30 20 10}]
+} -result 5.517
+
+test phase-3 {a difference in the matched edges alone reads 0} -body {
+    format %.3f [measure::phase_step_rms_pct {80 20 30 20 10} {40 40 30 20 10} 2]
+} -result 0.000
+
+test phase-4 {a model of the wrong sign after the matched edges reads 200%} -body {
+    format %.3f [measure::phase_step_rms_pct {40 40 -30 -20 -10} {40 40 30 20 10} 2]
+} -result 200.000
+
+test phase-5 {fewer than two edges after the matched ones fail} -body {
+    measure::phase_step_rms_pct {40 40 30} {40 40 30} 2
+} -returnCodes error -match glob -result {*fewer than two after 2 matched edges*}
+
+test phase-6 {a garbled count of matched edges fails} -body {
+    measure::phase_step_rms_pct {40 40 30 20} {40 40 30 20} two
+} -returnCodes error -match glob -result {*'two' matched edges is not a count*}
+
+test phase-7 {records of unequal length fail} -body {
+    measure::phase_step_rms_pct {40 40 30 20} {40 40 30 20 10} 2
+} -returnCodes error -match glob -result {*4 model errors against 5*}
+
 test step-1 {the model file against the transistor file reads 10% over the transistor cycles} -body {
     format %.3f [measure::step_match_pct [file join $cases edges_model.txt] [file join $cases edges_transistor.txt]]
 } -result 10.000
@@ -126,6 +155,17 @@ test fit-5a {the fine period is read in every stepped band and interpolated betw
         format %.2f [expr {1e6 * ([model::frequency $fit $band $fine] / [stepped_law $band $fine] - 1)}]
     }
 } -result {0.00 0.00 0.00}
+
+# The search steps the guess and, where it keeps another band, that band
+# too. Band 32 here steps 4% more than band 31.
+test fit-5d {a kept band other than the guess takes its own fine period} -body {
+    set kept $search
+    foreach fine {16 48} {
+        dict set kept [list 32 $fine] [expr {1.0 / (100e-12 + 3e-12 * 32 + 0.104e-12 * ($fine - 32))}]
+    }
+    list [format %.4e [dict get [model::fit $kept 32 $tdc] fine_period]] \
+        [format %.4e [dict get [model::fit $search 32 $tdc] fine_period]]
+} -result {1.0400e-13 1.0000e-13}
 
 test fit-5b {the plate lag reaches the parameters, and a negative amplitude fails} -body {
     set fit [model::fit $search 31 $tdc {amplitude 0.4 tau 3.1e-9}]
@@ -344,3 +384,50 @@ test gains-3 {a missing ratio fails} -body {
 test gains-4 {a set stored twice fails} -body {
     model::gain_sets "normalised: ratio 12 kp 1 ki 1 time_ps 5\nnormalised: ratio 12 kp 2 ki 2 time_ps 9\n"
 } -returnCodes error -match glob -result {*ratio 12 stored twice*}
+
+# MODEL SENSITIVITY
+source [file join $here .. scripts model_sensitivity.tcl]
+
+test sens-1 {the loop record gives the bypass frequency, the gains and the transistor errors in seconds} -body {
+    set record [loop_record [file join $cases sensitivity_loop]]
+    list [format %.1f [expr {[dict get $record f_bypass] - 5e9}]] [dict get $record gains] \
+        [llength [dict get $record errors]] [format %.1e [lindex [dict get $record errors] 4]] \
+        [dict get $record parameters preset_fine] [dict get $record vdd]
+} -result {505000.0 {kp 3792 ki 2288} 11 2.5e-11 30 0.7}
+
+test sens-2 {a garbled transistor error fails} -body {
+    loop_record [file join $cases sensitivity_garbled]
+} -returnCodes error -match glob -result {*transistor errors*'4O.1', which is not a finite number*}
+
+test sens-3 {a folder without the loop log fails} -body {
+    loop_record [file join $cases no_such_loop]
+} -returnCodes error -match glob -result {*no loop bench log*}
+
+test sens-4 {each gain patch scales the matched fine period and keeps the frequency at the preset} -body {
+    set record [loop_record [file join $cases sensitivity_loop]]
+    set parameters [dict get $record parameters]
+    set folder [file join $here .. build tests sensitivity]
+    lmap variant {fitted gain_0.8 gain_1.25 gain_2} {
+        set model [variant_model [file join $folder $variant] $variant]
+        set matched [$model eval [list model::match_frequency $parameters 30 5.0005e9]]
+        set at_preset [$model eval [list model::frequency $matched 30 30]]
+        interp delete $model
+        list [format %.3f [expr {[dict get $matched fine_3] / [dict get $parameters fine_3]}]] \
+            [format %.3f [expr {1e6 * ($at_preset / 5.0005e9 - 1)}]]
+    }
+} -result {{1.000 0.000} {0.800 0.000} {1.250 0.000} {2.000 0.000}}
+
+test sens-5 {the KP patch writes twice the KP it is given, and KI as given} -body {
+    set model [variant_model [file join $here .. build tests sensitivity kp_2] kp_2]
+    set parameters [dict replace [model::fit $search 31 $tdc] preset_fine 45 preset_band 31]
+    set channel [file tempfile path deck.sp]
+    close $channel
+    $model eval [list model::deck $path $parameters [dict create name case cycles 5 lead 0 step 0 step_cycle 0 \
+        fine_offset 0 ratio 20 max_step 10p vdd 0.7 root [file join $here ..] kp 2569 ki 1550]]
+    interp delete $model
+    set in [open $path]
+    set text [read $in]
+    close $in
+    file delete $path
+    lmap t {3.5e-9 9.5e-9} {register_word $text reg_wdata 16 $t}
+} -result {5138 1550}

@@ -198,7 +198,29 @@ The ss and ff start-ups have not been run with the 8-bit bank.
 
 ## Against the transistors
 
-The loop bench compares the model with its transistor run (row model_phase_step). That run is the loop's response to a phase step: it closes on the held preset with div leading by about 40 ps. The model runs the same start (`model_phase_step` in the loop bench), with the same codes and gains, its law moved in the preset band to the DCO frequency that the transistor run read in bypass (`model::match_frequency`), and its lead at closing set to the transistor run's first error. The div edge errors of the two, from the closing edge on, are compared as a normalised RMS difference (`phase_step_error_pct`). A scratch copy of the bench at tt on the transistor run of 782a435 (reset gains) against the model on the start-up's gains read 4.9%: the model's errors were 39.1, 38.5, 34.2, 28.0, 21.8, 17.4, 13.0, 8.7, 4.3, 1.8 and -0.7 ps against 39.1, 38.1, 33.5, 26.9, 20.2, 15.4, 12.5, 7.8, 4.8, 2.0 and -2.7 ps. Scratch copies of the comparison against the three transistor runs of 782a435, with the reset gains that those runs wrote, read 8.4%, 67.9% and 0.7% at tt, ss and ff. At ss the transistor run's two bypass periods read +661 and +23 ppm, so its DCO was still slowing after the COARSE write (the coarse plates' tail, DCO notes), and after closing the loop ran 974 ppm slow, with div's lead falling 3.8 ps a cycle against 1.5 ps in the model. The model has no such tail, so the row is met at tt and ff only. The frequency step (row model_frequency_step) needs a second transistor run and is not built.
+The loop bench compares the model with its transistor run (row model_phase_step). That run is the loop's response to a phase step: it closes on the held preset with div leading by about 40 ps and runs 10 cycles. The model runs the same start (`model_phase_step` in the loop bench) with the same codes and gains, its law moved in the preset band to the DCO frequency that the transistor run read in bypass (`model::match_frequency`), and its lead at closing set to the transistor run's first error.
+
+The first two edges agree by construction, because the closing edge's lead is copied and the first correction reaches the ring after the next edge. They hold about 43% of the reference power, so an RMS over every edge read a model with G 25% high at 13 to 17% (review item DR38). `phase_step_error_pct` (`measure::phase_step_rms_pct`) therefore leaves both edges out of the difference and out of the power. The figure over every edge is still printed, as `phase_step_all_edges_pct`.
+
+The fit used to take the guessed band's fine period even where the search kept another band (DR40), 4.2% low at ff in the clean-clone run of 3f8cf76 (1.3801 against 1.4409 MHz in band 73). The kept band's two readings now go into the fit like the guess's, and the loop bench stops if the model's fine step in the kept band is more than 0.1% from the measured one. The unit test fit-5d fits a kept band that steps 4% more than the guess.
+
+### Sensitivity
+
+`make model-sensitivity` runs the model's phase step again against the transistor runs that a signoff run's loop folders hold, once as fitted and once with each deliberate model bug in tests/model/bugs applied to a copy of scripts/model.tcl. The bugs scale the matched fine period (and with it G) by 0.8, 1.25 and 2, or write twice the KP they are given. Each run takes under a second of CPU. The table below is from the loop folders of the clean-clone `.ci/run` of 3f8cf76. The ff transistor run of that CI run failed its lock decision's old last-change test; `signoff sim` of the loop bench at ff on d2bac53 read the same codes and errors and passed the trend test. Figures are the normalised RMS difference leaving out the two matched edges, with the figure over every edge in brackets. The limit is 20%.
+
+| model | tt | ss | ff |
+|---|---|---|---|
+| as fitted | 6.8% (5.0%) | 3.7% (2.7%) | 15.9% (11.1%) |
+| G × 0.8 | 23.9% (17.5%) | 22.0% (16.2%) | 40.7% (28.5%) |
+| G × 1.25 | 29.1% (21.3%) | 18.4% (13.6%) | 8.1% (5.7%) |
+| G × 2 | 79.1% (57.9%) | 79.9% (58.9%) | 66.1% (46.2%) |
+| KP × 2 | 69.2% (50.7%) | 77.5% (57.1%) | 55.0% (38.4%) |
+
+The as-fitted rows differ from the loop bench's own figures (6.6%, 3.7% and 15.9%) by at most 0.2 points, because the lead is read back from the log's 0.1 ps print.
+
+- Leaving out the matched edges raises every figure by about a third, so G 25% out fails at tt, and G 20% low fails at every corner.
+- At ff the transistor run falls faster than the fitted model, and G × 1.25 reads better than the fit (8.1 against 15.9%). That run's model took the guess's fine period, 4.2% low (DR40 above).
+- G × 1.25 still reads 18.4% at ss. Ten cycles after a phase step cannot tell G to better than about 25%. The frequency step of the model bench (not built yet) is judged apart from the lock tests over at least 20 cycles (DR49). The model notes will print its figure for the same five models.
 
 ## CPU time
 
