@@ -574,7 +574,45 @@ out of it.
        interval (2 ps a cycle). The walking record, the constant offsets
        and a run that goes flat while the model moves 4 ps a cycle still
        give no lock.
-     - unit tests check-22 to check-26c (the ff record of that run gives
-       lock, and no lock against a model 3 ps a cycle slower); the ``loop``
-       bench at every corner. The tt record of d2259ab that the review
-       names was not kept, so it is not a test case.
+     - unit tests check-22 to check-26f: the ff and tt records of that run
+       give lock, the ff record no lock against a model 3 ps a cycle
+       slower, and the tt record of d2259ab (rerun by ``signoff sim`` at
+       that commit, last change -1.57 ps against -3.49 ps) gives lock, also
+       against its model with the matched frequency moved by -50 ppm; the
+       ``loop`` bench at every corner
+   * - DR38
+     - The phase-step comparison held the first two edges, which agree by
+       construction (the lead is copied, the first correction reaches the
+       ring after the next edge) and carry 43% of the power, so a model
+       with G 25% high read 13 to 17% against the 20% limit.
+     - model_phase_step weak
+     - ``phase_step_error_pct`` leaves the two matched edges out of both
+       sums. ``make model-sensitivity`` prints the figure with G times
+       0.8, 1.25 and 2 and KP times 2, each a deliberate model bug applied
+       to a copy of the model (Loop model notes, Sensitivity).
+     - unit tests phase-1 to phase-7 and sens-1 to sens-5; the ``loop``
+       bench's ``phase_step_error_pct`` at every corner; the sensitivity
+       table on the loop folders of the clean-clone run of 3f8cf76
+   * - DR40
+     - Where the search kept a band other than its guess, it measured the
+       kept band's fine step but the fit took the guess's, 4.2% low at ff in
+       the clean-clone run of 3f8cf76.
+     - model fit and loop gains
+     - The kept band's two readings go into the fit, and the loop bench
+       stops if the model's fine step in the kept band is more than 0.1%
+       from the measured one.
+     - unit test fit-5d (a kept band that steps 4% more than the guess);
+       the ``loop`` bench's check at every corner
+   * - DR49
+     - A reference-frequency step that peaks at 6.5 TDC LSB is four to
+       seven times the lock decision's 500 ppm, and over 20 cycles G times
+       0.8 and 1.25 read about 17%.
+     - model_frequency_step can neither be judged by the lock tests nor
+       resolve G
+     - Not built yet. The frequency step comes with the model bench: a
+       reference-frequency step that peaks at about 6 LSB on the side away
+       from code 16, from a preset fine code within 17 to 46, compared over
+       at least 20 cycles and judged apart from the 500 ppm tests, started
+       first at each corner.
+     - row model_frequency_step (pending); the sensitivity table in the
+       Loop model notes takes its column with it (*to come*)

@@ -552,6 +552,24 @@ test check-26d {the tt record with the 3-bit dither is lock, and its trends are 
         [format %.2f [expr {[dict get $result model_trend] * 1e12}]]
 } -result {1 -3.42 -3.21}
 
+# The tt transistor run of d2259ab (signoff sim of the loop bench at tt on
+# that commit, with the 2-bit dither): its last change read -1.57 ps against
+# the model's -3.49 ps, 1.92 of the 2 ps that the last-change form allowed.
+# The second model record is the same start with the model's matched
+# frequency moved by -50 ppm (model_phase_step of that tree, rerun).
+test check-26e {the tt record of d2259ab is lock, and its trends are -3.50 and -3.50 ps a cycle} -body {
+    set result [measure::check_decision [dict remove [check_case tt_d2259ab] model_errors_minus_50_ppm]]
+    list [dict get $result locked] [format %.2f [expr {[dict get $result trend] * 1e12}]] \
+        [format %.2f [expr {[dict get $result model_trend] * 1e12}]]
+} -result {1 -3.50 -3.50}
+
+test check-26f {the same record against the model moved by -50 ppm is lock, with the model's trend at -3.10 ps a cycle} -body {
+    set record [check_case tt_d2259ab]
+    set record [dict replace [dict remove $record model_errors_minus_50_ppm] model_errors [dict get $record model_errors_minus_50_ppm]]
+    set result [measure::check_decision $record]
+    list [dict get $result locked] [format %.2f [expr {[dict get $result model_trend] * 1e12}]]
+} -result {1 -3.10}
+
 test check-27 {a run within 2 ps of the model's last change is lock} -body {
     decide $centred model_errors {40e-12 32e-12 26e-12 21e-12 17e-12 14e-12 11e-12 9e-12 6.5e-12 3.6e-12}
 } -result {1 ok}
