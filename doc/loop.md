@@ -35,7 +35,7 @@ A healthy loop still moves 2 to 3 ps a cycle after ten cycles, so the last test 
 
 The test first compared the last change of the error alone. With the 3-bit dither one decision moves that change by about a picosecond, and in the clean-clone `.ci/run` of 3f8cf76 the ff run read -1.20 ps against the model's -3.39 ps and failed, although its errors (39.9 down to -0.4 ps) and the model's (39.9 down to 0.5 ps) settle alike. Their trends over the last five edges are -3.25 and -3.95 ps a cycle, and at tt and ss of the same run -3.42 against -3.21 and -4.69 against -4.12 ps. The ff record is kept as a unit test case. `signoff sim signoff/dhara.toml loop --corner ff` on d2bac53, with the trend test, read the same codes and errors and passed: trend -3.26 against -3.95 ps a cycle, phase step 11.1%, 25.598 mW and -56.96 dBc.
 
-The allowance stays at 500 ppm, the bypass limit, rather than a figure from the dither's step. Over five edges one dither decision moves the fitted slope by at most 0.4 of its effect on a single edge (the weight of an end point), and the kept records differ from their models by 0.21 (tt), 0.57 (ss) and 0.69 ps a cycle (ff) with the 3-bit dither, and by 0.00 ps a cycle in the tt run of d2259ab with the 2-bit dither, whose last change had read -1.57 against -3.49 ps. That record passes also against its model with the matched frequency moved by -50 ppm (trend -3.10 ps a cycle). The tt records of both runs are unit test cases beside the ff one.
+The allowance stays at 500 ppm, the bypass limit, rather than a figure from the dither's step. A step that one dither decision leaves in the edge errors moves the slope over five edges by at most 0.3 of that step, and the kept records differ from their models by 0.21 (tt), 0.57 (ss) and 0.69 ps a cycle (ff) with the 3-bit dither, and by 0.00 ps a cycle in the tt run of d2259ab with the 2-bit dither, whose last change had read -1.57 against -3.49 ps. That record passes also against its model with the matched frequency moved by -50 ppm (trend -3.10 ps a cycle). The tt records of both runs are unit test cases beside the ff one.
 
 The bench prints each figure (`bypass_freq_error_ppm`, `bypass_period_spread_ppm`, `check_lowest_code`, `check_highest_code`, `check_wrong_counts`, `check_error_start_ps`, `check_error_end_ps`, `check_locked`). Power and spur are printed only from a transistor run that passes, and the model is compared with it only then. clk_out stays gated until the lock detector asserts, after 32 cycles, so the transistor run is read at the dco_buffer output ahead of the gate.
 
