@@ -215,3 +215,91 @@ proc flow_reports::route_violations {lines} {
     }
     return $last
 }
+
+# ACTIVITY
+# report_activity_annotation counts the pins by the origin of their
+# activity. Returns the pins from the VCD and the pins counted.
+proc flow_reports::vcd_pins {sections} {
+    set counts [dict create]
+    foreach line [section $sections report_activity_annotation] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+([0-9]+)$} $line -> origin count]} {
+            error "flow_reports: unread line in report_activity_annotation: $line"
+        }
+        if {[dict exists $counts $origin]} {
+            error "flow_reports: origin $origin twice in report_activity_annotation"
+        }
+        dict set counts $origin $count
+    }
+    if {![dict exists $counts vcd] || [dict get $counts vcd] == 0} {
+        error "flow_reports: no pin took its activity from the VCD"
+    }
+    return [list [dict get $counts vcd] [tcl::mathop::+ {*}[dict values $counts]]]
+}
+
+# NET LOAD
+# report_net gives each row as a range over the min and max analyses. The
+# load is the larger end of the Total row, in fF, and must be the pin and
+# wire rows' larger ends added up.
+proc flow_reports::capacitance_max {line caption} {
+    set number {[0-9]+(?:\.[0-9]+)?}
+    if {[regexp "^ $caption capacitance: ($number)-($number)$" $line -> low high]} {
+        return [expr {max($low, $high)}]
+    }
+    if {[regexp "^ $caption capacitance: ($number)$" $line -> value]} {
+        return $value
+    }
+    error "flow_reports: unread $caption capacitance line: $line"
+}
+
+proc flow_reports::net_load_ff {sections net} {
+    set lines [section $sections "report_net $net"]
+    if {[lsearch -exact $lines "Net $net"] < 0} {
+        error "flow_reports: report_net is not of net $net"
+    }
+    set found [dict create]
+    foreach caption {Pin Wire Total} {
+        set rows [lsearch -all -inline -glob $lines " $caption capacitance:*"]
+        if {[llength $rows] != 1} {
+            error "flow_reports: [llength $rows] $caption capacitance lines for $net, expected 1"
+        }
+        dict set found $caption [capacitance_max [lindex $rows 0] $caption]
+    }
+    set total [dict get $found Total]
+    if {abs([dict get $found Pin] + [dict get $found Wire] - $total) > 0.0015} {
+        error "flow_reports: pin and wire capacitance of $net do not add up to $total"
+    }
+    return [expr {double($total)}]
+}
+
+# GATE-LEVEL SIMULATION
+# A figure that the testbench prints as 'name = integer', exactly once.
+proc flow_reports::bench_count {lines name} {
+    set found [lsearch -all -inline -regexp $lines "^$name = "]
+    if {[llength $found] != 1} {
+        error "flow_reports: [llength $found] $name lines, expected 1"
+    }
+    if {![regexp "^$name = (\[0-9\]+)$" [lindex $found 0] -> count]} {
+        error "flow_reports: unread line: [lindex $found 0]"
+    }
+    return $count
+}
+
+# The first line at which two output traces differ, or 0 if they are the
+# same. An empty trace fails.
+proc flow_reports::trace_mismatch {reference lines} {
+    set reference [lsearch -all -inline -not -exact $reference ""]
+    set lines [lsearch -all -inline -not -exact $lines ""]
+    if {[llength $reference] == 0 || [llength $lines] == 0} {
+        error "flow_reports: an empty output trace"
+    }
+    set count [expr {max([llength $reference], [llength $lines])}]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $reference $i] ne [lindex $lines $i]} {
+            return [expr {$i + 1}]
+        }
+    }
+    return 0
+}

@@ -96,3 +96,69 @@ test flow-18 {a garbled count fails} -body {
 test flow-19 {a routing log without a count fails} -body {
     flow_reports::route_violations [log flow_route_no_count.log]
 } -returnCodes error -match glob -result {*no violation count*}
+
+# IN-LOCK POWER
+proc lock_report {name} {
+    global cases
+    flow_reports::sections [file join $cases $name] lock
+}
+
+test flow-20 {in-lock power at each corner, not swapped} -body {
+    set sections [lock_report flow_lock.rpt]
+    format "%.3e %.3e" [flow_reports::power_w $sections slow] [flow_reports::power_w $sections fast]
+} -result {7.580e-04 1.190e-03}
+
+test flow-21 {pins from the VCD and pins counted} -body {
+    list [flow_reports::vcd_pins [lock_report flow_lock.rpt]] \
+        [flow_reports::vcd_pins [lock_report flow_lock_partial.rpt]]
+} -result {{43917 43917} {40000 43917}}
+
+test flow-22 {no pin from the VCD fails} -body {
+    flow_reports::vcd_pins [lock_report flow_lock_no_vcd.rpt]
+} -returnCodes error -match glob -result {*no pin took its activity from the VCD*}
+
+test flow-23 {a garbled activity line fails} -body {
+    flow_reports::vcd_pins [lock_report flow_lock_garbled_activity.rpt]
+} -returnCodes error -match glob -result {*unread line in report_activity_annotation*}
+
+test flow-24 {ref_clk load from the larger end of the range, in either order, or a single value} -body {
+    lmap name {flow_lock.rpt flow_lock_load_order.rpt flow_lock_partial.rpt} {
+        format %.3f [flow_reports::net_load_ff [lock_report $name] ref_clk]
+    }
+} -result {7.042 7.042 7.042}
+
+test flow-25 {pin and wire that miss the total fail} -body {
+    flow_reports::net_load_ff [lock_report flow_lock_load_parts.rpt] ref_clk
+} -returnCodes error -match glob -result {*do not add up*}
+
+test flow-26 {a garbled capacitance line fails} -body {
+    flow_reports::net_load_ff [lock_report flow_lock_garbled_load.rpt] ref_clk
+} -returnCodes error -match glob -result {*unread Total capacitance line*}
+
+test flow-27 {a report without the net fails, and so does another net} -body {
+    list [catch {flow_reports::net_load_ff [lock_report flow_lock_no_net.rpt] ref_clk} message] $message \
+        [catch {flow_reports::net_load_ff [lock_report flow_lock.rpt] rst_n} message] $message
+} -result {1 {flow_reports: no section 'report_net ref_clk'} 1 {flow_reports: no section 'report_net rst_n'}}
+
+test flow-28 {window cycles from the testbench} -body {
+    flow_reports::bench_count [log flow_power_tb.log] window_cycles
+} -result 400
+
+test flow-29 {a failed, garbled or doubled window line fails} -body {
+    lmap name {flow_power_tb_failed.log flow_power_tb_garbled.log flow_power_tb_twice.log} {
+        catch {flow_reports::bench_count [log $name] window_cycles} message
+        set message
+    }
+} -result {{flow_reports: 0 window_cycles lines, expected 1} {flow_reports: unread line: window_cycles = 4o0} {flow_reports: 2 window_cycles lines, expected 1}}
+
+test flow-30 {output traces: the same, differing at line 3, one cut short} -body {
+    set reference [log flow_trace_rtl.txt]
+    lmap name {flow_trace_rtl.txt flow_trace_differs.txt flow_trace_short.txt} {
+        list [flow_reports::trace_mismatch $reference [log $name]] \
+            [flow_reports::trace_mismatch [log $name] $reference]
+    }
+} -result {{0 0} {3 3} {5 5}}
+
+test flow-31 {an empty trace fails} -body {
+    flow_reports::trace_mismatch [log flow_trace_rtl.txt] [log flow_trace_empty.txt]
+} -returnCodes error -match glob -result {*empty output trace*}
