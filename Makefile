@@ -114,6 +114,12 @@ dco-sweep: all
 dco-ends: all
 	@$(call DCO_RUN,$(ENDS),ends)
 
+# The in-lock power alone (gate-level run and report_power), on the flow
+# run that make flow left in build/flow.
+.PHONY: flow-lock
+flow-lock:
+	tclsh benches/flow.tcl lock build/flow
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

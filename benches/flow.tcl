@@ -6,6 +6,22 @@ proc fail {message} {
     exit 1
 }
 
+# A command under /usr/bin/time, with its output in log. Returns its user
+# and system CPU in s.
+proc timed {log args} {
+    set cpu_file $log.cpu
+    if {[catch {exec /usr/bin/time -f %U+%S -o $cpu_file {*}$args >& $log} message]} {
+        fail "[file tail [lindex $args 0]] stopped ($message), its log is $log"
+    }
+    set in [open $cpu_file]
+    set cpu_text [string trim [read $in]]
+    close $in
+    if {![regexp {^([0-9.]+)\+([0-9.]+)$} $cpu_text -> user system]} {
+        fail "unread CPU time '$cpu_text' in $cpu_file"
+    }
+    return [expr {$user + $system}]
+}
+
 set root [pwd]
 set config [file join $root flow config.mk]
 if {![file exists $config]} {
@@ -13,6 +29,102 @@ if {![file exists $config]} {
 }
 if {![info exists env(FLOW_HOME)] || ![file exists [file join $env(FLOW_HOME) Makefile]]} {
     fail "FLOW_HOME does not hold the flow's Makefile"
+}
+set cores 2
+
+# IN-LOCK POWER
+# The routed netlist runs in Icarus on the kit's cell models around the
+# logic bench's plant, through the start-up to lock at N = 20, and dumps a
+# window in lock. The RTL runs the same testbench, and both must give the
+# same outputs on every cycle. openroad then reads the VCD into the final
+# database and reports the power at both Liberty corners.
+proc lock_power {work} {
+    global root config cores env
+    set lock [file join $work lock]
+    file delete -force $lock
+    file mkdir $lock
+    set results [file join $work results asap7 dhara_logic base]
+    set netlist [file join $results 6_final.v]
+    foreach name {6_final.v 6_final.odb 6_final.spef 6_final.sdc} {
+        if {![file exists [file join $results $name]]} {
+            fail "no $name in $results"
+        }
+    }
+    set cells [lsort [glob -nocomplain -directory \
+        [file join $env(FLOW_HOME) platforms asap7 verilog stdcell] asap7sc7p5t_*_RVT_TT_*.v]]
+    if {[llength $cells] != 5} {
+        fail "[llength $cells] cell model files of the kit, expected 5"
+    }
+    set rtl [lsort [glob -directory [file join $root rtl] *.sv]]
+    set bench [list [file join $root tests logic loop_plant.sv] [file join $root tests logic power_tb.sv]]
+    set window 400
+    set cpu 0.0
+
+    # SIMULATIONS
+    set cpu [expr {$cpu + [timed [file join $lock rtl_compile.log] \
+        iverilog -g2012 -I [file join $root rtl] -s power_tb -o [file join $lock rtl.vvp] {*}$rtl {*}$bench]}]
+    set cpu [expr {$cpu + [timed [file join $lock gate_compile.log] \
+        iverilog -g2012 -s power_tb -o [file join $lock gate.vvp] $netlist {*}$cells {*}$bench]}]
+    set vcd [file join $lock lock.vcd]
+    set rtl_log [file join $lock rtl.log]
+    set gate_log [file join $lock gate.log]
+    set cpu [expr {$cpu + [timed $rtl_log vvp -n [file join $lock rtl.vvp] +window=$window \
+        +trace=[file join $lock rtl_trace.txt]]}]
+    set cpu [expr {$cpu + [timed $gate_log vvp -n [file join $lock gate.vvp] +window=$window \
+        +trace=[file join $lock gate_trace.txt] +vcd=$vcd]}]
+    if {[catch {
+        set cycles [flow_reports::bench_count [flow_reports::read_lines $gate_log] window_cycles]
+        set rtl_cycles [flow_reports::bench_count [flow_reports::read_lines $rtl_log] window_cycles]
+        set mismatch [flow_reports::trace_mismatch \
+            [flow_reports::read_lines [file join $lock rtl_trace.txt]] \
+            [flow_reports::read_lines [file join $lock gate_trace.txt]]]
+    } message]} {
+        fail $message
+    }
+    if {$cycles != $window || $rtl_cycles != $window} {
+        fail "windows of $rtl_cycles and $cycles cycles, expected $window"
+    }
+    if {$mismatch != 0} {
+        fail "the routed netlist's outputs differ from the RTL's at cycle $mismatch of the trace"
+    }
+
+    # POWER
+    set report [file join $lock lock_power.rpt]
+    set env(DHARA_VCD) $vcd
+    set env(DHARA_VCD_SCOPE) power_tb/dut
+    set env(DHARA_LOCK_REPORT) $report
+    set cpu [expr {$cpu + [timed [file join $lock lock_power.log] \
+        make -C $env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=$cores \
+            RUN_SCRIPT=[file join $root flow lock_power.tcl] RUN_LOG_NAME_STEM=lock_power run]}]
+    if {[catch {
+        set sections [flow_reports::sections $report lock]
+        lassign [flow_reports::vcd_pins $sections] vcd_pins pins
+        set slow [flow_reports::power_w $sections slow]
+        set fast [flow_reports::power_w $sections fast]
+        set load [flow_reports::net_load_ff $sections ref_clk]
+    } message]} {
+        fail $message
+    }
+
+    puts [format "power_lock_slow_mw = %.3f" [expr {$slow * 1e3}]]
+    puts [format "power_lock_fast_mw = %.3f" [expr {$fast * 1e3}]]
+    puts "lock_window_cycles = $cycles"
+    puts [format "lock_vcd_pins_pct = %.1f" [expr {100.0 * $vcd_pins / $pins}]]
+    puts [format "ref_clk_load_ff = %.3f" $load]
+    puts [format "lock_cpu_s = %.1f" $cpu]
+}
+
+# A rerun of the in-lock power alone on a finished flow run, while working
+# on the testbench: tclsh benches/flow.tcl lock FOLDER
+if {[lindex $argv 0] eq "lock"} {
+    if {[llength $argv] != 2 || ![file isdirectory [lindex $argv 1]]} {
+        fail "usage: tclsh benches/flow.tcl lock FOLDER, a finished flow run"
+    }
+    lock_power [file normalize [lindex $argv 1]]
+    exit 0
+}
+if {[llength $argv] != 0} {
+    fail "unknown arguments: $argv"
 }
 
 # WORK FOLDER
@@ -26,20 +138,8 @@ file delete -force $work
 file mkdir $work
 
 # FLOW
-set cores 2
-set cpu_file [file join $work cpu.txt]
-set flow_log [file join $work flow.log]
-set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=$cores finish]
-if {[catch {exec /usr/bin/time -f %U+%S -o $cpu_file {*}$make >& $flow_log} message]} {
-    fail "the flow stopped ($message), its log is $flow_log"
-}
-set in [open $cpu_file]
-set cpu_text [string trim [read $in]]
-close $in
-if {![regexp {^([0-9.]+)\+([0-9.]+)$} $cpu_text -> user system]} {
-    fail "unread CPU time '$cpu_text'"
-}
-set cpu_s [expr {$user + $system}]
+set cpu_s [timed [file join $work flow.log] \
+    make -C $env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=$cores finish]
 
 # STEP TIMES
 set logs [file join $work logs asap7 dhara_logic base]
@@ -76,3 +176,5 @@ puts "area_um2 = $area"
 puts [format "power_slow_mw = %.3f" [expr {$power_slow * 1e3}]]
 puts [format "power_fast_mw = %.3f" [expr {$power_fast * 1e3}]]
 puts [format "cpu_s = %.0f" $cpu_s]
+
+lock_power $work
