@@ -317,7 +317,7 @@ The reset test checks every output after reset with the clock stopped, after fou
 | bench around the plant on each deliberate test bug | `tclsh tests/run.tcl` (logic-4 to logic-9) | each fails the cases in the table above |
 | filter, sigma-delta, lock, time-out, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 41 passed, 0 failed |
 | synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 9824 generic cells with 849 flops on the merged logic (8896 and 828 before the 3-bit dither), no read_slang warnings |
-| parser of the flow's reports | `tclsh tests/run.tcl` (flow-1 to flow-19) | all pass |
+| parser of the flow's reports | `tclsh tests/run.tcl` (flow-1 to flow-31) | all pass |
 | stock OpenROAD flow | `signoff sim signoff/dhara.toml flow` | route_violations = 0, setup_slack_ns = 0.0339, hold_slack_ns = 0.0212 |
 
 The loop testbench checks the reset gains, the gate open in bypass, the bypass codes and their decode, the switch to lock without a jump, the integrator slope (20 cycles of e = +1 give exactly 20·KI), the proportional step, the sigma-delta mean (the sum of 2^16 codes equals y exactly), the lock count (not at 31 cycles, asserted at 32, restarted by |e| = 2) with clk_enable closed until locked and open from it, the gate kept open into hold, both clamps without windup, every register rejection, the dither codes (all eight seen in 64 cycles, each sample's correction the code that delayed it, 2d - 7 sixteenths out of e and e in half cells rounded, none with the bit clear), the search that a loop closed from the present codes starts after 512 cycles without lock, and the read-back of CTRL, STATUS and CODES (CODES in bypass, since in lock the dither moves the fine code from cycle to cycle and the bench reads it a cycle apart).
@@ -333,10 +333,15 @@ The logic goes through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, plat
 | hold_slack_ns | the least slack of the final report's `report_checks -path_delay min` paths, one a path group, removal included |
 | cells | the final cell table less fill and tap cells |
 | area_um2 | `report_design_area` of the final report |
-| power_slow_mw, power_fast_mw | the Total row of `report_power` at each corner |
+| power_slow_mw, power_fast_mw | the Total row of `report_power` at each corner, with the tool's default activity |
+| power_lock_slow_mw, power_lock_fast_mw | the same rows with the activity of a window in lock (Power in lock) |
+| lock_window_cycles | reference cycles in that window |
+| lock_vcd_pins_pct | share of the pins in `report_activity_annotation` whose activity came from the VCD |
+| ref_clk_load_ff | the Total row of `report_net ref_clk` at the slow corner, its larger end |
+| lock_cpu_s | user and system CPU of the gate-level runs and the power step |
 | cpu_s | user and system CPU of the whole flow from /usr/bin/time |
 
-The bench fails on a flow that stops, a missing report, a line it cannot read, a slack whose sign disagrees with its MET or VIOLATED, a max path under the min heading, or cell rows that do not add up to their total. tests/flow.test checks the parser on reports in tests/cases (flow-1 to flow-19).
+The bench fails on a flow that stops, a missing report, a line it cannot read, a slack whose sign disagrees with its MET or VIOLATED, a max path under the min heading, or cell rows that do not add up to their total. For the power in lock it also fails on a testbench that fails, gate-level outputs that differ from the RTL's, no pin annotated from the VCD, or a ref_clk net whose pin and wire rows miss its total. tests/flow.test checks the parser on reports in tests/cases (flow-1 to flow-31).
 
 ### Size
 
@@ -402,6 +407,30 @@ An openroad session on the final database, SPEF and SDC of the hand run at 78079
 - Fast: the worst hold path is reg_wdata[9] to the KI register, 24.5 ps, and the least hold slack from tdc_code is 167.0 ps.
 
 The miss of the earlier build (-1.025 ns, with the code retimed on the falling edge and m and clk_enable decoded) is gone, so the three rows are met. The run time is not, and stands in signoff/pending (openroad_flow).
+
+### Power in lock
+
+The loop decks draw the logic's supply charge once a reference cycle, so they need the charge of a locked cycle, when the search, the walk and the normaliser sit idle. The default activity of the final report is far above that. After the flow, the bench runs the routed netlist (6_final.v) in Icarus on the kit's cell models (the five RVT files of the platform's verilog/stdcell, taken for their function alone, without delays) in tests/logic/power_tb.sv. The testbench drives only the ports of dhara_logic. It resets the logic and writes RATIO = 20 and CTRL = 13 (start-up with dither) around the logic bench's plant with the tt set and 3 ps rms of random time error. Once locked asserts it waits 200 cycles and then dumps a VCD of the next 400 reference cycles, from one falling edge to another. It fails on cal_fail, on no lock within 20,000 cycles, and on any cycle of the window with locked low, lock_lost or cal_fail set, clk_enable low, m other than 10 or an unknown output bit. The RTL runs the same testbench, and the bench fails unless both give the same outputs on every cycle from reset to the end of the window. flow/lock_power.tcl then loads the final database, SDC and SPEF as the final report does, reads the VCD (`read_vcd -scope power_tb/dut`) and reports the power at both Liberty corners and the ref_clk net at the slow one.
+
+`signoff sim signoff/dhara.toml flow --corner tt` on 94ea061 (the RTL of 54f1770) printed:
+
+| figure | slow corner | fast corner |
+|---|---|---|
+| power in lock | 0.758 mW | 1.190 mW |
+| power with the default activity, same run | 3.470 mW | 5.650 mW |
+| charge a cycle in lock at 0.7 V and 250 MHz | 4.33 pC | 6.80 pC |
+| charge a cycle with the default activity | 19.8 pC | 32.3 pC |
+
+The logic locked 3,606 cycles after the CTRL write, and ended the window in band 31 at fine code 33. Every one of the 43,917 pins took its activity from the VCD (lock_vcd_pins_pct = 100.0), and the gate-level outputs matched the RTL's on all 4,215 traced cycles. At the fast corner the clock tree draws 0.306 mW in lock, the same as with the default activity, since the tree toggles every cycle in both. The flops draw 0.354 mW, and the combinational cells 0.532 mW against 5.02 mW with the default activity. The charge a cycle is the power over 0.7 V and 250 MHz, as the loop decks size their pulse load. A window of 800 cycles from the same lock (a scratch rerun of the testbench and the power step on the flow run of 54f1770, whose 6_final.v is identical) gave 0.744 and 1.17 mW.
+
+The ref_clk input net presents 7.042 fF to its driver at the slow corner (ref_clk_load_ff): the input of the tree's root buffer (clkbuf_0_ref_clk, BUFx16f, 2.176 fF at the top of its Liberty range) and 4.866 fF of wire from the SPEF. The run at 5abfc55 read about 11.9 fF. The tree and its routing have changed since, and the difference was not looked into.
+
+The power step added lock_cpu_s = 41.6 s of CPU to the bench in that run, 23.4 s of it in the gate-level run and 16.5 s in openroad, against cpu_s = 2776 for the flow itself.
+
+Two limits of the figure:
+
+- The simulation has no delays, so the VCD holds the functional toggles only. Glitches in the combinational logic are not counted, so the combinational share is a lower bound.
+- Flops without a reset that the start-up never writes stay unknown in both the RTL and the netlist: learn_before, learn_index and learn_up in the sequencer (no walk happened), and centred and recentre_timer in the normaliser (no end-band pattern ran). At the end of the window they are the only registers left unknown, in the RTL and in the netlist alike. In the netlist the unknown spreads through their fan-out cones, and about 1% of the value changes in the window's VCD (32,641 of 3.33 million, counted by a scratch script over every dumped net) go to or from x. read_vcd counts each as half a transition. Nothing is forced. Silicon holds some value there, and those cones then switch as any other.
 
 ## Not built
 
