@@ -31,7 +31,7 @@ set check_error 40e-12                ;# div leads by this much when the transis
 set matched_edges 2
 set window_cycles 16                  ;# last cycles of a lock, for the frequency error
 set dither 1                          ;# CTRL dither bit at closing, so tdc_dither runs in lock
-set logic_power 0.1e-3                ;# estimate; the flow's 5.21 mW is not taken yet (Closed loop notes, Supply)
+set logic_power 0.1e-3                ;# estimate; the flow's 1.19 mW in lock is not taken yet (Closed loop notes, Supply and return)
 set edge_time 20e-12
 
 # The decks with the ring take a 2.5 ps maximum step. At 5 ps the whole deck
@@ -691,7 +691,7 @@ proc settling_blocks {samples edges} {
         "xref_buffer ref_in ref_clk vdd vss ref_buffer" \
         "rdiv div_model div 1k" \
         "xtdc div ref_clk tdc_dither_0 tdc_dither_1 tdc_dither_2 [join $tdc_nets { }] vdd vss tdc" \
-        "clogic_clock ref_clk vss {2f*cap_scale}"]
+        "clogic_clock ref_clk vss {(2.18f + 4.87f*wire_scale)*cap_scale}"]
     foreach net [concat ref_clk div tdc_dither_0 tdc_dither_1 tdc_dither_2 $tdc_nets] {
         lappend tdc "cwire_$net $net vss {1f*cap_scale*wire_scale}"
     }
