@@ -41,7 +41,17 @@ The bench prints each figure (`bypass_freq_error_ppm`, `bypass_period_spread_ppm
 
 ## Supply and return
 
-Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd_dco and to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). The logic draws its charge as a 200 ps triangle after each rising reference edge, sized for an estimate of 0.1 mW (0.57 pC a cycle at 0.7 V). The flow now gives 5.21 mW at its fast Liberty corner with the tool's default switching activity (Loop logic notes, OpenROAD flow), which is 30 pC a cycle and a peak of 0.30 A, and that load is not taken yet. With it the stated network cannot hold vdd: 30 pC is 1.5 V on the 20 pF of vdd, and in a `signoff sim` of the loop bench at tt (merge 54f1770 with the flow's figure in the decks) the DCO search read band 30 at fine 16 as 5.0860 GHz in one deck and 5.0185 GHz in another, and the fine step as 4.96 MHz against 2.38 MHz with the estimate, so the run was stopped. Taking the flow's load needs the logic on its own supply branch with decoupling sized for it, or a figure of its switching in lock, which is far below the default activity. That changes the stated network, so it waits for a review (pending item logic_supply). Each tile node carries 1 pF of grid capacitance, also an estimate. Without it the tile nodes are set by the package inductors alone, and a step in current (such as the release of a held node at the start) has no finite solution. The lossless 1 pF rings with the package inductance at 22 GHz with a Q near 140, which no grid shows, and the solver follows that ringing with steps of about 3 ps in the settling run. 7 Ohm in series with each 1 pF damped it and cut the settling run's time points by a third in a 60 ns scratch run at tt, but the jitter bench's kicked run at ss then stopped with a time step too small at the tile node (clean-clone run of db5e537), so the capacitance stays lossless for now. Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load.
+Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd_dco and to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load. The logic's clock input loads ref_clk with the routed flow's figure, 2.18 fF of root buffer input and 4.87 fF of its own wire (flow bench at 94ea061, `ref_clk_load_ff` = 7.042).
+
+The logic draws its charge as a 200 ps triangle after each rising reference edge, sized for an estimate of 0.1 mW (0.57 pC a cycle at 0.7 V). The flow bench now gives the logic's power in lock from a gate-level run of the routed netlist, 1.190 mW at its fast Liberty corner and 0.758 mW at its slow one (Loop logic notes, Power in lock), which is 6.8 pC a cycle. The decks do not take it yet, because the stated network cannot keep that charge off the ring. In `signoff sim signoff/dhara.toml loop --corner tt` on d12f1c6 with logic_power set to 1.19 mW:
+
+- In the search decks vdd_dco swung from 0.666 to 0.721 V (9 mV peak to peak with the estimate), and the DCO periods after each pulse ran from 180 to 213 ps for about 2 ns. The 5 ns window of the search spans 1.25 reference cycles, so the readings moved with the ripple, and the fine step read 2.6787 MHz against 2.3734 MHz.
+- The start-up normalised on that fit to KP 2977 in place of 3792, and the transistor run settled to -1381 ppm over its window, 63.1% from the model's phase step (limit 20%).
+- The settling run locked (11.55 ppm), and the spur read -34.34 dBc against the -35 dBc limit, at 15.670 mW.
+
+The charge reaches vdd_dco through the tile node, where only the package and 1 pF hold it, and it rings with the package inductance for about 2 ns after each pulse. To take the flow's figure the logic needs decoupling of its own, large enough that its current is smooth before it reaches the shared tile node, or vdd_dco needs a filter or regulator. Either changes the stated network, so it waits for a review (pending item logic_supply). The search window would also have to span whole reference cycles.
+
+Each tile node carries 1 pF of grid capacitance, also an estimate. Without it the tile nodes are set by the package inductors alone, and a step in current (such as the release of a held node at the start) has no finite solution. The lossless 1 pF rings with the package inductance at 22 GHz with a Q near 140, which no grid shows, and the solver follows that ringing with steps of about 3 ps in the settling run. 7 Ohm in series with each 1 pF damped it and cut the settling run's time points by a third in a 60 ns scratch run at tt, but the jitter bench's kicked run at ss then stopped with a time step too small at the tile node (clean-clone run of db5e537), so the capacitance stays lossless for now.
 
 The spur sensitivity to ripple on the tile node is measured once, at tt, by `make spur-sensitivity`. It runs the DCO search and then the search deck at the preset codes (band 31, fine 45) with 1 mV of 250 MHz sine on the ideal source, read over ten reference periods after 5 ns. The loop's bandwidth is far below 250 MHz, so the open ring stands for the closed loop here. In its run on ef817d8, 0.979 mV of the ripple reached vdd_dco and the spur was -31.43 dBc, so the specification's -35 dBc allows about 0.66 mV of 250 MHz ripple on the tile node. That agrees with the supply pushing of about 14 GHz/V, which gives a deviation of 14 MHz and a sideband of -31 dBc for 1 mV.
 
