@@ -26,6 +26,7 @@ module loop_filter (
   localparam logic signed [Width-1:0] Top = Width'(63) <<< Frac;
 
   logic [Frac-1:0]          accum;
+  logic signed [8:0]        error_before;
   logic signed [25:0]       ki_term;
   logic signed [25:0]       kp_term;
   logic signed [25:0]       bump_term;
@@ -57,9 +58,10 @@ module loop_filter (
   assign kp_term    = error * $signed({1'b0, kp});
   assign kp_shifted = Width'(kp_term) <<< (Frac - 16);
 
-  // At the end of acquisition the integrator takes over the part of the
-  // proportional step that the nominal gain drops, so the code does not jump.
-  assign bump_term    = error * $signed({1'b0, bump_kp});
+  // On the first edge after acquisition the integrator takes over the part
+  // of the last proportional step that the nominal gain drops, so the code
+  // does not jump. The product comes from flops, off the path from the TDC.
+  assign bump_term    = error_before * $signed({1'b0, bump_kp});
   assign bump_shifted = Width'(bump_term) <<< (Frac - 16);
 
   always_comb begin
@@ -115,6 +117,7 @@ module loop_filter (
   // The integrator and the sigma-delta have no reset. Bypass, the mode
   // that reset sets, loads both from the preset on every edge.
   always_ff @(posedge clk) begin
+    error_before <= error;
     case (command)
       FilterRun: begin
         integ <= integ_next[Frac+5:0];
