@@ -266,6 +266,7 @@ module dhara_logic (
     .ring_running   (ring_running),
     .freq_count     (freq_count),
     .error          (error),
+    .saturated      (saturated),
     .lock           (lock),
     .lost           (lost),
     .integ          (integ),

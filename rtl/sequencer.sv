@@ -17,6 +17,7 @@ module sequencer (
   input  logic              ring_running,
   input  logic [9:0]        freq_count,
   input  logic signed [5:0] error,
+  input  logic              saturated,
   input  logic              lock,
   input  logic              lost,
   input  logic [21:0]       integ,
@@ -69,6 +70,13 @@ module sequencer (
   // A code on its rail in an end band with the error pushing past it for
   // 16 cycles is a loss of lock.
   localparam logic [3:0]  BeyondLimit = 4'd15;
+  // A reachable target in an end band can take about 1000 cycles to close
+  // its phase from the rail at 2 ps a cycle, so the time-out rests that
+  // long while the code sits there with no slip.
+  localparam logic [9:0]  RailHoldLimit = 10'd1000;
+  localparam logic [8:0]  SeedOffset = 9'd32;       // fixed node load, in bands
+
+  typedef enum logic [1:0] {Binary, Seed, SlopeLow, SlopeHigh} window_t;
 
   state_t             state;
   logic               calibrating;
@@ -104,7 +112,42 @@ module sequencer (
   logic [7:0]         rail_count;
   logic [1:0]         rail_leak;
   logic [8:0]         wait_timer;
+  logic [9:0]         hold_timer;
+  logic               rail_hold;
   logic               timed_out;
+  logic               end_band, past_side, back_side, pushed_before, slip;
+  logic [1:0]         slips;
+  logic               gear_switch;
+  logic [15:0]        kp_acquire;
+  window_t            window;
+  logic [5:0]         search_fine;
+  logic [9:0]         slope_count;
+  logic [5:0][15:0]   seed_band;    // 8 fractional bits
+  logic [5:0][5:0]    seed_fine;
+  logic [5:0][9:0]    seed_slope;   // counts over 8 bands
+  logic [15:0]        seed_now, shift_first, shift_next;
+  logic [7:0]         seed_code;
+  logic signed [10:0] seed_error;
+  logic [9:0]         seed_distance;
+  logic [13:0]        seed_scaled;
+  logic [12:0]        slope_scaled;
+  logic               seed_near, seed_far;
+  logic [1:0]         seed_step;
+  logic [8:0]         seed_moved;
+  logic [7:0]         slope_low;
+  logic               tracking_lock, walk_in_lock;
+  logic [5:0]         lock_fine;
+  logic signed [3:0]  walks_pending;
+  logic               shift_busy, shift_down;
+  logic [2:0]         shift_index, shift_use;
+  logic [4:0]         shift_bit;
+  logic [8:0]         shift_divisor;
+  logic [16:0]        shift_dividend;
+  logic [9:0]         shift_remainder, shift_trial;
+  logic [11:0]        shift_quotient;
+  logic [16:0]        shift_sum;
+  logic               pass_end;
+  logic signed [3:0]  walk_count, pass_count;
   logic               waiting, time_out;
   logic [3:0]         beyond_count;
   logic               pushing;
@@ -149,12 +192,15 @@ module sequencer (
     end
   end
 
-  assign kp = state != Acquire ? kp_base : kp_base >= 16'h8000 ? 16'hffff : kp_base << 1;
+  assign kp_acquire = kp_base >= 16'h8000 ? 16'hffff : kp_base << 1;
+  assign kp = state != Acquire ? kp_base : kp_acquire;
   assign ki = state != Acquire ? ki_base : ki_base >= 16'h8000 ? 16'hffff : ki_base << 1;
 
-  // At the switch to the nominal gains the integrator takes (Kp,acq - Kp)·e,
-  // the part of the proportional step that the new gain no longer gives.
-  assign bump_kp = kp - kp_base;
+  // On the first edge at the nominal gains the integrator takes
+  // (Kp,acq - Kp)·e of the last acquisition sample, the part of that
+  // proportional step that the new gain no longer gives. The switch edge
+  // itself runs at the acquisition gains, so the code stays continuous.
+  assign bump_kp = kp_acquire - kp_base;
 
   // SEARCH STEP
   assign count = freq_count - count_start;
@@ -204,9 +250,71 @@ module sequencer (
   assign beyond  = beyond_count == BeyondLimit;
   assign lose    = (state == Track || closing) && (lost || beyond && lock);
 
+  // SLIPS
+  // A ring that cannot reach the target slips a cycle every 49 to 142
+  // reference cycles (2% to 0.7% short at ss), and the saturated error
+  // turns over from the far side to the near side in one cycle. A
+  // reachable target closes from the rail without one.
+  assign end_band  = band == 8'd0 || band == LastBand;
+  assign past_side = saturated && (band == 8'd0 ? error < 0 : error > 0);
+  assign back_side = saturated && (band == 8'd0 ? error > 0 : error < 0);
+  assign slip      = (state == Acquire || state == Track) && end_band && pushed_before && back_side
+                     && rail_count != 0;
+
   // TIME-OUT
-  assign waiting  = (state == Acquire || state == Track || state == Close) && !lock;
-  assign time_out = waiting && wait_timer == WaitLimit;
+  assign waiting   = (state == Acquire || state == Track || state == Close) && !lock;
+  assign rail_hold = railed && past_side && slips == 0 && hold_timer != RailHoldLimit
+                     && (state == Acquire || state == Track);
+  assign time_out  = waiting && !rail_hold && wait_timer == WaitLimit;
+
+  // SEED WINDOW
+  // A correct seed counts within one count of 16 N at its own fine code. A
+  // seed more than that count and two bands off goes to the full search,
+  // and one nearer moves by the rounded number of bands.
+  assign seed_now      = seed_band[target_index];
+  assign seed_code     = seed_now[15:8] + 8'(seed_now[7] && seed_now[15:8] != 8'd255);
+  assign seed_error    = $signed({1'b0, count}) - $signed({1'b0, target});
+  assign seed_distance = seed_error < 0 ? 10'(-seed_error) : 10'(seed_error);
+  assign seed_near     = seed_distance <= 10'd1;
+  assign seed_far      = {seed_distance - 10'd1, 2'b0} > {2'b0, seed_slope[target_index]};
+  assign seed_scaled   = {seed_distance, 4'b0};
+  assign slope_scaled  = {3'b0, seed_slope[target_index]};
+
+  always_comb begin
+    if (seed_scaled < 14'(slope_scaled))
+      seed_step = 2'd0;
+    else if (seed_scaled < 14'(slope_scaled) + 14'(slope_scaled << 1))
+      seed_step = 2'd1;
+    else if (seed_scaled < 14'(slope_scaled) + 14'(slope_scaled << 2))
+      seed_step = 2'd2;
+    else
+      seed_step = 2'd3;
+  end
+
+  // A count above 16 N is a ring too fast, so the band moves up.
+  assign seed_moved = seed_error > 0 ? {1'b0, band} + 9'(seed_step) : {1'b0, band} - 9'(seed_step);
+
+  // The slope windows sit 8 bands apart around the band found.
+  assign slope_low = search_code < 8'd4 ? 8'd0 : search_code > 8'd251 ? 8'd247 : search_code - 8'd4;
+
+  // SEED UPKEEP
+  // In lock the seed of the ratio in use follows the codes. A walk there
+  // moves every other stored band by (s_k + 32)/(s_use + 32) bands, since
+  // temperature scales the whole node capacitance alike. The quotients run
+  // a bit a cycle, one ratio after another.
+  assign tracking_lock = !calibrating && state == Track && lock && mode == ModeLock;
+  assign walk_in_lock  = tracking_lock && walk_now;
+  assign lock_fine     = integer_part + 6'(integ[15] && integer_part != 6'd63);
+  assign pass_end      = shift_busy && shift_bit == 5'd17 && shift_index == 3'd5;
+  assign walk_count    = !walk_in_lock ? 4'sd0
+                       : walk_up ? (walks_pending == 4'sd7 ? 4'sd0 : 4'sd1)
+                                 : (walks_pending == -4'sd7 ? 4'sd0 : -4'sd1);
+  assign pass_count    = !pass_end ? 4'sd0 : shift_down ? -4'sd1 : 4'sd1;
+  assign shift_first   = seed_band[0];
+  assign shift_next    = seed_band[shift_index + 3'd1];
+  assign shift_trial   = {shift_remainder[8:0], shift_dividend[16]};
+  assign shift_sum     = shift_down ? {1'b0, seed_band[shift_index]} - {5'b0, shift_quotient}
+                                    : {1'b0, seed_band[shift_index]} + {5'b0, shift_quotient};
 
   // FILTER AND LOCK CONTROL
   always_comb begin
@@ -232,14 +340,18 @@ module sequencer (
         filter_command = FilterRun;
         lock_enable    = 1'b1;
       end
-      Ring, Search, Restart:
+      Ring:
         filter_command = FilterLoad;
-      Acquire: begin
-        filter_command = FilterRun;
-        bump           = settle_count == 4'd7 && error >= -6'sd4 && error <= 6'sd4;
+      Search, Restart: begin
+        filter_command = FilterLoad;
+        filter_preset  = search_fine;
       end
+      Acquire:
+        filter_command = FilterRun;
       Track: begin
         filter_command = FilterRun;
+        // A RATIO write has already changed the gains
+        bump           = gear_switch && !ratio_change;
         lock_enable    = 1'b1;
       end
       Prepare:
@@ -276,8 +388,16 @@ module sequencer (
       rail_count        <= '0;
       rail_leak         <= '0;
       wait_timer        <= '0;
+      hold_timer        <= '0;
       timed_out         <= 1'b0;
       beyond_count      <= '0;
+      pushed_before     <= 1'b0;
+      slips             <= '0;
+      gear_switch       <= 1'b0;
+      window            <= Binary;
+      search_fine       <= 6'd32;
+      walks_pending     <= '0;
+      shift_busy        <= 1'b0;
       last_band         <= LastBand;
       last_fine         <= 6'd32;
       step_offset       <= '0;
@@ -287,6 +407,7 @@ module sequencer (
       lock_lost         <= 1'b0;
     end else begin
       div_restart <= 1'b0;
+      gear_switch <= 1'b0;
       if (status_read)
         lock_lost <= 1'b0;
       if (mode_write)
@@ -332,6 +453,13 @@ module sequencer (
           rail_count <= rail_count - 8'd1;
       end
 
+      // Slips seen in one stay on the rail
+      pushed_before <= end_band && past_side;
+      if (state != Acquire && state != Track || rail_count == 0)
+        slips <= '0;
+      else if (slip && slips != 2'd3)
+        slips <= slips + 2'd1;
+
       if (pushing && (state == Track || closing))
         beyond_count <= beyond ? beyond_count : beyond_count + 4'd1;
       else
@@ -341,9 +469,48 @@ module sequencer (
       // time-outs.
       if (lock) begin
         wait_timer <= '0;
+        hold_timer <= '0;
         timed_out  <= 1'b0;
-      end else if (waiting)
+      end else if (waiting && rail_hold)
+        hold_timer <= hold_timer + 10'd1;
+      else if (waiting)
         wait_timer <= wait_timer + 9'd1;
+
+      // Walks in lock wait here for the seed upkeep
+      walks_pending <= walks_pending + walk_count - pass_count;
+
+      if (!shift_busy) begin
+        if (walks_pending != 0) begin
+          shift_busy      <= 1'b1;
+          shift_down      <= walks_pending < 0;
+          shift_use       <= target_index;
+          shift_divisor   <= {1'b0, band} + SeedOffset;
+          shift_index     <= '0;
+          shift_bit       <= '0;
+          shift_remainder <= '0;
+          shift_quotient  <= '0;
+          shift_dividend  <= {{1'b0, shift_first[15:8]} + SeedOffset, 8'b0};
+        end
+      end else if (shift_bit != 5'd17) begin
+        shift_bit      <= shift_bit + 5'd1;
+        shift_dividend <= shift_dividend << 1;
+        if (shift_trial >= {1'b0, shift_divisor}) begin
+          shift_remainder <= shift_trial - {1'b0, shift_divisor};
+          shift_quotient  <= {shift_quotient[10:0], 1'b1};
+        end else begin
+          shift_remainder <= shift_trial;
+          shift_quotient  <= {shift_quotient[10:0], 1'b0};
+        end
+      end else begin
+        shift_bit       <= '0;
+        shift_remainder <= '0;
+        shift_quotient  <= '0;
+        shift_index     <= shift_index + 3'd1;
+        if (shift_index == 3'd5)
+          shift_busy <= 1'b0;
+        else
+          shift_dividend <= {{1'b0, shift_next[15:8]} + SeedOffset, 8'b0};
+      end
 
       // Bypass band
       if (mode == ModeBypass) begin
@@ -360,6 +527,7 @@ module sequencer (
         learn_timer <= '0;
         calibrating <= 1'b0;
         wait_timer  <= '0;
+        hold_timer  <= '0;
         timed_out   <= 1'b0;
         if (mode_write && mode == ModeLock) begin
           if (start) begin
@@ -367,6 +535,8 @@ module sequencer (
             calibrating       <= 1'b1;
             calibration_index <= '0;
             normalised        <= '0;
+            walks_pending     <= '0;
+            shift_busy        <= 1'b0;
           end else if (close)
             state <= Close;
         end
@@ -378,16 +548,16 @@ module sequencer (
       end else if (ratio_change && state != Idle && (!calibrating || state == Fail)) begin
         calibrating <= 1'b0;
         timed_out   <= 1'b0;
-        begin_search();
+        begin_search(normalised[target_index]);
       end else if (time_out) begin
-        // The first time-out searches again, the second in a row raises
-        // cal_fail with the last good codes held.
+        // The first time-out runs the full search again, the second in a
+        // row raises cal_fail with the last good codes held.
         if (timed_out) begin
           cal_fail <= 1'b1;
           state    <= Fail;
         end else begin
           timed_out <= 1'b1;
-          begin_search();
+          begin_search(1'b0);
         end
       end else begin
         case (state)
@@ -399,7 +569,7 @@ module sequencer (
 
           Ring:
             if (ring_running)
-              begin_search();
+              begin_search(1'b0);
 
           // BINARY SEARCH
           // Each step sets a trial band, opens count_gate for 32 cycles one
@@ -412,7 +582,22 @@ module sequencer (
             else if (timer == 6'd32)
               count_gate <= 1'b0;
             else if (timer == 6'd34)
-              end_step();
+              case (window)
+                Binary:    end_step();
+                Seed:      end_seed();
+                SlopeLow: begin
+                  timer       <= '0;
+                  slope_count <= count;
+                  band        <= slope_low + 8'd8;
+                  window      <= SlopeHigh;
+                end
+                SlopeHigh: begin
+                  timer                         <= '0;
+                  seed_slope[calibration_index] <= slope_count > count ? slope_count - count : 10'd1;
+                  band                          <= search_code;
+                  state                         <= Restart;
+                end
+              endcase
           end
 
           // DIVIDER RESTART
@@ -429,13 +614,17 @@ module sequencer (
           end
 
           // ACQUISITION
+          // A second slip on the rail is a ring that cannot reach the
+          // target from the end band.
           Acquire:
-            if (rail_count == 8'd255) begin
+            if (slip && slips != 0) begin
               cal_fail <= 1'b1;
               state    <= Fail;
             end else if (error >= -6'sd4 && error <= 6'sd4) begin
-              if (settle_count == 4'd7)
-                state <= Track;
+              if (settle_count == 4'd7) begin
+                state       <= Track;
+                gear_switch <= 1'b1;
+              end
               settle_count <= settle_count + 4'd1;
             end else
               settle_count <= '0;
@@ -445,12 +634,12 @@ module sequencer (
           // settle, since a residual drift would carry the pattern into the
           // TDC rails.
           Track:
-            if (rail_count == 8'd255) begin
+            if (slip && slips != 0) begin
               cal_fail <= 1'b1;
               state    <= Fail;
             end else if (lose) begin
               lock_lost <= 1'b1;
-              begin_search();
+              begin_search(!calibrating && normalised[target_index]);
             end else if (calibrating && lock && !walk_now) begin
               dwell <= dwell + 7'd1;
               if (dwell == 7'd127)
@@ -478,13 +667,13 @@ module sequencer (
                 normalised[calibration_index] <= 1'b1;
                 if (calibration_index != 3'd5) begin
                   calibration_index <= calibration_index + 3'd1;
-                  begin_search();
+                  begin_search(1'b0);
                 end else begin
                   calibrating <= 1'b0;
                   if (target_index == 3'd5)
                     state <= Track;
                   else
-                    begin_search();
+                    begin_search(1'b1);
                 end
               end
             end
@@ -509,6 +698,15 @@ module sequencer (
     if (store_gains) begin
       stored_kp[calibration_index] <= norm_kp;
       stored_ki[calibration_index] <= norm_ki;
+      seed_band[calibration_index] <= {band, 8'b0};
+      seed_fine[calibration_index] <= last_fine;
+    end
+    if (shift_busy && shift_bit == 5'd17 && shift_index != shift_use && normalised[shift_index])
+      seed_band[shift_index] <= shift_sum[16] ? (shift_down ? 16'd0 : 16'hff00)
+                              : shift_sum[15:0] > 16'hff00 ? 16'hff00 : shift_sum[15:0];
+    if (tracking_lock) begin
+      seed_band[target_index] <= {band, 8'b0};
+      seed_fine[target_index] <= lock_fine;
     end
     if (state == Search && timer == 6'd0)
       count_start <= freq_count;
@@ -519,16 +717,55 @@ module sequencer (
     end
   end
 
-  task automatic begin_search();
+  // A hop starts from the stored band at its stored fine code, where the
+  // start-up measured a gain set for the ratio. The start-up and the
+  // search after a time-out run the full binary search.
+  task automatic begin_search(input logic seeded);
     state       <= Search;
     search_code <= '0;
     search_bit  <= 4'd7;
-    band        <= 8'd128;
     timer       <= '0;
     count_gate  <= 1'b0;
     learn_timer <= '0;
     dwell       <= '0;
     wait_timer  <= '0;
+    hold_timer  <= '0;
+    if (seeded) begin
+      band        <= seed_code;
+      search_fine <= seed_fine[target_index];
+      window      <= Seed;
+    end else begin
+      band        <= 8'd128;
+      search_fine <= 6'd32;
+      window      <= Binary;
+    end
+  endtask
+
+  task automatic end_seed();
+    timer <= '0;
+    if (seed_near)
+      state <= Restart;
+    else if (!seed_far) begin
+      band  <= seed_moved[8] ? (seed_error > 0 ? LastBand : 8'd0) : seed_moved[7:0];
+      state <= Restart;
+    end else begin
+      band        <= 8'd128;
+      search_fine <= 6'd32;
+      window      <= Binary;
+    end
+  endtask
+
+  // In calibration two windows 8 bands apart around the band found measure
+  // the counts per band for the seed, before the restart.
+  task automatic finish_search(input logic [7:0] code);
+    if (calibrating) begin
+      search_code <= code;
+      band        <= code < 8'd4 ? 8'd0 : code > 8'd251 ? 8'd247 : code - 8'd4;
+      window      <= SlopeLow;
+    end else begin
+      band  <= code;
+      state <= Restart;
+    end
   endtask
 
   // The band kept is the slowest whose count still reaches 16 N. Band 0 is
@@ -541,10 +778,8 @@ module sequencer (
       if (!keep && target - count > tolerance) begin
         cal_fail <= 1'b1;
         state    <= Fail;
-      end else begin
-        band  <= '0;
-        state <= Restart;
-      end
+      end else
+        finish_search(8'd0);
     end else begin
       search_code <= code;
       if (search_bit != 0) begin
@@ -556,10 +791,8 @@ module sequencer (
       end else if (code == LastBand && count - target > tolerance) begin
         cal_fail <= 1'b1;
         state    <= Fail;
-      end else begin
-        band  <= code;
-        state <= Restart;
-      end
+      end else
+        finish_search(code);
     end
   endtask
 
