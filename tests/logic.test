@@ -88,9 +88,11 @@ test logic-4 {a doubled Ki in the integral path fails the gear and increments ca
     bug_bench doubled_ki
 } -result {2 {{failed: acquisition gear change} {failed: loop filter increments}}}
 
-test logic-5 {a doubled Kp in the proportional path fails the increments case} -body {
+# The gear case reads the filter's own y on both sides of the switch, so a
+# doubled Kp misses there as well.
+test logic-5 {a doubled Kp in the proportional path fails the gear and increments cases} -body {
     bug_bench doubled_kp
-} -result {3 {{failed: drift with band walks} {failed: cold start gain_0.5 N 20} {failed: loop filter increments}}}
+} -result {3 {{failed: hop gain_0.5 5.0 to 4.5 GHz} {failed: acquisition gear change} {failed: loop filter increments}}}
 
 test logic-6 {a flipped error sign in the filter fails the increments case} -body {
     lassign [bug_bench flipped_sign] count names
@@ -105,7 +107,7 @@ test logic-7 {the gear bump of the corner review, Kp,acq·e, fails the gear and 
 test logic-8 {a doubled nominal Ki fails a normalisation case at every parameter set} -body {
     lassign [bug_bench doubled_ki_gains] count names
     llength [lsearch -all $names {failed: normalisation *}]
-} -result 9
+} -result 11
 
 test logic-9 {a divider never restarted fails every hop} -body {
     lassign [bug_bench no_restart] count names

@@ -5,7 +5,7 @@
 // tests/logic.test runs this bench on copies of the RTL with each patch of
 // tests/logic/bugs applied, and each must fail the cases named there:
 //   doubled_ki        loop filter increments, acquisition gear change
-//   doubled_kp        loop filter increments
+//   doubled_kp        loop filter increments, acquisition gear change
 //   flipped_sign      loop filter increments, and most loop cases
 //   acquisition_bump  acquisition gear change, loop filter increments
 //   doubled_ki_gains  the normalisation cases
@@ -53,6 +53,12 @@ module logic_tb;
   int          gear_changes = 0;
   int          gear_misses = 0;
   real         gear_worst = 0.0;
+  real         kick_worst = 0.0;
+  real         e_last = 0.0;       // error, gains and code offset of the edge before
+  real         kp_last = 0.0;
+  real         ki_last = 0.0;
+  real         kick_last = 0.0;
+  int          windows = 0;
   int          filter_cycles = 0;
   int          filter_misses = 0;
   string       filter_first_miss = "";
@@ -84,14 +90,15 @@ module logic_tb;
   // FILTER INCREMENTS
   // On every edge where the loop runs, the integrator and the code after
   // the edge are computed from the state, error and gains taken before it:
-  //   integrator += Ki·e, plus a walk step, plus (Kp,acq - Kp)·e at the
-  //   switch from acquisition, where Kp is the gain after the edge
+  //   integrator += Ki·e, plus a walk step, plus (Kp,acq - Kp)·e' on the
+  //   first edge at the nominal gains, with e' and Kp,acq of the edge before
   //   y = integrator + Kp·e, both clamped to 0..63
   // The code must be y rounded down, or up by the sigma-delta's carry. A
   // doubled gain or a flipped sign in either path misses here. At each
-  // switch the gains before it must be twice those after it.
+  // switch the gains of the edge before must be twice those after it, and
+  // the filter's own y must match on both edges, so the code has no kick.
   always @(posedge ref_clk) begin
-    real e, integ_expected, y, walked, kp_before, ki_before, integ_after, bump_step;
+    real e, integ_expected, y, walked, kp_before, ki_before, integ_after, bump_step, y_filter, kick;
     logic run, bump, walk, walk_up;
     logic [15:0] walk_step;
     int code;
@@ -103,15 +110,18 @@ module logic_tb;
     e         = dut.fine_error / 16.0;
     kp_before = dut.loop_kp / 4096.0;
     ki_before = dut.loop_ki / 65536.0;
+    y_filter  = dut.filter.y / 65536.0;
     integ_expected = dut.integ / 65536.0 + e * ki_before;
+    kick      = 0.0;
     #1;
     if (run && rst_n) begin
       walked    = !walk ? 0.0 : walk_up ? -(walk_step / 1024.0) : walk_step / 1024.0;
-      bump_step = bump ? e * (kp_before - dut.loop_kp / 4096.0) : 0.0;
+      bump_step = bump ? e_last * (kp_last - kp_before) : 0.0;
       integ_expected += walked + bump_step;
       integ_expected = (integ_expected < 0.0) ? 0.0 : (integ_expected > 63.0) ? 63.0 : integ_expected;
       y           = integ_expected + e * kp_before;
       y           = (y < 0.0) ? 0.0 : (y > 63.0) ? 63.0 : y;
+      kick        = y_filter - y;
       integ_after = dut.integ / 65536.0;
       code        = dut.fine;
       filter_cycles++;
@@ -124,16 +134,30 @@ module logic_tb;
       end
       if (bump) begin
         gear_changes++;
-        if ($abs(integ_after - integ_expected) > 2.0 / 65536.0
-            || kp_before * 4096.0 != doubled(dut.loop_kp) || ki_before * 65536.0 != doubled(dut.loop_ki))
+        if ($abs(integ_after - integ_expected) > 2.0 / 65536.0 || $abs(kick) > 2.0 / 65536.0
+            || $abs(kick_last) > 2.0 / 65536.0
+            || kp_last * 4096.0 != doubled(16'(int'(kp_before * 4096.0)))
+            || ki_last * 65536.0 != doubled(16'(int'(ki_before * 65536.0))))
           gear_misses++;
         if ($abs(integ_after - integ_expected) > gear_worst)
           gear_worst = $abs(integ_after - integ_expected);
+        if ($abs(kick_last) > kick_worst)
+          kick_worst = $abs(kick_last);
+        if ($abs(kick) > kick_worst)
+          kick_worst = $abs(kick);
       end
     end
+    e_last    = e;
+    kp_last   = kp_before;
+    ki_last   = ki_before;
+    kick_last = kick;
     if (walk)
       walks++;
   end
+
+  // Search windows opened
+  always @(posedge count_gate)
+    windows++;
 
   // The state in which the sequencer last saw a RATIO write
   always @(posedge ref_clk)
@@ -248,6 +272,7 @@ module logic_tb;
   task automatic configure(input string name);
     set_name = name;
     plant.disturbance   = 0.0;
+    plant.scale         = 1.0;
     plant.restart_delay = 0.0;
     plant.jitter        = 0.0;
     plant.seed          = 11;
@@ -337,11 +362,12 @@ module logic_tb;
   endtask
 
   task automatic hop(input int from, input int to, input int limit, input string label = "");
-    int    taken, first, restarts_before;
+    int    taken, first, restarts_before, windows_before;
     real   settle;
     string name;
     bit    gated;
     name = $sformatf("hop %s %0.1f to %0.1f GHz%s", set_name, from * 0.25, to * 0.25, label);
+    windows_before = windows;
     if (!locked || dut.ratio != from) begin
       verdict(name, 1'b0, $sformatf("not locked at N %0d before the hop", from));
       return;
@@ -357,8 +383,86 @@ module logic_tb;
     settle = settle_us(first, now(), to);
     verdict(name, taken > 0 && gated && !gate_leak && restarts == restarts_before + 1 && settle >= 0.0
                   && settle <= HopLimitUs && !cal_fail,
-            $sformatf("settled within %0.0f ppm at %0.2f us, locked at %0.2f us, gated %b, restarts %0d",
-                      SettlePpm, settle, taken * RefPeriod * 1.0e6, gated, restarts - restarts_before));
+            $sformatf("settled within %0.0f ppm at %0.2f us, locked at %0.2f us, gated %b, restarts %0d, %0d search windows",
+                      SettlePpm, settle, taken * RefPeriod * 1.0e6, gated, restarts - restarts_before,
+                      windows - windows_before));
+  endtask
+
+  // SEEDED SEARCH
+  // A hop to a ratio with a stored seed, the seed first moved by the stale
+  // bands given. A correct seed must need one window and settle within the
+  // 1 us stretch row. A seed nine or more bands off must fall back to the
+  // full search (at least nine windows) and settle within 2 us, and one
+  // three bands off must settle within 2 us either way.
+  localparam real SeededLimitUs = 1.0;
+
+  task automatic seeded_hop(input int from, input int to, input int stale, input string label = "");
+    int    taken, first, index, windows_before, opened, moved;
+    logic [15:0] seed;
+    real   settle, limit;
+    string name;
+    bit    windows_ok;
+    index = (to - 10) / 2;
+    if (stale == 0)
+      name = $sformatf("seeded hop %s %0.1f to %0.1f GHz%s", set_name, from * 0.25, to * 0.25, label);
+    else if (stale < 0)
+      name = $sformatf("seeded hop %s %0.1f to %0.1f GHz, seed %0d bands low", set_name, from * 0.25,
+                       to * 0.25, -stale);
+    else
+      name = $sformatf("seeded hop %s %0.1f to %0.1f GHz, seed %0d bands high", set_name, from * 0.25,
+                       to * 0.25, stale);
+    if (!locked || dut.ratio != from || !dut.calibrated) begin
+      verdict(name, 1'b0, $sformatf("not locked and calibrated at N %0d before the hop", from));
+      return;
+    end
+    seed  = dut.control.seed_band[index];
+    moved = seed[15:8] + stale;
+    moved = (moved < 0) ? 0 : (moved > 255) ? 255 : moved;
+    dut.control.seed_band[index] = 16'(moved * 256);
+    gate_leak      = 1'b0;
+    windows_before = windows;
+    first          = now();
+    write(1, 16'(to));
+    wait_lock(2000, taken);
+    cycles(150);
+    opened = windows - windows_before;
+    settle = settle_us(first, now(), to);
+    limit  = (stale == 0) ? SeededLimitUs : HopLimitUs;
+    if (stale == 0)
+      windows_ok = opened == 1;
+    else if (stale >= 9 || stale <= -9)
+      windows_ok = opened >= 9;
+    else
+      windows_ok = opened >= 1;
+    verdict(name, taken > 0 && !gate_leak && settle >= 0.0 && settle <= limit && windows_ok && !cal_fail,
+            $sformatf("settled within %0.0f ppm at %0.2f us (limit %0.1f us), locked at %0.2f us, %0d search windows, seed band %0d, band %0d",
+                      SettlePpm, settle, limit, taken * RefPeriod * 1.0e6, opened, moved, coarse));
+  endtask
+
+  // A slow rise of the node capacitance in lock at N = 10, as with
+  // temperature, walks the band there many times. The stored band at N = 20
+  // must move with it, so the hop back needs one window.
+  task automatic temperature_ramp();
+    int  walks_before, band_before;
+    logic [15:0] seed_before;
+    bit  held;
+    if (!locked || dut.ratio != 10) begin
+      verdict("seeded hop after a temperature ramp", 1'b0, "not locked at N 10 at the start");
+      return;
+    end
+    walks_before = walks;
+    band_before  = coarse;
+    seed_before  = dut.control.seed_band[5];
+    held         = 1'b1;
+    for (int k = 0; k < 24000; k++) begin
+      plant.scale = 1.0 - 0.05 * k / 24000.0;
+      cycles(1);
+      held &= !lock_lost;
+    end
+    cycles(400);
+    $display("logic_tb: temperature ramp, %0d walks at N 10 from band %0d to %0d, lock held %b, seed at N 20 from band %0.2f to %0.2f",
+             walks - walks_before, band_before, coarse, held, seed_before / 256.0, dut.control.seed_band[5] / 256.0);
+    seeded_hop(10, 20, 0, " after a temperature ramp");
   endtask
 
   task automatic loss_of_lock();
@@ -467,8 +571,8 @@ module logic_tb;
 
   task automatic gear_case();
     verdict("acquisition gear change", gear_changes > 0 && gear_misses == 0,
-            $sformatf("%0d switches, %0d with the integrator off (Kp,acq - Kp)·e or the gains not doubled before the switch, worst integrator error %0.3f LSB",
-                      gear_changes, gear_misses, gear_worst));
+            $sformatf("%0d switches, %0d with the integrator off (Kp,acq - Kp)·e, the code off on either side or the gains not doubled before the switch, worst integrator error %0.3f LSB, worst code offset %0.3f LSB",
+                      gear_changes, gear_misses, gear_worst, kick_worst));
   endtask
 
   task automatic increments_case();
@@ -594,7 +698,7 @@ module logic_tb;
     int taken, searches;
     bit held;
     string when;
-    set_name = $sformatf("band0_fine_%0.1f", code);
+    set_name = $sformatf("band0_fine_%0.2f", code);
     set_plant(2.0e-10 - 1.17e-13 * code, 1.17e-13, 14.7e-12);
     plant.disturbance = 0.0;
     plant.jitter      = 0.0;
@@ -613,7 +717,7 @@ module logic_tb;
       when = $sformatf("after %0.2f us", taken * RefPeriod * 1.0e6);
     else
       when = "never in 20000 cycles";
-    verdict($sformatf("band-0 lock at fine %0d", int'($floor(code))),
+    verdict($sformatf("band-0 lock at fine %0.2f", code),
             taken > 0 && held && searches == 0 && coarse == 0 && !cal_fail,
             $sformatf("locked %b %0s in band %0d at fine %0d, held for 2000 cycles %b with %0d search cycles, cal_fail %b",
                       locked, when, coarse, fine(), held, searches, cal_fail));
@@ -781,6 +885,8 @@ module logic_tb;
   string sets [6] = '{"tt", "ss", "ff", "gain_0.5", "gain_2", "tt_jitter"};
   real   short_fractions [3] = '{0.007, 0.015, 0.02};
 
+  int    stale_bands [4] = '{3, -3, 9, -9};
+
   initial begin
     foreach (sets[i]) begin
       configure(sets[i]);
@@ -789,6 +895,26 @@ module logic_tb;
       hop(20, 10, 2000);
       hop(10, 20, 2000);
       hop(20, 18, 2000);
+      if (sets[i] == "ff" || sets[i] == "ss") begin
+        seeded_hop(18, 10, 0);
+        seeded_hop(10, 20, 0);
+        // stale seeds at N = 10 on ff and N = 20 on ss
+        foreach (stale_bands[j])
+          if (sets[i] == "ff") begin
+            seeded_hop(20, 10, stale_bands[j]);
+            seeded_hop(10, 20, 0);
+          end else begin
+            seeded_hop(20, 10, 0);
+            seeded_hop(10, 20, stale_bands[j]);
+          end
+        if (sets[i] == "ff") begin
+          seeded_hop(20, 10, 0);
+          temperature_ramp();
+        end
+      end
+      if (sets[i] == "tt") begin
+        seeded_hop(18, 10, 60, " far off");
+      end
       cold_start(10, 20000);
       if (sets[i] == "tt") begin
         hop(10, 20, 2000, " after the cold start at N 10");
@@ -813,6 +939,8 @@ module logic_tb;
     failed_calibration("calibration cannot succeed", "narrow", 20, 30000);
     failed_calibration("calibration cannot succeed at the slowest band", "fast", 10, 600);
     ratio_in_every_state();
+    band0_lock(0.85);
+    band0_lock(1.7);
     band0_lock(3.4);
     band0_lock(5.4);
     band0_lock(6.4);

@@ -25,6 +25,7 @@ module loop_plant (
   real slope = 9.6e-14;       // s per fine LSB
   real cell_delay = 10.3e-12;  // TDC cell
   real disturbance = 0.0;     // relative frequency offset
+  real scale = 1.0;           // node capacitance, fixed load included, as with temperature
   real restart_delay = 0.0;   // s, from the reference edge to the restarted div edge
   real jitter = 0.0;          // s rms, on the div edge at the TDC
   int  seed = 11;
@@ -105,7 +106,7 @@ module loop_plant (
     if (enable_n)
       frequency = 0.0;
     else
-      frequency = (1.0 + disturbance) / (base + slope * capacitance(coarse, fine_therm, fine_bin));
+      frequency = (1.0 + disturbance) / (scale * (base + slope * capacitance(coarse, fine_therm, fine_bin)));
   end
 
 endmodule
