@@ -109,8 +109,6 @@ module sequencer (
   logic [15:0]        kp_base, ki_base;
   logic               railed;
   logic               closing;
-  logic [7:0]         rail_count;
-  logic [1:0]         rail_leak;
   logic [8:0]         wait_timer;
   logic [9:0]         hold_timer;
   logic               rail_hold;
@@ -259,7 +257,7 @@ module sequencer (
   assign past_side = saturated && (band == 8'd0 ? error < 0 : error > 0);
   assign back_side = saturated && (band == 8'd0 ? error > 0 : error < 0);
   assign slip      = (state == Acquire || state == Track) && end_band && pushed_before && back_side
-                     && rail_count != 0;
+                     && railed;
 
   // TIME-OUT
   assign waiting   = (state == Acquire || state == Track || state == Close) && !lock;
@@ -385,8 +383,6 @@ module sequencer (
       div_restart       <= 1'b0;
       settle_count      <= '0;
       dwell             <= '0;
-      rail_count        <= '0;
-      rail_leak         <= '0;
       wait_timer        <= '0;
       hold_timer        <= '0;
       timed_out         <= 1'b0;
@@ -439,23 +435,10 @@ module sequencer (
         end
       end
 
-      // A fine code on its rail in an end band counts up a cycle on the
-      // rail and leaks one count every four cycles off it, so the phase
-      // slips of a ring that cannot reach the target do not reset it.
-      if (state != Acquire && state != Track) begin
-        rail_count <= '0;
-        rail_leak  <= '0;
-      end else if (railed)
-        rail_count <= (rail_count == 8'd255) ? rail_count : rail_count + 8'd1;
-      else begin
-        rail_leak <= rail_leak + 2'd1;
-        if (rail_leak == 2'd3 && rail_count != 0)
-          rail_count <= rail_count - 8'd1;
-      end
-
-      // Slips seen in one stay on the rail
+      // Slips on the rail count until lock or the next search. A ring
+      // short of the target spends only part of each slip on the rail.
       pushed_before <= end_band && past_side;
-      if (state != Acquire && state != Track || rail_count == 0)
+      if (state != Acquire && state != Track || lock)
         slips <= '0;
       else if (slip && slips != 2'd3)
         slips <= slips + 2'd1;
