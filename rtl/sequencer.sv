@@ -123,7 +123,10 @@ module sequencer (
   logic [5:0][15:0]   seed_band;    // 8 fractional bits
   logic [5:0][5:0]    seed_fine;
   logic [5:0][9:0]    seed_slope;   // counts over 8 bands
-  logic [15:0]        seed_now, shift_first, shift_next;
+  logic [15:0]        seed_now, shift_now, shift_band;
+  logic [5:0]         seed_fine_now;
+  logic [9:0]         seed_slope_now;
+  logic               shift_apply;
   logic [7:0]         seed_code;
   logic signed [10:0] seed_error;
   logic [9:0]         seed_distance;
@@ -269,14 +272,30 @@ module sequencer (
   // A correct seed counts within one count of 16 N at its own fine code. A
   // seed more than that count and two bands off goes to the full search,
   // and one nearer moves by the rounded number of bands.
-  assign seed_now      = seed_band[target_index];
+  // Reads and writes of the stored seeds decode the index once per entry.
+  always_comb begin
+    seed_now       = '0;
+    seed_fine_now  = '0;
+    seed_slope_now = '0;
+    shift_now      = '0;
+    for (int k = 0; k < 6; k++) begin
+      if (target_index == 3'(k)) begin
+        seed_now       = seed_band[k];
+        seed_fine_now  = seed_fine[k];
+        seed_slope_now = seed_slope[k];
+      end
+      if (shift_index == 3'(k))
+        shift_now = seed_band[k];
+    end
+  end
+
   assign seed_code     = seed_now[15:8] + 8'(seed_now[7] && seed_now[15:8] != 8'd255);
   assign seed_error    = $signed({1'b0, count}) - $signed({1'b0, target});
   assign seed_distance = seed_error < 0 ? 10'(-seed_error) : 10'(seed_error);
   assign seed_near     = seed_distance <= 10'd1;
-  assign seed_far      = {seed_distance - 10'd1, 2'b0} > {2'b0, seed_slope[target_index]};
+  assign seed_far      = {seed_distance - 10'd1, 2'b0} > {2'b0, seed_slope_now};
   assign seed_scaled   = {seed_distance, 4'b0};
-  assign slope_scaled  = {3'b0, seed_slope[target_index]};
+  assign slope_scaled  = {3'b0, seed_slope_now};
 
   always_comb begin
     if (seed_scaled < 14'(slope_scaled))
@@ -303,16 +322,17 @@ module sequencer (
   assign tracking_lock = !calibrating && state == Track && lock && mode == ModeLock;
   assign walk_in_lock  = tracking_lock && walk_now;
   assign lock_fine     = integer_part + 6'(integ[15] && integer_part != 6'd63);
-  assign pass_end      = shift_busy && shift_bit == 5'd17 && shift_index == 3'd5;
+  assign shift_apply   = shift_busy && shift_bit == 5'd18;
+  assign pass_end      = shift_apply && shift_index == 3'd5;
   assign walk_count    = !walk_in_lock ? 4'sd0
                        : walk_up ? (walks_pending == 4'sd7 ? 4'sd0 : 4'sd1)
                                  : (walks_pending == -4'sd7 ? 4'sd0 : -4'sd1);
   assign pass_count    = !pass_end ? 4'sd0 : shift_down ? -4'sd1 : 4'sd1;
-  assign shift_first   = seed_band[0];
-  assign shift_next    = seed_band[shift_index + 3'd1];
   assign shift_trial   = {shift_remainder[8:0], shift_dividend[16]};
-  assign shift_sum     = shift_down ? {1'b0, seed_band[shift_index]} - {5'b0, shift_quotient}
-                                    : {1'b0, seed_band[shift_index]} + {5'b0, shift_quotient};
+  assign shift_sum     = shift_down ? {1'b0, shift_now} - {5'b0, shift_quotient}
+                                    : {1'b0, shift_now} + {5'b0, shift_quotient};
+  assign shift_band    = shift_sum[16] ? (shift_down ? 16'd0 : 16'hff00)
+                       : shift_sum[15:0] > 16'hff00 ? 16'hff00 : shift_sum[15:0];
 
   // FILTER AND LOCK CONTROL
   always_comb begin
@@ -462,38 +482,10 @@ module sequencer (
       // Walks in lock wait here for the seed upkeep
       walks_pending <= walks_pending + walk_count - pass_count;
 
-      if (!shift_busy) begin
-        if (walks_pending != 0) begin
-          shift_busy      <= 1'b1;
-          shift_down      <= walks_pending < 0;
-          shift_use       <= target_index;
-          shift_divisor   <= {1'b0, band} + SeedOffset;
-          shift_index     <= '0;
-          shift_bit       <= '0;
-          shift_remainder <= '0;
-          shift_quotient  <= '0;
-          shift_dividend  <= {{1'b0, shift_first[15:8]} + SeedOffset, 8'b0};
-        end
-      end else if (shift_bit != 5'd17) begin
-        shift_bit      <= shift_bit + 5'd1;
-        shift_dividend <= shift_dividend << 1;
-        if (shift_trial >= {1'b0, shift_divisor}) begin
-          shift_remainder <= shift_trial - {1'b0, shift_divisor};
-          shift_quotient  <= {shift_quotient[10:0], 1'b1};
-        end else begin
-          shift_remainder <= shift_trial;
-          shift_quotient  <= {shift_quotient[10:0], 1'b0};
-        end
-      end else begin
-        shift_bit       <= '0;
-        shift_remainder <= '0;
-        shift_quotient  <= '0;
-        shift_index     <= shift_index + 3'd1;
-        if (shift_index == 3'd5)
-          shift_busy <= 1'b0;
-        else
-          shift_dividend <= {{1'b0, shift_next[15:8]} + SeedOffset, 8'b0};
-      end
+      if (!shift_busy)
+        shift_busy <= walks_pending != 0;
+      else if (pass_end)
+        shift_busy <= 1'b0;
 
       // Bypass band
       if (mode == ModeBypass) begin
@@ -569,16 +561,14 @@ module sequencer (
                 Binary:    end_step();
                 Seed:      end_seed();
                 SlopeLow: begin
-                  timer       <= '0;
-                  slope_count <= count;
-                  band        <= slope_low + 8'd8;
-                  window      <= SlopeHigh;
+                  timer  <= '0;
+                  band   <= slope_low + 8'd8;
+                  window <= SlopeHigh;
                 end
                 SlopeHigh: begin
-                  timer                         <= '0;
-                  seed_slope[calibration_index] <= slope_count > count ? slope_count - count : 10'd1;
-                  band                          <= search_code;
-                  state                         <= Restart;
+                  timer <= '0;
+                  band  <= search_code;
+                  state <= Restart;
                 end
               endcase
           end
@@ -681,16 +671,51 @@ module sequencer (
     if (store_gains) begin
       stored_kp[calibration_index] <= norm_kp;
       stored_ki[calibration_index] <= norm_ki;
-      seed_band[calibration_index] <= {band, 8'b0};
-      seed_fine[calibration_index] <= last_fine;
     end
-    if (shift_busy && shift_bit == 5'd17 && shift_index != shift_use && normalised[shift_index])
-      seed_band[shift_index] <= shift_sum[16] ? (shift_down ? 16'd0 : 16'hff00)
-                              : shift_sum[15:0] > 16'hff00 ? 16'hff00 : shift_sum[15:0];
-    if (tracking_lock) begin
-      seed_band[target_index] <= {band, 8'b0};
-      seed_fine[target_index] <= lock_fine;
+    for (int k = 0; k < 6; k++) begin
+      if (store_gains && calibration_index == 3'(k)) begin
+        seed_band[k] <= {band, 8'b0};
+        seed_fine[k] <= last_fine;
+      end
+      if (shift_apply && shift_index == 3'(k) && shift_use != 3'(k) && normalised[k])
+        seed_band[k] <= shift_band;
+      if (tracking_lock && target_index == 3'(k)) begin
+        seed_band[k] <= {band, 8'b0};
+        seed_fine[k] <= lock_fine;
+      end
+      if (state == Search && window == SlopeHigh && timer == 6'd34 && calibration_index == 3'(k))
+        seed_slope[k] <= slope_count > count ? slope_count - count : 10'd1;
     end
+    if (state == Search && window == SlopeLow && timer == 6'd34)
+      slope_count <= count;
+
+    // Seed upkeep, one ratio every 19 cycles: load, 17 quotient bits, apply
+    if (!shift_busy) begin
+      shift_down    <= walks_pending < 0;
+      shift_use     <= target_index;
+      shift_divisor <= {1'b0, band} + SeedOffset;
+      shift_index   <= '0;
+      shift_bit     <= '0;
+    end else if (shift_bit == 5'd0) begin
+      shift_bit       <= 5'd1;
+      shift_remainder <= '0;
+      shift_quotient  <= '0;
+      shift_dividend  <= {{1'b0, shift_now[15:8]} + SeedOffset, 8'b0};
+    end else if (shift_bit != 5'd18) begin
+      shift_bit      <= shift_bit + 5'd1;
+      shift_dividend <= shift_dividend << 1;
+      if (shift_trial >= {1'b0, shift_divisor}) begin
+        shift_remainder <= shift_trial - {1'b0, shift_divisor};
+        shift_quotient  <= {shift_quotient[10:0], 1'b1};
+      end else begin
+        shift_remainder <= shift_trial;
+        shift_quotient  <= {shift_quotient[10:0], 1'b0};
+      end
+    end else begin
+      shift_bit   <= '0;
+      shift_index <= shift_index + 3'd1;
+    end
+
     if (state == Search && timer == 6'd0)
       count_start <= freq_count;
     if (walk_now) begin
@@ -715,7 +740,7 @@ module sequencer (
     hold_timer  <= '0;
     if (seeded) begin
       band        <= seed_code;
-      search_fine <= seed_fine[target_index];
+      search_fine <= seed_fine_now;
       window      <= Seed;
     end else begin
       band        <= 8'd128;
