@@ -418,7 +418,8 @@ module logic_tb;
     seed  = dut.control.seed_band[index];
     moved = seed[15:8] + stale;
     moved = (moved < 0) ? 0 : (moved > 255) ? 255 : moved;
-    dut.control.seed_band[index] = 16'(moved * 256);
+    if (stale != 0)
+      dut.control.seed_band[index] = 16'(moved * 256);
     gate_leak      = 1'b0;
     windows_before = windows;
     first          = now();
@@ -435,12 +436,12 @@ module logic_tb;
     else
       windows_ok = opened >= 1;
     verdict(name, taken > 0 && !gate_leak && settle >= 0.0 && settle <= limit && windows_ok && !cal_fail,
-            $sformatf("settled within %0.0f ppm at %0.2f us (limit %0.1f us), locked at %0.2f us, %0d search windows, seed band %0d, band %0d",
+            $sformatf("settled within %0.0f ppm at %0.2f us (limit %0.1f us), locked at %0.2f us, %0d search windows, seed from band %0d, band %0d",
                       SettlePpm, settle, limit, taken * RefPeriod * 1.0e6, opened, moved, coarse));
   endtask
 
-  // A slow rise of the node capacitance in lock at N = 10, as with
-  // temperature, walks the band there many times. The stored band at N = 20
+  // A slow fall of the node capacitance in lock at N = 10, as with
+  // temperature, walks the band there up many times. The stored band at N = 20
   // must move with it, so the hop back needs one window.
   task automatic temperature_ramp();
     int  walks_before, band_before;
