@@ -578,3 +578,78 @@ out of it.
        lock, and no lock against a model 3 ps a cycle slower); the ``loop``
        bench at every corner. The tt record of d2259ab that the review
        names was not kept, so it is not a test case.
+   * - DR43
+     - A target that band 0 reaches near fine 1 raised cal_fail. With the
+       plant's band-0 period at 199.8 or 199.9 ps (5.0 GHz at fine 1.7 or
+       0.85) the TDC stays at -16 half cells with the integrator on its
+       rail, and the leaky rail count reached 255 in about 250 cycles while
+       the phase closes at about 2 ps a cycle and needs about 1000.
+     - false cal_fail at the ss end
+     - The rail count is gone. A ring that cannot reach the target is told
+       by its slips on the rail (DR53), and the time-out rests while a
+       reachable one closes (DR54).
+     - ``logic`` bench cases ``band-0 lock at fine 0.85`` and ``1.70``
+       with their normalisation; both fail on the RTL of ab03fbc
+   * - DR45
+     - At the gear change the code took the bump and Kp,acq·e on the same
+       edge, so for one cycle it was high by (Kp,acq - Kp)·e, 1.05 to
+       1.26 LSB at tt.
+     - a one-cycle kick in every hop
+     - The switch edge runs at the acquisition gains with no bump. On the
+       next edge the integrator takes (Kp,acq - Kp)·e' with e' the error
+       of the switch edge, held in a flop of the filter, so the product
+       comes from flops and the path from tdc_code is no longer.
+     - ``logic`` bench ``acquisition gear change``, which now compares the
+       filter's own y with the bench's on the switch edge and the edge
+       after it; 280 of 280 switches miss on the RTL of ab03fbc
+   * - DR51
+     - One count threshold cannot tell a stale seed. One band is 0.8 counts
+       at N = 10 on ff and 7.6 to 8.1 at N = 20 on ss, and a correct seed
+       counted at fine 32 reads up to 6 or 7 counts off at ss, so a
+       threshold that keeps it accepts a 9-band error at N = 10 on ff.
+     - hop row, false cal_fail
+     - The seed window counts at the stored band and fine code, so a
+       correct seed reads within one count. Far off is more than that
+       count plus two bands, by counts over 8 bands measured for each
+       ratio at start-up with two windows. Nearer seeds move by the
+       rounded number of bands. The search after a time-out is always the
+       full one.
+     - ``logic`` bench seeded hops at N = 10 on ff and N = 20 on ss with
+       good seeds and seeds 3 and 9 bands high and low, and a seed 60
+       bands off on tt
+   * - DR52
+     - Only the ratio in use walks, so the other seeds go stale by about 2
+       bands every 10 °C at N = 10 on ff, and a fallback costs the seed
+       window and the full search.
+     - hop row near its stretch
+     - At every walk in lock each other stored band moves by the walk
+       times (s_k + 32)/(s_use + 32), by serial long division, kept with 8
+       fractional bits. A fallback is 9 windows (1.26 µs), 10 with the
+       band-0 step (1.40 µs).
+     - ``logic`` bench ``seeded hop ff 2.5 to 5.0 GHz after a temperature
+       ramp`` (11 walks at N = 10, one window at N = 20); with the upkeep
+       cut out of a scratch copy the same hop took 9 windows and 1.36 µs
+   * - DR53
+     - A saturated TDC cannot show whether the error still grows: the
+       reachable band-0 target and a ring 0.7% short both hold -16 half
+       cells with the code on its rail. Only the short ring slips, every
+       49 to 142 cycles from 2% to 0.7% short.
+     - DR43 stays, or cal_fail is lost
+     - Slips are counted with the code on the rail until lock or the next
+       search, and the second raises cal_fail. A count cleared off the
+       rail never reached two at 2% short, where the code spends about 6
+       cycles of each slip on the rail.
+     - ``logic`` bench band-0 locks at fine 0.85 to 6.40, and the rings
+       0.7 to 2% short at a cold start, from acquisition and in lock
+       (cal_fail 0.45 to 2.89 µs after the step or first search, against
+       7 µs)
+   * - DR54
+     - The reachable case needs about 1000 cycles to close, but
+       acquisition and tracking without lock time out at 512 cycles, so it
+       searched again, timed out again and raised cal_fail.
+     - DR43 stays
+     - The time-out rests while the code sits on an end-band rail with the
+       TDC saturated past it and no slip seen, for at most 1000 cycles a
+       search.
+     - ``logic`` bench ``band-0 lock at fine 0.85``; a scratch copy with
+       the rest cut out timed out twice there and raised cal_fail

@@ -5,7 +5,7 @@ The logic (`dhara_logic`, rtl/) runs on ref_clk at 250 MHz. The TDC samples on r
 The RTL is split into five files:
 
 - `dhara_logic.sv` holds the registers, the read-back, the phase error with its dither correction, the ring enable and the clock-gate enable.
-- `sequencer.sv` holds the start-up and hop sequence, the band search, the band walk with its learned steps, the six stored gain sets, the acquisition gear and cal_fail.
+- `sequencer.sv` holds the start-up and hop sequence, the band search with its seeds, the band walk with its learned steps, the six stored gain sets, the acquisition gear and cal_fail.
 - `loop_filter.sv` is the PI filter with the first-order sigma-delta on the fine code.
 - `normaliser.sv` runs the gain-normalisation pattern, fits the slopes and divides out the gains.
 - `lock_detect.sv` asserts lock and detects a loss of lock.
@@ -17,11 +17,11 @@ In reset the ring is stopped (`enable_n` high), the band is the slowest (255) an
 A CTRL write of lock mode with the start bit set (CTRL = 5, or 13 with dither) runs the start-up sequence:
 
 1. The sequencer waits for the ring to run.
-2. For each ratio N = 10, 12, ... 20 in turn, it sets the divider modulus, runs a band search, restarts the divider, acquires at twice the nominal gains, tracks at the nominal gains until lock has held for 128 cycles, walks the band if the fine code is outside 8 to 54 (except in an end band), and normalises. The gain set measured at each ratio is stored.
-3. It then sets the modulus from RATIO, searches again (unless RATIO is 20, where the loop is already locked), acquires and tracks on the stored gains of that ratio.
+2. For each ratio N = 10, 12, ... 20 in turn, it sets the divider modulus, runs the full band search, counts two windows 8 bands apart around the band found, restarts the divider, acquires at twice the nominal gains, tracks at the nominal gains until lock has held for 128 cycles, walks the band if the fine code is outside 8 to 54 (except in an end band), and normalises. The gain set measured at each ratio is stored, and with it the seed of the ratio: the band and fine code of the lock and the counts over 8 bands.
+3. It then sets the modulus from RATIO, searches again from the seed of that ratio (unless RATIO is 20, where the loop is already locked), acquires and tracks on the stored gains of that ratio.
 4. `locked` is asserted, and clk_out opens, after 32 consecutive cycles with |e| ≤ 1 in that last tracking stage. It stays low through the whole calibration.
 
-On the bench plant the sequence locks 14 to 18 µs after the CTRL write. The serial products of the normaliser (Normalisation) take 41 cycles more than the parallel ones did at each of the six ratios, about 1.0 µs in all.
+On the bench plant the sequence locks 16.1 to 17.1 µs after the CTRL write, and 17.3 to 20.6 µs when 5.0 GHz lies only in band 0. The serial products of the normaliser (Normalisation) take 41 cycles more than the parallel ones did at each of the six ratios, about 1.0 µs in all, and the two slope windows 70 cycles a ratio, 1.7 µs in all. The last search is seeded, which gives back about 1 µs of it.
 
 A RATIO write is taken in every state. Out of calibration (Close, Search, Restart, Acquire, Track, Fail) it starts a search for the new ratio on the next edge. In calibration (Ring, Search, Restart, Acquire, Track, Prepare, Normalise) the sequencer goes on with the ratio it is measuring and searches for the one in RATIO once the last gain set is stored. In Idle, in bypass or hold, it sets the divider modulus and the search waits for the next CTRL write. In Fail it ends the failed calibration: the sequencer searches for the new ratio on the gain sets stored so far (the nominal gains for the rest), and cal_fail stays set until the next CTRL write.
 
@@ -30,18 +30,22 @@ A RATIO write is taken in every state. Out of calibration (Close, Search, Restar
 | Idle | 0 | bypass or hold, or lock mode waiting for a CTRL write | CTRL write of lock mode |
 | Close | 1 | closed loop from the present codes, no search, walk or normalisation | RATIO write (to Search), time-out (to Search, then Fail), mode change |
 | Ring | 2 | waits for the ring to run | ring running |
-| Search | 3 | binary band search, fine at 32 | end of the eighth step (or the band-0 step), RATIO write out of calibration |
+| Search | 3 | seed window at the stored codes, or binary band search at fine 32 followed in calibration by two slope windows | a seed within reach, the end of the eighth step (or the band-0 step) or of the slope windows, RATIO write out of calibration |
 | Restart | 4 | div_restart pulse, then two cycles for its TDC sample | 4 cycles, RATIO write out of calibration |
-| Acquire | 5 | closed loop at twice the gains in use | \|e\| ≤ 2 for 8 cycles, time-out, rail count full, RATIO write out of calibration |
-| Track | 6 | closed loop at the gains in use, band walks, lock detection | lock in calibration (after 128 cycles), loss of lock, time-out, rail count full, RATIO write out of calibration |
+| Acquire | 5 | closed loop at twice the gains in use | \|e\| ≤ 2 for 8 cycles, time-out, second slip on the rail, RATIO write out of calibration |
+| Track | 6 | closed loop at the gains in use, band walks, lock detection | lock in calibration (after 128 cycles), loss of lock, time-out, second slip on the rail, RATIO write out of calibration |
 | Prepare | 7 | a walk if the fine code is outside 8 to 54, except in an end band | 1 cycle |
 | Normalise | 8 | both filter paths held, fine-code pattern; in an end band the loop runs between patterns | gain set stored, or a reading out of bounds or clipped |
 | Fail | 9 | cal_fail, last good codes held, loop open | CTRL write, RATIO write |
 
 | fixed setting | value | where |
 |---|---|---|
-| time-out | 512 cycles (2.05 µs) without lock in Acquire, Track or Close; the first searches again, the second in a row raises cal_fail; lock or a CTRL or RATIO write ends the run of time-outs | sequencer.sv, WaitLimit |
-| rail count | +1 a cycle with the fine code on its rail in an end band (0 in band 0, 63 in band 255), -1 every fourth cycle off it; cal_fail at 255 | sequencer.sv |
+| time-out | 512 cycles (2.05 µs) without lock in Acquire, Track or Close; the first runs the full search again, the second in a row raises cal_fail; lock or a CTRL or RATIO write ends the run of time-outs | sequencer.sv, WaitLimit |
+| time-out rest | the time-out does not count while the code sits on its rail in an end band with the TDC saturated past it and no slip seen, for at most 1000 cycles a search | sequencer.sv, RailHoldLimit |
+| slips | a saturated error that turns from past the end band to the other side in one cycle, with the code on its rail (0 in band 0, 63 in band 255); cal_fail at the second, cleared by lock or a search | sequencer.sv |
+| seed window | 32 cycles at the stored band and fine code; within 1 count of 16 N the seed is kept, beyond 1 count plus 2 bands the full search follows | sequencer.sv, end_seed |
+| slope windows | 32 cycles each at the band found less 4 and plus 4 (clamped to 0 to 255), fine 32, in calibration only | sequencer.sv |
+| seed upkeep | every walk in lock moves each other stored band by (s_k + 32)/(s_use + 32), s in bands, 8 fractional bits | sequencer.sv, SeedOffset |
 | loss past an end band | 16 cycles with the code on its rail and \|e\| > 1 cell pushing past it, while locked | sequencer.sv, BeyondLimit |
 | end-band pattern | fine code c below 8 or above 54 in the band kept: steps -min(8, c) and +min(8, 62 - c), L halved, eight patterns, the loop re-centring the phase between them | normaliser.sv |
 
@@ -49,7 +53,7 @@ A CTRL write of lock mode without the start bit (CTRL = 1) closes the loop strai
 
 ## Hop, hold and bypass
 
-A RATIO write with a new value in lock mode starts a hop. Lock drops on the next edge, which closes the clock gate, m takes the new value, and the sequencer searches, restarts the divider, acquires and tracks on the stored gains of the new ratio (the nominal gains if it was never normalised). clk_out opens again on the new lock. On the bench plant a hop settles within ±500 ppm in 1.0 to 1.4 µs, of which the search takes 1.12 µs.
+A RATIO write with a new value in lock mode starts a hop. Lock drops on the next edge, which closes the clock gate, m takes the new value, and the sequencer searches from the seed of the new ratio (Seeded search), restarts the divider, acquires and tracks on the stored gains of the new ratio. A ratio that was never normalised has no seed, and its hop runs the full search on the nominal gains. clk_out opens again on the new lock. On the bench plant a hop with a good seed takes one window (0.14 µs) and locks 0.31 to 0.37 µs after the write, and one whose seed falls back takes nine windows and settles in 1.28 to 1.48 µs (Logic bench).
 
 Hold freezes the codes, the integrator and the sigma-delta, and opens the loop. A later CTRL = 1 closes the loop from the held codes, on the stored gain set of the ratio if the start-up has measured one and on KP and KI otherwise. Bypass puts COARSE and FINE on the code lines. The integrator follows FINE in bypass, so a switch from bypass to lock starts from the preset without a jump.
 
@@ -74,6 +78,27 @@ An end band widens the count tolerance by the fine range left, 32 LSB at the des
 When the search ends, `div_restart` pulses for one cycle. div_counter holds its count loaded while the pulse lasts and releases it on the next edge of f/2 after the pulse ends, so the first div edge comes one div period later, on the reference edge after that, late by a fixed delay and at most one f/2 period (0.33 to 0.88 ns in the divider bench, Divider notes). The TDC then saturates with a known sign, and acquisition pulls the phase in. The loop model's divider takes the pulse too, and so far pulls div exactly onto the reference edge.
 
 The logic does not bound the trial bands. The fastest trial that the search can reach is band 0 at fine 32, and at ff, -20 °C the divider bench counts f/2 edges right at 13.89 GHz, above band 0 there (12.81 GHz at fine 0 in the dco bench with junction areas, 13.93 GHz before them). The re-centred ring is slower at band 0 than the ring without junctions, so the fast count deck stays where it was. Scratch runs at ff counted right up to 20 GHz through dco_buffer, div2_tspc and freq_counter (Divider notes, Band-search ceiling). At tt the fast count deck stays at 6.49 GHz. From right counts the fastest tt trial is band 16, near 6.5 GHz when 5.0 GHz lies just under band 32, so band 0 at tt (about 9.6 GHz at -20 °C) is reached only after a wrong count and is not in the bench.
+
+### Seeded search
+
+The full search takes 8 windows (1.12 µs), and on the model that alone held every hop past the 1 µs stretch row. A hop therefore starts from a seed that the start-up stored for its ratio: the band and fine code of the lock there, and the counts over 8 bands beside that band (review item DR51).
+
+- The seed window counts 32 cycles at the stored band and fine code, which also serve as the preset through Search and Restart. A correct seed reads 16 N within one count at every ratio, since these codes locked there. At fine 32 it could read 6 or 7 counts off at ss, because the lock fine code lies anywhere in 8 to 55.
+- Within 1 count the seed is kept and the divider restarts.
+- Within 1 count plus 2 bands, by the stored slope, the band moves by the number of bands that the count is off, rounded (up when the count is high), and the divider restarts with the stored fine code.
+- Further off, the full search follows. A fallback then takes 9 windows (1.26 µs), or 10 with the band-0 step (1.40 µs), inside the 2 µs row.
+
+One band is 0.8 counts at N = 10 on ff and 7.6 to 8.1 counts at N = 20 on ss, so no single count threshold serves every ratio. The slope is measured once, in calibration, with two windows 8 bands apart (the band found less 4 and plus 4, at fine 32) after the full search. The search at start-up, after a time-out and for a ratio without a stored set is always the full one. A loss of lock searches from the seed, which for the ratio in use follows the band and fine code on every cycle of lock.
+
+Only the ratio in use walks, so the other seeds go stale with temperature, by about 2 bands every 10 °C at N = 10 on ff (review item DR52). Temperature scales the whole node capacitance alike, so one band at band s_use is worth (s_k + 32)/(s_use + 32) bands at band s_k, where 32 bands stand for the fixed load. At every walk in lock the sequencer moves each other stored band by that amount, kept with 8 fractional bits. The quotients run a bit a cycle by long division, one ratio after another (19 cycles a ratio, 114 a walk), and walks that come during a pass wait in a counter. On the ff plant 11 walks at N = 10 (band 171 to 182) moved the stored band at N = 20 from 65 to 70.18, and the hop there found band 71 with one window. With the upkeep cut out of a scratch copy, the same hop took 9 windows and settled in 1.36 µs.
+
+| register | width | written |
+|---|---|---|
+| seed_band | 6 × 16 bits, 8 fractional | at the store of the gain set, on every cycle of lock at that ratio out of calibration, by the upkeep |
+| seed_fine | 6 × 6 bits | with seed_band, from the integrator rounded |
+| seed_slope | 6 × 10 bits | counts over 8 bands, at the second slope window |
+
+The seeds have no reset. Each is written before its normalised bit is set, and a ratio without that bit runs the full search.
 
 ## Band walk
 
@@ -103,9 +128,9 @@ The slope and the gains are built in the divider's own registers, and the produc
 
 ## Acquisition, lock and failures
 
-After a search the loop runs at twice the gains in use until |e| ≤ 2 for 8 cycles. At the switch to the normal gains the integrator takes (Kp,acq - Kp)·e, the part of the proportional step that the nominal gain drops, so the code does not jump. The sequencer gives the filter that difference (`bump_kp`), which is Kp unless Kp,acq saturated at the register's top.
+After a search the loop runs at twice the gains in use until |e| ≤ 2 for 8 cycles. The switch edge still runs at the acquisition gains. On the next edge, the first at the nominal gains, the integrator takes (Kp,acq - Kp)·e', with e' the error of the switch edge held in a flop of the filter. That is the part of the last proportional step that the nominal gain drops, so the code runs on without a jump (review item DR45). Before, the bump and Kp,acq·e reached the code on the same edge, which left it high by (Kp,acq - Kp)·e for one cycle (1.05 to 1.26 LSB at tt). The sequencer gives the filter the difference (`bump_kp`), which is Kp unless Kp,acq saturated at the register's top. The product now comes from flops, off the path from tdc_code. A RATIO write on the edge before cancels the bump, because the gains have already changed.
 
-Acquisition, tracking and Close without lock time out after 512 cycles (2.05 µs, about four times what an acquisition takes after a hop on the bench plant). The first time-out runs the search again at the same ratio. A second one in a row, with no lock between them, raises cal_fail with the last good codes held. Lock, a CTRL write or a RATIO write ends the run. So no ratio, write or drift leaves the sequencer waiting with clk_out gated and no status.
+Acquisition, tracking and Close without lock time out after 512 cycles (2.05 µs, about four times what an acquisition takes after a hop on the bench plant). The first time-out runs the full search again at the same ratio. A second one in a row, with no lock between them, raises cal_fail with the last good codes held. Lock, a CTRL write or a RATIO write ends the run. So no ratio, write or drift leaves the sequencer waiting with clk_out gated and no status.
 
 Lock is asserted after 32 consecutive cycles with |e| ≤ 1. Loss of lock is a saturated TDC (code 0 or 16) for 4 consecutive cycles while locked, or the code on its rail in an end band with the error pushing past it for 16 cycles while locked. It sets `lock_lost`, which stays set until STATUS is read, and drops locked. In the sequenced modes the sequencer then searches again at the same ratio. In Close only the flag is set, and the time-out then applies.
 
@@ -113,10 +138,18 @@ cal_fail is raised by:
 
 - a search that ends at an end band with the count outside its tolerance
 - a normalisation reading out of bounds or still clipped after its retries
-- a fine code on the rail that points past an end band (fine 0 in band 0, 63 in band 255) in acquisition or tracking, counted by a leaky counter: +1 a cycle on the rail, -1 every fourth cycle off it, cal_fail at 255, so the phase slips of a ring that cannot reach the target do not reset it
+- a second slip of the phase with the fine code on the rail that points past an end band (fine 0 in band 0, 63 in band 255) in acquisition or tracking (Rail and slips)
 - a second time-out in a row
 
 The sequencer then holds the last codes that were locked (255 and 32 if there were none) with the loop open and clk_out gated. cal_fail clears on the next CTRL write.
+
+### Rail and slips
+
+A target that an end band reaches near the rail closes slowly. With the plant's band-0 period at 199.9 ps (5.0 GHz at fine 0.85) the code sits at 0 and the TDC at -16 half cells while the phase closes at about 2 ps a cycle, which takes up to about 1000 cycles. The leaky rail count that stood here reached 255 in about 250 cycles and raised cal_fail on a ring that locks (review item DR43).
+
+A saturated TDC cannot show whether the error still grows, but a ring that cannot reach the target slips. Its lead runs through half a divider period, and the saturated error turns from past the end band to the other side in one cycle, every 49 to 142 cycles for a ring 2% to 0.7% short at ss. A reachable target never slips with its code on the rail, because the ring is then faster than the target. The sequencer counts slips with the code on the rail and raises cal_fail at the second (review item DR53). The count clears on lock and at every search. A ring 2% short spends only about 6 cycles of each slip on the rail, so a count that clears off the rail would never reach two.
+
+The reachable case still needs more than the 512 cycles of the time-out (review item DR54). The time-out therefore rests while the code sits on the rail with the TDC saturated past it and no slip seen, for at most 1000 cycles a search. A scratch copy of the RTL with that limit at 0 timed out twice at fine 0.85 and raised cal_fail, while fine 1.7 locked without the rest.
 
 ## Ports
 
@@ -152,7 +185,7 @@ The sequencer then holds the last codes that were locked (255 and 32 if there we
 | 3 | FINE | [5:0] | 32 | 0 to 63 |
 | 4 | KP | unsigned, 12 fractional bits | 2569 (0.627) | any |
 | 5 | KI | unsigned, 16 fractional bits | 1550 (0.0236) | any |
-| 6 | STATUS | locked [0], lock_lost [1], cal_fail [2] (search, normalisation, leaky rail count or second time-out), calibrated [3], state [7:4] (codes of the state table) | 0 | read only |
+| 6 | STATUS | locked [0], lock_lost [1], cal_fail [2] (search, normalisation, second slip on the rail or second time-out), calibrated [3], state [7:4] (codes of the state table) | 0 | read only |
 | 7 | CODES | coarse [7:0], fine [13:8] | 255, 32 | read only |
 
 The whole 16-bit word is checked, so a value with any bit set above its field is out of range. An out-of-range value, a write to STATUS or CODES, or an unknown address changes nothing and sets `reg_error`. It stays set until the next accepted write to CTRL. A read of an unknown address returns 0. Reading STATUS clears lock_lost. The start and dither bits act only in lock mode. COARSE and FINE reach the code lines only in bypass.
@@ -200,7 +233,7 @@ Points to know when the logic goes into a transistor deck:
 
 ## Logic bench
 
-The `logic` bench (benches/logic.tcl) runs two Icarus testbenches and prints two figures, `reset_unknown_outputs` and `failures`, with a line for every case and the name of every failed case. It takes about 10 s. A run past 5 ms of simulated time (the bench takes 0.67 ms) stops without its failures line, which fails the bench.
+The `logic` bench (benches/logic.tcl) runs two Icarus testbenches and prints two figures, `reset_unknown_outputs` and `failures`, with a line for every case and the name of every failed case. It takes about 15 s. A run past 5 ms of simulated time (the bench takes 0.91 ms) stops without its failures line, which fails the bench.
 
 The second testbench, tests/logic/logic_tb.sv, closes the logic's loops around a behavioural plant, tests/logic/loop_plant.sv. The plant is a SystemVerilog stand-in for the ngspice loop model, which runs by hand only so far (`doc/model.md`) and has not been run around these cases. It holds:
 
@@ -209,6 +242,7 @@ The second testbench, tests/logic/logic_tb.sv, closes the logic's loops around a
 - div2 and the counter of modulus N/2 as phase division, restarted with a div edge on the reference edge after div_restart, or a stated time before or after that edge
 - a TDC quantiser, count = floor(8 + t/τ + d/8) saturating at 0 and 16, with d the dither code, where t is the time by which the div edge leads the reference edge (plus the jitter of the set), driven on the falling edge
 - freq_counter counting f/2 edges while count_gate is high, from an arbitrary start value with no clear
+- a scale on the whole period, fixed load included, that stands in for temperature (1/f = scale·(base + slope·C))
 
 | set | base (1/f at band 0, fine 0) | slope | TDC cell | note |
 |---|---|---|---|---|
@@ -223,55 +257,73 @@ The second testbench, tests/logic/logic_tb.sv, closes the logic's loops around a
 | ff_band255 | 77.0 ps | 0.040 ps | 7.6 ps | 2.5 GHz only in band 255, near fine 41 |
 | fast | 76.64 ps | 0.035 ps | 7.6 ps | band 255 at fine 63 near 2.78 GHz, so 2.5 GHz is out of range |
 
-| band0_fine_3.4, 5.4, 6.4 | 200 ps - 0.117 ps·c | 0.117 ps | 14.7 ps | 5.0 GHz only in band 0 at fine c = 3.4, 5.4 or 6.4 |
+| band0_fine_0.85, 1.70, 3.40, 5.40, 6.40 | 200 ps - 0.117 ps·c | 0.117 ps | 14.7 ps | 5.0 GHz only in band 0 at fine c = 0.85, 1.7, 3.4, 5.4 or 6.4 |
 | band 0 short by x (cold start) | 200 ps/(1 - x) | 0.117 ps | 14.7 ps | band 0 at fine 0 short of 5.0 GHz by x = 0.7, 1.5 or 2% |
 | band 0 short by x (acquisition, lock) | as ss_band0 | as ss_band0 | 14.7 ps | slowed in one step so that band 0 at fine 0 is short by x |
 
-Frequency settling is judged on the DCO frequency averaged over every window of 4 reference cycles. A case settles at the end of the last window outside ±500 ppm, measured from the register write, and every window up to 150 cycles after lock must be inside. A hop passes if it locks, settles within 2 µs, pulses div_restart once, closes the gate within 2 cycles of the write with m already new, and never opens it before lock. Normalisation passes if Kp·G at every ratio, with the plant's own G at N·250 MHz, lies within 0.093 to 0.150, and the PI zero Ki/(Kp·2π·T_ref) of every stored set lies within 5% of 1.5 MHz.
+Frequency settling is judged on the DCO frequency averaged over every window of 4 reference cycles. A case settles at the end of the last window outside ±500 ppm, measured from the register write, and every window up to 150 cycles after lock must be inside. A hop passes if it locks, settles within 2 µs, pulses div_restart once, closes the gate within 2 cycles of the write with m already new, and never opens it before lock. A seeded hop with a good seed must open one search window and settle within the 1 µs stretch row. A seed moved 9 bands or more from the stored one must fall back to the full search (at least 9 windows) and settle within 2 µs, and one moved 3 bands must settle within 2 µs by either path. The bench moves a seed by writing the stored band of the target ratio just before the RATIO write. Normalisation passes if Kp·G at every ratio, with the plant's own G at N·250 MHz, lies within 0.093 to 0.150, and the PI zero Ki/(Kp·2π·T_ref) of every stored set lies within 5% of 1.5 MHz.
 
 Two checks run on every cycle of every case:
 
-- **Loop filter increments.** On each edge where the loop runs, the bench computes the integrator and the code after the edge from the integrator, the error and the gains before it: integrator + Ki·e, plus the walk step on a walk edge, plus (Kp,acq - Kp)·e on the switch from acquisition (Kp taken after the edge), and y = integrator + Kp·e, each clamped to 0 to 63. The integrator must match to 2^-15 LSB and the code must be y rounded down or up by the sigma-delta's carry. A doubled gain or a flipped sign in either path misses here, and the case fails on the first miss.
-- **Acquisition gear change.** At each switch the integrator must have taken (Kp,acq - Kp)·e to within 2^-15 LSB, and the gains before the switch must be twice those after it (or the register's top).
+- **Loop filter increments.** On each edge where the loop runs, the bench computes the integrator and the code after the edge from the integrator, the error and the gains before it: integrator + Ki·e, plus the walk step on a walk edge, plus (Kp,acq - Kp)·e' on the first edge at the nominal gains (e' and Kp,acq from the edge before), and y = integrator + Kp·e, each clamped to 0 to 63. The integrator must match to 2^-15 LSB and the code must be y rounded down or up by the sigma-delta's carry. A doubled gain or a flipped sign in either path misses here, and the case fails on the first miss.
+- **Acquisition gear change.** At each switch the integrator must have taken (Kp,acq - Kp)·e' to within 2^-15 LSB, the gains of the switch edge must be twice those after it (or the register's top), and the filter's own y must match the bench's to 2^-15 LSB on the switch edge, at the acquisition gains with no bump, and on the edge after it. A kick of the code on either side misses here.
 
 The bench's earlier gear reference took the gains after the switch, doubled them as acquisition gains, and doubled them again, so it asked for Kp,acq·e and passed the fault of the corner review.
 
 | case | sets | result |
 |---|---|---|
-| cold start at N = 20 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 14.3 to 16.8 µs |
-| normalisation at all six ratios | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, Kp·G from 0.113 to 0.134, zero 1.50 MHz |
-| hop 5.0 to 2.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.16, 1.26, 1.32, 1.16, 1.15, 1.16 µs |
-| hop 2.5 to 5.0 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.16, 1.34, 1.15, 1.16, 1.00, 1.00 µs |
-| hop 5.0 to 4.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, settled in 1.20, 1.34, 1.28, 1.23, 1.25, 1.30 µs |
-| cold start at N = 10 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 15.5 to 18.0 µs |
-| hop 2.5 to 5.0 GHz after the cold start at N = 10 | tt | pass, settled in 1.16 µs |
-| hop 5.0 to 2.5 GHz with the divider restarted 60 ps late | tt | pass, settled in 1.18 µs |
-| hop 2.5 to 5.0 GHz with the divider restarted 60 ps early | tt | pass, settled in 1.18 µs |
-| drift of +2% and back over 48 µs | tt | pass, two walks with lock held, step for a carry of 5 learned as 34.7 against 35.5 LSB, worst window 1776 ppm at the first walk and 365 ppm at the second |
-| loss of lock and recovery (2% frequency step) | tt | pass, lock_lost after 6 cycles, STATUS bit 1 then 0, settled again in 1.08 µs |
+| cold start at N = 20 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 16.1 to 16.9 µs |
+| normalisation at all six ratios | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, Kp·G from 0.116 to 0.135, zero 1.50 MHz |
+| hop 5.0 to 2.5, 2.5 to 5.0 and 5.0 to 4.5 GHz | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, one window each, locked 0.31 to 0.37 µs after the write, settled at 0.02 µs (0.20 µs for ss 2.5 to 5.0 GHz) |
+| seeded hop with a good seed (4.5 to 2.5 and 2.5 to 5.0 GHz, and each hop back between the stale-seed cases) | ss, ff | pass, one window each, settled at 0.02 µs, locked at 0.32 µs |
+| seeded hop to 5.0 GHz (ss) and to 2.5 GHz (ff) with the seed 3 bands high | ss, ff | pass, the full search after the seed window (9 windows), settled at 1.44 and 1.28 µs |
+| seeded hop with the seed 3 bands low | ss, ff | pass, one window, locked in band 2 (ss) and 171 (ff), settled at 0.16 µs; at ss the band at N = 20 is 2, so this seed sits at band 0 |
+| seeded hop with the seed 9 bands high and low | ss, ff | pass, 9 windows, settled in 1.28 to 1.48 µs |
+| seeded hop 2.5 to 5.0 GHz after a temperature ramp (period scaled by 0.95 over 24,000 cycles at N = 10) | ff | pass, 11 walks at N = 10 moved the seed at N = 20 from band 65 to 70.18, one window to band 71, settled at 0.22 µs, locked at 0.51 µs |
+| seeded hop 4.5 to 2.5 GHz with the seed 60 bands high | tt | pass, the full search follows (9 windows), settled at 1.29 µs |
+| cold start at N = 10 | tt, ss, ff, gain_0.5, gain_2, tt_jitter | pass, locked after 16.3 to 17.0 µs |
+| hop 2.5 to 5.0 GHz after the cold start at N = 10 | tt | pass, settled at 0.02 µs |
+| hop 5.0 to 2.5 GHz with the divider restarted 60 ps late | tt | pass, settled at 0.20 µs |
+| hop 2.5 to 5.0 GHz with the divider restarted 60 ps early | tt | pass, settled at 0.20 µs |
+| drift of +2% and back over 48 µs | tt | pass, two walks with lock held, step for a carry of 5 learned as 34.7 against 35.5 LSB, worst window 1646 ppm at the first walk and 421 ppm at the second |
+| loss of lock and recovery (2% frequency step) | tt | pass, lock_lost after 7 cycles, STATUS bit 1 then 0, locked again 0.28 µs after the step from the seed |
 | out-of-range RATIO, COARSE (256) and CTRL writes | tt | pass, reg_error set, m, COARSE and mode kept, lock held, no search |
 | hold | tt | pass, no code change in 100 cycles with the DCO moved 0.3%, gate open |
 | bypass | tt | pass, codes and DCO frequency from COARSE and FINE |
-| cold start with 5.0 GHz only in band 0 | ss_band0 | pass, locked in band 0 at fine 8, no cal_fail |
+| cold start with 5.0 GHz only in band 0 | ss_band0 | pass, locked in band 0 at fine 7, no cal_fail |
 | walk beyond the end band (ring slowed 0.8% in band 0) | ss_band0 | pass, lock_lost, then cal_fail with codes 0/0 held (the last locked codes, taken as the ring slowed) |
-| cold start at N = 10 with 2.5 GHz only in band 255 | ff_band255 | pass, locked in band 255 at fine 42, no cal_fail |
+| cold start at N = 10 with 2.5 GHz only in band 255 | ff_band255 | pass, locked in band 255 at fine 40, no cal_fail |
 | walk beyond the slowest band (ring sped up 0.8% in band 255) | ff_band255 | pass, lock_lost, then cal_fail with codes 255/63 held |
-| calibration cannot succeed | narrow | pass, cal_fail at 10.9 µs, codes 5/38 held for 200 cycles, gate closed |
+| calibration cannot succeed | narrow | pass, cal_fail at 12.2 µs, codes 5/38 held for 200 cycles, gate closed |
 | calibration cannot succeed at the slowest band (N = 10) | fast | pass, cal_fail at 1.16 µs, at the end of the first search, codes 255/32 held for 200 cycles, gate closed |
-| RATIO write in Idle (bypass), Ring, Prepare, Normalise | tt, cold start | pass, the write seen in that state, locked at the ratio written 16.1 to 16.2 µs after the start write |
-| RATIO write in Search, Restart, Acquire, Track (before lock) | tt, from lock at N = 20 and a hop to N = 10 begun | pass, seen in that state, locked at N = 14 2.0 to 3.2 µs after the hop write |
-| RATIO write in Close | tt | pass, locked at N = 12 1.9 µs after the write |
-| RATIO write in Fail | narrow, after the calibration failed at N = 18 | pass, locked at N = 12 1.95 µs after the write, cal_fail still set |
-| band-0 lock at fine 3, 5 and 6 | band0_fine_3.4, 5.4, 6.4 | pass, locked in band 0 at fine 4, 6 and 6, held 2,000 cycles with no search, Kp·G at N = 20 0.124, 0.122 and 0.132 |
-| band 0 short of the target at a cold start | 0.7, 1.5, 2% | pass, cal_fail at the end of the first search at N = 20 (1.26 µs), where the count at fine 32 is short by more than the tolerance; in the run before the serial normaliser the 0.7% case counted just inside it and raised cal_fail after two time-outs (6.65 µs) |
-| band 0 short of the target from acquisition | 0.7, 1.5, 2% | pass, cal_fail 5.37, 3.31 and 3.31 µs after the step |
-| band 0 short of the target in lock | 0.7, 1.5, 2% | pass, lock_lost, then cal_fail 6.68, 1.29 and 1.29 µs after the step |
-| acquisition gear change | all | pass, 247 switches, each with the integrator moved by (Kp,acq - Kp)·e to within 2^-15 LSB |
-| loop filter increments | all | pass, 76,884 cycles with the loop running, none off |
+| RATIO write in Idle (bypass), Ring, Prepare, Normalise | tt, cold start | pass, the write seen in that state, locked at the ratio written 16.9 µs after the start write |
+| RATIO write in Search, Restart, Acquire, Track (before lock) | tt, from lock at N = 20 and a hop to N = 10 begun | pass, seen in that state, locked at N = 14 0.93 to 1.12 µs after the hop write |
+| RATIO write in Close | tt | pass, locked at N = 12 0.92 µs after the write |
+| RATIO write in Fail | narrow, after the calibration failed at N = 18 | pass, locked at N = 12 0.92 µs after the write, cal_fail still set |
+| band-0 lock at fine 0.85, 1.70, 3.40, 5.40 and 6.40 | band0_fine_0.85 to 6.40 | pass, locked in band 0 at fine 1, 2, 3, 6 and 7 after 20.6, 18.7, 17.9, 17.7 and 19.9 µs, held 2,000 cycles with no search, Kp·G at N = 20 0.120, 0.128, 0.122, 0.128 and 0.126 |
+| band 0 short of the target at a cold start | 0.7, 1.5, 2% | pass, cal_fail 2.89, 1.26 and 1.26 µs after the first search at N = 20; the 1.5 and 2% cases at the end of that search, where the count at fine 32 is short by more than the tolerance, and the 0.7% case at its second slip on the rail |
+| band 0 short of the target from acquisition | 0.7, 1.5, 2% | pass, cal_fail 1.38, 1.67 and 2.04 µs after the step |
+| band 0 short of the target in lock | 0.7, 1.5, 2% | pass, lock_lost, then cal_fail 0.85, 0.52 and 0.45 µs after the step |
+| acquisition gear change | all | pass, 284 switches, each with the integrator moved by (Kp,acq - Kp)·e' to within 2^-15 LSB and no code offset on either side |
+| loop filter increments | all | pass, 112,590 cycles with the loop running, none off |
 
-The run above (`tclsh benches/logic.tcl` at 780791b, the same bench that `signoff sim signoff/dhara.toml logic` runs, which gave the same two figures at 5abfc55) gave `failures = 0` and `reset_unknown_outputs = 0` over 79 cases. The limit of the band-0 short cases, 7 µs, is two searches (1.26 µs each with the count reads) and two time-outs (2.05 µs each) with 0.1 µs to spare. The first walk of the drift case uses the default step, 4 LSB short of the plant's carry into bit 5, so the frequency leaves ±500 ppm there for a few cycles while the loop holds lock. The walk back uses the learned step and stays inside. The ff_band255 and fast sets exercise the slow end: the search keeping band 255, the walk held there, the rail at fine 63 and the search failure at the last band.
+The run above (`signoff sim signoff/dhara.toml logic --out build/signoff/logic24` at f346c8c) gave `failures = 0` and `reset_unknown_outputs = 0` over 106 cases. A seeded hop settles at 0.02 µs on the plant because the stored codes give the target frequency exactly, the plant's DCO has no coarse-plate transient and its divider restarts onto the reference edge. Its lock at 0.31 µs is the seed window, the restart, the acquisition and 32 cycles of lock. The hops restarted 60 ps late or early settle at 0.20 µs, and the transistor divider lands 0.33 to 0.88 ns late, so the model bench's hop rows will read more. The limit of the band-0 short cases, 7 µs, is two searches (1.26 µs each with the count reads) and two time-outs (2.05 µs each) with 0.1 µs to spare. The first walk of the drift case uses the default step, 4 LSB short of the plant's carry into bit 5, so the frequency leaves ±500 ppm there for a few cycles while the loop holds lock. The walk back uses the learned step and stays inside. The ff_band255 and fast sets exercise the slow end: the search keeping band 255, the walk held there, the rail at fine 63 and the search failure at the last band.
 
 With the three-bit dither and the filter on sixteenths of a cell, `signoff sim signoff/dhara.toml logic` at 4256772 gave failures = 0 and reset_unknown_outputs = 0 over the same 79 cases. The cold starts at N = 20 locked after 13.45 to 14.96 µs and those at N = 10 after 14.62 to 15.38 µs, Kp·G at every ratio and set lay within 0.113 to 0.134, the 18 hops of the six sets settled in 1.00 to 1.35 µs, the band-0 locks held in band 0 at fine 4, 5 and 6, and the increments case checked 78,788 cycles with none off. The plant's TDC takes the code with d/8 of a cell, so these cases exercise the correction and its alignment, not the in-lock gain of the transistor TDC (TDC notes, Dither). The six deliberate test bugs give the results in the table below, as before (flipped_sign 76 cases, no_restart the 21 hops).
+
+### The new cases on the RTL before the seeded search
+
+This bench was also run on the RTL of ab03fbc, before the repairs of review items DR43, DR45 and DR51 to DR54, with one line added to that copy of sequencer.sv to declare `seed_band`, which the bench writes, and nothing else changed (`git archive ab03fbc rtl`, then iverilog and vvp as in benches/logic.tcl, in build/old). It gave failures = 25:
+
+| case | result on ab03fbc |
+|---|---|
+| band-0 lock at fine 0.85 and 1.70, and their normalisation | never locked in 20,000 cycles, cal_fail, no set stored at N = 20 (DR43) |
+| acquisition gear change | 280 of 280 switches off, the code off the bench's y by up to 3.78 LSB on the switch edge (DR45) |
+| loop filter increments | 280 misses, all on switch edges |
+| the 14 seeded hops with a good seed, the one after the temperature ramp among them | 8 windows, settled in 1.15 to 1.44 µs against the 1 µs limit |
+| the seeded hops with the seed 9 bands high or low, and 60 bands high | 8 windows, where the bench asks for the seed window and the full search |
+
+The hops with the seed 3 bands off pass there, since the full search settles within their 2 µs.
 
 ### The cases on the RTL before the repairs
 
@@ -298,13 +350,13 @@ tests/logic/bugs holds patches that tests/logic.test applies to a copy of rtl/ b
 | patch | what it breaks | failed cases |
 |---|---|---|
 | doubled_ki | Ki·e twice over in the integral path | acquisition gear change, loop filter increments (every loop case still locks and settles) |
-| doubled_kp | Kp·e twice over in the proportional path | loop filter increments, drift with band walks, cold start at gain 0.5 and N = 20 |
+| doubled_kp | Kp·e twice over in the proportional path | loop filter increments, acquisition gear change, hop gain_0.5 5.0 to 4.5 GHz |
 | flipped_sign | the error's sign in both filter paths | 76 cases, the increments case among them |
-| acquisition_bump | Kp,acq·e at the switch, the fault of DR22 | acquisition gear change, loop filter increments |
-| doubled_ki_gains | the nominal Ki of every ratio doubled, so the zero moves to 3 MHz | the nine normalisation cases (their zero check) |
+| acquisition_bump | Kp,acq·e on the first edge at the nominal gains, the fault of DR22 | acquisition gear change, loop filter increments |
+| doubled_ki_gains | the nominal Ki of every ratio doubled, so the zero moves to 3 MHz | the eleven normalisation cases (their zero check) |
 | no_restart | div_restart never pulsed | the 21 hops |
 
-A doubled Ki passes every lock, hop and settling case of the plant, so only the increment and gear checks name it. A doubled Kp did the same before the serial normaliser and the 3-bit dither were merged. On the merged logic it also fails the drift case with band walks and the cold start at gain 0.5 and N = 20 (`tclsh tests/run.tcl` on 8157d35 with this patch).
+A doubled Ki passes every lock, hop and settling case of the plant, so only the increment and gear checks name it. A doubled Kp did the same before the serial normaliser and the 3-bit dither were merged. On the merged logic it also failed the drift case with band walks and the cold start at gain 0.5 and N = 20 (`tclsh tests/run.tcl` on 8157d35 with this patch). With the seeded search and the gear change of review item DR45 those two pass and the hop from 5.0 to 4.5 GHz on gain_0.5 fails, and the gear case, which now reads the filter's y on both sides of the switch, names it as well. The two band-0 sets added for DR43 bring the normalisation cases that doubled_ki_gains fails from nine to eleven. The records of logic-5 and logic-8 in tests/logic.test were changed for these, and the other four are as before.
 
 The reset test checks every output after reset with the clock stopped, after four reference cycles in reset, and after each of eight edges from the release. An x or z bit, COARSE other than 255, or a wrong enable_n or clk_enable (high and low in reset, enable_n low from the third edge on and clk_enable high from the fourth) each add one to reset_unknown_outputs. The test also holds reg_we and reg_re at x after reset. Icarus takes an x condition as false, so the registers keep their reset values.
 
@@ -316,9 +368,9 @@ The reset test checks every output after reset with the clock stopped, after fou
 | reset test with enable_n, COARSE or clk_enable forced wrong | `tclsh tests/run.tcl` (logic-3) | a count above 0 for each |
 | bench around the plant on each deliberate test bug | `tclsh tests/run.tcl` (logic-4 to logic-9) | each fails the cases in the table above |
 | filter, sigma-delta, lock, time-out, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 41 passed, 0 failed |
-| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 9824 generic cells with 849 flops on the merged logic (8896 and 828 before the 3-bit dither), no read_slang warnings |
+| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 11,977 generic cells with 1,130 flops with the seeded search (d596073), 9,824 and 849 before it (ab03fbc), no read_slang warnings |
 | parser of the flow's reports | `tclsh tests/run.tcl` (flow-1 to flow-19) | all pass |
-| stock OpenROAD flow | `signoff sim signoff/dhara.toml flow` | route_violations = 0, setup_slack_ns = 0.0339, hold_slack_ns = 0.0212 |
+| stock OpenROAD flow | `signoff sim signoff/dhara.toml flow` | route_violations = 0, setup_slack_ns = 0.0322, hold_slack_ns = 0.0243 (d596073) |
 
 The loop testbench checks the reset gains, the gate open in bypass, the bypass codes and their decode, the switch to lock without a jump, the integrator slope (20 cycles of e = +1 give exactly 20·KI), the proportional step, the sigma-delta mean (the sum of 2^16 codes equals y exactly), the lock count (not at 31 cycles, asserted at 32, restarted by |e| = 2) with clk_enable closed until locked and open from it, the gate kept open into hold, both clamps without windup, every register rejection, the dither codes (all eight seen in 64 cycles, each sample's correction the code that delayed it, 2d - 7 sixteenths out of e and e in half cells rounded, none with the bit clear), the search that a loop closed from the present codes starts after 512 cycles without lock, and the read-back of CTRL, STATUS and CODES (CODES in bypass, since in lock the dither moves the fine code from cycle to cycle and the bench reads it a cycle apart).
 
@@ -354,6 +406,8 @@ Generic cells and flops by module, from Yosys with read_slang (`synth -top` on e
 
 Before is the RTL of 1e314e7 and after that of 780791b.
 
+The seeded search, the slip count and the delayed gear bump (RTL of d596073) take the logic from 9,824 generic cells and 849 flops at ab03fbc to 11,977 cells and 1,130 flops, 377 of them with a reset (358 before). The sequencer grew from 2,506 to 4,551 cells: the three seed tables (192 flops without reset), the seed window's arithmetic, the slope windows and the serial divider of the seed upkeep. The filter gained the 9-bit flop of the last acquisition error and kept its size (3,461 and 3,470 cells).
+
 ### Settings
 
 - Synthesis maps on the slow Liberty (CORNER = WC), since the platform's default is the fast one. Placement, the tree and routing repair at both Liberty corners (CORNERS = slow fast), with a hold margin of 20 ps. The kit's corners are SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C, so the slow one runs 35 mV under our ss supply.
@@ -382,17 +436,21 @@ The register port's delays come from `at_mean_arrival` of signoff's sdc.tcl, whi
 
 ### Results
 
-`signoff sim signoff/dhara.toml flow` on the merged logic (serial normaliser and 3-bit dither, tree of 8157d35) ran the bench once (at tt, its only corner) and printed:
+`signoff sim signoff/dhara.toml flow` ran the bench once (at tt, its only corner) on each tree and printed:
 
-| figure | merged logic | before the 3-bit dither (5abfc55) | row |
-|---|---|---|---|
-| route_violations | 0 | 0 | flow_routed, met |
-| setup_slack_ns | 0.0339 | 0.0427 | flow_setup_slack, met |
-| hold_slack_ns | 0.0212 | 0.0245 | flow_hold_slack, met |
-| cells | 12,331 | 10,755, of which 828 flops and 339 tie cells | |
-| area_um2 | 1545 | 1362, 61% of the core | |
-| power_slow_mw, power_fast_mw | 3.47, 5.65 | 3.20, 5.21 | |
-| cpu_s | 3105 | 2221 | |
+| figure | seeded search (d596073) | merged logic (8157d35, RTL as ab03fbc) | before the 3-bit dither (5abfc55) | row |
+|---|---|---|---|---|
+| route_violations | 0 | 0 | 0 | flow_routed, met |
+| setup_slack_ns | 0.0322 | 0.0339 | 0.0427 | flow_setup_slack, met |
+| hold_slack_ns | 0.0243 | 0.0212 | 0.0245 | flow_hold_slack, met |
+| cells | 14,737, of which 1,130 flops (377 with a reset) | 12,331, of which 849 flops (358 with a reset) | 10,755, of which 828 flops and 339 tie cells | |
+| area_um2 | 1887 | 1545 | 1362, 61% of the core | |
+| power_slow_mw, power_fast_mw | 12.3, 20.1 | 3.47, 5.65 | 3.20, 5.21 | |
+| cpu_s | 3556 | 3105 | 2221 | |
+
+The run of d596073 (`nice -n 5 signoff sim signoff/dhara.toml flow --out build/signoff/flow24`) took about 35 minutes of wall time on two threads beside another flow run, 24 of them in detailed routing (2,849 s of CPU). Its worst setup path is the output coarse[4] from the band flop, 32.2 ps inside its budget, as coarse[3] was before. The path from tdc_code to the code registers was not read out on its own in this run.
+
+The default-activity power of that run rose to 12.3 and 20.1 mW, 95% of it in combinational cells, for 20% more cells. A scratch openroad session on its final database (`report_power -instances` at the slow corner, scripts not kept in the tree) put 5.6 of the 12.3 mW in 300 cells, nearly all XOR2 and XNOR2 cells whose fan-in cones hold filter.integ, filter.error_before, kp, ki and tdc_code, so in the filter's PI sums. The cause of the rise was not found, and no simulated activity was given to the tool, so the figure is not a measurement of the logic in lock.
 
 The merged run took 52 minutes of CPU on two cores, beside three other benches, against the 15 minutes of CPU that the architecture allows the bench. The run at 5abfc55 took 37 minutes of CPU and about 21 minutes of wall time, of which detailed routing took 28.6, global routing with its repair 3.5 and the rest of the flow 5.0. The merged logic maps to about 1,600 more cells, and the filter's products now take a 9-bit error in place of a 6-bit one. The power is at 250 MHz with the tool's default switching activity, since the flow is given no activity from simulation, and combinational cells draw 89% of it (run at 5abfc55). The loop decks do not take it yet: at the stated decoupling the pulse load disturbs the DCO (Closed loop, Supply and return, and pending item logic_supply).
 
@@ -424,3 +482,7 @@ The miss of the earlier build (-1.025 ns, with the code retimed on the falling e
 - Icarus rejects a conditional whose two arms are strings built by `$sformatf` or concatenation ("data types string and bool do not match"), so the bench's messages pick their text with an if.
 - COARSE reset to band 0, the fastest, so at ff the ring ran far above the tile's maximum from reset until software wrote COARSE. It now resets to the slowest band with the ring stopped.
 - The kit's fast Liberty for its SIMPLE cells is a later release (250407) than the slow one (211120). Every openroad step of the flow warns (STA-1111) that an arc of XOR2, XNOR2 or HAxp5 at the fast corner has no match in the slow cell. What the fast corner then times through those cells was not checked.
+- The first slip count cleared whenever a leaky rail count fell to zero. A ring 2% short spends about 6 cycles of each 42-cycle slip on the rail, so the count never reached two, and cal_fail came from two time-outs, 3.88 µs after the step in lock. The count now clears only on lock and at a search, and the rail count is gone.
+- The first gear check of the delayed bump took the gains after the edge. A RATIO write on the switch edge had already changed them, and one switch in the RATIO write cases missed. The check now takes the gains before the edge, and a RATIO write on the edge before the bump cancels it, since it has changed the gains.
+- Icarus takes no part select of a packed array element indexed by a variable (`seed_band[k][15:8]`), so the element is read into a vector first.
+- Reads and writes of the stored seeds by a variable index into packed arrays mapped to shifters, and the sequencer grew from 2,506 to 5,171 generic cells. Decoding the index once per entry in a loop, and one read port for the upkeep, brought it to 4,551.
