@@ -201,7 +201,9 @@ module sequencer (
   // (Kp,acq - Kp)·e of the last acquisition sample, the part of that
   // proportional step that the new gain no longer gives. The switch edge
   // itself runs at the acquisition gains, so the code stays continuous.
-  assign bump_kp = kp_acquire - kp_base;
+  // The difference is zero on every other edge, so the filter's bump
+  // product does not toggle with the error in lock.
+  assign bump_kp = gear_switch ? kp_acquire - kp_base : 16'd0;
 
   // SEARCH STEP
   assign count = freq_count - count_start;
