@@ -598,7 +598,8 @@ out of it.
      - The switch edge runs at the acquisition gains with no bump. On the
        next edge the integrator takes (Kp,acq - Kp)·e' with e' the error
        of the switch edge, held in a flop of the filter, so the product
-       comes from flops and the path from tdc_code is no longer.
+       comes from flops and the path from tdc_code is no longer. The
+       difference is zero off that edge, so the product rests in lock.
      - ``logic`` bench ``acquisition gear change``, which now compares the
        filter's own y with the bench's on the switch edge and the edge
        after it; 280 of 280 switches miss on the RTL of ab03fbc

@@ -128,7 +128,7 @@ The slope and the gains are built in the divider's own registers, and the produc
 
 ## Acquisition, lock and failures
 
-After a search the loop runs at twice the gains in use until |e| ≤ 2 for 8 cycles. The switch edge still runs at the acquisition gains. On the next edge, the first at the nominal gains, the integrator takes (Kp,acq - Kp)·e', with e' the error of the switch edge held in a flop of the filter. That is the part of the last proportional step that the nominal gain drops, so the code runs on without a jump (review item DR45). Before, the bump and Kp,acq·e reached the code on the same edge, which left it high by (Kp,acq - Kp)·e for one cycle (1.05 to 1.26 LSB at tt). The sequencer gives the filter the difference (`bump_kp`), which is Kp unless Kp,acq saturated at the register's top. The product now comes from flops, off the path from tdc_code. A RATIO write on the edge before cancels the bump, because the gains have already changed.
+After a search the loop runs at twice the gains in use until |e| ≤ 2 for 8 cycles. The switch edge still runs at the acquisition gains. On the next edge, the first at the nominal gains, the integrator takes (Kp,acq - Kp)·e', with e' the error of the switch edge held in a flop of the filter. That is the part of the last proportional step that the nominal gain drops, so the code runs on without a jump (review item DR45). Before, the bump and Kp,acq·e reached the code on the same edge, which left it high by (Kp,acq - Kp)·e for one cycle (1.05 to 1.26 LSB at tt). The sequencer gives the filter the difference (`bump_kp`) on that edge, which is Kp unless Kp,acq saturated at the register's top, and zero on every other edge. The product now comes from flops, off the path from tdc_code, and rests in lock. A RATIO write on the edge before cancels the bump, because the gains have already changed.
 
 Acquisition, tracking and Close without lock time out after 512 cycles (2.05 µs, about four times what an acquisition takes after a hop on the bench plant). The first time-out runs the full search again at the same ratio. A second one in a row, with no lock between them, raises cal_fail with the last good codes held. Lock, a CTRL write or a RATIO write ends the run. So no ratio, write or drift leaves the sequencer waiting with clk_out gated and no status.
 
@@ -307,7 +307,7 @@ The bench's earlier gear reference took the gains after the switch, doubled them
 | acquisition gear change | all | pass, 284 switches, each with the integrator moved by (Kp,acq - Kp)·e' to within 2^-15 LSB and no code offset on either side |
 | loop filter increments | all | pass, 112,590 cycles with the loop running, none off |
 
-The run above (`signoff sim signoff/dhara.toml logic --out build/signoff/logic24` at f346c8c) gave `failures = 0` and `reset_unknown_outputs = 0` over 106 cases. A seeded hop settles at 0.02 µs on the plant because the stored codes give the target frequency exactly, the plant's DCO has no coarse-plate transient and its divider restarts onto the reference edge. Its lock at 0.31 µs is the seed window, the restart, the acquisition and 32 cycles of lock. The hops restarted 60 ps late or early settle at 0.20 µs, and the transistor divider lands 0.33 to 0.88 ns late, so the model bench's hop rows will read more. The limit of the band-0 short cases, 7 µs, is two searches (1.26 µs each with the count reads) and two time-outs (2.05 µs each) with 0.1 µs to spare. The first walk of the drift case uses the default step, 4 LSB short of the plant's carry into bit 5, so the frequency leaves ±500 ppm there for a few cycles while the loop holds lock. The walk back uses the learned step and stays inside. The ff_band255 and fast sets exercise the slow end: the search keeping band 255, the walk held there, the rail at fine 63 and the search failure at the last band.
+The run above (`signoff sim signoff/dhara.toml logic --out build/signoff/logic24` at f346c8c) gave `failures = 0` and `reset_unknown_outputs = 0` over 106 cases, and the same run at 884bfe1 (`--out build/signoff/logic24b`) printed the same case lines. A seeded hop settles at 0.02 µs on the plant because the stored codes give the target frequency exactly, the plant's DCO has no coarse-plate transient and its divider restarts onto the reference edge. Its lock at 0.31 µs is the seed window, the restart, the acquisition and 32 cycles of lock. The hops restarted 60 ps late or early settle at 0.20 µs, and the transistor divider lands 0.33 to 0.88 ns late, so the model bench's hop rows will read more. The limit of the band-0 short cases, 7 µs, is two searches (1.26 µs each with the count reads) and two time-outs (2.05 µs each) with 0.1 µs to spare. The first walk of the drift case uses the default step, 4 LSB short of the plant's carry into bit 5, so the frequency leaves ±500 ppm there for a few cycles while the loop holds lock. The walk back uses the learned step and stays inside. The ff_band255 and fast sets exercise the slow end: the search keeping band 255, the walk held there, the rail at fine 63 and the search failure at the last band.
 
 With the three-bit dither and the filter on sixteenths of a cell, `signoff sim signoff/dhara.toml logic` at 4256772 gave failures = 0 and reset_unknown_outputs = 0 over the same 79 cases. The cold starts at N = 20 locked after 13.45 to 14.96 µs and those at N = 10 after 14.62 to 15.38 µs, Kp·G at every ratio and set lay within 0.113 to 0.134, the 18 hops of the six sets settled in 1.00 to 1.35 µs, the band-0 locks held in band 0 at fine 4, 5 and 6, and the increments case checked 78,788 cycles with none off. The plant's TDC takes the code with d/8 of a cell, so these cases exercise the correction and its alignment, not the in-lock gain of the transistor TDC (TDC notes, Dither). The six deliberate test bugs give the results in the table below, as before (flipped_sign 76 cases, no_restart the 21 hops).
 
@@ -368,9 +368,9 @@ The reset test checks every output after reset with the clock stopped, after fou
 | reset test with enable_n, COARSE or clk_enable forced wrong | `tclsh tests/run.tcl` (logic-3) | a count above 0 for each |
 | bench around the plant on each deliberate test bug | `tclsh tests/run.tcl` (logic-4 to logic-9) | each fails the cases in the table above |
 | filter, sigma-delta, lock, time-out, gate enable, dither and register checks | `make logic-test` (tests/logic/loop_tb.sv) | 41 passed, 0 failed |
-| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 11,977 generic cells with 1,130 flops with the seeded search (d596073), 9,824 and 849 before it (ab03fbc), no read_slang warnings |
+| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top dhara_logic"` | 11,974 generic cells with 1,130 flops with the seeded search (884bfe1), 9,824 and 849 before it (ab03fbc), no read_slang warnings |
 | parser of the flow's reports | `tclsh tests/run.tcl` (flow-1 to flow-19) | all pass |
-| stock OpenROAD flow | `signoff sim signoff/dhara.toml flow` | route_violations = 0, setup_slack_ns = 0.0322, hold_slack_ns = 0.0243 (d596073) |
+| stock OpenROAD flow | `signoff sim signoff/dhara.toml flow` | route_violations = 0, setup_slack_ns = 0.0527, hold_slack_ns = 0.0187 (884bfe1) |
 
 The loop testbench checks the reset gains, the gate open in bypass, the bypass codes and their decode, the switch to lock without a jump, the integrator slope (20 cycles of e = +1 give exactly 20·KI), the proportional step, the sigma-delta mean (the sum of 2^16 codes equals y exactly), the lock count (not at 31 cycles, asserted at 32, restarted by |e| = 2) with clk_enable closed until locked and open from it, the gate kept open into hold, both clamps without windup, every register rejection, the dither codes (all eight seen in 64 cycles, each sample's correction the code that delayed it, 2d - 7 sixteenths out of e and e in half cells rounded, none with the bit clear), the search that a loop closed from the present codes starts after 512 cycles without lock, and the read-back of CTRL, STATUS and CODES (CODES in bypass, since in lock the dither moves the fine code from cycle to cycle and the bench reads it a cycle apart).
 
@@ -406,7 +406,7 @@ Generic cells and flops by module, from Yosys with read_slang (`synth -top` on e
 
 Before is the RTL of 1e314e7 and after that of 780791b.
 
-The seeded search, the slip count and the delayed gear bump (RTL of d596073) take the logic from 9,824 generic cells and 849 flops at ab03fbc to 11,977 cells and 1,130 flops, 377 of them with a reset (358 before). The sequencer grew from 2,506 to 4,551 cells: the three seed tables (192 flops without reset), the seed window's arithmetic, the slope windows and the serial divider of the seed upkeep. The filter gained the 9-bit flop of the last acquisition error and kept its size (3,461 and 3,470 cells).
+The seeded search, the slip count and the delayed gear bump (RTL of 884bfe1) take the logic from 9,824 generic cells and 849 flops at ab03fbc to 11,974 cells and 1,130 flops, 377 of them with a reset (358 before). The sequencer grew from 2,506 to 4,577 cells: the three seed tables (192 flops without reset), the seed window's arithmetic, the slope windows and the serial divider of the seed upkeep. The filter gained the 9-bit flop of the last acquisition error and kept its size (3,461 and 3,470 cells).
 
 ### Settings
 
@@ -438,19 +438,17 @@ The register port's delays come from `at_mean_arrival` of signoff's sdc.tcl, whi
 
 `signoff sim signoff/dhara.toml flow` ran the bench once (at tt, its only corner) on each tree and printed:
 
-| figure | seeded search (d596073) | merged logic (8157d35, RTL as ab03fbc) | before the 3-bit dither (5abfc55) | row |
+| figure | seeded search (884bfe1) | merged logic (8157d35, RTL as ab03fbc) | before the 3-bit dither (5abfc55) | row |
 |---|---|---|---|---|
 | route_violations | 0 | 0 | 0 | flow_routed, met |
-| setup_slack_ns | 0.0322 | 0.0339 | 0.0427 | flow_setup_slack, met |
-| hold_slack_ns | 0.0243 | 0.0212 | 0.0245 | flow_hold_slack, met |
-| cells | 14,737, of which 1,130 flops (377 with a reset) | 12,331, of which 849 flops (358 with a reset) | 10,755, of which 828 flops and 339 tie cells | |
-| area_um2 | 1887 | 1545 | 1362, 61% of the core | |
-| power_slow_mw, power_fast_mw | 12.3, 20.1 | 3.47, 5.65 | 3.20, 5.21 | |
-| cpu_s | 3556 | 3105 | 2221 | |
+| setup_slack_ns | 0.0527 | 0.0339 | 0.0427 | flow_setup_slack, met |
+| hold_slack_ns | 0.0187 | 0.0212 | 0.0245 | flow_hold_slack, met |
+| cells | 14,490, of which 1,130 flops (377 with a reset) | 12,331, of which 849 flops (358 with a reset) | 10,755, of which 828 flops and 339 tie cells | |
+| area_um2 | 1862 | 1545 | 1362, 61% of the core | |
+| power_slow_mw, power_fast_mw | 2.03, 3.25 | 3.47, 5.65 | 3.20, 5.21 | |
+| cpu_s | 3456 | 3105 | 2221 | |
 
-The run of d596073 (`nice -n 5 signoff sim signoff/dhara.toml flow --out build/signoff/flow24`) took about 35 minutes of wall time on two threads beside another flow run, 24 of them in detailed routing (2,849 s of CPU). Its worst setup path is the output coarse[4] from the band flop, 32.2 ps inside its budget, as coarse[3] was before. The path from tdc_code to the code registers was not read out on its own in this run.
-
-The default-activity power of that run rose to 12.3 and 20.1 mW, 95% of it in combinational cells, for 20% more cells. A scratch openroad session on its final database (`report_power -instances` at the slow corner, scripts not kept in the tree) put 5.6 of the 12.3 mW in 300 cells, nearly all XOR2 and XNOR2 cells whose fan-in cones hold filter.integ, filter.error_before, kp, ki and tdc_code, so in the filter's PI sums. The cause of the rise was not found, and no simulated activity was given to the tool, so the figure is not a measurement of the logic in lock.
+The run of 884bfe1 (`nice -n 5 signoff sim signoff/dhara.toml flow --out build/signoff/flow24`) took about 32 minutes of wall time on two threads, 23 of them in detailed routing (2,700 s of CPU). Its worst setup path is the output coarse[3] from the band flop, 52.7 ps inside its budget, as before, and its worst hold path runs between two LFSR flops with 18.7 ps. The path from tdc_code to the code registers was not read out on its own. A first run at d596073, where the bump difference was Kp on every edge, gave 0 violations, setup +0.0322 ns, hold +0.0243 ns and 14,737 cells, with 12.3 and 20.1 mW of default-activity power (Design notes). At 884bfe1 the power reads 2.03 and 3.25 mW, 73% of it in combinational cells. No simulated activity is given to the tool, so neither figure is a measurement of the logic in lock.
 
 The merged run took 52 minutes of CPU on two cores, beside three other benches, against the 15 minutes of CPU that the architecture allows the bench. The run at 5abfc55 took 37 minutes of CPU and about 21 minutes of wall time, of which detailed routing took 28.6, global routing with its repair 3.5 and the rest of the flow 5.0. The merged logic maps to about 1,600 more cells, and the filter's products now take a 9-bit error in place of a 6-bit one. The power is at 250 MHz with the tool's default switching activity, since the flow is given no activity from simulation, and combinational cells draw 89% of it (run at 5abfc55). The loop decks do not take it yet: at the stated decoupling the pulse load disturbs the DCO (Closed loop, Supply and return, and pending item logic_supply).
 
@@ -486,3 +484,4 @@ The miss of the earlier build (-1.025 ns, with the code retimed on the falling e
 - The first gear check of the delayed bump took the gains after the edge. A RATIO write on the switch edge had already changed them, and one switch in the RATIO write cases missed. The check now takes the gains before the edge, and a RATIO write on the edge before the bump cancels it, since it has changed the gains.
 - Icarus takes no part select of a packed array element indexed by a variable (`seed_band[k][15:8]`), so the element is read into a vector first.
 - Reads and writes of the stored seeds by a variable index into packed arrays mapped to shifters, and the sequencer grew from 2,506 to 5,171 generic cells. Decoding the index once per entry in a loop, and one read port for the upkeep, brought it to 4,551.
+- With the bump product fed from the flop of the last error and a difference that was Kp on every edge, the flow's default-activity power rose from 3.47 to 12.3 mW at the slow corner (run of d596073), and `report_power -instances` on that run's database (a scratch openroad script) put 5.6 mW of it in 300 XOR2 and XNOR2 cells whose fan-in holds the filter's integrator, error flop and gains. On silicon the product would have toggled with the error on every cycle of lock. The difference is now zero off the switch edge. On the flow's synthesis alone (`make synth` and `report_power` at the slow corner on scratch copies of the tree) the estimate fell from 10.7 to 1.58 mW, against 1.06 mW with the bump taken from the live error as before, and the whole flow at 884bfe1 reads 2.03 mW.
