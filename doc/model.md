@@ -244,7 +244,7 @@ The hop case runs the start-up and then two hops on the same run, 2.5 GHz from l
 | 61 ps and half an f/2 period | 1.280 µs | 1.200 µs | 85.6 s |
 | 61 ps and 0.9 of an f/2 period | 1.392 µs | 1.216 µs | 85.2 s |
 
-The search takes 1.12 µs of each hop, so with the lag the loop settles within 0.06 to 0.27 µs of the restart, against the 2 µs of hop_settle and above the 1 µs of the stretch row. At a 50 ps maximum step the start-up and both hops cost a third of the CPU of the 10 ps run. The start-up at 50 ps stored Kp·G of 0.122 to 0.131 against 0.119 to 0.131 at 10 ps, within the normalisation's own spread, and both locked. No bench runs the hop yet (pending hop_settle), and the ss and ff hops have not been run.
+The search takes 1.12 µs of each hop, so with the lag the loop settles within 0.06 to 0.27 µs of the restart, against the 2 µs of hop_settle and above the 1 µs of the stretch row. At a 50 ps maximum step the start-up and both hops cost a third of the CPU of the 10 ps run. The start-up at 50 ps stored Kp·G of 0.122 to 0.131 against 0.119 to 0.131 at 10 ps, within the normalisation's own spread, and both locked. No bench runs the hop yet (pending hop_settle), and the ss and ff hops have not been run. These hops ran on the logic before the seeded search (Loop logic notes), which now opens one count window at the stored codes in place of the eight steps, so the 1.12 µs above no longer holds for a hop with a good seed. The hops have not been run on the model with it.
 
 ## Not built yet
 
