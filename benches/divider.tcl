@@ -250,18 +250,17 @@ proc restart_deck {path} {
 }
 
 # COUNT DECKS
-# Two windows as the band search makes them: the gate opens off the
-# reference grid, so asynchronous to the clock, and closes 32 reference
-# cycles later. The count is read two cycles after the gate falls, less the
-# logic's own delay, and again just before the next gate, three cycles after
-# the fall.
+# One window as the band search makes it: the gate opens off the reference
+# grid, so asynchronous to the clock, and closes 32 reference cycles later.
+# The count is read just before the gate opens, two cycles after it falls,
+# less the logic's own delay, and once more a cycle later, where the search
+# would open its next window. The counter has no clear, and its power-up
+# value (1023 in every run so far) makes the window wrap modulo 1024.
 set window [expr {$window_cycles * $t_ref}]
 set open_1 [expr {2.4137e-9}]
 set close_1 [expr {$open_1 + $window}]
-set open_2 [expr {$close_1 + 3 * $t_ref}]
-set close_2 [expr {$open_2 + $window}]
 set reads [list [expr {$open_1 - $read_margin}] [expr {$close_1 + 2 * $t_ref - $read_margin}] \
-    [expr {$open_2 - $read_margin}] [expr {$close_2 + 2 * $t_ref - $read_margin}]]
+    [expr {$close_1 + 3 * $t_ref - $read_margin}]]
 set count_stop [expr {[lindex $reads end] + 0.1e-9}]
 set count_bits {0 1 2 3 4 5 6 7 8 9}
 
@@ -273,7 +272,7 @@ proc count_step {period} {
 }
 
 proc count_deck {path period} {
-    global open_1 close_1 open_2 close_2 reads count_stop count_bits counter_clock_pin
+    global open_1 close_1 reads count_stop count_bits counter_clock_pin
     set nets [lmap bit $count_bits {format freq_count_%d $bit}]
     set lines [common_lines "dhara-tile divider count" $period 0]
     lappend lines \
@@ -284,8 +283,8 @@ proc count_deck {path period} {
     foreach net $nets {
         lappend lines "cwire_$net $net vss {1f*cap_scale*wire_scale}"
     }
-    lappend lines {*}[logic_lines count_gate [list 0 0 $open_1 1 $close_1 0 $open_2 1 $close_2 0]]
-    foreach read {0 1 2 3} at $reads {
+    lappend lines {*}[logic_lines count_gate [list 0 0 $open_1 1 $close_1 0]]
+    foreach read {0 1 2} at $reads {
         foreach net $nets bit $count_bits {
             lappend lines ".meas tran read${read}_$bit find v($net) at=[format %.6e $at]"
         }
@@ -519,8 +518,8 @@ if {"modulus" in $decks || "restart" in $decks} {
 }
 
 # COUNT CHECK
-# Each window must hold window x f/2 edges within one, and the count must
-# not move between the two reads of the gap.
+# The window must hold window x f/2 edges within one, and the count must not
+# move between the two reads after the gate falls.
 set count_errors 0
 foreach deck {slow fast} {
     if {![dict exists $logs $deck]} {
@@ -530,7 +529,7 @@ foreach deck {slow fast} {
     set period [whole_period [dict get $count_hz $deck]]
     set expected [expr {$window / $period / 2}]
     set counts {}
-    foreach read {0 1 2 3} {
+    foreach read {0 1 2} {
         set names [lmap bit $count_bits {format read${read}_%d $bit}]
         set levels [dict values [spice::values $log $names]]
         if {[catch {measure::count_value $levels $vdd} value]} {
@@ -540,24 +539,21 @@ foreach deck {slow fast} {
         }
         lappend counts $value
     }
-    lassign $counts before_1 after_1 before_2 after_2
-    foreach read {0 1 2 3} value $counts {
+    lassign $counts before after later
+    foreach read {0 1 2} value $counts {
         if {$value ne {}} {
             puts "${deck}_read_$read = $value"
         }
     }
-    if {$after_1 ne {} && $before_2 ne {} && $after_1 != $before_2} {
-        puts "$deck: count moved from $after_1 to $before_2 with the gate low"
+    if {$after ne {} && $later ne {} && $after != $later} {
+        puts "$deck: count moved from $after to $later with the gate low"
         incr count_errors
     }
-    foreach index {1 2} before [list $before_1 $before_2] after [list $after_1 $after_2] {
-        if {$before eq {} || $after eq {}} {
-            continue
-        }
+    if {$before ne {} && $after ne {}} {
         set edges [measure::window_count $before $after]
         set right [expr {abs($edges - $expected) <= 1}]
-        puts [format "%s_count_%d = %d" $deck $index $edges]
-        puts [format "%s window %d: %d edges of half against %.2f at %.4f GHz%s" $deck $index $edges $expected \
+        puts [format "%s_count = %d" $deck $edges]
+        puts [format "%s window: %d edges of half against %.2f at %.4f GHz%s" $deck $edges $expected \
             [expr {1e-9 / $period}] [expr {$right ? "" : ", WRONG"}]]
         if {!$right} {
             incr count_errors
