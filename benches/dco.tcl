@@ -6,6 +6,10 @@ source [file join $root scripts spice.tcl]
 source [file join $root scripts dco.tcl]
 
 set mode [lindex $argv 0]
+
+# Every thermometer element is one merged cell, as in the dco_merge bench,
+# except in the mismatch decks, which take the units whatever is set here.
+set dco::fine_cells merged
 set dir [spice::env SIGNOFF_DIR]
 set vdd [spice::env SIGNOFF_VDD]
 file mkdir $dir

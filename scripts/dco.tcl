@@ -44,6 +44,54 @@ proc dco::code_levels {band fine vdd} {
     return $levels
 }
 
+# OPERATING POINT
+# Every bank cell's plate and bias node, code line and driver input at its
+# DC level for a code, as a .nodeset. ngspice solves the operating point
+# with these nodes held first and then releases them. The kit's models do
+# no voltage limiting, so a Newton iterate can run away to NaN in gmin and
+# source stepping, and about one setting in ten at ff found no operating
+# point either merged or unit by unit. A deck that fails so is solved once
+# more from these levels. prefix is the path of the dco instance, and
+# cells says whether its fine elements are merged or unit by unit.
+proc dco::nodeset {prefix band fine vdd {cells merged}} {
+    variable code_nets
+    set items {}
+    foreach net $code_nets level [code_levels $band $fine $vdd] {
+        set on [expr {$level > 0}]
+        lappend items "v(${prefix}.${net}_bank)=[expr {$on * $vdd}]" \
+            "v(${prefix}.xdrive_$net.mid)=[expr {(1 - $on) * $vdd}]"
+        dict set state $net $on
+    }
+    foreach node {ring_out ring_1 ring_2} {
+        set groups {}
+        for {set k 0} {$k < 8} {incr k} {
+            lappend groups [list xcoarse_${node}_$k] coarse_$k
+        }
+        for {set k 0} {$k < 7} {incr k} {
+            lappend groups [fine_paths xfine_${node}_t$k 8 $cells] fine_therm_$k
+        }
+        for {set k 0} {$k < 3} {incr k} {
+            lappend groups [fine_paths xfine_${node}_b$k [expr {1 << $k}] $cells] fine_bin_$k
+        }
+        foreach {paths net} $groups {
+            set level [expr {[dict get $state $net] ? 0 : $vdd}]
+            foreach cell $paths {
+                lappend items "v(${prefix}.$cell.plate)=$level" "v(${prefix}.$cell.bias)=$level"
+            }
+        }
+    }
+    return ".nodeset [join $items { }]"
+}
+
+# Paths of the cells that hold a fine element's plates: the element itself
+# when merged or a single unit, its units otherwise.
+proc dco::fine_paths {element count cells} {
+    if {$cells eq "merged" || $count == 1} {
+        return [list $element]
+    }
+    lmap k [lrange {0 1 2 3 4 5 6 7} 0 $count-1] {format %s.xunit_%d $element $k}
+}
+
 # DECK
 # The DCO with its code drivers, dco_buffer and a closed clk_gate on the
 # stated supply network. Every code line comes from a source through 1 kOhm
@@ -58,7 +106,8 @@ proc dco::deck {path title schedule t_stop max_step options {extra {}} {header {
     variable netlist
     variable fine_cells
     set vdd [spice::env SIGNOFF_VDD]
-    set preamble [spice::preamble $::root {dco} [expr {$netlist ne {} ? "units" : $fine_cells}]]
+    set cells [expr {$netlist ne {} ? "units" : $fine_cells}]
+    set preamble [spice::preamble $::root {dco} $cells]
     if {$netlist ne {}} {
         set preamble [string map [list [spice::env SIGNOFF_NETLIST] $netlist] $preamble]
     }
@@ -110,7 +159,8 @@ proc dco::deck {path title schedule t_stop max_step options {extra {}} {header {
         set name [expr {$node eq "ring_out" ? $node : "xdco.$node"}]
         lappend held "v($name)=[expr {$level * $vdd}]"
     }
-    lappend lines ".ic [join $held { }] v(div_out)=0"
+    lappend lines ".ic [join $held { }] v(div_out)=0" \
+        "*[nodeset xdco [lindex $schedule 0 1] [lindex $schedule 0 2] $vdd $cells]"
 
     set output [file rootname [file tail $path]].txt
     lappend lines ".options rshunt=1e12 $options" \
@@ -199,7 +249,9 @@ proc dco::window_readings {table windows vdd} {
 # ngspice. The kit's models do no voltage limiting, and a deck can stop with
 # a time step too small at one time point whatever the step (once at tt,
 # -20 C, band 31, 12 ns). Such a deck runs once more at retry_step, whose
-# time points fall elsewhere, and its log and CPU then hold both runs.
+# time points fall elsewhere. A deck that finds no operating point runs
+# once more with its nodeset line, written as a comment, put in force. The
+# log and CPU of a deck run again hold every run.
 proc dco::run_all {folder jobs slots {retry_step 3.5p}} {
     set waiting $jobs
     set active {}
@@ -228,27 +280,38 @@ proc dco::run_all {folder jobs slots {retry_step 3.5p}} {
         set seconds [spice::cpu_seconds $run]
         if {[catch {spice::finish $run} log]} {
             lassign $run deck path
-            if {![string match "*imestep too small*" $log] || [dict exists $failed $done]} {
-                error $log
-            }
             set in [open $path]
-            dict set failed $done [list [read $in] $seconds]
-            close $in
-            set in [open $deck]
             set text [read $in]
             close $in
-            if {![regsub -line {^(tran \S+ \S+ 0 )\S+} $text "\\1$retry_step" text]} {
-                error "dco: no tran line in $deck"
+            set in [open $deck]
+            set netlist [read $in]
+            close $in
+            set retries [expr {[dict exists $failed $done] ? [dict get $failed $done] : {}}]
+            if {[string match "*Transient op failed*" $text] && "nodeset" ni [lmap item $retries {lindex $item 0}]
+                    && [regsub -line {^\*(\.nodeset )} $netlist {\1} netlist]} {
+                set how "with the bank's levels as a nodeset"
+                set kind nodeset
+            } elseif {[string match "*imestep too small*" $log] && "step" ni [lmap item $retries {lindex $item 0}]
+                    && [regsub -line {^(tran \S+ \S+ 0 )\S+} $netlist "\\1$retry_step" netlist]} {
+                set how "at $retry_step"
+                set kind step
+            } else {
+                error $log
             }
-            spice::write $deck $text
-            puts "note: [file tail $deck] stopped with a time step too small, run again at $retry_step"
+            dict lappend failed $done [list $kind $text $seconds]
+            spice::write $deck $netlist
+            puts "note: [file tail $deck] [expr {$kind eq "nodeset" ? "found no operating point" : "stopped with a time step too small"}], run again $how"
             lappend waiting [list $done $deck]
             continue
         }
         if {[dict exists $failed $done]} {
-            lassign [dict get $failed $done] first_log first_seconds
-            set log "$first_log\n$log"
-            set seconds [expr {$seconds + $first_seconds}]
+            set earlier {}
+            foreach item [dict get $failed $done] {
+                lassign $item kind first_log first_seconds
+                append earlier $first_log \n
+                set seconds [expr {$seconds + $first_seconds}]
+            }
+            set log "$earlier$log"
         }
         dict set logs $done [list $log $seconds]
     }

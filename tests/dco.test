@@ -271,3 +271,40 @@ test cpu-2 {a times file without the children's line fails} -body {
 test cpu-3 {a missing times file fails} -body {
     spice::cpu_seconds [times_run no_such_times]
 } -returnCodes error -match glob -result {*no CPU time at*}
+
+# OPERATING POINT NODESET
+proc nodeset_levels {line} {
+    set result {}
+    foreach item [lrange $line 1 end] {
+        regexp {^v\(([^)]+)\)=(\S+)$} $item -> node level
+        dict set result $node $level
+    }
+    return $result
+}
+
+test nodeset-1 {band 74 fine 43: on cells hold their plates at vss, off cells at vdd} -body {
+    set levels [nodeset_levels [dco::nodeset xdco 74 43 0.7]]
+    lmap node {xcoarse_ring_out_1 xcoarse_ring_out_0 xcoarse_ring_2_6 xcoarse_ring_2_7
+               xfine_ring_1_t4 xfine_ring_1_t5 xfine_ring_out_b0 xfine_ring_out_b1 xfine_ring_out_b2} {
+        dict get $levels xdco.$node.plate
+    }
+} -result {0 0.7 0 0.7 0 0.7 0 0 0.7}
+
+test nodeset-2 {the code lines and the drivers' first stage take opposite levels} -body {
+    set levels [nodeset_levels [dco::nodeset xtop.xdco 1 8 0.7]]
+    list [dict get $levels xtop.xdco.coarse_0_bank] [dict get $levels xtop.xdco.xdrive_coarse_0.mid] \
+        [dict get $levels xtop.xdco.coarse_1_bank] [dict get $levels xtop.xdco.xdrive_coarse_1.mid] \
+        [dict get $levels xtop.xdco.fine_therm_0_bank] [dict get $levels xtop.xdco.fine_therm_1_bank]
+} -result {0.7 0.0 0.0 0.7 0.7 0.0}
+
+test nodeset-3 {unit by unit, every unit of an element is set, and a merged deck names the element} -body {
+    set units [nodeset_levels [dco::nodeset xdco 0 4 0.7 units]]
+    set merged [nodeset_levels [dco::nodeset xdco 0 4 0.7]]
+    list [dict size $units] [dict size $merged] \
+        [dict get $units xdco.xfine_ring_1_b2.xunit_3.plate] [dict exists $units xdco.xfine_ring_1_b2.plate] \
+        [dict get $units xdco.xfine_ring_1_b0.bias] [dict get $merged xdco.xfine_ring_1_t6.bias]
+} -result {462 144 0 0 0.7 0.7}
+
+test nodeset-4 {a code out of range fails} -body {
+    dco::nodeset xdco 256 0 0.7
+} -returnCodes error -match glob -result {*out of range*}
