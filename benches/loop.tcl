@@ -5,6 +5,7 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts tdc.tcl]
 source [file join $root scripts model.tcl]
+source [file join $root scripts dco.tcl]
 
 # The transistor run is the long pole of the sign-off, so this bench's
 # ngspice keeps its priority while the other benches' yield.
@@ -177,7 +178,7 @@ proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}} {tolerance {}}
     if {$t_stop eq {}} {
         set t_stop $search_stop
     }
-    set lines [list "dco search $name" [spice::preamble $root {dco}]]
+    set lines [list "dco search $name" [spice::preamble $root {dco} merged]]
     lappend lines {*}[supply_lines [lmap k {0 1 2} {expr {1e-9 + $k * 4e-9}}] {} $ripple] \
         "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
         "cdecouple vdd vss {20p*cap_scale}"
@@ -227,22 +228,29 @@ proc search_round {settings {tolerance {}} {keep 1}} {
     set result {}
     foreach {name setting run} $runs {
         lassign $setting band fine step
-        if {[catch {spice::finish $run} message]} {
+        # At ff about one setting in ten finds no operating point, merged
+        # or unit by unit: every node runs to NaN in gmin and source
+        # stepping (DCO notes, Operating point at ff). Such a setting is
+        # solved again in stages, first from the DC levels of its bank as a
+        # nodeset and then with vntol at 10 uV, and its frequency is taken
+        # from the run that converged.
+        set fine_start [expr {$step eq {} ? $fine : [lindex $step 1]}]
+        set stages [list \
+            [list nodeset [concat $tolerance [list [dco::nodeset xdco $band $fine_start $vdd]]]] \
+            [list vntol=1e-5 [concat $tolerance [list ".options vntol=1e-5"]]]]
+        while {[catch {spice::finish $run} message]} {
             set search_cpu [expr {$search_cpu + [spice::cpu_seconds $run]}]
             set in [open [lindex $run 1]]
             set log [read $in]
             close $in
-            if {![string match "*Transient op failed*" $log]} {
+            if {![string match "*Transient op failed*" $log] || ![llength $stages]} {
                 error $message
             }
-            # At ff some settings found no operating point at reltol 1e-4:
-            # every node ran to NaN in gmin and source stepping. The same
-            # deck with vntol at 10 uV converged, so a setting is solved
-            # once more with it and its frequency taken from that run.
-            puts "search: $name found no operating point, run again with vntol=1e-5"
-            search_deck $name $band $fine $step 0 {} [concat $tolerance [list ".options vntol=1e-5"]]
+            set stages [lassign $stages stage]
+            lassign $stage label lines
+            puts "search: $name found no operating point, run again with [expr {$label eq "nodeset" ? "the bank's levels as a nodeset" : $label}]"
+            search_deck $name $band $fine $step 0 {} $lines
             set run [spice::start $dir [file join $dir $name.sp]]
-            spice::finish $run
         }
         set search_cpu [expr {$search_cpu + [spice::cpu_seconds $run]}]
         set t_start [expr {$step eq {} ? $search_settle : [lindex $step 0] + $t_ref}]
@@ -396,13 +404,39 @@ set fast_edges {1.5e-9 2.5e-9 3.5e-9 4.5e-9 5.5e-9 9.5e-9}
 set edge_coarse 3
 set edge_fine 4
 # COARSE resets to the slowest band, so its write switches most of the bank
-# off, and the off plates then charge through their resistors with a time
-# constant of 2.9 ns at tt, which scales with the corner's passives. The
-# bypass frequency is judged only after eight of them from the edge that
-# follows the write. The plates are not preset, because every cell is on
-# until that write.
+# off, and the off plates would then charge through their resistors with a
+# time constant of 2.9 ns at tt, which scales with the corner's passives.
+# Every cell is on until that write, so the plates cannot start charged.
+# Instead each off coarse plate of the preset band is tied to vdd_dco
+# through a switch and 5.4 kOhm over its weight (0.2 ns against its own
+# capacitor) from 1 ns after the edge that follows the write until the edge
+# that puts FINE on the code lines, and then let go. The ring's mean level
+# moves when the plates are let go, and at tt the frequency took about two
+# plate time constants to come within a few ppm of its settled value, so
+# the bypass frequency is judged from three of them after the release.
 set plate_tau [expr {2.9e-9 * [spice::env SIGNOFF_RES_SCALE] * [spice::env SIGNOFF_CAP_SCALE]}]
-set t_codes_settled [expr {[lindex $fast_edges [expr {$edge_coarse + 1}]] + 8 * $plate_tau}]
+set t_preset [expr {[lindex $fast_edges [expr {$edge_coarse + 1}]] + 1e-9}]
+set t_release [lindex $fast_edges end]
+set t_codes_settled [expr {$t_release + 3 * $plate_tau}]
+
+proc plate_preset_lines {} {
+    global band coarse_bits t_preset t_release vdd edge_time
+    set lines [list "* OFF PLATE PRESET" \
+        [format "vplate_preset plate_preset 0 pwl(0 0 %.6e 0 %.6e %.4f %.6e %.4f %.6e 0)" \
+            $t_preset [expr {$t_preset + $edge_time}] $vdd $t_release $vdd [expr {$t_release + $edge_time}]] \
+        ".model plate_preset sw vt=[expr {$vdd / 2}] vh=0 ron=1 roff=1e12"]
+    foreach node {ring_out ring_1 ring_2} {
+        foreach bit [bits $band $coarse_bits] k [lsearch -all [bits $band $coarse_bits] *] {
+            if {$bit} {
+                continue
+            }
+            set name ${node}_$k
+            lappend lines "splate_$name xtop.xdco.xcoarse_$name.plate plate_$name plate_preset 0 plate_preset" \
+                "rplate_$name plate_$name vdd_dco [expr {5.4e3 / (1 << $k)}]"
+        }
+    }
+    return $lines
+}
 
 # Rising edges: the writes, the gain writes if any, then the closing edge
 # and the 250 MHz train.
@@ -516,6 +550,7 @@ proc pll_deck {path edges} {
         "vreg_re reg_re 0 0" \
         "xtop ref_in clk_out vdd vdd_dco vss rst_n reg_we $port locked reg_error reg_re [join $readback] lock_lost cal_fail pll_top" \
         "croot clk_out vss {10f*cap_scale}" \
+        {*}[plate_preset_lines] \
         $options ".end"
     spice::write $path [join $lines \n]
 }
