@@ -186,6 +186,18 @@ The whole fast deck at tt took 461 s at 3 ps and 348 s at 4 ps, with the same re
 
 This is the CPU of each deck's ngspice from the sign-off runs above. The restart case added 45.9 ns to the modulus deck (58.6 ns before, about 2.25 s a ns) and the 54.6 ns restart deck, about 170 s a corner together. With three decks at a time, as in CI, the fast deck sets the wall time of a corner, and at ff it now costs about twice any other deck.
 
+With one window a count deck stops at 142.3 ns in place of 278.3 ns. `DIVIDER_SLOTS=1 nice -n 10 signoff sim signoff/dhara.toml divider --corner tt --out build/signoff/divider_tt_one` at commit 079d334 read 1023, 159 and 159 at 2.5 GHz (slow_count 160 against 160.00) and 1023, 414 and 414 at 6.49 GHz (fast_count 415 against 415.58), with count_errors and modulus_errors 0. CPU is the sum of the .cpu records in the run folders, against the clean-clone run of 3f8cf76 at tt (three decks at a time):
+
+| deck | 3f8cf76, two windows | 079d334, one window |
+|---|---|---|
+| slow | 364 s | 165 s |
+| fast | 431 s | 183 s |
+| modulus (unchanged) | 291 s | 266 s |
+| restart (unchanged) | 94 s | 72 s |
+| bench | 19.7 min | 11.4 min |
+
+The unchanged decks came out 9 to 23% cheaper in the new run, which ran one deck at a time, so part of the difference is the host's load. The count decks take 56 to 58% less. At ff the fast deck took 855 s in the run of 3f8cf76 and should take a little under half of that (not run).
+
 ## Bench
 
 The sign-off bench `divider` (benches/divider.tcl) runs at every corner of the limits file. The rows divider_modulus and divider_count read its modulus_errors and count_errors. It writes four decks into $SIGNOFF_DIR and runs them side by side, at most three at a time (DIVIDER_SLOTS sets fewer on a shared machine). Each deck holds only the leaf cells that its check needs, behind the project's own dco_buffer.
@@ -194,8 +206,8 @@ The sign-off bench `divider` (benches/divider.tcl) runs at every corner of the l
 |---|---|---|---|
 | modulus | 5.0 GHz | dco_buffer, clk_gate (open), div2_tspc, div_counter | M = 10, 6, 5, 7, 8, 9, 10, 5, and three restarts at M = 10 |
 | restart | 2.5 GHz | dco_buffer, div2_tspc, div_counter | three restarts at M = 5 |
-| slow | 2.5 GHz | dco_buffer, div2_tspc, freq_counter | two successive windows of 32 reference cycles |
-| fast | 6.49 GHz (154 ps) at tt and ss, 13.89 GHz (72 ps) at ff | dco_buffer, div2_tspc, freq_counter | two successive windows of 32 reference cycles |
+| slow | 2.5 GHz | dco_buffer, div2_tspc, freq_counter | one window of 32 reference cycles |
+| fast | 6.49 GHz (154 ps) at tt and ss, 13.89 GHz (72 ps) at ff | dco_buffer, div2_tspc, freq_counter | one window of 32 reference cycles |
 
 Every deck takes its corner from $SIGNOFF_HEADER and its cells from $SIGNOFF_NETLIST, and sits on the stated supply network (package, 1 pF tile node, 0.25 Ohm grid and 20 pF on vdd, as in pll_top). The supply ramps from 0 V over 0.5 ns, so the counters start from whatever state power-up leaves them in. The ring node is a rail-to-rail sine through 1 kOhm into dco_buffer from 1 ns on, and div_out clocks div2_tspc. Input periods are whole even picoseconds, and the expected counts follow the rounded period. The wires are those of pll_top: 1 fF on ring_out, dco_clk, div_out, half and every logic line, 2 fF on div (wire and the first TDC cell), and 10 fF plus the 10 fF root on clk_out. The m lines, restart and count_gate are driven through 1 kOhm with 30 ps edges.
 
@@ -219,7 +231,9 @@ Both decks with div_counter place a grid of reference edges at 250 MHz, with the
 
 Three restarts at one M that do not start from three phases at least half a cycle apart also count as errors.
 
-The count decks open count_gate 2.41 ns into the run, off the reference grid and so asynchronous to the clock, for 32 reference cycles (128 ns). As in the band search, the count is read two reference cycles after the gate falls, less 0.2 ns for the logic's clock-to-output and setup, and the second window opens three cycles after the first closed. The count is read again just before the second window and must not have moved. Each window's difference, modulo 1024, must lie within one edge of 128 ns times f/2. A read bit between 20% and 80% of vdd is a wrong count.
+The count decks open count_gate 2.41 ns into the run, off the reference grid and so asynchronous to the clock, for 32 reference cycles (128 ns). The count is read just before the gate opens and, as in the band search, two reference cycles after the gate falls, less 0.2 ns for the logic's clock-to-output and setup. It is read once more a cycle later, where the search would open its next window, and must not have moved. The difference of the first two reads, modulo 1024, must lie within one edge of 128 ns times f/2. A read bit between 20% and 80% of vdd is a wrong count. freq_counter has no clear and came out of power-up at 1023 in every run so far, so the window wraps through 0, as a search window does wherever it starts.
+
+The decks held a second window before commit 079d334. It repeated the first from the count that the first had left, and cost half of each deck (see CPU time).
 
 The band search moves the DCO over the trial bands, so the count decks run at both ends of what it reaches. The slow deck runs at 2.5 GHz at every corner. The fastest trial the search can reach is band 0 at fine 32 (a band 64 just under 5.0 GHz at ff already leads to a trial of band 32 near 7.3 GHz). At ff, -20 C, the dco bench read band 0 at 13.93 GHz at fine 0 before the junction areas, so the fast deck there runs at 72 ps (13.89 GHz), the whole even period just above every trial. With the junction areas and the re-centred node load band 0 reads 12.81 GHz there (DCO notes, Junction areas), and the deck keeps its 13.89 GHz. At tt the fast deck keeps 6.49 GHz, since band 0 (about 9.6 GHz at -20 C) would need a step under 4 ps and more switching, and at ss the DCO tops out at 5.7 GHz (band 0, fine 0, 105 C), below the fast deck. Trials slower than 2.5 GHz, down to about 1.1 GHz (band 255 at tt, -20 C, in the dco bench), lie outside the decks.
 
@@ -228,8 +242,8 @@ The bench prints one figure a line:
 | figure | meaning |
 |---|---|
 | modulus_errors | wrong periods, high times and runts, and restarts that miss their window, their edge of half or their next period; 0 passes |
-| slow_reads, fast_reads | the four reads of freq_count |
-| slow_count_1, slow_count_2, fast_count_1, fast_count_2 | edges of half counted in each window |
+| slow_read_0 to slow_read_2, fast_read_0 to fast_read_2 | the three reads of freq_count |
+| slow_count, fast_count | edges of half counted in the window |
 | count_errors | wrong counts, unsettled bits and a count that moved with the gate low; 0 passes |
 | modulus_cpu_s, restart_cpu_s, slow_cpu_s, fast_cpu_s | CPU of each deck's ngspice, from the shell's times |
 | modulus_run_ns, restart_run_ns, slow_run_ns, fast_run_ns | simulated time of each deck |
