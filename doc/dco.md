@@ -282,20 +282,40 @@ In a deck without mismatch the units of one fine element are in parallel on the 
 
 | file | cells | used by |
 |---|---|---|
-| build/fine/dco_fine_merged.sp, generated | one equivalent cell for each count | the loop bench's whole deck (the transistor run), and the merged side of dco_merge |
-| spice/dco_fine_units.sp | 8, 4 and 2 instances of dco_fine_unit | every deck that starts from a DC operating point (dco bench, loop bench's search, jitter bench, dco sweep), the dco_mismatch decks, and the unit side of dco_merge |
+| build/fine/dco_fine_merged.sp, generated | one equivalent cell for each count | the dco bench (with its sweep and range ends), the loop bench's search decks and whole deck, and the merged side of dco_merge |
+| spice/dco_fine_units.sp | 8, 4 and 2 instances of dco_fine_unit | the dco_mismatch decks, the jitter bench, and the unit side of dco_merge |
 
 `make all` writes the merged file with scripts/fine_merge.tcl from the unit's xschem netlist. Each capacitor and wire load is multiplied by the count, each resistor divided by it, and the nfin of each FinFET multiplied by it. Junction and overlap areas and perimeters (as, ad, ps, pd and the eo and ej sets of BSIM-CMG), if the unit ever carries them, are multiplied too, whether they are numbers or expressions of a parameter. The generator stops on any line or instance parameter that it cannot scale. A ring node then holds 10 fine cells and 20 devices in place of 63 cells and 126 devices.
 
 A plain m=8 on the subcircuit line would not do the same, because the leaf's R and C lines carry m=1 and ngspice can drop m on a subcircuit line. The project puts no m= on its own subcircuits.
 
-Only the whole deck, which powers up from 0 V with no operating point, takes the merged cells for now. The loop bench's search deck at ff (band 74, fine 48, reltol 1e-4) found no operating point with them: gmin and source stepping failed and every node went to NaN, while the same deck unit by unit, and merged at reltol 1e-3, converged (scratch runs on the integration of the merged cells, not kept). The cause was not found, so every deck that solves an operating point keeps the units.
+An earlier note kept the units in every deck that solves an operating point, because the loop bench's search deck at ff (band 74, fine 48, reltol 1e-4) had found none with the merged cells. That failure is not particular to the merged cells (Operating point at ff, below), and the dco bench and the search decks now take them too.
 
 The mismatch decks must keep every unit, since each device draws its own delvtrand and a merged device would draw one offset for eight units. dco::deck therefore takes the units whenever a mismatch netlist is set, whatever else was chosen.
 
 The merged cells follow the unit's xschem netlist only. A deck that takes them fails unless signoff's cell netlist includes that same file, so a unit netlist from elsewhere (a layout, for example) cannot be passed over unnoticed.
 
 The dco_merge bench checks the equivalence at every corner. It runs the same DCO deck twice, unit by unit and merged, at the dco bench's step and tolerance (4 ps, reltol 1e-3). Each deck holds a band near 5.0 GHz at a fine code ending in binary 011 for 12 cycles and then the next code (ending in 100) for 12 more, so that every kind of element is read both on and off. The readings follow the dco bench (1.5 ns after the start, 0.8 ns after the step, fitted through every rising crossing). The bench prints the largest frequency difference (freq_diff_ppm), the largest offset between matching rising edges of dco_clk from 1.5 ns to the end (edge_diff_ps), the difference of the fine step (step_diff_pct) and the CPU ratio. The row dco_merge_frequency holds freq_diff_ppm to at most 20 ppm, well under a fine step (about 500 ppm) and the lock allowance (500 ppm). The CPU of each deck is the user time of its ngspice from the shell's times, written beside the log.
+
+### Operating point at ff
+
+At ff (7nm_FF, 0.735 V, -20 C, res_scale and cap_scale 0.85, reltol 1e-4) about one setting of the search deck in ten finds no operating point, whichever fine cells it takes. Dynamic gmin stepping stalls (at gmin = 5.72e-8 S for band 0, fine 48, merged), true gmin stepping, source stepping and the transient operating point fail, and every node goes to NaN, first at the package node. The kit's BSIM-CMG through OSDI does no voltage limiting, so nothing pulls back a Newton iterate that runs away. Which settings fail moves with any change of the starting point or the tolerance, so it is the Newton path and not the merged cells.
+
+We ran the search deck of the clean-clone run of 3f8cf76 (its cells are those of this branch) at 43 settings, namely bands 0, 32, 128 and 70 to 76 at fine 16, 24, 32 and 48, and bands 0, 32 and 128 at fine 32 at reltol 1e-3, each for its operating point and 2 ns (scratch runs, not kept).
+
+| start | no operating point |
+|---|---|
+| unit by unit | 9 of 43 (0/16, 32/32, 70/48, 71/24, 72/24, 73/16, 74/16, 76/16, 76/24) |
+| merged | 4 of 43 (0/48, 32/16, 70/24, 74/24) |
+| merged, bank levels as a nodeset | all four above converged, and 74/48 failed |
+| merged, vntol 10 µV | 1 of 43 (76/16) |
+| merged, bank levels and vntol 10 µV | 2 of 43 (128/32 at 1e-3, 75/16) |
+| merged, clk_gate latch levels as a nodeset | 4 of 43 |
+| merged, plates held by `.ic` in the operating point | 5 of the 16 run, stopped |
+
+The search therefore solves a setting in stages. It runs first as it stands, and a deck that finds no operating point runs once more with `dco::nodeset`, the DC level of every plate and bias node, code line and driver stage for its code, which ngspice holds for a first solution and then releases. If that fails too, the deck runs once more with vntol at 10 µV, as every failed setting did before. The frequency is taken from the run that converged. The dco bench's decks, at reltol 1e-3, rerun a deck with no operating point with the same nodeset, which each deck carries as a comment.
+
+A nodeset or vntol changes only the path to the operating point. Band 74 at fine 48 read 4.914509 GHz over 5 to 10 ns from a plain start and with vntol at 10 µV (scratch runs, not kept).
 
 ## Results
 
@@ -479,7 +499,30 @@ The tt decks were also run once at 2.5 ps and reltol 1e-4, the whole loop deck's
 
 Every figure reads within 0.0005 MHz or the last printed digit of the run unit by unit, and the same bands are chosen. A run at tt now takes 2.6 minutes of CPU at each temperature end. The bench's own cpu_minutes figure still sums ngspice's analysis time, which read 2.7 and 2.6 minutes here on a lightly loaded machine.
 
-These dco bench figures are of the 9-bit bank, before the wait of three plate time constants. The dco bench now keeps the units (Merged fine elements), and the equivalence at 2.5 ps and reltol 1e-4 was checked at tt only.
+These dco bench figures are of the 9-bit bank, before the wait of three plate time constants. The equivalence at 2.5 ps and reltol 1e-4 was checked at tt only.
+
+### dco bench with the merged cells, 8-bit bank
+
+The dco bench took the units again after the search failure at ff (Operating point at ff), and now takes the merged cells once more. `nice -n 10 signoff sim -j 1 signoff/dhara.toml dco --corner CORNER --out build/signoff/dco_CORNER_merged` at commit 011dfb3 ran one temperature end at a time, with two decks at a time at tt and one (DCO_SLOTS=1) at ss and ff, on a machine loaded to about 8. The units column is the clean-clone run of 3f8cf76. CPU is the sum of the .cpu records in the run folders. A deck that stops and runs again keeps only its last record there, so where a deck ran twice the bench's own cpu_minutes is given in parentheses.
+
+| corner | CPU, units | CPU, merged | figures that moved |
+|---|---|---|---|
+| tt, -20 C | 12.2 min | 3.3 min | f_high_ghz 9.0176 to 9.0178, f_high_fine8_ghz 8.9796 to 8.9801, fine_step_max_mhz 2.3828 to 2.4703, fine_step_min_mhz 0.5731 to 0.5686 |
+| tt, 105 C | 11.8 min (13.5) | 3.2 min | fine_step_max_mhz 2.6868 to 2.6870, fine_step_min_mhz 0.6608 to 0.6639 |
+| ss, -20 C | 13.0 min | 4.1 min | fine_step_max_mhz 3.5313 to 3.5296, fine_step_min_mhz 0.9052 to 0.9062, coarse_plate_tau_ns 4.017 to 4.018 |
+| ss, 105 C | 12.7 min | 3.7 min | fine_step_max_mhz 3.3110 to 3.3111 |
+| ff, -20 C | 11.0 min | 3.6 min (3.8) | f_high_ghz 12.8075 to 12.8226, f_high_fine8_ghz 12.7775 to 12.7782, overlap_min_pct 47.02 to 46.27, fine_step_max_mhz 1.5023 to 1.5031, fine_step_min_mhz 0.3411 to 0.3469, step_coarse_pct 68.15 to 67.93 |
+| ff, 105 C | 10.9 min (11.7) | 3.5 min (3.7) | f_high_fine8_ghz 11.0669 to 11.0668, fine_step_max_mhz 1.7278 to 1.7279 |
+
+Every other figure, and every band the bench chose (band_top, band_bottom, step_band), is the same, and every row is met. Over the six runs the bench took 72.4 minutes of CPU unit by unit and 21.6 merged.
+
+Of the 113 settings (band and fine code) read in both runs, 91 agree within 1 ppm and 100 within 6 ppm. The others are of three kinds.
+
+- Decks that ran at 4 ps in one run and again at 3.5 ps in the other, after a time step too small: band 255 at tt, -20 C (-24 ppm), band 84 at tt, 105 C (-59 to -70 ppm, which moves fine_step_min_mhz by 0.5%), and the carry deck of band 127 at ff, -20 C (+114 and +146 ppm, which moves overlap_min_pct by 0.75 points). The DCO notes give about 240 ppm for this.
+- Band 0 near 9 GHz and above, where a 4 ps step is 20 to 28 steps a cycle: +21, -9 and +57 ppm at fine 0, 63 and 8 at tt, -20 C, and +1176 and +53 ppm at fine 0 and 8 at ff, -20 C. Only f_high_ghz and f_high_fine8_ghz come from these decks, and both are more than twice the 5.0 GHz row.
+- Band 32 at fine 7 at tt, -20 C, +14.6 ppm, which moves the step from 7 to 8 by 3.7%, inside the 4% that a 20-cycle reading resolves (Not yet run).
+
+The merged and unit decks follow slightly different time steps, so each reading moves within its own numerical noise. The dco_merge bench compares the two in one deck at every corner and holds them within 20 ppm.
 
 ### Sweep
 
@@ -515,7 +558,7 @@ The dco_spread bench that measured Cmin has been removed. The dco bench prints t
 - The full sweep beyond bands 29 to 32 at tt, and any fine band (64 codes).
 - The other thermometer boundaries (15 to 16 up to 47 to 48) in the dco bench, and every carry but the two with the most bits in the serving bands. Both belong to the sweep.
 - A check of the reading accuracy at -20 and 105 C, where the steps of one band spread more than at 25 C, and of the start drift at ss and ff, where the ring's mean level may differ from the 0.444 vdd of the presets.
-- A dco bench within the 10 minutes of CPU a run that CI allows. A run now takes 13.6 to 17.4 minutes, of which the step case takes 5.1 to 6.4 minutes and the two fine decks 3.5 to 7.6 minutes (signoff sim at 35011c0). The bottom band would need a larger time step or a reading with less crossing wander. The two fine decks of tt, -20 C were run once at a 6 ps maximum step (scratch runs, not kept). They took 80.6 and 127.6 s of CPU against 117.2 and 203.2 s, ran 0.16% slow in band 34 and 0.04% slow in band 100, and moved the steps over 20 cycles by -0.027 and +0.011 MHz in band 34 and by +0.030 and -0.046 MHz in band 100 (5 to 8%). That is at or beyond the resolution of a bottom step, and the crossings of band 34 wandered by 0.16 ps in place of 0.10 ps, so the decks stay at 4 ps.
+- A dco bench within the 10 minutes of CPU a run that CI allows was met by the merged cells (3.2 to 4.1 minutes, above). Unit by unit a run took 13.6 to 17.4 minutes, of which the step case took 5.1 to 6.4 minutes and the two fine decks 3.5 to 7.6 minutes (signoff sim at 35011c0). The bottom band would need a larger time step or a reading with less crossing wander. The two fine decks of tt, -20 C were run once at a 6 ps maximum step (scratch runs, not kept). They took 80.6 and 127.6 s of CPU against 117.2 and 203.2 s, ran 0.16% slow in band 34 and 0.04% slow in band 100, and moved the steps over 20 cycles by -0.027 and +0.011 MHz in band 34 and by +0.030 and -0.046 MHz in band 100 (5 to 8%). That is at or beyond the resolution of a bottom step, and the crossings of band 34 wandered by 0.16 ps in place of 0.10 ps, so the decks stay at 4 ps.
 - A retry of a deck at the same maximum step. A deck that stops with a time step too small runs again at 3.5 ps and reads about 240 ppm faster than at 4 ps, which moves the overlap of its carry by about a point.
 - A long deck held at one code and read in successive windows, which would show how much of the start drift is left after three plate time constants at -20 C, where the two steps of the top band at tt still differ by 10%.
 - Supply pushing and the wire-load doubling.
