@@ -2,8 +2,8 @@
 
 The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 GHz) at the corner that signoff gives it. The whole deck runs at about 25 s of CPU a simulated ns, so a lock from a 60 ps error would take hours, and the bench takes the specification's two-run form. It runs in three steps.
 
-1. **DCO search.** The DCO with its code drivers, dco_buffer and clk_gate (closed, as a load) runs on the stated supply network with its codes from sources through 1 kOhm. One deck a setting, run side by side, each 10 ns long and read over 5 to 10 ns. Bands 0, 32 and 128 at fine 32 give a piecewise-linear guess of the band from 1/f, at a relative tolerance of 1e-3. The second round, at the configuration's 1e-4 like the transistor run, measures the guess at fine 16 and 48 (the fine step) and its neighbours at fine 32, and keeps the band nearest 5.0 GHz at fine 32. Where that band is at an end of those measured, the search goes on outward a band at a time. A band kept other than the guess gets its own fine step from two more decks at fine 16 and 48, since the step grows as f². A fifth run of the second round steps the fine code from 24 to 16 at 2 ns and prints `fine_step_memory_pct`, its frequency from one reference cycle after the step against the run held at 16, in % of one fine step. The TDC sample decks (below) start with the search, in a child of the bench, since they need only the corner.
-2. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, starts in bypass on the preset codes and pauses two whole div periods after the coarse plates have settled (below). ngspice runs on a pipe, so the bench reads the run so far at the pause. It prints the DCO edges in each div period and judges the last two whole div periods before the pause, each on its own. The closing reference edge is then placed on a later div edge, predicted from the mean of those two periods, so that div leads ref_clk by 40 ps at the TDC pins. The reference, the gain writes, the write that closes the loop and the logic's pulse load are altered from the pause on, and the run resumes for ten reference cycles after closing.
+1. **DCO search.** The DCO with its code drivers, dco_buffer and clk_gate (closed, as a load) runs on the stated supply network with its codes from sources through 1 kOhm, and with its fine elements merged (DCO notes, Merged fine elements). One deck a setting, run side by side, each 10 ns long and read over 5 to 10 ns. Bands 0, 32 and 128 at fine 32 give a piecewise-linear guess of the band from 1/f, at a relative tolerance of 1e-3. The second round, at the configuration's 1e-4 like the transistor run, measures the guess at fine 16 and 48 (the fine step) and its neighbours at fine 32, and keeps the band nearest 5.0 GHz at fine 32. Where that band is at an end of those measured, the search goes on outward a band at a time. A band kept other than the guess gets its own fine step from two more decks at fine 16 and 48, since the step grows as f². A fifth run of the second round steps the fine code from 24 to 16 at 2 ns and prints `fine_step_memory_pct`, its frequency from one reference cycle after the step against the run held at 16, in % of one fine step. The TDC sample decks (below) start with the search, in a child of the bench, since they need only the corner.
+2. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, starts in bypass on the preset codes, with the off coarse plates preset, and pauses two whole div periods after they have settled (below). ngspice runs on a pipe, so the bench reads the run so far at the pause. It prints the DCO edges in each div period and judges the last two whole div periods before the pause, each on its own. The closing reference edge is then placed on a later div edge, predicted from the mean of those two periods, so that div leads ref_clk by 40 ps at the TDC pins. The reference, the gain writes, the write that closes the loop and the logic's pulse load are altered from the pause on, and the run resumes for ten reference cycles after closing.
 3. **Start-up on the model.** The loop model (Loop model) is fitted at this corner from the search of step 1 and the TDC sample decks, and the logic's own start-up runs on it from reset: band search, acquisition, tracking and normalisation at all six ratios, then lock at N = 20. The gain set stored for N = 20 is written to KP and KI in steps 2 and 4. The sample decks (`tdc::find_threshold`, TDC notes) run eleven leads 2.5 ps apart from -10 to +15 ps and then four leads inside the gap found, so the step of the code from 8 to 9 is known to about 0.5 ps, and they also give the reference buffer's delay.
 4. **Settling run**, beside step 2. The specification's two-run form lets only the oscillator and dividers be behavioural, so this deck holds the model's fitted DCO and dividers (the Verilog-A DCO with its divided phase, freq_counter and restart) with the transistor TDC and reference buffer on the stated supply network, and the logic through d_cosim. div leaves the DCO through 1 kOhm and 1 fF of wire, and the reference comes through 1 kOhm and the reference buffer, as in the whole deck. It closes on the preset codes at 13.5 ns with div leading ref_clk by 60 ps, placed from the buffer delay of the sample decks, and runs until the lock detector has held 16 cycles (at most 120 cycles). It gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles. Its forced maximum step is 5 ps (Time step and tolerance).
 
@@ -15,9 +15,9 @@ Every run closes the loop with CTRL = 9 (lock mode with the dither bit), so tdc_
 
 Every deck with the dividers or the logic powers up: all nodes start at 0 V and the supply ramps to vdd in 0.5 ns, with no `.ic`. The ring stays stopped until the logic drops enable_n on the third reference edge (3.5 ns), and then starts by itself (DCO, Enable and start-up). The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). FINE reaches the code lines through the loop filter's output register one edge after its write, so one more edge follows at 9.5 ns. A write is on the port from 0.25 ns before its edge to 0.75 ns after it, and the port is low between writes. Nothing reaches the port earlier than 0.25 ns before an edge, so the transistor run can place its later edges at the pause. Where the gains are given, KP and KI are written on two edges 1 ns and 2 ns after the pause, and the closing edge comes at least 1 ns after the second. From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
 
-COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. The off plates then charge to vdd through their resistors with a time constant of 2.9 ns at tt, and the DCO runs up to 2% fast at first. The time constant is an RC of ideal passives, so the bench scales it by res_scale·cap_scale (3.8 ns at ss, 2.1 ns at ff) and judges the bypass frequency only after eight of them from the edge after the write (28.7, 36.2 and 22.3 ns at tt, ss and ff). The pause comes 12.5 ns later, so that two whole div periods fall between. The plates are not preset, since every coarse cell is on until the write. At ss the earlier fixed judgement at 17 ns read +661 and +23 ppm in its two periods, a DCO still slowing.
+COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. Left alone, the off plates would charge to vdd through their resistors with a time constant of 2.9 ns at tt, which scales with res_scale·cap_scale (3.8 ns at ss, 2.1 ns at ff), and the DCO would run up to 2% fast at first. Every coarse cell is on until the write, so the plates cannot start charged. Instead the deck ties each off coarse plate of the preset band to vdd_dco through an ideal switch and 5.4 kOhm over the cell's weight (0.2 ns against its capacitor) from 6.5 ns, 1 ns after the edge that follows the write, to 9.5 ns, the edge that puts FINE on the code lines. The switch is open from then on (1 TOhm). The ring's mean level moves when the plates are let go, and at tt the frequency over one div period read +137, +102, +95 and +96 ppm in the periods that began 2.3, 6.3, 10.3 and 14.3 ns after the release (a scratch run of the whole deck of the 3f8cf76 clean-clone run with the switches added, not kept). The bench judges the bypass frequency from three plate time constants after the release (18.2, 21.0 and 15.8 ns at tt, ss and ff, against 28.7, 36.2 and 22.3 ns before the preset), and the pause comes 12.5 ns later, so that two whole div periods fall between. At ss the earlier fixed judgement at 17 ns, with no preset, read +661 and +23 ppm in its two periods, a DCO still slowing.
 
-The DCO search decks start from an operating point instead, with enable_n held low by a source and the ring nodes held at 0.45, 0.55 and 0.5 of vdd and released at the start. The mean level of every node, and with it every off plate, then starts close to where the running ring holds it, and 5 ns is enough to settle.
+The DCO search decks start from an operating point instead, with enable_n held low by a source and the ring nodes held at 0.45, 0.55 and 0.5 of vdd and released at the start. The mean level of every node, and with it every off plate, then starts close to where the running ring holds it, and 5 ns is enough to settle. At ff about one setting in ten finds no operating point, so a deck that fails is solved again in stages, first with the DC levels of its bank as a nodeset and then with vntol at 10 µV (DCO notes, Operating point at ff).
 
 ## Lock decision
 
@@ -89,6 +89,32 @@ CPU is taken from the process (the shell's times after each ngspice), since ngsp
 In the clean-clone `.ci/run` of e71be1e, with the transistor run at 2 ps, the search took 335, 501 and 562 s of CPU at tt, ss and ff, the transistor run 1,279, 1,335 and 1,155 s, and the settling run 767, 710 and 1,160 s. The whole `.ci/run` took 41.5 minutes and 293 minutes of CPU. The same search decks took 430, 603 and 665 s in the run of 321289b an hour earlier, and 414, 580 and 634 s in the run of b2469dd an hour later, which took 47.8 minutes and 342 CPU minutes in all, over CI's budget (pending `ci_time`). These figures move by some 20% with the host's load.
 
 In the clean-clone `.ci/run` of d2259ab, the first with the dither and the restart input in the whole deck, the transistor run took 1,418, 1,516 and 1,349 s of CPU at tt, ss and ff, and the whole `.ci/run` 56.3 minutes and 352 CPU minutes (pending `ci_time`). Its transistor runs passed at every corner. At tt the last change of the error read -1.57 ps against the model's -3.49 ps, 1.92 ps apart against the 2 ps allowed: the two runs took one dither decision apart at the eighth cycle and met again at the tenth, so with the dither this check has less room than before (ss 0.15 ps, ff 0.04 ps apart).
+
+### Merged search decks and the plate preset
+
+The search decks took the units until the ff operating point was solved in stages (DCO notes, Operating point at ff), and the whole deck started in bypass with the off plates charging from vss. `nice -n 10 signoff sim signoff/dhara.toml loop --corner tt --out build/signoff/loop_tt_cpu` at commit f66c375 ran with both changes on a machine loaded to about 8, and the clean-clone run of 3f8cf76 is the run before them. CPU is from the run folders (the .cpu records, and the shell's times at the end of check.log for the transistor run).
+
+| figure, tt | 3f8cf76 | f66c375 |
+|---|---|---|
+| search frequencies, 8 settings | | the same to 0.2 ppm (30/16 and 30/48 moved by 0.2 ppm, the rest by none) |
+| preset_band, preset_fine, fine_step_mhz, fine_step_memory_pct | 30, 30, 2.3734, 4.6 | 30, 30, 2.3734, 4.6 |
+| search CPU | 444 s | 126 s |
+| bypass periods judged from | 32.89 ns | 19.83 ns |
+| bypass, each period and both | +100.6, +101.4, +101.0 ppm | +95.2, +97.3, +96.3 ppm |
+| DCO edges a div period in bypass | 20, 20 | 20, 20 |
+| transistor run, stop | 88.9 ns | 78.4 ns |
+| transistor run: codes, counts, first error, fine code | 11 11 11 11 11 10 10 9 9 9, all 20, 3, 30 to 32 | the same |
+| div-to-reference error, first and last | 39.85, 3.03 ps | 39.81, 3.09 ps |
+| check_run_freq_error_ppm | -1028.1 | -1029.2 |
+| phase_step_error_pct | 4.9 | 4.2 |
+| power_mw, spur_dbc | 15.765, -55.47 | 15.765, -55.48 |
+| transistor run CPU | 1,630 s | 1,377 s |
+| KP, KI from the start-up | 3792, 2288 | 3770, 2275 |
+| settling run: lock_asserted_ns, settle_ns, freq_error_ppm | 280.0, 108.0, 11.84 | 312.0, 108.0, 16.69 |
+| settling run CPU | 1,650 s | 1,733 s |
+| bench CPU | 70.4 min | 60.6 min |
+
+The bypass frequency came out 4.7 ppm lower with the preset, about 1% of a fine step. vdd_dco was the same within 10 µV over 16 to 30 ns in both runs, and the plates tied to vdd_dco read within 0.6 mV of it from 16 ns on in the trial run, so we do not know where the difference comes from. It is about twice the spread between successive div periods of either run. The settling run is not changed by either lever, but the model fitted from the search moved its fine period by 0.015%, and the start-up on it then stored a gain set 0.6% lower, which moved the settling run's lock figures.
 
 The transistor run is the long pole: it starts after the search and runs to the end, while the sample decks, the start-up and the settling run go on beside it. Its time step is held at 2 ps by the maximum step (Time step and tolerance). The bench runs its ngspice at normal priority and every other bench at nice 10, so in CI the transistor and settling runs of the three corners keep a core each. The bench's `minutes` is 150.
 
