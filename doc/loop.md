@@ -114,7 +114,7 @@ The search decks took the units until the ff operating point was solved in stage
 | settling run CPU | 1,650 s | 1,733 s |
 | bench CPU | 70.4 min | 60.6 min |
 
-The bypass frequency came out 4.7 ppm lower with the preset, about 1% of a fine step. vdd_dco was the same within 10 µV over 16 to 30 ns in both runs, and the plates tied to vdd_dco read within 0.6 mV of it from 16 ns on in the trial run, so we do not know where the difference comes from. It is about twice the spread between successive div periods of either run. The settling run is not changed by either lever, but the model fitted from the search moved its fine period by 0.015%, and the start-up on it then stored a gain set 0.6% lower, which moved the settling run's lock figures.
+The bypass frequency came out 4.7 ppm lower with the preset, about 1% of a fine step. vdd_dco was the same within 10 µV over 16 to 30 ns in both runs, and in the trial run the mean level of two preset plates was within 1 mV of it from 16 ns on, so we do not know where the difference comes from. It is about twice the spread between successive div periods of either run. The settling run is not changed by either lever, but the model fitted from the search moved its fine period by 0.015%, and the start-up on it then stored a gain set 0.6% lower, which moved the settling run's lock figures.
 
 The transistor run is the long pole: it starts after the search and runs to the end, while the sample decks, the start-up and the settling run go on beside it. Its time step is held at 2 ps by the maximum step (Time step and tolerance). The bench runs its ngspice at normal priority and every other bench at nice 10, so in CI the transistor and settling runs of the three corners keep a core each. The bench's `minutes` is 150.
 
