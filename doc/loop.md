@@ -15,7 +15,7 @@ Every run closes the loop with CTRL = 9 (lock mode with the dither bit), so tdc_
 
 Every deck with the dividers or the logic powers up: all nodes start at 0 V and the supply ramps to vdd in 0.5 ns, with no `.ic`. The ring stays stopped until the logic drops enable_n on the third reference edge (3.5 ns), and then starts by itself (DCO, Enable and start-up). The reset is released at 1.25 ns, and the reset synchroniser and the writes of COARSE and FINE run on reference edges 1 ns apart (1.5 to 5.5 ns). FINE reaches the code lines through the loop filter's output register one edge after its write, so one more edge follows at 9.5 ns. A write is on the port from 0.25 ns before its edge to 0.75 ns after it, and the port is low between writes. Nothing reaches the port earlier than 0.25 ns before an edge, so the transistor run can place its later edges at the pause. Where the gains are given, KP and KI are written on two edges 1 ns and 2 ns after the pause, and the closing edge comes at least 1 ns after the second. From the closing edge the reference runs at 250 MHz. The logic ignores the TDC in bypass, so the fast edges change nothing but the time spent before closing.
 
-COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. Left alone, the off plates would charge to vdd through their resistors with a time constant of 2.9 ns at tt, which scales with res_scale·cap_scale (3.8 ns at ss, 2.1 ns at ff), and the DCO would run up to 2% fast at first. Every coarse cell is on until the write, so the plates cannot start charged. Instead the deck ties each off coarse plate of the preset band to vdd_dco through an ideal switch and 5.4 kOhm over the cell's weight (0.2 ns against its capacitor) from 6.5 ns, 1 ns after the edge that follows the write, to 9.5 ns, the edge that puts FINE on the code lines. The switch is open from then on (1 TOhm). The ring's mean level moves when the plates are let go, and at tt the frequency over one div period read +137, +102, +95 and +96 ppm in the periods that began 2.3, 6.3, 10.3 and 14.3 ns after the release (a scratch run of the whole deck of the 3f8cf76 clean-clone run with the switches added, not kept). The bench judges the bypass frequency from three plate time constants after the release (18.2, 21.0 and 15.8 ns at tt, ss and ff, against 28.7, 36.2 and 22.3 ns before the preset), and the pause comes 12.5 ns later, so that two whole div periods fall between. At ss the earlier fixed judgement at 17 ns, with no preset, read +661 and +23 ppm in its two periods, a DCO still slowing.
+COARSE resets to the slowest band, so its write at 4.5 ns switches most of the coarse bank off. Left alone, the off plates would charge to vdd through their resistors with a time constant of 2.9 ns at tt, which scales with res_scale·cap_scale (3.8 ns at ss, 2.1 ns at ff), and the DCO would run up to 2% fast at first. Every coarse cell is on until the write, so the plates cannot start charged. Instead the deck ties each off coarse plate of the preset band to vdd_dco through an ideal switch and 5.4 kOhm over the cell's weight (0.2 ns against its capacitor) from 6.5 ns, 1 ns after the edge that follows the write, to 9.5 ns, the edge that puts FINE on the code lines. The switch is open from then on (1 TOhm). The ring's mean level moves when the plates are let go, and at tt the frequency over one div period read +137, +102, +95 and +96 ppm in the periods that began 2.3, 6.3, 10.3 and 14.3 ns after the release (a scratch run of the whole deck of the 3f8cf76 clean-clone run with the switches added, not kept). At ss the release moved the frequency further. A trial run of the whole deck of the 3f8cf76 clean-clone run at ss with the switches added (band 3, not kept) read +269, +162, +128, +117 and +112 ppm in the div periods that began 2.8 to 18.8 ns after the release, decaying with about the plate time constant, against +112 ppm in the last two periods of the clean-clone run. The bench judges the bypass frequency from three plate time constants after the release (18.2, 21.0 and 15.8 ns at tt, ss and ff, against 28.7, 36.2 and 22.3 ns before the preset), and the pause comes 12.5 ns later, so that two whole div periods fall between. At ss that judges periods that still read up to 5 ppm fast (+117 and +112 ppm in the trial). Against a fine step of about 640 ppm there, and with the closing edge placed from the mean of the two periods, this moves the closing edge by well under 0.1 ps, so we kept three time constants at every corner. Four would hold the judged periods within about 1 ppm at ss and cost 2.1 to 3.8 ns of the transistor run a corner. At ss the earlier fixed judgement at 17 ns, with no preset, read +661 and +23 ppm in its two periods, a DCO still slowing.
 
 The DCO search decks start from an operating point instead, with enable_n held low by a source and the ring nodes held at 0.45, 0.55 and 0.5 of vdd and released at the start. The mean level of every node, and with it every off plate, then starts close to where the running ring holds it, and 5 ns is enough to settle. At ff about one setting in ten finds no operating point, so a deck that fails is solved again in stages, first with the DC levels of its bank as a nodeset and then with vntol at 10 µV (DCO notes, Operating point at ff).
 
