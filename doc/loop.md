@@ -114,6 +114,27 @@ The search decks took the units until the ff operating point was solved in stage
 | settling run CPU | 1,650 s | 1,733 s |
 | bench CPU | 70.4 min | 60.6 min |
 
+The same bench at ff (`--corner ff --out build/signoff/loop_ff_cpu`, same commit) found an operating point at every search setting on the first try, so the stages were not needed there. In the clean-clone run, unit by unit, two settings had needed vntol at 10 µV.
+
+| figure, ff | 3f8cf76 | f66c375 |
+|---|---|---|
+| search frequencies, 11 settings | | the same to 3 ppm (band 0 -2.8 ppm, 71/32 +0.2 ppm, 73/16 -0.6 ppm, the rest by none) |
+| preset_band, preset_fine, fine_step_mhz, fine_step_memory_pct | 73, 20, 1.4409, 4.0 | 73, 20, 1.4408, 4.0 |
+| search CPU | 710 s | 242 s |
+| bypass periods judged from | 24.64 ns | 20.28 ns |
+| bypass, each period and both | -13.2, -13.1, -13.2 ppm | -15.0, -14.6, -14.8 ppm |
+| transistor run: counts, first error, fine code | all 20, 5, 20 to 25 | the same |
+| transistor run: codes | 13 13 12 12 12 11 10 9 9 9 | 13 12 12 12 12 11 10 10 10 9 |
+| div-to-reference error, first and last | 39.9, -0.4 ps | 39.9, -1.5 ps |
+| trend of the last five errors, model | -3.25, -3.95 ps a cycle (from the errors) | -3.68, -3.95 ps a cycle |
+| check_locked, phase_step_error_pct | 0 under the earlier test of the last change (Lock decision) | 1, 7.6 |
+| power_mw, spur_dbc | 25.598, -56.96 (window figures) | 25.598, -57.42 |
+| transistor run CPU | 1,570 s | 1,276 s |
+| KP, KI from the start-up | 4166, 2513 | 4166, 2513 |
+| settling run: lock_asserted_ns, settle_ns, freq_error_ppm | 320.0, 180.0, 20.77 | 320.0, 180.0, 3.40 |
+| settling run CPU | 1,687 s | 1,565 s |
+| bench CPU | 73.1 min | 59.0 min |
+
 The bypass frequency came out 4.7 ppm lower with the preset, about 1% of a fine step. vdd_dco was the same within 10 µV over 16 to 30 ns in both runs, and in the trial run the mean level of two preset plates was within 1 mV of it from 16 ns on, so we do not know where the difference comes from. It is about twice the spread between successive div periods of either run. The settling run is not changed by either lever, but the model fitted from the search moved its fine period by 0.015%, and the start-up on it then stored a gain set 0.6% lower, which moved the settling run's lock figures.
 
 The transistor run is the long pole: it starts after the search and runs to the end, while the sample decks, the start-up and the settling run go on beside it. Its time step is held at 2 ps by the maximum step (Time step and tolerance). The bench runs its ngspice at normal priority and every other bench at nice 10, so in CI the transistor and settling runs of the three corners keep a core each. The bench's `minutes` is 150.
