@@ -135,6 +135,25 @@ The same bench at ff (`--corner ff --out build/signoff/loop_ff_cpu`, same commit
 | settling run CPU | 1,687 s | 1,565 s |
 | bench CPU | 73.1 min | 59.0 min |
 
+At ss (`--corner ss --out build/signoff/loop_ss_cpu`, same commit) the transistor run passed with the same codes and counts as before, and every figure the rows read came out as in the clean-clone run.
+
+| figure, ss | 3f8cf76 | f66c375 |
+|---|---|---|
+| search frequencies, 8 settings | | the same (3/48 by 0.2 ppm) |
+| preset_band, preset_fine, fine_step_mhz, fine_step_memory_pct | 3, 45, 3.2168, -0.4 | 3, 45, 3.2168, -0.4 |
+| search CPU | 437 s | 119 s |
+| bypass periods judged from | 37.05 ns | 24.33 ns |
+| bypass, each period and both | +111.9, +112.0, +111.9 ppm | +116.9, +111.7, +114.3 ppm |
+| transistor run: codes, counts, first error, fine code | 10 10 10 10 10 10 10 9 9 9, all 20, 2, 45 to 47 | the same |
+| div-to-reference error, first and last | 39.62, 2.44 ps | 39.53, 2.41 ps |
+| check_run_freq_error_ppm, phase_step_error_pct | -1076.5, 2.7 | -1076.5, 2.7 |
+| power_mw, spur_dbc | 9.461, -56.52 | 9.461, -56.53 |
+| transistor run CPU | 1,726 s | 1,217 s |
+| settling run: lock_asserted_ns, settle_ns, freq_error_ppm | 280.0, 32.0, 43.18 | 280.0, 32.0, 43.16 |
+| bench CPU | 69.9 min | 49.8 min |
+
+Over the three corners the search took 26.5 minutes of CPU unit by unit and 8.1 minutes merged, and the transistor runs 82.1 and 64.5 minutes. The loop bench took 213.4 minutes in the clean-clone run and 169.4 minutes in these three runs, which ran one corner at a time on a machine loaded to about 8, so part of the difference in the settling and sample decks is the host's load.
+
 The bypass frequency came out 4.7 ppm lower with the preset, about 1% of a fine step. vdd_dco was the same within 10 µV over 16 to 30 ns in both runs, and in the trial run the mean level of two preset plates was within 1 mV of it from 16 ns on, so we do not know where the difference comes from. It is about twice the spread between successive div periods of either run. The settling run is not changed by either lever, but the model fitted from the search moved its fine period by 0.015%, and the start-up on it then stored a gain set 0.6% lower, which moved the settling run's lock figures.
 
 The transistor run is the long pole: it starts after the search and runs to the end, while the sample decks, the start-up and the settling run go on beside it. Its time step is held at 2 ps by the maximum step (Time step and tolerance). The bench runs its ngspice at normal priority and every other bench at nice 10, so in CI the transistor and settling runs of the three corners keep a core each. The bench's `minutes` is 150.
