@@ -89,9 +89,17 @@ The logic bench on the RTL before the logic repairs of the corner review, for th
 
     make logic-before
 
-The logic through the kit's stock OpenROAD flow, which prints route violations, setup and hold slack at the kit's slow and fast Liberty corners, cells, area and power (about 37 minutes of CPU on two cores; CI runs it as the `flow` bench; `doc/logic.md`, OpenROAD flow):
+The logic through the kit's stock OpenROAD flow, which prints route violations, setup and hold slack at the kit's slow and fast Liberty corners, cells, area and power (about 58 minutes of CPU on two cores; CI runs it as the `flow` bench; `doc/logic.md`, OpenROAD flow):
 
     make flow
+
+The logic's power in lock on a finished flow run (the gate-level run against the RTL and the power with its activity, a few minutes of CPU; the flow bench runs it after the flow):
+
+    make flow-lock
+
+The model's phase step against the transistor runs of a sign-off run's loop folders, as fitted and with each deliberate model bug of `tests/model/bugs` (the sensitivity table of `doc/model.md`; seconds of CPU):
+
+    make model-sensitivity LOOP_RUNS=build/signoff/dhara/spec/loop
 
 The lock transient plot from a loop bench folder (the settling run, and the phase step against the transistor run):
 
