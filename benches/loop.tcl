@@ -677,7 +677,7 @@ proc start_up {samples} {
     set folder [file join $dir start_up]
     file mkdir $folder
     set deck [file join $folder start_up.sp]
-    model::deck $deck $parameters [dict create name start_up cycles 4000 start 1 \
+    model::deck $deck $parameters [dict create name start_up cycles 5000 start 1 \
         ratio $ratio max_step 10p vdd $vdd root $root]
     set run [model::start $folder $deck $osdi $vvp]
     set log [string map {\r \n} [spice::finish $run]]

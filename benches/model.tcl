@@ -27,8 +27,8 @@ set case_table {
     frequency_step   {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 6}
     frequency_step_5 {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 5}
     long             {cycles 500 lead 60e-12 step 0 step_cycle 0 fine_offset 0}
-    start_up         {cycles 4000 start 1}
-    hop              {cycles 5250 start 1 writes {3750 1 10 4500 1 20}}
+    start_up         {cycles 5000 start 1}
+    hop              {cycles 6250 start 1 writes {4750 1 10 5500 1 20}}
 }
 set ratios {10 12 14 16 18 20}
 

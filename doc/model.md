@@ -104,8 +104,8 @@ The start-up case writes nothing but CTRL = 5 (lock mode with the start bit) at 
 | frequency_step | preset fine code plus 6 LSB, zero lead | 100 |
 | frequency_step_5 | preset fine code plus 5 LSB, zero lead | 100 |
 | long | as settling at 60 ps, for the CPU time of 2 us | 500 |
-| start_up | reset, then CTRL = 13 (cold start with the dither, all six ratios, lock at N = 20) | 4,000 |
-| hop | as start_up, then RATIO = 10 at cycle 3,750 and RATIO = 20 at cycle 4,500 | 5,250 |
+| start_up | reset, then CTRL = 13 (cold start with the dither, all six ratios, lock at N = 20) | 5,000 |
+| hop | as start_up, then RATIO = 10 at cycle 4,750 and RATIO = 20 at cycle 5,500 | 6,250 |
 
 Each case prints its codes, the lock detector's decision, the lock and settling times and the frequency error over the last 16 cycles, with the loop bench's own measurements. It writes `CASE_edges.txt` with the lead at every rising reference edge from the closing edge on (columns cycle, time_ns, error_ps, positive when div is early, as `measure::edge_errors` gives it for a transistor waveform). `measure::normalised_rms_pct` compares two such sequences as the RMS of their difference over the RMS of the transistor sequence, and `measure::step_match_pct` does it over every cycle of the transistor run from the two files.
 
@@ -226,7 +226,7 @@ The as-fitted rows differ from the loop bench's own figures (6.6%, 3.7% and 15.9
 
 The 20 µs start-up runs cost 366.8 s (tt), 365.6 s (ss) and 347.5 s (ff) of CPU by the shell's `times` for ngspice and the logic together, and ngspice reported 376.8, 376.2 and 357.2 s of analysis time. About 18 s of CPU goes to each simulated microsecond, so the cold start itself (14.4 to 14.9 µs to lock) costs some 265 to 275 s. The time goes to the number of time points. At the 10 ps maximum step a microsecond takes at least 100,000 steps, the step never grows beyond it, and each step costs about 180 µs of CPU in the models, the bridges, the XSPICE flops and the logic. The length of the reference source is not the cause: the first 1.6 µs cost 24.2 s with the 5,000-cycle pwl and 26.8 s with one cycle repeated (scratch runs, not kept, on a machine shared with other ngspice runs, which also slows every figure here).
 
-At the case's 4,000 cycles (16 µs) the tt run cost 239.0 s of CPU (252.3 s of analysis time) and the ss run 239.7 s (245.9 s). Both stored the same six sets and locked at the same time as their 20 µs runs (14.38 and 14.85 µs).
+The seeded search (Loop logic notes) measures a count slope for each ratio in the start-up, which adds about 0.28 µs a ratio. In the clean-clone `.ci/run` of 70122e2 the loop bench's start-up at tt had reached normalisation at N = 20 (15.69 µs) but stored no set for it within 4,000 cycles, and the bench stopped at every corner. The start-up and the hop case now run 5,000 and 6,250 cycles. At the earlier 4,000 cycles (16 µs) the tt run cost 239.0 s of CPU (252.3 s of analysis time) and the ss run 239.7 s (245.9 s). Both stored the same six sets and locked at the same time as their 20 µs runs (14.38 and 14.85 µs).
 
 The 8-bit run at tt cost 200.3 s of CPU (149.6 s user and 50.7 s system) by the shell's `times`, with 204.7 s of analysis time, on a machine loaded to about 11 on its 8 cores.
 
