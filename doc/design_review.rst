@@ -696,3 +696,32 @@ out of it.
        search.
      - ``logic`` bench ``band-0 lock at fine 0.85``; a scratch copy with
        the rest cut out timed out twice there and raised cal_fail
+   * - DR46
+     - The clean-clone CI took about 360 CPU minutes by the run folders'
+       records (the shell's ``time`` saw 242): loop 180, dco 68, divider
+       60, mismatch 24, model 14, tdc 12, with about 140 more to come.
+     - CI time, and a 2-core host
+     - The dco bench and the loop's search decks take the merged fine
+       elements, and a search setting with no operating point is solved
+       again in stages (the bank's levels as a nodeset, then vntol). The
+       whole deck presets the preset band's off coarse plates through
+       switches until the FINE write, and judges the bypass three plate
+       time constants after their release. A divider count deck holds one
+       window. ``signoff sim`` at tt, ss and ff (cpu23 branch) read the dco
+       bench at 21.6 against 72.4 CPU minutes, the loop's searches at 126,
+       119 and 242 s against 444, 437 and 710 s, its transistor runs at
+       1377, 1217 and 1276 s against 1630, 1726 and 1570 s, and the divider
+       at tt at 11.4 against 19.7 minutes.
+     - the merged and unit-by-unit search settings agree within 3 ppm at
+       every corner with the same preset; the ``dco_merge`` bench; unit
+       tests of ``dco::nodeset``; the wall time and CPU of the clean-clone
+       ``.ci/run`` in the README
+   * - DR50
+     - With the rows still to come and the flow, CI would need about 405
+       CPU minutes against the 360 that 45 minutes on 8 cores hold.
+     - CI time
+     - CI's wall time and CPU are measured from the run folders and kept on
+       the pending list (``ci_time``) against the 45-minute aim, with CI's
+       120 minutes as the hard bound. The frequency-step run, the long pole
+       to come, is to start first at each corner.
+     - the wall time and CPU of the clean-clone ``.ci/run`` in the README
