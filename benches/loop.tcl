@@ -726,7 +726,7 @@ proc settling_blocks {samples edges} {
         "xref_buffer ref_in ref_clk vdd vss ref_buffer" \
         "rdiv div_model div 1k" \
         "xtdc div ref_clk tdc_dither_0 tdc_dither_1 tdc_dither_2 [join $tdc_nets { }] vdd vss tdc" \
-        "clogic_clock ref_clk vss {(2.18f + 4.87f*wire_scale)*cap_scale}"]
+        "clogic_clock ref_clk vss {(2.18f + 5.24f*wire_scale)*cap_scale}"]
     foreach net [concat ref_clk div tdc_dither_0 tdc_dither_1 tdc_dither_2 $tdc_nets] {
         lappend tdc "cwire_$net $net vss {1f*cap_scale*wire_scale}"
     }

@@ -43,8 +43,8 @@ Xlogic ref_clk rst_n tdc_code_0 tdc_code_1 tdc_code_2 tdc_code_3 tdc_code_4 tdc_
 + reg_rdata_14 reg_rdata_15 tdc_dither_0 tdc_dither_1 tdc_dither_2 lock_lost cal_fail vdd vss logic
 
 * The logic's clock input in the routed flow: the tree's root buffer and
-* 4.87 fF of its own wire.
-Clogic_clock ref_clk vss {(2.18f + 4.87f*wire_scale)*cap_scale}
+* 5.24 fF of its own wire.
+Clogic_clock ref_clk vss {(2.18f + 5.24f*wire_scale)*cap_scale}
 
 * WIRE LOADS BETWEEN BLOCKS
 Cwire_ref_clk ref_clk vss {1f*cap_scale*wire_scale}

@@ -41,9 +41,9 @@ The bench prints each figure (`bypass_freq_error_ppm`, `bypass_period_spread_ppm
 
 ## Supply and return
 
-Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd_dco and to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load. The logic's clock input loads ref_clk with the routed flow's figure, 2.18 fF of root buffer input and 4.87 fF of its own wire (flow bench at 94ea061, `ref_clk_load_ff` = 7.042).
+Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd_dco and to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load. The logic's clock input loads ref_clk with the routed flow's figure, 2.18 fF of root buffer input and 5.24 fF of its own wire (flow bench in the clean-clone `.ci/run` of 70122e2, `ref_clk_load_ff` = 7.419).
 
-The logic draws its charge as a 200 ps triangle after each rising reference edge, sized for an estimate of 0.1 mW (0.57 pC a cycle at 0.7 V). The flow bench now gives the logic's power in lock from a gate-level run of the routed netlist, 1.190 mW at its fast Liberty corner and 0.758 mW at its slow one (Loop logic notes, Power in lock), which is 6.8 pC a cycle. The decks do not take it yet, because the stated network cannot keep that charge off the ring. In `signoff sim signoff/dhara.toml loop --corner tt` on d12f1c6 with logic_power set to 1.19 mW:
+The logic draws its charge as a 200 ps triangle after each rising reference edge, sized for an estimate of 0.1 mW (0.57 pC a cycle at 0.7 V). The flow bench now gives the logic's power in lock from a gate-level run of the routed netlist (Loop logic notes, Power in lock): 1.190 mW at its fast Liberty corner and 0.758 mW at its slow one on the logic before the seeded search (flow bench at 94ea061), and 1.320 and 0.845 mW with it (clean-clone `.ci/run` of 70122e2), which is 7.5 pC a cycle. The decks do not take it yet, because the stated network cannot keep that charge off the ring. In `signoff sim signoff/dhara.toml loop --corner tt` on d12f1c6 with logic_power set to 1.19 mW:
 
 - In the search decks vdd_dco swung from 0.666 to 0.721 V (9 mV peak to peak with the estimate), and the DCO periods after each pulse ran from 180 to 213 ps for about 2 ns. The 5 ns window of the search spans 1.25 reference cycles, so the readings moved with the ripple, and the fine step read 2.6787 MHz against 2.3734 MHz.
 - The start-up normalised on that fit to KP 2977 in place of 3792, and the transistor run settled to -1381 ppm over its window, 63.1% from the model's phase step (limit 20%).
