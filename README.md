@@ -22,33 +22,33 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
-| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, `.ci/run` of 3f8cf76 at tt and ss; at ff that run failed the last-change test of the lock decision, and `signoff sim signoff/dhara.toml loop --corner ff` on d2bac53, with the trend test, read the same runs and passed (ff column below) | model DCO with schematic TDC, and schematic |
-| settling run: frequency error over the last 16 cycles | 11.84 ppm | 43.18 ppm | 20.77 ppm | same `.ci/run` | model DCO with schematic TDC |
-| settling run: lock detector asserted, after closing | 280.0 ns | 280.0 ns | 320.0 ns | same | model DCO with schematic TDC |
-| settling run: first of the cycles that stay within one code of 8 | 108.0 ns | 32.0 ns | 180.0 ns | same | model DCO with schematic TDC |
-| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 3792, 2288 | 3968, 2394 | 4166, 2513 | same | model |
-| loop response of the six stored gain sets, TDC at its in-lock gain: bandwidth, lowest phase margin | 7.368 to 7.808 MHz, 62.66 deg | 7.623 to 7.819 MHz, 62.81 deg | 7.009 to 8.369 MHz, 62.38 deg | same | model |
-| transistor run: TDC codes after closing | 11 11 11 11 11 10 10 9 9 9 | 10 10 10 10 10 10 10 9 9 9 | 13 13 12 12 12 11 10 9 9 9 | same | schematic |
-| transistor run: first correction | 3, fine 30 to 32 | 2, fine 45 to 47 | 5, fine 20 to 25 | same | schematic |
-| transistor run: div-to-reference error, first and mean of the last three magnitudes | 39.85 and 3.03 ps | 39.62 and 2.44 ps | 39.91 and 1.85 ps | same | schematic |
-| transistor run: trend of that error over the last five edges, and the model's from the same start | -3.42, model -3.21 ps a cycle | -4.69, model -4.12 ps a cycle | -3.26, model -3.95 ps a cycle | same; tt and ss from the printed errors | schematic and model |
-| transistor run in bypass: frequency over each of the last two div periods before the pause | 100.6 101.4 ppm | 111.9 112.0 ppm | -13.2 -13.1 ppm | same | schematic |
-| phase step at closing, model against the transistor run (normalised RMS of the div edge errors) | 4.9% | 2.7% | 11.1% | same | model and schematic |
-| supply power, transistor run in lock (logic load at its 0.1 mW estimate) | 15.765 mW | 9.461 mW | 25.598 mW | same | schematic |
-| spur at 250 MHz offset, transistor run in lock | -55.47 dBc | -56.52 dBc | -56.96 dBc | same | schematic |
+| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, clean-clone `.ci/run` of a34f2e8 | model DCO with schematic TDC, and schematic |
+| settling run: frequency error over the last 16 cycles | 18.99 ppm | 41.67 ppm | 3.82 ppm | same `.ci/run` | model DCO with schematic TDC |
+| settling run: lock detector asserted, after closing | 312.0 ns | 280.0 ns | 320.0 ns | same | model DCO with schematic TDC |
+| settling run: first of the cycles that stay within one code of 8 | 144.0 ns | 124.0 ns | 152.0 ns | same | model DCO with schematic TDC |
+| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 3538, 2134 | 3769, 2274 | 4623, 2789 | same | model |
+| loop response of the six stored gain sets, TDC at its in-lock gain: bandwidth, lowest phase margin | 7.190 to 7.845 MHz, 62.53 deg | 7.089 to 7.612 MHz, 62.45 deg | 6.937 to 7.797 MHz, 62.32 deg | same | model |
+| transistor run: TDC codes after closing | 11 11 11 11 11 11 10 10 10 9 | 10 10 10 11 11 10 10 9 9 9 | 13 13 12 12 11 11 10 9 9 9 | same | schematic |
+| transistor run: first correction | 3, fine 30 to 32 | 2, fine 45 to 46 | 5, fine 20 to 25 | same | schematic |
+| transistor run: div-to-reference error, first and mean of the last three magnitudes | 39.78 and 3.49 ps | 39.52 and 3.16 ps | 39.85 and 2.06 ps | same | schematic |
+| transistor run: trend of that error over the last five edges, and the model's from the same start | -4.40, model -3.42 ps a cycle | -4.26, model -4.11 ps a cycle | -3.48, model -3.20 ps a cycle | same | schematic and model |
+| transistor run in bypass, judged three plate time constants after the off plates' preset is released: frequency over each of the last two div periods before the pause | 96.0 98.3 ppm | 112.8 109.8 ppm | -14.7 -14.5 ppm | same | schematic |
+| phase step at closing, model against the transistor run (normalised RMS of the div edge errors after the two matched edges; over every edge in brackets) | 11.6% (8.6%) | 10.4% (7.7%) | 12.9% (8.8%) | same | model and schematic |
+| supply power, transistor run in lock (logic load at its 0.1 mW estimate) | 15.764 mW | 9.462 mW | 25.599 mW | same | schematic |
+| spur at 250 MHz offset, transistor run in lock | -56.56 dBc | -55.84 dBc | -56.51 dBc | same | schematic |
 | TDC cell delay (rising) and div lead at which the code steps from 8 to 9 | 13.41 ps, 3.75 ps | 19.39 ps, 6.74 ps | 9.78 ps, 2.13 ps | same, TDC sample decks | schematic |
-| preset band and fine code for 5.0 GHz, fine step in that band | 30, 30, 2.3734 MHz | 3, 45, 3.2168 MHz | 73, 20, 1.4409 MHz | same, DCO search | schematic |
+| preset band and fine code for 5.0 GHz, fine step in that band | 30, 30, 2.3734 MHz | 3, 45, 3.2168 MHz | 73, 20, 1.4408 MHz | same, DCO search | schematic |
 | frequency one reference cycle after a thermometer element switches off, against a held run | 4.6% of a fine step | -0.4% of a fine step | 4.0% of a fine step | same, DCO search | schematic |
 | DCO f_low (band 255, fine 63) at -20 / 105 C | 1.1049 / 0.9691 GHz | 0.6824 / 0.6033 GHz | 1.8084 / 1.5758 GHz | dco bench, same `.ci/run` | schematic |
-| DCO f_high (band 0, fine 0) at -20 / 105 C | 9.0176 / 7.8640 GHz | 6.1939 / 5.4473 GHz | 12.8075 / 11.1045 GHz | same | schematic |
-| DCO at the range rows' margin codes: band 0, fine 8 at 105 C and band 255, fine 55 at -20 C | 7.8313, 1.1058 GHz | 5.4203, 0.6829 GHz | 11.0669, 1.8098 GHz | same | schematic |
+| DCO f_high (band 0, fine 0) at -20 / 105 C | 9.0178 / 7.8640 GHz | 6.1939 / 5.4473 GHz | 12.8226 / 11.1045 GHz | same | schematic |
+| DCO at the range rows' margin codes: band 0, fine 8 at 105 C and band 255, fine 55 at -20 C | 7.8313, 1.1058 GHz | 5.4203, 0.6829 GHz | 11.0668, 1.8098 GHz | same | schematic |
 | band 0, fine 8 at ss, 105 C with every wire load doubled | | 5.3292 GHz | | `make dco-ends CORNER=ss WIRE_SCALE=2` on 651ca00 | schematic |
-| smallest band overlap at -20 / 105 C | 46.66 / 47.23% | 46.38 / 47.07% | 47.02 / 46.74% | dco bench, same `.ci/run` | schematic |
-| largest and smallest fine step at -20 C | 2.3828, 0.5731 MHz | 3.5313, 0.9052 MHz | 1.5023, 0.3411 MHz | same | schematic |
-| largest and smallest fine step at 105 C | 2.6868, 0.6608 MHz | 3.3110, 1.0084 MHz | 1.7278, 0.3778 MHz | same | schematic |
+| smallest band overlap at -20 / 105 C | 46.66 / 47.23% | 46.38 / 47.07% | 46.27 / 46.74% | same | schematic |
+| largest and smallest fine step at -20 C | 2.4703, 0.5686 MHz | 3.5296, 0.9062 MHz | 1.5031, 0.3469 MHz | same | schematic |
+| largest and smallest fine step at 105 C | 2.6870, 0.6639 MHz | 3.3111, 1.0084 MHz | 1.7279, 0.3778 MHz | same | schematic |
 | DCO step case at -20 / 105 C: thermometer element off, one reference cycle later against a held deck, in % of a fine step | -0.05 / -0.07% | 0.02 / 0.00% | 0.21 / 0.04% | same | schematic |
-| DCO step case at -20 / 105 C: carry to a faster band, the same | 71.78 / 103.81% | 44.08 / 68.34% | 68.15 / 96.08% | same | schematic |
-| coarse plate time constant, fitted after the carry, at -20 / 105 C | 2.979 / 3.196 ns | 4.017 / 4.396 ns | 1.955 / 2.052 ns | same | schematic |
+| DCO step case at -20 / 105 C: carry to a faster band, the same | 71.78 / 103.81% | 44.08 / 68.34% | 67.93 / 96.08% | same | schematic |
+| coarse plate time constant, fitted after the carry, at -20 / 105 C | 2.978 / 3.196 ns | 4.018 / 4.396 ns | 1.958 / 2.054 ns | same | schematic |
 | smallest fine step over 16 mismatch seeds | 2.2778 MHz |  |  | dco_mismatch bench, same `.ci/run` | schematic |
 | merged fine elements against unit by unit, largest frequency difference | 0.02 ppm | 0.03 ppm | 0.02 ppm | dco_merge bench, same `.ci/run` | schematic |
 | ring power from vdd_dco at 5.0 GHz, free ring at 1 MHz | 15.71 mW, -101.49 dBc/Hz | 9.38 mW, -99.49 dBc/Hz | 25.53 mW, -104.03 dBc/Hz | model bench, same `.ci/run` | estimate for the noise |
@@ -57,13 +57,13 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | divider: wrong periods over M = 5 to 10, a change of M and three restarts at M = 5 and 10, wrong counts | 0, 0 | 0, 0 | 0, 0 | divider bench, same `.ci/run` | schematic |
 | divider: first div edge after the reference edge that ends div_restart, M = 10 / M = 5 | 4.375 / 4.682 ns | 4.422 / 4.731 ns | 4.345 / 4.651 ns | same | schematic |
 | TDC dither: worst of the eight gaps between dither thresholds against an eighth of the rising cell delay, and the in-lock gain's worst deviation from one at half to twice the random time error | 1.05% of a cell, 5.39% | 1.25% of a cell, 5.09% | 1.29% of a cell, 3.57% | tdc bench, same `.ci/run` | schematic, and model for the gain |
-| TDC code retime: delay of the code clock after the sample clock, and the code's setup to it | 189.1, 148.6 ps | 301.5, 245.4 ps | 119.6, 95.3 ps | `signoff sim signoff/dhara.toml tdc` at each corner on the tree of 8157d35 | schematic |
+| TDC code retime: delay of the code clock after the sample clock, and the code's setup to it | 189.1, 148.6 ps | 301.5, 245.4 ps | 119.6, 95.3 ps | tdc bench, same `.ci/run` | schematic |
 | TDC cell delay, code at zero error | 13.68 ps, 8 | 19.53 ps, 8 | 9.98 ps, 8 | tdc bench, same `.ci/run` | schematic |
-| OpenROAD flow: route violations, worst setup and hold slack at the kit's slow and fast corners with a 5% derate, cells, power at the slow and fast corners | 0, +0.0339 ns, +0.0212 ns, 12,331 cells, 3.47 and 5.65 mW | | | flow bench, same `.ci/run` | logic, routed |
+| OpenROAD flow: route violations, worst setup and hold slack at the kit's slow and fast corners with a 5% derate, cells, power at the slow and fast corners with the tool's default activity, and in lock from a gate-level run of the routed netlist | 0, +0.0527 ns, +0.0187 ns, 14,490 cells, 2.03 and 3.25 mW, in lock 0.845 and 1.320 mW | | | flow bench, same `.ci/run` | logic, routed |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
-| wall time and summed CPU of `.ci/run` on 8 cores | 76.4 minutes, about 474 minutes of CPU | | | `.ci/run` of 3f8cf76 in a clean clone; CPU from the run folders' records (dco 71.5, dco_mismatch 24.8, dco_merge 1.8, divider 65.3, loop 131.4 plus 82.1 in the transistor runs, model 15.0, tdc 24.9, flow 54.3 minutes; the logic bench's Icarus runs are not counted). Over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`), inside CI's 120 minutes | |
+| wall time and summed CPU of `.ci/run` on 8 cores | 58.5 minutes, about 335 minutes of CPU | | | `.ci/run` of a34f2e8 in a clean clone; CPU from the run folders' records (loop 104.1 plus 64.5 in the three transistor runs, flow 54.0, divider 34.6, dco 22.2, dco_mismatch 21.4, tdc 18.4, model 14.3, dco_merge 1.3 minutes; the logic bench's Icarus runs are not counted). Over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`), inside CI's 120 minutes | |
 
-The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic (3.47 to 5.65 mW from the flow), whose load the decks carry at a 0.1 mW estimate for now (pending `logic_supply`). The CPU time of each deck is in `doc/loop.md`.
+The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, 0.845 to 1.320 mW in lock by the flow bench, whose load the decks carry at a 0.1 mW estimate for now, because the stated supply network cannot keep the flow's figure off the ring (pending `logic_supply`, `doc/loop.md`, Supply and return). The CPU time of each deck is in `doc/loop.md`.
 
 Rows not met, and parts not built yet, are on `signoff/pending`.
 
