@@ -206,21 +206,21 @@ The fit used to take the guessed band's fine period even where the search kept a
 
 ### Sensitivity
 
-`make model-sensitivity` runs the model's phase step again against the transistor runs that a signoff run's loop folders hold, once as fitted and once with each deliberate model bug in tests/model/bugs applied to a copy of scripts/model.tcl. The bugs scale the matched fine period (and with it G) by 0.8, 1.25 and 2, or write twice the KP they are given. Each run takes under a second of CPU. The table below is from the loop folders of the clean-clone `.ci/run` of 3f8cf76. The ff transistor run of that CI run failed its lock decision's old last-change test; `signoff sim` of the loop bench at ff on d2bac53 read the same codes and errors and passed the trend test. Figures are the normalised RMS difference leaving out the two matched edges, with the figure over every edge in brackets. The limit is 20%.
+`make model-sensitivity` runs the model's phase step again against the transistor runs that a signoff run's loop folders hold, once as fitted and once with each deliberate model bug in tests/model/bugs applied to a copy of scripts/model.tcl. The bugs scale the matched fine period (and with it G) by 0.8, 1.25 and 2, or write twice the KP they are given. Each run takes under a second of CPU. The table below is from the loop folders of the clean-clone `.ci/run` of a34f2e8, whose transistor runs passed their checks at every corner. Figures are the normalised RMS difference leaving out the two matched edges, with the figure over every edge in brackets. The limit is 20%.
 
 | model | tt | ss | ff |
 |---|---|---|---|
-| as fitted | 6.8% (5.0%) | 3.7% (2.7%) | 15.9% (11.1%) |
-| G × 0.8 | 23.9% (17.5%) | 22.0% (16.2%) | 40.7% (28.5%) |
-| G × 1.25 | 29.1% (21.3%) | 18.4% (13.6%) | 8.1% (5.7%) |
-| G × 2 | 79.1% (57.9%) | 79.9% (58.9%) | 66.1% (46.2%) |
-| KP × 2 | 69.2% (50.7%) | 77.5% (57.1%) | 55.0% (38.4%) |
+| as fitted | 11.7% (8.7%) | 10.3% (7.6%) | 13.2% (8.9%) |
+| G × 0.8 | 26.4% (19.6%) | 35.6% (26.4%) | 38.9% (26.4%) |
+| G × 1.25 | 20.8% (15.4%) | 13.3% (9.8%) | 5.9% (4.0%) |
+| G × 2 | 65.0% (48.3%) | 62.8% (46.6%) | 76.3% (51.8%) |
+| KP × 2 | 56.9% (42.3%) | 57.5% (42.6%) | 64.8% (44.0%) |
 
-The as-fitted rows differ from the loop bench's own figures (6.6%, 3.7% and 15.9%) by at most 0.2 points, because the lead is read back from the log's 0.1 ps print.
+The as-fitted rows differ from the loop bench's own figures (11.6%, 10.4% and 12.9%) by at most 0.3 points, because the lead is read back from the log's 0.1 ps print. On the loop folders of the clean-clone run of 3f8cf76, before the fit took the kept band's step, the same five models read 6.8, 3.7 and 15.9% as fitted, 22.0 to 40.7% with G × 0.8, 29.1, 18.4 and 8.1% with G × 1.25, and 55 to 80% with G × 2 and KP × 2.
 
-- Leaving out the matched edges raises every figure by about a third, so G 25% out fails at tt, and G 20% low fails at every corner.
-- At ff the transistor run falls faster than the fitted model, and G × 1.25 reads better than the fit (8.1 against 15.9%). That run's model took the guess's fine period, 4.2% low (DR40 above).
-- G × 1.25 still reads 18.4% at ss. Ten cycles after a phase step cannot tell G to better than about 25%. The frequency step of the model bench (not built yet) is judged apart from the lock tests over at least 20 cycles (DR49). The model notes will print its figure for the same five models.
+- Leaving out the matched edges raises every figure by about a third. G 20% low fails at every corner, and G × 2 and KP × 2 fail by three times the limit.
+- G 25% high passes at ss and ff, and at ff it reads better than the fit (5.9 against 13.2%). At tt and ff the transistor run falls about 1 ps a cycle faster than the model over the last five edges, so the transistor loop's gain is likely some 10 to 25% above the model's. The cause is not known yet. The model's TDC has no random time error, so its in-lock gain differs from the transistor TDC's, and this is one candidate.
+- Ten cycles after a phase step cannot tell G to better than about 25%. The frequency step of the model bench (not built yet) is judged apart from the lock tests over at least 20 cycles (DR49), and the model notes will print its figure for the same five models.
 
 ## CPU time
 
