@@ -219,7 +219,7 @@ The fit used to take the guessed band's fine period even where the search kept a
 The as-fitted rows differ from the loop bench's own figures (11.6%, 10.4% and 12.9%) by at most 0.3 points, because the lead is read back from the log's 0.1 ps print. On the loop folders of the clean-clone run of 3f8cf76, before the fit took the kept band's step, the same five models read 6.8, 3.7 and 15.9% as fitted, 22.0 to 40.7% with G × 0.8, 29.1, 18.4 and 8.1% with G × 1.25, and 55 to 80% with G × 2 and KP × 2.
 
 - Leaving out the matched edges raises every figure by about a third. G 20% low fails at every corner, and G × 2 and KP × 2 fail by three times the limit.
-- G 25% high passes at ss and ff, and at ff it reads better than the fit (5.9 against 13.2%). At tt and ff the transistor run falls about 1 ps a cycle faster than the model over the last five edges, so the transistor loop's gain is likely some 10 to 25% above the model's. The cause is not known yet. The model's TDC has no random time error, so its in-lock gain differs from the transistor TDC's, and this is one candidate.
+- G 25% high passes at ss and ff, and at ff it reads better than the fit (5.9 against 13.2%). Over the last five edges the transistor run's trend is steeper than the model's by 1.0 ps a cycle at tt (-4.40 against -3.42), 0.15 at ss and 0.28 at ff, so the transistor loop's gain is likely above the model's. The cause is not known yet. The TDC's gain near its threshold is one candidate, since the model's TDC and the transistor TDC need not share it.
 - Ten cycles after a phase step cannot tell G to better than about 25%. The frequency step of the model bench (not built yet) is judged apart from the lock tests over at least 20 cycles (DR49), and the model notes will print its figure for the same five models.
 
 ## CPU time
