@@ -779,7 +779,7 @@ proc finish_settling {settling} {
 # frequency that the transistor run had in bypass, and returns its div lead
 # at each reference edge from closing on.
 proc model_phase_step {model lead f_bypass} {
-    global dir vdd ratio fine check_cycles root half
+    global dir vdd ratio fine check_cycles root
     set parameters [model::match_frequency [dict get $model parameters] $fine $f_bypass]
     set folder [file join $dir phase_step]
     file mkdir $folder
@@ -787,12 +787,7 @@ proc model_phase_step {model lead f_bypass} {
     set layout [model::deck $deck $parameters [dict create name phase_step cycles $check_cycles lead $lead \
         step 0 step_cycle 0 fine_offset 0 ratio $ratio max_step 10p vdd $vdd root $root {*}[dict get $model gains]]]
     spice::finish [model::start $folder $deck [dict get $model osdi] [dict get $model vvp]]
-    set waves [measure::read_table [file join $folder phase_step.txt]]
-    set times [measure::column $waves time]
-    set ref_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
-    set t_pin [edge_after $ref_edges $model::t_close]
-    set edges [measure::within $ref_edges [expr {$t_pin - 1e-12}] [dict get $layout t_stop]]
-    return [model::edge_leads $times [measure::column $waves v(lead)] $edges]
+    model::run_leads [file join $folder phase_step.txt] [dict get $layout t_stop] $vdd
 }
 
 # TRANSISTOR RUN

@@ -573,6 +573,20 @@ proc model::edge_leads {times leads ref_edges} {
     return $result
 }
 
+# The div lead at each reference edge of a model run's table, from the
+# closing edge to t_stop.
+proc model::run_leads {table t_stop vdd} {
+    variable t_close
+    set waves [measure::read_table $table]
+    set times [measure::column $waves time]
+    set ref_edges [measure::crossings $times [measure::column $waves v(ref_clk)] [expr {$vdd / 2}] rise]
+    set t_pin [lindex [measure::within $ref_edges $t_close [expr {$t_close + 1e-9}]] 0]
+    if {$t_pin eq ""} {
+        error "model: no reference edge within 1 ns after closing in $table"
+    }
+    edge_leads $times [measure::column $waves v(lead)] [measure::within $ref_edges [expr {$t_pin - 1e-12}] $t_stop]
+}
+
 # RUNS
 # A model run needs no kit, only the compiled models and the logic image,
 # and each run has its own folder.

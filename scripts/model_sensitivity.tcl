@@ -115,19 +115,9 @@ proc start_variant {record folder variant} {
 proc finish_variant {record started} {
     dict with started {}
     spice::finish $run
-    set t_close [$model eval {set model::t_close}]
+    set errors [$model eval [list model::run_leads [file join $folder phase_step.txt] [dict get $layout t_stop] \
+        [dict get $record vdd]]]
     interp delete $model
-    set half [expr {[dict get $record vdd] / 2}]
-    set waves [measure::read_table [file join $folder phase_step.txt]]
-    set times [measure::column $waves time]
-    set ref_edges [measure::crossings $times [measure::column $waves v(ref_clk)] $half rise]
-    set t_pin [lindex [measure::within $ref_edges $t_close [expr {$t_close + 1e-9}]] 0]
-    if {$t_pin eq ""} {
-        error "sensitivity: no reference edge within 1 ns after closing in $folder"
-    }
-    set edges [measure::within $ref_edges [expr {$t_pin - 1e-12}] [dict get $layout t_stop]]
-    set leads [measure::column $waves v(lead)]
-    set errors [lmap t $edges {expr {1e-12 * [measure::interpolate $times $leads $t]}}]
     set count [llength [dict get $record errors]]
     if {[llength $errors] < $count} {
         error "sensitivity: [llength $errors] model edges in $folder, not $count"
@@ -163,15 +153,13 @@ foreach loop $argv {
     set name [file tail [file normalize $loop]]
     set record [dict get $records $name]
     set transistor [dict get $record errors]
-    set bench [dict get $record bench]
     puts [format "| %s | transistor run | | | %s |" $name [join [lmap e $transistor {format %.1f [expr {$e * 1e12}]}] " "]]
-    puts [format "| %s | loop bench's model | %.1f%% | %.1f%% | %s |" $name \
-        [measure::phase_step_rms_pct [lrange $bench 0 [expr {[llength $transistor] - 1}]] $transistor $matched_edges] \
-        [measure::normalised_rms_pct [lrange $bench 0 [expr {[llength $transistor] - 1}]] $transistor] \
-        [join [lmap e [lrange $bench 0 [expr {[llength $transistor] - 1}]] {format %.1f [expr {$e * 1e12}]}] " "]]
+    set models [dict create "loop bench's model" [lrange [dict get $record bench] 0 [llength $transistor]-1]]
     foreach variant $variants {
-        set model [finish_variant $record [dict get $started $name $variant]]
-        puts [format "| %s | %s | %.1f%% | %.1f%% | %s |" $name $variant \
+        dict set models $variant [finish_variant $record [dict get $started $name $variant]]
+    }
+    dict for {label model} $models {
+        puts [format "| %s | %s | %.1f%% | %.1f%% | %s |" $name $label \
             [measure::phase_step_rms_pct $model $transistor $matched_edges] \
             [measure::normalised_rms_pct $model $transistor] \
             [join [lmap e $model {format %.1f [expr {$e * 1e12}]}] " "]]
