@@ -112,9 +112,7 @@ for {set k 0} {$k < 3} {incr k} { lappend code_nets fine_bin_$k }
 proc dco_lines {title} {
     global root band fine code_nets
     set lines [list $title [spice::preamble $root {dco}]]
-    lappend lines {*}[spice::package_lines] \
-        "rgrid tile grid {0.25*res_scale}" "vsense_pll grid vdd 0" \
-        "rgrid_dco tile grid_dco {0.25*res_scale}" "vsense_dco grid_dco vdd_dco 0" \
+    lappend lines {*}[spice::package_lines] {*}[spice::dco_grid_lines] \
         "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
         "cdecouple vdd vss {20p*cap_scale}"
     foreach net $code_nets level [code_levels $band $fine] {
@@ -193,7 +191,7 @@ proc noise_deck {index levels shunt} {
     global dir noise_sweep stage devices capacitance_every capacitance_frequency vdd
     set name noise_$index
     set lines [dco_lines "dco jitter $name"]
-    set supplies [lmap node {supply package tile grid vdd grid_dco vdd_dco} {format "v(%s)=%s" $node $vdd}]
+    set supplies [lmap node {supply package tile grid vdd package_dco tile_dco grid_dco vdd_dco} {format "v(%s)=%s" $node $vdd}]
     lappend lines ".nodeset [join $supplies { }] v(vss)=0 v(package_return)=0"
     foreach node {ring_out xdco.ring_1 xdco.ring_2} level $levels {
         set source vhold_[string map {xdco. {}} $node]

@@ -32,7 +32,13 @@ set check_error 40e-12                ;# div leads by this much when the transis
 set matched_edges 2
 set window_cycles 16                  ;# last cycles of a lock, for the frequency error
 set dither 1                          ;# CTRL dither bit at closing, so tdc_dither runs in lock
-set logic_power 0.1e-3                ;# estimate; the flow's 1.19 mW in lock is not taken yet (Closed loop notes, Supply and return)
+# The logic's power in lock from the flow bench's gate-level run (clean-clone
+# run of a34f2e8), at the slow Liberty corner for ss and the fast one else.
+set logic_powers {tt 1.320e-3 ss 0.845e-3 ff 1.320e-3}
+if {![dict exists $logic_powers [spice::env SIGNOFF_CORNER]]} {
+    error "loop: no logic power for corner '[spice::env SIGNOFF_CORNER]'"
+}
+set logic_power [dict get $logic_powers [spice::env SIGNOFF_CORNER]]
 set edge_time 20e-12
 
 # The decks with the ring take a 2.5 ps maximum step. At 5 ps the whole deck
@@ -129,9 +135,7 @@ proc supply_lines {rising_edges {ramp {}} {ripple 0}} {
     foreach t $rising_edges {
         lappend points [expr {$t + 20e-12}] 0 [expr {$t + 120e-12}] $peak [expr {$t + 220e-12}] 0
     }
-    return [list {*}[spice::package_lines $ramp $ripple] \
-        "rgrid tile grid {0.25*res_scale}" "vsense_pll grid vdd 0" \
-        "rgrid_dco tile grid_dco {0.25*res_scale}" "vsense_dco grid_dco vdd_dco 0" \
+    return [list {*}[spice::package_lines $ramp $ripple] {*}[spice::dco_grid_lines] \
         "ilogic vdd vss pwl([join [lmap {t i} $points {format "%.6e %.6e" $t $i}] " "])"]
 }
 
@@ -174,9 +178,10 @@ proc control_lines {t_stop saves output extra} {
 # capacitor, because band 0 runs at 13 GHz at ff, far above the divider's
 # range. The frequency is
 # taken over whole cycles after a settle time that covers the start of the
-# ring and the plates of the off cells.
+# ring and the plates of the off cells, over one reference cycle, so that
+# the logic's pulse load moves every reading as it moves the whole deck.
 set search_settle 5e-9
-set search_stop 10e-9
+set search_stop 9e-9
 
 proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}} {tolerance {}}} {
     global root dir vdd code_nets search_stop edge_time
@@ -378,6 +383,8 @@ puts "fine_step_mhz = [format %.4f [expr {$fine_step / 1e6}]]"
 # below 250 MHz, so the open ring gives the closed loop's spur. It runs
 # outside CI (make spur-sensitivity).
 if {[lindex $argv 0] eq "ripple"} {
+    # The logic's own 250 MHz charge would add to the sine's sideband.
+    set logic_power 0
     set ripple 1e-3
     set t_start 5e-9
     set t_stop [expr {$t_start + 10 * $t_ref}]

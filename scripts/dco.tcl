@@ -116,9 +116,7 @@ proc dco::deck {path title schedule t_stop max_step options {extra {}} {header {
     }
     set lines [list $title $preamble {*}$extra]
 
-    lappend lines "* SUPPLY AND RETURN" {*}[spice::package_lines] \
-        "rgrid tile grid {0.25*res_scale}" "vsense_pll grid vdd 0" \
-        "rgrid_dco tile grid_dco {0.25*res_scale}" "vsense_dco grid_dco vdd_dco 0" \
+    lappend lines "* SUPPLY AND RETURN" {*}[spice::package_lines] {*}[spice::dco_grid_lines] \
         "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
         "cdecouple vdd vss {20p*cap_scale}"
 

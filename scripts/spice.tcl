@@ -290,3 +290,17 @@ proc spice::package_lines {{ramp {}} {ripple 0}} {
         "ctile tile 0 {1p*cap_scale}" \
         "ctile_return vss 0 {1p*cap_scale}"]
 }
+
+# DCO SUPPLY
+# vdd_dco has a bump of its own beside the tile node's, so the logic's
+# 250 MHz charge does not drop across the ring's share of the package. The
+# return stays shared, and its drop still reaches the ring. The other blocks
+# take vdd from the tile node.
+proc spice::dco_grid_lines {} {
+    return [list \
+        "rpackage_dco supply package_dco {0.05*res_scale}" \
+        "lpackage_dco package_dco tile_dco {50p}" \
+        "ctile_dco tile_dco 0 {1p*cap_scale}" \
+        "rgrid tile grid {0.25*res_scale}" "vsense_pll grid vdd 0" \
+        "rgrid_dco tile_dco grid_dco {0.25*res_scale}" "vsense_dco grid_dco vdd_dco 0"]
+}
