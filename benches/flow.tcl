@@ -102,6 +102,8 @@ proc lock_power {work} {
         set slow [flow_reports::power_w $sections slow]
         set fast [flow_reports::power_w $sections fast]
         set load [flow_reports::net_load_ff $sections ref_clk]
+        set latency_slow [flow_reports::clock_latency_ps $sections slow]
+        set latency_fast [flow_reports::clock_latency_ps $sections fast]
     } message]} {
         fail $message
     }
@@ -111,6 +113,10 @@ proc lock_power {work} {
     puts "lock_window_cycles = $cycles"
     puts [format "lock_vcd_pins_pct = %.1f" [expr {100.0 * $vcd_pins / $pins}]]
     puts [format "ref_clk_load_ff = %.3f" $load]
+    foreach corner {slow fast} latency [list $latency_slow $latency_fast] {
+        puts [format "clock_latency_${corner}_min_ps = %.1f" [lindex $latency 0]]
+        puts [format "clock_latency_${corner}_max_ps = %.1f" [lindex $latency 1]]
+    }
     puts [format "lock_cpu_s = %.1f" $cpu]
 }
 

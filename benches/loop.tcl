@@ -31,6 +31,7 @@ set check_error 40e-12                ;# div leads by this much when the transis
 # the loop's gains.
 set matched_edges 2
 set window_cycles 16                  ;# last cycles of a lock, for the frequency error
+set spur_harmonics 10                 ;# sidebands at 250 MHz to 2.5 GHz, printed beside the row's
 set dither 1                          ;# CTRL dither bit at closing, so tdc_dither runs in lock
 # The logic's power in lock from the flow bench's gate-level run (clean-clone
 # run of a34f2e8), at the slow Liberty corner for ss and the fast one else.
@@ -39,6 +40,12 @@ if {![dict exists $logic_powers [spice::env SIGNOFF_CORNER]]} {
     error "loop: no logic power for corner '[spice::env SIGNOFF_CORNER]'"
 }
 set logic_power [dict get $logic_powers [spice::env SIGNOFF_CORNER]]
+
+# The logic's clock pin follows the source edge by the reference buffer,
+# 41 ps at tt. The tree's mean latency to the flops is the flow's at its
+# Liberty corner, and their mean at tt.
+set logic_delay 40e-12
+set logic_latency [dict get {tt 110e-12 ss 140e-12 ff 75e-12} [spice::env SIGNOFF_CORNER]]
 set edge_time 20e-12
 
 # The decks with the ring take a 2.5 ps maximum step. At 5 ps the whole deck
@@ -127,13 +134,15 @@ proc pwl_source {name node points} {
 
 # SUPPLY AND RETURN
 # Package and grid of every deck that holds more than one block. The logic
-# draws its charge as a triangle of 200 ps after each rising reference edge.
+# draws its charge as a triangle from the edge at its clock pin, which
+# peaks when the tree has reached the flops and ends at twice that.
 proc supply_lines {rising_edges {ramp {}} {ripple 0}} {
-    global logic_power vdd f_ref
-    set peak [expr {2.0 * $logic_power / ($vdd * $f_ref) / 200e-12}]
+    global logic_power logic_delay logic_latency vdd f_ref
+    set peak [expr {$logic_power / ($vdd * $f_ref) / $logic_latency}]
     set points [list 0 0]
     foreach t $rising_edges {
-        lappend points [expr {$t + 20e-12}] 0 [expr {$t + 120e-12}] $peak [expr {$t + 220e-12}] 0
+        set start [expr {$t + $logic_delay}]
+        lappend points $start 0 [expr {$start + $logic_latency}] $peak [expr {$start + 2 * $logic_latency}] 0
     }
     return [list {*}[spice::package_lines $ramp $ripple] {*}[spice::dco_grid_lines] \
         "ilogic vdd vss pwl([join [lmap {t i} $points {format "%.6e %.6e" $t $i}] " "])"]
@@ -176,10 +185,11 @@ proc control_lines {t_stop saves output extra} {
 # dco_buffer and a closed clk_gate on the stated supply network, codes from
 # sources through 1 kOhm, div_out loaded by the clock pins of div2_tspc as a
 # capacitor, because band 0 runs at 13 GHz at ff, far above the divider's
-# range. The frequency is
-# taken over whole cycles after a settle time that covers the start of the
-# ring and the plates of the off cells, over one reference cycle, so that
-# the logic's pulse load moves every reading as it moves the whole deck.
+# range. The frequency is taken after a settle time that covers the start
+# of the ring and the plates of the off cells, over exactly one reference
+# cycle whose ends lie 2 ns after the logic's pulses, where the ringing has
+# died away, so that the pulse moves every reading as it moves the whole
+# deck.
 set search_settle 5e-9
 set search_stop 9e-9
 
@@ -189,7 +199,7 @@ proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}} {tolerance {}}
         set t_stop $search_stop
     }
     set lines [list "dco search $name" [spice::preamble $root {dco} merged]]
-    lappend lines {*}[supply_lines [lmap k {0 1 2} {expr {1e-9 + $k * 4e-9}}] {} $ripple] \
+    lappend lines {*}[supply_lines {3e-9 7e-9} {} $ripple] \
         "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
         "cdecouple vdd vss {20p*cap_scale}"
     set after [code_levels $band $fine]
@@ -265,7 +275,7 @@ proc search_round {settings {tolerance {}} {keep 1}} {
         set search_cpu [expr {$search_cpu + [spice::cpu_seconds $run]}]
         set t_start [expr {$step eq {} ? $search_settle : [lindex $step 0] + $t_ref}]
         set waves [measure::read_table [file join $dir $name.txt]]
-        set frequency [measure::mean_frequency [measure::column $waves time] [measure::column $waves v(dco_clk)] \
+        set frequency [measure::window_frequency [measure::column $waves time] [measure::column $waves v(dco_clk)] \
             [expr {$vdd / 2}] $t_start $search_stop]
         puts "search: $name: [format %.6f [expr {$frequency / 1e9}]] GHz from [format %.1f [expr {$t_start * 1e9}]] ns"
         if {$step eq {} && $keep} {
@@ -295,7 +305,7 @@ proc find_preset {} {
     set predicted [expr {int(round($band_a + ($target - $period_a) * ($band_b - $band_a) / ($period_b - $period_a)))}]
     set predicted [expr {min(max($predicted, 1), $last - 1)}]
 
-    set t_step 2e-9
+    set t_step 1e-9
     lassign [search_round [list [list $predicted 16] [list $predicted 48] \
         [list [expr {$predicted - 1}] 32] [list [expr {$predicted + 1}] 32] \
         [list $predicted 16 [list $t_step 24]]]] f16 f48 f_below f_above f_stepped
@@ -342,7 +352,7 @@ proc find_preset {} {
 
     set t_read [expr {$t_step + $t_ref}]
     set waves [measure::read_table [file join $dir search_${predicted}_16.txt]]
-    set f_held [measure::mean_frequency [measure::column $waves time] [measure::column $waves v(dco_clk)] \
+    set f_held [measure::window_frequency [measure::column $waves time] [measure::column $waves v(dco_clk)] \
         [expr {$vdd / 2}] $t_read $search_stop]
     puts "fine_step_memory_pct = [format %.1f [expr {100.0 * ($f_stepped - $f_held) / $fine_step}]]"
     return [list $band $f32 $band_step]
@@ -938,6 +948,7 @@ if {[lindex $argv 0] eq "whole"} {
     set locked_volts [measure::column $waves v(locked)]
     set power [block_power $waves $t_window $t_stop]
     set spur [measure::spur_dbc $times $clock $t_window $t_stop $f_mean $f_ref 1 1e-12]
+    set spur_offsets [measure::spur_dbc $times $clock $t_window $t_stop $f_mean $f_ref $spur_harmonics 1e-12]
     set ppm [measure::ppm $f_mean $f_target]
     set check_locked 1
     set div_name v(xtop.div)
@@ -1031,6 +1042,7 @@ if {[lindex $argv 0] eq "whole"} {
     set power [block_power $waves $t_window $t_stop]
     set f_check [measure::mean_frequency $times $clock $half $t_window $t_stop]
     set spur [measure::spur_dbc $times $clock $t_window $t_stop $f_check $f_ref 1 1e-12]
+    set spur_offsets [measure::spur_dbc $times $clock $t_window $t_stop $f_check $f_ref $spur_harmonics 1e-12]
     puts "check_run_freq_error_ppm = [format %.1f [measure::ppm $f_check $f_target]]"
     if {$check_locked} {
         puts "phase_step_all_edges_pct = [format %.1f [measure::normalised_rms_pct $model_errors $errors]]"
@@ -1070,6 +1082,7 @@ puts "freq_error_ppm = [format %.2f [expr {abs($ppm)}]]"
 if {$check_locked} {
     puts "power_mw = [format %.3f [expr {$power * 1e3}]]"
     puts "spur_dbc = [format %.2f $spur]"
+    puts "spur_offsets_dbc = [format %.2f $spur_offsets]"
 } else {
     puts "power and spur not given: the transistor run did not pass its checks (window figures [format %.3f [expr {$power * 1e3}]] mW, [format %.2f $spur] dBc)"
 }

@@ -725,3 +725,81 @@ out of it.
        120 minutes as the hard bound. The frequency-step run, the long pole
        to come, is to start first at each corner.
      - the wall time and CPU of the clean-clone ``.ci/run`` in the README
+
+Review of the logic's supply
+----------------------------
+
+The flow's power in lock put 7.5 pC a cycle on the stated network, where the
+decks had carried 0.57 pC. The change that takes it (vdd_dco on a bump of its
+own, the search read over one reference cycle) was read against the
+specification and the plan with linear decks of the network, the ring as a
+50 Ohm load and the other blocks as 89 Ohm (scratch decks, not kept). They
+gave 56.8 mV of ringing on vdd_dco at 1.19 mW, against the 55 mV of the loop
+bench's run on d12f1c6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR55
+     - With the logic's 1.19 mW on the shared package path, 0.71 mV of
+       250 MHz ripple crossed the ring, and the loop bench read the spur at
+       -34.34 dBc (tt, d12f1c6).
+     - blocks ref_spur
+     - vdd_dco takes a bump and package path of its own, and the return stays
+       shared, so the logic's return current still reaches the ring
+       (0.35 mV, about -40.3 dBc by the measured sensitivity, for the logic's
+       share). The rest of the spur, through vdd to the code drivers, the
+       buffer and the gate, is left to the transistor run.
+     - ``loop`` bench ``spur_dbc`` at every corner
+   * - DR56
+     - The search read each setting from its first to its last crossing in
+       a window that began on the logic's pulse, so a reading could come out
+       up to 2,660 ppm high, and the fine-step memory read across 416% of a
+       step at tt.
+     - preset, fit and G
+     - The pulses fall at 3 and 7 ns, 2 ns before each end of the 5 to 9 ns
+       window, and the mean is taken over exactly the window from the ring's
+       phase interpolated at each end (``measure::window_frequency``). The
+       stepped run steps at 1 ns and is read over the same window.
+     - unit tests window-1 to window-5; the ``loop`` bench's bypass error at
+       every corner
+   * - DR57
+     - The pulse began 20 ps after the reference source edge, before the
+       logic's clock had reached it, so the TDC's supply stood at 612 mV
+       against 652 mV when it sampled, while the sample decks that fit its
+       cell ran without the pulse. The phase step read 19.8% at tt (loop
+       bench, e426ede).
+     - model_phase_step
+     - The pulse starts at the logic's clock pin, 40 ps after the source
+       edge, peaks at the tree's mean latency from the flow bench at the
+       corner and ends at twice it.
+     - the ``flow`` bench's ``clock_latency_*`` figures; unit tests flow-32
+       to flow-34; the ``loop`` bench's ``phase_step_error_pct`` at every
+       corner
+   * - DR58
+     - The own bump gains its 6 dB only if its path is apart back to the
+       source. With a quarter, half, three quarters or all of the 50 mOhm
+       and 50 pH common, the logic's share reads -38.4, -36.8, -35.4 and
+       -34.3 dBc.
+     - ref_spur on a chip
+     - The integration notes require vdd_dco on its own package net to the
+       regulator, with at most a quarter of the path common to vdd.
+     - the datasheet's supply table (*to come*)
+   * - DR59
+     - Each pulse rings the package at about 2 GHz, 120 mV peak to peak
+       across the ring with the 200 ps pulse, and the sidebands 1.5 to
+       2.5 GHz off the carrier reach -29.3 dBc, which the row at 250 MHz does
+       not see.
+     - deterministic jitter
+     - The pulse now spreads over twice the tree's latency, which took the
+       ringing to 81 mV in the same decks. The bench prints the largest
+       sideband at 250 MHz to 2.5 GHz (``spur_offsets_dbc``) beside the row,
+       and the datasheet states it.
+     - unit test spur-6; the ``loop`` bench's ``spur_offsets_dbc`` at every
+       corner

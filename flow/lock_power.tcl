@@ -34,5 +34,11 @@ foreach corner $::env(CORNERS) {
   report_power -corner $corner >> $report
 }
 
+heading $report report_clock_latency
+foreach corner $::env(CORNERS) {
+  line $report "Corner: $corner"
+  report_clock_latency -scenes $corner >> $report
+}
+
 heading $report "report_net ref_clk"
 report_net -corner slow -digits 3 ref_clk >> $report

@@ -274,6 +274,52 @@ proc flow_reports::net_load_ff {sections net} {
     return [expr {double($total)}]
 }
 
+# CLOCK TREE
+# Rising edge to the flops' clock pins at one corner: the min and max rows
+# of report_clock_latency, which must bound the network rows above them.
+proc flow_reports::clock_latency_ps {sections corner} {
+    set lines [section $sections report_clock_latency]
+    set start [lsearch -exact $lines "Corner: $corner"]
+    if {$start < 0} {
+        error "flow_reports: no clock latency at corner $corner"
+    }
+    set number {-?[0-9]+(?:\.[0-9]+)?}
+    set block {}
+    set rising 0
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[string match "Corner: *" $line]} {
+            break
+        }
+        if {[regexp {^(rise|fall) -> (rise|fall)$} [string trim $line] -> from to]} {
+            set rising [expr {$from eq "rise" && $to eq "rise"}]
+            continue
+        }
+        if {$rising} {
+            lappend block $line
+        }
+    }
+    if {![llength $block]} {
+        error "flow_reports: no rise to rise latency at corner $corner"
+    }
+    set network {}
+    foreach line $block {
+        if {[regexp "^\\s*($number)\\s+network latency " $line -> value]} {
+            lappend network $value
+        }
+        if {[regexp "^\\s*($number)\\s+($number) latency$" $line -> low high]} {
+            if {$low > $high || $low < 0} {
+                error "flow_reports: clock latency at $corner reads min $low above max $high"
+            }
+            if {[llength $network] != 2 || [tcl::mathfunc::min {*}$network] != $low
+                    || [tcl::mathfunc::max {*}$network] != $high} {
+                error "flow_reports: clock latency at $corner does not match its network rows"
+            }
+            return [list [expr {double($low)}] [expr {double($high)}]]
+        }
+    }
+    error "flow_reports: no latency row at corner $corner"
+}
+
 # GATE-LEVEL SIMULATION
 # A figure that the testbench prints as 'name = integer', exactly once.
 proc flow_reports::bench_count {lines name} {

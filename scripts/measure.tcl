@@ -110,6 +110,42 @@ proc measure::mean_frequency {times values threshold t_start t_stop} {
     return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
+# Mean frequency over exactly the window: cycles counted from the phase at
+# t_start to the phase at t_stop, each interpolated between the rising
+# crossings either side of it. The first-to-last span leaves out up to a
+# cycle at each end, which biases the mean where the frequency moves within
+# the window. Both ends must lie where the frequency is steady.
+proc measure::window_frequency {times values threshold t_start t_stop} {
+    if {$t_stop <= $t_start} {
+        error "measure: window from $t_start to $t_stop is empty"
+    }
+    set edges [crossings $times $values $threshold rise]
+    set phases {}
+    foreach t [list $t_start $t_stop] {
+        set before {}
+        set after {}
+        set index 0
+        foreach edge $edges {
+            if {$edge <= $t} {
+                set before [list $index $edge]
+            } elseif {$after eq {}} {
+                set after $edge
+            }
+            incr index
+        }
+        if {$before eq {} || $after eq {}} {
+            error "measure: no rising crossing on both sides of [format %.4g $t] s, so its phase is unknown"
+        }
+        lassign $before count edge
+        lappend phases [expr {$count + ($t - $edge) / ($after - $edge)}]
+    }
+    lassign $phases phase_start phase_stop
+    if {$phase_stop - $phase_start < 2} {
+        error "measure: fewer than two cycles between $t_start and $t_stop"
+    }
+    return [expr {($phase_stop - $phase_start) / ($t_stop - $t_start)}]
+}
+
 # Frequency from a least-squares line through every rising crossing in the
 # window against its cycle number. The interpolation error of a single
 # crossing then counts far less than in the first-to-last span.

@@ -140,6 +140,23 @@ test flow-27 {a report without the net fails, and so does another net} -body {
         [catch {flow_reports::net_load_ff [lock_report flow_lock.rpt] rst_n} message] $message
 } -result {1 {flow_reports: no section 'report_net ref_clk'} 1 {flow_reports: no section 'report_net rst_n'}}
 
+test flow-32 {clock latency at each corner from the rise row, not swapped, in either order} -body {
+    lmap name {flow_lock_latency.rpt flow_lock_latency_order.rpt} {
+        set sections [lock_report $name]
+        list [flow_reports::clock_latency_ps $sections slow] [flow_reports::clock_latency_ps $sections fast]
+    }
+} -result {{{121.52 154.15} {66.13 82.83}} {{121.52 154.15} {66.13 82.83}}}
+
+test flow-33 {a latency row that misses its network rows fails} -body {
+    flow_reports::clock_latency_ps [lock_report flow_lock_latency_rows.rpt] slow
+} -returnCodes error -match glob -result {*does not match its network rows*}
+
+test flow-34 {a garbled latency row fails, and so does a missing corner} -body {
+    list [catch {flow_reports::clock_latency_ps [lock_report flow_lock_latency_garbled.rpt] slow} message] \
+        [string match {*no latency row*} $message] \
+        [catch {flow_reports::clock_latency_ps [lock_report flow_lock_latency.rpt] typical} message] $message
+} -result {1 1 1 {flow_reports: no clock latency at corner typical}}
+
 test flow-28 {window cycles from the testbench} -body {
     flow_reports::bench_count [log flow_power_tb.log] window_cycles
 } -result 400

@@ -35,6 +35,46 @@ test frequency-3 {too few edges in the window fail} -body {
     measure::mean_frequency $times $values 0.0 0.1e-9 0.5e-9
 } -returnCodes error -match glob -result {*too few*}
 
+# A clock at 5 GHz up to 3 ns and 4 GHz after it, as a sine of its phase.
+proc stepped_clock {t_stop step} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= $t_stop} {set t [expr {$t + $step}]} {
+        set phase [expr {$t < 3e-9 ? 5e9 * $t : 15.0 + 4e9 * ($t - 3e-9)}]
+        lappend times $t
+        lappend values [expr {sin(2 * $pi * $phase)}]
+    }
+    return [list $times $values]
+}
+
+test window-1 {the mean over exactly the window, across a frequency step} -body {
+    lassign [stepped_clock 8e-9 0.5e-12] times values
+    set expected [expr {(5e9 * (3e-9 - 1.07e-9) + 4e9 * (5.13e-9 - 3e-9)) / (5.13e-9 - 1.07e-9)}]
+    within_pct [measure::window_frequency $times $values 0.0 1.07e-9 5.13e-9] $expected 0.005
+} -result 1
+
+test window-2 {the first-to-last span is biased on the same clock} -body {
+    lassign [stepped_clock 8e-9 0.5e-12] times values
+    set expected [expr {(5e9 * (3e-9 - 1.07e-9) + 4e9 * (5.13e-9 - 3e-9)) / (5.13e-9 - 1.07e-9)}]
+    within_pct [measure::mean_frequency $times $values 0.0 1.07e-9 5.13e-9] $expected 0.01
+} -result 0
+
+test window-3 {a 2.5 GHz sine is not read as 5 GHz} -body {
+    lassign [sine 2.5e9 10e-9 1e-12] times values
+    within_pct [measure::window_frequency $times $values 0.0 1.03e-9 9.11e-9] 2.5e9 0.005
+} -result 1
+
+test window-4 {a window end past the last crossing fails} -body {
+    lassign [sine 5e9 4e-9 1e-12] times values
+    measure::window_frequency $times $values 0.0 1e-9 3.99e-9
+} -returnCodes error -match glob -result {*both sides*}
+
+test window-5 {an empty window fails} -body {
+    lassign [sine 5e9 4e-9 1e-12] times values
+    measure::window_frequency $times $values 0.0 2e-9 1e-9
+} -returnCodes error -match glob -result {*empty*}
+
 test crossings-1 {rising and falling edges of a 30% duty wave are told apart} -body {
     set times {0 1 2 3 4 5 6 7 8 9 10}
     set values {0 1 1 1 0 0 0 0 0 0 1}
@@ -117,6 +157,23 @@ test spur-5 {the larger sideband wins when it is the upper one} -body {
     lassign [one_sideband 1 0.01 66e-9 4e-12] times values
     format %.1f [measure::spur_dbc $times $values 1e-9 65e-9 5e9 250e6 1 4e-12]
 } -result -40.0
+
+proc far_sideband {multiple level t_stop step} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= $t_stop} {set t [expr {$t + $step}]} {
+        lappend times $t
+        lappend values [expr {sin(2 * $pi * 5e9 * $t) + $level * sin(2 * $pi * (5e9 - $multiple * 250e6) * $t)}]
+    }
+    return [list $times $values]
+}
+
+test spur-6 {a sideband 2 GHz off counts with ten offsets and not with one} -body {
+    lassign [far_sideband 8 0.01 66e-9 4e-12] times values
+    list [format %.1f [measure::spur_dbc $times $values 1e-9 65e-9 5e9 250e6 10 4e-12]] \
+        [expr {[measure::spur_dbc $times $values 1e-9 65e-9 5e9 250e6 1 4e-12] < -80}]
+} -result {-40.0 1}
 
 test spur-6 {a window beyond the waveform fails} -body {
     lassign [sine 5e9 10e-9 4e-12] times values
