@@ -195,8 +195,10 @@ set search_stop 9e-9
 
 proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}} {tolerance {}}} {
     global root dir vdd code_nets search_stop edge_time
+    # The run goes on a nanosecond past the window, for the ring's phase at
+    # its end.
     if {$t_stop eq {}} {
-        set t_stop $search_stop
+        set t_stop [expr {$search_stop + 1e-9}]
     }
     set lines [list "dco search $name" [spice::preamble $root {dco} merged]]
     lappend lines {*}[supply_lines {3e-9 7e-9} {} $ripple] \

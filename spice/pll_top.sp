@@ -18,9 +18,9 @@ Xdco ring_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 coarse_5 coarse_6 coa
 Xdco_buffer ring_out dco_clk div_out vdd vss dco_buffer
 Xclk_gate dco_clk clk_enable enable_n clk_out vdd vss clk_gate
 
-* The DCO has its own supply node. Its decoupling is placed beside the ring
-* so that 250 MHz ripple from the TDC and divider reaches it only through
-* the grid.
+* vdd_dco is a pin of its own, for a bump and package path apart from vdd,
+* so that the logic's 250 MHz charge does not drop across the ring's supply.
+* Its decoupling is placed beside the ring.
 Cdecouple_dco vdd_dco vss {50p*cap_scale}
 Cdecouple vdd vss {20p*cap_scale}
 
