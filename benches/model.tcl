@@ -4,6 +4,7 @@ set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts model.tcl]
+source [file join $root scripts hop.tcl]
 
 if {[llength $argv] < 4} {
     error "usage: tclsh benches/model.tcl FOLDER CORNER LOOP_FOLDER CASE..."
@@ -28,7 +29,7 @@ set case_table {
     frequency_step_5 {cycles 100 lead 0 step 0 step_cycle 0 fine_offset 5}
     long             {cycles 500 lead 60e-12 step 0 step_cycle 0 fine_offset 0}
     start_up         {cycles 5000 start 1}
-    hop              {cycles 6250 start 1 writes {4750 1 10 5500 1 20}}
+    hop              {start 1 hop 1}
 }
 set ratios {10 12 14 16 18 20}
 
@@ -78,19 +79,23 @@ if {[info exists env(MODEL_TDC_THRESHOLD)]} {
 }
 set parameters [model::fit $search $preset_band $tdc]
 dict set parameters preset_fine $preset_fine
-# MODEL_RESTART holds the divider's restart lag, a delay in s and a
-# fraction of an f/2 period.
-if {[info exists env(MODEL_RESTART)]} {
-    if {[llength $env(MODEL_RESTART)] != 2} {
-        error "model: MODEL_RESTART '$env(MODEL_RESTART)' is not a delay and a phase"
+
+# HOP
+# The hop case takes the divider's fixed restart delay from the restart
+# deck of a divider bench run at the same corner, in MODEL_DIVIDER, and
+# runs the hops at the restart phases in MODEL_HOP_PHASES.
+set phases {0 0.25 0.5 0.75}
+if {[info exists env(MODEL_HOP_PHASES)]} {
+    set phases $env(MODEL_HOP_PHASES)
+}
+if {"hop" in $cases} {
+    if {![info exists env(MODEL_DIVIDER)]} {
+        error "model: the hop case needs MODEL_DIVIDER, a divider bench folder with its restart deck"
     }
-    lassign $env(MODEL_RESTART) delay phase
-    if {![string is double -strict $delay] || $delay < 0
-            || ![string is double -strict $phase] || $phase < 0 || $phase >= 1} {
-        error "model: MODEL_RESTART needs a delay of 0 s or more and a phase from 0 to under 1, not '$env(MODEL_RESTART)'"
-    }
-    dict set parameters restart_delay $delay
-    dict set parameters restart_phase $phase
+    set restart [hop::restart_delay [file join $env(MODEL_DIVIDER) restart.sp] [file join $env(MODEL_DIVIDER) restart.txt] $vdd]
+    puts "restart_delay_ps = [format %.1f [expr {[dict get $restart delay] * 1e12}]]"
+    puts "hop: restart delays [lmap d [dict get $restart delays] {format %.1f [expr {$d * 1e12}]}] ps in $env(MODEL_DIVIDER)"
+    set plan [hop::plan $phases]
 }
 
 puts "fit: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
@@ -112,11 +117,13 @@ while {[llength $pending] || [llength $running]} {
         file mkdir $folder
         set run [dict merge [dict get $case_table $name] \
             [dict create name $name ratio $ratio max_step $max_step vdd $vdd root $root]]
-        if {[dict exists $run writes]} {
-            set first [lindex [dict get $run writes] 0]
-            dict set run record [list [expr {$model::t_close + ($first - 10) / $f_ref}] 0.5n {phase locked band_code fine_code}]
+        set fitted $parameters
+        if {[dict exists $run hop]} {
+            set run [hop::run $plan $name $max_step $vdd $root]
+            dict set fitted restart_delay [dict get $restart delay]
+            dict set fitted restart_phase 0
         }
-        set layout [model::deck [file join $folder $name.sp] $parameters $run]
+        set layout [model::deck [file join $folder $name.sp] $fitted $run]
         dict set running $name [list [model::start $folder [file join $folder $name.sp] $osdi $vvp] $layout]
     }
     set name [lindex [dict keys $running] 0]
@@ -136,7 +143,7 @@ proc final_value {log net} {
 # START-UP
 # The logic's own trace gives the stored sets, lock and cal_fail. The run
 # fails unless every ratio stored a set and the loop is locked at the end.
-proc start_up_figures {name log layout parameters} {
+proc start_up_figures {name log layout parameters {t_limit inf}} {
     global ratios vdd f_ref
     set t_write $model::t_close
     set sets [model::gain_sets $log]
@@ -145,6 +152,9 @@ proc start_up_figures {name log layout parameters} {
     set final_locked [expr {[final_value $log locked] > $vdd / 2}]
     set locked_at {}
     foreach {- level time} $lock_times {
+        if {$time * 1e-12 >= $t_limit} {
+            break
+        }
         set locked_at [expr {$level ? $time * 1e-12 : {}}]
     }
     puts "$name: [regexp -all -line {^sequence: } $log] sequencer states, [llength [regexp -all -inline -line {^sequence: state 4 } $log]] divider restarts"
@@ -176,36 +186,6 @@ proc start_up_figures {name log layout parameters} {
     }
 }
 
-# HOPS
-# Each write's settling: the DCO frequency averaged over windows of four
-# reference cycles from the write, N (f_ref + d(phase)/dt), and the end of
-# the last window outside +-500 ppm of N x 250 MHz before the next write.
-proc hop_figures {name path writes t_stop} {
-    global f_ref
-    set waves [measure::read_table $path]
-    set times [measure::column $waves time]
-    set phase [measure::column $waves v(phase)]
-    set window [expr {4 / $f_ref}]
-    set bounds {}
-    foreach {cycle register value} $writes {
-        lappend bounds [list [expr {$model::t_close + $cycle / $f_ref}] $value]
-    }
-    foreach bound $bounds next [concat [lrange $bounds 1 end] [list [list $t_stop 0]]] {
-        lassign $bound t_write target
-        set t_end [lindex $next 0]
-        set settled $t_write
-        set worst 0
-        for {set t $t_write} {$t + $window <= $t_end} {set t [expr {$t + $window}]} {
-            set drift [expr {([measure::interpolate $times $phase [expr {$t + $window}]] - [measure::interpolate $times $phase $t]) / $window}]
-            set ppm [expr {1e6 * $drift / $f_ref}]
-            if {abs($ppm) > 500} {
-                set settled [expr {$t + $window}]
-            }
-        }
-        puts "${name}_settle_us_to_$target = [format %.3f [expr {($settled - $t_write) * 1e6}]]"
-    }
-}
-
 # FIGURES
 set half [expr {$vdd / 2}]
 set tdc_nets [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format tdc_code_%d $k}]
@@ -218,10 +198,15 @@ foreach name $cases {
     set t_stop [dict get $layout t_stop]
     if {$name eq "hop"} {
         set log [string map {\r \n} $log]
-        puts "${name}_total_cpu_s = [format %.1f [spice::cpu_seconds [list $name.sp [file join $folder $name.log] {}]]]"
+        set cpu [hop::cpu $log [spice::cpu_seconds [list $name.sp [file join $folder $name.log] {}]] $plan]
+        puts "${name}_total_cpu_s = [format %.1f [dict get $cpu total]]"
+        puts "${name}_start_up_analysis_s = [format %.1f [dict get $cpu start_up]]"
+        puts "${name}_analysis_s = [format %.1f [dict get $cpu analysis]]"
+        puts "${name}_cpu_s_2us = [format %.1f [dict get $cpu hop_2us]]"
         puts "${name}_simulated_us = [format %.3f [expr {$t_stop * 1e6}]]"
-        start_up_figures $name $log $layout $parameters
-        hop_figures $name [file join $folder $name.txt] [dict get $case_table $name writes] $t_stop
+        start_up_figures $name $log $layout $parameters [expr {$model::t_close + [dict get $plan first] / $f_ref}]
+        set results [hop::locks $log [hop::settle_run [file join $folder $name.txt] $plan]]
+        puts [join [hop::report $results] \n]
         continue
     }
     if {$name eq "start_up"} {

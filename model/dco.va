@@ -4,20 +4,20 @@
 module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6,
                  coarse_7, fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3,
                  fine_therm_4, fine_therm_5, fine_therm_6, fine_bin_0, fine_bin_1, fine_bin_2,
-                 m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart, phase, count, behind, div, clk, lead,
-                 freq_count_0, freq_count_1, freq_count_2, freq_count_3, freq_count_4, freq_count_5,
-                 freq_count_6, freq_count_7, freq_count_8, freq_count_9, vdd, vss);
+                 m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart, restart_offset, phase, count, behind,
+                 div, clk, lead, freq, freq_count_0, freq_count_1, freq_count_2, freq_count_3,
+                 freq_count_4, freq_count_5, freq_count_6, freq_count_7, freq_count_8, freq_count_9, vdd, vss);
   input coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7;
   input fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3, fine_therm_4, fine_therm_5, fine_therm_6;
-  input fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart;
-  output phase, count, behind, div, clk, lead;
+  input fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart, restart_offset;
+  output phase, count, behind, div, clk, lead, freq;
   output freq_count_0, freq_count_1, freq_count_2, freq_count_3, freq_count_4;
   output freq_count_5, freq_count_6, freq_count_7, freq_count_8, freq_count_9;
   inout vdd, vss;
   electrical coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coarse_6, coarse_7;
   electrical fine_therm_0, fine_therm_1, fine_therm_2, fine_therm_3, fine_therm_4, fine_therm_5, fine_therm_6;
-  electrical fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart;
-  electrical phase, count, behind, div, clk, lead, vdd, vss;
+  electrical fine_bin_0, fine_bin_1, fine_bin_2, m_0, m_1, m_2, m_3, ref_delay, count_gate, div_restart, restart_offset;
+  electrical phase, count, behind, div, clk, lead, freq, vdd, vss;
   electrical freq_count_0, freq_count_1, freq_count_2, freq_count_3, freq_count_4;
   electrical freq_count_5, freq_count_6, freq_count_7, freq_count_8, freq_count_9;
 
@@ -68,6 +68,7 @@ module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coa
   parameter real restart_rate = 2e10 from (0:inf);  // 1/s, phase pull while div_restart is high
   parameter real restart_delay = 0;                 // s, div late on the reference after a restart
   parameter real restart_phase = 0 from [0:1);      // of an f/2 period, added to the delay
+                                                    // and to V(restart_offset) (1 V = one period)
   parameter real count_sharpness = 1000 from (0:inf); // 1/edge, slope of a counter bit at its step
   parameter real count_start = 0.5;                 // edges counted before the run
 
@@ -143,11 +144,12 @@ module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coa
     // div_restart pulls the phase to a whole div cycle of the delayed
     // reference less the restart's lag, so the next div edge follows a
     // reference edge by restart_delay and restart_phase of an f/2 period,
-    // as div_counter's release on an edge of f/2 leaves it.
+    // as div_counter's release on an edge of f/2 leaves it. restart_offset
+    // moves that phase during a run, so one start-up serves several hops.
     cycles = V(phase) + phase_start;
     ahead = cycles + f_ref * 1e-12 * V(ref_delay, vss);
     restart = min(max(V(div_restart, vss) / supply, 0), 1);
-    behind_restart = (restart_delay + restart_phase * 2 / frequency) * frequency / divide;
+    behind_restart = (restart_delay + (restart_phase + V(restart_offset, vss)) * 2 / frequency) * frequency / divide;
     if ($abstime < closing)
       drift = 0;
     else
@@ -175,7 +177,10 @@ module dhara_dco(coarse_0, coarse_1, coarse_2, coarse_3, coarse_4, coarse_5, coa
 
     // OUTPUTS
     // lead is the time by which the div edge leads the reference edge, in ps,
-    // and ref_delay delays the reference edges, in ps.
+    // and ref_delay delays the reference edges, in ps. freq is the DCO
+    // frequency in GHz, which the phase does not give while m changes or a
+    // restart pulls it.
+    V(freq, vss) <+ 1e-9 * frequency;
     ahead = ahead - floor(ahead + 0.5);
     V(lead, vss) <+ 1e12 * ahead * divide / frequency;
     V(div, vss) <+ 0.5 * V(vdd, vss) * (1 + tanh(sharpness * sin(2 * `M_PI * (f_ref * ($abstime - ref_edge) + cycles))));

@@ -366,6 +366,10 @@ proc model::edges {cycles} {
 # to the ref_clk crossing) places the model's reference edges. With
 # hold_cycles the run stops once the lock detector has held that many
 # cycles, or after cycles.
+#
+# offsets {cycle value ...} steps the restart_offset input of the DCO (a
+# fraction of an f/2 period added to restart_phase) half a cycle before
+# those cycles after closing. It is 0 until the first step.
 proc model::deck {path parameters run} {
     variable f_ref
     variable edge_coarse
@@ -375,7 +379,7 @@ proc model::deck {path parameters run} {
     variable fast_edges
     variable t_close
     variable coarse_bits
-    set run [dict merge {start 0 lead 0 step 0 step_cycle 0 fine_offset 0 blocks {} hold_cycles 0 dither 1 writes {} record {}} $run]
+    set run [dict merge {start 0 lead 0 step 0 step_cycle 0 fine_offset 0 blocks {} hold_cycles 0 dither 1 writes {} record {} offsets {} pause {}} $run]
     dict with run {}
     set period [expr {1.0 / $f_ref}]
     set edges [edges [expr {$cycles + 1}]]
@@ -428,6 +432,17 @@ proc model::deck {path parameters run} {
         dict set data [expr {$edge_lock + $cycle}] $value
     }
     set enable [dict map {edge value} $address {expr 1}]
+    set offset_points {0 0}
+    set previous 0
+    foreach {cycle value} $offsets {
+        if {![string is integer -strict $cycle] || $cycle <= $previous || $cycle > $cycles
+                || ![string is double -strict $value] || $value < 0 || $value >= 1} {
+            error "model: restart offset '$cycle $value' is not a later cycle after closing and a fraction from 0 to under 1"
+        }
+        set previous $cycle
+        set t [expr {$t_close + ($cycle - 0.5) * $period}]
+        lappend offset_points $t [lindex $offset_points end] [expr {$t + 1e-12}] $value
+    }
 
     set transistors [dict size $blocks]
     if {$transistors} {
@@ -461,6 +476,7 @@ proc model::deck {path parameters run} {
     lappend lines [pwl ref $ref_node [reference_points $edges $vdd $t_shift $step]] \
         [pwl ref_delay ref_delay [list 0 0 $t_shift 0 [expr {$t_shift + 1e-12}] [expr {$step * 1e12}]]] \
         [pwl rst_n rst_n [list 0 0 $release 0 [expr {$release + 20e-12}] $vdd]] \
+        [pwl restart_offset restart_offset $offset_points] \
         [pwl reg_we reg_we [write_points $edges $enable 0 $vdd]]
     set port {}
     foreach {field width} {reg_addr 4 reg_wdata 16} values [list $address $data] {
@@ -487,7 +503,7 @@ proc model::deck {path parameters run} {
     # DCO AND DIVIDER
     lappend lines [law_card dco $parameters] \
         "+ f_ref=$f_ref ref_edge=[format %.6e $ref_edge] phase_start=[format %.9f $phase_start] closing=$closing" \
-        "ndco [join $code_nets] m_0 m_1 m_2 m_3 ref_delay count_gate div_restart phase count behind $div_node clk lead [join $counts] vdd vss dco" \
+        "ndco [join $code_nets] m_0 m_1 m_2 m_3 ref_delay count_gate div_restart restart_offset phase count behind $div_node clk lead freq [join $counts] vdd vss dco" \
         "bfine fine_code 0 v = (8*([join [lmap k {0 1 2 3 4 5 6} {format v(fine_therm_%d) $k}] +]) + 4*v(fine_bin_2) + 2*v(fine_bin_1) + v(fine_bin_0))/$vdd" \
         "bband band_code 0 v = ([join $coarse_terms +])/$vdd"
 
@@ -523,13 +539,22 @@ proc model::deck {path parameters run} {
         ".control" "set noaskquit" "set wr_singlescale" "set wr_vecnames"
     if {$start} {
         # record {from step nets} keeps those nets from a time on, put on a
-        # grid of step, in NAME.txt.
+        # grid of step, in NAME.txt. With it, pause (s) prints the analysis
+        # time once more at that time.
         set finals {locked band_code fine_code lead count phase}
         set saves [lmap net $finals {format v(%s) $net}]
         if {[llength $record]} {
             lassign $record t_from grid kept
             lappend saves {*}[lmap net $kept {format v(%s) $net}]
-            lappend lines "save [join [lsort -unique $saves]]" "tran $grid $t_stop [format %.6e $t_from] $max_step uic" "rusage time"
+            lappend lines "save [join [lsort -unique $saves]]"
+            if {$pause ne {}} {
+                # The analysis time at the pause splits the CPU of the run.
+                lappend lines "stop when time > [format %.6e $pause]" "tran $grid $t_stop [format %.6e $t_from] $max_step uic" \
+                    "rusage time" "delete all" "resume"
+            } else {
+                lappend lines "tran $grid $t_stop [format %.6e $t_from] $max_step uic"
+            }
+            lappend lines "rusage time"
         } else {
             lappend lines "save [join $saves]" "tran 1p $t_stop 0 $max_step uic" "rusage time"
         }

@@ -317,7 +317,7 @@ test deck-5 {the start-up writes CTRL = 13 (lock, start and dither) at closing a
         lappend writes [expr {[line_level $text reg_we $t] > 0.35}] [register_word $text reg_addr 4 $t] [register_word $text reg_wdata 16 $t]
     }
     list $writes [regexp -line { closing=0$} $text] [regexp -line {^vfreq_count} $text] \
-        [regexp -line {^ndco .* count_gate div_restart phase count .* freq_count_9 vdd vss dco$} $text]
+        [regexp -line {^ndco .* count_gate div_restart restart_offset phase count .* lead freq freq_count_0 .* freq_count_9 vdd vss dco$} $text]
 } -result {{0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 13} 1 0 1}
 
 test deck-5a {without the dither the start-up writes CTRL = 5 and a closing writes 1, and the TDC takes the three bits of tdc_dither with the shift of each code} -body {

@@ -49,15 +49,18 @@ set lines [list "model check" [model::law_card dco $parameters] \
     [model::law_card held $parameters "phase_start=0.015 closing=1"] \
     [model::law_card lagged $lagged] \
     [model::law_card late $parameters "restart_delay=50e-12 restart_phase=0.5"] \
+    [model::law_card shifted $parameters "restart_delay=50e-12 restart_phase=0.25"] \
     ".model tdc dhara_tdc cell_delay=10e-12 threshold=2e-12 [join [lmap code {1 2 3 4 5 6 7} shift $tdc_shifts {format shift_%d=%se-12 $code $shift}]]" \
     "vsupply vdd 0 $vdd" "vzero zero 0 0" \
     [model::pwl gate gate [list 0 0 10e-9 0 10.02e-9 $vdd 42e-9 $vdd 42.02e-9 0 60e-9 0 60.02e-9 $vdd 76e-9 $vdd 76.02e-9 0]] \
     [model::pwl restart restart [list 0 0 50e-9 0 50.02e-9 $vdd 54e-9 $vdd 54.02e-9 0]] \
+    "voffset offset 0 0.25" \
     ".ic v(count_large)=$count_large"]
 set settings {fast {31 45 10} slow {31 51 10} half {31 45 5} upper {200 20 10} slowest {255 45 10} between {160 10 10}
-    held {31 45 10} small {31 45 10} large {31 45 10} restarted {31 51 10} late {31 51 10} faster {31 45 10} slower {30 45 10}}
+    held {31 45 10} small {31 45 10} large {31 45 10} restarted {31 51 10} late {31 51 10} shifted {31 51 10}
+    faster {31 45 10} slower {30 45 10}}
 set gates {small gate large gate}
-set restarts {restarted restart late restart}
+set restarts {restarted restart late restart shifted restart}
 set t_band 20e-9
 set band_lines {faster {vdd 0} slower {0 vdd}}
 foreach {name setting} $settings {
@@ -73,11 +76,12 @@ foreach {name setting} $settings {
         lappend nets ${name}_$k
         incr k
     }
-    set card [expr {$name in {held late} ? $name : ([dict exists $band_lines $name] ? "lagged" : "dco")}]
+    set card [expr {$name in {held late shifted} ? $name : ([dict exists $band_lines $name] ? "lagged" : "dco")}]
     set gate [expr {[dict exists $gates $name] ? [dict get $gates $name] : "zero"}]
     set restart [expr {[dict exists $restarts $name] ? [dict get $restarts $name] : "zero"}]
+    set offset [expr {$name eq "shifted" ? "offset" : "zero"}]
     set bits [lmap k {0 1 2 3 4 5 6 7 8 9} {format count_%s_%d $name $k}]
-    lappend lines "n$name [join $nets] zero $gate $restart phase_$name count_$name behind_$name div_$name clk_$name lead_$name [join $bits] vdd 0 $card"
+    lappend lines "n$name [join $nets] zero $gate $restart $offset phase_$name count_$name behind_$name div_$name clk_$name lead_$name freq_$name [join $bits] vdd 0 $card"
 }
 # Each lead is read at a dither code, with unequal shifts. The code at 0
 # and -4 ps moves only at code 4 and 0 ps, and the pairs at codes 7 and 3
@@ -94,7 +98,8 @@ foreach lead $leads dither $dithers {
     incr k
 }
 set saves {v(phase_fast) v(phase_slow) v(phase_half) v(phase_upper) v(phase_slowest) v(phase_between) v(lead_held) v(div_fast)
-    v(lead_restarted) v(lead_late) v(phase_faster) v(phase_slower)}
+    v(lead_restarted) v(lead_late) v(lead_shifted) v(phase_faster) v(phase_slower)
+    v(freq_fast) v(freq_slow) v(freq_half) v(freq_upper) v(freq_slowest) v(freq_between) v(freq_faster)}
 foreach name {small large} {
     lappend saves v(count_$name) {*}[lmap k {0 1 2 3 4 5 6 7 8 9} {format v(count_%s_%d) $name $k}]
 }
@@ -133,6 +138,9 @@ foreach {name setting} {fast {31 45 20} slow {31 51 20} half {31 45 10} upper {2
     set ppm [measure::ppm $measured $expected]
     check "DCO frequency, band $band, fine $fine, N = $ratio" [expr {abs($ppm) < 1}] \
         "[format %.6f [expr {$measured / 1e9}]] GHz against [format %.6f [expr {$expected / 1e9}]] GHz"
+    set output [expr {1e9 * [measure::interpolate $times [measure::column $waves v(freq_$name)] 50e-9]}]
+    check "freq output, band $band, fine $fine" [expr {abs([measure::ppm $output $expected]) < 1}] \
+        "[format %.6f [expr {$output / 1e9}]] GHz against [format %.6f [expr {$expected / 1e9}]] GHz"
 }
 set f_div [measure::mean_frequency $times [measure::column $waves v(div_fast)] [expr {$vdd / 2}] 10e-9 100e-9]
 set expected [expr {[model::frequency $parameters 31 45] / 20}]
@@ -212,14 +220,17 @@ foreach {t_read t_from} {49e-9 0 54e-9 54.01e-9 66e-9 54.01e-9} {
 }
 
 # A restart with a delay of 50 ps and half an f/2 period leaves div that
-# much behind the reference edge.
-set lead_late [measure::column $waves v(lead_late)]
+# much behind the reference edge. The second copy takes a quarter period
+# from restart_phase and a quarter from its restart_offset input.
 set behind [expr {-(50e-12 + 0.5 * 2 / $f_restarted)}]
-foreach {t_read t_from} {54e-9 54.01e-9 66e-9 54.01e-9} {
-    set lead [measure::interpolate $times $lead_late $t_read]
-    set expected [expr {$behind + [model::drift_lead $f_restarted 20 250e6 [expr {max($t_read - $t_from, 0)}]]}]
-    check "lead of a divider restarted late at [format %.0f [expr {$t_read * 1e9}]] ns" \
-        [expr {abs($lead - $expected * 1e12) < 0.5}] "[format %.2f $lead] ps against [format %.2f [expr {$expected * 1e12}]] ps"
+foreach name {late shifted} {
+    set leads_read [measure::column $waves v(lead_$name)]
+    foreach {t_read t_from} {54e-9 54.01e-9 66e-9 54.01e-9} {
+        set lead [measure::interpolate $times $leads_read $t_read]
+        set expected [expr {$behind + [model::drift_lead $f_restarted 20 250e6 [expr {max($t_read - $t_from, 0)}]]}]
+        check "lead of a divider restarted late ($name) at [format %.0f [expr {$t_read * 1e9}]] ns" \
+            [expr {abs($lead - $expected * 1e12) < 0.5}] "[format %.2f $lead] ps against [format %.2f [expr {$expected * 1e12}]] ps"
+    }
 }
 
 set k 0
