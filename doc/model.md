@@ -5,15 +5,15 @@ The loop model is an ngspice deck with no transistors. A Verilog-A DCO with the 
     make all
     tclsh benches/model.tcl FOLDER CORNER LOOP_FOLDER CASE...
 
-LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model takes the DCO search lines, the preset codes and the TDC figures (`tdc_cell_delay_ps`, `tdc_threshold_ps`) from its `command.log`. Two environment variables change a run: MODEL_MAX_STEP (10p unless set) and MODEL_TDC_THRESHOLD (in s, in place of the loop bench's threshold).
+LOOP_FOLDER is the sign-off folder of a loop bench run at CORNER. The model takes the DCO search lines, the preset codes and the TDC figures (`tdc_cell_delay_ps`, `tdc_threshold_ps`) from its `command.log`. Two environment variables change a run: MODEL_MAX_STEP (10p unless set) and MODEL_TDC_THRESHOLD (in s, in place of the loop bench's threshold). The hop case also needs MODEL_DIVIDER, the folder of a divider bench run at CORNER that holds its restart deck, and takes its restart phases from MODEL_HOP_PHASES (0 0.25 0.5 0.75 unless set).
 
 `make model-test`, which `make test` runs, checks the compiled models in one ngspice run at the decks' 10 ps maximum step against the Tcl law that the fit and the deck use:
 
-- the DCO frequency from the phase drift at two fine codes, at N = 20 and 10, and in bands 200 and 255, which set the upper coarse bits (within 1 ppm)
+- the DCO frequency from the phase drift and from the freq output at two fine codes, at N = 20 and 10, and in bands 200 and 255, which set the upper coarse bits (within 1 ppm)
 - the div edges at f/N from their crossings (within 100 ppm)
 - the lead of a held phase (within 0.01 ps)
 - the counter through two gate windows of 32 and 16 ns, from 0 and from 30,000 edges (more than a cold start counts): the count within 0.01 edge of f/2 times the gated time, held while the gate is low, and every bit at a full level reading floor(count) modulo 1024
-- the lead of a divider restarted from -150 ps by a 4 ns pulse, before it, at its end and 12 ns later, and of one restarted with a lag of 50 ps and half an f/2 period (within 0.5 ps)
+- the lead of a divider restarted from -150 ps by a 4 ns pulse, before it, at its end and 12 ns later, and of two restarted with a lag of 50 ps and half an f/2 period, one from restart_phase alone and one with a quarter of it on restart_offset (within 0.5 ps)
 - the frequency after a step to a faster band with half the band step of plate lag and a 3 ns time constant, and after a step to a slower band with none, each over a window 0.1 to 3.1 ns and 10 to 20 ns after the step (within 20 ppm)
 - the TDC code at leads of 0, 2.5, -100 and 100 ps
 
@@ -43,9 +43,9 @@ The divider is a phase division. The node `phase` integrates the divided clock's
 
 A change of N changes the rate and not the phase, as a counter that loads its modulus at the terminal count would. While div_restart is high, a pull term is added to the rate,
 
-    d(phase)/dt = f/N - f_ref - restart_rate r sin(2 pi (psi + f_ref ref_delay + (restart_delay + restart_phase 2/f) f/N)) / (2 pi)
+    d(phase)/dt = f/N - f_ref - restart_rate r sin(2 pi (psi + f_ref ref_delay + (restart_delay + (restart_phase + u) 2/f) f/N)) / (2 pi)
 
-with r the restart line over the supply. It pulls the divided phase to the nearest whole div cycle of the reference less a lag, so the next div edge follows a reference edge by restart_delay plus restart_phase of an f/2 period. The transistor div_counter releases its count on the first edge of f/2 after the pulse, so its first div edge comes a fixed delay and 0 to 1 period of f/2 late (Divider notes, Restart), and restart_phase stands for where that edge falls. With both at 0 the div edge falls on the reference edge. At 2e10/s the pull settles within 1 ns of the 4 ns pulse from any start short of half a cycle, and it leaves an offset of the frequency error over the rate (0.15 ps at 0.3% off). `clk` is for plots only: no capacitor loads it, so it sets no time step.
+with r the restart line over the supply and u the restart_offset input in volts. It pulls the divided phase to the nearest whole div cycle of the reference less a lag, so the next div edge follows a reference edge by restart_delay plus restart_phase of an f/2 period. The transistor div_counter releases its count on the first edge of f/2 after the pulse, so its first div edge comes a fixed delay and 0 to 1 period of f/2 late (Divider notes, Restart), and restart_phase stands for where that edge falls. restart_offset adds to it during a run, so one start-up can serve hops at several phases. With all three at 0 the div edge falls on the reference edge. At 2e10/s the pull settles within 1 ns of the 4 ns pulse from any start short of half a cycle, and it leaves an offset of the frequency error over the rate (0.15 ps at 0.3% off). `clk` is for plots only: no capacitor loads it, so it sets no time step.
 
 The counter follows freq_counter: f/2 edges while count_gate is high, held while it is low, never cleared, modulo 1024. The node `count` integrates them, and the bits are read from it with no event:
 
@@ -62,12 +62,14 @@ Bit i is floor(edges) bit i. The scale 2^i/pi gives every bit the same slope at 
 | ref_delay | in | delay of the reference edges, in ps (1 V = 1 ps) |
 | count_gate | in | counter window from the logic |
 | div_restart | in | divider restart from the logic |
+| restart_offset | in | fraction of an f/2 period added to restart_phase (1 V = one period) |
 | phase | state | divided phase less the reference's, in cycles, left open and started at 0 V under uic |
 | count | state | f/2 edges counted, left open and started at 0 V under uic |
 | behind | state | T32 less its lagged copy, in ps, left open and started at 0 V under uic |
 | div, clk | out | divided clock and DCO clock |
 | freq_count_0 .. freq_count_9 | out | count modulo 1024, to the logic |
 | lead | out | lead of div on the reference, in ps |
+| freq | out | DCO frequency, in GHz (1 V = 1 GHz) |
 | vdd, vss | supply | output levels only |
 
 | parameter | meaning |
@@ -105,7 +107,7 @@ The start-up case writes nothing but CTRL = 5 (lock mode with the start bit) at 
 | frequency_step_5 | preset fine code plus 5 LSB, zero lead | 100 |
 | long | as settling at 60 ps, for the CPU time of 2 us | 500 |
 | start_up | reset, then CTRL = 13 (cold start with the dither, all six ratios, lock at N = 20) | 5,000 |
-| hop | as start_up, then RATIO = 10 at cycle 4,750 and RATIO = 20 at cycle 5,500 | 6,250 |
+| hop | as start_up, then at each restart phase RATIO = 10 and RATIO = 20, the first at cycle 5,000 and each 750 cycles after the one before | 11,000 with four phases |
 
 Each case prints its codes, the lock detector's decision, the lock and settling times and the frequency error over the last 16 cycles, with the loop bench's own measurements. It writes `CASE_edges.txt` with the lead at every rising reference edge from the closing edge on (columns cycle, time_ns, error_ps, positive when div is early, as `measure::edge_errors` gives it for a transistor waveform). `measure::normalised_rms_pct` compares two such sequences as the RMS of their difference over the RMS of the transistor sequence, and `measure::step_match_pct` does it over every cycle of the transistor run from the two files.
 
@@ -226,33 +228,75 @@ The as-fitted rows differ from the loop bench's own figures (11.6%, 10.4% and 12
 
 The 20 µs start-up runs cost 366.8 s (tt), 365.6 s (ss) and 347.5 s (ff) of CPU by the shell's `times` for ngspice and the logic together, and ngspice reported 376.8, 376.2 and 357.2 s of analysis time. About 18 s of CPU goes to each simulated microsecond, so the cold start itself (14.4 to 14.9 µs to lock) costs some 265 to 275 s. The time goes to the number of time points. At the 10 ps maximum step a microsecond takes at least 100,000 steps, the step never grows beyond it, and each step costs about 180 µs of CPU in the models, the bridges, the XSPICE flops and the logic. The length of the reference source is not the cause: the first 1.6 µs cost 24.2 s with the 5,000-cycle pwl and 26.8 s with one cycle repeated (scratch runs, not kept, on a machine shared with other ngspice runs, which also slows every figure here).
 
-The seeded search (Loop logic notes) measures a count slope for each ratio in the start-up, which adds about 0.28 µs a ratio. In the clean-clone `.ci/run` of 70122e2 the loop bench's start-up at tt had reached normalisation at N = 20 (15.69 µs) but stored no set for it within 4,000 cycles, and the bench stopped at every corner. The start-up and the hop case now run 5,000 and 6,250 cycles. At the earlier 4,000 cycles (16 µs) the tt run cost 239.0 s of CPU (252.3 s of analysis time) and the ss run 239.7 s (245.9 s). Both stored the same six sets and locked at the same time as their 20 µs runs (14.38 and 14.85 µs).
+The seeded search (Loop logic notes) measures a count slope for each ratio in the start-up, which adds about 0.28 µs a ratio. In the clean-clone `.ci/run` of 70122e2 the loop bench's start-up at tt had reached normalisation at N = 20 (15.69 µs) but stored no set for it within 4,000 cycles, and the bench stopped at every corner. The start-up now runs 5,000 cycles, and the hop case writes its first ratio there (Hop). At the earlier 4,000 cycles (16 µs) the tt run cost 239.0 s of CPU (252.3 s of analysis time) and the ss run 239.7 s (245.9 s). Both stored the same six sets and locked at the same time as their 20 µs runs (14.38 and 14.85 µs).
 
 The 8-bit run at tt cost 200.3 s of CPU (149.6 s user and 50.7 s system) by the shell's `times`, with 204.7 s of analysis time, on a machine loaded to about 11 on its 8 cores.
 
 The long case simulates 2,013.7 ns (500 cycles after closing) at tt. The shell's `times` gave 20.8 s of user and 6.0 s of system CPU for ngspice and the logic together (26.7 s), and ngspice reported 24.6 s of analysis time, against the 2 minutes allowed for a 2 us hop. A 100-cycle case takes 4 to 7 s. At a 50 ps maximum step the long case took 8.3 s of analysis time (a scratch run, not kept). Its codes matched the 10 ps run for 425 cycles, and after one code near a threshold went the other way, the leads differed by at most 1.8 ps. The cases stay at 10 ps, the settling run's step.
 
-## Hop by hand
+## Hop
 
-The hop case runs the start-up and then two hops on the same run, 2.5 GHz from lock at 5.0 GHz and back. Each hop settles at the end of the last window of four reference cycles whose mean frequency, N (f_ref + d(phase)/dt), lies outside ±500 ppm, before the next write. Runs: `MODEL_MAX_STEP=50p MODEL_RESTART="61e-12 U" tclsh benches/model.tcl FOLDER tt LOOP_FOLDER hop` at 2816293, fitted to the tt folder of the loop bench in the clean-clone run of b2469dd with the dither step set to 5 ps by hand (that run predates the dither), beside other work at a load of about 2 to 5 on 8 cores. 61 ps is the fixed part of div_counter's restart lag at tt (the restart edge and half to div, Divider notes), and U is where the release falls in an f/2 period.
+The hop case runs the logic's start-up from reset as the start_up case does, then on the same run a hop from 5.0 to 2.5 GHz and one back at each of four restart phases. The first RATIO write (10) comes 5,000 cycles after the CTRL write, and each later write 750 cycles (3 µs) after the one before, so the run holds 11,000 cycles. The procs are in `scripts/hop.tcl`. `hop::plan` places the writes and phases, `hop::run` gives the run to `model::deck`, and `hop::settle_run`, `hop::locks` and `hop::report` judge it.
 
-| restart lag | hop to 2.5 GHz | hop to 5.0 GHz | CPU (start-up and both hops, 21 µs) |
+div_counter's first div edge after a restart comes a fixed delay d and a wait q of 0 to 1 f/2 period after the reference edge (Divider notes, Restart). We read d from the divider bench's restart deck at the same corner (`hop::restart_delay`): from the reference edge that ends each pulse to restart at vdd/2, plus edge M of half to the first div edge. The three restarts of the deck must agree within 5 ps and lie within the bench's 0 to 150 ps. d goes into the model as restart_delay. q depends on where the free-running DCO stands when the pulse ends, so the run sweeps it. The restart_offset input steps to 0, 0.25, 0.5 and 0.75 of an f/2 period 10 cycles before the first write of each pair, and one start-up serves all eight hops.
+
+The table keeps the DCO's freq output on a 0.1 ns grid from 10 cycles before the first write, fine enough for the code steps of every cycle in lock. Each hop is judged on the mean frequency over windows of four reference cycles from its write. It settles at the end of the last window outside ±500 ppm of N × 250 MHz (N the ratio written), and the hop time runs from the write to that point. The slowest hop is printed as `hop_settle_us`, the figure of rows hop_settle and hop_settle_stretch. The run fails if:
+
+- a hop never leaves the limit, or fewer than 128 cycles inside it follow its settling point before the next write
+- the table has no freq column
+- the start-up has not stored six gain sets and locked before the first write
+- a hop does not lock before the next write
+
+The phase node is not used for the mean, because m takes the new ratio a cycle after the write and the restart pulls the divided phase, and neither moves the DCO. tests/hop.test checks the settling point on a known pair of hops (windows of 2 or 8 cycles, a limit of 1000 ppm and the start of the last window each give another answer), the slowest in either order, and each failure above.
+
+The run pauses at the first write to print ngspice's analysis time. The shell's CPU of the run is split between the start-up and the hops in the ratio of the two analysis times (`hop::cpu`), and `hop_cpu_s_2us` is the share of 2 µs of hops.
+
+### Results at tt
+
+Runs: `MODEL_DIVIDER=DIVIDER_FOLDER MODEL_MAX_STEP=STEP tclsh benches/model.tcl RUN_FOLDER tt LOOP_FOLDER hop` at cfe9c57, with STEP 10p, 25p and 50p, three at a time on a machine loaded to about 13 on 8 cores. LOOP_FOLDER was the tt folder of a signoff sim of the loop bench on e426ede with changes to that bench not yet committed. The model takes only its search and TDC sample lines, as printed (fine period 9.30761e-14 s, cell delay 13.41 ps, threshold 3.75 ps, preset band 30 at fine 30, no plate lag). DIVIDER_FOLDER came from `DIVIDER_DECKS=restart DIVIDER_SLOTS=1 signoff sim signoff/dhara.toml divider --corner tt --out build/signoff/divider_restart_tt` at e426ede (modulus_errors = 0, 69 s of CPU). It read d = 70.6 ps at all three restarts, 16.3 ps to restart at vdd/2 and 54.3 ps from half to div, where the Divider notes give 61 ps from the sign-off runs of 777016e.
+
+Hop times in µs, to 2.5 GHz / to 5.0 GHz:
+
+| restart phase (of an f/2 period) | 10 ps | 25 ps | 50 ps |
 |---|---|---|---|
-| none (div on the reference edge), 10 ps step | 1.152 µs | 1.136 µs | 227.2 s |
-| none, 50 ps step | 1.184 µs | 1.136 µs | 71.6 s |
-| 61 ps | 1.184 µs | 1.168 µs | 85.4 s |
-| 61 ps and half an f/2 period | 1.280 µs | 1.200 µs | 85.6 s |
-| 61 ps and 0.9 of an f/2 period | 1.392 µs | 1.216 µs | 85.2 s |
+| 0 | 0.192 / 0.192 | 0.192 / 0.192 | 0.192 / 0.192 |
+| 0.25 | 0.240 / 0.208 | 0.240 / 0.208 | 0.272 / 0.208 |
+| 0.5 | 0.352 / 0.208 | 0.352 / 0.208 | 0.304 / 0.208 |
+| 0.75 | 0.336 / 0.224 | 0.336 / 0.224 | 0.320 / 0.224 |
+| hop_settle_us | 0.352 | 0.352 | 0.320 |
 
-The search takes 1.12 µs of each hop, so with the lag the loop settles within 0.06 to 0.27 µs of the restart, against the 2 µs of hop_settle and above the 1 µs of the stretch row. At a 50 ps maximum step the start-up and both hops cost a third of the CPU of the 10 ps run. The start-up at 50 ps stored Kp·G of 0.122 to 0.131 against 0.119 to 0.131 at 10 ps, within the normalisation's own spread, and both locked. No bench runs the hop yet (pending hop_settle), and the ss and ff hops have not been run. These hops ran on the logic before the seeded search (Loop logic notes), which now opens one count window at the stored codes in place of the eight steps, so the 1.12 µs above no longer holds for a hop with a good seed. The hops have not been run on the model with it.
+Every hop kept its seed after one count window, restarted the divider 0.14 µs after its write and locked 0.33 to 0.57 µs after it. The restart lag sets the hop time. In the slowest hop (phase 0.5 to 2.5 GHz, 10 ps) the windows read -81 ppm from the second window on, then leave the limit 176 ns after the write, as the loop pulls in about 470 ps of div lag (up to +7,900 ppm), and are back inside at 352 ns. All hops are well inside the 2 µs of hop_settle and the 1 µs of the stretch row.
+
+The start-up stored its sets 2.748, 5.540, 8.244, 10.952, 14.032 and 17.208 µs after the CTRL write and locked at 17.336 µs, the same at every step. Stored gains (Kp / Ki, register units):
+
+| N | 10 ps | 25 ps | 50 ps | the loop bench's start-up |
+|---|---|---|---|---|
+| 10 | 7033 / 4242 | 7033 / 4242 | 7156 / 4316 | 7284 / 4394 |
+| 12 | 6103 / 3681 | 6103 / 3681 | 6103 / 3681 | 6521 / 3933 |
+| 14 | 5228 / 3153 | 5228 / 3153 | 5228 / 3153 | 5299 / 3196 |
+| 16 | 4599 / 2773 | 4599 / 2773 | 4599 / 2773 | 4346 / 2621 |
+| 18 | 4144 / 2499 | 4144 / 2499 | 4144 / 2499 | 3968 / 2393 |
+| 20 | 3701 / 2233 | 3651 / 2203 | 3554 / 2144 | 3749 / 2262 |
+
+Kp·G at 10 ps lies within 0.119 to 0.126. The loop bench's start-up ran at 10 ps on its unrounded fit (fine period 9.30766e-14 s, cell delay 13.4085 ps, threshold 3.755 ps) and stored sets up to 6.8% away (N = 12), so a reading moves by several percent with the least change of the plant.
+
+| step | CPU (shell) | analysis time at the first write / at the end | 2 µs of hops | wall time |
+|---|---|---|---|---|
+| 10 ps | 585.8 s | 303.3 / 673.2 s | 26.8 s | 674 s |
+| 25 ps | 258.4 s | 156.4 / 325.2 s | 11.2 s | 325 s |
+| 50 ps | 165.2 s | 98.2 / 215.1 s | 7.5 s | 215 s |
+
+At 25 ps the hop times equal those at 10 ps, and the sets too but at N = 20 (3651 against 3701, 1.4%, well within the spread above), for 44% of the CPU. At 50 ps three hop times move by one to three windows (16 to 48 ns) and the sets at N = 10 and 20 by 1.7 and 4.0%. A bench can therefore run the hop at 25 ps. Every step keeps a 2 µs hop far below 2 minutes of CPU.
+
+The ss and ff hops have not been run, and the coarse plates' lag is not in the fit. Before the seeded search, with the full search of 1.12 µs and a restart lag typed in (61 ps and 0, 0.5 and 0.9 of an f/2 period), hops by hand at 2816293 settled in 1.18 to 1.39 µs at tt.
 
 ## Not built yet
 
 - No row reads the model apart from the loop bench's settling figures.
 - The transistor run of the frequency step, and with it row model_frequency_step, is not built. The model side writes its edge errors, and `measure::step_match_pct` compares them with a transistor table in the same format.
-- The divider's and the reference buffer's delays are not fitted into the model. A fixed delay shifts the lock point and does not change the loop. The restart lag is a parameter, set by hand so far.
+- The divider's and the reference buffer's delays in lock are not fitted into the model. A fixed delay shifts the lock point and does not change the loop. The hop case takes the divider's fixed restart delay from the divider bench's restart deck (Hop).
 - The model has no ring enable, no supply and no noise. The restart is a pull on the phase to the stated lag. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled. The plate lag is built but not fitted by any bench.
-- Bandwidth, phase margin, jitter and the hop time are not read from the model yet.
+- No bench reads bandwidth, phase margin, jitter or the hop time from the model yet. The hop runs by hand (Hop).
 
 ## As the settling run
 
