@@ -20,8 +20,9 @@ namespace eval hop {
 # of its pair, long after the previous hop has settled.
 proc hop::plan {phases {start {}} {spacing {}}} {
     variable ratio_register
+    variable start_cycles
     if {$start eq {}} {
-        set start $hop::start_cycles
+        set start $start_cycles
     }
     if {$spacing eq {}} {
         set spacing $hop::spacing
@@ -166,7 +167,6 @@ proc hop::settle_run {path plan {t_close 13.5e-9}} {
     foreach hop [dict get $plan hops] {
         set t_write [expr {$t_close + [dict get $hop cycle] / $f_ref}]
         set t_end [expr {$t_close + [dict get $hop end] / $f_ref}]
-        set t_end [expr {min($t_end, [lindex $times end])}]
         lappend results [dict merge $hop [dict create t_write $t_write] \
             [settle $times $frequencies $t_write $t_end [dict get $hop ratio]]]
     }
@@ -192,7 +192,6 @@ proc hop::slowest {results} {
 # the first write, and a lock after each write before the next. Adds the
 # lock time from the write to each result.
 proc hop::locks {log results} {
-    variable f_ref
     set t_first [dict get [lindex $results 0] t_write]
     set sets [model::gain_sets $log {10 12 14 16 18 20}]
     dict for {ratio set} $sets {
@@ -238,7 +237,7 @@ proc hop::report {results} {
     foreach result $results {
         set phase [dict get $result phase]
         set ratio [dict get $result ratio]
-        set text [format "hop: restart phase %.2f, to N = %d, written at %.3f us, settled %.3f us, first window %+.0f ppm" \
+        set text [format "hop: restart phase %.2f, to N = %d, written at %.4f us, settled %.3f us, first window %+.0f ppm" \
             $phase $ratio [expr {[dict get $result t_write] * 1e6}] [expr {[dict get $result settle] * 1e6}] [dict get $result first_ppm]]
         if {[dict exists $result lock]} {
             append text [format ", locked %.3f us" [expr {[dict get $result lock] * 1e6}]]

@@ -66,7 +66,7 @@ test settle-7 {a write that does not move the frequency fails} -body {
 test settle-8 {a table that ends before the hop fails} -body {
     set plan [dict create first 25 cycles 2000 hops [list [dict create phase 0 ratio 10 cycle 1600 end 2000]]]
     hop::settle_run [file join $cases hop_two.txt] $plan 0
-} -returnCodes error -match glob -result {*no whole window*}
+} -returnCodes error -match glob -result {*not over*}
 
 test settle-9 {a garbled frequency fails} -body {
     hop::window_means {0 1e-9 2e-9} {5.0 x 5.0} 0 2e-9 1e-9
@@ -195,3 +195,21 @@ test restart-2 {a deck without the restart source fails} -body {
 test restart-3 {a table without half fails} -body {
     hop::restart_delay [file join $cases restart_div.sp] [file join $cases hop_two.txt] 0.7
 } -returnCodes error -match glob -result {*no column 'v(div)'*}
+
+test restart-4 {a divider bench that fails fails the run, and the caller's environment comes back} -body {
+    close [file tempfile root]
+    file delete $root
+    file mkdir [file join $root benches]
+    set out [open [file join $root benches divider.tcl] w]
+    puts $out {puts "restarts in $env(SIGNOFF_DIR) with $env(DIVIDER_DECKS)"; exit 1}
+    close $out
+    set ::env(SIGNOFF_DIR) caller
+    unset -nocomplain ::env(DIVIDER_DECKS)
+    set failed [catch {hop::restart_run $root [file join $root run]} message]
+    set log [string trim [tcltest::viewFile [file join $root run divider.log]]]
+    file delete -force $root
+    list $failed [string match {*restart deck failed*} $message] $::env(SIGNOFF_DIR) [info exists ::env(DIVIDER_DECKS)] \
+        [string equal $log "restarts in [file join $root run] with restart"]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -result {1 1 caller 0 1}
