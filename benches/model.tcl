@@ -120,8 +120,7 @@ while {[llength $pending] || [llength $running]} {
         set fitted $parameters
         if {[dict exists $run hop]} {
             set run [hop::run $plan $name $max_step $vdd $root]
-            dict set fitted restart_delay [dict get $restart delay]
-            dict set fitted restart_phase 0
+            set fitted [hop::parameters $parameters $restart]
         }
         set layout [model::deck [file join $folder $name.sp] $fitted $run]
         dict set running $name [list [model::start $folder [file join $folder $name.sp] $osdi $vvp] $layout]

@@ -62,6 +62,12 @@ proc hop::run {plan name max_step vdd root {t_close 13.5e-9}} {
         max_step $max_step vdd $vdd root $root
 }
 
+# The fitted model with the divider's fixed restart delay, and no phase of
+# its own, since restart_offset gives it.
+proc hop::parameters {parameters restart} {
+    dict merge $parameters [dict create restart_delay [dict get $restart delay] restart_phase 0]
+}
+
 # CPU of a hop run from its log and the shell's record: the analysis time
 # at the pause and at the end, and the CPU of a 2 us hop at the rate of
 # the hops.

@@ -130,6 +130,11 @@ test deck-2 {the deck records freq, pauses at the first write and takes the rest
         [regexp {restart_delay=7e-11 restart_phase=0} $text] [regexp -line {^ndco .* restart_offset phase .* lead freq freq_count_0 } $text]
 } -result {1 1 1 1}
 
+test deck-2a {the restart delay goes into the parameters with no phase of its own} -body {
+    set fitted [hop::parameters [dict create bands 5 restart_phase 0.5] [dict create delay 70.6e-12 delays {70.6e-12}]]
+    list [dict get $fitted restart_delay] [dict get $fitted restart_phase] [dict get $fitted bands]
+} -result {70.6e-12 0 5}
+
 test deck-3 {an offset of a whole period fails} -body {
     set parameters [dict create preset_band 31]
     model::deck [file join [tcltest::temporaryDirectory] never_written.sp] $parameters [dict create name bad cycles 10 start 1 \
