@@ -42,10 +42,11 @@ if {![dict exists $logic_powers [spice::env SIGNOFF_CORNER]]} {
 set logic_power [dict get $logic_powers [spice::env SIGNOFF_CORNER]]
 
 # The logic's clock pin follows the source edge by the reference buffer,
-# 41 ps at tt. The tree's mean latency to the flops is the flow's at its
-# Liberty corner, and their mean at tt.
+# 41 ps at tt. The tree's mean latency to the flops is the flow bench's at
+# its Liberty corner (171 to 227 ps slow, 88 to 123 ps fast, on the flow
+# run of e426ede), and the mean of the two at tt.
 set logic_delay 40e-12
-set logic_latency [dict get {tt 110e-12 ss 140e-12 ff 75e-12} [spice::env SIGNOFF_CORNER]]
+set logic_latency [dict get {tt 152e-12 ss 199e-12 ff 106e-12} [spice::env SIGNOFF_CORNER]]
 set edge_time 20e-12
 
 # The decks with the ring take a 2.5 ps maximum step. At 5 ps the whole deck
