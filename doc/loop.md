@@ -41,15 +41,15 @@ The bench prints each figure (`bypass_freq_error_ppm`, `bypass_period_spread_ppm
 
 ## Supply and return
 
-Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd_dco and to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load. The logic's clock input loads ref_clk with the routed flow's figure, 2.18 fF of root buffer input and 5.24 fF of its own wire (flow bench in the clean-clone `.ci/run` of 70122e2, `ref_clk_load_ff` = 7.419).
+Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). vdd_dco has a bump of its own: a second 50 mOhm·res_scale and 50 pH from the source to its own tile node, and 0.25 Ohm·res_scale from there to vdd_dco. The return stays shared, so the other blocks' and the logic's return current still crosses the ring (`spice::dco_grid_lines`). Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load. The logic's clock input loads ref_clk with the routed flow's figure, 2.18 fF of root buffer input and 5.24 fF of its own wire (flow bench in the clean-clone `.ci/run` of 70122e2, `ref_clk_load_ff` = 7.419).
 
-The logic draws its charge as a 200 ps triangle after each rising reference edge, sized for an estimate of 0.1 mW (0.57 pC a cycle at 0.7 V). The flow bench now gives the logic's power in lock from a gate-level run of the routed netlist (Loop logic notes, Power in lock): 1.190 mW at its fast Liberty corner and 0.758 mW at its slow one on the logic before the seeded search (flow bench at 94ea061), and 1.320 and 0.845 mW with it (clean-clone `.ci/run` of 70122e2), which is 7.5 pC a cycle. The decks do not take it yet, because the stated network cannot keep that charge off the ring. In `signoff sim signoff/dhara.toml loop --corner tt` on d12f1c6 with logic_power set to 1.19 mW:
+The logic draws the flow bench's power in lock (Loop logic notes, Power in lock): 1.320 mW at tt and ff from its fast Liberty corner, and 0.845 mW at ss from its slow one (clean-clone `.ci/run` of a34f2e8), which is 7.5 and 4.8 pC a cycle at 0.7 V. The charge is a triangle on vdd that starts at the logic's clock pin, 40 ps after each rising source edge (the reference buffer's delay at tt), peaks at the clock tree's mean latency to the flops and ends at twice it. The latency is the flow bench's `clock_latency_*` at the kit's slow corner for ss (171 to 227 ps, mean 199 ps) and fast corner for ff (88 to 123 ps, mean 106 ps), and the mean of the two, 152 ps, at tt (`tclsh benches/flow.tcl lock` on the flow run of `signoff sim signoff/dhara.toml flow` at e426ede). Power subtracts the nominal 1.320 or 0.845 mW, while the pulse delivers its charge at the drooping vdd, so the block power reads about 0.09 mW low.
 
-- In the search decks vdd_dco swung from 0.666 to 0.721 V (9 mV peak to peak with the estimate), and the DCO periods after each pulse ran from 180 to 213 ps for about 2 ns. The 5 ns window of the search spans 1.25 reference cycles, so the readings moved with the ripple, and the fine step read 2.6787 MHz against 2.3734 MHz.
-- The start-up normalised on that fit to KP 2977 in place of 3792, and the transistor run settled to -1381 ppm over its window, 63.1% from the model's phase step (limit 20%).
-- The settling run locked (11.55 ppm), and the spur read -34.34 dBc against the -35 dBc limit, at 15.670 mW.
+The search decks put the logic's pulses at 3 and 7 ns and read each setting over exactly one reference cycle, 5 to 9 ns, 2 ns after each pulse, where the package ringing has died down. The mean comes from the ring's phase interpolated between the crossings on either side of each end (`measure::window_frequency`), since a first-to-last span leaves out part of a cycle at each end, which the ringing biases. The decks run on to 10 ns for the crossing after the window.
 
-The charge reaches vdd_dco through the tile node, where only the package and 1 pF hold it, and it rings with the package inductance for about 2 ns after each pulse. To take the flow's figure the logic needs decoupling of its own, large enough that its current is smooth before it reaches the shared tile node, or vdd_dco needs a filter or regulator. Either changes the stated network, so it waits for a review (pending item logic_supply). The search window would also have to span whole reference cycles.
+This network follows a finding of the review of the logic's supply (DR55 to DR59 in the design review). With the 200 ps pulse at 1.19 mW on the earlier network, where vdd_dco hung from the shared tile node, the tile node carried the logic's charge through the package, and vdd_dco rang by 55 mV peak to peak after each pulse (`signoff sim signoff/dhara.toml loop --corner tt` on d12f1c6). The search window then spanned 1.25 reference cycles, the fine step read 2.6787 against 2.3734 MHz, the transistor run lay 63.1% from the model, and the spur read -34.34 dBc against the -35 dBc limit. With the own bump and the window of one whole cycle, but still the 200 ps pulse 20 ps after the source edge and 1.320 mW (the same command on e426ede), the loop locked at 11.00 ppm with a spur of -36.59 dBc, but the phase step read 19.8%: the pulse began before the logic's clock had reached it and drooped the TDC's supply while it sampled, where the sample decks that fit the model run without the pulse.
+
+The integration must keep vdd_dco on its own package net back to the regulator. The own bump gives its 6 dB of spur only if the two paths are apart. With a quarter of the 50 mOhm and 50 pH common to both, the logic's share of the spur rises from about -40.3 to -38.4 dBc, and with all of it common to -34.3 dBc (linear decks of the review).
 
 Each tile node carries 1 pF of grid capacitance, also an estimate. Without it the tile nodes are set by the package inductors alone, and a step in current (such as the release of a held node at the start) has no finite solution. The lossless 1 pF rings with the package inductance at 22 GHz with a Q near 140, which no grid shows, and the solver follows that ringing with steps of about 3 ps in the settling run. 7 Ohm in series with each 1 pF damped it and cut the settling run's time points by a third in a 60 ns scratch run at tt, but the jitter bench's kicked run at ss then stopped with a time step too small at the tile node (clean-clone run of db5e537), so the capacitance stays lossless for now.
 
