@@ -26,6 +26,17 @@ set lock_cycles 100                   ;# closed-loop cycles of the settling run
 set check_cycles 10                   ;# closed-loop cycles of the transistor run started in lock
 set check_error 40e-12                ;# div leads by this much when the transistor run closes
 
+# The frequency-step run closes with div on the reference and FINE written
+# that many LSB above the preset, so the DCO runs slow and div falls behind,
+# away from code 16. On the model with each corner's fit (its cell delay and
+# fine step) the peak was 6.4 cells at tt with 7 LSB, 6.2 at ss with 7 and
+# 6.2 at ff with 8, where 7 gave only 5.4. The bench prints the model's peak
+# at its own corner beside the run's.
+set freq_step_offsets {tt 7 ss 7 ff 8}
+set freq_step_cycles 20               ;# the integral path needs more than ten
+set freq_step_error 0
+set freq_step_fine_range {17 46}      ;# preset fine codes with no band walk in the run
+
 # The model copies the closing edge's lead, and the first correction reaches
 # the ring after the next edge, so the two runs agree on these edges whatever
 # the loop's gains.
@@ -509,11 +520,14 @@ proc write_points {edges writes bit} {
 # holds KP and KI in register units, or nothing for their reset values. The
 # closing edge writes CTRL to lock mode when close is set. Returns the
 # source lines and the port nets.
-proc stimulus {edges close {gains {}}} {
+proc stimulus {edges close {gains {}} {fine_code {}}} {
     global edge_coarse edge_fine band fine fast_edges vdd dither
+    if {$fine_code eq {}} {
+        set fine_code $fine
+    }
     set edge_lock [llength $fast_edges]
     set address [dict create $edge_coarse 2 $edge_fine 3]
-    set data [dict create $edge_coarse $band $edge_fine $fine]
+    set data [dict create $edge_coarse $band $edge_fine $fine_code]
     set enable [dict create $edge_coarse 1 $edge_fine 1]
     foreach {name register} {kp 4 ki 5} {
         if {[dict exists $gains $name]} {
@@ -547,18 +561,18 @@ proc stimulus {edges close {gains {}}} {
 # WHOLE DECK
 # Sources only, so that a run can alter them when it has placed its closing
 # edge. The commands come over the pipe.
-proc source_lines {edges {gains {}}} {
+proc source_lines {edges {gains {}} {fine_code {}}} {
     global power_ramp
-    lassign [stimulus $edges 1 $gains] lines port
+    lassign [stimulus $edges 1 $gains $fine_code] lines port
     return [split [join [list {*}[supply_lines $edges $power_ramp] {*}$lines] \n] \n]
 }
 
-proc pll_deck {path edges} {
+proc pll_deck {path edges {fine_code {}}} {
     global root options
-    lassign [stimulus $edges 1] stimulus_lines port
+    lassign [stimulus $edges 1 {} $fine_code] stimulus_lines port
     set readback [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format reg_rdata_%d $k}]
     set lines [list "dhara-tile closed loop" [spice::preamble $root {dco tdc divider logic_cosim pll_top} merged]]
-    lappend lines {*}[source_lines $edges] \
+    lappend lines {*}[source_lines $edges {} $fine_code] \
         "vreg_re reg_re 0 0" \
         "xtop ref_in clk_out vdd vdd_dco vss rst_n reg_we $port locked reg_error reg_re [join $readback] lock_lost cal_fail pll_top" \
         "croot clk_out vss {10f*cap_scale}" \
@@ -780,48 +794,52 @@ proc finish_settling {settling} {
 }
 
 # MODEL AGAINST TRANSISTORS
-# The transistor run is the loop's response to a phase step: the loop closes
-# on its held preset with div leading by about the check error. The model
+# Each transistor run is the loop's response to a step. The check run closes
+# on its held preset with div leading by about the check error, a phase
+# step. The frequency-step run closes with div on the reference and the
+# fine code above the preset, so the loop must pull the DCO back. The model
 # takes the same start, gains and codes, with its law moved to the DCO
 # frequency that the transistor run had in bypass, and returns its div lead
 # at each reference edge from closing on.
-proc model_phase_step {model lead f_bypass} {
-    global dir vdd ratio fine check_cycles root
-    set parameters [model::match_frequency [dict get $model parameters] $fine $f_bypass]
-    set folder [file join $dir phase_step]
+proc model_step {model name cycles lead f_bypass offset} {
+    global dir vdd ratio fine root
+    set parameters [model::match_frequency [dict get $model parameters] [expr {$fine + $offset}] $f_bypass]
+    set folder [file join $dir $name]
     file mkdir $folder
-    set deck [file join $folder phase_step.sp]
-    set layout [model::deck $deck $parameters [dict create name phase_step cycles $check_cycles lead $lead \
-        step 0 step_cycle 0 fine_offset 0 ratio $ratio max_step 10p vdd $vdd root $root {*}[dict get $model gains]]]
+    set deck [file join $folder $name.sp]
+    set layout [model::deck $deck $parameters [dict create name $name cycles $cycles lead $lead \
+        step 0 step_cycle 0 fine_offset $offset ratio $ratio max_step 10p vdd $vdd root $root {*}[dict get $model gains]]]
     spice::finish [model::start $folder $deck [dict get $model osdi] [dict get $model vvp]]
-    model::run_leads [file join $folder phase_step.txt] [dict get $layout t_stop] $vdd
+    model::run_leads [file join $folder $name.txt] [dict get $layout t_stop] $vdd
 }
 
 # TRANSISTOR RUN
-# The whole deck starts in bypass on the preset codes and pauses two whole
-# div periods after the plates have settled. Those last two periods before
-# the pause are judged there, and the closing edge is placed on a later div
-# edge, predicted from their mean period, so that div leads ref_clk by the
-# error wanted. The reference, the gain writes, the write that closes the
-# loop and the logic's load are then altered from the pause on.
-proc start_closed {name cycles saves {step {}}} {
-    global dir t_codes_settled t_ref closed_step
+# The whole deck starts in bypass on the preset codes, or with the fine code
+# offset, and pauses two whole div periods after the plates have settled.
+# Those last two periods before the pause are judged there, and the closing
+# edge is placed on a later div edge, predicted from their mean period, so
+# that div leads ref_clk by the error wanted. The reference, the gain
+# writes, the write that closes the loop and the logic's load are then
+# altered from the pause on. tail is the time kept after the last edge.
+proc start_closed {name cycles saves {step {}} {offset 0} {tail 0.2e-9}} {
+    global dir t_codes_settled t_ref closed_step fine
     if {$step eq {}} {
         set step $closed_step
     }
     set t_pause [whole_ps [expr {$t_codes_settled + 12.5e-9}]]
-    set t_latest [whole_ps [expr {$t_pause + 7.5e-9 + $cycles * $t_ref + 0.2e-9}]]
+    set t_latest [whole_ps [expr {$t_pause + 7.5e-9 + $cycles * $t_ref + $tail}]]
     set provisional [edge_train 1.0 0]
+    set fine_code [expr {$fine + $offset}]
     set deck [file join $dir $name.sp]
-    pll_deck $deck $provisional
+    pll_deck $deck $provisional $fine_code
     set session [spice::open_session $dir $deck]
     set session [spice::send $session [join [list \
         "save [join $saves { }]" \
         "stop when time > $t_pause" \
         "tran 1p $t_latest 0 $step uic" \
         "wrdata ${name}_bypass.txt v(xtop.dco_clk) v(xtop.div) v(xtop.ref_clk)"] \n]]
-    return [dict create session $session name $name cycles $cycles saves $saves \
-        t_pause $t_pause t_latest $t_latest provisional $provisional]
+    return [dict create session $session name $name cycles $cycles saves $saves step $step offset $offset \
+        tail $tail fine $fine_code t_pause $t_pause t_latest $t_latest provisional $provisional]
 }
 
 # The bypass figures, printed once the transistor run has passed its end.
@@ -831,10 +849,19 @@ proc bypass_figures {bypass_ppm ref_delay} {
     puts "ref_buffer_delay_ps = [format %.2f [expr {$ref_delay * 1e12}]]"
 }
 
-proc finish_closed {run error gains} {
+# Lines of the check run keep their old prefix, which the sensitivity
+# runner reads.
+proc run_prefix {run} {
+    expr {[dict get $run name] eq "check" ? "bypass" : "frequency step, bypass"}
+}
+
+# Waits for a run's pause, judges its bypass, places the closing edge and
+# resumes the run without waiting for its end.
+proc close_loop {run error gains} {
     global dir half ratio f_target t_codes_settled t_ref plate_tau
     set session [dict get $run session]
     set name [dict get $run name]
+    set prefix [run_prefix $run]
     set t_pause [dict get $run t_pause]
     spice::wait $session
 
@@ -843,24 +870,24 @@ proc finish_closed {run error gains} {
     set times [measure::column $waves time]
     set div_edges [measure::within [measure::crossings $times [measure::column $waves v(xtop.div)] $half rise] $t_codes_settled $t_pause]
     if {[llength $div_edges] < 3} {
-        error "loop: [llength $div_edges] div edges in bypass between [expr {$t_codes_settled * 1e9}] and [expr {$t_pause * 1e9}] ns, not 3"
+        error "loop: [llength $div_edges] div edges in bypass of the $name run between [expr {$t_codes_settled * 1e9}] and [expr {$t_pause * 1e9}] ns, not 3"
     }
     set div_edges [lrange $div_edges end-2 end]
     set clock_edges [measure::crossings $times [measure::column $waves v(xtop.dco_clk)] $half rise]
     set counts [measure::edge_counts $clock_edges $div_edges]
     set periods [lmap a [lrange $div_edges 0 end-1] b [lrange $div_edges 1 end] {expr {$b - $a}}]
     set bypass_ppm [lmap p $periods {measure::ppm [expr {$ratio / $p}] $f_target}]
-    puts "bypass: plate time constant [format %.2f [expr {$plate_tau * 1e9}]] ns, periods judged from [format %.2f [expr {[lindex $div_edges 0] * 1e9}]] ns"
-    puts "bypass: DCO edges a div period $counts"
-    puts "bypass: DCO frequency over each of the last two div periods [lmap p $bypass_ppm {format %.1f $p}] ppm"
+    puts "$prefix: plate time constant [format %.2f [expr {$plate_tau * 1e9}]] ns, periods judged from [format %.2f [expr {[lindex $div_edges 0] * 1e9}]] ns"
+    puts "$prefix: DCO edges a div period $counts"
+    puts "$prefix: DCO frequency over each of the last two div periods [lmap p $bypass_ppm {format %.1f $p}] ppm"
     set judged [expr {[lindex $periods 0] + [lindex $periods 1]}]
     set ppm [measure::ppm [expr {2 * $ratio / $judged}] $f_target]
-    puts "bypass: frequency over the two periods [format %.1f $ppm] ppm"
+    puts "$prefix: frequency over the two periods [format %.1f $ppm] ppm"
     if {[llength [lsearch -all -not -exact $counts $ratio]]} {
-        error "loop: the whole deck counts $counts DCO edges in its div periods in bypass, not $ratio"
+        error "loop: the whole deck counts $counts DCO edges in its div periods in bypass of the $name run, not $ratio"
     }
     set ref_delay [buffer_delay $times [measure::column $waves v(xtop.ref_clk)]]
-    puts "bypass: reference buffer delay [format %.2f [expr {$ref_delay * 1e12}]] ps"
+    puts "$prefix: reference buffer delay [format %.2f [expr {$ref_delay * 1e12}]] ps"
 
     # CLOSING EDGE
     # The gain writes take two edges 1 ns apart after the pause.
@@ -880,22 +907,127 @@ proc finish_closed {run error gains} {
         }
     }
     if {$t_close eq {}} {
-        error "loop: no div edge to close on within three periods after the pause"
+        error "loop: no div edge to close on within three periods after the pause of the $name run"
     }
     set edges [edge_train $t_close [expr {[dict get $run cycles] + 1}] $gain_edges]
-    set t_stop [whole_ps [expr {$t_close + [dict get $run cycles] * $t_ref + 0.2e-9}]]
+    set t_stop [whole_ps [expr {$t_close + [dict get $run cycles] * $t_ref + [dict get $run tail]}]]
     if {$t_stop > [dict get $run t_latest]} {
-        error "loop: the run would stop at $t_stop s, after its analysis ends"
+        error "loop: the $name run would stop at $t_stop s, after its analysis ends"
     }
+    set fine_code [dict get $run fine]
     set commands [list "delete all" \
-        {*}[source_alters [source_lines [dict get $run provisional]] [source_lines $edges $gains] $t_pause] \
+        {*}[source_alters [source_lines [dict get $run provisional] {} $fine_code] [source_lines $edges $gains $fine_code] $t_pause] \
         "stop when time > $t_stop" \
         "resume" \
         "rusage time" \
         "wrdata $name.txt [join [dict get $run saves] { }]"]
-    spice::wait [spice::send $session [join $commands \n]]
-    set log [spice::close_session $session]
-    return [list $t_close $bypass_ppm $ref_delay $t_stop $log]
+    dict set run session [spice::send $session [join $commands \n]]
+    dict set run closed [list $t_close $bypass_ppm $ref_delay $t_stop]
+    return $run
+}
+
+# Waits for a resumed run to end. Returns the closing edge, the bypass
+# figures, the stop time and the log.
+proc end_closed {run} {
+    spice::wait [dict get $run session]
+    set log [spice::close_session [dict get $run session]]
+    return [list {*}[dict get $run closed] $log]
+}
+
+proc finish_closed {run error gains} {
+    end_closed [close_loop $run $error $gains]
+}
+
+# At ss and a 2.5 ps step the check run stopped with a time step too small
+# at vdd_dco's sense branch 3.2 ns after the pause, among the gain writes
+# and the closing edge, the runaway of a Newton iterate with no voltage
+# limiting. A run that stops so starts once more at a smaller step, whose
+# time points fall elsewhere, and runs through to its end.
+proc retry_closed {run error gains message} {
+    global dir closed_step closed_retry_step
+    if {![string match "*imestep too small*" $message]} {
+        catch {spice::close_session [dict get $run session]}
+        error $message
+    }
+    set name [dict get $run name]
+    set figure [expr {$name eq "check" ? "check_run" : $name}]
+    set label [expr {$name eq "check" ? "check run" : "frequency-step run"}]
+    # The stopped run's log is kept, and its failure line stays out of the
+    # bench's output, which a sign-off run reads.
+    if {![catch {spice::close_session [dict get $run session]} text] && ![catch {spice::times_seconds $text {the stopped run's log}} seconds]} {
+        puts "${figure}_stopped_cpu_s = [format %.0f $seconds]"
+    }
+    file rename -force [file join $dir $name.log] [file join $dir ${name}_stopped.out]
+    puts "$label: stopped before its end at the [string map {p { ps}} $closed_step] maximum step (${name}_stopped.out), run again at a [string map {p { ps}} $closed_retry_step] maximum step"
+    set again [start_closed $name [dict get $run cycles] [dict get $run saves] $closed_retry_step \
+        [dict get $run offset] [dict get $run tail]]
+    finish_closed $again $error $gains
+}
+
+# The end of a run that close_loop resumed, or that failed before it
+# resumed, with one retry at the smaller step.
+proc complete_closed {run state error gains} {
+    lassign $state status value
+    if {$status eq "resumed"} {
+        if {![catch {end_closed $value} closed]} {
+            return $closed
+        }
+        return [retry_closed $value $error $gains $closed]
+    }
+    retry_closed $run $error $gains $value
+}
+
+proc resume_closed {run error gains} {
+    if {[catch {close_loop $run $error $gains} resumed]} {
+        return [list failed $resumed]
+    }
+    return [list resumed $resumed]
+}
+
+# FREQUENCY STEP
+# The run is judged by its own checks, apart from the lock tests, and the
+# model is compared with it only where it passes them.
+proc judge_frequency_step {model closed} {
+    global dir half ratio f_target t_ref freq_step_offset freq_step_cycles matched_edges
+    lassign $closed t_close bypass_ppm ref_delay t_stop log
+    puts "freq_step_cpu_s = [format %.0f [spice::times_seconds $log {the frequency-step run's log}]]"
+    set waves [measure::read_table [file join $dir freq_step.txt]]
+    set times [measure::column $waves time]
+    set ref_edges [measure::crossings $times [measure::column $waves v(xtop.ref_clk)] $half rise]
+    set t_pin [edge_after $ref_edges $t_close]
+    set codes [read_codes $waves $ref_edges $t_pin $t_stop xtop.]
+    set clock_edges [measure::crossings $times [measure::column $waves v(xtop.dco_clk)] $half rise]
+    set div_edges [measure::within [measure::crossings $times [measure::column $waves v(xtop.div)] $half rise] [expr {$t_pin - 1e-9}] $t_stop]
+    set counts [measure::edge_counts $clock_edges $div_edges]
+    set errors [measure::edge_errors [measure::within $ref_edges $t_pin $t_stop] $div_edges]
+
+    set f_bypass [expr {$f_target * (1 + [tcl::mathop::+ {*}$bypass_ppm] / 2 * 1e-6)}]
+    set model_errors [model_step $model freq_step $freq_step_cycles [lindex $errors 0] $f_bypass $freq_step_offset]
+    set compared [expr {min([llength $model_errors], [llength $errors])}]
+    if {$compared < $freq_step_cycles + 1} {
+        error "loop: $compared div edges of the frequency step to compare with the model, not [expr {$freq_step_cycles + 1}]"
+    }
+    set model_errors [lrange $model_errors 0 [expr {$compared - 1}]]
+    set errors [lrange $errors 0 [expr {$compared - 1}]]
+    set cell [dict get $model parameters cell_delay]
+    puts "frequency step, model: div-to-reference error [lmap e $model_errors {format %.1f [expr {$e * 1e12}]}] ps"
+    puts "frequency-step run: codes $codes, DCO edges a div period $counts"
+    puts "frequency-step run: div-to-reference error [lmap e $errors {format %.1f [expr {$e * 1e12}]}] ps"
+
+    set decision [measure::frequency_step_decision [dict create bypass_ppm $bypass_ppm codes $codes \
+        counts $counts ratio $ratio errors $errors least_periods [expr {$freq_step_cycles - 2}]]]
+    puts "frequency-step run: [dict get $decision reason]"
+    puts "freq_step_bypass_ppm = [format %.1f [expr {[tcl::mathop::+ {*}$bypass_ppm] / 2}]]"
+    puts "freq_step_peak_ps = [format %.2f [expr {[dict get $decision peak] * 1e12}]]"
+    puts "freq_step_peak_cells = [format %.2f [expr {-[dict get $decision peak] / $cell}]]"
+    puts "freq_step_model_peak_cells = [format %.2f [expr {-[tcl::mathfunc::min {*}$model_errors] / $cell}]]"
+    puts "freq_step_passed = [dict get $decision passed]"
+    if {[dict get $decision passed]} {
+        puts "freq_step_all_edges_pct = [format %.1f [measure::normalised_rms_pct $model_errors $errors]]"
+        puts "freq_step_error_pct = [format %.1f [measure::phase_step_rms_pct $model_errors $errors $matched_edges]]"
+    } else {
+        puts "the model is not compared with a frequency-step run that failed its checks"
+    }
 }
 
 # SETTLING STEP
@@ -942,35 +1074,39 @@ if {[lindex $argv 0] eq "whole"} {
     set check_locked 1
     set div_name v(xtop.div)
 } else {
-    # TWO RUNS
-    # The transistor run starts right after the search, and the model's
-    # start-up and the settling run beside it.
+    # THREE RUNS
+    # The frequency-step run is the longest of the bench, so it starts first,
+    # right after the search, and the check run beside it. The model's
+    # start-up and the settling run follow while both are in bypass.
     set saves [list v(xtop.dco_clk) v(xtop.ref_clk) v(xtop.div) v(vdd) v(vdd_dco) i(vsense_pll) i(vsense_dco) \
         {*}[lmap n $tdc_nets {format v(xtop.%s) $n}] \
         {*}[lmap n {0 1 2 3 4 5 6} {format v(xtop.fine_therm_%d) $n}] {*}[lmap n {0 1 2} {format v(xtop.fine_bin_%d) $n}]]
+    set step_saves [list v(xtop.dco_clk) v(xtop.ref_clk) v(xtop.div) {*}[lmap n $tdc_nets {format v(xtop.%s) $n}]]
+    set corner [spice::env SIGNOFF_CORNER]
+    if {![dict exists $freq_step_offsets $corner]} {
+        error "loop: no frequency-step offset for corner '$corner'"
+    }
+    set freq_step_offset [dict get $freq_step_offsets $corner]
+    puts "freq_step_offset_lsb = $freq_step_offset"
+    lassign $freq_step_fine_range fine_low fine_high
+    set freq_step {}
+    set freq_step_failure {}
+    if {$fine < $fine_low || $fine > $fine_high} {
+        set freq_step_failure "preset fine code $fine lies outside $fine_low to $fine_high, where a band walk could fall in the run, so it was not run"
+    } else {
+        # A slack tail keeps the last div edge inside the run at ss, where
+        # it falls up to about 0.16 ns after its reference edge.
+        set freq_step [start_closed freq_step $freq_step_cycles $step_saves {} $freq_step_offset 0.5e-9]
+    }
     set check [start_closed check $check_cycles $saves]
     set samples [finish_samples $sample_run]
     set model [start_up $samples]
     set settling [start_settling $model $samples]
-    # At ss and a 2.5 ps step the run stopped with a time step too small at
-    # vdd_dco's sense branch 3.2 ns after the pause, among the gain writes
-    # and the closing edge, the runaway of a Newton iterate with no voltage
-    # limiting. A run that stops so starts once more at a smaller step,
-    # whose time points fall elsewhere.
-    if {[catch {finish_closed $check $check_error [dict get $model gains]} closed]} {
-        if {![string match "*imestep too small*" $closed]} {
-            error $closed
-        }
-        # The stopped run's log is kept, and its failure line stays out of
-        # the bench's output, which a sign-off run reads.
-        if {![catch {spice::close_session [dict get $check session]} text] && ![catch {spice::times_seconds $text {the stopped run's log}} seconds]} {
-            puts "check_run_stopped_cpu_s = [format %.0f $seconds]"
-        }
-        file rename -force [file join $dir check.log] [file join $dir check_stopped.out]
-        puts "check run: stopped before its end at the [string map {p { ps}} $closed_step] maximum step (check_stopped.out), run again at a [string map {p { ps}} $closed_retry_step] maximum step"
-        set check [start_closed check $check_cycles $saves $closed_retry_step]
-        set closed [finish_closed $check $check_error [dict get $model gains]]
+    set gains [dict get $model gains]
+    if {$freq_step ne {}} {
+        set freq_step_state [resume_closed $freq_step $freq_step_error $gains]
     }
+    set closed [complete_closed $check [resume_closed $check $check_error $gains] $check_error $gains]
     lassign $closed t_close bypass_ppm ref_delay t_stop log
     bypass_figures $bypass_ppm $ref_delay
     puts "check_run_cpu_s = [format %.0f [spice::times_seconds $log {the transistor run's log}]]"
@@ -1002,7 +1138,7 @@ if {[lindex $argv 0] eq "whole"} {
 
     # The model from the same start, at the mean bypass frequency.
     set f_bypass [expr {$f_target * (1 + [tcl::mathop::+ {*}$bypass_ppm] / 2 * 1e-6)}]
-    set model_errors [model_phase_step $model [lindex $errors 0] $f_bypass]
+    set model_errors [model_step $model phase_step $check_cycles [lindex $errors 0] $f_bypass 0]
     set compared [expr {min([llength $model_errors], [llength $errors])}]
     if {$compared < $check_cycles} {
         error "loop: $compared div edges to compare with the model, not $check_cycles"
@@ -1043,6 +1179,15 @@ if {[lindex $argv 0] eq "whole"} {
     dict with result {}
     puts "settling_run_cpu_s = [format %.0f $cpu]"
     puts "settling run: [format %.1f [expr {($t_stop - $t_pin) * 1e9}]] ns after closing, at a [string map {p { ps}} $settling_step] maximum step"
+
+    # A failure of the frequency-step run leaves its figures out and the
+    # lock figures as they are.
+    if {$freq_step ne {} && [catch {judge_frequency_step $model [complete_closed $freq_step $freq_step_state $freq_step_error $gains]} message]} {
+        set freq_step_failure $message
+    }
+    if {$freq_step_failure ne {}} {
+        puts "frequency-step run failed: $freq_step_failure"
+    }
     set div_name v(div)
 }
 

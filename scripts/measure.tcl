@@ -542,6 +542,99 @@ proc measure::check_decision {record} {
     return [dict create locked [expr {$reason eq "ok"}] reason $reason {*}$figures]
 }
 
+# Checks of the frequency-step run, which closes with the DCO slow by the
+# fine code offset. The record holds the frequency error of the last two
+# whole div periods in bypass, the TDC codes, DCO edge counts and edge
+# errors after closing, the ratio and the least count of div periods.
+# Returns passed, the first failed condition as reason, and the peak error.
+proc measure::frequency_step_decision {record} {
+    set lock_limit_ppm 500
+    set bypass_noise_ppm 250
+    set code_low 1
+    set code_high 15
+
+    # INPUT
+    foreach key {bypass_ppm codes counts ratio errors least_periods} {
+        if {![dict exists $record $key]} {
+            error "measure: frequency-step record has no '$key'"
+        }
+        set $key [dict get $record $key]
+    }
+    if {[llength $bypass_ppm] != 2} {
+        error "measure: bypass_ppm must hold the errors of two div periods, not '$bypass_ppm'"
+    }
+    foreach key {ratio least_periods} {
+        if {[llength [set $key]] != 1} {
+            error "measure: $key must be a single value, not '[set $key]'"
+        }
+    }
+    require_numbers bypass_ppm $bypass_ppm number
+    require_numbers codes $codes integer
+    require_numbers counts $counts integer
+    require_numbers ratio $ratio integer
+    require_numbers least_periods $least_periods integer
+    require_numbers errors $errors number
+    if {![llength $codes]} {
+        error "measure: frequency-step record holds no TDC codes"
+    }
+    if {[llength $errors] < 3} {
+        error "measure: [llength $errors] edge errors, at least 3 needed to judge a frequency step"
+    }
+
+    # FIGURES
+    lassign $bypass_ppm bypass_first bypass_last
+    set bypass_mean [expr {($bypass_first + $bypass_last) / 2.0}]
+    set peak 0.0
+    set peak_edge 0
+    set edge 0
+    foreach error $errors {
+        if {abs($error) > abs($peak)} {
+            set peak $error
+            set peak_edge $edge
+        }
+        incr edge
+    }
+    set bad_code {}
+    set cycle 0
+    foreach code $codes {
+        incr cycle
+        if {$code < $code_low || $code > $code_high} {
+            set bad_code [list $cycle $code]
+            break
+        }
+    }
+    set bad_count {}
+    set period 0
+    foreach count $counts {
+        incr period
+        if {$count != $ratio} {
+            set bad_count [list $period $count]
+            break
+        }
+    }
+
+    # CONDITIONS IN ORDER
+    set reason ok
+    if {abs($bypass_first - $bypass_last) > $bypass_noise_ppm} {
+        set reason "bypass periods read $bypass_first and $bypass_last ppm, more than $bypass_noise_ppm ppm apart, so the DCO is still moving"
+    } elseif {$bypass_mean > -$lock_limit_ppm} {
+        set reason "bypass frequency error $bypass_mean ppm is not a step beyond -$lock_limit_ppm ppm, the slow side"
+    } elseif {$bad_code ne {}} {
+        lassign $bad_code cycle code
+        set reason "TDC code $code in cycle $cycle after closing is outside $code_low to $code_high"
+    } elseif {[llength $counts] < $least_periods} {
+        set reason "only [llength $counts] whole div periods after closing, $least_periods needed"
+    } elseif {$bad_count ne {}} {
+        lassign $bad_count period count
+        set reason "div period $period after closing holds $count DCO edges, not $ratio"
+    } elseif {$peak >= 0} {
+        set reason [format "the largest edge error is %+.1f ps, with div early, against a DCO that runs slow" [expr {$peak * 1e12}]]
+    } elseif {abs([lindex $errors end]) >= abs($peak)} {
+        set reason [format "the edge error still grows at the last edge (%.1f ps), so the loop has not turned it" [expr {[lindex $errors end] * 1e12}]]
+    }
+    return [dict create passed [expr {$reason eq "ok"}] reason $reason peak $peak peak_edge $peak_edge bypass_mean $bypass_mean]
+}
+
 proc measure::normalised_rms_pct {model reference} {
     require_numbers "model errors" $model number
     require_numbers "reference errors" $reference number
