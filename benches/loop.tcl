@@ -28,10 +28,10 @@ set check_error 40e-12                ;# div leads by this much when the transis
 
 # The frequency-step run closes with div on the reference and FINE written
 # that many LSB above the preset, so the DCO runs slow and div falls behind,
-# away from code 16. On the model with each corner's fit (its cell delay and
-# fine step) the peak was 6.4 cells at tt with 7 LSB, 6.2 at ss with 7 and
-# 6.2 at ff with 8, where 7 gave only 5.4. The bench prints the model's peak
-# at its own corner beside the run's.
+# away from code 16. On the model with each corner's cell delay, fine step
+# and gains the peak was 6.4 cells at tt and ss with 7 LSB and 6.2 at ff
+# with 8, where 7 gave only 5.4. The bench prints the model's peak at its
+# own corner beside the run's.
 set freq_step_offsets {tt 7 ss 7 ff 8}
 set freq_step_cycles 20               ;# the integral path needs more than ten
 set freq_step_error 0

@@ -496,6 +496,82 @@ test check-15c {a bypass error of two values is required} -body {
 
 # A phase that walks 8 ps a cycle (div 2000 ppm slow) shrinks through zero
 # by drift alone.
+# FREQUENCY-STEP RUN
+# The tt record is the model's own run at 7 LSB, read as the bench reads
+# the whole deck.
+proc step_case {name} {
+    set in [open [file join [file dirname [info script]] cases freq_step_$name.txt]]
+    set record [read $in]
+    close $in
+    return $record
+}
+set stepped [step_case tt]
+
+proc step_decide {record args} {
+    set result [measure::frequency_step_decision [dict replace $record {*}$args]]
+    list [dict get $result passed] [dict get $result reason]
+}
+
+proc scaled {values factor {from 0}} {
+    set k 0
+    lmap value $values {expr {[incr k] > $from ? $value * $factor : $value}}
+}
+
+test fstep-1 {the tt record passes, with its peak of -85.6 ps at edge 13} -body {
+    set result [measure::frequency_step_decision $stepped]
+    list [dict get $result passed] [dict get $result reason] [format %.1f [expr {[dict get $result peak] * 1e12}]] \
+        [dict get $result peak_edge] [format %.1f [dict get $result bypass_mean]]
+} -result {1 ok -85.6 13 -3330.1}
+
+test fstep-2 {the same errors with div early fail} -body {
+    step_decide $stepped errors [scaled [dict get $stepped errors] -1]
+} -result {0 {the largest edge error is +85.6 ps, with div early, against a DCO that runs slow}}
+
+test fstep-3 {an error that walks on to the last edge, with no loop action, fails} -body {
+    step_decide $stepped errors [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} {expr {-13.3e-12 * $k}}]
+} -result {0 {the edge error still grows at the last edge (-266.0 ps), so the loop has not turned it}}
+
+test fstep-4 {a step inside the lock allowance fails} -body {
+    step_decide $stepped bypass_ppm {-300 -310}
+} -result {0 {bypass frequency error -305.0 ppm is not a step beyond -500 ppm, the slow side}}
+
+test fstep-5 {a step of the same size on the fast side fails} -body {
+    step_decide $stepped bypass_ppm {3331.6 3328.6}
+} -result {0 {bypass frequency error 3330.1 ppm is not a step beyond -500 ppm, the slow side}}
+
+test fstep-6 {a DCO still moving in bypass fails, in either order} -body {
+    list [step_decide $stepped bypass_ppm {-3000 -3400}] [step_decide $stepped bypass_ppm {-3400 -3000}]
+} -result {{0 {bypass periods read -3000 and -3400 ppm, more than 250 ppm apart, so the DCO is still moving}} {0 {bypass periods read -3400 and -3000 ppm, more than 250 ppm apart, so the DCO is still moving}}}
+
+test fstep-7 {a saturated code fails, at either end} -body {
+    set codes [dict get $stepped codes]
+    list [step_decide $stepped codes [lreplace $codes 13 13 0]] [step_decide $stepped codes [lreplace $codes 2 2 16]]
+} -result {{0 {TDC code 0 in cycle 14 after closing is outside 1 to 15}} {0 {TDC code 16 in cycle 3 after closing is outside 1 to 15}}}
+
+test fstep-8 {a div period of 21 edges fails, and so do too few periods} -body {
+    set counts [dict get $stepped counts]
+    list [step_decide $stepped counts [lreplace $counts 6 6 21]] [step_decide $stepped counts [lrange $counts 0 16]]
+} -result {{0 {div period 7 after closing holds 21 DCO edges, not 20}} {0 {only 17 whole div periods after closing, 18 needed}}}
+
+test fstep-9 {a record without its errors fails} -body {
+    measure::frequency_step_decision [dict remove $stepped errors]
+} -returnCodes error -match glob -result {*has no 'errors'*}
+
+test fstep-10 {a garbled edge error fails} -body {
+    measure::frequency_step_decision [step_case garbled]
+} -returnCodes error -match glob -result {*'-81,0e-12', which is not a finite number*}
+
+test fstep-11 {one bypass period fails} -body {
+    measure::frequency_step_decision [dict replace $stepped bypass_ppm -3330]
+} -returnCodes error -match glob -result {*two div periods*}
+
+test fstep-12 {the comparison leaves out the two matched edges: a model 20% high after them reads 20.0%, one of the wrong sign 220.0%} -body {
+    set errors [dict get $stepped errors]
+    list [format %.1f [measure::phase_step_rms_pct [scaled $errors 1.2 2] $errors 2]] \
+        [format %.1f [measure::phase_step_rms_pct [scaled $errors -1.2 2] $errors 2]] \
+        [format %.1f [measure::phase_step_rms_pct [scaled $errors 2.0 2] $errors 2]]
+} -result {20.0 220.0 100.0}
+
 test check-22 {the walking record is no lock} -body {
     decide $walking
 } -result {0 {edge error shrank from 40.0 ps at closing to 24.0 ps over the last three cycles, not by more than the 18.0 ps that a 500 ppm offset gives alone}}
