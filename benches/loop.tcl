@@ -1094,8 +1094,8 @@ if {[lindex $argv 0] eq "whole"} {
     if {$fine < $fine_low || $fine > $fine_high} {
         set freq_step_failure "preset fine code $fine lies outside $fine_low to $fine_high, where a band walk could fall in the run, so it was not run"
     } else {
-        # A slack tail keeps the last div edge inside the run at ss, where
-        # it falls up to about 0.16 ns after its reference edge.
+        # The last div edge falls the buffer delay and the error after its
+        # source edge, 0.14 ns at tt and more at ss, so the run keeps 0.5 ns.
         set freq_step [start_closed freq_step $freq_step_cycles $step_saves {} $freq_step_offset 0.5e-9]
     }
     set check [start_closed check $check_cycles $saves]

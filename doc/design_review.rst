@@ -609,17 +609,19 @@ out of it.
        0.8 and 1.25 read about 17%.
      - model_frequency_step can neither be judged by the lock tests nor
        resolve G
-     - Not built yet. The frequency step comes with the model bench: a
-       reference-frequency step that peaks at about 6 LSB on the side away
-       from code 16, from a preset fine code within 17 to 46, compared over
-       at least 20 cycles and judged apart from the 500 ppm tests, started
-       first at each corner.
-     - row model_frequency_step (pending); the sensitivity table in the
-       Loop model notes takes its column with it (*to come*)
-     - unit tests check-22 to check-26c (the ff record of that run gives
-       lock, and no lock against a model 3 ps a cycle slower); the ``loop``
-       bench at every corner. The tt record of d2259ab that the review
-       names was not kept, so it is not a test case.
+     - The loop bench runs the whole deck a second time from the same
+       bypass with FINE 7 LSB above the preset (8 at ff), which peaks at
+       6.2 to 6.4 TDC cells on the model with div late, away from code 16.
+       It runs 20 cycles after closing and has checks of its own, apart
+       from the lock tests. A preset fine code outside 17 to 46 leaves it
+       out and the row fails. It starts first at each corner, and
+       ``freq_step_error_pct`` leaves out the two matched edges. The
+       sensitivity runner prints the frequency step beside the phase step.
+     - unit tests fstep-1 to fstep-12 and sens-1a, sens-3a, sens-3b and
+       sens-6; the ``loop`` bench's ``freq_step_error_pct`` at every corner
+       (run at tt only so far: 18.3% in ``signoff sim`` on b5404b0); the
+       frequency-step column of the sensitivity table in the Loop model
+       notes
    * - DR43
      - A target that band 0 reaches near fine 1 raised cal_fail. With the
        plant's band-0 period at 199.8 or 199.9 ps (5.0 GHz at fine 1.7 or
@@ -722,6 +724,6 @@ out of it.
      - CI time
      - CI's wall time and CPU are measured from the run folders and kept on
        the pending list (``ci_time``) against the 45-minute aim, with CI's
-       120 minutes as the hard bound. The frequency-step run, the long pole
-       to come, is to start first at each corner.
+       120 minutes as the hard bound. The frequency-step run, the long pole,
+       starts first at each corner.
      - the wall time and CPU of the clean-clone ``.ci/run`` in the README

@@ -393,7 +393,14 @@ test sens-1 {the loop record gives the bypass frequency, the gains and the trans
     list [format %.1f [expr {[dict get $record f_bypass] - 5e9}]] [dict get $record gains] \
         [llength [dict get $record errors]] [format %.1e [lindex [dict get $record errors] 4]] \
         [dict get $record parameters preset_fine] [dict get $record vdd]
-} -result {505000.0 {kp 3792 ki 2288} 11 2.5e-11 30 0.7}
+} -result {72750.0 {kp 3749 ki 2262} 11 2.2e-11 30 0.7}
+
+test sens-1a {the loop record gives the frequency step's offset, bypass frequency and transistor errors} -body {
+    set record [loop_record [file join $cases sensitivity_loop]]
+    list [dict get $record step_offset] [format %.1f [expr {[dict get $record step_f_bypass] - 5e9}]] \
+        [llength [dict get $record step_errors]] [format %.3e [lindex [dict get $record step_errors] 16]] \
+        [llength [dict get $record step_bench]]
+} -result {7 -16377000.0 21 -1.104e-10 21}
 
 test sens-2 {a garbled transistor error fails} -body {
     loop_record [file join $cases sensitivity_garbled]
@@ -402,6 +409,14 @@ test sens-2 {a garbled transistor error fails} -body {
 test sens-3 {a folder without the loop log fails} -body {
     loop_record [file join $cases no_such_loop]
 } -returnCodes error -match glob -result {*no loop bench log*}
+
+test sens-3a {a loop folder without the frequency-step run fails} -body {
+    loop_record [file join $cases sensitivity_no_step]
+} -returnCodes error -match glob -result {*no frequency-step run*}
+
+test sens-3b {a frequency-step run that failed its checks is not compared} -body {
+    loop_record [file join $cases sensitivity_step_failed]
+} -returnCodes error -match glob -result {*frequency-step run in * failed its checks*}
 
 test sens-4 {each gain patch scales the matched fine period and keeps the frequency at the preset} -body {
     set record [loop_record [file join $cases sensitivity_loop]]
@@ -431,3 +446,19 @@ test sens-5 {the KP patch writes twice the KP it is given, and KI as given} -bod
     file delete $path
     lmap t {3.5e-9 9.5e-9} {register_word $text reg_wdata 16 $t}
 } -result {5138 1550}
+
+test sens-6 {the fitted model's frequency step writes FINE 7 LSB above the preset and repeats the loop bench's own model run} -body {
+    set record [loop_record [file join $cases sensitivity_loop]]
+    set folder [file join $here .. build tests sensitivity step]
+    set model [variant_model $folder fitted]
+    set started [start_variant $record $model $folder freq_step]
+    set in [open [file join $folder freq_step freq_step.sp]]
+    set text [read $in]
+    close $in
+    set errors [finish_variant $record $started]
+    interp delete $model
+    list [register_word $text reg_wdata 16 5.5e-9] [llength $errors] \
+        [format %.1f [measure::normalised_rms_pct $errors [dict get $record step_bench]]] \
+        [format %.1f [measure::phase_step_rms_pct $errors [dict get $record step_errors] 2]]
+} -result {37 21 0.0 18.3}
+

@@ -3,7 +3,7 @@
 The loop bench (`benches/loop.tcl`, bench `loop`) closes the PLL at N = 20 (5.0 GHz) at the corner that signoff gives it. The whole deck runs at about 25 s of CPU a simulated ns, so a lock from a 60 ps error would take hours, and the bench takes the specification's two-run form. It runs in three steps.
 
 1. **DCO search.** The DCO with its code drivers, dco_buffer and clk_gate (closed, as a load) runs on the stated supply network with its codes from sources through 1 kOhm, and with its fine elements merged (DCO notes, Merged fine elements). One deck a setting, run side by side, each 10 ns long and read over 5 to 10 ns. Bands 0, 32 and 128 at fine 32 give a piecewise-linear guess of the band from 1/f, at a relative tolerance of 1e-3. The second round, at the configuration's 1e-4 like the transistor run, measures the guess at fine 16 and 48 (the fine step) and its neighbours at fine 32, and keeps the band nearest 5.0 GHz at fine 32. Where that band is at an end of those measured, the search goes on outward a band at a time. A band kept other than the guess gets its own fine step from two more decks at fine 16 and 48, since the step grows as f². A fifth run of the second round steps the fine code from 24 to 16 at 2 ns and prints `fine_step_memory_pct`, its frequency from one reference cycle after the step against the run held at 16, in % of one fine step. The TDC sample decks (below) start with the search, in a child of the bench, since they need only the corner.
-2. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, starts in bypass on the preset codes, with the off coarse plates preset, and pauses two whole div periods after they have settled (below). ngspice runs on a pipe, so the bench reads the run so far at the pause. It prints the DCO edges in each div period and judges the last two whole div periods before the pause, each on its own. The closing reference edge is then placed on a later div edge, predicted from the mean of those two periods, so that div leads ref_clk by 40 ps at the TDC pins. The reference, the gain writes, the write that closes the loop and the logic's pulse load are altered from the pause on, and the run resumes for ten reference cycles after closing.
+2. **Transistor run.** The whole deck (`spice/pll_top.sp`), every analog block on transistors and the logic through d_cosim, starts in bypass on the preset codes, with the off coarse plates preset, and pauses two whole div periods after they have settled (below). ngspice runs on a pipe, so the bench reads the run so far at the pause. It prints the DCO edges in each div period and judges the last two whole div periods before the pause, each on its own. The closing reference edge is then placed on a later div edge, predicted from the mean of those two periods, so that div leads ref_clk by 40 ps at the TDC pins. The reference, the gain writes, the write that closes the loop and the logic's pulse load are altered from the pause on, and the run resumes for ten reference cycles after closing. A second run of the whole deck, the frequency-step run, starts just before it from the same bypass with the fine code offset (Frequency step).
 3. **Start-up on the model.** The loop model (Loop model) is fitted at this corner from the search of step 1 and the TDC sample decks, and the logic's own start-up runs on it from reset: band search, acquisition, tracking and normalisation at all six ratios, then lock at N = 20. The gain set stored for N = 20 is written to KP and KI in steps 2 and 4. The sample decks (`tdc::find_threshold`, TDC notes) run eleven leads 2.5 ps apart from -10 to +15 ps and then four leads inside the gap found, so the step of the code from 8 to 9 is known to about 0.5 ps, and they also give the reference buffer's delay.
 4. **Settling run**, beside step 2. The specification's two-run form lets only the oscillator and dividers be behavioural, so this deck holds the model's fitted DCO and dividers (the Verilog-A DCO with its divided phase, freq_counter and restart) with the transistor TDC and reference buffer on the stated supply network, and the logic through d_cosim. div leaves the DCO through 1 kOhm and 1 fF of wire, and the reference comes through 1 kOhm and the reference buffer, as in the whole deck. It closes on the preset codes at 13.5 ns with div leading ref_clk by 60 ps, placed from the buffer delay of the sample decks, and runs until the lock detector has held 16 cycles (at most 120 cycles). It gives the settling time, the lock detector's decision and the frequency error over the last 16 cycles. Its forced maximum step is 5 ps (Time step and tolerance).
 
@@ -38,6 +38,53 @@ The test first compared the last change of the error alone. With the 3-bit dithe
 The allowance stays at 500 ppm, the bypass limit, rather than a figure from the dither's step. A step that one dither decision leaves in the edge errors moves the slope over five edges by at most 0.3 of that step, and the kept records differ from their models by 0.21 (tt), 0.57 (ss) and 0.69 ps a cycle (ff) with the 3-bit dither, and by 0.00 ps a cycle in the tt run of d2259ab with the 2-bit dither, whose last change had read -1.57 against -3.49 ps. That record passes also against its model with the matched frequency moved by -50 ppm (trend -3.10 ps a cycle). The tt records of both runs are unit test cases beside the ff one.
 
 The bench prints each figure (`bypass_freq_error_ppm`, `bypass_period_spread_ppm`, `check_lowest_code`, `check_highest_code`, `check_wrong_counts`, `check_error_start_ps`, `check_error_end_ps`, `check_locked`). Power and spur are printed only from a transistor run that passes, and the model is compared with it only then. clk_out stays gated until the lock detector asserts, after 32 cycles, so the transistor run is read at the dco_buffer output ahead of the gate.
+
+## Frequency step
+
+The specification's row model_frequency_step compares the model with the transistors on the response to a frequency step. A second run of the whole deck serves it (`freq_step.sp`). It starts from the same bypass as the check run, but FINE is written a stated number of LSB above the preset (`freq_step_offset_lsb`), so the DCO runs slow by that many fine steps. The closing edge is placed with div on the reference, and the loop must pull the DCO back to the preset. The run keeps 20 reference cycles after closing, because ten cycles of a phase step do not reach the integral path (review item DR38). It also keeps 0.5 ns after its last source edge, not 0.2 ns, because the last div edge falls the reference buffer delay and the error after that edge (0.14 ns at tt, more at ss).
+
+The offset is sized so that the div edge error peaks at 6 to 7 TDC cells with div late, which keeps the code away from 16 (DR48). The peak in cells follows the offset times G = N·fine_period/cell_delay, so it differs by corner:
+
+| corner | offset | model peak | model used |
+|---|---|---|---|
+| tt | 7 LSB | 6.4 cells (-85.6 ps) | the fit of the tt run below |
+| ss | 7 LSB | 6.4 cells (-123.4 ps) | the same with the ss figures of the clean-clone run of a34f2e8 |
+| ff | 8 LSB | 6.2 cells (-61.1 ps) | the same with the ff figures of that run |
+
+These are scratch runs of the model (not kept), 20 cycles from zero lead with the law matched to 5.0 GHz at the preset. At ss and ff they took the tt fit with that corner's fine period (0.1287 and 0.0576 ps), TDC cell delay (19.39 and 9.78 ps), threshold, dither shifts scaled with the cell, and stored gains. At ff 7 LSB peaked at only 5.4 cells, and at tt and ss 8 LSB passed 7 cells (7.35 and 7.16). The earlier hand cases (Loop model notes, Results) found 5 LSB best, but on a TDC with a 10.03 ps cell at tt. The bench prints the peak of its own model (`freq_step_model_peak_cells`) beside the run's (`freq_step_peak_cells`) at every corner.
+
+The preset fine code must lie within 17 to 46, so that no band walk falls in the run. Where it does not, the run is not started, the bench says why and gives no figure, and the row fails.
+
+The run has checks of its own (`measure::frequency_step_decision`), in this order:
+
+- the two bypass periods differ by at most 250 ppm;
+- their mean lies below -500 ppm, a step beyond the lock allowance and on the slow side;
+- every TDC code after closing lies inside 1 to 15;
+- at least 18 whole div periods follow closing, each with exactly N DCO edges;
+- the largest edge error is negative (div late);
+- the last edge error is smaller in magnitude than that peak, so the loop has turned it.
+
+The model starts from the same preset, offset, gains and lead (the run's first error), with its law moved so that it gives the run's bypass frequency at the offset code. `freq_step_error_pct` is the normalised RMS difference of the div edge errors after the two edges that match by construction (`measure::phase_step_rms_pct`, as for the phase step), and `freq_step_all_edges_pct` is taken over every edge. Both are printed only from a run that passed its checks. The lock figures come from the check run and the settling run alone, and a failure of this run leaves them as they are.
+
+The frequency-step run is the longest of the bench, so it starts first, right after the search, with the check run beside it. Each runs on one thread at the same 2 ps maximum step and tolerance, and it saves only the DCO clock, the reference, div and the TDC code. Its CPU (`freq_step_cpu_s`) is read, like the check run's, from the shell's `times` at the end of its log.
+
+At tt, `signoff sim signoff/dhara.toml loop --corner tt --out /work/runs/fs_tt` on b5404b0 ran the bench in 43 minutes of wall time on a machine loaded to about 10 to 12 on its 8 cores. The run passed its checks. It adds a deck of its own and changes neither the check run's deck nor the settling run's.
+
+| figure, tt | frequency-step run | model from the same start |
+|---|---|---|
+| preset fine code, offset | 30, 7 LSB (FINE 37) | the same |
+| bypass, each of the last two div periods | -3270.0, -3280.8 ppm | matched to their mean |
+| TDC codes after closing | 8 7 6 6 6 4 4 3 3 3 3 3 3 3 2 2 1 1 2 3 | |
+| DCO edges a div period | 20 in each of 20 | |
+| div-to-reference error at the first three edges | -1.3, -15.2, -29.8 ps | -1.3, -14.5, -27.6 ps |
+| peak error | -110.4 ps (8.23 cells) at edge 16 | -86.9 ps (6.48 cells) at edge 17 |
+| error at edge 20 | -97.1 ps | -79.8 ps |
+| `freq_step_error_pct`, `freq_step_all_edges_pct` | 18.3%, 18.3% | |
+| CPU, simulated time | 2,051 s, 116.4 ns (17.6 s a ns) | 1.1 s |
+
+The figure meets the specification's 20% at tt. The check run beside it took 1,326 s for 76.1 ns and the settling run 1,919 s. The frequency-step run took the most CPU of the bench, but the settling run starts after the model's start-up, 7 minutes later, and it ended 4.5 minutes after the frequency-step run (38.6 and 43.1 minutes after signoff started). The whole bench took about 98 minutes of CPU.
+
+The transistor run went 1.75 cells deeper than the model, and its codes came within one of saturation. Its error grows faster from the first interval on (13.9 against 13.2 ps, before any correction) and keeps growing faster to edge 16. From -30 to -66 ps of error the codes are those of the model's TDC law at the mean dither shift, but from -84 to -110 ps they read one to two codes higher (3 at -97.1 ps, where the law gives 1). The model's TDC takes one cell delay, the rising figure near the threshold, for every tap, so far from the threshold it gives the loop more gain than the transistor TDC does. On the same run the model with G × 0.8 reads 6.9%, and 46.2% on the phase step (Loop model notes, Sensitivity). The ss and ff runs have not been made, so whether their codes stay inside 1 to 15 at 7 and 8 LSB is not known yet.
 
 ## Supply and return
 

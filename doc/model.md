@@ -153,7 +153,7 @@ Step cases, div lead at its peak:
 | frequency_step (fine code + 6 LSB) | -80.8 ps (8.1 LSB, code 0 for 6 cycles) | -118.9 ps (8.2 LSB) | -52.9 ps (7.2 LSB) |
 | frequency_step_5 (fine code + 5 LSB) | -69.2 ps (6.9 LSB) | -99.1 ps (6.8 LSB) | -44.9 ps (6.1 LSB) |
 
-A 6 LSB frequency step drives the TDC into saturation at tt and ss. A 5 LSB step peaks at 6 to 7 TDC LSB at every corner (scratch runs, not kept), so it suits the comparison with the transistors better.
+A 6 LSB frequency step drives the TDC into saturation at tt and ss. A 5 LSB step peaks at 6 to 7 TDC LSB at every corner (scratch runs, not kept), so it suits the comparison with the transistors better. These cases ran on a TDC cell of 10.03 ps at tt. With the cell at 13.41 ps the loop bench's frequency-step run takes 7 LSB at tt and ss and 8 at ff (Closed loop notes, Frequency step).
 
 ## Start-up
 
@@ -198,15 +198,19 @@ The ss and ff start-ups have not been run with the 8-bit bank.
 
 ## Against the transistors
 
-The loop bench compares the model with its transistor run (row model_phase_step). That run is the loop's response to a phase step: it closes on the held preset with div leading by about 40 ps and runs 10 cycles. The model runs the same start (`model_phase_step` in the loop bench) with the same codes and gains, its law moved in the preset band to the DCO frequency that the transistor run read in bypass (`model::match_frequency`), and its lead at closing set to the transistor run's first error.
+The loop bench compares the model with its transistor run (row model_phase_step). That run is the loop's response to a phase step: it closes on the held preset with div leading by about 40 ps and runs 10 cycles. The model runs the same start (`model_step` in the loop bench) with the same codes and gains, its law moved in the preset band to the DCO frequency that the transistor run read in bypass (`model::match_frequency`), and its lead at closing set to the transistor run's first error.
 
 The first two edges agree by construction, because the closing edge's lead is copied and the first correction reaches the ring after the next edge. They hold about 43% of the reference power, so an RMS over every edge read a model with G 25% high at 13 to 17% (review item DR38). `phase_step_error_pct` (`measure::phase_step_rms_pct`) therefore leaves both edges out of the difference and out of the power. The figure over every edge is still printed, as `phase_step_all_edges_pct`.
+
+The loop bench compares the model with its frequency-step run in the same way (row model_frequency_step, Closed loop notes, Frequency step). That run closes with div on the reference and the fine code 7 LSB above the preset (8 at ff), and runs 20 cycles. The model takes the same preset, offset, gains and lead, with its law moved so that it gives the run's bypass frequency at the offset code. The same two edges match by construction, so `freq_step_error_pct` leaves them out with `measure::phase_step_rms_pct`, and `freq_step_all_edges_pct` is taken over every edge.
+
+At tt the frequency-step run read 18.3% against the model, and the same over every edge, in `signoff sim signoff/dhara.toml loop --corner tt --out /work/runs/fs_tt` on b5404b0 (Closed loop notes, Frequency step). The phase step of that run read 19.8% (14.0% over every edge). The ss and ff runs have not been made.
 
 The fit used to take the guessed band's fine period even where the search kept another band (DR40), 4.2% low at ff in the clean-clone run of 3f8cf76 (1.3801 against 1.4409 MHz in band 73). The kept band's two readings now go into the fit like the guess's, and the loop bench stops if the model's fine step in the kept band is more than 0.1% from the measured one. The unit test fit-5d fits a kept band that steps 4% more than the guess.
 
 ### Sensitivity
 
-`make model-sensitivity` runs the model's phase step again against the transistor runs that a signoff run's loop folders hold, once as fitted and once with each deliberate model bug in tests/model/bugs applied to a copy of scripts/model.tcl. The bugs scale the matched fine period (and with it G) by 0.8, 1.25 and 2, or write twice the KP they are given. Each run takes under a second of CPU. The table below is from the loop folders of the clean-clone `.ci/run` of a34f2e8, whose transistor runs passed their checks at every corner. Figures are the normalised RMS difference leaving out the two matched edges, with the figure over every edge in brackets. The limit is 20%.
+`make model-sensitivity` runs the model's phase step and frequency step again against the transistor runs that a signoff run's loop folders hold, once as fitted and once with each deliberate model bug in tests/model/bugs applied to a copy of scripts/model.tcl. The bugs scale the matched fine period (and with it G) by 0.8, 1.25 and 2, or write twice the KP they are given. Each run takes about a second of CPU, and three run at a time. The table below is from the loop folders of the clean-clone `.ci/run` of a34f2e8, whose transistor runs passed their checks at every corner. Figures are the normalised RMS difference leaving out the two matched edges, with the figure over every edge in brackets. The limit is 20%.
 
 | model | tt | ss | ff |
 |---|---|---|---|
@@ -220,7 +224,22 @@ The as-fitted rows differ from the loop bench's own figures (11.6%, 10.4% and 12
 
 - Leaving out the matched edges raises every figure by about a third. G 20% low fails at every corner, and G × 2 and KP × 2 fail by three times the limit.
 - G 25% high passes at ss and ff, and at ff it reads better than the fit (5.9 against 13.2%). Over the last five edges the transistor run's trend is steeper than the model's by 1.0 ps a cycle at tt (-4.40 against -3.42), 0.15 at ss and 0.28 at ff, so the transistor loop's gain is likely above the model's. The cause is not known yet. The TDC's gain near its threshold is one candidate, since the model's TDC and the transistor TDC need not share it.
-- Ten cycles after a phase step cannot tell G to better than about 25%. The frequency step of the model bench (not built yet) is judged apart from the lock tests over at least 20 cycles (DR49), and the model notes will print its figure for the same five models.
+- Ten cycles after a phase step cannot tell G to better than about 25%. The frequency step is judged apart from the lock tests over 20 cycles (DR49), and the runner prints its figure for the same five models beside the phase step.
+
+The only loop folder with a frequency-step run so far is the tt folder of `signoff sim signoff/dhara.toml loop --corner tt --out /work/runs/fs_tt` on b5404b0. On it, `tclsh scripts/model_sensitivity.tcl WORK /work/runs/fs_tt/spec/loop/tt` on @@SENSCOMMIT gave:
+
+| model | phase step | frequency step |
+|---|---|---|
+| as fitted | 19.6% (13.9%) | 18.3% (18.3%) |
+| G × 0.8 | 46.2% (32.6%) | 6.9% (6.9%) |
+| G × 1.25 | 13.7% (9.7%) | 29.2% (29.2%) |
+| G × 2 | 72.9% (51.5%) | 50.3% (50.3%) |
+| KP × 2 | 61.3% (43.3%) | 48.0% (48.0%) |
+
+- The two steps pull G opposite ways. The phase step is matched best by G × 1.25 and the frequency step by G × 0.8, which suggests that at tt the transistor loop has more gain than the model near the TDC threshold and less far from it. The codes of the frequency-step run point the same way (Closed loop notes, Frequency step).
+- The frequency step reads the same with and without its two matched edges, since they carry almost none of its power (-1.3 and -15.2 ps against a peak of -110.4 ps).
+- G × 2 and KP × 2 fail both steps by more than twice the limit. G 20% low passes the frequency step and fails the phase step, and G 25% high does the reverse, so only the pair of figures catches those two bugs.
+- The as-fitted phase step reads 19.6% against the bench's 19.8%, because the lead is read back from the log's 0.1 ps print.
 
 ## CPU time
 
@@ -249,7 +268,6 @@ The search takes 1.12 µs of each hop, so with the lag the loop settles within 0
 ## Not built yet
 
 - No row reads the model apart from the loop bench's settling figures.
-- The transistor run of the frequency step, and with it row model_frequency_step, is not built. The model side writes its edge errors, and `measure::step_match_pct` compares them with a transistor table in the same format.
 - The divider's and the reference buffer's delays are not fitted into the model. A fixed delay shifts the lock point and does not change the loop. The restart lag is a parameter, set by hand so far.
 - The model has no ring enable, no supply and no noise. The restart is a pull on the phase to the stated lag. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled. The plate lag is built but not fitted by any bench.
 - Bandwidth, phase margin, jitter and the hop time are not read from the model yet.
