@@ -34,7 +34,7 @@ set check_error 40e-12                ;# div leads by this much when the transis
 # own corner beside the run's.
 set freq_step_offsets {tt 7 ss 7 ff 8}
 set freq_step_cycles 20               ;# the integral path needs more than ten
-set freq_step_error 0
+set freq_step_error 0                  ;# div lead when the frequency-step run closes
 set freq_step_fine_range {17 46}      ;# preset fine codes with no band walk in the run
 
 # The model copies the closing edge's lead, and the first correction reaches
@@ -838,7 +838,7 @@ proc start_closed {name cycles saves {step {}} {offset 0} {tail 0.2e-9}} {
         "stop when time > $t_pause" \
         "tran 1p $t_latest 0 $step uic" \
         "wrdata ${name}_bypass.txt v(xtop.dco_clk) v(xtop.div) v(xtop.ref_clk)"] \n]]
-    return [dict create session $session name $name cycles $cycles saves $saves step $step offset $offset \
+    return [dict create session $session name $name cycles $cycles saves $saves offset $offset \
         tail $tail fine $fine_code t_pause $t_pause t_latest $t_latest provisional $provisional]
 }
 
@@ -849,8 +849,8 @@ proc bypass_figures {bypass_ppm ref_delay} {
     puts "ref_buffer_delay_ps = [format %.2f [expr {$ref_delay * 1e12}]]"
 }
 
-# Lines of the check run keep their old prefix, which the sensitivity
-# runner reads.
+# The check run's lines keep the bare prefix that the sensitivity runner
+# reads, and the frequency-step run's are marked.
 proc run_prefix {run} {
     expr {[dict get $run name] eq "check" ? "bypass" : "frequency step, bypass"}
 }

@@ -226,7 +226,7 @@ The as-fitted rows differ from the loop bench's own figures (11.6%, 10.4% and 12
 - G 25% high passes at ss and ff, and at ff it reads better than the fit (5.9 against 13.2%). Over the last five edges the transistor run's trend is steeper than the model's by 1.0 ps a cycle at tt (-4.40 against -3.42), 0.15 at ss and 0.28 at ff, so the transistor loop's gain is likely above the model's. The cause is not known yet. The TDC's gain near its threshold is one candidate, since the model's TDC and the transistor TDC need not share it.
 - Ten cycles after a phase step cannot tell G to better than about 25%. The frequency step is judged apart from the lock tests over 20 cycles (DR49), and the runner prints its figure for the same five models beside the phase step.
 
-The only loop folder with a frequency-step run so far is the tt folder of `signoff sim signoff/dhara.toml loop --corner tt --out /work/runs/fs_tt` on b5404b0. On it, `tclsh scripts/model_sensitivity.tcl WORK /work/runs/fs_tt/spec/loop/tt` on @@SENSCOMMIT gave:
+The only loop folder with a frequency-step run so far is the tt folder of `signoff sim signoff/dhara.toml loop --corner tt --out /work/runs/fs_tt` on b5404b0. On it, `tclsh scripts/model_sensitivity.tcl WORK /work/runs/fs_tt/spec/loop/tt` on 40d1108 gave:
 
 | model | phase step | frequency step |
 |---|---|---|
