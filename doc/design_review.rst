@@ -619,7 +619,8 @@ out of it.
        sensitivity runner prints the frequency step beside the phase step.
      - unit tests fstep-1 to fstep-12 and sens-1a, sens-3a, sens-3b and
        sens-6; the ``loop`` bench's ``freq_step_error_pct`` at every corner
-       (run at tt only so far: 18.3% in ``signoff sim`` on b5404b0); the
+       (18.3% at tt in ``signoff sim`` on b5404b0, while the ss and ff
+       runs stopped in the start-up on the model before closing); the
        frequency-step column of the sensitivity table in the Loop model
        notes
    * - DR43

@@ -41,17 +41,17 @@ The bench prints each figure (`bypass_freq_error_ppm`, `bypass_period_spread_ppm
 
 ## Frequency step
 
-The specification's row model_frequency_step compares the model with the transistors on the response to a frequency step. A second run of the whole deck serves it (`freq_step.sp`). It starts from the same bypass as the check run, but FINE is written a stated number of LSB above the preset (`freq_step_offset_lsb`), so the DCO runs slow by that many fine steps. The closing edge is placed with div on the reference, and the loop must pull the DCO back to the preset. The run keeps 20 reference cycles after closing, because ten cycles of a phase step do not reach the integral path (review item DR38). It also keeps 0.5 ns after its last source edge, not 0.2 ns, because the last div edge falls the reference buffer delay and the error after that edge (0.14 ns at tt, more at ss).
+The specification's row model_frequency_step compares the model with the transistors on the response to a frequency step. A second run of the whole deck serves it (`freq_step.sp`). It starts from the same bypass as the check run, but FINE is written a stated number of LSB above the preset (`freq_step_offset_lsb`), so the DCO runs slow by that many fine steps. The closing edge is placed with div on the reference, and the loop must pull the DCO back to 5.0 GHz. The run keeps 20 reference cycles after closing, because ten cycles of a phase step do not reach the integral path (review item DR38). It also keeps 0.5 ns after its last source edge, not 0.2 ns, because the last div edge falls the reference buffer delay and the error after that edge (0.14 ns at tt, more at ss).
 
 The offset is sized so that the div edge error peaks at 6 to 7 TDC cells with div late, which keeps the code away from 16 (DR48). The peak in cells follows the offset times G = N·fine_period/cell_delay, so it differs by corner:
 
 | corner | offset | model peak | model used |
 |---|---|---|---|
 | tt | 7 LSB | 6.4 cells (-85.6 ps) | the fit of the tt run below |
-| ss | 7 LSB | 6.4 cells (-123.2 ps) | the fit of the ss run below, with the stored gains of the clean-clone run of a34f2e8 |
-| ff | 8 LSB | 6.2 cells (-61.1 ps) | the tt fit with the ff figures of that run |
+| ss | 7 LSB | 6.4 cells (-123.2 ps) | the fit of the ss run below, with the gains stored at ss in the clean-clone run of a34f2e8 |
+| ff | 8 LSB | 6.2 cells (-60.6 ps) | the fit of the ff run below (`model::fit` on its search and sample decks), with the gains stored at ff in that run |
 
-These are scratch runs of the model (not kept), 20 cycles from zero lead with the law matched to 5.0 GHz at the preset. At ff the tt fit took that corner's fine period (0.0576 ps), TDC cell delay (9.78 ps), threshold, dither shifts scaled with the cell, and stored gains. At ff 7 LSB peaked at only 5.4 cells, and at tt and ss 8 LSB passed 7 cells (7.35 and 7.39). A tt fit with the ss figures of a34f2e8 gave the same peaks at ss within 0.2 cells. The earlier hand cases (Loop model notes, Results) found 5 LSB best, but on a TDC with a 10.03 ps cell at tt. The bench prints the peak of its own model (`freq_step_model_peak_cells`) beside the run's (`freq_step_peak_cells`) at every corner.
+These are scratch runs of the model (not kept), 20 cycles from zero lead with the law matched to 5.0 GHz at the preset. The ss and ff runs stopped before their start-up stored gains for N = 20, hence the earlier gains. At ff 7 LSB peaked at only 5.6 cells, and at tt and ss 8 LSB passed 7 cells (7.35 and 7.39). The earlier hand cases (Loop model notes, Results) found 5 LSB best, but on a TDC with a 10.03 ps cell at tt. The bench prints the peak of its own model (`freq_step_model_peak_cells`) beside the run's (`freq_step_peak_cells`) at every corner.
 
 The preset fine code must lie within 17 to 46, so that no band walk falls in the run. Where it does not, the run is not started, the bench says why and gives no figure, and the row fails.
 
@@ -84,7 +84,7 @@ At tt, `signoff sim signoff/dhara.toml loop --corner tt --out /work/runs/fs_tt` 
 
 The figure meets the specification's 20% at tt. The check run beside it took 1,326 s for 76.1 ns and the settling run 1,919 s. The frequency-step run took the most CPU of the bench, but the settling run starts after the model's start-up, 7 minutes later, and it ended 4.5 minutes after the frequency-step run (38.6 and 43.1 minutes after signoff started). The whole bench took about 98 minutes of CPU.
 
-The transistor run went 1.75 cells deeper than the model, and its codes came within one of saturation. Its error grows faster from the first interval on (13.9 against 13.2 ps, before any correction) and keeps growing faster to edge 16. From -30 to -66 ps of error the codes are those of the model's TDC law at the mean dither shift, but from -84 to -110 ps they read one to two codes higher (3 at -97.1 ps, where the law gives 1). The model's TDC takes one cell delay, the rising figure near the threshold, for every tap, so far from the threshold it gives the loop more gain than the transistor TDC does. On the same run the model with G × 0.8 reads 6.9%, and 46.2% on the phase step (Loop model notes, Sensitivity). At ss, `signoff sim signoff/dhara.toml loop --corner ss --out /work/runs/fs_ss` on f841fd1 stopped in the logic's start-up on the model, before either transistor run closed. Within its 5,000 cycles the logic stored gain sets for N = 10 and 12 only. At N = 10 it left normalisation to track in band 43 and searched again three times (band 42 each time) before it stored the set at 15.87 µs. The preset there was band 3 at fine 45, inside 17 to 46, and the frequency-step run had started with FINE at 52. The start-up does not depend on the frequency-step run. So no ss figure comes from that run, and whether the codes stay inside 1 to 15 at ss is not known yet.
+The transistor run went 1.75 cells deeper than the model, and its codes came within one of saturation. Its error grows faster from the first interval on (13.9 against 13.2 ps, before any correction) and keeps growing faster to edge 16. From -30 to -66 ps of error the codes are those of the model's TDC law at the mean dither shift, but from -84 to -110 ps they read one to two codes higher (3 at -97.1 ps, where the law gives 1). The model's TDC takes one cell delay, the rising figure near the threshold, for every tap, so far from the threshold it gives the loop more gain than the transistor TDC does. On the same run the model with G × 0.8 reads 6.9%, and 46.2% on the phase step (Loop model notes, Sensitivity). At ss, `signoff sim signoff/dhara.toml loop --corner ss --out /work/runs/fs_ss` on f841fd1 stopped in the logic's start-up on the model, before either transistor run closed. Within its 5,000 cycles the logic stored gain sets for N = 10 and 12 only. At N = 10 it left normalisation to track in band 43 and searched again three times (band 42 each time) before it stored the set at 15.87 µs. The preset there was band 3 at fine 45, inside 17 to 46, and the frequency-step run had started with FINE at 52. The start-up does not depend on the frequency-step run. At ff, `signoff sim signoff/dhara.toml loop --corner ff --out /work/runs/fs_ff` on 40d1108 stopped in the same step, at the check that the model's fine step in the kept band matches the measured one (1.5349 against 1.5365 MHz in band 73, 0.1% allowed). The search guessed band 72 and kept band 73, as before. No ss or ff figure comes from these runs, and whether the codes stay inside 1 to 15 there is not known yet.
 
 ## Supply and return
 

@@ -204,7 +204,7 @@ The first two edges agree by construction, because the closing edge's lead is co
 
 The loop bench compares the model with its frequency-step run in the same way (row model_frequency_step, Closed loop notes, Frequency step). That run closes with div on the reference and the fine code 7 LSB above the preset (8 at ff), and runs 20 cycles. The model takes the same preset, offset, gains and lead, with its law moved so that it gives the run's bypass frequency at the offset code. The same two edges match by construction, so `freq_step_error_pct` leaves them out with `measure::phase_step_rms_pct`, and `freq_step_all_edges_pct` is taken over every edge.
 
-At tt the frequency-step run read 18.3% against the model, and the same over every edge, in `signoff sim signoff/dhara.toml loop --corner tt --out /work/runs/fs_tt` on b5404b0 (Closed loop notes, Frequency step). The phase step of that run read 19.8% (14.0% over every edge). The ss and ff runs have not been made.
+At tt the frequency-step run read 18.3% against the model, and the same over every edge, in `signoff sim signoff/dhara.toml loop --corner tt --out /work/runs/fs_tt` on b5404b0 (Closed loop notes, Frequency step). The phase step of that run read 19.8% (14.0% over every edge). The ss and ff runs stopped in the start-up on the model, before either transistor run closed.
 
 The fit used to take the guessed band's fine period even where the search kept another band (DR40), 4.2% low at ff in the clean-clone run of 3f8cf76 (1.3801 against 1.4409 MHz in band 73). The kept band's two readings now go into the fit like the guess's, and the loop bench stops if the model's fine step in the kept band is more than 0.1% from the measured one. The unit test fit-5d fits a kept band that steps 4% more than the guess.
 
@@ -226,7 +226,7 @@ The as-fitted rows differ from the loop bench's own figures (11.6%, 10.4% and 12
 - G 25% high passes at ss and ff, and at ff it reads better than the fit (5.9 against 13.2%). Over the last five edges the transistor run's trend is steeper than the model's by 1.0 ps a cycle at tt (-4.40 against -3.42), 0.15 at ss and 0.28 at ff, so the transistor loop's gain is likely above the model's. The cause is not known yet. The TDC's gain near its threshold is one candidate, since the model's TDC and the transistor TDC need not share it.
 - Ten cycles after a phase step cannot tell G to better than about 25%. The frequency step is judged apart from the lock tests over 20 cycles (DR49), and the runner prints its figure for the same five models beside the phase step.
 
-The only loop folder with a frequency-step run so far is the tt folder of `signoff sim signoff/dhara.toml loop --corner tt --out /work/runs/fs_tt` on b5404b0. On it, `tclsh scripts/model_sensitivity.tcl WORK /work/runs/fs_tt/spec/loop/tt` on 40d1108 gave:
+The runner stops on a loop folder without a passing frequency-step run, so it no longer reads the folders of a34f2e8. The only loop folder with one so far is the tt folder of `signoff sim signoff/dhara.toml loop --corner tt --out /work/runs/fs_tt` on b5404b0. On it, `tclsh scripts/model_sensitivity.tcl WORK /work/runs/fs_tt/spec/loop/tt` on 40d1108 gave:
 
 | model | phase step | frequency step |
 |---|---|---|
