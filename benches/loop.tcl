@@ -455,6 +455,22 @@ set t_preset [expr {[lindex $fast_edges [expr {$edge_coarse + 1}]] + 1e-9}]
 set t_release [lindex $fast_edges end]
 set t_codes_settled [expr {$t_release + 3 * $plate_tau}]
 
+# The logic draws its charge every 4 ns through the bypass too, as it does
+# in lock, so that the bypass frequency, which places the closing edge and
+# matches the model, is read on the supply of the locked loop. Only the
+# pulse load runs there. The reference stays still, so the logic's state at
+# closing, its dither sequence included, is the model's.
+set t_pause [whole_ps [expr {$t_codes_settled + 12.5e-9}]]
+
+proc bypass_pulses {t_pause} {
+    global t_release t_ref
+    set pulses {}
+    for {set t [expr {$t_release + $t_ref}]} {$t <= $t_pause - $t_ref} {set t [expr {$t + $t_ref}]} {
+        lappend pulses $t
+    }
+    return $pulses
+}
+
 proc plate_preset_lines {} {
     global band coarse_bits t_preset t_release vdd edge_time
     set lines [list "* OFF PLATE PRESET" \
@@ -575,9 +591,10 @@ proc stimulus {edges close {gains {}} {fine_code {}}} {
 # Sources only, so that a run can alter them when it has placed its closing
 # edge. The commands come over the pipe.
 proc source_lines {edges {gains {}} {fine_code {}}} {
-    global power_ramp
+    global power_ramp t_pause
     lassign [stimulus $edges 1 $gains $fine_code] lines port
-    return [split [join [list {*}[supply_lines $edges $power_ramp] {*}$lines] \n] \n]
+    set pulses [lsort -real [concat $edges [bypass_pulses $t_pause]]]
+    return [split [join [list {*}[supply_lines $pulses $power_ramp] {*}$lines] \n] \n]
 }
 
 proc pll_deck {path edges {fine_code {}}} {
@@ -835,11 +852,10 @@ proc model_step {model name cycles lead f_bypass offset} {
 # writes, the write that closes the loop and the logic's load are then
 # altered from the pause on. tail is the time kept after the last edge.
 proc start_closed {name cycles saves {step {}} {offset 0} {tail 0.2e-9}} {
-    global dir t_codes_settled t_ref closed_step fine
+    global dir t_codes_settled t_ref closed_step fine t_pause
     if {$step eq {}} {
         set step $closed_step
     }
-    set t_pause [whole_ps [expr {$t_codes_settled + 12.5e-9}]]
     set t_latest [whole_ps [expr {$t_pause + 7.5e-9 + $cycles * $t_ref + $tail}]]
     set provisional [edge_train 1.0 0]
     set fine_code [expr {$fine + $offset}]
