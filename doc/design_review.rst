@@ -806,3 +806,15 @@ bench's run on d12f1c6.
        and the datasheet states it.
      - unit test spur-6; the ``loop`` bench's ``spur_offsets_dbc`` at every
        corner
+   * - DR60
+     - The whole deck ran no reference edges between the register writes
+       and the pause, so the logic's pulse load was off through the bypass
+       that places the closing edge and matches the model. After closing the
+       ring ran about 175 ppm faster, and the phase step read 21.7% at tt
+       with the pulse spread over the tree's latency (loop bench, f59a297).
+     - model_phase_step
+     - The pulse load runs every 4 ns through the bypass. The reference
+       stays still there, so the logic's state at closing and its dither
+       sequence stay those of the model's run.
+     - the ``loop`` bench's ``phase_step_error_pct`` and
+       ``freq_step_error_pct`` at every corner

@@ -92,6 +92,8 @@ Every deck with more than one block has the stated network: an ideal source to t
 
 The logic draws the flow bench's power in lock (Loop logic notes, Power in lock): 1.320 mW at tt and ff from its fast Liberty corner, and 0.845 mW at ss from its slow one (clean-clone `.ci/run` of a34f2e8), which is 7.5 and 4.8 pC a cycle at 0.7 V. The charge is a triangle on vdd that starts at the logic's clock pin, 40 ps after each rising source edge (the reference buffer's delay at tt), peaks at the clock tree's mean latency to the flops and ends at twice it. The latency is the flow bench's `clock_latency_*` at the kit's slow corner for ss (171 to 227 ps, mean 199 ps) and fast corner for ff (88 to 123 ps, mean 106 ps), and the mean of the two, 152 ps, at tt (`tclsh benches/flow.tcl lock` on the flow run of `signoff sim signoff/dhara.toml flow` at e426ede). Power subtracts the nominal 1.320 or 0.845 mW, while the pulse delivers its charge at the drooping vdd, so the block power reads about 0.09 mW low.
 
+In the whole deck the reference stays still between the register writes and the pause, but the pulse load runs every 4 ns from one reference period after the FINE write to at least one period before the pause. The bypass that places the closing edge and matches the model's frequency is then read on the supply of the locked loop, while the logic's state at closing, its dither sequence included, stays that of the model's run, which has no edges there (DR60).
+
 The search decks put the logic's pulses at 3 and 7 ns and read each setting over exactly one reference cycle, 5 to 9 ns, 2 ns after each pulse, where the package ringing has died down. The mean comes from the ring's phase interpolated between the crossings on either side of each end (`measure::window_frequency`), since a first-to-last span leaves out part of a cycle at each end, which the ringing biases. The decks run on to 10 ns for the crossing after the window.
 
 This network follows a finding of the review of the logic's supply (DR55 to DR59 in the design review). With the 200 ps pulse at 1.19 mW on the earlier network, where vdd_dco hung from the shared tile node, the tile node carried the logic's charge through the package, and vdd_dco rang by 55 mV peak to peak after each pulse (`signoff sim signoff/dhara.toml loop --corner tt` on d12f1c6). The search window then spanned 1.25 reference cycles, the fine step read 2.6787 against 2.3734 MHz, the transistor run lay 63.1% from the model, and the spur read -34.34 dBc against the -35 dBc limit. With the own bump and the window of one whole cycle, but still the 200 ps pulse 20 ps after the source edge and 1.320 mW (the same command on e426ede), the loop locked at 11.00 ppm with a spur of -36.59 dBc, but the phase step read 19.8%: the pulse began before the logic's clock had reached it and drooped the TDC's supply while it sampled, where the sample decks that fit the model run without the pulse.
