@@ -390,10 +390,11 @@ The logic goes through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, plat
 | lock_window_cycles | reference cycles in that window |
 | lock_vcd_pins_pct | share of the pins in `report_activity_annotation` whose activity came from the VCD |
 | ref_clk_load_ff | the Total row of `report_net ref_clk` at the slow corner, its larger end |
+| clock_latency_slow_min_ps, clock_latency_slow_max_ps, clock_latency_fast_min_ps, clock_latency_fast_max_ps | the rise row of `report_clock_latency` at each corner, from the ref_clk pin to the flops, on the final database and SPEF |
 | lock_cpu_s | user and system CPU of the gate-level runs and the power step |
 | cpu_s | user and system CPU of the whole flow from /usr/bin/time |
 
-The bench fails on a flow that stops, a missing report, a line it cannot read, a slack whose sign disagrees with its MET or VIOLATED, a max path under the min heading, or cell rows that do not add up to their total. For the power in lock it also fails on a testbench that fails, gate-level outputs that differ from the RTL's, no pin annotated from the VCD, or a ref_clk net whose pin and wire rows miss its total. tests/flow.test checks the parser on reports in tests/cases (flow-1 to flow-31).
+The bench fails on a flow that stops, a missing report, a line it cannot read, a slack whose sign disagrees with its MET or VIOLATED, a max path under the min heading, or cell rows that do not add up to their total. For the power in lock it also fails on a testbench that fails, gate-level outputs that differ from the RTL's, no pin annotated from the VCD, a ref_clk net whose pin and wire rows miss its total, or a latency row that is not bounded by its network rows. tests/flow.test checks the parser on reports in tests/cases (flow-1 to flow-34).
 
 ### Size
 
@@ -480,6 +481,8 @@ The loop decks draw the logic's supply charge once a reference cycle, so they ne
 The logic locked 3,606 cycles after the CTRL write, and ended the window in band 31 at fine code 33. Every one of the 43,917 pins took its activity from the VCD (lock_vcd_pins_pct = 100.0), and the gate-level outputs matched the RTL's on all 4,215 traced cycles. At the fast corner the clock tree draws 0.306 mW in lock, the same as with the default activity, since the tree toggles every cycle in both. The flops draw 0.354 mW, and the combinational cells 0.532 mW against 5.02 mW with the default activity. The charge a cycle is the power over 0.7 V and 250 MHz, as the loop decks size their pulse load. A window of 800 cycles from the same lock (a scratch rerun of the testbench and the power step on the flow run of 54f1770, whose 6_final.v is identical) gave 0.744 and 1.17 mW.
 
 The ref_clk input net presents 7.042 fF to its driver at the slow corner (ref_clk_load_ff): the input of the tree's root buffer (clkbuf_0_ref_clk, BUFx16f, 2.176 fF at the top of its Liberty range) and 4.866 fF of wire from the SPEF. The run at 5abfc55 read about 11.9 fF. The tree and its routing have changed since, and the difference was not looked into.
+
+The loop decks draw the charge as a triangle from the logic's clock pin over twice the tree's mean latency (Closed loop notes, Supply and return). `tclsh benches/flow.tcl lock` on a copy of the flow folder of `signoff sim signoff/dhara.toml flow` at e426ede (0 violations, setup +0.0527 ns, hold +0.0187 ns, 14,490 cells, 3,726 s of CPU beside three loop benches) read the tree's latency at 171.1 to 227.2 ps at the slow corner and 88.4 to 122.9 ps at the fast one, and gave the same 0.845 and 1.320 mW in lock.
 
 The power step added lock_cpu_s = 41.6 s of CPU to the bench in that run, 23.4 s of it in the gate-level run and 16.5 s in openroad, against cpu_s = 2776 for the flow itself.
 
