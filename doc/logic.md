@@ -482,7 +482,7 @@ The logic locked 3,606 cycles after the CTRL write, and ended the window in band
 
 The ref_clk input net presents 7.042 fF to its driver at the slow corner (ref_clk_load_ff): the input of the tree's root buffer (clkbuf_0_ref_clk, BUFx16f, 2.176 fF at the top of its Liberty range) and 4.866 fF of wire from the SPEF. The run at 5abfc55 read about 11.9 fF. The tree and its routing have changed since, and the difference was not looked into.
 
-The loop decks draw the charge as a triangle from the logic's clock pin over twice the tree's mean latency (Closed loop notes, Supply and return). `tclsh benches/flow.tcl lock` on a copy of the flow folder of `signoff sim signoff/dhara.toml flow` at e426ede (0 violations, setup +0.0527 ns, hold +0.0187 ns, 14,490 cells, 3,726 s of CPU beside three loop benches) read the tree's latency at 171.1 to 227.2 ps at the slow corner and 88.4 to 122.9 ps at the fast one, and gave the same 0.845 and 1.320 mW in lock.
+The loop decks draw the charge as a triangle from the logic's clock pin over twice the tree's mean latency (Closed loop notes, Supply and return). `tclsh benches/flow.tcl lock` on a copy of the flow folder of `signoff sim signoff/dhara.toml flow` at e426ede (0 violations, setup +0.0527 ns, hold +0.0187 ns, 14,490 cells, 3,726 s of CPU beside other runs on a machine loaded to about 12) read the tree's latency at 171.1 to 227.2 ps at the slow corner and 88.4 to 122.9 ps at the fast one, and gave the same 0.845 and 1.320 mW in lock.
 
 The power step added lock_cpu_s = 41.6 s of CPU to the bench in that run, 23.4 s of it in the gate-level run and 16.5 s in openroad, against cpu_s = 2776 for the flow itself.
 
