@@ -176,7 +176,6 @@ proc run_bands {name bands {others {}}} {
 # from 1.5 ns after it, past the slow edge of the upper code lines.
 proc step_plans {band f_estimate} {
     global cycles settle t_ref
-    set next [expr {$band + 1}]
     set plans {}
 
     set before [dict get $cycles step_before]
@@ -189,20 +188,10 @@ proc step_plans {band f_estimate} {
     lappend plans [window_plan step fine_stepped [list [list 0 $band 16] [list $t_switch $band 8]] $windows $t_stop] \
         [window_plan step fine_held [list [list 0 $band 8]] $windows $t_stop]
 
-    set tau [plate_tau]
-    set count [dict get $cycles coarse_after]
-    set t_switch [dco::whole_ps [expr {3 * $tau}]]
-    set t_read [expr {$t_switch + $t_ref}]
-    set t_stop [dco::whole_ps [expr {max($t_read + ($count + 1) / $f_estimate, $t_switch + 4 * $tau)}]]
-    set windows [list [list after $t_read $t_stop $count]]
-    set length [expr {([dict get $cycles plate] + 1) / $f_estimate}]
-    set index 0
-    for {set t [expr {$t_switch + 1.5e-9}]} {$t + $length <= $t_stop} {set t [expr {$t + $length}]} {
-        lappend windows [list plate_$index $t [expr {$t + $length}] [dict get $cycles plate]]
-        incr index
-    }
-    lappend plans [window_plan step coarse_stepped [list [list 0 $next 32] [list $t_switch $band 32]] $windows $t_stop] \
-        [window_plan step coarse_held [list [list 0 $band 32]] $windows $t_stop]
+    set coarse [dco::coarse_step $band $f_estimate [plate_tau] $t_ref [dict get $cycles coarse_after] [dict get $cycles plate]]
+    dict with coarse {}
+    lappend plans [window_plan step coarse_stepped $stepped $windows $t_stop] \
+        [window_plan step coarse_held $held $windows $t_stop]
     return [list $plans $t_switch $windows]
 }
 
@@ -217,18 +206,7 @@ proc step_figures {readings t_switch windows coarse_step} {
     set stepped [dict get $readings coarse_stepped]
     set held [dict get $readings coarse_held]
     set coarse_pct [measure::step_memory_pct [dict get $stepped after] [dict get $held after] $coarse_step]
-    set points {}
-    foreach window $windows {
-        lassign $window label t_start t_end
-        if {[string match plate_* $label]} {
-            set t [expr {($t_start + $t_end) / 2 - $t_switch}]
-            set difference [expr {[dict get $stepped $label] - [dict get $held $label]}]
-            puts "plate: [format %.3f [expr {$t * 1e9}]] ns after the carry: [format %+.4f [expr {$difference / 1e6}]] MHz"
-            lappend points [list $t $difference]
-        }
-    }
-    set fit [measure::decay_fit $points]
-    puts "plate fit: [format %+.3f [expr {[dict get $fit amplitude] / 1e6}]] MHz at the carry, rms [format %.4f [expr {[dict get $fit rms] / 1e6}]] MHz"
+    set fit [dco::plate_fit $stepped $held $windows $t_switch]
     puts "step case: fine step [format %.4f [expr {$fine_step / 1e6}]] MHz (fine 8 to 16), mean fine step [format %.4f [expr {$coarse_step / 1e6}]] MHz"
     return [dict create \
         step_fine_pct [format %.2f $fine_pct] \

@@ -316,6 +316,47 @@ proc dco::run_all {folder jobs slots {retry_step 3.5p}} {
     return $logs
 }
 
+# COARSE STEP CASE
+# The carry from band c+1 to c at fine 32 three plate time constants after
+# the start, where the highest bit that changes turns off with its plate at
+# vss, and its held twin at band c from the start. Both are read in the
+# same windows: count cycles from a reference cycle after the carry, and
+# windows of plate cycles back to back from 1.5 ns after it, past the slow
+# edge of the upper code lines, up to four time constants, for the fit.
+proc dco::coarse_step {band f_estimate tau t_ref count plate} {
+    set next [expr {$band + 1}]
+    set t_switch [whole_ps [expr {3 * $tau}]]
+    set t_read [expr {$t_switch + $t_ref}]
+    set t_stop [whole_ps [expr {max($t_read + ($count + 1) / $f_estimate, $t_switch + 4 * $tau)}]]
+    set windows [list [list after $t_read $t_stop $count]]
+    set length [expr {($plate + 1) / $f_estimate}]
+    set index 0
+    for {set t [expr {$t_switch + 1.5e-9}]} {$t + $length <= $t_stop} {set t [expr {$t + $length}]} {
+        lappend windows [list plate_$index $t [expr {$t + $length}] $plate]
+        incr index
+    }
+    dict create stepped [list [list 0 $next 32] [list $t_switch $band 32]] held [list [list 0 $band 32]] \
+        windows $windows t_switch $t_switch t_stop $t_stop
+}
+
+# A exp(-t/tau) fitted to the stepped deck's readings less its twin's in
+# the plate windows, t from the carry. Returns the fit of measure::decay_fit.
+proc dco::plate_fit {stepped held windows t_switch} {
+    set points {}
+    foreach window $windows {
+        lassign $window label t_start t_end
+        if {[string match plate_* $label]} {
+            set t [expr {($t_start + $t_end) / 2 - $t_switch}]
+            set difference [expr {[dict get $stepped $label] - [dict get $held $label]}]
+            puts "plate: [format %.3f [expr {$t * 1e9}]] ns after the carry: [format %+.4f [expr {$difference / 1e6}]] MHz"
+            lappend points [list $t $difference]
+        }
+    }
+    set fit [measure::decay_fit $points]
+    puts "plate fit: [format %+.3f [expr {[dict get $fit amplitude] / 1e6}]] MHz at the carry, rms [format %.4f [expr {[dict get $fit rms] / 1e6}]] MHz"
+    return $fit
+}
+
 # MISMATCH
 # Copies of the cell netlists in which every device line carries its own
 # threshold draw, delvtrand of 15 mV over the root of its fin count. The

@@ -253,6 +253,41 @@ test decay-7 {three points are too few} -body {
     measure::decay_fit {{1.5e-9 8e6} {2.9e-9 5e6} {4.3e-9 3e6}}
 } -returnCodes error -match glob -result {*at least four*}
 
+# COARSE STEP PLAN
+test coarse-1 {the carry from band 64 to 63 falls three plate time constants in, and the plate windows follow from 1.5 ns after it} -body {
+    set plan [dco::coarse_step 63 3.0e9 2.9e-9 4e-9 20 4]
+    set plates [lmap window [dict get $plan windows] {expr {[string match plate_* [lindex $window 0]] ? $window : [continue]}}]
+    list [dict get $plan stepped] [dict get $plan held] [format %.3f [expr {[dict get $plan t_switch] * 1e9}]] \
+        [format %.3f [expr {([lindex $plates 0 1] - [dict get $plan t_switch]) * 1e9}]] [llength $plates] \
+        [format %.3f [expr {[dict get $plan t_stop] * 1e9}]]
+} -result {{{0 64 32} {8.7e-9 63 32}} {{0 63 32}} 8.700 1.500 6 20.300}
+
+test coarse-2 {the plate fit reads the stepped deck less its twin, so +20 MHz decaying with 2.9 ns is read back and swapped twins read -20 MHz} -body {
+    set plan [dco::coarse_step 63 3.0e9 2.9e-9 4e-9 20 4]
+    set t_switch [dict get $plan t_switch]
+    set stepped {}
+    set held {}
+    foreach window [dict get $plan windows] {
+        lassign $window label t_start t_end
+        set t [expr {($t_start + $t_end) / 2 - $t_switch}]
+        dict set held $label 3.0e9
+        dict set stepped $label [expr {3.0e9 + 20e6 * exp(-$t / 2.9e-9)}]
+    }
+    set fit [dco::plate_fit $stepped $held [dict get $plan windows] $t_switch]
+    set swapped [dco::plate_fit $held $stepped [dict get $plan windows] $t_switch]
+    list [format %.3f [expr {[dict get $fit amplitude] / 1e6}]] [format %.3f [expr {[dict get $fit tau] * 1e9}]] \
+        [format %.3f [expr {[dict get $swapped amplitude] / 1e6}]]
+} -result {20.000 2.900 -20.000}
+
+test coarse-3 {a plate window missing from a twin fails} -body {
+    set plan [dco::coarse_step 63 3.0e9 2.9e-9 4e-9 20 4]
+    set held {}
+    foreach window [dict get $plan windows] {
+        dict set held [lindex $window 0] 3.0e9
+    }
+    dco::plate_fit [dict remove $held plate_2] $held [dict get $plan windows] [dict get $plan t_switch]
+} -returnCodes error -match glob -result {*key "plate_2" not known*}
+
 # CPU TIME
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 
