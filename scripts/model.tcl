@@ -28,9 +28,16 @@ namespace eval model {
 # one band or more, which give the fine step there. The period is taken as
 # linear in the fine code, so the step in frequency grows as f^2, and the
 # fine period is interpolated between the bands that measured it. The table
-# holds up to eight bands: the lowest and the highest, every band with a
-# fine step, then those nearest the preset band.
-proc model::fit {search preset_band tdc {lag {}}} {
+# holds up to eight bands: the lowest and the highest, the bands in keep,
+# every other band with a fine step, then those nearest the preset band.
+proc model::fit {search preset_band tdc {lag {}} {keep {}}} {
+    set parameters [law $search $preset_band $keep]
+    tdc_fit parameters $tdc
+    lag_fit parameters $lag
+    return $parameters
+}
+
+proc model::law {search preset_band {keep {}}} {
     variable table_size
     check_band $preset_band
     set stepped {}
@@ -76,7 +83,12 @@ proc model::fit {search preset_band tdc {lag {}}} {
         error "model: the search holds [llength $bands] bands at fine 32, 5 are needed"
     }
     set kept [list [lindex $bands 0] [lindex $bands end]]
-    foreach band [lsort -integer [dict keys $steps]] {
+    foreach band $keep {
+        if {![dict exists $steps $band]} {
+            error "model: band '$band' to keep in the table has no fine step"
+        }
+    }
+    foreach band [concat $keep [lsort -integer [dict keys $steps]]] {
         if {$band ni $kept && [llength $kept] < $table_size} {
             lappend kept $band
         }
@@ -97,7 +109,11 @@ proc model::fit {search preset_band tdc {lag {}}} {
         dict set parameters fine_$k [interpolate $step_bands $step_values $b]
     }
     dict set parameters fine_period [fine_period $parameters $preset_band]
+    return $parameters
+}
 
+proc model::tdc_fit {name tdc} {
+    upvar 1 $name parameters
     set keys {cell_delay threshold}
     for {set code 1} {$code < 8} {incr code} {
         lappend keys shift_$code
@@ -119,10 +135,13 @@ proc model::fit {search preset_band tdc {lag {}}} {
         }
         set previous $shift
     }
+}
 
-    # COARSE PLATES
-    # lag holds the fraction of a band step by which a faster band overshoots
-    # and its time constant, or nothing for no lag.
+# COARSE PLATES
+# lag holds the fraction of a band step by which a faster band overshoots
+# and its time constant, or nothing for no lag.
+proc model::lag_fit {name lag} {
+    upvar 1 $name parameters
     dict set parameters lag_amplitude 0
     dict set parameters lag_tau 2.9e-9
     if {[llength $lag]} {
@@ -137,7 +156,6 @@ proc model::fit {search preset_band tdc {lag {}}} {
         dict set parameters lag_amplitude [dict get $lag amplitude]
         dict set parameters lag_tau [dict get $lag tau]
     }
-    return $parameters
 }
 
 # Linear interpolation through points in ascending x, held flat beyond
@@ -225,6 +243,151 @@ proc model::loop_gain {parameters ratio} {
     variable f_ref
     set band [serving_band $parameters [expr {$ratio * $f_ref}]]
     expr {$ratio * [fine_period $parameters $band] / [dict get $parameters cell_delay]}
+}
+
+# BANDS OF EVERY RATIO
+# The band at a target period, from periods read at fine 32 in ascending
+# bands: linear between the first pair whose upper band is slower than the
+# target, or along the last pair beyond them. The band is fractional.
+proc model::band_estimate {bands periods target} {
+    if {[llength $bands] < 2 || [llength $bands] != [llength $periods]} {
+        error "model: a band estimate needs two bands or more, each with a period"
+    }
+    measure::require_numbers "anchor bands" $bands integer
+    measure::require_numbers "anchor periods" [concat $periods [list $target]] number
+    foreach a [lrange $bands 0 end-1] b [lrange $bands 1 end] p_a [lrange $periods 0 end-1] p_b [lrange $periods 1 end] {
+        if {$b <= $a || $p_b <= $p_a} {
+            error "model: the period at fine 32 does not grow with the band (band $a [format %.4g $p_a] s, band $b [format %.4g $p_b] s)"
+        }
+    }
+    for {set k 1} {$k < [llength $bands] - 1} {incr k} {
+        if {$target < [lindex $periods $k]} {
+            break
+        }
+    }
+    lassign [lrange $bands [expr {$k - 1}] $k] band_a band_b
+    lassign [lrange $periods [expr {$k - 1}] $k] period_a period_b
+    expr {$band_a + ($target - $period_a) * ($band_b - $band_a) / ($period_b - $period_a)}
+}
+
+# First guess of the band that serves a target frequency: the slowest band
+# whose estimated period at fine 32 does not pass the target's.
+proc model::serving_guess {bands periods target} {
+    variable coarse_bits
+    set band [expr {int(floor([band_estimate $bands $periods [expr {1.0 / $target}]] + 1e-9))}]
+    expr {min(max($band, 0), (1 << $coarse_bits) - 1)}
+}
+
+# The band that serves each ratio by a law, as a dict.
+proc model::serving_bands {parameters ratios} {
+    variable f_ref
+    set result {}
+    foreach ratio $ratios {
+        dict set result $ratio [serving_band $parameters [expr {$ratio * $f_ref}]]
+    }
+    return $result
+}
+
+# Plate lag as the law takes it, from the fit of a carry read against its
+# held twin: amplitude (Hz, positive when the ring runs fast) and tau at
+# the carry, the frequency and the period of one band there, and the
+# weight of the cell that turned off. A cell that turns on pulls its
+# plate down at once, so the lag belongs to the weight that turned off,
+# and the law's amplitude is a fraction of that many band steps.
+proc model::plate_lag {amplitude tau frequency band_period weight} {
+    measure::require_numbers "plate fit" [list $amplitude $tau $frequency $band_period] number
+    if {![string is integer -strict $weight] || $weight < 1 || ($weight & ($weight - 1))} {
+        error "model: the weight '$weight' of the cell that turned off is not a power of two"
+    }
+    if {$tau <= 0 || $frequency <= 0 || $band_period <= 0} {
+        error "model: the plate fit needs a positive time constant, frequency and band period"
+    }
+    if {$amplitude <= 0} {
+        error "model: the carry left the ring [format %.4g $amplitude] Hz fast, and the law's lag runs fast only"
+    }
+    dict create amplitude [expr {$amplitude / ($frequency ** 2 * $band_period * $weight)}] tau $tau
+}
+
+# Weight of the highest coarse cell that turns off from band + 1 to band.
+proc model::carry_weight {band} {
+    check_band [expr {$band + 1}]
+    set next [expr {$band + 1}]
+    expr {$next & -$next}
+}
+
+# LOOP RESPONSE
+# Bandwidth and margin of each set {N G KP KI}, gains in register units,
+# from scripts/loop_response.py. Returns a dict of N to bandwidth (Hz) and
+# margin (deg), with the worst of them under bw_min, bw_max and pm_min.
+proc model::loop_response {root t_ref sets} {
+    set arguments [lmap set $sets {
+        if {[llength $set] != 4} {
+            error "model: gain set '$set' is not N, G, KP and KI"
+        }
+        measure::require_numbers "gain set" $set number
+        format "%d:%.6g:%d:%d" {*}$set
+    }]
+    set text [exec python3 [file join $root scripts loop_response.py] $t_ref {*}$arguments]
+    response_figures $text [lmap set $sets {lindex $set 0}]
+}
+
+proc model::response_figures {text ratios} {
+    set result {}
+    foreach line [split $text \n] {
+        if {![string match "N = *" $line]} {
+            continue
+        }
+        if {![regexp {^N = (\d+): bandwidth (\S+) MHz, phase margin (\S+) deg, peaking \S+ dB$} $line -> ratio bandwidth margin]
+                || ![string is double -strict $bandwidth] || ![string is double -strict $margin]} {
+            error "model: garbled loop response line '$line'"
+        }
+        dict set result $ratio [dict create bandwidth [expr {$bandwidth * 1e6}] margin $margin]
+    }
+    set missing [lmap ratio $ratios {expr {[dict exists $result $ratio] ? [continue] : $ratio}}]
+    if {[llength $missing] || ![llength $ratios]} {
+        error "model: no loop response for ratio [join $missing {, }]"
+    }
+    set bandwidths [lmap ratio $ratios {dict get $result $ratio bandwidth}]
+    set margins [lmap ratio $ratios {dict get $result $ratio margin}]
+    dict set result bw_min [tcl::mathfunc::min {*}$bandwidths]
+    dict set result bw_max [tcl::mathfunc::max {*}$bandwidths]
+    dict set result pm_min [tcl::mathfunc::min {*}$margins]
+    return $result
+}
+
+# The worst of two loop responses: the smaller bandwidth and margin and the
+# larger bandwidth.
+proc model::worst_response {a b} {
+    foreach response [list $a $b] {
+        foreach key {bw_min bw_max pm_min} {
+            if {![dict exists $response $key]} {
+                error "model: a loop response without $key"
+            }
+            measure::require_numbers $key [list [dict get $response $key]] number
+        }
+    }
+    dict create bw_min [expr {min([dict get $a bw_min], [dict get $b bw_min])}] \
+        bw_max [expr {max([dict get $a bw_max], [dict get $b bw_max])}] \
+        pm_min [expr {min([dict get $a pm_min], [dict get $b pm_min])}]
+}
+
+# TEMPERATURE
+# The temperature of a header's .temp line, and the header with another.
+proc model::header_temperature {text} {
+    set lines [regexp -all -inline -line {^\s*\.temp\M.*$} $text]
+    if {[llength $lines] != 1} {
+        error "model: the header holds [llength $lines] .temp lines, not one"
+    }
+    if {![regexp {^\s*\.temp\s+(\S+)\s*$} [lindex $lines 0] -> temp] || ![string is double -strict $temp]} {
+        error "model: garbled .temp line '[string trim [lindex $lines 0]]'"
+    }
+    return $temp
+}
+
+proc model::temperature_header {text temp} {
+    header_temperature $text
+    measure::require_numbers "temperature" [list $temp] number
+    regsub -line {^\s*\.temp\M.*$} $text ".temp $temp"
 }
 
 proc model::frequency {parameters band fine} {

@@ -431,3 +431,174 @@ test sens-5 {the KP patch writes twice the KP it is given, and KI as given} -bod
     file delete $path
     lmap t {3.5e-9 9.5e-9} {register_word $text reg_wdata 16 $t}
 } -result {5138 1550}
+
+# BANDS OF EVERY RATIO
+# A law whose period bends upward with the band, as the ring's does, so a
+# guess along the anchors is off and the readings must correct it.
+proc bent_law {band fine} {
+    expr {1.0 / (120e-12 + 2.6e-12 * $band + 0.006e-12 * $band ** 2 + 0.095e-12 * ($fine - 32))}
+}
+proc true_band {target} {
+    for {set band 255} {$band > 0} {incr band -1} {
+        if {[bent_law $band 32] >= $target} {
+            return $band
+        }
+    }
+    return 0
+}
+set bent_anchors {}
+foreach band {0 32 128} {
+    dict set bent_anchors [list $band 32] [bent_law $band 32]
+}
+set ratios {10 12 14 16 18 20}
+
+test guess-1 {the guess from the anchors is the slowest band whose period is within the target} -body {
+    set periods {100e-12 196e-12 484e-12}
+    list [model::serving_guess {0 32 128} $periods [expr {1.0 / 202e-12}]] \
+        [model::serving_guess {0 32 128} $periods [expr {1.0 / 199e-12}]] \
+        [model::serving_guess {0 32 128} $periods [expr {1.0 / 196e-12}]]
+} -result {34 33 32}
+
+test guess-2 {the estimate follows the loop search's guess, rounded, on either side of the middle anchor} -body {
+    lmap period {150e-12 300e-12} {format %.3f [model::band_estimate {0 32 128} {100e-12 196e-12 484e-12} $period]}
+} -result {16.667 66.667}
+
+test guess-3 {anchors whose period falls with the band fail} -body {
+    model::band_estimate {0 32 128} {196e-12 100e-12 484e-12} 150e-12
+} -returnCodes error -match glob -result {*does not grow with the band*}
+
+test guess-4 {a garbled anchor period fails} -body {
+    model::band_estimate {0 32 128} {100e-12 19.6e-l1 484e-12} 150e-12
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test serving-1 {readings at the guessed bands place every ratio in its true band, where the anchors alone miss some} -body {
+    set periods [lmap band {0 32 128} {expr {1.0 / [bent_law $band 32]}}]
+    set guessed [lmap ratio $ratios {model::serving_guess {0 32 128} $periods [expr {$ratio * 250e6}]}]
+    set readings $bent_anchors
+    foreach band $guessed {
+        foreach fine {16 48} {
+            dict set readings [list $band $fine] [bent_law $band $fine]
+        }
+    }
+    set law [model::law $readings [lindex $guessed end] $guessed]
+    set placed [dict values [model::serving_bands $law $ratios]]
+    set truth [lmap ratio $ratios {true_band [expr {$ratio * 250e6}]}]
+    list [expr {$guessed ne $truth}] [expr {$placed eq $truth}] $truth
+} -result {1 1 {89 70 56 45 36 28}}
+
+test serving-2 {the bands to keep come first in the table, ahead of other stepped bands} -body {
+    set readings $bent_anchors
+    foreach band {40 50 60 70 80 90 100} {
+        foreach fine {16 48} {
+            dict set readings [list $band $fine] [bent_law $band $fine]
+        }
+    }
+    set law [model::law $readings 40 {100 90 70 60 50 40}]
+    lmap k {1 2 3 4 5 6 7 8} {dict get $law band_$k}
+} -result {0 40 50 60 70 90 100 128}
+
+test serving-3 {a band to keep that holds no fine step fails} -body {
+    model::law $search 31 {30}
+} -returnCodes error -match glob -result {*band '30' to keep in the table has no fine step*}
+
+# COARSE PLATES' LAG
+test lag-1 {20 MHz at the carry of weight 32 at 5 GHz with 3 ps a band is 1/120 of the weight's step} -body {
+    set lag [model::plate_lag 20e6 2.9e-9 5e9 3e-12 32]
+    list [format %.6f [dict get $lag amplitude]] [dict get $lag tau]
+} -result {0.008333 2.9e-9}
+
+test lag-2 {a carry that leaves the ring slow fails, since the law lags only fast} -body {
+    model::plate_lag -20e6 2.9e-9 5e9 3e-12 32
+} -returnCodes error -match glob -result {*runs fast only*}
+
+test lag-3 {a weight that is not a power of two fails} -body {
+    model::plate_lag 20e6 2.9e-9 5e9 3e-12 48
+} -returnCodes error -match glob -result {*not a power of two*}
+
+test lag-4 {a garbled time constant fails} -body {
+    model::plate_lag 20e6 2.9e-9x 5e9 3e-12 32
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test lag-5 {the weight that turns off is the lowest set bit of the band above} -body {
+    lmap band {30 31 63 127 0} {model::carry_weight $band}
+} -result {1 32 64 128 1}
+
+test lag-6 {a carry from beyond the last band fails} -body {
+    model::carry_weight 255
+} -returnCodes error -match glob -result {*outside 0 to 255*}
+
+# LOOP RESPONSE
+test response-1 {the design loop reads 8.0 MHz and 63 degrees, and twice its G more than twice the bandwidth} -body {
+    set response [model::loop_response [file join $here ..] 4e-9 {{20 0.19770 2569 1550} {10 0.39540 2569 1550}}]
+    list [format %.3f [expr {[dict get $response 20 bandwidth] / 1e6}]] [format %.2f [dict get $response 20 margin]] \
+        [format %.3f [expr {[dict get $response bw_max] / 1e6}]] [format %.2f [dict get $response pm_min]]
+} -result {8.025 63.00 20.219 59.82}
+
+test response-2 {every ratio of a response is read, with the worst of them} -body {
+    set in [open [file join $cases loop_response.txt]]
+    set response [model::response_figures [read $in] $ratios]
+    close $in
+    list [format %.3f [expr {[dict get $response bw_min] / 1e6}]] [format %.3f [expr {[dict get $response bw_max] / 1e6}]] \
+        [dict get $response pm_min] [format %.3f [expr {[dict get $response 14 bandwidth] / 1e6}]]
+} -result {6.999 7.957 62.38 7.512}
+
+test response-3 {a garbled bandwidth fails} -body {
+    set in [open [file join $cases loop_response_garbled.txt]]
+    set text [read $in]
+    close $in
+    model::response_figures $text $ratios
+} -returnCodes error -match glob -result {*garbled loop response line 'N = 14*}
+
+test response-4 {a missing ratio fails} -body {
+    set in [open [file join $cases loop_response_missing.txt]]
+    set text [read $in]
+    close $in
+    model::response_figures $text $ratios
+} -returnCodes error -match glob -result {*no loop response for ratio 16*}
+
+test response-5 {a gain set with a garbled G fails before the script runs} -body {
+    model::loop_response [file join $here ..] 4e-9 {{20 0.19x 2569 1550}}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# TEMPERATURE CROSS
+set cold_gains_hot {bw_min 6.8e6 bw_max 10.4e6 pm_min 59.1}
+set hot_gains_cold {bw_min 5.7e6 bw_max 8.1e6 pm_min 64.0}
+
+test cross-1 {the worst of both ways takes the lower bandwidth and margin and the higher bandwidth} -body {
+    dict values [model::worst_response $cold_gains_hot $hot_gains_cold]
+} -result {5700000.0 10400000.0 59.1}
+
+test cross-2 {the same in the other order} -body {
+    dict values [model::worst_response $hot_gains_cold $cold_gains_hot]
+} -result {5700000.0 10400000.0 59.1}
+
+test cross-3 {a way without its margin fails} -body {
+    model::worst_response [dict remove $cold_gains_hot pm_min] $hot_gains_cold
+} -returnCodes error -match glob -result {*without pm_min*}
+
+test cross-4 {a garbled bandwidth fails} -body {
+    model::worst_response [dict replace $cold_gains_hot bw_max 10.4e6x] $hot_gains_cold
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test header-1 {the corner header reads 25 C and takes -20 C with nothing else changed} -body {
+    set in [open [file join $cases header_tt.spice]]
+    set text [read $in]
+    close $in
+    set cold [model::temperature_header $text -20]
+    list [model::header_temperature $text] [model::header_temperature $cold] \
+        [expr {[string map {".temp -20" ".temp 25"} $cold] eq $text}]
+} -result {25 -20 1}
+
+test header-2 {a header without .temp fails} -body {
+    set in [open [file join $cases header_no_temp.spice]]
+    set text [read $in]
+    close $in
+    model::temperature_header $text 105
+} -returnCodes error -match glob -result {*0 .temp lines, not one*}
+
+test header-3 {a garbled .temp fails} -body {
+    set in [open [file join $cases header_garbled_temp.spice]]
+    set text [read $in]
+    close $in
+    model::header_temperature $text
+} -returnCodes error -match glob -result {*garbled .temp line '.temp 25C'*}

@@ -1,0 +1,8 @@
+* tt
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.option seed=1 reltol=1e-4
+.temp 25
+.param vdd=0.7
+.param res_scale=1.0
+.param cap_scale=1.0
+.param wire_scale=1.0
