@@ -171,6 +171,66 @@ proc control_lines {t_stop saves output extra} {
         ".end"
 }
 
+# SLOTS
+# LOOP_SLOTS caps the ngspice processes of this bench and its children on a
+# shared machine. Unset, every run starts as soon as it can. A child holds
+# the most that it runs at once. Children wait in a queue, which is served
+# ahead of any run of the bench's own.
+set slots [expr {[info exists env(LOOP_SLOTS)] && $env(LOOP_SLOTS) ne "" ? $env(LOOP_SLOTS) : Inf}]
+if {$slots ne "Inf" && (![string is integer -strict $slots] || $slots < 1)} {
+    error "loop: LOOP_SLOTS '$slots' is not a positive count"
+}
+set running {}                        ;# status file to width
+set queued {}                         ;# {width status script} of children not started
+
+proc room_left {} {
+    global running queued slots
+    dict for {status width} $running {
+        if {[file exists $status] && [file size $status] > 0} {
+            dict unset running $status
+        }
+    }
+    while {[llength $queued]} {
+        lassign [lindex $queued 0] width status script
+        if {[tcl::mathop::+ 0 {*}[dict values $running]] + min($width, $slots) > $slots} {
+            break
+        }
+        set queued [lrange $queued 1 end]
+        exec sh -c $script &
+        dict set running $status $width
+    }
+    expr {$slots - [tcl::mathop::+ 0 {*}[dict values $running]]}
+}
+
+# Waits for room for a run of width, and books it against its status file.
+proc book {width status} {
+    global running slots
+    while {[room_left] < min($width, $slots)} {
+        after 1000 [list set ::slot_tick 1]
+        vwait ::slot_tick
+    }
+    dict set running $status $width
+}
+
+# A child bench in a folder of its own, queued for room. Its output and
+# exit status go to out and status.
+proc queue_child {width folder command out status {environment {}}} {
+    global root queued
+    file mkdir $folder
+    file delete -force $status
+    set settings [join [lmap {name value} [concat [list SIGNOFF_DIR $folder] $environment] {format "%s='%s'" $name $value}] { }]
+    lappend queued [list $width $status "cd '$root' && $settings $command > '$out' 2>&1; echo \$? > '$status'"]
+    room_left
+}
+
+proc wait_child {status} {
+    while {![file exists $status] || [file size $status] == 0} {
+        room_left
+        after 1000 [list set ::slot_tick 1]
+        vwait ::slot_tick
+    }
+}
+
 # DCO SEARCH
 # One deck a setting, run side by side: the DCO with its code drivers,
 # dco_buffer and a closed clk_gate on the stated supply network, codes from
@@ -183,12 +243,19 @@ proc control_lines {t_stop saves output extra} {
 set search_settle 5e-9
 set search_stop 9e-9
 
-proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}} {tolerance {}}} {
+# place, where given, holds the folder of the deck and a header in place of
+# signoff's.
+proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}} {tolerance {}} {place {}}} {
     global root dir vdd code_nets search_stop edge_time
     if {$t_stop eq {}} {
         set t_stop $search_stop
     }
-    set lines [list "dco search $name" [spice::preamble $root {dco} merged]]
+    set folder [expr {[dict exists $place folder] ? [dict get $place folder] : $dir}]
+    set preamble [spice::preamble $root {dco} merged]
+    if {[dict exists $place header]} {
+        set preamble [string map [list [spice::env SIGNOFF_HEADER] [dict get $place header]] $preamble]
+    }
+    set lines [list "dco search $name" $preamble]
     lappend lines {*}[supply_lines [lmap k {0 1 2} {expr {1e-9 + $k * 4e-9}}] {} $ripple] \
         "cdecouple_dco vdd_dco vss {50p*cap_scale}" \
         "cdecouple vdd vss {20p*cap_scale}"
@@ -219,61 +286,79 @@ proc search_deck {name band fine {step {}} {ripple 0} {t_stop {}} {tolerance {}}
         "cdiv_pin div_out vss {0.5f*cap_scale}" \
         [ring_ic ""] \
         {*}[control_lines $t_stop {v(dco_clk) v(vdd) v(vdd_dco)} $name.txt $tolerance]
-    spice::write [file join $dir $name.sp] [join $lines \n]
+    spice::write [file join $folder $name.sp] [join $lines \n]
 }
 
 # Frequencies of a list of {band fine} settings, run side by side. Those
 # held at one setting are kept for the model's fit, unless keep is 0.
 set searched {}
 set search_cpu 0.0
-proc search_round {settings {tolerance {}} {keep 1}} {
-    global dir search_settle search_stop vdd t_ref searched search_cpu
+proc search_round {settings {tolerance {}} {keep 1} {place {}}} {
+    global search_settle search_stop vdd t_ref searched
     set runs {}
     foreach setting $settings {
         lassign $setting band fine step
         set name search_${band}_$fine[expr {$step eq {} ? {} : "_from_[lindex $step 1]"}]
-        search_deck $name $band $fine $step 0 {} $tolerance
-        lappend runs $name $setting [spice::start $dir [file join $dir $name.sp]]
+        lappend runs $name $setting [start_search $name $band $fine $step $tolerance $place]
     }
     set result {}
     foreach {name setting run} $runs {
         lassign $setting band fine step
-        # At ff about one setting in ten finds no operating point, merged
-        # or unit by unit: every node runs to NaN in gmin and source
-        # stepping (DCO notes, Operating point at ff). Such a setting is
-        # solved again in stages, first from the DC levels of its bank as a
-        # nodeset and then with vntol at 10 uV, and its frequency is taken
-        # from the run that converged.
-        set fine_start [expr {$step eq {} ? $fine : [lindex $step 1]}]
-        set stages [list \
-            [list nodeset [concat $tolerance [list [dco::nodeset xdco $band $fine_start $vdd]]]] \
-            [list vntol=1e-5 [concat $tolerance [list ".options vntol=1e-5"]]]]
-        while {[catch {spice::finish $run} message]} {
-            set search_cpu [expr {$search_cpu + [spice::cpu_seconds $run]}]
-            set in [open [lindex $run 1]]
-            set log [read $in]
-            close $in
-            if {![string match "*Transient op failed*" $log] || ![llength $stages]} {
-                error $message
-            }
-            set stages [lassign $stages stage]
-            lassign $stage label lines
-            puts "search: $name found no operating point, run again with [expr {$label eq "nodeset" ? "the bank's levels as a nodeset" : $label}]"
-            search_deck $name $band $fine $step 0 {} $lines
-            set run [spice::start $dir [file join $dir $name.sp]]
-        }
-        set search_cpu [expr {$search_cpu + [spice::cpu_seconds $run]}]
+        set waves [measure::read_table [finish_search $run]]
         set t_start [expr {$step eq {} ? $search_settle : [lindex $step 0] + $t_ref}]
-        set waves [measure::read_table [file join $dir $name.txt]]
         set frequency [measure::mean_frequency [measure::column $waves time] [measure::column $waves v(dco_clk)] \
             [expr {$vdd / 2}] $t_start $search_stop]
-        puts "search: $name: [format %.6f [expr {$frequency / 1e9}]] GHz from [format %.1f [expr {$t_start * 1e9}]] ns"
+        set where [expr {[dict exists $place label] ? " at [dict get $place label]" : ""}]
+        puts "search: $name$where: [format %.6f [expr {$frequency / 1e9}]] GHz from [format %.1f [expr {$t_start * 1e9}]] ns"
         if {$step eq {} && $keep} {
             dict set searched [list $band $fine] $frequency
         }
         lappend result $frequency
     }
     return $result
+}
+
+# One search deck started, with what it takes to run it again.
+proc start_search {name band fine step tolerance place {t_stop {}}} {
+    global dir
+    set folder [expr {[dict exists $place folder] ? [dict get $place folder] : $dir}]
+    search_deck $name $band $fine $step 0 $t_stop $tolerance $place
+    book 1 [file join $folder $name.status]
+    set run [spice::start $folder [file join $folder $name.sp]]
+    dict create run $run name $name band $band fine $fine step $step tolerance $tolerance place $place \
+        t_stop $t_stop folder $folder
+}
+
+# Waits for a search deck and returns its table. At ff about one setting in
+# ten finds no operating point, merged or unit by unit: every node runs to
+# NaN in gmin and source stepping (DCO notes, Operating point at ff). Such
+# a setting is solved again in stages, first from the DC levels of its bank
+# as a nodeset and then with vntol at 10 uV, and its frequency is taken from
+# the run that converged.
+proc finish_search {search} {
+    global vdd search_cpu
+    dict with search {}
+    set fine_start [expr {$step eq {} ? $fine : [lindex $step 1]}]
+    set stages [list \
+        [list nodeset [concat $tolerance [list [dco::nodeset xdco $band $fine_start $vdd]]]] \
+        [list vntol=1e-5 [concat $tolerance [list ".options vntol=1e-5"]]]]
+    while {[catch {spice::finish $run} message]} {
+        set search_cpu [expr {$search_cpu + [spice::cpu_seconds $run]}]
+        set in [open [lindex $run 1]]
+        set log [read $in]
+        close $in
+        if {![string match "*Transient op failed*" $log] || ![llength $stages]} {
+            error $message
+        }
+        set stages [lassign $stages stage]
+        lassign $stage label lines
+        puts "search: $name found no operating point, run again with [expr {$label eq "nodeset" ? "the bank's levels as a nodeset" : $label}]"
+        search_deck $name $band $fine $step 0 $t_stop $lines $place
+        book 1 [file join $folder $name.status]
+        set run [spice::start $folder [file join $folder $name.sp]]
+    }
+    set search_cpu [expr {$search_cpu + [spice::cpu_seconds $run]}]
+    return [file join $folder $name.txt]
 }
 
 # 1/f is close to linear in the bank capacitance, so three bands at fine 32
@@ -288,11 +373,7 @@ proc find_preset {} {
     set last [expr {(1 << $coarse_bits) - 1}]
     set anchors {0 32 128}
     set periods [lmap f [search_round [lmap b $anchors {list $b 32}] [list $guess_options]] {expr {1.0 / $f}}]
-    set target [expr {1.0 / $f_target}]
-    set guess [expr {$target < [lindex $periods 1] ? 0 : 1}]
-    lassign [lrange $anchors $guess [expr {$guess + 1}]] band_a band_b
-    lassign [lrange $periods $guess [expr {$guess + 1}]] period_a period_b
-    set predicted [expr {int(round($band_a + ($target - $period_a) * ($band_b - $band_a) / ($period_b - $period_a)))}]
+    set predicted [expr {int(round([model::band_estimate $anchors $periods [expr {1.0 / $f_target}]]))}]
     set predicted [expr {min(max($predicted, 1), $last - 1)}]
 
     set t_step 2e-9
@@ -352,30 +433,74 @@ proc find_preset {} {
 # They need only the corner, so a child runs them from the bench's start,
 # beside the search. They give the TDC cell delay, the div lead at which the
 # code steps from 8 to 9, and the reference buffer's delay.
-proc start_samples {} {
-    global root dir
-    set folder [file join $dir tdc_samples]
-    file mkdir $folder
+proc start_samples {{name tdc_samples} {header {}}} {
+    global dir
+    set folder [file join $dir $name]
     set out [file join $folder samples.log]
     set status [file join $folder samples.status]
-    file delete -force $status
-    exec sh -c "cd '$root' && SIGNOFF_DIR='$folder' tclsh benches/tdc.tcl threshold > '$out' 2>&1; echo \$? > '$status'" &
+    queue_child 2 $folder "tclsh benches/tdc.tcl threshold" $out $status \
+        [expr {$header eq {} ? {} : [list SIGNOFF_HEADER $header]}]
     return [list [file join $folder samples] $out $status]
 }
 
-if {![llength $argv] || [lindex $argv 0] eq "settling-step"} {
+# TEMPERATURE ENDS
+# The model bench reads the blocks at both ends of the temperature range
+# too. An end at the corner's own temperature is the corner's run. Each
+# other end has a folder and a header of its own, signoff's with its
+# .temp. Returns a dict of label to {temp place}.
+proc temperature_ends {} {
+    global dir
+    set in [open [spice::env SIGNOFF_HEADER]]
+    set text [read $in]
+    close $in
+    set own [model::header_temperature $text]
+    set ends {}
+    foreach {label temp} {cold -20 hot 105} {
+        if {$temp == $own} {
+            dict set ends $label [dict create temp $temp place {}]
+            continue
+        }
+        set folder [file join $dir $label]
+        file mkdir $folder
+        set header [file join $folder header.spice]
+        spice::write $header [model::temperature_header $text $temp]
+        dict set ends $label [dict create temp $temp place [dict create folder $folder header $header label $label]]
+    }
+    return $ends
+}
+
+set mode [lindex $argv 0]
+if {$mode in {{} settling-step model}} {
     set sample_run [start_samples]
 }
 
-lassign [find_preset] band f32 fine_step
-set fine [expr {int(round(32 + ($f32 - $f_target) / $fine_step))}]
-if {$fine < 4 || $fine > 59} {
-    error "loop: band $band needs fine code $fine for $f_target Hz, outside 4 to 59"
+# The jitter budget and the TDC sample decks of the other temperature ends
+# run as children from the start, the budget first, since it is the long
+# pole. Their numpy runs on one thread, as ngspice does.
+if {$mode eq "model"} {
+    set env(OPENBLAS_NUM_THREADS) 1
+    set env(OMP_NUM_THREADS) 1
+    set jitter_folder [file join $dir jitter]
+    set jitter_status [file join $jitter_folder jitter.status]
+    queue_child 2 $jitter_folder "tclsh benches/jitter.tcl" [file join $jitter_folder jitter.out] $jitter_status
+    set ends [temperature_ends]
+    set end_samples {}
+    dict for {label end} $ends {
+        if {[dict size [dict get $end place]]} {
+            dict set end_samples $label [start_samples tdc_samples_$label [dict get $end place header]]
+        }
+    }
+} else {
+    lassign [find_preset] band f32 fine_step
+    set fine [expr {int(round(32 + ($f32 - $f_target) / $fine_step))}]
+    if {$fine < 4 || $fine > 59} {
+        error "loop: band $band needs fine code $fine for $f_target Hz, outside 4 to 59"
+    }
+    puts "search_cpu_s = [format %.0f $search_cpu]"
+    puts "preset_band = $band"
+    puts "preset_fine = $fine"
+    puts "fine_step_mhz = [format %.4f [expr {$fine_step / 1e6}]]"
 }
-puts "search_cpu_s = [format %.0f $search_cpu]"
-puts "preset_band = $band"
-puts "preset_fine = $fine"
-puts "fine_step_mhz = [format %.4f [expr {$fine_step / 1e6}]]"
 
 # SPUR SENSITIVITY
 # The search deck at the preset codes with 1 mV of 250 MHz ripple on the
@@ -634,11 +759,13 @@ proc buffer_delay {times ref_clk} {
     return [expr {$crossing - $t_source}]
 }
 
-proc finish_samples {run} {
+# prefix names the figures of a run at another temperature.
+proc finish_samples {run {prefix {}}} {
+    wait_child [lindex $run 2]
     set text [spice::finish $run]
     foreach line [split $text \n] {
         if {[string match "tdc sample:*" $line]} {
-            puts $line
+            puts [expr {$prefix eq {} ? $line : "$prefix$line"}]
         }
     }
     # The model takes the shift of the sample clock at each dither code
@@ -651,14 +778,14 @@ proc finish_samples {run} {
     if {[dict get $samples clock_shift_0] != 0} {
         error "loop: the sample clock shift at dither code 0 reads [dict get $samples clock_shift_0] s, not 0"
     }
-    puts "tdc_cell_delay_ps = [format %.2f [expr {[dict get $samples cell_delay] * 1e12}]]"
-    puts "tdc_threshold_ps = [format %.2f [expr {[dict get $samples threshold] * 1e12}]]"
+    puts "${prefix}tdc_cell_delay_ps = [format %.2f [expr {[dict get $samples cell_delay] * 1e12}]]"
+    puts "${prefix}tdc_threshold_ps = [format %.2f [expr {[dict get $samples threshold] * 1e12}]]"
     for {set code 1} {$code < 8} {incr code} {
         dict set samples shift_$code [dict get $samples clock_shift_$code]
-        puts "tdc_clock_shift_${code}_ps = [format %.3f [expr {[dict get $samples shift_$code] * 1e12}]]"
+        puts "${prefix}tdc_clock_shift_${code}_ps = [format %.3f [expr {[dict get $samples shift_$code] * 1e12}]]"
     }
-    puts "ref_buffer_delay_samples_ps = [format %.2f [expr {[dict get $samples ref_delay] * 1e12}]]"
-    puts "tdc_samples_cpu_s = [format %.0f [dict get $samples cpu]]"
+    puts "${prefix}ref_buffer_delay_samples_ps = [format %.2f [expr {[dict get $samples ref_delay] * 1e12}]]"
+    puts "${prefix}tdc_samples_cpu_s = [format %.0f [dict get $samples cpu]]"
     return $samples
 }
 
@@ -678,31 +805,19 @@ proc start_up {samples} {
         error "loop: the model's fine step in the kept band $band, [format %.4f [expr {$model_step / 1e6}]] MHz, is not the measured [format %.4f [expr {$fine_step / 1e6}]] MHz"
     }
     puts "model: [join [lmap {key value} $parameters {format %s=%.6g $key $value}] { }]"
-    set osdi [list [file join $root build model dco.osdi] [file join $root build model tdc.osdi]]
-    set vvp [file join $root build logic dhara_cosim.vvp]
-
-    set folder [file join $dir start_up]
-    file mkdir $folder
-    set deck [file join $folder start_up.sp]
-    model::deck $deck $parameters [dict create name start_up cycles 5000 start 1 \
-        ratio $ratio max_step 10p vdd $vdd root $root]
-    set run [model::start $folder $deck $osdi $vvp]
-    set log [string map {\r \n} [spice::finish $run]]
+    set model_files [model_files]
+    set run [start_model_start_up $parameters start_up]
+    set sets [finish_model_start_up $run]
     puts "start_up_cpu_s = [format %.0f [spice::cpu_seconds $run]]"
-    if {[regexp -line {^cal_fail: 1 } $log]} {
-        error "loop: the logic raised cal_fail in its start-up on the model"
-    }
+
     # The sets' loop response, with the TDC at its in-lock gain: the
     # quantiser gain of the locked loop with the set, the measured shifts
     # and the random time error of the jitter budget at the corner.
-    set sets [model::gain_sets $log {10 12 14 16 18 20}]
     set sigma [tdc::random_error [spice::env SIGNOFF_CORNER]]
-    set shifts [concat 0.0 [lmap code {1 2 3 4 5 6 7} {dict get $parameters shift_$code}]]
     set arguments {}
     foreach n [lsort -integer [dict keys $sets]] {
         set gain [model::loop_gain $parameters $n]
-        set in_lock [tdc::in_lock_gain $root $gain [dict get $sets $n kp] [dict get $sets $n ki] \
-            [dict get $parameters threshold] [dict get $parameters cell_delay] $shifts $sigma]
+        set in_lock [in_lock_gain $parameters $gain [dict get $sets $n] $sigma]
         puts "start-up: N = $n, KP [dict get $sets $n kp], KI [dict get $sets $n ki], Kp G [format %.4f [expr {[dict get $sets $n kp] / 4096.0 * $gain}]], in-lock gain [dict get $in_lock one] ([dict get $in_lock half] and [dict get $in_lock twice] at half and twice [format %.3f [expr {$sigma * 1e12}]] ps)"
         lappend arguments [format "%d:%.6g:%d:%d" $n [expr {$gain * [dict get $in_lock one]}] [dict get $sets $n kp] [dict get $sets $n ki]]
     }
@@ -712,7 +827,342 @@ proc start_up {samples} {
     set gains [dict filter [dict get $sets $ratio] key kp ki]
     puts "normalised_kp = [dict get $gains kp]"
     puts "normalised_ki = [dict get $gains ki]"
-    return [dict create parameters $parameters gains $gains osdi $osdi vvp $vvp]
+    return [dict merge [dict create parameters $parameters gains $gains] $model_files]
+}
+
+proc model_files {} {
+    global root
+    dict create osdi [list [file join $root build model dco.osdi] [file join $root build model tdc.osdi]] \
+        vvp [file join $root build logic dhara_cosim.vvp]
+}
+
+# The logic's start-up from reset on a fitted model, in a folder of its own.
+proc start_model_start_up {parameters name} {
+    global root dir vdd ratio
+    set folder [file join $dir $name]
+    file mkdir $folder
+    set deck [file join $folder start_up.sp]
+    model::deck $deck $parameters [dict create name start_up cycles 5000 start 1 \
+        ratio $ratio max_step 10p vdd $vdd root $root]
+    book 1 [file join $folder start_up.status]
+    set files [model_files]
+    model::start $folder $deck [dict get $files osdi] [dict get $files vvp]
+}
+
+# The gain sets that the start-up stored at every ratio.
+proc finish_model_start_up {run} {
+    set log [string map {\r \n} [spice::finish $run]]
+    if {[regexp -line {^cal_fail: 1 } $log]} {
+        error "loop: the logic raised cal_fail in its start-up on the model ([lindex $run 1])"
+    }
+    model::gain_sets $log {10 12 14 16 18 20}
+}
+
+# The TDC's mean quantiser gain in lock for a loop gain G and a gain set
+# {kp ki}, with the thresholds and shifts of a fit.
+proc in_lock_gain {parameters gain set sigma} {
+    global root
+    set shifts [concat 0.0 [lmap code {1 2 3 4 5 6 7} {dict get $parameters shift_$code}]]
+    tdc::in_lock_gain $root $gain [dict get $set kp] [dict get $set ki] \
+        [dict get $parameters threshold] [dict get $parameters cell_delay] $shifts $sigma
+}
+
+# MODEL BENCH
+# The blocks at the codes of every ratio, the coarse plates' lag, the
+# logic's start-up on the model fitted at the corner and at both
+# temperature ends, and the loop response of the gains it stored against G
+# of the blocks. It ends before the settling and transistor runs.
+set ratios {10 12 14 16 18 20}
+set anchor_bands {0 32 128}
+set refinements 2                     ;# rounds after the first guess of each ratio's band
+
+# FINE STEP DECKS
+# The dco bench's deck, one a band, at fine 16 and then 48, each read over
+# 20 cycles as that bench reads them: from three plate time constants after
+# the start, and 0.8 ns after the step. The search's own decks read inside
+# the start drift that its ring preset leaves (1000 ppm over 20 ns, DCO
+# notes), and at tt the fine period of two such decks scattered from 0.066
+# to 0.111 ps a code over the six bands, and a deck stepped at 13 ns read
+# 0.165 ps in band 56. The windows are sized on a tenth less than the
+# frequency that the anchors give.
+proc step_round {bands anchors place} {
+    global dir vdd plate_tau search_cpu
+    set folder [expr {[dict exists $place folder] ? [dict get $place folder] : $dir}]
+    set header [expr {[dict exists $place header] ? [dict get $place header] : {}}]
+    set dco::fine_cells merged
+    set start [dco::whole_ps [expr {max(1.5e-9, 3 * $plate_tau)}]]
+    set settle [dict create start $start coarse 3e-9 fine 0.8e-9]
+    set periods [lmap band [dict keys $anchors] {expr {1.0 / [dict get $anchors $band]}}]
+    set jobs {}
+    set plans {}
+    foreach band $bands {
+        set f_estimate [expr {0.9 / [anchor_period [dict keys $anchors] $periods $band]}]
+        set t_step [dco::whole_ps [expr {$start + 21 / $f_estimate}]]
+        set t_stop [dco::whole_ps [expr {$t_step + 0.8e-9 + 21 / $f_estimate}]]
+        set entries [list [list 0 $band 16 20] [list $t_step $band 48 20]]
+        set deck [file join $folder fine_$band.sp]
+        set table [dco::deck $deck "dco fine step $band" $entries $t_stop 4p "method=trap reltol=1e-4" {} $header]
+        lappend jobs [list $band $deck]
+        dict set plans $band [list $table $entries $t_stop]
+    }
+    set logs [dco::run_all $folder $jobs [expr {min([llength $jobs], max(1, [room_left]))}]]
+    set result {}
+    set where [expr {[dict exists $place label] ? " at [dict get $place label]" : ""}]
+    dict for {band plan} $plans {
+        lassign $plan table entries t_stop
+        set search_cpu [expr {$search_cpu + [lindex [dict get $logs $band] 1]}]
+        lassign [dco::readings [measure::read_table $table] $entries $t_stop $settle $vdd] low high
+        puts "search: fine_$band$where: [format %.6f [expr {[lindex $low 2] / 1e9}]] GHz at fine 16 from [format %.1f [expr {$start * 1e9}]] ns, [format %.6f [expr {[lindex $high 2] / 1e9}]] GHz at fine 48"
+        dict set result [list $band 16] [lindex $low 2]
+        dict set result [list $band 48] [lindex $high 2]
+    }
+    return $result
+}
+
+# Period at fine 32 of a band from the anchors, linear between them and
+# along the last pair beyond them.
+proc anchor_period {bands periods band} {
+    for {set k 1} {$k < [llength $bands] - 1} {incr k} {
+        if {$band < [lindex $bands $k]} {
+            break
+        }
+    }
+    lassign [lrange $bands [expr {$k - 1}] $k] band_a band_b
+    lassign [lrange $periods [expr {$k - 1}] $k] period_a period_b
+    expr {$period_a + ($band - $band_a) * ($period_b - $period_a) / double($band_b - $band_a)}
+}
+
+# Readings of one temperature end: the anchors at fine 32, then fine 16
+# and 48 in the band that serves each ratio, first as guessed from the
+# anchors and then as the law of the readings so far places it, until the
+# law places every ratio in a band that it has read. Returns the readings,
+# the band of each ratio, the law and the CPU seconds.
+proc ratio_search {place} {
+    global anchor_bands ratios guess_options f_ref search_cpu refinements
+    set cpu_before $search_cpu
+    set readings {}
+    set settings [lmap band $anchor_bands {list $band 32}]
+    foreach setting $settings frequency [search_round $settings [list $guess_options] 0 $place] {
+        dict set readings $setting $frequency
+    }
+    set anchors [dict create]
+    foreach band $anchor_bands {
+        dict set anchors $band [dict get $readings [list $band 32]]
+    }
+    set periods [lmap band $anchor_bands {expr {1.0 / [dict get $anchors $band]}}]
+    set serving {}
+    foreach ratio $ratios {
+        dict set serving $ratio [model::serving_guess $anchor_bands $periods [expr {$ratio * $f_ref}]]
+    }
+
+    set rounds 0
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set bands [lsort -integer -unique [dict values $serving]]
+        set new [lmap band $bands {expr {[dict exists $readings [list $band 16]] ? [continue] : $band}}]
+        if {[llength $new]} {
+            if {$rounds > $refinements} {
+                error "loop: the bands [join $new {, }] still serve a ratio after $refinements refinements of the guess"
+            }
+            set readings [dict merge $readings [step_round $new $anchors $place]]
+            incr rounds
+        }
+        set law [model::law $readings [dict get $serving 20] $bands]
+        set placed [model::serving_bands $law $ratios]
+        if {$placed eq $serving && ![llength $new]} {
+            return [dict create readings $readings serving $serving law $law cpu [expr {$search_cpu - $cpu_before}]]
+        }
+        set serving $placed
+    }
+    error "loop: the bands of the ratios do not settle: [dict values $serving]"
+}
+
+proc print_ratio_bands {search label} {
+    global f_ref
+    set law [dict get $search law]
+    dict for {ratio band} [dict get $search serving] {
+        set f_32 [model::frequency $law $band 32]
+        set step [expr {$f_32 ** 2 * [model::fine_period $law $band]}]
+        puts "$label, ratio $ratio: band $band, [format %.6f [expr {$f_32 / 1e9}]] GHz at fine 32, fine step [format %.4f [expr {$step / 1e6}]] MHz"
+    }
+}
+
+# COARSE PLATES' LAG
+# The DCO bench's coarse step case at the carry with the most bits
+# switched among the bands of the ratios, at the dco bench's step and
+# tolerance, so that its fit is read as that bench reads it.
+proc plate_lag {law bands} {
+    global dir vdd t_ref plate_tau
+    set dco::fine_cells merged
+    set folder [file join $dir plate]
+    file mkdir $folder
+    set band [lindex [measure::major_carries [tcl::mathfunc::min {*}$bands] [tcl::mathfunc::max {*}$bands] 1] 0]
+    # Windows are sized on a tenth less than the law's frequency, as the dco
+    # bench sizes them, since its decks run slower than the search's.
+    set f_estimate [expr {0.9 * [model::frequency $law $band 32]}]
+    set coarse [dco::coarse_step $band $f_estimate $plate_tau $t_ref 20 4]
+    set runs {}
+    foreach twin {stepped held} {
+        set deck [file join $folder coarse_$twin.sp]
+        set table [dco::deck $deck "dco plate lag $twin" [dict get $coarse $twin] [dict get $coarse t_stop] 4p "method=trap reltol=1e-3"]
+        book 1 [file join $folder coarse_$twin.status]
+        lappend runs $twin $table [spice::start $folder $deck]
+    }
+    set cpu 0.0
+    set readings {}
+    foreach {twin table run} $runs {
+        spice::finish $run
+        set cpu [expr {$cpu + [spice::cpu_seconds $run]}]
+        dict set readings $twin [dco::window_readings [measure::read_table $table] [dict get $coarse windows] $vdd]
+    }
+    set fit [dco::plate_fit [dict get $readings stepped] [dict get $readings held] [dict get $coarse windows] [dict get $coarse t_switch]]
+    set band_period [expr {(1.0 / [model::frequency $law [expr {$band + 1}] 32] - 1.0 / [model::frequency $law [expr {$band - 1}] 32]) / 2}]
+    set weight [model::carry_weight $band]
+    set lag [model::plate_lag [dict get $fit amplitude] [dict get $fit tau] [dict get $readings held after] $band_period $weight]
+    puts "plate lag: carry from band [expr {$band + 1}] to $band turns off weight $weight, [format %+.3f [expr {[dict get $fit amplitude] / 1e6}]] MHz at the carry with [format %.3f [expr {[dict get $fit tau] * 1e9}]] ns"
+    return [dict merge $lag [dict create cpu $cpu]]
+}
+
+# LOOP RESPONSE OF STORED GAINS
+# The sets that the start-up stored against G of the fit at the same or
+# the other temperature end, with the TDC of that fit at its in-lock gain,
+# and with a quantiser gain of 1. Returns both responses.
+proc stored_response {sets parameters label} {
+    global root ratios
+    set sigma [tdc::random_error [spice::env SIGNOFF_CORNER]]
+    set quantised {}
+    set linear {}
+    foreach ratio $ratios {
+        set set [dict get $sets $ratio]
+        set gain [model::loop_gain $parameters $ratio]
+        set in_lock [in_lock_gain $parameters $gain $set $sigma]
+        puts "$label, ratio $ratio: KP [dict get $set kp], KI [dict get $set ki], G [format %.5f $gain], Kp G [format %.4f [expr {[dict get $set kp] / 4096.0 * $gain}]], in-lock gain [dict get $in_lock one] ([dict get $in_lock half] and [dict get $in_lock twice] at half and twice [format %.3f [expr {$sigma * 1e12}]] ps)"
+        lappend quantised [list $ratio [expr {$gain * [dict get $in_lock one]}] [dict get $set kp] [dict get $set ki]]
+        lappend linear [list $ratio $gain [dict get $set kp] [dict get $set ki]]
+    }
+    set result [dict create quantised [model::loop_response $root 4e-9 $quantised] linear [model::loop_response $root 4e-9 $linear]]
+    foreach ratio $ratios {
+        lassign [lmap kind {quantised linear} {dict get $result $kind $ratio}] one linear
+        puts "$label, ratio $ratio: bandwidth [format %.3f [expr {[dict get $one bandwidth] / 1e6}]] MHz ([format %.3f [expr {[dict get $linear bandwidth] / 1e6}]] linear), margin [format %.2f [dict get $one margin]] deg ([format %.2f [dict get $linear margin]] linear)"
+    }
+    return $result
+}
+
+# Figure lines of a response: name holds the place of min or max.
+proc print_response {response pattern} {
+    foreach {key unit} {bw_min mhz bw_max mhz pm_min deg} {
+        set value [dict get $response $key]
+        set text [expr {$unit eq "mhz" ? [format %.3f [expr {$value / 1e6}]] : [format %.2f $value]}]
+        puts "[format $pattern [lindex [split $key _] 0] [lindex [split $key _] 1]]_$unit = $text"
+    }
+}
+
+if {$mode eq "model"} {
+    set cpu [dict create]
+
+    # FIT AT EVERY RATIO
+    set searches [dict create corner [ratio_search {}]]
+    print_ratio_bands [dict get $searches corner] fit
+    dict set cpu search [dict get $searches corner cpu]
+    puts "search_cpu_s = [format %.0f [dict get $cpu search]]"
+    set corner_bands [dict values [dict get $searches corner serving]]
+
+    set lag [plate_lag [dict get $searches corner law] $corner_bands]
+    puts "lag_amplitude = [format %.4f [dict get $lag amplitude]]"
+    puts "lag_tau_ns = [format %.3f [expr {[dict get $lag tau] * 1e9}]]"
+    puts "plate_cpu_s = [format %.0f [dict get $lag cpu]]"
+    dict set cpu plate [dict get $lag cpu]
+    set lag [dict filter $lag key amplitude tau]
+
+    dict for {label end} $ends {
+        if {[dict size [dict get $end place]]} {
+            dict set searches $label [ratio_search [dict get $end place]]
+            print_ratio_bands [dict get $searches $label] "fit at [dict get $end temp] C"
+            dict set cpu ${label}_search [dict get $searches $label cpu]
+            puts "${label}_search_cpu_s = [format %.0f [dict get $cpu ${label}_search]]"
+        }
+    }
+
+    # FITS AND START-UPS
+    proc end_fit {search samples lag} {
+        set serving [dict get $search serving]
+        set parameters [model::fit [dict get $search readings] [dict get $serving 20] \
+            [dict filter $samples key cell_delay threshold shift_*] $lag [lsort -integer -unique [dict values $serving]]]
+        set placed [model::serving_bands $parameters [dict keys $serving]]
+        if {$placed ne $serving} {
+            error "loop: the fitted table places the ratios in bands [dict values $placed], not the bands read ([dict values $serving])"
+        }
+        return $parameters
+    }
+    set samples [finish_samples $sample_run]
+    dict set cpu tdc_samples [dict get $samples cpu]
+    set fits [dict create corner [end_fit [dict get $searches corner] $samples $lag]]
+    puts "model: [join [lmap {key value} [dict get $fits corner] {format %s=%.6g $key $value}] { }]"
+    set start_ups [dict create corner [start_model_start_up [dict get $fits corner] start_up]]
+    dict for {label run} $end_samples {
+        set end_tdc [finish_samples $run ${label}_]
+        dict set cpu ${label}_tdc_samples [dict get $end_tdc cpu]
+        dict set fits $label [end_fit [dict get $searches $label] $end_tdc $lag]
+        puts "model at [dict get $ends $label temp] C: [join [lmap {key value} [dict get $fits $label] {format %s=%.6g $key $value}] { }]"
+        dict set start_ups $label [start_model_start_up [dict get $fits $label] start_up_$label]
+    }
+    set sets {}
+    dict for {label run} $start_ups {
+        dict set sets $label [finish_model_start_up $run]
+        dict set cpu ${label}_start_up [spice::cpu_seconds $run]
+        puts "[expr {$label eq "corner" ? "" : "${label}_"}]start_up_cpu_s = [format %.0f [dict get $cpu ${label}_start_up]]"
+    }
+    dict for {label end} $ends {
+        if {![dict size [dict get $end place]]} {
+            dict set fits $label [dict get $fits corner]
+            dict set sets $label [dict get $sets corner]
+        }
+    }
+
+    # BANDWIDTH AND MARGIN
+    set response [stored_response [dict get $sets corner] [dict get $fits corner] loop]
+    print_response [dict get $response quantised] %s_%s
+    print_response [dict get $response linear] %s_%s_linear
+
+    # Gains stored at one end, G and the TDC of the other.
+    set ways {}
+    foreach {from to} {cold hot hot cold} {
+        set way [stored_response [dict get $sets $from] [dict get $fits $to] "${from}_to_$to"]
+        print_response [dict get $way quantised] "%s_${from}_to_${to}_%s"
+        print_response [dict get $way linear] "%s_${from}_to_${to}_%s_linear"
+        lappend ways $way
+    }
+    foreach kind {quantised linear} {
+        print_response [model::worst_response [dict get [lindex $ways 0] $kind] [dict get [lindex $ways 1] $kind]] \
+            "%s_cross_%s[expr {$kind eq "linear" ? "_linear" : ""}]"
+    }
+
+    # JITTER BUDGET
+    wait_child $jitter_status
+    set in [open [file join $jitter_folder jitter.out]]
+    set text [read $in]
+    close $in
+    set in [open $jitter_status]
+    set code [string trim [read $in]]
+    close $in
+    if {$code ne "0"} {
+        error "loop: the jitter bench failed (exit $code): [join [lrange [split [string trim $text] \n] end-5 end] { | }]"
+    }
+    set relayed 0
+    foreach line [split $text \n] {
+        if {[regexp {^[A-Za-z_][A-Za-z0-9_]* = \S} $line]} {
+            puts $line
+            incr relayed
+        }
+    }
+    set jitter_cpu [dict get [spice::values $text {cpu_total_s jitter_rms_ps}] cpu_total_s]
+    dict set cpu jitter $jitter_cpu
+
+    # CPU
+    dict for {part seconds} $cpu {
+        puts "cpu: $part [format %.0f $seconds] s"
+    }
+    puts "model_cpu_min = [format %.1f [expr {[tcl::mathop::+ {*}[dict values $cpu]] / 60}]]"
+    exit 0
 }
 
 # SETTLING RUN
