@@ -18,7 +18,7 @@ dhara-tile is a per-tile clock IP for a many-core accelerator. It is an all-digi
 
 ## Results
 
-Figures are schematic (transistors, pre-layout, with the stated wire loads), model (the loop model fitted at the corner from the loop bench's own DCO search and TDC sample decks, with the RTL and the TDC dither), model DCO with schematic TDC (the settling run of the specification's two-run form: the model's fitted DCO and dividers with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop bench and its runs are described in `doc/loop.md`, the model in `doc/model.md`. The model bench prints the jitter estimate, whose method and omissions are in `doc/jitter.md`.
+Figures are schematic (transistors, pre-layout, with the stated wire loads), model (the loop model fitted at the corner from the loop bench's own DCO search and TDC sample decks, with the RTL and the TDC dither), model DCO with schematic TDC (the settling run of the specification's two-run form: the model's fitted DCO and dividers with the transistor TDC and reference buffer and the RTL) or estimate. Each names the run that made it. The loop bench and its runs are described in `doc/loop.md`, the model in `doc/model.md`. The model bench prints the bandwidth and margin rows from the model fitted at the codes of every ratio, the same figures across the temperature range, and the jitter estimate, whose method and omissions are in `doc/jitter.md`.
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is an ngspice deck with no transistors. A Verilog-A DCO with the divider and the frequency counter inside it, a Verilog-A quantiser with XSPICE flops for the TDC, and the RTL through d_cosim close the loop at ratio N, either from preset codes or through the logic's whole start-up sequence. The logic sees exactly the ports of the transistor decks (spice/logic_cosim.sp and the d_cosim wrapper), so a new RTL drops in unchanged. Both Verilog-A files are compiled by OpenVAF into `build/model/` by `make model`, which `make all` runs. The deck is written by the procs in `scripts/model.tcl`. The loop bench runs the start-up and the settling run at every corner (As the settling run), and `benches/model.tcl` runs the other cases by hand.
+The loop model is an ngspice deck with no transistors. A Verilog-A DCO with the divider and the frequency counter inside it, a Verilog-A quantiser with XSPICE flops for the TDC, and the RTL through d_cosim close the loop at ratio N, either from preset codes or through the logic's whole start-up sequence. The logic sees exactly the ports of the transistor decks (spice/logic_cosim.sp and the d_cosim wrapper), so a new RTL drops in unchanged. Both Verilog-A files are compiled by OpenVAF into `build/model/` by `make model`, which `make all` runs. The deck is written by the procs in `scripts/model.tcl`. The model bench fits it at every ratio and both temperature ends and prints the bandwidth and margin rows (Model bench), the loop bench runs the start-up and the settling run at every corner (As the settling run), and `benches/model.tcl` runs the other cases by hand.
 
     make all
     tclsh benches/model.tcl FOLDER CORNER LOOP_FOLDER CASE...
@@ -111,7 +111,7 @@ Each case prints its codes, the lock detector's decision, the lock and settling 
 
 ## Fit
 
-`model::fit` takes the DCO decks of a bench at the corner: bands at fine 32, and fine 16 and 48 in one band or more (the loop bench's search holds bands 0, 32 and 128 at fine 32, the preset band's neighbours at fine 32, and the preset band at fine 16 and 48). The fine period is (T48 - T16)/32 in each band that has both, interpolated linearly between those bands and held beyond them, and a band's period at fine 32 is the mean of T16 and T48 where it was not measured. The table keeps the lowest and the highest band, every band with a fine step, then those nearest the preset, up to eight. G at ratio N takes the fine period of the band that serves N, the slowest whose frequency at fine 32 reaches N·250 MHz, as the logic's search keeps it (`model::serving_band`, `model::loop_gain`). The coarse plates' lag is given to the fit as an amplitude and a time constant, or left at 0. The TDC's dither step is the difference of the two thresholds that the sample decks read with tdc_dither low and high. The preset fine code is the one the loop bench wrote. The same fit made from the search decks left in the tt folder of b3c24bc agreed with the one from its log to 1e-5.
+`model::fit` takes the DCO decks of a bench at the corner: bands at fine 32, and fine 16 and 48 in one band or more (the loop bench's search holds bands 0, 32 and 128 at fine 32, the preset band's neighbours at fine 32, and the preset band at fine 16 and 48, and the model bench the band of every ratio at fine 16 and 48). The fine period is (T48 - T16)/32 in each band that has both, interpolated linearly between those bands and held beyond them, and a band's period at fine 32 is the mean of T16 and T48 where it was not measured. The table keeps the lowest and the highest band, the bands that the caller asks to keep, every other band with a fine step, then those nearest the preset, up to eight. G at ratio N takes the fine period of the band that serves N, the slowest whose frequency at fine 32 reaches N·250 MHz, as the logic's search keeps it (`model::serving_band`, `model::loop_gain`). The coarse plates' lag is given to the fit as an amplitude and a time constant, or left at 0. The TDC's dither step is the difference of the two thresholds that the sample decks read with tdc_dither low and high. The preset fine code is the one the loop bench wrote. The same fit made from the search decks left in the tt folder of b3c24bc agreed with the one from its log to 1e-5.
 
 The TDC cell delay (the rising figure, which sets the LSB) and the threshold come from the sample decks that the loop bench runs at its corner (`tdc::find_threshold`, TDC notes, Results). The threshold is the lead of div at the pins at which the transistor TDC's code steps from 8 to 9, to about 0.5 ps.
 
@@ -196,6 +196,80 @@ The figures above are from the logic with a 9-bit bank, whose search had nine st
 
 The ss and ff start-ups have not been run with the 8-bit bank.
 
+## Model bench
+
+The model bench runs `tclsh benches/loop.tcl model`, the loop script in a mode of its own. It measures the blocks at its corner through signoff's header and netlist, fits the model, runs the logic's start-up on it and prints the bandwidth and margin rows, and it stops before the loop bench's settling and transistor runs. The loop bench makes its own measurements again and keeps its search for N = 20 alone, since benches share no results.
+
+The bench starts the TDC sample decks (`benches/tdc.tcl threshold`) and the jitter bench as children in folders of their own (`tdc_samples/`, `jitter/`), relays the jitter bench's figure lines and fails if it fails. With LOOP_SLOTS set, the bench and its children keep at most that many ngspice runs at once, each child counted at the two it runs side by side. Unset, every run starts as soon as it can.
+
+### Fit at every ratio
+
+Bands 0, 32 and 128 are read at fine 32 in the search's decks. For each N the first guess is the slowest band whose period, taken as linear between those anchors as `find_preset` takes it, still reaches N·250 MHz (`model::serving_guess`). Each guessed band is read at fine 16 and 48, and the law of the readings so far then places every ratio again (`model::serving_bands`, the band that the logic's search keeps). A band placed but not yet read is read in a further round, at most two of them. The readings all go to `model::fit`, whose table keeps band 0, the highest band and the six bands of the ratios.
+
+The fine step of a band is read in the dco bench's deck (`dco::deck`), one deck a band, at fine 16 and then 48, each over 20 cycles from three plate time constants after the start and 0.8 ns after the step, at a 4 ps step and reltol 1e-4. Two of the search's 9 ns decks read the step from inside the drift that their ring preset leaves. In a first trial at tt the fine period read that way scattered from 0.066 to 0.111 ps over the six bands, where the law asks for a smooth rise, and a search deck stepped 16 to 48 at 13 ns read 0.165 ps in band 56.
+
+Fit at tt, 25 C, from the run below:
+
+| N | band | f at fine 32 | fine step | fine period | G |
+|---|---|---|---|---|---|
+| 10 | 91 | 2.506547 GHz | 0.6327 MHz | 0.10071 ps | 0.07511 |
+| 12 | 71 | 3.007836 GHz | 0.9053 MHz | 0.10007 ps | 0.08956 |
+| 14 | 56 | 3.531160 GHz | 1.2348 MHz | 0.09903 ps | 0.10340 |
+| 16 | 45 | 4.039485 GHz | 1.5952 MHz | 0.09776 ps | 0.11665 |
+| 18 | 37 | 4.502432 GHz | 1.9522 MHz | 0.09630 ps | 0.12927 |
+| 20 | 29 | 5.070213 GHz | 2.4144 MHz | 0.09392 ps | 0.14009 |
+
+The table's ends are band 0 at 8.34413 GHz and band 128 at 1.91231 GHz (fine 32, the search's reltol of 1e-3). The TDC cell delay was 13.41 ps, the step from 8 to 9 at 3.75 ps, and the sample clock shifts at dither codes 1 to 7 were 1.693, 3.317, 4.906, 6.590, 8.246, 9.810 and 11.521 ps. The first guesses were bands 90, 70, 56, 45, 36 and 29, so bands 91, 71 and 37 took a second round. The period bends upward with the band, so a guess along the anchors tends to fall one band short, and at -20 and 105 C five and four of the six ratios took the second round.
+
+### Coarse plates' lag
+
+The dco bench's coarse step case (`dco::coarse_step`, `dco::plate_fit`) runs at the carry with the most bits switched among the six bands, at that bench's 4 ps step and reltol 1e-3. At tt that is band 64 to 63, which turns off the cell of weight 64 and turns on the six below it. The carry left the ring 11.918 MHz fast, decaying with 2.973 ns (rms 0.031 MHz over five windows).
+
+A cell that turns on pulls its plate down at once, so the lag belongs to the weight that turned off. `model::plate_lag` therefore takes the fitted amplitude as a fraction of that weight's band steps in period (the law's band period at the carry, 3.29 ps a band at about 3.27 GHz). At tt lag_amplitude is 0.00531 and lag_tau 2.973 ns. The law applies the amplitude to the net band step, so it holds for a step that only turns cells off, such as the COARSE write from the reset band, and reads low by the weight for a carry. The same lag serves the fits at both temperature ends, since the plate's resistor and capacitor do not move with temperature.
+
+### Bandwidth and margin
+
+The logic's start-up on the fitted model (5,000 cycles, as in the loop bench) stores a gain set at every ratio. Each set is taken with G of the fit at the band that serves its ratio (`model::loop_gain`), never with the normalisation's own reading, and with the TDC's mean quantiser gain in lock at the corner's random time error and the dither on (`tdc::in_lock_gain`, 0.304 ps at tt). The rows take the smallest and largest bandwidth and the smallest margin over N = 10 to 20. The linear figure beside each takes a quantiser gain of one.
+
+| N | KP / KI | Kp·G | in-lock gain | bandwidth | margin |
+|---|---|---|---|---|---|
+| 10 | 6704 / 4044 | 0.1229 | 0.9242 | 7.320 MHz (7.950 linear) | 62.62 deg (62.97) |
+| 12 | 5469 / 3299 | 0.1196 | 0.9278 | 7.142 MHz (7.721) | 62.49 deg (62.86) |
+| 14 | 4733 / 2855 | 0.1195 | 0.9258 | 7.122 MHz (7.713) | 62.47 deg (62.86) |
+| 16 | 4414 / 2661 | 0.1257 | 0.9129 | 7.396 MHz (8.143) | 62.68 deg (63.05) |
+| 18 | 4009 / 2418 | 0.1265 | 0.9274 | 7.569 MHz (8.201) | 62.78 deg (63.07) |
+| 20 | 3527 / 2128 | 0.1206 | 0.9199 | 7.146 MHz (7.794) | 62.49 deg (62.89) |
+
+At tt bw_min_mhz is 7.122 against 6.0, bw_max_mhz 7.569 against 10.0 and pm_min_deg 62.47 against 55 (linear 7.713, 8.201 and 62.86). The rows are met at tt. ss and ff have not been run.
+
+### Temperature cross
+
+The fine-step decks of the six ratio bands and the TDC sample decks also run at -20 and 105 C, each from a copy of signoff's header with its own .temp (folders `cold/`, `hot/`, `tdc_samples_cold/`, `tdc_samples_hot/`). An end at the corner's own temperature (105 C at ss, -20 C at ff) is the corner's run. The logic's start-up runs on the model fitted at each end, and the gains stored at one end are taken with G and the TDC of the other, both ways. These figures are printed and gate nothing.
+
+| figure | cold gains, hot G | hot gains, cold G | worst of both |
+|---|---|---|---|
+| smallest bandwidth | 7.248 MHz (7.637 linear) | 6.946 MHz (7.797) | 6.946 MHz (bw_cross_min_mhz) |
+| largest bandwidth | 7.938 MHz (8.409) | 7.445 MHz (8.413) | 7.938 MHz (bw_cross_max_mhz) |
+| smallest margin | 62.58 deg (62.82) | 62.33 deg (62.90) | 62.33 deg (pm_cross_min_deg) |
+
+Both ways stay inside 6 to 10 MHz and above 55 degrees at tt. G hardly moves with temperature, because the TDC cell slows with the ring. At N = 20 the fine period grows by 10% from -20 to 105 C (0.0896 to 0.0986 ps, 2.29 to 2.52 MHz a step at 5.06 GHz), while the cell delay grows by 13% (12.74 to 14.36 ps), so G is 0.1407 cold and 0.1373 hot. The 28% that the dco bench's top band shows at 5.0 GHz is not seen at fine 16 and 48 of the serving band. The cross moves the bandwidth mostly through the quantiser gain, which is 0.89 to 0.90 with the cold TDC and 0.95 with the hot one.
+
+### Run and CPU
+
+Run: `LOOP_SLOTS=3 signoff sim signoff/dhara.toml model --corner tt --out /work/runs/m1_tt` at c6f0a2e, beside other work on 8 cores. It took 23 minutes of wall time. CPU from the run folders' records (the shell's `times` of each ngspice run, and the jitter bench's own sum):
+
+| part | runs | CPU |
+|---|---|---|
+| search at 25 C | 3 anchors, 9 fine-step decks | 287 s |
+| coarse plates' lag | 2 decks | 43 s |
+| search at -20 C and 105 C | 3 anchors and 11 and 10 fine-step decks, one deck at -20 C run again from its nodeset | 375 s, 311 s |
+| TDC sample decks at 25, -20 and 105 C | 3 decks each | 235 s, 218 s, 258 s |
+| start-up on the model at 25, -20 and 105 C | one each | 275 s, 280 s, 276 s |
+| jitter bench | ISF and 16 noise points | 314 s |
+| whole bench | | 47.9 minutes |
+
+The bench runs about twice the 25 minutes planned at tt, where both temperature ends are runs of their own. At ss and ff one end is the corner's run, which leaves about 33 minutes. The quantiser-gain runs of the in-lock gain (18 of them, about 4.5 s each on one numpy thread) are not in the sum. The start-ups and the TDC sample decks are three quarters of the CPU and have not been shortened.
+
 ## Against the transistors
 
 The loop bench compares the model with its transistor run (row model_phase_step). That run is the loop's response to a phase step: it closes on the held preset with div leading by about 40 ps and runs 10 cycles. The model runs the same start (`model_phase_step` in the loop bench) with the same codes and gains, its law moved in the preset band to the DCO frequency that the transistor run read in bypass (`model::match_frequency`), and its lead at closing set to the transistor run's first error.
@@ -248,11 +322,10 @@ The search takes 1.12 µs of each hop, so with the lag the loop settles within 0
 
 ## Not built yet
 
-- No row reads the model apart from the loop bench's settling figures.
+- The hop rows read the model bench, which does not run the hop case yet.
 - The transistor run of the frequency step, and with it row model_frequency_step, is not built. The model side writes its edge errors, and `measure::step_match_pct` compares them with a transistor table in the same format.
 - The divider's and the reference buffer's delays are not fitted into the model. A fixed delay shifts the lock point and does not change the loop. The restart lag is a parameter, set by hand so far.
-- The model has no ring enable, no supply and no noise. The restart is a pull on the phase to the stated lag. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled. The plate lag is built but not fitted by any bench.
-- Bandwidth, phase margin, jitter and the hop time are not read from the model yet.
+- The model has no ring enable, no supply and no noise. The restart is a pull on the phase to the stated lag. The fine and coarse steps are uniform within a band, so the measured step memory (4.3% of a fine step one cycle after a thermometer element switches off at tt) and the binary transition errors are not modelled. The model bench fits the plate lag at one carry, and the loop bench's runs keep a lag of 0.
 
 ## As the settling run
 
