@@ -248,7 +248,9 @@ proc dco::window_readings {table windows vdd} {
 # a time step too small at one time point whatever the step (once at tt,
 # -20 C, band 31, 12 ns). Such a deck runs once more at retry_step, whose
 # time points fall elsewhere. A deck that finds no operating point runs
-# once more with its nodeset line, written as a comment, put in force. The
+# once more with its nodeset line, written as a comment, put in force, and
+# then with vntol at 10 uV, as the loop bench's search does (at ss, -20 C,
+# band 51 found none with its nodeset). The
 # log and CPU of a deck run again hold every run.
 proc dco::run_all {folder jobs slots {retry_step 3.5p}} {
     set waiting $jobs
@@ -289,6 +291,10 @@ proc dco::run_all {folder jobs slots {retry_step 3.5p}} {
                     && [regsub -line {^\*(\.nodeset )} $netlist {\1} netlist]} {
                 set how "with the bank's levels as a nodeset"
                 set kind nodeset
+            } elseif {[string match "*Transient op failed*" $text] && "vntol" ni [lmap item $retries {lindex $item 0}]
+                    && [regsub -line {^\.control$} $netlist ".options vntol=1e-5\n.control" netlist]} {
+                set how "with vntol at 10 uV"
+                set kind vntol
             } elseif {[string match "*imestep too small*" $log] && "step" ni [lmap item $retries {lindex $item 0}]
                     && [regsub -line {^(tran \S+ \S+ 0 )\S+} $netlist "\\1$retry_step" netlist]} {
                 set how "at $retry_step"
@@ -298,7 +304,7 @@ proc dco::run_all {folder jobs slots {retry_step 3.5p}} {
             }
             dict lappend failed $done [list $kind $text $seconds]
             spice::write $deck $netlist
-            puts "note: [file tail $deck] [expr {$kind eq "nodeset" ? "found no operating point" : "stopped with a time step too small"}], run again $how"
+            puts "note: [file tail $deck] [expr {$kind eq "step" ? "stopped with a time step too small" : "found no operating point"}], run again $how"
             lappend waiting [list $done $deck]
             continue
         }
