@@ -6,6 +6,7 @@ source [file join $root scripts spice.tcl]
 source [file join $root scripts tdc.tcl]
 source [file join $root scripts model.tcl]
 source [file join $root scripts dco.tcl]
+source [file join $root scripts hop.tcl]
 
 # The transistor run is the long pole of the sign-off, so this bench's
 # ngspice keeps its priority while the other benches' yield.
@@ -1142,6 +1143,32 @@ if {$mode eq "model"} {
     set fits [dict create corner [end_fit [dict get $searches corner] $samples $lag]]
     puts "model: [join [lmap {key value} [dict get $fits corner] {format %s=%.6g $key $value}] { }]"
     set start_ups [dict create corner [start_model_start_up [dict get $fits corner] start_up]]
+
+    # HOP
+    # Its own start-up, then 2.5 GHz and back at four restart phases, on the
+    # corner's fit with the divider's fixed restart delay from its deck.
+    book 1 [file join $dir divider_restart.status]
+    set divider [hop::restart_run $root [file join $dir divider_restart]]
+    set divider_cpu 0.0
+    foreach path [glob -directory $divider *.cpu] {
+        set in [open $path]
+        set divider_cpu [expr {$divider_cpu + [spice::times_seconds [read $in] $path]}]
+        close $in
+    }
+    set done [open [file join $dir divider_restart.status] w]
+    puts $done 0
+    close $done
+    dict set cpu divider_restart $divider_cpu
+    set restart [hop::restart_delay [file join $divider restart.sp] [file join $divider restart.txt] $vdd]
+    puts "restart_delay_ps = [format %.1f [expr {[dict get $restart delay] * 1e12}]]"
+    set hop_plan [hop::plan {0 0.25 0.5 0.75}]
+    set hop_folder [file join $dir hop]
+    file mkdir $hop_folder
+    set hop_deck [file join $hop_folder hop.sp]
+    model::deck $hop_deck [hop::parameters [dict get $fits corner] $restart] [hop::run $hop_plan hop 25p $vdd $root]
+    book 1 [file join $hop_folder hop.status]
+    set files [model_files]
+    set hop_run [model::start $hop_folder $hop_deck [dict get $files osdi] [dict get $files vvp]]
     dict for {label run} $end_samples {
         set end_tdc [finish_samples $run ${label}_]
         dict set cpu ${label}_tdc_samples [dict get $end_tdc cpu]
@@ -1161,6 +1188,13 @@ if {$mode eq "model"} {
             dict set sets $label [dict get $sets corner]
         }
     }
+
+    set hop_log [string map {\r \n} [spice::finish $hop_run]]
+    dict set cpu hop [spice::cpu_seconds $hop_run]
+    set hop_cpu [hop::cpu $hop_log [dict get $cpu hop] $hop_plan]
+    puts [join [hop::report [hop::locks $hop_log [hop::settle_run [file join $hop_folder hop.txt] $hop_plan]]] \n]
+    puts "hop_cpu_s = [format %.0f [dict get $cpu hop]]"
+    puts "hop_cpu_s_2us = [format %.1f [dict get $hop_cpu hop_2us]]"
 
     # BANDWIDTH AND MARGIN
     set response [stored_response [dict get $sets corner] [dict get $fits corner] loop]
