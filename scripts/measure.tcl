@@ -449,6 +449,19 @@ proc measure::slope {values} {
     return [expr {$numerator / $denominator}]
 }
 
+# The first cycle, counted from 1, whose code lies outside low to high, and
+# the code, or nothing.
+proc measure::first_code_outside {codes low high} {
+    set cycle 0
+    foreach code $codes {
+        incr cycle
+        if {$code < $low || $code > $high} {
+            return [list $cycle $code]
+        }
+    }
+    return {}
+}
+
 # Lock decision of the transistor run, which starts in lock. The record holds
 # the frequency error of the last two whole div periods in bypass, the TDC
 # codes, DCO edge counts and edge errors after closing, the fine code around
@@ -507,15 +520,7 @@ proc measure::check_decision {record} {
     }
 
     # FIGURES
-    set bad_code {}
-    set cycle 0
-    foreach code $codes {
-        incr cycle
-        if {$code < $code_low || $code > $code_high} {
-            set bad_code [list $cycle $code]
-            break
-        }
-    }
+    set bad_code [first_code_outside $codes $code_low $code_high]
     set bad_count {}
     set wrong_counts 0
     set period 0
@@ -630,15 +635,7 @@ proc measure::frequency_step_decision {record} {
         }
         incr edge
     }
-    set bad_code {}
-    set cycle 0
-    foreach code $codes {
-        incr cycle
-        if {$code < $code_low || $code > $code_high} {
-            set bad_code [list $cycle $code]
-            break
-        }
-    }
+    set bad_code [first_code_outside $codes $code_low $code_high]
     set bad_count {}
     set period 0
     foreach count $counts {

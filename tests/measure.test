@@ -941,3 +941,8 @@ test wrap-2 {the reads in the other order count the rest} -body {
 test wrap-3 {a count that is not an integer fails} -body {
     measure::window_count 136 1000.5
 } -returnCodes error -match glob -result {*not an integer*}
+
+test outside-1 {the first code outside the range, counted from 1, below or above} -body {
+    list [measure::first_code_outside {8 9 16 0} 1 15] [measure::first_code_outside {8 0 16} 1 15] \
+        [measure::first_code_outside {8 9 10} 1 15]
+} -result {{3 16} {2 0} {}}
