@@ -223,7 +223,7 @@ The wrapper also prints a trace from the RTL's own signals, on the falling refer
 | `locked: L time_ps T` | locked changes |
 | `cal_fail: F time_ps T` | cal_fail changes |
 
-model/standin/logic_demo.sp shows the wrapper working: reset, a FINE write in bypass, the switch to lock with e = +1, and a rejected RATIO write. Its instance line had not followed the ports added for the register read port, tdc_dither, lock_lost and cal_fail, and now does. A copy of the deck with its include path made absolute, run in ngspice 45 with the RTL of 91b3d0a, read fine 32 after reset, 20 in bypass, 21 at 100 ns and 22 at 200 ns in lock, m = 10, and reg_error and locked asserted at 200 ns. The RTL of 1e314e7, before the three-bit dither, read the same.
+The loop and model benches run the wrapper in every deck with the logic: the start-up on the model, the settling run, the whole deck and the hop. An earlier stand-in deck that showed it alone (reset, a FINE write in bypass, the switch to lock and a rejected RATIO write) is gone, since those decks cover each of its steps.
 
 Points to know when the logic goes into a transistor deck:
 
