@@ -223,7 +223,7 @@ The wrapper also prints a trace from the RTL's own signals, on the falling refer
 | `locked: L time_ps T` | locked changes |
 | `cal_fail: F time_ps T` | cal_fail changes |
 
-The loop and model benches run the wrapper in every deck with the logic: the start-up on the model, the settling run, the whole deck and the hop. An earlier stand-in deck that showed it alone (reset, a FINE write in bypass, the switch to lock and a rejected RATIO write) is gone, since those decks cover each of its steps.
+The loop and model benches run the wrapper in every deck with the logic: the start-up on the model, the settling run, the whole deck and the hop. An earlier stand-in deck that showed it alone (reset, a FINE write in bypass, the switch to lock and a rejected RATIO write) is gone. Register writes that the logic rejects are cases of the logic bench on the RTL, not of a deck with the wrapper.
 
 Points to know when the logic goes into a transistor deck:
 
