@@ -240,7 +240,7 @@ The logic's start-up on the fitted model (5,000 cycles, as in the loop bench) st
 | 18 | 4009 / 2418 | 0.1265 | 0.9274 | 7.569 MHz (8.201) | 62.78 deg (63.07) |
 | 20 | 3527 / 2128 | 0.1206 | 0.9199 | 7.146 MHz (7.794) | 62.49 deg (62.89) |
 
-At tt bw_min_mhz is 7.122 against 6.0, bw_max_mhz 7.569 against 10.0 and pm_min_deg 62.47 against 55 (linear 7.713, 8.201 and 62.86). The rows are met at tt. ss and ff have not been run.
+At tt bw_min_mhz is 7.122 against 6.0, bw_max_mhz 7.569 against 10.0 and pm_min_deg 62.47 against 55 (linear 7.713, 8.201 and 62.86). At ss (`LOOP_SLOTS=3 signoff sim signoff/dhara.toml model --corner ss --out /work/runs/m1_ss2` at 0610ffe, 38.7 minutes of CPU and 24 of wall time) they are 7.354, 7.819 and 62.65 (linear 7.816, 8.397 and 62.91), with bands 42, 30, 21, 14, 8 and 3 for N = 10 to 20, 3.2161 MHz a fine step at N = 20, lag_amplitude 0.0058 and lag_tau 4.078 ns. The rows are met at tt and ss. ff has not been run.
 
 ### Temperature cross
 
@@ -252,9 +252,12 @@ The fine-step decks of the six ratio bands and the TDC sample decks also run at 
 | largest bandwidth | 7.938 MHz (8.409) | 7.445 MHz (8.413) | 7.938 MHz (bw_cross_max_mhz) |
 | smallest margin | 62.58 deg (62.82) | 62.33 deg (62.90) | 62.33 deg (pm_cross_min_deg) |
 
-Both ways stay inside 6 to 10 MHz and above 55 degrees at tt. G hardly moves with temperature, because the TDC cell slows with the ring. At N = 20 the fine period grows by 10% from -20 to 105 C (0.0896 to 0.0986 ps, 2.29 to 2.52 MHz a step at 5.06 GHz), while the cell delay grows by 13% (12.74 to 14.36 ps), so G is 0.1407 cold and 0.1373 hot. The 28% that the dco bench's top band shows at 5.0 GHz is not seen at fine 16 and 48 of the serving band. The cross moves the bandwidth mostly through the quantiser gain, which is 0.89 to 0.90 with the cold TDC and 0.95 with the hot one.
+Both ways stay inside 6 to 10 MHz and above 55 degrees at tt. At ss, where 105 C is the corner's own run, the worst of both ways is 6.617 to 8.444 MHz and 62.01 degrees (linear 6.996 to 9.421 MHz and 62.37 degrees), also inside. G hardly moves with temperature, because the TDC cell slows with the ring. At N = 20 the fine period grows by 10% from -20 to 105 C (0.0896 to 0.0986 ps, 2.29 to 2.52 MHz a step at 5.06 GHz), while the cell delay grows by 13% (12.74 to 14.36 ps), so G is 0.1407 cold and 0.1373 hot. The 28% that the dco bench's top band shows at 5.0 GHz is not seen at fine 16 and 48 of the serving band. The cross moves the bandwidth mostly through the quantiser gain, which is 0.89 to 0.90 with the cold TDC and 0.95 with the hot one.
 
 ### Run and CPU
+
+The first ss run stopped at -20 C, where the fine-step deck of band 51 found no operating point from its nodeset either, and `dco::run_all` then took the failure for a time step too small. A deck now runs once more with vntol at 10 µV after its nodeset, as the loop bench's search does, and band 51 then converged.
+
 
 Run: `LOOP_SLOTS=3 signoff sim signoff/dhara.toml model --corner tt --out /work/runs/m1_tt` at c6f0a2e, beside other work on 8 cores. It took 23 minutes of wall time. CPU from the run folders' records (the shell's `times` of each ngspice run, and the jitter bench's own sum):
 
