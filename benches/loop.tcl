@@ -46,12 +46,18 @@ set window_cycles 16                  ;# last cycles of a lock, for the frequenc
 set spur_harmonics 10                 ;# sidebands at 250 MHz to 2.5 GHz, printed beside the row's
 set dither 1                          ;# CTRL dither bit at closing, so tdc_dither runs in lock
 # The logic's power in lock from the flow bench's gate-level run (clean-clone
-# run of a34f2e8), at the slow Liberty corner for ss and the fast one else.
-set logic_powers {tt 1.320e-3 ss 0.845e-3 ff 1.320e-3}
-if {![dict exists $logic_powers [spice::env SIGNOFF_CORNER]]} {
-    error "loop: no logic power for corner '[spice::env SIGNOFF_CORNER]'"
+# run of a34f2e8) is 0.845 mW at the slow Liberty corner (0.63 V) and
+# 1.320 mW at the fast one (0.77 V), which both switch about 8.5 and 8.9 pF
+# a cycle. The decks draw that capacitance's charge at their own supply, the
+# slow corner's at ss and the fast one's else.
+set logic_capacitances [dict create \
+    tt [expr {1.320e-3 / (0.77 ** 2 * 250e6)}] \
+    ss [expr {0.845e-3 / (0.63 ** 2 * 250e6)}] \
+    ff [expr {1.320e-3 / (0.77 ** 2 * 250e6)}]]
+if {![dict exists $logic_capacitances [spice::env SIGNOFF_CORNER]]} {
+    error "loop: no logic capacitance for corner '[spice::env SIGNOFF_CORNER]'"
 }
-set logic_power [dict get $logic_powers [spice::env SIGNOFF_CORNER]]
+set logic_power [expr {[dict get $logic_capacitances [spice::env SIGNOFF_CORNER]] * $vdd ** 2 * $f_ref}]
 
 # The logic's clock pin follows the source edge by the reference buffer,
 # 41 ps at tt. The tree's mean latency to the flops is the flow bench's at
