@@ -818,3 +818,12 @@ bench's run on d12f1c6.
        sequence stay those of the model's run.
      - the ``loop`` bench's ``phase_step_error_pct`` and
        ``freq_step_error_pct`` at every corner
+   * - DR61
+     - The decks converted the flow's power at the kit's Liberty corner to a
+       charge at the deck's own supply, which put 10% too much charge at ff
+       (0.77 V against 0.735 V) and 10% too little at ss (0.63 V against
+       0.665 V). The spur read -34.96 dBc at ff (loop bench, 5aeb38a).
+     - ref_spur at ff
+     - The decks draw the switched capacitance of the flow's figure (8.9 pF
+       fast, 8.5 pF slow) at their own supply.
+     - the ``loop`` bench's ``spur_dbc`` at every corner

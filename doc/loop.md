@@ -90,7 +90,7 @@ The transistor run went 1.75 cells deeper than the model, and its codes came wit
 
 Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). vdd_dco has a bump of its own: a second 50 mOhm·res_scale and 50 pH from the source to its own tile node, and 0.25 Ohm·res_scale from there to vdd_dco. The return stays shared, so the other blocks' and the logic's return current still crosses the ring (`spice::dco_grid_lines`). Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load. The logic's clock input loads ref_clk with the routed flow's figure, 2.18 fF of root buffer input and 5.24 fF of its own wire (flow bench in the clean-clone `.ci/run` of 70122e2, `ref_clk_load_ff` = 7.419).
 
-The logic draws the flow bench's power in lock (Loop logic notes, Power in lock): 1.320 mW at tt and ff from its fast Liberty corner, and 0.845 mW at ss from its slow one (clean-clone `.ci/run` of a34f2e8), which is 7.5 and 4.8 pC a cycle at 0.7 V. The charge is a triangle on vdd that starts at the logic's clock pin, 40 ps after each rising source edge (the reference buffer's delay at tt), peaks at the clock tree's mean latency to the flops and ends at twice it. The latency is the flow bench's `clock_latency_*` at the kit's slow corner for ss (171 to 227 ps, mean 199 ps) and fast corner for ff (88 to 123 ps, mean 106 ps), and the mean of the two, 152 ps, at tt (`tclsh benches/flow.tcl lock` on the flow run of `signoff sim signoff/dhara.toml flow` at e426ede). Power subtracts the nominal 1.320 or 0.845 mW, while the pulse delivers its charge at the drooping vdd, so the block power reads about 0.09 mW low.
+The logic draws the charge of the flow bench's power in lock (Loop logic notes, Power in lock). The flow gives 1.320 mW at its fast Liberty corner (0.77 V) and 0.845 mW at its slow one (0.63 V) (clean-clone `.ci/run` of a34f2e8), so the logic switches 8.9 and 8.5 pF a cycle. The decks draw that capacitance's charge at their own supply, the fast corner's at tt and ff and the slow one's at ss: 6.23 pC at tt, 5.66 pC at ss and 6.55 pC at ff, or 1.09, 0.94 and 1.20 mW. The charge is a triangle on vdd that starts at the logic's clock pin, 40 ps after each rising source edge (the reference buffer's delay at tt), peaks at the clock tree's mean latency to the flops and ends at twice it. The latency is the flow bench's `clock_latency_*` at the kit's slow corner for ss (171 to 227 ps, mean 199 ps) and fast corner for ff (88 to 123 ps, mean 106 ps), and the mean of the two, 152 ps, at tt (`tclsh benches/flow.tcl lock` on the flow run of `signoff sim signoff/dhara.toml flow` at e426ede). Power subtracts the pulse's nominal power, while the pulse delivers its charge at the drooping vdd, so the block power reads slightly low (about 0.09 mW at 1.32 mW in a linear deck of the network).
 
 In the whole deck the reference stays still between the register writes and the pause, but the pulse load runs every 4 ns from one reference period after the FINE write to at least one period before the pause. The bypass that places the closing edge and matches the model's frequency is then read on the supply of the locked loop, while the logic's state at closing, its dither sequence included, stays that of the model's run, which has no edges there (DR60).
 

@@ -349,7 +349,7 @@ The run pauses at the first write to print ngspice's analysis time. The shell's 
 
 ### Results at tt
 
-Runs: `MODEL_DIVIDER=DIVIDER_FOLDER MODEL_MAX_STEP=STEP tclsh benches/model.tcl RUN_FOLDER tt LOOP_FOLDER hop` at cfe9c57, with STEP 10p, 25p and 50p, three at a time on a machine loaded to about 13 on 8 cores. LOOP_FOLDER was the tt folder of a signoff sim of the loop bench on e426ede with changes to that bench not yet committed. The model takes only its search and TDC sample lines, as printed (fine period 9.30761e-14 s, cell delay 13.41 ps, threshold 3.75 ps, preset band 30 at fine 30, no plate lag). DIVIDER_FOLDER came from `DIVIDER_DECKS=restart DIVIDER_SLOTS=1 signoff sim signoff/dhara.toml divider --corner tt --out build/signoff/divider_restart_tt` at e426ede (modulus_errors = 0, 69 s of CPU). It read d = 70.6 ps at all three restarts, 16.3 ps to restart at vdd/2 and 54.3 ps from half to div, where the Divider notes give 61 ps from the sign-off runs of 777016e.
+Runs: `MODEL_DIVIDER=DIVIDER_FOLDER MODEL_MAX_STEP=STEP tclsh benches/model.tcl RUN_FOLDER tt LOOP_FOLDER hop` at cfe9c57, with STEP 10p, 25p and 50p, three at a time on a machine loaded to about 13 on 8 cores. LOOP_FOLDER was the tt folder of a signoff sim of the loop bench on e426ede. The model takes only its search and TDC sample lines, as printed (fine period 9.30761e-14 s, cell delay 13.41 ps, threshold 3.75 ps, preset band 30 at fine 30, no plate lag). DIVIDER_FOLDER came from `DIVIDER_DECKS=restart DIVIDER_SLOTS=1 signoff sim signoff/dhara.toml divider --corner tt --out build/signoff/divider_restart_tt` at e426ede (modulus_errors = 0, 69 s of CPU). It read d = 70.6 ps at all three restarts, 16.3 ps to restart at vdd/2 and 54.3 ps from half to div, where the Divider notes give 61 ps from the sign-off runs of 777016e.
 
 Hop times in µs, to 2.5 GHz / to 5.0 GHz:
 
