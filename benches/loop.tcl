@@ -47,8 +47,8 @@ set spur_harmonics 10                 ;# sidebands at 250 MHz to 2.5 GHz, printe
 set dither 1                          ;# CTRL dither bit at closing, so tdc_dither runs in lock
 # The logic's power in lock from the flow bench's gate-level run (clean-clone
 # run of a34f2e8) is 0.845 mW at the slow Liberty corner (0.63 V) and
-# 1.320 mW at the fast one (0.77 V), which both switch about 8.5 and 8.9 pF
-# a cycle. The decks draw that capacitance's charge at their own supply, the
+# 1.320 mW at the fast one (0.77 V), that is 8.5 and 8.9 pF switched a
+# cycle. The decks draw that capacitance's charge at their own supply, the
 # slow corner's at ss and the fast one's else.
 set logic_capacitances [dict create \
     tt [expr {1.320e-3 / (0.77 ** 2 * 250e6)}] \
