@@ -9,8 +9,12 @@ source [file join $root scripts dco.tcl]
 source [file join $root scripts hop.tcl]
 
 # The transistor run is the long pole of the sign-off, so this bench's
-# ngspice keeps its priority while the other benches' yield.
+# ngspice keeps its priority while the other benches' yield. The model
+# bench, this script in its own mode, yields with everything it starts.
 set spice::niceness 0
+if {[lindex $argv 0] eq "model"} {
+    exec renice -n 10 -p [pid]
+}
 
 set dir [spice::env SIGNOFF_DIR]
 set vdd [spice::env SIGNOFF_VDD]
