@@ -22,23 +22,24 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 
 | figure | tt | ss | ff | run | kind |
 |---|---|---|---|---|---|
-| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, clean-clone `.ci/run` of a34f2e8 | model DCO with schematic TDC, and schematic |
-| settling run: frequency error over the last 16 cycles | 18.99 ppm | 41.67 ppm | 3.82 ppm | same `.ci/run` | model DCO with schematic TDC |
-| settling run: lock detector asserted, after closing | 312.0 ns | 280.0 ns | 320.0 ns | same | model DCO with schematic TDC |
-| settling run: first of the cycles that stay within one code of 8 | 144.0 ns | 124.0 ns | 152.0 ns | same | model DCO with schematic TDC |
-| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 3538, 2134 | 3769, 2274 | 4623, 2789 | same | model |
-| loop response of the six stored gain sets, TDC at its in-lock gain: bandwidth, lowest phase margin | 7.190 to 7.845 MHz, 62.53 deg | 7.089 to 7.612 MHz, 62.45 deg | 6.937 to 7.797 MHz, 62.32 deg | same | model |
-| transistor run: TDC codes after closing | 11 11 11 11 11 11 10 10 10 9 | 10 10 10 11 11 10 10 9 9 9 | 13 13 12 12 11 11 10 9 9 9 | same | schematic |
-| transistor run: first correction | 3, fine 30 to 32 | 2, fine 45 to 46 | 5, fine 20 to 25 | same | schematic |
-| transistor run: div-to-reference error, first and mean of the last three magnitudes | 39.78 and 3.49 ps | 39.52 and 3.16 ps | 39.85 and 2.06 ps | same | schematic |
-| transistor run: trend of that error over the last five edges, and the model's from the same start | -4.40, model -3.42 ps a cycle | -4.26, model -4.11 ps a cycle | -3.48, model -3.20 ps a cycle | same | schematic and model |
-| transistor run in bypass, judged three plate time constants after the off plates' preset is released: frequency over each of the last two div periods before the pause | 96.0 98.3 ppm | 112.8 109.8 ppm | -14.7 -14.5 ppm | same | schematic |
-| phase step at closing, model against the transistor run (normalised RMS of the div edge errors after the two matched edges; over every edge in brackets) | 11.6% (8.6%) | 10.4% (7.7%) | 12.9% (8.8%) | same | model and schematic |
-| supply power, transistor run in lock (logic load at its 0.1 mW estimate) | 15.764 mW | 9.462 mW | 25.599 mW | same | schematic |
-| spur at 250 MHz offset, transistor run in lock | -56.56 dBc | -55.84 dBc | -56.51 dBc | same | schematic |
+| locked (settling run and transistor run both pass) | 1 | 1 | 1 | loop bench, clean-clone `.ci/run` of 9d53446 | model DCO with schematic TDC, and schematic |
+| settling run: frequency error over the last 16 cycles | 42.31 ppm | 20.06 ppm | 29.96 ppm | same `.ci/run` | model DCO with schematic TDC |
+| settling run: lock detector asserted, after closing | 320.0 ns | 320.0 ns | 172.0 ns | same | model DCO with schematic TDC |
+| settling run: first of the cycles that stay within one code of 8 | 180.0 ns | 180.0 ns | 48.0 ns | same | model DCO with schematic TDC |
+| KP and KI that the logic stored for N = 20 in its start-up on the model, used by both runs | 3778, 2279 | 3747, 2261 | 4414, 2663 | same | model |
+| loop bench: loop response of the six stored gain sets, TDC at its in-lock gain: bandwidth, lowest phase margin | 7.006 to 7.699 MHz, 62.38 deg | 7.265 to 7.598 MHz, 62.58 deg | 7.303 to 7.735 MHz, 62.62 deg | same | model |
+| transistor run: TDC codes after closing | 11 11 11 11 11 10 10 9 9 9 | 10 10 10 10 10 10 10 9 9 9 | 13 13 12 12 12 11 11 10 10 10 | same | schematic |
+| transistor run: first correction | 3, fine 30 to 32 | 2, fine 45 to 46 | 5, fine 18 to 23 | same | schematic |
+| transistor run: div-to-reference error, first and mean of the last three magnitudes | 40.28 and 3.94 ps | 39.86 and 3.72 ps | 39.81 and 10.62 ps | same | schematic |
+| transistor run: trend of that error over the last five edges, and the model's from the same start | -4.26, model -4.12 ps a cycle | -4.92, model -4.10 ps a cycle | -2.97, model -3.06 ps a cycle | same | schematic and model |
+| transistor run in bypass, judged three plate time constants after the off plates' preset is released, with the logic's pulse load running: frequency over each of the last two div periods before the pause | -128.7 -142.1 ppm | -72.1 -76.0 ppm | 384.0 392.3 ppm | same | schematic |
+| phase step at closing, model against the transistor run (normalised RMS of the div edge errors after the two matched edges; over every edge in brackets) | 5.0% (3.5%) | 7.4% (5.4%) | 4.7% (3.6%) | same | model and schematic |
+| frequency step, model against the second transistor run (FINE 7, 7 and 8 LSB above the preset, 20 cycles; the same measure), and the model's peak error | 6.4% (6.4%), 6.65 cells | 7.5% (7.5%), 6.55 cells | 8.6% (8.6%), 5.53 cells | same | model and schematic |
+| supply power, transistor run in lock, the logic's load (1.09, 0.94 and 1.20 mW from the flow) left out | 15.677 mW | 9.380 mW | 25.516 mW | same | schematic |
+| spur at 250 MHz offset, transistor run in lock, and the largest at 250 MHz to 2.5 GHz | -40.38, -32.20 dBc | -43.00, -38.24 dBc | -35.97, -35.84 dBc | same | schematic |
 | TDC cell delay (rising) and div lead at which the code steps from 8 to 9 | 13.41 ps, 3.75 ps | 19.39 ps, 6.74 ps | 9.78 ps, 2.13 ps | same, TDC sample decks | schematic |
-| preset band and fine code for 5.0 GHz, fine step in that band | 30, 30, 2.3734 MHz | 3, 45, 3.2168 MHz | 73, 20, 1.4408 MHz | same, DCO search | schematic |
-| frequency one reference cycle after a thermometer element switches off, against a held run | 4.6% of a fine step | -0.4% of a fine step | 4.0% of a fine step | same, DCO search | schematic |
+| preset band and fine code for 5.0 GHz, fine step in that band | 30, 30, 2.3498 MHz | 3, 45, 3.2171 MHz | 73, 18, 1.3956 MHz | same, DCO search | schematic |
+| frequency one reference cycle after a thermometer element switches off, against a held run | 0.1% of a fine step | 0.4% of a fine step | 1.6% of a fine step | same, DCO search | schematic |
 | DCO f_low (band 255, fine 63) at -20 / 105 C | 1.1049 / 0.9691 GHz | 0.6824 / 0.6033 GHz | 1.8084 / 1.5758 GHz | dco bench, same `.ci/run` | schematic |
 | DCO f_high (band 0, fine 0) at -20 / 105 C | 9.0178 / 7.8640 GHz | 6.1939 / 5.4473 GHz | 12.8226 / 11.1045 GHz | same | schematic |
 | DCO at the range rows' margin codes: band 0, fine 8 at 105 C and band 255, fine 55 at -20 C | 7.8313, 1.1058 GHz | 5.4203, 0.6829 GHz | 11.0668, 1.8098 GHz | same | schematic |
@@ -51,8 +52,12 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | coarse plate time constant, fitted after the carry, at -20 / 105 C | 2.978 / 3.196 ns | 4.018 / 4.396 ns | 1.958 / 2.054 ns | same | schematic |
 | smallest fine step over 16 mismatch seeds | 2.2778 MHz |  |  | dco_mismatch bench, same `.ci/run` | schematic |
 | merged fine elements against unit by unit, largest frequency difference | 0.02 ppm | 0.03 ppm | 0.02 ppm | dco_merge bench, same `.ci/run` | schematic |
-| ring power from vdd_dco at 5.0 GHz, free ring at 1 MHz | 15.71 mW, -101.49 dBc/Hz | 9.38 mW, -99.49 dBc/Hz | 25.53 mW, -104.03 dBc/Hz | model bench, same `.ci/run` | estimate for the noise |
-| random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.2143 ps | 1.7029 ps | 0.8283 ps | same | estimate |
+| ring power from vdd_dco at 5.0 GHz, free ring at 1 MHz | 15.71 mW, -101.16 dBc/Hz | 9.39 mW, -99.46 dBc/Hz | 25.54 mW, -103.61 dBc/Hz | model bench, same `.ci/run` | estimate for the noise |
+| random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.2166 ps | 1.7032 ps | 0.8309 ps | same | estimate |
+| model bench: loop bandwidth over N = 10 to 20 from the gains the logic stored, G of the blocks and the TDC's in-lock gain, lowest phase margin (linear in brackets) | 6.794 to 7.491 MHz, 62.20 deg (7.361 to 8.116, 62.66) | 7.062 to 7.670 MHz, 62.43 deg (7.530 to 8.259, 62.76) | 7.368 to 8.310 MHz, 62.66 deg (7.819 to 8.919, 62.91) | model bench, same `.ci/run` | model |
+| model bench: the same with the gains stored at one temperature end and G at the other, worst of both ways | 7.035 to 8.109 MHz, 62.41 deg | 6.617 to 8.444 MHz, 62.01 deg | 6.930 to 9.337 MHz, 62.32 deg | same | model |
+| model bench: hop 2.5 to 5.0 GHz and back at four restart phases, slowest to within ±500 ppm, and the divider's fixed restart delay from its deck | 0.384 us, 70.6 ps | 0.320 us, 93.7 ps | 0.352 us, 56.4 ps | same | model, and schematic for the delay |
+| model bench: coarse plates' lag, amplitude and time constant | 0.0053, 2.973 ns | 0.0058, 4.078 ns | 0.0064, 1.970 ns | same | schematic |
 | logic bench failures, outputs unknown after reset | 0, 0 |  |  | logic bench, same `.ci/run` (around a SystemVerilog stand-in plant) | RTL |
 | divider: wrong periods over M = 5 to 10, a change of M and three restarts at M = 5 and 10, wrong counts | 0, 0 | 0, 0 | 0, 0 | divider bench, same `.ci/run` | schematic |
 | divider: first div edge after the reference edge that ends div_restart, M = 10 / M = 5 | 4.375 / 4.682 ns | 4.422 / 4.731 ns | 4.345 / 4.651 ns | same | schematic |
@@ -63,7 +68,7 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
 | wall time and summed CPU of `.ci/run` on 8 cores | 58.5 minutes, about 335 minutes of CPU | | | `.ci/run` of a34f2e8 in a clean clone; CPU from the run folders' records (loop 104.1 plus 64.5 in the three transistor runs, flow 54.0, divider 34.6, dco 22.2, dco_mismatch 21.4, tdc 18.4, model 14.3, dco_merge 1.3 minutes; the logic bench's Icarus runs are not counted). Over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`), inside CI's 120 minutes | |
 
-The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, 0.845 to 1.320 mW in lock by the flow bench, whose load the decks carry at a 0.1 mW estimate for now, because the stated supply network cannot keep the flow's figure off the ring (pending `logic_supply`, `doc/loop.md`, Supply and return). The CPU time of each deck is in `doc/loop.md`.
+The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose load the decks draw from the flow bench's figure in lock as its switched capacitance at the deck's supply, from the logic's clock pin over its tree's latency and through the bypass as well. vdd_dco has a bump and package path of its own beside the shared return, and the integration must keep it apart to the regulator (`doc/loop.md`, Supply and return; pending `dco_supply_bump`). The CPU time of each deck is in `doc/loop.md`.
 
 Rows not met, and parts not built yet, are on `signoff/pending`.
 

@@ -256,6 +256,28 @@ The fine-step decks of the six ratio bands and the TDC sample decks also run at 
 
 Both ways stay inside 6 to 10 MHz and above 55 degrees at tt. At ss, where 105 C is the corner's own run, the worst of both ways is 6.617 to 8.444 MHz and 62.01 degrees (linear 6.996 to 9.421 MHz and 62.37 degrees), also inside. G hardly moves with temperature, because the TDC cell slows with the ring. At N = 20 the fine period grows by 10% from -20 to 105 C (0.0896 to 0.0986 ps, 2.29 to 2.52 MHz a step at 5.06 GHz), while the cell delay grows by 13% (12.74 to 14.36 ps), so G is 0.1407 cold and 0.1373 hot. The 28% that the dco bench's top band shows at 5.0 GHz is not seen at fine 16 and 48 of the serving band. The cross moves the bandwidth mostly through the quantiser gain, which is 0.89 to 0.90 with the cold TDC and 0.95 with the hot one.
 
+### Every corner in CI
+
+The clean-clone `.ci/run` of 9d53446 ran the model bench at every corner, with the hop of the next section (the bench's rows are all met there). Its fit, from the bench's own decks at each corner:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| bands serving N = 10, 12 ... 20 | 91 71 56 45 37 29 | 42 30 21 14 8 3 | 177 142 117 99 84 72 |
+| fine step in them (MHz) | 0.6326 0.9052 1.2351 1.5952 1.9522 2.4144 | 1.0901 1.5285 2.0022 2.4661 2.8970 3.2161 | 0.3614 0.5274 0.7119 0.9190 1.1668 1.4355 |
+| band for N = 20 at fine 32 | 5.070213 GHz | 5.038830 GHz | 5.027299 GHz |
+| TDC cell delay, step from 8 to 9 | 13.41, 3.75 ps | 19.39, 6.74 ps | 9.78, 2.13 ps |
+| lag_amplitude, lag_tau | 0.0053, 2.973 ns | 0.0058, 4.078 ns | 0.0064, 1.970 ns |
+| divider's fixed restart delay | 70.6 ps | 93.7 ps | 56.4 ps |
+| bw_min_mhz, bw_max_mhz, pm_min_deg | 6.794, 7.491, 62.20 | 7.062, 7.670, 62.43 | 7.368, 8.310, 62.66 |
+| the same, linear | 7.361, 8.116, 62.66 | 7.530, 8.259, 62.76 | 7.819, 8.919, 62.91 |
+| cross, worst of both ways | 7.035 to 8.109 MHz, 62.41 deg | 6.617 to 8.444 MHz, 62.01 deg | 6.930 to 9.337 MHz, 62.32 deg |
+| hop_settle_us | 0.384 | 0.320 | 0.352 |
+| CPU of the hop run, and of 2 us of hops | 229 s, 10.8 s | 226 s, 11.5 s | 225 s, 12.6 s |
+| jitter_rms_ps | 1.2166 | 1.7032 | 0.8309 |
+| CPU of the bench (model_cpu_min) | 52.4 min | 41.2 min | 43.4 min |
+
+The bench ran without LOOP_SLOTS beside every other bench of the sign-off, and at the loop bench's priority (it now yields at nice 10, as the other benches do).
+
 ### Run and CPU
 
 The first ss run stopped at -20 C, where the fine-step deck of band 51 found no operating point from its nodeset either, and `dco::run_all` then took the failure for a time step too small. A deck now runs once more with vntol at 10 µV after its nodeset, as the loop bench's search does, and band 51 then converged.
