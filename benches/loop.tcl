@@ -205,10 +205,15 @@ proc control_lines {t_stop saves output extra} {
 
 # SLOTS
 # LOOP_SLOTS caps the ngspice processes of this bench and its children on a
-# shared machine. Unset, every run starts as soon as it can. A child holds
-# the most that it runs at once. Children wait in a queue, which is served
+# shared machine. Unset, the loop bench starts every run as soon as it can,
+# and the model bench keeps three at a time, since in CI its runs at three
+# corners had starved the dco bench past its time-out. A child holds the
+# most that it runs at once. Children wait in a queue, which is served
 # ahead of any run of the bench's own.
-set slots [expr {[info exists env(LOOP_SLOTS)] && $env(LOOP_SLOTS) ne "" ? $env(LOOP_SLOTS) : Inf}]
+set slots [expr {[lindex $argv 0] eq "model" ? 3 : "Inf"}]
+if {[info exists env(LOOP_SLOTS)] && $env(LOOP_SLOTS) ne ""} {
+    set slots $env(LOOP_SLOTS)
+}
 if {$slots ne "Inf" && (![string is integer -strict $slots] || $slots < 1)} {
     error "loop: LOOP_SLOTS '$slots' is not a positive count"
 }

@@ -40,7 +40,7 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | TDC cell delay (rising) and div lead at which the code steps from 8 to 9 | 13.41 ps, 3.75 ps | 19.39 ps, 6.74 ps | 9.78 ps, 2.13 ps | same, TDC sample decks | schematic |
 | preset band and fine code for 5.0 GHz, fine step in that band | 30, 30, 2.3498 MHz | 3, 45, 3.2171 MHz | 73, 18, 1.3956 MHz | same, DCO search | schematic |
 | frequency one reference cycle after a thermometer element switches off, against a held run | 0.1% of a fine step | 0.4% of a fine step | 1.6% of a fine step | same, DCO search | schematic |
-| DCO f_low (band 255, fine 63) at -20 / 105 C | 1.1049 / 0.9691 GHz | 0.6824 / 0.6033 GHz | 1.8084 / 1.5758 GHz | dco bench, same `.ci/run` | schematic |
+| DCO f_low (band 255, fine 63) at -20 / 105 C | 1.1049 / 0.9691 GHz | 0.6824 / 0.6033 GHz | 1.8084 / 1.5758 GHz | dco bench, clean-clone `.ci/run` of a34f2e8, before vdd_dco took its own bump (in that of 9d53446 the two tt runs timed out, and the dco rows were not judged) | schematic |
 | DCO f_high (band 0, fine 0) at -20 / 105 C | 9.0178 / 7.8640 GHz | 6.1939 / 5.4473 GHz | 12.8226 / 11.1045 GHz | same | schematic |
 | DCO at the range rows' margin codes: band 0, fine 8 at 105 C and band 255, fine 55 at -20 C | 7.8313, 1.1058 GHz | 5.4203, 0.6829 GHz | 11.0668, 1.8098 GHz | same | schematic |
 | band 0, fine 8 at ss, 105 C with every wire load doubled | | 5.3292 GHz | | `make dco-ends CORNER=ss WIRE_SCALE=2` on 651ca00 | schematic |
@@ -50,8 +50,8 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | DCO step case at -20 / 105 C: thermometer element off, one reference cycle later against a held deck, in % of a fine step | -0.05 / -0.07% | 0.02 / 0.00% | 0.21 / 0.04% | same | schematic |
 | DCO step case at -20 / 105 C: carry to a faster band, the same | 71.78 / 103.81% | 44.08 / 68.34% | 67.93 / 96.08% | same | schematic |
 | coarse plate time constant, fitted after the carry, at -20 / 105 C | 2.978 / 3.196 ns | 4.018 / 4.396 ns | 1.958 / 2.054 ns | same | schematic |
-| smallest fine step over 16 mismatch seeds | 2.2778 MHz |  |  | dco_mismatch bench, same `.ci/run` | schematic |
-| merged fine elements against unit by unit, largest frequency difference | 0.02 ppm | 0.03 ppm | 0.02 ppm | dco_merge bench, same `.ci/run` | schematic |
+| smallest fine step over 16 mismatch seeds | 2.2536 MHz |  |  | dco_mismatch bench, clean-clone `.ci/run` of 9d53446 | schematic |
+| merged fine elements against unit by unit, largest frequency difference | 0.01 ppm | 0.01 ppm | 0.01 ppm | dco_merge bench, clean-clone `.ci/run` of 9d53446 | schematic |
 | ring power from vdd_dco at 5.0 GHz, free ring at 1 MHz | 15.71 mW, -101.16 dBc/Hz | 9.39 mW, -99.46 dBc/Hz | 25.54 mW, -103.61 dBc/Hz | model bench, same `.ci/run` | estimate for the noise |
 | random jitter, 10 kHz to 100 MHz at 5.0 GHz (TDC and fine-step quantisation, ring ISF and .noise, reference buffer, through the loop on the reset gains) | 1.2166 ps | 1.7032 ps | 0.8309 ps | same | estimate |
 | model bench: loop bandwidth over N = 10 to 20 from the gains the logic stored, G of the blocks and the TDC's in-lock gain, lowest phase margin (linear in brackets) | 6.794 to 7.491 MHz, 62.20 deg (7.361 to 8.116, 62.66) | 7.062 to 7.670 MHz, 62.43 deg (7.530 to 8.259, 62.76) | 7.368 to 8.310 MHz, 62.66 deg (7.819 to 8.919, 62.91) | model bench, same `.ci/run` | model |
@@ -66,7 +66,7 @@ Figures are schematic (transistors, pre-layout, with the stated wire loads), mod
 | TDC cell delay, code at zero error | 13.68 ps, 8 | 19.53 ps, 8 | 9.98 ps, 8 | tdc bench, same `.ci/run` | schematic |
 | OpenROAD flow: route violations, worst setup and hold slack at the kit's slow and fast corners with a 5% derate, cells, power at the slow and fast corners with the tool's default activity, and in lock from a gate-level run of the routed netlist | 0, +0.0527 ns, +0.0187 ns, 14,490 cells, 2.03 and 3.25 mW, in lock 0.845 and 1.320 mW | | | flow bench, same `.ci/run` | logic, routed |
 | spur for 1 mV of 250 MHz ripple on the tile node | -31.43 dBc (0.979 mV at vdd_dco) | | | `make spur-sensitivity` on ef817d8 | schematic |
-| wall time and summed CPU of `.ci/run` on 8 cores | 58.5 minutes, about 335 minutes of CPU | | | `.ci/run` of a34f2e8 in a clean clone; CPU from the run folders' records (loop 104.1 plus 64.5 in the three transistor runs, flow 54.0, divider 34.6, dco 22.2, dco_mismatch 21.4, tdc 18.4, model 14.3, dco_merge 1.3 minutes; the logic bench's Icarus runs are not counted). Over the 45 minutes and about 300 CPU minutes of the CI budget (pending `ci_time`), inside CI's 120 minutes | |
+| wall time and summed CPU of `.ci/run` on 8 cores | 89.0 minutes, about 546 minutes of CPU; failed | | | `.ci/run` of 9d53446 in a clean clone, SIGNOFF FAIL: the dco bench's two tt runs had not finished after its 20-minute time-out, beside the loop and model benches at a load of about 30, so the six dco rows had no value at tt. CPU from the run folders' records: loop 89.3, 90.4 and 78.8 minutes at tt, ss and ff with the two transistor runs, model 52.2, 40.5 and 38.2, flow 56.5, divider 37.1, dco_mismatch 21.1, tdc 21.8, dco 18.2 (tt cut short), dco_merge 1.6; the logic bench's Icarus runs are not counted. Pending `ci_time` | |
 
 The transistor run takes a 2 ps maximum step at every corner. At 2.5 ps the ss run stopped with a time step too small 3.2 ns after its pause in every clean-clone run, and its rerun was CI's longest path (Closed loop, Time step and tolerance). The power and spur come from the transistor run, after closing, and are printed only because that run passed its checks. The spur is read at the dco_buffer output, since clk_out stays gated until the lock detector asserts. Power excludes the logic, whose load the decks draw from the flow bench's figure in lock as its switched capacitance at the deck's supply, from the logic's clock pin over its tree's latency and through the bypass as well. vdd_dco has a bump and package path of its own beside the shared return, and the integration must keep it apart to the regulator (`doc/loop.md`, Supply and return; pending `dco_supply_bump`). The CPU time of each deck is in `doc/loop.md`.
 
