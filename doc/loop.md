@@ -86,6 +86,8 @@ The figure meets the specification's 20% at tt. The check run beside it took 1,3
 
 The transistor run went 1.75 cells deeper than the model, and its codes came within one of saturation. Its error grows faster from the first interval on (13.9 against 13.2 ps, before any correction) and keeps growing faster to edge 16. From -30 to -66 ps of error the codes are those of the model's TDC law at the mean dither shift, but from -84 to -110 ps they read one to two codes higher (3 at -97.1 ps, where the law gives 1). The model's TDC takes one cell delay, the rising figure near the threshold, for every tap, so far from the threshold it gives the loop more gain than the transistor TDC does. On the same run the model with G × 0.8 reads 6.9%, and 46.2% on the phase step (Loop model notes, Sensitivity). At ss, `signoff sim signoff/dhara.toml loop --corner ss --out /work/runs/fs_ss` on f841fd1 stopped in the logic's start-up on the model, before either transistor run closed. Within its 5,000 cycles the logic stored gain sets for N = 10 and 12 only. At N = 10 it left normalisation to track in band 43 and searched again three times (band 42 each time) before it stored the set at 15.87 µs. The preset there was band 3 at fine 45, inside 17 to 46, and the frequency-step run had started with FINE at 52. The start-up does not depend on the frequency-step run. At ff, `signoff sim signoff/dhara.toml loop --corner ff --out /work/runs/fs_ff` on 40d1108 stopped in the same step, at the check that the model's fine step in the kept band matches the measured one (1.5349 against 1.5365 MHz in band 73, 0.1% allowed). The search guessed band 72 and kept band 73, as before. No ss or ff figure comes from these runs, and whether the codes stay inside 1 to 15 there is not known yet.
 
+In the clean-clone `.ci/run` of 9d53446, with the logic's load of the flow and the pulse load through the bypass (Supply and return), the frequency step read 6.4%, 7.5% and 8.6% at tt, ss and ff (the same over every edge), with the model's peak at 6.65, 6.55 and 5.53 cells, and the runs took 1,936, 1,962 and 1,866 s of CPU. At ff the peak falls short of the 6 to 7 cells the offset is sized for (pending frequency_step_peak). The phase step of the check runs read 5.0%, 7.4% and 4.7%.
+
 ## Supply and return
 
 Every deck with more than one block has the stated network: an ideal source to the tile node through 50 mOhm·res_scale and 50 pH, the same from the tile vss (the blocks' vss) to ground, 0.25 Ohm·res_scale from the tile node to vdd, 50 pF on vdd_dco and 20 pF on vdd (inside pll_top in the whole deck). vdd_dco has a bump of its own: a second 50 mOhm·res_scale and 50 pH from the source to its own tile node, and 0.25 Ohm·res_scale from there to vdd_dco. The return stays shared, so the other blocks' and the logic's return current still crosses the ring (`spice::dco_grid_lines`). Power is the mean of v·i into vdd and vdd_dco less the logic's pulse load. The logic's clock input loads ref_clk with the routed flow's figure, 2.18 fF of root buffer input and 5.24 fF of its own wire (flow bench in the clean-clone `.ci/run` of 70122e2, `ref_clk_load_ff` = 7.419).
